@@ -1,0 +1,41 @@
+# umber-ring: thin job control. Every target installs what it needs into .venv first.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+J      ?= $(shell nproc)
+LIBS   := hd hdll
+CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
+
+.PHONY: setup lib libs test signoff pending ci clean
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e ".[test,plot]"
+	touch $(PY)
+
+setup: $(PY)
+
+# The main job on the embedded default: release 1 cells built so far, hd and hdll, plain, tt.
+lib: $(PY)
+	$(PY) -m umber_ring characterise --library $(LIBS) --netlist plain --corner tt -j $(J)
+
+# Copy the fresh build into libs/ (the committed copies that [[rebuilt]] compares).
+libs:
+	for l in $(LIBS); do mkdir -p libs/$$l/plain && cp build/lib/$$l/plain/$${l}__tt.lib libs/$$l/plain/; done
+
+test: $(PY)
+	$(PY) -m pytest -q tests
+
+# signoff run on every configuration, one after the other; the last line of each is its verdict.
+signoff:
+	@rc=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml > build/signoff-$$c.txt 2>&1; r=$$?; \
+	  tail -1 build/signoff-$$c.txt | sed "s/^/$$c: /"; [ $$r -eq 0 ] || rc=1; done; exit $$rc
+
+pending: $(PY)
+	$(PY) -m umber_ring.pending
+
+ci: lib signoff pending
+
+clean:
+	rm -rf build

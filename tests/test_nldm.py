@@ -1,0 +1,95 @@
+"""Bilinear interpolation (OpenSTA's two-axis table lookup) and grid refinement."""
+
+import pytest
+
+from umber_ring import nldm
+from umber_ring.nldm import RefineError
+
+# A 3 x 3 table, no two values equal, each cell twisted (v[i+1][j+1] - v[i+1][j] - v[i][j+1] + v[i][j] != 0),
+# so no plane fits it and bilinear is exact only cell by cell.
+I1 = [1.0, 2.0, 4.0]
+I2 = [10.0, 20.0, 40.0]
+V = [[1.0, 3.0, 7.0],
+     [2.0, 5.0, 11.0],
+     [4.0, 9.0, 20.0]]
+
+
+@pytest.mark.parametrize("x1, x2, want", [
+    # first cell, at its centre: dx1 = 0.5, dx2 = 0.5 -> (1 + 3 + 2 + 5) / 4 = 2.75
+    (1.5, 15.0, 2.75),
+    # last interval of both axes: dx1 = (3 - 2) / 2 = 0.5, dx2 = (25 - 20) / 20 = 0.25
+    # 0.5*0.75*5 + 0.5*0.75*9 + 0.5*0.25*11 + 0.5*0.25*20 = 5.25 + 3.875 = 9.125
+    (3.0, 25.0, 9.125),
+    # past both ends, from the last cell: dx1 = (5 - 2) / 2 = 1.5, dx2 = (50 - 20) / 20 = 1.5
+    # (-0.5)(-0.5)*5 + 1.5*(-0.5)*9 + (-0.5)*1.5*11 + 1.5*1.5*20 = 1.25 - 6.75 - 8.25 + 45 = 31.25
+    (5.0, 50.0, 31.25),
+    # before both starts, from the first cell: dx1 = (0.5 - 1) / 1 = -0.5, dx2 = (5 - 10) / 10 = -0.5
+    # 1.5*1.5*1 + (-0.5)*1.5*2 + 1.5*(-0.5)*3 + (-0.5)(-0.5)*5 = 2.25 - 1.5 - 2.25 + 1.25 = -0.25
+    (0.5, 5.0, -0.25),
+])
+def test_bilinear(x1, x2, want):
+    assert nldm.bilinear(I1, I2, V, x1, x2) == pytest.approx(want, abs=1e-12)
+
+
+def test_bilinear_wrong_shape():
+    with pytest.raises(ValueError):
+        nldm.bilinear(I1, I2, [row[:2] for row in V], 1.5, 15.0)
+
+
+# ---------------------------------------------------------------- refinement
+
+S = [0.01, 0.05, 0.2]      # ns, index_1 (input_net_transition)
+C = [0.0005, 0.01, 0.05]   # pF, index_2 (total_output_net_capacitance)
+
+
+def table() -> nldm.Table:
+    return nldm.Table("cell_rise", list(S), list(C))
+
+
+def fill(t: nldm.Table, f) -> dict:
+    return {p: f(*p) for p in t.lattice()}
+
+
+def test_refine_bilinear_surface_needs_nothing():
+    t = table()
+    assert t.refine(fill(t, lambda s, l: 0.02 + 0.5 * s + 3.0 * l + 20.0 * s * l), "test") is False
+    assert (t.index_1, t.index_2, t.insertions) == (S, C, [0, 0])
+
+
+def test_refine_inserts_the_bent_cell_midpoint():
+    # a parabola along index_1 in the cell 0.05..0.2 ns x 0.01..0.05 pF only: 40 ps at its centre
+    def f(s, l):
+        bend = 7.0 * (s - 0.05) * (0.2 - s) if 0.05 <= s <= 0.2 and 0.01 <= l <= 0.05 else 0.0
+        return 0.02 + 0.5 * s + 3.0 * l + bend
+    t = table()
+    assert t.refine(fill(t, f), "test") is True
+    assert t.index_1 == [0.01, 0.05, nldm.mid(0.05, 0.2), 0.2]
+    assert t.index_2 == C
+    assert t.insertions == [1, 0]
+
+
+def test_refine_stops_past_the_cap():
+    # a kink at 0.0333 ns that no midpoint reaches: each step halves the cell around it, and the
+    # centre stays far past 5% or 2 ps
+    def f(s, l):
+        return 0.5 + 20.0 * abs(s - 0.0333) + l
+    t = table()
+    for step in range(nldm.MAX_INSERT):
+        assert t.refine(fill(t, f), "test") is True, step
+    assert t.insertions == [nldm.MAX_INSERT, 0]
+    with pytest.raises(RefineError, match="cell_rise"):
+        t.refine(fill(t, f), "test")
+
+
+@pytest.mark.parametrize("value_ps, error_ps, inserts", [
+    (10.0, 1.01, True), (10.0, 0.99, False),      # 1 ps floor
+    (100.0, 2.6, True), (100.0, 2.4, False),      # 2.5% of the value
+])
+def test_half_bound_just_past(value_ps, error_ps, inserts):
+    # one cell: flat corners and edge midpoints, the centre off by error_ps
+    t = nldm.Table("cell_fall", [0.01, 0.05], [0.001, 0.01])
+    corners = (value_ps - error_ps) / 1000
+    data = {p: corners for p in t.lattice()}
+    data[(nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))] = value_ps / 1000
+    assert (abs(error_ps / 1000) > nldm.half_bound(value_ps / 1000)) is inserts
+    assert t.refine(data, "test") is inserts

@@ -1,0 +1,61 @@
+"""Command line: python -m umber_ring characterise | liberty | capcheck."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+
+from . import UmberError
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="umber_ring")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("characterise", "liberty", "capcheck"):
+        p = sub.add_parser(name)
+        p.add_argument("--library", nargs="+", default=["hd", "hdll"])
+        p.add_argument("--netlist", nargs="+", default=["plain"])
+        p.add_argument("--corner", nargs="+", default=["tt"])
+        p.add_argument("--cells", nargs="+", default=None, help="cell kinds of cells.toml (default: all)")
+        if name == "characterise":
+            p.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers")
+    a = ap.parse_args(argv)
+    from . import characterise as ch, cells, kit
+    try:
+        if a.cmd == "characterise":
+            return ch.run(a.library, a.netlist, a.corner, a.j, a.cells)
+        catalogue = cells.load()
+        if a.cells:
+            catalogue = {k: catalogue[k] for k in a.cells}
+        misses = []
+        for l in a.library:
+            for n in a.netlist:
+                for c in a.corner:
+                    t = ch.Target(l, n, c, ch.header.read_header(l, c), catalogue)
+                    rp = ch.results_path(t)
+                    if not rp.is_file():
+                        raise UmberError(f"{rp} not found: run characterise first")
+                    data = json.loads(rp.read_text())
+                    if a.cmd == "liberty":
+                        print(f"wrote {ch.write_liberty(t, ch.cells_from_results(t, data))}")
+                    else:
+                        lib = ch.lib_path(l, n, c)
+                        if not lib.is_file():
+                            raise UmberError(f"{lib} not found")
+                        _, m = ch.capacitance_gate(t, lib, data["capacitance_direct_f"])
+                        misses += m
+        if a.cmd == "capcheck":
+            for m in misses:
+                print(f"MISS {m}")
+            print(f"capacitance check missed {len(misses)}" if misses else "capacitance check: every value within the bound")
+            return 1 if misses else 0
+        return 0
+    except UmberError as e:
+        print(f"umber_ring: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

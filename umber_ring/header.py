@@ -1,0 +1,249 @@
+"""The shipped Liberty's header values and each arc's index grids (liberty-parser on slices).
+
+Nothing is assumed: a missing or garbled attribute is an error that names it. hd and hdll differ
+(slew_derate_from_library 1.0 and 0.75; hd has a normalized_driver_waveform, hdll none).
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import UmberError
+from . import kit
+
+
+class HeaderError(UmberError):
+    pass
+
+
+SIMPLE_STRINGS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+                  "leakage_power_unit", "default_operating_conditions", "delay_model")
+SIMPLE_FLOATS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                 "output_threshold_pct_rise", "output_threshold_pct_fall",
+                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                 "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature",
+                 "default_max_transition")
+
+
+@dataclass
+class Header:
+    library_name: str
+    strings: dict[str, str]
+    floats: dict[str, float]
+    capacitive_load_unit: tuple[float, str]
+    operating_conditions: dict[str, float | str]
+    operating_conditions_name: str
+    voltage_map: list[tuple[str, float]]
+    driver_waveform: tuple[np.ndarray, np.ndarray, np.ndarray] | None = None  # index_1 (slew), index_2 (v), values (t)
+    text: str = field(default="", repr=False)
+
+    def __getitem__(self, key):
+        if key in self.floats:
+            return self.floats[key]
+        return self.strings[key]
+
+    @property
+    def derate(self) -> float:
+        return self.floats["slew_derate_from_library"]
+
+    @property
+    def vdd(self) -> float:
+        return float(self.operating_conditions["voltage"])
+
+    def time_scale(self) -> float:
+        """Seconds per Liberty time unit."""
+        return _unit(self.strings["time_unit"], "s")
+
+    def cap_scale(self) -> float:
+        """Farads per Liberty capacitance unit."""
+        value, unit = self.capacitive_load_unit
+        return value * _unit("1" + unit.lower(), "f")
+
+    def input_waveform(self, slew: float) -> list[tuple[float, float]]:
+        """(time, share of swing) of the input edge for a table slew (Liberty time unit).
+
+        hd: its normalized_driver_waveform, interpolated linearly between index_1 rows.
+        hdll (none): a straight ramp whose slew-threshold time is slew * slew_derate_from_library.
+        """
+        if self.driver_waveform is not None:
+            idx, volts, times = self.driver_waveform
+            if slew < idx[0] or slew > idx[-1]:
+                raise HeaderError(f"slew {slew} outside normalized_driver_waveform index_1 {idx[0]}..{idx[-1]}")
+            t = np.array([np.interp(slew, idx, times[:, j]) for j in range(len(volts))])
+            return list(zip(t.tolist(), volts.tolist()))
+        lo = self.floats["slew_lower_threshold_pct_rise"] / 100.0
+        hi = self.floats["slew_upper_threshold_pct_rise"] / 100.0
+        full = slew * self.derate / (hi - lo)
+        return [(0.0, 0.0), (full, 1.0)]
+
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit(text: str, base: str) -> float:
+    m = re.fullmatch(r'"?\s*([0-9.]+)\s*([fpnumk]?)' + base + r'\w*\s*"?', text.strip().lower())
+    if not m:
+        raise HeaderError(f"unit '{text}' not understood")
+    return float(m.group(1)) * _PREFIX[m.group(2)]
+
+
+def header_slice(text: str) -> str:
+    i = text.find("\n    cell (")
+    if i < 0:
+        i = re.search(r"\n\s*cell\s*\(", text).start() if re.search(r"\n\s*cell\s*\(", text) else -1
+    if i < 0:
+        raise HeaderError("no cell group found: cannot cut the header")
+    return text[:i] + "\n}\n"
+
+
+def _str(v) -> str:
+    s = str(v)
+    return s[1:-1] if len(s) >= 2 and s[0] == '"' and s[-1] == '"' else s
+
+
+def parse_header(text: str, where: str = "Liberty") -> Header:
+    try:
+        lib = parse_liberty(header_slice(text))
+    except HeaderError:
+        raise
+    except Exception as e:  # the parser's own errors carry no file name
+        raise HeaderError(f"{where}: header does not parse: {e}") from e
+    strings, floats = {}, {}
+    for key in SIMPLE_STRINGS:
+        v = lib.get(key)
+        if v is None:
+            raise HeaderError(f"{where}: attribute {key} is missing")
+        strings[key] = _str(v)
+    for key in SIMPLE_FLOATS:
+        v = lib.get(key)
+        if v is None:
+            raise HeaderError(f"{where}: attribute {key} is missing")
+        try:
+            floats[key] = float(v)
+        except (TypeError, ValueError):
+            raise HeaderError(f"{where}: attribute {key} is garbled: '{v}'") from None
+    for key, base in (("time_unit", "s"), ("voltage_unit", "v")):
+        try:
+            _unit(strings[key], base)
+        except HeaderError:
+            raise HeaderError(f"{where}: attribute {key} is garbled: '{strings[key]}'") from None
+    clu = lib.get_attributes("capacitive_load_unit")
+    if not clu:
+        raise HeaderError(f"{where}: attribute capacitive_load_unit is missing")
+    try:
+        clu_v = (float(clu[0][0]), _str(clu[0][1]))
+        _unit("1" + clu_v[1].lower(), "f")
+    except Exception:
+        raise HeaderError(f"{where}: attribute capacitive_load_unit is garbled: {clu[0]}") from None
+    ocname = strings["default_operating_conditions"]
+    ocs = [g for g in lib.get_groups("operating_conditions") if g.args and _str(g.args[0]) == ocname]
+    if not ocs:
+        raise HeaderError(f"{where}: operating_conditions ({ocname}) is missing")
+    oc = {}
+    for key in ("voltage", "process", "temperature"):
+        v = ocs[0].get(key)
+        if v is None:
+            raise HeaderError(f"{where}: operating_conditions attribute {key} is missing")
+        try:
+            oc[key] = float(v)
+        except (TypeError, ValueError):
+            raise HeaderError(f"{where}: operating_conditions attribute {key} is garbled: '{v}'") from None
+    tt = ocs[0].get("tree_type")
+    if tt is not None:
+        oc["tree_type"] = _str(tt)
+    vmap = [(_str(a[0]), float(a[1])) for a in lib.get_attributes("voltage_map")]
+    if not vmap:
+        raise HeaderError(f"{where}: attribute voltage_map is missing")
+    for pct in ("input_threshold_pct_rise", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
+        if not 0 < floats[pct] < 100:
+            raise HeaderError(f"{where}: attribute {pct} is garbled: {floats[pct]}")
+    if not 0 < floats["slew_derate_from_library"] <= 1:
+        raise HeaderError(f"{where}: attribute slew_derate_from_library is garbled: {floats['slew_derate_from_library']}")
+    wave = None
+    for g in lib.get_groups("normalized_driver_waveform"):
+        try:
+            idx = np.array(g.get_array("index_1")).ravel()
+            volts = np.array(g.get_array("index_2")).ravel()
+            vals = np.array(g.get_array("values"))
+        except Exception as e:
+            raise HeaderError(f"{where}: normalized_driver_waveform is garbled: {e}") from None
+        if vals.shape != (len(idx), len(volts)):
+            raise HeaderError(f"{where}: normalized_driver_waveform values are {vals.shape}, not {len(idx)}x{len(volts)}")
+        wave = (idx, volts, vals)
+    return Header(library_name=_str(lib.args[0]), strings=strings, floats=floats,
+                  capacitive_load_unit=clu_v, operating_conditions=oc, operating_conditions_name=ocname,
+                  voltage_map=vmap, driver_waveform=wave, text=text)
+
+
+def read_header(library: str, corner_name: str) -> Header:
+    path = kit.liberty_path(library, corner_name)
+    text = kit.read_text(path)
+    h = parse_header(text, where=str(path))
+    c = kit.corner(corner_name)
+    if abs(h.vdd - c.vdd) > 1e-6 or abs(h.operating_conditions["temperature"] - c.temp) > 1e-6:
+        raise HeaderError(f"{path}: operating_conditions {h.operating_conditions} do not match corner {c}")
+    return h
+
+
+def cell_slice(text: str, cell: str) -> str:
+    """The text of one cell group (brace-matched), for liberty-parser."""
+    m = re.search(r'\n(\s*)cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    if not m:
+        raise HeaderError(f"cell {cell} not found in the shipped Liberty")
+    depth, i = 0, m.end() - 1
+    while i < len(text):
+        ch = text[i]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start() + 1:i + 1]
+        i += 1
+    raise HeaderError(f"cell {cell}: unbalanced braces")
+
+
+@dataclass
+class ArcGrid:
+    """index_1 (input_net_transition) and index_2 (total_output_net_capacitance) of one table."""
+    index_1: np.ndarray
+    index_2: np.ndarray
+
+
+def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str], ArcGrid]:
+    """{(output pin, related_pin, table name): grid} from the shipped cell's timing groups.
+    Where several groups share a related_pin (one per side state), their grids must agree."""
+    try:
+        lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
+    except HeaderError:
+        raise
+    except Exception as e:
+        raise HeaderError(f"cell {cell} does not parse: {e}") from e
+    out: dict[tuple[str, str, str], ArcGrid] = {}
+    c = lib.get_groups("cell")[0]
+    for pin in c.get_groups("pin"):
+        pname = _str(pin.args[0])
+        for t in pin.get_groups("timing"):
+            rp = t.get("related_pin")
+            if rp is None:
+                raise HeaderError(f"{cell}/{pname}: a timing group has no related_pin")
+            rp = _str(rp)
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for g in t.get_groups(table):
+                    try:
+                        i1 = np.array(g.get_array("index_1")).ravel()
+                        i2 = np.array(g.get_array("index_2")).ravel()
+                    except Exception:
+                        raise HeaderError(f"{cell}/{pname} related_pin {rp}: {table} has no index_1 or index_2") from None
+                    key = (pname, rp, table)
+                    if key in out and (not np.allclose(out[key].index_1, i1) or not np.allclose(out[key].index_2, i2)):
+                        raise HeaderError(f"{cell}/{pname} related_pin {rp}: {table} grids differ between side states")
+                    out[key] = ArcGrid(i1, i2)
+    if not out:
+        raise HeaderError(f"cell {cell} has no timing tables in the shipped Liberty")
+    return out

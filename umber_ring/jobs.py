@@ -1,0 +1,66 @@
+"""The worker pool: a fixed job order, one run folder a worker, one ngspice thread a job.
+
+A job is a picklable callable taking its run folder. Results come back in job order whatever
+order they finish in; a progress line is printed per finished job. The first failure stops the
+pool and is raised with its job's name.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, FIRST_EXCEPTION, wait
+from multiprocessing import get_context, current_process
+from pathlib import Path
+from typing import Callable
+
+from . import UmberError
+
+_RUN_ROOT: Path | None = None
+
+
+def _init(run_root: str) -> None:
+    global _RUN_ROOT
+    _RUN_ROOT = Path(run_root)
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def _call(name: str, fn: Callable, args: tuple):
+    ident = current_process()._identity
+    worker = f"w{ident[0] if ident else 0}"
+    folder = (_RUN_ROOT or Path("build/run")) / worker
+    folder.mkdir(parents=True, exist_ok=True)
+    t = time.time()
+    result = fn(folder, *args)
+    return result, time.time() - t
+
+
+def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Path,
+             log=sys.stdout) -> list:
+    """jobs: (name, fn, args); fn(folder, *args) runs in a worker. Returns results in job order."""
+    run_root.mkdir(parents=True, exist_ok=True)
+    results: list = [None] * len(jobs)
+    if not jobs:
+        return results
+    done = 0
+    t0 = time.time()
+    ctx = get_context("fork")
+    with ProcessPoolExecutor(max_workers=max(1, workers), mp_context=ctx, initializer=_init,
+                             initargs=(str(run_root),)) as pool:
+        futs = {pool.submit(_call, name, fn, args): i for i, (name, fn, args) in enumerate(jobs)}
+        pending = set(futs)
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for f in finished:
+                i = futs[f]
+                exc = f.exception()
+                if exc is not None:
+                    for p in pending:
+                        p.cancel()
+                    raise UmberError(f"job {jobs[i][0]} failed: {exc}") from exc
+                results[i], secs = f.result()
+                done += 1
+                print(f"[{done}/{len(jobs)}] {jobs[i][0]} {secs:.1f} s (elapsed {time.time() - t0:.0f} s)",
+                      file=log, flush=True)
+    return results

@@ -1,0 +1,214 @@
+"""Where the kit's files are, from $PDK_ROOT, and the corners of the release.
+
+Models: libs.tech/combined/sky130.lib.spice, the section of the corner's process (the same file
+that signoff loads). hd's netlists are the kit's SPICE (X lines, ngspice-ready); hdll ships only
+CDL, which convert_cdl() turns into ngspice X lines (review R2).
+"""
+
+from __future__ import annotations
+
+import gzip
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import UmberError
+
+
+class KitError(UmberError):
+    """A kit file or setting is missing: the message names it."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str        # short name: tt, ff, ss
+    lib_corner: str  # the shipped Liberty's corner: tt_025C_1v80
+    process: str     # section of sky130.lib.spice
+    vdd: float       # V
+    temp: float      # degrees C
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt_025C_1v80", "tt", 1.8, 25.0),
+    "ff": Corner("ff", "ff_100C_1v95", "ff", 1.95, 100.0),
+    "ss": Corner("ss", "ss_n40C_1v44", "ss", 1.44, -40.0),
+}
+
+LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
+
+
+def corner(name: str) -> Corner:
+    if name not in CORNERS:
+        raise KitError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def library_prefix(library: str) -> str:
+    if library not in LIBRARIES:
+        raise KitError(f"unknown library '{library}' (known: {', '.join(LIBRARIES)})")
+    return LIBRARIES[library]
+
+
+def cell_name(library: str, kind: str) -> str:
+    return f"{library_prefix(library)}__{kind}"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("$PDK_ROOT is not set: it must name the folder that holds sky130A")
+    return Path(root)
+
+
+def _must_exist(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise KitError(f"{what} not found: {path}")
+    return path
+
+
+def model_lib() -> Path:
+    return _must_exist(pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice", "model library")
+
+
+def liberty_path(library: str, corner_name: str) -> Path:
+    c = corner(corner_name)
+    prefix = library_prefix(library)
+    if library == "hd":
+        p = pdk_root() / f"sky130A/libs.ref/{prefix}/lib/{prefix}__{c.lib_corner}.lib"
+    else:
+        p = pdk_root() / f"{prefix}/nldm/{prefix}__{c.lib_corner}.lib.gz"
+    return _must_exist(p, f"shipped Liberty of {library} at {c.lib_corner}")
+
+
+def read_text(path: Path) -> str:
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as f:
+            return f.read()
+    return path.read_text()
+
+
+def lef_path(library: str) -> Path:
+    prefix = library_prefix(library)
+    if library == "hd":
+        p = pdk_root() / f"sky130A/libs.ref/{prefix}/lef/{prefix}.lef"
+    else:
+        p = pdk_root() / f"{prefix}/lef/{prefix}_merged.lef"
+    return _must_exist(p, f"LEF of {library}")
+
+
+def netlist_source(library: str) -> Path:
+    prefix = library_prefix(library)
+    if library == "hd":
+        p = pdk_root() / f"sky130A/libs.ref/{prefix}/spice/{prefix}.spice"
+    else:
+        p = pdk_root() / f"{prefix}/cdl/{prefix}.cdl"
+    return _must_exist(p, f"netlist of {library}")
+
+
+def lef_area(library: str, cell: str, text: str | None = None) -> float:
+    """Area in um2 from the LEF's SIZE of MACRO cell."""
+    if text is None:
+        text = lef_path(library).read_text()
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+    if not m:
+        raise KitError(f"MACRO {cell} not found in the LEF of {library}")
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise KitError(f"MACRO {cell} has no SIZE in the LEF of {library}")
+    return round(float(s.group(1)) * float(s.group(2)), 6)
+
+
+def _join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def extract_subckt(text: str, cell: str) -> list[str]:
+    """The lines of .subckt cell ... .ends, continuations joined; case of the keywords ignored."""
+    out: list[str] = []
+    inside = False
+    for line in _join_continuations(text):
+        low = line.lower()
+        if not inside and low.startswith(".subckt") and line.split()[1:2] == [cell]:
+            inside = True
+        if inside:
+            out.append(line)
+            if low.startswith(".ends"):
+                return out
+    if inside:
+        raise KitError(f"subckt {cell} has no .ends")
+    raise KitError(f"subckt {cell} not found")
+
+
+KEEP = ("w", "l", "m", "mult", "sa", "sb", "sd", "nf")
+DROP = ("topography", "area", "perim", "ad", "as", "pd", "ps")
+
+
+def convert_cdl(lines: list[str]) -> list[str]:
+    """CDL subckt lines to ngspice (review R2): M cards become X cards of sky130_fd_pr__ models,
+    w l m mult sa sb sd are kept, topography area perim are dropped, .ends names the subckt."""
+    out: list[str] = []
+    name = None
+    for line in lines:
+        tok = line.split()
+        if not tok or line.lstrip().startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            name = tok[1]
+            out.append(".subckt " + " ".join(tok[1:]))
+        elif head == ".ends":
+            if name is None:
+                raise KitError(".ends before .subckt in CDL")
+            out.append(f".ends {name}")
+        elif head.startswith("m"):
+            if len(tok) < 6:
+                raise KitError(f"CDL device line has fewer than four nodes and a model: {line}")
+            inst, d, g, s, b, model = tok[:6]
+            params = []
+            for p in tok[6:]:
+                if "=" not in p:
+                    raise KitError(f"CDL device parameter without a value: '{p}' in: {line}")
+                key, val = p.split("=", 1)
+                k = key.lower()
+                if k in DROP:
+                    continue
+                if k not in KEEP:
+                    raise KitError(f"CDL device parameter '{key}' is neither kept nor dropped: {line}")
+                params.append(f"{k}={val}")
+            if not model.startswith("sky130_fd_pr__"):
+                model = "sky130_fd_pr__" + model
+            out.append(" ".join(["X" + inst[1:], d, g, s, b, model] + params))
+        elif head.startswith("x") or head.startswith("c") or head.startswith("r"):
+            out.append(line.strip())
+        else:
+            raise KitError(f"CDL line not understood: {line}")
+    return out
+
+
+def cell_netlist(library: str, cell: str, text: str | None = None) -> str:
+    """The ngspice subckt text of a kit cell's plain netlist."""
+    src = netlist_source(library) if text is None else None
+    if text is None:
+        text = read_text(src)
+    lines = extract_subckt(text, cell)
+    if library == "hdll":
+        lines = convert_cdl(lines)
+    else:
+        lines = [l for l in lines if l.strip() and not l.lstrip().startswith("*")]
+        if lines[-1].split() == [".ends"]:
+            lines[-1] = f".ends {cell}"
+    return "\n".join(lines) + "\n"
+
+
+def subckt_ports(netlist: str) -> list[str]:
+    for line in netlist.splitlines():
+        if line.lower().startswith(".subckt"):
+            return line.split()[2:]
+    raise KitError("netlist has no .subckt line")

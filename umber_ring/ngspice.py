@@ -1,0 +1,84 @@
+"""Runs one deck in its worker's folder with one ngspice thread and reads its figures.
+
+A deck prints each figure as a line `UR name = value`. The job fails, naming the deck, on a
+non-zero exit, any line that says error or failed (a failed measure prints both), a line
+`UR ...` that does not parse, or a figure the caller expected and did not get.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import UmberError
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+
+class SimError(UmberError):
+    pass
+
+
+_PLACEHOLDER = re.compile(r"@([A-Z_0-9]+)@")
+
+
+def render(template: str, **subs: object) -> str:
+    """Fill @NAME@ placeholders of decks/<template>; an unfilled or unused one is an error."""
+    text = (DECKS / template).read_text()
+    used = set(_PLACEHOLDER.findall(text))
+    missing = used - set(subs)
+    if missing:
+        raise SimError(f"deck template {template}: no value for {sorted(missing)}")
+    unused = set(subs) - used
+    if unused:
+        raise SimError(f"deck template {template}: {sorted(unused)} not in the template")
+    return _PLACEHOLDER.sub(lambda m: str(subs[m.group(1)]), text)
+
+
+_BAD = re.compile(r"error|failed|abort|too small|singular|not found|can't find|no such", re.I)
+_FIGURE = re.compile(r"^UR (\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_output(text: str, deck: Path | str, expect: list[str] | None = None) -> dict[str, float]:
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if _BAD.search(s):
+            raise SimError(f"{deck}: ngspice says: {s}")
+        if s.startswith("UR"):
+            m = _FIGURE.match(s)
+            if not m:
+                raise SimError(f"{deck}: line not parsed: {s}")
+            if m.group(1) in values:
+                raise SimError(f"{deck}: figure {m.group(1)} printed twice")
+            values[m.group(1)] = float(m.group(2))
+    if expect is not None:
+        missing = [k for k in expect if k not in values]
+        if missing:
+            raise SimError(f"{deck}: figures missing: {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+    return values
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimError("ngspice is not on PATH")
+    return exe
+
+
+def run(deck: Path, expect: list[str] | None = None) -> dict[str, float]:
+    """Run deck (in its own folder) with one thread; return its figures."""
+    deck = Path(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    log = deck.with_suffix(".out")
+    with open(log, "w") as f:
+        proc = subprocess.run([ngspice_exe(), "-b", deck.name], cwd=deck.parent, stdout=f,
+                              stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        tail = "\n".join(text.splitlines()[-5:])
+        raise SimError(f"{deck}: ngspice exited {proc.returncode}:\n{tail}")
+    return parse_output(text, deck, expect)
