@@ -6,7 +6,7 @@ J      ?= $(shell nproc)
 LIBS   := hd hdll
 CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 
-.PHONY: setup lib libs test signoff pending ci clean
+.PHONY: setup lib libs liberty capcheck test signoff pending ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,14 @@ lib: $(PY)
 # Copy the fresh build into libs/ (the committed copies that [[rebuilt]] compares).
 libs:
 	for l in $(LIBS); do mkdir -p libs/$$l/plain && cp build/lib/$$l/plain/$${l}__tt.lib libs/$$l/plain/; done
+
+# Rewrite the Liberty from build/results without simulating, and check its capacitances against
+# the direct charge runs (the [[fault]] entries of signoff/*-plain.toml use these two).
+liberty: $(PY)
+	$(PY) -m umber_ring liberty --library $(LIBS) --netlist plain --corner tt
+
+capcheck: $(PY)
+	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist plain --corner tt
 
 test: $(PY)
 	$(PY) -m pytest -q tests

@@ -69,10 +69,11 @@ def test_refine_inserts_the_bent_cell_midpoint():
 
 
 def test_refine_stops_past_the_cap():
-    # a kink at 0.0333 ns that no midpoint reaches: each step halves the cell around it, and the
-    # centre stays far past 5% or 2 ps
+    # a kink one third into 0.01..0.05 ns: it stays one third into every cell that halving makes,
+    # h/6 from the centre, so the centre errs by 50 ns/ns * h / 3; after six halvings
+    # (h = 0.625 ps) that is 10 ps, past the 2 ps bound
     def f(s, l):
-        return 0.5 + 20.0 * abs(s - 0.0333) + l
+        return 0.01 + 50.0 * abs(s - 0.07 / 3) + 0.5 * l
     t = table()
     for step in range(nldm.MAX_INSERT):
         assert t.refine(fill(t, f), "test") is True, step

@@ -27,6 +27,7 @@ CHECK_FF = 0.05
 T_RISE = 50e-12   # s
 GAP = 2e-9        # s between the rising and the falling edge
 TAIL = 1e-9       # s after the falling edge
+TMAX = 0.5e-12    # s, the time step of both decks (see deck())
 
 
 class CapError(UmberError):
@@ -118,7 +119,10 @@ def deck(setup: CapSetup, hdr: Header, mode: str, data_file: str = "cap_currents
         expect = ["written"]
     elif mode != "integ":
         raise CapError(f"unknown mode {mode}")
-    tmax = min(max(span / 50, 0.5e-12), 5e-12)
+    # 0.5 ps: after each breakpoint of the PWL, ngspice's first step is tmax/10 and the sample at
+    # the breakpoint still carries the previous segment's current, so the trapezoids (and INTEG)
+    # read low by about tmax/20 over the span: 0.1% at span/50, 0.03% at 0.5 ps (tests/test_sim.py)
+    tmax = TMAX
     text = ngspice.render("cap.sp", CELL=setup.cell, NETLIST=setup.netlist, CORNER=setup.corner,
                           PROCESS=setup.process, VDD=f"{setup.vdd:g}", TEMP=f"{setup.temp:g}",
                           MODELS=setup.models, NETLIST_FILE=setup.netlist_file, SLEW=f"{setup.slew:.7g}",

@@ -176,6 +176,8 @@ def convert_cdl(lines: list[str]) -> list[str]:
                 if "=" not in p:
                     raise KitError(f"CDL device parameter without a value: '{p}' in: {line}")
                 key, val = p.split("=", 1)
+                if not val:
+                    raise KitError(f"CDL device parameter without a value: '{p}' in: {line}")
                 k = key.lower()
                 if k in DROP:
                     continue

@@ -8,7 +8,9 @@ CI instead. The guard rejects every key that could cover one:
 - a liberty key whose item has a wildcard, or is anything but a cell's or corner's presence
   (CELL/CORNER/present, CORNER/present);
 - a project row (NAME not a signoff configuration) whose key names delay, slew, transition,
-  median, path, timing, capacitance or cap.
+  median, path, timing, capacitance, period, or has a word cap or caps.
+The one exception is the item `run` (no wildcard) of a configuration that gives no corner a lib:
+signoff can then judge nothing, and the row stands for the whole netlist variant not built yet.
 Every row needs a reason; a 'tool:' reason must say what was seen (more than the prefix).
 """
 
@@ -21,12 +23,25 @@ from pathlib import Path
 from . import ROOT
 
 ACCURACY_CHECKS = {"arcs", "reference", "goals", "*"}
-ACCURACY_WORDS = re.compile(r"delay|slew|transition|median|path|timing|capacitance|\bcap\b|cap[_-]|^cap", re.I)
+ACCURACY_WORDS = re.compile(r"delay|slew|transition|median|path|timing|capacitance|period|^caps?$", re.I)
 PRESENT = re.compile(r"^(?:[A-Za-z0-9_]+/)?(?:tt|ff|ss)/present$")
 
 
 def configurations(root: Path = ROOT) -> set[str]:
     return {p.stem for p in (root / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml")}
+
+
+def without_lib(root: Path = ROOT) -> set[str]:
+    """Configurations none of whose [[corner]] entries sets a lib."""
+    import tomllib
+    out = set()
+    for p in (root / "signoff").glob("*.toml"):
+        if p.name.endswith(".limits.toml"):
+            continue
+        data = tomllib.loads(p.read_text())
+        if not any(c.get("lib") for c in data.get("corner", [])):
+            out.add(p.stem)
+    return out
 
 
 def parse(text: str) -> list[tuple[int, str, str]]:
@@ -40,7 +55,7 @@ def parse(text: str) -> list[tuple[int, str, str]]:
     return rows
 
 
-def problems(text: str, configs: set[str]) -> list[str]:
+def problems(text: str, configs: set[str], no_lib: set[str] = frozenset()) -> list[str]:
     out = []
     for n, key, reason in parse(text):
         where = f"line {n}: {key}"
@@ -55,12 +70,14 @@ def problems(text: str, configs: set[str]) -> list[str]:
         name, check = parts[0], parts[1]
         item = parts[2] if len(parts) == 3 else None
         ours = any(re.fullmatch(name.replace("*", ".*"), c) for c in configs) or name in configs
+        if item == "run" and name in no_lib and check in ("logic", "liberty", "arcs", "reference"):
+            continue
         if check in ACCURACY_CHECKS:
             out.append(f"{where}: check '{check}' could cover an accuracy item")
         elif ours and check == "liberty":
             if item is None or "*" in item or not PRESENT.match(item):
                 out.append(f"{where}: a liberty row may only name a cell's or corner's presence")
-        elif not ours and ACCURACY_WORDS.search(key):
+        elif not ours and any(ACCURACY_WORDS.search(w) for w in re.split(r"[:/_.\-]+", key)):
             out.append(f"{where}: a project row's key names an accuracy figure")
     return out
 
@@ -73,7 +90,7 @@ def main(argv=None) -> int:
     text = path.read_text()
     print(f"signoff/pending ({len(parse(text))} rows):")
     print(text.rstrip())
-    bad = problems(text, configurations())
+    bad = problems(text, configurations(), without_lib())
     for b in bad:
         print(f"pending guard: {b}", file=sys.stderr)
     return 1 if bad else 0

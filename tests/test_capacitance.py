@@ -1,0 +1,67 @@
+"""Switching charge: trapezoidal integration, ngspice wrdata files, the 3% / 0.05 fF check,
+and the reference slew."""
+
+import numpy as np
+import pytest
+
+from umber_ring import capacitance as cap
+from umber_ring.capacitance import CapError
+
+# A trapezoid current pulse: 0 at 0 ns, 1 mA from 1 ns to 2 ns, 0 again at 3 ns.
+T = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+I = np.array([0.0, 1.0, 1.0, 0.0, 0.0]) * 1e-3
+
+
+def test_integrate_by_hand():
+    # window 0.5 ns .. 2.5 ns, both ends between samples:
+    #   0.5..1 ns: (0.5 mA + 1 mA) / 2 x 0.5 ns = 0.375 pC
+    #   1..2 ns:   1 mA x 1 ns                  = 1.000 pC
+    #   2..2.5 ns: (1 mA + 0.5 mA) / 2 x 0.5 ns = 0.375 pC
+    assert cap.integrate(T, I, 0.5e-9, 2.5e-9) == pytest.approx(1.75e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0, t1", [(-0.1e-9, 2e-9), (1e-9, 4.1e-9), (2e-9, 1e-9)])
+def test_integrate_window_outside(t0, t1):
+    with pytest.raises(CapError):
+        cap.integrate(T, I, t0, t1)
+
+
+@pytest.mark.parametrize("t, i", [([], []), (T, I[:-1])])
+def test_integrate_empty_or_unequal(t, i):
+    with pytest.raises(CapError):
+        cap.integrate(t, i, 0.5e-9, 2.5e-9)
+
+
+def test_read_wrdata(cases):
+    d = cap.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_a)", "i(vin_b)"])
+    assert d["time"].tolist() == [0.0, 1e-9, 2e-9, 3e-9]
+    assert d["i(vin_a)"].tolist() == [0.0, -1e-3, -1e-3, 0.0]
+    assert d["i(vin_b)"].tolist() == [0.0, 2e-4, 2e-4, 0.0]
+
+
+def test_read_wrdata_garbled(cases):
+    with pytest.raises(CapError, match="wrdata_garbled.txt"):
+        cap.read_wrdata(cases / "wrdata_garbled.txt", ["i(vin_a)"])
+
+
+def test_read_wrdata_vector_not_written(cases):
+    with pytest.raises(CapError, match=r"i\(vin_c\)"):
+        cap.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_c)"])
+
+
+@pytest.mark.parametrize("written, check, ok", [
+    (10.31, 10.0, False), (10.29, 10.0, True),     # 3% of 10 fF = 0.3 fF
+    (9.69, 10.0, False), (9.71, 10.0, True),
+    (1.051, 1.0, False), (1.049, 1.0, True),       # 3% of 1 fF = 0.03 fF < 0.05 fF
+    (0.949, 1.0, False), (0.951, 1.0, True),
+])
+def test_within(written, check, ok):
+    assert cap.within(written, check) is ok
+
+
+@pytest.mark.parametrize("index_1, want", [
+    ([0.01, 0.04, 0.07, 0.2], 0.04),     # below is nearer: 10 ps against 20 ps
+    ([0.01, 0.03, 0.06, 0.2], 0.06),     # above is nearer: 10 ps against 20 ps
+])
+def test_reference_slew(index_1, want):
+    assert cap.reference_slew(index_1) == want

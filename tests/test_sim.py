@@ -1,0 +1,97 @@
+"""ngspice runs (five in all): the time step halved at the hardest point of inv_8 in hd and hdll,
+and the switching charge of an ideal capacitor."""
+
+import re
+
+import pytest
+
+from umber_ring import capacitance as cap
+from umber_ring import cells, header, kit, ngspice, nldm
+
+SLEW, LOAD = 0.0230506, 0.0005    # ns, pF: fast edge, light load
+
+
+def make_sweep(library: str, kind: str, hdr: header.Header, folder) -> nldm.Sweep:
+    """The Sweep of the kind's first arc, as characterise.make_sweeps builds it, the netlist in folder."""
+    cell = kit.cell_name(library, kind)
+    text = kit.cell_netlist(library, cell)
+    netlist = folder / f"{cell}.sp"
+    netlist.write_text(text)
+    out, pin, state = cells.load()[kind].arcs()[0]
+    grid = header.cell_grids(hdr.text, cell)[(out, pin, "cell_rise")]
+    c = kit.corner("tt")
+    return nldm.Sweep(name=f"{library}-plain-tt.{cell}.{pin}.{state.label()}", cell=cell, output=out,
+                      related=pin, sense=state.sense, sides=dict(state.values), ports=kit.subckt_ports(text),
+                      netlist_file=str(netlist), netlist="plain", corner="tt", process=c.process, vdd=c.vdd,
+                      temp=c.temp, models=str(kit.model_lib()), c_max=max(grid.index_2) * hdr.cap_scale(),
+                      t_max_slew=max(grid.index_1))
+
+
+def tran_steps(deck) -> set[float]:
+    return {float(x) for x in re.findall(r"^tran (\S+) ", deck.read_text(), re.M)}
+
+
+@pytest.mark.parametrize("library, which", [("hd", "hd_tt"), ("hdll", "hdll_tt")])
+def test_step_halved(request, monkeypatch, tmp_path, library, which):
+    hdr = request.getfixturevalue(which)
+    sw = make_sweep(library, "inv_8", hdr, tmp_path)
+    first = nldm.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 1)[(SLEW, LOAD)]
+    (step,) = tran_steps(tmp_path / f"{sw.name}.r1.sp")
+    # the step is span / 50, inside TMAX_MIN..TMAX_MAX here: halving the bounds alone would not
+    # move it, so both bounds are set to half the step used
+    monkeypatch.setattr(nldm, "TMAX_MIN", step / 2)
+    monkeypatch.setattr(nldm, "TMAX_MAX", step / 2)
+    second = nldm.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 2)[(SLEW, LOAD)]
+    assert tran_steps(tmp_path / f"{sw.name}.r2.sp") == {float(f"{step / 2:.3e}")}
+    assert set(first) == set(nldm.TABLES)
+    for name in nldm.TABLES:
+        a, b = first[name], second[name]
+        assert 0 < a < 0.1, (name, a)
+        assert abs(a - b) <= max(0.2e-3, 0.005 * abs(a)), f"{name}: {a * 1e3:.4f} ps, halved step {b * 1e3:.4f} ps"
+
+
+IDEAL = """* umber-ring test: an ideal 10 fF capacitor driven by hd's driver waveform at slew {slew} ns
+* VIN_A's current is sampled for Python's integration; VSENSE (0 V, in series) for .measure INTEG.
+VIN_A drv 0 PWL({pwl})
+VSENSE drv pin 0
+C1 pin 0 10f
+
+.control
+set num_threads=1
+tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
+meas tran q_r integ i(vsense) from={t_r:.6e} to={t_r_end:.6e}
+meas tran q_f integ i(vsense) from={t_f:.6e} to={t_f_end:.6e}
+echo "UR q_r = $&q_r"
+echo "UR q_f = $&q_f"
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata ideal.cap.txt i(vin_a)
+echo "UR written = 1"
+.endc
+.end
+"""
+
+
+def test_ideal_capacitor_charge(tmp_path, hd_tt):
+    slew, vdd = 0.0531329, 1.8
+    t_r, t_f, span = cap.windows(hd_tt, slew)
+    wave = hd_tt.input_waveform(slew)
+    ts = hd_tt.time_scale()
+    pts = [(0.0, 0.0)] + [(t_r + t * ts, v * vdd) for t, v in wave] + [(t_f + t * ts, (1 - v) * vdd) for t, v in wave]
+    tmax = cap.TMAX    # the step capacitance.deck takes
+    deck = tmp_path / "ideal.sp"
+    deck.write_text(IDEAL.format(slew=slew, pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pts), tmax=tmax,
+                                 tstop=t_f + span + cap.TAIL, t_r=t_r, t_r_end=t_r + span, t_f=t_f,
+                                 t_f_end=t_f + span))
+    integ = ngspice.run(deck, ["q_r", "q_f", "written"])
+    setup = cap.CapSetup(cell="C1", inputs=["A"], output="Y", ports=[], ties={"A": {}}, chain_pin="A",
+                         chain_ties={}, netlist_file="", netlist="ideal", corner="tt", process="tt",
+                         vdd=vdd, temp=25.0, models="", slew=slew)
+    data = cap.read_wrdata(tmp_path / "ideal.cap.txt", ["i(vin_a)"])
+    sampled = cap.charges_from_samples(setup, hd_tt, data)["A"]
+    # C = Q / V: 10 fF x 1.8 V = 18 fC on each edge
+    got = {"sampled rise": sampled["rise"], "sampled fall": sampled["fall"],
+           "INTEG rise": integ["q_r"] / vdd, "INTEG fall": -integ["q_f"] / vdd}
+    off = {what: f"{c * 1e15:.6f} fF" for what, c in got.items() if abs(c - 10e-15) > 0.001 * 10e-15}
+    assert not off, f"past 0.1% of 10 fF: {off}"
