@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import UmberError
-from . import ngspice
+from . import kit, ngspice
 from .header import Header
 
 CHECK_PCT = 3.0
@@ -60,20 +60,6 @@ def reference_slew(index_1) -> float:
     return float(idx[np.argmin(np.abs(idx - 0.05))])
 
 
-def _connect(ports, pin_nodes: dict[str, str]) -> str:
-    out = []
-    for p in ports:
-        if p in pin_nodes:
-            out.append(pin_nodes[p])
-        elif p in ("VPWR", "VPB"):
-            out.append("vpwr")
-        elif p in ("VGND", "VNB"):
-            out.append("vgnd")
-        else:
-            raise CapError(f"port {p} has no connection")
-    return " ".join(out)
-
-
 def windows(hdr: Header, slew: float) -> tuple[float, float, float]:
     """(rising start, falling start, edge span) in s."""
     span = hdr.input_waveform(slew)[-1][0] * hdr.time_scale()
@@ -100,10 +86,10 @@ def deck(setup: CapSetup, hdr: Header, mode: str, data_file: str = "cap_currents
             node = f"pin_{q}"
         dut = {p: node, setup.output: f"out_{q}"}
         dut.update({s: ("hi" if v else "lo") for s, v in setup.ties[p].items()})
-        copies.append(f"XDUT_{q} {_connect(setup.ports, dut)} {setup.cell}")
+        copies.append(f"XDUT_{q} {kit.connect(setup.ports, dut)} {setup.cell}")
         load = {setup.chain_pin: f"out_{q}", setup.output: f"nc_{q}"}
         load.update({s: ("hi" if v else "lo") for s, v in setup.chain_ties.items()})
-        copies.append(f"XLOAD_{q} {_connect(setup.ports, load)} {setup.cell}")
+        copies.append(f"XLOAD_{q} {kit.connect(setup.ports, load)} {setup.cell}")
         copies.append("")
         if mode == "integ":
             for edge, t in (("r", t_r), ("f", t_f)):

@@ -67,13 +67,24 @@ def prepare(library: str, netlist: str, corner: str, kinds: dict[str, cells.Cell
 
 # ---------------------------------------------------------------- the DC truth table
 
+def logic_misses(rows: list[tuple[dict, int]], volts: list[float], vdd: float) -> list[str]:
+    """Vectors whose output lies more than 10% of the rail away from the function's value."""
+    if len(rows) != len(volts):
+        raise LogicCheckError(f"{len(rows)} vectors but {len(volts)} output voltages")
+    bad = []
+    for (env, want), v in zip(rows, volts):
+        if abs(v - want * vdd) > 0.1 * vdd:
+            bad.append(f"{env} -> {v:.3f} V, function gives {want}")
+    return bad
+
+
 def logic_job(folder: Path, t_cell: str, ck: cells.CellKind, t: Target) -> dict:
     c = kit.corner(t.corner)
     out_pin = next(iter(ck.outputs))
     f = ck.outputs[out_pin]
     nodes = {p: f"n_{p.lower()}" for p in ck.inputs}
     nodes[out_pin] = "out"
-    ports = " ".join(nodes.get(p, "vpwr" if p in ("VPWR", "VPB") else "vgnd") for p in t.ports[t_cell])
+    ports = kit.connect(t.ports[t_cell], nodes)
     sources = "\n".join(f"V{p} n_{p.lower()} 0 0" for p in ck.inputs)
     rows = f.truth_table(ck.inputs)
     vec = []
@@ -86,11 +97,7 @@ def logic_job(folder: Path, t_cell: str, ck: cells.CellKind, t: Target) -> dict:
     deck = Path(folder) / f"{t.tag}.{t_cell}.logic.sp"
     deck.write_text(text)
     vals = ngspice.run(deck, [f"v{k}" for k in range(len(rows))])
-    bad = []
-    for k, (env, want) in enumerate(rows):
-        v = vals[f"v{k}"]
-        if abs(v - want * c.vdd) > 0.1 * c.vdd:
-            bad.append(f"{env} -> {v:.3f} V, function gives {want}")
+    bad = logic_misses(rows, [vals[f"v{k}"] for k in range(len(rows))], c.vdd)
     if bad:
         raise LogicCheckError(f"{deck}: {t_cell} does not do '{f.text}': " + "; ".join(bad))
     return {"vectors": len(rows)}
@@ -369,6 +376,12 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         for s in mine:
             ins = {n: tb.insertions for n, tb in s.tables.items()}
             print(f"  {s.sweep.name}: {s.rounds} deck(s), insertions (index_1, index_2) {ins}")
+            for n, tb in s.tables.items():
+                near = tb.near_misses({k: v[n] for k, v in s.data.items()})
+                if near:
+                    sl, ld, e, v = max(near, key=lambda x: abs(x[2]) / nldm.half_bound(x[3]))
+                    print(f"    {n}: {len(near)} centre(s) between half the bound and the bound; largest "
+                          f"{e * 1000:+.2f} ps on {v * 1000:.2f} ps at {sl:.7g} ns, {ld:.7g} pF")
     rep = build_dir() / "reports" / "capacitance.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text("# Input capacitance against the direct charge run\n\n"

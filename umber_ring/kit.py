@@ -209,6 +209,23 @@ def cell_netlist(library: str, cell: str, text: str | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def connect(ports: list[str], nodes: dict[str, str]) -> str:
+    """The node list of an X line in the subckt's port order: signal pins from nodes, VPWR and VPB
+    to vpwr, VGND and VNB to vgnd. A port that is neither is an error."""
+    out = []
+    for p in ports:
+        if p in nodes:
+            out.append(nodes[p])
+        elif p in SUPPLY_NODES:
+            out.append(SUPPLY_NODES[p])
+        else:
+            raise KitError(f"port {p} is neither a connected signal nor a supply")
+    return " ".join(out)
+
+
 def subckt_ports(netlist: str) -> list[str]:
     for line in netlist.splitlines():
         if line.lower().startswith(".subckt"):

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import UmberError
-from . import ngspice
+from . import kit, ngspice
 from .header import Header
 
 ACCEPT_PCT = 5.0        # signoff arc_error_pct
@@ -175,20 +175,6 @@ class Sweep:
     t_max_slew: float          # library time units, the last slew of the shipped grid
 
 
-def _node(pin: str, sw: Sweep) -> str:
-    if pin == sw.related:
-        return "in"
-    if pin == sw.output:
-        return "out"
-    if pin in sw.sides:
-        return f"s_{pin.lower()}"
-    if pin in ("VPWR", "VPB"):
-        return "vpwr"
-    if pin in ("VGND", "VNB"):
-        return "vgnd"
-    raise UmberError(f"{sw.cell}: port {pin} is neither a signal nor a supply")
-
-
 def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> tuple[str, float]:
     """PWL text of the input edge starting at T0, and the edge's full duration in s."""
     wave = hdr.input_waveform(slew)
@@ -229,7 +215,8 @@ def sweep_deck(sw: Sweep, hdr: Header, points: list[tuple[float, float]]) -> tup
             name = f"p{k}{'r' if rising else 'f'}"
             blocks.append(point_block(sw, hdr, name, s, c, rising))
             expect += [f"{name}_d", f"{name}_t"]
-    ports = " ".join(_node(p, sw) for p in sw.ports)
+    nodes = {sw.related: "in", sw.output: "out", **{p: f"s_{p.lower()}" for p in sw.sides}}
+    ports = kit.connect(sw.ports, nodes)
     sides = "\n".join(f"V{p} s_{p.lower()} 0 {v * sw.vdd:g}" for p, v in sorted(sw.sides.items())) or "* (none)"
     state = ", ".join(f"{p}={v}" for p, v in sorted(sw.sides.items())) or "none"
     text = ngspice.render("arc.sp", CELL=sw.cell, RELATED=sw.related, OUTPUT=sw.output, STATE=state,

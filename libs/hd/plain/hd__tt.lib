@@ -137,9 +137,9 @@ library ("umber_hd_plain_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.01529966;
-      rise_capacitance : 0.01617508;
-      fall_capacitance : 0.01442424;
+      capacitance : 0.01530694;
+      rise_capacitance : 0.01618201;
+      fall_capacitance : 0.01443187;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -242,27 +242,27 @@ library ("umber_hd_plain_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.003519634;
-      rise_capacitance : 0.003479559;
-      fall_capacitance : 0.003559709;
+      capacitance : 0.003521428;
+      rise_capacitance : 0.003481435;
+      fall_capacitance : 0.00356142;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.003561848;
-      rise_capacitance : 0.003625111;
-      fall_capacitance : 0.003498585;
+      capacitance : 0.003563636;
+      rise_capacitance : 0.003627045;
+      fall_capacitance : 0.003500228;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.003648533;
-      rise_capacitance : 0.003827782;
-      fall_capacitance : 0.003469285;
+      capacitance : 0.003650434;
+      rise_capacitance : 0.003829752;
+      fall_capacitance : 0.003471117;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";

@@ -106,9 +106,9 @@ library ("umber_hdll_plain_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.01624504;
-      rise_capacitance : 0.01720127;
-      fall_capacitance : 0.0152888;
+      capacitance : 0.01625256;
+      rise_capacitance : 0.01720967;
+      fall_capacitance : 0.01529546;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -208,27 +208,27 @@ library ("umber_hdll_plain_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00377473;
-      rise_capacitance : 0.003766512;
-      fall_capacitance : 0.003782947;
+      capacitance : 0.003776394;
+      rise_capacitance : 0.003768251;
+      fall_capacitance : 0.003784537;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.003854965;
-      rise_capacitance : 0.003964983;
-      fall_capacitance : 0.003744947;
+      capacitance : 0.003856625;
+      rise_capacitance : 0.003966762;
+      fall_capacitance : 0.003746487;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.003949529;
-      rise_capacitance : 0.004170503;
-      fall_capacitance : 0.003728554;
+      capacitance : 0.003951275;
+      rise_capacitance : 0.0041723;
+      fall_capacitance : 0.003730249;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";

@@ -1,0 +1,92 @@
+"""The project's own checks: the DC truth table's 10% band, the capacitance gate against the
+direct charge run, and the per-cell worst pick of the build report."""
+
+import json
+
+import pytest
+
+from umber_ring import UmberError, characterise as ch, header, liberty, report
+
+
+def test_logic_band_just_past_ten_percent():
+    rows = [({"A": 0}, 1), ({"A": 1}, 0)]
+    assert ch.logic_misses(rows, [1.8 - 0.179, 0.179], 1.8) == []
+    bad = ch.logic_misses(rows, [1.8 - 0.181, 0.181], 1.8)
+    assert len(bad) == 2
+
+
+def test_logic_band_missing_voltage_fails():
+    with pytest.raises(ch.LogicCheckError):
+        ch.logic_misses([({"A": 0}, 1)], [], 1.8)
+
+
+def _lib(tmp_path, rise_ff, fall_ff):
+    hdr = header.read_header("hd", "tt")
+    tab = liberty.TableData([0.01, 0.1], [0.001, 0.01], [[0.01, 0.02], [0.03, 0.04]])
+    g = liberty.TimingGroup("A", "negative_unate", None, None,
+                            {n: tab for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
+    cell = liberty.Cell("sky130_fd_sc_hd__inv_8", 11.26,
+                        [liberty.InputPin("A", rise_ff / 1000, fall_ff / 1000, 1.5)],
+                        [liberty.OutputPin("Y", "(!A)", 0.01, 1.5, [g])])
+    p = tmp_path / "x.lib"
+    liberty.write(p, liberty.render(hdr, "t", "test", [cell]))
+    return ch.Target("hd", "plain", "tt", hdr, {}), p
+
+
+def test_capacitance_gate_just_past_three_percent(tmp_path):
+    # direct run 16 fF on both edges: 3% is 0.48 fF (more than 0.05 fF)
+    direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 16e-15, "fall": 16e-15}}}
+    t, p = _lib(tmp_path, 16.47, 15.53)
+    assert ch.capacitance_gate(t, p, direct)[1] == []
+    t, p = _lib(tmp_path, 16.49, 15.51)
+    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+
+
+def test_capacitance_gate_just_past_005_ff(tmp_path):
+    # direct run 1 fF: 3% is 0.03 fF, so 0.05 fF governs
+    direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 1e-15, "fall": 1e-15}}}
+    t, p = _lib(tmp_path, 1.049, 0.951)
+    assert ch.capacitance_gate(t, p, direct)[1] == []
+    t, p = _lib(tmp_path, 1.051, 1.0)
+    assert len(ch.capacitance_gate(t, p, direct)[1]) == 1
+
+
+def test_capacitance_gate_catches_swapped_edges(tmp_path):
+    direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 16.2e-15, "fall": 14.4e-15}}}
+    t, p = _lib(tmp_path, 14.4, 16.2)
+    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+
+
+def test_capacitance_gate_missing_pin_is_a_miss(tmp_path):
+    direct = {"sky130_fd_sc_hd__inv_8": {"B": {"rise": 1e-15, "fall": 1e-15}}}
+    t, p = _lib(tmp_path, 1.0, 1.0)
+    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+
+
+def test_written_caps_garbled_fails(tmp_path):
+    p = tmp_path / "bad.lib"
+    p.write_text('library (x) { cell (c) { pin (A) { direction : input; rise_capacitance : 1; } } }\n')
+    with pytest.raises(UmberError):
+        ch.read_written_caps(p)
+
+
+def _item(cell, name, table, sim):
+    return {"name": f"{cell}/tt/{name}", "status": "pass", "table_ps": table, "ngspice_ps": [sim]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_picks_largest_share_in_both_orders(order):
+    # 3 ps on 300 ps is 20% of its bound (15 ps); 1.5 ps on 10 ps is 75% of its bound (2 ps)
+    items = [_item("c", "delay/A-Y/rise", 303.0, 300.0), _item("c", "slew/A-Y/rise", 11.5, 10.0)][::order]
+    rows = report.arcs_rows({"checks": {"arcs": {"items": items}}}, "r")
+    assert rows == [("c", "c/tt/slew/A-Y/rise", pytest.approx(1.5), pytest.approx(15.0), "pass")]
+
+
+def test_report_missing_arcs_or_figures_fails(tmp_path):
+    with pytest.raises(UmberError):
+        report.arcs_rows({"checks": {}}, "r")
+    with pytest.raises(UmberError):
+        report.arcs_rows({"checks": {"arcs": {"items": [{"name": "c/tt/x", "table_ps": 1.0}]}}}, "r")
+    bad = tmp_path / "report.json"
+    bad.write_text(json.dumps({"checks": {"arcs": {"items": [_item("c", "d", 1.0, 1.0)]}}}))
+    assert report.main(["--commit", "x", str(bad)]) == 1   # no kit median figure

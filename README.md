@@ -43,7 +43,8 @@ A failed ngspice run, measure or parse stops the job and names its deck (under `
   `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
   means that all that failed stands in `signoff/pending`.
 - Python 3.11 or newer with numpy, scipy and liberty-parser; pytest for the tests; matplotlib for
-  plots. All are installed by `make setup` from PyPI.
+  plots. `make setup` installs them from PyPI into .venv; every package named here is served there
+  (liberty-parser 0.0.29 was the one installed when this was written).
 
 ## Layout
 
