@@ -14,7 +14,8 @@ plan's budget also added to 154 core-minutes, not about 120.
 
 Now: CI runs ``make lib``, which characterises every cell built so far, and each plain
 configuration points its ``lib`` at that fresh build; ``[[rebuilt]]`` compares it with libs/.
-The whole build took 196 s on 8 workers (13 core-minutes) on this machine. Status: fixed. When
+``make lib J=6`` at commit f381b6e took 186 s on six cores of this machine (reports/build-r1-tt-plain.md).
+Status: fixed. When
 the build outgrows 60 minutes on 2 cores, the case's rule stands: build all cells, simulate grid
 points and centres first, and leave the 31-stage rings to ``make lib``.
 
@@ -23,7 +24,7 @@ points and centres first, and leave the 31-stage rings to ``make lib``.
 
 Held for the plan. A pull resistor large enough to keep Z within 1% of its rail at ss has a time
 constant with the load far longer than the driver's turn-off, so the table would carry
-0.105·R·C rather than the cell. Run (tests/cases/einvp2_disable_ss.sp, ngspice-45, the kit's hd
+0.105·R·C rather than the cell. Run (the deck tests/cases/einvp2_disable_ss.sp as committed in 98c585a, ngspice-45, the kit's hd
 einvp_2 at ss, 1.44 V, −40 °C, 50 fF on Z, TE falling over 83 ps): with 10 kΩ, 100 kΩ and
 500 kΩ to ground, Z sits at 0.270 V, 1.312 V and 1.417 V before the edge (500 kΩ is still 1.6%
 off the rail). Z has moved 10% of the swing 0.52, 0.78 and 3.27 ns after TE's 50% point; the

@@ -94,3 +94,39 @@ def test_half_bound_just_past(value_ps, error_ps, inserts):
     data[(nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))] = value_ps / 1000
     assert (abs(error_ps / 1000) > nldm.half_bound(value_ps / 1000)) is inserts
     assert t.refine(data, "test") is inserts
+
+
+def _two_cells(err0_ps, err1_ps, spent):
+    """Two cells along index_1 at 10 ps, flat but for each centre, off by err0_ps and err1_ps;
+    `spent` insertions already made on index_1."""
+    t = nldm.Table("cell_fall", [0.01, 0.05, 0.2], [0.001, 0.01])
+    t.insertions = [spent, 0]
+    data = {p: 0.010 for p in t.lattice()}
+    data[(nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))] = 0.010 + err0_ps / 1000
+    data[(nldm.mid(0.05, 0.2), nldm.mid(0.001, 0.01))] = 0.010 + err1_ps / 1000
+    return t, data
+
+
+@pytest.mark.parametrize("errs, served", [((1.5, 3.0), 1), ((3.0, 1.5), 0)])
+def test_refine_serves_only_cells_past_the_bound_when_the_cap_is_near(errs, served):
+    # half-bound requests would take index_1 to 7 insertions; the cell past 2 ps alone fits
+    t, data = _two_cells(*errs, spent=5)
+    assert t.refine(data, "test") is True
+    other = 1 - served
+    assert nldm.mid(*[0.01, 0.05, 0.2][served:served + 2]) in t.index_1
+    assert nldm.mid(*[0.01, 0.05, 0.2][other:other + 2]) not in t.index_1
+    assert t.insertions == [6, 1]
+
+
+def test_refine_leaves_near_misses_when_the_cap_is_spent():
+    t, data = _two_cells(1.5, 0.0, spent=6)
+    assert t.refine(data, "test") is False
+    (near,) = t.near_misses(data)
+    assert near[:2] == (nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))
+    assert near[2] == pytest.approx(0.0015)
+
+
+def test_refine_fails_past_the_bound_when_the_cap_is_spent():
+    t, data = _two_cells(0.0, 2.1, spent=6)
+    with pytest.raises(RefineError, match="index_1 0.05..0.2"):
+        t.refine(data, "test")
