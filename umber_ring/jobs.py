@@ -10,7 +10,7 @@ from __future__ import annotations
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, FIRST_EXCEPTION, wait
+from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
 from multiprocessing import get_context, current_process
 from pathlib import Path
 from typing import Callable
@@ -51,7 +51,7 @@ def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Pa
         futs = {pool.submit(_call, name, fn, args): i for i, (name, fn, args) in enumerate(jobs)}
         pending = set(futs)
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
             for f in finished:
                 i = futs[f]
                 exc = f.exception()
