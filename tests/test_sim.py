@@ -95,3 +95,13 @@ def test_ideal_capacitor_charge(tmp_path, hd_tt):
            "INTEG rise": integ["q_r"] / vdd, "INTEG fall": -integ["q_f"] / vdd}
     off = {what: f"{c * 1e15:.6f} fF" for what, c in got.items() if abs(c - 10e-15) > 0.001 * 10e-15}
     assert not off, f"past 0.1% of 10 fF: {off}"
+
+
+def test_slow_edge_light_load_ends_after_the_edge(tmp_path, hd_tt):
+    # at 1.5 ns and 0.5 fF inv_8's output is past its thresholds before the input reaches 50%: the
+    # transient must run on to the end of the input edge (the stop condition's `time >` term), or
+    # the delay's trigger would lie outside the simulated interval and the job would fail
+    sw = make_sweep("hd", "inv_8", hd_tt, tmp_path)
+    got = nldm.simulate(tmp_path, sw, hd_tt, [(1.5, LOAD)], 1)[(1.5, LOAD)]
+    assert got["cell_fall"] < 0 < got["fall_transition"]
+    assert got["rise_transition"] > 0

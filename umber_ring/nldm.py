@@ -191,7 +191,8 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
     pwl, full = edge_pwl(hdr, slew, rising, sw.vdd)
     tmax = min(max(full / 50, TMAX_MIN), TMAX_MAX)
     c = load * hdr.cap_scale()
-    settle = 0.5e-9 + 3.0 * sw.t_max_slew * hdr.time_scale() * (c / sw.c_max) * 1.5
+    # a generous bound: the transient stops as soon as the output is past its far threshold
+    settle = 1e-9 + 10.0 * sw.t_max_slew * hdr.time_scale() * (c / sw.c_max)
     tstop = T0 + full + settle
     out_rising = rising == (sw.sense == "positive_unate")
     f = hdr.floats
@@ -203,7 +204,9 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
     subs = dict(NAME=name, SLEW=f"{slew:.7g}", LOAD=f"{c:.6e}", EDGE="rising" if rising else "falling",
                 PWL=pwl, TMAX=f"{tmax:.3e}", TSTOP=f"{tstop:.4e}", VIN_TH=f"{in_th:.6g}",
                 IN_DIR="rise" if rising else "fall", VOUT_TH=f"{out_th:.6g}", OUT_DIR=edge,
-                VT_FROM=f"{(lo if out_rising else hi):.6g}", VT_TO=f"{(hi if out_rising else lo):.6g}")
+                VT_FROM=f"{(lo if out_rising else hi):.6g}", VT_TO=f"{(hi if out_rising else lo):.6g}",
+                STOP_CMP=">" if out_rising else "<", EDGE_END=f"{T0 + full:.6e}",
+                STOP_V=f"{(hi + 0.1 * sw.vdd if out_rising else lo - 0.1 * sw.vdd):.6g}")
     return ngspice.render("point.sp", **subs)
 
 
