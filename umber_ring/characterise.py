@@ -146,7 +146,7 @@ def _sweep_job(folder, sw, hdr, points, round_no):
     return nldm.simulate(folder, sw, hdr, points, round_no)
 
 
-def refine_all(states: list[tuple[Target, SweepState]], workers: int) -> None:
+def refine_all(states: list[tuple[Target, SweepState]], workers: int, seconds: dict | None = None) -> None:
     """Simulate the lattices; refine; repeat while any table inserted a row or column."""
     while True:
         todo = [(t, s, s.needed()) for t, s in states]
@@ -155,7 +155,7 @@ def refine_all(states: list[tuple[Target, SweepState]], workers: int) -> None:
             return
         batch = [(f"{s.sweep.name} round {s.rounds + 1} ({len(p)} points)", _sweep_job,
                   (s.sweep, t.hdr, p, s.rounds + 1)) for t, s, p in todo]
-        res = jobs.run_jobs(batch, workers, build_dir() / "run")
+        res = jobs.run_jobs(batch, workers, build_dir() / "run", seconds=seconds)
         for (t, s, p), r in zip(todo, res):
             s.data.update(r)
             s.rounds += 1
@@ -344,7 +344,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # 1. the catalogue against the transistors
     ljobs = [(f"{t.tag} {kit.cell_name(t.library, k)} logic", logic_job, (kit.cell_name(t.library, k), ck, t))
              for t in targets for k, ck in t.kinds.items()]
-    jobs.run_jobs(ljobs, workers, build_dir() / "run")
+    seconds: dict[str, float] = {}
+    jobs.run_jobs(ljobs, workers, build_dir() / "run", seconds=seconds)
     # 2. capacitance (characteriser and direct run) and the sweeps
     cjobs, ckeys = [], []
     for t in targets:
@@ -353,14 +354,14 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
             cjobs.append((f"{t.tag} {s.cell} capacitance", _cap_job, (s, t.hdr, f"{t.tag}.{s.cell}")))
             cjobs.append((f"{t.tag} {s.cell} direct charge run", _capcheck_job, (s, t.hdr, f"{t.tag}.{s.cell}")))
             ckeys.append((t.tag, s.cell))
-    cres = jobs.run_jobs(cjobs, workers, build_dir() / "run")
+    cres = jobs.run_jobs(cjobs, workers, build_dir() / "run", seconds=seconds)
     caps = {tag: {} for tag in {t.tag for t in targets}}
     direct = {tag: {} for tag in caps}
     for n, (tag, cell) in enumerate(ckeys):
         caps[tag][cell] = cres[2 * n]
         direct[tag][cell] = cres[2 * n + 1]
     states = [(t, s) for t in targets for s in make_sweeps(t)]
-    refine_all(states, workers)
+    refine_all(states, workers, seconds)
     # 3. results, Liberty, the capacitance gate
     misses, swaps, report = [], [], []
     for t in targets:
@@ -392,5 +393,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         print(f"  MISS {m}")
     for s in swaps:
         print(f"  listed: {s}")
+    for t in targets:
+        cpu = sum(v for k, v in seconds.items() if k.startswith(t.tag + " ") or k.startswith(t.tag + "."))
+        print(f"build time of {t.tag}: {cpu:.0f} s of one worker (the sum of its jobs)")
     print(f"characterise: {time.time() - start:.0f} s on {workers} worker(s)")
     return 1 if misses else 0

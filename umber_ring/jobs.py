@@ -37,8 +37,9 @@ def _call(name: str, fn: Callable, args: tuple):
 
 
 def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Path,
-             log=sys.stdout) -> list:
-    """jobs: (name, fn, args); fn(folder, *args) runs in a worker. Returns results in job order."""
+             log=sys.stdout, seconds: dict[str, float] | None = None) -> list:
+    """jobs: (name, fn, args); fn(folder, *args) runs in a worker. Returns results in job order.
+    If seconds is given, each job's run time (s) is added to it under the job's name."""
     run_root.mkdir(parents=True, exist_ok=True)
     results: list = [None] * len(jobs)
     if not jobs:
@@ -60,6 +61,8 @@ def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Pa
                         p.cancel()
                     raise UmberError(f"job {jobs[i][0]} failed: {exc}") from exc
                 results[i], secs = f.result()
+                if seconds is not None:
+                    seconds[jobs[i][0]] = seconds.get(jobs[i][0], 0.0) + secs
                 done += 1
                 print(f"[{done}/{len(jobs)}] {jobs[i][0]} {secs:.1f} s (elapsed {time.time() - t0:.0f} s)",
                       file=log, flush=True)

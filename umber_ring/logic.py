@@ -154,7 +154,7 @@ class SideState:
         return "&&".join(f"{n}==1'b{v}" for n, v in self.values)
 
     def label(self) -> str:
-        return "_".join(f"{n}{v}" for n, v in self.values) or "none"
+        return "_".join(f"{n}-{v}" for n, v in self.values) or "none"
 
 
 class Function:

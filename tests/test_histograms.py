@@ -1,0 +1,45 @@
+"""Histograms of signoff's reference csv: bins, per-cell grouping, and inputs that must fail."""
+
+import pytest
+
+from umber_ring import UmberError
+from umber_ring import histograms as h
+
+
+def test_read_reference_groups_by_cell_kind(request):
+    data = h.read_reference(request.path.parent / "cases" / "reference_small.csv")
+    assert data["inv_8"] == pytest.approx([-10.0, 0.0, 60.0])
+    assert data["nand3_2"] == pytest.approx([50.0])        # relative to |kit|
+
+
+@pytest.mark.parametrize("errors, expect", [
+    ([-50.0001, -50.0, 49.9999, 50.0], [1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1]),
+    ([50.0, 49.9999, -50.0, -50.0001], [1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1]),
+    ([-0.0001, 0.0, 9.9999, 10.0], [0, 0, 0, 0, 0, 1, 2, 1, 0, 0, 0, 0]),
+])
+def test_counts_at_the_bin_edges(errors, expect):
+    assert h.counts(errors) == expect
+    assert len(h.bin_labels()) == len(expect)
+
+
+def test_markdown_sides_and_a_cell_not_built():
+    md = "\n".join(h.markdown({"hd": {"inv_8": [1.0, 2.0, 3.0]}, "hdll": {}}))
+    assert "| entries | 3 | 0 |" in md and "| median error | +2.0% | not built |" in md
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cell,arc,table,own_ps,kit_ps\nx,A-Y,cell_rise,1,2\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\nx,A-Y,c,cell_rise,0 0,abc,2\n",
+    "cell,arc,timing_type,table,index,own_ps,kit_ps\nx,A-Y,c,cell_rise,0 0,1,0\n",
+])
+def test_garbled_reference_fails(tmp_path, text):
+    p = tmp_path / "reference.tt.csv"
+    p.write_text(text)
+    with pytest.raises(UmberError):
+        h.read_reference(p)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(UmberError):
+        h.read_reference(tmp_path / "none.csv")

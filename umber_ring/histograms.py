@@ -1,0 +1,126 @@
+"""Histograms of the error of every table entry against the kit's table, per cell, hd and hdll
+side by side. The figures are signoff's (models/reference.CORNER.csv of each configuration's
+run); the project computes no comparison of its own with the kit's tables.
+
+    python -m umber_ring.histograms --commit REV --corner tt hd=build/signoff/hd-plain hdll=build/signoff/hdll-plain
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, UmberError
+
+EDGES = [-50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50]   # % of the kit's value
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+
+def read_reference(path: Path) -> dict[str, list[float]]:
+    """{cell kind: [error % of every entry]} from signoff's reference csv."""
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+    except OSError as e:
+        raise UmberError(f"{path}: {e}") from None
+    if not rows:
+        raise UmberError(f"{path}: no rows")
+    missing = [c for c in COLUMNS if c not in rows[0]]
+    if missing:
+        raise UmberError(f"{path}: columns {missing} missing")
+    out: dict[str, list[float]] = {}
+    for n, r in enumerate(rows, 2):
+        try:
+            own, kit = float(r["own_ps"]), float(r["kit_ps"])
+        except (TypeError, ValueError):
+            raise UmberError(f"{path}: line {n} does not parse: {r}") from None
+        if kit == 0:
+            raise UmberError(f"{path}: line {n}: the kit's value is zero, so no relative error")
+        kind = r["cell"].split("__", 1)[-1]
+        out.setdefault(kind, []).append(100.0 * (own - kit) / abs(kit))
+    return out
+
+
+def counts(errors: list[float], edges=EDGES) -> list[int]:
+    """Counts below edges[0], in each [edges[i], edges[i+1]), and at or above edges[-1]."""
+    e = np.asarray(errors, float)
+    inner = [int(np.sum((e >= lo) & (e < hi))) for lo, hi in zip(edges, edges[1:])]
+    return [int(np.sum(e < edges[0]))] + inner + [int(np.sum(e >= edges[-1]))]
+
+
+def bin_labels(edges=EDGES) -> list[str]:
+    return ([f"below {edges[0]}%"] + [f"{lo}% to {hi}%" for lo, hi in zip(edges, edges[1:])]
+            + [f"{edges[-1]}% and above"])
+
+
+def markdown(data: dict[str, dict[str, list[float]]]) -> list[str]:
+    libs = list(data)
+    kinds = sorted({k for d in data.values() for k in d})
+    out = []
+    for kind in kinds:
+        out += [f"### {kind}", "", "| error against the kit | " + " | ".join(libs) + " |",
+                "|---|" + "---|" * len(libs)]
+        cols = [counts(data[l].get(kind, [])) for l in libs]
+        for i, lab in enumerate(bin_labels()):
+            out.append(f"| {lab} | " + " | ".join(str(c[i]) for c in cols) + " |")
+        meds = [f"{np.median(data[l][kind]):+.1f}%" if data[l].get(kind) else "not built" for l in libs]
+        n = [str(len(data[l].get(kind, []))) for l in libs]
+        out += [f"| entries | " + " | ".join(n) + " |", f"| median error | " + " | ".join(meds) + " |", ""]
+    return out
+
+
+def plot(data: dict[str, dict[str, list[float]]], folder: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for kind in sorted({k for d in data.values() for k in d}):
+        fig, axes = plt.subplots(1, len(data), figsize=(5 * len(data), 3.2), sharey=True)
+        for ax, (lib, d) in zip(np.atleast_1d(axes), data.items()):
+            e = np.clip(d.get(kind, []), EDGES[0] - 5, EDGES[-1] + 5)
+            ax.hist(e, bins=[EDGES[0] - 10] + EDGES + [EDGES[-1] + 10], edgecolor="black")
+            ax.set_title(f"{lib} {kind}")
+            ax.set_xlabel("table entry error against the kit (%)")
+        np.atleast_1d(axes)[0].set_ylabel("entries")
+        fig.tight_layout()
+        p = folder / f"hist_{kind}.png"
+        fig.savefig(p, dpi=90)
+        plt.close(fig)
+        paths.append(p)
+    return paths
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="umber_ring.histograms")
+    ap.add_argument("--commit", required=True)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--command", default="make lib && signoff run signoff/hd-plain.toml and signoff/hdll-plain.toml")
+    ap.add_argument("runs", nargs="+", help="LIBRARY=build/signoff/NAME")
+    a = ap.parse_args(argv)
+    try:
+        data = {}
+        for r in a.runs:
+            lib, _, folder = r.partition("=")
+            if not folder:
+                raise UmberError(f"'{r}' is not LIBRARY=FOLDER")
+            data[lib] = read_reference(Path(folder) / "models" / f"reference.{a.corner}.csv")
+        pngs = plot(data, ROOT / "build" / "reports")
+    except UmberError as e:
+        print(f"histograms: {e}", file=sys.stderr)
+        return 1
+    out = ["# Table entries against the kit's tables, per cell", "",
+           f"Made by `{a.command}` at commit {a.commit}; read from signoff's models/reference.{a.corner}.csv "
+           f"of each run by `python -m umber_ring.histograms`. Error = (own - kit) / |kit| of every "
+           "cell_rise, cell_fall, rise_transition and fall_transition entry signoff compared. "
+           "Pictures: " + ", ".join(str(p.relative_to(ROOT)) for p in pngs) + " (not committed).", ""]
+    print("\n".join(out + markdown(data)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
