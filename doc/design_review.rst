@@ -14,8 +14,9 @@ plan's budget also added to 154 core-minutes, not about 120.
 
 Now: CI runs ``make lib``, which characterises every cell built so far, and each plain
 configuration points its ``lib`` at that fresh build; ``[[rebuilt]]`` compares it with libs/.
-``make lib J=6`` at commit f381b6e took 186 s on six cores of this machine (reports/build-r1-tt-plain.md).
-Status: fixed. When
+At commit 2855e9d (five cells, both libraries) ``make lib`` took 314 s on this machine's
+8 cores, and the jobs of hd and hdll add up to 1335 s and 903 s of one worker
+(reports/build-r1-tt-plain.md, which also gives the time on 2 cores). Status: fixed. When
 the build outgrows 60 minutes on 2 cores, the case's rule stands: build all cells, simulate grid
 points and centres first, and leave the 31-stage rings to ``make lib``.
 

@@ -62,3 +62,19 @@ def test_input_waveform_20_80_time(request, which, derate):
     t, v = np.array(h.input_waveform(slew)).T
     t20, t80 = np.interp(0.2, v, t), np.interp(0.8, v, t)
     assert (t80 - t20) == pytest.approx(slew * derate, rel=1e-9)
+
+
+# hd's normalized_driver_waveform is interpolated between its index_1 rows. Its rows are a ramp
+# whose full swing takes slew / 0.6, so the interpolated edge must too: hand value slew / 0.6.
+@pytest.mark.parametrize("slew", [0.04, 1.0])      # between 0.0230506 and 0.0531329; the last interval
+def test_driver_waveform_between_rows(hd_tt, slew):
+    t, v = np.array(hd_tt.input_waveform(slew)).T
+    assert list(v) == [0.0, 0.5, 1.0]
+    assert t[-1] == pytest.approx(slew / 0.6, rel=2e-6)
+    assert t[1] == pytest.approx(slew / 1.2, rel=2e-6)
+
+
+@pytest.mark.parametrize("slew", [0.0099, 1.51])
+def test_driver_waveform_outside_its_rows_fails(hd_tt, slew):
+    with pytest.raises(HeaderError, match="normalized_driver_waveform"):
+        hd_tt.input_waveform(slew)

@@ -69,7 +69,7 @@ def markdown(data: dict[str, dict[str, list[float]]]) -> list[str]:
             out.append(f"| {lab} | " + " | ".join(str(c[i]) for c in cols) + " |")
         meds = [f"{np.median(data[l][kind]):+.1f}%" if data[l].get(kind) else "not built" for l in libs]
         n = [str(len(data[l].get(kind, []))) for l in libs]
-        out += [f"| entries | " + " | ".join(n) + " |", f"| median error | " + " | ".join(meds) + " |", ""]
+        out += [f"| entries | " + " | ".join(n) + " |", f"| median signed error | " + " | ".join(meds) + " |", ""]
     return out
 
 

@@ -15,7 +15,9 @@ corners and netlists not built yet stand in `signoff/pending`, each with its rea
     make test    # set-up and the tests (pytest)
 
 `make lib` runs `python -m umber_ring characterise --library hd hdll --netlist plain --corner tt`:
-inv_8 and nand3_2 of both libraries at tt_025C_1v80 on the kit's plain netlists. It writes
+inv_8, nand3_2, o22ai_1, mux2i_1 and xor2_1 of both libraries at tt_025C_1v80 on the kit's
+plain netlists, every sensitising side state of every arc as its own timing group with `when`
+and `sdf_cond`. It writes
 `build/lib/<library>/plain/<library>__tt.lib`. `make libs` copies them into `libs/`, the committed
 copies. `-j` defaults to the number of cores (`make lib J=2`).
 
@@ -49,11 +51,13 @@ A failed ngspice run, measure or parse stops the job and names its deck (under `
 ## Layout
 
     cells.toml           the cell catalogue: pins, functions, chain ties
-    umber_ring/          kit, header, logic, cells, ngspice, jobs, nldm, capacitance, liberty, pending
+    umber_ring/          kit, header, logic, cells, ngspice, jobs, nldm, capacitance, liberty,
+                         pending (the guard of signoff/pending), report and histograms (read signoff's figures)
     umber_ring/decks/    SPICE deck templates
     signoff/             one configuration per library and netlist, the locked limits, pending
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
+    sta/case.tcl         OpenSTA: the arrival under set_case_analysis (which `when` group is taken)
     docs/review.md       the project's review table (findings R1 to R11)
     doc/design_review.rst  cases from the second review of the plan
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
