@@ -16,7 +16,8 @@ Now: CI runs ``make lib``, which characterises every cell built so far, and each
 configuration points its ``lib`` at that fresh build; ``[[rebuilt]]`` compares it with libs/.
 At commit 2855e9d (five cells, both libraries) ``make lib`` took 314 s on this machine's
 8 cores, and the jobs of hd and hdll add up to 1335 s and 903 s of one worker
-(reports/build-r1-tt-plain.md, which also gives the time on 2 cores). Status: fixed. When
+(reports/build-r1-tt-plain.md). CI on a clean clone of that commit, pinned to two cores, took
+1256 s. Status: fixed. When
 the build outgrows 60 minutes on 2 cores, the case's rule stands: build all cells, simulate grid
 points and centres first, and leave the 31-stage rings to ``make lib``.
 

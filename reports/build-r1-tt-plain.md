@@ -42,3 +42,7 @@ The same run, `make lib` on this 8-core machine (8 workers): 314 s. Each library
 sweeps are twelve jobs). On 2 workers, each library built alone in a clone of commit 2855e9d
 pinned to two cores (`taskset -c 2,3 python -m umber_ring characterise --library hd -j 2`, and
 hdll on two other cores at the same time): hd 697 s, hdll 515 s.
+
+`bash .ci/run` on a clean clone of commit 2855e9d, with an empty HOME and pinned to two cores
+(`taskset -c 0,1`): 1256 s in all, of which `make lib` took 1151 s on 2 workers; it ended green
+(127 tests passed; SIGNOFF OPEN on all four configurations; the pending guard passed).
