@@ -35,7 +35,7 @@ class CapError(UmberError):
 
 
 @dataclass
-class CapSetup:
+class CapSetup(ngspice.DeckContext):
     cell: str
     inputs: list[str]
     output: str
@@ -43,13 +43,6 @@ class CapSetup:
     ties: dict[str, dict[str, int]]   # pin -> side inputs while it is measured
     chain_pin: str
     chain_ties: dict[str, int]
-    netlist_file: str
-    netlist: str
-    corner: str
-    process: str
-    vdd: float
-    temp: float
-    models: str
     slew: float                       # library units
 
 

@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import UmberError
@@ -20,6 +21,18 @@ DECKS = Path(__file__).resolve().parent / "decks"
 
 class SimError(UmberError):
     pass
+
+
+@dataclass
+class DeckContext:
+    """What every deck of a cell shares: its netlist, the corner and the model library."""
+    netlist_file: str
+    netlist: str      # plain or extracted
+    corner: str
+    process: str      # section of the model library
+    vdd: float        # V
+    temp: float       # degrees C
+    models: str       # the model library's path
 
 
 _PLACEHOLDER = re.compile(r"@([A-Z_0-9]+)@")

@@ -155,7 +155,7 @@ class Table:
 
 
 @dataclass
-class Sweep:
+class Sweep(ngspice.DeckContext):
     """One (cell, related_pin, side state, netlist, corner) with both edges."""
     name: str
     cell: str
@@ -164,13 +164,6 @@ class Sweep:
     sense: str                 # positive_unate or negative_unate
     sides: dict[str, int]
     ports: list[str]           # the subckt's port order
-    netlist_file: str
-    netlist: str
-    corner: str
-    process: str
-    vdd: float
-    temp: float
-    models: str
     c_max: float               # F, the last load of the shipped grid (sets the stop time)
     t_max_slew: float          # library time units, the last slew of the shipped grid
 
