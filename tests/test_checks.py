@@ -90,3 +90,34 @@ def test_report_missing_arcs_or_figures_fails(tmp_path):
     bad = tmp_path / "report.json"
     bad.write_text(json.dumps({"checks": {"arcs": {"items": [_item("c", "d", 1.0, 1.0)]}}}))
     assert report.main(["--commit", "x", str(bad)]) == 1   # no kit median figure
+
+
+def _results(last_slews, last_loads):
+    """A results file of inv_8 with two tables whose last index_1 and index_2 differ."""
+    def table(i1, i2):
+        return {"index_1": [0.01, i1], "index_2": [0.001, i2], "values": [[0.01, 0.02], [0.03, 0.04]],
+                "insertions": [0, 0]}
+    tabs = {"cell_rise": table(last_slews[0], last_loads[0]), "rise_transition": table(last_slews[1], last_loads[1]),
+            "cell_fall": table(last_slews[0], last_loads[0]), "fall_transition": table(last_slews[1], last_loads[1])}
+    return {"sweeps": [{"cell": "sky130_fd_sc_hd__inv_8", "output": "Y", "related_pin": "A",
+                        "sense": "negative_unate", "side": {}, "rounds": 1, "tables": tabs}],
+            "capacitance_f": {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 16e-15, "fall": 14e-15}}}}
+
+
+@pytest.mark.parametrize("slews, loads", [((1.5, 1.2), (0.9, 1.0)), ((1.2, 1.5), (1.0, 0.9))])
+def test_limits_from_results_in_both_orders(slews, loads):
+    from umber_ring import cells
+    t = ch.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"inv_8": cells.load()["inv_8"]})
+    (cell,) = ch.cells_from_results(t, _results(slews, loads))
+    assert cell.inputs[0].max_transition == 1.5           # the greatest last index_1
+    assert cell.outputs[0].max_transition == 1.5
+    assert cell.outputs[0].max_capacitance == 0.9          # the least last index_2
+    assert cell.inputs[0].rise_capacitance == pytest.approx(0.016)   # pF
+    assert cell.inputs[0].fall_capacitance == pytest.approx(0.014)
+
+
+def test_results_without_the_cell_fail():
+    from umber_ring import cells
+    t = ch.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"nand3_2": cells.load()["nand3_2"]})
+    with pytest.raises(UmberError, match="no sweeps"):
+        ch.cells_from_results(t, _results((1.5, 1.5), (1.0, 1.0)))

@@ -191,33 +191,6 @@ def _capcheck_job(folder, setup, hdr, name):
 
 # ---------------------------------------------------------------- results and Liberty
 
-def to_cells(t: Target, sweeps: list[SweepState], caps: dict) -> list[liberty.Cell]:
-    cap_unit = t.hdr.cap_scale()
-    out = []
-    for kind, ck in t.kinds.items():
-        cell = kit.cell_name(t.library, kind)
-        mine = [s for s in sweeps if s.sweep.cell == cell]
-        i1 = max(s.tables["cell_rise"].index_1[-1] for s in mine)
-        inputs = [liberty.InputPin(p, caps[cell][p]["rise"] / cap_unit, caps[cell][p]["fall"] / cap_unit, i1)
-                  for p in ck.inputs]
-        outputs = []
-        for o, f in ck.outputs.items():
-            groups = []
-            for s in mine:
-                if s.sweep.output != o:
-                    continue
-                tabs = {}
-                for tname, tb in s.tables.items():
-                    col = {k: v[tname] for k, v in s.data.items()}
-                    tabs[tname] = liberty.TableData(tb.index_1, tb.index_2, tb.values(col).tolist())
-                groups.append(liberty.TimingGroup(s.sweep.related, s.state.sense, s.state.when(),
-                                                  s.state.sdf_cond(), tabs))
-            c_max = min(g.tables[n].index_2[-1] for g in groups for n in nldm.TABLES)
-            outputs.append(liberty.OutputPin(o, f.text, c_max, i1, groups))
-        out.append(liberty.Cell(cell, kit.lef_area(t.library, cell), inputs, outputs))
-    return out
-
-
 def save_results(t: Target, sweeps: list[SweepState], caps: dict, direct: dict) -> Path:
     p = results_path(t)
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -236,7 +209,10 @@ def save_results(t: Target, sweeps: list[SweepState], caps: dict, direct: dict) 
 
 
 def cells_from_results(t: Target, data: dict) -> list[liberty.Cell]:
-    """Rebuild the writer's input from a results file (for `liberty`, which rewrites without simulating)."""
+    """The writer's input from a results file: `characterise` writes the file and then the Liberty
+    from it, and `liberty` rewrites the Liberty from it without simulating.
+    max_transition is the greatest last index_1 and max_capacitance the least last index_2 of the
+    cell's tables."""
     cap_unit = t.hdr.cap_scale()
     out = []
     for kind, ck in t.kinds.items():
@@ -244,7 +220,7 @@ def cells_from_results(t: Target, data: dict) -> list[liberty.Cell]:
         mine = [s for s in data["sweeps"] if s["cell"] == cell]
         if not mine:
             raise UmberError(f"{results_path(t)}: no sweeps of {cell}")
-        i1 = max(s["tables"]["cell_rise"]["index_1"][-1] for s in mine)
+        i1 = max(d["index_1"][-1] for s in mine for d in s["tables"].values())
         caps = data["capacitance_f"][cell]
         inputs = [liberty.InputPin(p, caps[p]["rise"] / cap_unit, caps[p]["fall"] / cap_unit, i1) for p in ck.inputs]
         outputs = []
@@ -367,8 +343,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     misses, swaps, report = [], [], []
     for t in targets:
         mine = [s for tt, s in states if tt is t]
-        save_results(t, mine, caps[t.tag], direct[t.tag])
-        lib = write_liberty(t, to_cells(t, mine, caps[t.tag]))
+        saved = save_results(t, mine, caps[t.tag], direct[t.tag])
+        lib = write_liberty(t, cells_from_results(t, json.loads(saved.read_text())))
         print(f"wrote {lib.relative_to(ROOT)}")
         lines, m = capacitance_gate(t, lib, direct[t.tag])
         report += [f"\n## {t.tag}\n", "| cell | pin | figure | written fF | direct run fF | difference fF | gate |",
