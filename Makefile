@@ -35,10 +35,14 @@ capcheck: $(PY)
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# signoff run on every configuration, one after the other; the last line of each is its verdict.
+# signoff run on every configuration, one after the other, each printed whole. Fails unless every
+# verdict is SIGNOFF PASS or SIGNOFF OPEN with exit 0 (.ci/run calls this target).
 signoff:
-	@rc=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml > build/signoff-$$c.txt 2>&1; r=$$?; \
-	  tail -1 build/signoff-$$c.txt | sed "s/^/$$c: /"; [ $$r -eq 0 ] || rc=1; done; exit $$rc
+	@mkdir -p build; rc=0; for c in $(CONFIGS); do echo "== signoff run signoff/$$c.toml"; \
+	  if signoff run signoff/$$c.toml > build/signoff-$$c.txt 2>&1; then r=0; else r=$$?; fi; \
+	  cat build/signoff-$$c.txt; last=$$(tail -1 build/signoff-$$c.txt); echo "$$c: $$last (exit $$r)"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$r -eq 0 ] || rc=1 ;; *) rc=1 ;; esac; \
+	done; exit $$rc
 
 pending: $(PY)
 	$(PY) -m umber_ring.pending
