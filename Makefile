@@ -1,12 +1,12 @@
-# umber-ring: thin job control. Every target installs what it needs into .venv first.
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 J      ?= $(shell nproc)
 LIBS   := hd hdll
-CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
+PLAIN  := hd-plain hdll-plain
+CONFIGS := $(PLAIN) hd-extracted hdll-extracted
 
-.PHONY: setup lib libs liberty capcheck test signoff pending ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff standin pending ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,12 @@ libs:
 liberty: $(PY)
 	$(PY) -m umber_ring liberty --library $(LIBS) --netlist plain --corner tt
 
+# The characteriser's charge runs again for CELLS (default: all) and the Liberty is rewritten; the
+# direct runs stay as built (the einvp_te_high [[fault]] uses this).
+CELLS ?=
+capacitance: $(PY)
+	$(PY) -m umber_ring capacitance --library $(LIBS) --netlist plain --corner tt $(if $(CELLS),--cells $(CELLS)) -j $(J)
+
 capcheck: $(PY)
 	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist plain --corner tt
 
@@ -44,10 +50,15 @@ signoff:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$r -eq 0 ] || rc=1 ;; *) rc=1 ;; esac; \
 	done; exit $$rc
 
+# signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
+# in for those items (signoff/pending admits a 'tool:' row only while they pass)
+standin: $(PY)
+	$(PY) -m umber_ring.standin $(PLAIN) -j $(J)
+
 pending: $(PY)
 	$(PY) -m umber_ring.pending
 
-ci: lib signoff pending
+ci: lib signoff standin pending
 
 clean:
 	rm -rf build

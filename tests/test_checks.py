@@ -82,6 +82,28 @@ def test_report_picks_largest_share_in_both_orders(order):
     assert rows == [("c", "c/tt/slew/A-Y/rise", pytest.approx(1.5), pytest.approx(15.0), "pass")]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_worst_among_passed_and_opened_items(order):
+    opened = _item("c", "delay/A-Y/fall", 20.0, 50.0) | {"status": "fail", "pending": "tool: seen"}
+    items = [opened, _item("c", "delay/A-Y/rise", 303.0, 300.0), _item("c", "slew/A-Y/rise", 11.5, 10.0)][::order]
+    rep = {"checks": {"arcs": {"items": items}}}
+    assert report.arcs_rows(rep, "r")[0][1:] == ("c/tt/delay/A-Y/fall", -30.0, -60.0, "open: tool:")
+    assert report.arcs_rows(rep, "r", only="pass")[0][1] == "c/tt/slew/A-Y/rise"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_standin_rows_pick_the_largest_share_in_both_orders(order):
+    # part 1: 1.5 ps on 50 ps is 60% of 2.5 ps; 3 ps on 200 ps is 30% of 10 ps
+    # part 2: 1.9 ps on 195 ps is 19% of 9.75 ps; 0.9 ps on 17 ps is 45% of 2 ps
+    items = [("a", {"part1": {"own_bare_ps": 51.5, "ref_ps": 50.0}, "part2": [{"table_ps": 196.9, "direct_ps": 195.0}]}),
+             ("b", {"part1": {"own_bare_ps": 203.0, "ref_ps": 200.0}, "part2": [{"table_ps": 17.9, "direct_ps": 17.0}]})]
+    rows = report.standin_rows({"items": dict(items[::order])}, "s")
+    assert [(p, i) for p, i, _, _ in rows] == [("part 1", "a"), ("part 2", "b")]
+    assert rows[0][2] == pytest.approx(1.5) and rows[1][3] == pytest.approx(100 * 0.9 / 17)
+    with pytest.raises(UmberError, match="lacks its parts"):
+        report.standin_rows({"items": {"a": {"part1": {}}}}, "s")
+
+
 def test_report_missing_arcs_or_figures_fails(tmp_path):
     with pytest.raises(UmberError):
         report.arcs_rows({"checks": {}}, "r")

@@ -1,4 +1,4 @@
-"""The kit: CDL to ngspice X lines, $PDK_ROOT and library names, LEF area."""
+from pathlib import Path
 
 import pytest
 
@@ -37,6 +37,23 @@ def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         kit.model_lib()
+
+
+def test_model_section(tmp_path):
+    lib = kit.model_lib()
+    text = kit.model_section("tt", tmp_path).read_text()
+    lines = text.splitlines()
+    assert lines[0] == ".lib tt" and lines[-1] == ".endl tt"
+    includes = [l.split(None, 1)[1].strip('"') for l in lines if l.startswith(".include")]
+    assert includes[0] == str(lib.parent / "continuous/parameters_fet_tt.spice")
+    assert all(Path(p).is_file() for p in includes) and len(includes) == 13
+
+
+def test_model_section_missing_or_open():
+    with pytest.raises(KitError, match="section nokit of the model library not found"):
+        kit.model_section_text("nokit", ".lib tt\n.endl tt\n", Path("/"))
+    with pytest.raises(KitError, match="has no .endl"):
+        kit.model_section_text("tt", ".lib tt\n.include a.spice\n", Path("/"))
 
 
 def test_wrong_library_name():

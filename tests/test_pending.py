@@ -1,5 +1,3 @@
-"""The guard on signoff/pending: no row may cover an accuracy item."""
-
 import pytest
 
 from umber_ring import pending
@@ -47,5 +45,57 @@ def test_run_row_of_a_configuration_without_lib(row, ok):
 
 
 def test_shipped_pending():
-    # CI runs this guard on signoff/pending; the file must exist and every row pass
-    assert pending.main([]) == 0
+    # the rows' own form; `make pending` in CI also matches the 'tool:' rows with the stand-in's run
+    text = (pending.ROOT / "signoff" / "pending").read_text()
+    assert pending.problems(text, pending.configurations(), pending.without_lib(), pending.three_state_cells()) == []
+
+
+TRI = {"sky130_fd_sc_hd__einvp_2"}
+ITEM = "sky130_fd_sc_hd__einvp_2/tt/delay/TE-Z~pos/fall"
+GOOD = ("tool: signoff's arcs deck loads Z with the bare index (`alter cload_z = 2.9373e-15`), "
+        "table 24.99 ps, ngspice 52.09 ps")
+
+
+@pytest.mark.parametrize("key, reason, why", [
+    (f"hd-plain:arcs:{ITEM}", GOOD, None),
+    (f"hd-plain:arcs:{ITEM}", GOOD.replace("tool:", "later:"), "could cover"),              # not a tool row
+    ("hd-plain:arcs:sky130_fd_sc_hd__einvp_2/tt/*", GOOD, "three-state cell"),               # a wildcard item
+    ("hd-plain:arcs", GOOD, "three-state cell"),                                             # no item
+    (f"hd-*:arcs:{ITEM}", GOOD, "one configuration"),                                        # a wildcard name
+    ("hd-plain:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/fall", GOOD, "three-state cell"),     # not three-state
+    (f"hd-plain:arcs:{ITEM}", GOOD.replace("`alter cload_z = 2.9373e-15`", "the deck"), "deck line"),
+    (f"hd-plain:arcs:{ITEM}", GOOD.replace("ngspice 52.09 ps", "ngspice slower"), "figures"),
+    (f"hd-plain:reference:tt", GOOD, "check 'reference'"),                                  # only arcs
+])
+def test_tool_arcs_row_form(key, reason, why):
+    found = pending.problems(f"{key}  {reason}\n", CONFIGS, set(), TRI)
+    if why is None:
+        assert found == []
+    else:
+        assert any(why in p for p in found), found
+
+
+def _standin(ok1=True, ok2=(True, True), item=ITEM):
+    return {"items": {item: {"part1": {"ok": ok1}, "part2": [{"ok": x} for x in ok2]}}}
+
+
+@pytest.mark.parametrize("results, why", [
+    ({"hd-plain": _standin()}, None),
+    ({"hd-plain": None}, "no stand-in results"),                                   # not run, or unreadable
+    ({"hd-plain": _standin(item="sky130_fd_sc_hd__einvp_2/tt/slew/TE-Z~pos/fall")}, "does not cover"),
+    ({"hd-plain": _standin(ok1=False)}, "misses"),
+    ({"hd-plain": _standin(ok2=(True, False))}, "misses"),
+    ({"hd-plain": _standin(ok2=())}, "misses"),                                    # part 2 ran no point
+])
+def test_tool_arcs_row_needs_the_standin(results, why):
+    found = pending.standin_problems(f"hd-plain:arcs:{ITEM}  {GOOD}\n", results)
+    if why is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and why in found[0], found
+
+
+def test_read_standin_missing_or_garbled(tmp_path):
+    (tmp_path / "build" / "standin").mkdir(parents=True)
+    (tmp_path / "build" / "standin" / "hd-plain.json").write_text("{not json")
+    assert pending.read_standin({"hd-plain", "hdll-plain"}, tmp_path) == {"hd-plain": None, "hdll-plain": None}

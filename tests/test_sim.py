@@ -1,12 +1,9 @@
-"""ngspice runs (five in all): the time step halved at the hardest point of inv_8 in hd and hdll,
-and the switching charge of an ideal capacitor."""
-
 import re
 
 import pytest
 
 from umber_ring import capacitance as cap
-from umber_ring import cells, header, kit, ngspice, nldm
+from umber_ring import cells, header, kit, ngspice, nldm, tristate
 
 SLEW, LOAD = 0.0230506, 0.0005    # ns, pF: fast edge, light load
 
@@ -18,12 +15,12 @@ def make_sweep(library: str, kind: str, hdr: header.Header, folder) -> nldm.Swee
     netlist = folder / f"{cell}.sp"
     netlist.write_text(text)
     out, pin, state = cells.load()[kind].arcs()[0]
-    grid = header.cell_grids(hdr.text, cell)[(out, pin, "cell_rise")]
+    grid = header.cell_grids(hdr.text, cell)[(out, pin, "combinational", "cell_rise")]
     c = kit.corner("tt")
     return nldm.Sweep(name=f"{library}-plain-tt.{cell}.{pin}.{state.label()}", cell=cell, output=out,
                       related=pin, sense=state.sense, sides=dict(state.values), ports=kit.subckt_ports(text),
                       netlist_file=str(netlist), netlist="plain", corner="tt", process=c.process, vdd=c.vdd,
-                      temp=c.temp, models=str(kit.model_lib()), c_max=max(grid.index_2) * hdr.cap_scale(),
+                      temp=c.temp, models=str(kit.model_section(c.process, folder)), c_max=max(grid.index_2) * hdr.cap_scale(),
                       t_max_slew=max(grid.index_1))
 
 
@@ -105,3 +102,36 @@ def test_slow_edge_light_load_ends_after_the_edge(tmp_path, hd_tt):
     got = nldm.simulate(tmp_path, sw, hd_tt, [(1.5, LOAD)], 1)[(1.5, LOAD)]
     assert got["cell_fall"] < 0 < got["fall_transition"]
     assert got["rise_transition"] > 0
+
+
+def test_disable_delay_ss_above_tt(tmp_path, hd_tt):
+    # 1 to Z at 0.122474 ns: the ss corner (1.44 V, -40 C) turns the driver off later than tt.
+    # Thresholds are shares of the swing and the driver waveform is in time, so the tt header
+    # serves the ss point and no ss library is built.
+    cell = kit.cell_name("hd", "einvp_2")
+    text = kit.cell_netlist("hd", cell)
+    netlist = tmp_path / f"{cell}.sp"
+    netlist.write_text(text)
+    arc = next(a for a in cells.load()["einvp_2"].tristate_arcs()
+               if a.timing_type == "three_state_disable" and a.out_high)
+    got = {}
+    for name in ("tt", "ss"):
+        c = kit.corner(name)
+        sw = nldm.Sweep(name=f"hd-plain-{name}.{cell}.TE.{arc.label()}", cell=cell, output="Z", related="TE",
+                        sense="negative_unate", sides=dict(arc.state), ports=kit.subckt_ports(text),
+                        netlist_file=str(netlist), netlist="plain", corner=name, process=c.process, vdd=c.vdd,
+                        temp=c.temp, models=str(kit.model_section(c.process, tmp_path)), c_max=0.14e-12, t_max_slew=1.5,
+                        timing_type=arc.timing_type, edges=((arc.pin_rising, arc.out_high),),
+                        hold=tristate.hold_level(c.vdd, arc.out_high))
+        got[name] = nldm.simulate(tmp_path, sw, hd_tt, [(0.122474, 0.01)], 1)[(0.122474, 0.01)]["cell_fall"]
+    print(f"einvp_2 1 to Z at 0.122474 ns: tt {got['tt'] * 1000:.2f} ps, ss {got['ss'] * 1000:.2f} ps")
+    assert 0.05 < got["tt"] < got["ss"], got
+
+
+def test_model_section_gives_the_whole_library_s_figures(tmp_path, hd_tt):
+    # the deck as the build writes it, with the corner's section alone, and with the whole file
+    sw = make_sweep("hd", "inv_8", hd_tt, tmp_path)
+    section = nldm.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 1)
+    sw.models = str(kit.model_lib())
+    whole = nldm.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 2)
+    assert section == whole

@@ -1,5 +1,3 @@
-"""Command line: python -m umber_ring characterise | liberty | capcheck."""
-
 from __future__ import annotations
 
 import argparse
@@ -13,38 +11,48 @@ from . import UmberError
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="umber_ring")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("characterise", "liberty", "capcheck"):
+    for name in ("characterise", "liberty", "capcheck", "capacitance"):
         p = sub.add_parser(name)
         p.add_argument("--library", nargs="+", default=["hd", "hdll"])
         p.add_argument("--netlist", nargs="+", default=["plain"])
         p.add_argument("--corner", nargs="+", default=["tt"])
         p.add_argument("--cells", nargs="+", default=None, help="cell kinds of cells.toml (default: all)")
-        if name == "characterise":
+        if name in ("characterise", "capacitance"):
             p.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers")
     a = ap.parse_args(argv)
-    from . import characterise as ch, cells, kit
+    from . import characterise as ch, cells, jobs, kit
     try:
         if a.cmd == "characterise":
             return ch.run(a.library, a.netlist, a.corner, a.j, a.cells)
         catalogue = cells.load()
+        every = dict(catalogue)
         if a.cells:
             catalogue = {k: catalogue[k] for k in a.cells}
         misses = []
         for l in a.library:
             for n in a.netlist:
                 for c in a.corner:
-                    t = ch.Target(l, n, c, ch.header.read_header(l, c), catalogue)
+                    t = ch.Target(l, n, c, ch.header.read_header(l, c), every)
                     rp = ch.results_path(t)
                     if not rp.is_file():
                         raise UmberError(f"{rp} not found: run characterise first")
                     data = json.loads(rp.read_text())
-                    if a.cmd == "liberty":
-                        print(f"wrote {ch.write_liberty(t, ch.cells_from_results(t, data))}")
+                    if a.cmd == "capacitance":
+                        # the characteriser's charge runs again for the cells named; the direct runs stay
+                        tc = ch.prepare(l, n, c, catalogue)
+                        setups = [ch.cap_setup(tc, k) for k in catalogue]
+                        res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", ch._cap_job, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
+                                             for s in setups], a.j, ch.build_dir() / "run")
+                        for s, r in zip(setups, res):
+                            data["capacitance_f"][s.cell] = r
+                        rp.write_text(json.dumps(data, indent=1, sort_keys=True))
+                    if a.cmd in ("liberty", "capacitance"):
+                        print(f"wrote {ch.write_liberty(t, ch.cells_from_results(t, data), data)}")
                     else:
                         lib = ch.lib_path(l, n, c)
                         if not lib.is_file():
                             raise UmberError(f"{lib} not found")
-                        _, m = ch.capacitance_gate(t, lib, data["capacitance_direct_f"])
+                        _, m = ch.capacitance_gate(t, lib, data["capacitance_direct_f"], data["capacitance_f"])
                         misses += m
         if a.cmd == "capcheck":
             for m in misses:

@@ -1,19 +1,7 @@
-"""Input pin capacitance: the switching charge of each edge over the input's own edge window
-(use case 2, first half; review R10), and the separate direct charge run that checks it.
-
-Window: from the input leaving its rail to its reaching the other, i.e. the driver waveform's
-own span. Integrated over the whole event instead, the charge is a state-to-state difference,
-the same for both edges (review R10).
-
-The characteriser samples the driving source's current (wrdata) and integrates it in Python
-(trapezoids). The check is its own deck: a 0 V source in series with the pin and ngspice's
-`.measure tran INTEG` between the same points. Every written value must lie within 3% or
-0.05 fF (the larger) of the check.
-"""
-
 from __future__ import annotations
 
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +32,23 @@ class CapSetup(ngspice.DeckContext):
     chain_pin: str
     chain_ties: dict[str, int]
     slew: float                       # library units
+    # three-state output probes, driven with the driver off: name -> every input's level
+    floating: dict[str, dict[str, int]] = field(default_factory=dict)
+
+    def probes(self) -> list[tuple[str, str, dict[str, int], str]]:
+        """(name, driven pin, levels of the other pins, node tag) of every charge measured."""
+        out = [(p, p, self.ties[p], p.lower()) for p in self.inputs]
+        out += [(n, self.output, ties, tag(n)) for n, ties in self.floating.items()]
+        return out
+
+
+def tag(name: str) -> str:
+    """A node-name fragment for a probe name such as Z@A=0."""
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+
+
+def floating_name(output: str, state: dict[str, int]) -> str:
+    return output + "@" + ",".join(f"{p}={v}" for p, v in sorted(state.items()))
 
 
 def reference_slew(index_1) -> float:
@@ -66,30 +71,33 @@ def deck(setup: CapSetup, hdr: Header, mode: str, data_file: str = "cap_currents
     wave = hdr.input_waveform(setup.slew)
     ts = hdr.time_scale()
     copies, after, expect, currents = [], [], [], []
-    for p in setup.inputs:
-        q = p.lower()
+    for name, p, ties, q in setup.probes():
         pts = [(0.0, 0.0)] + [(t_r + t * ts, v * setup.vdd) for t, v in wave] \
               + [(t_f + t * ts, (1 - v) * setup.vdd) for t, v in wave]
         pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
-        copies.append(f"* pin {p}: side inputs {setup.ties[p] or 'none'}")
+        copies.append(f"* {name}: other pins {ties or 'none'}")
         copies.append(f"VIN_{q} drv_{q} 0 PWL({pwl})")
         node = f"drv_{q}"
         if mode == "integ":
             copies.append(f"VSENSE_{q} drv_{q} pin_{q} 0")
             node = f"pin_{q}"
-        dut = {p: node, setup.output: f"out_{q}"}
-        dut.update({s: ("hi" if v else "lo") for s, v in setup.ties[p].items()})
+        dut = {p: node}
+        if p != setup.output:
+            dut[setup.output] = f"out_{q}"
+        dut.update({s: ("hi" if v else "lo") for s, v in ties.items()})
         copies.append(f"XDUT_{q} {kit.connect(setup.ports, dut)} {setup.cell}")
-        load = {setup.chain_pin: f"out_{q}", setup.output: f"nc_{q}"}
-        load.update({s: ("hi" if v else "lo") for s, v in setup.chain_ties.items()})
-        copies.append(f"XLOAD_{q} {kit.connect(setup.ports, load)} {setup.cell}")
+        if p != setup.output:
+            # fan-out of one: the same cell's chain pin, its other pins at the chain's ties
+            load = {setup.chain_pin: f"out_{q}", setup.output: f"nc_{q}"}
+            load.update({s: ("hi" if v else "lo") for s, v in setup.chain_ties.items()})
+            copies.append(f"XLOAD_{q} {kit.connect(setup.ports, load)} {setup.cell}")
         copies.append("")
         if mode == "integ":
             for edge, t in (("r", t_r), ("f", t_f)):
-                name = f"q_{q}_{edge}"
-                after.append(f"meas tran {name} integ i(vsense_{q}) from={t:.6e} to={t + span:.6e}")
-                after.append(f'echo "UR {name} = ${"&"}{name}"')
-                expect.append(name)
+                m = f"q_{q}_{edge}"
+                after.append(f"meas tran {m} integ i(vsense_{q}) from={t:.6e} to={t + span:.6e}")
+                after.append(f'echo "UR {m} = ${"&"}{m}"')
+                expect.append(m)
         else:
             currents.append(f"i(vin_{q})")
     if mode == "sample":
@@ -146,16 +154,20 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
 
 
 def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, np.ndarray]) -> dict[str, dict[str, float]]:
-    """{pin: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's window, over the swing."""
+    """{probe: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's
+    window, over the swing. An input's charge must be positive; a floating output's is judged by
+    the capacitance gate against its direct run."""
     t_r, t_f, span = windows(hdr, setup.slew)
     out = {}
-    for p in setup.inputs:
-        i = data[f"i(vin_{p.lower()})"]
+    for name, p, _, q in setup.probes():
+        i = data[f"i(vin_{q})"]
         # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
         q_r = -integrate(data["time"], i, t_r, t_r + span)
         q_f = integrate(data["time"], i, t_f, t_f + span)
-        out[p] = {"rise": q_r / setup.vdd, "fall": q_f / setup.vdd}
-        for e, c in out[p].items():
+        out[name] = {"rise": q_r / setup.vdd, "fall": q_f / setup.vdd}
+        if p == setup.output:
+            continue
+        for e, c in out[name].items():
             if not c > 0:
                 raise CapError(f"{setup.cell}/{p} {e}: switching charge {c:.3e} F is not positive")
     return out
@@ -168,7 +180,7 @@ def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[
     path = Path(folder) / f"{name}.cap.sp"
     path.write_text(text)
     ngspice.run(path, expect)
-    names = [f"i(vin_{p.lower()})" for p in setup.inputs]
+    names = [f"i(vin_{q})" for _, _, _, q in setup.probes()]
     return charges_from_samples(setup, hdr, read_wrdata(Path(folder) / data_file, names))
 
 
@@ -179,8 +191,18 @@ def direct(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, d
     path.write_text(text)
     vals = ngspice.run(path, expect)
     # i(vsense) flows from the driver into the pin: positive while the pin is charged
-    return {p: {"rise": vals[f"q_{p.lower()}_r"] / setup.vdd, "fall": -vals[f"q_{p.lower()}_f"] / setup.vdd}
-            for p in setup.inputs}
+    return {n: {"rise": vals[f"q_{q}_r"] / setup.vdd, "fall": -vals[f"q_{q}_f"] / setup.vdd}
+            for n, _, _, q in setup.probes()}
+
+
+def written_floating(caps: dict[str, dict[str, float]], output: str) -> tuple[str, float] | None:
+    """(probe, C) of a three-state output's written capacitance: the state whose mean of rise and
+    fall is the larger. None for an output with no floating probes."""
+    states = {n: (c["rise"] + c["fall"]) / 2 for n, c in caps.items() if n.startswith(output + "@")}
+    if not states:
+        return None
+    best = max(sorted(states), key=lambda n: states[n])
+    return best, states[best]
 
 
 def within(written_ff: float, check_ff: float) -> bool:

@@ -1,9 +1,7 @@
-"""The cell catalogue (cells.toml): pins, functions, chain ties."""
-
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, UmberError
@@ -14,6 +12,30 @@ class CatalogueError(UmberError):
     pass
 
 
+@dataclass(frozen=True)
+class TristateArc:
+    """TE to Z of a three-state output: timing_type three_state_enable or three_state_disable, with
+    the data inputs at one state. `out_high` is the level Z is driven to (enable) or leaves
+    (disable)."""
+    output: str
+    pin: str
+    timing_type: str
+    state: tuple[tuple[str, int], ...]
+    out_high: bool
+    pin_rising: bool
+
+    def label(self) -> str:
+        side = "_".join(f"{n}-{v}" for n, v in self.state) or "none"
+        return f"{self.timing_type.removeprefix('three_state_')}_{side}"
+
+    def tables(self) -> tuple[str, ...]:
+        # Liberty names a disable table by the level Z leaves: cell_rise is 0 to Z, cell_fall 1 to Z
+        if self.timing_type == "three_state_disable":
+            return ("cell_fall",) if self.out_high else ("cell_rise",)
+        edge = "rise" if self.out_high else "fall"
+        return (f"cell_{edge}", f"{edge}_transition")
+
+
 @dataclass
 class CellKind:
     kind: str
@@ -21,24 +43,61 @@ class CellKind:
     outputs: dict[str, Function]
     chain_pin: str
     chain_ties: dict[str, int]
+    three_state: dict[str, Function] = field(default_factory=dict)
+
+    def enabled(self, output: str, env: dict[str, int]) -> bool:
+        ts = self.three_state.get(output)
+        return ts is None or ts(**{p: env[p] for p in ts.inputs}) == 0
 
     def arcs(self) -> list[tuple[str, str, SideState]]:
-        """(output, related_pin, side state) of every sensitising state, in a fixed order."""
+        """(output, related_pin, side state) of every sensitising state, in a fixed order. A
+        three-state output's states are those that enable it."""
         out = []
         for o, f in self.outputs.items():
             for p in self.inputs:
                 for s in f.side_states(p, self.inputs):
-                    out.append((o, p, s))
+                    if self.enabled(o, dict(s.values)):
+                        out.append((o, p, s))
+        return out
+
+    def tristate_arcs(self) -> list[TristateArc]:
+        """Enable and disable arcs of every three-state output: for each pin of its three_state
+        function and each state of the data inputs that gives Z a level."""
+        out = []
+        for o, ts in self.three_state.items():
+            f = self.outputs[o]
+            data = sorted(f.inputs)
+            for p in ts.inputs:
+                rest = [q for q in ts.inputs if q != p]
+                if rest:
+                    raise CatalogueError(f"{self.kind}/{o}: three_state with more than one pin is not built")
+                rising_enables = ts(**{p: 1}) == 0
+                for bits in _count(len(data)):
+                    state = tuple(zip(data, bits))
+                    high = f(**dict(state)) == 1
+                    out.append(TristateArc(o, p, "three_state_enable", state, high, rising_enables))
+                    out.append(TristateArc(o, p, "three_state_disable", state, high, not rising_enables))
+        out.sort(key=lambda a: (a.output, a.pin, a.timing_type != "three_state_enable", a.state))
         return out
 
     def pin_ties(self, pin: str) -> dict[str, int]:
         """Side inputs for measuring pin's capacitance: the chain's ties for the chain pin; for
-        another pin, the first sensitising state of that pin (the output switches)."""
+        another pin, the first sensitising state of that pin (the output switches). An enable pin
+        switches the output between its floating and driven states with the data inputs at 0."""
         if pin == self.chain_pin:
             return dict(self.chain_ties)
-        f = next(iter(self.outputs.values()))
-        states = f.side_states(pin, self.inputs)
-        return dict(states[0].values)
+        o, f = next(iter(self.outputs.items()))
+        states = [s for s in f.side_states(pin, self.inputs) if self.enabled(o, dict(s.values))]
+        if states:
+            return dict(states[0].values)
+        if pin in self.three_state.get(o, Function("0")).inputs:
+            return {q: 0 for q in self.inputs if q != pin}
+        raise CatalogueError(f"{self.kind}/{pin} never changes an output")
+
+
+def _count(n: int):
+    for k in range(2 ** n):
+        yield tuple((k >> (n - 1 - i)) & 1 for i in range(n))
 
 
 def load(path: Path | None = None) -> dict[str, CellKind]:
@@ -52,16 +111,22 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
         try:
             inputs = list(c["inputs"])
             outputs = {o: Function(f) for o, f in c["outputs"].items()}
+            three_state = {o: Function(f) for o, f in c.get("three_state", {}).items()}
             chain = c["chain"]
-            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]))
+            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state)
         except KeyError as e:
             raise CatalogueError(f"{path}: cell {kind} lacks {e}") from None
-        for o, f in outputs.items():
+        for o, f in list(outputs.items()) + list(three_state.items()):
             extra = set(f.inputs) - set(inputs)
             if extra:
                 raise CatalogueError(f"{path}: {kind}/{o} function uses {sorted(extra)}, not inputs")
+        if set(three_state) - set(outputs):
+            raise CatalogueError(f"{path}: {kind} three_state names {sorted(set(three_state) - set(outputs))}, not outputs")
         if ck.chain_pin not in inputs or set(ck.chain_ties) != set(inputs) - {ck.chain_pin}:
             raise CatalogueError(f"{path}: {kind} chain must name one input and tie all the others")
+        for o in three_state:
+            if not ck.enabled(o, ck.chain_ties | {ck.chain_pin: 0}):
+                raise CatalogueError(f"{path}: {kind} chain ties leave {o} disabled")
         cells[kind] = ck
     if not cells:
         raise CatalogueError(f"{path}: no [cell.*] entries")
@@ -69,6 +134,7 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
 
 
 def tie_inverts(ck: CellKind) -> bool:
-    """The chain stage inverts: with the ties, output = !pin (review R4)."""
-    f = next(iter(ck.outputs.values()))
-    return all(f(**ck.chain_ties, **{ck.chain_pin: v}) == 1 - v for v in (0, 1))
+    """The chain stage inverts: with the ties, output = !pin."""
+    o, f = next(iter(ck.outputs.items()))
+    return all(f(**{q: v for q, v in (ck.chain_ties | {ck.chain_pin: v}).items() if q in f.inputs}) == 1 - v
+               and ck.enabled(o, ck.chain_ties | {ck.chain_pin: v}) for v in (0, 1))

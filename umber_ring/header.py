@@ -1,9 +1,3 @@
-"""The shipped Liberty's header values and each arc's index grids (liberty-parser on slices).
-
-Nothing is assumed: a missing or garbled attribute is an error that names it. hd and hdll differ
-(slew_derate_from_library 1.0 and 0.75; hd has a normalized_driver_waveform, hdll none).
-"""
-
 from __future__ import annotations
 
 import re
@@ -215,16 +209,18 @@ class ArcGrid:
     index_2: np.ndarray
 
 
-def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str], ArcGrid]:
-    """{(output pin, related_pin, table name): grid} from the shipped cell's timing groups.
-    Where several groups share a related_pin (one per side state), their grids must agree."""
+def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str, str], ArcGrid]:
+    """{(output pin, related_pin, timing_type, table name): grid} from the shipped cell's timing
+    groups. hdll's three_state_enable_rise and the like count as three_state_enable. Where several
+    groups share a key (one per side state), their grids must agree. Scalar tables (the kit's
+    three_state_disable transitions) have no grid and are left out."""
     try:
         lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
     except HeaderError:
         raise
     except Exception as e:
         raise HeaderError(f"cell {cell} does not parse: {e}") from e
-    out: dict[tuple[str, str, str], ArcGrid] = {}
+    out: dict[tuple[str, str, str, str], ArcGrid] = {}
     c = lib.get_groups("cell")[0]
     for pin in c.get_groups("pin"):
         pname = _str(pin.args[0])
@@ -233,16 +229,19 @@ def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str], ArcGrid]:
             if rp is None:
                 raise HeaderError(f"{cell}/{pname}: a timing group has no related_pin")
             rp = _str(rp)
+            ttype = re.sub(r"_(rise|fall)$", "", _str(t.get("timing_type") or "combinational"))
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for g in t.get_groups(table):
+                    if g.args and _str(g.args[0]) == "scalar":
+                        continue
                     try:
                         i1 = np.array(g.get_array("index_1")).ravel()
                         i2 = np.array(g.get_array("index_2")).ravel()
                     except Exception:
                         raise HeaderError(f"{cell}/{pname} related_pin {rp}: {table} has no index_1 or index_2") from None
-                    key = (pname, rp, table)
+                    key = (pname, rp, ttype, table)
                     if key in out and (not np.allclose(out[key].index_1, i1) or not np.allclose(out[key].index_2, i2)):
-                        raise HeaderError(f"{cell}/{pname} related_pin {rp}: {table} grids differ between side states")
+                        raise HeaderError(f"{cell}/{pname} related_pin {rp} {ttype}: {table} grids differ between side states")
                     out[key] = ArcGrid(i1, i2)
     if not out:
         raise HeaderError(f"cell {cell} has no timing tables in the shipped Liberty")

@@ -1,10 +1,3 @@
-"""Where the kit's files are, from $PDK_ROOT, and the corners of the release.
-
-Models: libs.tech/combined/sky130.lib.spice, the section of the corner's process (the same file
-that signoff loads). hd's netlists are the kit's SPICE (X lines, ngspice-ready); hdll ships only
-CDL, which convert_cdl() turns into ngspice X lines (review R2).
-"""
-
 from __future__ import annotations
 
 import gzip
@@ -69,6 +62,41 @@ def _must_exist(path: Path, what: str) -> Path:
 
 def model_lib() -> Path:
     return _must_exist(pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice", "model library")
+
+
+def model_section_text(process: str, text: str, folder: Path) -> str:
+    """The lines of `.lib process` ... `.endl process` of the model library, each .include made
+    absolute against the library's folder."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:2] == [".lib", process] and len(tok) == 2:
+            inside = True
+        if inside:
+            if tok[:1] == [".include"]:
+                name = line.split(None, 1)[1].strip().strip('"')
+                line = f'.include "{name if name.startswith("/") else folder / name}"'
+            lines.append(line)
+            if tok[:1] == [".endl"]:
+                return "\n".join(lines) + "\n"
+    raise KitError(f"section {process} of the model library {'has no .endl' if inside else 'not found'}")
+
+
+def model_section(process: str, out_dir: Path) -> Path:
+    """A file holding only the corner's section of the model library, the same includes in the
+    same order. ngspice reads every section's includes when a deck names one section of the
+    whole file, which costs about 9 s a deck here; the section alone loads in under a second
+    and gives the same figures (tests/test_kit.py)."""
+    lib = model_lib()
+    text = model_section_text(process, lib.read_text(), lib.parent)
+    out = Path(out_dir) / f"sky130_{process}.lib.spice"
+    if out.is_file() and out.read_text() == text:
+        return out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + f".tmp{os.getpid()}")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+    return out
 
 
 def liberty_path(library: str, corner_name: str) -> Path:
@@ -151,7 +179,7 @@ DROP = ("topography", "area", "perim", "ad", "as", "pd", "ps")
 
 
 def convert_cdl(lines: list[str]) -> list[str]:
-    """CDL subckt lines to ngspice (review R2): M cards become X cards of sky130_fd_pr__ models,
+    """CDL subckt lines to ngspice: M cards become X cards of sky130_fd_pr__ models,
     w l m mult sa sb sd are kept, topography area perim are dropped, .ends names the subckt."""
     out: list[str] = []
     name = None

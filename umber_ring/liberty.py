@@ -1,12 +1,3 @@
-"""The Liberty writer.
-
-One file per library, netlist and corner. Header values as read from the shipped Liberty of the
-same library and corner; every table, capacitance and limit from the project's own runs and grids.
-One timing group per sensitising side state, with `when` and `sdf_cond` (review R3). Plain outputs
-carry no capacitance attribute (review R1). The file is written to a temporary name and renamed
-when complete, so an interrupted run leaves no Liberty.
-"""
-
 from __future__ import annotations
 
 import os
@@ -18,7 +9,7 @@ from .header import Header
 
 @dataclass
 class TableData:
-    index_1: list[float]          # input_net_transition, library time units
+    index_1: list[float]          # input_net_transition, library time units; empty for a scalar
     index_2: list[float]          # total_output_net_capacitance, library capacitance units
     values: list[list[float]]     # library time units
 
@@ -52,6 +43,8 @@ class OutputPin:
     max_capacitance: float
     max_transition: float
     timing: list[TimingGroup] = field(default_factory=list)
+    three_state: str | None = None
+    capacitance: float | None = None  # library units; a three-state output's own, driver off
 
 
 @dataclass
@@ -71,7 +64,7 @@ def _list(xs) -> str:
 
 
 def template_name(t: TableData) -> str:
-    return f"del_1_{len(t.index_1)}_{len(t.index_2)}"
+    return f"del_1_{len(t.index_1)}_{len(t.index_2)}" if t.index_1 else "scalar"
 
 
 def _header_lines(h: Header, name: str, comment: str) -> list[str]:
@@ -116,7 +109,7 @@ def _header_lines(h: Header, name: str, comment: str) -> list[str]:
 def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
     lines = _header_lines(h, name, comment)
     shapes = sorted({(len(t.index_1), len(t.index_2)) for c in cells for o in c.outputs
-                     for g in o.timing for t in g.tables.values()})
+                     for g in o.timing for t in g.tables.values() if t.index_1})
     for n, m in shapes:
         lines += [f'  lu_table_template ("del_1_{n}_{m}") {{',
                   "    variable_1 : input_net_transition;",
@@ -140,8 +133,10 @@ def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
                       f"      max_transition : {_f(p.max_transition)};",
                       '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
         for o in c.outputs:
-            lines += [f'    pin ("{o.name}") {{', '      direction : "output";', f'      function : "{o.function}";',
-                      f"      max_capacitance : {_f(o.max_capacitance)};",
+            lines += [f'    pin ("{o.name}") {{', '      direction : "output";', f'      function : "{o.function}";']
+            if o.three_state:
+                lines += [f'      three_state : "{o.three_state}";', f"      capacitance : {_f(o.capacitance)};"]
+            lines += [f"      max_capacitance : {_f(o.max_capacitance)};",
                       f"      max_transition : {_f(o.max_transition)};",
                       '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
             for g in o.timing:
@@ -151,6 +146,9 @@ def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
                     lines += [f'        when : "{g.when}";', f'        sdf_cond : "{g.sdf_cond}";']
                 for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     t = g.tables[tname]
+                    if not t.index_1:
+                        lines += [f'        {tname} ("scalar") {{', f"          values ({_list(t.values[0])});", "        }"]
+                        continue
                     lines += [f'        {tname} ("{template_name(t)}") {{',
                               f"          index_1 ({_list(t.index_1)});", f"          index_2 ({_list(t.index_2)});",
                               "          values (" + ", \\\n            ".join(_list(r) for r in t.values) + ");",

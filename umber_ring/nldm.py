@@ -1,17 +1,3 @@
-"""Delay and slew tables: the sweep deck, bilinear interpolation as OpenSTA does it, and grid
-refinement.
-
-A sweep is (cell, related_pin, side state, netlist, corner) with both edges of the related pin.
-Its first deck simulates every shipped grid point and every interval's linear midpoint on both
-axes (13 x 13 for a 7 x 7 grid). For each grid cell the centre is compared with the bilinear value
-of the four corners; where it errs by more than half the acceptance bound (2.5% or 1 ps, the
-larger), the midpoint row or column is inserted from values already simulated, and the new cells'
-midpoints are simulated in the next deck. At most 6 insertions per axis per table: where the
-half-bound requests would pass that cap, only cells past the acceptance bound itself are served,
-and a table that still misses the acceptance bound when the cap is spent stops the job. Centres
-left between half the bound and the bound are reported (near_misses).
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -27,7 +13,7 @@ ACCEPT_PCT = 5.0        # signoff arc_error_pct
 ACCEPT_PS = 2.0         # signoff arc_error_ps
 MAX_INSERT = 6          # per axis per table
 T0 = 20e-12             # s, start of the input edge
-TMAX_MIN, TMAX_MAX = 0.5e-12, 5e-12   # s, bounds of the per-point time step (review R8)
+TMAX_MIN, TMAX_MAX = 0.5e-12, 5e-12   # s, bounds of the per-point time step
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -156,7 +142,7 @@ class Table:
 
 @dataclass
 class Sweep(ngspice.DeckContext):
-    """One (cell, related_pin, side state, netlist, corner) with both edges."""
+    """One (cell, related_pin, side state, netlist, corner), each point one transient per edge."""
     name: str
     cell: str
     output: str
@@ -166,6 +152,26 @@ class Sweep(ngspice.DeckContext):
     ports: list[str]           # the subckt's port order
     c_max: float               # F, the last load of the shipped grid (sets the stop time)
     t_max_slew: float          # library time units, the last slew of the shipped grid
+    timing_type: str = "combinational"
+    # (related pin rising, output rising); for three_state_disable the output's level before
+    edges: tuple[tuple[bool, bool], ...] = ()
+    c_pin: float = 0.0         # F, the output's own pin capacitance, already in each index_2 value
+    start: float | None = None # V, the output's initial condition (three_state_enable)
+    hold: float | None = None  # V, the ideal source that holds the output (three_state_disable)
+
+    def __post_init__(self):
+        if not self.edges:
+            pos = self.sense == "positive_unate"
+            self.edges = ((True, pos), (False, not pos))
+
+    def table_names(self, out_rising: bool) -> tuple[str, ...]:
+        if self.timing_type == "three_state_disable":
+            return ("cell_fall",) if out_rising else ("cell_rise",)
+        edge = "rise" if out_rising else "fall"
+        return (f"cell_{edge}", f"{edge}_transition")
+
+    def tables(self) -> tuple[str, ...]:
+        return tuple(n for _, o in self.edges for n in self.table_names(o))
 
 
 def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> tuple[str, float]:
@@ -179,17 +185,30 @@ def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> tuple[str, f
     return text, wave[-1][0] * ts
 
 
-def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, rising: bool) -> str:
-    """The control lines of one transient: load in library units, slew in library units."""
+def deck_load(sw: Sweep, hdr: Header, load: float) -> float:
+    """The capacitor on the output, in F: the index value less the output's own pin capacitance,
+    which OpenSTA counts in the net's total."""
+    c = load * hdr.cap_scale() - sw.c_pin
+    if not c > 0:
+        raise UmberError(f"{sw.name}: index_2 {load:.7g} is not above the output's own {sw.c_pin:.4e} F")
+    return c
+
+
+def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, rising: bool, out_rising: bool) -> str:
+    """The control lines of one transient: load and slew in library units."""
     pwl, full = edge_pwl(hdr, slew, rising, sw.vdd)
     tmax = min(max(full / 50, TMAX_MIN), TMAX_MAX)
-    c = load * hdr.cap_scale()
+    f = hdr.floats
+    in_th = f["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100 * sw.vdd
+    if sw.timing_type == "three_state_disable":
+        return ngspice.render("point_disable.sp", NAME=name, SLEW=f"{slew:.7g}", EDGE="rising" if rising else "falling",
+                              HOLD=f"{sw.hold:.6g}", PWL=pwl, TMAX=f"{tmax:.3e}",
+                              TSTOP=f"{T0 + full + 1e-9 + 2 * sw.t_max_slew * hdr.time_scale():.4e}",
+                              T_PRE=f"{T0:.6e}", VIN_TH=f"{in_th:.6g}", IN_DIR="rise" if rising else "fall")
+    c = deck_load(sw, hdr, load)
     # a generous bound: the transient stops as soon as the output is past its far threshold
     settle = 1e-9 + 10.0 * sw.t_max_slew * hdr.time_scale() * (c / sw.c_max)
     tstop = T0 + full + settle
-    out_rising = rising == (sw.sense == "positive_unate")
-    f = hdr.floats
-    in_th = f["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100 * sw.vdd
     out_th = f["output_threshold_pct_rise" if out_rising else "output_threshold_pct_fall"] / 100 * sw.vdd
     edge = "rise" if out_rising else "fall"
     lo = f[f"slew_lower_threshold_pct_{edge}"] / 100 * sw.vdd
@@ -203,40 +222,54 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
     return ngspice.render("point.sp", **subs)
 
 
+def output_lines(sw: Sweep) -> str:
+    if sw.timing_type == "three_state_disable":
+        return f"* the output held by an ideal source; its current is the driver's\nVHOLD out 0 {sw.hold:.6g}"
+    lines = "CLOAD out 0 1f"
+    if sw.start is not None:
+        lines += f"\n* the output starts at the rail it leaves; the driver is off before the edge\n.ic v(out)={sw.start:.6g}"
+    return lines
+
+
 def sweep_deck(sw: Sweep, hdr: Header, points: list[tuple[float, float]]) -> tuple[str, list[str]]:
     """Deck text and expected figure names for points [(slew, load)] in library units."""
     blocks, expect = [], []
     for k, (s, c) in enumerate(points):
-        for rising in (True, False):
+        for rising, out_rising in sw.edges:
             name = f"p{k}{'r' if rising else 'f'}"
-            blocks.append(point_block(sw, hdr, name, s, c, rising))
-            expect += [f"{name}_d", f"{name}_t"]
+            blocks.append(point_block(sw, hdr, name, s, c, rising, out_rising))
+            expect += [f"{name}_d"] if sw.timing_type == "three_state_disable" else [f"{name}_d", f"{name}_t"]
     nodes = {sw.related: "in", sw.output: "out", **{p: f"s_{p.lower()}" for p in sw.sides}}
     ports = kit.connect(sw.ports, nodes)
     sides = "\n".join(f"V{p} s_{p.lower()} 0 {v * sw.vdd:g}" for p, v in sorted(sw.sides.items())) or "* (none)"
     state = ", ".join(f"{p}={v}" for p, v in sorted(sw.sides.items())) or "none"
     text = ngspice.render("arc.sp", CELL=sw.cell, RELATED=sw.related, OUTPUT=sw.output, STATE=state,
-                          NETLIST=sw.netlist, CORNER=sw.corner, PROCESS=sw.process, VDD=f"{sw.vdd:g}",
-                          TEMP=f"{sw.temp:g}", MODELS=sw.models, NETLIST_FILE=sw.netlist_file,
-                          SIDES=sides, PORTS=ports, POINTS="\n".join(blocks))
+                          TIMING_TYPE=sw.timing_type, NETLIST=sw.netlist, CORNER=sw.corner, PROCESS=sw.process,
+                          VDD=f"{sw.vdd:g}", TEMP=f"{sw.temp:g}", MODELS=sw.models, NETLIST_FILE=sw.netlist_file,
+                          SIDES=sides, PORTS=ports, OUTPUT_LINES=output_lines(sw), POINTS="\n".join(blocks))
     return text, expect
 
 
 def simulate(folder: Path, sw: Sweep, hdr: Header, points: list[tuple[float, float]], round_no: int):
-    """Job body: write and run one deck; return {(slew, load): {table: ns}}."""
-    text, expect = sweep_deck(sw, hdr, points)
+    """Job body: write and run one deck; return {(slew, load): {table: ns}}. A disable sweep's
+    figures do not depend on the load, so each slew is simulated once."""
+    sims = sorted({(s, points[0][1]) for s, _ in points}) if sw.timing_type == "three_state_disable" else points
+    text, expect = sweep_deck(sw, hdr, sims)
     deck = Path(folder) / f"{sw.name}.r{round_no}.sp"
     deck.write_text(text)
     vals = ngspice.run(deck, expect)
     ts = hdr.time_scale()
-    out: dict[tuple[float, float], dict[str, float]] = {}
-    for k, p in enumerate(points):
+    got: dict[tuple[float, float], dict[str, float]] = {}
+    for k, p in enumerate(sims):
         row = {}
-        for rising in (True, False):
+        for rising, out_rising in sw.edges:
             name = f"p{k}{'r' if rising else 'f'}"
-            out_rising = rising == (sw.sense == "positive_unate")
-            edge = "rise" if out_rising else "fall"
-            row[f"cell_{edge}"] = vals[f"{name}_d"] / ts
-            row[f"{edge}_transition"] = vals[f"{name}_t"] / ts / hdr.derate
-        out[p] = row
-    return out
+            delay, *slew = sw.table_names(out_rising)
+            row[delay] = vals[f"{name}_d"] / ts
+            if slew:
+                row[slew[0]] = vals[f"{name}_t"] / ts / hdr.derate
+        got[p] = row
+    if sw.timing_type == "three_state_disable":
+        by_slew = {s: row for (s, _), row in got.items()}
+        return {p: dict(by_slew[p[0]]) for p in points}
+    return got

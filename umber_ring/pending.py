@@ -1,30 +1,19 @@
-"""The guard on signoff/pending, the one list of unmet figures.
-
-A row is `KEY  reason`. KEY is NAME:CHECK or NAME:CHECK:ITEM (signoff's form). No accuracy item
-may stand on the list (a delay, slew, median, timed path or capacitance bound): such a miss fails
-CI instead. The guard rejects every key that could cover one:
-- a key with no CHECK, or CHECK '*';
-- signoff's accuracy checks: arcs (delays, slews, capacitance), reference (kit medians), goals;
-- a liberty key whose item has a wildcard, or is anything but a cell's or corner's presence
-  (CELL/CORNER/present, CORNER/present);
-- a project row (NAME not a signoff configuration) whose key names delay, slew, transition,
-  median, path, timing, capacitance, period, or has a word cap or caps.
-The one exception is the item `run` (no wildcard) of a configuration that gives no corner a lib:
-signoff can then judge nothing, and the row stands for the whole netlist variant not built yet.
-Every row needs a reason; a 'tool:' reason must say what was seen (more than the prefix).
-"""
-
 from __future__ import annotations
 
+import json
 import re
 import sys
 from pathlib import Path
 
 from . import ROOT
 
+# checks and words that could cover an accuracy item (delay, slew, median, timed path, capacitance)
 ACCURACY_CHECKS = {"arcs", "reference", "goals", "*"}
 ACCURACY_WORDS = re.compile(r"delay|slew|transition|median|path|timing|capacitance|period|^caps?$", re.I)
 PRESENT = re.compile(r"^(?:[A-Za-z0-9_]+/)?(?:tt|ff|ss)/present$")
+# the one 'tool:' row an arcs item may have: signoff loads a three-state output with the bare index
+DECK_LINE = re.compile(r"`alter cload_\S+ = [0-9.eE+-]+`")
+FIGURES = re.compile(r"table [0-9.]+ ps, ngspice [0-9.]+ ps")
 
 
 def configurations(root: Path = ROOT) -> set[str]:
@@ -44,6 +33,13 @@ def without_lib(root: Path = ROOT) -> set[str]:
     return out
 
 
+def three_state_cells(root: Path = ROOT) -> set[str]:
+    """Full names, in both libraries, of the catalogue's cells with a three-state output."""
+    from . import cells, kit
+    return {kit.cell_name(l, k) for k, ck in cells.load(root / "cells.toml").items() if ck.three_state
+            for l in kit.LIBRARIES}
+
+
 def parse(text: str) -> list[tuple[int, str, str]]:
     rows = []
     for n, line in enumerate(text.splitlines(), 1):
@@ -55,7 +51,25 @@ def parse(text: str) -> list[tuple[int, str, str]]:
     return rows
 
 
-def problems(text: str, configs: set[str], no_lib: set[str] = frozenset()) -> list[str]:
+def tool_arcs_problems(name: str, item: str | None, reason: str, configs: set[str], tristate: set[str]) -> list[str]:
+    """What keeps an arcs row from being the admitted 'tool:' row: one configuration, one exact
+    item of a three-state cell, the deck line quoted and signoff's figures given."""
+    out = []
+    if not reason.lower().startswith("tool:"):
+        out.append("not a 'tool:' row")
+    if name not in configs:
+        out.append("not one configuration by name")
+    if item is None or "*" in item or item.split("/")[0] not in tristate:
+        out.append("not one item of a three-state cell")
+    if not DECK_LINE.search(reason):
+        out.append("no deck line quoted")
+    if not FIGURES.search(reason):
+        out.append("no table and ngspice figures")
+    return out
+
+
+def problems(text: str, configs: set[str], no_lib: set[str] = frozenset(),
+             tristate: set[str] = frozenset()) -> list[str]:
     out = []
     for n, key, reason in parse(text):
         where = f"line {n}: {key}"
@@ -72,13 +86,50 @@ def problems(text: str, configs: set[str], no_lib: set[str] = frozenset()) -> li
         ours = any(re.fullmatch(name.replace("*", ".*"), c) for c in configs) or name in configs
         if item == "run" and name in no_lib and check in ("logic", "liberty", "arcs", "reference"):
             continue
-        if check in ACCURACY_CHECKS:
+        if check == "arcs" and reason.lower().startswith("tool:"):
+            why = tool_arcs_problems(name, item, reason, configs, tristate)
+            if why:
+                out.append(f"{where}: check 'arcs' could cover an accuracy item, and the 'tool:' row is "
+                           f"not of the admitted form: {'; '.join(why)}")
+        elif check in ACCURACY_CHECKS:
             out.append(f"{where}: check '{check}' could cover an accuracy item")
         elif ours and check == "liberty":
             if item is None or "*" in item or not PRESENT.match(item):
                 out.append(f"{where}: a liberty row may only name a cell's or corner's presence")
         elif not ours and any(ACCURACY_WORDS.search(w) for w in re.split(r"[:/_.\-]+", key)):
             out.append(f"{where}: a project row's key names an accuracy figure")
+    return out
+
+
+def standin_problems(text: str, standin: dict[str, dict | None]) -> list[str]:
+    """Every admitted 'tool:' arcs row needs its item covered by the stand-in's last run of that
+    configuration, both parts passing. standin: {configuration: results or None if not found}."""
+    out = []
+    for n, key, reason in parse(text):
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "arcs" or not reason.lower().startswith("tool:"):
+            continue
+        name, item = parts[0], parts[2]
+        res = standin.get(name)
+        if res is None:
+            out.append(f"line {n}: {key}: no stand-in results of {name} (build/standin/{name}.json; make standin)")
+            continue
+        got = res.get("items", {}).get(item)
+        if got is None:
+            out.append(f"line {n}: {key}: the stand-in does not cover this item")
+        elif not (got.get("part1", {}).get("ok") and got.get("part2") and all(p.get("ok") for p in got["part2"])):
+            out.append(f"line {n}: {key}: the stand-in misses on this item")
+    return out
+
+
+def read_standin(names: set[str], root: Path = ROOT) -> dict[str, dict | None]:
+    out = {}
+    for name in names:
+        p = root / "build" / "standin" / f"{name}.json"
+        try:
+            out[name] = json.loads(p.read_text())
+        except (OSError, ValueError):
+            out[name] = None
     return out
 
 
@@ -90,7 +141,9 @@ def main(argv=None) -> int:
     text = path.read_text()
     print(f"signoff/pending ({len(parse(text))} rows):")
     print(text.rstrip())
-    bad = problems(text, configurations(), without_lib())
+    bad = problems(text, configurations(), without_lib(), three_state_cells())
+    names = {key.split(":")[0] for _, key, reason in parse(text) if reason.lower().startswith("tool:")}
+    bad += standin_problems(text, read_standin(names))
     for b in bad:
         print(f"pending guard: {b}", file=sys.stderr)
     return 1 if bad else 0

@@ -1,9 +1,7 @@
-* umber-ring arc sweep
-* cell @CELL@, related_pin @RELATED@ -> @OUTPUT@, side state @STATE@
+* umber-ring arc sweep: @CELL@ @RELATED@ -> @OUTPUT@ (@TIMING_TYPE@), side state @STATE@
 * netlist @NETLIST@, corner @CORNER@ (@PROCESS@, @VDD@ V, @TEMP@ C)
-* Each point is two transients: the related pin rising, then falling, from a DC start.
-* The input edge is the library's driver waveform, scaled to the point's slew; the load is the
-* table's total_output_net_capacitance (a plain output carries no pin capacitance of its own).
+* Each point is one transient per edge of the related pin, from a DC start, driven by the
+* library's driver waveform at the point's slew.
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST_FILE@"
 .temp @TEMP@
@@ -20,7 +18,7 @@ VGND vgnd 0 0
 VIN in 0 PWL(0 0 1n 0)
 
 XDUT @PORTS@ @CELL@
-CLOAD out 0 1f
+@OUTPUT_LINES@
 
 .control
 set num_threads=1

@@ -1,0 +1,29 @@
+# OpenSTA: a three-state driver's net and a path through its enable arc.
+# Environment: UR_LIB, UR_VERILOG (module top), UR_NET (net to report), UR_FROM (input port that
+# rises), UR_THROUGH (the driver's output pin), UR_TO (output port), UR_CASE ("PORT=VALUE ..."),
+# UR_SLEW (input transition, ns). Prints report_net of UR_NET, "UR arrival = <ns>" at UR_THROUGH
+# and at UR_TO, and the path.
+foreach v {UR_LIB UR_VERILOG UR_NET UR_FROM UR_THROUGH UR_TO UR_CASE UR_SLEW} {
+  if {![info exists ::env($v)]} { puts "Error: $v is not set"; exit 1 }
+}
+read_liberty $::env(UR_LIB)
+read_verilog $::env(UR_VERILOG)
+link_design top
+set_input_transition $::env(UR_SLEW) [all_inputs]
+foreach pair $::env(UR_CASE) {
+  lassign [split $pair =] port value
+  set_case_analysis $value [get_ports $port]
+}
+report_net -digits 6 $::env(UR_NET)
+set paths [find_timing_paths -unconstrained -rise_from [get_ports $::env(UR_FROM)] -to [get_ports $::env(UR_TO)]]
+if {[llength $paths] != 1} { puts "Error: [llength $paths] paths from $::env(UR_FROM) to $::env(UR_TO)"; exit 1 }
+foreach point [get_property [lindex $paths 0] points] {
+  set pin [get_property $point pin]
+  if {[get_full_name $pin] eq $::env(UR_THROUGH)} {
+    puts "UR through = [get_property $point arrival]"
+  }
+}
+set last [lindex [get_property [lindex $paths 0] points] end]
+puts "UR arrival = [get_property $last arrival]"
+report_checks -unconstrained -rise_from [get_ports $::env(UR_FROM)] -to [get_ports $::env(UR_TO)] \
+  -digits 6 -fields {slew cap}

@@ -15,50 +15,74 @@ corners and netlists not built yet stand in `signoff/pending`, each with its rea
     make test    # set-up and the tests (pytest)
 
 `make lib` runs `python -m umber_ring characterise --library hd hdll --netlist plain --corner tt`:
-inv_8, nand3_2, o22ai_1, mux2i_1 and xor2_1 of both libraries at tt_025C_1v80 on the kit's
-plain netlists, every sensitising side state of every arc as its own timing group with `when`
-and `sdf_cond`. It writes
-`build/lib/<library>/plain/<library>__tt.lib`. `make libs` copies them into `libs/`, the committed
-copies. `-j` defaults to the number of cores (`make lib J=2`).
+inv_8, nand3_2, o22ai_1, mux2i_1, xor2_1 and einvp_2 of both libraries at tt_025C_1v80 on the
+kit's plain netlists. It writes `build/lib/<library>/plain/<library>__tt.lib`. `make libs` copies
+them into `libs/`, the committed copies. `-j` defaults to the number of cores (`make lib J=2`).
 
 ## What a build does
 
 1. Reads the shipped Liberty's header (units, thresholds, slew_derate_from_library, operating
    conditions, voltage_map, hd's normalized_driver_waveform) and each arc's index_1 and index_2.
-2. Writes each cell's netlist: hd's kit SPICE as it is; hdll's CDL converted to ngspice X lines.
+2. Writes each cell's netlist (hd's kit SPICE as it is, hdll's CDL converted to ngspice X lines)
+   and the corner's section of the model library.
 3. Runs a DC truth table of every cell against its function in cells.toml; a vector off by more
-   than 10% of the rail stops the job.
-4. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
+   than 10% of the rail stops the job. A three-state output must follow a 10 MΩ pull to each rail
+   while disabled and hold against one while enabled.
+4. Measures each input's rise_capacitance and fall_capacitance (the switching charge over the
+   input's own edge window, at the index_1 slew nearest 50 ps and a fan-out-of-one load) and a
+   three-state output's capacitance with its driver off, and checks each against a separate
+   direct charge run (3% or 0.05 fF).
+5. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
    grid and every interval's midpoint first, then midpoint rows and columns where a cell's centre
    errs past 2.5% or 1 ps against bilinear interpolation (at most 6 per axis per table).
-5. Measures each input's rise_capacitance and fall_capacitance: the switching charge over the
-   input's own edge window, at the index_1 slew nearest 50 ps and a fan-out-of-one load, and
-   checks every written value against a separate direct charge run (3% or 0.05 fF).
 6. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
 
+## Three-state outputs
+
+einvp_2's Z carries `three_state` and its own capacitance C_Z: the charge over the swing with TE
+low, in Z's own edge window, for both states of A; the larger state is written and both are
+reported in build/reports/tristate.md. index_2 is the net's total capacitance as OpenSTA sums it,
+Z's own pin included, so every deck loads Z with index − C_Z, and max_capacitance is the last
+index − C_Z. An index_2 value not above C_Z moves to C_Z + 0.5 fF, and the library's comment says
+so.
+
+| timing_type | tables | measurement |
+|---|---|---|
+| combinational (A, `when` TE) | all four | as for the other cells |
+| three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail (an initial condition) |
+| three_state_disable (TE falling) | cell_rise (0 to Z, A=1), cell_fall (1 to Z, A=0); transitions scalar 0, as the kit writes them | Z held by an ideal source 10% of the swing off its driven rail; the delay ends when the driver's current in it has fallen to 10% of its value before the edge, so every column of a row is equal |
+
+One disable point per edge is timed a second way, from a DC sweep of TE and the transient's stack
+node between the enable device and Z's device; a miss stops the build.
+
+signoff's arcs deck loads Z with the bare index, so the einvp_2 arcs items that it fails stand in
+signoff/pending on 'tool:' rows. `make standin` runs the project's own decks behind them: at
+signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
+within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
+
 ## Tools it needs
 
 - ngspice (45 here), with `$PDK_ROOT` naming the folder that holds sky130A and sky130_fd_sc_hdll.
+- OpenSTA (`sta`) and Yosys, which the tests and signoff run.
 - `signoff`, the project's sign-off command. CI runs `signoff run` on every configuration in
   `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
   means that all that failed stands in `signoff/pending`.
 - Python 3.11 or newer with numpy, scipy and liberty-parser; pytest for the tests; matplotlib for
-  plots. `make setup` installs them from PyPI into .venv; every package named here is served there
-  (liberty-parser 0.0.29 was the one installed when this was written).
+  plots. `make setup` installs them from PyPI into .venv.
 
 ## Layout
 
-    cells.toml           the cell catalogue: pins, functions, chain ties
-    umber_ring/          kit, header, logic, cells, ngspice, jobs, nldm, capacitance, liberty,
-                         pending (the guard of signoff/pending), report and histograms (read signoff's figures)
+    cells.toml           the cell catalogue: pins, functions, three_state, chain ties
+    umber_ring/          kit, header, logic, cells, ngspice, jobs, nldm, capacitance, tristate,
+                         liberty, characterise; standin (the runs behind the 'tool:' rows);
+                         pending (the guard of signoff/pending); report and histograms
     umber_ring/decks/    SPICE deck templates
     signoff/             one configuration per library and netlist, the locked limits, pending
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
-    sta/case.tcl         OpenSTA: the arrival under set_case_analysis (which `when` group is taken)
-    docs/review.md       the project's review table (findings R1 to R11)
-    doc/design_review.rst  cases from the second review of the plan
+    sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl)
+    docs/                the review table (findings R1 to R20) and the second review's cases
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
     .ci/run              CI
