@@ -3,8 +3,8 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 J      ?= $(shell nproc)
 LIBS   := hd hdll
-PLAIN  := hd-plain hdll-plain
-CONFIGS := $(PLAIN) hd-extracted hdll-extracted
+NETS   := plain extracted
+CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 
 .PHONY: setup lib libs liberty capacitance capcheck test signoff standin pending ci clean
 
@@ -16,27 +16,27 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
-# The main job on the embedded default: release 1 cells built so far, hd and hdll, plain, tt.
+# the main job on the embedded default: release 1 cells built so far, hd and hdll, both netlists, tt
 lib: $(PY)
-	$(PY) -m umber_ring characterise --library $(LIBS) --netlist plain --corner tt -j $(J)
+	$(PY) -m umber_ring characterise --library $(LIBS) --netlist $(NETS) --corner tt -j $(J)
 
-# Copy the fresh build into libs/ (the committed copies that [[rebuilt]] compares).
+# the fresh build into libs/, the committed copies that [[rebuilt]] compares
 libs:
-	for l in $(LIBS); do mkdir -p libs/$$l/plain && cp build/lib/$$l/plain/$${l}__tt.lib libs/$$l/plain/; done
+	for l in $(LIBS); do for n in $(NETS); do mkdir -p libs/$$l/$$n && cp build/lib/$$l/$$n/$${l}__tt.lib libs/$$l/$$n/; done; done
 
 # Rewrite the Liberty from build/results without simulating, and check its capacitances against
 # the direct charge runs (the [[fault]] entries of signoff/*-plain.toml use these two).
 liberty: $(PY)
-	$(PY) -m umber_ring liberty --library $(LIBS) --netlist plain --corner tt
+	$(PY) -m umber_ring liberty --library $(LIBS) --netlist $(NETS) --corner tt
 
 # The characteriser's charge runs again for CELLS (default: all) and the Liberty is rewritten; the
 # direct runs stay as built (the einvp_te_high [[fault]] uses this).
 CELLS ?=
 capacitance: $(PY)
-	$(PY) -m umber_ring capacitance --library $(LIBS) --netlist plain --corner tt $(if $(CELLS),--cells $(CELLS)) -j $(J)
+	$(PY) -m umber_ring capacitance --library $(LIBS) --netlist $(NETS) --corner tt $(if $(CELLS),--cells $(CELLS)) -j $(J)
 
 capcheck: $(PY)
-	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist plain --corner tt
+	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt
 
 test: $(PY)
 	$(PY) -m pytest -q tests
@@ -53,7 +53,7 @@ signoff:
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)
 standin: $(PY)
-	$(PY) -m umber_ring.standin $(PLAIN) -j $(J)
+	$(PY) -m umber_ring.standin $(CONFIGS) -j $(J)
 
 pending: $(PY)
 	$(PY) -m umber_ring.pending

@@ -1,6 +1,3 @@
-"""The project's own checks: the DC truth table's 10% band, the capacitance gate against the
-direct charge run, and the per-cell worst pick of the build report."""
-
 import json
 
 import pytest

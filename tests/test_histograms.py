@@ -1,5 +1,3 @@
-"""Histograms of signoff's reference csv: bins, per-cell grouping, and inputs that must fail."""
-
 import pytest
 
 from umber_ring import UmberError
@@ -23,8 +21,9 @@ def test_counts_at_the_bin_edges(errors, expect):
 
 
 def test_markdown_sides_and_a_cell_not_built():
-    md = "\n".join(h.markdown({"hd": {"inv_8": [1.0, 2.0, 3.0]}, "hdll": {}}))
-    assert "| entries | 3 | 0 |" in md and "| median signed error | +2.0% | not built |" in md
+    md = "\n".join(h.markdown({"hd": {"inv_8": [1.0, -2.0, -3.0]}, "hdll": {}}))
+    assert "| entries | 3 | 0 |" in md and "| median signed error | -2.0% | not built |" in md
+    assert "| median absolute error | 2.0% | not built |" in md
 
 
 @pytest.mark.parametrize("text", [

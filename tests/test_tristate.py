@@ -52,9 +52,12 @@ def test_adjust_loads_just_past_c_z(first, moved):
     assert got[1:] == [0.004, 0.1]
 
 
-def test_adjust_loads_that_would_not_increase_fails():
-    with pytest.raises(UmberError, match="no longer increasing"):
-        ch.adjust_loads([0.002, 0.003, 0.1], C_Z)
+def test_adjust_loads_merges_and_orders():
+    # both 2.0 and 2.5 fF lie below C_Z: one column at 3.3 fF
+    assert ch.adjust_loads([0.002, 0.0025, 0.004, 0.1], C_Z) == (
+        [0.0033, 0.004, 0.1], [(0.002, 0.0033), (0.0025, 0.0033)])
+    # 3.0 fF lies above C_Z but below C_Z + 0.5 fF: it stays, after the moved column's place in order
+    assert ch.adjust_loads([0.002, 0.003, 0.1], C_Z) == ([0.003, 0.0033, 0.1], [(0.002, 0.0033)])
 
 
 def _sweep(hdr, c_pin, **kw):

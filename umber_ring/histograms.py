@@ -1,10 +1,3 @@
-"""Histograms of the error of every table entry against the kit's table, per cell, hd and hdll
-side by side. The figures are signoff's (models/reference.CORNER.csv of each configuration's
-run); the project computes no comparison of its own with the kit's tables.
-
-    python -m umber_ring.histograms --commit REV --corner tt hd=build/signoff/hd-plain hdll=build/signoff/hdll-plain
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -68,8 +61,10 @@ def markdown(data: dict[str, dict[str, list[float]]]) -> list[str]:
         for i, lab in enumerate(bin_labels()):
             out.append(f"| {lab} | " + " | ".join(str(c[i]) for c in cols) + " |")
         meds = [f"{np.median(data[l][kind]):+.1f}%" if data[l].get(kind) else "not built" for l in libs]
+        mags = [f"{np.median(np.abs(data[l][kind])):.1f}%" if data[l].get(kind) else "not built" for l in libs]
         n = [str(len(data[l].get(kind, []))) for l in libs]
-        out += [f"| entries | " + " | ".join(n) + " |", f"| median signed error | " + " | ".join(meds) + " |", ""]
+        out += [f"| entries | " + " | ".join(n) + " |", f"| median signed error | " + " | ".join(meds) + " |",
+                f"| median absolute error | " + " | ".join(mags) + " |", ""]
     return out
 
 
@@ -100,14 +95,14 @@ def main(argv=None) -> int:
     ap.add_argument("--commit", required=True)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--command", default="make lib && signoff run signoff/hd-plain.toml and signoff/hdll-plain.toml")
-    ap.add_argument("runs", nargs="+", help="LIBRARY=build/signoff/NAME")
+    ap.add_argument("runs", nargs="+", help="COLUMN=build/signoff/NAME, a column each")
     a = ap.parse_args(argv)
     try:
         data = {}
         for r in a.runs:
             lib, _, folder = r.partition("=")
             if not folder:
-                raise UmberError(f"'{r}' is not LIBRARY=FOLDER")
+                raise UmberError(f"'{r}' is not COLUMN=FOLDER")
             data[lib] = read_reference(Path(folder) / "models" / f"reference.{a.corner}.csv")
         pngs = plot(data, ROOT / "build" / "reports")
     except UmberError as e:

@@ -87,7 +87,7 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     arcs = rep.get("checks", {}).get("arcs")
     if not arcs or "items" not in arcs:
         raise StandinError(f"{rep_path}: no arcs check")
-    library = name.split("-")[0]
+    library, _, netlist = name.partition("-")
     catalogue = cells.load()
     tristate_cells = {kit.cell_name(library, k): k for k, ck in catalogue.items() if ck.three_state}
     items = [parse_item(i) for i in arcs["items"] if i["name"].split("/")[0] in tristate_cells and "table_ps" in i]
@@ -97,7 +97,7 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     corners = {i["corner"] for i in items}
     if len(corners) != 1:
         raise StandinError(f"{rep_path}: items at several corners {sorted(corners)}")
-    t = ch.prepare(library, "plain", corners.pop(), kinds)
+    t = ch.prepare(library, netlist, corners.pop(), kinds, extract_again=False)
     data = json.loads(ch.results_path(t).read_text())
     caps = data["capacitance_f"]
     states = ch.make_sweeps(t, ch.c_pins_of(t, caps))

@@ -14,17 +14,21 @@ corners and netlists not built yet stand in `signoff/pending`, each with its rea
     make lib     # set-up (a venv in .venv with the package) and the main job on the embedded default
     make test    # set-up and the tests (pytest)
 
-`make lib` runs `python -m umber_ring characterise --library hd hdll --netlist plain --corner tt`:
-inv_8, nand3_2, o22ai_1, mux2i_1, xor2_1 and einvp_2 of both libraries at tt_025C_1v80 on the
-kit's plain netlists. It writes `build/lib/<library>/plain/<library>__tt.lib`. `make libs` copies
-them into `libs/`, the committed copies. `-j` defaults to the number of cores (`make lib J=2`).
+`make lib` runs `python -m umber_ring characterise --library hd hdll --netlist plain extracted
+--corner tt`: inv_8, nand3_2, o22ai_1, mux2i_1, xor2_1 and einvp_2 of both libraries at
+tt_025C_1v80, on the kit's own netlists (plain) and on netlists re-extracted from the kit's layout
+(extracted). It writes `build/lib/<library>/<netlist>/<library>__tt.lib`. `make libs` copies them
+into `libs/`, the committed copies. `-j` defaults to the number of cores (`make lib J=2`).
 
 ## What a build does
 
 1. Reads the shipped Liberty's header (units, thresholds, slew_derate_from_library, operating
    conditions, voltage_map, hd's normalized_driver_waveform) and each arc's index_1 and index_2.
-2. Writes each cell's netlist (hd's kit SPICE as it is, hdll's CDL converted to ngspice X lines)
-   and the corner's section of the model library.
+2. Writes each cell's netlist and the corner's section of the model library. plain: hd's kit
+   SPICE as it is, hdll's CDL converted to ngspice X lines. extracted: Magic reads the kit's GDS
+   (magic/extract.tcl, capacitance only, `ext2spice cthresh 0`), the ports are put in the kit's
+   order, and netgen must match the devices with the kit's netlist, or the job stops naming the
+   cell.
 3. Runs a DC truth table of every cell against its function in cells.toml; a vector off by more
    than 10% of the rail stops the job. A three-state output must follow a 10 MΩ pull to each rail
    while disabled and hold against one while enabled.
@@ -58,13 +62,14 @@ One disable point per edge is timed a second way, from a DC sweep of TE and the 
 node between the enable device and Z's device; a miss stops the build.
 
 signoff's arcs deck loads Z with the bare index, so the einvp_2 arcs items that it fails stand in
-signoff/pending on 'tool:' rows. `make standin` runs the project's own decks behind them: at
+signoff/pending on 'tool:' rows, in all four configurations. `make standin` runs the project's own decks behind them: at
 signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
 within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
 
 ## Tools it needs
 
 - ngspice (45 here), with `$PDK_ROOT` naming the folder that holds sky130A and sky130_fd_sc_hdll.
+- Magic (8.3 here) and netgen, with the kit's sky130A.magicrc and netgen setup.
 - OpenSTA (`sta`) and Yosys, which the tests and signoff run.
 - `signoff`, the project's sign-off command. CI runs `signoff run` on every configuration in
   `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -75,10 +80,11 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
 ## Layout
 
     cells.toml           the cell catalogue: pins, functions, three_state, chain ties
-    umber_ring/          kit, header, logic, cells, ngspice, jobs, nldm, capacitance, tristate,
-                         liberty, characterise; standin (the runs behind the 'tool:' rows);
+    umber_ring/          kit, header, logic, cells, extract, ngspice, jobs, nldm, capacitance,
+                         tristate, liberty, characterise; standin (the runs behind the 'tool:' rows);
                          pending (the guard of signoff/pending); report and histograms
     umber_ring/decks/    SPICE deck templates
+    magic/extract.tcl    Magic's extraction of a library's cells
     signoff/             one configuration per library and netlist, the locked limits, pending
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it

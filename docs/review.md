@@ -7,7 +7,7 @@ this repository now; nothing here says more than the named test or run checks.
 | id | finding | built so far, and what covers it | not built yet (signoff/pending) |
 |---|---|---|---|
 | R1 | three-state load counted twice | index_2 is total net capacitance: each einvp_2 deck loads Z with index − C_Z, the written Z capacitance (nldm.deck_load); a value not above C_Z moves to C_Z + 0.5 fF (characterise.adjust_loads); max_capacitance is the last index − C_Z. tests/test_tristate.py (deck load, a grid just past C_Z, max_capacitance in both orders). OpenSTA counts Z in the net's total and times TE's three_state_enable group at that total: tests/test_sta.py (report_net, sta/tristate.tcl). signoff's arcs deck loads Z with the bare index (`alter cload_z = 8.1708e-15` at 8.171 fF, signoff 1.6c), so its einvp_2 items stand on 'tool:' rows, with the stand-in of R18. | — |
-| R2 | hdll plain netlist is CDL | kit.convert_cdl (M → X, sky130_fd_pr__ names, w l m mult sa sb sd kept, topography area perim dropped): tests/test_kit.py on tests/cases/cdl_snippet.cdl. hdll-plain sets neither netlist nor parasitics; `signoff run signoff/hdll-plain.toml` passes arcs on inv_8 and nand3_2, so signoff's own conversion and the project's agree at the points it chose. | — |
+| R2 | hdll plain netlist is CDL | kit.convert_cdl (M → X, sky130_fd_pr__ names, w l m mult sa sb sd kept, topography area perim dropped): tests/test_kit.py on tests/cases/cdl_snippet.cdl. hdll-plain sets neither netlist nor parasitics; `signoff run signoff/hdll-plain.toml` passes arcs on every cell but einvp_2's Z items (R1), so signoff's own conversion and the project's agree at the points it chose. The extracted configurations point `[library] netlist` at the project's Magic extraction (build/netlists/LIBRARY/extracted), which netgen matches with the kit's netlist (umber_ring/extract.py, tests/test_extract.py). | — |
 | R3 | "slowest state at each grid point" is no circuit | One timing group per sensitising side state with `when` and `sdf_cond`: logic.SideState, tests/test_logic.py (o22ai three per pin, nand3 one, xor one of each sense), tests/test_liberty.py (round trip of when and sdf_cond). o22ai_1 (three groups per pin), mux2i_1 (two per pin, S one of each sense) and xor2_1 (one of each sense per pin) pass signoff's liberty and arcs checks in hd-plain and hdll-plain, whose arcs check takes each delay against the slowest state its `when` allows. OpenSTA under set_case_analysis takes the matching group: tests/test_sta.py (sta/case.tcl, mux2i_1 A0 with A1=0 and A1=1, off the grid). No default group is written: OpenSTA, Yosys and signoff read the files without one. | — |
 | R4 | xor2_1's slowest state does not invert | Chain ties in cells.toml for every cell (xor2_1: A with B=1; mux2i_1: A0 with S=0, A1=0; o22ai_1: A1 with A2=0, B1=B2=1); cells.tie_inverts is checked for every cell before a build (characterise.run) and by tests/test_logic.py, with a non-inverting tie (xor2 with B=0) that must be refused. | the DC run of the open chain: `umber:tie:open-chain-dc` |
 | R5 | Yosys mapping collapses the chain | — | `umber:usecase:4-rings` |
@@ -21,7 +21,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the driver's current in that source falling to 10% of its value before the edge (decks/point_disable.sp); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
 | R15 | ramp-driven tables predict rings short | — | the characteristic edge: `umber:usecase:3-chains`; the chain-shaped driver build: `umber:driver:chain-shaped`; the ring predictions: `umber:usecase:4-rings` |
-| R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z. tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
+| R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z, on both netlists; extracted, C_Z is above hd's first two index_2 values, which become one column at C_Z + 0.5 fF (the library's comment and build/reports/tristate.md say so). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
 | R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation by hand, crossings both ways, the bound just past). | — |
 | R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
 | R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (characterise.logic_rows; tests/test_tristate.py). | TE's held charge in transient with Z's initial condition: `umber:usecase:2-split` |
