@@ -65,3 +65,57 @@ def test_within(written, check, ok):
 ])
 def test_reference_slew(index_1, want):
     assert cap.reference_slew(index_1) == want
+
+
+def test_held_states_from_the_catalogue():
+    from umber_ring import cells
+    c = cells.load()
+    assert {k: {p: ck.held_state(p) for p in ck.held} for k, ck in c.items()} == {
+        "inv_8": {}, "xor2_1": {},
+        "nand3_2": {"A": {"B": 0, "C": 1}, "B": {"A": 0, "C": 1}, "C": {"A": 0, "B": 1}},
+        "o22ai_1": {"A1": {"A2": 1, "B1": 1, "B2": 1}, "A2": {"A1": 1, "B1": 0, "B2": 1},
+                    "B1": {"A1": 0, "A2": 1, "B2": 1}, "B2": {"A1": 0, "A2": 1, "B1": 1}},
+        "mux2i_1": {"A0": {"A1": 0, "S": 1}, "A1": {"A0": 0, "S": 0}, "S": {"A0": 0, "A1": 0}},
+        "einvp_2": {"TE": {"A": 0}}}
+    # TE low leaves Z floating, so its held run starts Z at the level TE high drives
+    assert c["einvp_2"].held_levels("TE") == (None, 1)
+
+
+def test_held_state_that_does_not_hold_fails(cases):
+    from umber_ring import cells
+    with pytest.raises(cells.CatalogueError, match="held state {'B': 1} of A does not hold the output static"):
+        cells.load(cases / "cells_held_not_static.toml")
+
+
+def _setup(**probe):
+    return cap.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
+                        netlist="plain", corner="tt", process="tt", vdd=1.8, temp=25.0, models="", slew=0.05,
+                        probes=[cap.Probe("A:side", "A", (("B", 0),), "side", watch=1.8, **probe)])
+
+
+@pytest.mark.parametrize("low, misses", [(1.621, 0), (1.619, 1)])
+def test_held_output_just_past_ten_percent(low, misses):
+    # 10% of 1.8 V is 0.18 V below the held 1.8 V
+    levels = {("A:side", "rise"): (low, 1.8), ("A:side", "fall"): (1.7, 1.8)}
+    assert len(cap.held_misses(_setup(), levels)) == misses
+
+
+def test_held_output_above_its_level_counts_too():
+    levels = {("A:side", "rise"): (1.8, 1.8), ("A:side", "fall"): (1.8, 1.99)}
+    assert len(cap.held_misses(_setup(), levels)) == 1
+
+
+@pytest.mark.parametrize("garble", [None, "time i(vin_a_side)\n0 oops\n"])
+def test_missing_or_garbled_current_file_names_the_deck(monkeypatch, tmp_path, hd_tt, garble):
+    from umber_ring import ngspice
+    monkeypatch.setattr(ngspice, "run", lambda deck, expect=None: {})
+    if garble is not None:
+        (tmp_path / "x.cap.r.txt").write_text(garble)
+    with pytest.raises(CapError, match=r"x\.cap\.sp: .*x\.cap\.r\.txt"):
+        cap.characterise(tmp_path, _setup(), hd_tt, "x")
+
+
+def test_miller_is_switching_less_held():
+    caps = {"A": {"rise": 16.0, "fall": 14.0}, "A:clamp": {"rise": 14.0, "fall": 13.5}, "A:side": {"rise": 15.0, "fall": 14.5}}
+    assert cap.miller(caps, "A") == {"side": {"rise": 1.0, "fall": -0.5}, "clamp": {"rise": 2.0, "fall": 0.5}}
+    assert cap.miller({"B": {"rise": 1.0, "fall": 1.0}}, "B") == {}

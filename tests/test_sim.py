@@ -49,21 +49,25 @@ def test_step_halved(request, monkeypatch, tmp_path, library, which):
 
 IDEAL = """* umber-ring test: an ideal 10 fF capacitor driven by hd's driver waveform at slew {slew} ns
 * VIN_A's current is sampled for Python's integration; VSENSE (0 V, in series) for .measure INTEG.
-VIN_A drv 0 PWL({pwl})
+VIN_A drv 0 PWL(0 0 1n 0)
 VSENSE drv pin 0
 C1 pin 0 10f
 
 .control
 set num_threads=1
-tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
-meas tran q_r integ i(vsense) from={t_r:.6e} to={t_r_end:.6e}
-meas tran q_f integ i(vsense) from={t_f:.6e} to={t_f_end:.6e}
-echo "UR q_r = $&q_r"
-echo "UR q_f = $&q_f"
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata ideal.cap.txt i(vin_a)
+alter @vin_a[pwl] = [ {rise} ]
+tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
+meas tran q_r integ i(vsense) from={t0:.6e} to={t1:.6e}
+echo "UR q_r = $&q_r"
+wrdata ideal.r.txt i(vin_a)
+alter @vin_a[pwl] = [ {fall} ]
+tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
+meas tran q_f integ i(vsense) from={t0:.6e} to={t1:.6e}
+echo "UR q_f = $&q_f"
+wrdata ideal.f.txt i(vin_a)
 echo "UR written = 1"
 .endc
 .end
@@ -72,20 +76,15 @@ echo "UR written = 1"
 
 def test_ideal_capacitor_charge(tmp_path, hd_tt):
     slew, vdd = 0.0531329, 1.8
-    t_r, t_f, span = cap.windows(hd_tt, slew)
-    wave = hd_tt.input_waveform(slew)
-    ts = hd_tt.time_scale()
-    pts = [(0.0, 0.0)] + [(t_r + t * ts, v * vdd) for t, v in wave] + [(t_f + t * ts, (1 - v) * vdd) for t, v in wave]
-    tmax = cap.TMAX    # the step capacitance.deck takes
+    t0, t1 = cap.window(hd_tt, slew)
     deck = tmp_path / "ideal.sp"
-    deck.write_text(IDEAL.format(slew=slew, pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pts), tmax=tmax,
-                                 tstop=t_f + span + cap.TAIL, t_r=t_r, t_r_end=t_r + span, t_f=t_f,
-                                 t_f_end=t_f + span))
+    deck.write_text(IDEAL.format(slew=slew, rise=cap.edge_pwl(hd_tt, slew, True, vdd), fall=cap.edge_pwl(hd_tt, slew, False, vdd),
+                                 tmax=cap.TMAX, tstop=t1 + cap.TAIL, t0=t0, t1=t1))
     integ = ngspice.run(deck, ["q_r", "q_f", "written"])
-    setup = cap.CapSetup(cell="C1", inputs=["A"], output="Y", ports=[], ties={"A": {}}, chain_pin="A",
-                         chain_ties={}, netlist_file="", netlist="ideal", corner="tt", process="tt",
-                         vdd=vdd, temp=25.0, models="", slew=slew)
-    data = cap.read_wrdata(tmp_path / "ideal.cap.txt", ["i(vin_a)"])
+    setup = cap.CapSetup(cell="C1", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={},
+                         netlist_file="", netlist="ideal", corner="tt", process="tt", vdd=vdd, temp=25.0, models="",
+                         slew=slew, probes=[cap.Probe("A", "A", ())])
+    data = {e: cap.read_wrdata(tmp_path / f"ideal.{e[0]}.txt", ["i(vin_a)"]) for e in ("rise", "fall")}
     sampled = cap.charges_from_samples(setup, hd_tt, data)["A"]
     # C = Q / V: 10 fF x 1.8 V = 18 fC on each edge
     got = {"sampled rise": sampled["rise"], "sampled fall": sampled["fall"],
@@ -135,3 +134,76 @@ def test_model_section_gives_the_whole_library_s_figures(tmp_path, hd_tt):
     sw.models = str(kit.model_lib())
     whole = nldm.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 2)
     assert section == whole
+
+
+MILLER_OP = """* umber-ring test: overlap capacitance of inv_8's devices and its output's travel in the window
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+VPWR vpwr 0 1.8
+VGND vgnd 0 0
+VIN in 0 PWL(0 0 1n 0)
+XDUT in vgnd vgnd vpwr vpwr out {cell}
+XLOAD out vgnd vgnd vpwr vpwr nc {cell}
+.control
+set num_threads=1
+alter @vin[pwl] = [ {rise} ]
+tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
+meas tran r0 find v(out) at={t0:.6e}
+meas tran r1 find v(out) at={t1:.6e}
+let dv = r0 - r1
+echo "UR dv_rise = $&dv"
+alter @vin[pwl] = [ {fall} ]
+tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}
+meas tran f0 find v(out) at={t0:.6e}
+meas tran f1 find v(out) at={t1:.6e}
+let dv = f1 - f0
+echo "UR dv_fall = $&dv"
+alter @vin[pwl] = [ 0 0.9 1n 0.9 ]
+op
+{prints}
+.endc
+.end
+"""
+
+
+def test_inv_8_miller_part_against_the_overlap_capacitance(monkeypatch, tmp_path, hd_tt):
+    # The clamp-held Miller part of hd inv_8 A against a hand calculation: the gate-to-output
+    # overlap capacitance of its 16 devices (cgdo or cgso of the terminal on Y, as the model
+    # computes it from its parameters and the device's width, at mid-rail) times the output's
+    # travel within the input's window, over the swing. The two must agree within a factor of
+    # sqrt(2), halfway between agreement and a factor of 2; the edges differ by 2.7 times, so a
+    # swapped edge fails too.
+    from umber_ring import characterise as ch
+    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
+    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    setup = ch.cap_setup(t, "inv_8")
+    caps = cap.characterise(tmp_path, setup, hd_tt, "inv_8")
+    part = cap.miller(caps, "A")["clamp"]
+
+    cell = setup.cell
+    text = t.netlists[cell].read_text()
+    prints, names = [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].startswith("X") and "Y" in (tok[1], tok[3]):
+            which = "cgdo" if tok[1] == "Y" else "cgso"
+            names.append(f"c{len(names)}")
+            prints.append(f"let {names[-1]} = @m.xdut.{tok[0].lower()}.m{tok[5]}[{which}]")
+            prints.append(f'echo "UR {names[-1]} = ${"&"}{names[-1]}"')
+    assert len(names) == 16
+    t0, t1 = cap.window(hd_tt, setup.slew)
+    deck = tmp_path / "miller.sp"
+    deck.write_text(MILLER_OP.format(models=setup.models, netlist=t.netlists[cell], cell=cell,
+                                     rise=cap.edge_pwl(hd_tt, setup.slew, True, 1.8),
+                                     fall=cap.edge_pwl(hd_tt, setup.slew, False, 1.8), tmax=cap.TMAX,
+                                     tstop=t1 + cap.TAIL, t0=t0, t1=t1, prints="\n".join(prints)))
+    got = ngspice.run(deck, ["dv_rise", "dv_fall"] + names)
+    overlap = sum(got[n] for n in names)
+    estimate = {"rise": overlap * got["dv_rise"] / 1.8, "fall": overlap * got["dv_fall"] / 1.8}
+    print(f"inv_8 A Miller part (clamp-held) against overlap {overlap * 1e15:.3f} fF x output travel: "
+          + ", ".join(f"{e} {part[e] * 1e15:.3f} fF against {estimate[e] * 1e15:.3f} fF" for e in ("rise", "fall")))
+    for e in ("rise", "fall"):
+        assert 2 ** -0.5 < estimate[e] / part[e] < 2 ** 0.5, (e, part, estimate)
+    swapped = estimate["rise"] / part["fall"], estimate["fall"] / part["rise"]
+    assert not any(2 ** -0.5 < x < 2 ** 0.5 for x in swapped), swapped

@@ -12,14 +12,33 @@ from .header import Header
 
 CHECK_PCT = 3.0
 CHECK_FF = 0.05
-T_RISE = 50e-12   # s
-GAP = 2e-9        # s between the rising and the falling edge
-TAIL = 1e-9       # s after the falling edge
+T_EDGE = 50e-12   # s, the input edge starts here in each run
+TAIL = 2e-12      # s simulated past the window
 TMAX = 0.5e-12    # s, the time step of both decks (see deck())
+HOLD_SHARE = 0.1  # a held output may move this share of the swing within a window
 
 
 class CapError(UmberError):
     pass
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One charge measured: a driven pin with the other pins at fixed levels, and what the output
+    does. kind: switching (the output switches), side (a side input holds it), clamp (an ideal
+    source holds it at the level it has before each edge) or floating (a three-state output
+    driven with its driver off)."""
+    name: str
+    pin: str
+    ties: tuple[tuple[str, int], ...]
+    kind: str = "switching"
+    clamp: tuple[float, float] | None = None   # V, the clamp in the rising and the falling run
+    start: float | None = None                  # V, the output's initial condition
+    watch: float | None = None                  # V, the level a held output must stay near
+
+    @property
+    def tag(self) -> str:
+        return re.sub(r"[^a-z0-9]+", "_", self.name.lower()).strip("_")
 
 
 @dataclass
@@ -28,23 +47,10 @@ class CapSetup(ngspice.DeckContext):
     inputs: list[str]
     output: str
     ports: list[str]
-    ties: dict[str, dict[str, int]]   # pin -> side inputs while it is measured
     chain_pin: str
     chain_ties: dict[str, int]
     slew: float                       # library units
-    # three-state output probes, driven with the driver off: name -> every input's level
-    floating: dict[str, dict[str, int]] = field(default_factory=dict)
-
-    def probes(self) -> list[tuple[str, str, dict[str, int], str]]:
-        """(name, driven pin, levels of the other pins, node tag) of every charge measured."""
-        out = [(p, p, self.ties[p], p.lower()) for p in self.inputs]
-        out += [(n, self.output, ties, tag(n)) for n, ties in self.floating.items()]
-        return out
-
-
-def tag(name: str) -> str:
-    """A node-name fragment for a probe name such as Z@A=0."""
-    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+    probes: list[Probe] = field(default_factory=list)
 
 
 def floating_name(output: str, state: dict[str, int]) -> str:
@@ -58,65 +64,83 @@ def reference_slew(index_1) -> float:
     return float(idx[np.argmin(np.abs(idx - 0.05))])
 
 
-def windows(hdr: Header, slew: float) -> tuple[float, float, float]:
-    """(rising start, falling start, edge span) in s."""
-    span = hdr.input_waveform(slew)[-1][0] * hdr.time_scale()
-    return T_RISE, T_RISE + span + GAP, span
+def window(hdr: Header, slew: float) -> tuple[float, float]:
+    """(start, end) in s of the input's own edge in each run."""
+    return T_EDGE, T_EDGE + hdr.input_waveform(slew)[-1][0] * hdr.time_scale()
 
 
-def deck(setup: CapSetup, hdr: Header, mode: str, data_file: str = "cap_currents.txt") -> tuple[str, list[str]]:
-    """mode 'sample': write the driving currents for Python's integration; 'integ': a 0 V source
-    in series with each pin and .measure INTEG over the same windows."""
-    t_r, t_f, span = windows(hdr, setup.slew)
-    wave = hdr.input_waveform(setup.slew)
-    ts = hdr.time_scale()
-    copies, after, expect, currents = [], [], [], []
-    for name, p, ties, q in setup.probes():
-        pts = [(0.0, 0.0)] + [(t_r + t * ts, v * setup.vdd) for t, v in wave] \
-              + [(t_f + t * ts, (1 - v) * setup.vdd) for t, v in wave]
-        pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
-        copies.append(f"* {name}: other pins {ties or 'none'}")
-        copies.append(f"VIN_{q} drv_{q} 0 PWL({pwl})")
+def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> str:
+    pts = [(0.0, 0.0)] + [(T_EDGE + t * hdr.time_scale(), v) for t, v in hdr.input_waveform(slew)]
+    return " ".join(f"{t:.6e} {(v if rising else 1 - v) * vdd:.6g}" for t, v in pts)
+
+
+def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[str, list[str]]:
+    """mode 'sample': the driving sources' currents (and held outputs) are written for Python's
+    integration, one file per edge; 'integ': a 0 V source in series with each pin and .measure
+    INTEG over the same window. The rising edges run first, from a DC start with every driven pin
+    low, then the falling edges from a DC start with every driven pin high."""
+    if mode not in ("sample", "integ"):
+        raise CapError(f"unknown mode {mode}")
+    t0, t1 = window(hdr, setup.slew)
+    copies, ics, expect = [], [], []
+    runs = {True: [], False: []}
+    for pr in setup.probes:
+        q = pr.tag
+        ties = dict(pr.ties)
+        copies.append(f"* {pr.name}: {pr.kind}, other pins {ties or 'none'}")
+        copies.append(f"VIN_{q} drv_{q} 0 PWL(0 0 1n 0)")
         node = f"drv_{q}"
         if mode == "integ":
             copies.append(f"VSENSE_{q} drv_{q} pin_{q} 0")
             node = f"pin_{q}"
-        dut = {p: node}
-        if p != setup.output:
+        dut = {pr.pin: node}
+        if pr.pin != setup.output:
             dut[setup.output] = f"out_{q}"
         dut.update({s: ("hi" if v else "lo") for s, v in ties.items()})
         copies.append(f"XDUT_{q} {kit.connect(setup.ports, dut)} {setup.cell}")
-        if p != setup.output:
+        if pr.pin != setup.output:
             # fan-out of one: the same cell's chain pin, its other pins at the chain's ties
             load = {setup.chain_pin: f"out_{q}", setup.output: f"nc_{q}"}
             load.update({s: ("hi" if v else "lo") for s, v in setup.chain_ties.items()})
             copies.append(f"XLOAD_{q} {kit.connect(setup.ports, load)} {setup.cell}")
+        if pr.clamp is not None:
+            copies.append(f"VCLAMP_{q} out_{q} 0 {pr.clamp[0]:g}")
+        if pr.start is not None:
+            ics.append(f".ic v(out_{q})={pr.start:g}")
         copies.append("")
-        if mode == "integ":
-            for edge, t in (("r", t_r), ("f", t_f)):
-                m = f"q_{q}_{edge}"
-                after.append(f"meas tran {m} integ i(vsense_{q}) from={t:.6e} to={t + span:.6e}")
-                after.append(f'echo "UR {m} = ${"&"}{m}"')
-                expect.append(m)
-        else:
-            currents.append(f"i(vin_{q})")
-    if mode == "sample":
-        after = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                 f"wrdata {data_file} " + " ".join(currents), 'echo "UR written = 1"']
-        expect = ["written"]
-    elif mode != "integ":
-        raise CapError(f"unknown mode {mode}")
+        for rising in (True, False):
+            runs[rising].append(f"alter @vin_{q}[pwl] = [ {edge_pwl(hdr, setup.slew, rising, setup.vdd)} ]")
+            if pr.clamp is not None:
+                runs[rising].append(f"alter vclamp_{q} = {pr.clamp[0 if rising else 1]:g}")
+
+    after = []
+    for rising in (True, False):
+        e = "r" if rising else "f"
+        after += runs[rising] + [f"tran {TMAX:.3e} {t1 + TAIL:.4e} 0 {TMAX:.3e}"]
+        if mode == "sample":
+            vectors = [f"i(vin_{pr.tag})" for pr in setup.probes]
+            vectors += [f"v(out_{pr.tag})" for pr in setup.probes if pr.watch is not None]
+            after += [f"wrdata {stem}.{e}.txt " + " ".join(vectors), f'echo "UR written_{e} = 1"']
+            expect.append(f"written_{e}")
+            continue
+        for pr in setup.probes:
+            m = f"q_{pr.tag}_{e}"
+            after += [f"meas tran {m} integ i(vsense_{pr.tag}) from={t0:.6e} to={t1:.6e}", f'echo "UR {m} = ${"&"}{m}"']
+            expect.append(m)
+            if pr.watch is not None:
+                for f in ("max", "min"):
+                    m = f"v_{pr.tag}_{e}_{f}"
+                    after += [f"meas tran {m} {f} v(out_{pr.tag}) from={t0:.6e} to={t1:.6e}", f'echo "UR {m} = ${"&"}{m}"']
+                    expect.append(m)
     # 0.5 ps: after each breakpoint of the PWL, ngspice's first step is tmax/10 and the sample at
     # the breakpoint still carries the previous segment's current, so the trapezoids (and INTEG)
-    # read low by about tmax/20 over the span: 0.1% at span/50, 0.03% at 0.5 ps (tests/test_sim.py)
-    tmax = TMAX
+    # read low by about tmax/20 over the window: 0.03% at 0.5 ps (tests/test_sim.py)
     text = ngspice.render("cap.sp", CELL=setup.cell, NETLIST=setup.netlist, CORNER=setup.corner,
                           PROCESS=setup.process, VDD=f"{setup.vdd:g}", TEMP=f"{setup.temp:g}",
                           MODELS=setup.models, NETLIST_FILE=setup.netlist_file, SLEW=f"{setup.slew:.7g}",
                           MODE=("the driving sources' currents are written for integration" if mode == "sample"
                                 else "a 0 V source in series with each pin; ngspice integrates its current"),
-                          COPIES="\n".join(copies), TMAX=f"{tmax:.3e}", TSTOP=f"{t_f + span + TAIL:.4e}",
-                          AFTER="\n".join(after))
+                          COPIES="\n".join(copies), ICS="\n".join(ics) or "* (none)", AFTER="\n".join(after))
     return text, expect
 
 
@@ -134,7 +158,10 @@ def integrate(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:
 
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
-    lines = Path(path).read_text().split("\n")
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as e:
+        raise CapError(f"{path}: {e}") from None
     head = lines[0].split()
     if not head or head[0] != "time":
         raise CapError(f"{path}: first line is not a header of vector names")
@@ -153,35 +180,64 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return out
 
 
-def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, np.ndarray]) -> dict[str, dict[str, float]]:
-    """{probe: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's
-    window, over the swing. An input's charge must be positive; a floating output's is judged by
-    the capacitance gate against its direct run."""
-    t_r, t_f, span = windows(hdr, setup.slew)
-    out = {}
-    for name, p, _, q in setup.probes():
-        i = data[f"i(vin_{q})"]
-        # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
-        q_r = -integrate(data["time"], i, t_r, t_r + span)
-        q_f = integrate(data["time"], i, t_f, t_f + span)
-        out[name] = {"rise": q_r / setup.vdd, "fall": q_f / setup.vdd}
-        if p == setup.output:
+def held_misses(setup: CapSetup, levels: dict[tuple[str, str], tuple[float, float]]) -> list[str]:
+    """Held probes whose output left its level by more than HOLD_SHARE of the swing within a
+    window. levels: {(probe, 'rise' or 'fall'): (least, greatest) V}."""
+    out = []
+    for pr in setup.probes:
+        if pr.watch is None:
             continue
-        for e, c in out[name].items():
-            if not c > 0:
-                raise CapError(f"{setup.cell}/{p} {e}: switching charge {c:.3e} F is not positive")
+        for edge in ("rise", "fall"):
+            lo, hi = levels[(pr.name, edge)]
+            worst = max(abs(lo - pr.watch), abs(hi - pr.watch))
+            if worst > HOLD_SHARE * setup.vdd:
+                out.append(f"{setup.cell} {pr.name} {edge}: the output moved {worst:.3f} V from {pr.watch:g} V, "
+                           f"past {HOLD_SHARE:.0%} of the swing, so it is not held")
+    return out
+
+
+def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str, np.ndarray]],
+                         source: str = "samples") -> dict[str, dict[str, float]]:
+    """{probe: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's
+    window, over the swing. data: {'rise': vectors, 'fall': vectors}. An input's switching charge
+    must be positive; a held output must stay held; a floating output's is judged by the
+    capacitance gate against its direct run."""
+    t0, t1 = window(hdr, setup.slew)
+    out, levels = {}, {}
+    for pr in setup.probes:
+        c = {}
+        for edge, sign in (("rise", -1.0), ("fall", 1.0)):
+            d = data[edge]
+            # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
+            c[edge] = sign * integrate(d["time"], d[f"i(vin_{pr.tag})"], t0, t1) / setup.vdd
+            if pr.watch is not None:
+                inside = (d["time"] >= t0) & (d["time"] <= t1)
+                v = d[f"v(out_{pr.tag})"][inside]
+                levels[(pr.name, edge)] = (float(v.min()), float(v.max()))
+        out[pr.name] = c
+        if pr.kind == "switching":
+            for e, x in c.items():
+                if not x > 0:
+                    raise CapError(f"{source}: {setup.cell}/{pr.pin} {e}: switching charge {x:.3e} F is not positive")
+    bad = held_misses(setup, levels)
+    if bad:
+        raise CapError(f"{source}: " + "; ".join(bad))
     return out
 
 
 def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
     """Job body: the characteriser's run (sampled currents, Python integration)."""
-    data_file = f"{name}.cap.txt"
-    text, expect = deck(setup, hdr, "sample", data_file)
-    path = Path(folder) / f"{name}.cap.sp"
+    stem = f"{name}.cap"
+    text, expect = deck(setup, hdr, "sample", stem)
+    path = Path(folder) / f"{stem}.sp"
     path.write_text(text)
     ngspice.run(path, expect)
-    names = [f"i(vin_{q})" for _, _, _, q in setup.probes()]
-    return charges_from_samples(setup, hdr, read_wrdata(Path(folder) / data_file, names))
+    names = [f"i(vin_{pr.tag})" for pr in setup.probes] + [f"v(out_{pr.tag})" for pr in setup.probes if pr.watch is not None]
+    try:
+        data = {edge: read_wrdata(Path(folder) / f"{stem}.{e}.txt", names) for edge, e in (("rise", "r"), ("fall", "f"))}
+    except CapError as e:
+        raise CapError(f"{path}: {e}") from None
+    return charges_from_samples(setup, hdr, data, str(path))
 
 
 def direct(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
@@ -190,9 +246,14 @@ def direct(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, d
     path = Path(folder) / f"{name}.capcheck.sp"
     path.write_text(text)
     vals = ngspice.run(path, expect)
+    levels = {(pr.name, edge): (vals[f"v_{pr.tag}_{e}_min"], vals[f"v_{pr.tag}_{e}_max"])
+              for pr in setup.probes if pr.watch is not None for edge, e in (("rise", "r"), ("fall", "f"))}
+    bad = held_misses(setup, levels)
+    if bad:
+        raise CapError(f"{path}: " + "; ".join(bad))
     # i(vsense) flows from the driver into the pin: positive while the pin is charged
-    return {n: {"rise": vals[f"q_{q}_r"] / setup.vdd, "fall": -vals[f"q_{q}_f"] / setup.vdd}
-            for n, _, _, q in setup.probes()}
+    return {pr.name: {"rise": vals[f"q_{pr.tag}_r"] / setup.vdd, "fall": -vals[f"q_{pr.tag}_f"] / setup.vdd}
+            for pr in setup.probes}
 
 
 def written_floating(caps: dict[str, dict[str, float]], output: str) -> tuple[str, float] | None:
@@ -208,3 +269,14 @@ def written_floating(caps: dict[str, dict[str, float]], output: str) -> tuple[st
 def within(written_ff: float, check_ff: float) -> bool:
     """3% of the check or 0.05 fF, the larger."""
     return abs(written_ff - check_ff) <= max(CHECK_PCT / 100 * abs(check_ff), CHECK_FF)
+
+
+def miller(caps: dict[str, dict[str, float]], pin: str) -> dict[str, dict[str, float]]:
+    """{'side' or 'clamp': {'rise': C, 'fall': C}}: the switching charge less the held charge, over
+    the swing, for each held probe the pin has."""
+    out = {}
+    for kind in ("side", "clamp"):
+        held = caps.get(f"{pin}:{kind}")
+        if held is not None:
+            out[kind] = {e: caps[pin][e] - held[e] for e in ("rise", "fall")}
+    return out

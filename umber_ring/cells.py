@@ -44,10 +44,25 @@ class CellKind:
     chain_pin: str
     chain_ties: dict[str, int]
     three_state: dict[str, Function] = field(default_factory=dict)
+    held: dict[str, dict[str, int]] = field(default_factory=dict)   # pin -> side inputs that hold the output
 
     def enabled(self, output: str, env: dict[str, int]) -> bool:
         ts = self.three_state.get(output)
         return ts is None or ts(**{p: env[p] for p in ts.inputs}) == 0
+
+    def level(self, output: str, env: dict[str, int]) -> int | None:
+        """The output's value, None where a three-state output is disabled."""
+        return self.outputs[output](**env) if self.enabled(output, env) else None
+
+    def held_state(self, pin: str) -> dict[str, int]:
+        """The side inputs while pin's held charge is measured: its switching ties with the
+        catalogue's held inputs at their controlling values."""
+        return self.pin_ties(pin) | self.held[pin]
+
+    def held_levels(self, pin: str) -> tuple[int | None, int | None]:
+        o = next(iter(self.outputs))
+        st = self.held_state(pin)
+        return self.level(o, st | {pin: 0}), self.level(o, st | {pin: 1})
 
     def arcs(self) -> list[tuple[str, str, SideState]]:
         """(output, related_pin, side state) of every sensitising state, in a fixed order. A
@@ -112,8 +127,9 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
             inputs = list(c["inputs"])
             outputs = {o: Function(f) for o, f in c["outputs"].items()}
             three_state = {o: Function(f) for o, f in c.get("three_state", {}).items()}
+            held = {p: dict(v) for p, v in c.get("held", {}).items()}
             chain = c["chain"]
-            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state)
+            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state, held)
         except KeyError as e:
             raise CatalogueError(f"{path}: cell {kind} lacks {e}") from None
         for o, f in list(outputs.items()) + list(three_state.items()):
@@ -127,6 +143,12 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
         for o in three_state:
             if not ck.enabled(o, ck.chain_ties | {ck.chain_pin: 0}):
                 raise CatalogueError(f"{path}: {kind} chain ties leave {o} disabled")
+        for p, sides in held.items():
+            if p not in inputs or not set(sides) <= set(inputs) - {p} or not sides:
+                raise CatalogueError(f"{path}: {kind} held state of {p} must name other inputs")
+            levels = [v for v in ck.held_levels(p) if v is not None]
+            if not levels or len(set(levels)) != 1:
+                raise CatalogueError(f"{path}: {kind} held state {sides} of {p} does not hold the output static")
         cells[kind] = ck
     if not cells:
         raise CatalogueError(f"{path}: no [cell.*] entries")

@@ -258,23 +258,39 @@ def refine_all(states: list[tuple[Target, SweepState]], workers: int, seconds: d
 # capacitance
 
 def cap_setup(t: Target, kind: str) -> capacitance.CapSetup:
+    """Every probe of a cell: each input's switching charge, its side-held charge where the
+    catalogue names a held state, its clamp-held charge, and each three-state output with its
+    driver off in every data state."""
     ck = t.kinds[kind]
     cell = kit.cell_name(t.library, kind)
     c = kit.corner(t.corner)
     out_pin = next(iter(ck.outputs))
     idx1 = t.grids[cell][(out_pin, ck.chain_pin, "combinational", "cell_rise")].index_1
-    floating = {}
+    Probe = capacitance.Probe
+    probes = []
+    for p in ck.inputs:
+        ties = ck.pin_ties(p)
+        probes.append(Probe(p, p, tuple(sorted(ties.items()))))
+        if p in ck.held:
+            levels = ck.held_levels(p)
+            level = next(v for v in levels if v is not None) * c.vdd
+            probes.append(Probe(f"{p}:side", p, tuple(sorted(ck.held_state(p).items())), "side",
+                                start=level if None in levels else None, watch=level))
+        # the clamp holds the level the output has before each edge, or, where it floats before
+        # the edge, the level the edge drives it to
+        before = [ck.level(out_pin, ties | {p: v}) for v in (0, 1)]
+        clamp = tuple((before[k] if before[k] is not None else before[1 - k]) * c.vdd for k in (0, 1))
+        probes.append(Probe(f"{p}:clamp", p, tuple(sorted(ties.items())), "clamp", clamp=clamp))
     for o, ts in ck.three_state.items():
         data = sorted(ck.outputs[o].inputs)
         off = {p: next(v for v in (0, 1) if ts(**{p: v})) for p in ts.inputs}
         for bits in range(2 ** len(data)):
             state = {p: (bits >> (len(data) - 1 - k)) & 1 for k, p in enumerate(data)}
-            floating[capacitance.floating_name(o, state)] = state | off
+            probes.append(Probe(capacitance.floating_name(o, state), o, tuple(sorted((state | off).items())), "floating"))
     return capacitance.CapSetup(cell=cell, inputs=ck.inputs, output=out_pin, ports=t.ports[cell],
-                                ties={p: ck.pin_ties(p) for p in ck.inputs}, chain_pin=ck.chain_pin,
-                                chain_ties=ck.chain_ties, netlist_file=str(t.netlists[cell]), netlist=t.netlist,
-                                corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp,
-                                models=models(c.process), slew=capacitance.reference_slew(idx1), floating=floating)
+                                chain_pin=ck.chain_pin, chain_ties=ck.chain_ties, netlist_file=str(t.netlists[cell]),
+                                netlist=t.netlist, corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp,
+                                models=models(c.process), slew=capacitance.reference_slew(idx1), probes=probes)
 
 
 def _cap_job(folder, setup, hdr, name):
@@ -471,9 +487,10 @@ def read_written_caps(path: Path) -> dict[str, dict[str, dict[str, float]]]:
 
 
 def capacitance_gate(t: Target, lib: Path, direct: dict, caps: dict | None = None) -> tuple[list[str], list[str]]:
-    """Compare every written capacitance with the direct charge run: an input's rise and fall;
-    a three-state output's written value with the larger state of its direct runs, and, given the
-    characteriser's charges, each state's rise and fall. Returns (report lines, misses)."""
+    """Compare every capacitance with the direct charge run: an input's written rise and fall;
+    a three-state output's written value with the larger state of its direct runs; and, given the
+    characteriser's charges, each held and floating probe's rise and fall. Returns (report lines,
+    misses)."""
     written = read_written_caps(lib)
     unit_ff = t.hdr.cap_scale() / 1e-15
     lines, misses = [], []
@@ -482,12 +499,12 @@ def capacitance_gate(t: Target, lib: Path, direct: dict, caps: dict | None = Non
         ok = capacitance.within(w, d)
         lines.append(f"| {cell} | {pin} | {figure} | {w:.4f} | {d:.4f} | {w - d:+.4f} | {'pass' if ok else 'MISS'} |")
         if not ok:
-            misses.append(f"{t.tag} {cell}/{pin} {figure}: written {w:.4f} fF, direct run {d:.4f} fF")
+            misses.append(f"{t.tag} {cell}/{pin} {figure}: characterised {w:.4f} fF, direct run {d:.4f} fF")
 
     for cell, probes in direct.items():
         outputs = {n.split("@")[0] for n in probes if "@" in n}
         for pin, edges in probes.items():
-            if "@" in pin:
+            if "@" in pin or ":" in pin:
                 if caps is None:
                     continue
                 got = caps.get(cell, {}).get(pin)
@@ -513,17 +530,62 @@ def capacitance_gate(t: Target, lib: Path, direct: dict, caps: dict | None = Non
 
 
 def swap_case(t: Target, direct: dict) -> list[str]:
-    """The swapped-edge case: the gate catches a rise/fall swap only where the two differ by more
-    than the gate's bound; a pin where they don't is listed."""
+    """Pins where a planted fault could not be caught by the gate: rise and fall within the
+    gate's bound of each other (a swapped edge), or a held charge within the bound of the
+    switching charge on both edges (the held charge written as the pin's)."""
     out = []
     for cell, pins in direct.items():
         for pin, e in pins.items():
-            if "@" in pin:
+            if "@" in pin or ":" in pin:
                 continue
             r, f = e["rise"] / 1e-15, e["fall"] / 1e-15
             if capacitance.within(r, f) and capacitance.within(f, r):
                 out.append(f"{t.tag} {cell}/{pin}: rise {r:.4f} fF and fall {f:.4f} fF lie within the gate's "
                            "bound of each other, so a swapped edge would not be caught")
+            for kind in ("side", "clamp"):
+                h = pins.get(f"{pin}:{kind}")
+                if h and all(capacitance.within(h[x] / 1e-15, e[x] / 1e-15) for x in ("rise", "fall")):
+                    out.append(f"{t.tag} {cell}/{pin}: the {kind}-held charge ({h['rise'] / 1e-15:.4f}, "
+                               f"{h['fall'] / 1e-15:.4f} fF) lies within the gate's bound of the switching charge "
+                               f"({r:.4f}, {f:.4f} fF), so writing it as the pin's would not be caught")
+    return out
+
+
+STACKS = ("nand3_2", "o22ai_1")   # inputs inside a series stack
+
+
+def miller_report(targets: list[Target], caps: dict) -> list[str]:
+    """Per netlist, each pin and edge with hd beside hdll: the switching, side-held and
+    clamp-held charges over the swing and the two Miller parts, in fF."""
+    out = []
+    for netlist in dict.fromkeys(t.netlist for t in targets):
+        mine = [t for t in targets if t.netlist == netlist]
+        libs = [t.library for t in mine]
+        out += [f"\n## Miller parts, {netlist} netlists\n",
+                "Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.\n",
+                "| cell | pin | edge | " + " | ".join(f"{l} switching | {l} side-held | {l} clamp-held | {l} Miller (side) | {l} Miller (clamp)"
+                                                   for l in libs) + " |",
+                "|---|---|---|" + "---|" * 5 * len(libs)]
+        notes = []
+        kinds = mine[0].kinds
+        for kind, ck in kinds.items():
+            for pin in ck.inputs:
+                for edge in ("rise", "fall"):
+                    row = f"| {kind} | {pin} | {edge} |"
+                    for t in mine:
+                        c = caps[t.tag][kit.cell_name(t.library, kind)]
+                        m = capacitance.miller(c, pin)
+                        held = [c.get(f"{pin}:{k}", {}).get(edge) for k in ("side", "clamp")]
+                        parts = [m.get(k, {}).get(edge) for k in ("side", "clamp")]
+                        row += " " + " | ".join("—" if x is None else f"{x / 1e-15:.3f}" for x in [c[pin][edge]] + held + parts) + " |"
+                        if kind in STACKS and None not in parts and not capacitance.within(parts[0] / 1e-15, parts[1] / 1e-15):
+                            notes.append(f"{t.library} {kind} {pin} {edge}: side-held Miller part {parts[0] / 1e-15:.3f} fF, "
+                                         f"clamp-held {parts[1] / 1e-15:.3f} fF")
+                    out.append(row)
+        if notes:
+            out += ["", "Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: holding the output "
+                    "with a side input also changes the channel charge of the device that input turns off, which the "
+                    "clamp leaves as it is. Seen (difference past the gate's bound):", ""] + [f"- {n}" for n in notes]
     return out
 
 
@@ -659,9 +721,14 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
                           f"{e * 1000:+.2f} ps on {v * 1000:.2f} ps at {sl:.7g} ns, {ld:.7g} pF")
     rep = build_dir() / "reports" / "capacitance.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text("# Pin capacitance against the direct charge run\n\n"
-                   f"Gate: {capacitance.CHECK_PCT}% or {capacitance.CHECK_FF} fF, the larger.\n" + "\n".join(report)
-                   + "\n\n## Swapped-edge case\n\n" + ("\n".join(f"- {s}" for s in swaps) or "- every pin's rise and fall differ past the bound") + "\n")
+    diffs = [abs(float(l.split("|")[6])) for l in report if l.startswith("| sky130")]
+    rep.write_text("# Pin capacitance: switching, side-held and clamp-held charges\n"
+                   + "\n".join(miller_report(targets, caps))
+                   + "\n\n## Against the direct charge runs\n\n"
+                   f"Gate: {capacitance.CHECK_PCT}% or {capacitance.CHECK_FF} fF, the larger. "
+                   f"{len(diffs)} figures; the largest difference is {max(diffs):.4f} fF.\n" + "\n".join(report)
+                   + "\n\n## Planted faults that the gate cannot catch\n\n"
+                   + ("\n".join(f"- {s}" for s in swaps) or "- none") + "\n")
     trep = build_dir() / "reports" / "tristate.md"
     trep.write_text("# Three-state outputs: capacitance with the driver off, disable delay by two routes\n"
                     + "\n".join(treport) + "\n")

@@ -32,16 +32,32 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
 3. Runs a DC truth table of every cell against its function in cells.toml; a vector off by more
    than 10% of the rail stops the job. A three-state output must follow a 10 MΩ pull to each rail
    while disabled and hold against one while enabled.
-4. Measures each input's rise_capacitance and fall_capacitance (the switching charge over the
-   input's own edge window, at the index_1 slew nearest 50 ps and a fan-out-of-one load) and a
-   three-state output's capacitance with its driver off, and checks each against a separate
-   direct charge run (3% or 0.05 fF).
+4. Measures the charge each driver delivers over the input's own edge window, at the index_1 slew
+   nearest 50 ps and a fan-out-of-one load, for every input and edge three times: with the output
+   switching, held static by a side input at its controlling value (the `held` states of
+   cells.toml), and clamped at its rail by an ideal source. A three-state output is measured with
+   its driver off in every data state. Every charge is checked against a separate direct charge
+   run (3% or 0.05 fF), and a held output that moves more than 10% of the swing stops the job.
 5. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
    grid and every interval's midpoint first, then midpoint rows and columns where a cell's centre
    errs past 2.5% or 1 ps against bilinear interpolation (at most 6 per axis per table).
 6. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
+
+## Pin capacitance
+
+| figure | definition |
+|---|---|
+| rise_capacitance, fall_capacitance | the switching charge of the edge over the swing |
+| capacitance | their mean |
+| Miller part (side), per edge | switching less side-held charge, over the swing |
+| Miller part (clamp), per edge | switching less clamp-held charge, over the swing |
+
+The held charges and both Miller parts are reported in build/reports/capacitance.md (a copy of a
+run is in reports/), hd beside hdll for each netlist. Inside a series stack (nand3_2, o22ai_1)
+the two Miller parts differ, because the side input that holds the output also turns off a
+device of the stack and changes its channel charge.
 
 ## Three-state outputs
 
