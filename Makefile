@@ -6,7 +6,7 @@ LIBS   := hd hdll
 NETS   := plain extracted
 CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff standin pending ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff standin medians pending ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -55,10 +55,14 @@ signoff:
 standin: $(PY)
 	$(PY) -m umber_ring.standin $(CONFIGS) -j $(J)
 
+# each cell's own kit median against its configuration's bound
+medians: $(PY)
+	$(PY) -m umber_ring.histograms check $(CONFIGS)
+
 pending: $(PY)
 	$(PY) -m umber_ring.pending
 
-ci: lib signoff standin pending
+ci: lib signoff standin medians pending
 
 clean:
 	rm -rf build

@@ -42,3 +42,22 @@ def test_garbled_reference_fails(tmp_path, text):
 def test_missing_reference_fails(tmp_path):
     with pytest.raises(UmberError):
         h.read_reference(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("name, median, misses", [
+    ("hd-extracted", 9.99, 0), ("hd-extracted", 10.01, 1), ("hdll-plain", 24.99, 0), ("hdll-plain", 25.01, 1)])
+def test_cell_median_just_past_its_bound(name, median, misses):
+    assert len(h.median_misses(name, {"inv_8": 1.0, "einvp_2": median})) == misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_medians_of_absolute_errors(order):
+    errors = [-12.0, 3.0, 5.0, -4.0][::order]
+    assert h.cell_medians({"inv_8": errors}) == {"inv_8": 4.5}
+
+
+def test_median_check_of_an_unknown_variant_or_missing_run_fails(monkeypatch, tmp_path):
+    with pytest.raises(UmberError, match="no kit median bound"):
+        h.median_misses("hd-nokit", {"inv_8": 1.0})
+    monkeypatch.setattr(h, "ROOT", tmp_path)
+    assert h.check(["hd-extracted"]) == 1

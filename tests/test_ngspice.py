@@ -36,7 +36,7 @@ def test_bad_output(text, what):
 
 POINT = dict(NAME="p0r", SLEW="0.0230506", LOAD="5.000000e-16", EDGE="rising", PWL="0 0 2e-11 0",
              TMAX="7.683e-13", TSTOP="6.0e-10", VIN_TH="0.9", IN_DIR="rise", VOUT_TH="0.9",
-             OUT_DIR="fall", VT_FROM="1.44", VT_TO="0.36", STOP_CMP="<", STOP_V="0.18", EDGE_END="3.67e-11")
+             OUT_DIR="fall", VT_FROM="1.44", VT_TO="0.36", STOP_CMP="<", STOP_V="0.18", IN_PAST="3.67e-11")
 
 
 def test_render_filled():

@@ -130,3 +130,32 @@ def test_refine_fails_past_the_bound_when_the_cap_is_spent():
     t, data = _two_cells(0.0, 2.1, spent=6)
     with pytest.raises(RefineError, match="index_1 0.05..0.2"):
         t.refine(data, "test")
+
+
+@pytest.mark.parametrize("error_ps, asks", [(1.01, True), (0.99, False)])
+def test_required_grid_and_centres_first(error_ps, asks):
+    # one cell at 10 ps: grid points and the centre first; the edge midpoints only once the
+    # centre is past half the bound (1 ps)
+    t = nldm.Table("cell_fall", [0.01, 0.05], [0.001, 0.01])
+    sm, cm = nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01)
+    grid = {(0.01, 0.001), (0.01, 0.01), (0.05, 0.001), (0.05, 0.01)}
+    assert t.required({}) == grid | {(sm, cm)}
+    data = {p: (10.0 - error_ps) / 1000 for p in grid}
+    data[(sm, cm)] = 0.010
+    edges = {(sm, 0.001), (sm, 0.01), (0.01, cm), (0.05, cm)}
+    assert t.required(data) == grid | {(sm, cm)} | (edges if asks else set())
+
+
+def test_required_is_within_the_lattice_and_refine_agrees():
+    # the bent cell of test_refine_inserts_the_bent_cell_midpoint, refined from the required points
+    # alone, inserts the same midpoint as from the whole lattice
+    def f(s, l):
+        bend = 7.0 * (s - 0.05) * (0.2 - s) if 0.05 <= s <= 0.2 and 0.01 <= l <= 0.05 else 0.0
+        return 0.02 + 0.5 * s + 3.0 * l + bend
+    t = table()
+    data = {}
+    while not t.required(data) <= set(data):
+        data.update({p: f(*p) for p in t.required(data)})
+    assert set(data) <= t.lattice() and len(data) < len(t.lattice())
+    assert t.refine(data, "test") is True
+    assert t.index_1 == [0.01, 0.05, nldm.mid(0.05, 0.2), 0.2] and t.index_2 == C

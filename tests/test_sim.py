@@ -95,7 +95,7 @@ def test_ideal_capacitor_charge(tmp_path, hd_tt):
 
 def test_slow_edge_light_load_ends_after_the_edge(tmp_path, hd_tt):
     # at 1.5 ns and 0.5 fF inv_8's output is past its thresholds before the input reaches 50%: the
-    # transient must run on to the end of the input edge (the stop condition's `time >` term), or
+    # transient must run on past the input's threshold (the stop condition's `time >` term), or
     # the delay's trigger would lie outside the simulated interval and the job would fail
     sw = make_sweep("hd", "inv_8", hd_tt, tmp_path)
     got = nldm.simulate(tmp_path, sw, hd_tt, [(1.5, LOAD)], 1)[(1.5, LOAD)]
@@ -207,3 +207,43 @@ def test_inv_8_miller_part_against_the_overlap_capacitance(monkeypatch, tmp_path
         assert 2 ** -0.5 < estimate[e] / part[e] < 2 ** 0.5, (e, part, estimate)
     swapped = estimate["rise"] / part["fall"], estimate["fall"] / part["rise"]
     assert not any(2 ** -0.5 < x < 2 ** 0.5 for x in swapped), swapped
+
+
+SINGLE = """* umber-ring test: stage 6 of the hd inv_8 chain alone, driven by the recorded v(n5)
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+VPWR vpwr 0 1.8
+VGND vgnd 0 0
+VIN n5 0 PWL({pwl})
+XS6 n5 vgnd vgnd vpwr vpwr n6 {cell}
+XS7 n6 vgnd vgnd vpwr vpwr n7 {cell}
+XS8 n7 vgnd vgnd vpwr vpwr n8 {cell}
+XS9 n8 vgnd vgnd vpwr vpwr n9 {cell}
+.control
+set num_threads=1
+tran 0.5p {tstop:.4e} 0 0.5p
+meas tran d trig v(n5) val=0.9 rise=1 targ v(n6) val=0.9 fall=1
+echo "UR d = $&d"
+.endc
+.end
+"""
+
+
+def test_stage_delay_against_a_single_stage_on_the_recorded_edge(monkeypatch, tmp_path, hd_tt):
+    from umber_ring import characterise as ch, chains
+    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
+    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    chain = chains.chain_of(t, "inv_8", 1)
+    result = chains.run_chain(tmp_path, chain, hd_tt)
+    time, volts = chains.read_runs(tmp_path, f"{chain.name}.chain")["fall"]
+    # head falling: node 5 rises, node 6 falls
+    in_chain = chains.crossing(time, volts[6], 0.9, False) - chains.crossing(time, volts[5], 0.9, True)
+    pts = [(x, y) for x, y in zip(time, volts[5])]
+    deck = tmp_path / "single.sp"
+    deck.write_text(SINGLE.format(models=chain.models, netlist=chain.netlist_file, cell=chain.cell, tstop=time[-1],
+                                  pwl=" ".join(f"{x:.6e} {y:.6g}" for x, y in pts)))
+    alone = ngspice.run(deck, ["d"])["d"]
+    print(f"hd inv_8 stage 6 delay: chain {in_chain * 1e12:.3f} ps, alone on the recorded edge {alone * 1e12:.3f} ps")
+    assert alone == pytest.approx(in_chain, rel=0.01)
+    assert result["runs"]["fall"]["6"]["tp"] > 0

@@ -40,7 +40,7 @@ def main(argv=None) -> int:
                     if a.cmd == "capacitance":
                         # the characteriser's charge runs again for the cells named; the direct runs stay
                         tc = ch.prepare(l, n, c, catalogue, extract_again=False)
-                        setups = [ch.cap_setup(tc, k) for k in catalogue]
+                        setups = [ch.cap_setup(tc, k, data["chain_slews"][ch.kit.cell_name(l, k)]) for k in catalogue]
                         res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", ch._cap_job, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
                                              for s in setups], a.j, ch.build_dir() / "run")
                         for s, r in zip(setups, res):

@@ -49,8 +49,12 @@ class CapSetup(ngspice.DeckContext):
     ports: list[str]
     chain_pin: str
     chain_ties: dict[str, int]
-    slew: float                       # library units
+    slew: float                       # library units, the rising edge's
     probes: list[Probe] = field(default_factory=list)
+    slew_fall: float | None = None    # the falling edge's, where it differs
+
+    def edge_slew(self, rising: bool) -> float:
+        return self.slew if rising or self.slew_fall is None else self.slew_fall
 
 
 def floating_name(output: str, state: dict[str, int]) -> str:
@@ -81,7 +85,6 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
     low, then the falling edges from a DC start with every driven pin high."""
     if mode not in ("sample", "integ"):
         raise CapError(f"unknown mode {mode}")
-    t0, t1 = window(hdr, setup.slew)
     copies, ics, expect = [], [], []
     runs = {True: [], False: []}
     for pr in setup.probes:
@@ -109,13 +112,14 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
             ics.append(f".ic v(out_{q})={pr.start:g}")
         copies.append("")
         for rising in (True, False):
-            runs[rising].append(f"alter @vin_{q}[pwl] = [ {edge_pwl(hdr, setup.slew, rising, setup.vdd)} ]")
+            runs[rising].append(f"alter @vin_{q}[pwl] = [ {edge_pwl(hdr, setup.edge_slew(rising), rising, setup.vdd)} ]")
             if pr.clamp is not None:
                 runs[rising].append(f"alter vclamp_{q} = {pr.clamp[0 if rising else 1]:g}")
 
     after = []
     for rising in (True, False):
         e = "r" if rising else "f"
+        t0, t1 = window(hdr, setup.edge_slew(rising))
         after += runs[rising] + [f"tran {TMAX:.3e} {t1 + TAIL:.4e} 0 {TMAX:.3e}"]
         if mode == "sample":
             vectors = [f"i(vin_{pr.tag})" for pr in setup.probes]
@@ -137,7 +141,8 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
     # read low by about tmax/20 over the window: 0.03% at 0.5 ps (tests/test_sim.py)
     text = ngspice.render("cap.sp", CELL=setup.cell, NETLIST=setup.netlist, CORNER=setup.corner,
                           PROCESS=setup.process, VDD=f"{setup.vdd:g}", TEMP=f"{setup.temp:g}",
-                          MODELS=setup.models, NETLIST_FILE=setup.netlist_file, SLEW=f"{setup.slew:.7g}",
+                          MODELS=setup.models, NETLIST_FILE=setup.netlist_file,
+                          SLEW=" and ".join(dict.fromkeys(f"{setup.edge_slew(r):.7g}" for r in (True, False))),
                           MODE=("the driving sources' currents are written for integration" if mode == "sample"
                                 else "a 0 V source in series with each pin; ngspice integrates its current"),
                           COPIES="\n".join(copies), ICS="\n".join(ics) or "* (none)", AFTER="\n".join(after))
@@ -202,11 +207,11 @@ def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str,
     window, over the swing. data: {'rise': vectors, 'fall': vectors}. An input's switching charge
     must be positive; a held output must stay held; a floating output's is judged by the
     capacitance gate against its direct run."""
-    t0, t1 = window(hdr, setup.slew)
     out, levels = {}, {}
     for pr in setup.probes:
         c = {}
         for edge, sign in (("rise", -1.0), ("fall", 1.0)):
+            t0, t1 = window(hdr, setup.edge_slew(edge == "rise"))
             d = data[edge]
             # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
             c[edge] = sign * integrate(d["time"], d[f"i(vin_{pr.tag})"], t0, t1) / setup.vdd

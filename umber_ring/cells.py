@@ -45,6 +45,7 @@ class CellKind:
     chain_ties: dict[str, int]
     three_state: dict[str, Function] = field(default_factory=dict)
     held: dict[str, dict[str, int]] = field(default_factory=dict)   # pin -> side inputs that hold the output
+    extraction: str = "c"      # Magic's extraction of the layout: c (capacitance only) or rc
 
     def enabled(self, output: str, env: dict[str, int]) -> bool:
         ts = self.three_state.get(output)
@@ -129,7 +130,8 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
             three_state = {o: Function(f) for o, f in c.get("three_state", {}).items()}
             held = {p: dict(v) for p, v in c.get("held", {}).items()}
             chain = c["chain"]
-            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state, held)
+            ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state, held,
+                          c.get("extraction", "c"))
         except KeyError as e:
             raise CatalogueError(f"{path}: cell {kind} lacks {e}") from None
         for o, f in list(outputs.items()) + list(three_state.items()):
@@ -140,6 +142,8 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
             raise CatalogueError(f"{path}: {kind} three_state names {sorted(set(three_state) - set(outputs))}, not outputs")
         if ck.chain_pin not in inputs or set(ck.chain_ties) != set(inputs) - {ck.chain_pin}:
             raise CatalogueError(f"{path}: {kind} chain must name one input and tie all the others")
+        if ck.extraction not in ("c", "rc"):
+            raise CatalogueError(f"{path}: {kind} extraction must be c or rc, not {ck.extraction!r}")
         for o in three_state:
             if not ck.enabled(o, ck.chain_ties | {ck.chain_pin: 0}):
                 raise CatalogueError(f"{path}: {kind} chain ties leave {o} disabled")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, UmberError
-from . import capacitance, cells, header, jobs, kit, liberty, ngspice, nldm, tristate
+from . import capacitance, cells, chains, header, jobs, kit, liberty, ngspice, nldm, tristate
 from .logic import SideState
 
 
@@ -62,7 +62,11 @@ def prepare(library: str, netlist: str, corner: str, kinds: dict[str, cells.Cell
     if netlist == "extracted":
         from . import extract
         if extract_again:
-            done = {e.cell: e.netlist for e in extract.extract(library, names, build_dir())}
+            done = {}
+            for mode in ("c", "rc"):
+                mine = [kit.cell_name(library, k) for k, ck in kinds.items() if ck.extraction == mode]
+                if mine:
+                    done |= {e.cell: e.netlist for e in extract.extract(library, mine, build_dir(), mode=mode)}
         else:
             done = {cell: extract.netlist_path(library, cell, build_dir()) for cell in names}
             missing = [str(f) for f in done.values() if not f.is_file()]
@@ -161,8 +165,8 @@ class SweepState:
 
     def needed(self) -> list[tuple[float, float]]:
         pts = set()
-        for tb in self.tables.values():
-            pts |= tb.lattice()
+        for n, tb in self.tables.items():
+            pts |= tb.required({k: v[n] for k, v in self.data.items()})
         missing = pts - set(self.data)
         if self.sweep.timing_type == "three_state_disable":
             # the held output makes the load irrelevant: a slew simulated once fills every load
@@ -251,16 +255,17 @@ def refine_all(states: list[tuple[Target, SweepState]], workers: int, seconds: d
             s.needed()
             for tname, tb in s.tables.items():
                 col = {k: v[tname] for k, v in s.data.items()}
-                if all(pt in col for pt in tb.lattice()):
+                if tb.required(col) <= set(col):
                     tb.refine(col, s.sweep.name)
 
 
 # capacitance
 
-def cap_setup(t: Target, kind: str) -> capacitance.CapSetup:
+def cap_setup(t: Target, kind: str, slews: dict[str, float] | None = None) -> capacitance.CapSetup:
     """Every probe of a cell: each input's switching charge, its side-held charge where the
     catalogue names a held state, its clamp-held charge, and each three-state output with its
-    driver off in every data state."""
+    driver off in every data state. slews: each input edge's slew (library units), the chain's
+    characteristic slews; without them the index_1 value nearest 50 ps."""
     ck = t.kinds[kind]
     cell = kit.cell_name(t.library, kind)
     c = kit.corner(t.corner)
@@ -274,8 +279,12 @@ def cap_setup(t: Target, kind: str) -> capacitance.CapSetup:
         if p in ck.held:
             levels = ck.held_levels(p)
             level = next(v for v in levels if v is not None) * c.vdd
+            # a held state that leaves the output floating at one level of the pin (einvp_2 TE)
+            # starts it at its driven level and limits how far it may move; a driven output's
+            # feedthrough bumps are the cell's own and are not limited
+            floats = None in levels
             probes.append(Probe(f"{p}:side", p, tuple(sorted(ck.held_state(p).items())), "side",
-                                start=level if None in levels else None, watch=level))
+                                start=level if floats else None, watch=level if floats else None))
         # the clamp holds the level the output has before each edge, or, where it floats before
         # the edge, the level the edge drives it to
         before = [ck.level(out_pin, ties | {p: v}) for v in (0, 1)]
@@ -290,7 +299,9 @@ def cap_setup(t: Target, kind: str) -> capacitance.CapSetup:
     return capacitance.CapSetup(cell=cell, inputs=ck.inputs, output=out_pin, ports=t.ports[cell],
                                 chain_pin=ck.chain_pin, chain_ties=ck.chain_ties, netlist_file=str(t.netlists[cell]),
                                 netlist=t.netlist, corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp,
-                                models=models(c.process), slew=capacitance.reference_slew(idx1), probes=probes)
+                                models=models(c.process), probes=probes,
+                                slew=slews["rise"] if slews else capacitance.reference_slew(idx1),
+                                slew_fall=slews["fall"] if slews else None)
 
 
 def _cap_job(folder, setup, hdr, name):
@@ -309,6 +320,57 @@ def c_pins_of(t: Target, caps: dict) -> dict[tuple[str, str], float]:
         for o in ck.three_state:
             out[(cell, o)] = capacitance.written_floating(caps[cell], o)[1]
     return out
+
+
+# operating points
+
+def chain_slews(t: Target, res: dict) -> dict[str, dict[str, float]]:
+    """{cell: {'rise': slew, 'fall': slew}} in library units: each cell's characteristic slews,
+    from its fan-out-of-one chain, rounded as an index value is."""
+    out = {}
+    for kind in t.kinds:
+        r = res[("chain", t.tag, kind, 1)]
+        out[kit.cell_name(t.library, kind)] = {e: float(f"{v / t.hdr.time_scale():.7g}") for e, v in r["slew_s"].items()}
+    return out
+
+
+def operating_points(t: Target, slews: dict, caps: dict, c_pins: dict) -> dict[str, tuple[list[float], list[float]]]:
+    """{cell: (index_1 values, index_2 values)} in library units: the characteristic slews of
+    both edges, and the fan-out-of-one load of each edge as OpenSTA sums it (the chain pin's
+    rise_capacitance or fall_capacitance, and a three-state output's own capacitance)."""
+    out = {}
+    for kind, ck in t.kinds.items():
+        cell = kit.cell_name(t.library, kind)
+        own = sum(v for (c, _), v in c_pins.items() if c == cell)
+        loads = [float(f"{(caps[cell][ck.chain_pin][e] + own) / t.hdr.cap_scale():.7g}") for e in ("rise", "fall")]
+        out[cell] = (sorted(set(slews[cell].values())), sorted(set(loads)))
+    return out
+
+
+def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dict], workers: int,
+                  seconds: dict | None = None) -> None:
+    """After refinement, each cell's operating points join its tables' indices, and the grid
+    points they add are simulated in one more deck per sweep."""
+    todo = []
+    for t, s in states:
+        new1, new2 = points[t.tag][s.sweep.cell]
+        for tb in s.tables.values():
+            tb.index_1 = sorted(set(tb.index_1) | {x for x in new1 if all(abs(x - y) > 1e-9 for y in tb.index_1)})
+            tb.index_2 = sorted(set(tb.index_2) | {x for x in new2 if all(abs(x - y) > 1e-12 for y in tb.index_2)})
+        grid = {(a, b) for tb in s.tables.values() for a in tb.index_1 for b in tb.index_2}
+        missing = sorted(grid - set(s.data))
+        if s.sweep.timing_type == "three_state_disable":
+            known = {a: v for (a, _), v in s.data.items()}
+            for p in [p for p in missing if p[0] in known]:
+                s.data[p] = dict(known[p[0]])
+            missing = sorted(grid - set(s.data))
+        if missing:
+            todo.append((t, s, missing))
+    batch = [(f"{s.sweep.name} operating points ({len(p)} points)", _sweep_job, (s.sweep, t.hdr, p, s.rounds + 1))
+             for t, s, p in todo]
+    for (t, s, p), r in zip(todo, jobs.run_jobs(batch, workers, build_dir() / "run", seconds=seconds)):
+        s.data.update(r)
+        s.rounds += 1
 
 
 # the disable delay's second route
@@ -653,11 +715,16 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     seconds: dict[str, float] = {}
     jobs.run_jobs(ljobs, workers, build_dir() / "run", seconds=seconds)
 
+    # chains: their characteristic slews are the capacitance edges and the tables' operating points
+    chain_batch, chain_keys = chains.chain_jobs(targets)
+    chain_res = dict(zip(chain_keys, jobs.run_jobs(chain_batch, workers, build_dir() / "run", seconds=seconds)))
+    slews = {t.tag: chain_slews(t, chain_res) for t in targets}
+
     # capacitance (characteriser and direct run) and the disable routes, which need no load
     cjobs, ckeys = [], []
     for t in targets:
         for k in t.kinds:
-            s = cap_setup(t, k)
+            s = cap_setup(t, k, slews[t.tag][kit.cell_name(t.library, k)])
             cjobs.append((f"{t.tag} {s.cell} capacitance", _cap_job, (s, t.hdr, f"{t.tag}.{s.cell}")))
             cjobs.append((f"{t.tag} {s.cell} direct charge run", _capcheck_job, (s, t.hdr, f"{t.tag}.{s.cell}")))
             ckeys.append((t.tag, s.cell))
@@ -674,13 +741,15 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     for t in targets:
         rres[t.tag] = cres[k:k + len(routes[t.tag])]
         k += len(routes[t.tag])
+    _, step_misses = chains.finish(targets, chain_res, caps, build_dir())
 
     # every table's load less the three-state outputs' own capacitance
-    states, moved = [], {}
+    states, moved, points = [], {}, {}
     for t in targets:
         c_pins = c_pins_of(t, caps[t.tag])
         for (cell, o), c in c_pins.items():
             print(f"{t.tag} {cell}/{o}: written capacitance {c / 1e-15:.4f} fF")
+        points[t.tag] = operating_points(t, slews[t.tag], caps[t.tag], c_pins)
         mine = make_sweeps(t, c_pins)
         for s in mine:
             if s.sweep.c_pin:
@@ -690,6 +759,13 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
                     moved.setdefault(t.tag, {})[s.sweep.cell] = mv
         states += [(t, s) for s in mine]
     refine_all(states, workers, seconds)
+    near = {}
+    for t, s in states:
+        for n, tb in s.tables.items():
+            got = tb.near_misses({k: v[n] for k, v in s.data.items()})
+            if got:
+                near[(s.sweep.name, n)] = got
+    insert_points(states, points, workers, seconds)
 
     # results, Liberty, the capacitance gate, the disable routes
     misses, swaps, report, treport = [], [], [], []
@@ -699,7 +775,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         checked = [(next(s for s in mine if s.sweep.name == name), *r[1:]) for name, r in route_by_name.items()]
         rows, rmiss = route_rows(t, checked, rres[t.tag])
         misses += rmiss
-        extra = {"moved_loads": moved.get(t.tag, {}), "disable_routes": rows}
+        extra = {"moved_loads": moved.get(t.tag, {}), "disable_routes": rows, "chain_slews": slews[t.tag],
+                 "operating_points": points[t.tag]}
         saved = save_results(t, mine, caps[t.tag], direct[t.tag], extra)
         data = json.loads(saved.read_text())
         lib = write_liberty(t, cells_from_results(t, data), data)
@@ -714,10 +791,9 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
             ins = {n: tb.insertions for n, tb in s.tables.items()}
             print(f"  {s.sweep.name}: {s.rounds} deck(s), insertions (index_1, index_2) {ins}")
             for n, tb in s.tables.items():
-                near = tb.near_misses({k: v[n] for k, v in s.data.items()})
-                if near:
-                    sl, ld, e, v = max(near, key=lambda x: abs(x[2]) / nldm.half_bound(x[3]))
-                    print(f"    {n}: {len(near)} centre(s) between half the bound and the bound; largest "
+                if (s.sweep.name, n) in near:
+                    sl, ld, e, v = max(near[(s.sweep.name, n)], key=lambda x: abs(x[2]) / nldm.half_bound(x[3]))
+                    print(f"    {n}: {len(near[(s.sweep.name, n)])} centre(s) between half the bound and the bound; largest "
                           f"{e * 1000:+.2f} ps on {v * 1000:.2f} ps at {sl:.7g} ns, {ld:.7g} pF")
     rep = build_dir() / "reports" / "capacitance.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
@@ -745,5 +821,7 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     for t in targets:
         cpu = sum(v for k, v in seconds.items() if k.startswith(t.tag + " ") or k.startswith(t.tag + "."))
         print(f"build time of {t.tag}: {cpu:.0f} s of one worker (the sum of its jobs)")
+    for m in step_misses:
+        print(f"  MISS chain at half the step: {m}")
     print(f"characterise: {time.time() - start:.0f} s on {workers} worker(s)")
-    return 1 if misses else 0
+    return 1 if misses or step_misses else 0

@@ -21,6 +21,7 @@ class ExtractError(UmberError):
 SCRIPT = ROOT / "magic" / "extract.tcl"
 MAGIC_SECONDS = 600
 NETGEN_SECONDS = 120
+MODES = ("c", "rc")
 MATCH = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
 
@@ -31,6 +32,7 @@ class Extracted:
     netlist: Path          # build/netlists/<library>/extracted/<cell>.sp
     devices: int           # X lines
     capacitors: int        # C lines
+    resistors: int         # R lines, none unless mode rc
     magic_seconds: float   # the cell's own extraction
     read_seconds: float    # Magic reading the GDS, once for every cell of the run
     netgen_seconds: float
@@ -85,9 +87,12 @@ def _tail(text: str, count: int = 5) -> str:
     return "\n".join(text.splitlines()[-count:])
 
 
-def run_magic(gds: Path, cells: list[str], folder: Path) -> tuple[float, dict[str, float]]:
+def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tuple[float, dict[str, float]]:
     """Run magic/extract.tcl on cells of gds in folder, which then holds <cell>.ext and
-    <cell>.spice. Returns the seconds spent reading the GDS and the seconds of each cell."""
+    <cell>.spice, and in mode rc also <cell>.res.ext and <cell>.rc.spice. Returns the seconds
+    spent reading the GDS and the seconds of each cell."""
+    if mode not in MODES:
+        raise ExtractError(f"extraction mode {mode!r} not known: c or rc")
     gds = Path(gds).resolve()
     names = ", ".join(cells)
     if not gds.is_file():
@@ -98,11 +103,11 @@ def run_magic(gds: Path, cells: list[str], folder: Path) -> tuple[float, dict[st
 
     # stale results of an earlier run must not pass for this one's
     for cell in cells:
-        for suffix in (".ext", ".spice"):
+        for suffix in (".ext", ".spice", ".res.ext", ".rc.spice"):
             (folder / f"{cell}{suffix}").unlink(missing_ok=True)
 
     log = folder / "magic.log"
-    env = dict(os.environ, UR_GDS=str(gds), UR_CELLS=" ".join(cells))
+    env = dict(os.environ, UR_GDS=str(gds), UR_CELLS=" ".join(cells), UR_MODE=mode)
     command = [exe, "-dnull", "-noconsole", "-rcfile", str(startup), str(SCRIPT)]
     try:
         with open(log, "w") as f:
@@ -152,6 +157,8 @@ def run_magic(gds: Path, cells: list[str], folder: Path) -> tuple[float, dict[st
     for cell in cells:
         if cell not in seconds or not (folder / f"{cell}.spice").is_file():
             raise ExtractError(f"{log}: magic wrote no netlist of {cell}")
+        if mode == "rc" and not (folder / f"{cell}.rc.spice").is_file():
+            raise ExtractError(f"{log}: magic wrote no RC netlist of {cell}")
     return read, seconds
 
 
@@ -171,7 +178,7 @@ def reorder_ports(text: str, cell: str, ports: list[str], source: Path | str = "
     # Magic makes a port only of a label on a pin shape, so a pin whose label lies on plain
     # metal comes out as an inner node of the same name (Y of hdll o22ai_1). It is the same net
     # and is made a port here.
-    nodes = {word for line in body if line[:1].lower() in "xc" for word in line.split()[1:]}
+    nodes = {word for line in body if line[:1].lower() in "xcr" for word in line.split()[1:]}
     inner = [p for p in ports if p not in found and p in nodes]
     extra = [p for p in found if p not in ports]
     lost = [p for p in ports if p not in found and p not in nodes]
@@ -182,7 +189,7 @@ def reorder_ports(text: str, cell: str, ports: list[str], source: Path | str = "
 
 
 def elements(text: str, letter: str) -> list[list[str]]:
-    """The element lines of one kind (x, c) in a netlist, split into words."""
+    """The element lines of one kind (x, c, r) in a netlist, split into words."""
     return [line.split() for line in text.splitlines() if line[:1].lower() == letter]
 
 
@@ -198,6 +205,14 @@ def capacitance(value: str) -> float:
     return float(m.group(1)) * SCALE[m.group(2).lower()]
 
 
+def resistance(value: str) -> float:
+    """An R line's value (287.022) in ohms."""
+    m = VALUE.match(value)
+    if not m or m.group(2):
+        raise ExtractError(f"resistor value not understood: {value}")
+    return float(m.group(1))
+
+
 def node_capacitance(text: str, node: str) -> float:
     """Sum in farads of every C line of the netlist with one end on node."""
     total = 0.0
@@ -207,6 +222,99 @@ def node_capacitance(text: str, node: str) -> float:
         if node in words[1:3]:
             total += capacitance(words[3])
     return total
+
+
+def net_resistors(text: str, net: str) -> list[float]:
+    """The values in ohms of the R lines of a net, whose nodes are the net's name and the names
+    Magic makes from it (Z.t0, Z.n1)."""
+    values = []
+    for words in elements(text, "r"):
+        if len(words) != 4:
+            raise ExtractError(f"R line not understood: {' '.join(words)}")
+        if any(node == net or node.startswith(net + ".") for node in words[1:3]):
+            values.append(resistance(words[3]))
+    return values
+
+
+def merge_resistors(text: str) -> str:
+    """The netlist without its R lines, each group of nodes they joined made one node named by
+    the port in it, or by its first name in sorted order. R lines joining two ports are an error."""
+    resistors = elements(text, "r")
+    if not resistors:
+        return text
+    lines = text.splitlines()
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise ExtractError(f"{len(heads)} .subckt lines, one expected")
+    ports = heads[0][2:]
+
+    # group the nodes
+    parent: dict[str, str] = {}
+
+    def root(node: str) -> str:
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for words in resistors:
+        if len(words) != 4:
+            raise ExtractError(f"R line not understood: {' '.join(words)}")
+        parent[root(words[1])] = root(words[2])
+    groups: dict[str, list[str]] = {}
+    for node in parent:
+        groups.setdefault(root(node), []).append(node)
+
+    # name each group
+    name: dict[str, str] = {}
+    for members in groups.values():
+        held = [p for p in ports if p in members]
+        if len(held) > 1:
+            raise ExtractError(f"R lines join ports {' and '.join(held)}")
+        for node in members:
+            name[node] = held[0] if held else min(members)
+
+    out = []
+    for line in lines:
+        if line[:1].lower() == "r":
+            continue
+        words = line.split()
+        if line[:1].lower() == "x":
+            line = " ".join(words[:1] + [name.get(w, w) for w in words[1:]])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+SUBSTRATE = "VNB"
+
+
+def drop_port_couplings(text: str, ports: list[str]) -> tuple[str, int]:
+    """An extresist netlist without its couplings between two ports, and how many were dropped.
+    Magic's extresist moves every coupling of a net it splits onto that net's nodes as
+    capacitance to the substrate, and ext2spice still writes the couplings between nets that
+    keep a port's name, so each of those would count twice. The substrate's own lines stay."""
+    keep, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if line[:1].lower() == "c" and len(words) == 4:
+            a, b = (w.split(".")[0] for w in words[1:3])
+            if a in ports and b in ports and SUBSTRATE not in (a, b):
+                dropped += 1
+                continue
+        keep.append(line)
+    return "\n".join(keep) + "\n", dropped
+
+
+def port_capacitance(text: str, ports: list[str]) -> dict[str, float]:
+    """Each port net's total capacitance in F, the nodes an extresist split of it gives (Z.t1)
+    counted as the net."""
+    out = {p: 0.0 for p in ports}
+    for words in elements(text, "c"):
+        if len(words) != 4:
+            raise ExtractError(f"C line not understood: {' '.join(words)}")
+        for n in {w.split(".")[0] for w in words[1:3]}:
+            if n in out:
+                out[n] += capacitance(words[3])
+    return out
 
 
 def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str | None = None) -> str:
@@ -219,11 +327,11 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
     folder.mkdir(parents=True, exist_ok=True)
 
     # the two sides
-    # netgen would count the parasitic C lines as devices the kit lacks, so it is given the
-    # netlist without them. The kit side is the text the plain characterisation runs, which for
-    # hdll is the CDL turned into X lines of sky130_fd_pr__ models (netgen takes CDL's M lines
-    # of nfet_01v8 for another device).
-    text = netlist.read_text()
+    # netgen would count the parasitic C and R lines as devices the kit lacks, so it is given the
+    # netlist without them, the nodes of every resistor network merged back into its net. The kit
+    # side is the text the plain characterisation runs, which for hdll is the CDL turned into X
+    # lines of sky130_fd_pr__ models (netgen takes CDL's M lines of nfet_01v8 for another device).
+    text = merge_resistors(netlist.read_text())
     devices = folder / f"{cell}.devices.sp"
     devices.write_text("".join(line + "\n" for line in text.splitlines() if line[:1].lower() != "c"))
     kit_file = folder / f"{cell}.kit.sp"
@@ -257,27 +365,39 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
     return results[0]
 
 
-def extract(library: str, cells: list[str], build: Path | None = None, gds: Path | None = None) -> list[Extracted]:
-    """Extract cells of the library from the kit's GDS (or gds) with Magic, write each to
+def extract(library: str, cells: list[str], build: Path | None = None, gds: Path | None = None,
+            mode: str = "c") -> list[Extracted]:
+    """Extract cells of the library from the kit's GDS (or gds) with Magic, capacitance only
+    (mode c) or with resistance networks too (mode rc), write each to
     build/netlists/<library>/extracted/<cell>.sp in the kit's port order, and check its devices
     against the kit's netlist with netgen. A cell's netlist is written only once netgen passes it."""
+    if mode not in MODES:
+        raise ExtractError(f"extraction mode {mode!r} not known: c or rc")
     folder = scratch(library, build)
     for cell in cells:
         netlist_path(library, cell, build).unlink(missing_ok=True)
-    read, seconds = run_magic(gds or layout(library), cells, folder)
+    read, seconds = run_magic(gds or layout(library), cells, folder, mode)
 
     results, failures = [], []
     kit_text = kit.read_text(kit.netlist_source(library))
     for cell in cells:
-        source = folder / f"{cell}.spice"
+        source = folder / (f"{cell}.rc.spice" if mode == "rc" else f"{cell}.spice")
         reference = kit.cell_netlist(library, cell, kit_text)
         ports = kit.subckt_ports(reference)
         start = time.monotonic()
         try:
             text, inner = reorder_ports(source.read_text(), cell, ports, source)
-            notes = [f"* {cell}: re-extracted from the kit's GDS by Magic (C only), written by umber-ring (extract.py)"]
+            if mode == "rc":
+                if not elements(text, "r"):
+                    raise ExtractError(f"{source}: no R lines in the RC extraction of {cell}")
+                text, dropped = drop_port_couplings(text, ports)
+                kind = (f"with resistance and capacitance (extresist; {dropped} couplings between ports "
+                        "dropped, which extresist had already moved to the substrate)")
+            else:
+                kind = "(C only)"
+            notes = [f"* {cell}: re-extracted from the kit's GDS by Magic {kind}, written by umber-ring (extract.py)"]
             notes += [f"* {p} made a port: the GDS labels it on a shape that is not a pin" for p in inner]
-            staged = folder / f"{cell}.sp"
+            staged = folder / (f"{cell}.rc.sp" if mode == "rc" else f"{cell}.sp")
             staged.write_text("\n".join(notes) + "\n" + text)
             result = compare(library, cell, staged, folder, reference)
         except ExtractError as e:
@@ -288,7 +408,7 @@ def extract(library: str, cells: list[str], build: Path | None = None, gds: Path
         out.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(staged, out)
         results.append(Extracted(cell, out, len(elements(text, "x")), len(elements(text, "c")),
-                                 seconds[cell], read, spent, result, inner))
+                                 len(elements(text, "r")), seconds[cell], read, spent, result, inner))
     if failures:
         raise ExtractError("\n".join(failures))
     return results
@@ -298,13 +418,14 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="umber_ring.extract")
     parser.add_argument("--library", nargs="+", default=["hd", "hdll"])
     parser.add_argument("--cells", nargs="+", required=True, help="cell kinds (inv_8)")
+    parser.add_argument("--mode", choices=MODES, default="c", help="c: capacitance only, rc: resistance too")
     args = parser.parse_args(argv)
     try:
         for library in args.library:
             start = time.monotonic()
             cells = [kit.cell_name(library, kind) for kind in args.cells]
-            for r in extract(library, cells):
-                print(f"{r.cell}  {r.devices} X  {r.capacitors} C  magic {r.magic_seconds:.3f} s  "
+            for r in extract(library, cells, mode=args.mode):
+                print(f"{r.cell}  {r.devices} X  {r.capacitors} C  {r.resistors} R  magic {r.magic_seconds:.3f} s  "
                       f"netgen {r.netgen_seconds:.2f} s  {r.result}"
                       + (f"  ({' '.join(r.inner)} made a port)" if r.inner else "") + f"  -> {r.netlist}")
             print(f"{library}: {len(cells)} cells in {time.monotonic() - start:.1f} s "

@@ -90,7 +90,43 @@ def plot(data: dict[str, dict[str, list[float]]], folder: Path) -> list[Path]:
     return paths
 
 
+BOUNDS = {"plain": 25.0, "extracted": 10.0}   # % the kit median of a netlist variant
+
+
+def cell_medians(data: dict[str, list[float]]) -> dict[str, float]:
+    """{cell kind: median of the absolute error, %}."""
+    return {k: float(np.median(np.abs(v))) for k, v in sorted(data.items()) if len(v)}
+
+
+def median_misses(name: str, medians: dict[str, float]) -> list[str]:
+    """Cells whose own median lies past their configuration's bound."""
+    variant = name.split("-", 1)[1]
+    if variant not in BOUNDS:
+        raise UmberError(f"{name}: no kit median bound for netlist {variant}")
+    return [f"{name} {k}: median {m:.2f}% past {BOUNDS[variant]:g}%" for k, m in medians.items() if m > BOUNDS[variant]]
+
+
+def check(argv=None) -> int:
+    """python -m umber_ring.histograms check NAME...: each cell's own kit median of each
+    configuration's last signoff run against the configuration's bound."""
+    misses = []
+    try:
+        for name in argv:
+            med = cell_medians(read_reference(ROOT / "build" / "signoff" / name / "models" / "reference.tt.csv"))
+            print(f"{name}: " + ", ".join(f"{k} {m:.2f}%" for k, m in med.items()))
+            misses += median_misses(name, med)
+    except UmberError as e:
+        print(f"histograms: {e}", file=sys.stderr)
+        return 1
+    for m in misses:
+        print(f"MISS {m}")
+    return 1 if misses else 0
+
+
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        return check(argv[1:])
     ap = argparse.ArgumentParser(prog="umber_ring.histograms")
     ap.add_argument("--commit", required=True)
     ap.add_argument("--corner", default="tt")

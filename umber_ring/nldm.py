@@ -67,6 +67,21 @@ class Table:
         c = set(self.index_2) | {mid(a, b) for a, b in zip(self.index_2, self.index_2[1:])}
         return {(x, y) for x in s for y in c}
 
+    def required(self, data: dict[tuple[float, float], float]) -> set[tuple[float, float]]:
+        """The points refine() reads: every grid point and cell centre, and, once those are known,
+        the edge midpoints of each cell whose centre errs past half the bound. Grid points and
+        centres come first, so an edge midpoint is simulated only where an insertion may need it."""
+        S, C = self.index_1, self.index_2
+        pts = {(x, y) for x in S for y in C}
+        pts |= {(mid(S[i], S[i + 1]), mid(C[j], C[j + 1])) for i in range(len(S) - 1) for j in range(len(C) - 1)}
+        if not pts <= set(data):
+            return pts
+        for i, j, e, v in self.centre_errors(data):
+            if abs(e) > half_bound(v):
+                sm, cm = mid(S[i], S[i + 1]), mid(C[j], C[j + 1])
+                pts |= {(sm, C[j]), (sm, C[j + 1]), (S[i], cm), (S[i + 1], cm)}
+        return pts
+
     def values(self, data: dict[tuple[float, float], float]) -> np.ndarray:
         return np.array([[data[(s, c)] for c in self.index_2] for s in self.index_1])
 
@@ -185,6 +200,14 @@ def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> tuple[str, f
     return text, wave[-1][0] * ts
 
 
+def threshold_time(hdr: Header, slew: float, share: float) -> float:
+    """The time in s from the start of the driver waveform to its crossing share of the swing."""
+    wave = hdr.input_waveform(slew)
+    t = np.array([p[0] for p in wave]) * hdr.time_scale()
+    v = np.array([p[1] for p in wave])
+    return float(np.interp(share, v, t))
+
+
 def deck_load(sw: Sweep, hdr: Header, load: float) -> float:
     """The capacitor on the output, in F: the index value less the output's own pin capacitance,
     which OpenSTA counts in the net's total."""
@@ -217,7 +240,7 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
                 PWL=pwl, TMAX=f"{tmax:.3e}", TSTOP=f"{tstop:.4e}", VIN_TH=f"{in_th:.6g}",
                 IN_DIR="rise" if rising else "fall", VOUT_TH=f"{out_th:.6g}", OUT_DIR=edge,
                 VT_FROM=f"{(lo if out_rising else hi):.6g}", VT_TO=f"{(hi if out_rising else lo):.6g}",
-                STOP_CMP=">" if out_rising else "<", EDGE_END=f"{T0 + full:.6e}",
+                STOP_CMP=">" if out_rising else "<", IN_PAST=f"{T0 + threshold_time(hdr, slew, in_th / sw.vdd) + tmax:.6e}",
                 STOP_V=f"{(hi + 0.1 * sw.vdd if out_rising else lo - 0.1 * sw.vdd):.6g}")
     return ngspice.render("point.sp", **subs)
 

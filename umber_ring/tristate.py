@@ -35,27 +35,34 @@ def devices(netlist: str) -> list[tuple[str, str, str, str]]:
     return out
 
 
+def base(name: str) -> str:
+    """A net's name without the .tN that Magic's extresist gives each node of a split net."""
+    return name.split(".")[0]
+
+
 def enable_gates(netlist: str, output: str, data_pins: list[str]) -> dict[str, tuple[str, str]]:
     """{'VPWR': (gate, stack node), 'VGND': ...}: in each half of the output's stack, the gate of
     the rail-side device, the one a data pin's device does not gate, and the node between it and
-    the output's device. A port is named as it is; an internal node as it is in the netlist."""
+    the output's device. A port is named as it is; an internal node as it is in the netlist (one
+    node of its net where resistance splits it)."""
     devs = devices(netlist)
     if not devs:
         raise TristateError("the netlist has no MOS devices")
     out = {}
     for rail in ("VPWR", "VGND"):
-        gates = set()
+        found = {}
         for d, g, s, _ in devs:
-            if rail not in (d, s) or g in data_pins:
+            if rail not in (base(d), base(s)) or base(g) in data_pins:
                 continue
-            inner = s if d == rail else d
-            if inner == output:
+            inner = s if base(d) == rail else d
+            if base(inner) == output:
                 continue
-            if any(g2 in data_pins and inner in (d2, s2) and output in (d2, s2) for d2, g2, s2, _ in devs):
-                gates.add((g, inner))
-        if len(gates) != 1:
-            raise TristateError(f"{rail} half of {output}: {len(gates)} enable devices found ({sorted(gates)}), not one")
-        out[rail] = gates.pop()
+            if any(base(g2) in data_pins and base(inner) in (base(d2), base(s2)) and output in (base(d2), base(s2))
+                   for d2, g2, s2, _ in devs):
+                found.setdefault((base(g), base(inner)), (g, inner))
+        if len(found) != 1:
+            raise TristateError(f"{rail} half of {output}: {len(found)} enable devices found ({sorted(found)}), not one")
+        out[rail] = next(iter(found.values()))
     return out
 
 

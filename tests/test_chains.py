@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from umber_ring import cells, chains
+from umber_ring.chains import ChainError
+
+VDD = 1.8
+T = np.linspace(0.0, 100e-12, 1001)      # 0.1 ps samples
+
+
+def edge(rising: bool, t_mid: float, width: float, bump: float = 0.0):
+    """A tanh edge between the rails centred at t_mid, and a gaussian bump of `bump` V past the
+    starting rail 10 ps before it (an overshoot or an undershoot)."""
+    s = 0.5 * (1 + np.tanh((T - t_mid) / width))
+    v = VDD * (s if rising else 1 - s)
+    hump = bump * np.exp(-((T - (t_mid - 10e-12)) / 3e-12) ** 2)
+    return v - hump if rising else v + hump
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_leave_without_overshoot(rising):
+    v = edge(rising, 50e-12, 5e-12)
+    t = chains.leave(T, v, rising, VDD)
+    # tanh reaches 1 mV of a 1.8 V swing at atanh(1 - 2 * 0.001 / 1.8) widths from its centre
+    want = 50e-12 - np.arctanh(1 - 2 * 0.001 / 1.8) * 5e-12
+    assert t == pytest.approx(want, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_leave_after_an_overshoot(rising):
+    # the bump takes the node 0.2 V past its rail at 40 ps; it leaves the rail when it comes back
+    v = edge(rising, 50e-12, 2e-12, bump=0.2)
+    t = chains.leave(T, v, rising, VDD)
+    assert 40e-12 < t < 48e-12
+    past = v.max() - VDD if not rising else -v.min()
+    assert past == pytest.approx(0.2, abs=0.01)
+    value, when = chains.peak(T, v, 0.0, 50e-12, above=not rising)
+    assert when == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_leave_of_a_node_that_never_crosses_fails():
+    with pytest.raises(ChainError, match="never crosses"):
+        chains.leave(T, np.full_like(T, 0.2), True, VDD)
+
+
+def _stages(tp5, tp7):
+    return {5: {"tp": tp5}, 7: {"tp": tp7}}
+
+
+@pytest.mark.parametrize("tp7, ok", [(50.249e-12, True), (50.251e-12, False), (49.751e-12, True), (49.749e-12, False)])
+def test_convergence_gate_just_past(tp7, ok):
+    # 0.5% of 50 ps is 0.25 ps
+    assert chains.converged(_stages(50e-12, tp7))[0] is ok
+
+
+def test_fit_on_known_points():
+    tp = np.array([40.0, 55.0, 70.0, 90.0, 120.0]) * 1e-12
+    tg = 0.97 * tp + 1.5e-12
+    got = chains.fit(list(tp), list(tg))
+    assert got["slope"] == pytest.approx(0.97) and got["intercept"] == pytest.approx(1.5e-12)
+    assert abs(got["largest_residual"]) < 1e-20
+    with pytest.raises(ChainError, match="three or more"):
+        chains.fit([1e-12, 2e-12], [1e-12, 2e-12])
+
+
+def test_eqn10_by_hand():
+    # hd inv_8: C_M 2.24 fF, C_out 7.93 fF, C_L 13.59 fF; 1.8 x 2.24 / 23.76 = 0.16970 V
+    assert chains.eqn10(1.8, 2.24e-15, 7.93e-15, 13.59e-15) == pytest.approx(0.169697, rel=1e-5)
+    with pytest.raises(ChainError):
+        chains.eqn10(1.8, 0.0, 0.0, 0.0)
+
+
+def test_a_tie_that_does_not_invert_is_refused(cases):
+    xor = cells.load(cases / "cells_xor_tie.toml")["xor2_1"]
+    assert cells.tie_inverts(xor) is False
+    # and on the transistors: stage 4 left at its input's level is not an inversion
+    dc = {0: {k: (k % 2) * VDD for k in range(1, 12)}, 1: {k: (1 - k % 2) * VDD for k in range(1, 12)}}
+    assert chains.odd_inversions(dc, VDD) == []
+    dc[0][4] = VDD
+    (bad,) = chains.odd_inversions(dc, VDD)
+    assert "stage 4" in bad
+
+
+def test_step_agrees_just_past():
+    coarse = {"rise": {5: {"td": 25e-12, "tp": 50e-12, "tg": 50e-12}}}
+    fine = {"rise": {5: {"td": 25.09e-12, "tp": 50.24e-12, "tg": 50e-12}}}
+    assert chains.step_agrees(coarse, fine) == []        # 0.09 ps < 0.1 ps; 0.24 ps < 0.5% of 50.24
+    fine["rise"][5]["tp"] = 50.27e-12
+    assert len(chains.step_agrees(coarse, fine)) == 1

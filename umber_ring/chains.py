@@ -1,0 +1,474 @@
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import UmberError
+from . import kit, ngspice
+from .header import Header
+
+STAGES = 11
+MEASURED = (5, 6, 7, 8)
+FANOUTS = (1, 3)
+TMAX = 0.5e-12          # s, the chain's time step
+T_EDGE = 100e-12        # s, the head's edge starts here in each run
+RAIL_OFFSET = 1e-3      # V: a node leaves its rail where it last crosses the rail this far into the swing
+CONVERGE_PCT = 0.5      # pair delays of stages 5 and 7 agree within this
+STEP_PCT, STEP_PS = 0.5, 0.1   # the chain at half the step agrees within this, or STEP_PS, the larger
+NORMAL_TIMES = np.round(np.arange(-3.0, 3.0001, 0.25), 6)   # the characteristic edge, in 20-80% slews
+
+
+class ChainError(UmberError):
+    pass
+
+
+@dataclass
+class Chain(ngspice.DeckContext):
+    name: str
+    cell: str
+    output: str
+    pin: str
+    ties: dict[str, int]
+    ports: list[str]
+    fanout: int
+    slew: float                      # library units, the head's edge
+    tmax: float = TMAX
+
+
+def node(k: int) -> str:
+    return f"n{k}"
+
+
+def stage_line(ch: Chain, name: str, inp: str, out: str) -> str:
+    nodes = {ch.pin: inp, ch.output: out, **{p: ("hi" if v else "lo") for p, v in ch.ties.items()}}
+    return f"{name} {kit.connect(ch.ports, nodes)} {ch.cell}"
+
+
+def deck(ch: Chain, hdr: Header, stem: str) -> tuple[str, list[str]]:
+    """Eleven stages n0 -> n11, a twelfth as the last load, and with fan-out 3 two more inputs on
+    every stage output. A DC point at each input level first, then one transient per head edge,
+    each from a DC start, ending once stage 10 has crossed mid-rail."""
+    stages = []
+    for k in range(1, STAGES + 2):
+        out = node(k) if k <= STAGES else "nload"
+        stages.append(stage_line(ch, f"XS{k}", node(k - 1), out))
+        if k <= STAGES:
+            stages += [stage_line(ch, f"XF{k}_{j}", node(k), f"nf{k}_{j}") for j in range(1, ch.fanout)]
+    wave = hdr.input_waveform(ch.slew)
+    ts = hdr.time_scale()
+    control, expect = [], []
+    for level in (0, 1):
+        control += [f"alter @vin[pwl] = [ 0 {level * ch.vdd:g} 1n {level * ch.vdd:g} ]", "op"]
+        for k in range(1, STAGES + 1):
+            control.append(f'echo "UR dc{level}_{k} = $&v({node(k)})"')
+            expect.append(f"dc{level}_{k}")
+    span = wave[-1][0] * ts
+    for rising in (True, False):
+        pts = [(0.0, 0.0)] + [(T_EDGE + t * ts, v) for t, v in wave]
+        pwl = " ".join(f"{t:.6e} {(v if rising else 1 - v) * ch.vdd:.6g}" for t, v in pts)
+        # stage 10's output moves like the head
+        cmp = ">" if rising else "<"
+        e = "r" if rising else "f"
+        control += [f"alter @vin[pwl] = [ {pwl} ]",
+                    f"stop when v({node(10)}) {cmp} {ch.vdd / 2:g} when time > {T_EDGE + span:.6e}",
+                    f"tran {ch.tmax:.3e} {T_EDGE + span + 20e-9:.4e} 0 {ch.tmax:.3e}",
+                    f"wrdata {stem}.{e}.txt " + " ".join(f"v({node(k)})" for k in range(STAGES + 1)),
+                    f'echo "UR written_{e} = 1"', "delete all"]
+        expect.append(f"written_{e}")
+    text = ngspice.render("chain.sp", CELL=ch.cell, PIN=ch.pin, OUTPUT=ch.output, FANOUT=str(ch.fanout),
+                          TIES=", ".join(f"{p}={v}" for p, v in sorted(ch.ties.items())) or "none",
+                          NETLIST=ch.netlist, CORNER=ch.corner, PROCESS=ch.process, VDD=f"{ch.vdd:g}",
+                          TEMP=f"{ch.temp:g}", MODELS=ch.models, NETLIST_FILE=ch.netlist_file,
+                          SLEW=f"{ch.slew:.7g}", STAGES="\n".join(stages), CONTROL="\n".join(control))
+    return text, expect
+
+
+def odd_inversions(dc: dict[int, dict[int, float]], vdd: float) -> list[str]:
+    """Stages whose DC output is not the inverse of its input within 10% of the rail, at each head
+    level; none means eleven inversions, an odd count."""
+    bad = []
+    for level, volts in dc.items():
+        want = 1 - level
+        for k in range(1, STAGES + 1):
+            if abs(volts[k] - want * vdd) > 0.1 * vdd:
+                bad.append(f"head at {level}: stage {k} at {volts[k]:.3f} V, not {want * vdd:g} V")
+            want = 1 - want
+    return bad
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = -np.inf) -> float:
+    """The first time after `after` at which v crosses level going up (rising) or down; linear
+    between samples."""
+    s = np.sign(v - level) if rising else np.sign(level - v)
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        if s[k - 1] < 0 <= s[k]:
+            a = (level - v[k - 1]) / (v[k] - v[k - 1])
+            return float(t[k - 1] + a * (t[k] - t[k - 1]))
+    raise ChainError(f"the waveform never crosses {level:.4g} V going {'up' if rising else 'down'} after {after:.4e} s")
+
+
+def leave(t: np.ndarray, v: np.ndarray, rising: bool, vdd: float, after: float = -np.inf) -> float:
+    """Where a node leaves its rail for an edge: the last crossing of the rail offset by
+    RAIL_OFFSET into the swing before the edge's mid-rail crossing. A node that overshoots its
+    rail first still has one point, and so does one that does not."""
+    mid = crossing(t, v, vdd / 2, rising, after)
+    level = RAIL_OFFSET if rising else vdd - RAIL_OFFSET
+    keep = t <= mid
+    tt, vv = t[keep], v[keep]
+    s = np.sign(vv - level) if rising else np.sign(level - vv)
+    for k in range(len(tt) - 1, 0, -1):
+        if s[k - 1] < 0 <= s[k]:
+            a = (level - vv[k - 1]) / (vv[k] - vv[k - 1])
+            return float(tt[k - 1] + a * (tt[k] - tt[k - 1]))
+    raise ChainError(f"the waveform does not leave its rail before {mid:.4e} s")
+
+
+def peak(t: np.ndarray, v: np.ndarray, t0: float, t1: float, above: bool) -> tuple[float, float]:
+    """(value, time) of the greatest (above) or least sample in [t0, t1]."""
+    keep = (t >= t0) & (t <= t1)
+    if not keep.any():
+        raise ChainError(f"no samples between {t0:.4e} and {t1:.4e} s")
+    k = int(np.argmax(v[keep]) if above else np.argmin(v[keep]))
+    return float(v[keep][k]), float(t[keep][k])
+
+
+def measure(t: np.ndarray, volts: dict[int, np.ndarray], head_rising: bool, vdd: float,
+            derate: float, lower: float = 0.2, upper: float = 0.8) -> dict[int, dict[str, float]]:
+    """Per stage k in MEASURED, in s and V: td (input leaving its rail to output leaving its
+    rail: tdf where the output falls, tdr where it rises), the overshoot above VDD or undershoot
+    below 0 with its time, the pair's tg = td(k) + td(k + 1) and tp = mid(k + 1) - mid(k - 1), the
+    output's slew between the thresholds over the derate, and its mid-rail time."""
+    def rises(k):   # node k moves like the head for even k
+        return head_rising == (k % 2 == 0)
+
+    mid, lv, td = {}, {}, {}
+    for k in range(MEASURED[0] - 1, MEASURED[-1] + 2):
+        mid[k] = crossing(t, volts[k], vdd / 2, rises(k))
+        lv[k] = leave(t, volts[k], rises(k), vdd)
+    for k in range(MEASURED[0], MEASURED[-1] + 2):
+        td[k] = lv[k] - lv[k - 1]
+    out = {}
+    for k in MEASURED:
+        up = rises(k)
+        value, when = peak(t, volts[k], lv[k - 1], mid[k], above=not up)
+        t_lo = crossing(t, volts[k], (lower if up else upper) * vdd, up, lv[k - 1])
+        t_hi = crossing(t, volts[k], (upper if up else lower) * vdd, up, t_lo)
+        # the overshoot above VDD of a falling output, the undershoot below 0 of a rising one
+        out[k] = {"rising": float(up), "td": td[k], "tg": td[k] + td[k + 1], "tp": mid[k + 1] - mid[k - 1],
+                  "peak_v": value - vdd if not up else -value, "peak_t": when, "mid": mid[k],
+                  "slew": (t_hi - t_lo) / derate}
+    return out
+
+
+def converged(stages: dict[int, dict[str, float]]) -> tuple[bool, float]:
+    """(agrees, difference %): the pair delays of stages 5 and 7."""
+    a, b = stages[5]["tp"], stages[7]["tp"]
+    pct = 100 * abs(a - b) / abs(a)
+    return pct <= CONVERGE_PCT, pct
+
+
+def step_agrees(coarse: dict, fine: dict) -> list[str]:
+    """Figures of the chain at half the step that differ past STEP_PCT or STEP_PS."""
+    bad = []
+    for run in coarse:
+        for k, f in coarse[run].items():
+            for key in ("td", "tp", "tg"):
+                a, b = f[key], fine[run][k][key]
+                if abs(a - b) > max(STEP_PCT / 100 * abs(b), STEP_PS * 1e-12):
+                    bad.append(f"{run} stage {k} {key}: {a * 1e12:.3f} ps, at half the step {b * 1e12:.3f} ps")
+    return bad
+
+
+def normalised(t: np.ndarray, v: np.ndarray, mid: float, slew_s: float, vdd: float) -> list[float]:
+    """The edge between the rails, sampled at NORMAL_TIMES slews from its mid-rail time."""
+    return np.interp(mid + NORMAL_TIMES * slew_s, t, v / vdd).tolist()
+
+
+def fit(tp: list[float], tg: list[float]) -> dict[str, float]:
+    """Least squares tg = slope * tp + intercept, with its residuals."""
+    from scipy import stats
+    x, y = np.asarray(tp, float), np.asarray(tg, float)
+    if len(x) < 3 or len(x) != len(y):
+        raise ChainError(f"the fit needs three or more (tp, tg) points, not {len(x)}")
+    r = stats.linregress(x, y)
+    res = y - (r.slope * x + r.intercept)
+    return {"slope": float(r.slope), "intercept": float(r.intercept), "r": float(r.rvalue),
+            "largest_residual": float(res[np.argmax(np.abs(res))]), "points": len(x)}
+
+
+def eqn10(vdd: float, c_m: float, c_out: float, c_l: float) -> float:
+    """The capacitive divider's overshoot (Initial delays due to capacitive feedthrough in CMOS
+    inverter chains, eqn. 10, read from its text): VDD C_M / (C_M + C_out + C_L)."""
+    total = c_m + c_out + c_l
+    if not total > 0:
+        raise ChainError(f"no capacitance: C_M {c_m:.3e}, C_out {c_out:.3e}, C_L {c_l:.3e} F")
+    return vdd * c_m / total
+
+
+def read_runs(folder: Path, stem: str) -> dict[str, tuple[np.ndarray, dict[int, np.ndarray]]]:
+    """{'rise' or 'fall': (time, {k: v(n_k)})} from the chain's wrdata files."""
+    from .capacitance import CapError, read_wrdata
+    out = {}
+    for run, e in (("rise", "r"), ("fall", "f")):
+        names = [f"v({node(k)})" for k in range(STAGES + 1)]
+        try:
+            d = read_wrdata(Path(folder) / f"{stem}.{e}.txt", names)
+        except CapError as err:
+            raise ChainError(str(err)) from None
+        out[run] = (d["time"], {k: d[f"v({node(k)})"] for k in range(STAGES + 1)})
+    return out
+
+
+def run_chain(folder: Path, ch: Chain, hdr: Header) -> dict:
+    """Job body: the chain's DC check, both head edges, each measured stage's figures, the
+    convergence check and the characteristic edge."""
+    stem = f"{ch.name}.chain"
+    text, expect = deck(ch, hdr, stem)
+    path = Path(folder) / f"{stem}.sp"
+    path.write_text(text)
+    vals = ngspice.run(path, expect)
+    dc = {level: {k: vals[f"dc{level}_{k}"] for k in range(1, STAGES + 1)} for level in (0, 1)}
+    bad = odd_inversions(dc, ch.vdd)
+    if bad:
+        raise ChainError(f"{path}: the open chain does not invert at every stage, so its count is not odd: " + "; ".join(bad))
+    runs = read_runs(path.parent, stem)
+    result = {"name": ch.name, "cell": ch.cell, "fanout": ch.fanout, "slew": ch.slew, "tmax": ch.tmax, "runs": {}, "edges": {}}
+    for run, (t, volts) in runs.items():
+        try:
+            stages = measure(t, volts, run == "rise", ch.vdd, hdr.derate)
+        except ChainError as e:
+            raise ChainError(f"{path}: head {run}: {e}") from None
+        ok, pct = converged(stages)
+        if not ok:
+            raise ChainError(f"{path}: head {run}: pair delays of stages 5 and 7 differ by {pct:.3f}%, past "
+                             f"{CONVERGE_PCT}%, so the chain has not converged")
+        result["runs"][run] = {str(k): v for k, v in stages.items()}
+        result["runs"][run]["converged_pct"] = pct
+        for k in MEASURED:
+            edge = "rise" if stages[k]["rising"] else "fall"
+            result["edges"].setdefault(edge, []).append(
+                normalised(t, volts[k], stages[k]["mid"], stages[k]["slew"] * hdr.derate, ch.vdd))
+    result["edges"] = {e: np.mean(v, axis=0).tolist() for e, v in result["edges"].items()}
+    slews = {e: [s["slew"] for r in result["runs"].values() for k, s in r.items() if k != "converged_pct"
+                 and (s["rising"] == 1.0) == (e == "rise")] for e in ("rise", "fall")}
+    result["slew_s"] = {e: float(np.mean(v)) for e, v in slews.items()}
+    return result
+
+
+def ac_deck(ch: Chain, pin_level: int, out_level: float, frequency: float = 1e8) -> str:
+    """The stage's own output-node capacitance: an AC source on the output at its DC level, the
+    inputs static; C = Im(I) / (2 pi f V)."""
+    nodes = {ch.pin: "in", ch.output: "out", **{p: ("hi" if v else "lo") for p, v in ch.ties.items()}}
+    return "\n".join([
+        f"* umber-ring output-node capacitance of {ch.cell}, {ch.pin} at {pin_level}, {ch.netlist} netlist",
+        f'.lib "{ch.models}" {ch.process}', f'.include "{ch.netlist_file}"', f".temp {ch.temp:g}",
+        f"VPWR vpwr 0 {ch.vdd:g}", "VGND vgnd 0 0", f"VHI hi 0 {ch.vdd:g}", "VLO lo 0 0",
+        f"VIN in 0 {pin_level * ch.vdd:g}", f"VOUT out 0 DC {out_level:g} AC 1",
+        f"XDUT {kit.connect(ch.ports, nodes)} {ch.cell}",
+        ".control", "set num_threads=1", f"ac lin 1 {frequency:g} {frequency:g}",
+        f"let c = -imag(i(vout)) / (2 * pi * {frequency:g})", 'echo "UR c_out = $&c"', ".endc", ".end", ""])
+
+
+def output_capacitance(folder: Path, ch: Chain) -> dict[str, float]:
+    """Job body: {'fall': C, 'rise': C} in F, the output-node capacitance before a falling output
+    edge (output high, input low) and before a rising one."""
+    out = {}
+    for edge, pin_level, level in (("fall", 0, ch.vdd), ("rise", 1, 0.0)):
+        path = Path(folder) / f"{ch.name}.cout.{edge}.sp"
+        path.write_text(ac_deck(ch, pin_level, level))
+        c = ngspice.run(path, ["c_out"])["c_out"]
+        if not c > 0:
+            raise ChainError(f"{path}: output-node capacitance {c:.3e} F is not positive")
+        out[edge] = c
+    return out
+
+
+def chain_of(t, kind: str, fanout: int, tmax: float = TMAX) -> Chain:
+    """The chain of a target's cell kind, its head at the middle index_1 of the chain pin's table."""
+    from . import characterise as ch
+    ck = t.kinds[kind]
+    cell = kit.cell_name(t.library, kind)
+    c = kit.corner(t.corner)
+    o = next(iter(ck.outputs))
+    i1 = [float(x) for x in t.grids[cell][(o, ck.chain_pin, "combinational", "cell_rise")].index_1]
+    step = "" if tmax == TMAX else f".step{tmax * 1e12:g}ps"
+    return Chain(name=f"{t.tag}.{cell}.fo{fanout}{step}", cell=cell, output=o, pin=ck.chain_pin, ties=dict(ck.chain_ties),
+                 ports=t.ports[cell], fanout=fanout, slew=i1[len(i1) // 2], tmax=tmax,
+                 netlist_file=str(t.netlists[cell]), netlist=t.netlist, corner=t.corner, process=c.process,
+                 vdd=c.vdd, temp=c.temp, models=ch.models(c.process))
+
+
+def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict]:
+    """Per measured edge of a chain: ngspice's overshoot (falling output) or undershoot (rising)
+    beside eqn. 10's, with C_M the chain pin's clamp-held Miller part of the input's edge, C_out
+    the output node's own capacitance before the edge and C_L the next stages' clamp-held input
+    capacitance of the output's edge."""
+    from .capacitance import miller
+    ck = t.kinds[kind]
+    cell = kit.cell_name(t.library, kind)
+    c = caps[cell]
+    pin = ck.chain_pin
+    m = miller(c, pin)["clamp"]
+    vdd = kit.corner(t.corner).vdd
+    out = []
+    for out_edge, in_edge in (("fall", "rise"), ("rise", "fall")):
+        seen = [s["peak_v"] for r in result["runs"].values() for k, s in r.items()
+                if k != "converged_pct" and (s["rising"] == 1.0) == (out_edge == "rise")]
+        c_l = result["fanout"] * c[f"{pin}:clamp"][out_edge]
+        predicted = eqn10(vdd, m[in_edge], c_out[out_edge], c_l)
+        out.append({"edge": out_edge, "ngspice_v": float(np.mean(seen)), "eqn10_v": predicted, "c_m": m[in_edge],
+                    "c_out": c_out[out_edge], "c_l": c_l})
+    return out
+
+
+def _chain_job(folder, chain, hdr):
+    return run_chain(folder, chain, hdr)
+
+
+def _cout_job(folder, chain):
+    return output_capacitance(folder, chain)
+
+
+def plot(results: list[dict], folder: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for edge in ("rise", "fall"):
+        fig, ax = plt.subplots(figsize=(6, 4))
+        for r in results:
+            if r["fanout"] == 1:
+                ax.plot(NORMAL_TIMES, r["edges"][edge], lw=0.8, label=r["name"].split(".")[0] + " " + r["cell"].split("__")[1])
+        ax.set_xlabel("time from mid-rail, in 20-80% slews")
+        ax.set_ylabel("v / VDD")
+        ax.set_title(f"characteristic {edge} edges, fan-out 1")
+        ax.legend(fontsize=5, ncol=2)
+        fig.tight_layout()
+        p = folder / f"chain_edges_{edge}.png"
+        fig.savefig(p, dpi=100)
+        plt.close(fig)
+        paths.append(p)
+    return paths
+
+
+def chain_jobs(targets: list) -> tuple[list, list]:
+    """Every chain of every target (fan-outs 1 and 3), the output capacitance of each cell, and
+    the first chain again at half the step: (jobs, keys)."""
+    batch, keys = [], []
+    for t in targets:
+        for kind in t.kinds:
+            for fo in FANOUTS:
+                c = chain_of(t, kind, fo)
+                batch.append((f"{c.name} chain", _chain_job, (c, t.hdr)))
+                keys.append(("chain", t.tag, kind, fo))
+            c = chain_of(t, kind, 1)
+            batch.append((f"{c.name} output capacitance", _cout_job, (c,)))
+            keys.append(("cout", t.tag, kind, 1))
+    t, kind = targets[0], next(iter(targets[0].kinds))
+    half = chain_of(t, kind, 1, TMAX / 2)
+    batch.append((f"{half.name} chain", _chain_job, (half, t.hdr)))
+    keys.append(("half", t.tag, kind, 1))
+    return batch, keys
+
+
+def step_check(res: dict) -> tuple[str, list[str]]:
+    """The half-step chain against the same chain at the full step."""
+    (key,) = [k for k in res if k[0] == "half"]
+    runs = lambda r: {n: {int(k): v for k, v in st.items() if k != "converged_pct"} for n, st in r["runs"].items()}
+    return res[key]["name"], step_agrees(runs(res[("chain", *key[1:])]), runs(res[key]))
+
+
+def finish(targets: list, res: dict, caps: dict, folder: Path) -> tuple[dict, list[str]]:
+    """The chains' figures: each cell's characteristic edges and slews in folder/chains, the fit,
+    eqn. 10 beside ngspice, and the report in folder/reports/chains.md. Returns the fit and the
+    half-step misses."""
+    from . import ROOT
+    half, misses = step_check(res)
+    rows, eq, tp, tg, results = [], [], [], [], []
+    for t in targets:
+        for kind in t.kinds:
+            for fo in FANOUTS:
+                r = res[("chain", t.tag, kind, fo)]
+                results.append(r)
+                for run_name, stages in r["runs"].items():
+                    for k in MEASURED:
+                        s = stages[str(k)]
+                        tp.append(s["tp"])
+                        tg.append(s["tg"])
+                        rows.append((t.library, t.netlist, kind, fo, run_name, k, s))
+                for e in eqn10_rows(t, kind, r, caps[t.tag], res[("cout", t.tag, kind, 1)]):
+                    eq.append((t.library, t.netlist, kind, fo, e))
+            f = folder / "chains" / t.library / t.netlist / f"{kit.cell_name(t.library, kind)}.json"
+            f.parent.mkdir(parents=True, exist_ok=True)
+            one = res[("chain", t.tag, kind, 1)]
+            f.write_text(json.dumps({"normal_times": NORMAL_TIMES.tolist(), "edges": one["edges"], "slew_s": one["slew_s"],
+                                     "c_out_f": res[("cout", t.tag, kind, 1)]}, indent=1))
+    line = fit(tp, tg)
+    pngs = plot(results, folder / "reports")
+    rep = folder / "reports" / "chains.md"
+    rep.write_text(report(targets, rows, eq, line, res, (half, misses), pngs) + "\n")
+    print(f"chains: {len(results)} chains; tg = {line['slope']:.4f} tp {line['intercept'] * 1e12:+.3f} ps, largest "
+          f"residual {line['largest_residual'] * 1e12:+.3f} ps; report {rep.relative_to(ROOT)}")
+    return line, misses
+
+
+def report(targets, rows, eq, line, res, step, pngs) -> str:
+    from . import ROOT
+    out = ["# Chains of identical stages", "",
+           f"Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver "
+           f"waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step "
+           f"{TMAX * 1e12:g} ps. A node leaves its rail at its last crossing of the rail offset by {RAIL_OFFSET * 1e3:g} mV "
+           f"into the swing. td is the stage's initial delay (tdf where its output falls, tdr where it rises), "
+           f"tg = td(k) + td(k + 1) and tp the time between like edges of nodes k - 1 and k + 1 at VDD/2. "
+           f"Every chain passed the DC check (eleven inversions) and the convergence check (pair delays of stages "
+           f"5 and 7 within {CONVERGE_PCT}%).", "",
+           f"The chain {step[0]} was run again at half the step: "
+           + ("every td, tg and tp within " if not step[1] else "MISSES past ")
+           + f"{STEP_PCT}% or {STEP_PS} ps" + ("." if not step[1] else ": " + "; ".join(step[1])), "",
+           "## tg against tp", "",
+           f"Least squares over {line['points']} points (every chain, both head edges, stages 5 to 8): "
+           f"tg = {line['slope']:.5f} tp {line['intercept'] * 1e12:+.4f} ps, r = {line['r']:.6f}, largest residual "
+           f"{line['largest_residual'] * 1e12:+.4f} ps. Initial delays due to capacitive feedthrough in CMOS inverter "
+           "chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, "
+           "intercept 0).", "",
+           "## Stages 5 to 8", "",
+           "| library | netlist | cell | fan-out | head | stage | output | td ps | tg ps | tp ps | past the rail mV | at ps | slew ps |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for lib, net, kind, fo, run_name, k, s in rows:
+        out.append(f"| {lib} | {net} | {kind} | {fo} | {run_name} | {k} | {'rise' if s['rising'] else 'fall'} | "
+                   f"{s['td'] * 1e12:.2f} | {s['tg'] * 1e12:.2f} | {s['tp'] * 1e12:.2f} | {s['peak_v'] * 1e3:.1f} | "
+                   f"{s['peak_t'] * 1e12:.1f} | {s['slew'] * 1e12:.2f} |")
+    out += ["", "## Overshoot against eqn. 10", "",
+            "ngspice's overshoot above VDD of a falling stage output (and undershoot below 0 of a rising one), the "
+            "mean over stages 5 to 8, beside the capacitive divider of eqn. 10, VDD C_M / (C_M + C_out + C_L), with "
+            "C_M the chain pin's clamp-held Miller part of the input's edge, C_out the output node's own capacitance "
+            "from a small-signal AC run with the inputs static, and C_L the fan-out times the chain pin's clamp-held "
+            "capacitance of the output's edge. A comparison, not a gate. Note that the clamp-held Miller part "
+            "counts the charge only as far as the output moves within the input's own edge, so on a chain's faster "
+            "edge, where the output has barely left its rail when the input arrives, C_M and eqn. 10's figure "
+            "nearly vanish while ngspice's peak does not.", "",
+            "| library | netlist | cell | fan-out | output | ngspice mV | eqn. 10 mV | ratio | C_M fF | C_out fF | C_L fF |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for lib, net, kind, fo, e in eq:
+        out.append(f"| {lib} | {net} | {kind} | {fo} | {e['edge']} | {e['ngspice_v'] * 1e3:.1f} | {e['eqn10_v'] * 1e3:.1f} | "
+                   f"{e['eqn10_v'] / e['ngspice_v']:.2f} | {e['c_m'] / 1e-15:.3f} | {e['c_out'] / 1e-15:.3f} | {e['c_l'] / 1e-15:.3f} |")
+    out += ["", "## Characteristic slews and edges", "",
+            "The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and the normalised edge "
+            f"(v / VDD at {', '.join(f'{x:g}' for x in (-1, -0.5, 0, 0.5, 1))} slews from mid-rail). The whole edges are "
+            "in build/chains/LIBRARY/NETLIST/CELL.json; pictures: " + ", ".join(str(p.relative_to(ROOT)) for p in pngs)
+            + " (not committed).", "",
+            "| library | netlist | cell | rise slew ps | fall slew ps | rising edge | falling edge |", "|---|---|---|---|---|---|---|"]
+    picks = [int(np.argmin(np.abs(NORMAL_TIMES - x))) for x in (-1, -0.5, 0, 0.5, 1)]
+    for t in targets:
+        for kind in t.kinds:
+            r = res[("chain", t.tag, kind, 1)]
+            sl = {e: r["slew_s"][e] / t.hdr.time_scale() * 1e3 for e in ("rise", "fall")}
+            ed = {e: " ".join(f"{r['edges'][e][i]:.3f}" for i in picks) for e in ("rise", "fall")}
+            out.append(f"| {t.library} | {t.netlist} | {kind} | {sl['rise']:.2f} | {sl['fall']:.2f} | {ed['rise']} | {ed['fall']} |")
+    return "\n".join(out)

@@ -26,22 +26,26 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
    conditions, voltage_map, hd's normalized_driver_waveform) and each arc's index_1 and index_2.
 2. Writes each cell's netlist and the corner's section of the model library. plain: hd's kit
    SPICE as it is, hdll's CDL converted to ngspice X lines. extracted: Magic reads the kit's GDS
-   (magic/extract.tcl, capacitance only, `ext2spice cthresh 0`), the ports are put in the kit's
-   order, and netgen must match the devices with the kit's netlist, or the job stops naming the
-   cell.
+   (magic/extract.tcl, capacitance only, `ext2spice cthresh 0`; resistance too for a cell whose
+   catalogue entry says `extraction = "rc"`), the ports are put in the kit's order, and netgen
+   must match the devices with the kit's netlist, or the job stops naming the cell.
 3. Runs a DC truth table of every cell against its function in cells.toml; a vector off by more
    than 10% of the rail stops the job. A three-state output must follow a 10 MΩ pull to each rail
    while disabled and hold against one while enabled.
-4. Measures the charge each driver delivers over the input's own edge window, at the index_1 slew
-   nearest 50 ps and a fan-out-of-one load, for every input and edge three times: with the output
+4. Runs each cell's chains (below). Their characteristic slews are the edges of the charge runs
+   and, with the fan-out-of-one loads, the operating points that join the tables' indices.
+5. Measures the charge each driver delivers over the input's own edge window, with each edge at
+   the chain's characteristic slew of that edge and a fan-out-of-one load, for every input and edge three times: with the output
    switching, held static by a side input at its controlling value (the `held` states of
    cells.toml), and clamped at its rail by an ideal source. A three-state output is measured with
    its driver off in every data state. Every charge is checked against a separate direct charge
    run (3% or 0.05 fF), and a held output that moves more than 10% of the swing stops the job.
-5. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
+6. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
    grid and every interval's midpoint first, then midpoint rows and columns where a cell's centre
-   errs past 2.5% or 1 ps against bilinear interpolation (at most 6 per axis per table).
-6. Writes the Liberty to a temporary file and renames it.
+   errs past 2.5% or 1 ps against bilinear interpolation (at most 6 per axis per table). The
+   operating points then join every table of the cell, their grid points simulated in one more
+   deck.
+7. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
 
@@ -58,6 +62,26 @@ The held charges and both Miller parts are reported in build/reports/capacitance
 run is in reports/), hd beside hdll for each netlist. Inside a series stack (nand3_2, o22ai_1)
 the two Miller parts differ, because the side input that holds the output also turns off a
 device of the stack and changes its channel charge.
+
+## Chains
+
+Eleven identical stages of each cell, side inputs at the chain's ties, fan-outs 1 and 3, the
+head driven by the library's driver waveform at the middle index_1 slew and the last stage
+loaded by a twelfth, at a 0.5 ps step; one rising and one falling head edge, each from a DC
+start. A DC run at each head level must show eleven inversions first.
+
+| figure | definition |
+|---|---|
+| td | stage input leaving its rail to the stage output leaving its rail (tdf for a falling output, tdr for a rising one); a node leaves a rail at its last crossing of the rail offset by 1 mV into the swing |
+| tg, tp | td of stages k and k + 1; the time between like edges of nodes k − 1 and k + 1 at VDD/2 |
+| overshoot, undershoot | a falling output's peak above VDD, a rising output's below 0, with their times |
+| characteristic slew | the 20–80% slew of stages 5 to 8 over slew_derate_from_library, fan-out 1 |
+
+A chain has converged when the pair delays of stages 5 and 7 agree within 0.5%; hd inv_8's chain
+also runs at half the step and must agree within 0.5% or 0.1 ps. build/reports/chains.md holds
+every chain's figures, the least-squares fit of tg against tp, and the overshoot beside eqn. 10
+of Initial delays due to capacitive feedthrough in CMOS inverter chains. The characteristic
+edges are in build/chains/.
 
 ## Three-state outputs
 
