@@ -65,3 +65,17 @@ def test_missing_report_fails(monkeypatch, tmp_path):
     (tmp_path / "build" / "signoff" / "hd-plain" / "report.json").write_text(json.dumps({"checks": {}}))
     with pytest.raises(StandinError, match="no arcs check"):
         standin.run("hd-plain", 1)
+
+
+def test_a_library_without_three_state_cells_has_nothing_to_stand_in(monkeypatch, tmp_path):
+    monkeypatch.setattr(standin, "ROOT", tmp_path)
+    folder = tmp_path / "build" / "signoff" / "hd-extracted"
+    folder.mkdir(parents=True)
+    items = [{"name": "sky130_fd_sc_hd__inv_8/tt/delay/A-Y/fall", "table_ps": 1.0, "ngspice_ps": [1.0], "text": ""}]
+    (folder / "report.json").write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    assert standin.run("hd-extracted", 1) == ({"configuration": "hd-extracted", "c_pin_f": {}, "items": {}}, [])
+    # an einvp_2 item with no table figure is no such library
+    items.append({"name": "sky130_fd_sc_hd__einvp_2/tt/capacitance/A", "status": "pass"})
+    (folder / "report.json").write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    with pytest.raises(StandinError, match="three-state cell is in the library"):
+        standin.run("hd-extracted", 1)

@@ -287,3 +287,15 @@ def test_gate_at_share_in_the_last_interval():
     assert v == pytest.approx(1.25)
     t = np.array([0.0, 1.0, 2.0, 4.0])
     assert tristate.first_crossing(t, np.array([0.0, 0.1, 0.2, 1.0]), 0.6, 0.0) == pytest.approx(3.0)
+
+
+def test_exclusions(tmp_path):
+    p = tmp_path / "exclude.toml"
+    p.write_text('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = "median 11.6%"\n')
+    assert ch.exclusions(p) == {"hd-extracted": {"einvp_2": "median 11.6%"}}
+    assert ch.exclusions(tmp_path / "none.toml") == {}
+    for bad in ('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\n',
+                '[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = " "\n', "[[exclude\n"):
+        p.write_text(bad)
+        with pytest.raises(UmberError, match="exclude.toml"):
+            ch.exclusions(p)

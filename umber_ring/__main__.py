@@ -24,20 +24,20 @@ def main(argv=None) -> int:
     try:
         if a.cmd == "characterise":
             return ch.run(a.library, a.netlist, a.corner, a.j, a.cells)
-        catalogue = cells.load()
-        every = dict(catalogue)
-        if a.cells:
-            catalogue = {k: catalogue[k] for k in a.cells}
+        whole = cells.load()
+        excluded = ch.exclusions()
         misses = []
         for l in a.library:
             for n in a.netlist:
+                every = {k: ck for k, ck in whole.items() if k not in excluded.get(f"{l}-{n}", {})}
+                catalogue = {k: every[k] for k in a.cells if k in every} if a.cells else dict(every)
                 for c in a.corner:
                     t = ch.Target(l, n, c, ch.header.read_header(l, c), every)
                     rp = ch.results_path(t)
                     if not rp.is_file():
                         raise UmberError(f"{rp} not found: run characterise first")
                     data = json.loads(rp.read_text())
-                    if a.cmd == "capacitance":
+                    if a.cmd == "capacitance" and catalogue:
                         # the characteriser's charge runs again for the cells named; the direct runs stay
                         tc = ch.prepare(l, n, c, catalogue, extract_again=False)
                         setups = [ch.cap_setup(tc, k, data["chain_slews"][ch.kit.cell_name(l, k)]) for k in catalogue]

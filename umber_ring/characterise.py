@@ -30,6 +30,28 @@ class Target:
         return f"{self.library}-{self.netlist}-{self.corner}"
 
 
+def exclusions(path: Path | None = None) -> dict[str, dict[str, str]]:
+    """{configuration: {cell kind: measured error}} of signoff/exclude.toml."""
+    import tomllib
+    path = path or ROOT / "signoff" / "exclude.toml"
+    if not path.is_file():
+        return {}
+    try:
+        rows = tomllib.loads(path.read_text()).get("exclude", [])
+        return _by_config(rows)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as e:
+        raise UmberError(f"{path}: {e}") from None
+
+
+def _by_config(rows: list[dict]) -> dict[str, dict[str, str]]:
+    out: dict[str, dict[str, str]] = {}
+    for r in rows:
+        if not r["measured"].strip():
+            raise KeyError("measured")
+        out.setdefault(r["configuration"], {})[r["cell"]] = r["measured"]
+    return out
+
+
 def build_dir() -> Path:
     return ROOT / "build"
 
@@ -705,7 +727,14 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     for k, ck in catalogue.items():
         if not cells.tie_inverts(ck):
             raise UmberError(f"cells.toml: the chain tie of {k} does not invert")
-    targets = [prepare(l, n, c, catalogue) for l in libraries for n in netlists for c in corners]
+    excluded = exclusions()
+    targets = []
+    for l in libraries:
+        for n in netlists:
+            left = excluded.get(f"{l}-{n}", {})
+            for k, why in left.items():
+                print(f"{l}-{n}: {k} left out of the library (signoff/exclude.toml): {why}")
+            targets += [prepare(l, n, c, {k: ck for k, ck in catalogue.items() if k not in left}) for c in corners]
     for t in targets:
         print(f"{t.tag}: {len(t.netlists)} netlists in {t.netlists[next(iter(t.netlists))].parent.relative_to(ROOT)}")
 

@@ -92,7 +92,9 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     tristate_cells = {kit.cell_name(library, k): k for k, ck in catalogue.items() if ck.three_state}
     items = [parse_item(i) for i in arcs["items"] if i["name"].split("/")[0] in tristate_cells and "table_ps" in i]
     if not items:
-        raise StandinError(f"{rep_path}: no arcs item of a three-state cell carries table_ps")
+        if any(i["name"].split("/")[0] in tristate_cells for i in arcs["items"]):
+            raise StandinError(f"{rep_path}: a three-state cell is in the library, but no arcs item of it carries table_ps")
+        return {"configuration": name, "c_pin_f": {}, "items": {}}, []
     kinds = {tristate_cells[c]: catalogue[tristate_cells[c]] for c in {i["cell"] for i in items}}
     corners = {i["corner"] for i in items}
     if len(corners) != 1:
@@ -215,7 +217,8 @@ def main(argv=None) -> int:
         path = ch.build_dir() / "standin" / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1, sort_keys=True))
-        print(f"== stand-in of {name}: {len(result['items'])} arcs items of three-state cells ({path.relative_to(ROOT)})")
+        print(f"== stand-in of {name}: {len(result['items'])} arcs items of three-state cells ({path.relative_to(ROOT)})"
+              + ("; no three-state cell in its library, so nothing stands in" if not result["items"] else ""))
         print("| item | signoff | part 1: own at bare index ps | signoff ngspice ps | part 2: table / direct ps at two off-grid points |")
         print("|---|---|---|---|---|")
         for n, r in result["items"].items():

@@ -41,8 +41,9 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
    its driver off in every data state. Every charge is checked against a separate direct charge
    run (3% or 0.05 fF), and a held output that moves more than 10% of the swing stops the job.
 6. Sweeps every (cell, related_pin, side state) with both edges of the related pin: the shipped
-   grid and every interval's midpoint first, then midpoint rows and columns where a cell's centre
-   errs past 2.5% or 1 ps against bilinear interpolation (at most 6 per axis per table). The
+   grid points and every grid cell's centre first, then the edge midpoints of each cell whose
+   centre errs past 2.5% or 1 ps against bilinear interpolation, and midpoint rows and columns
+   inserted where they are needed (at most 6 per axis per table). The
    operating points then join every table of the cell, their grid points simulated in one more
    deck.
 7. Writes the Liberty to a temporary file and renames it.

@@ -14,7 +14,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R6 | the side-held Miller part is not pure feedthrough in stacks | Every input is measured switching, side-held (cells.toml `held`) and clamp-held, both Miller parts are reported per edge (build/reports/capacitance.md), and the report names each stack input whose two Miller parts differ past the gate's bound. Every held charge is checked against its direct charge run. The clamp-held Miller part of hd inv_8 agrees with the overlap capacitance of its devices times the output's travel within the window (tests/test_sim.py). | the eqn. 10 comparison that takes the clamp-held figures: `umber:usecase:3-chains` |
 | R7 | three_state_disable 10% point referred to the rail | Replaced by R13 and R17: the 10% is of the driver's own current before the edge, with Z held by a source. | — |
 | R8 | a 10 ps step misses the 2 ps bound | Per point tmax = max(0.5 ps, edge/50), at most 5 ps (nldm.point_block); `.temp` from the corner in every deck. tests/test_sim.py halves the step on one hd and one hdll point and compares every table kind (0.2 ps or 0.5%). | — |
-| R9 | CI on 2 cores takes about an hour | One ngspice job per (cell, related_pin, side state): o22ai_1's twelve groups are twelve jobs. Each transient stops once the input edge is over and the output is 10% of the swing past its far slew threshold (a third of the time, the same tables: tests/test_sim.py covers a slow edge whose output switches before the input's 50% point). Every deck reads the corner's section of the model library alone (kit.model_section), which loads in under a second where the whole file takes about 10 s here; tests/test_sim.py shows the same figures both ways. CI builds every cell built so far afresh and signoff judges that build; `[[rebuilt]]` ties it to libs/. `characterise` prints each library's build time, .ci/run its own; the figures are in reports/build-r1-tt-plain.md. | the fixed CI sample (ci/sample.toml) is not needed while the whole build fits |
+| R9 | CI on 2 cores takes about an hour | One ngspice job per (cell, related_pin, side state). Each transient stops once the input is past its threshold and the output is 10% of the swing past its far slew threshold (tests/test_sim.py covers a slow edge whose output switches before the input's 50% point). Every deck reads the corner's section of the model library alone (kit.model_section), which loads in under a second where the whole file takes about 10 s here; tests/test_sim.py shows the same figures both ways. With the extracted netlists and the chains the build outgrew 50 minutes on 2 cores, so the plan's rule for an outgrown build applies: the first deck of a sweep simulates the grid points and cell centres, and a cell's edge midpoints only once its centre misses (Table.required); on hd inv_8, nand3_2 and o22ai_1 this gave the same tables from 37% fewer points (tests/test_nldm.py). CI builds every cell afresh and signoff judges that build; `[[rebuilt]]` ties it to libs/. The times are in reports/build-r1-tt.md. | — |
 | R10 | whole-event charge makes rise equal fall | The charge is integrated over the input's own edge (capacitance.window), each edge in its own transient from a DC start; every written rise_capacitance and fall_capacitance, and every held and floating charge, is compared with a separate direct charge run (.measure INTEG in its own deck) within 3% or 0.05 fF, and `make lib` fails on a miss. tests/test_capacitance.py and tests/test_sim.py (ideal capacitor, hand calculation). The [[fault]] entries swap_cap_edges and held_charge are caught on inv_8; the pins where a swapped edge or a held charge could not be caught are listed in build/reports/capacitance.md. | — |
 | R11 | chain figures sit at the step's noise | Chains run at a 0.5 ps step; hd inv_8's fan-out-of-one chain runs again at 0.25 ps first, and every td, tg and tp must agree within 0.5% or 0.1 ps, else the build stops; every chain's pair delays of stages 5 and 7 must agree within 0.5% (tests/test_chains.py, just past both). One stage's delay in the chain against the same stage alone on the recorded edge: tests/test_sim.py. | — |
 | R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt-plain.md). | — |
