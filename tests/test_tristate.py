@@ -82,7 +82,10 @@ def test_deck_load_is_index_less_c_z(hd_tt):
 def test_enable_starts_at_the_other_rail_and_disable_holds(hd_tt):
     rise = _sweep(hd_tt, 2.8e-15, timing_type="three_state_enable", edges=((True, True),), start=0.0)
     fall = _sweep(hd_tt, 2.8e-15, timing_type="three_state_enable", edges=((True, False),), start=1.8)
-    assert ".ic v(out)=0" in nldm.output_lines(rise) and ".ic v(out)=1.8" in nldm.output_lines(fall)
+    assert "BPULL out 0 i=v(pullg)*(v(out)-0)" in nldm.output_lines(rise)
+    assert "BPULL out 0 i=v(pullg)*(v(out)-1.8)" in nldm.output_lines(fall)
+    # the edge starts after the pull has let go
+    assert nldm.edge_start(rise) == nldm.T0 + nldm.HOLD > nldm.HOLD + 10e-12
     held = _sweep(hd_tt, 2.8e-15, timing_type="three_state_disable", edges=((False, True),),
                   hold=tristate.hold_level(1.8, True))
     assert "VHOLD out 0 1.62" in nldm.output_lines(held)

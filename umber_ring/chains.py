@@ -396,12 +396,12 @@ def finish(targets: list, res: dict, caps: dict, folder: Path) -> tuple[dict, li
             for fo in FANOUTS:
                 r = res[("chain", t.tag, kind, fo)]
                 results.append(r)
-                for run_name, stages in r["runs"].items():
+                for head, stages in r["runs"].items():
                     for k in MEASURED:
                         s = stages[str(k)]
                         tp.append(s["tp"])
                         tg.append(s["tg"])
-                        rows.append((t.library, t.netlist, kind, fo, run_name, k, s))
+                        rows.append((t.library, t.netlist, kind, fo, head, k, s))
                 for e in eqn10_rows(t, kind, r, caps[t.tag], res[("cout", t.tag, kind, 1)]):
                     eq.append((t.library, t.netlist, kind, fo, e))
             f = folder / "chains" / t.library / t.netlist / f"{kit.cell_name(t.library, kind)}.json"
@@ -420,7 +420,8 @@ def finish(targets: list, res: dict, caps: dict, folder: Path) -> tuple[dict, li
 
 def report(targets, rows, eq, line, res, step, pngs) -> str:
     from . import ROOT
-    out = ["# Chains of identical stages", "",
+    from .characterise import run_name
+    out = ["# Chains of identical stages", "", f"Made by {run_name()}.", "",
            f"Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver "
            f"waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step "
            f"{TMAX * 1e12:g} ps. A node leaves its rail at its last crossing of the rail offset by {RAIL_OFFSET * 1e3:g} mV "
@@ -440,8 +441,8 @@ def report(targets, rows, eq, line, res, step, pngs) -> str:
            "## Stages 5 to 8", "",
            "| library | netlist | cell | fan-out | head | stage | output | td ps | tg ps | tp ps | past the rail mV | at ps | slew ps |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for lib, net, kind, fo, run_name, k, s in rows:
-        out.append(f"| {lib} | {net} | {kind} | {fo} | {run_name} | {k} | {'rise' if s['rising'] else 'fall'} | "
+    for lib, net, kind, fo, head, k, s in rows:
+        out.append(f"| {lib} | {net} | {kind} | {fo} | {head} | {k} | {'rise' if s['rising'] else 'fall'} | "
                    f"{s['td'] * 1e12:.2f} | {s['tg'] * 1e12:.2f} | {s['tp'] * 1e12:.2f} | {s['peak_v'] * 1e3:.1f} | "
                    f"{s['peak_t'] * 1e12:.1f} | {s['slew'] * 1e12:.2f} |")
     out += ["", "## Overshoot against eqn. 10", "",

@@ -52,6 +52,21 @@ def _by_config(rows: list[dict]) -> dict[str, dict[str, str]]:
     return out
 
 
+def run_name() -> str:
+    """The command and commit of this build, for its reports."""
+    import subprocess
+    import sys
+    command = "python -m umber_ring " + " ".join(sys.argv[1:])
+    try:
+        sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"`{command}`, outside a git checkout"
+    return f"`{command}` at commit {sha}" + (" with uncommitted changes" if dirty else "")
+
+
 def build_dir() -> Path:
     return ROOT / "build"
 
@@ -827,7 +842,9 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     rep = build_dir() / "reports" / "capacitance.md"
     rep.parent.mkdir(parents=True, exist_ok=True)
     diffs = [abs(float(l.split("|")[6])) for l in report if l.startswith("| sky130")]
-    rep.write_text("# Pin capacitance: switching, side-held and clamp-held charges\n"
+    rep.write_text("# Pin capacitance: switching, side-held and clamp-held charges\n\n"
+                   f"Made by {run_name()}. Each edge runs at the chain's characteristic slew of that edge, with a "
+                   "fan-out-of-one load.\n"
                    + "\n".join(miller_report(targets, caps))
                    + "\n\n## Against the direct charge runs\n\n"
                    f"Gate: {capacitance.CHECK_PCT}% or {capacitance.CHECK_FF} fF, the larger. "
@@ -835,8 +852,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
                    + "\n\n## Planted faults that the gate cannot catch\n\n"
                    + ("\n".join(f"- {s}" for s in swaps) or "- none") + "\n")
     trep = build_dir() / "reports" / "tristate.md"
-    trep.write_text("# Three-state outputs: capacitance with the driver off, disable delay by two routes\n"
-                    + "\n".join(treport) + "\n")
+    trep.write_text("# Three-state outputs: capacitance with the driver off, disable delay by two routes\n\n"
+                    f"Made by {run_name()}.\n" + "\n".join(treport) + "\n")
     print(f"capacitance gate and disable routes: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
           f"{trep.relative_to(ROOT)}")
     for m in misses:

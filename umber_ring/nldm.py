@@ -13,6 +13,8 @@ ACCEPT_PCT = 5.0        # signoff arc_error_pct
 ACCEPT_PS = 2.0         # signoff arc_error_ps
 MAX_INSERT = 6          # per axis per table
 T0 = 20e-12             # s, start of the input edge
+HOLD = 1e-9             # s a three_state_enable output is pulled to its starting rail before the edge
+PULL_S = 1e-3           # S, that pull
 TMAX_MIN, TMAX_MAX = 0.5e-12, 5e-12   # s, bounds of the per-point time step
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -189,13 +191,18 @@ class Sweep(ngspice.DeckContext):
         return tuple(n for _, o in self.edges for n in self.table_names(o))
 
 
-def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> tuple[str, float]:
-    """PWL text of the input edge starting at T0, and the edge's full duration in s."""
+def edge_start(sw: Sweep) -> float:
+    """The input edge's start in s: after the pull of a three_state_enable output."""
+    return T0 + (HOLD if sw.start is not None else 0.0)
+
+
+def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float, t0: float = T0) -> tuple[str, float]:
+    """PWL text of the input edge starting at t0, and the edge's full duration in s."""
     wave = hdr.input_waveform(slew)
     ts = hdr.time_scale()
     pts = [(0.0, 0.0 if rising else vdd)]
     for t, v in wave:
-        pts.append((T0 + t * ts, (v if rising else 1 - v) * vdd))
+        pts.append((t0 + t * ts, (v if rising else 1 - v) * vdd))
     text = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
     return text, wave[-1][0] * ts
 
@@ -219,7 +226,8 @@ def deck_load(sw: Sweep, hdr: Header, load: float) -> float:
 
 def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, rising: bool, out_rising: bool) -> str:
     """The control lines of one transient: load and slew in library units."""
-    pwl, full = edge_pwl(hdr, slew, rising, sw.vdd)
+    t0 = edge_start(sw)
+    pwl, full = edge_pwl(hdr, slew, rising, sw.vdd, t0)
     tmax = min(max(full / 50, TMAX_MIN), TMAX_MAX)
     f = hdr.floats
     in_th = f["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100 * sw.vdd
@@ -231,7 +239,7 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
     c = deck_load(sw, hdr, load)
     # a generous bound: the transient stops as soon as the output is past its far threshold
     settle = 1e-9 + 10.0 * sw.t_max_slew * hdr.time_scale() * (c / sw.c_max)
-    tstop = T0 + full + settle
+    tstop = t0 + full + settle
     out_th = f["output_threshold_pct_rise" if out_rising else "output_threshold_pct_fall"] / 100 * sw.vdd
     edge = "rise" if out_rising else "fall"
     lo = f[f"slew_lower_threshold_pct_{edge}"] / 100 * sw.vdd
@@ -240,7 +248,7 @@ def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, ris
                 PWL=pwl, TMAX=f"{tmax:.3e}", TSTOP=f"{tstop:.4e}", VIN_TH=f"{in_th:.6g}",
                 IN_DIR="rise" if rising else "fall", VOUT_TH=f"{out_th:.6g}", OUT_DIR=edge,
                 VT_FROM=f"{(lo if out_rising else hi):.6g}", VT_TO=f"{(hi if out_rising else lo):.6g}",
-                STOP_CMP=">" if out_rising else "<", IN_PAST=f"{T0 + threshold_time(hdr, slew, in_th / sw.vdd) + tmax:.6e}",
+                STOP_CMP=">" if out_rising else "<", IN_PAST=f"{t0 + threshold_time(hdr, slew, in_th / sw.vdd) + tmax:.6e}",
                 STOP_V=f"{(hi + 0.1 * sw.vdd if out_rising else lo - 0.1 * sw.vdd):.6g}")
     return ngspice.render("point.sp", **subs)
 
@@ -250,7 +258,11 @@ def output_lines(sw: Sweep) -> str:
         return f"* the output held by an ideal source; its current is the driver's\nVHOLD out 0 {sw.hold:.6g}"
     lines = "CLOAD out 0 1f"
     if sw.start is not None:
-        lines += f"\n* the output starts at the rail it leaves; the driver is off before the edge\n.ic v(out)={sw.start:.6g}"
+        # From the DC state with the driver off, a pull takes the output to the rail it leaves
+        # and lets go as the edge starts. A DC start at that rail would settle the driver's stack
+        # node instead (1.41 V against 1.18 V in hd einvp_2), 3 ps slower at a 1.2 ns edge.
+        lines += (f"\nVPULLG pullg 0 PWL(0 0 10p {PULL_S:g} {HOLD:.4e} {PULL_S:g} {HOLD + 10e-12:.4e} 0)"
+                  f"\nBPULL out 0 i=v(pullg)*(v(out)-{sw.start:.6g})")
     return lines
 
 

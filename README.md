@@ -96,7 +96,7 @@ so.
 | timing_type | tables | measurement |
 |---|---|---|
 | combinational (A, `when` TE) | all four | as for the other cells |
-| three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail (an initial condition) |
+| three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail: from the DC state with the driver off, a 1 mS pull holds it there for 1 ns and lets go as the edge starts |
 | three_state_disable (TE falling) | cell_rise (0 to Z, A=1), cell_fall (1 to Z, A=0); transitions scalar 0, as the kit writes them | Z held by an ideal source 10% of the swing off its driven rail; the delay ends when the driver's current in it has fallen to 10% of its value before the edge, so every column of a row is equal |
 
 One disable point per edge is timed a second way, from a DC sweep of TE and the transient's stack

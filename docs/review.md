@@ -21,7 +21,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the driver's current in that source falling to 10% of its value before the edge (decks/point_disable.sp); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
 | R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. | the chain-shaped driver build: `umber:driver:chain-shaped`; the ring predictions: `umber:usecase:4-rings` |
-| R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z, on both netlists; extracted, C_Z is above hd's first two index_2 values, which become one column at C_Z + 0.5 fF (the library's comment and build/reports/tristate.md say so). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
+| R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. einvp_2 has since left the extracted libraries (signoff/exclude.toml). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
 | R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation by hand, crossings both ways, the bound just past). | — |
 | R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
 | R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (characterise.logic_rows; tests/test_tristate.py). TE's held charge runs in transient with Z's initial condition at its driven level, and a held output that moves more than 10% of the swing within the window stops the job (capacitance.held_misses; tests/test_capacitance.py). | — |
