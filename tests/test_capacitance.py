@@ -17,7 +17,7 @@ def test_integrate_by_hand():
     #   0.5..1 ns: (0.5 mA + 1 mA) / 2 x 0.5 ns = 0.375 pC
     #   1..2 ns:   1 mA x 1 ns                  = 1.000 pC
     #   2..2.5 ns: (1 mA + 0.5 mA) / 2 x 0.5 ns = 0.375 pC
-    assert cap.integrate(T, I, 0.5e-9, 2.5e-9) == pytest.approx(1.75e-12, rel=1e-12)
+    assert cap.integrate(T, I, 0.5e-9, 2.5e-9) == pytest.approx(1.75e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("t0, t1", [(-0.1e-9, 2e-9), (1e-9, 4.1e-9), (2e-9, 1e-9)])

@@ -57,7 +57,7 @@ def test_fit_on_known_points():
     tp = np.array([40.0, 55.0, 70.0, 90.0, 120.0]) * 1e-12
     tg = 0.97 * tp + 1.5e-12
     got = chains.fit(list(tp), list(tg))
-    assert got["slope"] == pytest.approx(0.97) and got["intercept"] == pytest.approx(1.5e-12)
+    assert got["slope"] == pytest.approx(0.97) and got["intercept"] == pytest.approx(1.5e-12, rel=1e-9, abs=0)
     assert abs(got["largest_residual"]) < 1e-20
     with pytest.raises(ChainError, match="three or more"):
         chains.fit([1e-12, 2e-12], [1e-12, 2e-12])
@@ -87,3 +87,45 @@ def test_step_agrees_just_past():
     assert chains.step_agrees(coarse, fine) == []        # 0.09 ps < 0.1 ps; 0.24 ps < 0.5% of 50.24
     fine["rise"][5]["tp"] = 50.27e-12
     assert len(chains.step_agrees(coarse, fine)) == 1
+
+
+def test_measure_on_a_synthetic_chain():
+    # stages whose outputs are tanh edges 25 ps apart, alternating, width w: every pair delay is
+    # 50 ps, every initial delay 25 ps, and the 20-80% slew is 2 w atanh(0.6) over the derate
+    w, derate = 4e-12, 0.75
+    t = np.linspace(0.0, 400e-12, 40001)
+    volts = {}
+    for k in range(12):
+        s = 0.5 * (1 + np.tanh((t - (50e-12 + 25e-12 * k)) / w))
+        volts[k] = VDD * (s if k % 2 == 0 else 1 - s)
+    got = chains.measure(t, volts, True, VDD, derate)
+    for k, s in got.items():
+        assert s["tp"] == pytest.approx(50e-12, abs=1e-15) and s["td"] == pytest.approx(25e-12, abs=1e-15)
+        assert s["slew"] == pytest.approx(2 * w * np.arctanh(0.6) / derate, rel=1e-4, abs=0)
+        assert s["rising"] == float(k % 2 == 0) and s["peak_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_odd_inversions_just_past_ten_percent():
+    dc = {0: {k: (k % 2) * VDD for k in range(1, 12)}, 1: {k: (1 - k % 2) * VDD for k in range(1, 12)}}
+    dc[0][2] = 0.179      # stage 2 should be at 0 V: 10% of 1.8 V is 0.18 V
+    assert chains.odd_inversions(dc, VDD) == []
+    dc[0][2] = 0.181
+    assert len(chains.odd_inversions(dc, VDD)) == 1
+
+
+def test_normalised_edge_off_the_samples():
+    # a straight edge from 0 to VDD over 10 ps centred at 50 ps, sampled every 1 ps; its 20-80%
+    # slew is 6 ps, so 0.5 slews after mid-rail lies at 53 ps, 0.8 of the swing
+    t = np.arange(0.0, 101e-12, 1e-12)
+    v = np.clip((t - 45e-12) / 10e-12, 0, 1) * VDD
+    edge = chains.normalised(t, v, 50e-12, 6e-12, VDD)
+    at = {x: edge[i] for i, x in enumerate(chains.NORMAL_TIMES)}
+    assert at[0.0] == pytest.approx(0.5) and at[0.5] == pytest.approx(0.8) and at[-0.25] == pytest.approx(0.35)
+
+
+def test_missing_or_garbled_chain_waveforms_fail(tmp_path):
+    with pytest.raises(ChainError, match="x.chain.r.txt"):
+        chains.read_runs(tmp_path, "x.chain")
+    (tmp_path / "x.chain.r.txt").write_text("time v(n0)\n0 oops\n")
+    with pytest.raises(ChainError, match="x.chain.r.txt"):
+        chains.read_runs(tmp_path, "x.chain")

@@ -115,7 +115,7 @@ def test_output_capacitance_against_magic(inv_8):
     couplings = re.findall(r'^cap "(\S+)" "(\S+)" (\S+)$', ext, re.M)
     on_y = [float(c) for a, b, c in couplings if "Y" in (a, b)]
     assert len(on_y) == 4
-    assert own == pytest.approx((float(node) + sum(on_y)) * 1e-18, rel=0.01)
+    assert own == pytest.approx((float(node) + sum(on_y)) * 1e-18, rel=0.01, abs=0)
 
     # about 2.35 fF
     assert 1e-15 < own < 5e-15
@@ -218,8 +218,8 @@ def test_rc_port_capacitance_equals_c_only(c_only, einvp_2_rc):
     rc = extract.port_capacitance(einvp_2_rc[0].netlist.read_text(), ports)
     for p in ports:
         if p != extract.SUBSTRATE:
-            assert rc[p] == pytest.approx(c[p], rel=0.01), p
-    assert c["Z"] == pytest.approx(0.363e-15, rel=0.02)
+            assert rc[p] == pytest.approx(c[p], rel=0.01, abs=0), p
+    assert c["Z"] == pytest.approx(0.363e-15, rel=0.02, abs=0)
 
 
 def test_drop_port_couplings():

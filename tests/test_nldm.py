@@ -46,8 +46,15 @@ def table() -> nldm.Table:
     return nldm.Table("cell_rise", list(S), list(C))
 
 
+def lattice(t: nldm.Table) -> set:
+    """Every grid point and every interval midpoint on both axes, a superset of what refine reads."""
+    s = set(t.index_1) | {nldm.mid(a, b) for a, b in zip(t.index_1, t.index_1[1:])}
+    c = set(t.index_2) | {nldm.mid(a, b) for a, b in zip(t.index_2, t.index_2[1:])}
+    return {(x, y) for x in s for y in c}
+
+
 def fill(t: nldm.Table, f) -> dict:
-    return {p: f(*p) for p in t.lattice()}
+    return {p: f(*p) for p in lattice(t)}
 
 
 def test_refine_bilinear_surface_needs_nothing():
@@ -90,7 +97,7 @@ def test_half_bound_just_past(value_ps, error_ps, inserts):
     # one cell: flat corners and edge midpoints, the centre off by error_ps
     t = nldm.Table("cell_fall", [0.01, 0.05], [0.001, 0.01])
     corners = (value_ps - error_ps) / 1000
-    data = {p: corners for p in t.lattice()}
+    data = {p: corners for p in lattice(t)}
     data[(nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))] = value_ps / 1000
     assert (abs(error_ps / 1000) > nldm.half_bound(value_ps / 1000)) is inserts
     assert t.refine(data, "test") is inserts
@@ -101,7 +108,7 @@ def _two_cells(err0_ps, err1_ps, spent):
     `spent` insertions already made on index_1."""
     t = nldm.Table("cell_fall", [0.01, 0.05, 0.2], [0.001, 0.01])
     t.insertions = [spent, 0]
-    data = {p: 0.010 for p in t.lattice()}
+    data = {p: 0.010 for p in lattice(t)}
     data[(nldm.mid(0.01, 0.05), nldm.mid(0.001, 0.01))] = 0.010 + err0_ps / 1000
     data[(nldm.mid(0.05, 0.2), nldm.mid(0.001, 0.01))] = 0.010 + err1_ps / 1000
     return t, data
@@ -156,6 +163,14 @@ def test_required_is_within_the_lattice_and_refine_agrees():
     data = {}
     while not t.required(data) <= set(data):
         data.update({p: f(*p) for p in t.required(data)})
-    assert set(data) <= t.lattice() and len(data) < len(t.lattice())
+    assert set(data) <= lattice(t) and len(data) < len(lattice(t))
     assert t.refine(data, "test") is True
     assert t.index_1 == [0.01, 0.05, nldm.mid(0.05, 0.2), 0.2] and t.index_2 == C
+
+
+def test_threshold_time_of_a_ramp(hdll_tt):
+    # hdll's straight ramp: 20-80% in slew x 0.75, so the whole edge is 1.25 x slew, 50% at half
+    slew = 0.1
+    full = slew * 0.75 / 0.6 * 1e-9
+    assert nldm.threshold_time(hdll_tt, slew, 0.5) == pytest.approx(full / 2, rel=1e-9, abs=0)
+    assert nldm.threshold_time(hdll_tt, slew, 0.8) == pytest.approx(0.8 * full, rel=1e-9, abs=0)

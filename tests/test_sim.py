@@ -245,5 +245,50 @@ def test_stage_delay_against_a_single_stage_on_the_recorded_edge(monkeypatch, tm
                                   pwl=" ".join(f"{x:.6e} {y:.6g}" for x, y in pts)))
     alone = ngspice.run(deck, ["d"])["d"]
     print(f"hd inv_8 stage 6 delay: chain {in_chain * 1e12:.3f} ps, alone on the recorded edge {alone * 1e12:.3f} ps")
-    assert alone == pytest.approx(in_chain, rel=0.01)
+    assert alone == pytest.approx(in_chain, rel=0.01, abs=0)
     assert result["runs"]["fall"]["6"]["tp"] > 0
+
+
+COUT_OP = """* umber-ring test: the capacitances that hd inv_8's devices put on its output, input low
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+VPWR vpwr 0 1.8
+VGND vgnd 0 0
+VIN in 0 0
+VOUT out 0 1.8
+XDUT in vgnd vgnd vpwr vpwr out {cell}
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+def test_output_capacitance_against_the_devices(monkeypatch, tmp_path):
+    # The AC figure (output high, input low) against a hand sum over the 16 devices at the same
+    # operating point: on each device's terminal at Y, its intrinsic self capacitance (cdd or
+    # css), its overlap (cgdo or cgso) and its junction (capbd or capbs). They must agree within a
+    # factor of sqrt(2), halfway between agreement and a factor of 2.
+    from umber_ring import characterise as ch, chains
+    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
+    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    chain = chains.chain_of(t, "inv_8", 1)
+    ac = chains.output_capacitance(tmp_path, chain)["fall"]
+    prints, names = [], []
+    for line in t.netlists[chain.cell].read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].startswith("X") and "Y" in (tok[1], tok[3]):
+            side = "d" if tok[1] == "Y" else "s"
+            for part in (f"c{side}{side}", f"cg{side}o", f"capb{side}"):
+                names.append(f"c{len(names)}")
+                prints += [f"let {names[-1]} = @m.xdut.{tok[0].lower()}.m{tok[5]}[{part}]", f'echo "UR {names[-1]} = ${"&"}{names[-1]}"']
+    assert len(names) == 48
+    deck = tmp_path / "cout.sp"
+    deck.write_text(COUT_OP.format(models=chain.models, netlist=chain.netlist_file, cell=chain.cell, prints="\n".join(prints)))
+    got = ngspice.run(deck, names)
+    total = sum(got.values())
+    print(f"hd inv_8 output-node capacitance, output high: AC {ac * 1e15:.3f} fF, device sum {total * 1e15:.3f} fF")
+    assert 2 ** -0.5 < total / ac < 2 ** 0.5

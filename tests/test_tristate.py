@@ -71,8 +71,8 @@ def _sweep(hdr, c_pin, **kw):
 def test_deck_load_is_index_less_c_z(hd_tt):
     sw = _sweep(hd_tt, 2.8e-15)
     # index_2 is total net capacitance in pF: 2.9373 fF less 2.8 fF, 137.945 fF less 2.8 fF
-    assert nldm.deck_load(sw, hd_tt, 0.0029373) == pytest.approx(0.1373e-15)
-    assert nldm.deck_load(sw, hd_tt, 0.137945) == pytest.approx(135.145e-15)
+    assert nldm.deck_load(sw, hd_tt, 0.0029373) == pytest.approx(0.1373e-15, rel=1e-9, abs=0)
+    assert nldm.deck_load(sw, hd_tt, 0.137945) == pytest.approx(135.145e-15, rel=1e-9, abs=0)
     with pytest.raises(UmberError, match="not above"):
         nldm.deck_load(sw, hd_tt, 0.0028)
     block = nldm.point_block(sw, hd_tt, "p0r", 0.1224740, 0.0029373, True, False)
@@ -184,7 +184,7 @@ def test_written_floating_is_the_larger_state(order):
     states = [("Z@A=0", {"rise": 2.86e-15, "fall": 2.75e-15}), ("Z@A=1", {"rise": 2.42e-15, "fall": 2.52e-15})]
     caps = dict(states[::order]) | {"A": {"rise": 9e-15, "fall": 9e-15}}
     name, c = cap.written_floating(caps, "Z")
-    assert name == "Z@A=0" and c == pytest.approx(2.805e-15)
+    assert name == "Z@A=0" and c == pytest.approx(2.805e-15, rel=1e-9, abs=0)
     assert cap.written_floating({"A": {"rise": 1e-15, "fall": 1e-15}}, "Z") is None
 
 
@@ -302,3 +302,10 @@ def test_exclusions(tmp_path):
         p.write_text(bad)
         with pytest.raises(UmberError, match="exclude.toml"):
             ch.exclusions(p)
+
+
+def test_gate_at_share_just_past_the_least_current():
+    gate = np.array([0.0, 1.0])
+    with pytest.raises(TristateError, match="less than"):
+        tristate.gate_at_share(np.array([0.99e-6, 0.0]), gate)
+    assert tristate.gate_at_share(np.array([1.01e-6, 0.0]), gate)[0] == pytest.approx(0.9)

@@ -276,7 +276,7 @@ def _sweep_job(folder, sw, hdr, points, round_no):
 
 
 def refine_all(states: list[tuple[Target, SweepState]], workers: int, seconds: dict | None = None) -> None:
-    """Simulate the lattices; refine; repeat while any table inserted a row or column."""
+    """Simulate what the tables need; refine; repeat while any table inserted a row or column."""
     while True:
         todo = [(t, s, s.needed()) for t, s in states]
         todo = [x for x in todo if x[2]]

@@ -86,7 +86,7 @@ def model_section(process: str, out_dir: Path) -> Path:
     """A file holding only the corner's section of the model library, the same includes in the
     same order. ngspice reads every section's includes when a deck names one section of the
     whole file, which costs about 9 s a deck here; the section alone loads in under a second
-    and gives the same figures (tests/test_kit.py)."""
+    and gives the same figures (tests/test_sim.py)."""
     lib = model_lib()
     text = model_section_text(process, lib.read_text(), lib.parent)
     out = Path(out_dir) / f"sky130_{process}.lib.spice"

@@ -63,12 +63,6 @@ class Table:
     index_2: list[float]
     insertions: list[int] = field(default_factory=lambda: [0, 0])
 
-    def lattice(self) -> set[tuple[float, float]]:
-        """Every grid point and every interval midpoint on both axes."""
-        s = set(self.index_1) | {mid(a, b) for a, b in zip(self.index_1, self.index_1[1:])}
-        c = set(self.index_2) | {mid(a, b) for a, b in zip(self.index_2, self.index_2[1:])}
-        return {(x, y) for x in s for y in c}
-
     def required(self, data: dict[tuple[float, float], float]) -> set[tuple[float, float]]:
         """The points refine() reads: every grid point and cell centre, and, once those are known,
         the edge midpoints of each cell whose centre errs past half the bound. Grid points and
@@ -124,7 +118,7 @@ class Table:
         their midpoint row or column. If that would take an axis past MAX_INSERT insertions, only
         the cells past the acceptance bound itself are served; if even those do not fit, or the
         cap is spent while a cell is still past the acceptance bound, RefineError names the table.
-        Returns True if midpoints were inserted (the lattice then needs more points)."""
+        Returns True if midpoints were inserted (the table then needs more points)."""
         errs = self.centre_errors(data)
         half = [e for e in errs if abs(e[2]) > half_bound(e[3])]
         full = [e for e in errs if abs(e[2]) > 2 * half_bound(e[3])]
