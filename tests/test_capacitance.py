@@ -1,6 +1,3 @@
-"""Switching charge: trapezoidal integration, ngspice wrdata files, the 3% / 0.05 fF check,
-and the reference slew."""
-
 import numpy as np
 import pytest
 

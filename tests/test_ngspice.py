@@ -1,5 +1,3 @@
-"""ngspice's output read for figures, and deck templates filled: every failure names the deck."""
-
 import re
 
 import pytest

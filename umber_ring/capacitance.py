@@ -164,24 +164,10 @@ def integrate(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as e:
-        raise CapError(f"{path}: {e}") from None
-    head = lines[0].split()
-    if not head or head[0] != "time":
-        raise CapError(f"{path}: first line is not a header of vector names")
-    cols = [h.lower() for h in head]
-    try:
-        arr = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
-    except ValueError as e:
-        raise CapError(f"{path}: a line does not parse: {e}") from None
-    if arr.ndim != 2 or arr.shape[1] != len(cols):
-        raise CapError(f"{path}: rows do not have {len(cols)} columns")
-    out = {"time": arr[:, 0]}
-    for n in names:
-        if n.lower() not in cols:
-            raise CapError(f"{path}: vector {n} not written")
-        out[n] = arr[:, cols.index(n.lower())]
+        out = ngspice.read_wrdata(path, names)
+    except ngspice.SimError as e:
+        raise CapError(str(e)) from None
+    out["time"] = out.pop("scale")
     return out
 
 

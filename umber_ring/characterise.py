@@ -716,6 +716,8 @@ def tristate_report(t: Target, data: dict) -> list[str]:
     if rows:
         out += ["| cell | probe | rise fF | fall fF | mean fF | direct rise fF | direct fall fF | | kit capacitance fF |",
                 "|---|---|---|---|---|---|---|---|---|"] + rows
+    else:
+        out.append("No three-state output in this library.")
     for cell, moves in sorted(data.get("moved_loads", {}).items()):
         out.append(f"\n{cell}: index_2 " + ", ".join(f"{a:.7g} moved to {b:.7g}" for a, b in moves)
                    + " (not above the output's own capacitance; the kit's offset of 0.5 fF).")

@@ -1,10 +1,3 @@
-"""Runs one deck in its worker's folder with one ngspice thread and reads its figures.
-
-A deck prints each figure as a line `UR name = value`. The job fails, naming the deck, on a
-non-zero exit, any line that says error or failed (a failed measure prints both), a line
-`UR ...` that does not parse, or a figure the caller expected and did not get.
-"""
-
 from __future__ import annotations
 
 import os
@@ -56,6 +49,9 @@ _FIGURE = re.compile(r"^UR (\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s
 
 
 def parse_output(text: str, deck: Path | str, expect: list[str] | None = None) -> dict[str, float]:
+    """The figures a deck printed as `UR name = value` lines. Any line that says error or failed
+    (a failed measure prints both), a `UR` line that does not parse, a figure printed twice or an
+    expected figure missing fails, naming the deck."""
     values: dict[str, float] = {}
     for line in text.splitlines():
         s = line.strip()
@@ -95,3 +91,28 @@ def run(deck: Path, expect: list[str] | None = None) -> dict[str, float]:
         tail = "\n".join(text.splitlines()[-5:])
         raise SimError(f"{deck}: ngspice exited {proc.returncode}:\n{tail}")
     return parse_output(text, deck, expect)
+
+
+def read_wrdata(path: Path, names: list[str], scale: str | None = "time") -> dict:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: the scale
+    (first column, which must be named `scale` unless that is None) and the named vectors."""
+    import numpy as np
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as e:
+        raise SimError(f"{path}: {e}") from None
+    head = [h.lower() for h in lines[0].split()]
+    if len(head) < 2 or (scale is not None and head[0] != scale):
+        raise SimError(f"{path}: first line is not a header of vector names")
+    try:
+        arr = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
+    except ValueError as e:
+        raise SimError(f"{path}: a line does not parse: {e}") from None
+    if arr.ndim != 2 or arr.shape[1] != len(head) or len(arr) < 2:
+        raise SimError(f"{path}: rows do not have {len(head)} columns")
+    out = {"scale": arr[:, 0]}
+    for n in names:
+        if n.lower() not in head:
+            raise SimError(f"{path}: vector {n} not written")
+        out[n] = arr[:, head.index(n.lower())]
+    return out

@@ -79,24 +79,9 @@ def probe_node(gate: str, ports: list[str], nodes: dict[str, str]) -> str:
 def read_columns(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     """ngspice wrdata with wr_singlescale and wr_vecnames: the scale and the named vectors."""
     try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as e:
-        raise TristateError(f"{path}: {e}") from None
-    head = [h.lower() for h in lines[0].split()]
-    if len(head) < 2:
-        raise TristateError(f"{path}: first line is not a header of vector names")
-    try:
-        arr = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
-    except ValueError as e:
-        raise TristateError(f"{path}: a line does not parse: {e}") from None
-    if arr.ndim != 2 or arr.shape[1] != len(head) or len(arr) < 2:
-        raise TristateError(f"{path}: rows do not have {len(head)} columns")
-    out = {"scale": arr[:, 0]}
-    for n in names:
-        if n.lower() not in head:
-            raise TristateError(f"{path}: vector {n} not written")
-        out[n] = arr[:, head.index(n.lower())]
-    return out
+        return ngspice.read_wrdata(path, names, scale=None)
+    except ngspice.SimError as e:
+        raise TristateError(str(e)) from None
 
 
 def gate_at_share(current: np.ndarray, gate: np.ndarray, share: float = CURRENT_SHARE) -> tuple[float, float]:

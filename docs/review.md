@@ -11,18 +11,18 @@ this repository now; nothing here says more than the named test or run checks.
 | R3 | "slowest state at each grid point" is no circuit | One timing group per sensitising side state with `when` and `sdf_cond`: logic.SideState, tests/test_logic.py (o22ai three per pin, nand3 one, xor one of each sense), tests/test_liberty.py (round trip of when and sdf_cond). o22ai_1 (three groups per pin), mux2i_1 (two per pin, S one of each sense) and xor2_1 (one of each sense per pin) pass signoff's liberty and arcs checks in hd-plain and hdll-plain, whose arcs check takes each delay against the slowest state its `when` allows. OpenSTA under set_case_analysis takes the matching group: tests/test_sta.py (sta/case.tcl, mux2i_1 A0 with A1=0 and A1=1, off the grid). No default group is written: OpenSTA, Yosys and signoff read the files without one. | — |
 | R4 | xor2_1's slowest state does not invert | Chain ties in cells.toml for every cell (xor2_1: A with B=1; mux2i_1: A0 with S=0, A1=0; o22ai_1: A1 with A2=0, B1=B2=1; einvp_2: A with TE=1); cells.tie_inverts is checked before a build and by tests/test_logic.py and tests/test_chains.py, with a non-inverting tie (xor2 with B=0) that must be refused. Every chain's DC run at each head level must show eleven inversions before its transients are measured (chains.odd_inversions). | — |
 | R5 | Yosys mapping collapses the chain | — | `umber:usecase:4-rings` |
-| R6 | the side-held Miller part is not pure feedthrough in stacks | Every input is measured switching, side-held (cells.toml `held`) and clamp-held, both Miller parts are reported per edge (build/reports/capacitance.md), and the report names each stack input whose two Miller parts differ past the gate's bound. Every held charge is checked against its direct charge run. The clamp-held Miller part of hd inv_8 agrees with the overlap capacitance of its devices times the output's travel within the window (tests/test_sim.py). | the eqn. 10 comparison that takes the clamp-held figures: `umber:usecase:3-chains` |
+| R6 | the side-held Miller part is not pure feedthrough in stacks | Every input is measured switching, side-held (cells.toml `held`) and clamp-held, both Miller parts are reported per edge (build/reports/capacitance.md), and the report names each stack input whose two Miller parts differ past the gate's bound. Every held charge is checked against its direct charge run. The clamp-held Miller part of hd inv_8 agrees with the overlap capacitance of its devices times the output's travel within the window (tests/test_sim.py). The chains' eqn. 10 comparison takes the clamp-held figures (reports/chains.md); on a chain's faster edge the clamp-held Miller part nearly vanishes, because the output has barely moved within the input's own edge. | — |
 | R7 | three_state_disable 10% point referred to the rail | Replaced by R13 and R17: the 10% is of the driver's own current before the edge, with Z held by a source. | — |
 | R8 | a 10 ps step misses the 2 ps bound | Per point tmax = max(0.5 ps, edge/50), at most 5 ps (nldm.point_block); `.temp` from the corner in every deck. tests/test_sim.py halves the step on one hd and one hdll point and compares every table kind (0.2 ps or 0.5%). | — |
 | R9 | CI on 2 cores takes about an hour | One ngspice job per (cell, related_pin, side state). Each transient stops once the input is past its threshold and the output is 10% of the swing past its far slew threshold (tests/test_sim.py covers a slow edge whose output switches before the input's 50% point). Every deck reads the corner's section of the model library alone (kit.model_section), which loads in under a second where the whole file takes about 10 s here; tests/test_sim.py shows the same figures both ways. With the extracted netlists and the chains the build outgrew 50 minutes on 2 cores, so the plan's rule for an outgrown build applies: the first deck of a sweep simulates the grid points and cell centres, and a cell's edge midpoints only once its centre misses (Table.required); on hd inv_8, nand3_2 and o22ai_1 this gave the same tables from 37% fewer points (tests/test_nldm.py). CI builds every cell afresh and signoff judges that build; `[[rebuilt]]` ties it to libs/. The times are in reports/build-r1-tt.md. | — |
 | R10 | whole-event charge makes rise equal fall | The charge is integrated over the input's own edge (capacitance.window), each edge in its own transient from a DC start; every written rise_capacitance and fall_capacitance, and every held and floating charge, is compared with a separate direct charge run (.measure INTEG in its own deck) within 3% or 0.05 fF, and `make lib` fails on a miss. tests/test_capacitance.py and tests/test_sim.py (ideal capacitor, hand calculation). The [[fault]] entries swap_cap_edges and held_charge are caught on inv_8; the pins where a swapped edge or a held charge could not be caught are listed in build/reports/capacitance.md. | — |
 | R11 | chain figures sit at the step's noise | Chains run at a 0.5 ps step; hd inv_8's fan-out-of-one chain runs again at 0.25 ps first, and every td, tg and tp must agree within 0.5% or 0.1 ps, else the build stops; every chain's pair delays of stages 5 and 7 must agree within 0.5% (tests/test_chains.py, just past both). One stage's delay in the chain against the same stage alone on the recorded edge: tests/test_sim.py. | — |
-| R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt-plain.md). | — |
+| R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt.md). | — |
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the driver's current in that source falling to 10% of its value before the edge (decks/point_disable.sp); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
 | R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. | the chain-shaped driver build: `umber:driver:chain-shaped`; the ring predictions: `umber:usecase:4-rings` |
 | R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. einvp_2 has since left the extracted libraries (signoff/exclude.toml). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
-| R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation by hand, crossings both ways, the bound just past). | — |
-| R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
+| R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation on a worked case, crossings both ways, the bound just past). | — |
+| R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. Part 1 missed once, at a 1.18 ns TE edge (59.94 ps against 56.49 to 56.91 ps): the project's enable deck then started Z at its rail by an initial condition, which settles the driver's stack node (1.41 V), while signoff pulls Z to the rail and lets go (1.18 V). The enable deck now pulls Z to its rail for 1 ns from the DC state and lets go as the edge starts (nldm.output_lines), and part 1 passes. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
 | R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (characterise.logic_rows; tests/test_tristate.py). TE's held charge runs in transient with Z's initial condition at its driven level, and a held output that moves more than 10% of the swing within the window stops the job (capacitance.held_misses; tests/test_capacitance.py). | — |
 | R20 | CI on 2 cores overruns with a second driver | CI builds and signs off the written (ramp) driver only. | the chain-shaped driver's build in `make lib`: `umber:driver:chain-shaped` |
