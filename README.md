@@ -120,13 +120,15 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
 
 ## Layout
 
-    cells.toml           the cell catalogue: pins, functions, three_state, chain ties
+    cells.toml           the cell catalogue: pins, functions, three_state, chain ties, held states
     umber_ring/          kit, header, logic, cells, extract, ngspice, jobs, nldm, capacitance,
-                         tristate, liberty, characterise; standin (the runs behind the 'tool:' rows);
-                         pending (the guard of signoff/pending); report and histograms
+                         tristate, chains, liberty, characterise; standin (the runs behind the
+                         'tool:' rows); pending (the guard of signoff/pending); report and
+                         histograms (read signoff's figures)
     umber_ring/decks/    SPICE deck templates
     magic/extract.tcl    Magic's extraction of a library's cells
-    signoff/             one configuration per library and netlist, the locked limits, pending
+    signoff/             one configuration per library and netlist, the locked limits, pending,
+                         exclude.toml (cells left out of a library, with their measured error)
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
     sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl)
