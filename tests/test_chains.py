@@ -129,3 +129,22 @@ def test_missing_or_garbled_chain_waveforms_fail(tmp_path):
     (tmp_path / "x.chain.r.txt").write_text("time v(n0)\n0 oops\n")
     with pytest.raises(ChainError, match="x.chain.r.txt"):
         chains.read_runs(tmp_path, "x.chain")
+
+
+def test_eqn10_rows_take_each_edge_s_own_figures(hd_tt):
+    # overshoot (falling output): C_M of the rising input, C_out before a falling output, C_L of
+    # the next stage's falling input; every figure differs by edge, so a swap shows
+    from umber_ring import characterise as ch
+    t = ch.Target("hd", "plain", "tt", hd_tt, {"inv_8": cells.load()["inv_8"]})
+    caps = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 15e-15, "fall": 13e-15},
+                                       "A:clamp": {"rise": 13e-15, "fall": 12.5e-15}}}
+    stage = lambda rising, peak: {"rising": float(rising), "peak_v": peak}
+    result = {"name": "c", "fanout": 3, "runs": {"rise": {"5": stage(False, 0.2), "6": stage(True, 0.1),
+                                                          "converged_pct": 0.0}}}
+    fall, rise = chains.eqn10_rows(t, "inv_8", result, caps, {"fall": 8e-15, "rise": 6e-15})
+    # 1.8 x 2 / (2 + 8 + 3 x 12.5) = 0.075789; 1.8 x 0.5 / (0.5 + 6 + 3 x 13) = 0.019780
+    assert (fall["edge"], fall["ngspice_v"]) == ("fall", 0.2) and fall["eqn10_v"] == pytest.approx(0.075789, rel=1e-4)
+    assert (rise["edge"], rise["ngspice_v"]) == ("rise", 0.1) and rise["eqn10_v"] == pytest.approx(0.019780, rel=1e-4)
+    del result["runs"]["rise"]["6"]
+    with pytest.raises(ChainError, match="no measured stage with a rise-edge output"):
+        chains.eqn10_rows(t, "inv_8", result, caps, {"fall": 8e-15, "rise": 6e-15})

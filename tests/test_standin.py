@@ -79,3 +79,16 @@ def test_a_library_without_three_state_cells_has_nothing_to_stand_in(monkeypatch
     (folder / "report.json").write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
     with pytest.raises(StandinError, match="three-state cell is in the library"):
         standin.run("hd-extracted", 1)
+
+
+def test_deck_line_just_past_its_match(monkeypatch, tmp_path):
+    monkeypatch.setattr(standin, "ROOT", tmp_path)
+    folder = tmp_path / "build/signoff/hd-plain/models/sky130_fd_sc_hd__einvp_2/tt"
+    folder.mkdir(parents=True)
+    (folder / "arcs1-0.sp").write_text("alter cload_z = 2.9373e-15\nalter cload_z = 8.1708e-15\n")
+    assert standin.deck_line("hd-plain", "sky130_fd_sc_hd__einvp_2", "tt", 0.002937) == "alter cload_z = 2.9373e-15"
+    # 0.1% of the load: 2.9373 fF read as 2.9343 fF is past it
+    with pytest.raises(StandinError, match="0 deck lines"):
+        standin.deck_line("hd-plain", "sky130_fd_sc_hd__einvp_2", "tt", 0.0029343)
+    with pytest.raises(StandinError, match="0 deck lines"):
+        standin.deck_line("hd-nokit", "sky130_fd_sc_hd__einvp_2", "tt", 0.002937)

@@ -309,3 +309,33 @@ def test_gate_at_share_just_past_the_least_current():
     with pytest.raises(TristateError, match="less than"):
         tristate.gate_at_share(np.array([0.99e-6, 0.0]), gate)
     assert tristate.gate_at_share(np.array([1.01e-6, 0.0]), gate)[0] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("new, joins", [(0.05 * (1 + 0.99e-8), False), (0.05 * (1 + 1.01e-8), True), (0.07, True)])
+def test_merge_index_just_past(new, joins):
+    got = ch.merge_index([0.01, 0.05, 0.2], [new])
+    assert (len(got) == 4) is joins and got == sorted(got)
+
+
+def _chain_target(einvp, hd_tt):
+    from umber_ring import cells as cl
+    return ch.Target("hd", "plain", "tt", hd_tt, {"inv_8": cl.load()["inv_8"], "einvp_2": einvp})
+
+
+def test_operating_points_by_hand(einvp, hd_tt):
+    # loads: the chain pin's capacitance of each edge, plus a three-state output's own; pF
+    t = _chain_target(einvp, hd_tt)
+    caps = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 15.2e-15, "fall": 13.5e-15}},
+            "sky130_fd_sc_hd__einvp_2": {"A": {"rise": 3.8e-15, "fall": 3.2e-15}}}
+    slews = {"sky130_fd_sc_hd__inv_8": {"rise": 0.028, "fall": 0.014},
+             "sky130_fd_sc_hd__einvp_2": {"rise": 0.064, "fall": 0.026}}
+    got = ch.operating_points(t, slews, caps, {("sky130_fd_sc_hd__einvp_2", "Z"): 2.8e-15})
+    assert got["sky130_fd_sc_hd__inv_8"] == ([0.014, 0.028], [0.0135, 0.0152])
+    assert got["sky130_fd_sc_hd__einvp_2"] == ([0.026, 0.064], [0.006, 0.0066])
+
+
+def test_chain_slews_in_library_units(einvp, hd_tt):
+    t = _chain_target(einvp, hd_tt)
+    res = {("chain", t.tag, k, 1): {"slew_s": {"rise": 27.947e-12, "fall": 14.286e-12}} for k in t.kinds}
+    got = ch.chain_slews(t, res)
+    assert got["sky130_fd_sc_hd__inv_8"] == {"rise": 0.027947, "fall": 0.014286}

@@ -319,6 +319,8 @@ def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict
     for out_edge, in_edge in (("fall", "rise"), ("rise", "fall")):
         seen = [s["peak_v"] for r in result["runs"].values() for k, s in r.items()
                 if k != "converged_pct" and (s["rising"] == 1.0) == (out_edge == "rise")]
+        if not seen:
+            raise ChainError(f"{result['name']}: no measured stage with a {out_edge}-edge output")
         c_l = result["fanout"] * c[f"{pin}:clamp"][out_edge]
         predicted = eqn10(vdd, m[in_edge], c_out[out_edge], c_l)
         out.append({"edge": out_edge, "ngspice_v": float(np.mean(seen)), "eqn10_v": predicted, "c_m": m[in_edge],

@@ -204,13 +204,16 @@ class SweepState:
         pts = set()
         for n, tb in self.tables.items():
             pts |= tb.required({k: v[n] for k, v in self.data.items()})
-        missing = pts - set(self.data)
+        return self.fill_known(pts - set(self.data))
+
+    def fill_known(self, missing: set[tuple[float, float]]) -> list[tuple[float, float]]:
+        """The points still to simulate. A disable sweep's held output makes the load
+        irrelevant, so a slew simulated once fills every load of it."""
         if self.sweep.timing_type == "three_state_disable":
-            # the held output makes the load irrelevant: a slew simulated once fills every load
             known = {s: v for (s, _), v in self.data.items()}
             for p in [p for p in missing if p[0] in known]:
                 self.data[p] = dict(known[p[0]])
-                missing.discard(p)
+            missing = {p for p in missing if p not in self.data}
         return sorted(missing)
 
 
@@ -384,6 +387,15 @@ def operating_points(t: Target, slews: dict, caps: dict, c_pins: dict) -> dict[s
     return out
 
 
+MERGE_REL = 1e-8   # an operating point this close to an index value is that value; index values carry 7 digits
+
+
+def merge_index(index: list[float], new: list[float]) -> list[float]:
+    """index with the values of new that lie past MERGE_REL of every value it has."""
+    extra = {x for x in new if all(abs(x - y) > MERGE_REL * abs(y) for y in index)}
+    return sorted(set(index) | extra)
+
+
 def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dict], workers: int,
                   seconds: dict | None = None) -> None:
     """After refinement, each cell's operating points join its tables' indices, and the grid
@@ -392,15 +404,10 @@ def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dic
     for t, s in states:
         new1, new2 = points[t.tag][s.sweep.cell]
         for tb in s.tables.values():
-            tb.index_1 = sorted(set(tb.index_1) | {x for x in new1 if all(abs(x - y) > 1e-9 for y in tb.index_1)})
-            tb.index_2 = sorted(set(tb.index_2) | {x for x in new2 if all(abs(x - y) > 1e-12 for y in tb.index_2)})
+            tb.index_1 = merge_index(tb.index_1, new1)
+            tb.index_2 = merge_index(tb.index_2, new2)
         grid = {(a, b) for tb in s.tables.values() for a in tb.index_1 for b in tb.index_2}
-        missing = sorted(grid - set(s.data))
-        if s.sweep.timing_type == "three_state_disable":
-            known = {a: v for (a, _), v in s.data.items()}
-            for p in [p for p in missing if p[0] in known]:
-                s.data[p] = dict(known[p[0]])
-            missing = sorted(grid - set(s.data))
+        missing = s.fill_known(grid - set(s.data))
         if missing:
             todo.append((t, s, missing))
     batch = [(f"{s.sweep.name} operating points ({len(p)} points)", _sweep_job, (s.sweep, t.hdr, p, s.rounds + 1))
