@@ -1,9 +1,4 @@
-# OpenSTA: the arrival at a cell's output under set_case_analysis on its side inputs, to show
-# which `when` group of the written library OpenSTA takes (review R3).
-# Environment: UR_LIB (Liberty), UR_VERILOG (a netlist of one instance u1, module top),
-# UR_FROM (related_pin port), UR_EDGE (rise or fall, of that input), UR_TO (output port),
-# UR_CASE ("PORT=VALUE ..."), UR_SLEW (input transition, ns), UR_LOAD (load on UR_TO, pF).
-# Prints "UR arrival = <ns>" and "UR slew = <ns>" at the output port.
+# inputs from the environment
 foreach v {UR_LIB UR_VERILOG UR_FROM UR_EDGE UR_TO UR_CASE UR_SLEW UR_LOAD} {
   if {![info exists ::env($v)]} { puts "Error: $v is not set"; exit 1 }
 }

@@ -1,8 +1,4 @@
-# OpenSTA: a three-state driver's net and a path through its enable arc.
-# Environment: UR_LIB, UR_VERILOG (module top), UR_NET (net to report), UR_FROM (input port that
-# rises), UR_THROUGH (the driver's output pin), UR_TO (output port), UR_CASE ("PORT=VALUE ..."),
-# UR_SLEW (input transition, ns). Prints report_net of UR_NET, "UR arrival = <ns>" at UR_THROUGH
-# and at UR_TO, and the path.
+# inputs from the environment
 foreach v {UR_LIB UR_VERILOG UR_NET UR_FROM UR_THROUGH UR_TO UR_CASE UR_SLEW} {
   if {![info exists ::env($v)]} { puts "Error: $v is not set"; exit 1 }
 }

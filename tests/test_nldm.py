@@ -36,7 +36,7 @@ def test_bilinear_wrong_shape():
         nldm.bilinear(I1, I2, [row[:2] for row in V], 1.5, 15.0)
 
 
-# ---------------------------------------------------------------- refinement
+# refinement
 
 S = [0.01, 0.05, 0.2]      # ns, index_1 (input_net_transition)
 C = [0.0005, 0.01, 0.05]   # pF, index_2 (total_output_net_capacitance)

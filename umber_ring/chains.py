@@ -439,7 +439,10 @@ def report(targets, rows, eq, line, res, step, pngs) -> str:
            f"tg = {line['slope']:.5f} tp {line['intercept'] * 1e12:+.4f} ps, r = {line['r']:.6f}, largest residual "
            f"{line['largest_residual'] * 1e12:+.4f} ps. Initial delays due to capacitive feedthrough in CMOS inverter "
            "chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, "
-           "intercept 0).", "",
+           "intercept 0). The section gives the reason too: once a chain has settled, nodes k - 1 and k + 1 carry "
+           "the same waveform shifted in time, so tg and tp span one interval. The fit therefore measures how "
+           "far stages 5 to 8 are from that settled state, which the convergence check also bounds, and says "
+           "nothing about the devices.", "",
            "## Stages 5 to 8", "",
            "| library | netlist | cell | fan-out | head | stage | output | td ps | tg ps | tp ps | past the rail mV | at ps | slew ps |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]

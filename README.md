@@ -103,7 +103,8 @@ One disable point per edge is timed a second way, from a DC sweep of TE and the 
 node between the enable device and Z's device; a miss stops the build.
 
 signoff's arcs deck loads Z with the bare index, so the einvp_2 arcs items that it fails stand in
-signoff/pending on 'tool:' rows, in all four configurations. `make standin` runs the project's own decks behind them: at
+signoff/pending on 'tool:' rows of hd-plain and hdll-plain (einvp_2 is left out of the extracted
+libraries, signoff/exclude.toml). `make standin` runs the project's own decks behind them: at
 signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
 within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
 

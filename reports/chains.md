@@ -8,7 +8,7 @@ The chain hd-plain-tt.sky130_fd_sc_hd__inv_8.fo1.step0.25ps was run again at hal
 
 ## tg against tp
 
-Least squares over 352 points (every chain, both head edges, stages 5 to 8): tg = 1.00000 tp -0.0006 ps, r = 1.000000, largest residual -0.0182 ps. Initial delays due to capacitive feedthrough in CMOS inverter chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, intercept 0).
+Least squares over 352 points (every chain, both head edges, stages 5 to 8): tg = 1.00000 tp -0.0006 ps, r = 1.000000, largest residual -0.0182 ps. Initial delays due to capacitive feedthrough in CMOS inverter chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, intercept 0). The section gives the reason too: once a chain has settled, nodes k - 1 and k + 1 carry the same waveform shifted in time, so tg and tp span one interval. The fit therefore measures how far stages 5 to 8 are from that settled state, which the convergence check also bounds, and says nothing about the devices.
 
 ## Stages 5 to 8
 
