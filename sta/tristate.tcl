@@ -1,15 +1,5 @@
-# inputs from the environment
-foreach v {UR_LIB UR_VERILOG UR_NET UR_FROM UR_THROUGH UR_TO UR_CASE UR_SLEW} {
-  if {![info exists ::env($v)]} { puts "Error: $v is not set"; exit 1 }
-}
-read_liberty $::env(UR_LIB)
-read_verilog $::env(UR_VERILOG)
-link_design top
-set_input_transition $::env(UR_SLEW) [all_inputs]
-foreach pair $::env(UR_CASE) {
-  lassign [split $pair =] port value
-  set_case_analysis $value [get_ports $port]
-}
+source [file join [file dirname [info script]] design.tcl]
+ur_design {UR_NET UR_FROM UR_THROUGH UR_TO}
 report_net -digits 6 $::env(UR_NET)
 set paths [find_timing_paths -unconstrained -rise_from [get_ports $::env(UR_FROM)] -to [get_ports $::env(UR_TO)]]
 if {[llength $paths] != 1} { puts "Error: [llength $paths] paths from $::env(UR_FROM) to $::env(UR_TO)"; exit 1 }

@@ -85,3 +85,17 @@ def test_three_state_net_and_enable_path():
     want = nldm.bilinear(*enable_table("cell_rise"), slew, c_z + a["rise_capacitance"])
     through = float(re.search(r"^UR through = (\S+)$", text, re.M).group(1))
     assert through == pytest.approx(want, abs=2e-6)
+
+
+@pytest.mark.parametrize("script, missing", [("case.tcl", "UR_LOAD"), ("tristate.tcl", "UR_THROUGH"),
+                                             ("case.tcl", "UR_CASE")])
+def test_a_variable_not_set_fails(script, missing):
+    exe = shutil.which("sta")
+    assert exe, "OpenSTA (sta) is not on PATH"
+    env = dict(os.environ, UR_LIB=str(LIB), UR_VERILOG=str(ROOT / "tests" / "cases" / "mux2i_top.v"),
+               UR_NET="Y", UR_FROM="A0", UR_EDGE="rise", UR_THROUGH="u1/Y", UR_TO="Y", UR_CASE="S=0",
+               UR_SLEW=str(SLEW), UR_LOAD=str(LOAD))
+    del env[missing]
+    out = subprocess.run([exe, "-no_init", "-exit", str(ROOT / "sta" / script)], env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert out.returncode != 0 and f"{missing} is not set" in out.stdout + out.stderr
