@@ -132,7 +132,8 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
                          exclude.toml (cells left out of a library, with their measured error)
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
-    sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl)
+    sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl, and design.tcl,
+                         which both source)
     docs/                the review table (findings R1 to R20) and the second review's cases
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
     .ci/run              CI
