@@ -116,3 +116,33 @@ def test_miller_is_switching_less_held():
     caps = {"A": {"rise": 16.0, "fall": 14.0}, "A:clamp": {"rise": 14.0, "fall": 13.5}, "A:side": {"rise": 15.0, "fall": 14.5}}
     assert cap.miller(caps, "A") == {"side": {"rise": 1.0, "fall": -0.5}, "clamp": {"rise": 2.0, "fall": 0.5}}
     assert cap.miller({"B": {"rise": 1.0, "fall": 1.0}}, "B") == {}
+
+
+def _switching(slew, slew_fall):
+    return cap.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
+                        netlist="plain", corner="tt", process="tt", vdd=1.8, temp=25.0, models="", slew=slew,
+                        slew_fall=slew_fall, probes=[cap.Probe("A", "A", ())])
+
+
+@pytest.mark.parametrize("slew, slew_fall", [(0.02, 0.1), (0.1, 0.02)])
+def test_each_edge_runs_and_integrates_at_its_own_slew(hd_tt, slew, slew_fall):
+    setup = _switching(slew, slew_fall)
+    assert (setup.edge_slew(True), setup.edge_slew(False)) == (slew, slew_fall)
+    text, _ = cap.deck(setup, hd_tt, "integ")
+    ends = {}
+    for e, s in (("r", slew), ("f", slew_fall)):
+        t0, t1 = cap.window(hd_tt, s)
+        assert f"meas tran q_a_{e} integ i(vsense_a) from={t0:.6e} to={t1:.6e}" in text
+        ends[e] = t1
+    assert ends["r"] != ends["f"]
+    # a constant 1 mA over 2 ns: each edge's charge is 1 mA times its own window, over 1.8 V
+    t = np.linspace(0.0, 2e-9, 2001)
+    data = {edge: {"time": t, "i(vin_a)": np.full_like(t, -1e-3 if edge == "rise" else 1e-3)} for edge in ("rise", "fall")}
+    got = cap.charges_from_samples(setup, hd_tt, data)["A"]
+    for edge, s in (("rise", slew), ("fall", slew_fall)):
+        t0, t1 = cap.window(hd_tt, s)
+        assert got[edge] == pytest.approx(1e-3 * (t1 - t0) / 1.8, rel=1e-9, abs=0)
+
+
+def test_without_a_falling_slew_both_edges_take_the_one_slew():
+    assert _switching(0.05, None).edge_slew(False) == 0.05

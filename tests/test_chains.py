@@ -148,3 +148,25 @@ def test_eqn10_rows_take_each_edge_s_own_figures(hd_tt):
     del result["runs"]["rise"]["6"]
     with pytest.raises(ChainError, match="no measured stage with a rise-edge output"):
         chains.eqn10_rows(t, "inv_8", result, caps, {"fall": 8e-15, "rise": 6e-15})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_largest_residual_keeps_its_sign_in_both_orders(order):
+    # residuals +0.2 and -0.3 ps about a line through the other points pick the -0.3 ps one
+    tp = np.array([40.0, 55.0, 70.0, 90.0, 120.0, 150.0]) * 1e-12
+    off = np.array([0.0, 0.2, 0.0, -0.3, 0.0, 0.0])[::order] * 1e-12
+    got = chains.fit(list(tp), list(tp + off))
+    res = off - (got["slope"] - 1) * tp - got["intercept"]
+    assert got["largest_residual"] == pytest.approx(res[np.argmax(np.abs(res))], rel=1e-6, abs=0)
+    assert got["largest_residual"] < -0.2e-12
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_peak_takes_the_greater_of_two_bumps_in_both_orders(first, second):
+    bumps = first * np.exp(-((T - 20e-12) / 2e-12) ** 2) + second * np.exp(-((T - 40e-12) / 2e-12) ** 2)
+    value, when = chains.peak(T, VDD + bumps, 0.0, 60e-12, above=True)
+    assert value - VDD == pytest.approx(0.2, abs=1e-3)
+    assert when == pytest.approx(20e-12 if first > second else 40e-12, abs=0.2e-12)
+    value, when = chains.peak(T, -bumps, 0.0, 60e-12, above=False)
+    assert -value == pytest.approx(0.2, abs=1e-3)
+    assert when == pytest.approx(20e-12 if first > second else 40e-12, abs=0.2e-12)
