@@ -61,3 +61,16 @@ def test_median_check_of_an_unknown_variant_or_missing_run_fails(monkeypatch, tm
         h.median_misses("hd-nokit", {"inv_8": 1.0})
     monkeypatch.setattr(h, "ROOT", tmp_path)
     assert h.check(["hd-extracted"]) == 1
+
+
+def test_a_cell_of_the_library_with_no_entry_fails():
+    kinds = ["inv_8", "nand3_2", "o22ai_1", "mux2i_1", "xor2_1"]
+    med = {k: 5.0 for k in kinds}
+    # einvp_2 is left out of the extracted libraries, so it needs no entry there
+    assert h.unmeasured("hd-extracted", med) == []
+    assert h.unmeasured("hd-plain", med) == ["hd-plain einvp_2: no entry against the kit, so no median"]
+    assert h.unmeasured("hd-plain", {**med, "einvp_2": 5.0}) == []
+
+
+def test_median_check_without_a_configuration_fails():
+    assert h.check([]) == 1

@@ -106,15 +106,28 @@ def median_misses(name: str, medians: dict[str, float]) -> list[str]:
     return [f"{name} {k}: median {m:.2f}% past {BOUNDS[variant]:g}%" for k, m in medians.items() if m > BOUNDS[variant]]
 
 
+def unmeasured(name: str, medians: dict[str, float]) -> list[str]:
+    """Cells of the configuration's library (the catalogue less signoff/exclude.toml) with no
+    entry in its reference csv."""
+    from . import cells
+    from .characterise import exclusions
+    left = exclusions().get(name, {})
+    return [f"{name} {k}: no entry against the kit, so no median" for k in cells.load()
+            if k not in left and k not in medians]
+
+
 def check(argv=None) -> int:
     """python -m umber_ring.histograms check NAME...: each cell's own kit median of each
     configuration's last signoff run against the configuration's bound."""
+    if not argv:
+        print("histograms: check needs one or more configurations", file=sys.stderr)
+        return 1
     misses = []
     try:
         for name in argv:
             med = cell_medians(read_reference(ROOT / "build" / "signoff" / name / "models" / "reference.tt.csv"))
             print(f"{name}: " + ", ".join(f"{k} {m:.2f}%" for k, m in med.items()))
-            misses += median_misses(name, med)
+            misses += median_misses(name, med) + unmeasured(name, med)
     except UmberError as e:
         print(f"histograms: {e}", file=sys.stderr)
         return 1
