@@ -225,6 +225,10 @@ set num_threads=1
 tran 0.5p {tstop:.4e} 0 0.5p
 meas tran d trig v(n5) val=0.9 rise=1 targ v(n6) val=0.9 fall=1
 echo "UR d = $&d"
+meas tran tp trig v(n5) val=0.9 rise=1 targ v(n7) val=0.9 rise=1
+echo "UR tp = $&tp"
+meas tran top max v(n6)
+echo "UR top = $&top"
 .endc
 .end
 """
@@ -243,10 +247,17 @@ def test_stage_delay_against_a_single_stage_on_the_recorded_edge(monkeypatch, tm
     deck = tmp_path / "single.sp"
     deck.write_text(SINGLE.format(models=chain.models, netlist=chain.netlist_file, cell=chain.cell, tstop=time[-1],
                                   pwl=" ".join(f"{x:.6e} {y:.6g}" for x, y in pts)))
-    alone = ngspice.run(deck, ["d"])["d"]
-    print(f"hd inv_8 stage 6 delay: chain {in_chain * 1e12:.3f} ps, alone on the recorded edge {alone * 1e12:.3f} ps")
+    got = ngspice.run(deck, ["d", "tp", "top"])
+    alone = got["d"]
+    stage = result["runs"]["fall"]["6"]
+    print(f"hd inv_8 stage 6 delay: chain {in_chain * 1e12:.3f} ps, alone on the recorded edge {alone * 1e12:.3f} ps; "
+          f"tp {stage['tp'] * 1e12:.3f} against {got['tp'] * 1e12:.3f} ps; overshoot {stage['peak_v'] * 1e3:.1f} "
+          f"against {(got['top'] - 1.8) * 1e3:.1f} mV")
     assert alone == pytest.approx(in_chain, rel=0.01, abs=0)
-    assert result["runs"]["fall"]["6"]["tp"] > 0
+    # the chain's own figures of stage 6 (falling output): tp from nodes 5 to 7, the peak above VDD
+    assert stage["rising"] == 0.0
+    assert stage["tp"] == pytest.approx(got["tp"], rel=0.01, abs=0)
+    assert stage["peak_v"] == pytest.approx(got["top"] - 1.8, rel=0.05, abs=0)
 
 
 COUT_OP = """* umber-ring test: the capacitances that hd inv_8's devices put on its output, input low
