@@ -4,6 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 60084fc | clean clone, empty HOME, 8 cores | 824 s (`characterise` 636 s), 296 tests | green |
 | `bash .ci/run`, commit 430df8c | clean clone, empty HOME, 8 cores | 736 s (`characterise` 565 s), 287 tests | green |
 | `bash .ci/run`, commit 851a59a | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), machine otherwise idle | 1822 s (`characterise` 1644 s) | green |
 | `bash .ci/run`, commit ab6c0a6 | clean clone, empty HOME, 8 cores | 625 s | green |
@@ -13,7 +14,7 @@
 | `bash .ci/run`, commit a4c8b5e | clean clone, empty HOME, 2 cores | 1387 s | green |
 | `bash .ci/run`, commit 33a67c7 (extracted netlists added) | clean clone, empty HOME, 6 cores | 1081 s | green |
 
-The 2-core run of 33a67c7 was stopped at 18 minutes by a `pkill` aimed at another build and was not repeated. The 2-core and 6-core runs of 6536932, a4c8b5e and 33a67c7 ran side by side on separate cores of one 8-core machine; the runs of 430df8c, 851a59a and ab6c0a6 ran with no other build beside them. libs/ is the build of 6536932; in the runs of ab6c0a6, 851a59a and 430df8c signoff's rebuilt check compared each fresh build with it and passed.
+The 2-core run of 33a67c7 was stopped at 18 minutes by a `pkill` aimed at another build and was not repeated. The 2-core and 6-core runs of 6536932, a4c8b5e and 33a67c7 ran side by side on separate cores of one 8-core machine; the runs of 60084fc, 430df8c, 851a59a and ab6c0a6 ran with no other build beside them. libs/ is the build of 6536932; in the runs of ab6c0a6, 851a59a, 430df8c and 60084fc signoff's rebuilt check compared each fresh build with it and passed.
 
 In the 6-core run of 6536932 `make lib` took 860 s; its jobs add up to 1293 s (hd plain), 1261 s (hd extracted), 841 s (hdll plain) and 1056 s (hdll extracted) of one worker, of which the 44 chains take about 1190 s. Unless a table says otherwise, every figure below is from that run (`make lib`, `make signoff`, `make standin`, `make medians`), read from build/signoff/NAME/report.json by `python -m umber_ring.report` and from build/reports/.
 
