@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from umber_ring import capacitance as cap
-from umber_ring.capacitance import CapError
+from umber_ring import capacitance as cap, charge
+from umber_ring.charge import CapError
 
 # A trapezoid current pulse: 0 at 0 ns, 1 mA from 1 ns to 2 ns, 0 again at 3 ns.
 T = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
@@ -14,23 +14,23 @@ def test_integrate_by_hand():
     #   0.5..1 ns: (0.5 mA + 1 mA) / 2 x 0.5 ns = 0.375 pC
     #   1..2 ns:   1 mA x 1 ns                  = 1.000 pC
     #   2..2.5 ns: (1 mA + 0.5 mA) / 2 x 0.5 ns = 0.375 pC
-    assert cap.integrate(T, I, 0.5e-9, 2.5e-9) == pytest.approx(1.75e-12, rel=1e-12, abs=0)
+    assert charge.integrate(T, I, 0.5e-9, 2.5e-9) == pytest.approx(1.75e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("t0, t1", [(-0.1e-9, 2e-9), (1e-9, 4.1e-9), (2e-9, 1e-9)])
 def test_integrate_window_outside(t0, t1):
     with pytest.raises(CapError):
-        cap.integrate(T, I, t0, t1)
+        charge.integrate(T, I, t0, t1)
 
 
 @pytest.mark.parametrize("t, i", [([], []), (T, I[:-1])])
 def test_integrate_empty_or_unequal(t, i):
     with pytest.raises(CapError):
-        cap.integrate(t, i, 0.5e-9, 2.5e-9)
+        charge.integrate(t, i, 0.5e-9, 2.5e-9)
 
 
 def test_read_wrdata(cases):
-    d = cap.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_a)", "i(vin_b)"])
+    d = charge.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_a)", "i(vin_b)"])
     assert d["time"].tolist() == [0.0, 1e-9, 2e-9, 3e-9]
     assert d["i(vin_a)"].tolist() == [0.0, -1e-3, -1e-3, 0.0]
     assert d["i(vin_b)"].tolist() == [0.0, 2e-4, 2e-4, 0.0]
@@ -38,12 +38,12 @@ def test_read_wrdata(cases):
 
 def test_read_wrdata_garbled(cases):
     with pytest.raises(CapError, match="wrdata_garbled.txt"):
-        cap.read_wrdata(cases / "wrdata_garbled.txt", ["i(vin_a)"])
+        charge.read_wrdata(cases / "wrdata_garbled.txt", ["i(vin_a)"])
 
 
 def test_read_wrdata_vector_not_written(cases):
     with pytest.raises(CapError, match=r"i\(vin_c\)"):
-        cap.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_c)"])
+        charge.read_wrdata(cases / "wrdata_ok.txt", ["i(vin_c)"])
 
 
 @pytest.mark.parametrize("written, check, ok", [
@@ -61,7 +61,7 @@ def test_within(written, check, ok):
     ([0.01, 0.03, 0.06, 0.2], 0.06),     # above is nearer: 10 ps against 20 ps
 ])
 def test_reference_slew(index_1, want):
-    assert cap.reference_slew(index_1) == want
+    assert charge.reference_slew(index_1) == want
 
 
 def test_held_states_from_the_catalogue():
@@ -85,21 +85,21 @@ def test_held_state_that_does_not_hold_fails(cases):
 
 
 def _setup(**probe):
-    return cap.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
+    return charge.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
                         netlist="plain", corner="tt", process="tt", vdd=1.8, temp=25.0, models="", slew=0.05,
-                        probes=[cap.Probe("A:side", "A", (("B", 0),), "side", watch=1.8, **probe)])
+                        probes=[charge.Probe("A:side", "A", (("B", 0),), "side", watch=1.8, **probe)])
 
 
 @pytest.mark.parametrize("low, misses", [(1.621, 0), (1.619, 1)])
 def test_held_output_just_past_ten_percent(low, misses):
     # 10% of 1.8 V is 0.18 V below the held 1.8 V
     levels = {("A:side", "rise"): (low, 1.8), ("A:side", "fall"): (1.7, 1.8)}
-    assert len(cap.held_misses(_setup(), levels)) == misses
+    assert len(charge.held_misses(_setup(), levels)) == misses
 
 
 def test_held_output_above_its_level_counts_too():
     levels = {("A:side", "rise"): (1.8, 1.8), ("A:side", "fall"): (1.8, 1.99)}
-    assert len(cap.held_misses(_setup(), levels)) == 1
+    assert len(charge.held_misses(_setup(), levels)) == 1
 
 
 @pytest.mark.parametrize("garble", [None, "time i(vin_a_side)\n0 oops\n"])
@@ -109,7 +109,7 @@ def test_missing_or_garbled_current_file_names_the_deck(monkeypatch, tmp_path, h
     if garble is not None:
         (tmp_path / "x.cap.r.txt").write_text(garble)
     with pytest.raises(CapError, match=r"x\.cap\.sp: .*x\.cap\.r\.txt"):
-        cap.characterise(tmp_path, _setup(), hd_tt, "x")
+        charge.characterise(tmp_path, _setup(), hd_tt, "x")
 
 
 def test_miller_is_switching_less_held():
@@ -119,28 +119,28 @@ def test_miller_is_switching_less_held():
 
 
 def _switching(slew, slew_fall):
-    return cap.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
+    return charge.CapSetup(cell="c", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={}, netlist_file="",
                         netlist="plain", corner="tt", process="tt", vdd=1.8, temp=25.0, models="", slew=slew,
-                        slew_fall=slew_fall, probes=[cap.Probe("A", "A", ())])
+                        slew_fall=slew_fall, probes=[charge.Probe("A", "A", ())])
 
 
 @pytest.mark.parametrize("slew, slew_fall", [(0.02, 0.1), (0.1, 0.02)])
 def test_each_edge_runs_and_integrates_at_its_own_slew(hd_tt, slew, slew_fall):
     setup = _switching(slew, slew_fall)
     assert (setup.edge_slew(True), setup.edge_slew(False)) == (slew, slew_fall)
-    text, _ = cap.deck(setup, hd_tt, "integ")
+    text, _ = charge.deck(setup, hd_tt, "integ")
     ends = {}
     for e, s in (("r", slew), ("f", slew_fall)):
-        t0, t1 = cap.window(hd_tt, s)
+        t0, t1 = charge.window(hd_tt, s)
         assert f"meas tran q_a_{e} integ i(vsense_a) from={t0:.6e} to={t1:.6e}" in text
         ends[e] = t1
     assert ends["r"] != ends["f"]
     # a constant 1 mA over 2 ns: each edge's charge is 1 mA times its own window, over 1.8 V
     t = np.linspace(0.0, 2e-9, 2001)
     data = {edge: {"time": t, "i(vin_a)": np.full_like(t, -1e-3 if edge == "rise" else 1e-3)} for edge in ("rise", "fall")}
-    got = cap.charges_from_samples(setup, hd_tt, data)["A"]
+    got = charge.charges_from_samples(setup, hd_tt, data)["A"]
     for edge, s in (("rise", slew), ("fall", slew_fall)):
-        t0, t1 = cap.window(hd_tt, s)
+        t0, t1 = charge.window(hd_tt, s)
         assert got[edge] == pytest.approx(1e-3 * (t1 - t0) / 1.8, rel=1e-9, abs=0)
 
 

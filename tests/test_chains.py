@@ -134,8 +134,8 @@ def test_missing_or_garbled_chain_waveforms_fail(tmp_path):
 def test_eqn10_rows_take_each_edge_s_own_figures(hd_tt):
     # overshoot (falling output): C_M of the rising input, C_out before a falling output, C_L of
     # the next stage's falling input; every figure differs by edge, so a swap shows
-    from umber_ring import characterise as ch
-    t = ch.Target("hd", "plain", "tt", hd_tt, {"inv_8": cells.load()["inv_8"]})
+    from umber_ring import target
+    t = target.Target("hd", "plain", "tt", hd_tt, {"inv_8": cells.load()["inv_8"]})
     caps = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 15e-15, "fall": 13e-15},
                                        "A:clamp": {"rise": 13e-15, "fall": 12.5e-15}}}
     stage = lambda rising, peak: {"rising": float(rising), "peak_v": peak}

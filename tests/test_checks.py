@@ -2,19 +2,19 @@ import json
 
 import pytest
 
-from umber_ring import UmberError, characterise as ch, header, liberty, report
+from umber_ring import UmberError, capacitance, header, liberty, report, target, truth
 
 
 def test_logic_band_just_past_ten_percent():
     rows = [({"A": 0}, 1), ({"A": 1}, 0)]
-    assert ch.logic_misses(rows, [1.8 - 0.179, 0.179], 1.8) == []
-    bad = ch.logic_misses(rows, [1.8 - 0.181, 0.181], 1.8)
+    assert truth.logic_misses(rows, [1.8 - 0.179, 0.179], 1.8) == []
+    bad = truth.logic_misses(rows, [1.8 - 0.181, 0.181], 1.8)
     assert len(bad) == 2
 
 
 def test_logic_band_missing_voltage_fails():
-    with pytest.raises(ch.LogicCheckError):
-        ch.logic_misses([({"A": 0}, 1)], [], 1.8)
+    with pytest.raises(truth.LogicCheckError):
+        truth.logic_misses([({"A": 0}, 1)], [], 1.8)
 
 
 def _lib(tmp_path, rise_ff, fall_ff):
@@ -27,44 +27,44 @@ def _lib(tmp_path, rise_ff, fall_ff):
                         [liberty.OutputPin("Y", "(!A)", 0.01, 1.5, [g])])
     p = tmp_path / "x.lib"
     liberty.write(p, liberty.render(hdr, "t", "test", [cell]))
-    return ch.Target("hd", "plain", "tt", hdr, {}), p
+    return target.Target("hd", "plain", "tt", hdr, {}), p
 
 
 def test_capacitance_gate_just_past_three_percent(tmp_path):
     # direct run 16 fF on both edges: 3% is 0.48 fF (more than 0.05 fF)
     direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 16e-15, "fall": 16e-15}}}
     t, p = _lib(tmp_path, 16.47, 15.53)
-    assert ch.capacitance_gate(t, p, direct)[1] == []
+    assert capacitance.capacitance_gate(t, p, direct)[1] == []
     t, p = _lib(tmp_path, 16.49, 15.51)
-    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+    assert len(capacitance.capacitance_gate(t, p, direct)[1]) == 2
 
 
 def test_capacitance_gate_just_past_005_ff(tmp_path):
     # direct run 1 fF: 3% is 0.03 fF, so 0.05 fF governs
     direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 1e-15, "fall": 1e-15}}}
     t, p = _lib(tmp_path, 1.049, 0.951)
-    assert ch.capacitance_gate(t, p, direct)[1] == []
+    assert capacitance.capacitance_gate(t, p, direct)[1] == []
     t, p = _lib(tmp_path, 1.051, 1.0)
-    assert len(ch.capacitance_gate(t, p, direct)[1]) == 1
+    assert len(capacitance.capacitance_gate(t, p, direct)[1]) == 1
 
 
 def test_capacitance_gate_catches_swapped_edges(tmp_path):
     direct = {"sky130_fd_sc_hd__inv_8": {"A": {"rise": 16.2e-15, "fall": 14.4e-15}}}
     t, p = _lib(tmp_path, 14.4, 16.2)
-    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+    assert len(capacitance.capacitance_gate(t, p, direct)[1]) == 2
 
 
 def test_capacitance_gate_missing_pin_is_a_miss(tmp_path):
     direct = {"sky130_fd_sc_hd__inv_8": {"B": {"rise": 1e-15, "fall": 1e-15}}}
     t, p = _lib(tmp_path, 1.0, 1.0)
-    assert len(ch.capacitance_gate(t, p, direct)[1]) == 2
+    assert len(capacitance.capacitance_gate(t, p, direct)[1]) == 2
 
 
 def test_written_caps_garbled_fails(tmp_path):
     p = tmp_path / "bad.lib"
     p.write_text('library (x) { cell (c) { pin (A) { direction : input; rise_capacitance : 1; } } }\n')
     with pytest.raises(UmberError):
-        ch.read_written_caps(p)
+        capacitance.read_written_caps(p)
 
 
 def _item(cell, name, table, sim):
@@ -126,8 +126,8 @@ def _results(last_slews, last_loads):
 @pytest.mark.parametrize("slews, loads", [((1.5, 1.2), (0.9, 1.0)), ((1.2, 1.5), (1.0, 0.9))])
 def test_limits_from_results_in_both_orders(slews, loads):
     from umber_ring import cells
-    t = ch.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"inv_8": cells.load()["inv_8"]})
-    (cell,) = ch.cells_from_results(t, _results(slews, loads))
+    t = target.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"inv_8": cells.load()["inv_8"]})
+    (cell,) = liberty.cells_from_results(t, _results(slews, loads))
     assert cell.inputs[0].max_transition == 1.5           # the greatest last index_1
     assert cell.outputs[0].max_transition == 1.5
     assert cell.outputs[0].max_capacitance == 0.9          # the least last index_2
@@ -137,6 +137,6 @@ def test_limits_from_results_in_both_orders(slews, loads):
 
 def test_results_without_the_cell_fail():
     from umber_ring import cells
-    t = ch.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"nand3_2": cells.load()["nand3_2"]})
+    t = target.Target("hd", "plain", "tt", header.read_header("hd", "tt"), {"nand3_2": cells.load()["nand3_2"]})
     with pytest.raises(UmberError, match="no sweeps"):
-        ch.cells_from_results(t, _results((1.5, 1.5), (1.0, 1.0)))
+        liberty.cells_from_results(t, _results((1.5, 1.5), (1.0, 1.0)))

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from umber_ring import UmberError, extract, kit
+from umber_ring import UmberError, extract, kit, parasitics
 from umber_ring.extract import ExtractError
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -44,7 +44,7 @@ def test_reorder_ports(cases):
     lines = got.splitlines()
     assert lines[0] == f".subckt {NAND2} A B VGND VNB VPB VPWR Y" and lines[-1] == f".ends {NAND2}"
     assert lines[1:-1] == text.splitlines()[2:-1] and inner == []
-    assert len(extract.elements(got, "c")) == 6
+    assert len(parasitics.elements(got, "c")) == 6
 
 
 def test_reorder_ports_inner_node_and_lost_port(cases):
@@ -107,7 +107,7 @@ def test_extracted_inv_8(inv_8):
 
 def test_output_capacitance_against_magic(inv_8):
     result, build = inv_8
-    own = extract.node_capacitance(result.netlist.read_text(), "Y")
+    own = parasitics.node_capacitance(result.netlist.read_text(), "Y")
 
     # Magic's .ext: Y's capacitance to substrate on its node line, couplings on cap lines, in aF
     ext = (build / "extract/hd" / f"{INV8}.ext").read_text()
@@ -138,12 +138,12 @@ def test_rc_einvp_2(einvp_2_rc):
     assert "with resistance and capacitance" in text.splitlines()[0]
     assert kit.subckt_ports(text) == kit.subckt_ports(kit.cell_netlist("hd", EINVP2))
     assert result.result == "Final result: Circuits match uniquely."
-    assert result.devices == 10 and result.resistors == len(extract.elements(text, "r")) > 20
+    assert result.devices == 10 and result.resistors == len(parasitics.elements(text, "r")) > 20
 
 
 def test_rc_resistors_against_magic(einvp_2_rc):
     result, build = einvp_2_rc
-    own = extract.net_resistors(result.netlist.read_text(), "Z")
+    own = parasitics.net_resistors(result.netlist.read_text(), "Z")
 
     # Magic's .res.ext: resist lines between two nodes of Z
     # A resistor between two nodes that both keep the port's name is shorted by ext2spice, so
@@ -175,11 +175,11 @@ def test_merge_resistors():
     text = (".subckt cell A Z VGND\n"
             "X0 Z.t0 A.t1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
             "R0 Z Z.n0 10\nR1 Z.n0 Z.t0 20\nR2 A A.t1 5\nC0 Z.n0 VGND 1f\n.ends cell\n")
-    merged = extract.merge_resistors(text)
+    merged = parasitics.merge_resistors(text)
     assert "X0 Z A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in merged.splitlines()
-    assert extract.elements(merged, "r") == [] and extract.net_resistors(text, "Z") == [10.0, 20.0]
+    assert parasitics.elements(merged, "r") == [] and parasitics.net_resistors(text, "Z") == [10.0, 20.0]
     with pytest.raises(ExtractError, match="R lines join ports A and Z"):
-        extract.merge_resistors(text + "R3 A.t1 Z.t0 1\n")
+        parasitics.merge_resistors(text + "R3 A.t1 Z.t0 1\n")
 
 
 def test_unknown_mode(tmp_path):
@@ -192,38 +192,38 @@ def test_extract_error_is_umber_error():
 
 
 def test_prepare_refuses_an_unknown_netlist_and_missing_extractions(monkeypatch, tmp_path):
-    from umber_ring import cells, characterise as ch
+    from umber_ring import cells, target
     kinds = {"inv_8": cells.load()["inv_8"]}
     with pytest.raises(UmberError, match="netlist 'nokit' not known"):
-        ch.prepare("hd", "nokit", "tt", kinds)
-    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
+        target.prepare("hd", "nokit", "tt", kinds)
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
     with pytest.raises(UmberError, match="extracted netlists not found"):
-        ch.prepare("hd", "extracted", "tt", kinds, extract_again=False)
+        target.prepare("hd", "extracted", "tt", kinds, extract_again=False)
 
 
 def test_prepare_extracted(monkeypatch, tmp_path):
-    from umber_ring import cells, characterise as ch
-    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
-    t = ch.prepare("hd", "extracted", "tt", {"inv_8": cells.load()["inv_8"]})
+    from umber_ring import cells, target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    t = target.prepare("hd", "extracted", "tt", {"inv_8": cells.load()["inv_8"]})
     assert t.netlists[INV8] == tmp_path / "netlists/hd/extracted" / f"{INV8}.sp"
     assert t.ports[INV8] == kit.subckt_ports(kit.cell_netlist("hd", INV8))
     assert t.tag == "hd-extracted-tt"
 
 
 def test_rc_port_capacitance_equals_c_only(c_only, einvp_2_rc):
-    # with the couplings between ports dropped, each port net of the RC netlist holds the C-only
-    # netlist's total capacitance; without dropping them, Z would hold about 40% more
+    # Once the couplings between ports are dropped, each port net of the RC netlist holds the
+    # C-only netlist's total capacitance. Without the drop, Z would hold about 40% more.
     ports = kit.subckt_ports(kit.cell_netlist("hd", EINVP2))
-    c = extract.port_capacitance(c_only[0][EINVP2].netlist.read_text(), ports)
-    rc = extract.port_capacitance(einvp_2_rc[0].netlist.read_text(), ports)
+    c = parasitics.port_capacitance(c_only[0][EINVP2].netlist.read_text(), ports)
+    rc = parasitics.port_capacitance(einvp_2_rc[0].netlist.read_text(), ports)
     for p in ports:
-        if p != extract.SUBSTRATE:
+        if p != parasitics.SUBSTRATE:
             assert rc[p] == pytest.approx(c[p], rel=0.01, abs=0), p
     assert c["Z"] == pytest.approx(0.363e-15, rel=0.02, abs=0)
 
 
 def test_drop_port_couplings():
     text = "C0 A Z 0.1f\nC1 Z.t1 VNB 0.2f\nC2 Z VNB 0.3f\nC3 A.t2 Z 0.4f\nC4 a_1_2# Z 0.5f\nR0 Z Z.t1 10\n"
-    got, dropped = extract.drop_port_couplings(text, ["A", "VNB", "Z"])
+    got, dropped = parasitics.drop_port_couplings(text, ["A", "VNB", "Z"])
     assert dropped == 2
     assert got == "C1 Z.t1 VNB 0.2f\nC2 Z VNB 0.3f\nC4 a_1_2# Z 0.5f\nR0 Z Z.t1 10\n"

@@ -1,6 +1,3 @@
-"""The shipped Liberty's header: values read, a missing or garbled attribute named, and the
-input edge's slew-threshold time."""
-
 import re
 
 import numpy as np

@@ -2,7 +2,7 @@
 
 import pytest
 
-from umber_ring import nldm
+from umber_ring import nldm, sweep
 from umber_ring.nldm import RefineError
 
 # A 3 x 3 table, no two values equal, each cell twisted (v[i+1][j+1] - v[i+1][j] - v[i][j+1] + v[i][j] != 0),
@@ -172,5 +172,5 @@ def test_threshold_time_of_a_ramp(hdll_tt):
     # hdll's straight ramp: 20-80% in slew x 0.75, so the whole edge is 1.25 x slew, 50% at half
     slew = 0.1
     full = slew * 0.75 / 0.6 * 1e-9
-    assert nldm.threshold_time(hdll_tt, slew, 0.5) == pytest.approx(full / 2, rel=1e-9, abs=0)
-    assert nldm.threshold_time(hdll_tt, slew, 0.8) == pytest.approx(0.8 * full, rel=1e-9, abs=0)
+    assert sweep.threshold_time(hdll_tt, slew, 0.5) == pytest.approx(full / 2, rel=1e-9, abs=0)
+    assert sweep.threshold_time(hdll_tt, slew, 0.8) == pytest.approx(0.8 * full, rel=1e-9, abs=0)

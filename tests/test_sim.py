@@ -2,14 +2,14 @@ import re
 
 import pytest
 
-from umber_ring import capacitance as cap
-from umber_ring import cells, header, kit, ngspice, nldm, tristate
+from umber_ring import charge
+from umber_ring import cells, header, kit, ngspice, nldm, sweep, tristate
 
 SLEW, LOAD = 0.0230506, 0.0005    # ns, pF: fast edge, light load
 
 
-def make_sweep(library: str, kind: str, hdr: header.Header, folder) -> nldm.Sweep:
-    """The Sweep of the kind's first arc, as characterise.make_sweeps builds it, the netlist in folder."""
+def make_sweep(library: str, kind: str, hdr: header.Header, folder) -> sweep.Sweep:
+    """The Sweep of the kind's first arc, as nldm.make_sweeps builds it, the netlist in folder."""
     cell = kit.cell_name(library, kind)
     text = kit.cell_netlist(library, cell)
     netlist = folder / f"{cell}.sp"
@@ -17,7 +17,7 @@ def make_sweep(library: str, kind: str, hdr: header.Header, folder) -> nldm.Swee
     out, pin, state = cells.load()[kind].arcs()[0]
     grid = header.cell_grids(hdr.text, cell)[(out, pin, "combinational", "cell_rise")]
     c = kit.corner("tt")
-    return nldm.Sweep(name=f"{library}-plain-tt.{cell}.{pin}.{state.label()}", cell=cell, output=out,
+    return sweep.Sweep(name=f"{library}-plain-tt.{cell}.{pin}.{state.label()}", cell=cell, output=out,
                       related=pin, sense=state.sense, sides=dict(state.values), ports=kit.subckt_ports(text),
                       netlist_file=str(netlist), netlist="plain", corner="tt", process=c.process, vdd=c.vdd,
                       temp=c.temp, models=str(kit.model_section(c.process, folder)), c_max=max(grid.index_2) * hdr.cap_scale(),
@@ -32,13 +32,13 @@ def tran_steps(deck) -> set[float]:
 def test_step_halved(request, monkeypatch, tmp_path, library, which):
     hdr = request.getfixturevalue(which)
     sw = make_sweep(library, "inv_8", hdr, tmp_path)
-    first = nldm.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 1)[(SLEW, LOAD)]
+    first = sweep.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 1)[(SLEW, LOAD)]
     (step,) = tran_steps(tmp_path / f"{sw.name}.r1.sp")
     # the step is span / 50, inside TMAX_MIN..TMAX_MAX here: halving the bounds alone would not
     # move it, so both bounds are set to half the step used
-    monkeypatch.setattr(nldm, "TMAX_MIN", step / 2)
-    monkeypatch.setattr(nldm, "TMAX_MAX", step / 2)
-    second = nldm.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 2)[(SLEW, LOAD)]
+    monkeypatch.setattr(sweep, "TMAX_MIN", step / 2)
+    monkeypatch.setattr(sweep, "TMAX_MAX", step / 2)
+    second = sweep.simulate(tmp_path, sw, hdr, [(SLEW, LOAD)], 2)[(SLEW, LOAD)]
     assert tran_steps(tmp_path / f"{sw.name}.r2.sp") == {float(f"{step / 2:.3e}")}
     assert set(first) == set(nldm.TABLES)
     for name in nldm.TABLES:
@@ -76,16 +76,16 @@ echo "UR written = 1"
 
 def test_ideal_capacitor_charge(tmp_path, hd_tt):
     slew, vdd = 0.0531329, 1.8
-    t0, t1 = cap.window(hd_tt, slew)
+    t0, t1 = charge.window(hd_tt, slew)
     deck = tmp_path / "ideal.sp"
-    deck.write_text(IDEAL.format(slew=slew, rise=cap.edge_pwl(hd_tt, slew, True, vdd), fall=cap.edge_pwl(hd_tt, slew, False, vdd),
-                                 tmax=cap.TMAX, tstop=t1 + cap.TAIL, t0=t0, t1=t1))
+    deck.write_text(IDEAL.format(slew=slew, rise=charge.edge_pwl(hd_tt, slew, True, vdd), fall=charge.edge_pwl(hd_tt, slew, False, vdd),
+                                 tmax=charge.TMAX, tstop=t1 + charge.TAIL, t0=t0, t1=t1))
     integ = ngspice.run(deck, ["q_r", "q_f", "written"])
-    setup = cap.CapSetup(cell="C1", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={},
+    setup = charge.CapSetup(cell="C1", inputs=["A"], output="Y", ports=[], chain_pin="A", chain_ties={},
                          netlist_file="", netlist="ideal", corner="tt", process="tt", vdd=vdd, temp=25.0, models="",
-                         slew=slew, probes=[cap.Probe("A", "A", ())])
-    data = {e: cap.read_wrdata(tmp_path / f"ideal.{e[0]}.txt", ["i(vin_a)"]) for e in ("rise", "fall")}
-    sampled = cap.charges_from_samples(setup, hd_tt, data)["A"]
+                         slew=slew, probes=[charge.Probe("A", "A", ())])
+    data = {e: charge.read_wrdata(tmp_path / f"ideal.{e[0]}.txt", ["i(vin_a)"]) for e in ("rise", "fall")}
+    sampled = charge.charges_from_samples(setup, hd_tt, data)["A"]
     # C = Q / V: 10 fF x 1.8 V = 18 fC on each edge
     got = {"sampled rise": sampled["rise"], "sampled fall": sampled["fall"],
            "INTEG rise": integ["q_r"] / vdd, "INTEG fall": -integ["q_f"] / vdd}
@@ -98,7 +98,7 @@ def test_slow_edge_light_load_ends_after_the_edge(tmp_path, hd_tt):
     # transient must run on past the input's threshold (the stop condition's `time >` term), or
     # the delay's trigger would lie outside the simulated interval and the job would fail
     sw = make_sweep("hd", "inv_8", hd_tt, tmp_path)
-    got = nldm.simulate(tmp_path, sw, hd_tt, [(1.5, LOAD)], 1)[(1.5, LOAD)]
+    got = sweep.simulate(tmp_path, sw, hd_tt, [(1.5, LOAD)], 1)[(1.5, LOAD)]
     assert got["cell_fall"] < 0 < got["fall_transition"]
     assert got["rise_transition"] > 0
 
@@ -116,13 +116,13 @@ def test_disable_delay_ss_above_tt(tmp_path, hd_tt):
     got = {}
     for name in ("tt", "ss"):
         c = kit.corner(name)
-        sw = nldm.Sweep(name=f"hd-plain-{name}.{cell}.TE.{arc.label()}", cell=cell, output="Z", related="TE",
+        sw = sweep.Sweep(name=f"hd-plain-{name}.{cell}.TE.{arc.label()}", cell=cell, output="Z", related="TE",
                         sense="negative_unate", sides=dict(arc.state), ports=kit.subckt_ports(text),
                         netlist_file=str(netlist), netlist="plain", corner=name, process=c.process, vdd=c.vdd,
                         temp=c.temp, models=str(kit.model_section(c.process, tmp_path)), c_max=0.14e-12, t_max_slew=1.5,
                         timing_type=arc.timing_type, edges=((arc.pin_rising, arc.out_high),),
                         hold=tristate.hold_level(c.vdd, arc.out_high))
-        got[name] = nldm.simulate(tmp_path, sw, hd_tt, [(0.122474, 0.01)], 1)[(0.122474, 0.01)]["cell_fall"]
+        got[name] = sweep.simulate(tmp_path, sw, hd_tt, [(0.122474, 0.01)], 1)[(0.122474, 0.01)]["cell_fall"]
     print(f"einvp_2 1 to Z at 0.122474 ns: tt {got['tt'] * 1000:.2f} ps, ss {got['ss'] * 1000:.2f} ps")
     assert 0.05 < got["tt"] < got["ss"], got
 
@@ -130,9 +130,9 @@ def test_disable_delay_ss_above_tt(tmp_path, hd_tt):
 def test_model_section_gives_the_whole_library_s_figures(tmp_path, hd_tt):
     # the deck as the build writes it, with the corner's section alone, and with the whole file
     sw = make_sweep("hd", "inv_8", hd_tt, tmp_path)
-    section = nldm.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 1)
+    section = sweep.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 1)
     sw.models = str(kit.model_lib())
-    whole = nldm.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 2)
+    whole = sweep.simulate(tmp_path, sw, hd_tt, [(SLEW, LOAD), (0.1224740, 0.01)], 2)
     assert section == whole
 
 
@@ -174,11 +174,11 @@ def test_inv_8_miller_part_against_the_overlap_capacitance(monkeypatch, tmp_path
     # travel within the input's window, over the swing. The two must agree within a factor of
     # sqrt(2), halfway between agreement and a factor of 2; the edges differ by 2.7 times, so a
     # swapped edge fails too.
-    from umber_ring import characterise as ch
-    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
-    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
-    setup = ch.cap_setup(t, "inv_8")
-    caps = cap.characterise(tmp_path, setup, hd_tt, "inv_8")
+    from umber_ring import capacitance as cap, target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    setup = cap.cap_setup(t, "inv_8")
+    caps = charge.characterise(tmp_path, setup, hd_tt, "inv_8")
     part = cap.miller(caps, "A")["clamp"]
 
     cell = setup.cell
@@ -192,12 +192,12 @@ def test_inv_8_miller_part_against_the_overlap_capacitance(monkeypatch, tmp_path
             prints.append(f"let {names[-1]} = @m.xdut.{tok[0].lower()}.m{tok[5]}[{which}]")
             prints.append(f'echo "UR {names[-1]} = ${"&"}{names[-1]}"')
     assert len(names) == 16
-    t0, t1 = cap.window(hd_tt, setup.slew)
+    t0, t1 = charge.window(hd_tt, setup.slew)
     deck = tmp_path / "miller.sp"
     deck.write_text(MILLER_OP.format(models=setup.models, netlist=t.netlists[cell], cell=cell,
-                                     rise=cap.edge_pwl(hd_tt, setup.slew, True, 1.8),
-                                     fall=cap.edge_pwl(hd_tt, setup.slew, False, 1.8), tmax=cap.TMAX,
-                                     tstop=t1 + cap.TAIL, t0=t0, t1=t1, prints="\n".join(prints)))
+                                     rise=charge.edge_pwl(hd_tt, setup.slew, True, 1.8),
+                                     fall=charge.edge_pwl(hd_tt, setup.slew, False, 1.8), tmax=charge.TMAX,
+                                     tstop=t1 + charge.TAIL, t0=t0, t1=t1, prints="\n".join(prints)))
     got = ngspice.run(deck, ["dv_rise", "dv_fall"] + names)
     overlap = sum(got[n] for n in names)
     estimate = {"rise": overlap * got["dv_rise"] / 1.8, "fall": overlap * got["dv_fall"] / 1.8}
@@ -235,9 +235,9 @@ echo "UR top = $&top"
 
 
 def test_stage_delay_against_a_single_stage_on_the_recorded_edge(monkeypatch, tmp_path, hd_tt):
-    from umber_ring import characterise as ch, chains
-    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
-    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    from umber_ring import chains, target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
     chain = chains.chain_of(t, "inv_8", 1)
     result = chains.run_chain(tmp_path, chain, hd_tt)
     time, volts = chains.read_runs(tmp_path, f"{chain.name}.chain")["fall"]
@@ -283,9 +283,9 @@ def test_output_capacitance_against_the_devices(monkeypatch, tmp_path):
     # operating point: on each device's terminal at Y, its intrinsic self capacitance (cdd or
     # css), its overlap (cgdo or cgso) and its junction (capbd or capbs). They must agree within a
     # factor of sqrt(2), halfway between agreement and a factor of 2.
-    from umber_ring import characterise as ch, chains
-    monkeypatch.setattr(ch, "build_dir", lambda: tmp_path)
-    t = ch.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    from umber_ring import chains, target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
     chain = chains.chain_of(t, "inv_8", 1)
     ac = chains.output_capacitance(tmp_path, chain)["fall"]
     prints, names = [], []

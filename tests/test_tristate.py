@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umber_ring import UmberError, capacitance as cap, cells, characterise as ch, header, kit, liberty, nldm, tristate
+from umber_ring import UmberError, capacitance as cap, cells, chains, charge, header, kit, liberty, nldm, sweep, target, tristate, truth
 from umber_ring.tristate import TristateError
 
 
@@ -33,7 +33,7 @@ def test_chain_tie_that_disables_is_refused(cases):
 
 
 def test_logic_rows_float_by_two_pulls(einvp):
-    rows = ch.logic_rows(einvp, "Z")
+    rows = truth.logic_rows(einvp, "Z")
     enabled = [(env, want, pull) for env, want, pull in rows if "pull" not in env]
     floating = [(env, want, pull) for env, want, pull in rows if "pull" in env]
     # TE=1: Z = !A against a pull to the other rail; TE=0: Z follows a pull to each rail
@@ -46,7 +46,7 @@ C_Z = 0.0028   # pF
 
 @pytest.mark.parametrize("first, moved", [(0.0028001, False), (0.0028, True), (0.0025, True)])
 def test_adjust_loads_just_past_c_z(first, moved):
-    got, moves = ch.adjust_loads([first, 0.004, 0.1], C_Z)
+    got, moves = nldm.adjust_loads([first, 0.004, 0.1], C_Z)
     assert bool(moves) is moved
     assert got[0] == (pytest.approx(0.0033) if moved else first)
     assert got[1:] == [0.004, 0.1]
@@ -54,15 +54,15 @@ def test_adjust_loads_just_past_c_z(first, moved):
 
 def test_adjust_loads_merges_and_orders():
     # both 2.0 and 2.5 fF lie below C_Z: one column at 3.3 fF
-    assert ch.adjust_loads([0.002, 0.0025, 0.004, 0.1], C_Z) == (
+    assert nldm.adjust_loads([0.002, 0.0025, 0.004, 0.1], C_Z) == (
         [0.0033, 0.004, 0.1], [(0.002, 0.0033), (0.0025, 0.0033)])
     # 3.0 fF lies above C_Z but below C_Z + 0.5 fF: it stays, after the moved column's place in order
-    assert ch.adjust_loads([0.002, 0.003, 0.1], C_Z) == ([0.003, 0.0033, 0.1], [(0.002, 0.0033)])
+    assert nldm.adjust_loads([0.002, 0.003, 0.1], C_Z) == ([0.003, 0.0033, 0.1], [(0.002, 0.0033)])
 
 
 def _sweep(hdr, c_pin, **kw):
     c = kit.corner("tt")
-    return nldm.Sweep(name="t", cell="sky130_fd_sc_hd__einvp_2", output="Z", related="A", sense="negative_unate",
+    return sweep.Sweep(name="t", cell="sky130_fd_sc_hd__einvp_2", output="Z", related="A", sense="negative_unate",
                       sides={"TE": 1}, ports=["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], netlist_file="x.sp",
                       netlist="plain", corner="tt", process=c.process, vdd=c.vdd, temp=c.temp, models="m",
                       c_max=0.14e-12, t_max_slew=1.5, c_pin=c_pin, **kw)
@@ -71,36 +71,36 @@ def _sweep(hdr, c_pin, **kw):
 def test_deck_load_is_index_less_c_z(hd_tt):
     sw = _sweep(hd_tt, 2.8e-15)
     # index_2 is total net capacitance in pF: 2.9373 fF less 2.8 fF, 137.945 fF less 2.8 fF
-    assert nldm.deck_load(sw, hd_tt, 0.0029373) == pytest.approx(0.1373e-15, rel=1e-9, abs=0)
-    assert nldm.deck_load(sw, hd_tt, 0.137945) == pytest.approx(135.145e-15, rel=1e-9, abs=0)
+    assert sweep.deck_load(sw, hd_tt, 0.0029373) == pytest.approx(0.1373e-15, rel=1e-9, abs=0)
+    assert sweep.deck_load(sw, hd_tt, 0.137945) == pytest.approx(135.145e-15, rel=1e-9, abs=0)
     with pytest.raises(UmberError, match="not above"):
-        nldm.deck_load(sw, hd_tt, 0.0028)
-    block = nldm.point_block(sw, hd_tt, "p0r", 0.1224740, 0.0029373, True, False)
+        sweep.deck_load(sw, hd_tt, 0.0028)
+    block = sweep.point_block(sw, hd_tt, "p0r", 0.1224740, 0.0029373, True, False)
     assert "alter cload = 1.373000e-16" in block
 
 
 def test_enable_starts_at_the_other_rail_and_disable_holds(hd_tt):
     rise = _sweep(hd_tt, 2.8e-15, timing_type="three_state_enable", edges=((True, True),), start=0.0)
     fall = _sweep(hd_tt, 2.8e-15, timing_type="three_state_enable", edges=((True, False),), start=1.8)
-    assert "BPULL out 0 i=v(pullg)*(v(out)-0)" in nldm.output_lines(rise)
-    assert "BPULL out 0 i=v(pullg)*(v(out)-1.8)" in nldm.output_lines(fall)
+    assert "BPULL out 0 i=v(pullg)*(v(out)-0)" in sweep.output_lines(rise)
+    assert "BPULL out 0 i=v(pullg)*(v(out)-1.8)" in sweep.output_lines(fall)
     # the edge starts after the pull has let go
-    assert nldm.edge_start(rise) == nldm.T0 + nldm.HOLD > nldm.HOLD + 10e-12
+    assert sweep.edge_start(rise) == sweep.T0 + sweep.HOLD > sweep.HOLD + 10e-12
     held = _sweep(hd_tt, 2.8e-15, timing_type="three_state_disable", edges=((False, True),),
                   hold=tristate.hold_level(1.8, True))
-    assert "VHOLD out 0 1.62" in nldm.output_lines(held)
+    assert "VHOLD out 0 1.62" in sweep.output_lines(held)
     assert held.tables() == ("cell_fall",) and rise.tables() == ("cell_rise", "rise_transition")
 
 
 def test_make_sweeps_needs_c_z(einvp, hd_tt):
-    t = ch.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp})
+    t = target.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp})
     cell = "sky130_fd_sc_hd__einvp_2"
     t.ports[cell] = ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"]
     t.netlists[cell] = "x.sp"
     t.grids[cell] = header.cell_grids(hd_tt.text, cell)
     with pytest.raises(UmberError, match="without its measured capacitance"):
-        ch.make_sweeps(t)
-    sweeps = ch.make_sweeps(t, {(cell, "Z"): 3.2e-15})
+        nldm.make_sweeps(t)
+    sweeps = nldm.make_sweeps(t, {(cell, "Z"): 3.2e-15})
     assert len(sweeps) == 5 and {s.sweep.c_pin for s in sweeps} == {3.2e-15}
     # hd's first index_2, 2.9373 fF, is not above 3.2 fF: it moves to 3.7 fF in every table
     assert {s.tables[n].index_2[0] for s in sweeps for n in s.tables} == {0.0037}
@@ -193,8 +193,8 @@ def _lib(tmp_path, hdr, z_ff):
     g = liberty.TimingGroup("A", "negative_unate", "(TE)", "TE==1'b1",
                             {n: tab for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
     dis = liberty.TimingGroup("TE", "negative_unate", None, None,
-                              {"cell_rise": tab, "cell_fall": tab, "rise_transition": ch.SCALAR_ZERO,
-                               "fall_transition": ch.SCALAR_ZERO}, "three_state_disable")
+                              {"cell_rise": tab, "cell_fall": tab, "rise_transition": liberty.SCALAR_ZERO,
+                               "fall_transition": liberty.SCALAR_ZERO}, "three_state_disable")
     cell = liberty.Cell("sky130_fd_sc_hd__einvp_2", 8.7584,
                         [liberty.InputPin("A", 0.0038, 0.0032, 1.5), liberty.InputPin("TE", 0.0029, 0.0027, 1.5)],
                         [liberty.OutputPin("Z", "(!A)", 0.0072, 1.5, [g, dis], three_state="(!TE)",
@@ -213,8 +213,8 @@ DIRECT = {"sky130_fd_sc_hd__einvp_2": {
 def test_capacitance_gate_on_z_just_past(tmp_path, hd_tt, z_ff, misses):
     # the direct run's larger state is A=0, mean 2.8 fF; 3% of it, 0.084 fF, is above 0.05 fF
     p = _lib(tmp_path, hd_tt, z_ff)
-    t = ch.Target("hd", "plain", "tt", hd_tt, {})
-    lines, m = ch.capacitance_gate(t, p, DIRECT, DIRECT)
+    t = target.Target("hd", "plain", "tt", hd_tt, {})
+    lines, m = cap.capacitance_gate(t, p, DIRECT, DIRECT)
     assert len(m) == misses, m
     assert sum("Z@" in l for l in lines) == 4
 
@@ -222,7 +222,7 @@ def test_capacitance_gate_on_z_just_past(tmp_path, hd_tt, z_ff, misses):
 def test_capacitance_gate_on_z_charges(tmp_path, hd_tt):
     caps = {c: dict(p) for c, p in DIRECT.items()}
     caps["sky130_fd_sc_hd__einvp_2"]["Z@A=1"] = {"rise": -30e-15, "fall": 60e-15}   # the driver on, say
-    lines, m = ch.capacitance_gate(ch.Target("hd", "plain", "tt", hd_tt, {}), _lib(tmp_path, hd_tt, 2.8), DIRECT, caps)
+    lines, m = cap.capacitance_gate(target.Target("hd", "plain", "tt", hd_tt, {}), _lib(tmp_path, hd_tt, 2.8), DIRECT, caps)
     assert len(m) == 2 and all("Z@A=1" in x for x in m)
 
 
@@ -230,7 +230,7 @@ def test_written_z_without_capacitance_fails(tmp_path):
     p = tmp_path / "bad.lib"
     p.write_text('library (x) { cell (c) { pin (Z) { direction : output; three_state : "(!TE)"; } } }\n')
     with pytest.raises(UmberError, match="lacks capacitance"):
-        ch.read_written_caps(p)
+        cap.read_written_caps(p)
 
 
 def _einvp_results(last_loads=(0.14, 0.13)):
@@ -253,8 +253,8 @@ def _einvp_results(last_loads=(0.14, 0.13)):
 
 @pytest.mark.parametrize("last_loads", [(0.14, 0.13), (0.13, 0.14)])
 def test_z_pin_from_results(einvp, hd_tt, last_loads):
-    t = ch.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp})
-    (cell,) = ch.cells_from_results(t, _einvp_results(last_loads))
+    t = target.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp})
+    (cell,) = liberty.cells_from_results(t, _einvp_results(last_loads))
     (z,) = cell.outputs
     assert z.three_state == "(!TE)" and z.capacitance == pytest.approx(0.0028)
     # the least last index_2 less Z's own capacitance
@@ -271,7 +271,7 @@ def test_results_with_a_table_twice_fail(einvp, hd_tt):
     data = _einvp_results()
     data["sweeps"][2]["tables"]["cell_rise"] = data["sweeps"][1]["tables"]["cell_rise"]
     with pytest.raises(UmberError, match="three_state_enable has \\['cell_rise'\\] twice"):
-        ch.cells_from_results(ch.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp}), data)
+        liberty.cells_from_results(target.Target("hd", "plain", "tt", hd_tt, {"einvp_2": einvp}), data)
 
 
 def test_written_three_state_pin_round_trip(tmp_path, hd_tt):
@@ -295,13 +295,13 @@ def test_gate_at_share_in_the_last_interval():
 def test_exclusions(tmp_path):
     p = tmp_path / "exclude.toml"
     p.write_text('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = "median 11.6%"\n')
-    assert ch.exclusions(p) == {"hd-extracted": {"einvp_2": "median 11.6%"}}
-    assert ch.exclusions(tmp_path / "none.toml") == {}
+    assert target.exclusions(p) == {"hd-extracted": {"einvp_2": "median 11.6%"}}
+    assert target.exclusions(tmp_path / "none.toml") == {}
     for bad in ('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\n',
                 '[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = " "\n', "[[exclude\n"):
         p.write_text(bad)
         with pytest.raises(UmberError, match="exclude.toml"):
-            ch.exclusions(p)
+            target.exclusions(p)
 
 
 def test_gate_at_share_just_past_the_least_current():
@@ -313,13 +313,13 @@ def test_gate_at_share_just_past_the_least_current():
 
 @pytest.mark.parametrize("new, joins", [(0.05 * (1 + 0.99e-8), False), (0.05 * (1 + 1.01e-8), True), (0.07, True)])
 def test_merge_index_just_past(new, joins):
-    got = ch.merge_index([0.01, 0.05, 0.2], [new])
+    got = nldm.merge_index([0.01, 0.05, 0.2], [new])
     assert (len(got) == 4) is joins and got == sorted(got)
 
 
 def _chain_target(einvp, hd_tt):
     from umber_ring import cells as cl
-    return ch.Target("hd", "plain", "tt", hd_tt, {"inv_8": cl.load()["inv_8"], "einvp_2": einvp})
+    return target.Target("hd", "plain", "tt", hd_tt, {"inv_8": cl.load()["inv_8"], "einvp_2": einvp})
 
 
 def test_operating_points_by_hand(einvp, hd_tt):
@@ -329,7 +329,7 @@ def test_operating_points_by_hand(einvp, hd_tt):
             "sky130_fd_sc_hd__einvp_2": {"A": {"rise": 3.8e-15, "fall": 3.2e-15}}}
     slews = {"sky130_fd_sc_hd__inv_8": {"rise": 0.028, "fall": 0.014},
              "sky130_fd_sc_hd__einvp_2": {"rise": 0.064, "fall": 0.026}}
-    got = ch.operating_points(t, slews, caps, {("sky130_fd_sc_hd__einvp_2", "Z"): 2.8e-15})
+    got = nldm.operating_points(t, slews, caps, {("sky130_fd_sc_hd__einvp_2", "Z"): 2.8e-15})
     assert got["sky130_fd_sc_hd__inv_8"] == ([0.014, 0.028], [0.0135, 0.0152])
     assert got["sky130_fd_sc_hd__einvp_2"] == ([0.026, 0.064], [0.006, 0.0066])
 
@@ -337,5 +337,5 @@ def test_operating_points_by_hand(einvp, hd_tt):
 def test_chain_slews_in_library_units(einvp, hd_tt):
     t = _chain_target(einvp, hd_tt)
     res = {("chain", t.tag, k, 1): {"slew_s": {"rise": 27.947e-12, "fall": 14.286e-12}} for k in t.kinds}
-    got = ch.chain_slews(t, res)
+    got = chains.chain_slews(t, res)
     assert got["sky130_fd_sc_hd__inv_8"] == {"rise": 0.027947, "fall": 0.014286}

@@ -8,7 +8,7 @@ import sys
 from . import UmberError
 
 
-def main(argv=None) -> int:
+def parse(argv) -> argparse.Namespace:
     ap = argparse.ArgumentParser(prog="umber_ring")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name in ("characterise", "liberty", "capcheck", "capacitance"):
@@ -19,50 +19,66 @@ def main(argv=None) -> int:
         p.add_argument("--cells", nargs="+", default=None, help="cell kinds of cells.toml (default: all)")
         if name in ("characterise", "capacitance"):
             p.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers")
-    a = ap.parse_args(argv)
-    from . import characterise as ch, cells, jobs, kit
+    return ap.parse_args(argv)
+
+
+def recharge(t, data: dict, kinds: dict, workers: int) -> None:
+    """The characteriser's charge runs again for the cells named; the direct runs stay as built."""
+    from . import capacitance, charge, jobs, kit, target
+    tc = target.prepare(t.library, t.netlist, t.corner, kinds, extract_again=False)
+    setups = [capacitance.cap_setup(tc, k, data["chain_slews"][kit.cell_name(t.library, k)]) for k in kinds]
+    res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
+                         for s in setups], workers, target.build_dir() / "run")
+    for s, r in zip(setups, res):
+        data["capacitance_f"][s.cell] = r
+    target.results_path(t).write_text(json.dumps(data, indent=1, sort_keys=True))
+
+
+def from_results(a: argparse.Namespace) -> list[str]:
+    """liberty, capacitance and capcheck: each target's results file of the last build, rewritten
+    or checked. Returns the capacitance check's misses."""
+    from . import capacitance, cells, header, liberty, target
+    whole = cells.load()
+    excluded = target.exclusions()
+    misses = []
+    for l in a.library:
+        for n in a.netlist:
+            every = {k: ck for k, ck in whole.items() if k not in excluded.get(f"{l}-{n}", {})}
+            named = {k: every[k] for k in a.cells if k in every} if a.cells else dict(every)
+            for c in a.corner:
+                t = target.Target(l, n, c, header.read_header(l, c), every)
+                rp = target.results_path(t)
+                if not rp.is_file():
+                    raise UmberError(f"{rp} not found: run characterise first")
+                data = json.loads(rp.read_text())
+                if a.cmd == "capacitance" and named:
+                    recharge(t, data, named, a.j)
+                if a.cmd in ("liberty", "capacitance"):
+                    print(f"wrote {liberty.write_liberty(t, liberty.cells_from_results(t, data), data)}")
+                    continue
+                lib = target.lib_path(l, n, c)
+                if not lib.is_file():
+                    raise UmberError(f"{lib} not found")
+                misses += capacitance.capacitance_gate(t, lib, data["capacitance_direct_f"], data["capacitance_f"])[1]
+    return misses
+
+
+def main(argv=None) -> int:
+    a = parse(argv)
+    from . import characterise
     try:
         if a.cmd == "characterise":
-            return ch.run(a.library, a.netlist, a.corner, a.j, a.cells)
-        whole = cells.load()
-        excluded = ch.exclusions()
-        misses = []
-        for l in a.library:
-            for n in a.netlist:
-                every = {k: ck for k, ck in whole.items() if k not in excluded.get(f"{l}-{n}", {})}
-                catalogue = {k: every[k] for k in a.cells if k in every} if a.cells else dict(every)
-                for c in a.corner:
-                    t = ch.Target(l, n, c, ch.header.read_header(l, c), every)
-                    rp = ch.results_path(t)
-                    if not rp.is_file():
-                        raise UmberError(f"{rp} not found: run characterise first")
-                    data = json.loads(rp.read_text())
-                    if a.cmd == "capacitance" and catalogue:
-                        # the characteriser's charge runs again for the cells named; the direct runs stay
-                        tc = ch.prepare(l, n, c, catalogue, extract_again=False)
-                        setups = [ch.cap_setup(tc, k, data["chain_slews"][ch.kit.cell_name(l, k)]) for k in catalogue]
-                        res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", ch._cap_job, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
-                                             for s in setups], a.j, ch.build_dir() / "run")
-                        for s, r in zip(setups, res):
-                            data["capacitance_f"][s.cell] = r
-                        rp.write_text(json.dumps(data, indent=1, sort_keys=True))
-                    if a.cmd in ("liberty", "capacitance"):
-                        print(f"wrote {ch.write_liberty(t, ch.cells_from_results(t, data), data)}")
-                    else:
-                        lib = ch.lib_path(l, n, c)
-                        if not lib.is_file():
-                            raise UmberError(f"{lib} not found")
-                        _, m = ch.capacitance_gate(t, lib, data["capacitance_direct_f"], data["capacitance_f"])
-                        misses += m
-        if a.cmd == "capcheck":
-            for m in misses:
-                print(f"MISS {m}")
-            print(f"capacitance check missed {len(misses)}" if misses else "capacitance check: every value within the bound")
-            return 1 if misses else 0
-        return 0
+            return characterise.run(a.library, a.netlist, a.corner, a.j, a.cells)
+        misses = from_results(a)
     except UmberError as e:
         print(f"umber_ring: {e}", file=sys.stderr)
         return 1
+    if a.cmd != "capcheck":
+        return 0
+    for m in misses:
+        print(f"MISS {m}")
+    print(f"capacitance check missed {len(misses)}" if misses else "capacitance check: every value within the bound")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

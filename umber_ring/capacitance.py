@@ -1,250 +1,24 @@
 from __future__ import annotations
 
-import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from . import UmberError
-from . import kit, ngspice
-from .header import Header
+from . import charge, kit
+from .charge import CapSetup, Probe
+from .target import Target, build_dir, models, run_name
 
 CHECK_PCT = 3.0
 CHECK_FF = 0.05
-T_EDGE = 50e-12   # s, the input edge starts here in each run
-TAIL = 2e-12      # s simulated past the window
-TMAX = 0.5e-12    # s, the time step of both decks (see deck())
-HOLD_SHARE = 0.1  # a held output may move this share of the swing within a window
+STACKS = ("nand3_2", "o22ai_1")   # inputs inside a series stack
 
 
-class CapError(UmberError):
-    pass
-
-
-@dataclass(frozen=True)
-class Probe:
-    """One charge measured: a driven pin with the other pins at fixed levels, and what the output
-    does. kind: switching (the output switches), side (a side input holds it), clamp (an ideal
-    source holds it at the level it has before each edge) or floating (a three-state output
-    driven with its driver off)."""
-    name: str
-    pin: str
-    ties: tuple[tuple[str, int], ...]
-    kind: str = "switching"
-    clamp: tuple[float, float] | None = None   # V, the clamp in the rising and the falling run
-    start: float | None = None                  # V, the output's initial condition
-    watch: float | None = None                  # V, the level a held output must stay near
-
-    @property
-    def tag(self) -> str:
-        return re.sub(r"[^a-z0-9]+", "_", self.name.lower()).strip("_")
-
-
-@dataclass
-class CapSetup(ngspice.DeckContext):
-    cell: str
-    inputs: list[str]
-    output: str
-    ports: list[str]
-    chain_pin: str
-    chain_ties: dict[str, int]
-    slew: float                       # library units, the rising edge's
-    probes: list[Probe] = field(default_factory=list)
-    slew_fall: float | None = None    # the falling edge's, where it differs
-
-    def edge_slew(self, rising: bool) -> float:
-        return self.slew if rising or self.slew_fall is None else self.slew_fall
+def within(written_ff: float, check_ff: float) -> bool:
+    """3% of the check or 0.05 fF, the larger."""
+    return abs(written_ff - check_ff) <= max(CHECK_PCT / 100 * abs(check_ff), CHECK_FF)
 
 
 def floating_name(output: str, state: dict[str, int]) -> str:
     return output + "@" + ",".join(f"{p}={v}" for p, v in sorted(state.items()))
-
-
-def reference_slew(index_1) -> float:
-    """The index_1 value nearest 50 ps (0.05 in ns): the reference edge until chains give the
-    characteristic slew."""
-    idx = np.asarray(index_1, float)
-    return float(idx[np.argmin(np.abs(idx - 0.05))])
-
-
-def window(hdr: Header, slew: float) -> tuple[float, float]:
-    """(start, end) in s of the input's own edge in each run."""
-    return T_EDGE, T_EDGE + hdr.input_waveform(slew)[-1][0] * hdr.time_scale()
-
-
-def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> str:
-    pts = [(0.0, 0.0)] + [(T_EDGE + t * hdr.time_scale(), v) for t, v in hdr.input_waveform(slew)]
-    return " ".join(f"{t:.6e} {(v if rising else 1 - v) * vdd:.6g}" for t, v in pts)
-
-
-def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[str, list[str]]:
-    """mode 'sample': the driving sources' currents (and held outputs) are written for Python's
-    integration, one file per edge; 'integ': a 0 V source in series with each pin and .measure
-    INTEG over the same window. The rising edges run first, from a DC start with every driven pin
-    low, then the falling edges from a DC start with every driven pin high."""
-    if mode not in ("sample", "integ"):
-        raise CapError(f"unknown mode {mode}")
-    copies, ics, expect = [], [], []
-    runs = {True: [], False: []}
-    for pr in setup.probes:
-        q = pr.tag
-        ties = dict(pr.ties)
-        copies.append(f"* {pr.name}: {pr.kind}, other pins {ties or 'none'}")
-        copies.append(f"VIN_{q} drv_{q} 0 PWL(0 0 1n 0)")
-        node = f"drv_{q}"
-        if mode == "integ":
-            copies.append(f"VSENSE_{q} drv_{q} pin_{q} 0")
-            node = f"pin_{q}"
-        dut = {pr.pin: node}
-        if pr.pin != setup.output:
-            dut[setup.output] = f"out_{q}"
-        dut.update({s: ("hi" if v else "lo") for s, v in ties.items()})
-        copies.append(f"XDUT_{q} {kit.connect(setup.ports, dut)} {setup.cell}")
-        if pr.pin != setup.output:
-            # fan-out of one: the same cell's chain pin, its other pins at the chain's ties
-            load = {setup.chain_pin: f"out_{q}", setup.output: f"nc_{q}"}
-            load.update({s: ("hi" if v else "lo") for s, v in setup.chain_ties.items()})
-            copies.append(f"XLOAD_{q} {kit.connect(setup.ports, load)} {setup.cell}")
-        if pr.clamp is not None:
-            copies.append(f"VCLAMP_{q} out_{q} 0 {pr.clamp[0]:g}")
-        if pr.start is not None:
-            ics.append(f".ic v(out_{q})={pr.start:g}")
-        copies.append("")
-        for rising in (True, False):
-            runs[rising].append(f"alter @vin_{q}[pwl] = [ {edge_pwl(hdr, setup.edge_slew(rising), rising, setup.vdd)} ]")
-            if pr.clamp is not None:
-                runs[rising].append(f"alter vclamp_{q} = {pr.clamp[0 if rising else 1]:g}")
-
-    after = []
-    for rising in (True, False):
-        e = "r" if rising else "f"
-        t0, t1 = window(hdr, setup.edge_slew(rising))
-        after += runs[rising] + [f"tran {TMAX:.3e} {t1 + TAIL:.4e} 0 {TMAX:.3e}"]
-        if mode == "sample":
-            vectors = [f"i(vin_{pr.tag})" for pr in setup.probes]
-            vectors += [f"v(out_{pr.tag})" for pr in setup.probes if pr.watch is not None]
-            after += [f"wrdata {stem}.{e}.txt " + " ".join(vectors), f'echo "UR written_{e} = 1"']
-            expect.append(f"written_{e}")
-            continue
-        for pr in setup.probes:
-            m = f"q_{pr.tag}_{e}"
-            after += [f"meas tran {m} integ i(vsense_{pr.tag}) from={t0:.6e} to={t1:.6e}", f'echo "UR {m} = ${"&"}{m}"']
-            expect.append(m)
-            if pr.watch is not None:
-                for f in ("max", "min"):
-                    m = f"v_{pr.tag}_{e}_{f}"
-                    after += [f"meas tran {m} {f} v(out_{pr.tag}) from={t0:.6e} to={t1:.6e}", f'echo "UR {m} = ${"&"}{m}"']
-                    expect.append(m)
-    # 0.5 ps: after each breakpoint of the PWL, ngspice's first step is tmax/10 and the sample at
-    # the breakpoint still carries the previous segment's current, so the trapezoids (and INTEG)
-    # read low by about tmax/20 over the window: 0.03% at 0.5 ps (tests/test_sim.py)
-    text = ngspice.render("cap.sp", CELL=setup.cell, NETLIST=setup.netlist, CORNER=setup.corner,
-                          PROCESS=setup.process, VDD=f"{setup.vdd:g}", TEMP=f"{setup.temp:g}",
-                          MODELS=setup.models, NETLIST_FILE=setup.netlist_file,
-                          SLEW=" and ".join(dict.fromkeys(f"{setup.edge_slew(r):.7g}" for r in (True, False))),
-                          MODE=("the driving sources' currents are written for integration" if mode == "sample"
-                                else "a 0 V source in series with each pin; ngspice integrates its current"),
-                          COPIES="\n".join(copies), ICS="\n".join(ics) or "* (none)", AFTER="\n".join(after))
-    return text, expect
-
-
-def integrate(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:
-    """Trapezoidal integral of samples i(t) over [t0, t1], the ends interpolated."""
-    t, i = np.asarray(t, float), np.asarray(i, float)
-    if t.ndim != 1 or len(t) != len(i) or len(t) < 2:
-        raise CapError("current samples are empty or unequal in length")
-    if t0 < t[0] or t1 > t[-1] or not t1 > t0:
-        raise CapError(f"window {t0:.4e}..{t1:.4e} s lies outside the samples {t[0]:.4e}..{t[-1]:.4e} s")
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate([[t0], t[inside], [t1]])
-    ii = np.concatenate([[np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]])
-    return float(np.sum((tt[1:] - tt[:-1]) * (ii[1:] + ii[:-1]) / 2))
-
-
-def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
-    try:
-        out = ngspice.read_wrdata(path, names)
-    except ngspice.SimError as e:
-        raise CapError(str(e)) from None
-    out["time"] = out.pop("scale")
-    return out
-
-
-def held_misses(setup: CapSetup, levels: dict[tuple[str, str], tuple[float, float]]) -> list[str]:
-    """Held probes whose output left its level by more than HOLD_SHARE of the swing within a
-    window. levels: {(probe, 'rise' or 'fall'): (least, greatest) V}."""
-    out = []
-    for pr in setup.probes:
-        if pr.watch is None:
-            continue
-        for edge in ("rise", "fall"):
-            lo, hi = levels[(pr.name, edge)]
-            worst = max(abs(lo - pr.watch), abs(hi - pr.watch))
-            if worst > HOLD_SHARE * setup.vdd:
-                out.append(f"{setup.cell} {pr.name} {edge}: the output moved {worst:.3f} V from {pr.watch:g} V, "
-                           f"past {HOLD_SHARE:.0%} of the swing, so it is not held")
-    return out
-
-
-def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str, np.ndarray]],
-                         source: str = "samples") -> dict[str, dict[str, float]]:
-    """{probe: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's
-    window, over the swing. data: {'rise': vectors, 'fall': vectors}. An input's switching charge
-    must be positive; a held output must stay held; a floating output's is judged by the
-    capacitance gate against its direct run."""
-    out, levels = {}, {}
-    for pr in setup.probes:
-        c = {}
-        for edge, sign in (("rise", -1.0), ("fall", 1.0)):
-            t0, t1 = window(hdr, setup.edge_slew(edge == "rise"))
-            d = data[edge]
-            # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
-            c[edge] = sign * integrate(d["time"], d[f"i(vin_{pr.tag})"], t0, t1) / setup.vdd
-            if pr.watch is not None:
-                inside = (d["time"] >= t0) & (d["time"] <= t1)
-                v = d[f"v(out_{pr.tag})"][inside]
-                levels[(pr.name, edge)] = (float(v.min()), float(v.max()))
-        out[pr.name] = c
-        if pr.kind == "switching":
-            for e, x in c.items():
-                if not x > 0:
-                    raise CapError(f"{source}: {setup.cell}/{pr.pin} {e}: switching charge {x:.3e} F is not positive")
-    bad = held_misses(setup, levels)
-    if bad:
-        raise CapError(f"{source}: " + "; ".join(bad))
-    return out
-
-
-def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
-    """Job body: the characteriser's run (sampled currents, Python integration)."""
-    stem = f"{name}.cap"
-    text, expect = deck(setup, hdr, "sample", stem)
-    path = Path(folder) / f"{stem}.sp"
-    path.write_text(text)
-    ngspice.run(path, expect)
-    names = [f"i(vin_{pr.tag})" for pr in setup.probes] + [f"v(out_{pr.tag})" for pr in setup.probes if pr.watch is not None]
-    try:
-        data = {edge: read_wrdata(Path(folder) / f"{stem}.{e}.txt", names) for edge, e in (("rise", "r"), ("fall", "f"))}
-    except CapError as e:
-        raise CapError(f"{path}: {e}") from None
-    return charges_from_samples(setup, hdr, data, str(path))
-
-
-def direct(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
-    """Job body: the direct charge run (0 V source in series, .measure INTEG)."""
-    text, expect = deck(setup, hdr, "integ")
-    path = Path(folder) / f"{name}.capcheck.sp"
-    path.write_text(text)
-    vals = ngspice.run(path, expect)
-    levels = {(pr.name, edge): (vals[f"v_{pr.tag}_{e}_min"], vals[f"v_{pr.tag}_{e}_max"])
-              for pr in setup.probes if pr.watch is not None for edge, e in (("rise", "r"), ("fall", "f"))}
-    bad = held_misses(setup, levels)
-    if bad:
-        raise CapError(f"{path}: " + "; ".join(bad))
-    # i(vsense) flows from the driver into the pin: positive while the pin is charged
-    return {pr.name: {"rise": vals[f"q_{pr.tag}_r"] / setup.vdd, "fall": -vals[f"q_{pr.tag}_f"] / setup.vdd}
-            for pr in setup.probes}
 
 
 def written_floating(caps: dict[str, dict[str, float]], output: str) -> tuple[str, float] | None:
@@ -257,11 +31,6 @@ def written_floating(caps: dict[str, dict[str, float]], output: str) -> tuple[st
     return best, states[best]
 
 
-def within(written_ff: float, check_ff: float) -> bool:
-    """3% of the check or 0.05 fF, the larger."""
-    return abs(written_ff - check_ff) <= max(CHECK_PCT / 100 * abs(check_ff), CHECK_FF)
-
-
 def miller(caps: dict[str, dict[str, float]], pin: str) -> dict[str, dict[str, float]]:
     """{'side' or 'clamp': {'rise': C, 'fall': C}}: the switching charge less the held charge, over
     the swing, for each held probe the pin has."""
@@ -271,3 +40,240 @@ def miller(caps: dict[str, dict[str, float]], pin: str) -> dict[str, dict[str, f
         if held is not None:
             out[kind] = {e: caps[pin][e] - held[e] for e in ("rise", "fall")}
     return out
+
+
+# probes of a cell
+
+def input_probes(ck, pin: str, vdd: float) -> list[Probe]:
+    out_pin = next(iter(ck.outputs))
+    ties = ck.pin_ties(pin)
+    probes = [Probe(pin, pin, tuple(sorted(ties.items())))]
+    if pin in ck.held:
+        levels = ck.held_levels(pin)
+        level = next(v for v in levels if v is not None) * vdd
+        # a held state that leaves the output floating at one level of the pin (einvp_2 TE)
+        # starts it at its driven level and limits how far it may move; a driven output's
+        # feedthrough bumps are the cell's own and are not limited
+        floats = None in levels
+        probes.append(Probe(f"{pin}:side", pin, tuple(sorted(ck.held_state(pin).items())), "side",
+                            start=level if floats else None, watch=level if floats else None))
+    # the clamp holds the output's level before each edge, or, where it floats before the edge,
+    # the level the edge drives it to
+    before = [ck.level(out_pin, ties | {pin: v}) for v in (0, 1)]
+    clamp = tuple((before[k] if before[k] is not None else before[1 - k]) * vdd for k in (0, 1))
+    probes.append(Probe(f"{pin}:clamp", pin, tuple(sorted(ties.items())), "clamp", clamp=clamp))
+    return probes
+
+
+def floating_probes(ck) -> list[Probe]:
+    """Each three-state output with its driver off, in every state of its data inputs."""
+    probes = []
+    for o, ts in ck.three_state.items():
+        data = sorted(ck.outputs[o].inputs)
+        off = {p: next(v for v in (0, 1) if ts(**{p: v})) for p in ts.inputs}
+        for bits in range(2 ** len(data)):
+            state = {p: (bits >> (len(data) - 1 - k)) & 1 for k, p in enumerate(data)}
+            probes.append(Probe(floating_name(o, state), o, tuple(sorted((state | off).items())), "floating"))
+    return probes
+
+
+def cap_setup(t: Target, kind: str, slews: dict[str, float] | None = None) -> CapSetup:
+    """Every probe of a cell. slews: each input edge's slew in library units (the chain's
+    characteristic slews); without them, the index_1 value nearest 50 ps."""
+    ck = t.kinds[kind]
+    cell = kit.cell_name(t.library, kind)
+    c = kit.corner(t.corner)
+    out_pin = next(iter(ck.outputs))
+    probes = [pr for p in ck.inputs for pr in input_probes(ck, p, c.vdd)] + floating_probes(ck)
+    idx1 = t.grids[cell][(out_pin, ck.chain_pin, "combinational", "cell_rise")].index_1
+    return CapSetup(cell=cell, inputs=ck.inputs, output=out_pin, ports=t.ports[cell], chain_pin=ck.chain_pin,
+                    chain_ties=ck.chain_ties, netlist_file=str(t.netlists[cell]), netlist=t.netlist,
+                    corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp, models=models(c.process),
+                    probes=probes, slew=slews["rise"] if slews else charge.reference_slew(idx1),
+                    slew_fall=slews["fall"] if slews else None)
+
+
+# jobs
+
+def jobs(targets: list[Target], slews: dict) -> tuple[list, list]:
+    """The characteriser's charge run and the direct charge run of every cell: (jobs, keys)."""
+    batch, keys = [], []
+    for t in targets:
+        for kind, cell, _ in t.each_cell():
+            s = cap_setup(t, kind, slews[t.tag][cell])
+            batch.append((f"{t.tag} {s.cell} capacitance", charge.characterise, (s, t.hdr, f"{t.tag}.{s.cell}")))
+            batch.append((f"{t.tag} {s.cell} direct charge run", charge.direct, (s, t.hdr, f"{t.tag}.{s.cell}")))
+            keys.append((t.tag, s.cell))
+    return batch, keys
+
+
+def collect(targets: list[Target], keys: list, results: list) -> tuple[dict, dict]:
+    """({tag: {cell: charges}}, the same of the direct runs) from the results of jobs()."""
+    caps = {t.tag: {} for t in targets}
+    direct = {t.tag: {} for t in targets}
+    for n, (tag, cell) in enumerate(keys):
+        caps[tag][cell] = results[2 * n]
+        direct[tag][cell] = results[2 * n + 1]
+    return caps, direct
+
+
+def c_pins_of(t: Target, caps: dict) -> dict[tuple[str, str], float]:
+    """{(cell, output): F} of every three-state output: the written (larger) state."""
+    return {(cell, o): written_floating(caps[cell], o)[1] for _, cell, ck in t.each_cell() for o in ck.three_state}
+
+
+# the gate
+
+def read_written_caps(path: Path) -> dict[str, dict[str, dict[str, float]]]:
+    """{cell: {pin: {'rise': C, 'fall': C}}} of every input, and {cell: {pin: {'capacitance': C}}}
+    of every three-state output, in library units, read back with liberty-parser."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(Path(path).read_text())
+    out = {}
+    for c in lib.get_groups("cell"):
+        cname = str(c.args[0]).strip('"')
+        for p in c.get_groups("pin"):
+            pname = str(p.args[0]).strip('"')
+            direction = str(p.get("direction")).strip('"')
+            if direction == "output" and p.get("three_state") is not None:
+                v = p.get("capacitance")
+                if v is None:
+                    raise UmberError(f"{path}: {cname}/{pname} is three-state and lacks capacitance")
+                out.setdefault(cname, {})[pname] = {"capacitance": float(v)}
+                continue
+            if direction != "input":
+                continue
+            r, f = p.get("rise_capacitance"), p.get("fall_capacitance")
+            if r is None or f is None:
+                raise UmberError(f"{path}: {cname}/{pname} lacks rise_capacitance or fall_capacitance")
+            out.setdefault(cname, {})[pname] = {"rise": float(r), "fall": float(f)}
+    return out
+
+
+def capacitance_gate(t: Target, lib: Path, direct: dict, caps: dict | None = None) -> tuple[list[str], list[str]]:
+    """Every capacitance against the direct charge run: an input's written rise and fall, a
+    three-state output's written value against the larger state of its direct runs, and, given the
+    characteriser's charges, each held and floating probe's rise and fall. (report lines, misses)"""
+    written = read_written_caps(lib)
+    unit_ff = t.hdr.cap_scale() / 1e-15
+    lines, misses = [], []
+
+    def judge(cell, pin, figure, w, d):
+        ok = within(w, d)
+        lines.append(f"| {cell} | {pin} | {figure} | {w:.4f} | {d:.4f} | {w - d:+.4f} | {'pass' if ok else 'MISS'} |")
+        if not ok:
+            misses.append(f"{t.tag} {cell}/{pin} {figure}: characterised {w:.4f} fF, direct run {d:.4f} fF")
+
+    for cell, probes in direct.items():
+        outputs = {n.split("@")[0] for n in probes if "@" in n}
+        for pin, edges in probes.items():
+            if "@" in pin or ":" in pin:
+                if caps is None:
+                    continue
+                got = caps.get(cell, {}).get(pin)
+                for edge, c_direct in edges.items():
+                    if got is None:
+                        misses.append(f"{t.tag} {cell}/{pin}: no characterised charge")
+                        break
+                    judge(cell, pin, f"{edge} charge over swing", got[edge] / 1e-15, c_direct / 1e-15)
+                continue
+            for edge, c_direct in edges.items():
+                if cell not in written or pin not in written[cell]:
+                    misses.append(f"{t.tag} {cell}/{pin}: not in the written Liberty")
+                    continue
+                judge(cell, pin, f"{edge}_capacitance", written[cell][pin][edge] * unit_ff, c_direct / 1e-15)
+        for o in sorted(outputs):
+            if cell not in written or o not in written[cell]:
+                misses.append(f"{t.tag} {cell}/{o}: no capacitance in the written Liberty")
+                continue
+            state, c_direct = written_floating(probes, o)
+            judge(cell, o, f"capacitance ({state.split('@')[1]}, the larger state)",
+                  written[cell][o]["capacitance"] * unit_ff, c_direct / 1e-15)
+    return lines, misses
+
+
+def swap_case(t: Target, direct: dict) -> list[str]:
+    """Pins where a planted fault could not be caught by the gate: rise and fall within the
+    gate's bound of each other (a swapped edge), or a held charge within the bound of the
+    switching charge on both edges (the held charge written as the pin's)."""
+    out = []
+    for cell, pins in direct.items():
+        for pin, e in pins.items():
+            if "@" in pin or ":" in pin:
+                continue
+            r, f = e["rise"] / 1e-15, e["fall"] / 1e-15
+            if within(r, f) and within(f, r):
+                out.append(f"{t.tag} {cell}/{pin}: rise {r:.4f} fF and fall {f:.4f} fF lie within the gate's "
+                           "bound of each other, so a swapped edge would not be caught")
+            for kind in ("side", "clamp"):
+                h = pins.get(f"{pin}:{kind}")
+                if h and all(within(h[x] / 1e-15, e[x] / 1e-15) for x in ("rise", "fall")):
+                    out.append(f"{t.tag} {cell}/{pin}: the {kind}-held charge ({h['rise'] / 1e-15:.4f}, "
+                               f"{h['fall'] / 1e-15:.4f} fF) lies within the gate's bound of the switching charge "
+                               f"({r:.4f}, {f:.4f} fF), so writing it as the pin's would not be caught")
+    return out
+
+
+# the report
+
+def miller_rows(mine: list[Target], caps: dict) -> tuple[list[str], list[str]]:
+    """A row per pin and edge with each library's charges and Miller parts, and the stack inputs
+    whose two Miller parts differ past the gate's bound."""
+    rows, notes = [], []
+    for kind, ck in mine[0].kinds.items():
+        for pin in ck.inputs:
+            for edge in ("rise", "fall"):
+                row = f"| {kind} | {pin} | {edge} |"
+                for t in mine:
+                    c = caps[t.tag][kit.cell_name(t.library, kind)]
+                    m = miller(c, pin)
+                    held = [c.get(f"{pin}:{k}", {}).get(edge) for k in ("side", "clamp")]
+                    parts = [m.get(k, {}).get(edge) for k in ("side", "clamp")]
+                    row += " " + " | ".join("—" if x is None else f"{x / 1e-15:.3f}" for x in [c[pin][edge]] + held + parts) + " |"
+                    if kind in STACKS and None not in parts and not within(parts[0] / 1e-15, parts[1] / 1e-15):
+                        notes.append(f"{t.library} {kind} {pin} {edge}: side-held Miller part {parts[0] / 1e-15:.3f} fF, "
+                                     f"clamp-held {parts[1] / 1e-15:.3f} fF")
+                rows.append(row)
+    return rows, notes
+
+
+def miller_report(targets: list[Target], caps: dict) -> list[str]:
+    """Per netlist, each pin and edge with hd beside hdll: the switching, side-held and
+    clamp-held charges over the swing and the two Miller parts, in fF."""
+    out = []
+    for netlist in dict.fromkeys(t.netlist for t in targets):
+        mine = [t for t in targets if t.netlist == netlist]
+        libs = [t.library for t in mine]
+        out += [f"\n## Miller parts, {netlist} netlists\n",
+                "Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.\n",
+                "| cell | pin | edge | " + " | ".join(f"{l} switching | {l} side-held | {l} clamp-held | {l} Miller (side) | {l} Miller (clamp)"
+                                                   for l in libs) + " |",
+                "|---|---|---|" + "---|" * 5 * len(libs)]
+        rows, notes = miller_rows(mine, caps)
+        out += rows
+        if notes:
+            out += ["", "Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: holding the output "
+                    "with a side input also changes the channel charge of the device that input turns off, which the "
+                    "clamp leaves as it is. Seen (difference past the gate's bound):", ""] + [f"- {n}" for n in notes]
+    return out
+
+
+def write_report(targets: list[Target], caps: dict, gate: dict[str, list[str]], swaps: list[str]) -> Path:
+    """build/reports/capacitance.md. gate: {tag: the gate's report lines}."""
+    lines = []
+    for t in targets:
+        lines += [f"\n## {t.tag}\n", "| cell | pin | figure | written fF | direct run fF | difference fF | gate |",
+                  "|---|---|---|---|---|---|---|"] + gate[t.tag]
+    diffs = [abs(float(l.split("|")[6])) for l in lines if l.startswith("| sky130")]
+    rep = build_dir() / "reports" / "capacitance.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text("# Pin capacitance: switching, side-held and clamp-held charges\n\n"
+                   f"Made by {run_name()}. Each edge runs at the chain's characteristic slew of that edge, with a "
+                   "fan-out-of-one load.\n"
+                   + "\n".join(miller_report(targets, caps))
+                   + "\n\n## Against the direct charge runs\n\n"
+                   f"Gate: {CHECK_PCT}% or {CHECK_FF} fF, the larger. "
+                   f"{len(diffs)} figures; the largest difference is {max(diffs):.4f} fF.\n" + "\n".join(lines)
+                   + "\n\n## Planted faults that the gate cannot catch\n\n"
+                   + ("\n".join(f"- {s}" for s in swaps) or "- none") + "\n")
+    return rep

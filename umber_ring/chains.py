@@ -8,7 +8,10 @@ import numpy as np
 
 from . import UmberError
 from . import kit, ngspice
+from .capacitance import miller
+from .charge import CapError, read_wrdata
 from .header import Header
+from .target import models
 
 STAGES = 11
 MEASURED = (5, 6, 7, 8)
@@ -212,7 +215,6 @@ def eqn10(vdd: float, c_m: float, c_out: float, c_l: float) -> float:
 
 def read_runs(folder: Path, stem: str) -> dict[str, tuple[np.ndarray, dict[int, np.ndarray]]]:
     """{'rise' or 'fall': (time, {k: v(n_k)})} from the chain's wrdata files."""
-    from .capacitance import CapError, read_wrdata
     out = {}
     for run, e in (("rise", "r"), ("fall", "f")):
         names = [f"v({node(k)})" for k in range(STAGES + 1)]
@@ -225,8 +227,8 @@ def read_runs(folder: Path, stem: str) -> dict[str, tuple[np.ndarray, dict[int, 
 
 
 def run_chain(folder: Path, ch: Chain, hdr: Header) -> dict:
-    """Job body: the chain's DC check, both head edges, each measured stage's figures, the
-    convergence check and the characteristic edge."""
+    """The chain's DC check, each measured stage's figures of both head edges, the convergence
+    check and the characteristic edge."""
     stem = f"{ch.name}.chain"
     text, expect = deck(ch, hdr, stem)
     path = Path(folder) / f"{stem}.sp"
@@ -275,8 +277,8 @@ def ac_deck(ch: Chain, pin_level: int, out_level: float, frequency: float = 1e8)
 
 
 def output_capacitance(folder: Path, ch: Chain) -> dict[str, float]:
-    """Job body: {'fall': C, 'rise': C} in F, the output-node capacitance before a falling output
-    edge (output high, input low) and before a rising one."""
+    """{'fall': C, 'rise': C} in F: the output node's capacitance before a falling output edge
+    (output high, input low) and before a rising one."""
     out = {}
     for edge, pin_level, level in (("fall", 0, ch.vdd), ("rise", 1, 0.0)):
         path = Path(folder) / f"{ch.name}.cout.{edge}.sp"
@@ -290,7 +292,6 @@ def output_capacitance(folder: Path, ch: Chain) -> dict[str, float]:
 
 def chain_of(t, kind: str, fanout: int, tmax: float = TMAX) -> Chain:
     """The chain of a target's cell kind, its head at the middle index_1 of the chain pin's table."""
-    from . import characterise as ch
     ck = t.kinds[kind]
     cell = kit.cell_name(t.library, kind)
     c = kit.corner(t.corner)
@@ -300,7 +301,7 @@ def chain_of(t, kind: str, fanout: int, tmax: float = TMAX) -> Chain:
     return Chain(name=f"{t.tag}.{cell}.fo{fanout}{step}", cell=cell, output=o, pin=ck.chain_pin, ties=dict(ck.chain_ties),
                  ports=t.ports[cell], fanout=fanout, slew=i1[len(i1) // 2], tmax=tmax,
                  netlist_file=str(t.netlists[cell]), netlist=t.netlist, corner=t.corner, process=c.process,
-                 vdd=c.vdd, temp=c.temp, models=ch.models(c.process))
+                 vdd=c.vdd, temp=c.temp, models=models(c.process))
 
 
 def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict]:
@@ -308,7 +309,6 @@ def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict
     beside eqn. 10's, with C_M the chain pin's clamp-held Miller part of the input's edge, C_out
     the output node's own capacitance before the edge and C_L the next stages' clamp-held input
     capacitance of the output's edge."""
-    from .capacitance import miller
     ck = t.kinds[kind]
     cell = kit.cell_name(t.library, kind)
     c = caps[cell]
@@ -328,37 +328,6 @@ def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict
     return out
 
 
-def _chain_job(folder, chain, hdr):
-    return run_chain(folder, chain, hdr)
-
-
-def _cout_job(folder, chain):
-    return output_capacitance(folder, chain)
-
-
-def plot(results: list[dict], folder: Path) -> list[Path]:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for edge in ("rise", "fall"):
-        fig, ax = plt.subplots(figsize=(6, 4))
-        for r in results:
-            if r["fanout"] == 1:
-                ax.plot(NORMAL_TIMES, r["edges"][edge], lw=0.8, label=r["name"].split(".")[0] + " " + r["cell"].split("__")[1])
-        ax.set_xlabel("time from mid-rail, in 20-80% slews")
-        ax.set_ylabel("v / VDD")
-        ax.set_title(f"characteristic {edge} edges, fan-out 1")
-        ax.legend(fontsize=5, ncol=2)
-        fig.tight_layout()
-        p = folder / f"chain_edges_{edge}.png"
-        fig.savefig(p, dpi=100)
-        plt.close(fig)
-        paths.append(p)
-    return paths
-
-
 def chain_jobs(targets: list) -> tuple[list, list]:
     """Every chain of every target (fan-outs 1 and 3), the output capacitance of each cell, and
     the first chain again at half the step: (jobs, keys)."""
@@ -367,14 +336,14 @@ def chain_jobs(targets: list) -> tuple[list, list]:
         for kind in t.kinds:
             for fo in FANOUTS:
                 c = chain_of(t, kind, fo)
-                batch.append((f"{c.name} chain", _chain_job, (c, t.hdr)))
+                batch.append((f"{c.name} chain", run_chain, (c, t.hdr)))
                 keys.append(("chain", t.tag, kind, fo))
             c = chain_of(t, kind, 1)
-            batch.append((f"{c.name} output capacitance", _cout_job, (c,)))
+            batch.append((f"{c.name} output capacitance", output_capacitance, (c,)))
             keys.append(("cout", t.tag, kind, 1))
     t, kind = targets[0], next(iter(targets[0].kinds))
     half = chain_of(t, kind, 1, TMAX / 2)
-    batch.append((f"{half.name} chain", _chain_job, (half, t.hdr)))
+    batch.append((f"{half.name} chain", run_chain, (half, t.hdr)))
     keys.append(("half", t.tag, kind, 1))
     return batch, keys
 
@@ -386,95 +355,12 @@ def step_check(res: dict) -> tuple[str, list[str]]:
     return res[key]["name"], step_agrees(runs(res[("chain", *key[1:])]), runs(res[key]))
 
 
-def finish(targets: list, res: dict, caps: dict, folder: Path) -> tuple[dict, list[str]]:
-    """The chains' figures: each cell's characteristic edges and slews in folder/chains, the fit,
-    eqn. 10 beside ngspice, and the report in folder/reports/chains.md. Returns the fit and the
-    half-step misses."""
-    from . import ROOT
-    half, misses = step_check(res)
-    rows, eq, tp, tg, results = [], [], [], [], []
-    for t in targets:
-        for kind in t.kinds:
-            for fo in FANOUTS:
-                r = res[("chain", t.tag, kind, fo)]
-                results.append(r)
-                for head, stages in r["runs"].items():
-                    for k in MEASURED:
-                        s = stages[str(k)]
-                        tp.append(s["tp"])
-                        tg.append(s["tg"])
-                        rows.append((t.library, t.netlist, kind, fo, head, k, s))
-                for e in eqn10_rows(t, kind, r, caps[t.tag], res[("cout", t.tag, kind, 1)]):
-                    eq.append((t.library, t.netlist, kind, fo, e))
-            f = folder / "chains" / t.library / t.netlist / f"{kit.cell_name(t.library, kind)}.json"
-            f.parent.mkdir(parents=True, exist_ok=True)
-            one = res[("chain", t.tag, kind, 1)]
-            f.write_text(json.dumps({"normal_times": NORMAL_TIMES.tolist(), "edges": one["edges"], "slew_s": one["slew_s"],
-                                     "c_out_f": res[("cout", t.tag, kind, 1)]}, indent=1))
-    line = fit(tp, tg)
-    pngs = plot(results, folder / "reports")
-    rep = folder / "reports" / "chains.md"
-    rep.write_text(report(targets, rows, eq, line, res, (half, misses), pngs) + "\n")
-    print(f"chains: {len(results)} chains; tg = {line['slope']:.4f} tp {line['intercept'] * 1e12:+.3f} ps, largest "
-          f"residual {line['largest_residual'] * 1e12:+.3f} ps; report {rep.relative_to(ROOT)}")
-    return line, misses
+def chain_slews(t, res: dict) -> dict[str, dict[str, float]]:
+    """{cell: {'rise': slew, 'fall': slew}} in library units: each cell's characteristic slews,
+    from its fan-out-of-one chain, rounded as an index value is."""
+    out = {}
+    for kind in t.kinds:
+        r = res[("chain", t.tag, kind, 1)]
+        out[kit.cell_name(t.library, kind)] = {e: float(f"{v / t.hdr.time_scale():.7g}") for e, v in r["slew_s"].items()}
+    return out
 
-
-def report(targets, rows, eq, line, res, step, pngs) -> str:
-    from . import ROOT
-    from .characterise import run_name
-    out = ["# Chains of identical stages", "", f"Made by {run_name()}.", "",
-           f"Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver "
-           f"waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step "
-           f"{TMAX * 1e12:g} ps. A node leaves its rail at its last crossing of the rail offset by {RAIL_OFFSET * 1e3:g} mV "
-           f"into the swing. td is the stage's initial delay (tdf where its output falls, tdr where it rises), "
-           f"tg = td(k) + td(k + 1) and tp the time between like edges of nodes k - 1 and k + 1 at VDD/2. "
-           f"Every chain passed the DC check (eleven inversions) and the convergence check (pair delays of stages "
-           f"5 and 7 within {CONVERGE_PCT}%).", "",
-           f"The chain {step[0]} was run again at half the step: "
-           + ("every td, tg and tp within " if not step[1] else "MISSES past ")
-           + f"{STEP_PCT}% or {STEP_PS} ps" + ("." if not step[1] else ": " + "; ".join(step[1])), "",
-           "## tg against tp", "",
-           f"Least squares over {line['points']} points (every chain, both head edges, stages 5 to 8): "
-           f"tg = {line['slope']:.5f} tp {line['intercept'] * 1e12:+.4f} ps, r = {line['r']:.6f}, largest residual "
-           f"{line['largest_residual'] * 1e12:+.4f} ps. Initial delays due to capacitive feedthrough in CMOS inverter "
-           "chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, "
-           "intercept 0). The section gives the reason too: once a chain has settled, nodes k - 1 and k + 1 carry "
-           "the same waveform shifted in time, so tg and tp span one interval. The fit therefore measures how "
-           "far stages 5 to 8 are from that settled state, which the convergence check also bounds, and says "
-           "nothing about the devices.", "",
-           "## Stages 5 to 8", "",
-           "| library | netlist | cell | fan-out | head | stage | output | td ps | tg ps | tp ps | past the rail mV | at ps | slew ps |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for lib, net, kind, fo, head, k, s in rows:
-        out.append(f"| {lib} | {net} | {kind} | {fo} | {head} | {k} | {'rise' if s['rising'] else 'fall'} | "
-                   f"{s['td'] * 1e12:.2f} | {s['tg'] * 1e12:.2f} | {s['tp'] * 1e12:.2f} | {s['peak_v'] * 1e3:.1f} | "
-                   f"{s['peak_t'] * 1e12:.1f} | {s['slew'] * 1e12:.2f} |")
-    out += ["", "## Overshoot against eqn. 10", "",
-            "ngspice's overshoot above VDD of a falling stage output (and undershoot below 0 of a rising one), the "
-            "mean over stages 5 to 8, beside the capacitive divider of eqn. 10, VDD C_M / (C_M + C_out + C_L), with "
-            "C_M the chain pin's clamp-held Miller part of the input's edge, C_out the output node's own capacitance "
-            "from a small-signal AC run with the inputs static, and C_L the fan-out times the chain pin's clamp-held "
-            "capacitance of the output's edge. A comparison, not a gate. Note that the clamp-held Miller part "
-            "counts the charge only as far as the output moves within the input's own edge, so on a chain's faster "
-            "edge, where the output has barely left its rail when the input arrives, C_M and eqn. 10's figure "
-            "nearly vanish while ngspice's peak does not.", "",
-            "| library | netlist | cell | fan-out | output | ngspice mV | eqn. 10 mV | ratio | C_M fF | C_out fF | C_L fF |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for lib, net, kind, fo, e in eq:
-        out.append(f"| {lib} | {net} | {kind} | {fo} | {e['edge']} | {e['ngspice_v'] * 1e3:.1f} | {e['eqn10_v'] * 1e3:.1f} | "
-                   f"{e['eqn10_v'] / e['ngspice_v']:.2f} | {e['c_m'] / 1e-15:.3f} | {e['c_out'] / 1e-15:.3f} | {e['c_l'] / 1e-15:.3f} |")
-    out += ["", "## Characteristic slews and edges", "",
-            "The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and the normalised edge "
-            f"(v / VDD at {', '.join(f'{x:g}' for x in (-1, -0.5, 0, 0.5, 1))} slews from mid-rail). The whole edges are "
-            "in build/chains/LIBRARY/NETLIST/CELL.json; pictures: " + ", ".join(str(p.relative_to(ROOT)) for p in pngs)
-            + " (not committed).", "",
-            "| library | netlist | cell | rise slew ps | fall slew ps | rising edge | falling edge |", "|---|---|---|---|---|---|---|"]
-    picks = [int(np.argmin(np.abs(NORMAL_TIMES - x))) for x in (-1, -0.5, 0, 0.5, 1)]
-    for t in targets:
-        for kind in t.kinds:
-            r = res[("chain", t.tag, kind, 1)]
-            sl = {e: r["slew_s"][e] / t.hdr.time_scale() * 1e3 for e in ("rise", "fall")}
-            ed = {e: " ".join(f"{r['edges'][e][i]:.3f}" for i in picks) for e in ("rise", "fall")}
-            out.append(f"| {t.library} | {t.netlist} | {kind} | {sl['rise']:.2f} | {sl['fall']:.2f} | {ed['rise']} | {ed['fall']} |")
-    return "\n".join(out)

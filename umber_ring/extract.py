@@ -12,11 +12,7 @@ from pathlib import Path
 
 from . import ROOT, UmberError
 from . import kit
-
-
-class ExtractError(UmberError):
-    """Magic or netgen failed on a cell, or its extracted netlist differs from the kit's."""
-
+from .parasitics import ExtractError, drop_port_couplings, elements, merge_resistors
 
 SCRIPT = ROOT / "magic" / "extract.tcl"
 MAGIC_SECONDS = 600
@@ -33,11 +29,11 @@ class Extracted:
     devices: int           # X lines
     capacitors: int        # C lines
     resistors: int         # R lines, none unless mode rc
-    magic_seconds: float   # the cell's own extraction
-    read_seconds: float    # Magic reading the GDS, once for every cell of the run
+    magic_seconds: float   # this cell's extraction
+    read_seconds: float    # GDS read, shared by the run
     netgen_seconds: float
     result: str            # netgen's final result line
-    inner: list[str]       # ports Magic gave as inner nodes (a label with no pin shape)
+    inner: list[str]       # ports Magic left as inner nodes
 
 
 def tool(name: str) -> str:
@@ -88,9 +84,9 @@ def _tail(text: str, count: int = 5) -> str:
 
 
 def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tuple[float, dict[str, float]]:
-    """Run magic/extract.tcl on cells of gds in folder, which then holds <cell>.ext and
-    <cell>.spice, and in mode rc also <cell>.res.ext and <cell>.rc.spice. Returns the seconds
-    spent reading the GDS and the seconds of each cell."""
+    """Run magic/extract.tcl on cells of gds in folder. It leaves <cell>.ext and <cell>.spice
+    there, and in mode rc also <cell>.res.ext and <cell>.rc.spice. Returns the seconds spent
+    reading the GDS and the seconds of each cell."""
     if mode not in MODES:
         raise ExtractError(f"extraction mode {mode!r} not known: c or rc")
     gds = Path(gds).resolve()
@@ -101,11 +97,12 @@ def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tup
     startup = magicrc()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # stale results of an earlier run must not pass for this one's
+    # Files of an earlier run are removed first, so they cannot pass for this run's.
     for cell in cells:
         for suffix in (".ext", ".spice", ".res.ext", ".rc.spice"):
             (folder / f"{cell}{suffix}").unlink(missing_ok=True)
 
+    # run magic
     log = folder / "magic.log"
     env = dict(os.environ, UR_GDS=str(gds), UR_CELLS=" ".join(cells), UR_MODE=mode)
     command = [exe, "-dnull", "-noconsole", "-rcfile", str(startup), str(SCRIPT)]
@@ -118,12 +115,26 @@ def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tup
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise ExtractError(f"{log}: magic exited {proc.returncode} extracting {names}:\n{_tail(text)}")
+    read, seconds = read_magic_log(text, log, gds, names)
 
-    # read the UR lines
+    # netlists written
+    for cell in cells:
+        if cell not in seconds or not (folder / f"{cell}.spice").is_file():
+            raise ExtractError(f"{log}: magic wrote no netlist of {cell}")
+        if mode == "rc" and not (folder / f"{cell}.rc.spice").is_file():
+            raise ExtractError(f"{log}: magic wrote no RC netlist of {cell}")
+    return read, seconds
+
+
+def read_magic_log(text: str, log: Path, gds: Path, names: str) -> tuple[float, dict[str, float]]:
+    """The GDS read time and each cell's extraction time from the UR lines of Magic's log, in
+    seconds. Fails on Magic's error lines, a cell missing from the GDS or a log cut short."""
     read = None
     seconds: dict[str, float] = {}
     missing: list[str] = []
     ended = False
+
+    # UR lines
     for line in text.splitlines():
         words = line.split()
         if words[:1] != ["UR"]:
@@ -141,8 +152,8 @@ def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tup
         else:
             raise ExtractError(f"{log}: line not parsed: {line.strip()}")
 
-    # Magic reports a garbled stream only as "Error while reading cell ..." and carries on, so any
-    # such line fails every cell of the run.
+    # Magic reports a garbled stream only as "Error while reading cell ..." and carries on, so
+    # any such line fails every cell of the run.
     errors = [line.strip() for line in text.splitlines()
               if not line.startswith("UR ") and re.search(r"\berror", line, re.I)]
     if any("while reading" in line for line in errors):
@@ -154,19 +165,13 @@ def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tup
         raise ExtractError(f"{gds}: no layout of {', '.join(missing)} in the GDS")
     if read is None or not ended:
         raise ExtractError(f"{log}: magic stopped before the end of extract.tcl ({names}):\n{_tail(text)}")
-    for cell in cells:
-        if cell not in seconds or not (folder / f"{cell}.spice").is_file():
-            raise ExtractError(f"{log}: magic wrote no netlist of {cell}")
-        if mode == "rc" and not (folder / f"{cell}.rc.spice").is_file():
-            raise ExtractError(f"{log}: magic wrote no RC netlist of {cell}")
     return read, seconds
 
 
 def reorder_ports(text: str, cell: str, ports: list[str], source: Path | str = "netlist") -> tuple[str, list[str]]:
     """The subckt cell of an ext2spice netlist with its ports in the order given, .ends naming the
-    cell, comments and blank lines dropped. Returns the text and the ports that Magic gave as
-    inner nodes. A port that is neither a port nor a node of the netlist, or a port the order
-    lacks, is an error."""
+    cell, and comments and blank lines dropped. Returns the text and the ports Magic left as inner
+    nodes. A port found nowhere in the netlist, or one the order lacks, is an error."""
     try:
         lines = kit.extract_subckt(text, cell)
     except kit.KitError as e:
@@ -174,10 +179,9 @@ def reorder_ports(text: str, cell: str, ports: list[str], source: Path | str = "
     found = lines[0].split()[2:]
     body = [line for line in lines[1:-1] if line.strip() and not line.lstrip().startswith("*")]
 
-    # label without a pin shape
-    # Magic makes a port only of a label on a pin shape, so a pin whose label lies on plain
-    # metal comes out as an inner node of the same name (Y of hdll o22ai_1). It is the same net
-    # and is made a port here.
+    # Magic makes a port only of a label on a pin shape. A pin labelled on plain metal comes out
+    # as an inner node of the same name (Y of hdll o22ai_1), which is the same net, so it is made
+    # a port here.
     nodes = {word for line in body if line[:1].lower() in "xcr" for word in line.split()[1:]}
     inner = [p for p in ports if p not in found and p in nodes]
     extra = [p for p in found if p not in ports]
@@ -188,149 +192,19 @@ def reorder_ports(text: str, cell: str, ports: list[str], source: Path | str = "
     return "\n".join(lines) + "\n", inner
 
 
-def elements(text: str, letter: str) -> list[list[str]]:
-    """The element lines of one kind (x, c, r) in a netlist, split into words."""
-    return [line.split() for line in text.splitlines() if line[:1].lower() == letter]
-
-
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$", re.I)
-
-
-def capacitance(value: str) -> float:
-    """A C line's value (0.57481f, 0) in farads."""
-    m = VALUE.match(value)
-    if not m:
-        raise ExtractError(f"capacitor value not understood: {value}")
-    return float(m.group(1)) * SCALE[m.group(2).lower()]
-
-
-def resistance(value: str) -> float:
-    """An R line's value (287.022) in ohms."""
-    m = VALUE.match(value)
-    if not m or m.group(2):
-        raise ExtractError(f"resistor value not understood: {value}")
-    return float(m.group(1))
-
-
-def node_capacitance(text: str, node: str) -> float:
-    """Sum in farads of every C line of the netlist with one end on node."""
-    total = 0.0
-    for words in elements(text, "c"):
-        if len(words) != 4:
-            raise ExtractError(f"C line not understood: {' '.join(words)}")
-        if node in words[1:3]:
-            total += capacitance(words[3])
-    return total
-
-
-def net_resistors(text: str, net: str) -> list[float]:
-    """The values in ohms of the R lines of a net, whose nodes are the net's name and the names
-    Magic makes from it (Z.t0, Z.n1)."""
-    values = []
-    for words in elements(text, "r"):
-        if len(words) != 4:
-            raise ExtractError(f"R line not understood: {' '.join(words)}")
-        if any(node == net or node.startswith(net + ".") for node in words[1:3]):
-            values.append(resistance(words[3]))
-    return values
-
-
-def merge_resistors(text: str) -> str:
-    """The netlist without its R lines, each group of nodes they joined made one node named by
-    the port in it, or by its first name in sorted order. R lines joining two ports are an error."""
-    resistors = elements(text, "r")
-    if not resistors:
-        return text
-    lines = text.splitlines()
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    if len(heads) != 1:
-        raise ExtractError(f"{len(heads)} .subckt lines, one expected")
-    ports = heads[0][2:]
-
-    # group the nodes
-    parent: dict[str, str] = {}
-
-    def root(node: str) -> str:
-        while parent.setdefault(node, node) != node:
-            node = parent[node]
-        return node
-
-    for words in resistors:
-        if len(words) != 4:
-            raise ExtractError(f"R line not understood: {' '.join(words)}")
-        parent[root(words[1])] = root(words[2])
-    groups: dict[str, list[str]] = {}
-    for node in parent:
-        groups.setdefault(root(node), []).append(node)
-
-    # name each group
-    name: dict[str, str] = {}
-    for members in groups.values():
-        held = [p for p in ports if p in members]
-        if len(held) > 1:
-            raise ExtractError(f"R lines join ports {' and '.join(held)}")
-        for node in members:
-            name[node] = held[0] if held else min(members)
-
-    out = []
-    for line in lines:
-        if line[:1].lower() == "r":
-            continue
-        words = line.split()
-        if line[:1].lower() == "x":
-            line = " ".join(words[:1] + [name.get(w, w) for w in words[1:]])
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-SUBSTRATE = "VNB"
-
-
-def drop_port_couplings(text: str, ports: list[str]) -> tuple[str, int]:
-    """An extresist netlist without its couplings between two ports, and how many were dropped.
-    Magic's extresist moves every coupling of a net it splits onto that net's nodes as
-    capacitance to the substrate, and ext2spice still writes the couplings between nets that
-    keep a port's name, so each of those would count twice. The substrate's own lines stay."""
-    keep, dropped = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if line[:1].lower() == "c" and len(words) == 4:
-            a, b = (w.split(".")[0] for w in words[1:3])
-            if a in ports and b in ports and SUBSTRATE not in (a, b):
-                dropped += 1
-                continue
-        keep.append(line)
-    return "\n".join(keep) + "\n", dropped
-
-
-def port_capacitance(text: str, ports: list[str]) -> dict[str, float]:
-    """Each port net's total capacitance in F, the nodes an extresist split of it gives (Z.t1)
-    counted as the net."""
-    out = {p: 0.0 for p in ports}
-    for words in elements(text, "c"):
-        if len(words) != 4:
-            raise ExtractError(f"C line not understood: {' '.join(words)}")
-        for n in {w.split(".")[0] for w in words[1:3]}:
-            if n in out:
-                out[n] += capacitance(words[3])
-    return out
-
-
 def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str | None = None) -> str:
-    """Compare the devices of an extracted netlist with the kit's netlist of the cell using netgen.
-    Returns netgen's final result line; raises ExtractError unless the circuits match uniquely
-    with no property errors."""
+    """Compare the devices of an extracted netlist with the kit's netlist of the cell in netgen.
+    Returns netgen's final result line. Fails unless the circuits match uniquely with no
+    property errors."""
     exe = tool("netgen")
     setup = netgen_setup()
     netlist = Path(netlist)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the two sides
-    # netgen would count the parasitic C and R lines as devices the kit lacks, so it is given the
-    # netlist without them, the nodes of every resistor network merged back into its net. The kit
-    # side is the text the plain characterisation runs, which for hdll is the CDL turned into X
-    # lines of sky130_fd_pr__ models (netgen takes CDL's M lines of nfet_01v8 for another device).
+    # netgen would count the C and R lines as devices the kit lacks, so they are removed and each
+    # resistor network is merged back into its net. The kit side is the text the plain
+    # characterisation runs. For hdll that is the CDL turned into X lines of sky130_fd_pr__ models,
+    # because netgen takes CDL's M lines of nfet_01v8 for another device.
     text = merge_resistors(netlist.read_text())
     devices = folder / f"{cell}.devices.sp"
     devices.write_text("".join(line + "\n" for line in text.splitlines() if line[:1].lower() != "c"))
@@ -339,6 +213,7 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
     report = folder / f"{cell}.netgen.out"
     report.unlink(missing_ok=True)
 
+    # run netgen
     log = folder / f"{cell}.netgen.log"
     command = [exe, "-batch", "lvs", f"{devices.name} {cell}", f"{kit_file.name} {cell}", str(setup), report.name]
     try:
@@ -350,7 +225,8 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
     if proc.returncode != 0:
         raise ExtractError(f"{log}: netgen exited {proc.returncode} on {cell}:\n{_tail(log.read_text(errors='replace'))}")
 
-    # netgen exits 0 whatever the result, and also when it cannot read a file
+    # netgen exits 0 whatever the result, even when it cannot read a file, so the report is
+    # checked instead.
     if not report.is_file():
         raise ExtractError(f"{log}: netgen wrote no report for {cell}:\n{_tail(log.read_text(errors='replace'))}")
     out = report.read_text(errors="replace")
@@ -368,9 +244,9 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
 def extract(library: str, cells: list[str], build: Path | None = None, gds: Path | None = None,
             mode: str = "c") -> list[Extracted]:
     """Extract cells of the library from the kit's GDS (or gds) with Magic, capacitance only
-    (mode c) or with resistance networks too (mode rc), write each to
-    build/netlists/<library>/extracted/<cell>.sp in the kit's port order, and check its devices
-    against the kit's netlist with netgen. A cell's netlist is written only once netgen passes it."""
+    (mode c) or with resistance networks too (mode rc). Each netlist is written in the kit's port
+    order to build/netlists/<library>/extracted/<cell>.sp, and only once netgen has matched its
+    devices with the kit's netlist."""
     if mode not in MODES:
         raise ExtractError(f"extraction mode {mode!r} not known: c or rc")
     folder = scratch(library, build)
@@ -378,6 +254,7 @@ def extract(library: str, cells: list[str], build: Path | None = None, gds: Path
         netlist_path(library, cell, build).unlink(missing_ok=True)
     read, seconds = run_magic(gds or layout(library), cells, folder, mode)
 
+    # stage and compare each cell
     results, failures = [], []
     kit_text = kit.read_text(kit.netlist_source(library))
     for cell in cells:

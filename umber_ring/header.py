@@ -107,6 +107,20 @@ def parse_header(text: str, where: str = "Liberty") -> Header:
         raise
     except Exception as e:  # the parser's own errors carry no file name
         raise HeaderError(f"{where}: header does not parse: {e}") from e
+    strings, floats = _simple_attributes(lib, where)
+    load_unit = _load_unit(lib, where)
+    conditions_name = strings["default_operating_conditions"]
+    conditions = _operating_conditions(lib, conditions_name, where)
+    voltages = _voltage_map(lib, where)
+    _check_thresholds(floats, where)
+    wave = _driver_waveform(lib, where)
+    return Header(library_name=_str(lib.args[0]), strings=strings, floats=floats,
+                  capacitive_load_unit=load_unit, operating_conditions=conditions,
+                  operating_conditions_name=conditions_name, voltage_map=voltages,
+                  driver_waveform=wave, text=text)
+
+
+def _simple_attributes(lib, where: str) -> tuple[dict[str, str], dict[str, float]]:
     strings, floats = {}, {}
     for key in SIMPLE_STRINGS:
         v = lib.get(key)
@@ -126,38 +140,57 @@ def parse_header(text: str, where: str = "Liberty") -> Header:
             _unit(strings[key], base)
         except HeaderError:
             raise HeaderError(f"{where}: attribute {key} is garbled: '{strings[key]}'") from None
+    return strings, floats
+
+
+def _load_unit(lib, where: str) -> tuple[float, str]:
     clu = lib.get_attributes("capacitive_load_unit")
     if not clu:
         raise HeaderError(f"{where}: attribute capacitive_load_unit is missing")
     try:
-        clu_v = (float(clu[0][0]), _str(clu[0][1]))
-        _unit("1" + clu_v[1].lower(), "f")
+        value = (float(clu[0][0]), _str(clu[0][1]))
+        _unit("1" + value[1].lower(), "f")
     except Exception:
         raise HeaderError(f"{where}: attribute capacitive_load_unit is garbled: {clu[0]}") from None
-    ocname = strings["default_operating_conditions"]
-    ocs = [g for g in lib.get_groups("operating_conditions") if g.args and _str(g.args[0]) == ocname]
-    if not ocs:
-        raise HeaderError(f"{where}: operating_conditions ({ocname}) is missing")
+    return value
+
+
+def _operating_conditions(lib, name: str, where: str) -> dict[str, float | str]:
+    groups = [g for g in lib.get_groups("operating_conditions") if g.args and _str(g.args[0]) == name]
+    if not groups:
+        raise HeaderError(f"{where}: operating_conditions ({name}) is missing")
     oc = {}
     for key in ("voltage", "process", "temperature"):
-        v = ocs[0].get(key)
+        v = groups[0].get(key)
         if v is None:
             raise HeaderError(f"{where}: operating_conditions attribute {key} is missing")
         try:
             oc[key] = float(v)
         except (TypeError, ValueError):
             raise HeaderError(f"{where}: operating_conditions attribute {key} is garbled: '{v}'") from None
-    tt = ocs[0].get("tree_type")
-    if tt is not None:
-        oc["tree_type"] = _str(tt)
-    vmap = [(_str(a[0]), float(a[1])) for a in lib.get_attributes("voltage_map")]
-    if not vmap:
+    tree = groups[0].get("tree_type")
+    if tree is not None:
+        oc["tree_type"] = _str(tree)
+    return oc
+
+
+def _voltage_map(lib, where: str) -> list[tuple[str, float]]:
+    voltages = [(_str(a[0]), float(a[1])) for a in lib.get_attributes("voltage_map")]
+    if not voltages:
         raise HeaderError(f"{where}: attribute voltage_map is missing")
+    return voltages
+
+
+def _check_thresholds(floats: dict[str, float], where: str) -> None:
     for pct in ("input_threshold_pct_rise", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
         if not 0 < floats[pct] < 100:
             raise HeaderError(f"{where}: attribute {pct} is garbled: {floats[pct]}")
     if not 0 < floats["slew_derate_from_library"] <= 1:
         raise HeaderError(f"{where}: attribute slew_derate_from_library is garbled: {floats['slew_derate_from_library']}")
+
+
+def _driver_waveform(lib, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray] | None:
+    """The last normalized_driver_waveform group, or None where the header has none (hdll)."""
     wave = None
     for g in lib.get_groups("normalized_driver_waveform"):
         try:
@@ -169,9 +202,7 @@ def parse_header(text: str, where: str = "Liberty") -> Header:
         if vals.shape != (len(idx), len(volts)):
             raise HeaderError(f"{where}: normalized_driver_waveform values are {vals.shape}, not {len(idx)}x{len(volts)}")
         wave = (idx, volts, vals)
-    return Header(library_name=_str(lib.args[0]), strings=strings, floats=floats,
-                  capacitive_load_unit=clu_v, operating_conditions=oc, operating_conditions_name=ocname,
-                  voltage_map=vmap, driver_waveform=wave, text=text)
+    return wave
 
 
 def read_header(library: str, corner_name: str) -> Header:
@@ -211,9 +242,9 @@ class ArcGrid:
 
 def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str, str], ArcGrid]:
     """{(output pin, related_pin, timing_type, table name): grid} from the shipped cell's timing
-    groups. hdll's three_state_enable_rise and the like count as three_state_enable. Where several
-    groups share a key (one per side state), their grids must agree. Scalar tables (the kit's
-    three_state_disable transitions) have no grid and are left out."""
+    groups. hdll's three_state_enable_rise and the like count as three_state_enable. Groups that
+    share a key (one per side state) must have the same grid. Scalar tables (the kit's
+    three_state_disable transitions) are left out."""
     try:
         lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
     except HeaderError:

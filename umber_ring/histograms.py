@@ -110,7 +110,7 @@ def unmeasured(name: str, medians: dict[str, float]) -> list[str]:
     """Cells of the configuration's library (the catalogue less signoff/exclude.toml) with no
     entry in its reference csv."""
     from . import cells
-    from .characterise import exclusions
+    from .target import exclusions
     left = exclusions().get(name, {})
     return [f"{name} {k}: no entry against the kit, so no median" for k in cells.load()
             if k not in left and k not in medians]

@@ -1,10 +1,3 @@
-"""The worker pool: a fixed job order, one run folder a worker, one ngspice thread a job.
-
-A job is a picklable callable taking its run folder. Results come back in job order whatever
-order they finish in; a progress line is printed per finished job. The first failure stops the
-pool and is raised with its job's name.
-"""
-
 from __future__ import annotations
 
 import os
@@ -13,6 +6,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
 from multiprocessing import get_context, current_process
 from pathlib import Path
+from dataclasses import dataclass, field
 from typing import Callable
 
 from . import UmberError
@@ -38,8 +32,9 @@ def _call(name: str, fn: Callable, args: tuple):
 
 def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Path,
              log=sys.stdout, seconds: dict[str, float] | None = None) -> list:
-    """jobs: (name, fn, args); fn(folder, *args) runs in a worker. Returns results in job order.
-    If seconds is given, each job's run time (s) is added to it under the job's name."""
+    """jobs: (name, fn, args); fn(folder, *args) runs in a worker with its own run folder. The
+    results come back in job order; the first failure stops the pool, named by its job. If seconds
+    is given, each job's run time (s) is added to it under the job's name."""
     run_root.mkdir(parents=True, exist_ok=True)
     results: list = [None] * len(jobs)
     if not jobs:
@@ -67,3 +62,28 @@ def run_jobs(jobs: list[tuple[str, Callable, tuple]], workers: int, run_root: Pa
                 print(f"[{done}/{len(jobs)}] {jobs[i][0]} {secs:.1f} s (elapsed {time.time() - t0:.0f} s)",
                       file=log, flush=True)
     return results
+
+
+@dataclass
+class Pool:
+    workers: int
+    run_root: Path
+    seconds: dict[str, float] = field(default_factory=dict)
+
+    def run(self, jobs: list) -> list:
+        return run_jobs(jobs, self.workers, self.run_root, seconds=self.seconds)
+
+    def run_together(self, *batches: list) -> list[list]:
+        """Several batches in one pool, so that none waits for another to drain; each batch's
+        results come back as a list of their own."""
+        res = self.run([j for b in batches for j in b])
+        out, k = [], 0
+        for b in batches:
+            out.append(res[k:k + len(b)])
+            k += len(b)
+        return out
+
+    def cpu_seconds(self, tag: str) -> float:
+        """The sum of the job times of one target, whose job names start with its tag."""
+        return sum(v for k, v in self.seconds.items() if k.startswith(tag + " ") or k.startswith(tag + "."))
+

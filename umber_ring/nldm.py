@@ -1,22 +1,23 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
 from . import UmberError
-from . import kit, ngspice
-from .header import Header
+from . import capacitance, kit, tristate
+from .logic import SideState
+from .cells import TristateArc
+from .sweep import Sweep, simulate
+from .target import Target, models
 
 ACCEPT_PCT = 5.0        # signoff arc_error_pct
 ACCEPT_PS = 2.0         # signoff arc_error_ps
 MAX_INSERT = 6          # per axis per table
-T0 = 20e-12             # s, start of the input edge
-HOLD = 1e-9             # s a three_state_enable output is pulled to its starting rail before the edge
-PULL_S = 1e-3           # S, that pull
-TMAX_MIN, TMAX_MAX = 0.5e-12, 5e-12   # s, bounds of the per-point time step
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LOAD_OFFSET = 0.5e-15   # F, the kit's own offset of a three-state output's first index_2 above C_Z
+MERGE_REL = 1e-8        # an operating point this close to an index value is that value (7 digits)
 
 
 class RefineError(UmberError):
@@ -151,154 +152,199 @@ class Table:
                 for i, j, e, v in self.centre_errors(data) if abs(e) > half_bound(v)]
 
 
+# the sweeps of a target
+
 @dataclass
-class Sweep(ngspice.DeckContext):
-    """One (cell, related_pin, side state, netlist, corner), each point one transient per edge."""
-    name: str
-    cell: str
-    output: str
-    related: str
-    sense: str                 # positive_unate or negative_unate
-    sides: dict[str, int]
-    ports: list[str]           # the subckt's port order
-    c_max: float               # F, the last load of the shipped grid (sets the stop time)
-    t_max_slew: float          # library time units, the last slew of the shipped grid
-    timing_type: str = "combinational"
-    # (related pin rising, output rising); for three_state_disable the output's level before
-    edges: tuple[tuple[bool, bool], ...] = ()
-    c_pin: float = 0.0         # F, the output's own pin capacitance, already in each index_2 value
-    start: float | None = None # V, the output's initial condition (three_state_enable)
-    hold: float | None = None  # V, the ideal source that holds the output (three_state_disable)
+class SweepState:
+    sweep: Sweep
+    state: SideState | TristateArc
+    tables: dict[str, Table]
+    data: dict[tuple[float, float], dict[str, float]] = field(default_factory=dict)
+    rounds: int = 0
 
-    def __post_init__(self):
-        if not self.edges:
-            pos = self.sense == "positive_unate"
-            self.edges = ((True, pos), (False, not pos))
+    def needed(self) -> list[tuple[float, float]]:
+        pts = set()
+        for n, tb in self.tables.items():
+            pts |= tb.required({k: v[n] for k, v in self.data.items()})
+        return self.fill_known(pts - set(self.data))
 
-    def table_names(self, out_rising: bool) -> tuple[str, ...]:
-        if self.timing_type == "three_state_disable":
-            return ("cell_fall",) if out_rising else ("cell_rise",)
-        edge = "rise" if out_rising else "fall"
-        return (f"cell_{edge}", f"{edge}_transition")
+    def fill_known(self, missing: set[tuple[float, float]]) -> list[tuple[float, float]]:
+        """The points still to simulate. A disable sweep's held output makes the load
+        irrelevant, so a slew simulated once fills every load of it."""
+        if self.sweep.timing_type == "three_state_disable":
+            known = {s: v for (s, _), v in self.data.items()}
+            for p in [p for p in missing if p[0] in known]:
+                self.data[p] = dict(known[p[0]])
+            missing = {p for p in missing if p not in self.data}
+        return sorted(missing)
 
-    def tables(self) -> tuple[str, ...]:
-        return tuple(n for _, o in self.edges for n in self.table_names(o))
+    def column(self, name: str) -> dict[tuple[float, float], float]:
+        return {k: v[name] for k, v in self.data.items()}
 
 
-def edge_start(sw: Sweep) -> float:
-    """The input edge's start in s: after the pull of a three_state_enable output."""
-    return T0 + (HOLD if sw.start is not None else 0.0)
+def adjust_loads(index_2: list[float], c_pin: float) -> tuple[list[float], list[tuple[float, float]]]:
+    """index_2 with every value not above the output's own capacitance c_pin (both in library
+    units) moved to c_pin + LOAD_OFFSET, and the moves as (old, new). Values that move to the same
+    place become one column."""
+    if not c_pin:
+        return list(index_2), []
+    target = float(f"{c_pin + LOAD_OFFSET / 1e-12:.7g}")
+    moved = [(x, target) for x in index_2 if x <= c_pin]
+    out = sorted({x for x in index_2 if x > c_pin} | ({target} if moved else set()))
+    return out, moved
 
 
-def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float, t0: float = T0) -> tuple[str, float]:
-    """PWL text of the input edge starting at t0, and the edge's full duration in s."""
-    wave = hdr.input_waveform(slew)
-    ts = hdr.time_scale()
-    pts = [(0.0, 0.0 if rising else vdd)]
-    for t, v in wave:
-        pts.append((t0 + t * ts, (v if rising else 1 - v) * vdd))
-    text = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
-    return text, wave[-1][0] * ts
+def arcs_of(ck) -> list[tuple]:
+    """(output, pin, timing_type, state, table names) of every arc of a cell kind."""
+    arcs = [(o, pin, "combinational", st, TABLES) for o, pin, st in ck.arcs()]
+    return arcs + [(a.output, a.pin, a.timing_type, a, a.tables()) for a in ck.tristate_arcs()]
 
 
-def threshold_time(hdr: Header, slew: float, share: float) -> float:
-    """The time in s from the start of the driver waveform to its crossing share of the swing."""
-    wave = hdr.input_waveform(slew)
-    t = np.array([p[0] for p in wave]) * hdr.time_scale()
-    v = np.array([p[1] for p in wave])
-    return float(np.interp(share, v, t))
+def make_sweeps(t: Target, c_pins: dict[tuple[str, str], float] | None = None,
+                timing_types: tuple[str, ...] | None = None) -> list[SweepState]:
+    """Every sweep of the target, or those of the timing types given. c_pins: {(cell, output): F}
+    of the three-state outputs; a disable sweep, whose load does not matter, may go without."""
+    c_pins = c_pins or {}
+    c = kit.corner(t.corner)
+    out = []
+    for _, cell, ck in t.each_cell():
+        common = dict(cell=cell, ports=t.ports[cell], netlist_file=str(t.netlists[cell]), netlist=t.netlist,
+                      corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp, models=models(c.process))
+        for o, pin, ttype, st, names in arcs_of(ck):
+            if timing_types is not None and ttype not in timing_types:
+                continue
+            c_pin = c_pins.get((cell, o), 0.0)
+            if o in ck.three_state and not c_pin and ttype != "three_state_disable":
+                raise UmberError(f"{cell}/{o}: three-state output without its measured capacitance")
+            tables = {}
+            for tname in names:
+                g = t.grids[cell].get((o, pin, ttype, tname))
+                if g is None:
+                    raise UmberError(f"{cell}: the shipped Liberty has no {ttype} {tname} grid for {pin} -> {o}")
+                i2, _ = adjust_loads([float(x) for x in g.index_2], c_pin / t.hdr.cap_scale())
+                tables[tname] = Table(tname, [float(x) for x in g.index_1], i2)
+            first = next(iter(tables.values()))
+            size = dict(c_max=max(first.index_2) * t.hdr.cap_scale(), t_max_slew=max(first.index_1), c_pin=c_pin)
+            name = f"{t.tag}.{cell}.{pin}.{st.label()}"
+            if ttype == "combinational":
+                sw = Sweep(name=name, output=o, related=pin, sense=st.sense, sides=dict(st.values), **common, **size)
+            else:
+                sw = Sweep(name=name, output=o, related=pin, sense="positive_unate" if st.pin_rising else "negative_unate",
+                           sides=dict(st.state), timing_type=ttype, edges=((st.pin_rising, st.out_high),),
+                           start=(0.0 if st.out_high else c.vdd) if ttype == "three_state_enable" else None,
+                           hold=tristate.hold_level(c.vdd, st.out_high) if ttype == "three_state_disable" else None,
+                           **common, **size)
+            out.append(SweepState(sw, st, tables))
+    return out
 
 
-def deck_load(sw: Sweep, hdr: Header, load: float) -> float:
-    """The capacitor on the output, in F: the index value less the output's own pin capacitance,
-    which OpenSTA counts in the net's total."""
-    c = load * hdr.cap_scale() - sw.c_pin
-    if not c > 0:
-        raise UmberError(f"{sw.name}: index_2 {load:.7g} is not above the output's own {sw.c_pin:.4e} F")
-    return c
+def moved_loads(t: Target, states: list[SweepState]) -> dict[str, list[tuple[float, float]]]:
+    """{cell: moves} of the index_2 values that a three-state output's own capacitance moved."""
+    out = {}
+    for s in states:
+        sw = s.sweep
+        if sw.c_pin:
+            g = t.grids[sw.cell][(sw.output, sw.related, sw.timing_type, next(iter(s.tables)))]
+            _, mv = adjust_loads([float(x) for x in g.index_2], sw.c_pin / t.hdr.cap_scale())
+            if mv:
+                out[sw.cell] = mv
+    return out
 
 
-def point_block(sw: Sweep, hdr: Header, name: str, slew: float, load: float, rising: bool, out_rising: bool) -> str:
-    """The control lines of one transient: load and slew in library units."""
-    t0 = edge_start(sw)
-    pwl, full = edge_pwl(hdr, slew, rising, sw.vdd, t0)
-    tmax = min(max(full / 50, TMAX_MIN), TMAX_MAX)
-    f = hdr.floats
-    in_th = f["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100 * sw.vdd
-    if sw.timing_type == "three_state_disable":
-        return ngspice.render("point_disable.sp", NAME=name, SLEW=f"{slew:.7g}", EDGE="rising" if rising else "falling",
-                              HOLD=f"{sw.hold:.6g}", PWL=pwl, TMAX=f"{tmax:.3e}",
-                              TSTOP=f"{T0 + full + 1e-9 + 2 * sw.t_max_slew * hdr.time_scale():.4e}",
-                              T_PRE=f"{T0:.6e}", VIN_TH=f"{in_th:.6g}", IN_DIR="rise" if rising else "fall")
-    c = deck_load(sw, hdr, load)
-    # a generous bound: the transient stops as soon as the output is past its far threshold
-    settle = 1e-9 + 10.0 * sw.t_max_slew * hdr.time_scale() * (c / sw.c_max)
-    tstop = t0 + full + settle
-    out_th = f["output_threshold_pct_rise" if out_rising else "output_threshold_pct_fall"] / 100 * sw.vdd
-    edge = "rise" if out_rising else "fall"
-    lo = f[f"slew_lower_threshold_pct_{edge}"] / 100 * sw.vdd
-    hi = f[f"slew_upper_threshold_pct_{edge}"] / 100 * sw.vdd
-    subs = dict(NAME=name, SLEW=f"{slew:.7g}", LOAD=f"{c:.6e}", EDGE="rising" if rising else "falling",
-                PWL=pwl, TMAX=f"{tmax:.3e}", TSTOP=f"{tstop:.4e}", VIN_TH=f"{in_th:.6g}",
-                IN_DIR="rise" if rising else "fall", VOUT_TH=f"{out_th:.6g}", OUT_DIR=edge,
-                VT_FROM=f"{(lo if out_rising else hi):.6g}", VT_TO=f"{(hi if out_rising else lo):.6g}",
-                STOP_CMP=">" if out_rising else "<", IN_PAST=f"{t0 + threshold_time(hdr, slew, in_th / sw.vdd) + tmax:.6e}",
-                STOP_V=f"{(hi + 0.1 * sw.vdd if out_rising else lo - 0.1 * sw.vdd):.6g}")
-    return ngspice.render("point.sp", **subs)
+def target_sweeps(targets: list[Target], slews: dict, caps: dict) -> tuple[list, dict]:
+    """Every sweep of every target at its three-state outputs' written capacitance, and each
+    target's extra results: moved loads, chain slews and operating points."""
+    states, extra = [], {}
+    for t in targets:
+        c_pins = capacitance.c_pins_of(t, caps[t.tag])
+        for (cell, o), c in c_pins.items():
+            print(f"{t.tag} {cell}/{o}: written capacitance {c / 1e-15:.4f} fF")
+        mine = make_sweeps(t, c_pins)
+        extra[t.tag] = {"moved_loads": moved_loads(t, mine), "chain_slews": slews[t.tag],
+                        "operating_points": operating_points(t, slews[t.tag], caps[t.tag], c_pins)}
+        states += [(t, s) for s in mine]
+    return states, extra
 
 
-def output_lines(sw: Sweep) -> str:
-    if sw.timing_type == "three_state_disable":
-        return f"* the output held by an ideal source; its current is the driver's\nVHOLD out 0 {sw.hold:.6g}"
-    lines = "CLOAD out 0 1f"
-    if sw.start is not None:
-        # From the DC state with the driver off, a pull takes the output to the rail it leaves
-        # and lets go as the edge starts. A DC start at that rail would settle the driver's stack
-        # node instead (1.41 V against 1.18 V in hd einvp_2), 3 ps slower at a 1.2 ns edge.
-        lines += (f"\nVPULLG pullg 0 PWL(0 0 10p {PULL_S:g} {HOLD:.4e} {PULL_S:g} {HOLD + 10e-12:.4e} 0)"
-                  f"\nBPULL out 0 i=v(pullg)*(v(out)-{sw.start:.6g})")
-    return lines
+# simulation and refinement
+
+def simulate_all(todo: list[tuple[Target, SweepState, list]], run: Callable, what: Callable) -> None:
+    batch = [(f"{s.sweep.name} {what(s, p)}", simulate, (s.sweep, t.hdr, p, s.rounds + 1)) for t, s, p in todo]
+    for (t, s, p), r in zip(todo, run(batch)):
+        s.data.update(r)
+        s.rounds += 1
 
 
-def sweep_deck(sw: Sweep, hdr: Header, points: list[tuple[float, float]]) -> tuple[str, list[str]]:
-    """Deck text and expected figure names for points [(slew, load)] in library units."""
-    blocks, expect = [], []
-    for k, (s, c) in enumerate(points):
-        for rising, out_rising in sw.edges:
-            name = f"p{k}{'r' if rising else 'f'}"
-            blocks.append(point_block(sw, hdr, name, s, c, rising, out_rising))
-            expect += [f"{name}_d"] if sw.timing_type == "three_state_disable" else [f"{name}_d", f"{name}_t"]
-    nodes = {sw.related: "in", sw.output: "out", **{p: f"s_{p.lower()}" for p in sw.sides}}
-    ports = kit.connect(sw.ports, nodes)
-    sides = "\n".join(f"V{p} s_{p.lower()} 0 {v * sw.vdd:g}" for p, v in sorted(sw.sides.items())) or "* (none)"
-    state = ", ".join(f"{p}={v}" for p, v in sorted(sw.sides.items())) or "none"
-    text = ngspice.render("arc.sp", CELL=sw.cell, RELATED=sw.related, OUTPUT=sw.output, STATE=state,
-                          TIMING_TYPE=sw.timing_type, NETLIST=sw.netlist, CORNER=sw.corner, PROCESS=sw.process,
-                          VDD=f"{sw.vdd:g}", TEMP=f"{sw.temp:g}", MODELS=sw.models, NETLIST_FILE=sw.netlist_file,
-                          SIDES=sides, PORTS=ports, OUTPUT_LINES=output_lines(sw), POINTS="\n".join(blocks))
-    return text, expect
+def refine_all(states: list[tuple[Target, SweepState]], run: Callable) -> None:
+    """Simulate what the tables need and refine; repeat while a table inserted a row or column.
+    run: the pool's, a batch of jobs to their results."""
+    while True:
+        todo = [(t, s, s.needed()) for t, s in states]
+        todo = [x for x in todo if x[2]]
+        if not todo:
+            return
+        simulate_all(todo, run, lambda s, p: f"round {s.rounds + 1} ({len(p)} points)")
+        for t, s in states:
+            s.needed()
+            for tname, tb in s.tables.items():
+                col = s.column(tname)
+                if tb.required(col) <= set(col):
+                    tb.refine(col, s.sweep.name)
 
 
-def simulate(folder: Path, sw: Sweep, hdr: Header, points: list[tuple[float, float]], round_no: int):
-    """Job body: write and run one deck; return {(slew, load): {table: ns}}. A disable sweep's
-    figures do not depend on the load, so each slew is simulated once."""
-    sims = sorted({(s, points[0][1]) for s, _ in points}) if sw.timing_type == "three_state_disable" else points
-    text, expect = sweep_deck(sw, hdr, sims)
-    deck = Path(folder) / f"{sw.name}.r{round_no}.sp"
-    deck.write_text(text)
-    vals = ngspice.run(deck, expect)
-    ts = hdr.time_scale()
-    got: dict[tuple[float, float], dict[str, float]] = {}
-    for k, p in enumerate(sims):
-        row = {}
-        for rising, out_rising in sw.edges:
-            name = f"p{k}{'r' if rising else 'f'}"
-            delay, *slew = sw.table_names(out_rising)
-            row[delay] = vals[f"{name}_d"] / ts
-            if slew:
-                row[slew[0]] = vals[f"{name}_t"] / ts / hdr.derate
-        got[p] = row
-    if sw.timing_type == "three_state_disable":
-        by_slew = {s: row for (s, _), row in got.items()}
-        return {p: dict(by_slew[p[0]]) for p in points}
-    return got
+def near_misses(states: list[tuple[Target, SweepState]]) -> dict[tuple[str, str], list]:
+    """{(sweep, table): centres} of the centres between half the bound and the bound."""
+    out = {}
+    for _, s in states:
+        for n, tb in s.tables.items():
+            got = tb.near_misses(s.column(n))
+            if got:
+                out[(s.sweep.name, n)] = got
+    return out
+
+
+def summary(s: SweepState, near: dict) -> list[str]:
+    ins = {n: tb.insertions for n, tb in s.tables.items()}
+    out = [f"  {s.sweep.name}: {s.rounds} deck(s), insertions (index_1, index_2) {ins}"]
+    for n in s.tables:
+        if (s.sweep.name, n) in near:
+            sl, ld, e, v = max(near[(s.sweep.name, n)], key=lambda x: abs(x[2]) / half_bound(x[3]))
+            out.append(f"    {n}: {len(near[(s.sweep.name, n)])} centre(s) between half the bound and the bound; "
+                       f"largest {e * 1000:+.2f} ps on {v * 1000:.2f} ps at {sl:.7g} ns, {ld:.7g} pF")
+    return out
+
+
+# operating points
+
+def operating_points(t: Target, slews: dict, caps: dict, c_pins: dict) -> dict[str, tuple[list[float], list[float]]]:
+    """{cell: (index_1 values, index_2 values)} in library units: the characteristic slews of
+    both edges, and the fan-out-of-one load of each edge as OpenSTA sums it (the chain pin's
+    rise_capacitance or fall_capacitance, and a three-state output's own capacitance)."""
+    out = {}
+    for _, cell, ck in t.each_cell():
+        own = sum(v for (c, _), v in c_pins.items() if c == cell)
+        loads = [float(f"{(caps[cell][ck.chain_pin][e] + own) / t.hdr.cap_scale():.7g}") for e in ("rise", "fall")]
+        out[cell] = (sorted(set(slews[cell].values())), sorted(set(loads)))
+    return out
+
+
+def merge_index(index: list[float], new: list[float]) -> list[float]:
+    """index with the values of new that lie past MERGE_REL of every value it has."""
+    extra = {x for x in new if all(abs(x - y) > MERGE_REL * abs(y) for y in index)}
+    return sorted(set(index) | extra)
+
+
+def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dict], run: Callable) -> None:
+    """Each cell's operating points join its tables' indices after refinement; the grid points
+    they add are simulated in one more deck per sweep."""
+    todo = []
+    for t, s in states:
+        new1, new2 = points[t.tag][s.sweep.cell]
+        for tb in s.tables.values():
+            tb.index_1 = merge_index(tb.index_1, new1)
+            tb.index_2 = merge_index(tb.index_2, new2)
+        grid = {(a, b) for tb in s.tables.values() for a in tb.index_1 for b in tb.index_2}
+        missing = s.fill_known(grid - set(s.data))
+        if missing:
+            todo.append((t, s, missing))
+    simulate_all(todo, run, lambda s, p: f"operating points ({len(p)} points)")

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from . import ROOT, UmberError
-from . import cells, characterise as ch, header, kit, nldm
+from . import capacitance, cells, jobs, kit, nldm, target
+from .sweep import Sweep, simulate
 
 ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<rel>[^-/]+)-(?P<out>[^@~/]+)"
                   r"(?:@(?P<when>\([^/]*\))|~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
@@ -79,7 +80,9 @@ def offgrid_points(index_1: list[float], index_2: list[float], slew: float, load
     return [(float(f"{s0 + k * (s1 - s0) / 3:.7g}"), float(f"{c0 + k * (c1 - c0) / 3:.7g}")) for k in (1, 2)]
 
 
-def run(name: str, workers: int) -> tuple[dict, list[str]]:
+def read_items(name: str) -> tuple[list[dict], dict]:
+    """signoff's arcs items of the configuration's three-state cells, with table_ps, and those
+    cells' kinds."""
     rep_path = ROOT / "build" / "signoff" / name / "report.json"
     if not rep_path.is_file():
         raise StandinError(f"{rep_path} not found: run signoff first")
@@ -87,46 +90,33 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     arcs = rep.get("checks", {}).get("arcs")
     if not arcs or "items" not in arcs:
         raise StandinError(f"{rep_path}: no arcs check")
-    library, _, netlist = name.partition("-")
+    library = name.partition("-")[0]
     catalogue = cells.load()
     tristate_cells = {kit.cell_name(library, k): k for k, ck in catalogue.items() if ck.three_state}
     items = [parse_item(i) for i in arcs["items"] if i["name"].split("/")[0] in tristate_cells and "table_ps" in i]
-    if not items:
-        if any(i["name"].split("/")[0] in tristate_cells for i in arcs["items"]):
-            raise StandinError(f"{rep_path}: a three-state cell is in the library, but no arcs item of it carries table_ps")
-        return {"configuration": name, "c_pin_f": {}, "items": {}}, []
-    kinds = {tristate_cells[c]: catalogue[tristate_cells[c]] for c in {i["cell"] for i in items}}
-    corners = {i["corner"] for i in items}
-    if len(corners) != 1:
-        raise StandinError(f"{rep_path}: items at several corners {sorted(corners)}")
-    t = ch.prepare(library, netlist, corners.pop(), kinds, extract_again=False)
-    data = json.loads(ch.results_path(t).read_text())
-    caps = data["capacitance_f"]
-    states = ch.make_sweeps(t, ch.c_pins_of(t, caps))
-    written = {(s["cell"], s["related_pin"], s["timing_type"], tuple(sorted(s["side"].items()))): s for s in data["sweeps"]}
+    if not items and any(i["name"].split("/")[0] in tristate_cells for i in arcs["items"]):
+        raise StandinError(f"{rep_path}: a three-state cell is in the library, but no arcs item of it carries table_ps")
+    if len({i["corner"] for i in items}) > 1:
+        raise StandinError(f"{rep_path}: items at several corners {sorted({i['corner'] for i in items})}")
+    return items, {tristate_cells[c]: catalogue[tristate_cells[c]] for c in {i["cell"] for i in items}}
 
-    plan = []
-    for it in items:
-        s, tname = match_sweep(states, it)
-        saved = written[(s.sweep.cell, s.sweep.related, s.sweep.timing_type, tuple(sorted(s.sweep.sides.items())))]
-        tab = saved["tables"][tname]
-        plan.append((it, s, tname, tab, offgrid_points(tab["index_1"], tab["index_2"], it["slew"], it["load"])))
 
-    # part 1 at the bare index, part 2 at index - C_Z, one deck per sweep and part
-    jobs_by_key: dict = {}
+def simulate_plan(t, plan: list, workers: int) -> dict:
+    """Part 1 at the bare index, part 2 at index - C_Z: one deck per sweep and part."""
+    by_key: dict = {}
     for it, s, tname, tab, off in plan:
-        jobs_by_key.setdefault((s.sweep.name, "bare"), (s, set()))[1].add((it["slew"], it["load"]))
-        jobs_by_key.setdefault((s.sweep.name, "own"), (s, set()))[1].update(off)
+        by_key.setdefault((s.sweep.name, "bare"), (s, set()))[1].add((it["slew"], it["load"]))
+        by_key.setdefault((s.sweep.name, "own"), (s, set()))[1].update(off)
     batch, keys = [], []
-    for (sname, part), (s, pts) in sorted(jobs_by_key.items()):
-        sw = s.sweep if part == "own" else nldm.Sweep(**{**s.sweep.__dict__, "c_pin": 0.0, "name": s.sweep.name + ".bare"})
-        sw = nldm.Sweep(**{**sw.__dict__, "name": sw.name + ".standin"})
-        batch.append((f"{sw.name} ({len(pts)} points)", ch._sweep_job, (sw, t.hdr, sorted(pts), 1)))
+    for (sname, part), (s, pts) in sorted(by_key.items()):
+        sw = s.sweep if part == "own" else Sweep(**{**s.sweep.__dict__, "c_pin": 0.0, "name": s.sweep.name + ".bare"})
+        sw = Sweep(**{**sw.__dict__, "name": sw.name + ".standin"})
+        batch.append((f"{sw.name} ({len(pts)} points)", simulate, (sw, t.hdr, sorted(pts), 1)))
         keys.append((sname, part))
-    from . import jobs
-    res = dict(zip(keys, jobs.run_jobs(batch, workers, ch.build_dir() / "run")))
+    return dict(zip(keys, jobs.run_jobs(batch, workers, target.build_dir() / "run")))
 
-    ps = t.hdr.time_scale() / 1e-12
+
+def judge(name: str, plan: list, res: dict, ps: float) -> tuple[dict, list[str]]:
     out, misses = {}, []
     for it, s, tname, tab, off in plan:
         own1 = res[(s.sweep.name, "bare")][(it["slew"], it["load"])][tname] * ps
@@ -137,11 +127,10 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
             table = nldm.bilinear(tab["index_1"], tab["index_2"], tab["values"], *p) * ps
             part2.append({"slew_ns": p[0], "load_pf": p[1], "direct_ps": direct, "table_ps": table,
                           "ok": within(table, direct)})
-        row = {"sweep": s.sweep.name, "table": tname, "slew_ns": it["slew"], "load_pf": it["load"],
-               "signoff_status": it["status"], "signoff_table_ps": it["table_ps"], "signoff_ngspice_ps": it["ngspice_ps"],
-               "part1": {"own_bare_ps": own1, "ref_ps": ref, "ok": ok1}, "part2": part2,
-               "ok": ok1 and all(p["ok"] for p in part2)}
-        out[it["name"]] = row
+        out[it["name"]] = {"sweep": s.sweep.name, "table": tname, "slew_ns": it["slew"], "load_pf": it["load"],
+                           "signoff_status": it["status"], "signoff_table_ps": it["table_ps"],
+                           "signoff_ngspice_ps": it["ngspice_ps"], "part1": {"own_bare_ps": own1, "ref_ps": ref, "ok": ok1},
+                           "part2": part2, "ok": ok1 and all(p["ok"] for p in part2)}
         if not ok1:
             misses.append(f"{name} {it['name']}: part 1, the project's deck at the bare index gives {own1:.2f} ps, "
                           f"signoff's ngspice {it['ngspice_ps'][0]:.2f}..{it['ngspice_ps'][-1]:.2f} ps")
@@ -149,8 +138,27 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
             if not p["ok"]:
                 misses.append(f"{name} {it['name']}: part 2 at {p['slew_ns']:.7g} ns, {p['load_pf']:.7g} pF: table "
                               f"{p['table_ps']:.2f} ps, direct run {p['direct_ps']:.2f} ps")
-    return {"configuration": name, "c_pin_f": {f"{c}/{o}": v for (c, o), v in ch.c_pins_of(t, caps).items()},
-            "items": out}, misses
+    return out, misses
+
+
+def run(name: str, workers: int) -> tuple[dict, list[str]]:
+    items, kinds = read_items(name)
+    if not items:
+        return {"configuration": name, "c_pin_f": {}, "items": {}}, []
+    library, _, netlist = name.partition("-")
+    t = target.prepare(library, netlist, items[0]["corner"], kinds, extract_again=False)
+    data = json.loads(target.results_path(t).read_text())
+    c_pins = capacitance.c_pins_of(t, data["capacitance_f"])
+    states = nldm.make_sweeps(t, c_pins)
+    written = {(s["cell"], s["related_pin"], s["timing_type"], tuple(sorted(s["side"].items()))): s for s in data["sweeps"]}
+    plan = []
+    for it in items:
+        s, tname = match_sweep(states, it)
+        tab = written[(s.sweep.cell, s.sweep.related, s.sweep.timing_type, tuple(sorted(s.sweep.sides.items())))]["tables"][tname]
+        plan.append((it, s, tname, tab, offgrid_points(tab["index_1"], tab["index_2"], it["slew"], it["load"])))
+    res = simulate_plan(t, plan, workers)
+    out, misses = judge(name, plan, res, t.hdr.time_scale() / 1e-12)
+    return {"configuration": name, "c_pin_f": {f"{c}/{o}": v for (c, o), v in c_pins.items()}, "items": out}, misses
 
 
 def deck_line(name: str, cell: str, corner: str, load_pf: float) -> str:
@@ -172,7 +180,7 @@ def tool_rows(name: str) -> list[str]:
     """Rows for signoff/pending: every failing arcs item of a three-state cell, with the deck line
     and the figures signoff printed, and this command's own figures."""
     rep = json.loads((ROOT / "build" / "signoff" / name / "report.json").read_text())
-    res = json.loads((ch.build_dir() / "standin" / f"{name}.json").read_text())
+    res = json.loads((target.build_dir() / "standin" / f"{name}.json").read_text())
     out = []
     for item in rep["checks"]["arcs"]["items"]:
         r = res["items"].get(item["name"])
@@ -214,7 +222,7 @@ def main(argv=None) -> int:
         except UmberError as e:
             print(f"standin: {e}", file=sys.stderr)
             return 1
-        path = ch.build_dir() / "standin" / f"{name}.json"
+        path = target.build_dir() / "standin" / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1, sort_keys=True))
         print(f"== stand-in of {name}: {len(result['items'])} arcs items of three-state cells ({path.relative_to(ROOT)})"

@@ -5,9 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from . import UmberError
-from . import kit, ngspice
+from . import header, kit, ngspice
+from .capacitance import written_floating
 from .header import Header
-from .nldm import Sweep, T0, TMAX_MAX, TMAX_MIN, edge_pwl
+from .sweep import Sweep, T0, TMAX_MAX, TMAX_MIN, edge_pwl
+from .target import Target, build_dir, run_name
 
 HOLD_SHARE = 0.1      # the output is held this share of the swing off its driven rail
 CURRENT_SHARE = 0.1   # the disable delay ends when the driver's current falls to this share
@@ -136,11 +138,10 @@ def route_deck(sw: Sweep, hdr: Header, slew: float, probe: str, dc_file: str, tr
 
 
 def second_route(folder: Path, sw: Sweep, hdr: Header, slew: float, gate: str, stack: str) -> dict[str, float]:
-    """Job body: the disable delay at one slew by two node routes. A DC sweep of the enable pin
-    gives, for a node, the voltage at which the held output's current has fallen to 10% of its
-    enabled value; the transient's node crosses that voltage at the disable time. The nodes are
-    the enable device's gate and the stack node between it and the output's device. Returns the
-    figures in s, V and A."""
+    """The disable delay at one slew by two node routes, in s, V and A. A DC sweep of the enable
+    pin gives the node voltage at which the held output's current has fallen to 10% of its
+    enabled value, and the transient's node crosses that voltage at the disable time. The nodes
+    are the enable device's gate and the stack node between it and the output's device."""
     nodes = {sw.related: "in", sw.output: "out", **{p: f"s_{p.lower()}" for p in sw.sides}}
     probes = {"gate": probe_node(gate, sw.ports, nodes), "stack": probe_node(stack, sw.ports, nodes)}
     stem = f"{sw.name}.route"
@@ -166,3 +167,122 @@ def second_route(folder: Path, sw: Sweep, hdr: Header, slew: float, gate: str, s
 def route_agrees(table: float, route: float) -> bool:
     """Within ROUTE_PCT of the route's figure or ROUTE_PS, the larger (both in ps)."""
     return abs(table - route) <= max(ROUTE_PCT / 100 * abs(route), ROUTE_PS)
+
+
+# the second route at one point per edge
+
+def route_sweeps(t: Target, states: list) -> list[tuple]:
+    """(disable sweep, slew, enable gate, stack node) at the middle index_1 of each disable sweep."""
+    out = []
+    for s in states:
+        if s.sweep.timing_type != "three_state_disable":
+            continue
+        kind = s.sweep.cell.split("__", 1)[1]
+        data = sorted(t.kinds[kind].outputs[s.sweep.output].inputs)
+        text = Path(s.sweep.netlist_file).read_text()
+        gate, stack = enable_gates(text, s.sweep.output, data)["VPWR" if s.state.out_high else "VGND"]
+        i1 = next(iter(s.tables.values())).index_1
+        out.append((s, i1[len(i1) // 2], gate, stack))
+    return out
+
+
+def route_jobs(targets: list[Target], routes: dict) -> list:
+    return [(f"{r[0].sweep.name} second route", second_route, (r[0].sweep, t.hdr, *r[1:]))
+            for t in targets for r in routes[t.tag]]
+
+
+def split_results(targets: list[Target], routes: dict, results: list) -> dict[str, list]:
+    out, k = {}, 0
+    for t in targets:
+        out[t.tag] = results[k:k + len(routes[t.tag])]
+        k += len(routes[t.tag])
+    return out
+
+
+def route_rows(t: Target, routes: list, results: list) -> tuple[list[dict], list[str]]:
+    """Each checked point with the table's value and both routes (ps), and the misses of the
+    stack-node route, which gates the build. The gate route is reported beside it."""
+    rows, misses = [], []
+    for (s, slew, gate, stack), r in zip(routes, results):
+        (tname,) = s.tables
+        table_ps = s.data[(slew, s.tables[tname].index_2[0])][tname] * t.hdr.time_scale() / 1e-12
+        row = {"cell": s.sweep.cell, "arc": s.state.label(), "table": tname, "slew": slew, "gate": gate,
+               "stack": stack, "table_ps": table_ps, "stack_ps": r["stack_s"] / 1e-12,
+               "gate_ps": r["gate_s"] / 1e-12, "current_ps": r["current_s"] / 1e-12, "i0_a": r["i0"],
+               "stack_v": r["stack_v"], "gate_v": r["gate_v"]}
+        row["stack_ok"] = route_agrees(table_ps, row["stack_ps"])
+        row["gate_ok"] = route_agrees(table_ps, row["gate_ps"])
+        rows.append(row)
+        if not row["stack_ok"]:
+            misses.append(f"{t.tag} {s.sweep.cell} {s.state.label()} {tname} at {slew:.7g} ns: table "
+                          f"{table_ps:.2f} ps, stack-node route {row['stack_ps']:.2f} ps")
+    return rows, misses
+
+
+def checked_rows(t: Target, states: list, routes: list, results: list) -> tuple[list[dict], list[str]]:
+    """route_rows() on the refined sweeps: the route jobs ran on copies made before refinement."""
+    by_name = {s.sweep.name: s for s in states}
+    return route_rows(t, [(by_name[r[0].sweep.name], *r[1:]) for r in routes], results)
+
+
+def listed_misses(tag: str, rows: list[dict]) -> list[str]:
+    return [f"{tag} {r['cell']} {r['arc']}: the enable-gate route gives {r['gate_ps']:.2f} ps against the "
+            f"table's {r['table_ps']:.2f} ps" for r in rows if not r["gate_ok"]]
+
+
+# the report
+
+def kit_pin_capacitance(t: Target, cell: str, pin: str) -> float | None:
+    """The shipped Liberty's capacitance of a pin in library units, for the report only."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty("library (x) {\n" + header.cell_slice(t.hdr.text, cell) + "\n}\n")
+    for p in lib.get_groups("cell")[0].get_groups("pin"):
+        if str(p.args[0]).strip('"') == pin and p.get("capacitance") is not None:
+            return float(p.get("capacitance"))
+    return None
+
+
+def capacitance_rows(t: Target, caps: dict, direct: dict) -> list[str]:
+    unit_ff = t.hdr.cap_scale() / 1e-15
+    rows = []
+    for _, cell, ck in t.each_cell():
+        for o in ck.three_state:
+            chosen = written_floating(caps[cell], o)[0]
+            kit_c = kit_pin_capacitance(t, cell, o)
+            for n in sorted(k for k in caps[cell] if k.startswith(o + "@")):
+                c, d = caps[cell][n], direct[cell][n]
+                rows.append(f"| {cell} | {n} | {c['rise'] / 1e-15:.4f} | {c['fall'] / 1e-15:.4f} | "
+                            f"{(c['rise'] + c['fall']) / 2e-15:.4f} | {d['rise'] / 1e-15:.4f} | {d['fall'] / 1e-15:.4f} | "
+                            f"{'written' if n == chosen else ''} | {kit_c * unit_ff if kit_c is not None else float('nan'):.4f} |")
+    return rows
+
+
+def tristate_report(t: Target, data: dict) -> list[str]:
+    out = [f"\n## {t.tag}\n"]
+    rows = capacitance_rows(t, data["capacitance_f"], data["capacitance_direct_f"])
+    if rows:
+        out += ["| cell | probe | rise fF | fall fF | mean fF | direct rise fF | direct fall fF | | kit capacitance fF |",
+                "|---|---|---|---|---|---|---|---|---|"] + rows
+    else:
+        out.append("No three-state output in this library.")
+    for cell, moves in sorted(data.get("moved_loads", {}).items()):
+        out.append(f"\n{cell}: index_2 " + ", ".join(f"{a:.7g} moved to {b:.7g}" for a, b in moves)
+                   + " (not above the output's own capacitance; the kit's offset of 0.5 fF).")
+    routes = data.get("disable_routes", [])
+    if routes:
+        out += ["", "| cell | arc | table | slew ns | table ps | stack-node route ps | gate route ps | "
+                "enable gate | stack node | stack route | gate route |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for r in routes:
+            out.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {r['slew']:.7g} | {r['table_ps']:.2f} | "
+                       f"{r['stack_ps']:.2f} | {r['gate_ps']:.2f} | {r['gate']} | {r['stack']} | "
+                       f"{'pass' if r['stack_ok'] else 'MISS'} | {'pass' if r['gate_ok'] else 'listed miss'} |")
+    return out
+
+
+def write_report(lines: list[str]) -> Path:
+    rep = build_dir() / "reports" / "tristate.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text("# Three-state outputs: capacitance with the driver off, disable delay by two routes\n\n"
+                   f"Made by {run_name()}.\n" + "\n".join(lines) + "\n")
+    return rep
+

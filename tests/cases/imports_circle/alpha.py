@@ -1,0 +1,5 @@
+from . import beta
+
+
+def first():
+    return beta.second()
