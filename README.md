@@ -122,10 +122,7 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
 ## Layout
 
     cells.toml           the cell catalogue: pins, functions, three_state, chain ties, held states
-    umber_ring/          kit, header, logic, cells, extract, ngspice, jobs, nldm, capacitance,
-                         tristate, chains, liberty, characterise; standin (the runs behind the
-                         'tool:' rows); pending (the guard of signoff/pending); report and
-                         histograms (read signoff's figures)
+    umber_ring/          the package; characterise.py holds the order of the stages and nothing else
     umber_ring/decks/    SPICE deck templates
     magic/extract.tcl    Magic's extraction of a library's cells
     signoff/             one configuration per library and netlist, the locked limits, pending,
@@ -134,6 +131,24 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
     reports/             short reports; each figure names the command and commit that made it
     sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl, and design.tcl,
                          which both source)
-    docs/                the review table (findings R1 to R20) and the second review's cases
+    docs/review.md       the review table: every finding of the plan's reviews and the second
+                         review's cases, each with the test or run that covers it
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
     .ci/run              CI
+
+The modules of umber_ring are listed below. No two import each other, which tests/test_layout.py
+checks.
+
+| module | holds |
+|---|---|
+| characterise | the stages in order: targets, the pool, one call per stage |
+| target | a build target (library, netlist, corner) and its paths, exclusions, netlists |
+| truth | the DC truth table of each cell against its function |
+| chains, chain_report | chains of identical stages; their figures, edges and report |
+| capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
+| nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
+| tristate | three-state arcs: held-output disable, the second route and its report |
+| liberty | results to cells, the comment and the writer |
+| extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
+| kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
+| standin, pending, histograms, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports |

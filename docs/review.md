@@ -1,21 +1,21 @@
 # The project's review table
 
-One row per finding of the plan's design reviews (R1 to R20). Each names the test or run that
+One row per finding of the plan's design reviews (R1 to R27). Each names the test or run that
 covers the part built so far, and the pending row where a part is not built yet. "Built" means in
 this repository now; nothing here says more than the named test or run checks.
 
 | id | finding | built so far, and what covers it | not built yet (signoff/pending) |
 |---|---|---|---|
-| R1 | three-state load counted twice | index_2 is total net capacitance: each einvp_2 deck loads Z with index − C_Z, the written Z capacitance (nldm.deck_load); a value not above C_Z moves to C_Z + 0.5 fF (characterise.adjust_loads); max_capacitance is the last index − C_Z. tests/test_tristate.py (deck load, a grid just past C_Z, max_capacitance in both orders). OpenSTA counts Z in the net's total and times TE's three_state_enable group at that total: tests/test_sta.py (report_net, sta/tristate.tcl). signoff's arcs deck loads Z with the bare index (`alter cload_z = 8.1708e-15` at 8.171 fF, signoff 1.6c), so its einvp_2 items stand on 'tool:' rows, with the stand-in of R18. | — |
+| R1 | three-state load counted twice | index_2 is total net capacitance: each einvp_2 deck loads Z with index − C_Z, the written Z capacitance (sweep.deck_load); a value not above C_Z moves to C_Z + 0.5 fF (nldm.adjust_loads); max_capacitance is the last index − C_Z. tests/test_tristate.py (deck load, a grid just past C_Z, max_capacitance in both orders). OpenSTA counts Z in the net's total and times TE's three_state_enable group at that total: tests/test_sta.py (report_net, sta/tristate.tcl). signoff's arcs deck loads Z with the bare index (`alter cload_z = 8.1708e-15` at 8.171 fF, signoff 1.6c), so its einvp_2 items stand on 'tool:' rows, with the stand-in of R18. | — |
 | R2 | hdll plain netlist is CDL | kit.convert_cdl (M → X, sky130_fd_pr__ names, w l m mult sa sb sd kept, topography area perim dropped): tests/test_kit.py on tests/cases/cdl_snippet.cdl. hdll-plain sets neither netlist nor parasitics; `signoff run signoff/hdll-plain.toml` passes arcs on every cell but einvp_2's Z items (R1), so signoff's own conversion and the project's agree at the points it chose. The extracted configurations point `[library] netlist` at the project's Magic extraction (build/netlists/LIBRARY/extracted), which netgen matches with the kit's netlist (umber_ring/extract.py, tests/test_extract.py). | — |
 | R3 | "slowest state at each grid point" is no circuit | One timing group per sensitising side state with `when` and `sdf_cond`: logic.SideState, tests/test_logic.py (o22ai three per pin, nand3 one, xor one of each sense), tests/test_liberty.py (round trip of when and sdf_cond). o22ai_1 (three groups per pin), mux2i_1 (two per pin, S one of each sense) and xor2_1 (one of each sense per pin) pass signoff's liberty and arcs checks in hd-plain and hdll-plain, whose arcs check takes each delay against the slowest state its `when` allows. OpenSTA under set_case_analysis takes the matching group: tests/test_sta.py (sta/case.tcl, mux2i_1 A0 with A1=0 and A1=1, off the grid). No default group is written: OpenSTA, Yosys and signoff read the files without one. | — |
 | R4 | xor2_1's slowest state does not invert | Chain ties in cells.toml for every cell (xor2_1: A with B=1; mux2i_1: A0 with S=0, A1=0; o22ai_1: A1 with A2=0, B1=B2=1; einvp_2: A with TE=1); cells.tie_inverts is checked before a build and by tests/test_logic.py and tests/test_chains.py, with a non-inverting tie (xor2 with B=0) that must be refused. Every chain's DC run at each head level must show eleven inversions before its transients are measured (chains.odd_inversions). | — |
 | R5 | Yosys mapping collapses the chain | — | `umber:usecase:4-rings` |
 | R6 | the side-held Miller part is not pure feedthrough in stacks | Every input is measured switching, side-held (cells.toml `held`) and clamp-held, both Miller parts are reported per edge (build/reports/capacitance.md), and the report names each stack input whose two Miller parts differ past the gate's bound. Every held charge is checked against its direct charge run. The clamp-held Miller part of hd inv_8 agrees with the overlap capacitance of its devices times the output's travel within the window (tests/test_sim.py). The chains' eqn. 10 comparison takes the clamp-held figures (reports/chains.md); on a chain's faster edge the clamp-held Miller part nearly vanishes, because the output has barely moved within the input's own edge. | — |
 | R7 | three_state_disable 10% point referred to the rail | Replaced by R13 and R17: the 10% is of the driver's own current before the edge, with Z held by a source. | — |
-| R8 | a 10 ps step misses the 2 ps bound | Per point tmax = max(0.5 ps, edge/50), at most 5 ps (nldm.point_block); `.temp` from the corner in every deck. tests/test_sim.py halves the step on one hd and one hdll point and compares every table kind (0.2 ps or 0.5%). | — |
+| R8 | a 10 ps step misses the 2 ps bound | Per point tmax = max(0.5 ps, edge/50), at most 5 ps (sweep.point_block); `.temp` from the corner in every deck. tests/test_sim.py halves the step on one hd and one hdll point and compares every table kind (0.2 ps or 0.5%). | — |
 | R9 | CI on 2 cores takes about an hour | One ngspice job per (cell, related_pin, side state). Each transient stops once the input is past its threshold and the output is 10% of the swing past its far slew threshold (tests/test_sim.py covers a slow edge whose output switches before the input's 50% point). Every deck reads the corner's section of the model library alone (kit.model_section), which loads in under a second where the whole file takes about 10 s here; tests/test_sim.py shows the same figures both ways. With the extracted netlists and the chains the build outgrew 50 minutes on 2 cores, so the plan's rule for an outgrown build applies: the first deck of a sweep simulates the grid points and cell centres, and a cell's edge midpoints only once its centre misses (Table.required); on hd inv_8, nand3_2 and o22ai_1 this gave the same tables from 37% fewer points (tests/test_nldm.py). CI builds every cell afresh and signoff judges that build; `[[rebuilt]]` ties it to libs/. The times are in reports/build-r1-tt.md. | — |
-| R10 | whole-event charge makes rise equal fall | The charge is integrated over the input's own edge (capacitance.window), each edge in its own transient from a DC start; every written rise_capacitance and fall_capacitance, and every held and floating charge, is compared with a separate direct charge run (.measure INTEG in its own deck) within 3% or 0.05 fF, and `make lib` fails on a miss. tests/test_capacitance.py and tests/test_sim.py (ideal capacitor, hand calculation). The [[fault]] entries swap_cap_edges and held_charge are caught on inv_8; the pins where a swapped edge or a held charge could not be caught are listed in build/reports/capacitance.md. | — |
+| R10 | whole-event charge makes rise equal fall | The charge is integrated over the input's own edge (charge.window), each edge in its own transient from a DC start; every written rise_capacitance and fall_capacitance, and every held and floating charge, is compared with a separate direct charge run (.measure INTEG in its own deck) within 3% or 0.05 fF, and `make lib` fails on a miss. tests/test_capacitance.py and tests/test_sim.py (ideal capacitor, hand calculation). The [[fault]] entries swap_cap_edges and held_charge are caught on inv_8; the pins where a swapped edge or a held charge could not be caught are listed in build/reports/capacitance.md. | — |
 | R11 | chain figures sit at the step's noise | Chains run at a 0.5 ps step; hd inv_8's fan-out-of-one chain runs again at 0.25 ps first, and every td, tg and tp must agree within 0.5% or 0.1 ps, else the build stops; every chain's pair delays of stages 5 and 7 must agree within 0.5% (tests/test_chains.py, just past both). One stage's delay in the chain against the same stage alone on the recorded edge: tests/test_sim.py. | — |
 | R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt.md). | — |
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the driver's current in that source falling to 10% of its value before the edge (decks/point_disable.sp); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
@@ -23,6 +23,23 @@ this repository now; nothing here says more than the named test or run checks.
 | R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. | the chain-shaped driver build: `umber:driver:chain-shaped`; the ring predictions: `umber:usecase:4-rings` |
 | R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. einvp_2 has since left the extracted libraries (signoff/exclude.toml). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
 | R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation on a worked case, crossings both ways, the bound just past). | — |
-| R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. Part 1 missed once, at a 1.18 ns TE edge (59.94 ps against 56.49 to 56.91 ps): the project's enable deck then started Z at its rail by an initial condition, which settles the driver's stack node (1.41 V), while signoff pulls Z to the rail and lets go (1.18 V). The enable deck now pulls Z to its rail for 1 ns from the DC state and lets go as the edge starts (nldm.output_lines), and part 1 passes. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
-| R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (characterise.logic_rows; tests/test_tristate.py). TE's held charge runs in transient with Z's initial condition at its driven level, and a held output that moves more than 10% of the swing within the window stops the job (capacitance.held_misses; tests/test_capacitance.py). | — |
+| R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. Part 1 missed once, at a 1.18 ns TE edge (59.94 ps against 56.49 to 56.91 ps): the project's enable deck then started Z at its rail by an initial condition, which settles the driver's stack node (1.41 V), while signoff pulls Z to the rail and lets go (1.18 V). The enable deck now pulls Z to its rail for 1 ns from the DC state and lets go as the edge starts (sweep.output_lines), and part 1 passes. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
+| R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (truth.logic_rows; tests/test_tristate.py). TE's held charge runs in transient with Z's initial condition at its driven level, and a held charge run whose output moves more than 10% of the swing within the window stops the job (charge.held_misses; tests/test_capacitance.py). | — |
 | R20 | CI on 2 cores overruns with a second driver | CI builds and signs off the written (ramp) driver only. | the chain-shaped driver's build in `make lib`: `umber:driver:chain-shaped` |
+| R21 | one module had become the house | characterise.py holds only the order of the stages (90 lines). target.py holds a build target and its paths and imports neither characterise.py nor any use case's module. Each use case's module owns its jobs, gate and report (capacitance.py, tristate.py, nldm.py with sweep.py, liberty.py, truth.py, chains.py with chain_report.py). tests/test_layout.py walks the package's imports, those inside functions included, and fails on a circle. It refuses the pair in tests/cases/imports_circle (alpha and beta import each other, beta's import inside a function) and fails on the garbled module in tests/cases/imports_garbled. In the CI run of this change, signoff's `[[rebuilt]]` compares the fresh build with libs/ in all four configurations. | — |
+| R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | A cell is extracted with resistance when cells.toml sets `extraction = "rc"` for it (cells.py). extract.py then runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). No median with resistance has been measured. | hd-extracted:liberty:sky130_fd_sc_hd__einvp_2/tt/present, hdll-extracted:liberty:sky130_fd_sc_hdll__einvp_2/tt/present |
+| R23 | a ring miss that is not written can never fail CI | — | `umber:usecase:4-rings` |
+| R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target. | `umber:usecase:4-rings`, `umber:driver:chain-shaped` |
+| R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves einvp_2 out of both extracted libraries, each entry with its measured median, and target.make_targets builds no table of it there. tests/test_tristate.py reads the file and refuses an entry without its measured error. | `umber:excluded:measured`, and the two einvp_2 rows of R22 |
+| R26 | the driver choice rests on figures nobody measures | — | `umber:driver:chain-shaped` |
+| R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads moves every index_2 value not above C_Z to C_Z + 0.5 fF, where they make one column, so index_2 stays strictly increasing. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and the three-state report give each move as "moved to", as they do for hdll's first column in libs/hdll/plain/hdll__tt.lib and reports/tristate.md. tests/test_tristate.py (a grid just past C_Z, two values below C_Z merged into one column, a value between C_Z and C_Z + 0.5 fF kept in order). | the comment naming the merged values as dropped, and einvp_2's kit median split by the columns below C_Z + 0.5 fF, both under the two einvp_2 rows of R22 |
+
+## Cases of the second review
+
+The second review read the plan before anything was simulated and found three cases, which are the findings R12 to R14. Each row names its R row and what covers it now.
+
+| id | finding | built so far, and what covers it | not built yet (signoff/pending) |
+|---|---|---|---|
+| case 1 | CI signs off committed libraries (R12) | The plan's CI built a sample and gave signoff the committed files, so an arc type outside the sample could break in the characteriser while the old files still passed. Its budget also came to 154 core-minutes rather than about 120. CI now builds every cell with `make lib` and signs off that build, which `[[rebuilt]]` compares with libs/. `bash .ci/run` on a clean clone (times in reports/build-r1-tt.md). | — |
+| case 2 | three_state_disable through a pull resistor measures the resistor (R13) | A resistor that keeps Z within 1% of its rail at ss has a time constant with the load far longer than the driver's turn-off, so the table would carry 0.105·R·C rather than the cell. tests/cases/einvp2_disable_ss.sp as committed in 98c585a (ngspice-45, the kit's hd einvp_2 at ss, 1.44 V and −40 °C, 50 fF on Z, TE falling over 83 ps) places 10 kΩ, 100 kΩ and 500 kΩ from Z to ground. Z sits at 0.270, 1.312 and 1.417 V before the edge and moves 10% of the swing 0.52, 0.78 and 3.27 ns after TE's 50% point, while the driver's current falls to 10% after 0.20, 0.25 and 0.32 ns. The held source of R13 replaced the resistor. The DC route of R17 replaced the case's check against a resistor run less 0.105·R·C, because the resistor also drains C_Z and the stack node. tests/test_sim.py (ss above tt at one point) and tests/test_tristate.py (the route). | — |
+| case 3 | the expected 'tool:' row for einvp_2 and the pending guard (R14) | The first build's guard rejected every row that could cover a delay or slew, so the plan's expected 'tool:' row would have failed CI. The guard now admits such a row on one exact arcs item of a three-state cell, with signoff's deck line and figures quoted, while `make standin` covers that item and passes both its parts (tests/test_pending.py, `make pending` in CI). signoff's failure on those items does not take einvp_2 out of the plain libraries, and its 'tool:' rows stand in signoff/pending. | — |
