@@ -227,3 +227,14 @@ def test_drop_port_couplings():
     got, dropped = parasitics.drop_port_couplings(text, ["A", "VNB", "Z"])
     assert dropped == 2
     assert got == "C1 Z.t1 VNB 0.2f\nC2 Z VNB 0.3f\nC4 a_1_2# Z 0.5f\nR0 Z Z.t1 10\n"
+
+
+@pytest.mark.parametrize("line", ["UR read x", "UR extracted sky130_fd_sc_hd__inv_8 1.5ms", "UR read"])
+def test_a_garbled_ur_line_is_not_parsed(tmp_path, line):
+    with pytest.raises(ExtractError, match="line not parsed"):
+        extract.read_magic_log(line + "\nUR end\n", tmp_path / "magic.log", tmp_path / "x.gds", INV8)
+
+
+def test_compare_without_the_netlist_fails(tmp_path):
+    with pytest.raises(ExtractError, match="not found"):
+        extract.compare("hd", INV8, tmp_path / "missing.sp", tmp_path)

@@ -41,6 +41,8 @@ def test_missing_attribute_is_named(hd_text, name, pattern):
 @pytest.mark.parametrize("name, pattern, repl", [
     ("slew_derate_from_library", r"slew_derate_from_library\s*:.*?;", "slew_derate_from_library : abc;"),
     ("time_unit", r'time_unit\s*:\s*"1ns"', 'time_unit : "1parsec"'),
+    ("time_unit", r'time_unit\s*:\s*"1ns"', 'time_unit : "1..ns"'),
+    ("voltage_map", r'voltage_map\s*\(\s*"?VPWR"?\s*,\s*[0-9.]+\s*\)', 'voltage_map("VPWR", abc)'),
 ])
 def test_garbled_attribute_is_named(hd_text, name, pattern, repl):
     with pytest.raises(HeaderError, match=name):

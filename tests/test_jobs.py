@@ -1,6 +1,3 @@
-"""The worker pool: results in job order, one run folder a worker, a progress line per job, and a
-failing job that stops the pool with its name."""
-
 import io
 import time
 
@@ -34,3 +31,13 @@ def test_a_failing_job_names_itself(tmp_path):
     with pytest.raises(UmberError, match="job broken failed: no deck"):
         jobs.run_jobs([("ok", _sleep_then, (0.0, 1)), ("broken", _fail, ("no deck",))], 2, tmp_path,
                       log=io.StringIO())
+
+
+def test_batches_run_together_come_back_apart(tmp_path, capsys):
+    pool = jobs.Pool(2, tmp_path)
+    a = [("hd-plain-tt.a", _sleep_then, (0.0, 1)), ("hd-plain-tt b", _sleep_then, (0.0, 2))]
+    b = [("hdll-plain-tt.c", _sleep_then, (0.0, 3))]
+    got_a, got_none, got_b = pool.run_together(a, [], b)
+    assert [r[0] for r in got_a] == [1, 2] and got_none == [] and [r[0] for r in got_b] == [3]
+    pool.seconds.update({"hd-plain-tt.a": 2.0, "hd-plain-tt b": 3.0, "hd-plain-ttx c": 7.0, "hdll-plain-tt.c": 11.0})
+    assert pool.cpu_seconds("hd-plain-tt") == 5.0

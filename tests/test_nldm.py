@@ -174,3 +174,20 @@ def test_threshold_time_of_a_ramp(hdll_tt):
     full = slew * 0.75 / 0.6 * 1e-9
     assert sweep.threshold_time(hdll_tt, slew, 0.5) == pytest.approx(full / 2, rel=1e-9, abs=0)
     assert sweep.threshold_time(hdll_tt, slew, 0.8) == pytest.approx(0.8 * full, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_summary_names_the_largest_near_miss(order):
+    # (slew, load, error, value) in ns: 0.9 ps on 10 ps is 0.9 of half the bound, 1.5 ps on 100 ps 0.6
+    near = [(0.03, 0.005, 0.0009, 0.010), (0.12, 0.05, 0.0015, 0.100)]
+    if order:
+        near.reverse()
+
+    class State:
+        sweep = type("S", (), {"name": "x"})()
+        rounds = 2
+        tables = {"cell_rise": nldm.Table("cell_rise", [0.01, 0.2], [0.001, 0.1])}
+
+    lines = nldm.summary(State(), {("x", "cell_rise"): near})
+    assert lines[0] == "  x: 2 deck(s), insertions (index_1, index_2) {'cell_rise': [0, 0]}"
+    assert "2 centre(s)" in lines[1] and "largest +0.90 ps on 10.00 ps at 0.03 ns, 0.005 pF" in lines[1]

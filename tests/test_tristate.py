@@ -339,3 +339,12 @@ def test_chain_slews_in_library_units(einvp, hd_tt):
     res = {("chain", t.tag, k, 1): {"slew_s": {"rise": 27.947e-12, "fall": 14.286e-12}} for k in t.kinds}
     got = chains.chain_slews(t, res)
     assert got["sky130_fd_sc_hd__inv_8"] == {"rise": 0.027947, "fall": 0.014286}
+
+
+def test_route_results_split_per_target(hd_tt):
+    a = target.Target("hd", "plain", "tt", hd_tt, {})
+    b = target.Target("hd", "extracted", "tt", hd_tt, {})
+    c = target.Target("hdll", "plain", "tt", hd_tt, {})
+    routes = {a.tag: ["r1", "r2"], b.tag: [], c.tag: ["r3"]}
+    got = tristate.split_results([a, b, c], routes, [1, 2, 3])
+    assert got == {a.tag: [1, 2], b.tag: [], c.tag: [3]}

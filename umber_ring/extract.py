@@ -126,6 +126,14 @@ def run_magic(gds: Path, cells: list[str], folder: Path, mode: str = "c") -> tup
     return read, seconds
 
 
+def _number(word: str) -> bool:
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def read_magic_log(text: str, log: Path, gds: Path, names: str) -> tuple[float, dict[str, float]]:
     """The GDS read time and each cell's extraction time from the UR lines of Magic's log, in
     seconds. Fails on Magic's error lines, a cell missing from the GDS or a log cut short."""
@@ -141,9 +149,9 @@ def read_magic_log(text: str, log: Path, gds: Path, names: str) -> tuple[float, 
             continue
         if words[1:2] == ["failed"]:
             raise ExtractError(f"{log}: magic/extract.tcl failed extracting {names}: {' '.join(words[2:])}")
-        if words[1:2] == ["read"] and len(words) == 3:
+        if words[1:2] == ["read"] and len(words) == 3 and _number(words[2]):
             read = float(words[2]) / 1000
-        elif words[1:2] == ["extracted"] and len(words) == 4:
+        elif words[1:2] == ["extracted"] and len(words) == 4 and _number(words[3]):
             seconds[words[2]] = float(words[3]) / 1000
         elif words[1:2] == ["missing"] and len(words) == 3:
             missing.append(words[2])
@@ -199,6 +207,8 @@ def compare(library: str, cell: str, netlist: Path, folder: Path, reference: str
     exe = tool("netgen")
     setup = netgen_setup()
     netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ExtractError(f"{netlist}: extracted netlist of {cell} not found")
     folder.mkdir(parents=True, exist_ok=True)
 
     # netgen would count the C and R lines as devices the kit lacks, so they are removed and each

@@ -80,7 +80,7 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k"
 
 
 def _unit(text: str, base: str) -> float:
-    m = re.fullmatch(r'"?\s*([0-9.]+)\s*([fpnumk]?)' + base + r'\w*\s*"?', text.strip().lower())
+    m = re.fullmatch(r'"?\s*(\d+(?:\.\d*)?|\.\d+)\s*([fpnumk]?)' + base + r'\w*\s*"?', text.strip().lower())
     if not m:
         raise HeaderError(f"unit '{text}' not understood")
     return float(m.group(1)) * _PREFIX[m.group(2)]
@@ -175,7 +175,10 @@ def _operating_conditions(lib, name: str, where: str) -> dict[str, float | str]:
 
 
 def _voltage_map(lib, where: str) -> list[tuple[str, float]]:
-    voltages = [(_str(a[0]), float(a[1])) for a in lib.get_attributes("voltage_map")]
+    try:
+        voltages = [(_str(a[0]), float(a[1])) for a in lib.get_attributes("voltage_map")]
+    except (IndexError, TypeError, ValueError):
+        raise HeaderError(f"{where}: attribute voltage_map is garbled: {lib.get_attributes('voltage_map')}") from None
     if not voltages:
         raise HeaderError(f"{where}: attribute voltage_map is missing")
     return voltages
