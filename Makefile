@@ -6,7 +6,7 @@ LIBS   := hd hdll
 NETS   := plain extracted
 CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff standin medians pending ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -61,6 +61,13 @@ medians: $(PY)
 
 pending: $(PY)
 	$(PY) -m umber_ring.pending
+
+# hd einvp_2's 0 to Z disable current with resistance, at the step as built, half and a quarter
+# of it (CI does not run this)
+disable-current: $(PY)
+	@mkdir -p build
+	$(PY) -m umber_ring.disable_current --library hd > build/disable-current.md
+	mv build/disable-current.md reports/disable-current.md
 
 ci: lib signoff standin medians pending
 

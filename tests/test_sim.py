@@ -303,3 +303,27 @@ def test_output_capacitance_against_the_devices(monkeypatch, tmp_path):
     total = sum(got.values())
     print(f"hd inv_8 output-node capacitance, output high: AC {ac * 1e15:.3f} fF, device sum {total * 1e15:.3f} fF")
     assert 2 ** -0.5 < total / ac < 2 ** 0.5
+
+
+def stand_in_sweep(cases, name: str, hdr, folder) -> sweep.Sweep:
+    c = kit.corner("tt")
+    return sweep.Sweep(name=f"hdll-{name}", cell=name, output="Z", related="TE", sense="negative_unate", sides={"A": 1},
+                       ports=["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], netlist_file=str(cases / f"{name}.sp"),
+                       netlist="plain", corner="tt", process=c.process, vdd=c.vdd, temp=c.temp,
+                       models=str(kit.model_section(c.process, folder)), c_max=0.1e-12, t_max_slew=1.5,
+                       timing_type="three_state_disable", edges=((False, False),), hold=tristate.hold_level(c.vdd, False))
+
+
+def test_disable_delay_ends_at_the_last_crossing(cases, tmp_path, hdll_tt):
+    # hand calculation: the stand-in's current last crosses 10% at 100 ps; TE falls as a straight
+    # ramp from 20 ps, through its 50% threshold after half the ramp, slew * 0.75 / 0.6 in all
+    slew = 0.04
+    t_in = sweep.T0 + 0.5 * slew * 1e-9 * 0.75 / 0.6
+    got = sweep.simulate(tmp_path, stand_in_sweep(cases, "disable_twice", hdll_tt, tmp_path), hdll_tt,
+                         [(slew, 0.01)], 1)[(slew, 0.01)]["cell_rise"]
+    assert got * 1e-9 == pytest.approx(100e-12 - t_in, abs=0.1e-12)
+
+
+def test_disable_delay_that_never_falls_to_10_percent_fails(cases, tmp_path, hdll_tt):
+    with pytest.raises(ngspice.SimError):
+        sweep.simulate(tmp_path, stand_in_sweep(cases, "disable_never", hdll_tt, tmp_path), hdll_tt, [(0.04, 0.01)], 1)

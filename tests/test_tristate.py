@@ -46,18 +46,26 @@ C_Z = 0.0028   # pF
 
 @pytest.mark.parametrize("first, moved", [(0.0028001, False), (0.0028, True), (0.0025, True)])
 def test_adjust_loads_just_past_c_z(first, moved):
-    got, moves = nldm.adjust_loads([first, 0.004, 0.1], C_Z)
-    assert bool(moves) is moved
+    got, moves, dropped = nldm.adjust_loads([first, 0.004, 0.1], C_Z)
+    assert bool(moves) is moved and dropped == []
     assert got[0] == (pytest.approx(0.0033) if moved else first)
     assert got[1:] == [0.004, 0.1]
 
 
-def test_adjust_loads_merges_and_orders():
-    # both 2.0 and 2.5 fF lie below C_Z: one column at 3.3 fF
-    assert nldm.adjust_loads([0.002, 0.0025, 0.004, 0.1], C_Z) == (
-        [0.0033, 0.004, 0.1], [(0.002, 0.0033), (0.0025, 0.0033)])
-    # 3.0 fF lies above C_Z but below C_Z + 0.5 fF: it stays, after the moved column's place in order
-    assert nldm.adjust_loads([0.002, 0.003, 0.1], C_Z) == ([0.003, 0.0033, 0.1], [(0.002, 0.0033)])
+def test_adjust_loads_moves_the_first_and_drops_the_rest():
+    # C_Z lies above two index values (2.0 and 2.5 fF): the first moves to 3.3 fF, the second is dropped
+    assert nldm.adjust_loads([0.002, 0.0025, 0.004, 0.1], C_Z) == ([0.0033, 0.004, 0.1], [(0.002, 0.0033)], [0.0025])
+    # and above three, in the hd extracted case's form: 2.937, 3.709 and 3.9 fF below C_Z 3.93 fF
+    got, moves, dropped = nldm.adjust_loads([0.0029373, 0.0037093, 0.0039, 0.005673, 0.1379], 0.00393)
+    assert got == [0.00443, 0.005673, 0.1379] and moves == [(0.0029373, 0.00443)] and dropped == [0.0037093, 0.0039]
+    assert all(a < b for a, b in zip(got, got[1:]))
+    # 3.0 fF lies above C_Z but below C_Z + 0.5 fF: it stays, before the moved column in order
+    assert nldm.adjust_loads([0.002, 0.003, 0.1], C_Z) == ([0.003, 0.0033, 0.1], [(0.002, 0.0033)], [])
+
+
+def test_load_moves_text():
+    assert tristate.load_moves([(0.0029373, 0.00443)], [0.0037093]) == "0.0029373 moved to 0.00443; 0.0037093 dropped"
+    assert tristate.load_moves([(0.003064, 0.003615)], []) == "0.003064 moved to 0.003615"
 
 
 def _sweep(hdr, c_pin, **kw):
@@ -348,3 +356,27 @@ def test_route_results_split_per_target(hd_tt):
     routes = {a.tag: ["r1", "r2"], b.tag: [], c.tag: ["r3"]}
     got = tristate.split_results([a, b, c], routes, [1, 2, 3])
     assert got == {a.tag: [1, 2], b.tag: [], c.tag: [3]}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_last_crossing(order):
+    # a current that falls through 0.1 at 1.5, rises through it at 2.5 and falls through it again
+    # at 4.5, where the first crossing would end the delay three samples early
+    t = np.arange(6.0)
+    v = np.array([1.0, 0.6, -0.4, 0.6, 0.6, -0.4])
+    if order:       # the same crossings met from the other side
+        v = 0.2 - v
+    assert tristate.first_crossing(t, v, 0.1, 0.0) == pytest.approx(1.5)
+    assert tristate.last_crossing(t, v, 0.1, 0.0) == pytest.approx(4.5)
+    assert tristate.last_crossing(t[:4], v[:4], 0.1, 0.0) == pytest.approx(2.5)
+    with pytest.raises(TristateError, match="never crosses"):
+        tristate.last_crossing(t, v, 5.0, 0.0)
+
+
+def test_disable_current_crossings():
+    from umber_ring import disable_current
+    t = np.arange(7.0)
+    v = np.array([1.0, 0.6, -0.4, 0.1, 0.6, -0.4, -0.5])   # touching the level at 3 is no crossing
+    assert disable_current.crossings(t, v, 0.1, 0.0) == 3
+    assert disable_current.crossings(t, v, 0.1, 2.0) == 2
+    assert disable_current.crossings(t, v, 5.0, 0.0) == 0

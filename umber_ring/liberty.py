@@ -275,8 +275,7 @@ def comment(t: Target, data: dict) -> str:
                  f"the driver's current in that source has fallen to {tristate.CURRENT_SHARE:.0%} of its value "
                  "before the edge, so every column of a row is equal.")
     for cell, moves in sorted(data.get("moved_loads", {}).items()):
-        text += (f" {cell}: index_2 " + ", ".join(f"{a:.7g} moved to {b:.7g}" for a, b in moves)
-                 + " (not above the output's own capacitance).")
+        text += f" {cell}: index_2 {tristate.load_moves(moves, data.get('dropped_loads', {}).get(cell, []))} (not above the output's own capacitance)."
     return text
 
 

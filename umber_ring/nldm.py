@@ -182,16 +182,16 @@ class SweepState:
         return {k: v[name] for k, v in self.data.items()}
 
 
-def adjust_loads(index_2: list[float], c_pin: float) -> tuple[list[float], list[tuple[float, float]]]:
-    """index_2 with every value not above the output's own capacitance c_pin (both in library
-    units) moved to c_pin + LOAD_OFFSET, and the moves as (old, new). Values that move to the same
-    place become one column."""
-    if not c_pin:
-        return list(index_2), []
+def adjust_loads(index_2: list[float], c_pin: float) -> tuple[list[float], list[tuple[float, float]], list[float]]:
+    """index_2 kept strictly increasing above the output's own capacitance c_pin (both in library
+    units): the first value not above c_pin moves to c_pin + LOAD_OFFSET and the others not above
+    it are dropped. Returns the grid, the move as [(old, new)] and the dropped values."""
+    below = [x for x in index_2 if x <= c_pin]
+    if not c_pin or not below:
+        return list(index_2), [], []
     target = float(f"{c_pin + LOAD_OFFSET / 1e-12:.7g}")
-    moved = [(x, target) for x in index_2 if x <= c_pin]
-    out = sorted({x for x in index_2 if x > c_pin} | ({target} if moved else set()))
-    return out, moved
+    out = sorted({x for x in index_2 if x > c_pin} | {target})
+    return out, [(below[0], target)], below[1:]
 
 
 def arcs_of(ck) -> list[tuple]:
@@ -221,7 +221,7 @@ def make_sweeps(t: Target, c_pins: dict[tuple[str, str], float] | None = None,
                 g = t.grids[cell].get((o, pin, ttype, tname))
                 if g is None:
                     raise UmberError(f"{cell}: the shipped Liberty has no {ttype} {tname} grid for {pin} -> {o}")
-                i2, _ = adjust_loads([float(x) for x in g.index_2], c_pin / t.hdr.cap_scale())
+                i2, _, _ = adjust_loads([float(x) for x in g.index_2], c_pin / t.hdr.cap_scale())
                 tables[tname] = Table(tname, [float(x) for x in g.index_1], i2)
             first = next(iter(tables.values()))
             size = dict(c_max=max(first.index_2) * t.hdr.cap_scale(), t_max_slew=max(first.index_1), c_pin=c_pin)
@@ -238,17 +238,20 @@ def make_sweeps(t: Target, c_pins: dict[tuple[str, str], float] | None = None,
     return out
 
 
-def moved_loads(t: Target, states: list[SweepState]) -> dict[str, list[tuple[float, float]]]:
-    """{cell: moves} of the index_2 values that a three-state output's own capacitance moved."""
-    out = {}
+def moved_loads(t: Target, states: list[SweepState]) -> tuple[dict, dict]:
+    """({cell: [(old, new)]}, {cell: [dropped]}) of the index_2 values that a three-state output's
+    own capacitance moved or dropped."""
+    moved, dropped = {}, {}
     for s in states:
         sw = s.sweep
         if sw.c_pin:
             g = t.grids[sw.cell][(sw.output, sw.related, sw.timing_type, next(iter(s.tables)))]
-            _, mv = adjust_loads([float(x) for x in g.index_2], sw.c_pin / t.hdr.cap_scale())
+            _, mv, dr = adjust_loads([float(x) for x in g.index_2], sw.c_pin / t.hdr.cap_scale())
             if mv:
-                out[sw.cell] = mv
-    return out
+                moved[sw.cell] = mv
+            if dr:
+                dropped[sw.cell] = dr
+    return moved, dropped
 
 
 def target_sweeps(targets: list[Target], slews: dict, caps: dict) -> tuple[list, dict]:
@@ -260,7 +263,8 @@ def target_sweeps(targets: list[Target], slews: dict, caps: dict) -> tuple[list,
         for (cell, o), c in c_pins.items():
             print(f"{t.tag} {cell}/{o}: written capacitance {c / 1e-15:.4f} fF")
         mine = make_sweeps(t, c_pins)
-        extra[t.tag] = {"moved_loads": moved_loads(t, mine), "chain_slews": slews[t.tag],
+        moved, dropped = moved_loads(t, mine)
+        extra[t.tag] = {"moved_loads": moved, "dropped_loads": dropped, "chain_slews": slews[t.tag],
                         "operating_points": operating_points(t, slews[t.tag], caps[t.tag], c_pins)}
         states += [(t, s) for s in mine]
     return states, extra

@@ -49,9 +49,9 @@ def results_path(t: Target) -> Path:
     return build_dir() / "results" / t.library / t.netlist / f"{t.corner}.json"
 
 
-def run_name() -> str:
+def run_name(module: str = "umber_ring") -> str:
     """The command and commit of this build, as its reports name it."""
-    command = "python -m umber_ring " + " ".join(sys.argv[1:])
+    command = f"python -m {module} " + " ".join(sys.argv[1:])
     try:
         sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                              check=True).stdout.strip()

@@ -121,6 +121,20 @@ def first_crossing(t: np.ndarray, v: np.ndarray, level: float, after: float) -> 
     return float(t[k - 1] + a * (t[k] - t[k - 1]))
 
 
+def last_crossing(t: np.ndarray, v: np.ndarray, level: float, after: float) -> float:
+    """The last time after `after` at which v crosses level, in either direction; linear between
+    samples. The disable delay ends here, as the deck's `cross=last` measure does."""
+    keep = t >= after
+    t, v = t[keep], v[keep]
+    side = np.sign(v - level)
+    hit = np.nonzero(side[1:] != side[:-1])[0]
+    if len(hit) == 0:
+        raise TristateError(f"the waveform never crosses {level:.4g} after {after:.4e} s")
+    k = int(hit[-1]) + 1
+    a = (v[k - 1] - level) / (v[k - 1] - v[k])
+    return float(t[k - 1] + a * (t[k] - t[k - 1]))
+
+
 def route_deck(sw: Sweep, hdr: Header, slew: float, probe: str, dc_file: str, tran_file: str) -> str:
     rising, _ = sw.edges[0]
     pwl, full = edge_pwl(hdr, slew, rising, sw.vdd)
@@ -155,7 +169,7 @@ def second_route(folder: Path, sw: Sweep, hdr: Header, slew: float, gate: str, s
     t = tr["scale"]
     t_in = first_crossing(t, tr["v(in)"], th, T0)
     i0 = float(np.interp(T0, t, tr["i(vhold)"]))
-    out = {"slew": slew, "i0": i0, "current_s": first_crossing(t, tr["i(vhold)"], CURRENT_SHARE * i0, T0) - t_in}
+    out = {"slew": slew, "i0": i0, "current_s": last_crossing(t, tr["i(vhold)"], CURRENT_SHARE * i0, T0) - t_in}
     for key, vec in probes.items():
         v10, i0_dc = gate_at_share(dc["i(vhold)"], dc[vec])
         out[f"{key}_v"] = v10
@@ -232,6 +246,13 @@ def listed_misses(tag: str, rows: list[dict]) -> list[str]:
 
 # the report
 
+def load_moves(moves: list, dropped: list) -> str:
+    """'2.937 moved to 4.43; 3.709 dropped' of index_2 values not above a three-state output's own
+    capacitance."""
+    text = ", ".join(f"{a:.7g} moved to {b:.7g}" for a, b in moves)
+    return text + ("; " + ", ".join(f"{x:.7g}" for x in dropped) + " dropped" if dropped else "")
+
+
 def kit_pin_capacitance(t: Target, cell: str, pin: str) -> float | None:
     """The shipped Liberty's capacitance of a pin in library units, for the report only."""
     from liberty.parser import parse_liberty
@@ -266,8 +287,9 @@ def tristate_report(t: Target, data: dict) -> list[str]:
     else:
         out.append("No three-state output in this library.")
     for cell, moves in sorted(data.get("moved_loads", {}).items()):
-        out.append(f"\n{cell}: index_2 " + ", ".join(f"{a:.7g} moved to {b:.7g}" for a, b in moves)
-                   + " (not above the output's own capacitance; the kit's offset of 0.5 fF).")
+        dropped = data.get("dropped_loads", {}).get(cell, [])
+        out.append(f"\n{cell}: index_2 {load_moves(moves, dropped)} (not above the output's own capacitance; "
+                   "the kit's offset of 0.5 fF).")
     routes = data.get("disable_routes", [])
     if routes:
         out += ["", "| cell | arc | table | slew ns | table ps | stack-node route ps | gate route ps | "

@@ -97,7 +97,22 @@ so.
 |---|---|---|
 | combinational (A, `when` TE) | all four | as for the other cells |
 | three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail: from the DC state with the driver off, a 1 mS pull holds it there for 1 ns and lets go as the edge starts |
-| three_state_disable (TE falling) | cell_rise (0 to Z, A=1), cell_fall (1 to Z, A=0); transitions scalar 0, as the kit writes them | Z held by an ideal source 10% of the swing off its driven rail; the delay ends when the driver's current in it has fallen to 10% of its value before the edge, so every column of a row is equal |
+| three_state_disable (TE falling) | cell_rise (0 to Z, A=1), cell_fall (1 to Z, A=0); transitions scalar 0, as the kit writes them | Z held by an ideal source 10% of the swing off its driven rail; the delay ends where the current in it crosses 10% of its value before the edge for the last time, so every column of a row is equal |
+
+The disable delay ends at the last crossing of 10%, after which the current stays on one side of
+it, because the current in the held source is not only the driver's. While TE moves, its edge
+couples a current into Z that lasts until the edge ends. With resistance extracted, hd einvp_2's
+0 to Z current holds at 9.6 to 10.5% of its starting value until the end of TE's edge at 49 to
+53 ps slews and then drops within a few ps (`make disable-current`, reports/disable-current.md).
+There the delay moves between the driver's own decay and the end of the edge: 41.4, 42.6 and
+39.3 ps at 49.4, 51.2 and 53.1 ps. Halving and quartering the step moves it by less than 0.1 ps,
+and the current crosses 10% once in each run, so the shape is the circuit's, not the step's, and
+the last crossing does not smooth it. The kit's own 0 to Z table has the same shape on the plain
+netlist (16.6 ps at a 23 ps slew, 14.5 ps at 53 ps). A current that fell through 10% more than
+once would end the delay at its first fall with the first crossing; the last one is the time
+after which the cell no longer drives Z past 10%. A current that never crosses 10% fails the job.
+On the plain netlists the current crosses once at every grid point, and both definitions give the
+same tables.
 
 One disable point per edge is timed a second way, from a DC sweep of TE and the transient's stack
 node between the enable device and Z's device; a miss stops the build.
