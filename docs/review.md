@@ -18,7 +18,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R10 | whole-event charge makes rise equal fall | The charge is integrated over the input's own edge (charge.window), each edge in its own transient from a DC start; every written rise_capacitance and fall_capacitance, and every held and floating charge, is compared with a separate direct charge run (.measure INTEG in its own deck) within 3% or 0.05 fF, and `make lib` fails on a miss. tests/test_capacitance.py and tests/test_sim.py (ideal capacitor, hand calculation). The [[fault]] entries swap_cap_edges and held_charge are caught on inv_8; the pins where a swapped edge or a held charge could not be caught are listed in build/reports/capacitance.md. | — |
 | R11 | chain figures sit at the step's noise | Chains run at a 0.5 ps step; hd inv_8's fan-out-of-one chain runs again at 0.25 ps first, and every td, tg and tp must agree within 0.5% or 0.1 ps, else the build stops; every chain's pair delays of stages 5 and 7 must agree within 0.5% (tests/test_chains.py, just past both). One stage's delay in the chain against the same stage alone on the recorded edge: tests/test_sim.py. | — |
 | R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt.md). | — |
-| R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the driver's current in that source falling to 10% of its value before the edge (decks/point_disable.sp); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
+| R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the last crossing of 10% of the source's current before the edge (decks/point_disable.sp; tests/test_sim.py on tests/cases/disable_twice.sp, whose current falls through 10% twice, against a hand calculation, and disable_never.sp, which must fail); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
 | R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. | the chain-shaped driver build: `umber:driver:chain-shaped`; the ring predictions: `umber:usecase:4-rings` |
 | R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. einvp_2 has since left the extracted libraries (signoff/exclude.toml). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
@@ -27,12 +27,12 @@ this repository now; nothing here says more than the named test or run checks.
 | R19 | einvp_2's floating output fails a one-point DC check | The DC truth table gives each disabling vector two rows, Z following a 10 MΩ pull to each rail, and each enabling vector a pull to the other rail that the driver must hold against (truth.logic_rows; tests/test_tristate.py). TE's held charge runs in transient with Z's initial condition at its driven level, and a held charge run whose output moves more than 10% of the swing within the window stops the job (charge.held_misses; tests/test_capacitance.py). | — |
 | R20 | CI on 2 cores overruns with a second driver | CI builds and signs off the written (ramp) driver only. | the chain-shaped driver's build in `make lib`: `umber:driver:chain-shaped` |
 | R21 | one module had become the house | characterise.py holds only the order of the stages (90 lines). target.py holds a build target and its paths and imports neither characterise.py nor any use case's module. Each use case's module owns its jobs, gate and report (capacitance.py, tristate.py, nldm.py with sweep.py, liberty.py, truth.py, chains.py with chain_report.py). tests/test_layout.py walks the package's imports, those inside functions included, and fails on a circle. It refuses the pair in tests/cases/imports_circle (alpha and beta import each other, beta's import inside a function) and fails on the garbled module in tests/cases/imports_garbled. In the CI run of this change, signoff's `[[rebuilt]]` compares the fresh build with libs/ in all four configurations. | — |
-| R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | A cell is extracted with resistance when cells.toml sets `extraction = "rc"` for it (cells.py). extract.py then runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). No median with resistance has been measured. | hd-extracted:liberty:sky130_fd_sc_hd__einvp_2/tt/present, hdll-extracted:liberty:sky130_fd_sc_hdll__einvp_2/tt/present |
+| R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | A cell is extracted with resistance when cells.toml sets `extraction = "rc"` for it (cells.py). extract.py then runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). The disable wiggle is located (`make disable-current`, reports/disable-current.md): at the step as built, half and a quarter of it hd's 0 to Z delay with resistance is 41.4, 42.6 and 39.3 ps at 49.4, 51.2 and 53.1 ps within 0.1 ps, and the current crosses 10% once in each run. It holds at 9.6 to 10.5% of its starting value until TE's edge ends, so the delay moves between the driver's decay and the end of the edge. The disable delay now ends at the last crossing of 10% (R13), which leaves these figures as they were. No median with resistance has been measured, and no per-table median of the extracted einvp_2. | hd-extracted:liberty:sky130_fd_sc_hd__einvp_2/tt/present, hdll-extracted:liberty:sky130_fd_sc_hdll__einvp_2/tt/present |
 | R23 | a ring miss that is not written can never fail CI | — | `umber:usecase:4-rings` |
 | R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target. | `umber:usecase:4-rings`, `umber:driver:chain-shaped` |
 | R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves einvp_2 out of both extracted libraries, each entry with its measured median, and target.make_targets builds no table of it there. tests/test_tristate.py reads the file and refuses an entry without its measured error. | `umber:excluded:measured`, and the two einvp_2 rows of R22 |
 | R26 | the driver choice rests on figures nobody measures | — | `umber:driver:chain-shaped` |
-| R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads moves every index_2 value not above C_Z to C_Z + 0.5 fF, where they make one column, so index_2 stays strictly increasing. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and the three-state report give each move as "moved to", as they do for hdll's first column in libs/hdll/plain/hdll__tt.lib and reports/tristate.md. tests/test_tristate.py (a grid just past C_Z, two values below C_Z merged into one column, a value between C_Z and C_Z + 0.5 fF kept in order). | the comment naming the merged values as dropped, and einvp_2's kit median split by the columns below C_Z + 0.5 fF, both under the two einvp_2 rows of R22 |
+| R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads keeps index_2 strictly increasing: the first value not above C_Z moves to C_Z + 0.5 fF and the others not above C_Z are dropped. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and build/reports/tristate.md name the move and the dropped values (tristate.load_moves). tests/test_tristate.py (a grid just past C_Z, C_Z above two and above three index values, a value between C_Z and C_Z + 0.5 fF kept in order, the comment's text). | einvp_2's kit median split by the columns below C_Z + 0.5 fF, under the two einvp_2 rows of R22 |
 
 ## Cases of the second review
 
