@@ -162,7 +162,7 @@ checks.
 | chains, chain_report | chains of identical stages; their figures, edges and report |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
-| tristate | three-state arcs: held-output disable, the second route and its report |
+| tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
 | liberty | results to cells, the comment and the writer |
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
