@@ -6,7 +6,7 @@ LIBS   := hd hdll
 NETS   := plain extracted
 CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,6 +48,38 @@ signoff:
 	  if signoff run signoff/$$c.toml > build/signoff-$$c.txt 2>&1; then r=0; else r=$$?; fi; \
 	  cat build/signoff-$$c.txt; last=$$(tail -1 build/signoff-$$c.txt); echo "$$c: $$last (exit $$r)"; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$r -eq 0 ] || rc=1 ;; *) rc=1 ;; esac; \
+	done; exit $$rc
+
+# The excluded builds (what signoff/exclude.toml leaves out, built whole beside the written cells)
+# on the same configurations and locked limits, each run moved to build/signoff/excluded/. CI does
+# not run this.
+signoff-excluded: $(PY)
+	@mkdir -p build/signoff/excluded; rc=0; for c in $(CONFIGS); do l=$${c%%-*}; n=$${c#*-}; \
+	  lib=build/lib/$$l/$$n/excluded/$${l}__tt.lib; \
+	  if [ ! -f $$lib ]; then echo "$$c: nothing left out, no excluded build"; continue; fi; \
+	  echo "== signoff run signoff/$$c.toml -D lib=$$lib"; \
+	  signoff run signoff/$$c.toml -D lib=$$lib > build/signoff-excluded-$$c.txt 2>&1; \
+	  cat build/signoff-excluded-$$c.txt; last=$$(tail -1 build/signoff-excluded-$$c.txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF FAIL"*) ;; *) rc=1 ;; esac; \
+	  rm -rf build/signoff/excluded/$$c; mv build/signoff/$$c build/signoff/excluded/$$c; \
+	  $(PY) -m umber_ring.histograms check --folder build/signoff/excluded $$c || true; \
+	done; exit $$rc
+
+# A side run that writes nothing to the written build: CELLS on the extracted netlists, extracted
+# as EXTRACTION says and none left out, built into build/side/EXTRACTION, and each library's kit
+# median from signoff's reference check. CI does not run this.
+EXTRACTION ?= rc
+SIDE := build/side/$(EXTRACTION)
+side: $(PY)
+	UMBER_BUILD=$(SIDE) $(PY) -m umber_ring characterise --library $(LIBS) --netlist extracted --corner tt \
+	  --cells $(CELLS) --every-part --extraction $(EXTRACTION) -j $(J)
+	@mkdir -p $(SIDE)/signoff; rc=0; for l in $(LIBS); do c=$$l-extracted; \
+	  signoff run signoff/$$c.toml --only reference -D lib=$(SIDE)/lib/$$l/extracted/$${l}__tt.lib \
+	    -D netlists=$(SIDE)/netlists/$$l/extracted > $(SIDE)/signoff-$$c.txt 2>&1; \
+	  cat $(SIDE)/signoff-$$c.txt; last=$$(tail -1 $(SIDE)/signoff-$$c.txt); \
+	  case "$$last" in "SIGNOFF PARTIAL"*|"SIGNOFF FAIL"*) ;; *) rc=1 ;; esac; \
+	  rm -rf $(SIDE)/signoff/$$c; mv build/signoff/$$c $(SIDE)/signoff/$$c; \
+	  for k in $(CELLS); do $(PY) -m umber_ring.histograms tables --folder $(SIDE)/signoff --cell $$k $$c || rc=1; done; \
 	done; exit $$rc
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand

@@ -66,10 +66,23 @@ def test_median_check_of_an_unknown_variant_or_missing_run_fails(monkeypatch, tm
 def test_a_cell_of_the_library_with_no_entry_fails():
     kinds = ["inv_8", "nand3_2", "o22ai_1", "mux2i_1", "xor2_1"]
     med = {k: 5.0 for k in kinds}
-    # einvp_2 is left out of the extracted libraries, so it needs no entry there
-    assert h.unmeasured("hd-extracted", med) == []
-    assert h.unmeasured("hd-plain", med) == ["hd-plain einvp_2: no entry against the kit, so no median"]
-    assert h.unmeasured("hd-plain", {**med, "einvp_2": 5.0}) == []
+    # a cell left out of a library needs no entry there
+    assert h.unmeasured("hd-extracted", med, left={"einvp_2": "median 11.6%"}) == []
+    assert h.unmeasured("hd-plain", med, left={}) == ["hd-plain einvp_2: no entry against the kit, so no median"]
+    assert h.unmeasured("hd-plain", {**med, "einvp_2": 5.0}, left={}) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_medians_per_timing_type_and_table(order):
+    errors = [("einvp_2", "combinational", "cell_fall", -12.0), ("einvp_2", "combinational", "cell_fall", 4.0),
+              ("einvp_2", "combinational", "cell_fall", -2.0), ("einvp_2", "three_state_enable", "cell_rise", 3.0),
+              ("inv_8", "combinational", "cell_fall", 50.0)][::order]
+    got = {(tt, tb): (n, s, m) for tt, tb, n, s, m in h.table_medians(errors, "einvp_2")}
+    assert got[("combinational", "cell_fall")] == (3, -2.0, 4.0)
+    assert got[("three_state_enable", "cell_rise")] == (1, 3.0, 3.0)
+    assert got[("all", "all")] == (4, pytest.approx(0.5), 3.5)
+    with pytest.raises(UmberError, match="no entry of xor2_1"):
+        h.table_medians(errors, "xor2_1")
 
 
 def test_median_check_without_a_configuration_fails():

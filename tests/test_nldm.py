@@ -191,3 +191,20 @@ def test_summary_names_the_largest_near_miss(order):
     lines = nldm.summary(State(), {("x", "cell_rise"): near})
     assert lines[0] == "  x: 2 deck(s), insertions (index_1, index_2) {'cell_rise': [0, 0]}"
     assert "2 centre(s)" in lines[1] and "largest +0.90 ps on 10.00 ps at 0.03 ns, 0.005 pF" in lines[1]
+
+
+@pytest.mark.parametrize("excluded", [False, True])
+def test_a_table_past_the_cap_stops_the_written_build_and_is_kept_in_an_excluded_one(excluded):
+    from types import SimpleNamespace
+    t, data = _two_cells(0.0, 2.1, spent=6)
+    known = {p: {"cell_fall": v} for p, v in data.items() if p != (0.01, 0.001)}
+    state = nldm.SweepState(SimpleNamespace(name="x", timing_type="combinational"), None, {"cell_fall": t}, known)
+    owner = SimpleNamespace(excluded=excluded, hdr=None)
+    # the one round simulates the grid point held back, then the table is refined
+    run = lambda batch: [{p: {"cell_fall": data[p]} for p in job[2][2]} for job in batch]
+    if not excluded:
+        with pytest.raises(RefineError, match="index_1 0.05..0.2"):
+            nldm.refine_all([(owner, state)], run)
+        return
+    nldm.refine_all([(owner, state)], run)
+    assert "index_1 0.05..0.2" in state.missed["cell_fall"] and state.rounds == 1

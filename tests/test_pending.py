@@ -65,6 +65,8 @@ GOOD = ("tool: signoff's arcs deck loads Z with the bare index (`alter cload_z =
     ("hd-plain:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/fall", GOOD, "three-state cell"),     # not three-state
     (f"hd-plain:arcs:{ITEM}", GOOD.replace("`alter cload_z = 2.9373e-15`", "the deck"), "deck line"),
     (f"hd-plain:arcs:{ITEM}", GOOD.replace("ngspice 52.09 ps", "ngspice slower"), "figures"),
+    (f"hd-plain:arcs:{ITEM}", GOOD.replace("table 24.99 ps", "table -22.50 ps"), None),     # a slow edge's delay
+    (f"hd-plain:arcs:{ITEM}", GOOD.replace("table 24.99 ps", "table -- ps"), "figures"),
     (f"hd-plain:reference:tt", GOOD, "check 'reference'"),                                  # only arcs
 ])
 def test_tool_arcs_row_form(key, reason, why):
@@ -99,3 +101,22 @@ def test_read_standin_missing_or_garbled(tmp_path):
     (tmp_path / "build" / "standin").mkdir(parents=True)
     (tmp_path / "build" / "standin" / "hd-plain.json").write_text("{not json")
     assert pending.read_standin({"hd-plain", "hdll-plain"}, tmp_path) == {"hd-plain": None, "hdll-plain": None}
+
+
+@pytest.mark.parametrize("row, ok", [
+    ("umber:left-out:hd-extracted.einvp_2.three_state_disable  0 to Z did not refine", True),
+    ("umber:left-out:hd-extracted.einvp_2.three_state_enable  another arc", False),
+    ("hd-extracted:liberty:sky130_fd_sc_hd__einvp_2/tt/present  the whole cell", False),
+])
+def test_an_arc_left_out_stands_on_its_row(row, ok):
+    from umber_ring.target import LeftOut
+    entry = LeftOut("hd-extracted", "einvp_2", "three_state_disable", "+2.13 ps")
+    assert (pending.left_out_problems(row + "\n", [entry]) == []) is ok
+    assert pending.problems(row + "\n", CONFIGS | {"hd-extracted"}) == []
+
+
+def test_a_cell_left_out_stands_on_its_present_row():
+    from umber_ring.target import LeftOut
+    entry = LeftOut("hdll-extracted", "einvp_2", None, "median 11.0%")
+    assert pending.left_out_problems("hdll-extracted:liberty:sky130_fd_sc_hdll__einvp_2/tt/present  out\n", [entry]) == []
+    assert len(pending.left_out_problems("hd-extracted:liberty:sky130_fd_sc_hd__einvp_2/tt/present  out\n", [entry])) == 1

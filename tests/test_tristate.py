@@ -304,12 +304,37 @@ def test_exclusions(tmp_path):
     p = tmp_path / "exclude.toml"
     p.write_text('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = "median 11.6%"\n')
     assert target.exclusions(p) == {"hd-extracted": {"einvp_2": "median 11.6%"}}
+    assert target.left_arcs(p) == {}
     assert target.exclusions(tmp_path / "none.toml") == {}
     for bad in ('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\n',
-                '[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = " "\n', "[[exclude\n"):
+                '[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\nmeasured = " "\n', "[[exclude\n",
+                '[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\ntiming_type = "disable"\nmeasured = "x"\n'):
         p.write_text(bad)
         with pytest.raises(UmberError, match="exclude.toml"):
             target.exclusions(p)
+
+
+def test_a_timing_type_left_out(tmp_path):
+    p = tmp_path / "exclude.toml"
+    p.write_text('[[exclude]]\nconfiguration = "hd-extracted"\ncell = "einvp_2"\n'
+                 'timing_type = "three_state_disable"\nmeasured = "+2.13 ps"\n')
+    assert target.exclusions(p) == {}
+    assert target.left_arcs(p) == {"hd-extracted": {"einvp_2": {"three_state_disable"}}}
+
+
+def test_the_written_build_skips_what_is_left_out_and_the_excluded_build_holds_it(monkeypatch, tmp_path, hd_tt):
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    monkeypatch.setattr(target, "left_out", lambda path=None: [
+        target.LeftOut("hd-plain", "einvp_2", "three_state_disable", "+2.13 ps")])
+    written, excluded = target.make_targets(["hd"], ["plain"], ["tt"], ["einvp_2", "inv_8"])
+    assert written.skip == {"einvp_2": {"three_state_disable"}} and set(written.kinds) == {"einvp_2", "inv_8"}
+    assert excluded.written is written and set(excluded.kinds) == {"einvp_2"} and excluded.skip == {}
+    assert excluded.tag == "hd-plain-tt-excluded" and written.tag == "hd-plain-tt"
+    assert target.results_path(excluded).parent.name == "excluded"
+    ttypes = lambda t: {s.sweep.timing_type for s in nldm.make_sweeps(t, {("sky130_fd_sc_hd__einvp_2", "Z"): 2.8e-15})}
+    assert ttypes(written) == {"combinational", "three_state_enable"}
+    assert ttypes(excluded) == {"combinational", "three_state_enable", "three_state_disable"}
+    assert target.make_targets(["hd"], ["plain"], ["tt"], ["einvp_2"], every_part=True)[0].skip == {}
 
 
 def test_gate_at_share_just_past_the_least_current():

@@ -19,6 +19,10 @@ def parse(argv) -> argparse.Namespace:
         p.add_argument("--cells", nargs="+", default=None, help="cell kinds of cells.toml (default: all)")
         if name in ("characterise", "capacitance"):
             p.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers")
+        if name == "characterise":
+            p.add_argument("--every-part", action="store_true", help="leave nothing out (a side run)")
+            p.add_argument("--extraction", choices=("c", "rc"), default=None,
+                           help="extract every cell so (default: as cells.toml says)")
     return ap.parse_args(argv)
 
 
@@ -40,6 +44,7 @@ def from_results(a: argparse.Namespace) -> list[str]:
     from . import capacitance, cells, header, liberty, target
     whole = cells.load()
     excluded = target.exclusions()
+    arcs = target.left_arcs()
     misses = []
     for l in a.library:
         for n in a.netlist:
@@ -47,6 +52,7 @@ def from_results(a: argparse.Namespace) -> list[str]:
             named = {k: every[k] for k in a.cells if k in every} if a.cells else dict(every)
             for c in a.corner:
                 t = target.Target(l, n, c, header.read_header(l, c), every)
+                t.skip = {k: set(v) for k, v in arcs.get(f"{l}-{n}", {}).items() if k in every}
                 rp = target.results_path(t)
                 if not rp.is_file():
                     raise UmberError(f"{rp} not found: run characterise first")
@@ -68,7 +74,7 @@ def main(argv=None) -> int:
     from . import characterise
     try:
         if a.cmd == "characterise":
-            return characterise.run(a.library, a.netlist, a.corner, a.j, a.cells)
+            return characterise.run(a.library, a.netlist, a.corner, a.j, a.cells, a.every_part, a.extraction)
         misses = from_results(a)
     except UmberError as e:
         print(f"umber_ring: {e}", file=sys.stderr)

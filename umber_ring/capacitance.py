@@ -220,11 +220,15 @@ def miller_rows(mine: list[Target], caps: dict) -> tuple[list[str], list[str]]:
     """A row per pin and edge with each library's charges and Miller parts, and the stack inputs
     whose two Miller parts differ past the gate's bound."""
     rows, notes = [], []
-    for kind, ck in mine[0].kinds.items():
+    kinds = {k: ck for t in mine for k, ck in t.kinds.items()}
+    for kind, ck in kinds.items():
         for pin in ck.inputs:
             for edge in ("rise", "fall"):
                 row = f"| {kind} | {pin} | {edge} |"
                 for t in mine:
+                    if kind not in t.kinds:
+                        row += " —" + " | —" * 4 + " |"
+                        continue
                     c = caps[t.tag][kit.cell_name(t.library, kind)]
                     m = miller(c, pin)
                     held = [c.get(f"{pin}:{k}", {}).get(edge) for k in ("side", "clamp")]
@@ -241,8 +245,8 @@ def miller_report(targets: list[Target], caps: dict) -> list[str]:
     """Per netlist, each pin and edge with hd beside hdll: the switching, side-held and
     clamp-held charges over the swing and the two Miller parts, in fF."""
     out = []
-    for netlist in dict.fromkeys(t.netlist for t in targets):
-        mine = [t for t in targets if t.netlist == netlist]
+    for netlist in dict.fromkeys(t.label for t in targets):
+        mine = [t for t in targets if t.label == netlist]
         libs = [t.library for t in mine]
         out += [f"\n## Miller parts, {netlist} netlists\n",
                 "Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.\n",

@@ -46,9 +46,9 @@ def collect(targets: list, res: dict, caps: dict) -> tuple[list, list, list, lis
                         s = stages[str(k)]
                         tp.append(s["tp"])
                         tg.append(s["tg"])
-                        rows.append((t.library, t.netlist, kind, fo, head, k, s))
+                        rows.append((t.library, t.label, kind, fo, head, k, s))
                 for e in chains.eqn10_rows(t, kind, r, caps[t.tag], res[("cout", t.tag, kind, 1)]):
-                    eq.append((t.library, t.netlist, kind, fo, e))
+                    eq.append((t.library, t.label, kind, fo, e))
     return rows, eq, tp, tg, results
 
 
@@ -56,7 +56,7 @@ def write_edges(targets: list, res: dict, folder: Path) -> None:
     """Each cell's characteristic edges and slews (fan-out 1) in folder/chains."""
     for t in targets:
         for kind in t.kinds:
-            f = folder / "chains" / t.library / t.netlist / f"{kit.cell_name(t.library, kind)}.json"
+            f = folder / "chains" / t.library / t.netlist / ("excluded" if t.excluded else "") / f"{kit.cell_name(t.library, kind)}.json"
             f.parent.mkdir(parents=True, exist_ok=True)
             one = res[("chain", t.tag, kind, 1)]
             f.write_text(json.dumps({"normal_times": chains.NORMAL_TIMES.tolist(), "edges": one["edges"],
@@ -146,5 +146,5 @@ def edges_table(targets: list, res: dict, pngs: list[Path]) -> list[str]:
             r = res[("chain", t.tag, kind, 1)]
             sl = {e: r["slew_s"][e] / t.hdr.time_scale() * 1e3 for e in ("rise", "fall")}
             ed = {e: " ".join(f"{r['edges'][e][i]:.3f}" for i in picks) for e in ("rise", "fall")}
-            out.append(f"| {t.library} | {t.netlist} | {kind} | {sl['rise']:.2f} | {sl['fall']:.2f} | {ed['rise']} | {ed['fall']} |")
+            out.append(f"| {t.library} | {t.label} | {kind} | {sl['rise']:.2f} | {sl['fall']:.2f} | {ed['rise']} | {ed['fall']} |")
     return out

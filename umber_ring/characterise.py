@@ -8,9 +8,9 @@ from .target import Target, build_dir, make_targets
 
 
 def run(libraries: list[str], netlists: list[str], corners: list[str], workers: int,
-        kinds: list[str] | None = None) -> int:
+        kinds: list[str] | None = None, every_part: bool = False, extraction: str | None = None) -> int:
     start = time.time()
-    targets = make_targets(libraries, netlists, corners, kinds)
+    targets = make_targets(libraries, netlists, corners, kinds, every_part, extraction)
     pool = jobs.Pool(workers, build_dir() / "run")
 
     # the catalogue against the transistors
@@ -40,13 +40,16 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     misses, swaps, gate, treport, listed = [], [], {}, [], []
     for t in targets:
         mine = [s for tt, s in states if tt is t]
+        # an excluded build's misses are its measured errors: listed, not failed on
+        gated = listed if t.excluded else misses
         rows, m = tristate.checked_rows(t, mine, routes[t.tag], route_res[t.tag])
-        misses += m
+        gated += m
         listed += tristate.listed_misses(t.tag, rows)
+        listed += [why for s in mine for why in s.missed.values()]
         data, lib = liberty.write_target(t, mine, caps[t.tag], direct[t.tag], extra[t.tag] | {"disable_routes": rows})
         lines, m = capacitance.capacitance_gate(t, lib, direct[t.tag], caps[t.tag])
         gate[t.tag] = lines
-        misses += m
+        gated += m
         swaps += capacitance.swap_case(t, direct[t.tag])
         treport += tristate.tristate_report(t, data)
         for s in mine:

@@ -13,8 +13,8 @@ EDGES = [-50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50]   # % of the kit's valu
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
-def read_reference(path: Path) -> dict[str, list[float]]:
-    """{cell kind: [error % of every entry]} from signoff's reference csv."""
+def read_errors(path: Path) -> list[tuple[str, str, str, float]]:
+    """(cell kind, timing_type, table, error %) of every entry of signoff's reference csv."""
     try:
         with open(path, newline="") as f:
             rows = list(csv.DictReader(f))
@@ -25,7 +25,7 @@ def read_reference(path: Path) -> dict[str, list[float]]:
     missing = [c for c in COLUMNS if c not in rows[0]]
     if missing:
         raise UmberError(f"{path}: columns {missing} missing")
-    out: dict[str, list[float]] = {}
+    out = []
     for n, r in enumerate(rows, 2):
         try:
             own, kit = float(r["own_ps"]), float(r["kit_ps"])
@@ -33,9 +33,29 @@ def read_reference(path: Path) -> dict[str, list[float]]:
             raise UmberError(f"{path}: line {n} does not parse: {r}") from None
         if kit == 0:
             raise UmberError(f"{path}: line {n}: the kit's value is zero, so no relative error")
-        kind = r["cell"].split("__", 1)[-1]
-        out.setdefault(kind, []).append(100.0 * (own - kit) / abs(kit))
+        out.append((r["cell"].split("__", 1)[-1], r["timing_type"], r["table"], 100.0 * (own - kit) / abs(kit)))
     return out
+
+
+def read_reference(path: Path) -> dict[str, list[float]]:
+    """{cell kind: [error % of every entry]} from signoff's reference csv."""
+    out: dict[str, list[float]] = {}
+    for kind, _, _, e in read_errors(path):
+        out.setdefault(kind, []).append(e)
+    return out
+
+
+def table_medians(errors: list[tuple[str, str, str, float]], kind: str) -> list[tuple[str, str, int, float, float]]:
+    """(timing_type, table, entries, median signed %, median absolute %) of one cell, per table
+    and, as ('all', 'all'), over all its entries."""
+    groups: dict[tuple[str, str], list[float]] = {}
+    for k, ttype, table, e in errors:
+        if k == kind:
+            groups.setdefault((ttype, table), []).append(e)
+            groups.setdefault(("all", "all"), []).append(e)
+    if not groups:
+        raise UmberError(f"no entry of {kind} against the kit")
+    return [(tt, tb, len(v), float(np.median(v)), float(np.median(np.abs(v)))) for (tt, tb), v in sorted(groups.items())]
 
 
 def counts(errors: list[float], edges=EDGES) -> list[int]:
@@ -106,26 +126,30 @@ def median_misses(name: str, medians: dict[str, float]) -> list[str]:
     return [f"{name} {k}: median {m:.2f}% past {BOUNDS[variant]:g}%" for k, m in medians.items() if m > BOUNDS[variant]]
 
 
-def unmeasured(name: str, medians: dict[str, float]) -> list[str]:
-    """Cells of the configuration's library (the catalogue less signoff/exclude.toml) with no
-    entry in its reference csv."""
+def unmeasured(name: str, medians: dict[str, float], left: dict | None = None) -> list[str]:
+    """Cells of the configuration's library (the catalogue less the cells signoff/exclude.toml
+    leaves out, or left) with no entry in its reference csv."""
     from . import cells
     from .target import exclusions
-    left = exclusions().get(name, {})
+    left = exclusions().get(name, {}) if left is None else left
     return [f"{name} {k}: no entry against the kit, so no median" for k in cells.load()
             if k not in left and k not in medians]
 
 
 def check(argv=None) -> int:
-    """python -m umber_ring.histograms check NAME...: each cell's own kit median of each
-    configuration's last signoff run against the configuration's bound."""
-    if not argv:
+    """python -m umber_ring.histograms check [--folder F] NAME...: each cell's own kit median of
+    each configuration's last signoff run under F against the configuration's bound."""
+    ap = argparse.ArgumentParser(prog="umber_ring.histograms check")
+    ap.add_argument("--folder", default="build/signoff")
+    ap.add_argument("names", nargs="*")
+    a = ap.parse_args(argv or [])
+    if not a.names:
         print("histograms: check needs one or more configurations", file=sys.stderr)
         return 1
     misses = []
     try:
-        for name in argv:
-            med = cell_medians(read_reference(ROOT / "build" / "signoff" / name / "models" / "reference.tt.csv"))
+        for name in a.names:
+            med = cell_medians(read_reference(ROOT / a.folder / name / "models" / "reference.tt.csv"))
             print(f"{name}: " + ", ".join(f"{k} {m:.2f}%" for k, m in med.items()))
             misses += median_misses(name, med) + unmeasured(name, med)
     except UmberError as e:
@@ -136,10 +160,33 @@ def check(argv=None) -> int:
     return 1 if misses else 0
 
 
+def tables(argv=None) -> int:
+    """python -m umber_ring.histograms tables [--folder F] --cell KIND NAME...: one cell's kit
+    median per timing_type and table in each configuration's last signoff run under F."""
+    ap = argparse.ArgumentParser(prog="umber_ring.histograms tables")
+    ap.add_argument("--folder", default="build/signoff")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("names", nargs="+")
+    a = ap.parse_args(argv)
+    lines = ["| configuration | timing_type | table | entries | median signed % | median absolute % |",
+             "|---|---|---|---|---|---|"]
+    try:
+        for name in a.names:
+            errors = read_errors(ROOT / a.folder / name / "models" / "reference.tt.csv")
+            lines += [f"| {name} | {tt} | {tb} | {n} | {s:+.2f} | {m:.2f} |" for tt, tb, n, s, m in table_medians(errors, a.cell)]
+    except UmberError as e:
+        print(f"histograms: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["check"]:
         return check(argv[1:])
+    if argv[:1] == ["tables"]:
+        return tables(argv[1:])
     ap = argparse.ArgumentParser(prog="umber_ring.histograms")
     ap.add_argument("--commit", required=True)
     ap.add_argument("--corner", default="tt")

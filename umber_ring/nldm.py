@@ -161,6 +161,7 @@ class SweepState:
     tables: dict[str, Table]
     data: dict[tuple[float, float], dict[str, float]] = field(default_factory=dict)
     rounds: int = 0
+    missed: dict[str, str] = field(default_factory=dict)    # table -> why it did not refine
 
     def needed(self) -> list[tuple[float, float]]:
         pts = set()
@@ -207,11 +208,11 @@ def make_sweeps(t: Target, c_pins: dict[tuple[str, str], float] | None = None,
     c_pins = c_pins or {}
     c = kit.corner(t.corner)
     out = []
-    for _, cell, ck in t.each_cell():
+    for kind, cell, ck in t.each_cell():
         common = dict(cell=cell, ports=t.ports[cell], netlist_file=str(t.netlists[cell]), netlist=t.netlist,
                       corner=t.corner, process=c.process, vdd=c.vdd, temp=c.temp, models=models(c.process))
         for o, pin, ttype, st, names in arcs_of(ck):
-            if timing_types is not None and ttype not in timing_types:
+            if timing_types is not None and ttype not in timing_types or ttype in t.skip.get(kind, ()):
                 continue
             c_pin = c_pins.get((cell, o), 0.0)
             if o in ck.three_state and not c_pin and ttype != "three_state_disable":
@@ -292,8 +293,15 @@ def refine_all(states: list[tuple[Target, SweepState]], run: Callable) -> None:
             s.needed()
             for tname, tb in s.tables.items():
                 col = s.column(tname)
-                if tb.required(col) <= set(col):
+                if tname in s.missed or not tb.required(col) <= set(col):
+                    continue
+                try:
                     tb.refine(col, s.sweep.name)
+                except RefineError as e:
+                    # an excluded build measures what is left out, so its misses are kept
+                    if not t.excluded:
+                        raise
+                    s.missed[tname] = str(e)
 
 
 def near_misses(states: list[tuple[Target, SweepState]]) -> dict[tuple[str, str], list]:

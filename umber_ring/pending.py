@@ -13,7 +13,7 @@ ACCURACY_WORDS = re.compile(r"delay|slew|transition|median|path|timing|capacitan
 PRESENT = re.compile(r"^(?:[A-Za-z0-9_]+/)?(?:tt|ff|ss)/present$")
 # the one 'tool:' row an arcs item may have: signoff loads a three-state output with the bare index
 DECK_LINE = re.compile(r"`alter cload_\S+ = [0-9.eE+-]+`")
-FIGURES = re.compile(r"table [0-9.]+ ps, ngspice [0-9.]+ ps")
+FIGURES = re.compile(r"table -?[0-9.]+ ps, ngspice -?[0-9.]+ ps")
 
 
 def configurations(root: Path = ROOT) -> set[str]:
@@ -122,6 +122,22 @@ def standin_problems(text: str, standin: dict[str, dict | None]) -> list[str]:
     return out
 
 
+def left_out_key(entry) -> str:
+    """The row of signoff/pending that an entry of signoff/exclude.toml stands on."""
+    from . import kit
+    if entry.timing_type is None:
+        library = entry.configuration.split("-")[0]
+        return f"{entry.configuration}:liberty:{kit.cell_name(library, entry.kind)}/tt/present"
+    return f"umber:left-out:{entry.configuration}.{entry.kind}.{entry.timing_type}"
+
+
+def left_out_problems(text: str, entries: list) -> list[str]:
+    """Every cell or timing type left out of a library stands on its row, which gives a reason."""
+    rows = {key: reason for _, key, reason in parse(text)}
+    return [f"{e.configuration} {e.kind} {e.timing_type or 'whole cell'}: left out (signoff/exclude.toml) "
+            f"but no row {left_out_key(e)}" for e in entries if left_out_key(e) not in rows]
+
+
 def read_standin(names: set[str], root: Path = ROOT) -> dict[str, dict | None]:
     out = {}
     for name in names:
@@ -141,7 +157,9 @@ def main(argv=None) -> int:
     text = path.read_text()
     print(f"signoff/pending ({len(parse(text))} rows):")
     print(text.rstrip())
+    from .target import left_out
     bad = problems(text, configurations(), without_lib(), three_state_cells())
+    bad += left_out_problems(text, left_out())
     names = {key.split(":")[0] for _, key, reason in parse(text) if reason.lower().startswith("tool:")}
     bad += standin_problems(text, read_standin(names))
     for b in bad:

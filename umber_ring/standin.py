@@ -147,6 +147,8 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
         return {"configuration": name, "c_pin_f": {}, "items": {}}, []
     library, _, netlist = name.partition("-")
     t = target.prepare(library, netlist, items[0]["corner"], kinds, extract_again=False)
+    # the written library's arcs only: signoff names an arc by its sense alone where one is left out
+    t.skip = {k: set(v) for k, v in target.left_arcs().get(name, {}).items() if k in kinds}
     data = json.loads(target.results_path(t).read_text())
     c_pins = capacitance.c_pins_of(t, data["capacitance_f"])
     states = nldm.make_sweeps(t, c_pins)

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+import dataclasses
+import os
 import subprocess
 import sys
 import tomllib
@@ -10,6 +12,7 @@ from . import ROOT, UmberError
 from . import cells, header, kit
 
 NETLISTS = ("plain", "extracted")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 
 @dataclass
@@ -22,10 +25,20 @@ class Target:
     netlists: dict[str, Path] = field(default_factory=dict)      # cell -> file
     ports: dict[str, list[str]] = field(default_factory=dict)
     grids: dict[str, dict] = field(default_factory=dict)
+    skip: dict[str, set[str]] = field(default_factory=dict)      # kind -> timing types left out
+    written: Target | None = None      # an excluded build's written twin
+
+    @property
+    def excluded(self) -> bool:
+        return self.written is not None
 
     @property
     def tag(self) -> str:
-        return f"{self.library}-{self.netlist}-{self.corner}"
+        return f"{self.library}-{self.netlist}-{self.corner}" + ("-excluded" if self.excluded else "")
+
+    @property
+    def label(self) -> str:
+        return self.netlist + (", left out" if self.excluded else "")
 
     def each_cell(self) -> list[tuple[str, str, cells.CellKind]]:
         return [(kind, kit.cell_name(self.library, kind), ck) for kind, ck in self.kinds.items()]
@@ -34,11 +47,12 @@ class Target:
 # paths of a build
 
 def build_dir() -> Path:
-    return ROOT / "build"
+    # a side run that must not touch the written build names its own folder under the project
+    return ROOT / (os.environ.get("UMBER_BUILD") or "build")
 
 
-def lib_path(library: str, netlist: str, corner: str) -> Path:
-    return build_dir() / "lib" / library / netlist / f"{library}__{corner}.lib"
+def lib_path(library: str, netlist: str, corner: str, excluded: bool = False) -> Path:
+    return build_dir() / "lib" / library / netlist / ("excluded" if excluded else "") / f"{library}__{corner}.lib"
 
 
 def models(process: str) -> str:
@@ -46,7 +60,7 @@ def models(process: str) -> str:
 
 
 def results_path(t: Target) -> Path:
-    return build_dir() / "results" / t.library / t.netlist / f"{t.corner}.json"
+    return build_dir() / "results" / t.library / t.netlist / ("excluded" if t.excluded else "") / f"{t.corner}.json"
 
 
 def run_name(module: str = "umber_ring") -> str:
@@ -62,32 +76,63 @@ def run_name(module: str = "umber_ring") -> str:
     return f"`{command}` at commit {sha}" + (" with uncommitted changes" if dirty else "")
 
 
-# cells left out of a library
+# cells and arcs left out of a library
 
-def exclusions(path: Path | None = None) -> dict[str, dict[str, str]]:
-    """{configuration: {cell kind: measured error}} of signoff/exclude.toml."""
+@dataclass(frozen=True)
+class LeftOut:
+    configuration: str
+    kind: str
+    timing_type: str | None      # None: the whole cell
+    measured: str
+
+
+def left_out(path: Path | None = None) -> list[LeftOut]:
+    """The entries of signoff/exclude.toml: a cell, or one timing type of a cell, left out of a
+    configuration's library, each with its measured error."""
     path = path or ROOT / "signoff" / "exclude.toml"
     if not path.is_file():
-        return {}
+        return []
     try:
         rows = tomllib.loads(path.read_text()).get("exclude", [])
-        return _by_config(rows)
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as e:
+        out = []
+        for r in rows:
+            if not r["measured"].strip():
+                raise KeyError("measured")
+            ttype = r.get("timing_type")
+            if ttype is not None and ttype not in TIMING_TYPES:
+                raise ValueError(f"timing_type {ttype!r} is not one of {', '.join(TIMING_TYPES)}")
+            out.append(LeftOut(r["configuration"], r["cell"], ttype, r["measured"]))
+        return out
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
         raise UmberError(f"{path}: {e}") from None
 
 
-def _by_config(rows: list[dict]) -> dict[str, dict[str, str]]:
+def exclusions(path: Path | None = None) -> dict[str, dict[str, str]]:
+    """{configuration: {cell kind: measured error}} of the cells left out whole."""
     out: dict[str, dict[str, str]] = {}
-    for r in rows:
-        if not r["measured"].strip():
-            raise KeyError("measured")
-        out.setdefault(r["configuration"], {})[r["cell"]] = r["measured"]
+    for e in left_out(path):
+        if e.timing_type is None:
+            out.setdefault(e.configuration, {})[e.kind] = e.measured
     return out
 
 
-def catalogue(kinds: list[str] | None = None) -> dict[str, cells.CellKind]:
-    """cells.toml, or the kinds named; every chain tie must invert."""
+def left_arcs(path: Path | None = None) -> dict[str, dict[str, set[str]]]:
+    """{configuration: {cell kind: timing types left out}} of the cells that stay in."""
+    out: dict[str, dict[str, set[str]]] = {}
+    for e in left_out(path):
+        if e.timing_type is not None:
+            out.setdefault(e.configuration, {}).setdefault(e.kind, set()).add(e.timing_type)
+    return out
+
+
+def catalogue(kinds: list[str] | None = None, extraction: str | None = None) -> dict[str, cells.CellKind]:
+    """cells.toml, or the kinds named, each extracted as its entry says or as extraction says;
+    every chain tie must invert."""
     whole = cells.load()
+    if extraction is not None:
+        if extraction not in ("c", "rc"):
+            raise UmberError(f"extraction must be c or rc, not {extraction!r}")
+        whole = {k: dataclasses.replace(ck, extraction=extraction) for k, ck in whole.items()}
     if kinds:
         unknown = set(kinds) - set(whole)
         if unknown:
@@ -99,21 +144,36 @@ def catalogue(kinds: list[str] | None = None) -> dict[str, cells.CellKind]:
     return whole
 
 
-def make_targets(libraries: list[str], netlists: list[str], corners: list[str],
-                 kinds: list[str] | None = None) -> list[Target]:
-    """Every (library, netlist, corner), each with the catalogue less the cells that
-    signoff/exclude.toml leaves out of its configuration."""
-    every = catalogue(kinds)
-    excluded = exclusions()
+def make_targets(libraries: list[str], netlists: list[str], corners: list[str], kinds: list[str] | None = None,
+                 every_part: bool = False, extraction: str | None = None) -> list[Target]:
+    """Every (library, netlist, corner) with the catalogue less what signoff/exclude.toml leaves
+    out of its configuration, and beside it the excluded build of what is left out, the cells
+    whole. every_part: nothing is left out (a side run)."""
+    every = catalogue(kinds, extraction)
+    cells_out = {} if every_part else exclusions()
+    arcs_out = {} if every_part else left_arcs()
     out = []
     for l in libraries:
         for n in netlists:
-            left = excluded.get(f"{l}-{n}", {})
+            left = {k: w for k, w in cells_out.get(f"{l}-{n}", {}).items() if k in every}
+            arcs = {k: a for k, a in arcs_out.get(f"{l}-{n}", {}).items() if k in every and k not in left}
             for k, why in left.items():
                 print(f"{l}-{n}: {k} left out of the library (signoff/exclude.toml): {why}")
-            out += [prepare(l, n, c, {k: ck for k, ck in every.items() if k not in left}) for c in corners]
+            for k, a in arcs.items():
+                print(f"{l}-{n}: {k} {', '.join(sorted(a))} left out of the library (signoff/exclude.toml)")
+            mine = {k: ck for k, ck in every.items() if k not in left}
+            for c in corners:
+                t = prepare(l, n, c, mine)
+                t.skip = {k: set(a) for k, a in arcs.items()}
+                out.append(t)
+                measured = {k: every[k] for k in every if k in left or k in arcs}
+                if measured:
+                    x = prepare(l, n, c, measured, extract_again=bool(set(left) & set(measured)))
+                    x.written = t
+                    out.append(x)
     for t in out:
-        print(f"{t.tag}: {len(t.netlists)} netlists in {t.netlists[next(iter(t.netlists))].parent.relative_to(ROOT)}")
+        folder = t.netlists[next(iter(t.netlists))].parent
+        print(f"{t.tag}: {len(t.netlists)} netlists in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}")
     return out
 
 

@@ -27,8 +27,9 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
 2. Writes each cell's netlist and the corner's section of the model library. plain: hd's kit
    SPICE as it is, hdll's CDL converted to ngspice X lines. extracted: Magic reads the kit's GDS
    (magic/extract.tcl, capacitance only, `ext2spice cthresh 0`; resistance too for a cell whose
-   catalogue entry says `extraction = "rc"`), the ports are put in the kit's order, and netgen
-   must match the devices with the kit's netlist, or the job stops naming the cell.
+   catalogue entry says `extraction = "rc"`, which einvp_2's does), the ports are put in the kit's
+   order, and netgen must match the devices with the kit's netlist, its resistor networks merged
+   back into their nets, or the job stops naming the cell.
 3. Runs a DC truth table of every cell against its function in cells.toml; a vector off by more
    than 10% of the rail stops the job. A three-state output must follow a 10 MΩ pull to each rail
    while disabled and hold against one while enabled.
@@ -49,6 +50,25 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
 7. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
+
+## Parts left out, and side runs
+
+A cell, or one timing type of a cell, whose model misses is left out of a written library by an
+entry in signoff/exclude.toml with its measured error, and stands in signoff/pending on its row
+(`CONFIGURATION:liberty:CELL/tt/present` for a cell, `umber:left-out:CONFIGURATION.CELL.TIMING_TYPE`
+for a timing type; `make pending` fails on an entry without its row). Every build still
+characterises what is left out, the cells whole, into `build/lib/<library>/<netlist>/excluded/`,
+beside the written cells of that library, and never copies it to libs/. There a table that does
+not refine within the bound is kept and its miss reported, where the written build stops, and the
+capacitance gate's and the disable route's misses are listed instead of failing. `make
+signoff-excluded`, which CI does not run, judges those builds on the same configurations and
+locked limits (`signoff run signoff/NAME.toml -D lib=...`) and prints each cell's own kit median.
+
+`make side CELLS="inv_8 nand3_2" EXTRACTION=rc` is a side run on the extracted netlists that
+writes nothing to the written build: it characterises the cells named, extracted as EXTRACTION
+says and none left out, into `build/side/EXTRACTION/` (`UMBER_BUILD`, a folder under the project,
+moves the whole build), runs signoff's reference check on it and prints each cell's kit median
+per timing_type and table. CI does not run it.
 
 ## Pin capacitance
 
@@ -118,8 +138,7 @@ One disable point per edge is timed a second way, from a DC sweep of TE and the 
 node between the enable device and Z's device; a miss stops the build.
 
 signoff's arcs deck loads Z with the bare index, so the einvp_2 arcs items that it fails stand in
-signoff/pending on 'tool:' rows of hd-plain and hdll-plain (einvp_2 is left out of the extracted
-libraries, signoff/exclude.toml). `make standin` runs the project's own decks behind them: at
+signoff/pending on 'tool:' rows of every configuration. `make standin` runs the project's own decks behind them: at
 signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
 within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
 
@@ -141,7 +160,8 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
     umber_ring/decks/    SPICE deck templates
     magic/extract.tcl    Magic's extraction of a library's cells
     signoff/             one configuration per library and netlist, the locked limits, pending,
-                         exclude.toml (cells left out of a library, with their measured error)
+                         exclude.toml (cells and timing types left out of a library, with their
+                         measured error)
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
     sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl, and design.tcl,
@@ -166,4 +186,4 @@ checks.
 | liberty | results to cells, the comment and the writer |
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
-| standin, pending, histograms, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports |
+| standin, pending, histograms, kit_columns, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports, a cell's tables against the kit's at the kit's own grid points |
