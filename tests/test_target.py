@@ -1,0 +1,21 @@
+import pytest
+
+from umber_ring import ROOT, UmberError, target
+
+
+def test_a_side_run_names_its_own_build_folder(monkeypatch):
+    monkeypatch.delenv("UMBER_BUILD", raising=False)
+    assert target.build_dir() == ROOT / "build"
+    monkeypatch.setenv("UMBER_BUILD", "build/side/rc")
+    assert target.build_dir() == ROOT / "build" / "side" / "rc"
+    assert target.lib_path("hd", "extracted", "tt", excluded=True) == ROOT / "build/side/rc/lib/hd/extracted/excluded/hd__tt.lib"
+
+
+def test_the_catalogue_extracted_as_a_side_run_says():
+    assert target.catalogue(["einvp_2"])["einvp_2"].extraction == "rc"
+    assert target.catalogue(["einvp_2"], "c")["einvp_2"].extraction == "c"
+    assert target.catalogue(["inv_8"], "rc")["inv_8"].extraction == "rc"
+    with pytest.raises(UmberError, match="c or rc"):
+        target.catalogue(["inv_8"], "r")
+    with pytest.raises(UmberError, match="nokit_1"):
+        target.catalogue(["nokit_1"])

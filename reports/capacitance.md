@@ -1,6 +1,6 @@
 # Pin capacitance: switching, side-held and clamp-held charges
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 6536932. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit bf3ad9d. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
 
 ## Miller parts, plain netlists
 
@@ -94,6 +94,10 @@ Charges over the swing in fF: switching, side-held, clamp-held; Miller part = sw
 | xor2_1 | A | fall | 4.076 | — | 4.077 | — | -0.002 | 4.403 | — | 4.406 | — | -0.003 |
 | xor2_1 | B | rise | 4.697 | — | 4.924 | — | -0.227 | 5.042 | — | 5.272 | — | -0.231 |
 | xor2_1 | B | fall | 3.903 | — | 3.904 | — | -0.000 | 4.196 | — | 4.199 | — | -0.004 |
+| einvp_2 | A | rise | 4.396 | — | 3.808 | — | 0.589 | 4.826 | — | 4.162 | — | 0.663 |
+| einvp_2 | A | fall | 3.683 | — | 3.634 | — | 0.049 | 3.930 | — | 3.898 | — | 0.032 |
+| einvp_2 | TE | rise | 3.581 | 3.577 | 3.576 | 0.004 | 0.005 | 3.721 | 3.718 | 3.717 | 0.003 | 0.004 |
+| einvp_2 | TE | fall | 3.347 | 3.347 | 3.347 | -0.000 | 0.000 | 3.449 | 3.449 | 3.448 | -0.000 | 0.000 |
 
 Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: holding the output with a side input also changes the channel charge of the device that input turns off, which the clamp leaves as it is. Seen (difference past the gate's bound):
 
@@ -122,9 +126,20 @@ Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: hol
 - hd o22ai_1 B2 fall: side-held Miller part 0.182 fF, clamp-held 0.016 fF
 - hdll o22ai_1 B2 fall: side-held Miller part 0.174 fF, clamp-held 0.008 fF
 
+## Miller parts, extracted, left out netlists
+
+Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.
+
+| cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) |
+|---|---|---|---|---|---|---|---|
+| einvp_2 | A | rise | 4.396 | — | 3.808 | — | 0.589 |
+| einvp_2 | A | fall | 3.683 | — | 3.634 | — | 0.049 |
+| einvp_2 | TE | rise | 3.581 | 3.577 | 3.576 | 0.004 | 0.005 |
+| einvp_2 | TE | fall | 3.347 | 3.347 | 3.347 | -0.000 | 0.000 |
+
 ## Against the direct charge runs
 
-Gate: 3.0% or 0.05 fF, the larger. 318 figures; the largest difference is 0.0025 fF.
+Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0025 fF.
 
 ## hd-plain-tt
 
@@ -294,6 +309,41 @@ Gate: 3.0% or 0.05 fF, the larger. 318 figures; the largest difference is 0.0025
 | sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 3.9033 | 3.9033 | +0.0001 | pass |
 | sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 4.9238 | 4.9238 | -0.0000 | pass |
 | sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 3.9037 | 3.9037 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.3962 | 4.3964 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.6829 | 3.6832 | -0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8075 | 3.8077 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6342 | 3.6346 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.5805 | 3.5806 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.3473 | 3.3476 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.5770 | 3.5771 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.3473 | 3.3476 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.5758 | 3.5759 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.3469 | 3.3473 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.2651 | 4.2652 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 3.9413 | 3.9417 | -0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.7928 | 3.7930 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 3.7935 | 3.7936 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.1032 | 4.1034 | -0.0002 | pass |
+
+## hd-extracted-tt-excluded
+
+| cell | pin | figure | written fF | direct run fF | difference fF | gate |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.3962 | 4.3964 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.6829 | 3.6832 | -0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8075 | 3.8077 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6342 | 3.6346 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.5805 | 3.5806 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.3473 | 3.3476 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.5770 | 3.5771 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.3473 | 3.3476 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.5758 | 3.5759 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.3469 | 3.3473 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.2651 | 4.2652 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 3.9413 | 3.9417 | -0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.7928 | 3.7930 | -0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 3.7935 | 3.7936 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.1032 | 4.1034 | -0.0002 | pass |
 
 ## hdll-plain-tt
 
@@ -463,6 +513,21 @@ Gate: 3.0% or 0.05 fF, the larger. 318 figures; the largest difference is 0.0025
 | sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.1956 | 4.1956 | +0.0000 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2722 | 5.2722 | +0.0000 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.1992 | 4.1992 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 4.8256 | 4.8258 | -0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 3.9298 | 3.9301 | -0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 4.1625 | 4.1627 | -0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | fall charge over swing | 3.8983 | 3.8987 | -0.0004 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | rise_capacitance | 3.7206 | 3.7207 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | fall_capacitance | 3.4487 | 3.4491 | -0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | rise charge over swing | 3.7179 | 3.7181 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | fall charge over swing | 3.4487 | 3.4491 | -0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | rise charge over swing | 3.7168 | 3.7169 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | fall charge over swing | 3.4484 | 3.4488 | -0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | rise charge over swing | 4.5101 | 4.5101 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | fall charge over swing | 4.1815 | 4.1818 | -0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 3.9795 | 3.9796 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 3.9419 | 3.9420 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 4.3458 | 4.3460 | -0.0002 | pass |
 
 ## Planted faults that the gate cannot catch
 
@@ -480,6 +545,10 @@ Gate: 3.0% or 0.05 fF, the larger. 318 figures; the largest difference is 0.0025
 - hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the side-held charge (4.7639, 4.3167 fF) lies within the gate's bound of the switching charge (4.9038, 4.2753 fF), so writing it as the pin's would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (4.8168, 4.2797 fF) lies within the gate's bound of the switching charge (4.9038, 4.2753 fF), so writing it as the pin's would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (4.1963, 4.0774 fF) lies within the gate's bound of the switching charge (4.2694, 4.0758 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.5771, 3.3476 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.5759, 3.3473 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.5771, 3.3476 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.5759, 3.3473 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__nand3_2/A: rise 3.7471 fF and fall 3.7804 fF lie within the gate's bound of each other, so a swapped edge would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__nand3_2/B: the clamp-held charge (3.9368, 3.6873 fF) lies within the gate's bound of the switching charge (3.9555, 3.7437 fF), so writing it as the pin's would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__nand3_2/C: the clamp-held charge (4.1561, 3.6872 fF) lies within the gate's bound of the switching charge (4.1623, 3.7282 fF), so writing it as the pin's would not be caught
@@ -494,3 +563,5 @@ Gate: 3.0% or 0.05 fF, the larger. 318 figures; the largest difference is 0.0025
 - hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the side-held charge (5.1150, 4.5973 fF) lies within the gate's bound of the switching charge (5.2671, 4.5261 fF), so writing it as the pin's would not be caught
 - hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (5.1679, 4.5314 fF) lies within the gate's bound of the switching charge (5.2671, 4.5261 fF), so writing it as the pin's would not be caught
 - hdll-extracted-tt sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.5600, 4.4059 fF) lies within the gate's bound of the switching charge (4.6439, 4.4025 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.7181, 3.4491 fF) lies within the gate's bound of the switching charge (3.7207, 3.4491 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.7169, 3.4488 fF) lies within the gate's bound of the switching charge (3.7207, 3.4491 fF), so writing it as the pin's would not be caught

@@ -1,26 +1,26 @@
 # Table entries against the kit's tables, per cell
 
-Made by `bash .ci/run (make lib, make signoff)` at commit 6536932; read from signoff's models/reference.tt.csv of each run by `python -m umber_ring.histograms`. Error = (own - kit) / |kit| of every cell_rise, cell_fall, rise_transition and fall_transition entry signoff compared. Pictures: build/reports/hist_einvp_2.png, build/reports/hist_inv_8.png, build/reports/hist_mux2i_1.png, build/reports/hist_nand3_2.png, build/reports/hist_o22ai_1.png, build/reports/hist_xor2_1.png (not committed).
+Made by `bash .ci/run (make lib, make signoff)` at commit bf3ad9d; read from signoff's models/reference.tt.csv of each run by `python -m umber_ring.histograms`. Error = (own - kit) / |kit| of every cell_rise, cell_fall, rise_transition and fall_transition entry signoff compared. Pictures: build/reports/hist_einvp_2.png, build/reports/hist_inv_8.png, build/reports/hist_mux2i_1.png, build/reports/hist_nand3_2.png, build/reports/hist_o22ai_1.png, build/reports/hist_xor2_1.png (not committed).
 
 ### einvp_2
 
 | error against the kit | hd plain | hd extracted | hdll plain | hdll extracted |
 |---|---|---|---|---|
-| below -50% | 49 | 0 | 2 | 0 |
-| -50% to -40% | 31 | 0 | 35 | 0 |
-| -40% to -30% | 118 | 0 | 128 | 0 |
-| -30% to -20% | 185 | 0 | 302 | 0 |
-| -20% to -10% | 433 | 0 | 417 | 0 |
-| -10% to 0% | 370 | 0 | 248 | 0 |
-| 0% to 10% | 40 | 0 | 65 | 0 |
-| 10% to 20% | 0 | 0 | 6 | 0 |
+| below -50% | 49 | 13 | 2 | 6 |
+| -50% to -40% | 31 | 4 | 35 | 1 |
+| -40% to -30% | 118 | 14 | 128 | 10 |
+| -30% to -20% | 185 | 50 | 302 | 59 |
+| -20% to -10% | 433 | 184 | 417 | 167 |
+| -10% to 0% | 370 | 313 | 248 | 321 |
+| 0% to 10% | 40 | 388 | 65 | 315 |
+| 10% to 20% | 0 | 65 | 6 | 80 |
 | 20% to 30% | 0 | 0 | 0 | 0 |
 | 30% to 40% | 0 | 0 | 0 | 0 |
 | 40% to 50% | 0 | 0 | 0 | 0 |
 | 50% and above | 0 | 0 | 0 | 0 |
-| entries | 1226 | 0 | 1203 | 0 |
-| median signed error | -13.8% | not built | -16.3% | not built |
-| median absolute error | 13.8% | not built | 16.3% | not built |
+| entries | 1226 | 1031 | 1203 | 959 |
+| median signed error | -13.8% | -2.9% | -16.3% | -4.2% |
+| median absolute error | 13.8% | 7.8% | 16.3% | 7.6% |
 
 ### inv_8
 
