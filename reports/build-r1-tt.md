@@ -4,6 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 081bd82 (the reports of bf3ad9d) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), machine otherwise idle | 1291 s (`characterise` 1155 s), 338 tests | green |
 | `bash .ci/run`, commit bf3ad9d (einvp_2 in the extracted libraries, with resistance; the excluded build) | clean clone, empty HOME, 8 cores | 461 s (`characterise` 343 s), 336 tests | green |
 | `bash .ci/run`, commit 79fde29 | clean clone, empty HOME, 8 cores, a side build on cores 2 to 7 for part of the run | 436 s (`characterise` 338 s) | green |
 | `bash .ci/run`, commit dbf0936 (the package split into one module a use case) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), machine otherwise idle | 1144 s (`characterise` 1028 s), 313 tests | green |
@@ -20,7 +21,9 @@
 
 The 2-core run of 33a67c7 was stopped at 18 minutes by a `pkill` aimed at another build and was not repeated. The 2-core and 6-core runs of 6536932, a4c8b5e and 33a67c7 ran side by side on separate cores of one 8-core machine; the runs of 60084fc, 430df8c, 851a59a and ab6c0a6 ran with no other build beside them. libs/ is the build of 6536932; in the runs of ab6c0a6, 851a59a, 430df8c and 60084fc signoff's rebuilt check compared each fresh build with it and passed.
 
-The first four rows ran after the package was split into one module a use case. Before the split landed, its code and the code of 0660960 were built side by side (`make lib J=6` in two folders) and their four Liberty files compared with `cmp`: they were equal byte for byte. Only the results files of the extracted netlists differed, in the 16th digit, because Magic writes the same capacitors in another order from one run to the next (two extractions of hd inv_8 in a row, seen).
+The first five rows ran after the package was split into one module a use case. Before the split landed, its code and the code of 0660960 were built side by side (`make lib J=6` in two folders) and their four Liberty files compared with `cmp`: they were equal byte for byte. Only the results files of the extracted netlists differed, in the 16th digit, because Magic writes the same capacitors in another order from one run to the next (two extractions of hd inv_8 in a row, seen).
+
+With einvp_2 extracted with resistance and the excluded build, CI on 2 cores took 1291 s at 081bd82 against 1144 s at dbf0936, which had neither; the jobs of hd-extracted add up to 705 s of one worker there, those of its excluded build to 111 s.
 
 In the 6-core run of 6536932 `make lib` took 860 s; its jobs add up to 1293 s (hd plain), 1261 s (hd extracted), 841 s (hdll plain) and 1056 s (hdll extracted) of one worker, of which the 44 chains take about 1190 s. Unless a table says otherwise, every figure below is from the run of bf3ad9d (`make lib`, `make signoff`, `make standin`, `make medians`), read from build/signoff/NAME/report.json by `python -m umber_ring.report` and from build/reports/.
 
