@@ -62,6 +62,7 @@ signoff-excluded: $(PY)
 	  cat build/signoff-excluded-$$c.txt; last=$$(tail -1 build/signoff-excluded-$$c.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF FAIL"*) ;; *) rc=1 ;; esac; \
 	  rm -rf build/signoff/excluded/$$c; mv build/signoff/$$c build/signoff/excluded/$$c; \
+	  [ -f build/signoff/excluded/$$c/models/reference.tt.csv ] || { echo "$$c: no reference csv"; rc=1; }; \
 	  $(PY) -m umber_ring.histograms check --folder build/signoff/excluded $$c || true; \
 	done; exit $$rc
 

@@ -146,3 +146,15 @@ def test_each_edge_runs_and_integrates_at_its_own_slew(hd_tt, slew, slew_fall):
 
 def test_without_a_falling_slew_both_edges_take_the_one_slew():
     assert _switching(0.05, None).edge_slew(False) == 0.05
+
+
+def test_miller_rows_with_a_cell_one_library_lacks():
+    from types import SimpleNamespace
+    from umber_ring import cells
+    inv = cells.load()["inv_8"]
+    hd = SimpleNamespace(tag="hd-x", library="hd", kinds={"inv_8": inv})
+    hdll = SimpleNamespace(tag="hdll-x", library="hdll", kinds={})
+    c = {"A": {"rise": 4e-15, "fall": 3e-15}, "A:clamp": {"rise": 3e-15, "fall": 2.5e-15}}
+    rows, notes = cap.miller_rows([hd, hdll], {"hd-x": {"sky130_fd_sc_hd__inv_8": c}})
+    assert rows[0] == "| inv_8 | A | rise | 4.000 | — | 3.000 | — | 1.000 | — | — | — | — | — |"
+    assert rows[1].startswith("| inv_8 | A | fall | 3.000 | — | 2.500 | — | 0.500 |") and notes == []

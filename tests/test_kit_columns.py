@@ -39,3 +39,34 @@ def test_a_garbled_or_missing_liberty_fails(tmp_path):
     with pytest.raises(UmberError, match="does not parse|not found"):
         kit_columns.cell_tables("library (x) { cell (sky130_fd_sc_hd__einvp_2) { pin (Z) { timing ( { } }", "sky130_fd_sc_hd__einvp_2", "x")
     assert kit_columns.main(["hd=build/none.lib"]) == 1
+
+
+def liberty(pins: str) -> str:
+    return "library (x) {\n  cell (\"sky130_fd_sc_hd__einvp_2\") {\n" + pins + "\n  }\n}\n"
+
+
+TABLE = ('cell_rise ("t") { index_1 ("0.1, 0.3"); index_2 ("0.004, 0.006"); '
+         'values ("1, 2", "3, 4"); }')
+
+
+def test_a_table_met_twice_fails():
+    timing = 'timing () { related_pin : "A"; timing_type : combinational; ' + TABLE + ' }'
+    text = liberty('pin (Z) { direction : output; ' + timing + ' ' + timing + ' }')
+    with pytest.raises(UmberError, match="twice"):
+        kit_columns.cell_tables(text, "sky130_fd_sc_hd__einvp_2", "x")
+
+
+def test_a_three_state_output_without_capacitance_fails():
+    text = liberty('pin (Z) { direction : output; three_state : "!TE"; timing () { related_pin : "A"; ' + TABLE + ' } }')
+    with pytest.raises(UmberError, match="lacks capacitance"):
+        kit_columns.cell_tables(text, "sky130_fd_sc_hd__einvp_2", "x")
+    own, caps = kit_columns.cell_tables(text.replace('three_state : "!TE";', 'three_state : "!TE"; capacitance : 0.0041;'),
+                                        "sky130_fd_sc_hd__einvp_2", "x")
+    assert caps == {"Z": 0.0041} and list(own) == [("Z", "A", "combinational", "cell_rise")]
+
+
+def test_a_table_without_values_fails():
+    text = liberty('pin (Z) { direction : output; timing () { related_pin : "A"; '
+                   'cell_rise ("t") { index_1 ("0.1, 0.3"); index_2 ("0.004, 0.006"); } } }')
+    with pytest.raises(UmberError, match="lacks index_1, index_2 or values"):
+        kit_columns.cell_tables(text, "sky130_fd_sc_hd__einvp_2", "x")

@@ -26,6 +26,8 @@ def cell_tables(text: str, cell: str, where: str) -> tuple[dict[tuple, tuple], d
     for pin in lib.get_groups("cell")[0].get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         if pin.get("three_state") is not None:
+            if pin.get("capacitance") is None:
+                raise UmberError(f"{where}: {cell}/{name} is three-state and lacks capacitance")
             caps[name] = float(pin.get("capacitance"))
         for t in pin.get_groups("timing"):
             related = str(t.get("related_pin")).strip('"')
@@ -37,9 +39,12 @@ def cell_tables(text: str, cell: str, where: str) -> tuple[dict[tuple, tuple], d
                     key = (name, related, ttype, table)
                     if key in out:
                         raise UmberError(f"{where}: {cell} has {key} twice")
-                    out[key] = (np.asarray(g.get_array("index_1"), float).ravel(),
-                                np.asarray(g.get_array("index_2"), float).ravel(),
-                                np.asarray(g.get_array("values"), float))
+                    try:
+                        out[key] = (np.asarray(g.get_array("index_1"), float).ravel(),
+                                    np.asarray(g.get_array("index_2"), float).ravel(),
+                                    np.asarray(g.get_array("values"), float))
+                    except Exception:
+                        raise UmberError(f"{where}: {cell} {key} lacks index_1, index_2 or values") from None
     if not out:
         raise UmberError(f"{where}: {cell} has no timing tables")
     return out, caps
