@@ -3,7 +3,7 @@ from __future__ import annotations
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, jobs, liberty, nldm, tristate, truth
+from . import capacitance, chain_report, chains, jobs, liberty, nldm, stacks, tristate, truth
 from .target import Target, build_dir, make_targets
 
 
@@ -21,11 +21,13 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     chain_res = dict(zip(keys, pool.run(batch)))
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
 
-    # charges and the disable routes, which need no load
+    # charges, the disable routes, which need no load, and nand3_2's reduced chain (a comparison)
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    cap_res, route_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes))
+    stack_batch, stack_keys = stacks.stack_jobs(targets)
+    stack_res, cap_res, route_res = pool.run_together(stack_batch, cap_batch, tristate.route_jobs(targets, routes))
+    stacks.finish(stack_keys, stack_res, build_dir())
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
     _, step_misses = chain_report.finish(targets, chain_res, caps, build_dir())

@@ -9,8 +9,9 @@ class ExtractError(UmberError):
     """Magic or netgen failed on a cell, or its extracted netlist differs from the kit's."""
 
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$", re.I)
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt]?)$", re.I)
 SUBSTRATE = "VNB"
 
 
@@ -19,20 +20,22 @@ def elements(text: str, letter: str) -> list[list[str]]:
     return [line.split() for line in text.splitlines() if line[:1].lower() == letter]
 
 
-def capacitance(value: str) -> float:
-    """A C line's value (0.57481f, 0) in farads."""
+def number(value: str, what: str = "value") -> float:
+    """A SPICE number with its scale suffix (0.57481f, 650000u, 2.2meg)."""
     m = VALUE.match(value)
     if not m:
-        raise ExtractError(f"capacitor value not understood: {value}")
+        raise ExtractError(f"{what} not understood: {value}")
     return float(m.group(1)) * SCALE[m.group(2).lower()]
 
 
+def capacitance(value: str) -> float:
+    """A C line's value (0.57481f, 0) in farads."""
+    return number(value, "capacitor value")
+
+
 def resistance(value: str) -> float:
-    """An R line's value (287.022) in ohms."""
-    m = VALUE.match(value)
-    if not m or m.group(2):
-        raise ExtractError(f"resistor value not understood: {value}")
-    return float(m.group(1))
+    """An R line's value (287.022, 1.2k) in ohms."""
+    return number(value, "resistor value")
 
 
 def node_capacitance(text: str, node: str) -> float:

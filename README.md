@@ -35,6 +35,7 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
    while disabled and hold against one while enabled.
 4. Runs each cell's chains (below). Their characteristic slews are the edges of the charge runs
    and, with the fan-out-of-one loads, the operating points that join the tables' indices.
+   nand3_2's stacks (below) run beside the charge runs.
 5. Measures the charge each driver delivers over the input's own edge window, with each edge at
    the chain's characteristic slew of that edge and a fan-out-of-one load, for every input and edge three times: with the output
    switching, held static by a side input at its controlling value (the `held` states of
@@ -103,6 +104,22 @@ also runs at half the step and must agree within 0.5% or 0.1 ps. build/reports/c
 every chain's figures, the least-squares fit of tg against tp, and the overshoot beside eqn. 10
 of Initial delays due to capacitive feedthrough in CMOS inverter chains. The characteristic
 edges are in build/chains/.
+
+## Stacks
+
+nand3_2's NMOS series chain, read from each netlist (plain and extracted, both libraries), is
+reduced as Modeling the operation of the transistor chain in CMOS gates, Section II, reduces it:
+fingers on the same gate and channel nodes merged, the device at Y kept, the devices below it
+replaced by one of width 1/(1/W1 + ... + 1/Wn) (eqn. 1), l kept, on B's input. A node of the
+chain that reaches more or fewer than one device below it stops the job by name. One deck per
+library, netlist and case (A, B and C rising together; A alone with B and C high) runs the cell
+as drawn, with its fingers merged, reduced, and reduced with the top device's fingers as drawn,
+side by side on one input, each loading the A input of a full nand3_2, at every index_1 slew of
+nand3_2's cell_fall. Figures: fall delay and transition as the library measures them, the largest
+output difference from the full cell as a share of VDD, and where the full cell's top device
+leaves saturation against the input's end (the fast and slow inputs of the reference's Section
+III). build/reports/stacks.md holds them; it is a comparison, and no bound on it fails the build.
+`python -m umber_ring.stacks` runs them again on the last build's netlists.
 
 ## Three-state outputs
 
@@ -180,6 +197,7 @@ checks.
 | target | a build target (library, netlist, corner) and its paths, exclusions, netlists |
 | truth | the DC truth table of each cell against its function |
 | chains, chain_report | chains of identical stages; their figures, edges and report |
+| stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
