@@ -5,8 +5,12 @@ J      ?= $(shell nproc)
 LIBS   := hd hdll
 NETS   := plain extracted
 CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
+# the input edge of every deck: make lib writes umber_ring/driver.py's WRITTEN (DRIVER= another),
+# make driver-other builds the other one beside it
+DRIVER ?=
+OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +22,7 @@ setup: $(PY)
 
 # the main job on the embedded default: release 1 cells built so far, hd and hdll, both netlists, tt
 lib: $(PY)
-	$(PY) -m umber_ring characterise --library $(LIBS) --netlist $(NETS) --corner tt -j $(J)
+	$(PY) -m umber_ring characterise --library $(LIBS) --netlist $(NETS) --corner tt -j $(J) $(if $(DRIVER),--driver $(DRIVER))
 
 # the fresh build into libs/, the committed copies that [[rebuilt]] compares
 libs:
@@ -82,6 +86,22 @@ side: $(PY)
 	  rm -rf $(SIDE)/signoff/$$c; mv build/signoff/$$c $(SIDE)/signoff/$$c; \
 	  for k in $(CELLS); do $(PY) -m umber_ring.histograms tables --folder $(SIDE)/signoff --cell $$k $$c || rc=1; done; \
 	done; exit $$rc
+
+# The driver that make lib does not write, built whole into build/driver/OTHER_DRIVER and judged by
+# signoff/driver/*.toml on the same locked limits, each run moved beside its build, and each cell's
+# own kit median. CI does not run this (review R20, R26).
+OTHER := build/driver/$(OTHER_DRIVER)
+driver-other: $(PY)
+	UMBER_BUILD=$(OTHER) $(PY) -m umber_ring characterise --library $(LIBS) --netlist $(NETS) --corner tt \
+	  --driver $(OTHER_DRIVER) -j $(J)
+	@mkdir -p $(OTHER)/signoff; rc=0; for c in $(CONFIGS); do n=$$c-$(OTHER_DRIVER); \
+	  echo "== signoff run signoff/driver/$$c.toml"; \
+	  signoff run signoff/driver/$$c.toml > $(OTHER)/signoff-$$c.txt 2>&1; \
+	  cat $(OTHER)/signoff-$$c.txt; last=$$(tail -1 $(OTHER)/signoff-$$c.txt); echo "$$n: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF FAIL"*) ;; *) rc=1 ;; esac; \
+	  rm -rf $(OTHER)/signoff/$$n; mv build/signoff/$$n $(OTHER)/signoff/$$n; \
+	done; $(PY) -m umber_ring.histograms check --folder $(OTHER)/signoff $(addsuffix -$(OTHER_DRIVER),$(CONFIGS)) || true; \
+	exit $$rc
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)

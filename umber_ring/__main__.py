@@ -6,6 +6,7 @@ import os
 import sys
 
 from . import UmberError
+from . import driver
 
 
 def parse(argv) -> argparse.Namespace:
@@ -23,6 +24,8 @@ def parse(argv) -> argparse.Namespace:
             p.add_argument("--every-part", action="store_true", help="leave nothing out (a side run)")
             p.add_argument("--extraction", choices=("c", "rc"), default=None,
                            help="extract every cell so (default: as cells.toml says)")
+            p.add_argument("--driver", choices=driver.DRIVERS, default=driver.WRITTEN,
+                           help=f"the input edge of every deck and the written driver (default: {driver.WRITTEN})")
     return ap.parse_args(argv)
 
 
@@ -30,6 +33,7 @@ def recharge(t, data: dict, kinds: dict, workers: int) -> None:
     """The characteriser's charge runs again for the cells named; the direct runs stay as built."""
     from . import capacitance, charge, jobs, kit, target
     tc = target.prepare(t.library, t.netlist, t.corner, kinds, extract_again=False)
+    tc.hdr = t.hdr
     setups = [capacitance.cap_setup(tc, k, data["chain_slews"][kit.cell_name(t.library, k)]) for k in kinds]
     res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
                          for s in setups], workers, target.build_dir() / "run")
@@ -57,6 +61,7 @@ def from_results(a: argparse.Namespace) -> list[str]:
                 if not rp.is_file():
                     raise UmberError(f"{rp} not found: run characterise first")
                 data = json.loads(rp.read_text())
+                t.hdr = driver.header_of(t.hdr, data)
                 if a.cmd == "capacitance" and named:
                     recharge(t, data, named, a.j)
                 if a.cmd in ("liberty", "capacitance"):
@@ -74,7 +79,7 @@ def main(argv=None) -> int:
     from . import characterise
     try:
         if a.cmd == "characterise":
-            return characterise.run(a.library, a.netlist, a.corner, a.j, a.cells, a.every_part, a.extraction)
+            return characterise.run(a.library, a.netlist, a.corner, a.j, a.cells, a.every_part, a.extraction, a.driver)
         misses = from_results(a)
     except UmberError as e:
         print(f"umber_ring: {e}", file=sys.stderr)

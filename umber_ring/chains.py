@@ -10,6 +10,7 @@ from . import UmberError
 from . import kit, ngspice
 from .capacitance import miller
 from .charge import CapError, read_wrdata
+from .driver import DriverError, chain_edges
 from .header import Header
 from .target import models
 
@@ -239,8 +240,17 @@ def run_chain(folder: Path, ch: Chain, hdr: Header) -> dict:
     if bad:
         raise ChainError(f"{path}: the open chain does not invert at every stage, so its count is not odd: " + "; ".join(bad))
     runs = read_runs(path.parent, stem)
-    result = {"name": ch.name, "cell": ch.cell, "fanout": ch.fanout, "slew": ch.slew, "tmax": ch.tmax, "runs": {}, "edges": {}}
+    result = {"name": ch.name, "cell": ch.cell, "fanout": ch.fanout, "slew": ch.slew, "tmax": ch.tmax, "runs": {}, "edges": {},
+              "driver_edges": {"rise": [], "fall": [], "clipped": {"below_start": 0.0, "past_end": 0.0}}}
     for run, (t, volts) in runs.items():
+        try:
+            d = chain_edges(t, volts, lambda k: (run == "rise") == (k % 2 == 0), ch.vdd, hdr, f"{path}: head {run}")
+        except DriverError as e:
+            raise ChainError(str(e)) from None
+        for e in ("rise", "fall"):
+            result["driver_edges"][e] += d[e]
+        for key, v in d["clipped"].items():
+            result["driver_edges"]["clipped"][key] = max(result["driver_edges"]["clipped"][key], v)
         try:
             stages = measure(t, volts, run == "rise", ch.vdd, hdr.derate)
         except ChainError as e:

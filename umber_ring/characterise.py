@@ -1,14 +1,16 @@
 from __future__ import annotations
 
+import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, jobs, liberty, nldm, stacks, tristate, truth
-from .target import Target, build_dir, make_targets
+from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, predict, stacks, tristate, truth
+from .target import Target, build_dir, make_targets, run_name
 
 
 def run(libraries: list[str], netlists: list[str], corners: list[str], workers: int,
-        kinds: list[str] | None = None, every_part: bool = False, extraction: str | None = None) -> int:
+        kinds: list[str] | None = None, every_part: bool = False, extraction: str | None = None,
+        drive: str = driver.WRITTEN) -> int:
     start = time.time()
     targets = make_targets(libraries, netlists, corners, kinds, every_part, extraction)
     pool = jobs.Pool(workers, build_dir() / "run")
@@ -20,6 +22,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     batch, keys = chains.chain_jobs(targets)
     chain_res = dict(zip(keys, pool.run(batch)))
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
+    # every deck from here on drives its input with the build's driver
+    drivers = driver.apply(targets, chain_res, drive)
 
     # charges, the disable routes, which need no load, and nand3_2's reduced chain (a comparison)
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
@@ -48,7 +52,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         gated += m
         listed += tristate.listed_misses(t.tag, rows)
         listed += [why for s in mine for why in s.missed.values()]
-        data, lib = liberty.write_target(t, mine, caps[t.tag], direct[t.tag], extra[t.tag] | {"disable_routes": rows})
+        data, lib = liberty.write_target(t, mine, caps[t.tag], direct[t.tag],
+                                         extra[t.tag] | {"disable_routes": rows, "driver": drivers[t.tag]})
         lines, m = capacitance.capacitance_gate(t, lib, direct[t.tag], caps[t.tag])
         gate[t.tag] = lines
         gated += m
@@ -59,12 +64,21 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     rep = capacitance.write_report(targets, caps, gate, swaps)
     trep = tristate.write_report(treport)
 
-    print(f"capacitance gate and disable routes: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
+    # the written tables' fixed point against every chain (reported, not gated), and one direct run
+    rows, at_point = predict.run_all(targets, chain_res, caps, pool.run, build_dir())
+    misses += at_point
+    print(f"chains predicted by the written tables on the {drive} driver (reported; the rings gate them):")
+    print("\n".join(f"  past {predict.BOUND_PCT:g}%: {m}" for m in predict.misses(rows)) or "  every chain within the bound")
+
+    print(f"capacitance gate, disable routes and the direct runs at the fixed point: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
           f"{trep.relative_to(ROOT)}")
     print("\n".join([f"  MISS {m}" for m in misses] + [f"  listed: {s}" for s in swaps + listed]))
     for t in targets:
         print(f"build time of {t.tag}: {pool.cpu_seconds(t.tag):.0f} s of one worker (the sum of its jobs)")
     for m in step_misses:
         print(f"  MISS chain at half the step: {m}")
-    print(f"characterise: {time.time() - start:.0f} s on {workers} worker(s)")
+    secs = time.time() - start
+    (build_dir() / "build.json").write_text(json.dumps({"run": run_name(), "driver": drive, "seconds": round(secs),
+                                                        "workers": workers}, indent=1))
+    print(f"characterise: {secs:.0f} s on {workers} worker(s)")
     return 1 if misses or step_misses else 0

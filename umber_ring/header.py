@@ -34,6 +34,7 @@ class Header:
     operating_conditions_name: str
     voltage_map: list[tuple[str, float]]
     driver_waveform: tuple[np.ndarray, np.ndarray, np.ndarray] | None = None  # index_1 (slew), index_2 (v), values (t)
+    driver_waveform_name: str = "ramp"
     text: str = field(default="", repr=False)
 
     def __getitem__(self, key):
@@ -61,8 +62,8 @@ class Header:
     def input_waveform(self, slew: float) -> list[tuple[float, float]]:
         """(time, share of swing) of the input edge for a table slew (Liberty time unit).
 
-        hd: its normalized_driver_waveform, interpolated linearly between index_1 rows.
-        hdll (none): a straight ramp whose slew-threshold time is slew * slew_derate_from_library.
+        hd, or a build on the chain-shaped driver: its normalized_driver_waveform, interpolated
+        linearly between index_1 rows. hdll (none): a straight ramp whose slew-threshold time is slew * slew_derate_from_library.
         """
         if self.driver_waveform is not None:
             idx, volts, times = self.driver_waveform

@@ -118,9 +118,17 @@ def cell_medians(data: dict[str, list[float]]) -> dict[str, float]:
     return {k: float(np.median(np.abs(v))) for k, v in sorted(data.items()) if len(v)}
 
 
+def config_of(name: str) -> str:
+    """The configuration a signoff run's name belongs to: hd-plain of hd-plain-ramp."""
+    parts = name.split("-")
+    if len(parts) < 2:
+        raise UmberError(f"{name}: not a configuration's name (LIBRARY-NETLIST)")
+    return "-".join(parts[:2])
+
+
 def median_misses(name: str, medians: dict[str, float]) -> list[str]:
     """Cells whose own median lies past their configuration's bound."""
-    variant = name.split("-", 1)[1]
+    variant = config_of(name).split("-", 1)[1]
     if variant not in BOUNDS:
         raise UmberError(f"{name}: no kit median bound for netlist {variant}")
     return [f"{name} {k}: median {m:.2f}% past {BOUNDS[variant]:g}%" for k, m in medians.items() if m > BOUNDS[variant]]
@@ -131,7 +139,7 @@ def unmeasured(name: str, medians: dict[str, float], left: dict | None = None) -
     leaves out, or left) with no entry in its reference csv."""
     from . import cells
     from .target import exclusions
-    left = exclusions().get(name, {}) if left is None else left
+    left = exclusions().get(config_of(name), {}) if left is None else left
     return [f"{name} {k}: no entry against the kit, so no median" for k in cells.load()
             if k not in left and k not in medians]
 

@@ -107,7 +107,7 @@ def _header_lines(h: Header, name: str, comment: str) -> list[str]:
                 '    variable_1 : input_net_transition;', '    variable_2 : normalized_voltage;',
                 f"    index_1 ({_list(range(1, len(idx) + 1))});", f"    index_2 ({_list(range(1, len(volts) + 1))});", "  }",
                 '  normalized_driver_waveform ("driver_waveform_template") {',
-                '    driver_waveform_name : "ramp";',
+                f'    driver_waveform_name : "{h.driver_waveform_name}";',
                 f"    index_1 ({_list(idx)});", f"    index_2 ({_list(volts)});",
                 "    values (" + ", \\\n      ".join(_list(r) for r in vals) + ");", "  }"]
     return out
@@ -126,8 +126,6 @@ def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
     vnames = {n for n, _ in h.voltage_map}
     for c in cells:
         lines += [f'  cell ("{c.name}") {{', f"    area : {_f(c.area)};"]
-        if h.driver_waveform is not None:
-            lines += ['    driver_waveform_rise : "ramp";', '    driver_waveform_fall : "ramp";']
         for pg, kind in supplies:
             if pg not in vnames:
                 raise ValueError(f"voltage_map has no {pg}")
@@ -138,7 +136,11 @@ def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
                       f"      rise_capacitance : {_f(p.rise_capacitance)};",
                       f"      fall_capacitance : {_f(p.fall_capacitance)};",
                       f"      max_transition : {_f(p.max_transition)};",
-                      '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+                      '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+            if h.driver_waveform is not None:
+                lines += [f'      driver_waveform_rise : "{h.driver_waveform_name}";',
+                          f'      driver_waveform_fall : "{h.driver_waveform_name}";']
+            lines.append("    }")
         for o in c.outputs:
             lines += [f'    pin ("{o.name}") {{', '      direction : "output";', f'      function : "{o.function}";']
             if o.three_state:
@@ -270,6 +272,14 @@ def comment(t: Target, data: dict) -> str:
             f"{source}, corner {t.hdr.operating_conditions_name}. "
             "Tables and capacitances from the project's own ngspice runs; header values and starting index "
             "grids read from the kit's shipped Liberty of the same library and corner.")
+    d = data.get("driver", {})
+    if d.get("driver") == "chain":
+        text += (f" Every input was driven by {d['name']}, the normalized_driver_waveform below: the median, level "
+                 f"by level, of the rising edges and the mirrored falling edges of stages 5 and 6 of the fan-out-of-one "
+                 f"chains of {', '.join(d['cells'])}, each normalised to its own slew thresholds; its slew "
+                 "thresholds are index_1 times slew_derate_from_library apart, and a falling input is its mirror.")
+    else:
+        text += f" Every input was driven by the kit's own driver ({d.get('name', 'ramp')})."
     if any(k.three_state for k in t.kinds.values()):
         text += (" A three-state output's capacitance is its charge over the swing with the driver off, the "
                  "larger of its data states; each table's load is index_2 less that capacitance. "

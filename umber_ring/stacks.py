@@ -568,8 +568,9 @@ def finish(keys: list, res: list, folder: Path, module: str = "umber_ring") -> P
 
 
 def main(argv=None) -> int:
-    """The stacks again on the last build's netlists, report in build/reports/stacks.md."""
-    from . import jobs, target
+    """The stacks again on the last build's netlists and driver, report in build/reports/stacks.md."""
+    import json
+    from . import driver, jobs, target
     ap = argparse.ArgumentParser(prog="umber_ring.stacks")
     ap.add_argument("--library", nargs="+", default=["hd", "hdll"])
     ap.add_argument("--netlist", nargs="+", default=["plain", "extracted"])
@@ -578,6 +579,8 @@ def main(argv=None) -> int:
     try:
         kinds = target.catalogue([KIND])
         targets = [target.prepare(l, n, "tt", kinds, extract_again=False) for l in a.library for n in a.netlist]
+        for t in targets:
+            t.hdr = driver.header_of(t.hdr, json.loads(target.results_path(t).read_text()))
         batch, keys = stack_jobs(targets)
         finish(keys, jobs.run_jobs(batch, a.j, build_dir() / "run"), build_dir(), "umber_ring.stacks")
     except UmberError as e:

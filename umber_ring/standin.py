@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, UmberError
-from . import capacitance, cells, jobs, kit, nldm, target
+from . import capacitance, cells, driver, jobs, kit, nldm, target
 from .sweep import Sweep, simulate
 
 ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<rel>[^-/]+)-(?P<out>[^@~/]+)"
@@ -150,6 +150,7 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     # the written library's arcs only: signoff names an arc by its sense alone where one is left out
     t.skip = {k: set(v) for k, v in target.left_arcs().get(name, {}).items() if k in kinds}
     data = json.loads(target.results_path(t).read_text())
+    t.hdr = driver.header_of(t.hdr, data)
     c_pins = capacitance.c_pins_of(t, data["capacitance_f"])
     states = nldm.make_sweeps(t, c_pins)
     written = {(s["cell"], s["related_pin"], s["timing_type"], tuple(sorted(s["side"].items()))): s for s in data["sweeps"]}

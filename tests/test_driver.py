@@ -1,0 +1,149 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from umber_ring import driver
+from umber_ring.driver import DriverError, LEVELS
+
+VDD = 1.8
+T = np.linspace(0.0, 400e-12, 8001)      # 0.05 ps samples
+
+
+def ramp(t0: float, full: float, rising: bool = True) -> np.ndarray:
+    x = np.clip((T - t0) / full, 0.0, 1.0)
+    return VDD * (x if rising else 1 - x)
+
+
+def test_a_ramp_gives_back_a_ramp():
+    # a 0-to-100% ramp of 120 ps: 20 to 80% is 72 ps; a level's time from 50% is (level - 0.5) / 0.6
+    # of that, and the ends sit where the ramp crosses 1% and 99%
+    for rising in (True, False):
+        e, clipped = driver.edge_levels(T, ramp(100e-12, 120e-12, rising), VDD, rising, 0.2, 0.8)
+        want = [((driver.END if l == 0 else 1 - driver.END if l == 1 else l) - 0.5) / 0.6 for l in LEVELS]
+        assert e == pytest.approx(want, abs=2e-3)
+        assert clipped == {"below_start": 0.0, "past_end": 0.0}
+    shape = driver.fold([e], 0.2, 0.8)
+    assert shape[0] == 0.0 and np.interp(0.8, LEVELS, shape) - np.interp(0.2, LEVELS, shape) == pytest.approx(1.0)
+    # linear in the level between the ends
+    inner = [(l, s) for l, s in zip(LEVELS, shape) if 0 < l < 1]
+    slope = np.diff([s for _, s in inner]) / np.diff([l for l, _ in inner])
+    assert slope == pytest.approx(np.full(len(slope), 1 / 0.6), rel=1e-3)
+
+
+def test_an_edge_of_known_slew_time():
+    # a tanh edge v = VDD (1 + tanh((t - t0) / w)) / 2 crosses 20% and 80% atanh(0.6) w either
+    # side of t0, so its slew-threshold time is 2 atanh(0.6) w = 27.73 ps for w = 20 ps
+    w = 20e-12
+    v = VDD * 0.5 * (1 + np.tanh((T - 200e-12) / w))
+    e, _ = driver.edge_levels(T, v, VDD, True, 0.2, 0.8)
+    span = 2 * np.arctanh(0.6) * w
+    assert span == pytest.approx(27.73e-12, abs=0.01e-12)
+    # level 0.9 lies atanh(0.8) w past the middle
+    assert e[LEVELS.index(0.9)] == pytest.approx(np.arctanh(0.8) * w / span, abs=1e-3)
+    assert e[LEVELS.index(0.5)] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_an_edge_past_the_rails_is_clipped_and_said_so():
+    x = np.clip((T - 150e-12) / 100e-12, 0, 1)
+    dip = -0.1 * np.exp(-((T - 120e-12) / 10e-12) ** 2)
+    bump = 0.05 * np.exp(-((T - 300e-12) / 15e-12) ** 2)
+    e, clipped = driver.edge_levels(T, VDD * (x + dip + bump), VDD, True, 0.2, 0.8)
+    assert clipped["below_start"] == pytest.approx(0.1, abs=2e-3)
+    assert clipped["past_end"] == pytest.approx(0.05, abs=2e-3)
+    assert np.all(np.diff(e) > 0)
+    # the falling mirror of the same edge says the same
+    e2, c2 = driver.edge_levels(T, VDD * (1 - (x + dip + bump)), VDD, False, 0.2, 0.8)
+    assert e2 == pytest.approx(e) and c2 == pytest.approx(clipped)
+
+
+def test_an_edge_that_never_crosses_its_thresholds_fails_by_name():
+    v = 0.7 * ramp(100e-12, 100e-12)
+    with pytest.raises(DriverError, match="stage 6: .*never crosses 0.75"):
+        driver.edge_levels(T, v, VDD, True, 0.2, 0.8, "stage 6")
+    with pytest.raises(DriverError, match="never crosses 0.5"):
+        driver.edge_levels(T, 0.4 * ramp(100e-12, 100e-12), VDD, True, 0.2, 0.8)
+
+
+@pytest.mark.parametrize("which", ["hd_tt", "hdll_tt"])
+def test_the_waveform_is_scaled_to_index_times_derate(which, request):
+    hdr = request.getfixturevalue(which)
+    x = np.clip((T - 150e-12) / 100e-12, 0, 1) ** 1.5       # a bent edge, not a ramp
+    e, _ = driver.edge_levels(T, VDD * x, VDD, True, 0.2, 0.8)
+    shape = driver.fold([e], 0.2, 0.8)
+    h = driver.with_shape(hdr, shape, [0.01, 0.5, 1.5])
+    assert h.driver_waveform_name == driver.NAME
+    for slew in (0.0123, 0.5, 1.2):       # off the index rows, on one, in the last interval
+        wave = h.input_waveform(slew)
+        t = np.array([p[0] for p in wave])
+        v = np.array([p[1] for p in wave])
+        for rising in (True, False):
+            # the falling input is the mirror: it crosses 80% where the rising one crosses 20%
+            lo, hi = (0.2, 0.8) if rising else (0.8, 0.2)
+            vv = v if rising else 1 - v
+            t_lo = np.interp(lo if rising else 1 - lo, v, t)
+            t_hi = np.interp(hi if rising else 1 - hi, v, t)
+            assert abs(t_hi - t_lo) == pytest.approx(slew * hdr.derate, rel=1e-9), (slew, rising)
+            assert vv[0] == (0.0 if rising else 1.0)
+    assert {"hd_tt": 1.0, "hdll_tt": 0.75}[which] == hdr.derate
+
+
+def test_thresholds_that_are_not_mirrored_fail(hd_tt):
+    h = dataclasses.replace(hd_tt, floats={**hd_tt.floats, "slew_upper_threshold_pct_fall": 70.0})
+    with pytest.raises(DriverError, match="not the mirror"):
+        driver.thresholds(h)
+
+
+def test_results_without_a_driver_fail(hd_tt):
+    with pytest.raises(DriverError, match="no driver"):
+        driver.header_of(hd_tt, {"sweeps": []})
+    assert driver.header_of(hd_tt, {"driver": {"driver": "ramp"}}) is hd_tt
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_written_driver(swap):
+    a = {"misses": [], "largest_chain_pct": 9.6}
+    b = {"misses": [], "largest_chain_pct": 4.0}
+    if swap:
+        a, b = b, a
+    got, why = driver.choose({"ramp": a, "chain": b})
+    assert got == ("chain" if not swap else "ramp") and "largest chain error 4.00%" in why
+    # fewer cells left out wins over a smaller largest error
+    c = {"misses": ["nand3_2"], "largest_chain_pct": 1.0}
+    d = {"misses": ["nand3_2", "inv_8", "inv_8"], "largest_chain_pct": 0.5}
+    if swap:
+        c, d = d, c
+    got, why = driver.choose({"ramp": c, "chain": d})
+    assert got == ("ramp" if not swap else "chain") and "1 cell(s) out against 2" in why
+    with pytest.raises(DriverError):
+        driver.choose({"ramp": a})
+
+
+def test_figures_for_the_choice():
+    from umber_ring import driver_report
+    rows = [{"library": "hd", "netlist": "plain", "excluded": False, "cell": "inv_8", "error_pct": 9.99},
+            {"library": "hd", "netlist": "plain", "excluded": False, "cell": "nand3_2", "error_pct": -10.01},
+            {"library": "hd", "netlist": "extracted", "excluded": True, "cell": "einvp_2", "error_pct": 40.0}]
+    signoff = {"hd-plain-ramp": {"arcs_failed": ["sky130_fd_sc_hd__xor2_1"], "medians": {"o22ai_1": 25.01, "inv_8": 24.99}}}
+    f = driver_report.figures(rows, signoff)
+    # the left-out build's error counts neither as a miss nor as the largest
+    assert f["misses"] == ["hd-plain nand3_2", "hd-plain o22ai_1", "hd-plain xor2_1"]
+    assert f["largest_chain_pct"] == -10.01
+
+
+def test_waveform_words():
+    from umber_ring import driver_report
+    item = {"name": "x/tt/delay/A-Y~neg/rise", "note": "driven by the library's driver waveform", "status": "pass"}
+    assert driver_report.waveform_words(item) == ["the library's driver waveform"]
+    assert driver_report.waveform_words({"note": "a straight ramp at 0.1 ns"}) == ["a straight ramp"]
+
+
+def test_the_other_driver_is_the_one_not_written():
+    import re
+    import tomllib
+    from umber_ring import ROOT
+    other = re.search(r"^OTHER_DRIVER := (\S+)$", (ROOT / "Makefile").read_text(), re.M).group(1)
+    assert other in driver.DRIVERS and other != driver.WRITTEN
+    for c in ("hd-plain", "hdll-plain", "hd-extracted", "hdll-extracted"):
+        conf = tomllib.loads((ROOT / "signoff" / "driver" / f"{c}.toml").read_text())
+        assert conf["vars"]["driver"] == other and conf["include"] == f"signoff/{c}.limits.toml"

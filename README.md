@@ -121,6 +121,35 @@ leaves saturation against the input's end (the fast and slow inputs of the refer
 III). build/reports/stacks.md holds them; it is a comparison, and no bound on it fails the build.
 `python -m umber_ring.stacks` runs them again on the last build's netlists.
 
+## Driver waveform
+
+Every deck that drives an input after the chains (the charge runs, sweeps, three-state decks,
+stacks and the direct runs below) drives it with the build's driver, `--driver ramp|chain`
+(`make lib DRIVER=...`; make lib's own is umber_ring/driver.py's WRITTEN, reports/driver.md gives
+the choice). ramp: the kit's own, hd's normalized_driver_waveform (a ramp) and hdll's straight
+ramp. chain: one shape per library and netlist, made by the build from the fan-out-of-one chains
+of all its catalogue cells (those signoff/exclude.toml leaves out too, so that leaving a cell out
+does not move the shape): the rising and mirrored falling edges of stages 5 and 6, each normalised to
+its own slew thresholds (0 and 1 where it crosses 1% and 99%, a dip before the edge clipped at the
+rail), per cell the mean of each direction, and the shape the median of all of them level by
+level; a falling input is its mirror. It is written as the library's normalized_driver_waveform
+(`umber_chain`, times at index_1 × slew_derate_from_library between the slew thresholds) and named
+by driver_waveform_rise and driver_waveform_fall on every input pin, hdll's included, so that
+signoff's arcs check drives the tables on the edge they were made with. The chains themselves
+keep the kit's driver at their head, as the shape is made from them; their stages 5 to 8 have
+converged by then.
+
+After the Liberty is written, each chain's stage-pair delay is predicted from the written tables'
+fixed point (the tied state's timing groups; the next stage's rise or fall capacitance times the
+fan-out as the load, C_Z added for einvp_2; at most 200 rounds) and set against the chain's tp
+(build/predictions.json; reported, not gated: the rings gate them). For each written build, the
+fan-out-of-one chain of its largest error is run once more as a single stage at the fixed point's
+slews and lumped loads, and the tables must agree within 2%, or make lib fails.
+
+`make driver-other` builds the driver make lib does not write into build/driver/ramp and runs
+signoff/driver/*.toml on it (the same locked limits) and each cell's own median; CI does not run
+it. `python -m umber_ring.driver_report --out reports/driver.md` sets the two builds side by side.
+
 ## Three-state outputs
 
 einvp_2's Z carries `three_state` and its own capacitance C_Z: the charge over the swing with TE
@@ -198,6 +227,7 @@ checks.
 | truth | the DC truth table of each cell against its function |
 | chains, chain_report | chains of identical stages; their figures, edges and report |
 | stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
+| driver, predict, driver_report | the chain-shaped driver waveform and the choice of the written one; the tables' fixed point against each chain, and the direct run; the report of both drivers |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
