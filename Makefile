@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other paths31 paths-report standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -102,6 +102,14 @@ driver-other: $(PY)
 	  rm -rf $(OTHER)/signoff/$$n; mv build/signoff/$$n $(OTHER)/signoff/$$n; \
 	done; $(PY) -m umber_ring.histograms check --folder $(OTHER)/signoff $(addsuffix -$(OTHER_DRIVER),$(CONFIGS)) || true; \
 	exit $$rc
+
+# The 31-stage paths on the last build (make lib runs the 11-stage ones), and reports/paths.md from
+# both; CI runs neither, and tests/test_reports.py holds the committed report to the bound.
+paths31: $(PY)
+	$(PY) -m umber_ring.paths --n 31 -j $(J)
+
+paths-report: $(PY)
+	$(PY) -m umber_ring.paths report --out reports/paths.md
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)

@@ -4,7 +4,7 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, predict, stacks, tristate, truth
+from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, stacks, tristate, truth
 from .target import Target, build_dir, make_targets, run_name
 
 
@@ -70,7 +70,17 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     print(f"chains predicted by the written tables on the {drive} driver (reported; the rings gate them):")
     print("\n".join(f"  past {predict.BOUND_PCT:g}%: {m}" for m in predict.misses(rows)) or "  every chain within the bound")
 
-    print(f"capacitance gate, disable routes and the direct runs at the fixed point: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
+    # the chains mapped by yosys, timed by OpenSTA and run as path decks: a written cell's miss fails
+    n = paths.LENGTHS[0]
+    path_rows = pool.run(paths.path_jobs(targets, slews, (n,)))
+    saved = paths.save(path_rows, n, build_dir())
+    (build_dir() / "reports" / "paths.md").write_text(paths.report({n: json.loads(saved.read_text())}, rows))
+    gated, listed_paths = paths.misses(path_rows)
+    misses += gated
+    listed += listed_paths
+    print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); report build/reports/paths.md")
+
+    print(f"capacitance gate, disable routes, the direct runs at the fixed point and the paths: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
           f"{trep.relative_to(ROOT)}")
     print("\n".join([f"  MISS {m}" for m in misses] + [f"  listed: {s}" for s in swaps + listed]))
     for t in targets:

@@ -145,10 +145,11 @@ def catalogue(kinds: list[str] | None = None, extraction: str | None = None) -> 
 
 
 def make_targets(libraries: list[str], netlists: list[str], corners: list[str], kinds: list[str] | None = None,
-                 every_part: bool = False, extraction: str | None = None) -> list[Target]:
+                 every_part: bool = False, extraction: str | None = None, extract: bool = True) -> list[Target]:
     """Every (library, netlist, corner) with the catalogue less what signoff/exclude.toml leaves
     out of its configuration, and beside it the excluded build of what is left out, the cells
-    whole. every_part: nothing is left out (a side run)."""
+    whole. every_part: nothing is left out (a side run). extract: False reads the last build's
+    extracted netlists as they are."""
     every = catalogue(kinds, extraction)
     cells_out = {} if every_part else exclusions()
     arcs_out = {} if every_part else left_arcs()
@@ -163,12 +164,12 @@ def make_targets(libraries: list[str], netlists: list[str], corners: list[str], 
                 print(f"{l}-{n}: {k} {', '.join(sorted(a))} left out of the library (signoff/exclude.toml)")
             mine = {k: ck for k, ck in every.items() if k not in left}
             for c in corners:
-                t = prepare(l, n, c, mine)
+                t = prepare(l, n, c, mine, extract_again=extract)
                 t.skip = {k: set(a) for k, a in arcs.items()}
                 out.append(t)
                 measured = {k: every[k] for k in every if k in left or k in arcs}
                 if measured:
-                    x = prepare(l, n, c, measured, extract_again=bool(set(left) & set(measured)))
+                    x = prepare(l, n, c, measured, extract_again=extract and bool(set(left) & set(measured)))
                     x.written = t
                     out.append(x)
     for t in out:

@@ -1,0 +1,129 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from umber_ring import kit, ngspice, paths
+from umber_ring.paths import PathError
+
+FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.log"
+
+
+def job(lib: str, kind: str = "inv_8", n: int = 11, fo: int = 3) -> paths.PathJob:
+    cell = f"sky130_fd_sc_hd__{kind}"
+    return paths.PathJob("hd", "plain", False, kind, cell, n, fo, lib, lib, {}, "", "tt", {}, {"rise": 0.03, "fall": 0.03},
+                         1.8, "A", "Y", 1e-9)
+
+
+def test_report_checks_and_dcalc_are_read():
+    text = FIXTURE.read_text()
+    c = paths.parse_checks(text, "fixture")
+    assert c["rise"]["arrival"] == 1.01366 and c["fall"]["arrival"] > 1.0
+    first = [p for p in c["rise"]["pins"] if p[0] == "s[1].st/Y"][0]
+    assert first == ("s[1].st/Y", "fall", 0.00182, 0.03863, 0.05949, 0.05949)
+    d = paths.parse_dcalc(text, "fixture")
+    assert len({x["stage"] for x in d}) == 11 and len(d) == 11 * 6
+    # the path takes the tied group's delays (report_dcalc prints it first here)
+    assert paths.path_group(d, c, "Y") == 0
+
+
+def test_a_garbled_or_missing_line_fails_by_name():
+    text = FIXTURE.read_text()
+    with pytest.raises(PathError, match="no report_checks section for the fall input"):
+        paths.parse_checks(text.replace("UMBER-CHECKS fall", "UMBER-CHECK fall"), "fixture")
+    with pytest.raises(PathError, match="fixture: line not parsed"):
+        paths.parse_checks(text.replace("0.05949    0.05949 v s[1].st/Y", "0.05949    x.05949 v s[1].st/Y", 1), "fixture")
+    with pytest.raises(PathError, match="data arrival time lines, not one"):
+        paths.parse_checks(text.replace("data arrival time", "arrival"), "fixture")
+    j = text.index("Delay = ", text.index("UMBER-DCALC s3\n"))
+    with pytest.raises(PathError, match="report_dcalc of s3 lacks"):
+        paths.parse_dcalc(text[:j] + "Delay: " + text[j + 8:], "fixture")
+    with pytest.raises(PathError, match="no report_dcalc section"):
+        paths.parse_dcalc(text.replace("UMBER-DCALC", "DCALC"), "fixture")
+
+
+def test_a_path_in_no_single_group_fails():
+    text = FIXTURE.read_text()
+    c = paths.parse_checks(text, "fixture")
+    d = [x for x in paths.parse_dcalc(text, "fixture") if not (x["group"] == 0 and x["stage"] == "s4")]
+    with pytest.raises(PathError, match="no single timing group"):
+        paths.path_group(d, c, "Y")
+
+
+def test_the_path_measure_against_a_hand_calculation(cases, tmp_path):
+    # two RC stages of tau = 10 ps: the output crosses one half 1.67835 tau after the step
+    text = (cases / "two_stage.sp").read_text()
+    deck = tmp_path / "two.sp"
+    deck.write_text(paths.path_deck(text, "out", True, True, 0.9, 0.9, 25.0))
+    got = ngspice.run(deck, ["path"])["path"]
+    assert got == pytest.approx(16.7835e-12, abs=0.05e-12)
+    # the input crossing is the step's middle, not its start: a falling measure fails
+    deck.write_text(paths.path_deck(text, "out", True, False, 0.9, 0.9, 25.0))
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(deck, ["path"])
+
+
+def test_the_deck_edits(cases):
+    text = (cases / "two_stage.sp").read_text()
+    out = paths.path_deck(text, "out", True, True, 0.9, 0.9, 25.0)
+    assert ".print" not in out and "tran 2.000e-12 3.0000e-10 0 2.000e-12" in out and ".temp 25" in out
+    assert paths.raise_resistors("R1 a b 1.000e-04\nR2 a c 0.5\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.5\n"
+    with pytest.raises(PathError, match="garbled"):
+        paths.raise_resistors("R1 a b 1k\n")
+    with pytest.raises(PathError, match="no .tran"):
+        paths.path_deck(text.replace(".tran", "*.tran"), "out", True, True, 0.9, 0.9, 25.0)
+    with pytest.raises(PathError, match="no node nowhere"):
+        paths.path_deck(text, "nowhere", True, True, 0.9, 0.9, 25.0)
+
+
+def test_the_subckt_file_on_one_cell():
+    cell = "sky130_fd_sc_hd__nand3_2"
+    text = paths.subckt_file({cell: kit.cell_netlist("hd", cell)})
+    lines = text.splitlines()
+    defined = [l.split()[1] for l in lines if l.startswith(".subckt")]
+    assert defined[-1] == cell and lines[-1] == f".ends {cell}"
+    # the wrappers come first, each element line of the cell calls one, and the cell opens with
+    # the two lines of no effect
+    start = lines.index(next(l for l in lines if l.startswith(f".subckt {cell}")))
+    assert lines[start + 1].startswith("Xumber_first VGND VGND ") and lines[start + 2].startswith("Xumber_second VGND VGND ")
+    for l in lines[start + 1:-1]:
+        assert l.split()[-1] in defined[:-1], l
+    assert sum(l.startswith("X0 d g s b sky130_fd_pr__") for l in lines) == 2
+    with pytest.raises(PathError, match="does not take"):
+        paths.subckt_file({cell: kit.cell_netlist("hd", cell).replace("X0 ", "L0 a b 1n\nX0 ", 1)})
+
+
+def test_a_missing_tool_fails_by_name(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    for name in ("sta", "yosys"):
+        with pytest.raises(PathError, match=f"{name} is not on PATH"):
+            paths.tool(name)
+
+
+def test_mapping(cases, tmp_path):
+    lib = str(cases / "one_cell.lib")
+    out, area = paths.map_chain(tmp_path, job(lib))
+    # 11 stages, the last load and two more inputs on each of the 11 chain nodes
+    assert paths.instances(out.read_text()) == {"sky130_fd_sc_hd__inv_8": 34}
+    assert area == pytest.approx(34 * 16.2656, rel=1e-6)
+    with pytest.raises(PathError, match="(?s)yosys failed.*sky130_fd_sc_hd__nand3_2. referenced"):
+        paths.map_chain(tmp_path, job(lib, "nand3_2"))
+
+
+def test_a_mapped_netlist_with_other_cells_fails():
+    j = job("x")
+    paths.check_mapped(j, {"sky130_fd_sc_hd__inv_8": 34})
+    for counts in ({"sky130_fd_sc_hd__inv_8": 33}, {"sky130_fd_sc_hd__inv_8": 34, "sky130_fd_sc_hd__buf_1": 1}):
+        with pytest.raises(PathError, match="not 34 of sky130_fd_sc_hd__inv_8 alone"):
+            paths.check_mapped(j, counts)
+
+
+def row(err, excluded=False, cell="inv_8"):
+    return {"library": "hd", "netlist": "plain", "excluded": excluded, "cell": cell, "n": 11, "fanout": 1,
+            "edges": {"rise": {"sta_s": 1e-10 * (1 + err / 100), "spice_s": 1e-10, "error_pct": err}}}
+
+
+def test_path_misses_just_past_the_bound():
+    gated, listed = paths.misses([row(10.01), row(-10.01, cell="nand3_2"), row(9.99), row(-9.99), row(12.0, True)])
+    assert len(gated) == 2 and "+10.01%" in gated[0] and "-10.01%" in gated[1]
+    assert len(listed) == 1 and "(left out)" in listed[0]

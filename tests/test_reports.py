@@ -1,0 +1,19 @@
+from umber_ring import ROOT, paths
+
+
+def test_the_committed_paths_report_holds_the_bound():
+    # review R24: the 31-stage paths run outside CI, so their committed figures are held here
+    rows = paths.read_table((ROOT / "reports" / "paths.md").read_text())
+    assert {r["n"] for r in rows} == set(paths.LENGTHS)
+    past = [r for r in rows if "(left out)" not in r["cell"] and abs(r["error_pct"]) > paths.BOUND_PCT]
+    assert not past, past
+
+
+def test_the_paths_table_reader_fails_on_a_garbled_row():
+    import pytest
+    good = "| hd | plain | inv_8 | 11 | 1 | 1.00 | rise | 300.40 | 284.80 | +5.48% | 387.00 | +36.20% |\n"
+    assert paths.read_table(good)[0]["error_pct"] == 5.48
+    with pytest.raises(paths.PathError, match="not parsed"):
+        paths.read_table(good.replace("+5.48%", "five"))
+    with pytest.raises(paths.PathError, match="no rows"):
+        paths.read_table("| a | b |\n")

@@ -150,6 +150,34 @@ slews and lumped loads, and the tables must agree within 2%, or make lib fails.
 signoff/driver/*.toml on it (the same locked limits) and each cell's own median; CI does not run
 it. `python -m umber_ring.driver_report --out reports/driver.md` sets the two builds side by side.
 
+## Paths
+
+rtl/chain.v holds a stage module per cell kind, written as its function (einvp_2:
+`te ? ~a : 1'bz`), and per kind a chain of N stages (`in` to `out`, the side inputs as ports), one
+more stage as the last load, and with FO = 3 two more stage inputs on every chain node.
+yosys/map.ys maps it with a library: read_liberty -lib, the stage modules kept (keep_hierarchy)
+and mapped straight onto their cells by yosys/stages.v, flatten after mapping, and no abc: ABC's
+Liberty mapper refuses a library with no NAND2-like gate and no buffer, and `abc -lut 4` after
+flattening folds a chain into one LUT (both seen while the plan was written). The mapped netlist
+must hold exactly N + 1 + N·(FO − 1) instances of the cell under test and nothing else, or the job stops;
+a library lacking the cell stops yosys, naming it. `stat -liberty` gives the area.
+
+sta/ring.tcl (OpenSTA through its Tcl API) reads the library and the mapped netlist, sets the side
+inputs by set_case_analysis and the input's transition at the cell's characteristic slews, prints
+report_checks from `in` to `out` for each input edge and report_dcalc of every stage's arc, and
+writes each path deck with write_path_spice (`-simulator ngspice`). Its subckt file holds the very
+netlists characterised, each device, capacitor and resistor behind a parameter-free wrapper (its
+reader takes the last word of each element line as a subckt) and each cell opening with two zero
+capacitors on VGND (it misses the subckt of a cell's first element line; both seen with OpenSTA
+3.1.0). The project runs each deck with its .print dropped, the corner's temperature, its 0.1 mΩ
+wires raised to 10 mΩ (below that ngspice's operating point fails or needs source stepping here),
+a 2 ps step and its own measure from the input's threshold to `out`'s. make lib does the 11-stage
+paths of every cell, both libraries and netlists, fan-outs 1 and 3, both input edges: a written
+cell's STA delay more than 10% from its deck fails the build; a cell left out is timed against its
+excluded build and listed. `make paths31` does the 31-stage ones on the last build, `make
+paths-report` writes reports/paths.md from both, beside the shipped library's STA delay of the
+same paths; CI runs neither, and tests/test_reports.py holds the committed report to the bound.
+
 ## Three-state outputs
 
 einvp_2's Z carries `three_state` and its own capacitance C_Z: the charge over the swing with TE
@@ -210,8 +238,9 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
                          measured error)
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
-    sta/                 OpenSTA scripts of the tests (case.tcl, tristate.tcl, and design.tcl,
-                         which both source)
+    sta/                 OpenSTA scripts: ring.tcl (the timed paths), and those of the tests
+                         (case.tcl, tristate.tcl, and design.tcl, which both source)
+    rtl/chain.v          the chains as a user writes them; yosys/ maps them
     docs/review.md       the review table: every finding of the plan's reviews and the second
                          review's cases, each with the test or run that covers it
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
@@ -228,6 +257,7 @@ checks.
 | chains, chain_report | chains of identical stages; their figures, edges and report |
 | stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
 | driver, predict, driver_report | the chain-shaped driver waveform and the choice of the written one; the tables' fixed point against each chain, and the direct run; the report of both drivers |
+| paths | the chains mapped by yosys and timed by OpenSTA, their path decks, the gate and reports/paths.md |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
