@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, UmberError
-from . import driver, histograms, predict
+from . import driver, histograms, predict, target
 from .report import arcs_rows
 
 CONFIGS = ("hd-plain", "hdll-plain", "hd-extracted", "hdll-extracted")
@@ -187,6 +187,18 @@ def report(builds: dict, signoff: dict, written: str) -> str:
         out.append(f"- {d}: largest chain error {f['largest_chain_pct']:+.2f}%; misses: "
                    + (", ".join(f["misses"]) or "none"))
     out.append("")
+    outside = [r for r in builds[written]["rows"] if abs(r["error_pct"]) > predict.BOUND_PCT]
+    out += [("No chain, written or left out, lies outside the bound under the written driver's library-wide "
+             "shape, so no cell was built on its own chain's edge in a side run." if not outside else
+             "Outside the bound under the written driver's library-wide shape: " +
+             "; ".join(f"{r['library']}-{r['netlist']} {r['cell']} fan-out {r['fanout']} {r['error_pct']:+.2f}%"
+                       for r in outside) + "."), ""]
+    left = target.left_out()
+    if left:
+        out += ["Left out of the written libraries (signoff/exclude.toml), each with its measured error; the figures "
+                "above count only the cells each library holds:", ""]
+        out += [f"- {e.configuration} {e.kind}{' ' + e.timing_type if e.timing_type else ''}: {e.measured}" for e in left]
+        out.append("")
     if best != written:
         out += [f"The figures choose {best}, but make lib writes {written}: umber_ring/driver.py's WRITTEN "
                 "must change before this report stands.", ""]
@@ -196,11 +208,11 @@ def report(builds: dict, signoff: dict, written: str) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="umber_ring.driver_report")
     ap.add_argument("--written", default="build", help="the written driver's build folder")
-    ap.add_argument("--other", default=None, help="the other driver's build folder (default build/driver/OTHER)")
+    ap.add_argument("--other", default=None, help="the other driver's build folder (default WRITTEN/driver/OTHER)")
     ap.add_argument("--out", default=None, help="write here instead of printing")
     a = ap.parse_args(argv)
     other = next(d for d in driver.DRIVERS if d != driver.WRITTEN)
-    folders = {driver.WRITTEN: ROOT / a.written, other: ROOT / (a.other or f"build/driver/{other}")}
+    folders = {driver.WRITTEN: ROOT / a.written, other: ROOT / (a.other or f"{a.written}/driver/{other}")}
     try:
         builds = {d: read_build(f) for d, f in folders.items()}
         for d, b in builds.items():

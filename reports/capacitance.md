@@ -1,6 +1,6 @@
 # Pin capacitance: switching, side-held and clamp-held charges
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit bf3ad9d. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
 
 ## Miller parts, plain netlists
 
@@ -8,59 +8,63 @@ Charges over the swing in fF: switching, side-held, clamp-held; Miller part = sw
 
 | cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) | hdll switching | hdll side-held | hdll clamp-held | hdll Miller (side) | hdll Miller (clamp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_8 | A | rise | 15.234 | — | 13.936 | — | 1.298 | 16.638 | — | 15.540 | — | 1.098 |
-| inv_8 | A | fall | 13.541 | — | 13.553 | — | -0.012 | 14.711 | — | 14.721 | — | -0.010 |
-| nand3_2 | A | rise | 3.368 | 2.938 | 3.207 | 0.430 | 0.161 | 3.748 | 3.354 | 3.616 | 0.394 | 0.131 |
-| nand3_2 | A | fall | 3.479 | 2.855 | 3.394 | 0.624 | 0.085 | 3.780 | 3.258 | 3.687 | 0.522 | 0.093 |
-| nand3_2 | B | rise | 3.565 | 3.585 | 3.536 | -0.020 | 0.029 | 3.955 | 3.978 | 3.937 | -0.023 | 0.019 |
-| nand3_2 | B | fall | 3.444 | 3.532 | 3.394 | -0.088 | 0.050 | 3.744 | 3.917 | 3.687 | -0.173 | 0.056 |
-| nand3_2 | C | rise | 3.777 | 3.628 | 3.763 | 0.150 | 0.014 | 4.162 | 4.022 | 4.156 | 0.140 | 0.006 |
-| nand3_2 | C | fall | 3.430 | 3.575 | 3.394 | -0.145 | 0.036 | 3.728 | 3.959 | 3.687 | -0.231 | 0.041 |
-| o22ai_1 | A1 | rise | 1.932 | 1.796 | 1.834 | 0.135 | 0.098 | 2.105 | 1.986 | 2.033 | 0.119 | 0.072 |
-| o22ai_1 | A1 | fall | 1.735 | 1.769 | 1.743 | -0.034 | -0.008 | 1.899 | 1.953 | 1.907 | -0.054 | -0.008 |
-| o22ai_1 | A2 | rise | 1.990 | 1.288 | 1.865 | 0.702 | 0.126 | 2.171 | 1.363 | 2.062 | 0.808 | 0.109 |
-| o22ai_1 | A2 | fall | 1.558 | 1.384 | 1.554 | 0.173 | 0.004 | 1.686 | 1.474 | 1.682 | 0.212 | 0.004 |
-| o22ai_1 | B1 | rise | 1.918 | 1.789 | 1.644 | 0.130 | 0.274 | 2.062 | 1.978 | 1.847 | 0.084 | 0.215 |
-| o22ai_1 | B1 | fall | 1.727 | 1.765 | 1.742 | -0.038 | -0.015 | 1.891 | 1.950 | 1.906 | -0.058 | -0.015 |
-| o22ai_1 | B2 | rise | 2.003 | 1.279 | 1.644 | 0.723 | 0.359 | 2.175 | 1.354 | 1.847 | 0.820 | 0.327 |
-| o22ai_1 | B2 | fall | 1.561 | 1.380 | 1.554 | 0.182 | 0.007 | 1.690 | 1.470 | 1.682 | 0.220 | 0.007 |
-| mux2i_1 | A0 | rise | 1.965 | 1.423 | 1.644 | 0.542 | 0.321 | 2.125 | 1.621 | 1.847 | 0.504 | 0.278 |
-| mux2i_1 | A0 | fall | 1.577 | 1.282 | 1.552 | 0.294 | 0.024 | 1.708 | 1.448 | 1.681 | 0.259 | 0.027 |
-| mux2i_1 | A1 | rise | 1.965 | 1.423 | 1.643 | 0.542 | 0.322 | 2.125 | 1.621 | 1.846 | 0.504 | 0.278 |
-| mux2i_1 | A1 | fall | 1.577 | 1.282 | 1.553 | 0.295 | 0.024 | 1.708 | 1.448 | 1.681 | 0.260 | 0.027 |
-| mux2i_1 | S | rise | 4.003 | 3.874 | 3.920 | 0.129 | 0.084 | 4.385 | 4.269 | 4.315 | 0.116 | 0.071 |
-| mux2i_1 | S | fall | 3.521 | 3.540 | 3.527 | -0.019 | -0.006 | 3.849 | 3.888 | 3.854 | -0.039 | -0.005 |
-| xor2_1 | A | rise | 3.734 | — | 3.665 | — | 0.069 | 4.106 | — | 4.054 | — | 0.053 |
-| xor2_1 | A | fall | 3.542 | — | 3.546 | — | -0.004 | 3.908 | — | 3.911 | — | -0.003 |
-| xor2_1 | B | rise | 3.632 | — | 3.887 | — | -0.254 | 4.063 | — | 4.282 | — | -0.219 |
-| xor2_1 | B | fall | 3.042 | — | 3.042 | — | -0.000 | 3.382 | — | 3.381 | — | 0.001 |
-| einvp_2 | A | rise | 3.900 | — | 3.286 | — | 0.614 | 4.251 | — | 3.693 | — | 0.559 |
-| einvp_2 | A | fall | 3.109 | — | 3.102 | — | 0.007 | 3.363 | — | 3.356 | — | 0.008 |
-| einvp_2 | TE | rise | 2.936 | 2.934 | 2.933 | 0.002 | 0.003 | 3.018 | 3.014 | 3.012 | 0.005 | 0.007 |
-| einvp_2 | TE | fall | 2.672 | 2.672 | 2.672 | -0.000 | 0.000 | 2.742 | 2.742 | 2.742 | -0.000 | 0.000 |
+| inv_8 | A | rise | 16.441 | — | 13.947 | — | 2.494 | 18.022 | — | 15.552 | — | 2.471 |
+| inv_8 | A | fall | 14.669 | — | 13.605 | — | 1.064 | 15.993 | — | 14.781 | — | 1.212 |
+| nand3_2 | A | rise | 3.970 | 2.883 | 3.195 | 1.087 | 0.774 | 4.344 | 3.301 | 3.605 | 1.043 | 0.739 |
+| nand3_2 | A | fall | 3.963 | 2.912 | 3.401 | 1.051 | 0.562 | 4.373 | 3.328 | 3.695 | 1.044 | 0.677 |
+| nand3_2 | B | rise | 3.931 | 3.644 | 3.570 | 0.287 | 0.361 | 4.308 | 4.038 | 3.970 | 0.269 | 0.338 |
+| nand3_2 | B | fall | 3.800 | 3.573 | 3.401 | 0.227 | 0.398 | 4.200 | 3.968 | 3.695 | 0.232 | 0.505 |
+| nand3_2 | C | rise | 3.983 | 3.644 | 3.782 | 0.338 | 0.201 | 4.367 | 4.039 | 4.176 | 0.328 | 0.191 |
+| nand3_2 | C | fall | 3.721 | 3.614 | 3.401 | 0.107 | 0.320 | 4.135 | 4.010 | 3.695 | 0.126 | 0.440 |
+| o22ai_1 | A1 | rise | 1.984 | 1.798 | 1.836 | 0.186 | 0.148 | 2.179 | 1.988 | 2.035 | 0.191 | 0.144 |
+| o22ai_1 | A1 | fall | 1.815 | 1.820 | 1.775 | -0.004 | 0.040 | 2.000 | 2.018 | 1.954 | -0.018 | 0.046 |
+| o22ai_1 | A2 | rise | 2.019 | 1.290 | 1.868 | 0.729 | 0.152 | 2.215 | 1.365 | 2.065 | 0.849 | 0.149 |
+| o22ai_1 | A2 | fall | 1.639 | 1.330 | 1.546 | 0.309 | 0.093 | 1.778 | 1.417 | 1.675 | 0.362 | 0.104 |
+| o22ai_1 | B1 | rise | 2.017 | 1.797 | 1.644 | 0.220 | 0.374 | 2.215 | 1.988 | 1.847 | 0.227 | 0.368 |
+| o22ai_1 | B1 | fall | 1.854 | 1.820 | 1.775 | 0.034 | 0.079 | 2.040 | 2.017 | 1.954 | 0.023 | 0.087 |
+| o22ai_1 | B2 | rise | 2.055 | 1.290 | 1.644 | 0.765 | 0.411 | 2.253 | 1.365 | 1.847 | 0.888 | 0.406 |
+| o22ai_1 | B2 | fall | 1.700 | 1.330 | 1.546 | 0.371 | 0.154 | 1.847 | 1.417 | 1.675 | 0.430 | 0.172 |
+| mux2i_1 | A0 | rise | 2.054 | 1.402 | 1.643 | 0.652 | 0.410 | 2.251 | 1.603 | 1.847 | 0.649 | 0.405 |
+| mux2i_1 | A0 | fall | 1.747 | 1.401 | 1.546 | 0.346 | 0.201 | 1.910 | 1.601 | 1.675 | 0.309 | 0.235 |
+| mux2i_1 | A1 | rise | 2.054 | 1.402 | 1.643 | 0.652 | 0.410 | 2.251 | 1.603 | 1.847 | 0.649 | 0.405 |
+| mux2i_1 | A1 | fall | 1.747 | 1.401 | 1.546 | 0.346 | 0.201 | 1.910 | 1.601 | 1.675 | 0.309 | 0.235 |
+| mux2i_1 | S | rise | 4.040 | 3.880 | 3.926 | 0.161 | 0.115 | 4.434 | 4.275 | 4.321 | 0.159 | 0.112 |
+| mux2i_1 | S | fall | 3.899 | 3.839 | 3.821 | 0.060 | 0.078 | 4.287 | 4.238 | 4.201 | 0.049 | 0.086 |
+| xor2_1 | A | rise | 3.784 | — | 3.669 | — | 0.115 | 4.170 | — | 4.058 | — | 0.113 |
+| xor2_1 | A | fall | 3.663 | — | 3.595 | — | 0.068 | 4.049 | — | 3.972 | — | 0.077 |
+| xor2_1 | B | rise | 3.336 | — | 3.892 | — | -0.556 | 3.743 | — | 4.287 | — | -0.544 |
+| xor2_1 | B | fall | 3.225 | — | 3.343 | — | -0.119 | 3.620 | — | 3.763 | — | -0.143 |
+| einvp_2 | A | rise | 4.109 | — | 3.287 | — | 0.822 | 4.505 | — | 3.693 | — | 0.811 |
+| einvp_2 | A | fall | 3.367 | — | 3.082 | — | 0.285 | 3.648 | — | 3.338 | — | 0.310 |
+| einvp_2 | TE | rise | 2.970 | 2.971 | 2.971 | -0.001 | -0.001 | 3.066 | 3.067 | 3.067 | -0.001 | -0.001 |
+| einvp_2 | TE | fall | 2.770 | 2.770 | 2.767 | 0.000 | 0.003 | 2.841 | 2.841 | 2.837 | 0.000 | 0.003 |
 
 Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: holding the output with a side input also changes the channel charge of the device that input turns off, which the clamp leaves as it is. Seen (difference past the gate's bound):
 
-- hd nand3_2 A rise: side-held Miller part 0.430 fF, clamp-held 0.161 fF
-- hdll nand3_2 A rise: side-held Miller part 0.394 fF, clamp-held 0.131 fF
-- hd nand3_2 A fall: side-held Miller part 0.624 fF, clamp-held 0.085 fF
-- hdll nand3_2 A fall: side-held Miller part 0.522 fF, clamp-held 0.093 fF
-- hd nand3_2 B fall: side-held Miller part -0.088 fF, clamp-held 0.050 fF
-- hdll nand3_2 B fall: side-held Miller part -0.173 fF, clamp-held 0.056 fF
-- hd nand3_2 C rise: side-held Miller part 0.150 fF, clamp-held 0.014 fF
-- hdll nand3_2 C rise: side-held Miller part 0.140 fF, clamp-held 0.006 fF
-- hd nand3_2 C fall: side-held Miller part -0.145 fF, clamp-held 0.036 fF
-- hdll nand3_2 C fall: side-held Miller part -0.231 fF, clamp-held 0.041 fF
-- hd o22ai_1 A2 rise: side-held Miller part 0.702 fF, clamp-held 0.126 fF
-- hdll o22ai_1 A2 rise: side-held Miller part 0.808 fF, clamp-held 0.109 fF
-- hd o22ai_1 A2 fall: side-held Miller part 0.173 fF, clamp-held 0.004 fF
-- hdll o22ai_1 A2 fall: side-held Miller part 0.212 fF, clamp-held 0.004 fF
-- hd o22ai_1 B1 rise: side-held Miller part 0.130 fF, clamp-held 0.274 fF
-- hdll o22ai_1 B1 rise: side-held Miller part 0.084 fF, clamp-held 0.215 fF
-- hd o22ai_1 B2 rise: side-held Miller part 0.723 fF, clamp-held 0.359 fF
-- hdll o22ai_1 B2 rise: side-held Miller part 0.820 fF, clamp-held 0.327 fF
-- hd o22ai_1 B2 fall: side-held Miller part 0.182 fF, clamp-held 0.007 fF
-- hdll o22ai_1 B2 fall: side-held Miller part 0.220 fF, clamp-held 0.007 fF
+- hd nand3_2 A rise: side-held Miller part 1.087 fF, clamp-held 0.774 fF
+- hdll nand3_2 A rise: side-held Miller part 1.043 fF, clamp-held 0.739 fF
+- hd nand3_2 A fall: side-held Miller part 1.051 fF, clamp-held 0.562 fF
+- hdll nand3_2 A fall: side-held Miller part 1.044 fF, clamp-held 0.677 fF
+- hd nand3_2 B rise: side-held Miller part 0.287 fF, clamp-held 0.361 fF
+- hdll nand3_2 B rise: side-held Miller part 0.269 fF, clamp-held 0.338 fF
+- hd nand3_2 B fall: side-held Miller part 0.227 fF, clamp-held 0.398 fF
+- hdll nand3_2 B fall: side-held Miller part 0.232 fF, clamp-held 0.505 fF
+- hd nand3_2 C rise: side-held Miller part 0.338 fF, clamp-held 0.201 fF
+- hdll nand3_2 C rise: side-held Miller part 0.328 fF, clamp-held 0.191 fF
+- hd nand3_2 C fall: side-held Miller part 0.107 fF, clamp-held 0.320 fF
+- hdll nand3_2 C fall: side-held Miller part 0.126 fF, clamp-held 0.440 fF
+- hdll o22ai_1 A1 fall: side-held Miller part -0.018 fF, clamp-held 0.046 fF
+- hd o22ai_1 A2 rise: side-held Miller part 0.729 fF, clamp-held 0.152 fF
+- hdll o22ai_1 A2 rise: side-held Miller part 0.849 fF, clamp-held 0.149 fF
+- hd o22ai_1 A2 fall: side-held Miller part 0.309 fF, clamp-held 0.093 fF
+- hdll o22ai_1 A2 fall: side-held Miller part 0.362 fF, clamp-held 0.104 fF
+- hd o22ai_1 B1 rise: side-held Miller part 0.220 fF, clamp-held 0.374 fF
+- hdll o22ai_1 B1 rise: side-held Miller part 0.227 fF, clamp-held 0.368 fF
+- hdll o22ai_1 B1 fall: side-held Miller part 0.023 fF, clamp-held 0.087 fF
+- hd o22ai_1 B2 rise: side-held Miller part 0.765 fF, clamp-held 0.411 fF
+- hdll o22ai_1 B2 rise: side-held Miller part 0.888 fF, clamp-held 0.406 fF
+- hd o22ai_1 B2 fall: side-held Miller part 0.371 fF, clamp-held 0.154 fF
+- hdll o22ai_1 B2 fall: side-held Miller part 0.430 fF, clamp-held 0.172 fF
 
 ## Miller parts, extracted netlists
 
@@ -68,500 +72,495 @@ Charges over the swing in fF: switching, side-held, clamp-held; Miller part = sw
 
 | cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) | hdll switching | hdll side-held | hdll clamp-held | hdll Miller (side) | hdll Miller (clamp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_8 | A | rise | 17.667 | — | 15.809 | — | 1.858 | 19.464 | — | 17.340 | — | 2.124 |
-| inv_8 | A | fall | 15.461 | — | 15.437 | — | 0.025 | 16.604 | — | 16.663 | — | -0.059 |
-| nand3_2 | A | rise | 3.926 | 3.477 | 3.719 | 0.449 | 0.207 | 4.313 | 3.843 | 4.086 | 0.469 | 0.226 |
-| nand3_2 | A | fall | 4.029 | 3.423 | 3.914 | 0.606 | 0.115 | 4.291 | 3.777 | 4.207 | 0.514 | 0.084 |
-| nand3_2 | B | rise | 4.218 | 4.214 | 4.163 | 0.005 | 0.055 | 4.663 | 4.648 | 4.593 | 0.015 | 0.070 |
-| nand3_2 | B | fall | 4.091 | 4.178 | 4.011 | -0.087 | 0.080 | 4.426 | 4.596 | 4.368 | -0.170 | 0.058 |
-| nand3_2 | C | rise | 4.408 | 4.207 | 4.382 | 0.201 | 0.026 | 4.784 | 4.578 | 4.751 | 0.206 | 0.033 |
-| nand3_2 | C | fall | 4.028 | 4.161 | 3.971 | -0.133 | 0.058 | 4.307 | 4.519 | 4.266 | -0.212 | 0.041 |
-| o22ai_1 | A1 | rise | 2.312 | 2.148 | 2.200 | 0.164 | 0.112 | 2.525 | 2.342 | 2.398 | 0.183 | 0.127 |
-| o22ai_1 | A1 | fall | 2.087 | 2.126 | 2.093 | -0.039 | -0.006 | 2.252 | 2.307 | 2.259 | -0.055 | -0.007 |
-| o22ai_1 | A2 | rise | 2.609 | 1.820 | 2.424 | 0.788 | 0.185 | 2.799 | 1.923 | 2.603 | 0.876 | 0.196 |
-| o22ai_1 | A2 | fall | 2.092 | 1.918 | 2.084 | 0.174 | 0.008 | 2.219 | 2.036 | 2.216 | 0.184 | 0.003 |
-| o22ai_1 | B1 | rise | 2.527 | 2.277 | 2.117 | 0.249 | 0.409 | 2.728 | 2.446 | 2.284 | 0.282 | 0.443 |
-| o22ai_1 | B1 | fall | 2.210 | 2.256 | 2.229 | -0.046 | -0.019 | 2.338 | 2.409 | 2.362 | -0.071 | -0.023 |
-| o22ai_1 | B2 | rise | 2.524 | 1.692 | 2.049 | 0.833 | 0.475 | 2.649 | 1.747 | 2.175 | 0.902 | 0.475 |
-| o22ai_1 | B2 | fall | 1.979 | 1.797 | 1.963 | 0.182 | 0.016 | 2.055 | 1.881 | 2.048 | 0.174 | 0.008 |
-| mux2i_1 | A0 | rise | 2.346 | 1.789 | 1.987 | 0.557 | 0.360 | 2.567 | 1.968 | 2.170 | 0.599 | 0.397 |
-| mux2i_1 | A0 | fall | 1.945 | 1.692 | 1.907 | 0.253 | 0.038 | 2.075 | 1.843 | 2.049 | 0.232 | 0.026 |
-| mux2i_1 | A1 | rise | 2.531 | 1.922 | 2.114 | 0.609 | 0.416 | 2.741 | 2.077 | 2.276 | 0.663 | 0.465 |
-| mux2i_1 | A1 | fall | 2.062 | 1.797 | 2.023 | 0.265 | 0.039 | 2.167 | 1.920 | 2.144 | 0.247 | 0.024 |
-| mux2i_1 | S | rise | 4.904 | 4.764 | 4.817 | 0.140 | 0.087 | 5.267 | 5.115 | 5.168 | 0.152 | 0.099 |
-| mux2i_1 | S | fall | 4.275 | 4.317 | 4.280 | -0.042 | -0.004 | 4.526 | 4.597 | 4.531 | -0.071 | -0.005 |
-| xor2_1 | A | rise | 4.269 | — | 4.196 | — | 0.073 | 4.644 | — | 4.560 | — | 0.084 |
-| xor2_1 | A | fall | 4.076 | — | 4.077 | — | -0.002 | 4.403 | — | 4.406 | — | -0.003 |
-| xor2_1 | B | rise | 4.697 | — | 4.924 | — | -0.227 | 5.042 | — | 5.272 | — | -0.231 |
-| xor2_1 | B | fall | 3.903 | — | 3.904 | — | -0.000 | 4.196 | — | 4.199 | — | -0.004 |
-| einvp_2 | A | rise | 4.396 | — | 3.808 | — | 0.589 | 4.826 | — | 4.162 | — | 0.663 |
-| einvp_2 | A | fall | 3.683 | — | 3.634 | — | 0.049 | 3.930 | — | 3.898 | — | 0.032 |
-| einvp_2 | TE | rise | 3.581 | 3.577 | 3.576 | 0.004 | 0.005 | 3.721 | 3.718 | 3.717 | 0.003 | 0.004 |
-| einvp_2 | TE | fall | 3.347 | 3.347 | 3.347 | -0.000 | 0.000 | 3.449 | 3.449 | 3.448 | -0.000 | 0.000 |
+| inv_8 | A | rise | 19.136 | — | 15.819 | — | 3.317 | 20.756 | — | 17.348 | — | 3.408 |
+| inv_8 | A | fall | 17.012 | — | 15.476 | — | 1.537 | 18.122 | — | 16.708 | — | 1.414 |
+| nand3_2 | A | rise | 4.595 | 3.393 | 3.704 | 1.202 | 0.891 | 4.990 | 3.760 | 4.072 | 1.230 | 0.918 |
+| nand3_2 | A | fall | 4.581 | 3.469 | 3.920 | 1.111 | 0.661 | 4.880 | 3.839 | 4.214 | 1.040 | 0.665 |
+| nand3_2 | B | rise | 4.708 | 4.261 | 4.191 | 0.447 | 0.517 | 5.188 | 4.693 | 4.619 | 0.495 | 0.568 |
+| nand3_2 | B | fall | 4.557 | 4.213 | 4.018 | 0.343 | 0.539 | 4.892 | 4.646 | 4.375 | 0.247 | 0.517 |
+| nand3_2 | C | rise | 4.681 | 4.221 | 4.398 | 0.460 | 0.283 | 5.056 | 4.591 | 4.765 | 0.465 | 0.291 |
+| nand3_2 | C | fall | 4.389 | 4.193 | 3.977 | 0.196 | 0.412 | 4.631 | 4.563 | 4.273 | 0.068 | 0.359 |
+| o22ai_1 | A1 | rise | 2.364 | 2.149 | 2.202 | 0.215 | 0.162 | 2.561 | 2.343 | 2.400 | 0.218 | 0.160 |
+| o22ai_1 | A1 | fall | 2.168 | 2.161 | 2.116 | 0.007 | 0.052 | 2.339 | 2.355 | 2.298 | -0.016 | 0.041 |
+| o22ai_1 | A2 | rise | 2.651 | 1.822 | 2.427 | 0.829 | 0.224 | 2.827 | 1.924 | 2.606 | 0.903 | 0.221 |
+| o22ai_1 | A2 | fall | 2.193 | 1.856 | 2.076 | 0.337 | 0.117 | 2.303 | 1.973 | 2.209 | 0.330 | 0.095 |
+| o22ai_1 | B1 | rise | 2.627 | 2.286 | 2.115 | 0.342 | 0.512 | 2.799 | 2.453 | 2.283 | 0.345 | 0.516 |
+| o22ai_1 | B1 | fall | 2.386 | 2.297 | 2.253 | 0.089 | 0.134 | 2.511 | 2.464 | 2.406 | 0.047 | 0.104 |
+| o22ai_1 | B2 | rise | 2.583 | 1.701 | 2.047 | 0.882 | 0.536 | 2.687 | 1.755 | 2.173 | 0.932 | 0.514 |
+| o22ai_1 | B2 | fall | 2.161 | 1.739 | 1.955 | 0.423 | 0.207 | 2.199 | 1.811 | 2.037 | 0.388 | 0.162 |
+| mux2i_1 | A0 | rise | 2.440 | 1.749 | 1.986 | 0.691 | 0.454 | 2.627 | 1.930 | 2.170 | 0.697 | 0.457 |
+| mux2i_1 | A0 | fall | 2.121 | 1.777 | 1.888 | 0.344 | 0.233 | 2.227 | 1.942 | 2.029 | 0.285 | 0.198 |
+| mux2i_1 | A1 | rise | 2.669 | 1.884 | 2.114 | 0.785 | 0.555 | 2.829 | 2.041 | 2.275 | 0.787 | 0.554 |
+| mux2i_1 | A1 | fall | 2.288 | 1.906 | 2.015 | 0.382 | 0.273 | 2.364 | 2.046 | 2.134 | 0.318 | 0.230 |
+| mux2i_1 | S | rise | 4.950 | 4.769 | 4.824 | 0.181 | 0.126 | 5.298 | 5.119 | 5.174 | 0.179 | 0.124 |
+| mux2i_1 | S | fall | 4.791 | 4.746 | 4.709 | 0.045 | 0.082 | 5.090 | 5.071 | 5.024 | 0.019 | 0.066 |
+| einvp_2 | A | rise | 4.696 | — | 3.832 | — | 0.863 | — | — | — | — | — |
+| einvp_2 | A | fall | 3.991 | — | 3.646 | — | 0.345 | — | — | — | — | — |
+| einvp_2 | TE | rise | 3.666 | 3.668 | 3.668 | -0.002 | -0.002 | — | — | — | — | — |
+| einvp_2 | TE | fall | 3.483 | 3.483 | 3.481 | -0.000 | 0.002 | — | — | — | — | — |
 
 Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: holding the output with a side input also changes the channel charge of the device that input turns off, which the clamp leaves as it is. Seen (difference past the gate's bound):
 
-- hd nand3_2 A rise: side-held Miller part 0.449 fF, clamp-held 0.207 fF
-- hdll nand3_2 A rise: side-held Miller part 0.469 fF, clamp-held 0.226 fF
-- hd nand3_2 A fall: side-held Miller part 0.606 fF, clamp-held 0.115 fF
-- hdll nand3_2 A fall: side-held Miller part 0.514 fF, clamp-held 0.084 fF
-- hd nand3_2 B rise: side-held Miller part 0.005 fF, clamp-held 0.055 fF
-- hdll nand3_2 B rise: side-held Miller part 0.015 fF, clamp-held 0.070 fF
-- hd nand3_2 B fall: side-held Miller part -0.087 fF, clamp-held 0.080 fF
-- hdll nand3_2 B fall: side-held Miller part -0.170 fF, clamp-held 0.058 fF
-- hd nand3_2 C rise: side-held Miller part 0.201 fF, clamp-held 0.026 fF
-- hdll nand3_2 C rise: side-held Miller part 0.206 fF, clamp-held 0.033 fF
-- hd nand3_2 C fall: side-held Miller part -0.133 fF, clamp-held 0.058 fF
-- hdll nand3_2 C fall: side-held Miller part -0.212 fF, clamp-held 0.041 fF
-- hd o22ai_1 A1 rise: side-held Miller part 0.164 fF, clamp-held 0.112 fF
-- hdll o22ai_1 A1 rise: side-held Miller part 0.183 fF, clamp-held 0.127 fF
-- hd o22ai_1 A2 rise: side-held Miller part 0.788 fF, clamp-held 0.185 fF
-- hdll o22ai_1 A2 rise: side-held Miller part 0.876 fF, clamp-held 0.196 fF
-- hd o22ai_1 A2 fall: side-held Miller part 0.174 fF, clamp-held 0.008 fF
-- hdll o22ai_1 A2 fall: side-held Miller part 0.184 fF, clamp-held 0.003 fF
-- hd o22ai_1 B1 rise: side-held Miller part 0.249 fF, clamp-held 0.409 fF
-- hdll o22ai_1 B1 rise: side-held Miller part 0.282 fF, clamp-held 0.443 fF
-- hd o22ai_1 B2 rise: side-held Miller part 0.833 fF, clamp-held 0.475 fF
-- hdll o22ai_1 B2 rise: side-held Miller part 0.902 fF, clamp-held 0.475 fF
-- hd o22ai_1 B2 fall: side-held Miller part 0.182 fF, clamp-held 0.016 fF
-- hdll o22ai_1 B2 fall: side-held Miller part 0.174 fF, clamp-held 0.008 fF
+- hd nand3_2 A rise: side-held Miller part 1.202 fF, clamp-held 0.891 fF
+- hdll nand3_2 A rise: side-held Miller part 1.230 fF, clamp-held 0.918 fF
+- hd nand3_2 A fall: side-held Miller part 1.111 fF, clamp-held 0.661 fF
+- hdll nand3_2 A fall: side-held Miller part 1.040 fF, clamp-held 0.665 fF
+- hd nand3_2 B rise: side-held Miller part 0.447 fF, clamp-held 0.517 fF
+- hdll nand3_2 B rise: side-held Miller part 0.495 fF, clamp-held 0.568 fF
+- hd nand3_2 B fall: side-held Miller part 0.343 fF, clamp-held 0.539 fF
+- hdll nand3_2 B fall: side-held Miller part 0.247 fF, clamp-held 0.517 fF
+- hd nand3_2 C rise: side-held Miller part 0.460 fF, clamp-held 0.283 fF
+- hdll nand3_2 C rise: side-held Miller part 0.465 fF, clamp-held 0.291 fF
+- hd nand3_2 C fall: side-held Miller part 0.196 fF, clamp-held 0.412 fF
+- hdll nand3_2 C fall: side-held Miller part 0.068 fF, clamp-held 0.359 fF
+- hd o22ai_1 A1 rise: side-held Miller part 0.215 fF, clamp-held 0.162 fF
+- hdll o22ai_1 A1 rise: side-held Miller part 0.218 fF, clamp-held 0.160 fF
+- hdll o22ai_1 A1 fall: side-held Miller part -0.016 fF, clamp-held 0.041 fF
+- hd o22ai_1 A2 rise: side-held Miller part 0.829 fF, clamp-held 0.224 fF
+- hdll o22ai_1 A2 rise: side-held Miller part 0.903 fF, clamp-held 0.221 fF
+- hd o22ai_1 A2 fall: side-held Miller part 0.337 fF, clamp-held 0.117 fF
+- hdll o22ai_1 A2 fall: side-held Miller part 0.330 fF, clamp-held 0.095 fF
+- hd o22ai_1 B1 rise: side-held Miller part 0.342 fF, clamp-held 0.512 fF
+- hdll o22ai_1 B1 rise: side-held Miller part 0.345 fF, clamp-held 0.516 fF
+- hdll o22ai_1 B1 fall: side-held Miller part 0.047 fF, clamp-held 0.104 fF
+- hd o22ai_1 B2 rise: side-held Miller part 0.882 fF, clamp-held 0.536 fF
+- hdll o22ai_1 B2 rise: side-held Miller part 0.932 fF, clamp-held 0.514 fF
+- hd o22ai_1 B2 fall: side-held Miller part 0.423 fF, clamp-held 0.207 fF
+- hdll o22ai_1 B2 fall: side-held Miller part 0.388 fF, clamp-held 0.162 fF
 
 ## Miller parts, extracted, left out netlists
 
 Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.
 
-| cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) |
-|---|---|---|---|---|---|---|---|
-| einvp_2 | A | rise | 4.396 | — | 3.808 | — | 0.589 |
-| einvp_2 | A | fall | 3.683 | — | 3.634 | — | 0.049 |
-| einvp_2 | TE | rise | 3.581 | 3.577 | 3.576 | 0.004 | 0.005 |
-| einvp_2 | TE | fall | 3.347 | 3.347 | 3.347 | -0.000 | 0.000 |
+| cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) | hdll switching | hdll side-held | hdll clamp-held | hdll Miller (side) | hdll Miller (clamp) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | A | rise | 4.318 | — | 4.199 | — | 0.119 | 4.680 | — | 4.562 | — | 0.118 |
+| xor2_1 | A | fall | 4.189 | — | 4.119 | — | 0.069 | 4.527 | — | 4.472 | — | 0.055 |
+| xor2_1 | B | rise | 4.354 | — | 4.929 | — | -0.575 | 4.703 | — | 5.277 | — | -0.573 |
+| xor2_1 | B | fall | 4.197 | — | 4.295 | — | -0.098 | 4.482 | — | 4.538 | — | -0.056 |
+| einvp_2 | A | rise | 4.696 | — | 3.832 | — | 0.863 | 5.055 | — | 4.190 | — | 0.865 |
+| einvp_2 | A | fall | 3.991 | — | 3.646 | — | 0.345 | 4.209 | — | 3.916 | — | 0.293 |
+| einvp_2 | TE | rise | 3.666 | 3.668 | 3.668 | -0.002 | -0.002 | 3.787 | 3.789 | 3.789 | -0.002 | -0.002 |
+| einvp_2 | TE | fall | 3.483 | 3.483 | 3.481 | -0.000 | 0.002 | 3.569 | 3.569 | 3.567 | -0.000 | 0.002 |
 
 ## Against the direct charge runs
 
-Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0025 fF.
+Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059 fF.
 
 ## hd-plain-tt
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_8 | A | rise_capacitance | 15.2339 | 15.2356 | -0.0017 | pass |
-| sky130_fd_sc_hd__inv_8 | A | fall_capacitance | 13.5414 | 13.5412 | +0.0002 | pass |
-| sky130_fd_sc_hd__inv_8 | A:clamp | rise charge over swing | 13.9359 | 13.9359 | -0.0001 | pass |
-| sky130_fd_sc_hd__inv_8 | A:clamp | fall charge over swing | 13.5535 | 13.5528 | +0.0007 | pass |
-| sky130_fd_sc_hd__nand3_2 | A | rise_capacitance | 3.3682 | 3.3684 | -0.0002 | pass |
-| sky130_fd_sc_hd__nand3_2 | A | fall_capacitance | 3.4790 | 3.4788 | +0.0002 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:side | rise charge over swing | 2.9380 | 2.9380 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:side | fall charge over swing | 2.8547 | 2.8547 | +0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:clamp | rise charge over swing | 3.2070 | 3.2070 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:clamp | fall charge over swing | 3.3939 | 3.3939 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B | rise_capacitance | 3.5652 | 3.5652 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B | fall_capacitance | 3.4439 | 3.4441 | -0.0001 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:side | rise charge over swing | 3.5850 | 3.5851 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:side | fall charge over swing | 3.5324 | 3.5324 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:clamp | rise charge over swing | 3.5362 | 3.5362 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:clamp | fall charge over swing | 3.3940 | 3.3940 | -0.0001 | pass |
-| sky130_fd_sc_hd__nand3_2 | C | rise_capacitance | 3.7773 | 3.7773 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C | fall_capacitance | 3.4299 | 3.4299 | +0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:side | rise charge over swing | 3.6278 | 3.6279 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:side | fall charge over swing | 3.5747 | 3.5747 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:clamp | rise charge over swing | 3.7632 | 3.7632 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:clamp | fall charge over swing | 3.3939 | 3.3939 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1 | rise_capacitance | 1.9317 | 1.9318 | -0.0001 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1 | fall_capacitance | 1.7350 | 1.7350 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:side | rise charge over swing | 1.7963 | 1.7963 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:side | fall charge over swing | 1.7690 | 1.7690 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:clamp | rise charge over swing | 1.8339 | 1.8339 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:clamp | fall charge over swing | 1.7426 | 1.7426 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2 | rise_capacitance | 1.9903 | 1.9902 | +0.0001 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2 | fall_capacitance | 1.5577 | 1.5577 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:side | rise charge over swing | 1.2884 | 1.2884 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:side | fall charge over swing | 1.3844 | 1.3844 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:clamp | rise charge over swing | 1.8646 | 1.8646 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:clamp | fall charge over swing | 1.5539 | 1.5539 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1 | rise_capacitance | 1.9184 | 1.9183 | +0.0001 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1 | fall_capacitance | 1.7270 | 1.7270 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:side | rise charge over swing | 1.7887 | 1.7887 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:side | fall charge over swing | 1.7652 | 1.7652 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:clamp | rise charge over swing | 1.6442 | 1.6442 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:clamp | fall charge over swing | 1.7422 | 1.7422 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2 | rise_capacitance | 2.0027 | 2.0028 | -0.0001 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2 | fall_capacitance | 1.5613 | 1.5613 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:side | rise charge over swing | 1.2794 | 1.2794 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:side | fall charge over swing | 1.3797 | 1.3797 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:clamp | rise charge over swing | 1.6442 | 1.6442 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:clamp | fall charge over swing | 1.5539 | 1.5539 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 1.9650 | 1.9651 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 1.5766 | 1.5766 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:side | rise charge over swing | 1.4229 | 1.4229 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:side | fall charge over swing | 1.2822 | 1.2822 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:clamp | rise charge over swing | 1.6436 | 1.6436 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:clamp | fall charge over swing | 1.5524 | 1.5524 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 | rise_capacitance | 1.9650 | 1.9650 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 | fall_capacitance | 1.5771 | 1.5770 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:side | rise charge over swing | 1.4229 | 1.4229 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:side | fall charge over swing | 1.2823 | 1.2823 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:clamp | rise charge over swing | 1.6432 | 1.6432 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:clamp | fall charge over swing | 1.5529 | 1.5529 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S | rise_capacitance | 4.0033 | 4.0031 | +0.0002 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S | fall_capacitance | 3.5211 | 3.5210 | +0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:side | rise charge over swing | 3.8741 | 3.8740 | +0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:side | fall charge over swing | 3.5404 | 3.5405 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:clamp | rise charge over swing | 3.9196 | 3.9195 | +0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:clamp | fall charge over swing | 3.5270 | 3.5269 | +0.0001 | pass |
-| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 3.7340 | 3.7340 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 3.5424 | 3.5424 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 3.6654 | 3.6655 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 3.5462 | 3.5462 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 3.6324 | 3.6325 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 3.0419 | 3.0419 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 3.8867 | 3.8867 | -0.0001 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 3.0422 | 3.0422 | +0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 3.9003 | 3.9006 | -0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.1089 | 3.1089 | -0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.2861 | 3.2861 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.1017 | 3.1018 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 2.9358 | 2.9359 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 2.6721 | 2.6723 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 2.9341 | 2.9342 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 2.6721 | 2.6723 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 2.9328 | 2.9329 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 2.6720 | 2.6722 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 2.9302 | 2.9302 | +0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 2.6533 | 2.6537 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 2.4302 | 2.4304 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 2.6038 | 2.6039 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 2.7918 | 2.7920 | -0.0002 | pass |
+| sky130_fd_sc_hd__inv_8 | A | rise_capacitance | 16.4414 | 16.4432 | -0.0018 | pass |
+| sky130_fd_sc_hd__inv_8 | A | fall_capacitance | 14.6692 | 14.6723 | -0.0030 | pass |
+| sky130_fd_sc_hd__inv_8 | A:clamp | rise charge over swing | 13.9473 | 13.9506 | -0.0033 | pass |
+| sky130_fd_sc_hd__inv_8 | A:clamp | fall charge over swing | 13.6053 | 13.6077 | -0.0023 | pass |
+| sky130_fd_sc_hd__nand3_2 | A | rise_capacitance | 3.9698 | 3.9690 | +0.0008 | pass |
+| sky130_fd_sc_hd__nand3_2 | A | fall_capacitance | 3.9635 | 3.9635 | -0.0001 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:side | rise charge over swing | 2.8832 | 2.8827 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:side | fall charge over swing | 2.9125 | 2.9126 | -0.0001 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:clamp | rise charge over swing | 3.1955 | 3.1949 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:clamp | fall charge over swing | 3.4013 | 3.4014 | -0.0002 | pass |
+| sky130_fd_sc_hd__nand3_2 | B | rise_capacitance | 3.9310 | 3.9302 | +0.0008 | pass |
+| sky130_fd_sc_hd__nand3_2 | B | fall_capacitance | 3.7996 | 3.7998 | -0.0002 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:side | rise charge over swing | 3.6439 | 3.6433 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:side | fall charge over swing | 3.5726 | 3.5728 | -0.0002 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:clamp | rise charge over swing | 3.5696 | 3.5690 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:clamp | fall charge over swing | 3.4013 | 3.4015 | -0.0002 | pass |
+| sky130_fd_sc_hd__nand3_2 | C | rise_capacitance | 3.9825 | 3.9819 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | C | fall_capacitance | 3.7210 | 3.7212 | -0.0003 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:side | rise charge over swing | 3.6445 | 3.6438 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:side | fall charge over swing | 3.6140 | 3.6142 | -0.0001 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:clamp | rise charge over swing | 3.7818 | 3.7812 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:clamp | fall charge over swing | 3.4013 | 3.4014 | -0.0002 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1 | rise_capacitance | 1.9840 | 1.9837 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1 | fall_capacitance | 1.8153 | 1.8152 | +0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:side | rise charge over swing | 1.7978 | 1.7975 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:side | fall charge over swing | 1.8198 | 1.8197 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:clamp | rise charge over swing | 1.8363 | 1.8361 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:clamp | fall charge over swing | 1.7749 | 1.7748 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2 | rise_capacitance | 2.0194 | 2.0189 | +0.0004 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2 | fall_capacitance | 1.6391 | 1.6391 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:side | rise charge over swing | 1.2903 | 1.2901 | +0.0002 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:side | fall charge over swing | 1.3296 | 1.3296 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:clamp | rise charge over swing | 1.8677 | 1.8675 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:clamp | fall charge over swing | 1.5461 | 1.5460 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1 | rise_capacitance | 2.0174 | 2.0172 | +0.0002 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1 | fall_capacitance | 1.8538 | 1.8537 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:side | rise charge over swing | 1.7974 | 1.7972 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:side | fall charge over swing | 1.8196 | 1.8195 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:clamp | rise charge over swing | 1.6435 | 1.6433 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:clamp | fall charge over swing | 1.7749 | 1.7748 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2 | rise_capacitance | 2.0550 | 2.0548 | +0.0002 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2 | fall_capacitance | 1.7004 | 1.7004 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:side | rise charge over swing | 1.2899 | 1.2897 | +0.0002 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:side | fall charge over swing | 1.3299 | 1.3298 | +0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:clamp | rise charge over swing | 1.6435 | 1.6433 | +0.0003 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:clamp | fall charge over swing | 1.5461 | 1.5460 | +0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 2.0537 | 2.0535 | +0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 1.7470 | 1.7470 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:side | rise charge over swing | 1.4021 | 1.4018 | +0.0003 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:side | fall charge over swing | 1.4014 | 1.4015 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:clamp | rise charge over swing | 1.6435 | 1.6432 | +0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:clamp | fall charge over swing | 1.5460 | 1.5460 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 | rise_capacitance | 2.0537 | 2.0535 | +0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 | fall_capacitance | 1.7471 | 1.7471 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:side | rise charge over swing | 1.4021 | 1.4018 | +0.0003 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:side | fall charge over swing | 1.4014 | 1.4014 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:clamp | rise charge over swing | 1.6435 | 1.6432 | +0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:clamp | fall charge over swing | 1.5461 | 1.5461 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S | rise_capacitance | 4.0403 | 4.0402 | +0.0001 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S | fall_capacitance | 3.8994 | 3.8993 | +0.0001 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:side | rise charge over swing | 3.8796 | 3.8793 | +0.0003 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:side | fall charge over swing | 3.8389 | 3.8389 | +0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:clamp | rise charge over swing | 3.9257 | 3.9256 | +0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:clamp | fall charge over swing | 3.8213 | 3.8212 | +0.0001 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 3.7836 | 3.7836 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 3.6631 | 3.6628 | +0.0004 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 3.6688 | 3.6689 | -0.0001 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 3.5953 | 3.5949 | +0.0004 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 3.3356 | 3.3359 | -0.0003 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 3.2246 | 3.2243 | +0.0003 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 3.8917 | 3.8918 | -0.0001 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 3.3431 | 3.3427 | +0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.1092 | 4.1092 | -0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.3672 | 3.3680 | -0.0008 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.2869 | 3.2870 | -0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.0823 | 3.0832 | -0.0009 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 2.9701 | 2.9704 | -0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 2.7696 | 2.7702 | -0.0006 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 2.9713 | 2.9716 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 2.7696 | 2.7702 | -0.0006 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 2.9713 | 2.9717 | -0.0004 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 2.7668 | 2.7674 | -0.0006 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 3.1662 | 3.1662 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 2.7902 | 2.7901 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 2.4853 | 2.4853 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 2.6970 | 2.6963 | +0.0006 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 2.9782 | 2.9782 | -0.0000 | pass |
 
 ## hd-extracted-tt
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_8 | A | rise_capacitance | 17.6671 | 17.6661 | +0.0010 | pass |
-| sky130_fd_sc_hd__inv_8 | A | fall_capacitance | 15.4613 | 15.4608 | +0.0005 | pass |
-| sky130_fd_sc_hd__inv_8 | A:clamp | rise charge over swing | 15.8092 | 15.8095 | -0.0003 | pass |
-| sky130_fd_sc_hd__inv_8 | A:clamp | fall charge over swing | 15.4368 | 15.4364 | +0.0004 | pass |
-| sky130_fd_sc_hd__nand3_2 | A | rise_capacitance | 3.9264 | 3.9266 | -0.0002 | pass |
-| sky130_fd_sc_hd__nand3_2 | A | fall_capacitance | 4.0293 | 4.0294 | -0.0001 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:side | rise charge over swing | 3.4775 | 3.4775 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:side | fall charge over swing | 3.4230 | 3.4229 | +0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:clamp | rise charge over swing | 3.7195 | 3.7195 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | A:clamp | fall charge over swing | 3.9143 | 3.9143 | +0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B | rise_capacitance | 4.2181 | 4.2179 | +0.0003 | pass |
-| sky130_fd_sc_hd__nand3_2 | B | fall_capacitance | 4.0912 | 4.0912 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:side | rise charge over swing | 4.2135 | 4.2136 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:side | fall charge over swing | 4.1781 | 4.1781 | +0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:clamp | rise charge over swing | 4.1630 | 4.1630 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | B:clamp | fall charge over swing | 4.0115 | 4.0115 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C | rise_capacitance | 4.4077 | 4.4078 | -0.0001 | pass |
-| sky130_fd_sc_hd__nand3_2 | C | fall_capacitance | 4.0283 | 4.0283 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:side | rise charge over swing | 4.2067 | 4.2068 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:side | fall charge over swing | 4.1610 | 4.1610 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:clamp | rise charge over swing | 4.3820 | 4.3820 | -0.0000 | pass |
-| sky130_fd_sc_hd__nand3_2 | C:clamp | fall charge over swing | 3.9706 | 3.9706 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1 | rise_capacitance | 2.3116 | 2.3116 | -0.0001 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1 | fall_capacitance | 2.0865 | 2.0865 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:side | rise charge over swing | 2.1478 | 2.1479 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:side | fall charge over swing | 2.1255 | 2.1255 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:clamp | rise charge over swing | 2.1998 | 2.1998 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A1:clamp | fall charge over swing | 2.0925 | 2.0925 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2 | rise_capacitance | 2.6087 | 2.6087 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2 | fall_capacitance | 2.0921 | 2.0921 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:side | rise charge over swing | 1.8204 | 1.8204 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:side | fall charge over swing | 1.9180 | 1.9180 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:clamp | rise charge over swing | 2.4240 | 2.4240 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | A2:clamp | fall charge over swing | 2.0837 | 2.0837 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1 | rise_capacitance | 2.5266 | 2.5266 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1 | fall_capacitance | 2.2097 | 2.2097 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:side | rise charge over swing | 2.2772 | 2.2772 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:side | fall charge over swing | 2.2557 | 2.2557 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:clamp | rise charge over swing | 2.1172 | 2.1172 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B1:clamp | fall charge over swing | 2.2287 | 2.2287 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2 | rise_capacitance | 2.5244 | 2.5244 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2 | fall_capacitance | 1.9791 | 1.9790 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:side | rise charge over swing | 1.6918 | 1.6918 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:side | fall charge over swing | 1.7970 | 1.7970 | +0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:clamp | rise charge over swing | 2.0492 | 2.0492 | -0.0000 | pass |
-| sky130_fd_sc_hd__o22ai_1 | B2:clamp | fall charge over swing | 1.9629 | 1.9629 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 2.3461 | 2.3461 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 1.9454 | 1.9453 | +0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:side | rise charge over swing | 1.7886 | 1.7886 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:side | fall charge over swing | 1.6920 | 1.6919 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:clamp | rise charge over swing | 1.9865 | 1.9865 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A0:clamp | fall charge over swing | 1.9070 | 1.9070 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 | rise_capacitance | 2.5306 | 2.5306 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1 | fall_capacitance | 2.0618 | 2.0618 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:side | rise charge over swing | 1.9216 | 1.9216 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:side | fall charge over swing | 1.7968 | 1.7968 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:clamp | rise charge over swing | 2.1144 | 2.1144 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | A1:clamp | fall charge over swing | 2.0231 | 2.0231 | -0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S | rise_capacitance | 4.9040 | 4.9038 | +0.0002 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S | fall_capacitance | 4.2752 | 4.2753 | -0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:side | rise charge over swing | 4.7639 | 4.7639 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:side | fall charge over swing | 4.3167 | 4.3167 | +0.0001 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:clamp | rise charge over swing | 4.8168 | 4.8168 | +0.0000 | pass |
-| sky130_fd_sc_hd__mux2i_1 | S:clamp | fall charge over swing | 4.2796 | 4.2797 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 4.2695 | 4.2694 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 4.0758 | 4.0758 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 4.1963 | 4.1963 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 4.0774 | 4.0774 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 4.6971 | 4.6971 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 3.9033 | 3.9033 | +0.0001 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 4.9238 | 4.9238 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 3.9037 | 3.9037 | +0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.3962 | 4.3964 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.6829 | 3.6832 | -0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8075 | 3.8077 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6342 | 3.6346 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.5805 | 3.5806 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.3473 | 3.3476 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.5770 | 3.5771 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.3473 | 3.3476 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.5758 | 3.5759 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.3469 | 3.3473 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.2651 | 4.2652 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 3.9413 | 3.9417 | -0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.7928 | 3.7930 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 3.7935 | 3.7936 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.1032 | 4.1034 | -0.0002 | pass |
+| sky130_fd_sc_hd__inv_8 | A | rise_capacitance | 19.1357 | 19.1385 | -0.0028 | pass |
+| sky130_fd_sc_hd__inv_8 | A | fall_capacitance | 17.0121 | 17.0099 | +0.0022 | pass |
+| sky130_fd_sc_hd__inv_8 | A:clamp | rise charge over swing | 15.8189 | 15.8196 | -0.0008 | pass |
+| sky130_fd_sc_hd__inv_8 | A:clamp | fall charge over swing | 15.4756 | 15.4736 | +0.0021 | pass |
+| sky130_fd_sc_hd__nand3_2 | A | rise_capacitance | 4.5946 | 4.5939 | +0.0007 | pass |
+| sky130_fd_sc_hd__nand3_2 | A | fall_capacitance | 4.5808 | 4.5801 | +0.0007 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:side | rise charge over swing | 3.3925 | 3.3921 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:side | fall charge over swing | 3.4694 | 3.4690 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:clamp | rise charge over swing | 3.7040 | 3.7036 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | A:clamp | fall charge over swing | 3.9203 | 3.9198 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | B | rise_capacitance | 4.7083 | 4.7077 | +0.0006 | pass |
+| sky130_fd_sc_hd__nand3_2 | B | fall_capacitance | 4.5566 | 4.5563 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:side | rise charge over swing | 4.2611 | 4.2607 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:side | fall charge over swing | 4.2134 | 4.2130 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:clamp | rise charge over swing | 4.1912 | 4.1907 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | B:clamp | fall charge over swing | 4.0176 | 4.0171 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | C | rise_capacitance | 4.6813 | 4.6813 | -0.0000 | pass |
+| sky130_fd_sc_hd__nand3_2 | C | fall_capacitance | 4.3890 | 4.3887 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:side | rise charge over swing | 4.2211 | 4.2207 | +0.0004 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:side | fall charge over swing | 4.1928 | 4.1923 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:clamp | rise charge over swing | 4.3984 | 4.3979 | +0.0005 | pass |
+| sky130_fd_sc_hd__nand3_2 | C:clamp | fall charge over swing | 3.9768 | 3.9763 | +0.0005 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1 | rise_capacitance | 2.3639 | 2.3639 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1 | fall_capacitance | 2.1678 | 2.1678 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:side | rise charge over swing | 2.1489 | 2.1489 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:side | fall charge over swing | 2.1606 | 2.1607 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:clamp | rise charge over swing | 2.2024 | 2.2024 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A1:clamp | fall charge over swing | 2.1157 | 2.1157 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2 | rise_capacitance | 2.6507 | 2.6508 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2 | fall_capacitance | 2.1933 | 2.1934 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:side | rise charge over swing | 1.8222 | 1.8222 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:side | fall charge over swing | 1.8562 | 1.8563 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:clamp | rise charge over swing | 2.4271 | 2.4271 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | A2:clamp | fall charge over swing | 2.0760 | 2.0761 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1 | rise_capacitance | 2.6274 | 2.6275 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1 | fall_capacitance | 2.3864 | 2.3864 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:side | rise charge over swing | 2.2856 | 2.2857 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:side | fall charge over swing | 2.2972 | 2.2973 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:clamp | rise charge over swing | 2.1153 | 2.1153 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B1:clamp | fall charge over swing | 2.2526 | 2.2526 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2 | rise_capacitance | 2.5832 | 2.5832 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2 | fall_capacitance | 2.1613 | 2.1614 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:side | rise charge over swing | 1.7013 | 1.7013 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:side | fall charge over swing | 1.7388 | 1.7389 | -0.0001 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:clamp | rise charge over swing | 2.0474 | 2.0474 | -0.0000 | pass |
+| sky130_fd_sc_hd__o22ai_1 | B2:clamp | fall charge over swing | 1.9546 | 1.9546 | -0.0001 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 2.4396 | 2.4396 | +0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 2.1211 | 2.1212 | -0.0001 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:side | rise charge over swing | 1.7490 | 1.7490 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:side | fall charge over swing | 1.7774 | 1.7774 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:clamp | rise charge over swing | 1.9857 | 1.9857 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A0:clamp | fall charge over swing | 1.8879 | 1.8879 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 | rise_capacitance | 2.6691 | 2.6691 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1 | fall_capacitance | 2.2882 | 2.2883 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:side | rise charge over swing | 1.8840 | 1.8840 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:side | fall charge over swing | 1.9062 | 1.9062 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:clamp | rise charge over swing | 2.1138 | 2.1138 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | A1:clamp | fall charge over swing | 2.0148 | 2.0148 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S | rise_capacitance | 4.9498 | 4.9498 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S | fall_capacitance | 4.7908 | 4.7909 | -0.0002 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:side | rise charge over swing | 4.7691 | 4.7692 | -0.0001 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:side | fall charge over swing | 4.7459 | 4.7459 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:clamp | rise charge over swing | 4.8239 | 4.8239 | -0.0000 | pass |
+| sky130_fd_sc_hd__mux2i_1 | S:clamp | fall charge over swing | 4.7091 | 4.7092 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.6957 | 4.6956 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.9913 | 3.9911 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8324 | 3.8323 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6460 | 3.6457 | +0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.6660 | 3.6660 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.4828 | 3.4826 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.6676 | 3.6675 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.4828 | 3.4826 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.6677 | 3.6676 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.4811 | 3.4808 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.9791 | 4.9790 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 4.2118 | 4.2118 | -0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.9130 | 3.9131 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 4.3167 | 4.3164 | +0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.5954 | 4.5954 | +0.0000 | pass |
 
 ## hd-extracted-tt-excluded
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.3962 | 4.3964 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.6829 | 3.6832 | -0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8075 | 3.8077 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6342 | 3.6346 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.5805 | 3.5806 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.3473 | 3.3476 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.5770 | 3.5771 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.3473 | 3.3476 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.5758 | 3.5759 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.3469 | 3.3473 | -0.0004 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.2651 | 4.2652 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 3.9413 | 3.9417 | -0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.7928 | 3.7930 | -0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 3.7935 | 3.7936 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.1032 | 4.1034 | -0.0002 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 4.3183 | 4.3183 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 4.1886 | 4.1885 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 4.1989 | 4.1988 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 4.1193 | 4.1193 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 4.3537 | 4.3537 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 4.1969 | 4.1969 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 4.9291 | 4.9291 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 4.2946 | 4.2945 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.6957 | 4.6956 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.9913 | 3.9911 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8324 | 3.8323 | +0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6460 | 3.6457 | +0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.6660 | 3.6660 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.4828 | 3.4826 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.6676 | 3.6675 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.4828 | 3.4826 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.6677 | 3.6676 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.4811 | 3.4808 | +0.0002 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.9791 | 4.9790 | +0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 4.2118 | 4.2118 | -0.0000 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.9130 | 3.9131 | -0.0001 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 4.3167 | 4.3164 | +0.0003 | pass |
+| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.5954 | 4.5954 | +0.0000 | pass |
 
 ## hdll-plain-tt
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__inv_8 | A | rise_capacitance | 16.6381 | 16.6386 | -0.0004 | pass |
-| sky130_fd_sc_hdll__inv_8 | A | fall_capacitance | 14.7111 | 14.7106 | +0.0006 | pass |
-| sky130_fd_sc_hdll__inv_8 | A:clamp | rise charge over swing | 15.5398 | 15.5401 | -0.0004 | pass |
-| sky130_fd_sc_hdll__inv_8 | A:clamp | fall charge over swing | 14.7212 | 14.7205 | +0.0007 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A | rise_capacitance | 3.7479 | 3.7471 | +0.0009 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A | fall_capacitance | 3.7804 | 3.7804 | +0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:side | rise charge over swing | 3.3544 | 3.3545 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:side | fall charge over swing | 3.2579 | 3.2579 | +0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:clamp | rise charge over swing | 3.6165 | 3.6166 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:clamp | fall charge over swing | 3.6872 | 3.6872 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B | rise_capacitance | 3.9554 | 3.9555 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B | fall_capacitance | 3.7437 | 3.7437 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:side | rise charge over swing | 3.9783 | 3.9783 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:side | fall charge over swing | 3.9169 | 3.9169 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:clamp | rise charge over swing | 3.9367 | 3.9368 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:clamp | fall charge over swing | 3.6873 | 3.6873 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C | rise_capacitance | 4.1622 | 4.1623 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C | fall_capacitance | 3.7282 | 3.7282 | +0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:side | rise charge over swing | 4.0218 | 4.0218 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:side | fall charge over swing | 3.9591 | 3.9591 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:clamp | rise charge over swing | 4.1560 | 4.1561 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:clamp | fall charge over swing | 3.6872 | 3.6872 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1 | rise_capacitance | 2.1049 | 2.1050 | -0.0001 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1 | fall_capacitance | 1.8991 | 1.8990 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:side | rise charge over swing | 1.9859 | 1.9859 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:side | fall charge over swing | 1.9531 | 1.9531 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | rise charge over swing | 2.0326 | 2.0326 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | fall charge over swing | 1.9067 | 1.9067 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2 | rise_capacitance | 2.1714 | 2.1711 | +0.0003 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2 | fall_capacitance | 1.6861 | 1.6861 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:side | rise charge over swing | 1.3633 | 1.3633 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:side | fall charge over swing | 1.4743 | 1.4743 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | rise charge over swing | 2.0620 | 2.0620 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | fall charge over swing | 1.6821 | 1.6822 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1 | rise_capacitance | 2.0625 | 2.0625 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1 | fall_capacitance | 1.8913 | 1.8913 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:side | rise charge over swing | 1.9782 | 1.9783 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:side | fall charge over swing | 1.9497 | 1.9496 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | rise charge over swing | 1.8475 | 1.8475 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | fall charge over swing | 1.9064 | 1.9064 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2 | rise_capacitance | 2.1746 | 2.1746 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2 | fall_capacitance | 1.6895 | 1.6895 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:side | rise charge over swing | 1.3542 | 1.3542 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:side | fall charge over swing | 1.4698 | 1.4698 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | rise charge over swing | 1.8475 | 1.8475 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | fall charge over swing | 1.6821 | 1.6822 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0 | rise_capacitance | 2.1251 | 2.1251 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0 | fall_capacitance | 1.7075 | 1.7075 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:side | rise charge over swing | 1.6208 | 1.6208 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:side | fall charge over swing | 1.4482 | 1.4482 | +0.0000 | pass |
+| sky130_fd_sc_hdll__inv_8 | A | rise_capacitance | 18.0222 | 18.0262 | -0.0040 | pass |
+| sky130_fd_sc_hdll__inv_8 | A | fall_capacitance | 15.9928 | 15.9950 | -0.0022 | pass |
+| sky130_fd_sc_hdll__inv_8 | A:clamp | rise charge over swing | 15.5517 | 15.5542 | -0.0025 | pass |
+| sky130_fd_sc_hdll__inv_8 | A:clamp | fall charge over swing | 14.7811 | 14.7823 | -0.0012 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A | rise_capacitance | 4.3439 | 4.3443 | -0.0004 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A | fall_capacitance | 4.3726 | 4.3727 | -0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:side | rise charge over swing | 3.3012 | 3.3014 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:side | fall charge over swing | 3.3284 | 3.3285 | -0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:clamp | rise charge over swing | 3.6051 | 3.6053 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:clamp | fall charge over swing | 3.6953 | 3.6955 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B | rise_capacitance | 4.3079 | 4.3081 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B | fall_capacitance | 4.1999 | 4.2001 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:side | rise charge over swing | 4.0385 | 4.0386 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:side | fall charge over swing | 3.9683 | 3.9684 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:clamp | rise charge over swing | 3.9702 | 3.9704 | -0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:clamp | fall charge over swing | 3.6953 | 3.6955 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C | rise_capacitance | 4.3670 | 4.3673 | -0.0003 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C | fall_capacitance | 4.1355 | 4.1357 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:side | rise charge over swing | 4.0393 | 4.0395 | -0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:side | fall charge over swing | 4.0098 | 4.0099 | -0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:clamp | rise charge over swing | 4.1756 | 4.1757 | -0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:clamp | fall charge over swing | 3.6953 | 3.6955 | -0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1 | rise_capacitance | 2.1791 | 2.1792 | -0.0001 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1 | fall_capacitance | 1.9996 | 1.9996 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:side | rise charge over swing | 1.9883 | 1.9882 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:side | fall charge over swing | 2.0175 | 2.0175 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | rise charge over swing | 2.0351 | 2.0351 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | fall charge over swing | 1.9538 | 1.9538 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2 | rise_capacitance | 2.2146 | 2.2146 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2 | fall_capacitance | 1.7785 | 1.7785 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:side | rise charge over swing | 1.3653 | 1.3652 | +0.0001 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:side | fall charge over swing | 1.4169 | 1.4169 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | rise charge over swing | 2.0652 | 2.0652 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | fall charge over swing | 1.6749 | 1.6749 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1 | rise_capacitance | 2.2149 | 2.2150 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1 | fall_capacitance | 2.0404 | 2.0404 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:side | rise charge over swing | 1.9879 | 1.9879 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:side | fall charge over swing | 2.0174 | 2.0174 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | rise charge over swing | 1.8468 | 1.8468 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | fall charge over swing | 1.9538 | 1.9538 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2 | rise_capacitance | 2.2529 | 2.2525 | +0.0004 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2 | fall_capacitance | 1.8471 | 1.8471 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:side | rise charge over swing | 1.3649 | 1.3649 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:side | fall charge over swing | 1.4171 | 1.4171 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | rise charge over swing | 1.8468 | 1.8468 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | fall charge over swing | 1.6749 | 1.6749 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0 | rise_capacitance | 2.2515 | 2.2515 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0 | fall_capacitance | 1.9099 | 1.9100 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:side | rise charge over swing | 1.6027 | 1.6027 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:side | fall charge over swing | 1.6011 | 1.6012 | -0.0001 | pass |
 | sky130_fd_sc_hdll__mux2i_1 | A0:clamp | rise charge over swing | 1.8468 | 1.8468 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | fall charge over swing | 1.6808 | 1.6808 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1 | rise_capacitance | 2.1249 | 2.1249 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1 | fall_capacitance | 1.7080 | 1.7080 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:side | rise charge over swing | 1.6207 | 1.6207 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:side | fall charge over swing | 1.4483 | 1.4483 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | rise charge over swing | 1.8465 | 1.8465 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | fall charge over swing | 1.6813 | 1.6813 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S | rise_capacitance | 4.3853 | 4.3852 | +0.0001 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S | fall_capacitance | 3.8486 | 3.8486 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:side | rise charge over swing | 4.2692 | 4.2691 | +0.0001 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:side | fall charge over swing | 3.8880 | 3.8879 | +0.0001 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:clamp | rise charge over swing | 4.3147 | 4.3146 | +0.0001 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:clamp | fall charge over swing | 3.8540 | 3.8541 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.1065 | 4.1066 | -0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 3.9080 | 3.9081 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.0537 | 4.0537 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 3.9110 | 3.9111 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 4.0628 | 4.0629 | -0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 3.3819 | 3.3819 | +0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 4.2822 | 4.2823 | -0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 3.3810 | 3.3811 | -0.0000 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 4.2515 | 4.2517 | -0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 3.3632 | 3.3633 | -0.0000 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 3.6926 | 3.6927 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A:clamp | fall charge over swing | 3.3555 | 3.3556 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE | rise_capacitance | 3.0185 | 3.0183 | +0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE | fall_capacitance | 2.7419 | 2.7420 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:side | rise charge over swing | 3.0137 | 3.0136 | +0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:side | fall charge over swing | 2.7419 | 2.7420 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:clamp | rise charge over swing | 3.0119 | 3.0117 | +0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:clamp | fall charge over swing | 2.7418 | 2.7419 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | rise charge over swing | 3.2691 | 3.2690 | +0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | fall charge over swing | 2.9619 | 2.9623 | -0.0004 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 2.3912 | 2.3914 | -0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 2.5690 | 2.5689 | +0.0000 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 3.1155 | 3.1156 | -0.0002 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | fall charge over swing | 1.6749 | 1.6749 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1 | rise_capacitance | 2.2515 | 2.2515 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1 | fall_capacitance | 1.9101 | 1.9101 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:side | rise charge over swing | 1.6027 | 1.6027 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:side | fall charge over swing | 1.6011 | 1.6011 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | rise charge over swing | 1.8468 | 1.8468 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | fall charge over swing | 1.6749 | 1.6750 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S | rise_capacitance | 4.4335 | 4.4334 | +0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S | fall_capacitance | 4.2870 | 4.2871 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:side | rise charge over swing | 4.2747 | 4.2744 | +0.0002 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:side | fall charge over swing | 4.2383 | 4.2384 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:clamp | rise charge over swing | 4.3212 | 4.3210 | +0.0002 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:clamp | fall charge over swing | 4.2010 | 4.2010 | -0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.1704 | 4.1704 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 4.0486 | 4.0484 | +0.0003 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.0578 | 4.0578 | -0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 3.9721 | 3.9718 | +0.0003 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 3.7435 | 3.7437 | -0.0003 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 3.6201 | 3.6198 | +0.0003 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 4.2872 | 4.2873 | -0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 3.7633 | 3.7630 | +0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 4.5049 | 4.5048 | +0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 3.6485 | 3.6490 | -0.0005 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 3.6934 | 3.6934 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | fall charge over swing | 3.3382 | 3.3389 | -0.0007 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | rise_capacitance | 3.0660 | 3.0659 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | fall_capacitance | 2.8405 | 2.8410 | -0.0005 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | rise charge over swing | 3.0669 | 3.0668 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | fall charge over swing | 2.8405 | 2.8410 | -0.0005 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | rise charge over swing | 3.0670 | 3.0669 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | fall charge over swing | 2.8372 | 2.8377 | -0.0005 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | rise charge over swing | 3.5426 | 3.5424 | +0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | fall charge over swing | 3.1216 | 3.1216 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 2.4459 | 2.4459 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 2.6562 | 2.6559 | +0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 3.3321 | 3.3320 | +0.0001 | pass |
 
 ## hdll-extracted-tt
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__inv_8 | A | rise_capacitance | 19.4638 | 19.4664 | -0.0025 | pass |
-| sky130_fd_sc_hdll__inv_8 | A | fall_capacitance | 16.6040 | 16.6036 | +0.0004 | pass |
-| sky130_fd_sc_hdll__inv_8 | A:clamp | rise charge over swing | 17.3395 | 17.3398 | -0.0003 | pass |
-| sky130_fd_sc_hdll__inv_8 | A:clamp | fall charge over swing | 16.6634 | 16.6630 | +0.0004 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A | rise_capacitance | 4.3127 | 4.3125 | +0.0002 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A | fall_capacitance | 4.2912 | 4.2913 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:side | rise charge over swing | 3.8433 | 3.8433 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:side | fall charge over swing | 3.7772 | 3.7771 | +0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:clamp | rise charge over swing | 4.0863 | 4.0863 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A:clamp | fall charge over swing | 4.2074 | 4.2074 | +0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B | rise_capacitance | 4.6633 | 4.6634 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B | fall_capacitance | 4.4255 | 4.4255 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:side | rise charge over swing | 4.6483 | 4.6484 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:side | fall charge over swing | 4.5960 | 4.5960 | +0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:clamp | rise charge over swing | 4.5931 | 4.5932 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B:clamp | fall charge over swing | 4.3680 | 4.3680 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C | rise_capacitance | 4.7842 | 4.7842 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C | fall_capacitance | 4.3069 | 4.3070 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:side | rise charge over swing | 4.5779 | 4.5779 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:side | fall charge over swing | 4.5193 | 4.5193 | -0.0000 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:clamp | rise charge over swing | 4.7512 | 4.7512 | -0.0001 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C:clamp | fall charge over swing | 4.2658 | 4.2658 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1 | rise_capacitance | 2.5247 | 2.5247 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1 | fall_capacitance | 2.2520 | 2.2520 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:side | rise charge over swing | 2.3421 | 2.3421 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:side | fall charge over swing | 2.3069 | 2.3069 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | rise charge over swing | 2.3982 | 2.3982 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | fall charge over swing | 2.2591 | 2.2591 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2 | rise_capacitance | 2.7992 | 2.7993 | -0.0001 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2 | fall_capacitance | 2.2194 | 2.2194 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:side | rise charge over swing | 1.9228 | 1.9228 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:side | fall charge over swing | 2.0357 | 2.0357 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | rise charge over swing | 2.6029 | 2.6029 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | fall charge over swing | 2.2163 | 2.2163 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1 | rise_capacitance | 2.7279 | 2.7279 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1 | fall_capacitance | 2.3382 | 2.3382 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:side | rise charge over swing | 2.4463 | 2.4463 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:side | fall charge over swing | 2.4089 | 2.4088 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | rise charge over swing | 2.2844 | 2.2844 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | fall charge over swing | 2.3616 | 2.3616 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2 | rise_capacitance | 2.6494 | 2.6494 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2 | fall_capacitance | 2.0552 | 2.0552 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:side | rise charge over swing | 1.7475 | 1.7475 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:side | fall charge over swing | 1.8808 | 1.8808 | +0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | rise charge over swing | 2.1746 | 2.1746 | -0.0000 | pass |
-| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | fall charge over swing | 2.0477 | 2.0476 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0 | rise_capacitance | 2.5673 | 2.5672 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0 | fall_capacitance | 2.0749 | 2.0748 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:side | rise charge over swing | 1.9681 | 1.9681 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:side | fall charge over swing | 1.8428 | 1.8428 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | rise charge over swing | 2.1703 | 2.1703 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | fall charge over swing | 2.0494 | 2.0494 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1 | rise_capacitance | 2.7406 | 2.7406 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1 | fall_capacitance | 2.1675 | 2.1675 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:side | rise charge over swing | 2.0771 | 2.0771 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:side | fall charge over swing | 1.9201 | 1.9201 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | rise charge over swing | 2.2758 | 2.2758 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | fall charge over swing | 2.1437 | 2.1437 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S | rise_capacitance | 5.2671 | 5.2671 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S | fall_capacitance | 4.5260 | 4.5261 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:side | rise charge over swing | 5.1149 | 5.1150 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:side | fall charge over swing | 4.5973 | 4.5973 | -0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:clamp | rise charge over swing | 5.1679 | 5.1679 | +0.0000 | pass |
-| sky130_fd_sc_hdll__mux2i_1 | S:clamp | fall charge over swing | 4.5314 | 4.5314 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.6439 | 4.6439 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 4.4025 | 4.4025 | +0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.5600 | 4.5600 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 4.4059 | 4.4059 | +0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 5.0416 | 5.0416 | -0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.1956 | 4.1956 | +0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2722 | 5.2722 | +0.0000 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.1992 | 4.1992 | -0.0000 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 4.8256 | 4.8258 | -0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 3.9298 | 3.9301 | -0.0003 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 4.1625 | 4.1627 | -0.0002 | pass |
-| sky130_fd_sc_hdll__einvp_2 | A:clamp | fall charge over swing | 3.8983 | 3.8987 | -0.0004 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE | rise_capacitance | 3.7206 | 3.7207 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE | fall_capacitance | 3.4487 | 3.4491 | -0.0003 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:side | rise charge over swing | 3.7179 | 3.7181 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:side | fall charge over swing | 3.4487 | 3.4491 | -0.0003 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:clamp | rise charge over swing | 3.7168 | 3.7169 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | TE:clamp | fall charge over swing | 3.4484 | 3.4488 | -0.0003 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | rise charge over swing | 4.5101 | 4.5101 | -0.0000 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | fall charge over swing | 4.1815 | 4.1818 | -0.0003 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 3.9795 | 3.9796 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 3.9419 | 3.9420 | -0.0001 | pass |
-| sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 4.3458 | 4.3460 | -0.0002 | pass |
+| sky130_fd_sc_hdll__inv_8 | A | rise_capacitance | 20.7562 | 20.7621 | -0.0059 | pass |
+| sky130_fd_sc_hdll__inv_8 | A | fall_capacitance | 18.1221 | 18.1212 | +0.0009 | pass |
+| sky130_fd_sc_hdll__inv_8 | A:clamp | rise charge over swing | 17.3482 | 17.3494 | -0.0012 | pass |
+| sky130_fd_sc_hdll__inv_8 | A:clamp | fall charge over swing | 16.7081 | 16.7068 | +0.0013 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A | rise_capacitance | 4.9902 | 4.9902 | -0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A | fall_capacitance | 4.8795 | 4.8795 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:side | rise charge over swing | 3.7597 | 3.7597 | -0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:side | fall charge over swing | 3.8395 | 3.8394 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:clamp | rise charge over swing | 4.0720 | 4.0720 | -0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A:clamp | fall charge over swing | 4.2141 | 4.2140 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B | rise_capacitance | 5.1877 | 5.1875 | +0.0002 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B | fall_capacitance | 4.8925 | 4.8924 | +0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:side | rise charge over swing | 4.6928 | 4.6928 | +0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:side | fall charge over swing | 4.6458 | 4.6457 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:clamp | rise charge over swing | 4.6193 | 4.6192 | +0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B:clamp | fall charge over swing | 4.3750 | 4.3749 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C | rise_capacitance | 5.0565 | 5.0564 | +0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C | fall_capacitance | 4.6314 | 4.6313 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:side | rise charge over swing | 4.5911 | 4.5910 | +0.0000 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:side | fall charge over swing | 4.5632 | 4.5631 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:clamp | rise charge over swing | 4.7653 | 4.7653 | +0.0001 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C:clamp | fall charge over swing | 4.2726 | 4.2725 | +0.0001 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1 | rise_capacitance | 2.5609 | 2.5606 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1 | fall_capacitance | 2.3393 | 2.3391 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:side | rise charge over swing | 2.3429 | 2.3429 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:side | fall charge over swing | 2.3554 | 2.3552 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | rise charge over swing | 2.4005 | 2.4005 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A1:clamp | fall charge over swing | 2.2979 | 2.2977 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2 | rise_capacitance | 2.8269 | 2.8267 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2 | fall_capacitance | 2.3035 | 2.3033 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:side | rise charge over swing | 1.9244 | 1.9244 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:side | fall charge over swing | 1.9732 | 1.9730 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | rise charge over swing | 2.6056 | 2.6056 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | A2:clamp | fall charge over swing | 2.2085 | 2.2083 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1 | rise_capacitance | 2.7988 | 2.7988 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1 | fall_capacitance | 2.5106 | 2.5104 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:side | rise charge over swing | 2.4533 | 2.4533 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:side | fall charge over swing | 2.4637 | 2.4635 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | rise charge over swing | 2.2826 | 2.2826 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B1:clamp | fall charge over swing | 2.4064 | 2.4062 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2 | rise_capacitance | 2.6873 | 2.6873 | +0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2 | fall_capacitance | 2.1989 | 2.1987 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:side | rise charge over swing | 1.7551 | 1.7551 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:side | fall charge over swing | 1.8111 | 1.8109 | +0.0002 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | rise charge over swing | 2.1728 | 2.1728 | -0.0000 | pass |
+| sky130_fd_sc_hdll__o22ai_1 | B2:clamp | fall charge over swing | 2.0371 | 2.0369 | +0.0002 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0 | rise_capacitance | 2.6269 | 2.6269 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0 | fall_capacitance | 2.2272 | 2.2272 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:side | rise charge over swing | 1.9297 | 1.9297 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:side | fall charge over swing | 1.9423 | 1.9423 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | rise charge over swing | 2.1695 | 2.1695 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A0:clamp | fall charge over swing | 2.0290 | 2.0290 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1 | rise_capacitance | 2.8288 | 2.8289 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1 | fall_capacitance | 2.3643 | 2.3644 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:side | rise charge over swing | 2.0414 | 2.0414 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:side | fall charge over swing | 2.0464 | 2.0465 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | rise charge over swing | 2.2753 | 2.2753 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | A1:clamp | fall charge over swing | 2.1344 | 2.1345 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S | rise_capacitance | 5.2982 | 5.2983 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S | fall_capacitance | 5.0904 | 5.0904 | +0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:side | rise charge over swing | 5.1189 | 5.1189 | -0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:side | fall charge over swing | 5.0712 | 5.0712 | +0.0000 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:clamp | rise charge over swing | 5.1737 | 5.1738 | -0.0001 | pass |
+| sky130_fd_sc_hdll__mux2i_1 | S:clamp | fall charge over swing | 5.0242 | 5.0241 | +0.0000 | pass |
+
+## hdll-extracted-tt-excluded
+
+| cell | pin | figure | written fF | direct run fF | difference fF | gate |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.6803 | 4.6803 | +0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 4.5266 | 4.5260 | +0.0006 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.5622 | 4.5621 | +0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 4.4715 | 4.4709 | +0.0006 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 4.7033 | 4.7032 | +0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.4823 | 4.4818 | +0.0005 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2767 | 5.2765 | +0.0001 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.5380 | 4.5374 | +0.0006 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 5.0555 | 5.0555 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 4.2094 | 4.2092 | +0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 4.1904 | 4.1904 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | A:clamp | fall charge over swing | 3.9161 | 3.9159 | +0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | rise_capacitance | 3.7873 | 3.7873 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE | fall_capacitance | 3.5686 | 3.5684 | +0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | rise charge over swing | 3.7889 | 3.7888 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:side | fall charge over swing | 3.5686 | 3.5684 | +0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | rise charge over swing | 3.7890 | 3.7890 | +0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | TE:clamp | fall charge over swing | 3.5670 | 3.5668 | +0.0002 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | rise charge over swing | 5.3335 | 5.3335 | +0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=0 | fall charge over swing | 4.4738 | 4.4738 | -0.0000 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 4.1040 | 4.1041 | -0.0001 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 4.5150 | 4.5147 | +0.0003 | pass |
+| sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 4.9037 | 4.9037 | +0.0000 | pass |
 
 ## Planted faults that the gate cannot catch
 
-- hd-plain-tt sky130_fd_sc_hd__nand3_2/B: the side-held charge (3.5851, 3.5324 fF) lies within the gate's bound of the switching charge (3.5652, 3.4441 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__nand3_2/B: the clamp-held charge (3.5362, 3.3940 fF) lies within the gate's bound of the switching charge (3.5652, 3.4441 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__nand3_2/C: the clamp-held charge (3.7632, 3.3939 fF) lies within the gate's bound of the switching charge (3.7773, 3.4299 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (3.9195, 3.5269 fF) lies within the gate's bound of the switching charge (4.0031, 3.5210 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (3.6655, 3.5462 fF) lies within the gate's bound of the switching charge (3.7340, 3.5424 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (2.9342, 2.6723 fF) lies within the gate's bound of the switching charge (2.9359, 2.6723 fF), so writing it as the pin's would not be caught
-- hd-plain-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (2.9329, 2.6722 fF) lies within the gate's bound of the switching charge (2.9359, 2.6723 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__nand3_2/A: rise 3.9266 fF and fall 4.0294 fF lie within the gate's bound of each other, so a swapped edge would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__nand3_2/B: the side-held charge (4.2136, 4.1781 fF) lies within the gate's bound of the switching charge (4.2179, 4.0912 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__nand3_2/B: the clamp-held charge (4.1630, 4.0115 fF) lies within the gate's bound of the switching charge (4.2179, 4.0912 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__nand3_2/C: the clamp-held charge (4.3820, 3.9706 fF) lies within the gate's bound of the switching charge (4.4078, 4.0283 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the side-held charge (4.7639, 4.3167 fF) lies within the gate's bound of the switching charge (4.9038, 4.2753 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (4.8168, 4.2797 fF) lies within the gate's bound of the switching charge (4.9038, 4.2753 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (4.1963, 4.0774 fF) lies within the gate's bound of the switching charge (4.2694, 4.0758 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.5771, 3.3476 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.5759, 3.3473 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.5771, 3.3476 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.5759, 3.3473 fF) lies within the gate's bound of the switching charge (3.5806, 3.3476 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__nand3_2/A: rise 3.7471 fF and fall 3.7804 fF lie within the gate's bound of each other, so a swapped edge would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__nand3_2/B: the clamp-held charge (3.9368, 3.6873 fF) lies within the gate's bound of the switching charge (3.9555, 3.7437 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__nand3_2/C: the clamp-held charge (4.1561, 3.6872 fF) lies within the gate's bound of the switching charge (4.1623, 3.7282 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__mux2i_1/S: the side-held charge (4.2691, 3.8879 fF) lies within the gate's bound of the switching charge (4.3852, 3.8486 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (4.3146, 3.8541 fF) lies within the gate's bound of the switching charge (4.3852, 3.8486 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.0537, 3.9111 fF) lies within the gate's bound of the switching charge (4.1066, 3.9081 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.0136, 2.7420 fF) lies within the gate's bound of the switching charge (3.0183, 2.7420 fF), so writing it as the pin's would not be caught
-- hdll-plain-tt sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.0117, 2.7419 fF) lies within the gate's bound of the switching charge (3.0183, 2.7420 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__nand3_2/A: rise 4.3125 fF and fall 4.2913 fF lie within the gate's bound of each other, so a swapped edge would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__nand3_2/B: the clamp-held charge (4.5932, 4.3680 fF) lies within the gate's bound of the switching charge (4.6634, 4.4255 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__nand3_2/C: the clamp-held charge (4.7512, 4.2658 fF) lies within the gate's bound of the switching charge (4.7842, 4.3070 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the side-held charge (5.1150, 4.5973 fF) lies within the gate's bound of the switching charge (5.2671, 4.5261 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (5.1679, 4.5314 fF) lies within the gate's bound of the switching charge (5.2671, 4.5261 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.5600, 4.4059 fF) lies within the gate's bound of the switching charge (4.6439, 4.4025 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.7181, 3.4491 fF) lies within the gate's bound of the switching charge (3.7207, 3.4491 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.7169, 3.4488 fF) lies within the gate's bound of the switching charge (3.7207, 3.4491 fF), so writing it as the pin's would not be caught
+- hd-plain-tt sky130_fd_sc_hd__nand3_2/A: rise 3.9690 fF and fall 3.9635 fF lie within the gate's bound of each other, so a swapped edge would not be caught
+- hd-plain-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (3.9256, 3.8212 fF) lies within the gate's bound of the switching charge (4.0402, 3.8993 fF), so writing it as the pin's would not be caught
+- hd-plain-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (2.9716, 2.7702 fF) lies within the gate's bound of the switching charge (2.9704, 2.7702 fF), so writing it as the pin's would not be caught
+- hd-plain-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (2.9717, 2.7674 fF) lies within the gate's bound of the switching charge (2.9704, 2.7702 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__nand3_2/A: rise 4.5939 fF and fall 4.5801 fF lie within the gate's bound of each other, so a swapped edge would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (4.8239, 4.7092 fF) lies within the gate's bound of the switching charge (4.9498, 4.7909 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.6675, 3.4826 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.6676, 3.4808 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt-excluded sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (4.1988, 4.1193 fF) lies within the gate's bound of the switching charge (4.3183, 4.1885 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.6675, 3.4826 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.6676, 3.4808 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__nand3_2/A: rise 4.3443 fF and fall 4.3727 fF lie within the gate's bound of each other, so a swapped edge would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__nand3_2/B: rise 4.3081 fF and fall 4.2001 fF lie within the gate's bound of each other, so a swapped edge would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (4.3210, 4.2010 fF) lies within the gate's bound of the switching charge (4.4334, 4.2871 fF), so writing it as the pin's would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.0578, 3.9718 fF) lies within the gate's bound of the switching charge (4.1704, 4.0484 fF), so writing it as the pin's would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.0668, 2.8410 fF) lies within the gate's bound of the switching charge (3.0659, 2.8410 fF), so writing it as the pin's would not be caught
+- hdll-plain-tt sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.0669, 2.8377 fF) lies within the gate's bound of the switching charge (3.0659, 2.8410 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt sky130_fd_sc_hdll__nand3_2/A: rise 4.9902 fF and fall 4.8795 fF lie within the gate's bound of each other, so a swapped edge would not be caught
+- hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (5.1738, 5.0241 fF) lies within the gate's bound of the switching charge (5.2983, 5.0904 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt-excluded sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.5621, 4.4709 fF) lies within the gate's bound of the switching charge (4.6803, 4.5260 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt-excluded sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.7888, 3.5684 fF) lies within the gate's bound of the switching charge (3.7873, 3.5684 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt-excluded sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.7890, 3.5668 fF) lies within the gate's bound of the switching charge (3.7873, 3.5684 fF), so writing it as the pin's would not be caught

@@ -1,6 +1,6 @@
 # Chains of identical stages
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit bf3ad9d.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7.
 
 Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step 0.5 ps. A node leaves its rail at its last crossing of the rail offset by 1 mV into the swing. td is the stage's initial delay (tdf where its output falls, tdr where it rises), tg = td(k) + td(k + 1) and tp the time between like edges of nodes k - 1 and k + 1 at VDD/2. Every chain passed the DC check (eleven inversions) and the convergence check (pair delays of stages 5 and 7 within 0.5%).
 
@@ -174,22 +174,6 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hd | extracted | mux2i_1 | 3 | fall | 6 | fall | 164.67 | 331.62 | 331.62 | 47.4 | 1021.9 | 112.52 |
 | hd | extracted | mux2i_1 | 3 | fall | 7 | rise | 166.95 | 331.62 | 331.62 | 30.7 | 1204.4 | 246.95 |
 | hd | extracted | mux2i_1 | 3 | fall | 8 | fall | 164.67 | 331.62 | 331.62 | 47.4 | 1353.4 | 112.52 |
-| hd | extracted | xor2_1 | 1 | rise | 5 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 775.9 | 68.74 |
-| hd | extracted | xor2_1 | 1 | rise | 6 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 908.9 | 160.59 |
-| hd | extracted | xor2_1 | 1 | rise | 7 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1064.4 | 68.74 |
-| hd | extracted | xor2_1 | 1 | rise | 8 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1197.9 | 160.59 |
-| hd | extracted | xor2_1 | 1 | fall | 5 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 840.9 | 160.59 |
-| hd | extracted | xor2_1 | 1 | fall | 6 | fall | 152.79 | 288.68 | 288.68 | 34.5 | 996.4 | 68.74 |
-| hd | extracted | xor2_1 | 1 | fall | 7 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1129.9 | 160.59 |
-| hd | extracted | xor2_1 | 1 | fall | 8 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1285.4 | 68.74 |
-| hd | extracted | xor2_1 | 3 | rise | 5 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1236.9 | 151.10 |
-| hd | extracted | xor2_1 | 3 | rise | 6 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1502.9 | 351.39 |
-| hd | extracted | xor2_1 | 3 | rise | 7 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1793.4 | 151.10 |
-| hd | extracted | xor2_1 | 3 | rise | 8 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 2059.4 | 351.40 |
-| hd | extracted | xor2_1 | 3 | fall | 5 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1360.4 | 351.39 |
-| hd | extracted | xor2_1 | 3 | fall | 6 | fall | 293.15 | 556.46 | 556.46 | 15.5 | 1651.4 | 151.10 |
-| hd | extracted | xor2_1 | 3 | fall | 7 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1916.9 | 351.39 |
-| hd | extracted | xor2_1 | 3 | fall | 8 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 2207.4 | 151.10 |
 | hd | extracted | einvp_2 | 1 | rise | 5 | fall | 74.47 | 139.53 | 139.54 | 138.6 | 476.4 | 41.70 |
 | hd | extracted | einvp_2 | 1 | rise | 6 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 549.9 | 89.61 |
 | hd | extracted | einvp_2 | 1 | rise | 7 | fall | 74.48 | 139.54 | 139.54 | 138.6 | 615.9 | 41.70 |
@@ -206,6 +190,22 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hd | extracted | einvp_2 | 3 | fall | 6 | fall | 171.12 | 324.66 | 324.66 | 58.2 | 1006.9 | 105.04 |
 | hd | extracted | einvp_2 | 3 | fall | 7 | rise | 153.54 | 324.66 | 324.66 | 40.2 | 1176.4 | 220.58 |
 | hd | extracted | einvp_2 | 3 | fall | 8 | fall | 171.12 | 324.65 | 324.65 | 58.2 | 1331.9 | 105.03 |
+| hd | extracted, left out | xor2_1 | 1 | rise | 5 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 775.9 | 68.74 |
+| hd | extracted, left out | xor2_1 | 1 | rise | 6 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 908.9 | 160.59 |
+| hd | extracted, left out | xor2_1 | 1 | rise | 7 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1064.4 | 68.74 |
+| hd | extracted, left out | xor2_1 | 1 | rise | 8 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1197.9 | 160.59 |
+| hd | extracted, left out | xor2_1 | 1 | fall | 5 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 840.9 | 160.59 |
+| hd | extracted, left out | xor2_1 | 1 | fall | 6 | fall | 152.79 | 288.68 | 288.68 | 34.5 | 996.4 | 68.74 |
+| hd | extracted, left out | xor2_1 | 1 | fall | 7 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1129.9 | 160.59 |
+| hd | extracted, left out | xor2_1 | 1 | fall | 8 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1285.4 | 68.74 |
+| hd | extracted, left out | xor2_1 | 3 | rise | 5 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1236.9 | 151.10 |
+| hd | extracted, left out | xor2_1 | 3 | rise | 6 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1502.9 | 351.39 |
+| hd | extracted, left out | xor2_1 | 3 | rise | 7 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1793.4 | 151.10 |
+| hd | extracted, left out | xor2_1 | 3 | rise | 8 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 2059.4 | 351.40 |
+| hd | extracted, left out | xor2_1 | 3 | fall | 5 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1360.4 | 351.39 |
+| hd | extracted, left out | xor2_1 | 3 | fall | 6 | fall | 293.15 | 556.46 | 556.46 | 15.5 | 1651.4 | 151.10 |
+| hd | extracted, left out | xor2_1 | 3 | fall | 7 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1916.9 | 351.39 |
+| hd | extracted, left out | xor2_1 | 3 | fall | 8 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 2207.4 | 151.10 |
 | hd | extracted, left out | einvp_2 | 1 | rise | 5 | fall | 74.47 | 139.53 | 139.54 | 138.6 | 476.4 | 41.70 |
 | hd | extracted, left out | einvp_2 | 1 | rise | 6 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 549.9 | 89.61 |
 | hd | extracted, left out | einvp_2 | 1 | rise | 7 | fall | 74.48 | 139.54 | 139.54 | 138.6 | 615.9 | 41.70 |
@@ -382,38 +382,38 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hdll | extracted | mux2i_1 | 3 | fall | 6 | fall | 194.92 | 384.99 | 384.99 | 48.9 | 1118.3 | 162.24 |
 | hdll | extracted | mux2i_1 | 3 | fall | 7 | rise | 190.08 | 384.99 | 384.99 | 33.4 | 1329.8 | 387.14 |
 | hdll | extracted | mux2i_1 | 3 | fall | 8 | fall | 194.92 | 384.99 | 384.99 | 48.9 | 1503.3 | 162.24 |
-| hdll | extracted | xor2_1 | 1 | rise | 5 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 837.3 | 100.46 |
-| hdll | extracted | xor2_1 | 1 | rise | 6 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 992.8 | 256.53 |
-| hdll | extracted | xor2_1 | 1 | rise | 7 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1178.3 | 100.46 |
-| hdll | extracted | xor2_1 | 1 | rise | 8 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1334.3 | 256.53 |
-| hdll | extracted | xor2_1 | 1 | fall | 5 | rise | 158.39 | 341.19 | 341.19 | 39.9 | 915.3 | 256.53 |
-| hdll | extracted | xor2_1 | 1 | fall | 6 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1100.8 | 100.46 |
-| hdll | extracted | xor2_1 | 1 | fall | 7 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1256.3 | 256.53 |
-| hdll | extracted | xor2_1 | 1 | fall | 8 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1442.3 | 100.46 |
-| hdll | extracted | xor2_1 | 3 | rise | 5 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1385.8 | 222.13 |
-| hdll | extracted | xor2_1 | 3 | rise | 6 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1696.8 | 560.19 |
-| hdll | extracted | xor2_1 | 3 | rise | 7 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2046.3 | 222.13 |
-| hdll | extracted | xor2_1 | 3 | rise | 8 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2357.3 | 560.19 |
-| hdll | extracted | xor2_1 | 3 | fall | 5 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1537.8 | 560.19 |
-| hdll | extracted | xor2_1 | 3 | fall | 6 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1886.8 | 222.13 |
-| hdll | extracted | xor2_1 | 3 | fall | 7 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2197.8 | 560.19 |
-| hdll | extracted | xor2_1 | 3 | fall | 8 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2547.3 | 222.13 |
-| hdll | extracted | einvp_2 | 1 | rise | 5 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 485.8 | 60.82 |
-| hdll | extracted | einvp_2 | 1 | rise | 6 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 571.8 | 142.70 |
-| hdll | extracted | einvp_2 | 1 | rise | 7 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 649.8 | 60.82 |
-| hdll | extracted | einvp_2 | 1 | rise | 8 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 735.8 | 142.70 |
-| hdll | extracted | einvp_2 | 1 | fall | 5 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 529.8 | 142.71 |
-| hdll | extracted | einvp_2 | 1 | fall | 6 | fall | 88.67 | 164.04 | 164.04 | 140.8 | 607.8 | 60.82 |
-| hdll | extracted | einvp_2 | 1 | fall | 7 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 693.8 | 142.71 |
-| hdll | extracted | einvp_2 | 1 | fall | 8 | fall | 88.67 | 164.04 | 164.04 | 140.8 | 771.8 | 60.82 |
-| hdll | extracted | einvp_2 | 3 | rise | 5 | fall | 205.81 | 383.55 | 383.56 | 59.7 | 835.8 | 152.13 |
-| hdll | extracted | einvp_2 | 3 | rise | 6 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1036.3 | 348.14 |
-| hdll | extracted | einvp_2 | 3 | rise | 7 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1219.3 | 152.13 |
-| hdll | extracted | einvp_2 | 3 | rise | 8 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1419.8 | 348.14 |
-| hdll | extracted | einvp_2 | 3 | fall | 5 | rise | 177.74 | 383.55 | 383.56 | 41.6 | 933.3 | 348.14 |
-| hdll | extracted | einvp_2 | 3 | fall | 6 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1116.3 | 152.13 |
-| hdll | extracted | einvp_2 | 3 | fall | 7 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1316.8 | 348.14 |
-| hdll | extracted | einvp_2 | 3 | fall | 8 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1499.8 | 152.13 |
+| hdll | extracted, left out | xor2_1 | 1 | rise | 5 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 837.3 | 100.46 |
+| hdll | extracted, left out | xor2_1 | 1 | rise | 6 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 992.8 | 256.53 |
+| hdll | extracted, left out | xor2_1 | 1 | rise | 7 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1178.3 | 100.46 |
+| hdll | extracted, left out | xor2_1 | 1 | rise | 8 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1334.3 | 256.53 |
+| hdll | extracted, left out | xor2_1 | 1 | fall | 5 | rise | 158.39 | 341.19 | 341.19 | 39.9 | 915.3 | 256.53 |
+| hdll | extracted, left out | xor2_1 | 1 | fall | 6 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1100.8 | 100.46 |
+| hdll | extracted, left out | xor2_1 | 1 | fall | 7 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1256.3 | 256.53 |
+| hdll | extracted, left out | xor2_1 | 1 | fall | 8 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1442.3 | 100.46 |
+| hdll | extracted, left out | xor2_1 | 3 | rise | 5 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1385.8 | 222.13 |
+| hdll | extracted, left out | xor2_1 | 3 | rise | 6 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1696.8 | 560.19 |
+| hdll | extracted, left out | xor2_1 | 3 | rise | 7 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2046.3 | 222.13 |
+| hdll | extracted, left out | xor2_1 | 3 | rise | 8 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2357.3 | 560.19 |
+| hdll | extracted, left out | xor2_1 | 3 | fall | 5 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1537.8 | 560.19 |
+| hdll | extracted, left out | xor2_1 | 3 | fall | 6 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1886.8 | 222.13 |
+| hdll | extracted, left out | xor2_1 | 3 | fall | 7 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2197.8 | 560.19 |
+| hdll | extracted, left out | xor2_1 | 3 | fall | 8 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2547.3 | 222.13 |
+| hdll | extracted, left out | einvp_2 | 1 | rise | 5 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 485.8 | 60.82 |
+| hdll | extracted, left out | einvp_2 | 1 | rise | 6 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 571.8 | 142.70 |
+| hdll | extracted, left out | einvp_2 | 1 | rise | 7 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 649.8 | 60.82 |
+| hdll | extracted, left out | einvp_2 | 1 | rise | 8 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 735.8 | 142.70 |
+| hdll | extracted, left out | einvp_2 | 1 | fall | 5 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 529.8 | 142.71 |
+| hdll | extracted, left out | einvp_2 | 1 | fall | 6 | fall | 88.67 | 164.04 | 164.04 | 140.8 | 607.8 | 60.82 |
+| hdll | extracted, left out | einvp_2 | 1 | fall | 7 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 693.8 | 142.71 |
+| hdll | extracted, left out | einvp_2 | 1 | fall | 8 | fall | 88.67 | 164.04 | 164.04 | 140.8 | 771.8 | 60.82 |
+| hdll | extracted, left out | einvp_2 | 3 | rise | 5 | fall | 205.81 | 383.55 | 383.56 | 59.7 | 835.8 | 152.13 |
+| hdll | extracted, left out | einvp_2 | 3 | rise | 6 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1036.3 | 348.14 |
+| hdll | extracted, left out | einvp_2 | 3 | rise | 7 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1219.3 | 152.13 |
+| hdll | extracted, left out | einvp_2 | 3 | rise | 8 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1419.8 | 348.14 |
+| hdll | extracted, left out | einvp_2 | 3 | fall | 5 | rise | 177.74 | 383.55 | 383.56 | 41.6 | 933.3 | 348.14 |
+| hdll | extracted, left out | einvp_2 | 3 | fall | 6 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1116.3 | 152.13 |
+| hdll | extracted, left out | einvp_2 | 3 | fall | 7 | rise | 177.74 | 383.56 | 383.56 | 41.6 | 1316.8 | 348.14 |
+| hdll | extracted, left out | einvp_2 | 3 | fall | 8 | fall | 205.82 | 383.56 | 383.56 | 59.7 | 1499.8 | 152.13 |
 
 ## Overshoot against eqn. 10
 
@@ -421,106 +421,106 @@ ngspice's overshoot above VDD of a falling stage output (and undershoot below 0 
 
 | library | netlist | cell | fan-out | output | ngspice mV | eqn. 10 mV | ratio | C_M fF | C_out fF | C_L fF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hd | plain | inv_8 | 1 | fall | 189.0 | 102.5 | 0.54 | 1.298 | 7.935 | 13.553 |
-| hd | plain | inv_8 | 1 | rise | 163.9 | -1.1 | -0.01 | -0.012 | 6.014 | 13.936 |
-| hd | plain | inv_8 | 3 | fall | 70.9 | 46.8 | 0.66 | 1.298 | 7.935 | 40.660 |
-| hd | plain | inv_8 | 3 | rise | 50.6 | -0.5 | -0.01 | -0.012 | 6.014 | 41.808 |
-| hd | plain | nand3_2 | 1 | fall | 147.7 | 42.3 | 0.29 | 0.161 | 3.306 | 3.394 |
-| hd | plain | nand3_2 | 1 | rise | 140.6 | 20.8 | 0.15 | 0.085 | 4.077 | 3.207 |
-| hd | plain | nand3_2 | 3 | fall | 58.8 | 21.3 | 0.36 | 0.161 | 3.306 | 10.182 |
-| hd | plain | nand3_2 | 3 | rise | 56.6 | 11.1 | 0.20 | 0.085 | 4.077 | 9.621 |
-| hd | plain | o22ai_1 | 1 | fall | 75.5 | 43.6 | 0.58 | 0.098 | 2.201 | 1.743 |
-| hd | plain | o22ai_1 | 1 | rise | 80.0 | -2.9 | -0.04 | -0.008 | 2.791 | 1.834 |
-| hd | plain | o22ai_1 | 3 | fall | 37.7 | 23.4 | 0.62 | 0.098 | 2.201 | 5.228 |
-| hd | plain | o22ai_1 | 3 | rise | 41.6 | -1.6 | -0.04 | -0.008 | 2.791 | 5.502 |
-| hd | plain | mux2i_1 | 1 | fall | 117.6 | 98.2 | 0.83 | 0.321 | 4.018 | 1.552 |
-| hd | plain | mux2i_1 | 1 | rise | 99.4 | 13.1 | 0.13 | 0.024 | 1.649 | 1.644 |
-| hd | plain | mux2i_1 | 3 | fall | 59.5 | 64.3 | 1.08 | 0.321 | 4.018 | 4.657 |
-| hd | plain | mux2i_1 | 3 | rise | 38.2 | 6.6 | 0.17 | 0.024 | 1.649 | 4.931 |
-| hd | plain | xor2_1 | 1 | fall | 50.4 | 22.5 | 0.45 | 0.069 | 1.880 | 3.546 |
-| hd | plain | xor2_1 | 1 | rise | 62.7 | -1.4 | -0.02 | -0.004 | 1.391 | 3.665 |
-| hd | plain | xor2_1 | 3 | fall | 19.8 | 9.8 | 0.50 | 0.069 | 1.880 | 10.639 |
-| hd | plain | xor2_1 | 3 | rise | 23.6 | -0.6 | -0.02 | -0.004 | 1.391 | 10.996 |
-| hd | plain | einvp_2 | 1 | fall | 191.1 | 147.8 | 0.77 | 0.614 | 3.766 | 3.102 |
-| hd | plain | einvp_2 | 1 | rise | 157.4 | 2.3 | 0.01 | 0.007 | 2.395 | 3.286 |
-| hd | plain | einvp_2 | 3 | fall | 74.3 | 80.8 | 1.09 | 0.614 | 3.766 | 9.305 |
-| hd | plain | einvp_2 | 3 | rise | 49.5 | 1.1 | 0.02 | 0.007 | 2.395 | 9.858 |
-| hd | extracted | inv_8 | 1 | fall | 159.6 | 113.7 | 0.71 | 1.858 | 12.121 | 15.437 |
-| hd | extracted | inv_8 | 1 | rise | 139.6 | 1.7 | 0.01 | 0.025 | 9.872 | 15.809 |
-| hd | extracted | inv_8 | 3 | fall | 64.9 | 55.5 | 0.85 | 1.858 | 12.121 | 46.311 |
-| hd | extracted | inv_8 | 3 | rise | 46.7 | 0.8 | 0.02 | 0.025 | 9.872 | 47.428 |
-| hd | extracted | nand3_2 | 1 | fall | 103.2 | 37.5 | 0.36 | 0.207 | 5.807 | 3.914 |
-| hd | extracted | nand3_2 | 1 | rise | 104.0 | 20.0 | 0.19 | 0.115 | 6.532 | 3.719 |
-| hd | extracted | nand3_2 | 3 | fall | 47.0 | 21.0 | 0.45 | 0.207 | 5.807 | 11.743 |
-| hd | extracted | nand3_2 | 3 | rise | 46.9 | 11.6 | 0.25 | 0.115 | 6.532 | 11.158 |
-| hd | extracted | o22ai_1 | 1 | fall | 49.6 | 35.4 | 0.71 | 0.112 | 3.482 | 2.093 |
-| hd | extracted | o22ai_1 | 1 | rise | 58.9 | -1.6 | -0.03 | -0.006 | 4.482 | 2.200 |
-| hd | extracted | o22ai_1 | 3 | fall | 26.9 | 20.4 | 0.76 | 0.112 | 3.482 | 6.278 |
-| hd | extracted | o22ai_1 | 3 | rise | 33.1 | -1.0 | -0.03 | -0.006 | 4.482 | 6.599 |
-| hd | extracted | mux2i_1 | 1 | fall | 87.0 | 81.5 | 0.94 | 0.360 | 5.672 | 1.907 |
-| hd | extracted | mux2i_1 | 1 | rise | 72.1 | 14.5 | 0.20 | 0.038 | 2.746 | 1.987 |
-| hd | extracted | mux2i_1 | 3 | fall | 47.4 | 55.1 | 1.16 | 0.360 | 5.672 | 5.721 |
-| hd | extracted | mux2i_1 | 3 | rise | 30.7 | 7.9 | 0.26 | 0.038 | 2.746 | 5.960 |
-| hd | extracted | xor2_1 | 1 | fall | 34.6 | 17.4 | 0.50 | 0.073 | 3.428 | 4.077 |
-| hd | extracted | xor2_1 | 1 | rise | 38.0 | -0.4 | -0.01 | -0.002 | 3.203 | 4.196 |
-| hd | extracted | xor2_1 | 3 | fall | 15.5 | 8.4 | 0.54 | 0.073 | 3.428 | 12.232 |
-| hd | extracted | xor2_1 | 3 | rise | 16.3 | -0.2 | -0.01 | -0.002 | 3.203 | 12.589 |
-| hd | extracted | einvp_2 | 1 | fall | 138.6 | 125.3 | 0.90 | 0.589 | 4.237 | 3.634 |
-| hd | extracted | einvp_2 | 1 | rise | 113.4 | 12.4 | 0.11 | 0.049 | 3.217 | 3.808 |
-| hd | extracted | einvp_2 | 3 | fall | 58.2 | 67.4 | 1.16 | 0.589 | 4.237 | 10.903 |
-| hd | extracted | einvp_2 | 3 | rise | 40.2 | 6.0 | 0.15 | 0.049 | 3.217 | 11.423 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 138.6 | 125.3 | 0.90 | 0.589 | 4.237 | 3.634 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 113.4 | 12.4 | 0.11 | 0.049 | 3.217 | 3.808 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 58.2 | 67.4 | 1.16 | 0.589 | 4.237 | 10.903 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 40.2 | 6.0 | 0.15 | 0.049 | 3.217 | 11.423 |
-| hdll | plain | inv_8 | 1 | fall | 207.2 | 74.2 | 0.36 | 1.098 | 10.826 | 14.721 |
-| hdll | plain | inv_8 | 1 | rise | 168.6 | -0.8 | -0.00 | -0.010 | 6.778 | 15.540 |
-| hdll | plain | inv_8 | 3 | fall | 78.9 | 35.2 | 0.45 | 1.098 | 10.826 | 44.164 |
-| hdll | plain | inv_8 | 3 | rise | 51.3 | -0.3 | -0.01 | -0.010 | 6.778 | 46.619 |
-| hdll | plain | nand3_2 | 1 | fall | 163.6 | 30.3 | 0.19 | 0.131 | 3.994 | 3.687 |
-| hdll | plain | nand3_2 | 1 | rise | 139.7 | 20.7 | 0.15 | 0.093 | 4.403 | 3.616 |
-| hdll | plain | nand3_2 | 3 | fall | 65.3 | 15.6 | 0.24 | 0.131 | 3.994 | 11.062 |
-| hdll | plain | nand3_2 | 3 | rise | 54.5 | 10.9 | 0.20 | 0.093 | 4.403 | 10.849 |
-| hdll | plain | o22ai_1 | 1 | fall | 84.0 | 29.5 | 0.35 | 0.072 | 2.429 | 1.907 |
-| hdll | plain | o22ai_1 | 1 | rise | 82.0 | -2.8 | -0.03 | -0.008 | 2.925 | 2.033 |
-| hdll | plain | o22ai_1 | 3 | fall | 42.0 | 15.8 | 0.38 | 0.072 | 2.429 | 5.720 |
-| hdll | plain | o22ai_1 | 3 | rise | 41.9 | -1.5 | -0.04 | -0.008 | 2.925 | 6.098 |
-| hdll | plain | mux2i_1 | 1 | fall | 125.7 | 73.0 | 0.58 | 0.278 | 4.902 | 1.681 |
-| hdll | plain | mux2i_1 | 1 | rise | 99.5 | 12.9 | 0.13 | 0.027 | 1.851 | 1.847 |
-| hdll | plain | mux2i_1 | 3 | fall | 64.5 | 49.0 | 0.76 | 0.278 | 4.902 | 5.042 |
-| hdll | plain | mux2i_1 | 3 | rise | 37.5 | 6.5 | 0.17 | 0.027 | 1.851 | 5.540 |
-| hdll | plain | xor2_1 | 1 | fall | 55.9 | 15.5 | 0.28 | 0.053 | 2.164 | 3.911 |
-| hdll | plain | xor2_1 | 1 | rise | 62.4 | -1.0 | -0.02 | -0.003 | 1.389 | 4.054 |
-| hdll | plain | xor2_1 | 3 | fall | 22.1 | 6.8 | 0.31 | 0.053 | 2.164 | 11.733 |
-| hdll | plain | xor2_1 | 3 | rise | 23.1 | -0.4 | -0.02 | -0.003 | 1.389 | 12.161 |
-| hdll | plain | einvp_2 | 1 | fall | 206.1 | 130.4 | 0.63 | 0.559 | 3.803 | 3.356 |
-| hdll | plain | einvp_2 | 1 | rise | 159.6 | 2.2 | 0.01 | 0.008 | 2.623 | 3.693 |
-| hdll | plain | einvp_2 | 3 | fall | 81.0 | 69.7 | 0.86 | 0.559 | 3.803 | 10.067 |
-| hdll | plain | einvp_2 | 3 | rise | 49.1 | 1.0 | 0.02 | 0.008 | 2.623 | 11.078 |
-| hdll | extracted | inv_8 | 1 | fall | 165.1 | 118.8 | 0.72 | 2.124 | 13.388 | 16.663 |
-| hdll | extracted | inv_8 | 1 | rise | 149.9 | -3.9 | -0.03 | -0.059 | 10.255 | 17.340 |
-| hdll | extracted | inv_8 | 3 | fall | 67.8 | 58.4 | 0.86 | 2.124 | 13.388 | 49.990 |
-| hdll | extracted | inv_8 | 3 | rise | 50.9 | -1.7 | -0.03 | -0.059 | 10.255 | 52.019 |
-| hdll | extracted | nand3_2 | 1 | fall | 110.4 | 40.1 | 0.36 | 0.226 | 5.723 | 4.207 |
-| hdll | extracted | nand3_2 | 1 | rise | 109.1 | 13.8 | 0.13 | 0.084 | 6.729 | 4.086 |
-| hdll | extracted | nand3_2 | 3 | fall | 50.1 | 21.9 | 0.44 | 0.226 | 5.723 | 12.622 |
-| hdll | extracted | nand3_2 | 3 | rise | 48.2 | 7.9 | 0.16 | 0.084 | 6.729 | 12.259 |
-| hdll | extracted | o22ai_1 | 1 | fall | 50.4 | 37.4 | 0.74 | 0.127 | 3.699 | 2.259 |
-| hdll | extracted | o22ai_1 | 1 | rise | 58.4 | -1.8 | -0.03 | -0.007 | 4.802 | 2.398 |
-| hdll | extracted | o22ai_1 | 3 | fall | 27.8 | 21.5 | 0.77 | 0.127 | 3.699 | 6.777 |
-| hdll | extracted | o22ai_1 | 3 | rise | 33.1 | -1.1 | -0.03 | -0.007 | 4.802 | 7.194 |
-| hdll | extracted | mux2i_1 | 1 | fall | 89.7 | 81.5 | 0.91 | 0.397 | 6.322 | 2.049 |
-| hdll | extracted | mux2i_1 | 1 | rise | 81.2 | 9.3 | 0.11 | 0.026 | 2.753 | 2.170 |
-| hdll | extracted | mux2i_1 | 3 | fall | 48.9 | 55.5 | 1.14 | 0.397 | 6.322 | 6.148 |
-| hdll | extracted | mux2i_1 | 3 | rise | 33.4 | 4.9 | 0.15 | 0.026 | 2.753 | 6.511 |
-| hdll | extracted | xor2_1 | 1 | fall | 35.7 | 18.0 | 0.50 | 0.084 | 3.899 | 4.406 |
-| hdll | extracted | xor2_1 | 1 | rise | 39.9 | -0.8 | -0.02 | -0.003 | 3.401 | 4.560 |
-| hdll | extracted | xor2_1 | 3 | fall | 16.3 | 8.8 | 0.54 | 0.084 | 3.899 | 13.218 |
-| hdll | extracted | xor2_1 | 3 | rise | 17.3 | -0.4 | -0.02 | -0.003 | 3.401 | 13.680 |
-| hdll | extracted | einvp_2 | 1 | fall | 140.8 | 127.0 | 0.90 | 0.663 | 4.835 | 3.898 |
-| hdll | extracted | einvp_2 | 1 | rise | 119.0 | 7.5 | 0.06 | 0.032 | 3.356 | 4.162 |
-| hdll | extracted | einvp_2 | 3 | fall | 59.7 | 69.4 | 1.16 | 0.663 | 4.835 | 11.695 |
-| hdll | extracted | einvp_2 | 3 | rise | 41.6 | 3.6 | 0.09 | 0.032 | 3.356 | 12.487 |
+| hd | plain | inv_8 | 1 | fall | 189.0 | 186.8 | 0.99 | 2.494 | 7.935 | 13.605 |
+| hd | plain | inv_8 | 1 | rise | 163.9 | 91.1 | 0.56 | 1.064 | 6.014 | 13.947 |
+| hd | plain | inv_8 | 3 | fall | 70.9 | 87.6 | 1.24 | 2.494 | 7.935 | 40.816 |
+| hd | plain | inv_8 | 3 | rise | 50.6 | 39.1 | 0.77 | 1.064 | 6.014 | 41.842 |
+| hd | plain | nand3_2 | 1 | fall | 147.7 | 186.3 | 1.26 | 0.774 | 3.306 | 3.401 |
+| hd | plain | nand3_2 | 1 | rise | 140.6 | 129.2 | 0.92 | 0.562 | 4.077 | 3.195 |
+| hd | plain | nand3_2 | 3 | fall | 58.8 | 97.6 | 1.66 | 0.774 | 3.306 | 10.204 |
+| hd | plain | nand3_2 | 3 | rise | 56.6 | 71.1 | 1.26 | 0.562 | 4.077 | 9.586 |
+| hd | plain | o22ai_1 | 1 | fall | 75.5 | 64.5 | 0.85 | 0.148 | 2.201 | 1.775 |
+| hd | plain | o22ai_1 | 1 | rise | 80.0 | 15.6 | 0.19 | 0.040 | 2.791 | 1.836 |
+| hd | plain | o22ai_1 | 3 | fall | 37.7 | 34.6 | 0.92 | 0.148 | 2.201 | 5.325 |
+| hd | plain | o22ai_1 | 3 | rise | 41.6 | 8.7 | 0.21 | 0.040 | 2.791 | 5.509 |
+| hd | plain | mux2i_1 | 1 | fall | 117.6 | 123.6 | 1.05 | 0.410 | 4.018 | 1.546 |
+| hd | plain | mux2i_1 | 1 | rise | 99.4 | 103.6 | 1.04 | 0.201 | 1.649 | 1.643 |
+| hd | plain | mux2i_1 | 3 | fall | 59.5 | 81.4 | 1.37 | 0.410 | 4.018 | 4.638 |
+| hd | plain | mux2i_1 | 3 | rise | 38.2 | 53.4 | 1.40 | 0.201 | 1.649 | 4.930 |
+| hd | plain | xor2_1 | 1 | fall | 50.4 | 37.0 | 0.73 | 0.115 | 1.880 | 3.595 |
+| hd | plain | xor2_1 | 1 | rise | 62.7 | 23.8 | 0.38 | 0.068 | 1.391 | 3.669 |
+| hd | plain | xor2_1 | 3 | fall | 19.8 | 16.2 | 0.82 | 0.115 | 1.880 | 10.786 |
+| hd | plain | xor2_1 | 3 | rise | 23.6 | 9.8 | 0.42 | 0.068 | 1.391 | 11.006 |
+| hd | plain | einvp_2 | 1 | fall | 191.1 | 193.0 | 1.01 | 0.822 | 3.766 | 3.082 |
+| hd | plain | einvp_2 | 1 | rise | 157.4 | 85.9 | 0.55 | 0.285 | 2.395 | 3.287 |
+| hd | plain | einvp_2 | 3 | fall | 74.3 | 107.0 | 1.44 | 0.822 | 3.766 | 9.247 |
+| hd | plain | einvp_2 | 3 | rise | 49.5 | 40.9 | 0.83 | 0.285 | 2.395 | 9.861 |
+| hd | extracted | inv_8 | 1 | fall | 159.6 | 193.1 | 1.21 | 3.317 | 12.121 | 15.476 |
+| hd | extracted | inv_8 | 1 | rise | 139.6 | 101.6 | 0.73 | 1.537 | 9.872 | 15.819 |
+| hd | extracted | inv_8 | 3 | fall | 64.9 | 96.5 | 1.49 | 3.317 | 12.121 | 46.427 |
+| hd | extracted | inv_8 | 3 | rise | 46.7 | 47.0 | 1.01 | 1.537 | 9.872 | 47.457 |
+| hd | extracted | nand3_2 | 1 | fall | 103.2 | 151.0 | 1.46 | 0.891 | 5.807 | 3.920 |
+| hd | extracted | nand3_2 | 1 | rise | 104.0 | 109.1 | 1.05 | 0.661 | 6.532 | 3.704 |
+| hd | extracted | nand3_2 | 3 | fall | 47.0 | 86.8 | 1.85 | 0.891 | 5.807 | 11.761 |
+| hd | extracted | nand3_2 | 3 | rise | 46.9 | 65.0 | 1.38 | 0.661 | 6.532 | 11.112 |
+| hd | extracted | o22ai_1 | 1 | fall | 49.6 | 50.5 | 1.02 | 0.162 | 3.482 | 2.116 |
+| hd | extracted | o22ai_1 | 1 | rise | 58.9 | 13.9 | 0.24 | 0.052 | 4.482 | 2.202 |
+| hd | extracted | o22ai_1 | 3 | fall | 26.9 | 29.1 | 1.08 | 0.162 | 3.482 | 6.347 |
+| hd | extracted | o22ai_1 | 3 | rise | 33.1 | 8.4 | 0.25 | 0.052 | 4.482 | 6.607 |
+| hd | extracted | mux2i_1 | 1 | fall | 87.0 | 102.0 | 1.17 | 0.454 | 5.672 | 1.888 |
+| hd | extracted | mux2i_1 | 1 | rise | 72.1 | 84.6 | 1.17 | 0.233 | 2.746 | 1.986 |
+| hd | extracted | mux2i_1 | 3 | fall | 47.4 | 69.3 | 1.46 | 0.454 | 5.672 | 5.664 |
+| hd | extracted | mux2i_1 | 3 | rise | 30.7 | 47.0 | 1.53 | 0.233 | 2.746 | 5.957 |
+| hd | extracted | einvp_2 | 1 | fall | 138.6 | 177.7 | 1.28 | 0.863 | 4.237 | 3.646 |
+| hd | extracted | einvp_2 | 1 | rise | 113.4 | 84.1 | 0.74 | 0.345 | 3.217 | 3.832 |
+| hd | extracted | einvp_2 | 3 | fall | 58.2 | 96.9 | 1.67 | 0.863 | 4.237 | 10.938 |
+| hd | extracted | einvp_2 | 3 | rise | 40.2 | 41.3 | 1.03 | 0.345 | 3.217 | 11.497 |
+| hd | extracted, left out | xor2_1 | 1 | fall | 34.6 | 28.0 | 0.81 | 0.119 | 3.428 | 4.119 |
+| hd | extracted, left out | xor2_1 | 1 | rise | 38.0 | 16.7 | 0.44 | 0.069 | 3.203 | 4.199 |
+| hd | extracted, left out | xor2_1 | 3 | fall | 15.5 | 13.5 | 0.87 | 0.119 | 3.428 | 12.358 |
+| hd | extracted, left out | xor2_1 | 3 | rise | 16.3 | 7.9 | 0.48 | 0.069 | 3.203 | 12.597 |
+| hd | extracted, left out | einvp_2 | 1 | fall | 138.6 | 177.7 | 1.28 | 0.863 | 4.237 | 3.646 |
+| hd | extracted, left out | einvp_2 | 1 | rise | 113.4 | 84.1 | 0.74 | 0.345 | 3.217 | 3.832 |
+| hd | extracted, left out | einvp_2 | 3 | fall | 58.2 | 96.9 | 1.67 | 0.863 | 4.237 | 10.938 |
+| hd | extracted, left out | einvp_2 | 3 | rise | 40.2 | 41.3 | 1.03 | 0.345 | 3.217 | 11.497 |
+| hdll | plain | inv_8 | 1 | fall | 207.2 | 158.4 | 0.76 | 2.471 | 10.826 | 14.781 |
+| hdll | plain | inv_8 | 1 | rise | 168.6 | 92.6 | 0.55 | 1.212 | 6.778 | 15.552 |
+| hdll | plain | inv_8 | 3 | fall | 78.9 | 77.2 | 0.98 | 2.471 | 10.826 | 44.343 |
+| hdll | plain | inv_8 | 3 | rise | 51.3 | 39.9 | 0.78 | 1.212 | 6.778 | 46.655 |
+| hdll | plain | nand3_2 | 1 | fall | 163.6 | 157.8 | 0.96 | 0.739 | 3.994 | 3.695 |
+| hdll | plain | nand3_2 | 1 | rise | 139.7 | 140.4 | 1.00 | 0.677 | 4.403 | 3.605 |
+| hdll | plain | nand3_2 | 3 | fall | 65.3 | 84.1 | 1.29 | 0.739 | 3.994 | 11.086 |
+| hdll | plain | nand3_2 | 3 | rise | 54.5 | 76.7 | 1.41 | 0.677 | 4.403 | 10.815 |
+| hdll | plain | o22ai_1 | 1 | fall | 84.0 | 57.3 | 0.68 | 0.144 | 2.429 | 1.954 |
+| hdll | plain | o22ai_1 | 1 | rise | 82.0 | 16.5 | 0.20 | 0.046 | 2.925 | 2.035 |
+| hdll | plain | o22ai_1 | 3 | fall | 42.0 | 30.7 | 0.73 | 0.144 | 2.429 | 5.861 |
+| hdll | plain | o22ai_1 | 3 | rise | 41.9 | 9.1 | 0.22 | 0.046 | 2.925 | 6.105 |
+| hdll | plain | mux2i_1 | 1 | fall | 125.7 | 104.3 | 0.83 | 0.405 | 4.902 | 1.675 |
+| hdll | plain | mux2i_1 | 1 | rise | 99.5 | 107.6 | 1.08 | 0.235 | 1.851 | 1.847 |
+| hdll | plain | mux2i_1 | 3 | fall | 64.5 | 70.5 | 1.09 | 0.405 | 4.902 | 5.025 |
+| hdll | plain | mux2i_1 | 3 | rise | 37.5 | 55.5 | 1.48 | 0.235 | 1.851 | 5.540 |
+| hdll | plain | xor2_1 | 1 | fall | 55.9 | 32.4 | 0.58 | 0.113 | 2.164 | 3.972 |
+| hdll | plain | xor2_1 | 1 | rise | 62.4 | 24.9 | 0.40 | 0.077 | 1.389 | 4.058 |
+| hdll | plain | xor2_1 | 3 | fall | 22.1 | 14.3 | 0.65 | 0.113 | 2.164 | 11.916 |
+| hdll | plain | xor2_1 | 3 | rise | 23.1 | 10.1 | 0.44 | 0.077 | 1.389 | 12.173 |
+| hdll | plain | einvp_2 | 1 | fall | 206.1 | 183.7 | 0.89 | 0.811 | 3.803 | 3.338 |
+| hdll | plain | einvp_2 | 1 | rise | 159.6 | 84.3 | 0.53 | 0.310 | 2.623 | 3.693 |
+| hdll | plain | einvp_2 | 3 | fall | 81.0 | 99.9 | 1.23 | 0.811 | 3.803 | 10.015 |
+| hdll | plain | einvp_2 | 3 | rise | 49.1 | 39.9 | 0.81 | 0.310 | 2.623 | 11.080 |
+| hdll | extracted | inv_8 | 1 | fall | 165.1 | 183.1 | 1.11 | 3.408 | 13.388 | 16.708 |
+| hdll | extracted | inv_8 | 1 | rise | 149.9 | 87.7 | 0.59 | 1.414 | 10.255 | 17.348 |
+| hdll | extracted | inv_8 | 3 | fall | 67.8 | 91.7 | 1.35 | 3.408 | 13.388 | 50.124 |
+| hdll | extracted | inv_8 | 3 | rise | 50.9 | 39.9 | 0.78 | 1.414 | 10.255 | 52.045 |
+| hdll | extracted | nand3_2 | 1 | fall | 110.4 | 152.3 | 1.38 | 0.918 | 5.723 | 4.214 |
+| hdll | extracted | nand3_2 | 1 | rise | 109.1 | 104.5 | 0.96 | 0.665 | 6.729 | 4.072 |
+| hdll | extracted | nand3_2 | 3 | fall | 50.1 | 85.7 | 1.71 | 0.918 | 5.723 | 12.642 |
+| hdll | extracted | nand3_2 | 3 | rise | 48.2 | 61.1 | 1.27 | 0.665 | 6.729 | 12.216 |
+| hdll | extracted | o22ai_1 | 1 | fall | 50.4 | 46.9 | 0.93 | 0.160 | 3.699 | 2.298 |
+| hdll | extracted | o22ai_1 | 1 | rise | 58.4 | 10.3 | 0.18 | 0.041 | 4.802 | 2.400 |
+| hdll | extracted | o22ai_1 | 3 | fall | 27.8 | 26.9 | 0.97 | 0.160 | 3.699 | 6.894 |
+| hdll | extracted | o22ai_1 | 3 | rise | 33.1 | 6.2 | 0.19 | 0.041 | 4.802 | 7.201 |
+| hdll | extracted | mux2i_1 | 1 | fall | 89.7 | 93.5 | 1.04 | 0.457 | 6.322 | 2.029 |
+| hdll | extracted | mux2i_1 | 1 | rise | 81.2 | 69.7 | 0.86 | 0.198 | 2.753 | 2.170 |
+| hdll | extracted | mux2i_1 | 3 | fall | 48.9 | 64.0 | 1.31 | 0.457 | 6.322 | 6.087 |
+| hdll | extracted | mux2i_1 | 3 | rise | 33.4 | 37.7 | 1.13 | 0.198 | 2.753 | 6.509 |
+| hdll | extracted, left out | xor2_1 | 1 | fall | 35.7 | 25.1 | 0.70 | 0.118 | 3.899 | 4.472 |
+| hdll | extracted, left out | xor2_1 | 1 | rise | 39.9 | 12.4 | 0.31 | 0.055 | 3.401 | 4.562 |
+| hdll | extracted, left out | xor2_1 | 3 | fall | 16.3 | 12.2 | 0.75 | 0.118 | 3.899 | 13.415 |
+| hdll | extracted, left out | xor2_1 | 3 | rise | 17.3 | 5.8 | 0.33 | 0.055 | 3.401 | 13.687 |
+| hdll | extracted, left out | einvp_2 | 1 | fall | 140.8 | 161.9 | 1.15 | 0.865 | 4.835 | 3.916 |
+| hdll | extracted, left out | einvp_2 | 1 | rise | 119.0 | 67.3 | 0.57 | 0.293 | 3.356 | 4.190 |
+| hdll | extracted, left out | einvp_2 | 3 | fall | 59.7 | 89.2 | 1.49 | 0.865 | 4.835 | 11.748 |
+| hdll | extracted, left out | einvp_2 | 3 | rise | 41.6 | 32.5 | 0.78 | 0.293 | 3.356 | 12.571 |
 
 ## Characteristic slews and edges
 
@@ -538,8 +538,8 @@ The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and 
 | hd | extracted | nand3_2 | 49.65 | 49.31 | -0.035 0.185 0.500 0.789 0.922 | 1.048 0.841 0.500 0.223 0.096 |
 | hd | extracted | o22ai_1 | 137.43 | 45.16 | -0.032 0.212 0.500 0.810 0.934 | 0.999 0.809 0.500 0.207 0.066 |
 | hd | extracted | mux2i_1 | 129.02 | 56.83 | -0.016 0.017 0.500 0.750 0.864 | 0.968 0.771 0.500 0.164 0.037 |
-| hd | extracted | xor2_1 | 160.59 | 68.74 | -0.018 0.186 0.500 0.791 0.925 | 0.976 0.796 0.500 0.196 0.058 |
 | hd | extracted | einvp_2 | 89.61 | 41.70 | -0.048 0.115 0.500 0.767 0.871 | 1.018 0.806 0.500 0.205 0.072 |
+| hd | extracted, left out | xor2_1 | 160.59 | 68.74 | -0.018 0.186 0.500 0.791 0.925 | 0.976 0.796 0.500 0.196 0.058 |
 | hd | extracted, left out | einvp_2 | 89.61 | 41.70 | -0.048 0.115 0.500 0.767 0.871 | 1.018 0.806 0.500 0.205 0.072 |
 | hdll | plain | inv_8 | 38.30 | 20.87 | -0.090 0.121 0.500 0.763 0.888 | 1.042 0.808 0.500 0.207 0.056 |
 | hdll | plain | nand3_2 | 48.55 | 52.02 | -0.046 0.180 0.500 0.785 0.917 | 1.083 0.852 0.500 0.227 0.099 |
@@ -551,5 +551,5 @@ The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and 
 | hdll | extracted | nand3_2 | 74.16 | 69.26 | -0.034 0.187 0.500 0.791 0.920 | 1.050 0.840 0.500 0.223 0.094 |
 | hdll | extracted | o22ai_1 | 220.72 | 66.59 | -0.029 0.217 0.500 0.814 0.937 | 0.994 0.807 0.500 0.206 0.066 |
 | hdll | extracted | mux2i_1 | 202.48 | 80.45 | -0.014 0.016 0.500 0.757 0.867 | 0.970 0.774 0.500 0.168 0.036 |
-| hdll | extracted | xor2_1 | 256.53 | 100.46 | -0.018 0.192 0.500 0.795 0.928 | 0.971 0.794 0.500 0.195 0.059 |
-| hdll | extracted | einvp_2 | 142.71 | 60.82 | -0.047 0.123 0.500 0.770 0.877 | 1.016 0.806 0.500 0.205 0.070 |
+| hdll | extracted, left out | xor2_1 | 256.53 | 100.46 | -0.018 0.192 0.500 0.795 0.928 | 0.971 0.794 0.500 0.195 0.059 |
+| hdll | extracted, left out | einvp_2 | 142.71 | 60.82 | -0.047 0.123 0.500 0.770 0.877 | 1.016 0.806 0.500 0.205 0.070 |

@@ -1,6 +1,6 @@
 # Stacks: nand3_2's series chain reduced to a transistor pair
 
-Made by `python -m umber_ring.stacks -j 4` at commit 9b044a8.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7.
 
 A comparison, not a gate: no bound here fails the build.
 
@@ -21,127 +21,127 @@ Per library, netlist and case, over the index slews: the delay difference from t
 
 | library | netlist | case | reduced delay | reduced wave | drawn delay | drawn wave | fingers delay |
 |---|---|---|---|---|---|---|---|
-| hd | plain | together | -5.4% at 0.6507 | 8.86% at 0.02305 | -3.9% at 0.2823 | 8.14% at 0.02305 | -9.5% at 0.01 |
-| hd | plain | alone | -21.2% at 1.5 | 5.53% at 1.5 | +10.1% at 0.01 | 6.27% at 0.01 | -32.7% at 1.5 |
-| hd | extracted | together | -4.4% at 0.6507 | 5.96% at 0.05313 | -2.8% at 0.6507 | 5.14% at 0.02305 | -9.7% at 0.01 |
-| hd | extracted | alone | -13.4% at 1.5 | 4.64% at 1.5 | +9.4% at 0.01 | 5.45% at 0.01 | -21.0% at 1.5 |
-| hdll | plain | together | -4.6% at 0.6507 | 8.37% at 0.05313 | -3.2% at 0.2823 | 7.60% at 0.05313 | -10.1% at 0.01 |
-| hdll | plain | alone | -9.2% at 1.5 | 4.86% at 0.01 | +10.4% at 0.01 | 6.37% at 0.01 | -14.9% at 1.5 |
-| hdll | extracted | together | -4.5% at 1.5 | 5.60% at 0.05313 | -2.7% at 0.6507 | 4.93% at 0.05313 | -9.9% at 0.01 |
-| hdll | extracted | alone | -10.1% at 1.5 | 4.46% at 1.5 | +9.8% at 0.01 | 5.64% at 0.01 | -16.5% at 1.5 |
+| hd | plain | together | -5.5% at 0.2823 | 8.37% at 0.02305 | -4.0% at 0.2823 | 7.61% at 0.02305 | -9.3% at 0.01 |
+| hd | plain | alone | -18.6% at 1.5 | 5.32% at 1.5 | +9.0% at 0.01 | 5.75% at 0.01 | -28.9% at 1.5 |
+| hd | extracted | together | -4.5% at 0.6507 | 5.57% at 0.05313 | -2.9% at 0.2823 | 4.89% at 0.02305 | -9.4% at 0.01 |
+| hd | extracted | alone | -12.3% at 1.5 | 4.60% at 1.5 | +8.6% at 0.01 | 5.13% at 0.01 | -19.5% at 1.5 |
+| hdll | plain | together | -4.8% at 0.2823 | 7.68% at 0.05313 | -3.4% at 0.2823 | 6.92% at 0.05313 | -9.9% at 0.01 |
+| hdll | plain | alone | -8.7% at 1.5 | 4.60% at 1.5 | +9.6% at 0.01 | 5.99% at 0.01 | -14.2% at 1.5 |
+| hdll | extracted | together | -4.5% at 1.5 | 5.30% at 0.1225 | -2.8% at 0.6507 | 4.61% at 0.05313 | -9.7% at 0.01 |
+| hdll | extracted | alone | -9.4% at 1.5 | 4.41% at 1.5 | +9.2% at 0.01 | 5.42% at 0.01 | -15.6% at 1.5 |
 
 ## Where the reduction holds
 
-Merging fingers is not neutral in this kit's model: one device of the summed width is fast by 5.7% to 32.7% at every slew against the drawn fingers, as the model's threshold shift and source and drain resistance depend on each device's width. The reduction as the method states it (reduced) carries that error; with the top device's fingers left as drawn (drawn) what remains is eqn. 1's own.
+Merging fingers is not neutral in this kit's model: one device of the summed width is fast by 6.5% to 28.9% at every slew against the drawn fingers, as the model's threshold shift and source and drain resistance depend on each device's width. The reduction as the method states it (reduced) carries that error; with the top device's fingers left as drawn (drawn) what remains is eqn. 1's own.
 
-Inputs rising together: the reduced cell is fast by 2.3% to 5.4% at every slew, the drawn one fast by 0.4% to 3.9% at every slew. Waveform error: reduced 3.82% to 8.86% of VDD, drawn 2.14% to 8.14%; at the fastest slew (0.01 ns) the drawn cell's delay differs by -2.5% to -0.4%, at the slowest (1.5 ns) by -2.7% to -2.3%.
+Inputs rising together: the reduced cell is fast by 2.3% to 5.5% at every slew, the drawn one fast by 0.4% to 4.0% at every slew. Waveform error: reduced 3.91% to 8.37% of VDD, drawn 2.25% to 7.61%; at the fastest slew (0.01 ns) the drawn cell's delay differs by -2.6% to -0.4%, at the slowest (1.5 ns) by -2.8% to -2.4%.
 
-A rising alone, B and C on: the reduced cell is -21.2% to +7.6%, changing sign along the slews, the drawn one slow by 0.6% to 10.4% at every slew; at the fastest slew the drawn cell's delay differs by +9.4% to +10.4%, at the slowest by +0.6% to +1.2%. Waveform error: reduced 0.46% to 5.53%, drawn 0.23% to 6.37%. Read from these figures, not shown by a further run: eqn. 1 holds where the devices it merges stay at small drain voltage, which a slow input gives; with a fast input the lower devices take the top device's whole current at once, and one device across their summed drop conducts less than the two in series.
+A rising alone, B and C on: the reduced cell is -18.6% to +6.6%, changing sign along the slews, the drawn one slow by 0.6% to 9.6% at every slew; at the fastest slew the drawn cell's delay differs by +8.6% to +9.6%, at the slowest by +0.6% to +1.1%. Waveform error: reduced 0.45% to 5.32%, drawn 0.25% to 5.99%. Read from these figures, not shown by a further run: eqn. 1 holds where the devices it merges stay at small drain voltage, which a slow input gives; with a fast input the lower devices take the top device's whole current at once, and one device across their summed drop conducts less than the two in series.
 
 Fast and slow inputs by the rule of Section III (t2 against the input's end):
 
-- hd plain, together: fast up to 0.05313 ns, slow from 0.1225 ns.
-- hd plain, alone: fast up to 0.05313 ns, slow from 0.1225 ns.
-- hd extracted, together: fast up to 0.1225 ns, slow from 0.2823 ns.
-- hd extracted, alone: fast up to 0.05313 ns, slow from 0.1225 ns.
-- hdll plain, together: fast up to 0.1225 ns, slow from 0.2823 ns.
-- hdll plain, alone: fast up to 0.05313 ns, slow from 0.1225 ns.
-- hdll extracted, together: fast up to 0.1225 ns, slow from 0.2823 ns.
-- hdll extracted, alone: fast up to 0.05313 ns, slow from 0.1225 ns.
+- hd plain, together: fast up to 0.02305 ns, slow from 0.05313 ns.
+- hd plain, alone: fast up to 0.01 ns, slow from 0.02305 ns.
+- hd extracted, together: fast up to 0.02305 ns, slow from 0.05313 ns.
+- hd extracted, alone: fast up to 0.01 ns, slow from 0.02305 ns.
+- hdll plain, together: fast up to 0.02305 ns, slow from 0.05313 ns.
+- hdll plain, alone: fast up to 0.02305 ns, slow from 0.05313 ns.
+- hdll extracted, together: fast up to 0.02305 ns, slow from 0.05313 ns.
+- hdll extracted, alone: fast up to 0.02305 ns, slow from 0.05313 ns.
 
 ## hd plain, A, B and C rising together
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 16.7 | 60.2 | fast | 46.24 | -4.3% | -2.5% | -9.5% | 34.11 | +0.3% | 7.95 | 7.27 | 9.71 |
-| 0.02305 | 38.4 | 74.2 | fast | 49.35 | -4.9% | -3.3% | -8.5% | 34.08 | +0.2% | 8.86 | 8.14 | 9.28 |
-| 0.05313 | 88.6 | 110.6 | fast | 60.68 | -4.9% | -3.6% | -6.7% | 34.02 | +0.0% | 8.09 | 7.50 | 9.00 |
-| 0.1225 | 204.1 | 198.1 | slow | 88.46 | -5.0% | -3.7% | -6.0% | 43.10 | +3.9% | 7.61 | 6.44 | 8.98 |
-| 0.2823 | 470.5 | 387.9 | slow | 131.09 | -5.4% | -3.9% | -6.6% | 69.54 | +3.9% | 6.85 | 5.63 | 9.26 |
-| 0.6507 | 1084.6 | 782.0 | slow | 189.81 | -5.4% | -3.7% | -7.8% | 118.30 | +3.0% | 5.56 | 4.29 | 9.11 |
-| 1.5 | 2500.0 | 1621.6 | slow | 265.17 | -4.7% | -2.7% | -9.4% | 208.18 | +0.3% | 3.97 | 2.39 | 9.30 |
+| 0.01 | 32.8 | 62.0 | fast | 47.90 | -4.3% | -2.6% | -9.3% | 34.11 | +0.2% | 7.99 | 7.27 | 9.78 |
+| 0.02305 | 75.6 | 78.4 | fast | 53.19 | -5.0% | -3.4% | -8.2% | 34.76 | +0.5% | 8.37 | 7.61 | 9.36 |
+| 0.05313 | 174.3 | 118.5 | slow | 66.01 | -5.2% | -3.8% | -7.1% | 38.97 | +0.7% | 7.78 | 7.21 | 9.12 |
+| 0.1225 | 401.8 | 206.1 | slow | 90.09 | -5.4% | -4.0% | -6.7% | 48.70 | +2.1% | 7.47 | 6.37 | 9.11 |
+| 0.2823 | 926.1 | 391.8 | slow | 129.38 | -5.5% | -4.0% | -6.8% | 70.43 | +3.5% | 6.87 | 5.67 | 9.30 |
+| 0.6507 | 2134.8 | 785.9 | slow | 185.77 | -5.5% | -3.8% | -7.7% | 115.52 | +2.8% | 5.68 | 4.41 | 9.12 |
+| 1.5 | 4920.9 | 1631.3 | slow | 260.04 | -4.8% | -2.8% | -9.2% | 199.90 | +0.5% | 4.03 | 2.55 | 9.07 |
 
 ## hd plain, A rising alone, B and C high
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 16.7 | 44.3 | fast | 30.29 | +7.3% | +10.1% | -9.8% | 33.94 | +0.4% | 4.70 | 6.27 | 6.78 |
-| 0.02305 | 38.4 | 58.5 | fast | 33.71 | +5.0% | +7.9% | -8.5% | 33.72 | +0.8% | 3.51 | 5.43 | 6.62 |
-| 0.05313 | 88.6 | 92.9 | fast | 43.14 | +1.4% | +4.4% | -7.0% | 36.24 | +0.6% | 1.47 | 4.00 | 6.57 |
-| 0.1225 | 204.1 | 175.6 | slow | 58.44 | -1.6% | +2.5% | -7.9% | 49.93 | -0.4% | 1.24 | 2.20 | 7.27 |
-| 0.2823 | 470.5 | 343.7 | slow | 74.96 | -4.2% | +1.5% | -9.9% | 76.78 | -1.4% | 2.97 | 1.18 | 7.72 |
-| 0.6507 | 1084.6 | 695.1 | slow | 83.83 | -8.1% | +1.1% | -14.4% | 127.64 | -2.2% | 3.83 | 0.55 | 7.36 |
-| 1.5 | 2500.0 | 1441.8 | slow | 62.43 | -21.2% | +1.2% | -32.7% | 218.91 | -2.4% | 5.53 | 0.30 | 9.09 |
+| 0.01 | 32.8 | 45.5 | fast | 31.37 | +6.1% | +9.0% | -9.5% | 33.94 | +0.5% | 3.98 | 5.75 | 6.81 |
+| 0.02305 | 75.6 | 61.8 | slow | 35.88 | +3.2% | +6.4% | -8.5% | 35.20 | +0.0% | 2.29 | 4.54 | 6.79 |
+| 0.05313 | 174.3 | 99.0 | slow | 44.48 | +0.6% | +4.1% | -7.8% | 39.21 | -0.5% | 0.47 | 3.26 | 6.99 |
+| 0.1225 | 401.8 | 178.6 | slow | 58.01 | -1.6% | +2.5% | -8.0% | 50.14 | -0.9% | 1.31 | 2.10 | 7.37 |
+| 0.2823 | 926.1 | 346.1 | slow | 74.15 | -4.0% | +1.6% | -9.6% | 74.84 | -1.6% | 2.91 | 1.21 | 7.73 |
+| 0.6507 | 2134.8 | 700.7 | slow | 84.50 | -7.6% | +1.1% | -13.7% | 122.66 | -2.2% | 3.76 | 0.58 | 7.36 |
+| 1.5 | 4920.9 | 1461.0 | slow | 67.47 | -18.6% | +1.1% | -28.9% | 209.33 | -2.5% | 5.32 | 0.31 | 8.89 |
 
 ## hd extracted, A, B and C rising together
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 16.7 | 75.0 | fast | 58.95 | -3.0% | -1.1% | -9.7% | 46.24 | +1.0% | 5.27 | 4.78 | 9.19 |
-| 0.02305 | 38.4 | 88.6 | fast | 61.67 | -3.5% | -1.8% | -8.8% | 46.22 | +1.0% | 5.69 | 5.14 | 8.79 |
-| 0.05313 | 88.6 | 124.3 | fast | 72.30 | -3.9% | -2.4% | -7.2% | 46.19 | +0.9% | 5.96 | 5.12 | 8.47 |
-| 0.1225 | 204.1 | 211.3 | fast | 101.43 | -3.8% | -2.6% | -5.7% | 51.75 | +3.0% | 5.71 | 4.70 | 8.37 |
-| 0.2823 | 470.5 | 408.4 | slow | 151.57 | -4.2% | -2.8% | -6.2% | 81.04 | +3.1% | 5.32 | 4.19 | 8.89 |
-| 0.6507 | 1084.6 | 815.7 | slow | 223.16 | -4.4% | -2.8% | -7.2% | 134.07 | +2.6% | 4.70 | 3.37 | 9.31 |
-| 1.5 | 2500.0 | 1675.3 | slow | 318.49 | -4.2% | -2.3% | -8.6% | 230.75 | +0.5% | 3.82 | 2.14 | 9.04 |
+| 0.01 | 32.4 | 77.0 | fast | 60.65 | -3.1% | -1.2% | -9.4% | 46.24 | +1.0% | 5.31 | 4.78 | 9.23 |
+| 0.02305 | 74.6 | 93.3 | fast | 65.65 | -3.6% | -2.0% | -8.3% | 46.52 | +1.1% | 5.49 | 4.89 | 8.86 |
+| 0.05313 | 171.9 | 134.3 | slow | 79.05 | -4.1% | -2.5% | -7.4% | 50.83 | +1.2% | 5.57 | 4.85 | 8.64 |
+| 0.1225 | 396.2 | 225.2 | slow | 105.42 | -4.3% | -2.8% | -6.6% | 61.03 | +1.8% | 5.53 | 4.63 | 8.68 |
+| 0.2823 | 913.4 | 419.0 | slow | 150.18 | -4.4% | -2.9% | -6.6% | 84.10 | +2.7% | 5.30 | 4.21 | 9.00 |
+| 0.6507 | 2105.4 | 829.0 | slow | 217.78 | -4.5% | -2.9% | -7.2% | 131.71 | +2.5% | 4.72 | 3.45 | 9.31 |
+| 1.5 | 4853.1 | 1705.5 | slow | 310.12 | -4.2% | -2.4% | -8.5% | 222.12 | +0.6% | 3.91 | 2.25 | 9.06 |
 
 ## hd extracted, A rising alone, B and C high
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 16.7 | 55.9 | fast | 39.80 | +6.4% | +9.4% | -9.9% | 46.06 | +1.1% | 3.78 | 5.45 | 6.66 |
-| 0.02305 | 38.4 | 70.3 | fast | 43.38 | +4.7% | +7.7% | -8.9% | 45.94 | +1.3% | 3.01 | 4.89 | 6.58 |
-| 0.05313 | 88.6 | 104.5 | fast | 52.56 | +1.9% | +4.9% | -7.1% | 46.59 | +1.3% | 1.56 | 3.90 | 6.50 |
-| 0.1225 | 204.1 | 188.2 | slow | 72.08 | -1.2% | +2.4% | -7.3% | 59.74 | +0.3% | 0.99 | 2.33 | 7.10 |
-| 0.2823 | 470.5 | 364.6 | slow | 95.67 | -3.5% | +1.4% | -8.8% | 88.17 | -1.2% | 2.80 | 1.28 | 7.90 |
-| 0.6507 | 1084.6 | 727.0 | slow | 115.31 | -6.5% | +0.9% | -11.9% | 142.81 | -2.0% | 3.99 | 0.58 | 7.91 |
-| 1.5 | 2500.0 | 1496.0 | slow | 109.28 | -13.4% | +0.6% | -21.0% | 239.48 | -2.5% | 4.64 | 0.23 | 7.64 |
+| 0.01 | 32.4 | 57.2 | fast | 40.90 | +5.5% | +8.6% | -9.6% | 45.95 | +1.2% | 3.35 | 5.13 | 6.68 |
+| 0.02305 | 74.6 | 73.7 | slow | 45.88 | +3.1% | +6.3% | -8.7% | 46.77 | +0.8% | 2.10 | 4.24 | 6.67 |
+| 0.05313 | 171.9 | 112.4 | slow | 55.63 | +0.7% | +4.1% | -7.9% | 50.55 | -0.1% | 0.56 | 3.18 | 6.87 |
+| 0.1225 | 396.2 | 195.9 | slow | 72.04 | -1.4% | +2.5% | -7.7% | 61.36 | -0.8% | 1.10 | 2.16 | 7.32 |
+| 0.2823 | 913.4 | 371.5 | slow | 94.17 | -3.4% | +1.5% | -8.7% | 86.70 | -1.4% | 2.75 | 1.29 | 7.90 |
+| 0.6507 | 2105.4 | 741.6 | slow | 114.39 | -6.2% | +0.9% | -11.5% | 137.42 | -2.0% | 3.92 | 0.62 | 7.92 |
+| 1.5 | 4853.1 | 1534.6 | slow | 112.18 | -12.3% | +0.6% | -19.5% | 228.71 | -2.5% | 4.60 | 0.25 | 7.68 |
 
 ## hdll plain, A, B and C rising together
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 12.5 | 65.6 | fast | 52.28 | -2.9% | -1.1% | -10.1% | 50.39 | +0.4% | 6.34 | 5.59 | 10.35 |
-| 0.02305 | 28.8 | 75.3 | fast | 53.84 | -4.1% | -2.3% | -9.4% | 50.36 | +0.4% | 7.82 | 7.05 | 9.99 |
-| 0.05313 | 66.4 | 101.3 | fast | 61.04 | -4.5% | -3.0% | -7.9% | 50.29 | +0.4% | 8.37 | 7.60 | 9.52 |
-| 0.1225 | 153.1 | 166.6 | fast | 82.99 | -4.1% | -3.0% | -5.7% | 52.74 | +2.3% | 7.44 | 6.31 | 9.34 |
-| 0.2823 | 352.9 | 318.1 | slow | 126.10 | -4.5% | -3.2% | -6.2% | 80.56 | +3.1% | 6.80 | 5.61 | 9.53 |
-| 0.6507 | 813.4 | 635.4 | slow | 190.97 | -4.6% | -3.1% | -6.8% | 133.47 | +3.2% | 5.69 | 4.45 | 9.66 |
-| 1.5 | 1875.0 | 1308.9 | slow | 286.24 | -4.0% | -2.4% | -7.7% | 234.76 | +1.0% | 4.25 | 2.81 | 8.99 |
+| 0.01 | 25.1 | 67.1 | fast | 53.71 | -3.0% | -1.2% | -9.9% | 50.39 | +0.4% | 6.52 | 5.73 | 10.43 |
+| 0.02305 | 57.9 | 78.5 | fast | 56.90 | -4.1% | -2.4% | -9.0% | 50.40 | +0.5% | 7.60 | 6.75 | 10.05 |
+| 0.05313 | 133.6 | 108.6 | slow | 67.14 | -4.6% | -3.1% | -7.8% | 53.91 | +0.6% | 7.68 | 6.92 | 9.65 |
+| 0.1225 | 307.8 | 177.4 | slow | 88.36 | -4.8% | -3.4% | -6.9% | 64.04 | +1.4% | 7.16 | 6.14 | 9.55 |
+| 0.2823 | 709.6 | 324.5 | slow | 126.47 | -4.8% | -3.4% | -6.6% | 85.67 | +2.7% | 6.75 | 5.58 | 9.61 |
+| 0.6507 | 1635.7 | 637.9 | slow | 187.60 | -4.7% | -3.2% | -7.0% | 134.72 | +2.9% | 5.76 | 4.54 | 9.65 |
+| 1.5 | 3770.3 | 1309.8 | slow | 278.10 | -4.2% | -2.5% | -7.8% | 230.73 | +1.0% | 4.37 | 2.97 | 9.01 |
 
 ## hdll plain, A rising alone, B and C high
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 12.5 | 47.4 | fast | 34.10 | +7.6% | +10.4% | -10.5% | 50.19 | +0.5% | 4.86 | 6.37 | 7.33 |
-| 0.02305 | 28.8 | 57.9 | fast | 36.41 | +5.8% | +8.8% | -9.5% | 50.14 | +0.5% | 3.94 | 5.72 | 7.14 |
-| 0.05313 | 66.4 | 83.3 | fast | 43.05 | +3.0% | +6.0% | -7.7% | 50.07 | +1.0% | 2.39 | 4.69 | 6.95 |
-| 0.1225 | 153.1 | 145.9 | slow | 59.00 | -0.5% | +3.0% | -7.2% | 61.40 | +0.4% | 0.61 | 2.94 | 7.31 |
-| 0.2823 | 352.9 | 283.2 | slow | 80.94 | -2.9% | +1.7% | -8.3% | 90.37 | -1.0% | 2.42 | 1.62 | 7.96 |
-| 0.6507 | 813.4 | 567.1 | slow | 105.32 | -5.3% | +1.0% | -10.4% | 146.89 | -1.9% | 3.67 | 0.77 | 7.69 |
-| 1.5 | 1875.0 | 1169.3 | slow | 122.72 | -9.2% | +0.7% | -14.9% | 250.30 | -2.5% | 4.85 | 0.38 | 8.60 |
+| 0.01 | 25.1 | 48.3 | fast | 34.97 | +6.6% | +9.6% | -10.3% | 50.14 | +0.6% | 4.32 | 5.99 | 7.35 |
+| 0.02305 | 57.9 | 60.1 | fast | 38.42 | +4.2% | +7.3% | -9.2% | 50.67 | +0.4% | 2.89 | 5.01 | 7.22 |
+| 0.05313 | 133.6 | 88.8 | slow | 46.00 | +1.4% | +4.8% | -8.3% | 54.44 | -0.3% | 1.11 | 3.77 | 7.29 |
+| 0.1225 | 307.8 | 151.6 | slow | 59.55 | -0.8% | +2.9% | -7.7% | 64.54 | -0.8% | 0.70 | 2.58 | 7.54 |
+| 0.2823 | 709.6 | 285.2 | slow | 79.94 | -2.9% | +1.7% | -8.4% | 90.35 | -1.3% | 2.44 | 1.59 | 7.97 |
+| 0.6507 | 1635.7 | 568.5 | slow | 103.58 | -5.1% | +1.1% | -10.2% | 142.82 | -2.2% | 3.62 | 0.79 | 7.72 |
+| 1.5 | 3770.3 | 1173.7 | slow | 121.89 | -8.7% | +0.7% | -14.2% | 238.87 | -2.7% | 4.60 | 0.38 | 8.35 |
 
 ## hdll extracted, A, B and C rising together
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 12.5 | 77.1 | fast | 62.74 | -2.3% | -0.4% | -9.9% | 64.07 | +1.1% | 4.81 | 4.33 | 9.57 |
-| 0.02305 | 28.8 | 86.4 | fast | 63.92 | -2.8% | -1.0% | -9.2% | 64.06 | +1.1% | 5.18 | 4.68 | 9.16 |
-| 0.05313 | 66.4 | 111.8 | fast | 70.58 | -3.4% | -1.8% | -7.9% | 64.02 | +1.1% | 5.60 | 4.93 | 8.74 |
-| 0.1225 | 153.1 | 175.8 | fast | 91.20 | -3.5% | -2.2% | -6.0% | 65.21 | +2.0% | 5.55 | 4.61 | 8.51 |
-| 0.2823 | 352.9 | 327.1 | slow | 135.77 | -3.9% | -2.5% | -6.0% | 93.04 | +2.6% | 5.33 | 4.23 | 8.79 |
-| 0.6507 | 813.4 | 645.7 | slow | 201.28 | -4.3% | -2.7% | -6.7% | 149.47 | +3.1% | 4.92 | 3.69 | 9.30 |
-| 1.5 | 1875.0 | 1309.0 | slow | 289.24 | -4.5% | -2.7% | -8.1% | 255.96 | +1.7% | 4.40 | 2.83 | 9.44 |
+| 0.01 | 24.1 | 78.5 | fast | 63.89 | -2.3% | -0.4% | -9.7% | 64.08 | +1.1% | 4.87 | 4.37 | 9.59 |
+| 0.02305 | 55.5 | 89.9 | fast | 66.72 | -2.9% | -1.2% | -8.9% | 64.06 | +1.1% | 5.09 | 4.54 | 9.20 |
+| 0.05313 | 127.8 | 120.0 | slow | 76.54 | -3.5% | -1.9% | -7.8% | 66.92 | +1.2% | 5.25 | 4.61 | 8.85 |
+| 0.1225 | 294.7 | 190.0 | slow | 97.68 | -3.9% | -2.4% | -6.9% | 76.39 | +1.6% | 5.30 | 4.50 | 8.75 |
+| 0.2823 | 679.3 | 341.8 | slow | 136.04 | -4.1% | -2.7% | -6.5% | 99.69 | +2.2% | 5.25 | 4.22 | 8.95 |
+| 0.6507 | 1565.7 | 663.1 | slow | 196.51 | -4.4% | -2.8% | -6.9% | 149.05 | +2.7% | 4.94 | 3.74 | 9.31 |
+| 1.5 | 3609.1 | 1345.1 | slow | 281.08 | -4.5% | -2.8% | -8.0% | 245.75 | +1.8% | 4.45 | 2.93 | 9.45 |
 
 ## hdll extracted, A rising alone, B and C high
 
 | slew ns | τ ps | t2 ps | input | full ps | reduced | drawn | fingers | full transition ps | reduced | wave reduced % | wave drawn % | wave fingers % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 12.5 | 55.6 | fast | 41.33 | +6.8% | +9.8% | -10.1% | 63.85 | +1.2% | 4.01 | 5.64 | 6.77 |
-| 0.02305 | 28.8 | 66.4 | fast | 43.92 | +5.5% | +8.4% | -9.4% | 63.80 | +1.3% | 3.40 | 5.19 | 6.71 |
-| 0.05313 | 66.4 | 91.8 | fast | 50.50 | +3.1% | +6.2% | -8.0% | 63.18 | +1.6% | 2.26 | 4.40 | 6.62 |
-| 0.1225 | 153.1 | 152.5 | slow | 66.90 | -0.1% | +3.1% | -6.9% | 71.76 | +0.7% | 0.46 | 2.97 | 6.81 |
-| 0.2823 | 352.9 | 292.4 | slow | 90.44 | -2.5% | +1.8% | -8.1% | 102.39 | -0.7% | 2.08 | 1.67 | 7.66 |
-| 0.6507 | 813.4 | 574.7 | slow | 113.58 | -5.1% | +1.1% | -10.4% | 162.12 | -1.6% | 3.65 | 0.85 | 8.08 |
-| 1.5 | 1875.0 | 1165.2 | slow | 118.38 | -10.1% | +0.7% | -16.5% | 270.11 | -2.3% | 4.46 | 0.36 | 7.75 |
+| 0.01 | 24.1 | 56.7 | fast | 42.11 | +6.2% | +9.2% | -9.9% | 63.81 | +1.3% | 3.71 | 5.42 | 6.79 |
+| 0.02305 | 55.5 | 68.9 | fast | 45.70 | +4.2% | +7.3% | -9.0% | 63.99 | +1.1% | 2.73 | 4.72 | 6.74 |
+| 0.05313 | 127.8 | 98.4 | slow | 53.63 | +1.7% | +5.0% | -8.1% | 67.15 | +0.3% | 1.23 | 3.67 | 6.87 |
+| 0.1225 | 294.7 | 163.3 | slow | 67.90 | -0.5% | +3.1% | -7.7% | 76.81 | -0.5% | 0.45 | 2.61 | 7.19 |
+| 0.2823 | 679.3 | 301.5 | slow | 89.01 | -2.5% | +1.8% | -8.2% | 102.03 | -1.1% | 2.08 | 1.64 | 7.71 |
+| 0.6507 | 1565.7 | 591.6 | slow | 111.97 | -4.9% | +1.1% | -10.1% | 156.09 | -1.7% | 3.56 | 0.89 | 8.08 |
+| 1.5 | 3609.1 | 1207.9 | slow | 119.94 | -9.4% | +0.8% | -15.6% | 257.69 | -2.3% | 4.41 | 0.39 | 7.80 |
 
