@@ -6,7 +6,7 @@ import pytest
 from umber_ring import kit, ngspice, paths
 from umber_ring.paths import PathError
 
-FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.log"
+FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.txt"
 
 
 def job(lib: str, kind: str = "inv_8", n: int = 11, fo: int = 3) -> paths.PathJob:
@@ -70,6 +70,12 @@ def test_the_deck_edits(cases):
     assert paths.raise_resistors("R1 a b 1.000e-04\nR2 a c 0.5\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.5\n"
     with pytest.raises(PathError, match="garbled"):
         paths.raise_resistors("R1 a b 1k\n")
+    # a PWL that ends within a few steps of the stop ends the run; one that ends early does not
+    near = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.04e-10")
+    assert "tran 2.000e-12 1.0000e-10 0 2.000e-12" in paths.path_deck(near, "out", True, True, 0.9, 0.9, 25.0)
+    assert paths.pwl_end(text) == pytest.approx(1.00001e-10)
+    with pytest.raises(PathError, match="PWL is garbled"):
+        paths.pwl_end(text.replace("+1.00001e-10", "+x"))
     with pytest.raises(PathError, match="no .tran"):
         paths.path_deck(text.replace(".tran", "*.tran"), "out", True, True, 0.9, 0.9, 25.0)
     with pytest.raises(PathError, match="no node nowhere"):

@@ -315,6 +315,17 @@ def nodes_of(text: str) -> dict[str, int]:
 R_LEAST = 1e-2     # Ohm
 
 
+def pwl_end(text: str) -> float | None:
+    """The last time point of the input source's PWL (v1 on node in), or None without one."""
+    m = re.search(r"^v1 in 0 pwl\(\s*\n((?:\+.*\n)+?)\+\)", text, re.M | re.I)
+    if not m:
+        return None
+    try:
+        return max(float(l[1:].split()[0]) for l in m.group(1).splitlines() if l[1:].split())
+    except ValueError:
+        raise PathError("the path deck's input PWL is garbled") from None
+
+
 def raise_resistors(text: str) -> str:
     """write_path_spice joins a net without parasitics by 0.1 mOhm resistors, at which ngspice's
     operating point fails here (hd nand3_2, 11 stages, fan-out 3: gmin and source stepping fail,
@@ -362,6 +373,11 @@ def path_deck(text: str, out_node: str, in_rising: bool, out_rising: bool, v_in:
         lines.append(line)
     if tran is None:
         raise PathError("the path deck has no .tran line")
+    # the input's PWL ends a step or two before the .tran stop, where ngspice's step runs out on
+    # the last stage's supply (seen: hd extracted mux2i_1, fan-out 3): the run ends at the PWL's end
+    last = pwl_end(text)
+    if last is not None and 0 <= tran - last < 5 * STEP:
+        tran = last
     if f"{out_node} " not in text and not text.rstrip().endswith(out_node):
         raise PathError(f"the path deck has no node {out_node}")
     lines += [f".temp {temp:g}", ".option seed=1", ".control", "set num_threads=1", "option noinit",
@@ -471,9 +487,10 @@ def report(runs: dict[int, dict], predictions: list[dict]) -> str:
             "ngspice`, the corner's model section, the very netlists characterised, each device behind a "
             "parameter-free wrapper). The project runs that deck with its .print dropped, the corner's "
             f"temperature set, its 0.1 mOhm wires raised to {R_LEAST * 1e3:g} mOhm (below it ngspice's operating "
-            f"point fails or needs source stepping here), a {STEP * 1e12:g} ps step, and its own measure from the input's threshold to `out`'s. "
-            "The deck drives the first stage with a ramp of the input's transition; the other stages see their "
-            "driver's own edge. Both input edges are timed. The shipped library's STA delay of the same path is "
+            f"point fails or needs source stepping here), a {STEP * 1e12:g} ps step, the run ended at the input's last "
+            "PWL point where that lies within five steps of the stop, and its own measure from the input's threshold "
+            "to `out`'s. The deck drives the first stage with the library's driver waveform at the input's "
+            "transition; the other stages see their driver's own edge. Both input edges are timed. The shipped library's STA delay of the same path is "
             "set beside, for comparison only.", "",
             "| library | netlist | cell | N | fan-out | area µm² | input | STA ps | path deck ps | error | shipped STA ps | shipped error |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|"]

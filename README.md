@@ -171,7 +171,10 @@ reader takes the last word of each element line as a subckt) and each cell openi
 capacitors on VGND (it misses the subckt of a cell's first element line; both seen with OpenSTA
 3.1.0). The project runs each deck with its .print dropped, the corner's temperature, its 0.1 mΩ
 wires raised to 10 mΩ (below that ngspice's operating point fails or needs source stepping here),
-a 2 ps step and its own measure from the input's threshold to `out`'s. make lib does the 11-stage
+a 2 ps step, its run ended at the input's last PWL point where that lies within five steps of its
+stop (ngspice's step runs out there otherwise), and its own measure from the input's threshold to
+`out`'s. The deck drives the first stage with the library's driver waveform at the input's
+transition (the chain-shaped one), the others with their driver's own edge. make lib does the 11-stage
 paths of every cell, both libraries and netlists, fan-outs 1 and 3, both input edges: a written
 cell's STA delay more than 10% from its deck fails the build; a cell left out is timed against its
 excluded build and listed. `make paths31` does the 31-stage ones on the last build, `make
