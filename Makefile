@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other paths31 paths-report standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other paths31 paths-report rings rings-report standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -110,6 +110,16 @@ paths31: $(PY)
 
 paths-report: $(PY)
 	$(PY) -m umber_ring.paths report --out reports/paths.md
+
+# Closed rings and their predicted periods on the last build, N = RING_N (11 or 31), and
+# reports/rings.md and reports/periods.csv from those run so far. Not yet part of make lib (see
+# signoff/pending, umber:usecase:4-rings); CI runs neither.
+RING_N ?= 11
+rings: $(PY)
+	$(PY) -m umber_ring.rings --n $(RING_N) -j $(J)
+
+rings-report: $(PY)
+	$(PY) -m umber_ring.rings report
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)

@@ -547,43 +547,66 @@ def report(runs: dict[int, dict], predictions: list[dict]) -> str:
     return "\n".join(out) + "\n"
 
 
+def table_rows(text: str, width: int, where: str) -> list[list[str]]:
+    """The cells of every row of a report's table that has width columns, its heading and
+    ruler left out; none fails."""
+    rows = [[c.strip() for c in line.strip().strip("|").split("|")] for line in text.splitlines()]
+    rows = [r for r in rows if len(r) == width and r[0] not in ("library", "---")]
+    if not rows:
+        raise PathError(f"{where}: no rows")
+    return rows
+
+
 def read_table(text: str) -> list[dict]:
     """The main table of reports/paths.md: each row's cell label, N, fan-out, edge and error %."""
     out = []
-    for line in text.splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) != 12 or cols[0] in ("library", "---"):
-            continue
+    for cols in table_rows(text, 12, "reports/paths.md"):
         try:
             out.append({"library": cols[0], "netlist": cols[1], "cell": cols[2], "n": int(cols[3]),
                         "fanout": int(cols[4]), "edge": cols[6], "error_pct": float(cols[9].rstrip("%"))})
         except ValueError:
-            raise PathError(f"reports/paths.md: row not parsed: {line}") from None
-    if not out:
-        raise PathError("reports/paths.md: no rows")
+            raise PathError(f"reports/paths.md: row not parsed: {' | '.join(cols)}") from None
     return out
+
+
+def last_build() -> tuple[list, dict]:
+    """The last build's targets, each on its build's driver, and their chains' slews."""
+    from . import target
+    from .driver import header_of
+    targets = target.make_targets(["hd", "hdll"], ["plain", "extracted"], ["tt"], extract=False)
+    slews = {}
+    for t in targets:
+        data = json.loads(target.results_path(t).read_text())
+        t.hdr = header_of(t.hdr, data)
+        slews[t.tag] = data["chain_slews"]
+    return targets, slews
+
+
+def runs_of(kind: str) -> dict[int, dict]:
+    """{N: build/KIND/nN.json} of every length run so far; none fails."""
+    from . import target
+    runs = {}
+    for n in LENGTHS:
+        p = target.build_dir() / kind / f"n{n}.json"
+        if p.is_file():
+            runs[n] = json.loads(p.read_text())
+    if not runs:
+        raise PathError(f"no build/{kind}/nN.json; run make lib first")
+    return runs
 
 
 def main(argv=None) -> int:
     """python -m umber_ring.paths [--n 31] [-j J]: the paths of the last build at one length;
     python -m umber_ring.paths report [--out F]: the report of every length run so far."""
     from . import jobs, target
-    from .driver import header_of
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["report"]:
         ap = argparse.ArgumentParser(prog="umber_ring.paths report")
         ap.add_argument("--out", default=None)
         a = ap.parse_args(argv[1:])
         try:
-            runs = {}
-            for n in LENGTHS:
-                p = target.build_dir() / "paths" / f"n{n}.json"
-                if p.is_file():
-                    runs[n] = json.loads(p.read_text())
-            if not runs:
-                raise PathError("no build/paths/nN.json; run make lib first")
             pred = json.loads((target.build_dir() / "predictions.json").read_text())["rows"]
-            text = report(runs, pred)
+            text = report(runs_of("paths"), pred)
         except (OSError, ValueError, UmberError) as e:
             print(f"umber_ring.paths: {e}", file=sys.stderr)
             return 1
@@ -597,12 +620,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
     try:
-        targets = target.make_targets(["hd", "hdll"], ["plain", "extracted"], ["tt"], extract=False)
-        slews = {}
-        for t in targets:
-            data = json.loads(target.results_path(t).read_text())
-            t.hdr = header_of(t.hdr, data)
-            slews[t.tag] = data["chain_slews"]
+        targets, slews = last_build()
         rows = jobs.run_jobs(path_jobs(targets, slews, (a.n,)), a.j, target.build_dir() / "run")
         p = save(rows, a.n, target.build_dir())
     except (OSError, ValueError, UmberError) as e:

@@ -181,6 +181,19 @@ excluded build and listed. `make paths31` does the 31-stage ones on the last bui
 paths-report` writes reports/paths.md from both, beside the shipped library's STA delay of the
 same paths; CI runs neither, and tests/test_reports.py holds the committed report to the bound.
 
+## Rings (not part of make lib yet)
+
+`make rings RING_N=11` (or 31) closes each mapped chain of the last build (in and out joined,
+stage 1 in place of the chain's last load), starts it by an initial condition (the chain's nodes
+alternately at the rails), runs it at a 5 ps step for 1.3 times 21 predicted periods, and takes
+the mean of the last 10 of 20 periods of one node's rising mid-rail crossings; the two halves of
+those ten must agree within 0.5%. A ring with fewer crossings (one that never oscillates, or runs
+30% slower than predicted) fails by name. The prediction is T = 2·N·t_stage from the written
+tables' fixed point (build/predictions.json), beside N times the chain's tp and the shipped
+library's own prediction. `make rings-report` writes reports/rings.md and reports/periods.csv.
+The rings are not in make lib, so their bound gates nothing yet: signoff/pending holds
+`umber:usecase:4-rings` until they are.
+
 ## Three-state outputs
 
 einvp_2's Z carries `three_state` and its own capacitance C_Z: the charge over the swing with TE
@@ -261,6 +274,7 @@ checks.
 | stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
 | driver, predict, driver_report | the chain-shaped driver waveform and the choice of the written one; the tables' fixed point against each chain, and the direct run; the report of both drivers |
 | paths | the chains mapped by yosys and timed by OpenSTA, their path decks, the gate and reports/paths.md |
+| rings | the closed rings, their periods against the predicted ones, reports/rings.md and reports/periods.csv (outside make lib so far) |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
