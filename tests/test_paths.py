@@ -68,11 +68,15 @@ def test_the_deck_edits(cases):
     out = paths.path_deck(text, "out", True, True, 0.9, 0.9, 25.0)
     assert ".print" not in out and "tran 2.000e-12 3.0000e-10 0 2.000e-12" in out and ".temp 25" in out
     assert paths.raise_resistors("R1 a b 1.000e-04\nR2 a c 0.5\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.5\n"
+    # just past R_LEAST either way
+    assert paths.raise_resistors("R1 a b 0.00999\nR2 a c 0.01\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.01\n"
     with pytest.raises(PathError, match="garbled"):
         paths.raise_resistors("R1 a b 1k\n")
     # a PWL that ends within a few steps of the stop ends the run; one that ends early does not
-    near = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.04e-10")
+    near = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.09990e-10")
     assert "tran 2.000e-12 1.0000e-10 0 2.000e-12" in paths.path_deck(near, "out", True, True, 0.9, 0.9, 25.0)
+    far = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.10002e-10")
+    assert "tran 2.000e-12 1.1000e-10 0 2.000e-12" in paths.path_deck(far, "out", True, True, 0.9, 0.9, 25.0)
     assert paths.pwl_end(text) == pytest.approx(1.00001e-10)
     with pytest.raises(PathError, match="PWL is garbled"):
         paths.pwl_end(text.replace("+1.00001e-10", "+x"))

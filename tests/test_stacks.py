@@ -119,7 +119,8 @@ def test_divide_between_fast_and_slow():
 
 def test_reduced_delay_against_a_hand_made_deck(monkeypatch, tmp_path, cases, hd_tt):
     # The reduced hd nand3_2, inputs rising together at one slew, against tests/cases/stack_hand.sp:
-    # the same reduced circuit written by hand on the same input waveform, within 0.5 ps.
+    # the same reduced circuit written out as a fixed deck, not by stacks.py, on the same input waveform,
+    # within 0.5 ps.
     from umber_ring import target
     monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
     monkeypatch.setattr(stacks, "build_dir", lambda: tmp_path)

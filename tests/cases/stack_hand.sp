@@ -1,4 +1,4 @@
-* the hd nand3_2 chain reduced by hand: the top pair X6 and X8 (0.65 um each, A) as one device of
+* the hd nand3_2 chain reduced outside the project's code: the top pair X6 and X8 (0.65 um each, A) as one device of
 * 1.3 um, and B's and C's pairs (1.3 um each) as one of 1/(1/1.3 + 1/1.3) = 0.65 um on B; the PMOS
 * devices copied from the kit's netlist. Inputs rising together, a full nand3_2 as the load.
 .lib "@MODELS@" tt

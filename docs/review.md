@@ -20,7 +20,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt.md). | — |
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the last crossing of 10% of the source's current before the edge (decks/point_disable.sp; tests/test_sim.py on tests/cases/disable_twice.sp, whose current falls through 10% twice, against a hand calculation, and disable_never.sp, which must fail); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
-| R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. The chain-shaped driver (umber_ring/driver.py): one shape per library and netlist from the edges of stages 5 and 6 of every catalogue cell's fan-out-of-one chain, the median level by level, written as the library's normalized_driver_waveform and named on every input pin; every deck after the chains takes it (`--driver`). After each build the written tables' fixed point is set against every chain's tp (umber_ring/predict.py, build/predictions.json), and one stage per build is run again at its fixed point within 2% (a miss fails make lib). reports/driver.md: under the ramp the largest chain error is -18.57% (hdll plain nand3_2, fan-out 3), under the chain-shaped driver +6.03% (hd extracted inv_8, fan-out 1); signoff's arcs items name 'the library's driver waveform' for hd and hdll on the chain-shaped build. tests/test_driver.py (a ramp comes back a ramp, a tanh edge of known slew time, clipping, an edge that never crosses, the scaling by index x derate in hd and hdll, the choice in both orders), tests/test_predict.py (the fixed point by hand off the grid and in the last interval, its failure within a count, the tied group read and its failures). | the ring predictions: `umber:usecase:4-rings` |
+| R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. The chain-shaped driver (umber_ring/driver.py): one shape per library and netlist from the edges of stages 5 and 6 of every catalogue cell's fan-out-of-one chain, the median level by level, written as the library's normalized_driver_waveform and named on every input pin; every deck after the chains takes it (`--driver`). After each build the written tables' fixed point is set against every chain's tp (umber_ring/predict.py, build/predictions.json), and one stage per build is run again at its fixed point within 2% (a miss fails make lib). reports/driver.md: under the ramp the largest chain error is -18.57% (hdll plain nand3_2, fan-out 3), under the chain-shaped driver +6.03% (hd extracted inv_8, fan-out 1); signoff's arcs items name 'the library's driver waveform' for hd and hdll on the chain-shaped build. tests/test_driver.py (a ramp comes back a ramp, a tanh edge of known slew time, clipping, an edge that never crosses, the scaling by index x derate in hd and hdll, the choice in both orders), tests/test_predict.py (the fixed point against its closed-form solution off the grid and in the last interval, its failure within a count, the tied group read and its failures). | the ring predictions: `umber:usecase:4-rings` |
 | R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. With resistance extracted as well, einvp_2 is in both extracted libraries again (C_Z 4.10 fF hd, 4.35 fF hdll). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
 | R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation on a worked case, crossings both ways, the bound just past). | — |
 | R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. Part 1 missed once, at a 1.18 ns TE edge (59.94 ps against 56.49 to 56.91 ps): the project's enable deck then started Z at its rail by an initial condition, which settles the driver's stack node (1.41 V), while signoff pulls Z to the rail and lets go (1.18 V). The enable deck now pulls Z to its rail for 1 ns from the DC state and lets go as the edge starts (sweep.output_lines), and part 1 passes. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
