@@ -461,11 +461,11 @@ def misses(rows: list[dict], bound: float = BOUND_PCT) -> tuple[list[str], list[
     return gated, listed
 
 
-def save(rows: list[dict], n: int, folder: Path) -> Path:
+def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> Path:
     from .target import run_name
     p = Path(folder) / "paths" / f"n{n}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps({"run": run_name(), "rows": rows}, indent=1))
+    p.write_text(json.dumps({"run": run_name(module), "rows": rows}, indent=1))
     return p
 
 
@@ -622,7 +622,7 @@ def main(argv=None) -> int:
     try:
         targets, slews = last_build()
         rows = jobs.run_jobs(path_jobs(targets, slews, (a.n,)), a.j, target.build_dir() / "run")
-        p = save(rows, a.n, target.build_dir())
+        p = save(rows, a.n, target.build_dir(), "umber_ring.paths")
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.paths: {e}", file=sys.stderr)
         return 1

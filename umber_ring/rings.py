@@ -254,11 +254,11 @@ def periods_csv(rows: list[dict]) -> str:
     return buf.getvalue()
 
 
-def save(rows: list[dict], n: int, folder: Path) -> Path:
+def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> Path:
     from .target import run_name
     p = Path(folder) / "rings" / f"n{n}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps({"run": run_name(), "rows": rows}, indent=1))
+    p.write_text(json.dumps({"run": run_name(module), "rows": rows}, indent=1))
     return p
 
 
@@ -341,7 +341,7 @@ def main(argv=None) -> int:
         pred = json.loads((target.build_dir() / "predictions.json").read_text())["rows"]
         res = jobs.run_jobs(ring_jobs(targets, slews, pred, (a.n,)), a.j, target.build_dir() / "run")
         rows = compare(res, pred)
-        p = save(rows, a.n, target.build_dir())
+        p = save(rows, a.n, target.build_dir(), "umber_ring.rings")
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.rings: {e}", file=sys.stderr)
         return 1
