@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other paths31 paths-report rings rings-report standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings rings-report standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -103,8 +103,17 @@ driver-other: $(PY)
 	done; $(PY) -m umber_ring.histograms check --folder $(OTHER)/signoff $(addsuffix -$(OTHER_DRIVER),$(CONFIGS)) || true; \
 	exit $$rc
 
-# The 31-stage paths on the last build (make lib runs the 11-stage ones), and reports/paths.md from
-# both; CI runs neither, and tests/test_reports.py holds the committed report to the bound.
+# nand3_2's reduced chain beside the full cell on the last build (a comparison; CI does not run it)
+stacks: $(PY)
+	$(PY) -m umber_ring.stacks -j $(J)
+	cp build/reports/stacks.md reports/stacks.md
+
+# The paths on the last build with both input edges, at 11 and 31 stages (make lib runs the
+# 11-stage ones, the edge STA reports), and reports/paths.md from both; CI runs none of these, and
+# tests/test_reports.py holds the committed report to the bound.
+paths11: $(PY)
+	$(PY) -m umber_ring.paths --n 11 -j $(J)
+
 paths31: $(PY)
 	$(PY) -m umber_ring.paths --n 31 -j $(J)
 

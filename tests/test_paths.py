@@ -137,3 +137,10 @@ def test_path_misses_just_past_the_bound():
     gated, listed = paths.misses([row(10.01), row(-10.01, cell="nand3_2"), row(9.99), row(-9.99), row(12.0, True)])
     assert len(gated) == 2 and "+10.01%" in gated[0] and "-10.01%" in gated[1]
     assert len(listed) == 1 and "(left out)" in listed[0]
+
+
+@pytest.mark.parametrize("order", [(0.9, 1.1), (1.1, 0.9)])
+def test_the_worst_edge_is_the_larger_arrival_in_either_order(order):
+    checks = {"rise": {"arrival": order[0]}, "fall": {"arrival": order[1]}}
+    assert paths.deck_edges(checks, True) == (("fall",) if order[1] > order[0] else ("rise",))
+    assert paths.deck_edges(checks, False) == paths.EDGES

@@ -4,7 +4,7 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, stacks, tristate, truth
+from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, tristate, truth
 from .target import Target, build_dir, make_targets, run_name
 
 
@@ -25,13 +25,11 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # every deck from here on drives its input with the build's driver
     drivers = driver.apply(targets, chain_res, drive)
 
-    # charges, the disable routes, which need no load, and nand3_2's reduced chain (a comparison)
+    # charges and the disable routes, which need no load
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    stack_batch, stack_keys = stacks.stack_jobs(targets)
-    stack_res, cap_res, route_res = pool.run_together(stack_batch, cap_batch, tristate.route_jobs(targets, routes))
-    stacks.finish(stack_keys, stack_res, build_dir())
+    cap_res, route_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes))
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
     _, step_misses = chain_report.finish(targets, chain_res, caps, build_dir())
@@ -70,9 +68,10 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     print(f"chains predicted by the written tables on the {drive} driver (reported; the rings gate them):")
     print("\n".join(f"  past {predict.BOUND_PCT:g}%: {m}" for m in predict.misses(rows)) or "  every chain within the bound")
 
-    # the chains mapped by yosys, timed by OpenSTA and run as path decks: a written cell's miss fails
+    # the chains mapped by yosys, timed by OpenSTA, the path STA reports run as its deck: a written
+    # cell's miss fails (python -m umber_ring.paths runs both input edges)
     n = paths.LENGTHS[0]
-    path_rows = pool.run(paths.path_jobs(targets, slews, (n,)))
+    path_rows = pool.run(paths.path_jobs(targets, slews, (n,), worst=True))
     saved = paths.save(path_rows, n, build_dir())
     (build_dir() / "reports" / "paths.md").write_text(paths.report({n: json.loads(saved.read_text())}, rows))
     gated, listed_paths = paths.misses(path_rows)

@@ -389,9 +389,18 @@ def path_deck(text: str, out_node: str, in_rising: bool, out_rising: bool, v_in:
 
 # a path, whole
 
-def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float) -> dict:
+def deck_edges(checks: dict, worst: bool) -> tuple[str, ...]:
+    """The input edges whose path decks run: both, or the one of the larger STA arrival, the path
+    report_checks gives by default."""
+    if not worst:
+        return EDGES
+    return (max(EDGES, key=lambda e: (checks[e]["arrival"], e == "rise")),)
+
+
+def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float, worst: bool = False) -> dict:
     """The chain mapped and timed with its library and the shipped one, and each input edge's path
-    deck run: STA's and ngspice's path delays (s), report_dcalc's stages and the mapped area."""
+    deck run (worst: only the edge of the larger STA arrival): STA's and ngspice's path delays
+    (s), report_dcalc's stages and the mapped area."""
     folder = Path(folder)
     _, area = map_chain(folder, job)
     text = run_sta(folder, job, job.lib, "written", spice=True)
@@ -400,7 +409,7 @@ def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float)
     group = path_group(dcalc, checks, job.output)
     shipped = parse_checks(run_sta(folder, job, job.kit_lib, "shipped", spice=False), f"{job.name} (shipped)")
     edges = {}
-    for edge in EDGES:
+    for edge in deck_edges(checks, worst):
         rising = edge == "rise"
         out_rising = rising if job.n % 2 == 0 else not rising
         src = folder / f"{job.name}.path.{edge}_1.sp"
@@ -421,9 +430,10 @@ def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float)
             "dcalc": [d for d in dcalc if d["group"] == group], "pins": checks, "slews": job.slews}
 
 
-def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...]) -> list[tuple[str, callable, tuple]]:
+def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool = False) -> list[tuple[str, callable, tuple]]:
     """Every chain of every target at each length and fan-out: a written cell against its written
-    library, a cell left out whole against its excluded build."""
+    library, a cell left out whole against its excluded build. worst: each chain's path deck for
+    the edge of the larger STA arrival only (make lib); else both edges."""
     from .target import lib_path, models
     out = []
     for t in targets:
@@ -445,7 +455,7 @@ def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...]) -> list[tupl
                                   str(kit.liberty_path(t.library, t.corner)), {cell: str(t.netlists[cell])},
                                   models(c.process), c.process, dict(ck.chain_ties), slews[t.tag][cell], c.vdd,
                                   ck.chain_pin, next(iter(ck.outputs)), hdr.time_scale())
-                    out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp)))
+                    out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp, worst)))
     return out
 
 

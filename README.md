@@ -35,7 +35,6 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
    while disabled and hold against one while enabled.
 4. Runs each cell's chains (below). Their characteristic slews are the edges of the charge runs
    and, with the fan-out-of-one loads, the operating points that join the tables' indices.
-   nand3_2's stacks (below) run beside the charge runs.
 5. Measures the charge each driver delivers over the input's own edge window, with each edge at
    the chain's characteristic slew of that edge and a fan-out-of-one load, for every input and edge three times: with the output
    switching, held static by a side input at its controlling value (the `held` states of
@@ -119,7 +118,8 @@ nand3_2's cell_fall. Figures: fall delay and transition as the library measures 
 output difference from the full cell as a share of VDD, and where the full cell's top device
 leaves saturation against the input's end (the fast and slow inputs of the reference's Section
 III). build/reports/stacks.md holds them; it is a comparison, and no bound on it fails the build.
-`python -m umber_ring.stacks` runs them again on the last build's netlists.
+`make stacks` runs them on the last build's netlists and driver and copies the report to
+reports/stacks.md; make lib and CI do not run them.
 
 ## Driver waveform
 
@@ -175,11 +175,12 @@ a 2 ps step, its run ended at the input's last PWL point where that lies within 
 stop (ngspice's step runs out there otherwise), and its own measure from the input's threshold to
 `out`'s. The deck drives the first stage with the library's driver waveform at the input's
 transition (the chain-shaped one), the others with their driver's own edge. make lib does the 11-stage
-paths of every cell, both libraries and netlists, fan-outs 1 and 3, both input edges: a written
-cell's STA delay more than 10% from its deck fails the build; a cell left out is timed against its
-excluded build and listed. `make paths31` does the 31-stage ones on the last build, `make
-paths-report` writes reports/paths.md from both, beside the shipped library's STA delay of the
-same paths; CI runs neither, and tests/test_reports.py holds the committed report to the bound.
+paths of every cell, both libraries and netlists, fan-outs 1 and 3, and runs the deck of the path
+STA reports (the input edge of the larger arrival): a written cell's STA delay more than 10% from
+its deck fails the build; a cell left out is timed against its excluded build and listed. `make
+paths11` and `make paths31` run both input edges on the last build, `make paths-report` writes
+reports/paths.md from them, beside the shipped library's STA delay of the same paths; CI runs none
+of them, and tests/test_reports.py holds the committed report to the bound.
 
 ## Rings (not part of make lib yet)
 
