@@ -4,6 +4,9 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit c239322 (the chain-shaped driver, paths in make lib, the STA path's deck only, no stacks) | clean clone, empty HOME, 2 cores (`taskset -c 2,3`), beside the run below on cores 0 and 1 | 3024 s (`characterise` 2767 s), 402 tests | green |
+| `bash .ci/run`, commit eae8add (both path edges and the stacks in make lib) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), beside the runs above and below | 3619 s (`characterise` 3301 s), 400 tests | green, 19 s past the 60-minute budget |
+| `bash .ci/run`, commit eae8add | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), moved to cores 4 to 7 after 22 minutes | 1682 s (`characterise` 1404 s), 400 tests | green |
 | `bash .ci/run`, commit 081bd82 (the reports of bf3ad9d) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), machine otherwise idle | 1291 s (`characterise` 1155 s), 338 tests | green |
 | `bash .ci/run`, commit bf3ad9d (einvp_2 in the extracted libraries, with resistance; the excluded build) | clean clone, empty HOME, 8 cores | 461 s (`characterise` 343 s), 336 tests | green |
 | `bash .ci/run`, commit 79fde29 | clean clone, empty HOME, 8 cores, a side build on cores 2 to 7 for part of the run | 436 s (`characterise` 338 s) | green |
