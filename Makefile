@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings rings-report standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -120,12 +120,14 @@ paths31: $(PY)
 paths-report: $(PY)
 	$(PY) -m umber_ring.paths report --out reports/paths.md
 
-# Closed rings and their predicted periods on the last build, N = RING_N (11 or 31), and
-# reports/rings.md and reports/periods.csv from those run so far. Not yet part of make lib (see
-# signoff/pending, umber:usecase:4-rings); CI runs neither.
-RING_N ?= 11
-rings: $(PY)
-	$(PY) -m umber_ring.rings --n $(RING_N) -j $(J)
+# The 31-stage rings on the last build (make lib runs the 11-stage ones), the step check's ring at
+# 1 and 10 ps, and reports/rings.md and reports/periods.csv from those run so far; CI runs none of
+# these, and tests/test_reports.py holds the committed report to the bound.
+rings31: $(PY)
+	$(PY) -m umber_ring.rings --n 31 -j $(J)
+
+rings-step: $(PY)
+	$(PY) -m umber_ring.rings step
 
 rings-report: $(PY)
 	$(PY) -m umber_ring.rings report

@@ -170,3 +170,18 @@ def test_peak_takes_the_greater_of_two_bumps_in_both_orders(first, second):
     value, when = chains.peak(T, -bumps, 0.0, 60e-12, above=False)
     assert -value == pytest.approx(0.2, abs=1e-3)
     assert when == pytest.approx(20e-12 if first > second else 40e-12, abs=0.2e-12)
+
+
+def test_an_excluded_build_shares_the_chains_of_a_cell_its_twin_writes(monkeypatch):
+    # hd-extracted einvp_2 keeps its cell with one timing type left out: its excluded build takes
+    # the written build's chains; xor2_1, left out whole, runs its own
+    from types import SimpleNamespace as NS
+    written = NS(tag="hd-extracted-tt", excluded=False, kinds={"inv_8": 0, "einvp_2": 0}, written=None, hdr=None)
+    excl = NS(tag="hd-extracted-tt-excluded", excluded=True, kinds={"einvp_2": 0, "xor2_1": 0}, written=written, hdr=None)
+    got = chains.shared([written, excl])
+    assert got[("chain", excl.tag, "einvp_2", 3)] == ("chain", written.tag, "einvp_2", 3)
+    assert got[("cout", excl.tag, "einvp_2", 1)] == ("cout", written.tag, "einvp_2", 1)
+    assert not [k for k in got if "xor2_1" in k or k[1] == written.tag]
+    monkeypatch.setattr(chains, "chain_of", lambda t, kind, fo, *a: NS(name=f"{t.tag}.{kind}.fo{fo}"))
+    _, keys = chains.chain_jobs([written, excl])
+    assert ("chain", excl.tag, "xor2_1", 1) in keys and not set(got) & set(keys)

@@ -52,3 +52,18 @@ def test_render_missing_placeholder():
 def test_render_unused_placeholder():
     with pytest.raises(SimError, match="TEMP"):
         ngspice.render("point.sp", TEMP="25", **POINT)
+
+
+def test_a_run_s_own_peak_memory(tmp_path):
+    # 20e6 doubles are 160 MB (MB = 2**20 bytes: 152.6), held once at least and, with let's
+    # temporary, twice at most
+    def peak(extra: str) -> float:
+        deck = tmp_path / f"m{len(extra)}.sp"
+        deck.write_text(f"* memory\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{extra}\necho \"UR done = 1\"\n.endc\n.end\n")
+        usage: dict = {}
+        ngspice.run(deck, ["done"], usage)
+        return usage["max_mb"]
+    ballast = b"\x01" * (300 * 2**20)      # the caller's own 300 MB stay out of the run's figure
+    base, big = peak(""), peak("let big = vector(20000000)")
+    assert len(ballast) and base < 100
+    assert 152.6 <= big - base <= 2 * 152.6 + 20

@@ -11,7 +11,7 @@ FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.txt"
 
 def job(lib: str, kind: str = "inv_8", n: int = 11, fo: int = 3) -> paths.PathJob:
     cell = f"sky130_fd_sc_hd__{kind}"
-    return paths.PathJob("hd", "plain", False, kind, cell, n, fo, lib, lib, {}, "", "tt", {}, {"rise": 0.03, "fall": 0.03},
+    return paths.PathJob("hd", "plain", False, kind, cell, n, fo, lib, lib, {}, "", "tt", "tt", {}, {"rise": 0.03, "fall": 0.03},
                          1.8, "A", "Y", 1e-9)
 
 

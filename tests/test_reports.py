@@ -17,3 +17,23 @@ def test_the_paths_table_reader_fails_on_a_garbled_row():
         paths.read_table(good.replace("+5.48%", "five"))
     with pytest.raises(paths.PathError, match="no rows"):
         paths.read_table("| a | b |\n")
+
+
+def test_the_committed_rings_report_holds_the_bound():
+    # review R24: the 31-stage rings run outside CI, so their committed figures are held here
+    from umber_ring import rings
+    rows = rings.read_table((ROOT / "reports" / "rings.md").read_text())
+    assert {r["n"] for r in rows} == set(rings.LENGTHS)
+    past = [r for r in rows if "(left out)" not in r["cell"] and abs(r["error_pct"]) > rings.BOUND_PCT]
+    assert not past, past
+
+
+def test_the_periods_file_holds_the_written_rows_of_the_report():
+    import csv
+    from umber_ring import rings
+    written = {(r["library"], r["netlist"], r["cell"], r["n"], r["fanout"]): r["predicted_ns"]
+               for r in rings.read_table((ROOT / "reports" / "rings.md").read_text()) if "(left out)" not in r["cell"]}
+    with open(ROOT / "reports" / "periods.csv", newline="") as f:
+        got = {(r["library"], r["netlist"], r["cell"], int(r["N"]), int(r["fan-out"])): float(r["period_ns"])
+               for r in csv.DictReader(f)}
+    assert got == written

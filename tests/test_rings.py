@@ -7,12 +7,12 @@ from umber_ring.rings import RingError
 INV = "sky130_fd_sc_hd__inv_8"
 
 
-def ring(tmp_path, mapped: str, n: int, predicted: float, models: str) -> rings.Ring:
+def ring(tmp_path, mapped: str, n: int, expected: float, models: str, step: float = rings.STEP) -> rings.Ring:
     net = kit.cell_netlist("hd", INV)
     f = tmp_path / f"{INV}.sp"
     f.write_text(net)
-    return rings.Ring(f"hd-plain.inv_8.n{n}.fo1", "hd", "plain", False, "inv_8", INV, n, 1, mapped,
-                      kit.subckt_ports(net), str(f), models, "tt", 1.8, 25.0, {}, predicted)
+    return rings.Ring(f"hd-plain.inv_8.n{n}.fo1", "hd", "plain", "tt", False, "inv_8", INV, n, 1, mapped,
+                      kit.subckt_ports(net), str(f), models, "tt", 1.8, 25.0, {}, expected, step)
 
 
 @pytest.fixture
@@ -59,25 +59,88 @@ def test_a_ring_that_never_oscillates_fails_by_name(cases, tmp_path, models):
 
 def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_tt):
     # a second simulation: hd plain inv_8's closed 11-stage ring at fan-out 1 against 11 times the
-    # tp of its chain (use case 3), within 0.5%
+    # tp of its chain (use case 3, 0.5 ps step), within 0.5%. The ring runs at 5 ps here: at the
+    # 10 ps of make lib it runs about 0.9% long (python -m umber_ring.rings step, reports/rings.md)
     from umber_ring import target
     monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
     t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
     ch = chains.chain_of(t, "inv_8", 1)
     tp = np.mean([s["tp"] for run in chains.run_chain(tmp_path, ch, hd_tt)["runs"].values()
                   for k, s in run.items() if k != "converged_pct"])
-    pj = paths.PathJob("hd", "plain", False, "inv_8", INV, 11, 1, str(cases / "one_cell.lib"), "", {}, "", "tt", {},
+    pj = paths.PathJob("hd", "plain", False, "inv_8", INV, 11, 1, str(cases / "one_cell.lib"), "", {}, "", "tt", "tt", {},
                        {"rise": 0.03, "fall": 0.03}, 1.8, "A", "Y", 1e-9)
     mapped, _ = paths.map_chain(tmp_path, pj)
-    r = ring(tmp_path, str(mapped), 11, 11 * tp, models)
-    got = rings.run_ring(tmp_path, r)["period_s"]
+    r = ring(tmp_path, str(mapped), 11, 11 * tp, models, step=5e-12)
+    res = rings.run_ring(tmp_path, r)
+    got = res["period_s"]
+    assert 20 < res["max_mb"] < 2048
     print(f"hd plain inv_8: closed ring {got * 1e12:.2f} ps, 11 x chain tp {11 * tp * 1e12:.2f} ps")
     assert got == pytest.approx(11 * tp, rel=0.005)
 
 
 def row(err, excluded=False, cell="inv_8"):
-    return {"library": "hd", "netlist": "plain", "excluded": excluded, "cell": cell, "n": 11, "fanout": 1,
-            "period_s": 1e-9, "predicted_s": 1e-9 * (1 + err / 100), "error_pct": err}
+    return {"library": "hd", "netlist": "plain", "corner": "tt", "excluded": excluded, "cell": cell, "n": 11,
+            "fanout": 1, "period_s": 1e-9, "predicted_s": 1e-9 * (1 + err / 100), "error_pct": err}
+
+
+def prediction(pair_ps, tp_ps, fanout=1):
+    return {"library": "hd", "netlist": "plain", "corner": "tt", "excluded": False, "cell": "inv_8", "fanout": fanout,
+            "pair": pair_ps / 1000, "pair_s": pair_ps * 1e-12, "tp_s": tp_ps * 1e-12, "slew_rise": 0.030,
+            "slew_fall": 0.020, "delay_rise": 0.050, "delay_fall": 0.040}
+
+
+def test_the_prediction_against_a_hand_calculation():
+    # T = N * (rise + fall delay) = 2 N t_stage: 11 * 90 ps = 990 ps against a ring of 900 ps is
+    # 10% long, so +10.00%; the shipped figure passes through with its own sign
+    ring_row = {"name": "x", "library": "hd", "netlist": "plain", "corner": "tt", "excluded": False, "cell": "inv_8",
+                "n": 11, "fanout": 1, "period_s": 900e-12}
+    out = rings.compare([ring_row], [prediction(90.0, 80.0), prediction(50.0, 40.0, 3)],
+                        shipped=lambda lib, corner, kind, n, fo: 810e-12)[0]
+    assert out["predicted_s"] == pytest.approx(990e-12) and out["error_pct"] == pytest.approx(10.0)
+    assert out["chain_s"] == pytest.approx(880e-12) and out["chain_pct"] == pytest.approx(100 * (880 / 900 - 1))
+    assert out["shipped_pct"] == pytest.approx(-10.0)
+    assert out["slew_rise_s"] == pytest.approx(30e-12) and out["delay_fall_s"] == pytest.approx(40e-12)
+    with pytest.raises(RingError, match="x: no prediction"):
+        rings.compare([{**ring_row, "fanout": 2}], [prediction(90.0, 80.0)])
+
+
+def test_cost_orders_the_largest_first():
+    net = "X1 a b c d sky130_fd_pr__nfet_01v8\nM2 a b c d n\n.ends\n"
+    small = rings.Ring("a", "hd", "plain", "tt", False, "inv_8", INV, 11, 1, "", [], "", "", "tt", 1.8, 25.0, {}, 1e-9)
+    big = rings.Ring(**{**small.__dict__, "fanout": 3})
+    assert rings.devices(net) == 2
+    assert rings.cost(big, net) == pytest.approx(3 * rings.cost(small, net))
+    assert rings.tstop(small) == pytest.approx(rings.SPAN * 21 * 1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_step_check(order, tmp_path):
+    res = [{"name": "hd-plain.inv_8.n11.fo1", "step_s": s, "period_s": p, "max_mb": m}
+           for s, p, m in ((rings.FINE_STEP, 500e-12, 50.0), (rings.STEP, 505e-12, 60.0))]
+    s = rings.step_summary([res[k] for k in order])
+    assert s["change_pct"] == pytest.approx(1.0) and s["max_mb"] == 60.0
+    with pytest.raises(RingError, match="needs rings at 1 and 10 ps"):
+        rings.step_summary(res[:1])
+    p = tmp_path / "step.json"
+    with pytest.raises(RingError, match="run python -m umber_ring.rings step"):
+        rings.read_step(p)
+    p.write_text('{"run": "r"}')
+    with pytest.raises(RingError, match="no 'ring'"):
+        rings.read_step(p)
+    p.write_text("{garbled")
+    with pytest.raises(RingError, match="step.json"):
+        rings.read_step(p)
+
+
+def test_the_report_states_the_step_check():
+    r = {**row(5.0), "name": "x", "chain_s": 1e-9, "chain_pct": 0.0, "slew_rise_s": 3e-11, "slew_fall_s": 2e-11,
+         "delay_rise_s": 5e-11, "delay_fall_s": 4e-11, "shipped_s": 1.2e-9, "shipped_pct": 20.0, "max_mb": 300.0, "worker_mb": 150.0}
+    assert "was not run for this report" in rings.report({11: {"run": "r", "rows": [r]}}, None)
+    step = {"run": "s", "ring": "hd-plain.inv_8.n11.fo1", "fine_step_s": 1e-12, "step_s": 1e-11, "fine_s": 5e-10,
+            "run_s": 5.05e-10, "change_pct": 1.0}
+    text = rings.report({11: {"run": "r", "rows": [r]}}, step)
+    assert "(+1.00%)" in text and "300 MB" in text and "150 MB besides" in text
+    assert rings.read_table(text)[0]["error_pct"] == 5.0
 
 
 def test_ring_misses_name_the_ring():

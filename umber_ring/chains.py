@@ -338,12 +338,29 @@ def eqn10_rows(t, kind: str, result: dict, caps: dict, c_out: dict) -> list[dict
     return out
 
 
+def shared(targets: list) -> dict[tuple, tuple]:
+    """{key of an excluded build: key of its written twin} for the chains of a cell whose written
+    build keeps it (one timing type left out): the same cell, netlist and deck, run once."""
+    out = {}
+    for t in targets:
+        if t.excluded:
+            for kind in t.kinds:
+                if kind in t.written.kinds:
+                    for fo in FANOUTS:
+                        out[("chain", t.tag, kind, fo)] = ("chain", t.written.tag, kind, fo)
+                    out[("cout", t.tag, kind, 1)] = ("cout", t.written.tag, kind, 1)
+    return out
+
+
 def chain_jobs(targets: list) -> tuple[list, list]:
     """Every chain of every target (fan-outs 1 and 3), the output capacitance of each cell, and
-    the first chain again at half the step: (jobs, keys)."""
+    the first chain again at half the step: (jobs, keys). The chains of shared() are left to the
+    written build's."""
     batch, keys = [], []
     for t in targets:
         for kind in t.kinds:
+            if t.excluded and kind in t.written.kinds:
+                continue
             for fo in FANOUTS:
                 c = chain_of(t, kind, fo)
                 batch.append((f"{c.name} chain", run_chain, (c, t.hdr)))

@@ -4,7 +4,7 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, tristate, truth
+from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, rings, tristate, truth
 from .target import Target, build_dir, make_targets, run_name
 
 
@@ -21,6 +21,7 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # chains: their characteristic slews are the charge runs' edges and the tables' operating points
     batch, keys = chains.chain_jobs(targets)
     chain_res = dict(zip(keys, pool.run(batch)))
+    chain_res |= {k: chain_res[w] for k, w in chains.shared(targets).items()}
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
     # every deck from here on drives its input with the build's driver
     drivers = driver.apply(targets, chain_res, drive)
@@ -65,22 +66,29 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the written tables' fixed point against every chain (reported, not gated), and one direct run
     rows, at_point = predict.run_all(targets, chain_res, caps, pool.run, build_dir())
     misses += at_point
-    print(f"chains predicted by the written tables on the {drive} driver (reported; the rings gate them):")
+    print(f"chains predicted by the written tables on the {drive} driver (reported; the rings gate the periods):")
     print("\n".join(f"  past {predict.BOUND_PCT:g}%: {m}" for m in predict.misses(rows)) or "  every chain within the bound")
 
-    # the chains mapped by yosys, timed by OpenSTA, the path STA reports run as its deck: a written
-    # cell's miss fails (python -m umber_ring.paths runs both input edges)
+    # the chains mapped by yosys and closed into rings, and timed by OpenSTA with the path STA
+    # reports run as its deck: a written cell's miss fails (python -m umber_ring.paths runs both
+    # input edges, python -m umber_ring.rings --n 31 the longer rings)
     n = paths.LENGTHS[0]
-    path_rows = pool.run(paths.path_jobs(targets, slews, (n,), worst=True))
+    ring_res, path_rows = pool.run_together(rings.ring_jobs(targets, slews, rows, (n,)),
+                                            paths.path_jobs(targets, slews, (n,), worst=True))
     saved = paths.save(path_rows, n, build_dir())
     (build_dir() / "reports" / "paths.md").write_text(paths.report({n: json.loads(saved.read_text())}, rows))
     gated, listed_paths = paths.misses(path_rows)
     misses += gated
     listed += listed_paths
     print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); report build/reports/paths.md")
+    ring_rows, _ = rings.finish(ring_res, rows, n, build_dir())
+    gated, listed_rings = rings.misses(ring_rows)
+    misses += gated
+    listed += listed_rings
+    print(f"rings at N = {n}: {len(ring_rows)} rings, {len(gated)} miss(es); report build/reports/rings.md")
 
-    print(f"capacitance gate, disable routes, the direct runs at the fixed point and the paths: {len(misses)} miss(es); reports {rep.relative_to(ROOT)}, "
-          f"{trep.relative_to(ROOT)}")
+    print(f"capacitance gate, disable routes, the direct runs at the fixed point, the paths and the rings: "
+          f"{len(misses)} miss(es); reports {rep.relative_to(ROOT)}, {trep.relative_to(ROOT)}")
     print("\n".join([f"  MISS {m}" for m in misses] + [f"  listed: {s}" for s in swaps + listed]))
     for t in targets:
         print(f"build time of {t.tag}: {pool.cpu_seconds(t.tag):.0f} s of one worker (the sum of its jobs)")

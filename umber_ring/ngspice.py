@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -78,18 +79,40 @@ def ngspice_exe() -> str:
     return exe
 
 
-def run(deck: Path, expect: list[str] | None = None) -> dict[str, float]:
-    """Run deck (in its own folder) with one thread; return its figures."""
+# a fresh interpreter forks and runs the command, then writes the child's own peak resident set
+# (KB): a child of the worker itself would carry the worker's resident set into its figure
+_PEAK = ("import os, sys\n"
+         "pid = os.fork()\n"
+         "if pid == 0:\n"
+         "    os.execvp(sys.argv[2], sys.argv[2:])\n"
+         "_, status, ru = os.wait4(pid, 0)\n"
+         "open(sys.argv[1], 'w').write(str(ru.ru_maxrss))\n"
+         "sys.exit(os.waitstatus_to_exitcode(status))\n")
+
+
+def run(deck: Path, expect: list[str] | None = None, usage: dict | None = None) -> dict[str, float]:
+    """Run deck (in its own folder) with one thread; return its figures. usage, if given, takes
+    the ngspice process's own peak resident memory (max_mb)."""
     deck = Path(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     log = deck.with_suffix(".out")
+    cmd = [ngspice_exe(), "-b", deck.name]
+    peak = deck.with_suffix(".peak")
+    if usage is not None:
+        peak.unlink(missing_ok=True)
+        cmd = [sys.executable, "-c", _PEAK, peak.name] + cmd
     with open(log, "w") as f:
-        proc = subprocess.run([ngspice_exe(), "-b", deck.name], cwd=deck.parent, stdout=f,
-                              stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
+        proc = subprocess.run(cmd, cwd=deck.parent, stdout=f, stderr=subprocess.STDOUT, env=env,
+                              stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         tail = "\n".join(text.splitlines()[-5:])
         raise SimError(f"{deck}: ngspice exited {proc.returncode}:\n{tail}")
+    if usage is not None:
+        try:
+            usage["max_mb"] = int(peak.read_text()) / 1024
+        except (OSError, ValueError) as e:
+            raise SimError(f"{deck}: no peak memory figure: {e}") from None
     return parse_output(text, deck, expect)
 
 

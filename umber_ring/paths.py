@@ -50,6 +50,7 @@ class PathJob:
     netlist_files: dict[str, str]   # cell -> the very netlist characterised
     models: str                # the corner's section of the model library (its .lib form)
     process: str
+    corner: str
     ties: dict[str, int]       # side inputs, by pin name
     slews: dict[str, float]    # the input's transition (library units): the cell's characteristic slews
     vdd: float
@@ -453,7 +454,7 @@ def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool 
                     job = PathJob(t.library, t.netlist, t.excluded, kind, cell, n, fo,
                                   str(lib_path(t.library, t.netlist, t.corner, t.excluded)),
                                   str(kit.liberty_path(t.library, t.corner)), {cell: str(t.netlists[cell])},
-                                  models(c.process), c.process, dict(ck.chain_ties), slews[t.tag][cell], c.vdd,
+                                  models(c.process), c.process, t.corner, dict(ck.chain_ties), slews[t.tag][cell], c.vdd,
                                   ck.chain_pin, next(iter(ck.outputs)), hdr.time_scale())
                     out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp, worst)))
     return out

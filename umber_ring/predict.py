@@ -128,8 +128,8 @@ def predictions(t, chain_res: dict, lib: Path) -> list[dict]:
             r = chain_res[("chain", t.tag, kind, fo)]
             fp = fixed_point(st, fo)
             tp = chain_tp(r)
-            out.append({"library": t.library, "netlist": t.netlist, "excluded": t.excluded, "cell": kind,
-                        "fanout": fo, **fp, "pair_s": fp["pair"] * ts, "tp_s": tp,
+            out.append({"library": t.library, "netlist": t.netlist, "corner": t.corner, "excluded": t.excluded,
+                        "cell": kind, "fanout": fo, **fp, "pair_s": fp["pair"] * ts, "tp_s": tp,
                         "error_pct": 100 * (fp["pair"] * ts / tp - 1),
                         "chain_slew_rise_s": r["slew_s"]["rise"], "chain_slew_fall_s": r["slew_s"]["fall"]})
     return out

@@ -6,6 +6,7 @@ import io
 import json
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,9 +20,11 @@ LENGTHS = (11, 31)       # stages; make lib runs the first, make rings31 the sec
 PERIODS = 20             # periods simulated; the period is the mean of the last AVERAGED
 AVERAGED = 10
 SETTLE_PCT = 0.5         # the means of the two halves of the averaged periods agree within this
-STEP = 5e-12             # s, the ring's time step: on hd inv_8 (N = 11, fan-out 1) 5 ps gives +0.23% against 1 ps, 10 ps +0.89%
+STEP = 10e-12            # s, the ring's time step (python -m umber_ring.rings step checks it against 1 ps)
+FINE_STEP = 1e-12        # s, the step it is checked against
 BOUND_PCT = 10.0         # a predicted period against its closed ring (use case 4)
-SPAN = 1.3               # the transient runs PERIODS + 1 predicted periods times this
+SPAN = 1.06              # the transient runs PERIODS + 1 times N times the chain's tp, times this
+STEP_RING = ("hd", "plain", False, "inv_8", 1)   # (library, netlist, excluded, cell, fan-out) of the step check
 
 
 class RingError(UmberError):
@@ -33,6 +36,7 @@ class Ring:
     name: str
     library: str
     netlist: str
+    corner: str
     excluded: bool
     kind: str
     cell: str
@@ -46,7 +50,7 @@ class Ring:
     vdd: float
     temp: float
     ties: dict[str, int]
-    predicted_s: float       # the period the written tables predict, which sets the run's length
+    expected_s: float        # N times the chain's tp (use case 3, no model), which sets the run's length
     step: float = STEP
 
 
@@ -120,16 +124,20 @@ def check_settled(name: str, settle: float) -> None:
                         f"periods' halves differ by {settle:.3f}%, past {SETTLE_PCT}%")
 
 
+def tstop(r: Ring) -> float:
+    return SPAN * (PERIODS + 1) * r.expected_s
+
+
 def deck(r: Ring, verilog: str, stem: str) -> tuple[str, list[str]]:
-    """The closed ring started by an initial condition (nodes alternately at the rails, which an
-    odd count can't hold), run for SPAN times PERIODS + 1 predicted periods; each of the first
-    PERIODS + 1 rising crossings of node r0 at mid-rail printed."""
+    """The closed ring started by an initial condition (nodes alternately at the rails, r0 low
+    with its driver's input low, so that r0 rises first), run for SPAN times PERIODS + 1 times N
+    times the chain's tp; each of the first PERIODS + 1 rising crossings of node r0 at mid-rail
+    printed."""
     lines, order = ring_lines(r, verilog)
-    ic = " ".join(f"v({n})={(r.vdd if k % 2 == 0 else 0.0):g}" for k, n in enumerate(order))
+    ic = " ".join(f"v({n})={(0.0 if k % 2 == 0 else r.vdd):g}" for k, n in enumerate(order))
     count = PERIODS + 1
-    tstop = SPAN * count * r.predicted_s
     control = ["set num_threads=1", "option noinit", f"save v({order[0]})",
-               f"tran {r.step:.3e} {tstop:.4e} 0 {r.step:.3e} uic"]
+               f"tran {r.step:.3e} {tstop(r):.4e} 0 {r.step:.3e} uic"]
     lines_, expect = crossing_lines(order[0], r.vdd / 2, count)
     control += lines_
     text = "\n".join([f"* umber-ring closed ring: {r.n} stages of {r.cell}, fan-out {r.fanout}, {r.netlist} netlist",
@@ -161,17 +169,21 @@ def run_ring(folder: Path, r: Ring) -> dict:
     text, expect = deck(r, verilog, r.name)
     path = Path(folder) / f"{r.name}.ring.sp"
     path.write_text(text)
+    usage: dict = {}
     try:
-        vals = ngspice.run(path, expect)
+        vals = ngspice.run(path, expect, usage)
     except ngspice.SimError as e:
         if "c1" in str(e) or "out of interval" in str(e) or "failed" in str(e):
-            raise RingError(f"{r.name}: the ring did not give {PERIODS + 1} rising crossings within "
-                            f"{SPAN:g} times their predicted time (it never oscillates, or runs far slower): {e}") from None
+            raise RingError(f"{r.name}: the ring did not give {PERIODS + 1} rising crossings within {SPAN:g} times "
+                            f"{PERIODS + 1} times N times its chain's tp (it never oscillates, or its period exceeds N times "
+                            f"the chain's tp by about {100 * (SPAN * (PERIODS + 1) / PERIODS - 1):.0f}% or more): {e}") from None
         raise
     p, settle = period([vals[k] for k in expect])
     check_settled(r.name, settle)
-    return {"name": r.name, "library": r.library, "netlist": r.netlist, "excluded": r.excluded, "cell": r.kind,
-            "n": r.n, "fanout": r.fanout, "period_s": p, "settle_pct": settle, "step_s": r.step}
+    return {"name": r.name, "library": r.library, "netlist": r.netlist, "corner": r.corner, "excluded": r.excluded,
+            "cell": r.kind,
+            "n": r.n, "fanout": r.fanout, "period_s": p, "settle_pct": settle, "step_s": r.step,
+            "max_mb": usage["max_mb"], "worker_mb": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024}
 
 
 def ring_job(folder: Path, pj, r: Ring) -> dict:
@@ -182,47 +194,66 @@ def ring_job(folder: Path, pj, r: Ring) -> dict:
     return run_ring(folder, r)
 
 
+def devices(netlist: str) -> int:
+    """Device lines (X or M) of a cell's netlist."""
+    return sum(1 for line in netlist.splitlines() if line[:1].lower() in ("x", "m"))
+
+
+def cost(r: Ring, netlist: str) -> float:
+    """A ring's work, as devices times time points, to start the largest first."""
+    return r.n * r.fanout * devices(netlist) * tstop(r) / r.step
+
+
+def key(r: dict) -> tuple:
+    return (r["library"], r["netlist"], r["corner"], r["excluded"], r["cell"], r["fanout"])
+
+
 def ring_jobs(targets: list, slews: dict, predictions: list[dict], lengths: tuple[int, ...]) -> list:
-    """Every ring of every target at each length and fan-out, as the paths take their cells."""
+    """Every ring of every target at each length and fan-out, as the paths take their cells, the
+    largest first. The run's length comes from N times the chain's tp."""
     from . import paths
-    pred = {(p["library"], p["netlist"], p["excluded"], p["cell"], p["fanout"]): p for p in predictions}
+    pred = {key(p): p for p in predictions}
     out = []
-    for name, _, (pj, *_rest) in paths.path_jobs(targets, slews, lengths):
-        p = pred.get((pj.library, pj.netlist, pj.excluded, pj.kind, pj.fanout))
+    for name, _, (pj, _v_in, _v_out, temp, _worst) in paths.path_jobs(targets, slews, lengths):
+        p = pred.get((pj.library, pj.netlist, pj.corner, pj.excluded, pj.kind, pj.fanout))
         if p is None:
             raise RingError(f"no prediction of {pj.name}")
-        c = kit.corner("tt")
-        r = Ring(pj.name, pj.library, pj.netlist, pj.excluded, pj.kind, pj.cell, pj.n, pj.fanout, "",
-                 kit.subckt_ports(Path(pj.netlist_files[pj.cell]).read_text()), pj.netlist_files[pj.cell], pj.models,
-                 pj.process, pj.vdd, c.temp, dict(pj.ties), pj.n * p["pair_s"])
-        out.append((name.replace(" path", " ring"), ring_job, (pj, r)))
-    return out
+        net = Path(pj.netlist_files[pj.cell]).read_text()
+        r = Ring(pj.name, pj.library, pj.netlist, pj.corner, pj.excluded, pj.kind, pj.cell, pj.n, pj.fanout, "",
+                 kit.subckt_ports(net), pj.netlist_files[pj.cell], pj.models, pj.process, pj.vdd, temp,
+                 dict(pj.ties), pj.n * p["tp_s"])
+        out.append((cost(r, net), (name.replace(" path", " ring"), ring_job, (pj, r))))
+    return [job for _, job in sorted(out, key=lambda x: -x[0])]
 
 
-def shipped_prediction(library: str, kind: str, n: int, fanout: int) -> float:
+def shipped_prediction(library: str, corner: str, kind: str, n: int, fanout: int) -> float:
     """The period the shipped tables and capacitances predict, by the same fixed point (s)."""
-    from . import cells, predict
+    from . import cells, header, predict
     ck = cells.load()[kind]
-    text = kit.read_text(kit.liberty_path(library, "tt"))
-    st = predict.tied_stage(text, kit.cell_name(library, kind), ck, f"the shipped {library} Liberty")
-    return n * predict.fixed_point(st, fanout)["pair"] * 1e-9
+    text = kit.read_text(kit.liberty_path(library, corner))
+    where = f"the shipped {library} {corner} Liberty"
+    st = predict.tied_stage(text, kit.cell_name(library, kind), ck, where)
+    return n * predict.fixed_point(st, fanout)["pair"] * header.parse_header(text, where).time_scale()
 
 
-def compare(rings: list[dict], predictions: list[dict]) -> list[dict]:
-    """Each ring with its prediction, error, the fixed point's slews and delays, the chain's tp
-    times N and the shipped library's prediction."""
-    pred = {(p["library"], p["netlist"], p["excluded"], p["cell"], p["fanout"]): p for p in predictions}
+def compare(rings: list[dict], predictions: list[dict], shipped=shipped_prediction) -> list[dict]:
+    """Each ring with its prediction T = N times the fixed point's pair delay (twice t_stage), the
+    error (prediction over ring, less 1: positive where the prediction is long), the fixed point's
+    slews and delays, the chain's tp times N and the shipped library's prediction."""
+    pred = {key(p): p for p in predictions}
     out = []
     for r in rings:
-        p = pred[(r["library"], r["netlist"], r["excluded"], r["cell"], r["fanout"])]
+        p = pred.get(key(r))
+        if p is None:
+            raise RingError(f"{r['name']}: no prediction")
         t = r["n"] * p["pair_s"]
         ts = p["pair_s"] / p["pair"]
-        shipped = shipped_prediction(r["library"], r["cell"], r["n"], r["fanout"])
+        s = shipped(r["library"], r["corner"], r["cell"], r["n"], r["fanout"])
         out.append({**r, "predicted_s": t, "error_pct": 100 * (t / r["period_s"] - 1),
                     "chain_s": r["n"] * p["tp_s"], "chain_pct": 100 * (r["n"] * p["tp_s"] / r["period_s"] - 1),
                     "slew_rise_s": p["slew_rise"] * ts, "slew_fall_s": p["slew_fall"] * ts,
                     "delay_rise_s": p["delay_rise"] * ts, "delay_fall_s": p["delay_fall"] * ts,
-                    "shipped_s": shipped, "shipped_pct": 100 * (shipped / r["period_s"] - 1)})
+                    "shipped_s": s, "shipped_pct": 100 * (s / r["period_s"] - 1)})
     return out
 
 
@@ -249,8 +280,8 @@ def periods_csv(rows: list[dict]) -> str:
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(["library", "netlist", "corner", "cell", "N", "fan-out", "period_ns"])
     for r in sorted((r for r in rows if not r["excluded"]),
-                    key=lambda r: (r["library"], r["netlist"], r["cell"], r["n"], r["fanout"])):
-        w.writerow([r["library"], r["netlist"], "tt", r["cell"], r["n"], r["fanout"], f"{r['predicted_s'] * 1e9:.4f}"])
+                    key=lambda r: (r["library"], r["netlist"], r["corner"], r["cell"], r["n"], r["fanout"])):
+        w.writerow([r["library"], r["netlist"], r["corner"], r["cell"], r["n"], r["fanout"], f"{r['predicted_s'] * 1e9:.4f}"])
     return buf.getvalue()
 
 
@@ -262,31 +293,76 @@ def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> 
     return p
 
 
-def report(runs: dict[int, dict]) -> str:
+def step_job(targets: list, slews: dict, predictions: list[dict]) -> list:
+    """The step check's ring (STEP_RING at N = 11) at FINE_STEP and at STEP."""
+    lib, net, excluded, kind, fo = STEP_RING
+    for name, fn, (pj, r) in ring_jobs(targets, slews, predictions, (LENGTHS[0],)):
+        if (r.library, r.netlist, r.excluded, r.kind, r.fanout) == (lib, net, excluded, kind, fo):
+            return [(f"{name} at {s * 1e12:g} ps", fn, (pj, Ring(**{**r.__dict__, "step": s})))
+                    for s in (FINE_STEP, STEP)]
+    raise RingError(f"no ring of {lib} {net} {kind} at fan-out {fo} in the last build")
+
+
+def step_summary(res: list[dict]) -> dict:
+    """{fine, run, change_pct} of the step check: the period at STEP against FINE_STEP."""
+    by = {round(r["step_s"] * 1e15): r for r in res}
+    try:
+        fine, run = by[round(FINE_STEP * 1e15)], by[round(STEP * 1e15)]
+    except KeyError:
+        raise RingError(f"the step check needs rings at {FINE_STEP * 1e12:g} and {STEP * 1e12:g} ps") from None
+    return {"ring": fine["name"], "fine_step_s": FINE_STEP, "step_s": STEP, "fine_s": fine["period_s"],
+            "run_s": run["period_s"], "change_pct": 100 * (run["period_s"] / fine["period_s"] - 1),
+            "max_mb": max(fine["max_mb"], run["max_mb"])}
+
+
+def read_step(path: Path) -> dict:
+    """build/rings/step.json; a missing file or field fails."""
+    try:
+        d = json.loads(Path(path).read_text())
+        for k in ("run", "ring", "fine_step_s", "step_s", "fine_s", "run_s", "change_pct"):
+            d[k]
+    except (OSError, ValueError) as e:
+        raise RingError(f"{path}: {e}; run python -m umber_ring.rings step") from None
+    except KeyError as e:
+        raise RingError(f"{path}: no {e}") from None
+    return d
+
+
+def report(runs: dict[int, dict], step: dict | None) -> str:
     out = ["# Ring oscillators: predicted periods against closed rings", ""]
     for n, r in sorted(runs.items()):
         out.append(f"- N = {n}: {r['run']}")
+    if step:
+        out.append(f"- time step: {step['run']}")
     rows = [r for n in sorted(runs) for r in runs[n]["rows"]]
+    if step:
+        steps = (f"On {step['ring']} a {step['step_s'] * 1e12:g} ps step gives a period of {step['run_s'] * 1e12:.2f} ps "
+                 f"against {step['fine_s'] * 1e12:.2f} ps at {step['fine_step_s'] * 1e12:g} ps ({step['change_pct']:+.2f}%).")
+    else:
+        steps = "The step check (python -m umber_ring.rings step) was not run for this report."
+    mem, worker = max(r["max_mb"] for r in rows), max(r["worker_mb"] for r in rows)
     out += ["", f"Every predicted period of a written cell within {BOUND_PCT:g}% of its closed ring is an accuracy gate: "
             "make lib fails on a miss at N = 11, and tests/test_reports.py holds every figure of this report to the "
             "bound. A cell left out of a library is predicted from its excluded build and listed, not gated. "
             "reports/periods.csv holds the written cells' predicted periods.", "",
             "The closed ring is the chain yosys maps for the timed paths with its ends joined (stage 1 stands in for "
             f"the chain's last load), in ngspice with the corner's model section and the very netlists characterised, "
-            f"started by an initial condition (the chain's nodes alternately at the rails), at a {STEP * 1e12:g} ps "
-            f"step; its period is the mean of the last {AVERAGED} of {PERIODS} periods of node r0's rising mid-rail "
-            f"crossings, and the means of their two halves must agree within {SETTLE_PCT}%. On hd plain inv_8 "
-            "(N = 11, fan-out 1) a 5 ps step gives a period 0.23% longer than 1 ps, and 10 ps 0.89% longer (seen "
-            "while this was built). The prediction is T = 2·N·t_stage, t_stage the mean of the rise and fall "
-            "delays of the tied state's timing groups at the written tables' fixed point (build/predictions.json: "
-            "the next stage's rise or fall capacitance times the fan-out as the load, C_Z added for einvp_2). The "
-            "chain's tp times N (use case 3's chains, a second simulation) and the shipped library's own prediction "
-            "by the same fixed point are set beside, for comparison only.", "",
+            f"started by an initial condition (the chain's nodes alternately at the rails, node r0 low and rising "
+            f"first), at a {STEP * 1e12:g} ps "
+            f"step, run for {SPAN:g} times {PERIODS + 1} times N times the chain's tp; its period is the mean of the "
+            f"last {AVERAGED} of {PERIODS} periods of node r0's rising mid-rail crossings, and the means of their two "
+            f"halves must agree within {SETTLE_PCT}%. {steps} The prediction is T = 2·N·t_stage, t_stage the mean "
+            "of the rise and fall delays of the tied state's timing groups at the written tables' fixed point "
+            "(build/predictions.json: the next stage's rise or fall capacitance times the fan-out as the load, C_Z "
+            "added for einvp_2); the error is the prediction over the ring, less 1. The chain's tp times N (use case "
+            "3's chains at a 0.5 ps step, a second simulation) and the shipped library's own prediction by the same "
+            f"fixed point are set beside, for comparison only. The largest ngspice run took {mem:.0f} MB, and the "
+            f"largest worker process that ran one {worker:.0f} MB besides (its own resident set, as the ring finished).", "",
             "| library | netlist | cell | N | fan-out | closed ring ns | predicted ns | error | N·tp ns | N·tp against ring | "
             "slews ps (rise / fall) | delays ps (rise / fall) | shipped ns | shipped error |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    key = lambda r: (r["library"], r["netlist"], r["excluded"], r["cell"], r["n"], r["fanout"])
-    for r in sorted(rows, key=key):
+    order = lambda r: (r["library"], r["netlist"], r["excluded"], r["cell"], r["n"], r["fanout"])
+    for r in sorted(rows, key=order):
         out.append(f"| {r['library']} | {r['netlist']} | {r['cell']}{' (left out)' if r['excluded'] else ''} | {r['n']} | "
                    f"{r['fanout']} | {r['period_s'] * 1e9:.4f} | {r['predicted_s'] * 1e9:.4f} | {r['error_pct']:+.2f}% | "
                    f"{r['chain_s'] * 1e9:.4f} | {r['chain_pct']:+.2f}% | {r['slew_rise_s'] * 1e12:.1f} / "
@@ -314,34 +390,54 @@ def read_table(text: str) -> list[dict]:
     for cols in table_rows(text, 14, "reports/rings.md"):
         try:
             out.append({"library": cols[0], "netlist": cols[1], "cell": cols[2], "n": int(cols[3]),
-                        "fanout": int(cols[4]), "error_pct": float(cols[7].rstrip("%"))})
+                        "fanout": int(cols[4]), "predicted_ns": float(cols[6]), "error_pct": float(cols[7].rstrip("%"))})
         except ValueError:
             raise RingError(f"reports/rings.md: row not parsed: {' | '.join(cols)}") from None
     return out
 
 
+def finish(res: list[dict], predictions: list[dict], n: int, folder: Path, module: str = "umber_ring") -> tuple[list[dict], Path]:
+    """Rings compared, saved to build/rings/nN.json, and build/reports/rings.md of this length."""
+    rows = compare(res, predictions)
+    p = save(rows, n, folder, module)
+    step = folder / "rings" / "step.json"
+    text = report({n: json.loads(p.read_text())}, read_step(step) if step.is_file() else None)
+    (folder / "reports").mkdir(parents=True, exist_ok=True)
+    (folder / "reports" / "rings.md").write_text(text)
+    return rows, p
+
+
 def main(argv=None) -> int:
     """python -m umber_ring.rings [--n 31] [-j J]: the rings of the last build at one length;
+    python -m umber_ring.rings step: the step check's ring at FINE_STEP and STEP (build/rings/step.json);
     python -m umber_ring.rings report: reports/rings.md and reports/periods.csv from every length
-    run so far."""
+    run so far and the step check."""
     from . import jobs, paths, target
     argv = list(sys.argv[1:] if argv is None else argv)
+    folder = target.build_dir()
     try:
         if argv[:1] == ["report"]:
             runs = paths.runs_of("rings")
-            (ROOT / "reports" / "rings.md").write_text(report(runs))
+            (ROOT / "reports" / "rings.md").write_text(report(runs, read_step(folder / "rings" / "step.json")))
             (ROOT / "reports" / "periods.csv").write_text(periods_csv([r for x in runs.values() for r in x["rows"]]))
             print("wrote reports/rings.md and reports/periods.csv")
+            return 0
+        targets, slews = paths.last_build()
+        pred = json.loads((folder / "predictions.json").read_text())["rows"]
+        if argv[:1] == ["step"]:
+            res = jobs.run_jobs(step_job(targets, slews, pred), 2, folder / "run")
+            s = {"run": target.run_name("umber_ring.rings"), **step_summary(res)}
+            (folder / "rings").mkdir(parents=True, exist_ok=True)
+            (folder / "rings" / "step.json").write_text(json.dumps(s, indent=1))
+            print(f"{s['ring']}: {s['run_s'] * 1e12:.2f} ps at {STEP * 1e12:g} ps, {s['fine_s'] * 1e12:.2f} ps at "
+                  f"{FINE_STEP * 1e12:g} ps ({s['change_pct']:+.2f}%); build/rings/step.json")
             return 0
         ap = argparse.ArgumentParser(prog="umber_ring.rings")
         ap.add_argument("--n", type=int, choices=LENGTHS, default=LENGTHS[-1])
         ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
         a = ap.parse_args(argv)
-        targets, slews = paths.last_build()
-        pred = json.loads((target.build_dir() / "predictions.json").read_text())["rows"]
-        res = jobs.run_jobs(ring_jobs(targets, slews, pred, (a.n,)), a.j, target.build_dir() / "run")
-        rows = compare(res, pred)
-        p = save(rows, a.n, target.build_dir(), "umber_ring.rings")
+        res = jobs.run_jobs(ring_jobs(targets, slews, pred, (a.n,)), a.j, folder / "run")
+        rows, p = finish(res, pred, a.n, folder, "umber_ring.rings")
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.rings: {e}", file=sys.stderr)
         return 1

@@ -182,18 +182,29 @@ paths11` and `make paths31` run both input edges on the last build, `make paths-
 reports/paths.md from them, beside the shipped library's STA delay of the same paths; CI runs none
 of them, and tests/test_reports.py holds the committed report to the bound.
 
-## Rings (not part of make lib yet)
+## Rings
 
-`make rings RING_N=11` (or 31) closes each mapped chain of the last build (in and out joined,
-stage 1 in place of the chain's last load), starts it by an initial condition (the chain's nodes
-alternately at the rails), runs it at a 5 ps step for 1.3 times 21 predicted periods, and takes
-the mean of the last 10 of 20 periods of one node's rising mid-rail crossings; the two halves of
-those ten must agree within 0.5%. A ring with fewer crossings (one that never oscillates, or runs
-30% slower than predicted) fails by name. The prediction is T = 2·N·t_stage from the written
-tables' fixed point (build/predictions.json), beside N times the chain's tp and the shipped
-library's own prediction. `make rings-report` writes reports/rings.md and reports/periods.csv.
-The rings are not in make lib, so their bound gates nothing yet: signoff/pending holds
-`umber:usecase:4-rings` until they are.
+make lib closes each mapped chain of the 11-stage paths (in and out joined, stage 1 in place of the
+chain's last load), fan-outs 1 and 3, every cell, both libraries and netlists, and runs it in
+ngspice with the corner's model section and the very netlists characterised: started by an
+initial condition (the chain's nodes alternately at the rails, node r0 low and rising first), at a
+10 ps step, for 1.06 times 21 times N times the chain's tp (use case 3's chains, so the run's length owes nothing to the model
+it judges). The period is the mean of the last 10 of 20 periods of one node's rising mid-rail
+crossings, and the two halves of those ten must agree within 0.5%. A ring with fewer crossings
+(one that never oscillates, or runs about 11% or more slower than its chain) fails by name. The
+prediction is T = 2·N·t_stage from the written tables' fixed point (build/predictions.json); a
+written cell's prediction more than 10% from its closed ring fails the build, naming the cell,
+library, netlist, N and fan-out, and a cell left out is predicted from its excluded build and
+listed. N times the chain's tp and the shipped library's own prediction stand beside
+(build/reports/rings.md). The rings run in one pool with the paths, the largest first (devices
+times time points), each with its own peak memory.
+
+`make rings31` runs the 31-stage rings of the last build, `make rings-step` runs hd plain inv_8's
+11-stage ring at fan-out 1 at 1 and 10 ps (build/rings/step.json), and `make rings-report` writes
+reports/rings.md and reports/periods.csv (library, netlist, corner, cell, N, fan-out and the
+predicted period in ns of the written cells only, which is what the shuttle team uses) from every
+length run so far and the step check; CI runs none of them, and tests/test_reports.py holds the
+committed report to the bound and the periods file to its written rows.
 
 ## Three-state outputs
 
@@ -275,7 +286,7 @@ checks.
 | stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
 | driver, predict, driver_report | the chain-shaped driver waveform and the choice of the written one; the tables' fixed point against each chain, and the direct run; the report of both drivers |
 | paths | the chains mapped by yosys and timed by OpenSTA, their path decks, the gate and reports/paths.md |
-| rings | the closed rings, their periods against the predicted ones, reports/rings.md and reports/periods.csv (outside make lib so far) |
+| rings | the closed rings, their periods against the predicted ones, reports/rings.md and reports/periods.csv |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |

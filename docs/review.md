@@ -20,7 +20,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R12 | CI signs off committed libraries | CI runs `make lib`, which characterises every cell built so far (einvp_2 included), and each plain configuration's `lib` is that build; `[[rebuilt]]` compares it with libs/. `bash .ci/run` on a clean clone (figures in reports/build-r1-tt.md). | — |
 | R13 | three_state_disable through a pull resistor measures the resistor | Z is held by an ideal source 10% of the swing off its driven rail, and the delay runs from TE's input threshold to the last crossing of 10% of the source's current before the edge (decks/point_disable.sp; tests/test_sim.py on tests/cases/disable_twice.sp, whose current falls through 10% twice, against a hand calculation, and disable_never.sp, which must fail); every column of a row is equal. The ss delay exceeds the tt delay at one point: tests/test_sim.py. | — |
 | R14 | the expected 'tool:' row is rejected by the pending guard | The guard admits a 'tool:' row on an arcs item only for one exact item of a three-state cell in one configuration, with signoff's deck line quoted and its figures given, and only while the stand-in's last run covers that item and both parts pass (pending.tool_arcs_problems, pending.standin_problems; tests/test_pending.py). einvp_2 stays in both libraries. | — |
-| R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. The chain-shaped driver (umber_ring/driver.py): one shape per library and netlist from the edges of stages 5 and 6 of every catalogue cell's fan-out-of-one chain, the median level by level, written as the library's normalized_driver_waveform and named on every input pin; every deck after the chains takes it (`--driver`). After each build the written tables' fixed point is set against every chain's tp (umber_ring/predict.py, build/predictions.json), and one stage per build is run again at its fixed point within 2% (a miss fails make lib). reports/driver.md: under the ramp the largest chain error is -18.57% (hdll plain nand3_2, fan-out 3), under the chain-shaped driver +6.03% (hd extracted inv_8, fan-out 1); signoff's arcs items name 'the library's driver waveform' for hd and hdll on the chain-shaped build. tests/test_driver.py (a ramp comes back a ramp, a tanh edge of known slew time, clipping, an edge that never crosses, the scaling by index x derate in hd and hdll, the choice in both orders), tests/test_predict.py (the fixed point against its closed-form solution off the grid and in the last interval, its failure within a count, the tied group read and its failures). | the ring predictions: `umber:usecase:4-rings` |
+| R15 | ramp-driven tables predict rings short | Each chain's rising and falling stage outputs, normalised between the rails and in time by their 20-80% slew, are kept per cell, library and netlist (build/chains/LIBRARY/NETLIST/CELL.json) with a table in build/reports/chains.md. The chain-shaped driver (umber_ring/driver.py): one shape per library and netlist from the edges of stages 5 and 6 of every catalogue cell's fan-out-of-one chain, the median level by level, written as the library's normalized_driver_waveform and named on every input pin; every deck after the chains takes it (`--driver`). After each build the written tables' fixed point is set against every chain's tp (umber_ring/predict.py, build/predictions.json), and one stage per build is run again at its fixed point within 2% (a miss fails make lib). reports/driver.md: under the ramp the largest chain error is -18.57% (hdll plain nand3_2, fan-out 3), under the chain-shaped driver +6.03% (hd extracted inv_8, fan-out 1); signoff's arcs items name 'the library's driver waveform' for hd and hdll on the chain-shaped build. tests/test_driver.py (a ramp comes back a ramp, a tanh edge of known slew time, clipping, an edge that never crosses, the scaling by index x derate in hd and hdll, the choice in both orders), tests/test_predict.py (the fixed point against its closed-form solution off the grid and in the last interval, its failure within a count, the tied group read and its failures). The closed rings gate the predicted periods (R23). | — |
 | R16 | C_Z depends on A and can exceed hd's first index | Z's charge with TE low is measured in Z's own edge window for both edges and both states of A; the state with the larger mean is written and both are reported (build/reports/tristate.md), each checked against its direct charge run; C_Z is measured before any sweep and checked against the first index_2 of every table of Z; on the extracted netlist (build at 33a67c7) C_Z was 3.93 fF, above hd's first two index_2 values, which became one column at C_Z + 0.5 fF, and the library's comment and build/reports/tristate.md said so. With resistance extracted as well, einvp_2 is in both extracted libraries again (C_Z 4.10 fF hd, 4.35 fF hdll). tests/test_tristate.py (the larger state in both orders, the gate just past 3% on Z, a grid just past C_Z). The [[fault]] einvp_te_high (TE high in the characteriser's run) is caught by the capacitance check. | — |
 | R17 | the disable check by pull resistor can't agree with the held-source method | One point per edge (the middle index_1) by a second route: a DC sweep of TE gives the node voltage at which the held source's current has fallen to 10%, and the transient's node crosses it at the disable time (tristate.second_route). On the stack node between the enable device and Z's device the route agrees with the table within 1%; on the enable device's gate, as the review wrote it, it gives 91.5 and 8.0 ps against the table's 118.7 and 14.6 ps (hd), because the current into Z lags the gate while the stack node charges. The gate route is reported as a listed miss; the stack-node route gates the build (within 25% or 2 ps). tests/test_tristate.py (the interpolation on a worked case, crossings both ways, the bound just past). | — |
 | R18 | the stand-in behind the 'tool:' row repeats the table | `make standin` (umber_ring/standin.py), after signoff in CI, for every einvp_2 arcs item: part 1, the project's deck at signoff's own load (the bare index) against signoff's ngspice_ps; part 2, direct runs at index − C_Z one and two thirds into the grid cell around signoff's point against the table; both within 5% or 2 ps, a miss fails CI. Part 1 missed once, at a 1.18 ns TE edge (59.94 ps against 56.49 to 56.91 ps): the project's enable deck then started Z at its rail by an initial condition, which settles the driver's stack node (1.41 V), while signoff pulls Z to the rail and lets go (1.18 V). The enable deck now pulls Z to its rail for 1 ns from the DC state and lets go as the edge starts (sweep.output_lines), and part 1 passes. One run of signoff with one 'tool:' row confirmed that the item is then opened, not failed (its report.json item carries `pending`). | — |
@@ -28,9 +28,9 @@ this repository now; nothing here says more than the named test or run checks.
 | R20 | CI on 2 cores overruns with a second driver | CI builds and signs off the written (chain-shaped) driver only; `make driver-other` builds the ramp into build/driver/ramp and signs it off, and CI does not call it. Both builds' times are in reports/driver.md. | — |
 | R21 | one module had become the house | characterise.py holds only the order of the stages (90 lines). target.py holds a build target and its paths and imports neither characterise.py nor any use case's module. Each use case's module owns its jobs, gate and report (capacitance.py, tristate.py, nldm.py with sweep.py, liberty.py, truth.py, chains.py with chain_report.py). tests/test_layout.py walks the package's imports, those inside functions included, and fails on a circle. It refuses the pair in tests/cases/imports_circle (alpha and beta import each other, beta's import inside a function) and fails on the garbled module in tests/cases/imports_garbled. In the CI run of this change, signoff's `[[rebuilt]]` compares the fresh build with libs/ in all four configurations. | — |
 | R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | cells.toml extracts einvp_2 with resistance (`extraction = "rc"`): extract.py runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). The miss is located per timing_type and table and in the kit's columns below C_Z + 0.5 fF (histograms.table_medians, kit_columns.split_errors; tests/test_histograms.py, tests/test_kit_columns.py; figures in reports/tristate.md): with capacitance only every table of einvp_2 ran fast, its own median 14.1% (hd) and 14.4% (hdll) (`make side CELLS=einvp_2 EXTRACTION=c` at bf3ad9d), and with resistance 7.8% and 7.6% (CI run of bf3ad9d), so einvp_2 is written into both extracted libraries. The disable wiggle is located (`make disable-current`, reports/disable-current.md): the step halved and quartered moves hd's 0 to Z delay by less than 0.1 ps and the current crosses 10% once, holding at 9.6 to 10.5% of its starting value until TE's edge ends; the delay now ends at the last crossing (R13). hd's 0 to Z table still misses between points there (+2.13 ps on 42.43 ps after 6 insertions), so hd-extracted leaves einvp_2's three_state_disable out (signoff/exclude.toml). inv_8 and nand3_2 with resistance (`make side CELLS="inv_8 nand3_2" EXTRACTION=rc` at bf3ad9d): inv_8 6.7% and 5.3%, nand3_2 15.2% and 13.9%, against 5.7%, 6.9%, 5.0% and 4.8% with capacitance only, so the rest of the extracted build stays capacitance-only (reports/tristate.md). | `umber:left-out:hd-extracted.einvp_2.three_state_disable` |
-| R23 | a ring miss that is not written can never fail CI | Timed paths: the path STA reports (the input edge of the larger arrival) of every 11-stage chain of every written cell is gated in make lib (paths.misses; a miss fails the build, printed by library, netlist, cell, N, fan-out and edge), checked before anything is left out; tests/test_paths.py (just past the bound both ways, a left-out cell listed). No path misses in reports/paths.md. | the rings: `umber:usecase:4-rings` |
-| R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target; the other driver's build is `make driver-other`, the 31-stage paths `make paths31` and the paths report `make paths-report`. tests/test_reports.py holds every figure of the committed reports/paths.md (both lengths) to the bound. | the rings: `umber:usecase:4-rings` |
-| R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. Cells left out whole (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1) have their chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). | the rings of left-out cells: `umber:usecase:4-rings` |
+| R23 | a ring miss that is not written can never fail CI | Timed paths: the path STA reports (the input edge of the larger arrival) of every 11-stage chain of every written cell is gated in make lib (paths.misses; a miss fails the build, printed by library, netlist, cell, N, fan-out and edge), checked before anything is left out; tests/test_paths.py (just past the bound both ways, a left-out cell listed). No path misses in reports/paths.md. Rings: every 11-stage closed ring of every written cell is gated in make lib against its predicted period (rings.misses; a miss fails the build, printed by cell, library, netlist, N and fan-out with its error), checked before anything is left out; tests/test_rings.py (just past the bound both ways, a left-out cell listed, the largest in both orders). The pending guard counts a period among the accuracy keys (tests/test_pending.py). | — |
+| R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target; the other driver's build is `make driver-other`, the 31-stage paths `make paths31` and the paths report `make paths-report`. tests/test_reports.py holds every figure of the committed reports/paths.md (both lengths) to the bound. The 31-stage rings are `make rings31`, the step check `make rings-step` and the rings report `make rings-report`; tests/test_reports.py holds every figure of the committed reports/rings.md (both lengths) to the bound and reports/periods.csv to its written rows. | — |
+| R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. Cells left out whole (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1) have their chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). Their rings are closed and predicted from their excluded build and listed in reports/rings.md (rings.ring_jobs takes the paths' cells). An excluded build whose written twin keeps the cell (hd-extracted einvp_2, one timing type left out) takes the written build's chains (chains.shared, tests/test_chains.py). | — |
 | R26 | the driver choice rests on figures nobody measures | Both drivers are built whole and signed off: the written one by the four configurations CI runs, the other by signoff/driver/*.toml, which include the same locked limits and point at build/driver/ramp (`make driver-other`). reports/driver.md sets each chain's error, signoff's verdicts and every cell's own kit median side by side and applies the choice (driver.choose): under the ramp 12 (configuration, cell) pairs miss a chain, under the chain-shaped driver 3 miss their own kit median (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1), so the chain-shaped driver is written and those three leave their libraries (signoff/exclude.toml) with both drivers' errors on their rows. | — |
 | R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads keeps index_2 strictly increasing: the first value not above C_Z moves to C_Z + 0.5 fF and the others not above C_Z are dropped. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and build/reports/tristate.md name the move and the dropped values (tristate.load_moves). einvp_2's kit median in the kit's columns below C_Z + 0.5 fF and in the rest is in reports/tristate.md (kit_columns). tests/test_tristate.py (a grid just past C_Z, C_Z above two and above three index values, a value between C_Z and C_Z + 0.5 fF kept in order, the comment's text). | — |
 
