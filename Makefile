@@ -127,7 +127,7 @@ rings31: $(PY)
 	$(PY) -m umber_ring.rings --n 31 -j $(J)
 
 rings-step: $(PY)
-	$(PY) -m umber_ring.rings step
+	$(PY) -m umber_ring.rings step -j $(J)
 
 rings-report: $(PY)
 	$(PY) -m umber_ring.rings report

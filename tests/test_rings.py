@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -115,31 +117,44 @@ def test_cost_orders_the_largest_first():
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_step_check(order, tmp_path):
-    res = [{"name": "hd-plain.inv_8.n11.fo1", "step_s": s, "period_s": p, "max_mb": m}
+    base = {"name": "hd-plain.inv_8.n11.fo1", "library": "hd", "netlist": "plain", "corner": "tt", "excluded": False,
+            "cell": "inv_8", "n": 11, "fanout": 1}
+    res = [{**base, "step_s": s, "period_s": p, "max_mb": m}
            for s, p, m in ((rings.FINE_STEP, 500e-12, 50.0), (rings.STEP, 505e-12, 60.0))]
-    s = rings.step_summary([res[k] for k in order])
+    (s,) = rings.step_summary([res[k] for k in order], [prediction(90.0, 44.0)])
+    # 11 x 44 ps = 484 ps against 500 ps at the finer step: -3.20%
     assert s["change_pct"] == pytest.approx(1.0) and s["max_mb"] == 60.0
-    with pytest.raises(RingError, match="needs rings at 1 and 10 ps"):
-        rings.step_summary(res[:1])
+    assert s["chain_s"] == pytest.approx(484e-12) and s["chain_fine_pct"] == pytest.approx(-3.2)
+    with pytest.raises(RingError, match="needs its ring at 1 and 10 ps"):
+        rings.step_summary(res[:1], [prediction(90.0, 44.0)])
+    with pytest.raises(RingError, match="no prediction"):
+        rings.step_summary(res, [prediction(90.0, 44.0, 3)])
     p = tmp_path / "step.json"
     with pytest.raises(RingError, match="run python -m umber_ring.rings step"):
         rings.read_step(p)
-    p.write_text('{"run": "r"}')
-    with pytest.raises(RingError, match="no 'ring'"):
+    p.write_text('{"run": "r", "rows": [{"ring": "x"}]}')
+    with pytest.raises(RingError, match="no 'fine_step_s'"):
+        rings.read_step(p)
+    p.write_text('{"run": "r", "rows": []}')
+    with pytest.raises(RingError, match="no rows"):
         rings.read_step(p)
     p.write_text("{garbled")
     with pytest.raises(RingError, match="step.json"):
         rings.read_step(p)
+    p.write_text(json.dumps({"run": "r", "rows": [s]}))
+    assert rings.read_step(p)["rows"][0]["change_pct"] == pytest.approx(1.0)
 
 
 def test_the_report_states_the_step_check():
     r = {**row(5.0), "name": "x", "chain_s": 1e-9, "chain_pct": 0.0, "slew_rise_s": 3e-11, "slew_fall_s": 2e-11,
          "delay_rise_s": 5e-11, "delay_fall_s": 4e-11, "shipped_s": 1.2e-9, "shipped_pct": 20.0, "max_mb": 300.0, "worker_mb": 150.0}
     assert "was not run for this report" in rings.report({11: {"run": "r", "rows": [r]}}, None)
-    step = {"run": "s", "ring": "hd-plain.inv_8.n11.fo1", "fine_step_s": 1e-12, "step_s": 1e-11, "fine_s": 5e-10,
-            "run_s": 5.05e-10, "change_pct": 1.0}
+    step = {"run": "s", "rows": [{"ring": "hd-plain.inv_8.n11.fo1", "fine_step_s": 1e-12, "step_s": 1e-11,
+                                  "fine_s": 5e-10, "run_s": 5.05e-10, "change_pct": 1.0, "chain_s": 4.9e-10,
+                                  "chain_fine_pct": -2.0}]}
     text = rings.report({11: {"run": "r", "rows": [r]}}, step)
     assert "(+1.00%)" in text and "300 MB" in text and "150 MB besides" in text
+    assert "| hd-plain.inv_8.n11.fo1 | 500.00 | 505.00 | +1.00% | 490.00 | -2.00% |" in text
     assert rings.read_table(text)[0]["error_pct"] == 5.0
 
 

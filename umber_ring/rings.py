@@ -24,7 +24,9 @@ STEP = 10e-12            # s, the ring's time step (python -m umber_ring.rings s
 FINE_STEP = 1e-12        # s, the step it is checked against
 BOUND_PCT = 10.0         # a predicted period against its closed ring (use case 4)
 SPAN = 1.06              # the transient runs PERIODS + 1 times N times the chain's tp, times this
-STEP_RING = ("hd", "plain", False, "inv_8", 1)   # (library, netlist, excluded, cell, fan-out) of the step check
+# (library, netlist, excluded, cell, fan-out) of the step check's rings, N = 11: inv_8 the fastest,
+# and the three whose rings ran faster than N times their chains' tp while the plan was written
+STEP_RINGS = tuple(("hd", "plain", False, k, 1) for k in ("inv_8", "o22ai_1", "mux2i_1", "xor2_1"))
 
 
 class RingError(UmberError):
@@ -293,37 +295,61 @@ def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> 
     return p
 
 
-def step_job(targets: list, slews: dict, predictions: list[dict]) -> list:
-    """The step check's ring (STEP_RING at N = 11) at FINE_STEP and at STEP."""
-    lib, net, excluded, kind, fo = STEP_RING
+def step_jobs(targets: list, slews: dict, predictions: list[dict]) -> list:
+    """The step check's rings (STEP_RINGS at N = 11), each at FINE_STEP and at STEP."""
+    want = {k: None for k in STEP_RINGS}
     for name, fn, (pj, r) in ring_jobs(targets, slews, predictions, (LENGTHS[0],)):
-        if (r.library, r.netlist, r.excluded, r.kind, r.fanout) == (lib, net, excluded, kind, fo):
-            return [(f"{name} at {s * 1e12:g} ps", fn, (pj, Ring(**{**r.__dict__, "step": s})))
-                    for s in (FINE_STEP, STEP)]
-    raise RingError(f"no ring of {lib} {net} {kind} at fan-out {fo} in the last build")
+        k = (r.library, r.netlist, r.excluded, r.kind, r.fanout)
+        if k in want:
+            want[k] = [(f"{name} at {s * 1e12:g} ps", fn, (pj, Ring(**{**r.__dict__, "step": s})))
+                       for s in (FINE_STEP, STEP)]
+    missing = [k for k, v in want.items() if v is None]
+    if missing:
+        raise RingError(f"no ring of {missing[0]} in the last build")
+    return [j for v in want.values() for j in v]
 
 
-def step_summary(res: list[dict]) -> dict:
-    """{fine, run, change_pct} of the step check: the period at STEP against FINE_STEP."""
-    by = {round(r["step_s"] * 1e15): r for r in res}
-    try:
-        fine, run = by[round(FINE_STEP * 1e15)], by[round(STEP * 1e15)]
-    except KeyError:
-        raise RingError(f"the step check needs rings at {FINE_STEP * 1e12:g} and {STEP * 1e12:g} ps") from None
-    return {"ring": fine["name"], "fine_step_s": FINE_STEP, "step_s": STEP, "fine_s": fine["period_s"],
-            "run_s": run["period_s"], "change_pct": 100 * (run["period_s"] / fine["period_s"] - 1),
-            "max_mb": max(fine["max_mb"], run["max_mb"])}
+def step_summary(res: list[dict], predictions: list[dict]) -> list[dict]:
+    """Per ring of the step check: its period at FINE_STEP and at STEP, the change, and N times
+    its chain's tp against the ring at FINE_STEP."""
+    pred = {key(p): p for p in predictions}
+    by = {(r["name"], round(r["step_s"] * 1e15)): r for r in res}
+    out = []
+    for name in dict.fromkeys(r["name"] for r in res):
+        try:
+            fine, run = by[(name, round(FINE_STEP * 1e15))], by[(name, round(STEP * 1e15))]
+        except KeyError:
+            raise RingError(f"{name}: the step check needs its ring at {FINE_STEP * 1e12:g} and "
+                            f"{STEP * 1e12:g} ps") from None
+        p = pred.get(key(fine))
+        if p is None:
+            raise RingError(f"{name}: no prediction")
+        chain = fine["n"] * p["tp_s"]
+        out.append({"ring": name, "fine_step_s": FINE_STEP, "step_s": STEP, "fine_s": fine["period_s"],
+                    "run_s": run["period_s"], "change_pct": 100 * (run["period_s"] / fine["period_s"] - 1),
+                    "chain_s": chain, "chain_fine_pct": 100 * (chain / fine["period_s"] - 1),
+                    "max_mb": max(fine["max_mb"], run["max_mb"])})
+    if not out:
+        raise RingError("no rings in the step check")
+    return out
+
+
+STEP_FIELDS = ("ring", "fine_step_s", "step_s", "fine_s", "run_s", "change_pct", "chain_s", "chain_fine_pct")
 
 
 def read_step(path: Path) -> dict:
-    """build/rings/step.json; a missing file or field fails."""
+    """build/rings/step.json; a missing file, row or field fails."""
     try:
         d = json.loads(Path(path).read_text())
-        for k in ("run", "ring", "fine_step_s", "step_s", "fine_s", "run_s", "change_pct"):
-            d[k]
+        d["run"]
+        if not d["rows"]:
+            raise RingError(f"{path}: no rows")
+        for r in d["rows"]:
+            for k in STEP_FIELDS:
+                r[k]
     except (OSError, ValueError) as e:
         raise RingError(f"{path}: {e}; run python -m umber_ring.rings step") from None
-    except KeyError as e:
+    except (KeyError, TypeError) as e:
         raise RingError(f"{path}: no {e}") from None
     return d
 
@@ -336,8 +362,10 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
         out.append(f"- time step: {step['run']}")
     rows = [r for n in sorted(runs) for r in runs[n]["rows"]]
     if step:
-        steps = (f"On {step['ring']} a {step['step_s'] * 1e12:g} ps step gives a period of {step['run_s'] * 1e12:.2f} ps "
-                 f"against {step['fine_s'] * 1e12:.2f} ps at {step['fine_step_s'] * 1e12:g} ps ({step['change_pct']:+.2f}%).")
+        s0 = step["rows"][0]
+        steps = (f"On {s0['ring']} a {s0['step_s'] * 1e12:g} ps step gives a period of {s0['run_s'] * 1e12:.2f} ps "
+                 f"against {s0['fine_s'] * 1e12:.2f} ps at {s0['fine_step_s'] * 1e12:g} ps ({s0['change_pct']:+.2f}%); "
+                 "the time step section below has the other rings of the check.")
     else:
         steps = "The step check (python -m umber_ring.rings step) was not run for this report."
     mem, worker = max(r["max_mb"] for r in rows), max(r["worker_mb"] for r in rows)
@@ -380,6 +408,15 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
         c = [r["chain_pct"] for r in rs]
         out.append(f"| {lib} | {net} | {n} | {w['error_pct']:+.2f}% ({w['cell']}, fan-out {w['fanout']}) | "
                    f"{k['shipped_pct']:+.2f}% ({k['cell']}, fan-out {k['fanout']}) | {min(c):+.2f}% to {max(c):+.2f}% |")
+    if step:
+        out += ["", "## Time step", "",
+                f"The step check's rings at {FINE_STEP * 1e12:g} ps and at the {STEP * 1e12:g} ps of the runs above, and N "
+                "times the chain's tp (0.5 ps step) against the ring at the finer step.", "",
+                f"| ring | period at {FINE_STEP * 1e12:g} ps, ps | period at {STEP * 1e12:g} ps, ps | change | N·tp ps | "
+                f"N·tp against the ring at {FINE_STEP * 1e12:g} ps |", "|---|---|---|---|---|---|"]
+        for s in step["rows"]:
+            out.append(f"| {s['ring']} | {s['fine_s'] * 1e12:.2f} | {s['run_s'] * 1e12:.2f} | {s['change_pct']:+.2f}% | "
+                       f"{s['chain_s'] * 1e12:.2f} | {s['chain_fine_pct']:+.2f}% |")
     return "\n".join(out) + "\n"
 
 
@@ -425,12 +462,18 @@ def main(argv=None) -> int:
         targets, slews = paths.last_build()
         pred = json.loads((folder / "predictions.json").read_text())["rows"]
         if argv[:1] == ["step"]:
-            res = jobs.run_jobs(step_job(targets, slews, pred), 2, folder / "run")
-            s = {"run": target.run_name("umber_ring.rings"), **step_summary(res)}
+            ap = argparse.ArgumentParser(prog="umber_ring.rings step")
+            ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+            a = ap.parse_args(argv[1:])
+            res = jobs.run_jobs(step_jobs(targets, slews, pred), a.j, folder / "run")
+            rows = step_summary(res, pred)
             (folder / "rings").mkdir(parents=True, exist_ok=True)
-            (folder / "rings" / "step.json").write_text(json.dumps(s, indent=1))
-            print(f"{s['ring']}: {s['run_s'] * 1e12:.2f} ps at {STEP * 1e12:g} ps, {s['fine_s'] * 1e12:.2f} ps at "
-                  f"{FINE_STEP * 1e12:g} ps ({s['change_pct']:+.2f}%); build/rings/step.json")
+            (folder / "rings" / "step.json").write_text(json.dumps({"run": target.run_name("umber_ring.rings"),
+                                                                    "rows": rows}, indent=1))
+            for s in rows:
+                print(f"{s['ring']}: {s['run_s'] * 1e12:.2f} ps at {STEP * 1e12:g} ps, {s['fine_s'] * 1e12:.2f} ps at "
+                      f"{FINE_STEP * 1e12:g} ps ({s['change_pct']:+.2f}%); N·tp {s['chain_fine_pct']:+.2f}% against it")
+            print("build/rings/step.json")
             return 0
         ap = argparse.ArgumentParser(prog="umber_ring.rings")
         ap.add_argument("--n", type=int, choices=LENGTHS, default=LENGTHS[-1])

@@ -199,8 +199,9 @@ listed. N times the chain's tp and the shipped library's own prediction stand be
 (build/reports/rings.md). The rings run in one pool with the paths, the largest first (devices
 times time points), each with its own peak memory.
 
-`make rings31` runs the 31-stage rings of the last build, `make rings-step` runs hd plain inv_8's
-11-stage ring at fan-out 1 at 1 and 10 ps (build/rings/step.json), and `make rings-report` writes
+`make rings31` runs the 31-stage rings of the last build, `make rings-step` runs the 11-stage rings
+of hd plain inv_8, o22ai_1, mux2i_1 and xor2_1 at fan-out 1 at 1 and 10 ps, each beside N times its
+chain's tp (build/rings/step.json), and `make rings-report` writes
 reports/rings.md and reports/periods.csv (library, netlist, corner, cell, N, fan-out and the
 predicted period in ns of the written cells only, which is what the shuttle team uses) from every
 length run so far and the step check; CI runs none of them, and tests/test_reports.py holds the
