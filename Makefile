@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -131,6 +131,11 @@ rings-step: $(PY)
 
 rings-report: $(PY)
 	$(PY) -m umber_ring.rings report
+
+# the 11-stage rings of the last build against its predictions again, without simulating (the
+# ring_stage_rise [[fault]] of signoff/*-plain.toml uses this)
+ringcheck: $(PY)
+	$(PY) -m umber_ring.rings check
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)

@@ -147,3 +147,19 @@ def test_the_other_driver_is_the_one_not_written():
     for c in ("hd-plain", "hdll-plain", "hd-extracted", "hdll-extracted"):
         conf = tomllib.loads((ROOT / "signoff" / "driver" / f"{c}.toml").read_text())
         assert conf["vars"]["driver"] == other and conf["include"] == f"signoff/{c}.limits.toml"
+
+
+def test_the_driver_report_fails_on_a_missing_build_or_verdict(tmp_path):
+    from umber_ring import UmberError, driver_report
+    with pytest.raises(UmberError, match="run characterise there first"):
+        driver_report.read_build(tmp_path)
+    (tmp_path / "build.json").write_text("{}")
+    (tmp_path / "predictions.json").write_text('{"rows": [], "direct": []}')
+    with pytest.raises(UmberError, match="no driver recorded"):
+        driver_report.read_build(tmp_path)
+    with pytest.raises(UmberError, match="report.json"):
+        driver_report.read_signoff(tmp_path, "hd-plain")
+    (tmp_path / "hd-plain").mkdir()
+    (tmp_path / "hd-plain" / "report.json").write_text('{"checks": {}}')
+    with pytest.raises(UmberError, match="no verdict"):
+        driver_report.read_signoff(tmp_path, "hd-plain")

@@ -144,3 +144,11 @@ def test_the_worst_edge_is_the_larger_arrival_in_either_order(order):
     checks = {"rise": {"arrival": order[0]}, "fall": {"arrival": order[1]}}
     assert paths.deck_edges(checks, True) == (("fall",) if order[1] > order[0] else ("rise",))
     assert paths.deck_edges(checks, False) == paths.EDGES
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_largest_path_error_in_either_order(order):
+    items = [(-9.5, "nand3_2", 3, "fall"), (7.0, "inv_8", 1, "rise")]
+    assert paths.largest_edge([items[k] for k in order])[1] == "nand3_2"
+    with pytest.raises(paths.PathError, match="no paths"):
+        paths.largest_edge([])

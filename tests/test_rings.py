@@ -181,3 +181,17 @@ def test_the_rings_table_reader():
     assert rings.read_table(line)[0]["error_pct"] == 5.24
     with pytest.raises(RingError, match="not parsed"):
         rings.read_table(line.replace("+5.24%", "five"))
+
+
+def test_the_ring_check_against_the_saved_rings(tmp_path, monkeypatch, capsys):
+    from umber_ring import target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    (tmp_path / "predictions.json").write_text(json.dumps({"rows": [prediction(90.0, 80.0)]}))
+    assert rings.main(["check"]) == 1 and "n11.json" in capsys.readouterr().err
+    ring_row = {"name": "x", "library": "hd", "netlist": "plain", "corner": "tt", "excluded": False, "cell": "inv_8",
+                "n": 11, "fanout": 1}
+    (tmp_path / "rings").mkdir()
+    for period_ps, rc in ((900.5, 0), (899.5, 1)):     # 990 ps predicted: +9.94% and +10.06%
+        (tmp_path / "rings" / "n11.json").write_text(json.dumps({"run": "r", "rows": [{**ring_row, "period_s": period_ps * 1e-12}]}))
+        assert rings.main(["check"]) == rc
+        assert ("ring check missed: inv_8 hd plain N=11 fan-out 1" in capsys.readouterr().out) == bool(rc)

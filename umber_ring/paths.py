@@ -482,6 +482,13 @@ def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> 
 
 # the report
 
+def largest_edge(items: list[tuple]) -> tuple:
+    """The (error %, ...) item of the largest error in size."""
+    if not items:
+        raise PathError("no paths")
+    return max(items, key=lambda x: abs(x[0]))
+
+
 def report(runs: dict[int, dict], predictions: list[dict]) -> str:
     """reports/paths.md from build/paths/nN.json of each length and build/predictions.json."""
     out = ["# Timed paths: OpenSTA against the path decks", ""]
@@ -513,8 +520,9 @@ def report(runs: dict[int, dict], predictions: list[dict]) -> str:
             out.append(f"| {r['library']} | {r['netlist']} | {label} | {r['n']} | {r['fanout']} | {r['area']:.2f} | {edge} | "
                        f"{e['sta_s'] * 1e12:.2f} | {e['spice_s'] * 1e12:.2f} | {e['error_pct']:+.2f}% | "
                        f"{e['shipped_s'] * 1e12:.2f} | {e['shipped_error_pct']:+.2f}% |")
-    rss = max(r.get("worker_children_max_mb", 0.0) for r in rows)
-    out += ["", f"The largest process a worker ran (ngspice, sta or yosys) took {rss:.0f} MB.",
+    rss = max(r["worker_children_max_mb"] for r in rows)
+    out += ["", f"The largest resident set a worker's children reached (ngspice, sta or yosys) was {rss:.0f} MB; "
+            "a child's figure carries the worker's own resident set at its start, so this bounds both from above.",
             "", "## Largest per library and netlist", "",
             "| library | netlist | N | largest, written cells | largest, shipped library on the same paths |", "|---|---|---|---|---|"]
     groups: dict = {}
@@ -524,8 +532,7 @@ def report(runs: dict[int, dict], predictions: list[dict]) -> str:
     for (lib, net, n), rs in sorted(groups.items()):
         mine = [(e["error_pct"], r["cell"], r["fanout"], edge) for r in rs for edge, e in r["edges"].items()]
         kit_ = [(e["shipped_error_pct"], r["cell"], r["fanout"], edge) for r in rs for edge, e in r["edges"].items()]
-        w = max(mine, key=lambda x: abs(x[0]))
-        k = max(kit_, key=lambda x: abs(x[0]))
+        w, k = largest_edge(mine), largest_edge(kit_)
         out.append(f"| {lib} | {net} | {n} | {w[0]:+.2f}% ({w[1]}, fan-out {w[2]}, {w[3]}) | "
                    f"{k[0]:+.2f}% ({k[1]}, fan-out {k[2]}, {k[3]}) |")
     out += ["", "## Stages 5 to 8 as report_dcalc sees them", "",

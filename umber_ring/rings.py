@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import functools
 import io
 import json
 import os
@@ -228,14 +229,19 @@ def ring_jobs(targets: list, slews: dict, predictions: list[dict], lengths: tupl
     return [job for _, job in sorted(out, key=lambda x: -x[0])]
 
 
-def shipped_prediction(library: str, corner: str, kind: str, n: int, fanout: int) -> float:
-    """The period the shipped tables and capacitances predict, by the same fixed point (s)."""
+@functools.lru_cache(maxsize=None)
+def _shipped_pair(library: str, corner: str, kind: str, fanout: int) -> float:
     from . import cells, header, predict
     ck = cells.load()[kind]
     text = kit.read_text(kit.liberty_path(library, corner))
     where = f"the shipped {library} {corner} Liberty"
     st = predict.tied_stage(text, kit.cell_name(library, kind), ck, where)
-    return n * predict.fixed_point(st, fanout)["pair"] * header.parse_header(text, where).time_scale()
+    return predict.fixed_point(st, fanout)["pair"] * header.parse_header(text, where).time_scale()
+
+
+def shipped_prediction(library: str, corner: str, kind: str, n: int, fanout: int) -> float:
+    """The period the shipped tables and capacitances predict, by the same fixed point (s)."""
+    return n * _shipped_pair(library, corner, kind, fanout)
 
 
 def compare(rings: list[dict], predictions: list[dict], shipped=shipped_prediction) -> list[dict]:
@@ -446,7 +452,8 @@ def finish(res: list[dict], predictions: list[dict], n: int, folder: Path, modul
 
 def main(argv=None) -> int:
     """python -m umber_ring.rings [--n 31] [-j J]: the rings of the last build at one length;
-    python -m umber_ring.rings step: the step check's ring at FINE_STEP and STEP (build/rings/step.json);
+    python -m umber_ring.rings step: the step check's rings at FINE_STEP and STEP (build/rings/step.json);
+    python -m umber_ring.rings check: the 11-stage rings of the last build against its predictions again;
     python -m umber_ring.rings report: reports/rings.md and reports/periods.csv from every length
     run so far and the step check."""
     from . import jobs, paths, target
@@ -459,8 +466,16 @@ def main(argv=None) -> int:
             (ROOT / "reports" / "periods.csv").write_text(periods_csv([r for x in runs.values() for r in x["rows"]]))
             print("wrote reports/rings.md and reports/periods.csv")
             return 0
-        targets, slews = paths.last_build()
         pred = json.loads((folder / "predictions.json").read_text())["rows"]
+        if argv[:1] == ["check"]:
+            n = LENGTHS[0]
+            rows = compare(json.loads((folder / "rings" / f"n{n}.json").read_text())["rows"], pred)
+            gated, _ = misses(rows)
+            print("\n".join(f"ring check missed: {m}" for m in gated) or
+                  f"ring check: the {len(rows)} rings at N = {n} of the last build against build/predictions.json, "
+                  f"every written cell within {BOUND_PCT:g}%")
+            return 1 if gated else 0
+        targets, slews = paths.last_build()
         if argv[:1] == ["step"]:
             ap = argparse.ArgumentParser(prog="umber_ring.rings step")
             ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
