@@ -53,6 +53,19 @@ def test_a_missing_or_garbled_group_fails_by_name(cases):
                                         'related_pin : "A" ;; }}'), CELL, ck, "x")
 
 
+@pytest.mark.parametrize("senses, first", [(("positive_unate", "negative_unate"), 0.02),
+                                           (("negative_unate", "positive_unate"), 9.0)])
+def test_with_no_when_the_group_of_the_chain_s_sense(cases, senses, first):
+    # the shipped xor2_1 gives A two groups and no `when`: the chain's tie inverts, so the
+    # negative_unate one, wherever it stands
+    text = (cases / "tied_stage.lib").read_text()
+    text = text.replace('when : "(!B&C)";', f"timing_sense : {senses[0]};").replace('when : "(B&C)";', f"timing_sense : {senses[1]};")
+    st = predict.tied_stage(text, CELL, cells.load()["nand3_2"], "x")
+    assert st.tables["cell_rise"][2][0][0] == first
+    with pytest.raises(PredictError, match="0 timing groups"):
+        predict.tied_stage(text.replace("negative_unate", "positive_unate"), CELL, cells.load()["nand3_2"], "x")
+
+
 def row(err, fo=1, cell="inv_8"):
     return {"library": "hd", "netlist": "plain", "excluded": False, "cell": cell, "fanout": fo,
             "pair_s": 1e-10 * (1 + err / 100), "tp_s": 1e-10, "error_pct": err}

@@ -45,7 +45,8 @@ def _s(v) -> str:
 
 def tied_stage(text: str, cell: str, ck, where: str) -> Stage:
     """The timing group of the chain pin under the chain's ties (its `when`, or the pin's only
-    group), the pin's rise and fall capacitance and a three-state output's own capacitance."""
+    group, or where no group has a `when` the pin's only negative_unate one), the pin's rise and
+    fall capacitance and a three-state output's own capacitance."""
     try:
         lib = parse_liberty("library (x) {\n" + header.cell_slice(text, cell) + "\n}\n")
     except Exception as e:
@@ -70,8 +71,12 @@ def tied_stage(text: str, cell: str, ck, where: str) -> Stage:
     groups = [t for t in pins[output].get_groups("timing") if _s(t.get("related_pin")) == ck.chain_pin
               and re.sub(r"_(rise|fall)$", "", _s(t.get("timing_type") or "combinational")) == "combinational"]
     mine = [g for g in groups if (_s(g.get("when")) if g.get("when") is not None else None) == when]
-    if not mine and len(groups) == 1 and groups[0].get("when") is None:
-        mine = groups
+    plain = [g for g in groups if g.get("when") is None]
+    if not mine and len(plain) == 1 and len(groups) == 1:
+        mine = plain
+    elif not mine and plain:
+        # no `when` at all (the shipped xor2_1): the group of the chain's sense, which inverts
+        mine = [g for g in plain if _s(g.get("timing_sense")) == "negative_unate"]
     if len(mine) != 1:
         raise PredictError(f"{where}: {cell} has {len(mine)} timing groups of {ck.chain_pin} under {when}, not one")
     tables = {}

@@ -440,7 +440,10 @@ def read_table(text: str) -> list[dict]:
 
 
 def finish(res: list[dict], predictions: list[dict], n: int, folder: Path, module: str = "umber_ring") -> tuple[list[dict], Path]:
-    """Rings compared, saved to build/rings/nN.json, and build/reports/rings.md of this length."""
+    """Rings compared, saved to build/rings/nN.json, and build/reports/rings.md of this length. The
+    rings as run are saved there first, so that a failure after them keeps them (rings check reads
+    either)."""
+    save(res, n, folder, module)
     rows = compare(res, predictions)
     p = save(rows, n, folder, module)
     step = folder / "rings" / "step.json"
