@@ -67,8 +67,8 @@ def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_t
     monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
     t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
     ch = chains.chain_of(t, "inv_8", 1)
-    tp = np.mean([s["tp"] for run in chains.run_chain(tmp_path, ch, hd_tt)["runs"].values()
-                  for k, s in run.items() if k != "converged_pct"])
+    runs = chains.run_chain(tmp_path, ch, hd_tt)["runs"]
+    tp = np.mean([s["tp"] for run in runs.values() for k, s in run.items() if k != "converged_pct"])
     pj = paths.PathJob("hd", "plain", False, "inv_8", INV, 11, 1, str(cases / "one_cell.lib"), "", {}, "", "tt", "tt", {},
                        {"rise": 0.03, "fall": 0.03}, 1.8, "A", "Y", 1e-9)
     mapped, _ = paths.map_chain(tmp_path, pj)
@@ -76,6 +76,13 @@ def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_t
     res = rings.run_ring(tmp_path, r)
     got = res["period_s"]
     assert 20 < res["max_mb"] < 2048
+    # the history chain: its first wave is the chain's own rising head from DC, its third meets
+    # stages that switched half a period earlier; 11 times that tp against the ring
+    rise = np.mean([s["tp"] for k, s in runs["rise"].items() if k != "converged_pct" and int(k) in rings.HISTORY_TP])
+    waves = rings.run_history(tmp_path, "x", ch, hd_tt, 11 * tp / 2)["tp_s"]
+    print(f"history chain tp {[round(w * 1e12, 3) for w in waves]} ps, chain's rising run {rise * 1e12:.3f} ps")
+    assert waves[0] == pytest.approx(rise, rel=0.001)
+    assert 11 * waves[-1] == pytest.approx(got, rel=0.005)
     print(f"hd plain inv_8: closed ring {got * 1e12:.2f} ps, 11 x chain tp {11 * tp * 1e12:.2f} ps")
     assert got == pytest.approx(11 * tp, rel=0.005)
 
@@ -121,10 +128,14 @@ def test_the_step_check(order, tmp_path):
             "cell": "inv_8", "n": 11, "fanout": 1}
     res = [{**base, "step_s": s, "period_s": p, "max_mb": m}
            for s, p, m in ((rings.FINE_STEP, 500e-12, 50.0), (rings.STEP, 505e-12, 60.0))]
-    (s,) = rings.step_summary([res[k] for k in order], [prediction(90.0, 44.0)])
-    # 11 x 44 ps = 484 ps against 500 ps at the finer step: -3.20%
+    hist = [{"name": "hd-plain.inv_8.n11.fo1", "gap_s": 242e-12, "tp_s": [44e-12, 43.5e-12, 43e-12]}]
+    (s,) = rings.step_summary([res[k] for k in order], [prediction(90.0, 44.0)], hist)
+    # 11 x 44 ps = 484 ps against 500 ps at the finer step: -3.20%; the third wave 43 ps on 44 ps
     assert s["change_pct"] == pytest.approx(1.0) and s["max_mb"] == 60.0
     assert s["chain_s"] == pytest.approx(484e-12) and s["chain_fine_pct"] == pytest.approx(-3.2)
+    assert s["history_pct"] == pytest.approx(100 * (43 / 44 - 1))
+    with pytest.raises(RingError, match="no history chain"):
+        rings.step_summary(res, [prediction(90.0, 44.0)], [])
     with pytest.raises(RingError, match="needs its ring at 1 and 10 ps"):
         rings.step_summary(res[:1], [prediction(90.0, 44.0)])
     with pytest.raises(RingError, match="no prediction"):
@@ -151,11 +162,30 @@ def test_the_report_states_the_step_check():
     assert "was not run for this report" in rings.report({11: {"run": "r", "rows": [r]}}, None)
     step = {"run": "s", "rows": [{"ring": "hd-plain.inv_8.n11.fo1", "fine_step_s": 1e-12, "step_s": 1e-11,
                                   "fine_s": 5e-10, "run_s": 5.05e-10, "change_pct": 1.0, "chain_s": 4.9e-10,
-                                  "chain_fine_pct": -2.0}]}
+                                  "chain_fine_pct": -2.0, "tp_wave1_s": 4.5e-11, "tp_wave3_s": 4.4e-11,
+                                  "history_pct": -2.22}]}
     text = rings.report({11: {"run": "r", "rows": [r]}}, step)
     assert "(+1.00%)" in text and "300 MB" in text and "150 MB besides" in text
-    assert "| hd-plain.inv_8.n11.fo1 | 500.00 | 505.00 | +1.00% | 490.00 | -2.00% |" in text
+    assert "| hd-plain.inv_8.n11.fo1 | 500.00 | 505.00 | +1.00% | 490.00 | -2.00% | 45.00 | 44.00 | -2.22% |" in text
     assert rings.read_table(text)[0]["error_pct"] == 5.0
+
+
+def test_the_history_tp_and_its_crossings(hd_tt):
+    # node 4 rises in waves 1 and 3 (its first and second rising crossings), falls in wave 2; node 5
+    # the other way round; tp of wave w: mean over k = 5, 6, 7 of node k + 1 less node k - 1
+    from types import SimpleNamespace as NS
+    ch = NS(name="c", cell="sky130_fd_sc_hd__inv_8", pin="A", output="Y", ties={}, ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+            fanout=1, slew=0.1, tmax=5e-13, netlist_file="n.sp", netlist="plain", corner="tt", process="tt", vdd=1.8,
+            temp=25.0, models="m.lib")
+    text, expect = rings.history_deck(ch, hd_tt, 300e-12)
+    for line in ("meas tran h4_0 when v(n4)=0.9 rise=1", "meas tran h4_1 when v(n4)=0.9 fall=1",
+                 "meas tran h4_2 when v(n4)=0.9 rise=2", "meas tran h5_2 when v(n5)=0.9 fall=2"):
+        assert line in text
+    assert len(expect) == 5 * rings.HISTORY_WAVES
+    vals = {f"h{j}_{w}": 1e-9 * w + 1e-11 * j * (1 + 0.1 * w) for j in range(4, 9) for w in range(3)}
+    assert rings.history_tp(vals) == pytest.approx([2e-11, 2.2e-11, 2.4e-11])
+    with pytest.raises(RingError, match="shorter than its head's edge"):
+        rings.history_deck(ch, hd_tt, 1e-12)
 
 
 def test_ring_misses_name_the_ring():

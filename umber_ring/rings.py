@@ -315,7 +315,77 @@ def step_jobs(targets: list, slews: dict, predictions: list[dict]) -> list:
     return [j for v in want.values() for j in v]
 
 
-def step_summary(res: list[dict], predictions: list[dict]) -> list[dict]:
+HISTORY_WAVES = 3        # head edges of the history chain, each GAP after the last
+HISTORY_TP = (5, 6, 7)   # its tp: like edges of nodes k - 1 and k + 1
+
+
+def history_deck(ch, hdr, gap: float) -> tuple[str, list[str]]:
+    """The open chain of use case 3 (chains.deck's stages and head) driven by HISTORY_WAVES head
+    edges, rise, fall, rise, each gap after the last, so that the last wave meets stages that
+    switched gap earlier, as a ring's do, where the chain's own edge meets them at their DC state.
+    Each wave's crossing of nodes 4 to 8 at mid-rail printed."""
+    from . import chains
+    stages = []
+    for k in range(1, chains.STAGES + 2):
+        out = chains.node(k) if k <= chains.STAGES else "nload"
+        stages.append(chains.stage_line(ch, f"XS{k}", chains.node(k - 1), out))
+        if k <= chains.STAGES:
+            stages += [chains.stage_line(ch, f"XF{k}_{j}", chains.node(k), f"nf{k}_{j}") for j in range(1, ch.fanout)]
+    wave, ts = hdr.input_waveform(ch.slew), hdr.time_scale()
+    pts = [(0.0, 0.0)] + [(chains.T_EDGE + w * gap + x * ts, v if w % 2 == 0 else 1 - v)
+                          for w in range(HISTORY_WAVES) for x, v in wave]
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise RingError(f"{ch.name}: the history chain's gap of {gap * 1e12:.1f} ps is shorter than its head's edge")
+    pwl = " ".join(f"{x:.6e} {v * ch.vdd:.6g}" for x, v in pts)
+    stop = chains.T_EDGE + HISTORY_WAVES * gap + wave[-1][0] * ts
+    control, expect = [f"alter @vin[pwl] = [ {pwl} ]", f"tran {ch.tmax:.3e} {stop:.4e} 0 {ch.tmax:.3e}"], []
+    for j in range(min(HISTORY_TP) - 1, max(HISTORY_TP) + 2):
+        seen = {"rise": 0, "fall": 0}
+        for w in range(HISTORY_WAVES):
+            e = "rise" if (j % 2 == 0) == (w % 2 == 0) else "fall"
+            seen[e] += 1
+            control += [f"meas tran h{j}_{w} when v({chains.node(j)})={ch.vdd / 2:g} {e}={seen[e]}",
+                        f'echo "UR h{j}_{w} = $&h{j}_{w}"']
+            expect.append(f"h{j}_{w}")
+    text = ngspice.render("chain.sp", CELL=ch.cell, PIN=ch.pin, OUTPUT=ch.output, FANOUT=str(ch.fanout),
+                          TIES=", ".join(f"{p}={v}" for p, v in sorted(ch.ties.items())) or "none",
+                          NETLIST=ch.netlist, CORNER=ch.corner, PROCESS=ch.process, VDD=f"{ch.vdd:g}",
+                          TEMP=f"{ch.temp:g}", MODELS=ch.models, NETLIST_FILE=ch.netlist_file,
+                          SLEW=f"{ch.slew:.7g}", STAGES="\n".join(stages), CONTROL="\n".join(control))
+    return text, expect
+
+
+def history_tp(vals: dict[str, float]) -> list[float]:
+    """Each wave's tp, the mean over HISTORY_TP of the time between like edges of nodes k - 1 and
+    k + 1."""
+    return [float(np.mean([vals[f"h{k + 1}_{w}"] - vals[f"h{k - 1}_{w}"] for k in HISTORY_TP]))
+            for w in range(HISTORY_WAVES)]
+
+
+def run_history(folder: Path, name: str, ch, hdr, gap: float) -> dict:
+    text, expect = history_deck(ch, hdr, gap)
+    path = Path(folder) / f"{ch.name}.history.sp"
+    path.write_text(text)
+    return {"name": name, "gap_s": gap, "tp_s": history_tp(ngspice.run(path, expect))}
+
+
+def history_jobs(targets: list, predictions: list[dict]) -> list:
+    """The history chain of each step-check ring, its gap half of N times the chain's tp."""
+    from . import chains
+    pred = {key(p): p for p in predictions}
+    out = []
+    for lib, net, excluded, kind, fo in STEP_RINGS:
+        t = next((x for x in targets if (x.library, x.netlist, x.excluded) == (lib, net, excluded)), None)
+        p = pred.get((lib, net, t.corner if t else None, excluded, kind, fo))
+        if t is None or p is None:
+            raise RingError(f"no chain of {lib} {net} {kind} at fan-out {fo} in the last build")
+        ch = chains.chain_of(t, kind, fo)
+        name = f"{lib}-{net}{'-excluded' if excluded else ''}.{kind}.n{LENGTHS[0]}.fo{fo}"
+        out.append((f"{ch.name} history", run_history, (name, ch, t.hdr, LENGTHS[0] * p["tp_s"] / 2)))
+    return out
+
+
+def step_summary(res: list[dict], predictions: list[dict], history: list[dict] | None = None) -> list[dict]:
     """Per ring of the step check: its period at FINE_STEP and at STEP, the change, and N times
     its chain's tp against the ring at FINE_STEP."""
     pred = {key(p): p for p in predictions}
@@ -331,7 +401,13 @@ def step_summary(res: list[dict], predictions: list[dict]) -> list[dict]:
         if p is None:
             raise RingError(f"{name}: no prediction")
         chain = fine["n"] * p["tp_s"]
-        out.append({"ring": name, "fine_step_s": FINE_STEP, "step_s": STEP, "fine_s": fine["period_s"],
+        h = next((x for x in history or [] if x["name"] == name), None)
+        if history is not None and h is None:
+            raise RingError(f"{name}: no history chain")
+        hist = {} if h is None else {"history_gap_s": h["gap_s"], "tp_wave1_s": h["tp_s"][0],
+                                     "tp_wave3_s": h["tp_s"][-1],
+                                     "history_pct": 100 * (h["tp_s"][-1] / h["tp_s"][0] - 1)}
+        out.append({**hist, "ring": name, "fine_step_s": FINE_STEP, "step_s": STEP, "fine_s": fine["period_s"],
                     "run_s": run["period_s"], "change_pct": 100 * (run["period_s"] / fine["period_s"] - 1),
                     "chain_s": chain, "chain_fine_pct": 100 * (chain / fine["period_s"] - 1),
                     "max_mb": max(fine["max_mb"], run["max_mb"])})
@@ -340,7 +416,8 @@ def step_summary(res: list[dict], predictions: list[dict]) -> list[dict]:
     return out
 
 
-STEP_FIELDS = ("ring", "fine_step_s", "step_s", "fine_s", "run_s", "change_pct", "chain_s", "chain_fine_pct")
+STEP_FIELDS = ("ring", "fine_step_s", "step_s", "fine_s", "run_s", "change_pct", "chain_s", "chain_fine_pct",
+               "tp_wave1_s", "tp_wave3_s", "history_pct")
 
 
 def read_step(path: Path) -> dict:
@@ -417,12 +494,18 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
     if step:
         out += ["", "## Time step", "",
                 f"The step check's rings at {FINE_STEP * 1e12:g} ps and at the {STEP * 1e12:g} ps of the runs above, and N "
-                "times the chain's tp (0.5 ps step) against the ring at the finer step.", "",
+                "times the chain's tp (0.5 ps step) against the ring at the finer step. The history chain is the same "
+                f"open chain at the same step with {HISTORY_WAVES} head edges (rise, fall, rise), each half of N times "
+                "the chain's tp after the last, so that its third wave meets stages that switched half a period "
+                "earlier, as a ring's do; its tp is the mean over stages 5 to 7, and the third wave's is set against "
+                "the first's, which meets the stages at their DC state as the chain's own edge does.", "",
                 f"| ring | period at {FINE_STEP * 1e12:g} ps, ps | period at {STEP * 1e12:g} ps, ps | change | N·tp ps | "
-                f"N·tp against the ring at {FINE_STEP * 1e12:g} ps |", "|---|---|---|---|---|---|"]
+                f"N·tp against the ring at {FINE_STEP * 1e12:g} ps | history chain tp ps, first wave | third wave | "
+                "third against first |", "|---|---|---|---|---|---|---|---|---|"]
         for s in step["rows"]:
             out.append(f"| {s['ring']} | {s['fine_s'] * 1e12:.2f} | {s['run_s'] * 1e12:.2f} | {s['change_pct']:+.2f}% | "
-                       f"{s['chain_s'] * 1e12:.2f} | {s['chain_fine_pct']:+.2f}% |")
+                       f"{s['chain_s'] * 1e12:.2f} | {s['chain_fine_pct']:+.2f}% | {s['tp_wave1_s'] * 1e12:.2f} | "
+                       f"{s['tp_wave3_s'] * 1e12:.2f} | {s['history_pct']:+.2f}% |")
     return "\n".join(out) + "\n"
 
 
@@ -483,14 +566,16 @@ def main(argv=None) -> int:
             ap = argparse.ArgumentParser(prog="umber_ring.rings step")
             ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
             a = ap.parse_args(argv[1:])
-            res = jobs.run_jobs(step_jobs(targets, slews, pred), a.j, folder / "run")
-            rows = step_summary(res, pred)
+            rings_, hist = jobs.Pool(a.j, folder / "run").run_together(step_jobs(targets, slews, pred),
+                                                                        history_jobs(targets, pred))
+            rows = step_summary(rings_, pred, hist)
             (folder / "rings").mkdir(parents=True, exist_ok=True)
             (folder / "rings" / "step.json").write_text(json.dumps({"run": target.run_name("umber_ring.rings"),
                                                                     "rows": rows}, indent=1))
             for s in rows:
                 print(f"{s['ring']}: {s['run_s'] * 1e12:.2f} ps at {STEP * 1e12:g} ps, {s['fine_s'] * 1e12:.2f} ps at "
-                      f"{FINE_STEP * 1e12:g} ps ({s['change_pct']:+.2f}%); N·tp {s['chain_fine_pct']:+.2f}% against it")
+                      f"{FINE_STEP * 1e12:g} ps ({s['change_pct']:+.2f}%); N·tp {s['chain_fine_pct']:+.2f}% against it; "
+                      f"the history chain's third wave {s['history_pct']:+.2f}% against its first")
             print("build/rings/step.json")
             return 0
         ap = argparse.ArgumentParser(prog="umber_ring.rings")
