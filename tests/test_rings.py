@@ -156,6 +156,21 @@ def test_the_step_check(order, tmp_path):
     assert rings.read_step(p)["rows"][0]["change_pct"] == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_the_costliest_ring_first(order):
+    costed = [(5.0, "b"), (9.0, "a"), (1.0, "c")]
+    assert rings.largest_first([costed[k] for k in order]) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_report_s_memory_figures_in_either_order(order):
+    base = {**row(5.0), "name": "x", "chain_s": 1e-9, "chain_pct": 0.0, "slew_rise_s": 3e-11, "slew_fall_s": 2e-11,
+            "delay_rise_s": 5e-11, "delay_fall_s": 4e-11, "shipped_s": 1.2e-9, "shipped_pct": 20.0}
+    rs = [{**base, "max_mb": 300.0, "worker_mb": 100.0}, {**base, "fanout": 3, "max_mb": 200.0, "worker_mb": 150.0}]
+    text = rings.report({11: {"run": "r", "rows": [rs[k] for k in order]}}, None)
+    assert "took 300 MB" in text and "150 MB besides" in text
+
+
 def test_the_report_states_the_step_check():
     r = {**row(5.0), "name": "x", "chain_s": 1e-9, "chain_pct": 0.0, "slew_rise_s": 3e-11, "slew_fall_s": 2e-11,
          "delay_rise_s": 5e-11, "delay_fall_s": 4e-11, "shipped_s": 1.2e-9, "shipped_pct": 20.0, "max_mb": 300.0, "worker_mb": 150.0}

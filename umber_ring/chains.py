@@ -51,16 +51,25 @@ def stage_line(ch: Chain, name: str, inp: str, out: str) -> str:
     return f"{name} {kit.connect(ch.ports, nodes)} {ch.cell}"
 
 
-def deck(ch: Chain, hdr: Header, stem: str) -> tuple[str, list[str]]:
-    """Eleven stages n0 -> n11, a twelfth as the last load, and with fan-out 3 two more inputs on
-    every stage output. A DC point at each input level first, then one transient per head edge,
-    each from a DC start, ending once stage 10 has crossed mid-rail."""
+def render(ch: Chain, control: list[str]) -> str:
+    """The chain's deck with these control lines: eleven stages n0 -> n11, a twelfth as the last
+    load, and with fan-out 3 two more inputs on every stage output."""
     stages = []
     for k in range(1, STAGES + 2):
         out = node(k) if k <= STAGES else "nload"
         stages.append(stage_line(ch, f"XS{k}", node(k - 1), out))
         if k <= STAGES:
             stages += [stage_line(ch, f"XF{k}_{j}", node(k), f"nf{k}_{j}") for j in range(1, ch.fanout)]
+    return ngspice.render("chain.sp", CELL=ch.cell, PIN=ch.pin, OUTPUT=ch.output, FANOUT=str(ch.fanout),
+                          TIES=", ".join(f"{p}={v}" for p, v in sorted(ch.ties.items())) or "none",
+                          NETLIST=ch.netlist, CORNER=ch.corner, PROCESS=ch.process, VDD=f"{ch.vdd:g}",
+                          TEMP=f"{ch.temp:g}", MODELS=ch.models, NETLIST_FILE=ch.netlist_file,
+                          SLEW=f"{ch.slew:.7g}", STAGES="\n".join(stages), CONTROL="\n".join(control))
+
+
+def deck(ch: Chain, hdr: Header, stem: str) -> tuple[str, list[str]]:
+    """The chain (render): a DC point at each input level first, then one transient per head edge,
+    each from a DC start, ending once stage 10 has crossed mid-rail."""
     wave = hdr.input_waveform(ch.slew)
     ts = hdr.time_scale()
     control, expect = [], []
@@ -82,12 +91,7 @@ def deck(ch: Chain, hdr: Header, stem: str) -> tuple[str, list[str]]:
                     f"wrdata {stem}.{e}.txt " + " ".join(f"v({node(k)})" for k in range(STAGES + 1)),
                     f'echo "UR written_{e} = 1"', "delete all"]
         expect.append(f"written_{e}")
-    text = ngspice.render("chain.sp", CELL=ch.cell, PIN=ch.pin, OUTPUT=ch.output, FANOUT=str(ch.fanout),
-                          TIES=", ".join(f"{p}={v}" for p, v in sorted(ch.ties.items())) or "none",
-                          NETLIST=ch.netlist, CORNER=ch.corner, PROCESS=ch.process, VDD=f"{ch.vdd:g}",
-                          TEMP=f"{ch.temp:g}", MODELS=ch.models, NETLIST_FILE=ch.netlist_file,
-                          SLEW=f"{ch.slew:.7g}", STAGES="\n".join(stages), CONTROL="\n".join(control))
-    return text, expect
+    return render(ch, control), expect
 
 
 def odd_inversions(dc: dict[int, dict[int, float]], vdd: float) -> list[str]:

@@ -226,7 +226,12 @@ def ring_jobs(targets: list, slews: dict, predictions: list[dict], lengths: tupl
                  kit.subckt_ports(net), pj.netlist_files[pj.cell], pj.models, pj.process, pj.vdd, temp,
                  dict(pj.ties), pj.n * p["tp_s"])
         out.append((cost(r, net), (name.replace(" path", " ring"), ring_job, (pj, r))))
-    return [job for _, job in sorted(out, key=lambda x: -x[0])]
+    return largest_first(out)
+
+
+def largest_first(costed: list[tuple[float, object]]) -> list:
+    """The jobs of (cost, job) pairs, the costliest first."""
+    return [job for _, job in sorted(costed, key=lambda x: -x[0])]
 
 
 @functools.lru_cache(maxsize=None)
@@ -320,17 +325,11 @@ HISTORY_TP = (5, 6, 7)   # its tp: like edges of nodes k - 1 and k + 1
 
 
 def history_deck(ch, hdr, gap: float) -> tuple[str, list[str]]:
-    """The open chain of use case 3 (chains.deck's stages and head) driven by HISTORY_WAVES head
+    """The open chain of use case 3 (chains.render, the same head waveform) driven by HISTORY_WAVES head
     edges, rise, fall, rise, each gap after the last, so that the last wave meets stages that
     switched gap earlier, as a ring's do, where the chain's own edge meets them at their DC state.
     Each wave's crossing of nodes 4 to 8 at mid-rail printed."""
     from . import chains
-    stages = []
-    for k in range(1, chains.STAGES + 2):
-        out = chains.node(k) if k <= chains.STAGES else "nload"
-        stages.append(chains.stage_line(ch, f"XS{k}", chains.node(k - 1), out))
-        if k <= chains.STAGES:
-            stages += [chains.stage_line(ch, f"XF{k}_{j}", chains.node(k), f"nf{k}_{j}") for j in range(1, ch.fanout)]
     wave, ts = hdr.input_waveform(ch.slew), hdr.time_scale()
     pts = [(0.0, 0.0)] + [(chains.T_EDGE + w * gap + x * ts, v if w % 2 == 0 else 1 - v)
                           for w in range(HISTORY_WAVES) for x, v in wave]
@@ -347,12 +346,7 @@ def history_deck(ch, hdr, gap: float) -> tuple[str, list[str]]:
             control += [f"meas tran h{j}_{w} when v({chains.node(j)})={ch.vdd / 2:g} {e}={seen[e]}",
                         f'echo "UR h{j}_{w} = $&h{j}_{w}"']
             expect.append(f"h{j}_{w}")
-    text = ngspice.render("chain.sp", CELL=ch.cell, PIN=ch.pin, OUTPUT=ch.output, FANOUT=str(ch.fanout),
-                          TIES=", ".join(f"{p}={v}" for p, v in sorted(ch.ties.items())) or "none",
-                          NETLIST=ch.netlist, CORNER=ch.corner, PROCESS=ch.process, VDD=f"{ch.vdd:g}",
-                          TEMP=f"{ch.temp:g}", MODELS=ch.models, NETLIST_FILE=ch.netlist_file,
-                          SLEW=f"{ch.slew:.7g}", STAGES="\n".join(stages), CONTROL="\n".join(control))
-    return text, expect
+    return chains.render(ch, control), expect
 
 
 def history_tp(vals: dict[str, float]) -> list[float]:
