@@ -208,7 +208,10 @@ build/rings/step.json), and `make rings-report` writes
 reports/rings.md and reports/periods.csv (library, netlist, corner, cell, N, fan-out and the
 predicted period in ns of the written cells only, which is what the shuttle team uses) from every
 length run so far and the step check; CI runs none of them, and tests/test_reports.py holds the
-committed report to the bound and the periods file to its written rows.
+committed report to the bound and the periods file to its written rows. `make ringcheck` sets the
+last build's 11-stage rings against its predictions again without simulating; the planted fault
+tests/faults/ring_stage_rise.patch (t_stage taken as the rise delay alone), a [[fault]] of both
+plain configurations, must make it fail.
 
 ## Three-state outputs
 
