@@ -76,10 +76,11 @@ def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_t
     res = rings.run_ring(tmp_path, r)
     got = res["period_s"]
     assert 20 < res["max_mb"] < 2048
-    # the history chain: its first wave is the chain's own rising head from DC, its third meets
+    # the history chain, its head at about inv_8's own slews: its first wave meets the stages at their
+    # DC state as the chain's rising run does (stages 5 to 7 forget the head), its third meets
     # stages that switched half a period earlier; 11 times that tp against the ring
     rise = np.mean([s["tp"] for k, s in runs["rise"].items() if k != "converged_pct" and int(k) in rings.HISTORY_TP])
-    waves = rings.run_history(tmp_path, "x", ch, hd_tt, 11 * tp / 2)["tp_s"]
+    waves = rings.run_history(tmp_path, "x", ch, hd_tt, 11 * tp / 2, {"rise": 0.03, "fall": 0.015})["tp_s"]
     print(f"history chain tp {[round(w * 1e12, 3) for w in waves]} ps, chain's rising run {rise * 1e12:.3f} ps")
     assert waves[0] == pytest.approx(rise, rel=0.001)
     assert 11 * waves[-1] == pytest.approx(got, rel=0.005)
@@ -192,7 +193,7 @@ def test_the_history_tp_and_its_crossings(hd_tt):
     ch = NS(name="c", cell="sky130_fd_sc_hd__inv_8", pin="A", output="Y", ties={}, ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
             fanout=1, slew=0.1, tmax=5e-13, netlist_file="n.sp", netlist="plain", corner="tt", process="tt", vdd=1.8,
             temp=25.0, models="m.lib")
-    text, expect = rings.history_deck(ch, hd_tt, 300e-12)
+    text, expect = rings.history_deck(ch, hd_tt, 300e-12, {"rise": 0.03, "fall": 0.02})
     for line in ("meas tran h4_0 when v(n4)=0.9 rise=1", "meas tran h4_1 when v(n4)=0.9 fall=1",
                  "meas tran h4_2 when v(n4)=0.9 rise=2", "meas tran h5_2 when v(n5)=0.9 fall=2"):
         assert line in text
@@ -200,7 +201,7 @@ def test_the_history_tp_and_its_crossings(hd_tt):
     vals = {f"h{j}_{w}": 1e-9 * w + 1e-11 * j * (1 + 0.1 * w) for j in range(4, 9) for w in range(3)}
     assert rings.history_tp(vals) == pytest.approx([2e-11, 2.2e-11, 2.4e-11])
     with pytest.raises(RingError, match="shorter than its head's edge"):
-        rings.history_deck(ch, hd_tt, 1e-12)
+        rings.history_deck(ch, hd_tt, 1e-12, {"rise": 0.03, "fall": 0.02})
 
 
 def test_ring_misses_name_the_ring():

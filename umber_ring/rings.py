@@ -324,19 +324,21 @@ HISTORY_WAVES = 3        # head edges of the history chain, each GAP after the l
 HISTORY_TP = (5, 6, 7)   # its tp: like edges of nodes k - 1 and k + 1
 
 
-def history_deck(ch, hdr, gap: float) -> tuple[str, list[str]]:
-    """The open chain of use case 3 (chains.render, the same head waveform) driven by HISTORY_WAVES head
-    edges, rise, fall, rise, each gap after the last, so that the last wave meets stages that
-    switched gap earlier, as a ring's do, where the chain's own edge meets them at their DC state.
-    Each wave's crossing of nodes 4 to 8 at mid-rail printed."""
+def history_deck(ch, hdr, gap: float, slews: dict[str, float]) -> tuple[str, list[str]]:
+    """The open chain of use case 3 (chains.render) driven by HISTORY_WAVES head edges, rise, fall,
+    rise, each gap after the last and at the cell's characteristic slew of its edge (slews, library
+    units), so that the last wave meets stages that switched gap earlier, as a ring's do, where the
+    chain's own edge meets them at their DC state. Each wave's crossing of nodes 4 to 8 at mid-rail
+    printed."""
     from . import chains
-    wave, ts = hdr.input_waveform(ch.slew), hdr.time_scale()
+    ts = hdr.time_scale()
+    waves = {e: hdr.input_waveform(slews[e]) for e in ("rise", "fall")}
     pts = [(0.0, 0.0)] + [(chains.T_EDGE + w * gap + x * ts, v if w % 2 == 0 else 1 - v)
-                          for w in range(HISTORY_WAVES) for x, v in wave]
+                          for w in range(HISTORY_WAVES) for x, v in waves["rise" if w % 2 == 0 else "fall"]]
     if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
         raise RingError(f"{ch.name}: the history chain's gap of {gap * 1e12:.1f} ps is shorter than its head's edge")
     pwl = " ".join(f"{x:.6e} {v * ch.vdd:.6g}" for x, v in pts)
-    stop = chains.T_EDGE + HISTORY_WAVES * gap + wave[-1][0] * ts
+    stop = chains.T_EDGE + HISTORY_WAVES * gap + max(w[-1][0] for w in waves.values()) * ts
     control, expect = [f"alter @vin[pwl] = [ {pwl} ]", f"tran {ch.tmax:.3e} {stop:.4e} 0 {ch.tmax:.3e}"], []
     for j in range(min(HISTORY_TP) - 1, max(HISTORY_TP) + 2):
         seen = {"rise": 0, "fall": 0}
@@ -356,15 +358,16 @@ def history_tp(vals: dict[str, float]) -> list[float]:
             for w in range(HISTORY_WAVES)]
 
 
-def run_history(folder: Path, name: str, ch, hdr, gap: float) -> dict:
-    text, expect = history_deck(ch, hdr, gap)
+def run_history(folder: Path, name: str, ch, hdr, gap: float, slews: dict[str, float]) -> dict:
+    text, expect = history_deck(ch, hdr, gap, slews)
     path = Path(folder) / f"{ch.name}.history.sp"
     path.write_text(text)
     return {"name": name, "gap_s": gap, "tp_s": history_tp(ngspice.run(path, expect))}
 
 
-def history_jobs(targets: list, predictions: list[dict]) -> list:
-    """The history chain of each step-check ring, its gap half of N times the chain's tp."""
+def history_jobs(targets: list, slews: dict, predictions: list[dict]) -> list:
+    """The history chain of each step-check ring, its gap half of N times the chain's tp, its head
+    at the cell's characteristic slews."""
     from . import chains
     pred = {key(p): p for p in predictions}
     out = []
@@ -375,7 +378,8 @@ def history_jobs(targets: list, predictions: list[dict]) -> list:
             raise RingError(f"no chain of {lib} {net} {kind} at fan-out {fo} in the last build")
         ch = chains.chain_of(t, kind, fo)
         name = f"{lib}-{net}{'-excluded' if excluded else ''}.{kind}.n{LENGTHS[0]}.fo{fo}"
-        out.append((f"{ch.name} history", run_history, (name, ch, t.hdr, LENGTHS[0] * p["tp_s"] / 2)))
+        out.append((f"{ch.name} history", run_history,
+                    (name, ch, t.hdr, LENGTHS[0] * p["tp_s"] / 2, slews[t.tag][ch.cell])))
     return out
 
 
@@ -489,8 +493,8 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
         out += ["", "## Time step", "",
                 f"The step check's rings at {FINE_STEP * 1e12:g} ps and at the {STEP * 1e12:g} ps of the runs above, and N "
                 "times the chain's tp (0.5 ps step) against the ring at the finer step. The history chain is the same "
-                f"open chain at the same step with {HISTORY_WAVES} head edges (rise, fall, rise), each half of N times "
-                "the chain's tp after the last, so that its third wave meets stages that switched half a period "
+                f"open chain at the same step with {HISTORY_WAVES} head edges (rise, fall, rise) at the cell's "
+                "characteristic slews, each half of N times the chain's tp after the last, so that its third wave meets stages that switched half a period "
                 "earlier, as a ring's do; its tp is the mean over stages 5 to 7, and the third wave's is set against "
                 "the first's, which meets the stages at their DC state as the chain's own edge does.", "",
                 f"| ring | period at {FINE_STEP * 1e12:g} ps, ps | period at {STEP * 1e12:g} ps, ps | change | N·tp ps | "
@@ -561,7 +565,7 @@ def main(argv=None) -> int:
             ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
             a = ap.parse_args(argv[1:])
             rings_, hist = jobs.Pool(a.j, folder / "run").run_together(step_jobs(targets, slews, pred),
-                                                                        history_jobs(targets, pred))
+                                                                        history_jobs(targets, slews, pred))
             rows = step_summary(rings_, pred, hist)
             (folder / "rings").mkdir(parents=True, exist_ok=True)
             (folder / "rings" / "step.json").write_text(json.dumps({"run": target.run_name("umber_ring.rings"),

@@ -201,8 +201,8 @@ times time points), each with its own peak memory.
 
 `make rings31` runs the 31-stage rings of the last build, `make rings-step` runs the 11-stage rings
 of hd plain inv_8, o22ai_1, mux2i_1 and xor2_1 at fan-out 1 at 1 and 10 ps, each beside N times its
-chain's tp and beside its history chain (the open chain driven by three head edges, each half of N
-times the chain's tp after the last, whose third wave meets stages that switched half a period
+chain's tp and beside its history chain (the open chain driven by three head edges at the cell's
+characteristic slews, each half of N times the chain's tp after the last, whose third wave meets stages that switched half a period
 earlier, as a ring's do, where the chain's own edge meets them at their DC state;
 build/rings/step.json), and `make rings-report` writes
 reports/rings.md and reports/periods.csv (library, netlist, corner, cell, N, fan-out and the
