@@ -134,12 +134,12 @@ def tstop(r: Ring) -> float:
 def deck(r: Ring, verilog: str, stem: str) -> tuple[str, list[str]]:
     """The closed ring started by an initial condition (nodes alternately at the rails, r0 low
     with its driver's input low, so that r0 rises first), run for SPAN times PERIODS + 1 times N
-    times the chain's tp; each of the first PERIODS + 1 rising crossings of node r0 at mid-rail
-    printed."""
+    times the chain's tp with ngspice's KLU solver; each of the first PERIODS + 1 rising crossings
+    of node r0 at mid-rail printed."""
     lines, order = ring_lines(r, verilog)
     ic = " ".join(f"v({n})={(0.0 if k % 2 == 0 else r.vdd):g}" for k, n in enumerate(order))
     count = PERIODS + 1
-    control = ["set num_threads=1", "option noinit", f"save v({order[0]})",
+    control = ["set num_threads=1", "option noinit klu", f"save v({order[0]})",
                f"tran {r.step:.3e} {tstop(r):.4e} 0 {r.step:.3e} uic"]
     lines_, expect = crossing_lines(order[0], r.vdd / 2, count)
     control += lines_
