@@ -59,6 +59,16 @@ def test_a_ring_that_never_oscillates_fails_by_name(cases, tmp_path, models):
         rings.run_ring(tmp_path, r)
 
 
+def test_the_run_s_length_just_past_its_limit(cases, tmp_path, models):
+    # the run is SPAN times 21 expected periods, and the 21st rising crossing comes about 20.5
+    # periods in: a ring 10% slower than expected fails by name, one 5% slower is measured
+    five = str(cases / "ring_five.v")
+    p = rings.run_ring(tmp_path, ring(tmp_path, five, 5, 300e-12, models))["period_s"]
+    assert rings.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.05, models))["period_s"] == pytest.approx(p, rel=1e-6)
+    with pytest.raises(RingError, match="n5.fo1: the ring did not give 21 rising crossings"):
+        rings.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.10, models))
+
+
 def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_tt):
     # a second simulation: hd plain inv_8's closed 11-stage ring at fan-out 1 against 11 times the
     # tp of its chain (use case 3, 0.5 ps step), within 0.5%. The ring runs at 5 ps here: at the

@@ -132,12 +132,14 @@ def tstop(r: Ring) -> float:
 
 
 def deck(r: Ring, verilog: str, stem: str) -> tuple[str, list[str]]:
-    """The closed ring started by an initial condition (nodes alternately at the rails, r0 low
-    with its driver's input low, so that r0 rises first), run for SPAN times PERIODS + 1 times N
-    times the chain's tp with ngspice's KLU solver; each of the first PERIODS + 1 rising crossings
-    of node r0 at mid-rail printed."""
+    """The closed ring started by an initial condition (nodes alternately at the rails, r0 high
+    with its driver's input high, so that r0 falls first and rises about half a period in), run
+    for SPAN times PERIODS + 1 times N times the chain's tp with ngspice's KLU solver; each of the
+    first PERIODS + 1 rising crossings of node r0 at mid-rail printed. (Started low, r0 is above
+    mid-rail at the first time point, since the other nodes of the cells start at 0 V and share
+    their charge, so its first counted rise comes a whole period in.)"""
     lines, order = ring_lines(r, verilog)
-    ic = " ".join(f"v({n})={(0.0 if k % 2 == 0 else r.vdd):g}" for k, n in enumerate(order))
+    ic = " ".join(f"v({n})={(r.vdd if k % 2 == 0 else 0.0):g}" for k, n in enumerate(order))
     count = PERIODS + 1
     control = ["set num_threads=1", "option noinit klu", f"save v({order[0]})",
                f"tran {r.step:.3e} {tstop(r):.4e} 0 {r.step:.3e} uic"]
@@ -179,7 +181,7 @@ def run_ring(folder: Path, r: Ring) -> dict:
         if "c1" in str(e) or "out of interval" in str(e) or "failed" in str(e):
             raise RingError(f"{r.name}: the ring did not give {PERIODS + 1} rising crossings within {SPAN:g} times "
                             f"{PERIODS + 1} times N times its chain's tp (it never oscillates, or its period exceeds N times "
-                            f"the chain's tp by about {100 * (SPAN * (PERIODS + 1) / PERIODS - 1):.0f}% or more): {e}") from None
+                            f"the chain's tp by about {100 * (SPAN * (PERIODS + 1) / (PERIODS + 0.5) - 1):.0f}% or more): {e}") from None
         raise
     p, settle = period([vals[k] for k in expect])
     check_settled(r.name, settle)
@@ -456,7 +458,7 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
             "reports/periods.csv holds the written cells' predicted periods.", "",
             "The closed ring is the chain yosys maps for the timed paths with its ends joined (stage 1 stands in for "
             f"the chain's last load), in ngspice with the corner's model section and the very netlists characterised, "
-            f"started by an initial condition (the chain's nodes alternately at the rails, node r0 low and rising "
+            f"started by an initial condition (the chain's nodes alternately at the rails, node r0 high and falling "
             f"first), at a {STEP * 1e12:g} ps "
             f"step, run for {SPAN:g} times {PERIODS + 1} times N times the chain's tp; its period is the mean of the "
             f"last {AVERAGED} of {PERIODS} periods of node r0's rising mid-rail crossings, and the means of their two "
