@@ -187,11 +187,11 @@ of them, and tests/test_reports.py holds the committed report to the bound.
 make lib closes each mapped chain of the 11-stage paths (in and out joined, stage 1 in place of the
 chain's last load), fan-outs 1 and 3, every cell, both libraries and netlists, and runs it in
 ngspice with the corner's model section and the very netlists characterised: started by an
-initial condition (the chain's nodes alternately at the rails, node r0 high and falling first), at a
-10 ps step with ngspice's KLU solver (on the largest ring, hdll extracted einvp_2 at fan-out 3, it
-took 105 s against 170 s with Sparse 1.3 and gave the same crossings to six digits), for 1.06 times
-21 times N times the chain's tp (use case 3's chains, so the run's length owes nothing to the model
-it judges). The period is the mean of the last 10 of 20 periods of one node's rising mid-rail
+initial condition (the chain's nodes alternately at the rails, node r0 high and falling first), at
+a 10 ps step with ngspice's KLU solver, for 1.06 times 21 times N times the chain's tp (use case
+3's chains, so the run's length owes nothing to the model it judges). The 48 rings of the build of
+2c97075 gave the same periods with KLU and with Sparse 1.3, and their jobs summed 1320 s against
+1401 s (two runs on 2 cores, each beside other work). The period is the mean of the last 10 of 20 periods of one node's rising mid-rail
 crossings, and the two halves of those ten must agree within 0.5%. A ring with fewer crossings
 (one that never oscillates, or runs about 9% or more slower than its chain) fails by name. The
 prediction is T = 2·N·t_stage from the written tables' fixed point (build/predictions.json); a
