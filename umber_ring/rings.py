@@ -458,8 +458,7 @@ def report(runs: dict[int, dict], step: dict | None) -> str:
             "reports/periods.csv holds the written cells' predicted periods.", "",
             "The closed ring is the chain yosys maps for the timed paths with its ends joined (stage 1 stands in for "
             f"the chain's last load), in ngspice with the corner's model section and the very netlists characterised, "
-            f"started by an initial condition (the chain's nodes alternately at the rails, node r0 high and falling "
-            f"first), at a {STEP * 1e12:g} ps "
+            f"started by an initial condition (the chain's nodes alternately at the rails), at a {STEP * 1e12:g} ps "
             f"step, run for {SPAN:g} times {PERIODS + 1} times N times the chain's tp; its period is the mean of the "
             f"last {AVERAGED} of {PERIODS} periods of node r0's rising mid-rail crossings, and the means of their two "
             f"halves must agree within {SETTLE_PCT}%. {steps} The prediction is T = 2·N·t_stage, t_stage the mean "
