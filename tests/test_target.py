@@ -19,3 +19,14 @@ def test_the_catalogue_extracted_as_a_side_run_says():
         target.catalogue(["inv_8"], "r")
     with pytest.raises(UmberError, match="nokit_1"):
         target.catalogue(["nokit_1"])
+
+
+def test_a_run_names_the_commit_it_started_with(monkeypatch):
+    # a commit checked out while a run goes on is not the code it ran
+    import subprocess
+    from umber_ring import target
+    monkeypatch.setattr(target, "_CHECKOUT", [])
+    first = target.checkout()
+    assert first.startswith("at commit ")
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "0000000\n", ""))
+    assert target.checkout() == first and target.run_name("m").endswith(first)

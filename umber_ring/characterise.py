@@ -5,13 +5,14 @@ import time
 
 from . import ROOT
 from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, rings, tristate, truth
-from .target import Target, build_dir, make_targets, run_name
+from .target import Target, build_dir, checkout, make_targets, run_name
 
 
 def run(libraries: list[str], netlists: list[str], corners: list[str], workers: int,
         kinds: list[str] | None = None, every_part: bool = False, extraction: str | None = None,
         drive: str = driver.WRITTEN) -> int:
     start = time.time()
+    checkout()
     targets = make_targets(libraries, netlists, corners, kinds, every_part, extraction)
     pool = jobs.Pool(workers, build_dir() / "run")
 

@@ -617,6 +617,7 @@ def main(argv=None) -> int:
     """python -m umber_ring.paths [--n 31] [-j J]: the paths of the last build at one length;
     python -m umber_ring.paths report [--out F]: the report of every length run so far."""
     from . import jobs, target
+    target.checkout()
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["report"]:
         ap = argparse.ArgumentParser(prog="umber_ring.paths report")

@@ -542,6 +542,7 @@ def main(argv=None) -> int:
     python -m umber_ring.rings report: reports/rings.md and reports/periods.csv from every length
     run so far and the step check."""
     from . import jobs, paths, target
+    target.checkout()
     argv = list(sys.argv[1:] if argv is None else argv)
     folder = target.build_dir()
     try:

@@ -571,6 +571,7 @@ def main(argv=None) -> int:
     """The stacks again on the last build's netlists and driver, report in build/reports/stacks.md."""
     import json
     from . import driver, jobs, target
+    target.checkout()
     ap = argparse.ArgumentParser(prog="umber_ring.stacks")
     ap.add_argument("--library", nargs="+", default=["hd", "hdll"])
     ap.add_argument("--netlist", nargs="+", default=["plain", "extracted"])

@@ -63,17 +63,29 @@ def results_path(t: Target) -> Path:
     return build_dir() / "results" / t.library / t.netlist / ("excluded" if t.excluded else "") / f"{t.corner}.json"
 
 
+_CHECKOUT: list[str] = []     # the checkout as this process first saw it
+
+
+def checkout() -> str:
+    """The commit checked out when this process first asked (a run names the code it started with,
+    not a commit checked out while it ran)."""
+    if not _CHECKOUT:
+        try:
+            sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+            dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                   capture_output=True, text=True, check=True).stdout.strip()
+            _CHECKOUT.append(f"at commit {sha}" + (" with uncommitted changes" if dirty else ""))
+        except (OSError, subprocess.CalledProcessError):
+            _CHECKOUT.append(", outside a git checkout")
+    return _CHECKOUT[0]
+
+
 def run_name(module: str = "umber_ring") -> str:
     """The command and commit of this build, as its reports name it."""
     command = f"python -m {module} " + " ".join(sys.argv[1:])
-    try:
-        sha = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                             check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return f"`{command}`, outside a git checkout"
-    return f"`{command}` at commit {sha}" + (" with uncommitted changes" if dirty else "")
+    where = checkout()
+    return f"`{command}`" + ("" if where.startswith(",") else " ") + where
 
 
 # cells and arcs left out of a library
