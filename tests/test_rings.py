@@ -86,6 +86,13 @@ def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_t
     res = rings.run_ring(tmp_path, r)
     got = res["period_s"]
     assert 20 < res["max_mb"] < 2048
+    # the worker's own figure against the kernel's high-water mark of this process, which ran it
+    import re
+    hwm = int(re.search(r"VmHWM:\s+(\d+)", open("/proc/self/status").read()).group(1)) / 1024
+    assert res["worker_mb"] == pytest.approx(hwm, rel=0.1)
+    # the shipped tables' prediction beside this second simulation: about 35% long on this ring
+    # (the kit's inv_8 fixed point), so a unit or a factor of 2 gone wrong falls outside
+    assert 1.2 < rings.shipped_prediction("hd", "tt", "inv_8", 11, 1) / got < 1.5
     # the history chain, its head at about inv_8's own slews: its first wave meets the stages at their
     # DC state as the chain's rising run does (stages 5 to 7 forget the head), its third meets
     # stages that switched half a period earlier; 11 times that tp against the ring
@@ -138,11 +145,11 @@ def test_the_step_check(order, tmp_path):
     base = {"name": "hd-plain.inv_8.n11.fo1", "library": "hd", "netlist": "plain", "corner": "tt", "excluded": False,
             "cell": "inv_8", "n": 11, "fanout": 1}
     res = [{**base, "step_s": s, "period_s": p, "max_mb": m}
-           for s, p, m in ((rings.FINE_STEP, 500e-12, 50.0), (rings.STEP, 505e-12, 60.0))]
+           for s, p, m in ((rings.FINE_STEP, 500e-12, 50.0 + 20 * order[0]), (rings.STEP, 505e-12, 60.0))]
     hist = [{"name": "hd-plain.inv_8.n11.fo1", "gap_s": 242e-12, "tp_s": [44e-12, 43.5e-12, 43e-12]}]
     (s,) = rings.step_summary([res[k] for k in order], [prediction(90.0, 44.0)], hist)
     # 11 x 44 ps = 484 ps against 500 ps at the finer step: -3.20%; the third wave 43 ps on 44 ps
-    assert s["change_pct"] == pytest.approx(1.0) and s["max_mb"] == 60.0
+    assert s["change_pct"] == pytest.approx(1.0) and s["max_mb"] == (60.0 if order[0] == 0 else 70.0)
     assert s["chain_s"] == pytest.approx(484e-12) and s["chain_fine_pct"] == pytest.approx(-3.2)
     assert s["history_pct"] == pytest.approx(100 * (43 / 44 - 1))
     with pytest.raises(RingError, match="no history chain"):
@@ -210,8 +217,13 @@ def test_the_history_tp_and_its_crossings(hd_tt):
     assert len(expect) == 5 * rings.HISTORY_WAVES
     vals = {f"h{j}_{w}": 1e-9 * w + 1e-11 * j * (1 + 0.1 * w) for j in range(4, 9) for w in range(3)}
     assert rings.history_tp(vals) == pytest.approx([2e-11, 2.2e-11, 2.4e-11])
+    # the gap just past the head's edge, both sides: the next wave's first point must follow the
+    # last one's last point
+    w, ts = hd_tt.input_waveform(0.03), hd_tt.time_scale()
+    edge = (w[-1][0] - w[0][0]) * ts
+    rings.history_deck(ch, hd_tt, edge + 1e-15, {"rise": 0.03, "fall": 0.03})
     with pytest.raises(RingError, match="shorter than its head's edge"):
-        rings.history_deck(ch, hd_tt, 1e-12, {"rise": 0.03, "fall": 0.02})
+        rings.history_deck(ch, hd_tt, edge - 1e-15, {"rise": 0.03, "fall": 0.03})
 
 
 def test_ring_misses_name_the_ring():
@@ -251,3 +263,11 @@ def test_the_ring_check_against_the_saved_rings(tmp_path, monkeypatch, capsys):
         (tmp_path / "rings" / "n11.json").write_text(json.dumps({"run": "r", "rows": [{**ring_row, "period_s": period_ps * 1e-12}]}))
         assert rings.main(["check"]) == rc
         assert ("ring check missed: inv_8 hd plain N=11 fan-out 1" in capsys.readouterr().out) == bool(rc)
+
+
+def test_the_step_check_fails_on_a_missing_ring_or_chain(monkeypatch):
+    monkeypatch.setattr(rings, "ring_jobs", lambda *a: [])
+    with pytest.raises(RingError, match="no ring of .*inv_8.* in the last build"):
+        rings.step_jobs([], {}, [])
+    with pytest.raises(RingError, match="no chain of hd plain inv_8 at fan-out 1"):
+        rings.history_jobs([], {}, [prediction(90.0, 44.0)])
