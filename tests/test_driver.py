@@ -163,3 +163,54 @@ def test_the_driver_report_fails_on_a_missing_build_or_verdict(tmp_path):
     (tmp_path / "hd-plain" / "report.json").write_text('{"checks": {}}')
     with pytest.raises(UmberError, match="no verdict"):
         driver_report.read_signoff(tmp_path, "hd-plain")
+
+
+@pytest.mark.parametrize("which", ["hd_tt", "hdll_tt"])
+def test_the_written_ramp_is_the_kits_own(which, request):
+    # hd: the shipped normalized_driver_waveform "ramp"; hdll ships none, so a straight ramp
+    hdr = request.getfixturevalue(which)
+    h = driver.with_ramp(hdr, [0.01, 0.1, 1.5])
+    assert h.driver_waveform_name == driver.RAMP_NAME
+    for slew in (0.0123, 0.1, 1.2):        # off the rows, on one, in the last interval
+        got, kit = h.input_waveform(slew), hdr.input_waveform(slew)
+        assert np.interp(1.0, [v for _, v in kit], [t for t, _ in kit]) == pytest.approx(got[-1][0], rel=1e-6)
+        # by hand: both kits put the slew thresholds at 20 and 80%, so the full edge is the slew
+        # times the derate over 0.6 (hd 1.0, hdll 0.75)
+        derate = {"hd_tt": 1.0, "hdll_tt": 0.75}[which]
+        assert got == [(0.0, 0.0), (pytest.approx(slew * derate / 0.6, rel=1e-12), 1.0)]
+
+
+def kit_target(hdr, netlist: str, kit_driver=("extracted",)):
+    from umber_ring import cells
+    from umber_ring.target import Target
+    ck = dataclasses.replace(cells.load()["xor2_1"], kit_driver=tuple(kit_driver))
+    inv = cells.load()["inv_8"]
+    return Target("hd", netlist, "tt", hdr, {"xor2_1": ck, "inv_8": inv})
+
+
+def test_only_the_cells_the_catalogue_names_take_the_ramp(hd_tt):
+    assert driver.kit_driven(kit_target(hd_tt, "extracted")) == ["sky130_fd_sc_hd__xor2_1"]
+    assert driver.kit_driven(kit_target(hd_tt, "plain")) == []
+    assert driver.kit_driven(kit_target(hd_tt, "extracted", ())) == []
+
+
+def test_restored_headers(hd_tt):
+    shape = np.linspace(0, 1.4, len(LEVELS))
+    data = {"driver": {"driver": "chain", "name": driver.NAME, "shape": shape.tolist(), "index_1": [0.01, 0.1, 1.5],
+                       "kit_driven": ["sky130_fd_sc_hd__xor2_1"]}}
+    t = kit_target(hd_tt, "extracted")
+    driver.restore(t, data)
+    assert t.hdr.driver_waveform_name == driver.NAME
+    assert t.cell_header("sky130_fd_sc_hd__xor2_1").driver_waveform_name == driver.RAMP_NAME
+    assert t.cell_header("sky130_fd_sc_hd__inv_8") is t.hdr
+    # a ramp build restores the kit's header and no cell of its own
+    t = kit_target(hd_tt, "extracted")
+    driver.restore(t, {"driver": {"driver": "ramp"}})
+    assert t.hdr is hd_tt and t.cell_hdr == {}
+
+
+def test_garbled_kit_driven_results_fail(hd_tt):
+    data = {"driver": {"driver": "chain", "name": driver.NAME, "shape": np.linspace(0, 1.4, len(LEVELS)).tolist(),
+                       "index_1": [0.01, 1.5], "kit_driven": "sky130_fd_sc_hd__xor2_1"}}
+    with pytest.raises(DriverError, match="hd-extracted-tt: .*not a list of cells"):
+        driver.restore(kit_target(hd_tt, "extracted"), data)

@@ -1,11 +1,12 @@
-"""The Liberty writer: a hand-built cell written with the shipped hd tt header and read back with
-liberty-parser; the temporary-name write."""
+import dataclasses
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from umber_ring import liberty
+from umber_ring import UmberError, driver, liberty
 from umber_ring.liberty import Cell, InputPin, OutputPin, TableData, TimingGroup
 
 S2, S3 = [0.01, 0.1], [0.01, 0.1, 1.0]     # ns
@@ -82,3 +83,69 @@ def test_failed_write_leaves_no_file(tmp_path):
     with pytest.raises(UnicodeError):
         liberty.write(path, "library (x) {\n  comment : \"\udc80\";\n}\n")
     assert list(path.parent.iterdir()) == []
+
+
+def ramp_table(hdr):
+    idx = np.array([0.01, 0.1, 1.5])
+    return driver.with_ramp(hdr, idx).driver_waveform
+
+
+def two_waveforms(hd_tt):
+    chain = driver.with_shape(hd_tt, np.linspace(0, 1.4, len(driver.LEVELS)), [0.01, 0.1, 1.5])
+    plain = [TimingGroup("A", "negative_unate", None, None, tables(S3, 0.1))]
+    cells = [Cell(f"ur_cell_{k}", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5)],
+                  [OutputPin("Y", "(!A)", 0.05, 1.5, plain)], driver=d)
+             for k, d in ((1, None), (2, driver.RAMP_NAME))]
+    return chain, liberty.render(chain, "ur_two", "two drivers", cells, {driver.RAMP_NAME: ramp_table(hd_tt)})
+
+
+def test_a_cell_on_its_own_driver_waveform(hd_tt):
+    chain, text = two_waveforms(hd_tt)
+    lib = parse_liberty(text)
+    waves = {s(g.get("driver_waveform_name")): g for g in lib.get_groups("normalized_driver_waveform")}
+    assert list(waves) == [driver.NAME, driver.RAMP_NAME]
+    assert np.ravel(waves[driver.RAMP_NAME].get_array("index_2")).tolist() == [0.0, 1.0]
+    # each waveform has a template of its own size
+    assert s(waves[driver.NAME].args[0]) != s(waves[driver.RAMP_NAME].args[0])
+    named = {s(c.args[0]): {s(p.get("driver_waveform_rise")) for p in c.get_groups("pin")
+                            if s(p.get("direction")) == "input"} for c in lib.get_groups("cell")}
+    assert named == {"ur_cell_1": {driver.NAME}, "ur_cell_2": {driver.RAMP_NAME}}
+    falls = {s(p.get("driver_waveform_fall")) for c in lib.get_groups("cell") for p in c.get_groups("pin")
+             if s(p.get("direction")) == "input"}
+    assert falls == {driver.NAME, driver.RAMP_NAME}
+
+
+def test_a_pin_naming_a_waveform_the_library_lacks_fails(hd_tt, hdll_tt):
+    lost = Cell("ur_cell_3", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5)],
+                [OutputPin("Y", "(!A)", 0.05, 1.5, GROUPS)], driver=driver.RAMP_NAME)
+    with pytest.raises(UmberError, match="ur_cell_3: .*umber_ramp, which the library lacks"):
+        liberty.render(hd_tt, "ur_lost", "lost", [CELL, lost])
+    # hdll's header has no waveform at all
+    with pytest.raises(UmberError, match="lacks .*has none"):
+        liberty.render(hdll_tt, "ur_lost", "lost", [lost])
+
+
+def test_two_waveforms_of_one_name_that_differ_fail(hd_tt):
+    other = driver.with_ramp(hd_tt, [0.01, 1.5])
+    clash = {other.driver_waveform_name: other.driver_waveform}
+    named = dataclasses.replace(hd_tt, driver_waveform=ramp_table(hd_tt), driver_waveform_name=driver.RAMP_NAME)
+    with pytest.raises(UmberError, match="two driver waveforms named umber_ramp differ"):
+        liberty.render(named, "ur_clash", "clash", [CELL], clash)
+
+
+def test_opensta_and_yosys_read_two_waveforms(hd_tt, tmp_path):
+    _, text = two_waveforms(hd_tt)
+    lib = tmp_path / "two.lib"
+    lib.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    exe = shutil.which("sta")
+    assert exe, "OpenSTA (sta) is not on PATH"
+    out = subprocess.run([exe, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    said = out.stdout + out.stderr
+    assert out.returncode == 0 and "cells 2" in said, said
+    assert "Warning" not in said and "Error" not in said, said
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    out = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
+    assert out.returncode == 0, out.stdout + out.stderr

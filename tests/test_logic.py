@@ -73,3 +73,14 @@ def test_non_inverting_tie(cases):
 def test_function_pin_not_an_input(cases):
     with pytest.raises(CatalogueError, match=r"\['C'\]"):
         cells.load(cases / "cells_bad_pin.toml")
+
+
+@pytest.mark.parametrize("case", ["cells_kit_driver_word.toml", "cells_kit_driver_nokit.toml"])
+def test_a_garbled_kit_driver_fails(cases, case):
+    with pytest.raises(CatalogueError, match="xor2_1 kit_driver must list netlists"):
+        cells.load(cases / case)
+
+
+def test_the_kit_driver_of_the_catalogue():
+    catalogue = cells.load()
+    assert all(set(ck.kit_driver) <= {"plain", "extracted"} for ck in catalogue.values())

@@ -33,9 +33,9 @@ def recharge(t, data: dict, kinds: dict, workers: int) -> None:
     """The characteriser's charge runs again for the cells named; the direct runs stay as built."""
     from . import capacitance, charge, jobs, kit, target
     tc = target.prepare(t.library, t.netlist, t.corner, kinds, extract_again=False)
-    tc.hdr = t.hdr
+    tc.hdr, tc.cell_hdr = t.hdr, t.cell_hdr
     setups = [capacitance.cap_setup(tc, k, data["chain_slews"][kit.cell_name(t.library, k)]) for k in kinds]
-    res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.hdr, f"{tc.tag}.{s.cell}"))
+    res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.cell_header(s.cell), f"{tc.tag}.{s.cell}"))
                          for s in setups], workers, target.build_dir() / "run")
     for s, r in zip(setups, res):
         data["capacitance_f"][s.cell] = r
@@ -61,7 +61,7 @@ def from_results(a: argparse.Namespace) -> list[str]:
                 if not rp.is_file():
                     raise UmberError(f"{rp} not found: run characterise first")
                 data = json.loads(rp.read_text())
-                t.hdr = driver.header_of(t.hdr, data)
+                driver.restore(t, data)
                 if a.cmd == "capacitance" and named:
                     recharge(t, data, named, a.j)
                 if a.cmd in ("liberty", "capacitance"):

@@ -10,6 +10,7 @@ from .header import Header
 DRIVERS = ("ramp", "chain")
 WRITTEN = "chain"            # the driver make lib writes (reports/driver.md gives the choice)
 NAME = "umber_chain"         # driver_waveform_name of the chain-shaped driver
+RAMP_NAME = "umber_ramp"     # the kit's straight ramp, written beside it for a cell that takes it
 # the shape's normalized voltages; 0 and 1 are where an edge crosses END and 1 - END of its swing
 LEVELS = (0.0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7,
           0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1.0)
@@ -106,6 +107,20 @@ def with_shape(hdr: Header, shape: list[float] | np.ndarray, slews: list[float],
                                driver_waveform_name=name)
 
 
+def with_ramp(hdr: Header, slews: list[float] | np.ndarray) -> Header:
+    """The header with the kit's straight ramp written out as a driver waveform at index_1 slews,
+    its slew thresholds index x derate apart (hd's shipped ramp gives the same times)."""
+    lo, hi = thresholds(hdr)
+    idx = np.asarray(slews, float)
+    vals = np.outer(idx * hdr.derate / (hi - lo), [0.0, 1.0])
+    return dataclasses.replace(hdr, driver_waveform=(idx, np.array([0.0, 1.0]), vals), driver_waveform_name=RAMP_NAME)
+
+
+def kit_driven(t) -> list[str]:
+    """The target's cells whose catalogue entry gives them the kit's ramp on its netlist."""
+    return sorted(cell for _, cell, ck in t.each_cell() if t.netlist in ck.kit_driver)
+
+
 def index_slews(t) -> list[float]:
     """index_1 of the driver waveform: every shipped index_1 value of the target's cells."""
     vals = sorted({round(float(x), 9) for g in t.grids.values() for a in g.values() for x in a.index_1})
@@ -187,13 +202,27 @@ def apply(targets: list, chain_res: dict, driver: str) -> dict[str, dict]:
         sh = library_shape(chains, w.hdr)
         sh["index_1"] = sorted({s for x in mine for s in index_slews(x)})
         for x in mine:
+            x.cell_hdr = {c: with_ramp(x.hdr, sh["index_1"]) for c in kit_driven(x)}
             x.hdr = with_shape(x.hdr, sh["shape"], sh["index_1"])
-            out[x.tag] = {"driver": "chain", **sh}
+            out[x.tag] = {"driver": "chain", **sh, "kit_driven": sorted(x.cell_hdr)}
+            if x.cell_hdr:
+                print(f"{x.tag}: {', '.join(sorted(x.cell_hdr))} driven by the kit's ramp ({RAMP_NAME}), as cells.toml says")
         print(f"{w.tag}: chain-shaped driver from {len(chains)} cells' fan-out-of-one chains; 0 to 1 over "
               f"{sh['shape'][-1]:.3f} slews, rise and fall medians apart by at most {sh['rise_fall_largest']:.3f} "
               f"slews; clipped: a dip of {sh['clipped']['below_start']:.3f} and a swing of "
               f"{sh['clipped']['past_end']:.3f} of the swing past the rails")
     return out
+
+
+def restore(t, data: dict) -> None:
+    """The target's headers as its results were made: the build's driver and each kit-driven
+    cell's ramp (a target of fewer cells than the build keeps them all)."""
+    kit_hdr = t.hdr
+    t.hdr = header_of(kit_hdr, data)
+    named = data["driver"].get("kit_driven", [])
+    if not isinstance(named, list) or not all(isinstance(c, str) for c in named):
+        raise DriverError(f"{t.tag}: the results' kit_driven is not a list of cells: {named!r}")
+    t.cell_hdr = {c: with_ramp(kit_hdr, data["driver"]["index_1"]) for c in named}
 
 
 def header_of(hdr: Header, data: dict) -> Header:

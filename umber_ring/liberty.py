@@ -5,9 +5,12 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import ROOT, UmberError
 from . import kit, tristate
 from .capacitance import written_floating
+from .driver import RAMP_NAME
 from .header import Header
 from .logic import SideState
 from .nldm import TABLES
@@ -60,6 +63,7 @@ class Cell:
     area: float
     inputs: list[InputPin]
     outputs: list[OutputPin]
+    driver: str | None = None     # driver_waveform_name of its inputs where not the library's own
 
 
 def _f(x: float) -> str:
@@ -74,7 +78,7 @@ def template_name(t: TableData) -> str:
     return f"del_1_{len(t.index_1)}_{len(t.index_2)}" if t.index_1 else "scalar"
 
 
-def _header_lines(h: Header, name: str, comment: str) -> list[str]:
+def _header_lines(h: Header, name: str, comment: str, extra: dict | None = None) -> list[str]:
     s, f = h.strings, h.floats
     out = [f'library ("{name}") {{',
            f'  comment : "{comment}";',
@@ -101,20 +105,40 @@ def _header_lines(h: Header, name: str, comment: str) -> list[str]:
     out.append(f'  default_operating_conditions : "{h.operating_conditions_name}";')
     for n, v in h.voltage_map:
         out.append(f'  voltage_map ("{n}", {_f(v)});')
-    if h.driver_waveform is not None:
-        idx, volts, vals = h.driver_waveform
-        out += ['  lu_table_template ("driver_waveform_template") {',
-                '    variable_1 : input_net_transition;', '    variable_2 : normalized_voltage;',
-                f"    index_1 ({_list(range(1, len(idx) + 1))});", f"    index_2 ({_list(range(1, len(volts) + 1))});", "  }",
-                '  normalized_driver_waveform ("driver_waveform_template") {',
-                f'    driver_waveform_name : "{h.driver_waveform_name}";',
+    templates: dict[tuple[int, int], str] = {}
+    for wname, (idx, volts, vals) in waveforms(h, extra).items():
+        shape = (len(idx), len(volts))
+        if shape not in templates:
+            templates[shape] = "driver_waveform_template" + (f"_{shape[0]}_{shape[1]}" if templates else "")
+            out += [f'  lu_table_template ("{templates[shape]}") {{',
+                    '    variable_1 : input_net_transition;', '    variable_2 : normalized_voltage;',
+                    f"    index_1 ({_list(range(1, len(idx) + 1))});", f"    index_2 ({_list(range(1, len(volts) + 1))});", "  }"]
+        out += [f'  normalized_driver_waveform ("{templates[shape]}") {{',
+                f'    driver_waveform_name : "{wname}";',
                 f"    index_1 ({_list(idx)});", f"    index_2 ({_list(volts)});",
                 "    values (" + ", \\\n      ".join(_list(r) for r in vals) + ");", "  }"]
     return out
 
 
-def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
-    lines = _header_lines(h, name, comment)
+def waveforms(h: Header, extra: dict | None = None) -> dict:
+    """{driver_waveform_name: (index_1, index_2, values)}: the header's own first, then extra."""
+    out = {h.driver_waveform_name: h.driver_waveform} if h.driver_waveform is not None else {}
+    for wname, w in (extra or {}).items():
+        if wname in out and not all(np.array_equal(a, b) for a, b in zip(out[wname], w)):
+            raise UmberError(f"two driver waveforms named {wname} differ")
+        out[wname] = w
+    return out
+
+
+def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | None = None) -> str:
+    """The library text. extra: driver waveforms beside the header's own, {name: table}, which a
+    cell's driver may name; a cell that names one the library lacks fails."""
+    lines = _header_lines(h, name, comment, extra)
+    known = waveforms(h, extra)
+    for c in cells:
+        if c.driver is not None and c.driver not in known:
+            raise UmberError(f"{c.name}: its inputs name driver waveform {c.driver}, which the library lacks "
+                             f"(it has {', '.join(known) or 'none'})")
     shapes = sorted({(len(t.index_1), len(t.index_2)) for c in cells for o in c.outputs
                      for g in o.timing for t in g.tables.values() if t.index_1})
     for n, m in shapes:
@@ -137,9 +161,10 @@ def render(h: Header, name: str, comment: str, cells: list[Cell]) -> str:
                       f"      fall_capacitance : {_f(p.fall_capacitance)};",
                       f"      max_transition : {_f(p.max_transition)};",
                       '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
-            if h.driver_waveform is not None:
-                lines += [f'      driver_waveform_rise : "{h.driver_waveform_name}";',
-                          f'      driver_waveform_fall : "{h.driver_waveform_name}";']
+            wname = c.driver or (h.driver_waveform_name if h.driver_waveform is not None else None)
+            if wname is not None:
+                lines += [f'      driver_waveform_rise : "{wname}";',
+                          f'      driver_waveform_fall : "{wname}";']
             lines.append("    }")
         for o in c.outputs:
             lines += [f'    pin ("{o.name}") {{', '      direction : "output";', f'      function : "{o.function}";']
@@ -259,7 +284,8 @@ def cells_from_results(t: Target, data: dict) -> list[Cell]:
             outputs.append(OutputPin(o, f.text, c_max - (own or 0.0), i1, groups,
                                      three_state=ck.three_state[o].text if o in ck.three_state else None,
                                      capacitance=own))
-        out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs))
+        driver = t.cell_hdr[cell].driver_waveform_name if cell in t.cell_hdr else None
+        out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs, driver))
     return out
 
 
@@ -273,11 +299,17 @@ def comment(t: Target, data: dict) -> str:
             "Tables and capacitances from the project's own ngspice runs; header values and starting index "
             "grids read from the kit's shipped Liberty of the same library and corner.")
     d = data.get("driver", {})
+    ramped = sorted({c for x in [t] + ([t.written] if t.excluded else []) for c in x.cell_hdr})
     if d.get("driver") == "chain":
-        text += (f" Every input was driven by {d['name']}, the normalized_driver_waveform below: the median, level "
+        text += (f" Every input{' of the other cells' if ramped else ''} was driven by {d['name']}, the "
+                 "normalized_driver_waveform below: the median, level "
                  f"by level, of the rising edges and the mirrored falling edges of stages 5 and 6 of the fan-out-of-one "
                  f"chains of {', '.join(d['cells'])}, each normalised to its own slew thresholds; its slew "
                  "thresholds are index_1 times slew_derate_from_library apart, and a falling input is its mirror.")
+        if ramped:
+            text += (f" The inputs of {', '.join(ramped)} were driven by {RAMP_NAME}, the kit's straight ramp "
+                     "written out, its slew thresholds also index_1 times slew_derate_from_library apart, as the "
+                     "catalogue's kit_driver gives them on these netlists.")
     else:
         text += f" Every input was driven by the kit's own driver ({d.get('name', 'ramp')})."
     if any(k.three_state for k in t.kinds.values()):
@@ -301,7 +333,9 @@ def comment(t: Target, data: dict) -> str:
 
 def write_liberty(t: Target, cells: list[Cell], data: dict) -> Path:
     p = lib_path(t.library, t.netlist, t.corner, t.excluded)
-    write(p, render(t.hdr, f"umber_{t.library}_{t.netlist}_{t.corner}", comment(t, data), cells))
+    owners = [t] + ([t.written] if t.excluded else [])
+    extra = {h.driver_waveform_name: h.driver_waveform for x in owners for h in x.cell_hdr.values()}
+    write(p, render(t.hdr, f"umber_{t.library}_{t.netlist}_{t.corner}", comment(t, data), cells, extra))
     return p
 
 

@@ -439,8 +439,7 @@ def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool 
     out = []
     for t in targets:
         c = kit.corner(t.corner)
-        hdr = t.hdr
-        f = hdr.floats
+        f = t.hdr.floats
         v_in = f["input_threshold_pct_rise"] / 100 * c.vdd
         v_out = f["output_threshold_pct_rise"] / 100 * c.vdd
         if f["input_threshold_pct_fall"] != f["input_threshold_pct_rise"] or \
@@ -455,7 +454,7 @@ def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool 
                                   str(lib_path(t.library, t.netlist, t.corner, t.excluded)),
                                   str(kit.liberty_path(t.library, t.corner)), {cell: str(t.netlists[cell])},
                                   models(c.process), c.process, t.corner, dict(ck.chain_ties), slews[t.tag][cell], c.vdd,
-                                  ck.chain_pin, next(iter(ck.outputs)), hdr.time_scale())
+                                  ck.chain_pin, next(iter(ck.outputs)), t.hdr.time_scale())
                     out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp, worst)))
     return out
 
@@ -590,12 +589,12 @@ def read_table(text: str) -> list[dict]:
 def last_build() -> tuple[list, dict]:
     """The last build's targets, each on its build's driver, and their chains' slews."""
     from . import target
-    from .driver import header_of
+    from .driver import restore
     targets = target.make_targets(["hd", "hdll"], ["plain", "extracted"], ["tt"], extract=False)
     slews = {}
     for t in targets:
         data = json.loads(target.results_path(t).read_text())
-        t.hdr = header_of(t.hdr, data)
+        restore(t, data)
         slews[t.tag] = data["chain_slews"]
     return targets, slews
 

@@ -381,7 +381,7 @@ def history_jobs(targets: list, slews: dict, predictions: list[dict]) -> list:
         ch = chains.chain_of(t, kind, fo)
         name = f"{lib}-{net}{'-excluded' if excluded else ''}.{kind}.n{LENGTHS[0]}.fo{fo}"
         out.append((f"{ch.name} history", run_history,
-                    (name, ch, t.hdr, LENGTHS[0] * p["tp_s"] / 2, slews[t.tag][ch.cell])))
+                    (name, ch, t.cell_header(ch.cell), LENGTHS[0] * p["tp_s"] / 2, slews[t.tag][ch.cell])))
     return out
 
 

@@ -391,7 +391,7 @@ def stack_jobs(targets: list) -> tuple[list, list]:
             st = Stack(str(t.netlists[cell]), t.netlist, t.corner, c.process, t.hdr.vdd, c.temp, models(c.process),
                        t.library, cell, t.ports[cell], case, [float(x) for x in grid.index_1], str(rf),
                        top_finger(text, red))
-            batch.append((f"{t.tag} {cell} stack {case}", simulate, (st, t.hdr)))
+            batch.append((f"{t.tag} {cell} stack {case}", simulate, (st, t.cell_header(cell))))
             keys.append((t.library, t.netlist, case, red))
     return batch, keys
 
@@ -581,7 +581,7 @@ def main(argv=None) -> int:
         kinds = target.catalogue([KIND])
         targets = [target.prepare(l, n, "tt", kinds, extract_again=False) for l in a.library for n in a.netlist]
         for t in targets:
-            t.hdr = driver.header_of(t.hdr, json.loads(target.results_path(t).read_text()))
+            driver.restore(t, json.loads(target.results_path(t).read_text()))
         batch, keys = stack_jobs(targets)
         finish(keys, jobs.run_jobs(batch, a.j, build_dir() / "run"), build_dir(), "umber_ring.stacks")
     except UmberError as e:

@@ -111,7 +111,7 @@ def simulate_plan(t, plan: list, workers: int) -> dict:
     for (sname, part), (s, pts) in sorted(by_key.items()):
         sw = s.sweep if part == "own" else Sweep(**{**s.sweep.__dict__, "c_pin": 0.0, "name": s.sweep.name + ".bare"})
         sw = Sweep(**{**sw.__dict__, "name": sw.name + ".standin"})
-        batch.append((f"{sw.name} ({len(pts)} points)", simulate, (sw, t.hdr, sorted(pts), 1)))
+        batch.append((f"{sw.name} ({len(pts)} points)", simulate, (sw, t.cell_header(sw.cell), sorted(pts), 1)))
         keys.append((sname, part))
     return dict(zip(keys, jobs.run_jobs(batch, workers, target.build_dir() / "run")))
 
@@ -150,7 +150,7 @@ def run(name: str, workers: int) -> tuple[dict, list[str]]:
     # the written library's arcs only: signoff names an arc by its sense alone where one is left out
     t.skip = {k: set(v) for k, v in target.left_arcs().get(name, {}).items() if k in kinds}
     data = json.loads(target.results_path(t).read_text())
-    t.hdr = driver.header_of(t.hdr, data)
+    driver.restore(t, data)
     c_pins = capacitance.c_pins_of(t, data["capacitance_f"])
     states = nldm.make_sweeps(t, c_pins)
     written = {(s["cell"], s["related_pin"], s["timing_type"], tuple(sorted(s["side"].items()))): s for s in data["sweeps"]}

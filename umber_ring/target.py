@@ -27,6 +27,7 @@ class Target:
     grids: dict[str, dict] = field(default_factory=dict)
     skip: dict[str, set[str]] = field(default_factory=dict)      # kind -> timing types left out
     written: Target | None = None      # an excluded build's written twin
+    cell_hdr: dict[str, header.Header] = field(default_factory=dict)   # cell -> its own driver's header
 
     @property
     def excluded(self) -> bool:
@@ -39,6 +40,11 @@ class Target:
     @property
     def label(self) -> str:
         return self.netlist + (", left out" if self.excluded else "")
+
+    def cell_header(self, cell: str) -> header.Header:
+        """The header a cell's decks drive its inputs by: the build's, unless the catalogue gives
+        the cell the kit's driver on this netlist."""
+        return self.cell_hdr.get(cell, self.hdr)
 
     def each_cell(self) -> list[tuple[str, str, cells.CellKind]]:
         return [(kind, kit.cell_name(self.library, kind), ck) for kind, ck in self.kinds.items()]
