@@ -87,3 +87,41 @@ def test_table_medians_per_timing_type_and_table(order):
 
 def test_median_check_without_a_configuration_fails():
     assert h.check([]) == 1
+
+
+def two_runs(tmp_path, cases):
+    for label, case in (("chain", "reference_small.csv"), ("ramp", "reference_other.csv")):
+        d = tmp_path / label / "hd-extracted" / "models"
+        d.mkdir(parents=True)
+        (d / "reference.tt.csv").write_text((cases / case).read_text())
+    return [f"chain={tmp_path / 'chain'}", f"ramp={tmp_path / 'ramp'}"]
+
+
+def test_compare_per_table_under_two_runs(tmp_path, cases):
+    lines = h.compare_rows(["hd-extracted:inv_8"], two_runs(tmp_path, cases))
+    rows = {tuple(c.strip() for c in l.strip("|").split("|"))[2:4]: l for l in lines[2:]}
+    # by hand: chain cell_fall -10% and 0%, ramp +10% and +20%; the transition only in ramp
+    assert "| 5.00 (-5.00), 2 | 15.00 (+15.00), 2 |" in rows[("combinational", "cell_fall")]
+    assert "| absent | 5.00 (-5.00), 1 |" in rows[("combinational", "fall_transition")]
+    assert "| 60.00 (+60.00), 1 |" in rows[("combinational", "cell_rise")]
+    assert list(rows)[-1] == ("all", "all")
+
+
+def test_compare_by_arc(tmp_path, cases):
+    lines = h.compare_rows(["hd-extracted:inv_8"], two_runs(tmp_path, cases), by_arc=True)
+    assert lines[0].startswith("| configuration | cell | arc | timing_type | table |")
+    assert any(l.startswith("| hd-extracted | inv_8 | A-Y | combinational | cell_fall |") for l in lines)
+    assert lines[-1].startswith("| hd-extracted | inv_8 | all | all | all |")
+
+
+@pytest.mark.parametrize("cell, column, says", [
+    ("hd-extracted:inv_8", "chain", "is not LABEL=FOLDER"),
+    ("hd-extracted", None, "is not CONFIG:KIND"),
+    ("hdll-extracted:inv_8", None, "reference.tt.csv"),
+    ("hd-extracted:xor2_1", None, "no entry of xor2_1"),
+])
+def test_compare_of_a_garbled_or_missing_input_fails(tmp_path, cases, cell, column, says):
+    runs = two_runs(tmp_path, cases) + ([column] if column else [])
+    with pytest.raises(UmberError, match=says):
+        h.compare_rows([cell], runs)
+    assert h.compare(["--cell", cell] + runs) == 1

@@ -13,8 +13,8 @@ EDGES = [-50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50]   # % of the kit's valu
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 
-def read_errors(path: Path) -> list[tuple[str, str, str, float]]:
-    """(cell kind, timing_type, table, error %) of every entry of signoff's reference csv."""
+def read_arcs(path: Path) -> list[tuple[str, str, str, str, float]]:
+    """(cell kind, arc, timing_type, table, error %) of every entry of signoff's reference csv."""
     try:
         with open(path, newline="") as f:
             rows = list(csv.DictReader(f))
@@ -33,8 +33,14 @@ def read_errors(path: Path) -> list[tuple[str, str, str, float]]:
             raise UmberError(f"{path}: line {n} does not parse: {r}") from None
         if kit == 0:
             raise UmberError(f"{path}: line {n}: the kit's value is zero, so no relative error")
-        out.append((r["cell"].split("__", 1)[-1], r["timing_type"], r["table"], 100.0 * (own - kit) / abs(kit)))
+        out.append((r["cell"].split("__", 1)[-1], r["arc"] or "", r["timing_type"], r["table"],
+                    100.0 * (own - kit) / abs(kit)))
     return out
+
+
+def read_errors(path: Path) -> list[tuple[str, str, str, float]]:
+    """(cell kind, timing_type, table, error %) of every entry of signoff's reference csv."""
+    return [(k, tt, tb, e) for k, _, tt, tb, e in read_arcs(path)]
 
 
 def read_reference(path: Path) -> dict[str, list[float]]:
@@ -189,8 +195,58 @@ def tables(argv=None) -> int:
     return 0
 
 
+def compare_rows(cells: list[str], columns: list[str], by_arc: bool = False) -> list[str]:
+    """One Markdown table of each CONFIG:KIND of cells against the kit, per timing_type and table
+    (and arc), a column per LABEL=FOLDER with FOLDER/CONFIG/models/reference.tt.csv: the median
+    absolute error with the median signed one in parentheses. A missing csv or a cell with no entry
+    in one fails; a table that one column lacks is written as absent."""
+    runs = []
+    for c in columns:
+        label, _, folder = c.partition("=")
+        if not label or not folder:
+            raise UmberError(f"'{c}' is not LABEL=FOLDER")
+        runs.append((label, Path(folder)))
+    head = ["configuration", "cell"] + (["arc"] if by_arc else []) + ["timing_type", "table"] + [l for l, _ in runs]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for spec in cells:
+        config, _, kind = spec.partition(":")
+        if not kind:
+            raise UmberError(f"'{spec}' is not CONFIG:KIND")
+        per_run = []
+        for _, folder in runs:
+            rows = read_arcs(folder / config / "models" / "reference.tt.csv")
+            if by_arc:
+                rows = [(k, "", f"{a} {tt}", tb, e) for k, a, tt, tb, e in rows]
+            per_run.append({(tt, tb): (n, sg, ab) for tt, tb, n, sg, ab in
+                            table_medians([(k, tt, tb, e) for k, _, tt, tb, e in rows], kind)})
+        keys = sorted(set().union(*per_run), key=lambda k: (k == ("all", "all"), k))
+        for key in keys:
+            where = (key[0].split(" ", 1) if " " in key[0] else [key[0], key[0]]) if by_arc else [key[0]]
+            cols = [f"{m[key][2]:.2f} ({m[key][1]:+.2f}), {m[key][0]}" if key in m else "absent" for m in per_run]
+            lines.append("| " + " | ".join([config, kind, *where, key[1], *cols]) + " |")
+    return lines
+
+
+def compare(argv=None) -> int:
+    """python -m umber_ring.histograms compare [--by-arc] --cell CONFIG:KIND [--cell ...] LABEL=FOLDER..."""
+    ap = argparse.ArgumentParser(prog="umber_ring.histograms compare")
+    ap.add_argument("--cell", action="append", required=True, help="CONFIG:KIND, once per cell")
+    ap.add_argument("--by-arc", action="store_true")
+    ap.add_argument("columns", nargs="+")
+    a = ap.parse_args(argv)
+    try:
+        lines = compare_rows(a.cell, a.columns, a.by_arc)
+    except UmberError as e:
+        print(f"histograms: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["compare"]:
+        return compare(argv[1:])
     if argv[:1] == ["check"]:
         return check(argv[1:])
     if argv[:1] == ["tables"]:
