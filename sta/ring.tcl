@@ -1,6 +1,6 @@
 # A chain of rtl/chain.v, mapped by yosys/map.ys, timed from its input to stage N's output.
-# Set ahead of it (paths.py): lib verilog top sides slew_rise slew_fall stages pin output spice
-# subckts models. report_checks and report_dcalc print between UMBER markers for paths.py.
+# Set ahead of it (path_sta.py): lib verilog top sides slew_rise slew_fall stages pin output spice
+# subckts models. report_checks and report_dcalc print between UMBER markers for path_sta.py.
 read_liberty $lib
 read_verilog $verilog
 link_design $top

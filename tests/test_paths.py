@@ -3,92 +3,92 @@ from pathlib import Path
 
 import pytest
 
-from umber_ring import kit, ngspice, paths
-from umber_ring.paths import PathError
+from umber_ring import kit, ngspice, path_deck, path_map, path_report, path_sta
+from umber_ring.path_map import PathError
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.txt"
 
 
-def job(lib: str, kind: str = "inv_8", n: int = 11, fo: int = 3) -> paths.PathJob:
+def job(lib: str, kind: str = "inv_8", n: int = 11, fo: int = 3) -> path_map.PathJob:
     cell = f"sky130_fd_sc_hd__{kind}"
-    return paths.PathJob("hd", "plain", False, kind, cell, n, fo, lib, lib, {}, "", "tt", "tt", {}, {"rise": 0.03, "fall": 0.03},
-                         1.8, "A", "Y", 1e-9)
+    return path_map.PathJob("hd", "plain", False, kind, cell, n, fo, lib, lib, {}, "", "tt", "tt", {}, {"rise": 0.03, "fall": 0.03},
+                            1.8, "A", "Y", 1e-9)
 
 
 def test_report_checks_and_dcalc_are_read():
     text = FIXTURE.read_text()
-    c = paths.parse_checks(text, "fixture")
+    c = path_sta.parse_checks(text, "fixture")
     assert c["rise"]["arrival"] == 1.01366 and c["fall"]["arrival"] > 1.0
     first = [p for p in c["rise"]["pins"] if p[0] == "s[1].st/Y"][0]
     assert first == ("s[1].st/Y", "fall", 0.00182, 0.03863, 0.05949, 0.05949)
-    d = paths.parse_dcalc(text, "fixture")
+    d = path_sta.parse_dcalc(text, "fixture")
     assert len({x["stage"] for x in d}) == 11 and len(d) == 11 * 6
     # the path takes the tied group's delays (report_dcalc prints it first here)
-    assert paths.path_group(d, c, "Y") == 0
+    assert path_sta.path_group(d, c, "Y") == 0
 
 
 def test_a_garbled_or_missing_line_fails_by_name():
     text = FIXTURE.read_text()
     with pytest.raises(PathError, match="no report_checks section for the fall input"):
-        paths.parse_checks(text.replace("UMBER-CHECKS fall", "UMBER-CHECK fall"), "fixture")
+        path_sta.parse_checks(text.replace("UMBER-CHECKS fall", "UMBER-CHECK fall"), "fixture")
     with pytest.raises(PathError, match="fixture: line not parsed"):
-        paths.parse_checks(text.replace("0.05949    0.05949 v s[1].st/Y", "0.05949    x.05949 v s[1].st/Y", 1), "fixture")
+        path_sta.parse_checks(text.replace("0.05949    0.05949 v s[1].st/Y", "0.05949    x.05949 v s[1].st/Y", 1), "fixture")
     with pytest.raises(PathError, match="data arrival time lines, not one"):
-        paths.parse_checks(text.replace("data arrival time", "arrival"), "fixture")
+        path_sta.parse_checks(text.replace("data arrival time", "arrival"), "fixture")
     j = text.index("Delay = ", text.index("UMBER-DCALC s3\n"))
     with pytest.raises(PathError, match="report_dcalc of s3 lacks"):
-        paths.parse_dcalc(text[:j] + "Delay: " + text[j + 8:], "fixture")
+        path_sta.parse_dcalc(text[:j] + "Delay: " + text[j + 8:], "fixture")
     with pytest.raises(PathError, match="no report_dcalc section"):
-        paths.parse_dcalc(text.replace("UMBER-DCALC", "DCALC"), "fixture")
+        path_sta.parse_dcalc(text.replace("UMBER-DCALC", "DCALC"), "fixture")
 
 
 def test_a_path_in_no_single_group_fails():
     text = FIXTURE.read_text()
-    c = paths.parse_checks(text, "fixture")
-    d = [x for x in paths.parse_dcalc(text, "fixture") if not (x["group"] == 0 and x["stage"] == "s4")]
+    c = path_sta.parse_checks(text, "fixture")
+    d = [x for x in path_sta.parse_dcalc(text, "fixture") if not (x["group"] == 0 and x["stage"] == "s4")]
     with pytest.raises(PathError, match="no single timing group"):
-        paths.path_group(d, c, "Y")
+        path_sta.path_group(d, c, "Y")
 
 
 def test_the_path_measure_against_a_hand_calculation(cases, tmp_path):
     # two RC stages of tau = 10 ps: the output crosses one half 1.67835 tau after the step
     text = (cases / "two_stage.sp").read_text()
     deck = tmp_path / "two.sp"
-    deck.write_text(paths.path_deck(text, "out", True, True, 0.9, 0.9, 25.0))
+    deck.write_text(path_deck.path_deck(text, "out", True, True, 0.9, 0.9, 25.0))
     got = ngspice.run(deck, ["path"])["path"]
     assert got == pytest.approx(16.7835e-12, abs=0.05e-12)
     # the input crossing is the step's middle, not its start: a falling measure fails
-    deck.write_text(paths.path_deck(text, "out", True, False, 0.9, 0.9, 25.0))
+    deck.write_text(path_deck.path_deck(text, "out", True, False, 0.9, 0.9, 25.0))
     with pytest.raises(ngspice.SimError):
         ngspice.run(deck, ["path"])
 
 
 def test_the_deck_edits(cases):
     text = (cases / "two_stage.sp").read_text()
-    out = paths.path_deck(text, "out", True, True, 0.9, 0.9, 25.0)
+    out = path_deck.path_deck(text, "out", True, True, 0.9, 0.9, 25.0)
     assert ".print" not in out and "tran 2.000e-12 3.0000e-10 0 2.000e-12" in out and ".temp 25" in out
-    assert paths.raise_resistors("R1 a b 1.000e-04\nR2 a c 0.5\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.5\n"
+    assert path_deck.raise_resistors("R1 a b 1.000e-04\nR2 a c 0.5\n") == f"R1 a b {path_deck.R_LEAST:.3e}\nR2 a c 0.5\n"
     # just past R_LEAST either way
-    assert paths.raise_resistors("R1 a b 0.00999\nR2 a c 0.01\n") == f"R1 a b {paths.R_LEAST:.3e}\nR2 a c 0.01\n"
+    assert path_deck.raise_resistors("R1 a b 0.00999\nR2 a c 0.01\n") == f"R1 a b {path_deck.R_LEAST:.3e}\nR2 a c 0.01\n"
     with pytest.raises(PathError, match="garbled"):
-        paths.raise_resistors("R1 a b 1k\n")
+        path_deck.raise_resistors("R1 a b 1k\n")
     # a PWL that ends within a few steps of the stop ends the run; one that ends early does not
     near = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.09990e-10")
-    assert "tran 2.000e-12 1.0000e-10 0 2.000e-12" in paths.path_deck(near, "out", True, True, 0.9, 0.9, 25.0)
+    assert "tran 2.000e-12 1.0000e-10 0 2.000e-12" in path_deck.path_deck(near, "out", True, True, 0.9, 0.9, 25.0)
     far = text.replace(".tran 1e-13 3e-10", ".tran 1e-13 1.10002e-10")
-    assert "tran 2.000e-12 1.1000e-10 0 2.000e-12" in paths.path_deck(far, "out", True, True, 0.9, 0.9, 25.0)
-    assert paths.pwl_end(text) == pytest.approx(1.00001e-10)
+    assert "tran 2.000e-12 1.1000e-10 0 2.000e-12" in path_deck.path_deck(far, "out", True, True, 0.9, 0.9, 25.0)
+    assert path_deck.pwl_end(text) == pytest.approx(1.00001e-10)
     with pytest.raises(PathError, match="PWL is garbled"):
-        paths.pwl_end(text.replace("+1.00001e-10", "+x"))
+        path_deck.pwl_end(text.replace("+1.00001e-10", "+x"))
     with pytest.raises(PathError, match="no .tran"):
-        paths.path_deck(text.replace(".tran", "*.tran"), "out", True, True, 0.9, 0.9, 25.0)
+        path_deck.path_deck(text.replace(".tran", "*.tran"), "out", True, True, 0.9, 0.9, 25.0)
     with pytest.raises(PathError, match="no node nowhere"):
-        paths.path_deck(text, "nowhere", True, True, 0.9, 0.9, 25.0)
+        path_deck.path_deck(text, "nowhere", True, True, 0.9, 0.9, 25.0)
 
 
 def test_the_subckt_file_on_one_cell():
     cell = "sky130_fd_sc_hd__nand3_2"
-    text = paths.subckt_file({cell: kit.cell_netlist("hd", cell)})
+    text = path_sta.subckt_file({cell: kit.cell_netlist("hd", cell)})
     lines = text.splitlines()
     defined = [l.split()[1] for l in lines if l.startswith(".subckt")]
     assert defined[-1] == cell and lines[-1] == f".ends {cell}"
@@ -100,32 +100,32 @@ def test_the_subckt_file_on_one_cell():
         assert l.split()[-1] in defined[:-1], l
     assert sum(l.startswith("X0 d g s b sky130_fd_pr__") for l in lines) == 2
     with pytest.raises(PathError, match="does not take"):
-        paths.subckt_file({cell: kit.cell_netlist("hd", cell).replace("X0 ", "L0 a b 1n\nX0 ", 1)})
+        path_sta.subckt_file({cell: kit.cell_netlist("hd", cell).replace("X0 ", "L0 a b 1n\nX0 ", 1)})
 
 
 def test_a_missing_tool_fails_by_name(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     for name in ("sta", "yosys"):
         with pytest.raises(PathError, match=f"{name} is not on PATH"):
-            paths.tool(name)
+            path_map.tool(name)
 
 
 def test_mapping(cases, tmp_path):
     lib = str(cases / "one_cell.lib")
-    out, area = paths.map_chain(tmp_path, job(lib))
+    out, area = path_map.map_chain(tmp_path, job(lib))
     # 11 stages, the last load and two more inputs on each of the 11 chain nodes
-    assert paths.instances(out.read_text()) == {"sky130_fd_sc_hd__inv_8": 34}
+    assert path_map.instances(out.read_text()) == {"sky130_fd_sc_hd__inv_8": 34}
     assert area == pytest.approx(34 * 16.2656, rel=1e-6)
     with pytest.raises(PathError, match="(?s)yosys failed.*sky130_fd_sc_hd__nand3_2. referenced"):
-        paths.map_chain(tmp_path, job(lib, "nand3_2"))
+        path_map.map_chain(tmp_path, job(lib, "nand3_2"))
 
 
 def test_a_mapped_netlist_with_other_cells_fails():
     j = job("x")
-    paths.check_mapped(j, {"sky130_fd_sc_hd__inv_8": 34})
+    path_map.check_mapped(j, {"sky130_fd_sc_hd__inv_8": 34})
     for counts in ({"sky130_fd_sc_hd__inv_8": 33}, {"sky130_fd_sc_hd__inv_8": 34, "sky130_fd_sc_hd__buf_1": 1}):
         with pytest.raises(PathError, match="not 34 of sky130_fd_sc_hd__inv_8 alone"):
-            paths.check_mapped(j, counts)
+            path_map.check_mapped(j, counts)
 
 
 def row(err, excluded=False, cell="inv_8"):
@@ -134,7 +134,7 @@ def row(err, excluded=False, cell="inv_8"):
 
 
 def test_path_misses_just_past_the_bound():
-    gated, listed = paths.misses([row(10.01), row(-10.01, cell="nand3_2"), row(9.99), row(-9.99), row(12.0, True)])
+    gated, listed = path_report.misses([row(10.01), row(-10.01, cell="nand3_2"), row(9.99), row(-9.99), row(12.0, True)])
     assert len(gated) == 2 and "+10.01%" in gated[0] and "-10.01%" in gated[1]
     assert len(listed) == 1 and "(left out)" in listed[0]
 
@@ -142,13 +142,13 @@ def test_path_misses_just_past_the_bound():
 @pytest.mark.parametrize("order", [(0.9, 1.1), (1.1, 0.9)])
 def test_the_worst_edge_is_the_larger_arrival_in_either_order(order):
     checks = {"rise": {"arrival": order[0]}, "fall": {"arrival": order[1]}}
-    assert paths.deck_edges(checks, True) == (("fall",) if order[1] > order[0] else ("rise",))
-    assert paths.deck_edges(checks, False) == paths.EDGES
+    assert path_deck.deck_edges(checks, True) == (("fall",) if order[1] > order[0] else ("rise",))
+    assert path_deck.deck_edges(checks, False) == path_sta.EDGES
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_largest_path_error_in_either_order(order):
     items = [(-9.5, "nand3_2", 3, "fall"), (7.0, "inv_8", 1, "rise")]
-    assert paths.largest_edge([items[k] for k in order])[1] == "nand3_2"
-    with pytest.raises(paths.PathError, match="no paths"):
-        paths.largest_edge([])
+    assert path_report.largest_edge([items[k] for k in order])[1] == "nand3_2"
+    with pytest.raises(path_map.PathError, match="no paths"):
+        path_report.largest_edge([])

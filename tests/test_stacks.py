@@ -1,20 +1,20 @@
 import numpy as np
 import pytest
 
-from umber_ring import cells, kit, ngspice, stacks
-from umber_ring.stacks import StackError
+from umber_ring import cells, kit, ngspice, stack_deck, stack_reduction, stack_report
+from umber_ring.stack_reduction import StackError
 
 NAND3 = "sky130_fd_sc_hd__nand3_2"
 
 
 def test_eqn1_by_hand():
     # two 1.3 um devices in series: 1 / (1/1.3 + 1/1.3) = 0.65 um
-    assert stacks.eqn1([1.3, 1.3]) == pytest.approx(0.65, rel=1e-12)
+    assert stack_reduction.eqn1([1.3, 1.3]) == pytest.approx(0.65, rel=1e-12)
     # 0.5, 1 and 2 um: 1 / (2 + 1 + 0.5) = 0.285714 um, in either order
-    assert stacks.eqn1([0.5, 1.0, 2.0]) == pytest.approx(1 / 3.5, rel=1e-12)
-    assert stacks.eqn1([2.0, 0.5, 1.0]) == pytest.approx(1 / 3.5, rel=1e-12)
+    assert stack_reduction.eqn1([0.5, 1.0, 2.0]) == pytest.approx(1 / 3.5, rel=1e-12)
+    assert stack_reduction.eqn1([2.0, 0.5, 1.0]) == pytest.approx(1 / 3.5, rel=1e-12)
     with pytest.raises(StackError, match="positive widths"):
-        stacks.eqn1([1.3, 0.0])
+        stack_reduction.eqn1([1.3, 0.0])
 
 
 FINGERS = """.subckt f A B VGND VNB Y
@@ -28,8 +28,8 @@ X5 c H d VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15
 
 
 def test_finger_merge():
-    _, devs, _ = stacks.parse(FINGERS)
-    merged = {d.name: d for d in stacks.merge_fingers(devs)}
+    _, devs, _ = stack_reduction.parse(FINGERS)
+    merged = {d.name: d for d in stack_reduction.merge_fingers(devs)}
     # X1 and X2 share gate and channel nodes (X2 turned round): widths add, and each side's area
     # adds with the area on the same node (a: 0.1 + 0.4, b: 0.2 + 0.3)
     m = merged["X1_2"]
@@ -43,7 +43,7 @@ def test_finger_merge():
 
 
 def test_hd_chain_read_from_the_netlist():
-    red = stacks.reduce(kit.cell_netlist("hd", NAND3), NAND3)
+    red = stack_reduction.reduce(kit.cell_netlist("hd", NAND3), NAND3)
     assert [(d.g, d.parts) for d in red.chain] == [("A", ("X6", "X8")), ("B", ("X2", "X4")), ("C", ("X0", "X5"))]
     assert [d.d for d in red.chain] == ["Y", "a_27_47#", "a_277_47#"]
     eq = red.equivalent
@@ -57,7 +57,7 @@ def test_hd_chain_read_from_the_netlist():
 
 def test_hdll_multiplier_and_layout_parameters():
     cell = "sky130_fd_sc_hdll__nand3_2"
-    red = stacks.reduce(kit.cell_netlist("hdll", cell), cell)
+    red = stack_reduction.reduce(kit.cell_netlist("hdll", cell), cell)
     assert [d.width for d in red.chain] == pytest.approx([1.3, 1.3, 1.3])
     assert red.equivalent.params["sa"] == "0.265" and red.equivalent.width == pytest.approx(0.65)
 
@@ -66,12 +66,12 @@ def test_hdll_multiplier_and_layout_parameters():
                                        ("stack_open.sp", "chain node n2 reaches 0 device")])
 def test_a_chain_that_cannot_be_ordered_fails_by_name(cases, case, why):
     with pytest.raises(StackError, match=why):
-        stacks.reduce((cases / case).read_text(), "garbled_nand3")
+        stack_reduction.reduce((cases / case).read_text(), "garbled_nand3")
 
 
 def test_a_device_line_without_a_value_fails():
     with pytest.raises(StackError, match="without a value"):
-        stacks.parse(".subckt x Y VGND\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w= l=0.15\n.ends x\n")
+        stack_reduction.parse(".subckt x Y VGND\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w= l=0.15\n.ends x\n")
 
 
 @pytest.mark.parametrize("first_larger", [True, False])
@@ -80,19 +80,19 @@ def test_waveform_error_picks_the_largest_in_either_order(first_larger):
     full = np.array([1.8, 1.8, 1.2, 0.9, 0.3, 0.0])
     other = full + (np.array([0, 0.3, 0, 0, -0.1, 0]) if first_larger else np.array([0, 0.1, 0, 0, -0.3, 0]))
     for a, b in ((full, other), (other, full)):
-        diff, at = stacks.largest_difference(t, a, b, 0.0, 5e-12)
+        diff, at = stack_deck.largest_difference(t, a, b, 0.0, 5e-12)
         assert diff == pytest.approx(0.3) and at == pytest.approx((1 if first_larger else 4) * 1e-12)
     # outside the window a larger difference does not count
-    diff, _ = stacks.largest_difference(t, full, other, 2e-12, 3e-12)
+    diff, _ = stack_deck.largest_difference(t, full, other, 2e-12, 3e-12)
     assert diff == pytest.approx(0.0)
     with pytest.raises(StackError, match="no sample"):
-        stacks.largest_difference(t, full, other, 10e-12, 11e-12)
+        stack_deck.largest_difference(t, full, other, 10e-12, 11e-12)
 
 
 @pytest.mark.parametrize("order", [(-3.0, 2.0), (2.0, -3.0)])
 def test_largest_picks_by_size_in_either_order(order):
     rows = [{"v": order[0]}, {"v": order[1]}]
-    v, r = stacks.largest(rows, lambda r: r["v"])
+    v, r = stack_report.largest(rows, lambda r: r["v"])
     assert v == -3.0 and r["v"] == -3.0
 
 
@@ -101,40 +101,40 @@ def test_saturation_and_crossings():
     vds = np.linspace(1.8, 0.0, 101)
     vdsat = np.full(101, 0.45)
     # |vds| reaches 0.45 V at 75 ps
-    assert stacks.leaves_saturation(t, vds, vdsat, 0.0) == pytest.approx(75e-12)
+    assert stack_deck.leaves_saturation(t, vds, vdsat, 0.0) == pytest.approx(75e-12)
     with pytest.raises(StackError, match="never leaves saturation"):
-        stacks.leaves_saturation(t, vds, np.zeros(101) - 1.0, 0.0)
-    assert stacks.last_crossing(t, vds, 0.36) == pytest.approx(80e-12)
+        stack_deck.leaves_saturation(t, vds, np.zeros(101) - 1.0, 0.0)
+    assert stack_deck.last_crossing(t, vds, 0.36) == pytest.approx(80e-12)
     with pytest.raises(StackError, match="never falls"):
-        stacks.last_crossing(t, vds + 2.0, 0.36)
+        stack_deck.last_crossing(t, vds + 2.0, 0.36)
 
 
 def test_divide_between_fast_and_slow():
     rows = [{"slew": 0.01, "t2_s": 60e-12, "input_end_s": 17e-12},
             {"slew": 0.12, "t2_s": 198e-12, "input_end_s": 204e-12}]
-    assert stacks.divide(rows) == "fast up to 0.01 ns, slow from 0.12 ns"
-    assert stacks.divide(rows[::-1]) == "fast up to 0.01 ns, slow from 0.12 ns"
-    assert "not one divide" in stacks.divide([dict(rows[1], slew=0.005), rows[0]])
+    assert stack_report.divide(rows) == "fast up to 0.01 ns, slow from 0.12 ns"
+    assert stack_report.divide(rows[::-1]) == "fast up to 0.01 ns, slow from 0.12 ns"
+    assert "not one divide" in stack_report.divide([dict(rows[1], slew=0.005), rows[0]])
 
 
 def test_reduced_delay_against_a_hand_made_deck(monkeypatch, tmp_path, cases, hd_tt):
     # The reduced hd nand3_2, inputs rising together at one slew, against tests/cases/stack_hand.sp:
-    # the same reduced circuit written out as a fixed deck, not by stacks.py, on the same input waveform,
+    # the same reduced circuit written out as a fixed deck, not by stack_deck.py, on the same input waveform,
     # within 0.5 ps.
     from umber_ring import target
     monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
-    monkeypatch.setattr(stacks, "build_dir", lambda: tmp_path)
+    monkeypatch.setattr(stack_deck, "build_dir", lambda: tmp_path)
     t = target.prepare("hd", "plain", "tt", {"nand3_2": cells.load()["nand3_2"]})
-    batch, _ = stacks.stack_jobs([t])
+    batch, _ = stack_deck.stack_jobs([t])
     name, fn, (st, hdr) = batch[0]
     assert name.endswith("together")
     st.slews = [st.slews[3]]
     got = fn(tmp_path, st, hdr)[0]
     wave = hd_tt.input_waveform(st.slews[0])
-    pwl = " ".join(f"{x:.6e} {v * 1.8:.6g}" for x, v in [(0.0, 0.0)] + [(stacks.T0 + x * hd_tt.time_scale(), v) for x, v in wave])
+    pwl = " ".join(f"{x:.6e} {v * 1.8:.6g}" for x, v in [(0.0, 0.0)] + [(stack_deck.T0 + x * hd_tt.time_scale(), v) for x, v in wave])
     text = (cases / "stack_hand.sp").read_text()
     for k, v in {"MODELS": st.models, "NETLIST": st.netlist_file, "PWL": pwl,
-                 "TSTOP": f"{stacks.T0 + wave[-1][0] * hd_tt.time_scale() + 1e-9:.4e}"}.items():
+                 "TSTOP": f"{stack_deck.T0 + wave[-1][0] * hd_tt.time_scale() + 1e-9:.4e}"}.items():
         text = text.replace(f"@{k}@", v)
     deck = tmp_path / "hand.sp"
     deck.write_text(text)

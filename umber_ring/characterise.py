@@ -4,7 +4,8 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, paths, predict, rings, tristate, truth
+from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, path_report, paths, predict
+from . import ring_period, ring_report, ring_run, tristate, truth
 from .target import Target, build_dir, checkout, make_targets, run_name
 
 
@@ -73,17 +74,17 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the chains mapped by yosys and closed into rings, and timed by OpenSTA with the path STA
     # reports run as its deck: a written cell's miss fails (python -m umber_ring.paths runs both
     # input edges, python -m umber_ring.rings --n 31 the longer rings)
-    n = paths.LENGTHS[0]
-    ring_res, path_rows = pool.run_together(rings.ring_jobs(targets, slews, rows, (n,)),
+    n = path_report.LENGTHS[0]
+    ring_res, path_rows = pool.run_together(ring_run.ring_jobs(targets, slews, rows, (n,)),
                                             paths.path_jobs(targets, slews, (n,), worst=True))
-    saved = paths.save(path_rows, n, build_dir())
-    (build_dir() / "reports" / "paths.md").write_text(paths.report({n: json.loads(saved.read_text())}, rows))
-    gated, listed_paths = paths.misses(path_rows)
+    saved = path_report.save(path_rows, n, build_dir())
+    (build_dir() / "reports" / "paths.md").write_text(path_report.report({n: json.loads(saved.read_text())}, rows))
+    gated, listed_paths = path_report.misses(path_rows)
     misses += gated
     listed += listed_paths
     print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); report build/reports/paths.md")
-    ring_rows, _ = rings.finish(ring_res, rows, n, build_dir())
-    gated, listed_rings = rings.misses(ring_rows)
+    ring_rows, _ = ring_report.finish(ring_res, rows, n, build_dir())
+    gated, listed_rings = ring_period.misses(ring_rows)
     misses += gated
     listed += listed_rings
     print(f"rings at N = {n}: {len(ring_rows)} rings, {len(gated)} miss(es); report build/reports/rings.md")

@@ -292,10 +292,20 @@ checks.
 | target | a build target (library, netlist, corner) and its paths, exclusions, netlists |
 | truth | the DC truth table of each cell against its function |
 | chains, chain_report | chains of identical stages; their figures, edges and report |
-| stacks | nand3_2's series chain reduced by eqn. 1 beside the full cell, and its report |
+| stacks | the command `python -m umber_ring.stacks`, run on the last build |
+| stack_reduction | nand3_2's series chain read from its netlist, its fingers merged and the chain reduced by eqn. 1 |
+| stack_deck | the stack decks of the full and reduced cells, their runs and waveform figures |
+| stack_report | the stacks report (reports/stacks.md) and its table of the largest differences |
 | driver, predict, driver_report | the chain-shaped driver waveform and the choice of the written one; the tables' fixed point against each chain, and the direct run; the report of both drivers |
-| paths | the chains mapped by yosys and timed by OpenSTA, their path decks, the gate and reports/paths.md |
-| rings | the closed rings, their periods against the predicted ones, reports/rings.md and reports/periods.csv |
+| paths | the path jobs of every target, and the command `python -m umber_ring.paths` |
+| path_map | a path job and its chain mapped by yosys, with the mapped netlist's check and area |
+| path_sta | the subckt file OpenSTA reads, the run of sta/ring.tcl and the parsing of its reports |
+| path_deck | write_path_spice's deck as the project runs it, its measure and one path run whole |
+| path_report | the path gate, build/paths/nN.json, reports/paths.md and its table reader |
+| rings | the command `python -m umber_ring.rings` and its subcommands check, step and report |
+| ring_run | the closed ring's deck and run, the ring jobs, the step check's rings and the history chain |
+| ring_period | a ring's period and its settling, the periods against the predicted ones, and the ring gate |
+| ring_report | reports/rings.md, reports/periods.csv, build/rings/nN.json and the step check's summary |
 | capacitance, charge | the probes of each pin, the capacitance gate and report; the charge decks and their integration |
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |

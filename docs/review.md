@@ -10,7 +10,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R2 | hdll plain netlist is CDL | kit.convert_cdl (M → X, sky130_fd_pr__ names, w l m mult sa sb sd kept, topography area perim dropped): tests/test_kit.py on tests/cases/cdl_snippet.cdl. hdll-plain sets neither netlist nor parasitics; `signoff run signoff/hdll-plain.toml` passes arcs on every cell but einvp_2's Z items (R1), so signoff's own conversion and the project's agree at the points it chose. The extracted configurations point `[library] netlist` at the project's Magic extraction (build/netlists/LIBRARY/extracted), which netgen matches with the kit's netlist (umber_ring/extract.py, tests/test_extract.py). | — |
 | R3 | "slowest state at each grid point" is no circuit | One timing group per sensitising side state with `when` and `sdf_cond`: logic.SideState, tests/test_logic.py (o22ai three per pin, nand3 one, xor one of each sense), tests/test_liberty.py (round trip of when and sdf_cond). o22ai_1 (three groups per pin), mux2i_1 (two per pin, S one of each sense) and xor2_1 (one of each sense per pin) pass signoff's liberty and arcs checks in hd-plain and hdll-plain, whose arcs check takes each delay against the slowest state its `when` allows. OpenSTA under set_case_analysis takes the matching group: tests/test_sta.py (sta/case.tcl, mux2i_1 A0 with A1=0 and A1=1, off the grid). No default group is written: OpenSTA, Yosys and signoff read the files without one. | — |
 | R4 | xor2_1's slowest state does not invert | Chain ties in cells.toml for every cell (xor2_1: A with B=1; mux2i_1: A0 with S=0, A1=0; o22ai_1: A1 with A2=0, B1=B2=1; einvp_2: A with TE=1); cells.tie_inverts is checked before a build and by tests/test_logic.py and tests/test_chains.py, with a non-inverting tie (xor2 with B=0) that must be refused. Every chain's DC run at each head level must show eleven inversions before its transients are measured (chains.odd_inversions). | — |
-| R5 | Yosys mapping collapses the chain | rtl/chain.v keeps each stage module (keep_hierarchy) and its chain nets (keep); yosys/map.ys maps each stage straight onto its cell by techmap (yosys/stages.v), flattens after mapping and runs no abc; paths.check_mapped stops a job whose mapped netlist holds anything but N + 1 + N·(FO − 1) instances of the cell under test. tests/test_paths.py (an 11-stage inv_8 chain at fan-out 3 maps to 34 inv_8, a library lacking nand3_2 stops yosys naming it, a stray cell or a missing stage fails). | — |
+| R5 | Yosys mapping collapses the chain | rtl/chain.v keeps each stage module (keep_hierarchy) and its chain nets (keep); yosys/map.ys maps each stage straight onto its cell by techmap (yosys/stages.v), flattens after mapping and runs no abc; path_map.check_mapped stops a job whose mapped netlist holds anything but N + 1 + N·(FO − 1) instances of the cell under test. tests/test_paths.py (an 11-stage inv_8 chain at fan-out 3 maps to 34 inv_8, a library lacking nand3_2 stops yosys naming it, a stray cell or a missing stage fails). | — |
 | R6 | the side-held Miller part is not pure feedthrough in stacks | Every input is measured switching, side-held (cells.toml `held`) and clamp-held, both Miller parts are reported per edge (build/reports/capacitance.md), and the report names each stack input whose two Miller parts differ past the gate's bound. Every held charge is checked against its direct charge run. The clamp-held Miller part of hd inv_8 agrees with the overlap capacitance of its devices times the output's travel within the window (tests/test_sim.py). The chains' eqn. 10 comparison takes the clamp-held figures (reports/chains.md); on a chain's faster edge the clamp-held Miller part nearly vanishes, because the output has barely moved within the input's own edge. | — |
 | R7 | three_state_disable 10% point referred to the rail | Replaced by R13 and R17: the 10% is of the driver's own current before the edge, with Z held by a source. | — |
 | R8 | a 10 ps step misses the 2 ps bound | Per point tmax = max(0.5 ps, edge/50), at most 5 ps (sweep.point_block); `.temp` from the corner in every deck. tests/test_sim.py halves the step on one hd and one hdll point and compares every table kind (0.2 ps or 0.5%). | — |
@@ -28,9 +28,9 @@ this repository now; nothing here says more than the named test or run checks.
 | R20 | CI on 2 cores overruns with a second driver | CI builds and signs off the written (chain-shaped) driver only; `make driver-other` builds the ramp into build/driver/ramp and signs it off, and CI does not call it. Both builds' times are in reports/driver.md. | — |
 | R21 | one module had become the house | characterise.py holds only the order of the stages (90 lines). target.py holds a build target and its paths and imports neither characterise.py nor any use case's module. Each use case's module owns its jobs, gate and report (capacitance.py, tristate.py, nldm.py with sweep.py, liberty.py, truth.py, chains.py with chain_report.py). tests/test_layout.py walks the package's imports, those inside functions included, and fails on a circle. It refuses the pair in tests/cases/imports_circle (alpha and beta import each other, beta's import inside a function) and fails on the garbled module in tests/cases/imports_garbled. In the CI run of this change, signoff's `[[rebuilt]]` compares the fresh build with libs/ in all four configurations. | — |
 | R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | cells.toml extracts einvp_2 with resistance (`extraction = "rc"`): extract.py runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). The miss is located per timing_type and table and in the kit's columns below C_Z + 0.5 fF (histograms.table_medians, kit_columns.split_errors; tests/test_histograms.py, tests/test_kit_columns.py; figures in reports/tristate.md): with capacitance only every table of einvp_2 ran fast, its own median 14.1% (hd) and 14.4% (hdll) (`make side CELLS=einvp_2 EXTRACTION=c` at bf3ad9d), and with resistance 7.8% and 7.6% (CI run of bf3ad9d), so einvp_2 is written into both extracted libraries. The disable wiggle is located (`make disable-current`, reports/disable-current.md): the step halved and quartered moves hd's 0 to Z delay by less than 0.1 ps and the current crosses 10% once, holding at 9.6 to 10.5% of its starting value until TE's edge ends; the delay now ends at the last crossing (R13). hd's 0 to Z table still misses between points there (+2.13 ps on 42.43 ps after 6 insertions), so hd-extracted leaves einvp_2's three_state_disable out (signoff/exclude.toml). inv_8 and nand3_2 with resistance (`make side CELLS="inv_8 nand3_2" EXTRACTION=rc` at bf3ad9d): inv_8 6.7% and 5.3%, nand3_2 15.2% and 13.9%, against 5.7%, 6.9%, 5.0% and 4.8% with capacitance only, so the rest of the extracted build stays capacitance-only (reports/tristate.md). | `umber:left-out:hd-extracted.einvp_2.three_state_disable` |
-| R23 | a ring miss that is not written can never fail CI | Timed paths: the path STA reports (the input edge of the larger arrival) of every 11-stage chain of every written cell is gated in make lib (paths.misses; a miss fails the build, printed by library, netlist, cell, N, fan-out and edge), checked before anything is left out; tests/test_paths.py (just past the bound both ways, a left-out cell listed). No path misses in reports/paths.md. Rings: every 11-stage closed ring of every written cell is gated in make lib against its predicted period (rings.misses; a miss fails the build, printed by cell, library, netlist, N and fan-out with its error), checked before anything is left out; tests/test_rings.py (just past the bound both ways, a left-out cell listed, the largest in both orders). The pending guard counts a period among the accuracy keys (tests/test_pending.py). A planted fault, tests/faults/ring_stage_rise.patch (t_stage taken as the rise delay alone), must be caught by `make ringcheck` (the [[fault]] entries of signoff/hd-plain.toml and hdll-plain.toml; caught on the build of 2c97075 by `signoff run signoff/hd-plain.toml --only faults`). | — |
+| R23 | a ring miss that is not written can never fail CI | Timed paths: the path STA reports (the input edge of the larger arrival) of every 11-stage chain of every written cell is gated in make lib (path_report.misses; a miss fails the build, printed by library, netlist, cell, N, fan-out and edge), checked before anything is left out; tests/test_paths.py (just past the bound both ways, a left-out cell listed). No path misses in reports/paths.md. Rings: every 11-stage closed ring of every written cell is gated in make lib against its predicted period (ring_period.misses; a miss fails the build, printed by cell, library, netlist, N and fan-out with its error), checked before anything is left out; tests/test_rings.py (just past the bound both ways, a left-out cell listed, the largest in both orders). The pending guard counts a period among the accuracy keys (tests/test_pending.py). A planted fault, tests/faults/ring_stage_rise.patch (t_stage taken as the rise delay alone), must be caught by `make ringcheck` (the [[fault]] entries of signoff/hd-plain.toml and hdll-plain.toml; caught on the build of 2c97075 by `signoff run signoff/hd-plain.toml --only faults`). | — |
 | R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target; the other driver's build is `make driver-other`, the 31-stage paths `make paths31` and the paths report `make paths-report`. tests/test_reports.py holds every figure of the committed reports/paths.md (both lengths) to the bound. The 31-stage rings are `make rings31`, the step check `make rings-step` and the rings report `make rings-report`; tests/test_reports.py holds every figure of the committed reports/rings.md (both lengths) to the bound and reports/periods.csv to its written rows. | — |
-| R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. Cells left out whole (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1) have their chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). Their rings are closed and predicted from their excluded build and listed in reports/rings.md (rings.ring_jobs takes the paths' cells). An excluded build whose written twin keeps the cell (hd-extracted einvp_2, one timing type left out) takes the written build's chains (chains.shared, tests/test_chains.py). | — |
+| R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. Cells left out whole (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1) have their chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). Their rings are closed and predicted from their excluded build and listed in reports/rings.md (ring_run.ring_jobs takes the paths' cells). An excluded build whose written twin keeps the cell (hd-extracted einvp_2, one timing type left out) takes the written build's chains (chains.shared, tests/test_chains.py). | — |
 | R26 | the driver choice rests on figures nobody measures | Both drivers are built whole and signed off: the written one by the four configurations CI runs, the other by signoff/driver/*.toml, which include the same locked limits and point at build/driver/ramp (`make driver-other`). reports/driver.md sets each chain's error, signoff's verdicts and every cell's own kit median side by side and applies the choice (driver.choose): under the ramp 12 (configuration, cell) pairs miss a chain, under the chain-shaped driver 3 miss their own kit median (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1), so the chain-shaped driver is written and those three leave their libraries (signoff/exclude.toml) with both drivers' errors on their rows. | — |
 | R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads keeps index_2 strictly increasing: the first value not above C_Z moves to C_Z + 0.5 fF and the others not above C_Z are dropped. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and build/reports/tristate.md name the move and the dropped values (tristate.load_moves). einvp_2's kit median in the kit's columns below C_Z + 0.5 fF and in the rest is in reports/tristate.md (kit_columns). tests/test_tristate.py (a grid just past C_Z, C_Z above two and above three index values, a value between C_Z and C_Z + 0.5 fF kept in order, the comment's text). | — |
 
