@@ -151,15 +151,17 @@ def test_the_other_driver_is_the_one_not_written():
 
 def test_the_driver_report_fails_on_a_missing_build_or_verdict(tmp_path):
     from umber_ring import UmberError, driver_report
-    with pytest.raises(UmberError, match="run characterise there first"):
+    with pytest.raises(UmberError, match=r"build\.json'; run characterise there first"):
         driver_report.read_build(tmp_path)
     (tmp_path / "build.json").write_text("{}")
-    (tmp_path / "predictions.json").write_text('{"rows": [], "direct": []}')
-    with pytest.raises(UmberError, match="no driver recorded"):
+    with pytest.raises(UmberError, match=r"predictions\.json'; run characterise there first"):
         driver_report.read_build(tmp_path)
-    with pytest.raises(UmberError, match="report.json"):
+    (tmp_path / "predictions.json").write_text('{"rows": [], "direct": []}')
+    with pytest.raises(UmberError, match=r"hd/plain/tt\.json: no driver recorded"):
+        driver_report.read_build(tmp_path)
+    with pytest.raises(UmberError, match=r"hd-plain/report\.json: .*No such file"):
         driver_report.read_signoff(tmp_path, "hd-plain")
     (tmp_path / "hd-plain").mkdir()
     (tmp_path / "hd-plain" / "report.json").write_text('{"checks": {}}')
-    with pytest.raises(UmberError, match="no verdict"):
+    with pytest.raises(UmberError, match=r"hd-plain/report\.json: no verdict"):
         driver_report.read_signoff(tmp_path, "hd-plain")

@@ -152,3 +152,22 @@ def test_the_largest_path_error_in_either_order(order):
     assert path_report.largest_edge([items[k] for k in order])[1] == "nand3_2"
     with pytest.raises(path_map.PathError, match="no paths"):
         path_report.largest_edge([])
+
+
+def report_row(cell: str, error: float, shipped: float) -> dict:
+    edge = {"sta_s": 1e-10, "spice_s": 1e-10, "error_pct": error, "shipped_s": 1e-10, "shipped_error_pct": shipped}
+    stage = [{"stage": "s5", "out_edge": e, "slew": 0.03, "load": 0.004} for e in ("rise", "fall")]
+    pins = {"rise": {"pins": [("s[5].st/Y", e, 0.004, 0.03, 0.05, 0.5) for e in ("rise", "fall")]}}
+    return {"name": cell, "library": "hd", "netlist": "plain", "excluded": False, "cell": cell, "n": 11,
+            "fanout": 1, "area": 10.0, "edges": {"rise": edge}, "dcalc": stage, "pins": pins,
+            "worker_children_max_mb": 100.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_report_s_largest_per_library_in_either_order(order):
+    rows = [report_row("inv_8", 4.0, -30.0), report_row("nand3_2", -6.0, 12.0)]
+    pred = [{"library": "hd", "netlist": "plain", "excluded": False, "cell": c, "fanout": 1, "pair_s": 1e-10,
+             "pair": 0.1, "chain_slew_rise_s": 3e-11, "chain_slew_fall_s": 3e-11, "load_rise": 0.004,
+             "load_fall": 0.004} for c in ("inv_8", "nand3_2")]
+    text = path_report.report({11: {"run": "r", "rows": [rows[k] for k in order]}}, pred)
+    assert "| hd | plain | 11 | -6.00% (nand3_2, fan-out 1, rise) | -30.00% (inv_8, fan-out 1, rise) |" in text
