@@ -182,37 +182,43 @@ def test_the_written_ramp_is_the_kits_own(which, request):
         assert got == [(0.0, 0.0), (pytest.approx(slew * derate / 0.6, rel=1e-12), 1.0)]
 
 
-def kit_target(hdr, netlist: str, kit_driver=("extracted",)):
+def kit_target(hdr, netlist: str, pins=("A", "B")):
     from umber_ring import cells
     from umber_ring.target import Target
-    ck = dataclasses.replace(cells.load()["xor2_1"], kit_driver=tuple(kit_driver))
+    ck = dataclasses.replace(cells.load()["xor2_1"], kit_driver={"hd-extracted": tuple(pins)} if pins else {})
     inv = cells.load()["inv_8"]
     return Target("hd", netlist, "tt", hdr, {"xor2_1": ck, "inv_8": inv})
 
 
-def test_only_the_cells_the_catalogue_names_take_the_ramp(hd_tt):
-    assert driver.kit_driven(kit_target(hd_tt, "extracted")) == ["sky130_fd_sc_hd__xor2_1"]
-    assert driver.kit_driven(kit_target(hd_tt, "plain")) == []
-    assert driver.kit_driven(kit_target(hd_tt, "extracted", ())) == []
+def test_only_the_pins_the_catalogue_names_take_the_ramp(hd_tt):
+    assert driver.kit_driven(kit_target(hd_tt, "extracted")) == {"sky130_fd_sc_hd__xor2_1": ["A", "B"]}
+    assert driver.kit_driven(kit_target(hd_tt, "extracted", ("B",))) == {"sky130_fd_sc_hd__xor2_1": ["B"]}
+    # another configuration of the same library
+    assert driver.kit_driven(kit_target(hd_tt, "plain")) == {}
+    assert driver.kit_driven(kit_target(hd_tt, "extracted", ())) == {}
 
 
 def test_restored_headers(hd_tt):
     shape = np.linspace(0, 1.4, len(LEVELS))
     data = {"driver": {"driver": "chain", "name": driver.NAME, "shape": shape.tolist(), "index_1": [0.01, 0.1, 1.5],
-                       "kit_driven": ["sky130_fd_sc_hd__xor2_1"]}}
+                       "kit_driven": {"sky130_fd_sc_hd__xor2_1": ["B"]}}}
     t = kit_target(hd_tt, "extracted")
     driver.restore(t, data)
     assert t.hdr.driver_waveform_name == driver.NAME
-    assert t.cell_header("sky130_fd_sc_hd__xor2_1").driver_waveform_name == driver.RAMP_NAME
-    assert t.cell_header("sky130_fd_sc_hd__inv_8") is t.hdr
-    # a ramp build restores the kit's header and no cell of its own
+    assert t.pin_header("sky130_fd_sc_hd__xor2_1", "B").driver_waveform_name == driver.RAMP_NAME
+    assert t.pin_header("sky130_fd_sc_hd__xor2_1", "A") is t.hdr
+    assert t.pin_header("sky130_fd_sc_hd__inv_8", "A") is t.hdr
+    assert list(t.pin_headers("sky130_fd_sc_hd__xor2_1")) == ["B"]
+    # a ramp build restores the kit's header and no pin of its own
     t = kit_target(hd_tt, "extracted")
     driver.restore(t, {"driver": {"driver": "ramp"}})
-    assert t.hdr is hd_tt and t.cell_hdr == {}
+    assert t.hdr is hd_tt and t.pin_hdr == {}
 
 
-def test_garbled_kit_driven_results_fail(hd_tt):
+@pytest.mark.parametrize("named", [["sky130_fd_sc_hd__xor2_1"], {"sky130_fd_sc_hd__xor2_1": []},
+                                   {"sky130_fd_sc_hd__xor2_1": "A"}])
+def test_garbled_kit_driven_results_fail(hd_tt, named):
     data = {"driver": {"driver": "chain", "name": driver.NAME, "shape": np.linspace(0, 1.4, len(LEVELS)).tolist(),
-                       "index_1": [0.01, 1.5], "kit_driven": "sky130_fd_sc_hd__xor2_1"}}
-    with pytest.raises(DriverError, match="hd-extracted-tt: .*not a list of cells"):
+                       "index_1": [0.01, 1.5], "kit_driven": named}}
+    with pytest.raises(DriverError, match="hd-extracted-tt: .*does not map cells to pins"):
         driver.restore(kit_target(hd_tt, "extracted"), data)

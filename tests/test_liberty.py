@@ -93,13 +93,13 @@ def ramp_table(hdr):
 def two_waveforms(hd_tt):
     chain = driver.with_shape(hd_tt, np.linspace(0, 1.4, len(driver.LEVELS)), [0.01, 0.1, 1.5])
     plain = [TimingGroup("A", "negative_unate", None, None, tables(S3, 0.1))]
-    cells = [Cell(f"ur_cell_{k}", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5)],
-                  [OutputPin("Y", "(!A)", 0.05, 1.5, plain)], driver=d)
+    cells = [Cell(f"ur_cell_{k}", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5, d)],
+                  [OutputPin("Y", "(!A)", 0.05, 1.5, plain)])
              for k, d in ((1, None), (2, driver.RAMP_NAME))]
     return chain, liberty.render(chain, "ur_two", "two drivers", cells, {driver.RAMP_NAME: ramp_table(hd_tt)})
 
 
-def test_a_cell_on_its_own_driver_waveform(hd_tt):
+def test_a_pin_on_its_own_driver_waveform(hd_tt):
     chain, text = two_waveforms(hd_tt)
     lib = parse_liberty(text)
     waves = {s(g.get("driver_waveform_name")): g for g in lib.get_groups("normalized_driver_waveform")}
@@ -116,9 +116,9 @@ def test_a_cell_on_its_own_driver_waveform(hd_tt):
 
 
 def test_a_pin_naming_a_waveform_the_library_lacks_fails(hd_tt, hdll_tt):
-    lost = Cell("ur_cell_3", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5)],
-                [OutputPin("Y", "(!A)", 0.05, 1.5, GROUPS)], driver=driver.RAMP_NAME)
-    with pytest.raises(UmberError, match="ur_cell_3: .*umber_ramp, which the library lacks"):
+    lost = Cell("ur_cell_3", 3.7536, [InputPin("A", 0.0021, 0.0019, 1.5, driver.RAMP_NAME)],
+                [OutputPin("Y", "(!A)", 0.05, 1.5, GROUPS)])
+    with pytest.raises(UmberError, match="ur_cell_3/A: names driver waveform umber_ramp, which the library lacks"):
         liberty.render(hd_tt, "ur_lost", "lost", [CELL, lost])
     # hdll's header has no waveform at all
     with pytest.raises(UmberError, match="lacks .*has none"):

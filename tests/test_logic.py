@@ -75,12 +75,17 @@ def test_function_pin_not_an_input(cases):
         cells.load(cases / "cells_bad_pin.toml")
 
 
-@pytest.mark.parametrize("case", ["cells_kit_driver_word.toml", "cells_kit_driver_nokit.toml"])
-def test_a_garbled_kit_driver_fails(cases, case):
-    with pytest.raises(CatalogueError, match="xor2_1 kit_driver must list netlists"):
+@pytest.mark.parametrize("case, says", [
+    ("cells_kit_driver_word.toml", "must map configurations to pins"),
+    ("cells_kit_driver_nokit.toml", "names 'nokit-extracted', not a configuration"),
+    ("cells_kit_driver_pin.toml", "of hd-extracted must list inputs of the cell"),
+])
+def test_a_garbled_kit_driver_fails(cases, case, says):
+    with pytest.raises(CatalogueError, match=f"xor2_1 kit_driver {says}"):
         cells.load(cases / case)
 
 
 def test_the_kit_driver_of_the_catalogue():
-    catalogue = cells.load()
-    assert all(set(ck.kit_driver) <= {"plain", "extracted"} for ck in catalogue.values())
+    for kind, ck in cells.load().items():
+        for config, pins in ck.kit_driver.items():
+            assert config in ("hd-plain", "hd-extracted", "hdll-plain", "hdll-extracted") and set(pins) <= set(ck.inputs)

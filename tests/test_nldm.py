@@ -198,8 +198,8 @@ def test_a_table_past_the_cap_stops_the_written_build_and_is_kept_in_an_excluded
     from types import SimpleNamespace
     t, data = _two_cells(0.0, 2.1, spent=6)
     known = {p: {"cell_fall": v} for p, v in data.items() if p != (0.01, 0.001)}
-    state = nldm.SweepState(SimpleNamespace(name="x", cell="x", timing_type="combinational"), None, {"cell_fall": t}, known)
-    owner = SimpleNamespace(excluded=excluded, hdr=None, cell_header=lambda cell: None)
+    state = nldm.SweepState(SimpleNamespace(name="x", cell="x", related="A", timing_type="combinational"), None, {"cell_fall": t}, known)
+    owner = SimpleNamespace(excluded=excluded, hdr=None, pin_header=lambda cell, pin: None)
     # the one round simulates the grid point held back, then the table is refined
     run = lambda batch: [{p: {"cell_fall": data[p]} for p in job[2][2]} for job in batch]
     if not excluded:

@@ -33,9 +33,10 @@ def recharge(t, data: dict, kinds: dict, workers: int) -> None:
     """The characteriser's charge runs again for the cells named; the direct runs stay as built."""
     from . import capacitance, charge, jobs, kit, target
     tc = target.prepare(t.library, t.netlist, t.corner, kinds, extract_again=False)
-    tc.hdr, tc.cell_hdr = t.hdr, t.cell_hdr
+    tc.hdr, tc.pin_hdr = t.hdr, t.pin_hdr
     setups = [capacitance.cap_setup(tc, k, data["chain_slews"][kit.cell_name(t.library, k)]) for k in kinds]
-    res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.cell_header(s.cell), f"{tc.tag}.{s.cell}"))
+    res = jobs.run_jobs([(f"{tc.tag} {s.cell} capacitance", charge.characterise, (s, tc.hdr, f"{tc.tag}.{s.cell}",
+                                                                                   tc.pin_headers(s.cell)))
                          for s in setups], workers, target.build_dir() / "run")
     for s, r in zip(setups, res):
         data["capacitance_f"][s.cell] = r

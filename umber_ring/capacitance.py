@@ -101,9 +101,9 @@ def jobs(targets: list[Target], slews: dict) -> tuple[list, list]:
     for t in targets:
         for kind, cell, _ in t.each_cell():
             s = cap_setup(t, kind, slews[t.tag][cell])
-            h = t.cell_header(s.cell)
-            batch.append((f"{t.tag} {s.cell} capacitance", charge.characterise, (s, h, f"{t.tag}.{s.cell}")))
-            batch.append((f"{t.tag} {s.cell} direct charge run", charge.direct, (s, h, f"{t.tag}.{s.cell}")))
+            own = t.pin_headers(s.cell)
+            batch.append((f"{t.tag} {s.cell} capacitance", charge.characterise, (s, t.hdr, f"{t.tag}.{s.cell}", own)))
+            batch.append((f"{t.tag} {s.cell} direct charge run", charge.direct, (s, t.hdr, f"{t.tag}.{s.cell}", own)))
             keys.append((t.tag, s.cell))
     return batch, keys
 

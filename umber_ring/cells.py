@@ -46,7 +46,7 @@ class CellKind:
     three_state: dict[str, Function] = field(default_factory=dict)
     held: dict[str, dict[str, int]] = field(default_factory=dict)   # pin -> side inputs that hold the output
     extraction: str = "c"      # Magic's extraction of the layout: c (capacitance only) or rc
-    kit_driver: tuple[str, ...] = ()   # netlists on which its inputs take the kit's ramp, not the build's driver
+    kit_driver: dict[str, tuple[str, ...]] = field(default_factory=dict)   # configuration -> pins on the kit's ramp
 
     def enabled(self, output: str, env: dict[str, int]) -> bool:
         ts = self.three_state.get(output)
@@ -132,7 +132,7 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
             held = {p: dict(v) for p, v in c.get("held", {}).items()}
             chain = c["chain"]
             ck = CellKind(kind, inputs, outputs, chain["pin"], dict(chain["ties"]), three_state, held,
-                          c.get("extraction", "c"), tuple(c.get("kit_driver", ())))
+                          c.get("extraction", "c"), _kit_driver(c.get("kit_driver", {}), inputs, f"{path}: {kind}"))
         except KeyError as e:
             raise CatalogueError(f"{path}: cell {kind} lacks {e}") from None
         for o, f in list(outputs.items()) + list(three_state.items()):
@@ -145,8 +145,6 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
             raise CatalogueError(f"{path}: {kind} chain must name one input and tie all the others")
         if ck.extraction not in ("c", "rc"):
             raise CatalogueError(f"{path}: {kind} extraction must be c or rc, not {ck.extraction!r}")
-        if not isinstance(c.get("kit_driver", []), list) or not set(ck.kit_driver) <= {"plain", "extracted"}:
-            raise CatalogueError(f"{path}: {kind} kit_driver must list netlists (plain, extracted), not {c['kit_driver']!r}")
         for o in three_state:
             if not ck.enabled(o, ck.chain_ties | {ck.chain_pin: 0}):
                 raise CatalogueError(f"{path}: {kind} chain ties leave {o} disabled")
@@ -160,6 +158,22 @@ def load(path: Path | None = None) -> dict[str, CellKind]:
     if not cells:
         raise CatalogueError(f"{path}: no [cell.*] entries")
     return cells
+
+
+def _kit_driver(given, inputs: list[str], where: str) -> dict[str, tuple[str, ...]]:
+    """{configuration: pins} of a catalogue entry's kit_driver, each configuration LIBRARY-NETLIST
+    and each pin one of its inputs."""
+    if not isinstance(given, dict):
+        raise CatalogueError(f"{where} kit_driver must map configurations to pins, not {given!r}")
+    out = {}
+    for config, pins in given.items():
+        library, _, netlist = config.partition("-")
+        if library not in ("hd", "hdll") or netlist not in ("plain", "extracted"):
+            raise CatalogueError(f"{where} kit_driver names {config!r}, not a configuration (hd or hdll, plain or extracted)")
+        if not isinstance(pins, list) or not pins or not set(pins) <= set(inputs):
+            raise CatalogueError(f"{where} kit_driver of {config} must list inputs of the cell, not {pins!r}")
+        out[config] = tuple(pins)
+    return out
 
 
 def tie_inverts(ck: CellKind) -> bool:

@@ -72,6 +72,11 @@ def edge_pwl(hdr: Header, slew: float, rising: bool, vdd: float) -> str:
     return " ".join(f"{t:.6e} {(v if rising else 1 - v) * vdd:.6g}" for t, v in pts)
 
 
+def probe_header(hdr: Header, pins: dict[str, Header] | None, pr: Probe) -> Header:
+    """The header a probe's driver takes: its pin's own where it has one."""
+    return (pins or {}).get(pr.pin, hdr)
+
+
 def probe_lines(setup: CapSetup, hdr: Header, pr: Probe, mode: str) -> tuple[list[str], list[str], dict]:
     """The probe's copy of the cell with its driver, load and clamp; its initial conditions; and
     its alter lines in the rising and the falling run."""
@@ -104,10 +109,11 @@ def probe_lines(setup: CapSetup, hdr: Header, pr: Probe, mode: str) -> tuple[lis
     return copies, ics, runs
 
 
-def measures(setup: CapSetup, e: str, t0: float, t1: float) -> tuple[list[str], list[str]]:
-    """The integ mode's measures of one edge run, and their names."""
+def measures(setup: CapSetup, e: str, hdr: Header, pins: dict[str, Header] | None = None) -> tuple[list[str], list[str]]:
+    """The integ mode's measures of one edge run, each probe over its own input's edge, and their names."""
     lines, names = [], []
     for pr in setup.probes:
+        t0, t1 = window(probe_header(hdr, pins, pr), setup.edge_slew(e == "r"))
         m = f"q_{pr.tag}_{e}"
         lines += [f"meas tran {m} integ i(vsense_{pr.tag}) from={t0:.6e} to={t1:.6e}", f'echo "UR {m} = ${"&"}{m}"']
         names.append(m)
@@ -119,7 +125,8 @@ def measures(setup: CapSetup, e: str, t0: float, t1: float) -> tuple[list[str], 
     return lines, names
 
 
-def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[str, list[str]]:
+def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap",
+         pins: dict[str, Header] | None = None) -> tuple[str, list[str]]:
     """mode 'sample' writes the driving sources' currents (and held outputs) for Python's
     integration, a file per edge; 'integ' puts a 0 V source in series with each pin and measures
     INTEG over the same window. The rising edges run from a DC start with every driven pin low,
@@ -129,7 +136,7 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
     copies, ics, expect = [], [], []
     runs = {True: [], False: []}
     for pr in setup.probes:
-        c, i, r = probe_lines(setup, hdr, pr, mode)
+        c, i, r = probe_lines(setup, probe_header(hdr, pins, pr), pr, mode)
         copies += c
         ics += i
         for rising in (True, False):
@@ -138,7 +145,7 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
     after = []
     for rising in (True, False):
         e = "r" if rising else "f"
-        t0, t1 = window(hdr, setup.edge_slew(rising))
+        t1 = max(window(probe_header(hdr, pins, pr), setup.edge_slew(rising))[1] for pr in setup.probes)
         after += runs[rising] + [f"tran {TMAX:.3e} {t1 + TAIL:.4e} 0 {TMAX:.3e}"]
         if mode == "sample":
             vectors = [f"i(vin_{pr.tag})" for pr in setup.probes]
@@ -146,7 +153,7 @@ def deck(setup: CapSetup, hdr: Header, mode: str, stem: str = "cap") -> tuple[st
             after += [f"wrdata {stem}.{e}.txt " + " ".join(vectors), f'echo "UR written_{e} = 1"']
             expect.append(f"written_{e}")
             continue
-        lines, names = measures(setup, e, t0, t1)
+        lines, names = measures(setup, e, hdr, pins)
         after += lines
         expect += names
     # 0.5 ps: after each breakpoint of the PWL, ngspice's first step is tmax/10 and the sample at
@@ -201,7 +208,7 @@ def held_misses(setup: CapSetup, levels: dict[tuple[str, str], tuple[float, floa
 
 
 def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str, np.ndarray]],
-                         source: str = "samples") -> dict[str, dict[str, float]]:
+                         source: str = "samples", pins: dict[str, Header] | None = None) -> dict[str, dict[str, float]]:
     """{probe: {'rise': C, 'fall': C}} in F: the charge the driver delivers over each edge's
     window, over the swing. data: {'rise': vectors, 'fall': vectors}. An input's switching charge
     must be positive; a held output must stay held; a floating output's is judged by the
@@ -210,7 +217,7 @@ def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str,
     for pr in setup.probes:
         c = {}
         for edge, sign in (("rise", -1.0), ("fall", 1.0)):
-            t0, t1 = window(hdr, setup.edge_slew(edge == "rise"))
+            t0, t1 = window(probe_header(hdr, pins, pr), setup.edge_slew(edge == "rise"))
             d = data[edge]
             # ngspice's source current flows into the + terminal: a driver that charges the pin reads negative
             c[edge] = sign * integrate(d["time"], d[f"i(vin_{pr.tag})"], t0, t1) / setup.vdd
@@ -229,10 +236,12 @@ def charges_from_samples(setup: CapSetup, hdr: Header, data: dict[str, dict[str,
     return out
 
 
-def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
-    """The characteriser's run: sampled currents, integrated here."""
+def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str,
+                 pins: dict[str, Header] | None = None) -> dict[str, dict[str, float]]:
+    """The characteriser's run: sampled currents, integrated here. pins: inputs driven by their own
+    header rather than hdr."""
     stem = f"{name}.cap"
-    text, expect = deck(setup, hdr, "sample", stem)
+    text, expect = deck(setup, hdr, "sample", stem, pins)
     path = Path(folder) / f"{stem}.sp"
     path.write_text(text)
     ngspice.run(path, expect)
@@ -241,12 +250,13 @@ def characterise(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[
         data = {edge: read_wrdata(Path(folder) / f"{stem}.{e}.txt", names) for edge, e in (("rise", "r"), ("fall", "f"))}
     except CapError as e:
         raise CapError(f"{path}: {e}") from None
-    return charges_from_samples(setup, hdr, data, str(path))
+    return charges_from_samples(setup, hdr, data, str(path), pins)
 
 
-def direct(folder: Path, setup: CapSetup, hdr: Header, name: str) -> dict[str, dict[str, float]]:
+def direct(folder: Path, setup: CapSetup, hdr: Header, name: str,
+           pins: dict[str, Header] | None = None) -> dict[str, dict[str, float]]:
     """The direct charge run: a 0 V source in series, integrated by ngspice."""
-    text, expect = deck(setup, hdr, "integ")
+    text, expect = deck(setup, hdr, "integ", pins=pins)
     path = Path(folder) / f"{name}.capcheck.sp"
     path.write_text(text)
     vals = ngspice.run(path, expect)

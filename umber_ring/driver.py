@@ -116,9 +116,10 @@ def with_ramp(hdr: Header, slews: list[float] | np.ndarray) -> Header:
     return dataclasses.replace(hdr, driver_waveform=(idx, np.array([0.0, 1.0]), vals), driver_waveform_name=RAMP_NAME)
 
 
-def kit_driven(t) -> list[str]:
-    """The target's cells whose catalogue entry gives them the kit's ramp on its netlist."""
-    return sorted(cell for _, cell, ck in t.each_cell() if t.netlist in ck.kit_driver)
+def kit_driven(t) -> dict[str, list[str]]:
+    """{cell: pins} of the target's inputs that the catalogue gives the kit's ramp in its configuration."""
+    config = f"{t.library}-{t.netlist}"
+    return {cell: sorted(ck.kit_driver[config]) for _, cell, ck in t.each_cell() if config in ck.kit_driver}
 
 
 def index_slews(t) -> list[float]:
@@ -202,11 +203,14 @@ def apply(targets: list, chain_res: dict, driver: str) -> dict[str, dict]:
         sh = library_shape(chains, w.hdr)
         sh["index_1"] = sorted({s for x in mine for s in index_slews(x)})
         for x in mine:
-            x.cell_hdr = {c: with_ramp(x.hdr, sh["index_1"]) for c in kit_driven(x)}
+            pins = kit_driven(x)
+            ramp = with_ramp(x.hdr, sh["index_1"])
+            x.pin_hdr = {(c, p): ramp for c, ps in pins.items() for p in ps}
             x.hdr = with_shape(x.hdr, sh["shape"], sh["index_1"])
-            out[x.tag] = {"driver": "chain", **sh, "kit_driven": sorted(x.cell_hdr)}
-            if x.cell_hdr:
-                print(f"{x.tag}: {', '.join(sorted(x.cell_hdr))} driven by the kit's ramp ({RAMP_NAME}), as cells.toml says")
+            out[x.tag] = {"driver": "chain", **sh, "kit_driven": pins}
+            if pins:
+                print(f"{x.tag}: " + ", ".join(f"{c} {'/'.join(ps)}" for c, ps in pins.items())
+                      + f" driven by the kit's ramp ({RAMP_NAME}), as cells.toml says")
         print(f"{w.tag}: chain-shaped driver from {len(chains)} cells' fan-out-of-one chains; 0 to 1 over "
               f"{sh['shape'][-1]:.3f} slews, rise and fall medians apart by at most {sh['rise_fall_largest']:.3f} "
               f"slews; clipped: a dip of {sh['clipped']['below_start']:.3f} and a swing of "
@@ -216,13 +220,15 @@ def apply(targets: list, chain_res: dict, driver: str) -> dict[str, dict]:
 
 def restore(t, data: dict) -> None:
     """The target's headers as its results were made: the build's driver and each kit-driven
-    cell's ramp (a target of fewer cells than the build keeps them all)."""
+    pin's ramp (a target of fewer cells than the build keeps them all)."""
     kit_hdr = t.hdr
     t.hdr = header_of(kit_hdr, data)
-    named = data["driver"].get("kit_driven", [])
-    if not isinstance(named, list) or not all(isinstance(c, str) for c in named):
-        raise DriverError(f"{t.tag}: the results' kit_driven is not a list of cells: {named!r}")
-    t.cell_hdr = {c: with_ramp(kit_hdr, data["driver"]["index_1"]) for c in named}
+    named = data["driver"].get("kit_driven", {})
+    if not isinstance(named, dict) or not all(isinstance(p, list) and p for p in named.values()):
+        raise DriverError(f"{t.tag}: the results' kit_driven does not map cells to pins: {named!r}")
+    if named:
+        ramp = with_ramp(kit_hdr, data["driver"]["index_1"])
+        t.pin_hdr = {(c, p): ramp for c, ps in named.items() for p in ps}
 
 
 def header_of(hdr: Header, data: dict) -> Header:

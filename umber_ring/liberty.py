@@ -40,6 +40,7 @@ class InputPin:
     rise_capacitance: float       # library capacitance units
     fall_capacitance: float
     max_transition: float
+    driver: str | None = None     # driver_waveform_name where not the library's own
 
     @property
     def capacitance(self) -> float:
@@ -63,7 +64,6 @@ class Cell:
     area: float
     inputs: list[InputPin]
     outputs: list[OutputPin]
-    driver: str | None = None     # driver_waveform_name of its inputs where not the library's own
 
 
 def _f(x: float) -> str:
@@ -131,14 +131,15 @@ def waveforms(h: Header, extra: dict | None = None) -> dict:
 
 
 def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | None = None) -> str:
-    """The library text. extra: driver waveforms beside the header's own, {name: table}, which a
-    cell's driver may name; a cell that names one the library lacks fails."""
+    """The library text. extra: driver waveforms beside the header's own, {name: table}, which an
+    input's driver may name; a pin that names one the library lacks fails."""
     lines = _header_lines(h, name, comment, extra)
     known = waveforms(h, extra)
     for c in cells:
-        if c.driver is not None and c.driver not in known:
-            raise UmberError(f"{c.name}: its inputs name driver waveform {c.driver}, which the library lacks "
-                             f"(it has {', '.join(known) or 'none'})")
+        for p in c.inputs:
+            if p.driver is not None and p.driver not in known:
+                raise UmberError(f"{c.name}/{p.name}: names driver waveform {p.driver}, which the library lacks "
+                                 f"(it has {', '.join(known) or 'none'})")
     shapes = sorted({(len(t.index_1), len(t.index_2)) for c in cells for o in c.outputs
                      for g in o.timing for t in g.tables.values() if t.index_1})
     for n, m in shapes:
@@ -161,7 +162,7 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
                       f"      fall_capacitance : {_f(p.fall_capacitance)};",
                       f"      max_transition : {_f(p.max_transition)};",
                       '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
-            wname = c.driver or (h.driver_waveform_name if h.driver_waveform is not None else None)
+            wname = p.driver or (h.driver_waveform_name if h.driver_waveform is not None else None)
             if wname is not None:
                 lines += [f'      driver_waveform_rise : "{wname}";',
                           f'      driver_waveform_fall : "{wname}";']
@@ -275,7 +276,9 @@ def cells_from_results(t: Target, data: dict) -> list[Cell]:
             raise UmberError(f"{results_path(t)}: no sweeps of {cell}")
         i1 = max(d["index_1"][-1] for s in mine for d in s["tables"].values())
         caps = data["capacitance_f"][cell]
-        inputs = [InputPin(p, caps[p]["rise"] / cap_unit, caps[p]["fall"] / cap_unit, i1) for p in ck.inputs]
+        own = t.pin_headers(cell)
+        inputs = [InputPin(p, caps[p]["rise"] / cap_unit, caps[p]["fall"] / cap_unit, i1,
+                           own[p].driver_waveform_name if p in own else None) for p in ck.inputs]
         outputs = []
         for o, f in ck.outputs.items():
             groups = timing_groups(t, cell, o, mine)
@@ -284,8 +287,7 @@ def cells_from_results(t: Target, data: dict) -> list[Cell]:
             outputs.append(OutputPin(o, f.text, c_max - (own or 0.0), i1, groups,
                                      three_state=ck.three_state[o].text if o in ck.three_state else None,
                                      capacitance=own))
-        driver = t.cell_hdr[cell].driver_waveform_name if cell in t.cell_hdr else None
-        out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs, driver))
+        out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs))
     return out
 
 
@@ -299,17 +301,17 @@ def comment(t: Target, data: dict) -> str:
             "Tables and capacitances from the project's own ngspice runs; header values and starting index "
             "grids read from the kit's shipped Liberty of the same library and corner.")
     d = data.get("driver", {})
-    ramped = sorted({c for x in [t] + ([t.written] if t.excluded else []) for c in x.cell_hdr})
+    ramped = sorted({f"{c}/{p}" for x in [t] + ([t.written] if t.excluded else []) for c, p in x.pin_hdr})
     if d.get("driver") == "chain":
-        text += (f" Every input{' of the other cells' if ramped else ''} was driven by {d['name']}, the "
+        text += (f" Every {'other ' if ramped else ''}input was driven by {d['name']}, the "
                  "normalized_driver_waveform below: the median, level "
                  f"by level, of the rising edges and the mirrored falling edges of stages 5 and 6 of the fan-out-of-one "
                  f"chains of {', '.join(d['cells'])}, each normalised to its own slew thresholds; its slew "
                  "thresholds are index_1 times slew_derate_from_library apart, and a falling input is its mirror.")
         if ramped:
-            text += (f" The inputs of {', '.join(ramped)} were driven by {RAMP_NAME}, the kit's straight ramp "
-                     "written out, its slew thresholds also index_1 times slew_derate_from_library apart, as the "
-                     "catalogue's kit_driver gives them on these netlists.")
+            text += (f" {', '.join(ramped)} {'was' if len(ramped) == 1 else 'were'} driven by {RAMP_NAME}, the kit's "
+                     "straight ramp written out, its slew thresholds also index_1 times slew_derate_from_library "
+                     "apart, as the catalogue's kit_driver gives it in this configuration.")
     else:
         text += f" Every input was driven by the kit's own driver ({d.get('name', 'ramp')})."
     if any(k.three_state for k in t.kinds.values()):
@@ -334,7 +336,7 @@ def comment(t: Target, data: dict) -> str:
 def write_liberty(t: Target, cells: list[Cell], data: dict) -> Path:
     p = lib_path(t.library, t.netlist, t.corner, t.excluded)
     owners = [t] + ([t.written] if t.excluded else [])
-    extra = {h.driver_waveform_name: h.driver_waveform for x in owners for h in x.cell_hdr.values()}
+    extra = {h.driver_waveform_name: h.driver_waveform for x in owners for h in x.pin_hdr.values()}
     write(p, render(t.hdr, f"umber_{t.library}_{t.netlist}_{t.corner}", comment(t, data), cells, extra))
     return p
 

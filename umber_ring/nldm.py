@@ -274,7 +274,7 @@ def target_sweeps(targets: list[Target], slews: dict, caps: dict) -> tuple[list,
 # simulation and refinement
 
 def simulate_all(todo: list[tuple[Target, SweepState, list]], run: Callable, what: Callable) -> None:
-    batch = [(f"{s.sweep.name} {what(s, p)}", simulate, (s.sweep, t.cell_header(s.sweep.cell), p, s.rounds + 1))
+    batch = [(f"{s.sweep.name} {what(s, p)}", simulate, (s.sweep, t.pin_header(s.sweep.cell, s.sweep.related), p, s.rounds + 1))
              for t, s, p in todo]
     for (t, s, p), r in zip(todo, run(batch)):
         s.data.update(r)

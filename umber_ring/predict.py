@@ -163,7 +163,7 @@ def direct_job(t, caps: dict, row: dict):
     states = nldm.make_sweeps(t, capacitance.c_pins_of(t, caps))
     sw = next(s.sweep for s in states if s.sweep.cell == cell and s.sweep.related == ck.chain_pin
               and s.sweep.timing_type == "combinational" and s.sweep.sides == dict(ck.chain_ties))
-    return f"{sw.name} fixed point fo{row['fanout']}", simulate, (sw, t.cell_header(cell), operating_points(row), 99)
+    return f"{sw.name} fixed point fo{row['fanout']}", simulate, (sw, t.pin_header(cell, ck.chain_pin), operating_points(row), 99)
 
 
 def operating_points(row: dict) -> list[tuple[float, float]]:

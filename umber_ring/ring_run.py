@@ -268,6 +268,7 @@ def history_jobs(targets: list, slews: dict, predictions: list[dict]) -> list:
             raise RingError(f"no chain of {lib} {net} {kind} at fan-out {fo} in the last build")
         ch = chains.chain_of(t, kind, fo)
         name = f"{lib}-{net}{'-excluded' if excluded else ''}.{kind}.n{LENGTHS[0]}.fo{fo}"
+        hdr = t.pin_header(ch.cell, t.kinds[kind].chain_pin)
         out.append((f"{ch.name} history", run_history,
-                    (name, ch, t.cell_header(ch.cell), LENGTHS[0] * p["tp_s"] / 2, slews[t.tag][ch.cell])))
+                    (name, ch, hdr, LENGTHS[0] * p["tp_s"] / 2, slews[t.tag][ch.cell])))
     return out

@@ -166,6 +166,6 @@ def stack_jobs(targets: list) -> tuple[list, list]:
             st = Stack(str(t.netlists[cell]), t.netlist, t.corner, c.process, t.hdr.vdd, c.temp, models(c.process),
                        t.library, cell, t.ports[cell], case, [float(x) for x in grid.index_1], str(rf),
                        top_finger(text, red))
-            batch.append((f"{t.tag} {cell} stack {case}", simulate, (st, t.cell_header(cell))))
+            batch.append((f"{t.tag} {cell} stack {case}", simulate, (st, t.pin_header(cell, "A"))))
             keys.append((t.library, t.netlist, case, red))
     return batch, keys

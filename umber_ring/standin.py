@@ -111,7 +111,7 @@ def simulate_plan(t, plan: list, workers: int) -> dict:
     for (sname, part), (s, pts) in sorted(by_key.items()):
         sw = s.sweep if part == "own" else Sweep(**{**s.sweep.__dict__, "c_pin": 0.0, "name": s.sweep.name + ".bare"})
         sw = Sweep(**{**sw.__dict__, "name": sw.name + ".standin"})
-        batch.append((f"{sw.name} ({len(pts)} points)", simulate, (sw, t.cell_header(sw.cell), sorted(pts), 1)))
+        batch.append((f"{sw.name} ({len(pts)} points)", simulate, (sw, t.pin_header(sw.cell, sw.related), sorted(pts), 1)))
         keys.append((sname, part))
     return dict(zip(keys, jobs.run_jobs(batch, workers, target.build_dir() / "run")))
 

@@ -27,7 +27,7 @@ class Target:
     grids: dict[str, dict] = field(default_factory=dict)
     skip: dict[str, set[str]] = field(default_factory=dict)      # kind -> timing types left out
     written: Target | None = None      # an excluded build's written twin
-    cell_hdr: dict[str, header.Header] = field(default_factory=dict)   # cell -> its own driver's header
+    pin_hdr: dict[tuple[str, str], header.Header] = field(default_factory=dict)   # (cell, pin) -> its own driver's header
 
     @property
     def excluded(self) -> bool:
@@ -41,10 +41,14 @@ class Target:
     def label(self) -> str:
         return self.netlist + (", left out" if self.excluded else "")
 
-    def cell_header(self, cell: str) -> header.Header:
-        """The header a cell's decks drive its inputs by: the build's, unless the catalogue gives
-        the cell the kit's driver on this netlist."""
-        return self.cell_hdr.get(cell, self.hdr)
+    def pin_header(self, cell: str, pin: str) -> header.Header:
+        """The header a deck drives a cell's input by: the build's, unless the catalogue gives the
+        pin the kit's ramp in this configuration."""
+        return self.pin_hdr.get((cell, pin), self.hdr)
+
+    def pin_headers(self, cell: str) -> dict[str, header.Header]:
+        """{pin: header} of a cell's inputs that take their own driver."""
+        return {p: h for (c, p), h in self.pin_hdr.items() if c == cell}
 
     def each_cell(self) -> list[tuple[str, str, cells.CellKind]]:
         return [(kind, kit.cell_name(self.library, kind), ck) for kind, ck in self.kinds.items()]

@@ -201,7 +201,7 @@ def route_sweeps(t: Target, states: list) -> list[tuple]:
 
 
 def route_jobs(targets: list[Target], routes: dict) -> list:
-    return [(f"{r[0].sweep.name} second route", second_route, (r[0].sweep, t.cell_header(r[0].sweep.cell), *r[1:]))
+    return [(f"{r[0].sweep.name} second route", second_route, (r[0].sweep, t.pin_header(r[0].sweep.cell, r[0].sweep.related), *r[1:]))
             for t in targets for r in routes[t.tag]]
 
 

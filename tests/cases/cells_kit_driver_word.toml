@@ -1,6 +1,6 @@
-# kit_driver given as one word rather than a list of netlists
+# kit_driver given as a list of pins rather than a table of configurations
 [cell.xor2_1]
 inputs = ["A", "B"]
 outputs = { X = "(A&!B) | (!A&B)" }
 chain = { pin = "A", ties = { B = 1 } }
-kit_driver = "extracted"
+kit_driver = ["A", "B"]
