@@ -139,17 +139,19 @@ signoff's arcs check drives the tables on the edge they were made with. The chai
 keep the kit's driver at their head, as the shape is made from them; their stages 5 to 8 have
 converged by then.
 
-An input that the catalogue names under `kit_driver` for a configuration
-(`kit_driver = { hdll-extracted = ["TE"] }`) is driven there by the kit's straight ramp instead,
-in every deck that drives it. The library then holds two normalized_driver_waveform groups,
-`umber_chain` and `umber_ramp` (the kit's ramp written out, its slew thresholds index_1 ×
-slew_derate_from_library apart, the same times as hd's shipped `ramp`), and that pin names
-`umber_ramp` in driver_waveform_rise and driver_waveform_fall. signoff's arcs check drives each
-pin by the waveform its pin names (seen in its decks: a two-point PWL on such a pin, the chain's
-shape on the others), and OpenSTA's write_path_spice does the same for the first stage of a
-path. A pin that names a waveform the library lacks stops the write. That pin's tables then hold
-for an input edge shaped as the kit's, so a real gate driving it (whose edge is chain-shaped) is
-predicted with the ramp's error, which reports/left-out.md gives for each such pin.
+An input that the catalogue names under `kit_driver` for a configuration is driven there by the
+kit's straight ramp instead, in every deck that drives it. xor2_1's A and B take it on both
+extracted netlists (`kit_driver = { hd-extracted = ["A", "B"], hdll-extracted = ["A", "B"] }`),
+where its tables on the chain-shaped driver lie past the kit median's bound. The library then
+holds two normalized_driver_waveform groups, `umber_chain` and `umber_ramp` (the kit's ramp
+written out, its slew thresholds index_1 × slew_derate_from_library apart, the same times as hd's
+shipped `ramp`), and that pin names `umber_ramp` in driver_waveform_rise and driver_waveform_fall.
+signoff's arcs check drives each pin by the waveform it names (seen in its decks: a two-point PWL
+on such a pin, the chain's shape on the others), and OpenSTA's write_path_spice does the same for
+the first stage of a path. A pin that names a waveform the library lacks stops the write. That
+pin's tables hold for an input edge shaped as the kit's, so a real gate driving it (whose edge is
+chain-shaped) is predicted with the ramp's error. reports/left-out.md gives xor2_1's rings and
+paths on it.
 
 After the Liberty is written, each chain's stage-pair delay is predicted from the written tables'
 fixed point (the tied state's timing groups; the next stage's rise or fall capacitance times the
