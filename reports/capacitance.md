@@ -1,6 +1,6 @@
 # Pin capacitance: switching, side-held and clamp-held charges
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit 2ca541b. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
 
 ## Miller parts, plain netlists
 
@@ -94,6 +94,10 @@ Charges over the swing in fF: switching, side-held, clamp-held; Miller part = sw
 | mux2i_1 | A1 | fall | 2.288 | 1.906 | 2.015 | 0.382 | 0.273 | 2.364 | 2.046 | 2.134 | 0.318 | 0.230 |
 | mux2i_1 | S | rise | 4.950 | 4.769 | 4.824 | 0.181 | 0.126 | 5.298 | 5.119 | 5.174 | 0.179 | 0.124 |
 | mux2i_1 | S | fall | 4.791 | 4.746 | 4.709 | 0.045 | 0.082 | 5.090 | 5.071 | 5.024 | 0.019 | 0.066 |
+| xor2_1 | A | rise | 4.269 | — | 4.196 | — | 0.073 | 4.644 | — | 4.560 | — | 0.084 |
+| xor2_1 | A | fall | 4.076 | — | 4.077 | — | -0.002 | 4.403 | — | 4.406 | — | -0.003 |
+| xor2_1 | B | rise | 4.697 | — | 4.924 | — | -0.227 | 5.042 | — | 5.272 | — | -0.231 |
+| xor2_1 | B | fall | 3.903 | — | 3.904 | — | -0.000 | 4.196 | — | 4.199 | — | -0.004 |
 | einvp_2 | A | rise | 4.696 | — | 3.832 | — | 0.863 | — | — | — | — | — |
 | einvp_2 | A | fall | 3.991 | — | 3.646 | — | 0.345 | — | — | — | — | — |
 | einvp_2 | TE | rise | 3.666 | 3.668 | 3.668 | -0.002 | -0.002 | — | — | — | — | — |
@@ -132,20 +136,16 @@ Inside the series stacks of nand3_2 and o22ai_1 the two Miller parts differ: hol
 
 Charges over the swing in fF: switching, side-held, clamp-held; Miller part = switching less held.
 
-| cell | pin | edge | hd switching | hd side-held | hd clamp-held | hd Miller (side) | hd Miller (clamp) | hdll switching | hdll side-held | hdll clamp-held | hdll Miller (side) | hdll Miller (clamp) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | A | rise | 4.318 | — | 4.199 | — | 0.119 | 4.680 | — | 4.562 | — | 0.118 |
-| xor2_1 | A | fall | 4.189 | — | 4.119 | — | 0.069 | 4.527 | — | 4.472 | — | 0.055 |
-| xor2_1 | B | rise | 4.354 | — | 4.929 | — | -0.575 | 4.703 | — | 5.277 | — | -0.573 |
-| xor2_1 | B | fall | 4.197 | — | 4.295 | — | -0.098 | 4.482 | — | 4.538 | — | -0.056 |
-| einvp_2 | A | rise | 4.696 | — | 3.832 | — | 0.863 | 5.055 | — | 4.190 | — | 0.865 |
-| einvp_2 | A | fall | 3.991 | — | 3.646 | — | 0.345 | 4.209 | — | 3.916 | — | 0.293 |
-| einvp_2 | TE | rise | 3.666 | 3.668 | 3.668 | -0.002 | -0.002 | 3.787 | 3.789 | 3.789 | -0.002 | -0.002 |
-| einvp_2 | TE | fall | 3.483 | 3.483 | 3.481 | -0.000 | 0.002 | 3.569 | 3.569 | 3.567 | -0.000 | 0.002 |
+| cell | pin | edge | hdll switching | hdll side-held | hdll clamp-held | hdll Miller (side) | hdll Miller (clamp) |
+|---|---|---|---|---|---|---|---|
+| einvp_2 | A | rise | 5.055 | — | 4.190 | — | 0.865 |
+| einvp_2 | A | fall | 4.209 | — | 3.916 | — | 0.293 |
+| einvp_2 | TE | rise | 3.787 | 3.789 | 3.789 | -0.002 | -0.002 |
+| einvp_2 | TE | fall | 3.569 | 3.569 | 3.567 | -0.000 | 0.002 |
 
 ## Against the direct charge runs
 
-Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059 fF.
+Gate: 3.0% or 0.05 fF, the larger. 348 figures; the largest difference is 0.0059 fF.
 
 ## hd-plain-tt
 
@@ -307,34 +307,14 @@ Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059
 | sky130_fd_sc_hd__mux2i_1 | S:side | fall charge over swing | 4.7459 | 4.7459 | -0.0000 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S:clamp | rise charge over swing | 4.8239 | 4.8239 | -0.0000 | pass |
 | sky130_fd_sc_hd__mux2i_1 | S:clamp | fall charge over swing | 4.7091 | 4.7092 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.6957 | 4.6956 | +0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.9913 | 3.9911 | +0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8324 | 3.8323 | +0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | A:clamp | fall charge over swing | 3.6460 | 3.6457 | +0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | rise_capacitance | 3.6660 | 3.6660 | +0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE | fall_capacitance | 3.4828 | 3.4826 | +0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | rise charge over swing | 3.6676 | 3.6675 | +0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:side | fall charge over swing | 3.4828 | 3.4826 | +0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | rise charge over swing | 3.6677 | 3.6676 | +0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | TE:clamp | fall charge over swing | 3.4811 | 3.4808 | +0.0002 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | rise charge over swing | 4.9791 | 4.9790 | +0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=0 | fall charge over swing | 4.2118 | 4.2118 | -0.0000 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.9130 | 3.9131 | -0.0001 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 4.3167 | 4.3164 | +0.0003 | pass |
-| sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.5954 | 4.5954 | +0.0000 | pass |
-
-## hd-extracted-tt-excluded
-
-| cell | pin | figure | written fF | direct run fF | difference fF | gate |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 4.3183 | 4.3183 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 4.1886 | 4.1885 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 4.1989 | 4.1988 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 4.1193 | 4.1193 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 4.3537 | 4.3537 | -0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 4.1969 | 4.1969 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 4.9291 | 4.9291 | +0.0000 | pass |
-| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 4.2946 | 4.2945 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | rise_capacitance | 4.2695 | 4.2695 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A | fall_capacitance | 4.0758 | 4.0758 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | rise charge over swing | 4.1963 | 4.1963 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | A:clamp | fall charge over swing | 4.0774 | 4.0774 | -0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | rise_capacitance | 4.6971 | 4.6971 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B | fall_capacitance | 3.9033 | 3.9033 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | rise charge over swing | 4.9238 | 4.9238 | +0.0000 | pass |
+| sky130_fd_sc_hd__xor2_1 | B:clamp | fall charge over swing | 3.9037 | 3.9037 | +0.0000 | pass |
 | sky130_fd_sc_hd__einvp_2 | A | rise_capacitance | 4.6957 | 4.6956 | +0.0000 | pass |
 | sky130_fd_sc_hd__einvp_2 | A | fall_capacitance | 3.9913 | 3.9911 | +0.0002 | pass |
 | sky130_fd_sc_hd__einvp_2 | A:clamp | rise charge over swing | 3.8324 | 3.8323 | +0.0000 | pass |
@@ -511,19 +491,19 @@ Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059
 | sky130_fd_sc_hdll__mux2i_1 | S:side | fall charge over swing | 5.0712 | 5.0712 | +0.0000 | pass |
 | sky130_fd_sc_hdll__mux2i_1 | S:clamp | rise charge over swing | 5.1737 | 5.1738 | -0.0001 | pass |
 | sky130_fd_sc_hdll__mux2i_1 | S:clamp | fall charge over swing | 5.0242 | 5.0241 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.6439 | 4.6439 | -0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 4.4025 | 4.4025 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.5600 | 4.5600 | -0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 4.4059 | 4.4059 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 5.0416 | 5.0416 | -0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.1956 | 4.1956 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2722 | 5.2722 | +0.0000 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.1992 | 4.1992 | -0.0000 | pass |
 
 ## hdll-extracted-tt-excluded
 
 | cell | pin | figure | written fF | direct run fF | difference fF | gate |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__xor2_1 | A | rise_capacitance | 4.6803 | 4.6803 | +0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A | fall_capacitance | 4.5266 | 4.5260 | +0.0006 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | rise charge over swing | 4.5622 | 4.5621 | +0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A:clamp | fall charge over swing | 4.4715 | 4.4709 | +0.0006 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | rise_capacitance | 4.7033 | 4.7032 | +0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.4823 | 4.4818 | +0.0005 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2767 | 5.2765 | +0.0001 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.5380 | 4.5374 | +0.0006 | pass |
 | sky130_fd_sc_hdll__einvp_2 | A | rise_capacitance | 5.0555 | 5.0555 | +0.0000 | pass |
 | sky130_fd_sc_hdll__einvp_2 | A | fall_capacitance | 4.2094 | 4.2092 | +0.0002 | pass |
 | sky130_fd_sc_hdll__einvp_2 | A:clamp | rise charge over swing | 4.1904 | 4.1904 | -0.0000 | pass |
@@ -548,11 +528,9 @@ Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059
 - hd-plain-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (2.9717, 2.7674 fF) lies within the gate's bound of the switching charge (2.9704, 2.7702 fF), so writing it as the pin's would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__nand3_2/A: rise 4.5939 fF and fall 4.5801 fF lie within the gate's bound of each other, so a swapped edge would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__mux2i_1/S: the clamp-held charge (4.8239, 4.7092 fF) lies within the gate's bound of the switching charge (4.9498, 4.7909 fF), so writing it as the pin's would not be caught
+- hd-extracted-tt sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (4.1963, 4.0774 fF) lies within the gate's bound of the switching charge (4.2695, 4.0758 fF), so writing it as the pin's would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.6675, 3.4826 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
 - hd-extracted-tt sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.6676, 3.4808 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt-excluded sky130_fd_sc_hd__xor2_1/A: the clamp-held charge (4.1988, 4.1193 fF) lies within the gate's bound of the switching charge (4.3183, 4.1885 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the side-held charge (3.6675, 3.4826 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
-- hd-extracted-tt-excluded sky130_fd_sc_hd__einvp_2/TE: the clamp-held charge (3.6676, 3.4808 fF) lies within the gate's bound of the switching charge (3.6660, 3.4826 fF), so writing it as the pin's would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__nand3_2/A: rise 4.3443 fF and fall 4.3727 fF lie within the gate's bound of each other, so a swapped edge would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__nand3_2/B: rise 4.3081 fF and fall 4.2001 fF lie within the gate's bound of each other, so a swapped edge would not be caught
 - hdll-plain-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (4.3210, 4.2010 fF) lies within the gate's bound of the switching charge (4.4334, 4.2871 fF), so writing it as the pin's would not be caught
@@ -561,6 +539,6 @@ Gate: 3.0% or 0.05 fF, the larger. 363 figures; the largest difference is 0.0059
 - hdll-plain-tt sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.0669, 2.8377 fF) lies within the gate's bound of the switching charge (3.0659, 2.8410 fF), so writing it as the pin's would not be caught
 - hdll-extracted-tt sky130_fd_sc_hdll__nand3_2/A: rise 4.9902 fF and fall 4.8795 fF lie within the gate's bound of each other, so a swapped edge would not be caught
 - hdll-extracted-tt sky130_fd_sc_hdll__mux2i_1/S: the clamp-held charge (5.1738, 5.0241 fF) lies within the gate's bound of the switching charge (5.2983, 5.0904 fF), so writing it as the pin's would not be caught
-- hdll-extracted-tt-excluded sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.5621, 4.4709 fF) lies within the gate's bound of the switching charge (4.6803, 4.5260 fF), so writing it as the pin's would not be caught
+- hdll-extracted-tt sky130_fd_sc_hdll__xor2_1/A: the clamp-held charge (4.5600, 4.4059 fF) lies within the gate's bound of the switching charge (4.6439, 4.4025 fF), so writing it as the pin's would not be caught
 - hdll-extracted-tt-excluded sky130_fd_sc_hdll__einvp_2/TE: the side-held charge (3.7888, 3.5684 fF) lies within the gate's bound of the switching charge (3.7873, 3.5684 fF), so writing it as the pin's would not be caught
 - hdll-extracted-tt-excluded sky130_fd_sc_hdll__einvp_2/TE: the clamp-held charge (3.7890, 3.5668 fF) lies within the gate's bound of the switching charge (3.7873, 3.5684 fF), so writing it as the pin's would not be caught

@@ -1,6 +1,6 @@
 # Chains of identical stages
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit 2ca541b.
 
 Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step 0.5 ps. A node leaves its rail at its last crossing of the rail offset by 1 mV into the swing. td is the stage's initial delay (tdf where its output falls, tdr where it rises), tg = td(k) + td(k + 1) and tp the time between like edges of nodes k - 1 and k + 1 at VDD/2. Every chain passed the DC check (eleven inversions) and the convergence check (pair delays of stages 5 and 7 within 0.5%).
 
@@ -8,7 +8,7 @@ The chain hd-plain-tt.sky130_fd_sc_hd__inv_8.fo1.step0.25ps was run again at hal
 
 ## tg against tp
 
-Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg = 1.00000 tp -0.0006 ps, r = 1.000000, largest residual -0.0181 ps. Initial delays due to capacitive feedthrough in CMOS inverter chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, intercept 0). The section gives the reason too: once a chain has settled, nodes k - 1 and k + 1 carry the same waveform shifted in time, so tg and tp span one interval. The fit therefore measures how far stages 5 to 8 are from that settled state, which the convergence check also bounds, and says nothing about the devices.
+Least squares over 384 points (every chain, both head edges, stages 5 to 8): tg = 1.00000 tp -0.0006 ps, r = 1.000000, largest residual -0.0182 ps. Initial delays due to capacitive feedthrough in CMOS inverter chains, Section 4, states that the gate initial delay tg equals the propagation delay tp (slope 1, intercept 0). The section gives the reason too: once a chain has settled, nodes k - 1 and k + 1 carry the same waveform shifted in time, so tg and tp span one interval. The fit therefore measures how far stages 5 to 8 are from that settled state, which the convergence check also bounds, and says nothing about the devices.
 
 ## Stages 5 to 8
 
@@ -174,6 +174,22 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hd | extracted | mux2i_1 | 3 | fall | 6 | fall | 164.67 | 331.62 | 331.62 | 47.4 | 1021.9 | 112.52 |
 | hd | extracted | mux2i_1 | 3 | fall | 7 | rise | 166.95 | 331.62 | 331.62 | 30.7 | 1204.4 | 246.95 |
 | hd | extracted | mux2i_1 | 3 | fall | 8 | fall | 164.67 | 331.62 | 331.62 | 47.4 | 1353.4 | 112.52 |
+| hd | extracted | xor2_1 | 1 | rise | 5 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 775.9 | 68.74 |
+| hd | extracted | xor2_1 | 1 | rise | 6 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 908.9 | 160.59 |
+| hd | extracted | xor2_1 | 1 | rise | 7 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1064.4 | 68.74 |
+| hd | extracted | xor2_1 | 1 | rise | 8 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1197.9 | 160.59 |
+| hd | extracted | xor2_1 | 1 | fall | 5 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 840.9 | 160.59 |
+| hd | extracted | xor2_1 | 1 | fall | 6 | fall | 152.79 | 288.68 | 288.68 | 34.5 | 996.4 | 68.74 |
+| hd | extracted | xor2_1 | 1 | fall | 7 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1129.9 | 160.59 |
+| hd | extracted | xor2_1 | 1 | fall | 8 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1285.4 | 68.74 |
+| hd | extracted | xor2_1 | 3 | rise | 5 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1236.9 | 151.10 |
+| hd | extracted | xor2_1 | 3 | rise | 6 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1502.9 | 351.39 |
+| hd | extracted | xor2_1 | 3 | rise | 7 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1793.4 | 151.10 |
+| hd | extracted | xor2_1 | 3 | rise | 8 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 2059.4 | 351.40 |
+| hd | extracted | xor2_1 | 3 | fall | 5 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1360.4 | 351.39 |
+| hd | extracted | xor2_1 | 3 | fall | 6 | fall | 293.15 | 556.46 | 556.46 | 15.5 | 1651.4 | 151.10 |
+| hd | extracted | xor2_1 | 3 | fall | 7 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1916.9 | 351.39 |
+| hd | extracted | xor2_1 | 3 | fall | 8 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 2207.4 | 151.10 |
 | hd | extracted | einvp_2 | 1 | rise | 5 | fall | 74.47 | 139.53 | 139.54 | 138.6 | 476.4 | 41.70 |
 | hd | extracted | einvp_2 | 1 | rise | 6 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 549.9 | 89.61 |
 | hd | extracted | einvp_2 | 1 | rise | 7 | fall | 74.48 | 139.54 | 139.54 | 138.6 | 615.9 | 41.70 |
@@ -190,38 +206,6 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hd | extracted | einvp_2 | 3 | fall | 6 | fall | 171.12 | 324.66 | 324.66 | 58.2 | 1006.9 | 105.04 |
 | hd | extracted | einvp_2 | 3 | fall | 7 | rise | 153.54 | 324.66 | 324.66 | 40.2 | 1176.4 | 220.58 |
 | hd | extracted | einvp_2 | 3 | fall | 8 | fall | 171.12 | 324.65 | 324.65 | 58.2 | 1331.9 | 105.03 |
-| hd | extracted, left out | xor2_1 | 1 | rise | 5 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 775.9 | 68.74 |
-| hd | extracted, left out | xor2_1 | 1 | rise | 6 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 908.9 | 160.59 |
-| hd | extracted, left out | xor2_1 | 1 | rise | 7 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1064.4 | 68.74 |
-| hd | extracted, left out | xor2_1 | 1 | rise | 8 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1197.9 | 160.59 |
-| hd | extracted, left out | xor2_1 | 1 | fall | 5 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 840.9 | 160.59 |
-| hd | extracted, left out | xor2_1 | 1 | fall | 6 | fall | 152.79 | 288.68 | 288.68 | 34.5 | 996.4 | 68.74 |
-| hd | extracted, left out | xor2_1 | 1 | fall | 7 | rise | 135.89 | 288.68 | 288.68 | 38.0 | 1129.9 | 160.59 |
-| hd | extracted, left out | xor2_1 | 1 | fall | 8 | fall | 152.79 | 288.68 | 288.68 | 34.6 | 1285.4 | 68.74 |
-| hd | extracted, left out | xor2_1 | 3 | rise | 5 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1236.9 | 151.10 |
-| hd | extracted, left out | xor2_1 | 3 | rise | 6 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1502.9 | 351.39 |
-| hd | extracted, left out | xor2_1 | 3 | rise | 7 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 1793.4 | 151.10 |
-| hd | extracted, left out | xor2_1 | 3 | rise | 8 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 2059.4 | 351.40 |
-| hd | extracted, left out | xor2_1 | 3 | fall | 5 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1360.4 | 351.39 |
-| hd | extracted, left out | xor2_1 | 3 | fall | 6 | fall | 293.15 | 556.46 | 556.46 | 15.5 | 1651.4 | 151.10 |
-| hd | extracted, left out | xor2_1 | 3 | fall | 7 | rise | 263.31 | 556.46 | 556.46 | 16.3 | 1916.9 | 351.39 |
-| hd | extracted, left out | xor2_1 | 3 | fall | 8 | fall | 293.14 | 556.46 | 556.46 | 15.5 | 2207.4 | 151.10 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 5 | fall | 74.47 | 139.53 | 139.54 | 138.6 | 476.4 | 41.70 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 6 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 549.9 | 89.61 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 7 | fall | 74.48 | 139.54 | 139.54 | 138.6 | 615.9 | 41.70 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 8 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 689.4 | 89.61 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 5 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 516.9 | 89.61 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 6 | fall | 74.48 | 139.54 | 139.54 | 138.6 | 582.9 | 41.70 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 7 | rise | 65.06 | 139.54 | 139.54 | 113.4 | 656.4 | 89.61 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 8 | fall | 74.47 | 139.54 | 139.54 | 138.6 | 722.4 | 41.70 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 5 | fall | 171.11 | 324.65 | 324.66 | 58.2 | 774.4 | 105.03 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 6 | rise | 153.54 | 324.66 | 324.66 | 40.2 | 943.4 | 220.58 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 7 | fall | 171.12 | 324.66 | 324.66 | 58.2 | 1098.9 | 105.04 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 8 | rise | 153.54 | 324.66 | 324.66 | 40.2 | 1268.4 | 220.58 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 5 | rise | 153.53 | 324.65 | 324.66 | 40.2 | 851.4 | 220.58 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 6 | fall | 171.12 | 324.66 | 324.66 | 58.2 | 1006.9 | 105.04 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 7 | rise | 153.54 | 324.66 | 324.66 | 40.2 | 1176.4 | 220.58 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 8 | fall | 171.12 | 324.65 | 324.65 | 58.2 | 1331.9 | 105.03 |
 | hdll | plain | inv_8 | 1 | rise | 5 | fall | 30.26 | 57.64 | 57.64 | 207.3 | 306.8 | 20.87 |
 | hdll | plain | inv_8 | 1 | rise | 6 | rise | 27.38 | 57.64 | 57.64 | 168.5 | 337.3 | 38.29 |
 | hdll | plain | inv_8 | 1 | rise | 7 | fall | 30.26 | 57.64 | 57.64 | 207.2 | 364.3 | 20.87 |
@@ -382,22 +366,22 @@ Least squares over 400 points (every chain, both head edges, stages 5 to 8): tg 
 | hdll | extracted | mux2i_1 | 3 | fall | 6 | fall | 194.92 | 384.99 | 384.99 | 48.9 | 1118.3 | 162.24 |
 | hdll | extracted | mux2i_1 | 3 | fall | 7 | rise | 190.08 | 384.99 | 384.99 | 33.4 | 1329.8 | 387.14 |
 | hdll | extracted | mux2i_1 | 3 | fall | 8 | fall | 194.92 | 384.99 | 384.99 | 48.9 | 1503.3 | 162.24 |
-| hdll | extracted, left out | xor2_1 | 1 | rise | 5 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 837.3 | 100.46 |
-| hdll | extracted, left out | xor2_1 | 1 | rise | 6 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 992.8 | 256.53 |
-| hdll | extracted, left out | xor2_1 | 1 | rise | 7 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1178.3 | 100.46 |
-| hdll | extracted, left out | xor2_1 | 1 | rise | 8 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1334.3 | 256.53 |
-| hdll | extracted, left out | xor2_1 | 1 | fall | 5 | rise | 158.39 | 341.19 | 341.19 | 39.9 | 915.3 | 256.53 |
-| hdll | extracted, left out | xor2_1 | 1 | fall | 6 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1100.8 | 100.46 |
-| hdll | extracted, left out | xor2_1 | 1 | fall | 7 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1256.3 | 256.53 |
-| hdll | extracted, left out | xor2_1 | 1 | fall | 8 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1442.3 | 100.46 |
-| hdll | extracted, left out | xor2_1 | 3 | rise | 5 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1385.8 | 222.13 |
-| hdll | extracted, left out | xor2_1 | 3 | rise | 6 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1696.8 | 560.19 |
-| hdll | extracted, left out | xor2_1 | 3 | rise | 7 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2046.3 | 222.13 |
-| hdll | extracted, left out | xor2_1 | 3 | rise | 8 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2357.3 | 560.19 |
-| hdll | extracted, left out | xor2_1 | 3 | fall | 5 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1537.8 | 560.19 |
-| hdll | extracted, left out | xor2_1 | 3 | fall | 6 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1886.8 | 222.13 |
-| hdll | extracted, left out | xor2_1 | 3 | fall | 7 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2197.8 | 560.19 |
-| hdll | extracted, left out | xor2_1 | 3 | fall | 8 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2547.3 | 222.13 |
+| hdll | extracted | xor2_1 | 1 | rise | 5 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 837.3 | 100.46 |
+| hdll | extracted | xor2_1 | 1 | rise | 6 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 992.8 | 256.53 |
+| hdll | extracted | xor2_1 | 1 | rise | 7 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1178.3 | 100.46 |
+| hdll | extracted | xor2_1 | 1 | rise | 8 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1334.3 | 256.53 |
+| hdll | extracted | xor2_1 | 1 | fall | 5 | rise | 158.39 | 341.19 | 341.19 | 39.9 | 915.3 | 256.53 |
+| hdll | extracted | xor2_1 | 1 | fall | 6 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1100.8 | 100.46 |
+| hdll | extracted | xor2_1 | 1 | fall | 7 | rise | 158.38 | 341.18 | 341.18 | 39.9 | 1256.3 | 256.53 |
+| hdll | extracted | xor2_1 | 1 | fall | 8 | fall | 182.80 | 341.18 | 341.18 | 35.7 | 1442.3 | 100.46 |
+| hdll | extracted | xor2_1 | 3 | rise | 5 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1385.8 | 222.13 |
+| hdll | extracted | xor2_1 | 3 | rise | 6 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1696.8 | 560.19 |
+| hdll | extracted | xor2_1 | 3 | rise | 7 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2046.3 | 222.13 |
+| hdll | extracted | xor2_1 | 3 | rise | 8 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2357.3 | 560.19 |
+| hdll | extracted | xor2_1 | 3 | fall | 5 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 1537.8 | 560.19 |
+| hdll | extracted | xor2_1 | 3 | fall | 6 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 1886.8 | 222.13 |
+| hdll | extracted | xor2_1 | 3 | fall | 7 | rise | 306.19 | 660.26 | 660.26 | 17.3 | 2197.8 | 560.19 |
+| hdll | extracted | xor2_1 | 3 | fall | 8 | fall | 354.07 | 660.26 | 660.26 | 16.3 | 2547.3 | 222.13 |
 | hdll | extracted, left out | einvp_2 | 1 | rise | 5 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 485.8 | 60.82 |
 | hdll | extracted, left out | einvp_2 | 1 | rise | 6 | rise | 75.38 | 164.04 | 164.04 | 119.0 | 571.8 | 142.70 |
 | hdll | extracted, left out | einvp_2 | 1 | rise | 7 | fall | 88.66 | 164.04 | 164.04 | 140.8 | 649.8 | 60.82 |
@@ -461,18 +445,14 @@ ngspice's overshoot above VDD of a falling stage output (and undershoot below 0 
 | hd | extracted | mux2i_1 | 1 | rise | 72.1 | 84.6 | 1.17 | 0.233 | 2.746 | 1.986 |
 | hd | extracted | mux2i_1 | 3 | fall | 47.4 | 69.3 | 1.46 | 0.454 | 5.672 | 5.664 |
 | hd | extracted | mux2i_1 | 3 | rise | 30.7 | 47.0 | 1.53 | 0.233 | 2.746 | 5.957 |
+| hd | extracted | xor2_1 | 1 | fall | 34.6 | 17.4 | 0.50 | 0.073 | 3.428 | 4.077 |
+| hd | extracted | xor2_1 | 1 | rise | 38.0 | -0.4 | -0.01 | -0.002 | 3.203 | 4.196 |
+| hd | extracted | xor2_1 | 3 | fall | 15.5 | 8.4 | 0.54 | 0.073 | 3.428 | 12.232 |
+| hd | extracted | xor2_1 | 3 | rise | 16.3 | -0.2 | -0.01 | -0.002 | 3.203 | 12.589 |
 | hd | extracted | einvp_2 | 1 | fall | 138.6 | 177.7 | 1.28 | 0.863 | 4.237 | 3.646 |
 | hd | extracted | einvp_2 | 1 | rise | 113.4 | 84.1 | 0.74 | 0.345 | 3.217 | 3.832 |
 | hd | extracted | einvp_2 | 3 | fall | 58.2 | 96.9 | 1.67 | 0.863 | 4.237 | 10.938 |
 | hd | extracted | einvp_2 | 3 | rise | 40.2 | 41.3 | 1.03 | 0.345 | 3.217 | 11.497 |
-| hd | extracted, left out | xor2_1 | 1 | fall | 34.6 | 28.0 | 0.81 | 0.119 | 3.428 | 4.119 |
-| hd | extracted, left out | xor2_1 | 1 | rise | 38.0 | 16.7 | 0.44 | 0.069 | 3.203 | 4.199 |
-| hd | extracted, left out | xor2_1 | 3 | fall | 15.5 | 13.5 | 0.87 | 0.119 | 3.428 | 12.358 |
-| hd | extracted, left out | xor2_1 | 3 | rise | 16.3 | 7.9 | 0.48 | 0.069 | 3.203 | 12.597 |
-| hd | extracted, left out | einvp_2 | 1 | fall | 138.6 | 177.7 | 1.28 | 0.863 | 4.237 | 3.646 |
-| hd | extracted, left out | einvp_2 | 1 | rise | 113.4 | 84.1 | 0.74 | 0.345 | 3.217 | 3.832 |
-| hd | extracted, left out | einvp_2 | 3 | fall | 58.2 | 96.9 | 1.67 | 0.863 | 4.237 | 10.938 |
-| hd | extracted, left out | einvp_2 | 3 | rise | 40.2 | 41.3 | 1.03 | 0.345 | 3.217 | 11.497 |
 | hdll | plain | inv_8 | 1 | fall | 207.2 | 158.4 | 0.76 | 2.471 | 10.826 | 14.781 |
 | hdll | plain | inv_8 | 1 | rise | 168.6 | 92.6 | 0.55 | 1.212 | 6.778 | 15.552 |
 | hdll | plain | inv_8 | 3 | fall | 78.9 | 77.2 | 0.98 | 2.471 | 10.826 | 44.343 |
@@ -513,10 +493,10 @@ ngspice's overshoot above VDD of a falling stage output (and undershoot below 0 
 | hdll | extracted | mux2i_1 | 1 | rise | 81.2 | 69.7 | 0.86 | 0.198 | 2.753 | 2.170 |
 | hdll | extracted | mux2i_1 | 3 | fall | 48.9 | 64.0 | 1.31 | 0.457 | 6.322 | 6.087 |
 | hdll | extracted | mux2i_1 | 3 | rise | 33.4 | 37.7 | 1.13 | 0.198 | 2.753 | 6.509 |
-| hdll | extracted, left out | xor2_1 | 1 | fall | 35.7 | 25.1 | 0.70 | 0.118 | 3.899 | 4.472 |
-| hdll | extracted, left out | xor2_1 | 1 | rise | 39.9 | 12.4 | 0.31 | 0.055 | 3.401 | 4.562 |
-| hdll | extracted, left out | xor2_1 | 3 | fall | 16.3 | 12.2 | 0.75 | 0.118 | 3.899 | 13.415 |
-| hdll | extracted, left out | xor2_1 | 3 | rise | 17.3 | 5.8 | 0.33 | 0.055 | 3.401 | 13.687 |
+| hdll | extracted | xor2_1 | 1 | fall | 35.7 | 18.0 | 0.50 | 0.084 | 3.899 | 4.406 |
+| hdll | extracted | xor2_1 | 1 | rise | 39.9 | -0.8 | -0.02 | -0.003 | 3.401 | 4.560 |
+| hdll | extracted | xor2_1 | 3 | fall | 16.3 | 8.8 | 0.54 | 0.084 | 3.899 | 13.218 |
+| hdll | extracted | xor2_1 | 3 | rise | 17.3 | -0.4 | -0.02 | -0.003 | 3.401 | 13.680 |
 | hdll | extracted, left out | einvp_2 | 1 | fall | 140.8 | 161.9 | 1.15 | 0.865 | 4.835 | 3.916 |
 | hdll | extracted, left out | einvp_2 | 1 | rise | 119.0 | 67.3 | 0.57 | 0.293 | 3.356 | 4.190 |
 | hdll | extracted, left out | einvp_2 | 3 | fall | 59.7 | 89.2 | 1.49 | 0.865 | 4.835 | 11.748 |
@@ -538,9 +518,8 @@ The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and 
 | hd | extracted | nand3_2 | 49.65 | 49.31 | -0.035 0.185 0.500 0.789 0.922 | 1.048 0.841 0.500 0.223 0.096 |
 | hd | extracted | o22ai_1 | 137.43 | 45.16 | -0.032 0.212 0.500 0.810 0.934 | 0.999 0.809 0.500 0.207 0.066 |
 | hd | extracted | mux2i_1 | 129.02 | 56.83 | -0.016 0.017 0.500 0.750 0.864 | 0.968 0.771 0.500 0.164 0.037 |
+| hd | extracted | xor2_1 | 160.59 | 68.74 | -0.018 0.186 0.500 0.791 0.925 | 0.976 0.796 0.500 0.196 0.058 |
 | hd | extracted | einvp_2 | 89.61 | 41.70 | -0.048 0.115 0.500 0.767 0.871 | 1.018 0.806 0.500 0.205 0.072 |
-| hd | extracted, left out | xor2_1 | 160.59 | 68.74 | -0.018 0.186 0.500 0.791 0.925 | 0.976 0.796 0.500 0.196 0.058 |
-| hd | extracted, left out | einvp_2 | 89.61 | 41.70 | -0.048 0.115 0.500 0.767 0.871 | 1.018 0.806 0.500 0.205 0.072 |
 | hdll | plain | inv_8 | 38.30 | 20.87 | -0.090 0.121 0.500 0.763 0.888 | 1.042 0.808 0.500 0.207 0.056 |
 | hdll | plain | nand3_2 | 48.55 | 52.02 | -0.046 0.180 0.500 0.785 0.917 | 1.083 0.852 0.500 0.227 0.099 |
 | hdll | plain | o22ai_1 | 130.52 | 47.79 | -0.044 0.203 0.500 0.802 0.923 | 0.997 0.803 0.500 0.203 0.066 |
@@ -551,5 +530,5 @@ The 20-80% slew of stages 5 to 8 over the library's slew derate, fan-out 1, and 
 | hdll | extracted | nand3_2 | 74.16 | 69.26 | -0.034 0.187 0.500 0.791 0.920 | 1.050 0.840 0.500 0.223 0.094 |
 | hdll | extracted | o22ai_1 | 220.72 | 66.59 | -0.029 0.217 0.500 0.814 0.937 | 0.994 0.807 0.500 0.206 0.066 |
 | hdll | extracted | mux2i_1 | 202.48 | 80.45 | -0.014 0.016 0.500 0.757 0.867 | 0.970 0.774 0.500 0.168 0.036 |
-| hdll | extracted, left out | xor2_1 | 256.53 | 100.46 | -0.018 0.192 0.500 0.795 0.928 | 0.971 0.794 0.500 0.195 0.059 |
+| hdll | extracted | xor2_1 | 256.53 | 100.46 | -0.018 0.192 0.500 0.795 0.928 | 0.971 0.794 0.500 0.195 0.059 |
 | hdll | extracted, left out | einvp_2 | 142.71 | 60.82 | -0.047 0.123 0.500 0.770 0.877 | 1.016 0.806 0.500 0.205 0.070 |

@@ -1,7 +1,7 @@
 # Timed paths: OpenSTA against the path decks
 
-- N = 11: `python -m umber_ring.paths --n 11 -j 8` at commit afcacea
-- N = 31: `python -m umber_ring.paths --n 31 -j 8` at commit afcacea
+- N = 11: `python -m umber_ring.paths --n 11 -j 8` at commit 2ca541b
+- N = 31: `python -m umber_ring.paths --n 31 -j 8` at commit 2ca541b
 
 Every STA path delay of a written cell within 10% of its path deck is an accuracy gate: make lib fails on a miss at N = 11, and tests/test_reports.py holds every figure of this report to the bound. A cell left out of a library is timed against its excluded build and listed, not gated.
 
@@ -49,14 +49,14 @@ rtl/chain.v holds a stage module per cell kind and a chain per kind (N stages, t
 | hd | extracted | o22ai_1 | 31 | 1 | 200.19 | fall | 4108.52 | 3886.17 | +5.72% | 3857.75 | -0.73% |
 | hd | extracted | o22ai_1 | 31 | 3 | 588.06 | rise | 6149.69 | 5895.61 | +4.31% | 5831.77 | -1.08% |
 | hd | extracted | o22ai_1 | 31 | 3 | 588.06 | fall | 6290.08 | 6035.71 | +4.21% | 5924.96 | -1.83% |
-| hd | extracted | xor2_1 (left out) | 11 | 1 | 105.10 | rise | 1563.88 | 1541.69 | +1.44% | 1416.71 | -8.11% |
-| hd | extracted | xor2_1 (left out) | 11 | 1 | 105.10 | fall | 1654.30 | 1636.16 | +1.11% | 1495.29 | -8.61% |
-| hd | extracted | xor2_1 (left out) | 11 | 3 | 297.79 | rise | 2920.12 | 2922.88 | -0.09% | 2649.71 | -9.35% |
-| hd | extracted | xor2_1 (left out) | 11 | 3 | 297.79 | fall | 3099.43 | 3113.78 | -0.46% | 2814.75 | -9.60% |
-| hd | extracted | xor2_1 (left out) | 31 | 1 | 280.27 | rise | 4489.10 | 4428.20 | +1.38% | 4057.28 | -8.38% |
-| hd | extracted | xor2_1 (left out) | 31 | 1 | 280.27 | fall | 4579.52 | 4522.68 | +1.26% | 4135.86 | -8.55% |
-| hd | extracted | xor2_1 (left out) | 31 | 3 | 823.29 | rise | 8473.48 | 8487.13 | -0.16% | 7682.35 | -9.48% |
-| hd | extracted | xor2_1 (left out) | 31 | 3 | 823.29 | fall | 8652.79 | 8678.02 | -0.29% | 7847.39 | -9.57% |
+| hd | extracted | xor2_1 | 11 | 1 | 105.10 | rise | 1514.55 | 1540.25 | -1.67% | 1416.71 | -8.02% |
+| hd | extracted | xor2_1 | 11 | 1 | 105.10 | fall | 1598.28 | 1629.83 | -1.94% | 1495.29 | -8.25% |
+| hd | extracted | xor2_1 | 11 | 3 | 297.79 | rise | 2815.73 | 2917.76 | -3.50% | 2649.71 | -9.19% |
+| hd | extracted | xor2_1 | 11 | 3 | 297.79 | fall | 2991.19 | 3107.42 | -3.74% | 2814.75 | -9.42% |
+| hd | extracted | xor2_1 | 31 | 1 | 280.27 | rise | 4341.98 | 4426.77 | -1.92% | 4057.28 | -8.35% |
+| hd | extracted | xor2_1 | 31 | 1 | 280.27 | fall | 4425.71 | 4516.35 | -2.01% | 4135.86 | -8.42% |
+| hd | extracted | xor2_1 | 31 | 3 | 823.29 | rise | 8168.02 | 8482.00 | -3.70% | 7682.35 | -9.43% |
+| hd | extracted | xor2_1 | 31 | 3 | 823.29 | fall | 8343.48 | 8671.67 | -3.78% | 7847.39 | -9.51% |
 | hd | plain | einvp_2 | 11 | 1 | 105.10 | rise | 554.20 | 525.90 | +5.38% | 660.40 | +25.58% |
 | hd | plain | einvp_2 | 11 | 1 | 105.10 | fall | 583.28 | 551.37 | +5.79% | 686.28 | +24.47% |
 | hd | plain | einvp_2 | 11 | 3 | 297.79 | rise | 1225.28 | 1246.11 | -1.67% | 1399.77 | +12.33% |
@@ -137,6 +137,14 @@ rtl/chain.v holds a stage module per cell kind and a chain per kind (N stages, t
 | hdll | extracted | o22ai_1 | 31 | 1 | 240.23 | fall | 4903.33 | 4642.15 | +5.63% | 4310.91 | -7.14% |
 | hdll | extracted | o22ai_1 | 31 | 3 | 705.68 | rise | 7300.00 | 7033.45 | +3.79% | 6411.50 | -8.84% |
 | hdll | extracted | o22ai_1 | 31 | 3 | 705.68 | fall | 7483.00 | 7218.85 | +3.66% | 6557.32 | -9.16% |
+| hdll | extracted | xor2_1 | 11 | 1 | 120.12 | rise | 1786.07 | 1814.55 | -1.57% | 1623.90 | -10.51% |
+| hdll | extracted | xor2_1 | 11 | 1 | 120.12 | fall | 1896.28 | 1933.21 | -1.91% | 1724.02 | -10.82% |
+| hdll | extracted | xor2_1 | 11 | 3 | 340.33 | rise | 3336.37 | 3450.44 | -3.31% | 2991.50 | -13.30% |
+| hdll | extracted | xor2_1 | 11 | 3 | 340.33 | fall | 3567.55 | 3702.54 | -3.65% | 3200.81 | -13.55% |
+| hdll | extracted | xor2_1 | 31 | 1 | 320.31 | rise | 5131.41 | 5225.99 | -1.81% | 4658.20 | -10.86% |
+| hdll | extracted | xor2_1 | 31 | 1 | 320.31 | fall | 5241.62 | 5344.65 | -1.93% | 4758.32 | -10.97% |
+| hdll | extracted | xor2_1 | 31 | 3 | 940.90 | rise | 9701.61 | 10052.80 | -3.49% | 8689.86 | -13.56% |
+| hdll | extracted | xor2_1 | 31 | 3 | 940.90 | fall | 9932.79 | 10304.90 | -3.61% | 8899.17 | -13.64% |
 | hdll | extracted | einvp_2 (left out) | 11 | 1 | 120.12 | rise | 904.44 | 877.33 | +3.09% | 742.70 | -15.35% |
 | hdll | extracted | einvp_2 (left out) | 11 | 1 | 120.12 | fall | 953.27 | 923.18 | +3.26% | 774.03 | -16.16% |
 | hdll | extracted | einvp_2 (left out) | 11 | 3 | 340.33 | rise | 1963.95 | 2004.96 | -2.05% | 1558.17 | -22.28% |
@@ -145,14 +153,6 @@ rtl/chain.v holds a stage module per cell kind and a chain per kind (N stages, t
 | hdll | extracted | einvp_2 (left out) | 31 | 1 | 320.31 | fall | 2640.41 | 2563.44 | +3.00% | 2145.08 | -16.32% |
 | hdll | extracted | einvp_2 (left out) | 31 | 3 | 940.90 | rise | 5720.71 | 5839.67 | -2.04% | 4512.27 | -22.73% |
 | hdll | extracted | einvp_2 (left out) | 31 | 3 | 940.90 | fall | 5848.60 | 5964.08 | -1.94% | 4603.97 | -22.81% |
-| hdll | extracted | xor2_1 (left out) | 11 | 1 | 120.12 | rise | 1835.44 | 1815.30 | +1.11% | 1623.90 | -10.54% |
-| hdll | extracted | xor2_1 (left out) | 11 | 1 | 120.12 | fall | 1953.73 | 1940.47 | +0.68% | 1724.02 | -11.15% |
-| hdll | extracted | xor2_1 (left out) | 11 | 3 | 340.33 | rise | 3436.05 | 3455.44 | -0.56% | 2991.50 | -13.43% |
-| hdll | extracted | xor2_1 (left out) | 11 | 3 | 340.33 | fall | 3671.64 | 3709.80 | -1.03% | 3200.81 | -13.72% |
-| hdll | extracted | xor2_1 (left out) | 31 | 1 | 320.31 | rise | 5279.82 | 5226.74 | +1.02% | 4658.20 | -10.88% |
-| hdll | extracted | xor2_1 (left out) | 31 | 1 | 320.31 | fall | 5398.11 | 5351.90 | +0.86% | 4758.32 | -11.09% |
-| hdll | extracted | xor2_1 (left out) | 31 | 3 | 940.90 | rise | 9992.91 | 10057.80 | -0.65% | 8689.86 | -13.60% |
-| hdll | extracted | xor2_1 (left out) | 31 | 3 | 940.90 | fall | 10228.50 | 10312.10 | -0.81% | 8899.17 | -13.70% |
 | hdll | plain | einvp_2 | 11 | 1 | 120.12 | rise | 615.45 | 587.02 | +4.84% | 732.64 | +24.81% |
 | hdll | plain | einvp_2 | 11 | 1 | 120.12 | fall | 643.59 | 610.96 | +5.34% | 768.52 | +25.79% |
 | hdll | plain | einvp_2 | 11 | 3 | 340.33 | rise | 1372.52 | 1391.82 | -1.39% | 1544.60 | +10.98% |
@@ -202,7 +202,7 @@ rtl/chain.v holds a stage module per cell kind and a chain per kind (N stages, t
 | hdll | plain | xor2_1 | 31 | 3 | 940.90 | rise | 7534.19 | 7560.32 | -0.35% | 8667.37 | +14.64% |
 | hdll | plain | xor2_1 | 31 | 3 | 940.90 | fall | 7674.36 | 7717.13 | -0.55% | 8890.33 | +15.20% |
 
-The largest process a worker ran (ngspice, sta or yosys) took 1346 MB.
+The largest resident set a worker's children reached (ngspice, sta or yosys) was 1346 MB; a child's figure carries the worker's own resident set at its start, so this bounds both from above.
 
 ## Largest per library and netlist
 
@@ -233,8 +233,8 @@ At N = 11: the output slews (rise / fall, the mean over stages 5 to 8) of report
 | hd | extracted | nand3_2 | 3 | 107.6 / 105.6 | 110.9 / 105.6 | 109.8 / 105.9 | 13.780 / 13.740 | 13.784 / 13.743 |
 | hd | extracted | o22ai_1 | 1 | 138.5 / 49.5 | 160.2 / 55.1 | 137.4 / 45.2 | 2.360 / 2.170 | 2.364 / 2.168 |
 | hd | extracted | o22ai_1 | 3 | 239.2 / 86.9 | 260.4 / 96.0 | 246.3 / 85.0 | 7.090 / 6.500 | 7.092 / 6.503 |
-| hd | extracted | xor2_1 (left out) | 1 | 159.9 / 68.3 | 159.9 / 68.3 | 160.6 / 68.7 | 4.320 / 4.190 | 4.318 / 4.189 |
-| hd | extracted | xor2_1 (left out) | 3 | 342.4 / 146.4 | 342.4 / 146.4 | 351.4 / 151.1 | 12.950 / 12.570 | 12.955 / 12.566 |
+| hd | extracted | xor2_1 | 1 | 157.7 / 64.6 | 157.7 / 64.6 | 160.6 / 68.7 | 4.270 / 4.080 | 4.269 / 4.076 |
+| hd | extracted | xor2_1 | 3 | 335.7 / 138.5 | 335.7 / 138.5 | 351.4 / 151.1 | 12.810 / 12.230 | 12.808 / 12.227 |
 | hd | plain | einvp_2 | 1 | 62.4 / 24.6 | 62.4 / 24.6 | 63.8 / 25.8 | 7.090 / 6.350 | 7.087 / 6.345 |
 | hd | plain | einvp_2 | 3 | 153.1 / 63.4 | 153.1 / 63.4 | 164.3 / 69.8 | 15.310 / 13.080 | 15.306 / 13.080 |
 | hd | plain | inv_8 | 1 | 28.2 / 13.8 | 28.2 / 13.8 | 27.9 / 14.3 | 16.440 / 14.670 | 16.441 / 14.669 |
@@ -255,10 +255,10 @@ At N = 11: the output slews (rise / fall, the mean over stages 5 to 8) of report
 | hdll | extracted | nand3_2 | 3 | 161.9 / 150.2 | 168.8 / 150.2 | 167.9 / 148.4 | 14.970 / 14.640 | 14.971 / 14.639 |
 | hdll | extracted | o22ai_1 | 1 | 222.1 / 74.1 | 259.2 / 81.1 | 220.7 / 66.6 | 2.560 / 2.340 | 2.561 / 2.339 |
 | hdll | extracted | o22ai_1 | 3 | 383.0 / 129.1 | 419.7 / 142.1 | 394.6 / 125.6 | 7.680 / 7.020 | 7.683 / 7.018 |
+| hdll | extracted | xor2_1 | 1 | 253.0 / 95.8 | 253.0 / 95.8 | 256.5 / 100.5 | 4.640 / 4.400 | 4.644 / 4.403 |
+| hdll | extracted | xor2_1 | 3 | 539.9 / 207.8 | 539.9 / 207.8 | 560.2 / 222.1 | 13.930 / 13.210 | 13.932 / 13.208 |
 | hdll | extracted | einvp_2 (left out) | 1 | 139.6 / 57.3 | 140.4 / 57.3 | 142.7 / 60.8 | 9.960 / 9.110 | 9.959 / 9.113 |
 | hdll | extracted | einvp_2 (left out) | 3 | 326.8 / 139.4 | 326.8 / 139.4 | 348.1 / 152.1 | 20.070 / 17.530 | 20.070 / 17.532 |
-| hdll | extracted | xor2_1 (left out) | 1 | 255.2 / 100.3 | 255.2 / 100.3 | 256.5 / 100.5 | 4.680 / 4.530 | 4.680 / 4.527 |
-| hdll | extracted | xor2_1 (left out) | 3 | 548.0 / 216.6 | 548.0 / 216.6 | 560.2 / 222.1 | 14.040 / 13.580 | 14.041 / 13.580 |
 | hdll | plain | einvp_2 | 1 | 88.9 / 35.7 | 88.9 / 35.7 | 91.3 / 38.1 | 7.840 / 6.980 | 7.837 / 6.981 |
 | hdll | plain | einvp_2 | 3 | 218.2 / 93.7 | 218.2 / 93.7 | 234.8 / 102.8 | 16.850 / 14.280 | 16.847 / 14.278 |
 | hdll | plain | inv_8 | 1 | 38.5 / 20.1 | 38.5 / 20.1 | 38.3 / 20.9 | 18.020 / 15.990 | 18.022 / 15.993 |

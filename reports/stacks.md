@@ -1,6 +1,6 @@
 # Stacks: nand3_2's series chain reduced to a transistor pair
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7.
+Made by `python -m umber_ring.stacks -j 8` at commit 2ca541b.
 
 A comparison, not a gate: no bound here fails the build.
 
