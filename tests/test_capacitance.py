@@ -160,19 +160,21 @@ def test_miller_rows_with_a_cell_one_library_lacks():
     assert rows[1].startswith("| inv_8 | A | fall | 3.000 | — | 2.500 | — | 0.500 |") and notes == []
 
 
-def test_a_pin_on_its_own_driver_integrates_over_its_own_edge(hd_tt):
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_a_pin_on_its_own_driver_integrates_over_its_own_edge(hd_tt, order):
     from umber_ring import driver
     chain = driver.with_shape(hd_tt, np.linspace(0, 1.4, len(driver.LEVELS)), [0.01, 0.1, 1.5])
     ramp = driver.with_ramp(hd_tt, [0.01, 0.1, 1.5])
     setup = charge.CapSetup(cell="c", inputs=["A", "B"], output="Y", ports=[], chain_pin="A", chain_ties={"B": 1},
                             netlist_file="", netlist="plain", corner="tt", process="tt", vdd=1.8, temp=25.0, models="",
-                            slew=0.1, probes=[charge.Probe("A", "A", ()), charge.Probe("B", "B", ())])
+                            slew=0.1, probes=[charge.Probe(p, p, ()) for p in order])
     text, _ = charge.deck(setup, chain, "integ", pins={"B": ramp})
     # by hand: the chain shape ends 1.4 slews after its start at index 0.1 ns (derate 1), the
     # ramp 0.1 / 0.6 ns after it
     ends = {"a": charge.T_EDGE + 0.14e-9, "b": charge.T_EDGE + 0.1e-9 / 0.6}
     for q, t1 in ends.items():
         assert f"meas tran q_{q}_r integ i(vsense_{q}) from={charge.T_EDGE:.6e} to={t1:.6e}" in text
+    # the run lasts to the later edge's end, whichever probe comes first
     assert f"tran {charge.TMAX:.3e} {ends['b'] + charge.TAIL:.4e}" in text
     # each probe's driver takes its own waveform: A the chain's 23 levels, B two points
     lines = {q: next(l for l in text.splitlines() if l.startswith(f"alter @vin_{q}[pwl]")) for q in ends}

@@ -149,3 +149,17 @@ def test_opensta_and_yosys_read_two_waveforms(hd_tt, tmp_path):
     assert yosys, "yosys is not on PATH"
     out = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
     assert out.returncode == 0, out.stdout + out.stderr
+
+
+def test_results_naming_a_pin_the_cell_lacks_fail(hd_tt, monkeypatch):
+    from types import SimpleNamespace
+    from umber_ring import cells
+    ck = cells.load()["xor2_1"]
+    t = SimpleNamespace(hdr=hd_tt, library="hd", netlist="extracted", corner="tt", excluded=False,
+                        each_cell=lambda: [("xor2_1", "sky130_fd_sc_hd__xor2_1", ck)],
+                        pin_headers=lambda cell: {"X": hd_tt})
+    monkeypatch.setattr(liberty, "results_path", lambda t: "results.json")
+    sweep = {"cell": "sky130_fd_sc_hd__xor2_1", "tables": {"cell_rise": {"index_1": [0.01, 1.5]}}}
+    data = {"sweeps": [sweep], "capacitance_f": {"sky130_fd_sc_hd__xor2_1": {}}}
+    with pytest.raises(UmberError, match=r"sky130_fd_sc_hd__xor2_1 has no input \['X'\] for its own driver"):
+        liberty.cells_from_results(t, data)

@@ -277,6 +277,8 @@ def cells_from_results(t: Target, data: dict) -> list[Cell]:
         i1 = max(d["index_1"][-1] for s in mine for d in s["tables"].values())
         caps = data["capacitance_f"][cell]
         own = t.pin_headers(cell)
+        if set(own) - set(ck.inputs):
+            raise UmberError(f"{results_path(t)}: {cell} has no input {sorted(set(own) - set(ck.inputs))} for its own driver")
         inputs = [InputPin(p, caps[p]["rise"] / cap_unit, caps[p]["fall"] / cap_unit, i1,
                            own[p].driver_waveform_name if p in own else None) for p in ck.inputs]
         outputs = []
