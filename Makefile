@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,18 +29,21 @@ libs:
 	for l in $(LIBS); do for n in $(NETS); do mkdir -p libs/$$l/$$n && cp build/lib/$$l/$$n/$${l}__tt.lib libs/$$l/$$n/; done; done
 
 # Rewrite the Liberty from build/results without simulating, and check its capacitances against
-# the direct charge runs (the [[fault]] entries of signoff/*-plain.toml use these two).
+# the direct charge runs (the [[fault]] entries of signoff/*.toml use these two). EXCLUDED=1: the
+# excluded build of what signoff/exclude.toml leaves out, not the written one.
+EXCLUDED ?=
 liberty: $(PY)
-	$(PY) -m umber_ring liberty --library $(LIBS) --netlist $(NETS) --corner tt
+	$(PY) -m umber_ring liberty --library $(LIBS) --netlist $(NETS) --corner tt $(if $(EXCLUDED),--excluded)
 
 # The characteriser's charge runs again for CELLS (default: all) and the Liberty is rewritten; the
 # direct runs stay as built (the einvp_te_high [[fault]] uses this).
 CELLS ?=
 capacitance: $(PY)
-	$(PY) -m umber_ring capacitance --library $(LIBS) --netlist $(NETS) --corner tt $(if $(CELLS),--cells $(CELLS)) -j $(J)
+	$(PY) -m umber_ring capacitance --library $(LIBS) --netlist $(NETS) --corner tt $(if $(CELLS),--cells $(CELLS)) \
+	  $(if $(EXCLUDED),--excluded) -j $(J)
 
 capcheck: $(PY)
-	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt
+	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt $(if $(EXCLUDED),--excluded)
 
 test: $(PY)
 	$(PY) -m pytest -q tests
@@ -109,7 +112,7 @@ stacks: $(PY)
 	cp build/reports/stacks.md reports/stacks.md
 
 # The paths on the last build with both input edges, at 11 and 31 stages (make lib runs the
-# 11-stage ones, the edge STA reports), and reports/paths.md from both; CI runs none of these, and
+# 11-stage ones too), and reports/paths.md from both; CI runs none of these, and
 # tests/test_reports.py holds the committed report to the bound.
 paths11: $(PY)
 	$(PY) -m umber_ring.paths --n 11 -j $(J)
@@ -132,10 +135,14 @@ rings-step: $(PY)
 rings-report: $(PY)
 	$(PY) -m umber_ring.rings report
 
-# the 11-stage rings of the last build against its predictions again, without simulating (the
-# ring_stage_rise [[fault]] of signoff/*-plain.toml uses this)
+# the 11-stage rings of the last build against its predictions again, and its 11-stage paths
+# against their decks, both without simulating, on LIBS and NETS (the ring_stage_rise and
+# path_edge_swap [[fault]] entries of signoff/*.toml use these)
 ringcheck: $(PY)
-	$(PY) -m umber_ring.rings check
+	$(PY) -m umber_ring.rings check --library $(LIBS) --netlist $(NETS)
+
+pathcheck: $(PY)
+	$(PY) -m umber_ring.paths check --library $(LIBS) --netlist $(NETS)
 
 # signoff's arcs deck loads a three-state output with the bare index: the project's own runs stand
 # in for those items (signoff/pending admits a 'tool:' row only while they pass)

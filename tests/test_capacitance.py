@@ -1,3 +1,4 @@
+import json
 import numpy as np
 import pytest
 
@@ -185,3 +186,20 @@ def test_a_pin_on_its_own_driver_integrates_over_its_own_edge(hd_tt, order):
     got = charge.charges_from_samples(setup, chain, data, pins={"B": ramp})
     assert got["A"]["rise"] == pytest.approx(1e-3 * 0.14e-9 / 1.8, rel=1e-9)
     assert got["B"]["rise"] == pytest.approx(1e-3 * (0.1e-9 / 0.6) / 1.8, rel=1e-9)
+
+
+def test_the_excluded_build_s_capcheck_fails_by_name(tmp_path, monkeypatch, capsys):
+    from umber_ring import __main__ as cli
+    from umber_ring import target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    monkeypatch.setattr(target, "exclusions", lambda: {})
+    monkeypatch.setattr(target, "left_arcs", lambda: {})
+    assert cli.main(["capcheck", "--library", "hd", "--netlist", "plain", "--excluded"]) == 1
+    assert "hd-plain: signoff/exclude.toml leaves nothing out, so there is no excluded build" in capsys.readouterr().err
+    monkeypatch.setattr(target, "exclusions", lambda: {"hd-plain": {"einvp_2": "measured"}})
+    assert cli.main(["capcheck", "--library", "hd", "--netlist", "plain", "--excluded"]) == 1
+    assert f"{tmp_path}/results/hd/plain/tt.json not found" in capsys.readouterr().err
+    (tmp_path / "results" / "hd" / "plain").mkdir(parents=True)
+    (tmp_path / "results" / "hd" / "plain" / "tt.json").write_text(json.dumps({"driver": {"driver": "ramp"}}))
+    assert cli.main(["capcheck", "--library", "hd", "--netlist", "plain", "--excluded"]) == 1
+    assert f"{tmp_path}/results/hd/plain/excluded/tt.json not found" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -139,13 +140,6 @@ def test_path_misses_just_past_the_bound():
     assert len(listed) == 1 and "(left out)" in listed[0]
 
 
-@pytest.mark.parametrize("order", [(0.9, 1.1), (1.1, 0.9)])
-def test_the_worst_edge_is_the_larger_arrival_in_either_order(order):
-    checks = {"rise": {"arrival": order[0]}, "fall": {"arrival": order[1]}}
-    assert path_deck.deck_edges(checks, True) == (("fall",) if order[1] > order[0] else ("rise",))
-    assert path_deck.deck_edges(checks, False) == path_sta.EDGES
-
-
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_largest_path_error_in_either_order(order):
     items = [(-9.5, "nand3_2", 3, "fall"), (7.0, "inv_8", 1, "rise")]
@@ -171,3 +165,68 @@ def test_the_report_s_largest_per_library_in_either_order(order):
              "load_fall": 0.004} for c in ("inv_8", "nand3_2")]
     text = path_report.report({11: {"run": "r", "rows": [rows[k] for k in order]}}, pred)
     assert "| hd | plain | 11 | -6.00% (nand3_2, fan-out 1, rise) | -30.00% (inv_8, fan-out 1, rise) |" in text
+
+
+def check_row(rise_ps: float, fall_ps: float, deck_rise_ps: float = 1000.0, deck_fall_ps: float = 1000.0,
+              cell: str = "inv_8", library: str = "hd", excluded: bool = False) -> dict:
+    edges = {"rise": {"sta_s": rise_ps * 1e-12, "spice_s": deck_rise_ps * 1e-12},
+             "fall": {"sta_s": fall_ps * 1e-12, "spice_s": deck_fall_ps * 1e-12}}
+    return {"name": f"{library}_{cell}", "library": library, "netlist": "plain", "excluded": excluded, "cell": cell,
+            "n": 11, "fanout": 1, "edges": edges}
+
+
+def test_the_path_check_just_past_the_bound():
+    for sta, n in ((1100.1, 1), (1099.9, 0), (899.9, 1), (900.1, 0)):
+        gated, _ = path_report.check([check_row(1000.0, sta)])
+        assert len(gated) == n, sta
+    gated, _ = path_report.check([check_row(1000.0, 1200.0, excluded=True)])
+    assert gated == []
+    gated, _ = path_report.check([check_row(1000.0, 1000.0), check_row(1000.0, 1200.0, library="hdll")], ["hd"])
+    assert gated == []
+
+
+def test_the_path_check_works_the_error_out_again():
+    r = check_row(1050.0, 1000.0)
+    r["edges"]["rise"]["error_pct"] = 50.0      # a saved figure it does not take
+    gated, big = path_report.check([r])
+    assert gated == [] and big[0] == pytest.approx(5.0) and big[2] == "rise"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_path_check_s_largest_in_either_order(order):
+    rows = [check_row(1000.0, 930.0, cell="inv_8"), check_row(1080.0, 1000.0, cell="nand3_2")]
+    _, big = path_report.check([rows[k] for k in order])
+    assert big[1] == "hd_nand3_2" and big[0] == pytest.approx(8.0)
+
+
+def test_the_path_check_fails_by_name_on_a_path_with_no_deck_figure():
+    r = check_row(1000.0, 1000.0)
+    del r["edges"]["fall"]
+    with pytest.raises(path_map.PathError, match="hd_inv_8: no path deck figure of the fall input"):
+        path_report.check([r])
+    r = check_row(1000.0, 1000.0)
+    r["edges"]["rise"]["spice_s"] = None
+    with pytest.raises(path_map.PathError, match="hd_inv_8: no path deck figure of the rise input"):
+        path_report.check([r])
+    r = check_row(1000.0, 1000.0)
+    r["edges"]["rise"]["sta_s"] = "x"
+    with pytest.raises(path_map.PathError, match="hd_inv_8: not read"):
+        path_report.check([r])
+    with pytest.raises(path_map.PathError, match="no paths of \\['hdll'\\]"):
+        path_report.check([r], ["hdll"])
+
+
+def test_the_path_check_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch, capsys):
+    from umber_ring import paths, target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    assert paths.main(["check"]) == 1 and "n11.json: not read (FileNotFoundError" in capsys.readouterr().err
+    (tmp_path / "paths").mkdir()
+    (tmp_path / "paths" / "n11.json").write_text('{"run": "r", "rows": [')
+    assert paths.main(["check"]) == 1 and "n11.json: not read (JSONDecodeError" in capsys.readouterr().err
+    (tmp_path / "paths" / "n11.json").write_text(json.dumps({"run": "r"}))
+    assert paths.main(["check"]) == 1 and "n11.json: not read (KeyError" in capsys.readouterr().err
+    for fall, rc in ((1099.0, 0), (1101.0, 1)):
+        (tmp_path / "paths" / "n11.json").write_text(json.dumps({"run": "r", "rows": [check_row(1000.0, fall)]}))
+        assert paths.main(["check", "--library", "hd", "--netlist", "plain"]) == rc
+        out = capsys.readouterr().out
+        assert ("path check missed: hd-plain inv_8 N=11 fan-out 1 fall input" in out) == bool(rc)

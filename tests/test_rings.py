@@ -271,3 +271,19 @@ def test_the_step_check_fails_on_a_missing_ring_or_chain(monkeypatch):
         ring_run.step_jobs([], {}, [])
     with pytest.raises(RingError, match="no chain of hd plain inv_8 at fan-out 1"):
         ring_run.history_jobs([], {}, [prediction(90.0, 44.0)])
+
+
+def test_the_ring_check_of_one_configuration(tmp_path, monkeypatch, capsys):
+    from umber_ring import target
+    monkeypatch.setattr(target, "build_dir", lambda: tmp_path)
+    (tmp_path / "predictions.json").write_text(json.dumps({"rows": [prediction(90.0, 80.0)]}))
+    ring_row = {"name": "x", "library": "hd", "netlist": "plain", "corner": "tt", "excluded": False, "cell": "inv_8",
+                "n": 11, "fanout": 1, "period_s": 899.5e-12}
+    (tmp_path / "rings").mkdir()
+    (tmp_path / "rings" / "n11.json").write_text(json.dumps({"run": "r", "rows": [ring_row]}))
+    assert rings.main(["check", "--library", "hd", "--netlist", "plain"]) == 1
+    assert "ring check missed: inv_8 hd plain" in capsys.readouterr().out
+    assert rings.main(["check", "--library", "hdll", "--netlist", "plain"]) == 1
+    assert "no rings of ['hdll'] on ['plain']" in capsys.readouterr().err
+    assert rings.main(["check", "--library", "hd", "--netlist", "extracted"]) == 1
+    assert "no rings of ['hd'] on ['extracted']" in capsys.readouterr().err

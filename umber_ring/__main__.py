@@ -18,6 +18,9 @@ def parse(argv) -> argparse.Namespace:
         p.add_argument("--netlist", nargs="+", default=["plain"])
         p.add_argument("--corner", nargs="+", default=["tt"])
         p.add_argument("--cells", nargs="+", default=None, help="cell kinds of cells.toml (default: all)")
+        if name != "characterise":
+            p.add_argument("--excluded", action="store_true",
+                           help="the excluded build (what signoff/exclude.toml leaves out), not the written one")
         if name in ("characterise", "capacitance"):
             p.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers")
         if name == "characterise":
@@ -45,7 +48,8 @@ def recharge(t, data: dict, kinds: dict, workers: int) -> None:
 
 def from_results(a: argparse.Namespace) -> list[str]:
     """liberty, capacitance and capcheck: each target's results file of the last build, rewritten
-    or checked. Returns the capacitance check's misses."""
+    or checked; with --excluded, the excluded build beside it. Returns the capacitance check's
+    misses."""
     from . import capacitance, cells, header, liberty, target
     whole = cells.load()
     excluded = target.exclusions()
@@ -53,26 +57,40 @@ def from_results(a: argparse.Namespace) -> list[str]:
     misses = []
     for l in a.library:
         for n in a.netlist:
-            every = {k: ck for k, ck in whole.items() if k not in excluded.get(f"{l}-{n}", {})}
-            named = {k: every[k] for k in a.cells if k in every} if a.cells else dict(every)
+            left, part = excluded.get(f"{l}-{n}", {}), arcs.get(f"{l}-{n}", {})
+            every = {k: ck for k, ck in whole.items() if k not in left}
+            out = {k: ck for k, ck in whole.items() if k in left or k in part}
+            if a.excluded and not out:
+                raise UmberError(f"{l}-{n}: signoff/exclude.toml leaves nothing out, so there is no excluded build")
+            mine = out if a.excluded else every
+            named = {k: mine[k] for k in a.cells if k in mine} if a.cells else dict(mine)
             for c in a.corner:
-                t = target.Target(l, n, c, header.read_header(l, c), every)
-                t.skip = {k: set(v) for k, v in arcs.get(f"{l}-{n}", {}).items() if k in every}
-                rp = target.results_path(t)
-                if not rp.is_file():
-                    raise UmberError(f"{rp} not found: run characterise first")
-                data = json.loads(rp.read_text())
+                hdr = header.read_header(l, c)
+                t = target.Target(l, n, c, hdr, every)
+                t.skip = {k: set(v) for k, v in part.items() if k in every}
+                if a.excluded:
+                    driver.restore(t, load_results(t))
+                    t = target.Target(l, n, c, hdr, out, written=t)
+                data = load_results(t)
                 driver.restore(t, data)
                 if a.cmd == "capacitance" and named:
                     recharge(t, data, named, a.j)
                 if a.cmd in ("liberty", "capacitance"):
-                    print(f"wrote {liberty.write_liberty(t, liberty.cells_from_results(t, data), data)}")
+                    print(f"wrote {liberty.write_liberty(t, liberty.library_cells(t, data), data)}")
                     continue
-                lib = target.lib_path(l, n, c)
+                lib = target.lib_path(l, n, c, t.excluded)
                 if not lib.is_file():
                     raise UmberError(f"{lib} not found")
                 misses += capacitance.capacitance_gate(t, lib, data["capacitance_direct_f"], data["capacitance_f"])[1]
     return misses
+
+
+def load_results(t) -> dict:
+    from . import target
+    rp = target.results_path(t)
+    if not rp.is_file():
+        raise UmberError(f"{rp} not found: run characterise first")
+    return json.loads(rp.read_text())
 
 
 def main(argv=None) -> int:

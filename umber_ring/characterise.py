@@ -76,7 +76,7 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # input edges, python -m umber_ring.rings --n 31 the longer rings)
     n = path_report.LENGTHS[0]
     ring_res, path_rows = pool.run_together(ring_run.ring_jobs(targets, slews, rows, (n,)),
-                                            paths.path_jobs(targets, slews, (n,), worst=True))
+                                            paths.path_jobs(targets, slews, (n,)))
     saved = path_report.save(path_rows, n, build_dir())
     (build_dir() / "reports" / "paths.md").write_text(path_report.report({n: json.loads(saved.read_text())}, rows))
     gated, listed_paths = path_report.misses(path_rows)

@@ -335,6 +335,17 @@ def comment(t: Target, data: dict) -> str:
     return text
 
 
+def library_cells(t: Target, data: dict) -> list[Cell]:
+    """The cells of a target's Liberty: its own, and for an excluded build the written build's
+    other cells too, so that it is judged as a whole library."""
+    cells = cells_from_results(t, data)
+    if not t.excluded:
+        return cells
+    written = json.loads(results_path(t.written).read_text())
+    mine = {c.name for c in cells}
+    return [c for c in cells_from_results(t.written, written) if c.name not in mine] + cells
+
+
 def write_liberty(t: Target, cells: list[Cell], data: dict) -> Path:
     p = lib_path(t.library, t.netlist, t.corner, t.excluded)
     owners = [t] + ([t.written] if t.excluded else [])
@@ -348,12 +359,6 @@ def write_target(t: Target, sweeps: list, caps: dict, direct: dict, extra: dict)
     excluded build's Liberty holds its own cells whole and the written build's other cells, so
     that it is judged as a whole library."""
     data = json.loads(save_results(t, sweeps, caps, direct, extra).read_text())
-    cells = cells_from_results(t, data)
-    if t.excluded:
-        w = t.written
-        written = json.loads(results_path(w).read_text())
-        mine = {c.name for c in cells}
-        cells = [c for c in cells_from_results(w, written) if c.name not in mine] + cells
-    lib = write_liberty(t, cells, data)
+    lib = write_liberty(t, library_cells(t, data), data)
     print(f"wrote {lib.relative_to(ROOT)}")
     return data, lib

@@ -116,18 +116,9 @@ def path_deck(text: str, out_node: str, in_rising: bool, out_rising: bool, v_in:
 
 # a path, whole
 
-def deck_edges(checks: dict, worst: bool) -> tuple[str, ...]:
-    """The input edges whose path decks run: both, or the one of the larger STA arrival, the path
-    report_checks gives by default."""
-    if not worst:
-        return EDGES
-    return (max(EDGES, key=lambda e: (checks[e]["arrival"], e == "rise")),)
-
-
-def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float, worst: bool = False) -> dict:
+def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float) -> dict:
     """The chain mapped and timed with its library and the shipped one, and each input edge's path
-    deck run (worst: only the edge of the larger STA arrival): STA's and ngspice's path delays
-    (s), report_dcalc's stages and the mapped area."""
+    deck run: STA's and ngspice's path delays (s), report_dcalc's stages and the mapped area."""
     folder = Path(folder)
     _, area = map_chain(folder, job)
     text = run_sta(folder, job, job.lib, "written", spice=True)
@@ -136,7 +127,7 @@ def run_path(folder: Path, job: PathJob, v_in: float, v_out: float, temp: float,
     group = path_group(dcalc, checks, job.output)
     shipped = parse_checks(run_sta(folder, job, job.kit_lib, "shipped", spice=False), f"{job.name} (shipped)")
     edges = {}
-    for edge in deck_edges(checks, worst):
+    for edge in EDGES:
         rising = edge == "rise"
         out_rising = rising if job.n % 2 == 0 else not rising
         src = folder / f"{job.name}.path.{edge}_1.sp"

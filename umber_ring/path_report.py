@@ -25,6 +25,36 @@ def misses(rows: list[dict], bound: float = BOUND_PCT) -> tuple[list[str], list[
     return gated, listed
 
 
+def check(rows: list[dict], libraries: list[str] | None = None, netlists: list[str] | None = None,
+          bound: float = BOUND_PCT) -> tuple[list[str], tuple]:
+    """The path check: each saved path of the libraries and netlists named (None: every one), both
+    input edges, its STA figure against its deck's figure of the same edge, the error worked out
+    again. Returns (gated misses, the largest (error %, name, edge)); a left-out cell's path is not
+    gated. No path, an edge with no deck figure or a row not read fails by name."""
+    mine = [r for r in rows if (libraries is None or r.get("library") in libraries)
+            and (netlists is None or r.get("netlist") in netlists)]
+    if not mine:
+        raise PathError(f"no paths of {libraries or 'any library'} on {netlists or 'any netlist'} in the last build")
+    gated, items = [], []
+    for r in mine:
+        name = r.get("name", "a path with no name")
+        try:
+            edges = r["edges"]
+            for edge in EDGES:
+                e = edges.get(edge)
+                if e is None or not e.get("spice_s"):
+                    raise PathError(f"{name}: no path deck figure of the {edge} input")
+                sta, spice = float(e["sta_s"]), float(e["spice_s"])
+                err = 100 * (sta / spice - 1)
+                items.append((err, name, edge))
+                if abs(err) > bound and not r["excluded"]:
+                    gated.append(f"{r['library']}-{r['netlist']} {r['cell']} N={r['n']} fan-out {r['fanout']} {edge} "
+                                 f"input: STA {sta * 1e12:.2f} ps, path deck {spice * 1e12:.2f} ps, {err:+.2f}%")
+        except (KeyError, TypeError, ValueError, AttributeError) as e:
+            raise PathError(f"{name}: not read ({type(e).__name__} {e})") from None
+    return gated, largest_edge(items)
+
+
 def save(rows: list[dict], n: int, folder: Path, module: str = "umber_ring") -> Path:
     from .target import run_name
     p = Path(folder) / "paths" / f"n{n}.json"

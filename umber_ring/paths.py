@@ -10,15 +10,14 @@ from . import UmberError
 from . import kit
 from .path_deck import run_path
 from .path_map import PathError, PathJob
-from .path_report import LENGTHS, misses, report, runs_of, save
+from .path_report import BOUND_PCT, LENGTHS, check, misses, report, runs_of, save
 
 FANOUTS = (1, 3)
 
 
-def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool = False) -> list[tuple[str, callable, tuple]]:
+def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...]) -> list[tuple[str, callable, tuple]]:
     """Every chain of every target at each length and fan-out: a written cell against its written
-    library, a cell left out whole against its excluded build. worst: each chain's path deck for
-    the edge of the larger STA arrival only (make lib); else both edges."""
+    library, a cell left out whole against its excluded build; each with both input edges' decks."""
     from .target import lib_path, models
     out = []
     for t in targets:
@@ -39,7 +38,7 @@ def path_jobs(targets: list, slews: dict, lengths: tuple[int, ...], worst: bool 
                                   str(kit.liberty_path(t.library, t.corner)), {cell: str(t.netlists[cell])},
                                   models(c.process), c.process, t.corner, dict(ck.chain_ties), slews[t.tag][cell], c.vdd,
                                   ck.chain_pin, next(iter(ck.outputs)), t.hdr.time_scale())
-                    out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp, worst)))
+                    out.append((f"{t.tag} {job.name} path", run_path, (job, v_in, v_out, c.temp)))
     return out
 
 
@@ -58,10 +57,32 @@ def last_build() -> tuple[list, dict]:
 
 def main(argv=None) -> int:
     """python -m umber_ring.paths [--n 31] [-j J]: the paths of the last build at one length;
-    python -m umber_ring.paths report [--out F]: the report of every length run so far."""
+    python -m umber_ring.paths report [--out F]: the report of every length run so far;
+    python -m umber_ring.paths check [--library L] [--netlist N]: the 11-stage paths of the last
+    build (of one configuration) against their decks again, without simulating."""
     from . import jobs, target
     target.checkout()
     argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["check"]:
+        ap = argparse.ArgumentParser(prog="umber_ring.paths check")
+        ap.add_argument("--library", nargs="+", default=None)
+        ap.add_argument("--netlist", nargs="+", default=None)
+        a = ap.parse_args(argv[1:])
+        n = LENGTHS[0]
+        p = target.build_dir() / "paths" / f"n{n}.json"
+        try:
+            try:
+                rows = json.loads(p.read_text())["rows"]
+            except (OSError, ValueError, KeyError, TypeError) as e:
+                raise PathError(f"{p}: not read ({type(e).__name__} {e})") from None
+            gated, big = check(rows, a.library, a.netlist)
+        except UmberError as e:
+            print(f"umber_ring.paths: {e}", file=sys.stderr)
+            return 1
+        print("\n".join(f"path check missed: {m}" for m in gated) or
+              f"path check: the paths at N = {n} of the last build against their decks, both input edges, every "
+              f"written cell within {BOUND_PCT:g}%; largest {big[0]:+.2f}% ({big[1]}, {big[2]} input)")
+        return 1 if gated else 0
     if argv[:1] == ["report"]:
         ap = argparse.ArgumentParser(prog="umber_ring.paths report")
         ap.add_argument("--out", default=None)

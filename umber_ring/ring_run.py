@@ -179,7 +179,7 @@ def ring_jobs(targets: list, slews: dict, predictions: list[dict], lengths: tupl
     from . import paths
     pred = {key(p): p for p in predictions}
     out = []
-    for name, _, (pj, _v_in, _v_out, temp, _worst) in paths.path_jobs(targets, slews, lengths):
+    for name, _, (pj, _v_in, _v_out, temp) in paths.path_jobs(targets, slews, lengths):
         p = pred.get((pj.library, pj.netlist, pj.corner, pj.excluded, pj.kind, pj.fanout))
         if p is None:
             raise RingError(f"no prediction of {pj.name}")

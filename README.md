@@ -189,12 +189,15 @@ a 2 ps step, its run ended at the input's last PWL point where that lies within 
 stop (ngspice's step runs out there otherwise), and its own measure from the input's threshold to
 `out`'s. The deck drives the first stage with the library's driver waveform at the input's
 transition (the chain-shaped one), the others with their driver's own edge. make lib does the 11-stage
-paths of every cell, both libraries and netlists, fan-outs 1 and 3, and runs the deck of the path
-STA reports (the input edge of the larger arrival): a written cell's STA delay more than 10% from
-its deck fails the build; a cell left out is timed against its excluded build and listed. `make
-paths11` and `make paths31` run both input edges on the last build, `make paths-report` writes
-reports/paths.md from them, beside the shipped library's STA delay of the same paths; CI runs none
-of them, and tests/test_reports.py holds the committed report to the bound.
+paths of every cell, both libraries and netlists, fan-outs 1 and 3, and runs the deck of each
+input edge: a written cell's STA delay more than 10% from its deck fails the build; a cell left out
+is timed against its excluded build and listed. `make pathcheck` (LIBS and NETS as for capcheck)
+sets the last build's 11-stage paths against their decks again without simulating, both edges of
+each path, the error worked out again from the two delays; a path with no deck figure for an edge,
+or a missing or garbled build/paths/n11.json, fails by name. `make paths11` and `make paths31` run
+both input edges on the last build, `make paths-report` writes reports/paths.md from them, beside
+the shipped library's STA delay of the same paths; CI runs none of them, and tests/test_reports.py
+holds the committed report to the bound.
 
 ## Rings
 
@@ -225,9 +228,9 @@ reports/rings.md and reports/periods.csv (library, netlist, corner, cell, N, fan
 predicted period in ns of the written cells only, which is what the shuttle team uses) from every
 length run so far and the step check; CI runs none of them, and tests/test_reports.py holds the
 committed report to the bound and the periods file to its written rows. `make ringcheck` sets the
-last build's 11-stage rings against its predictions again without simulating; the planted fault
-tests/faults/ring_stage_rise.patch (t_stage taken as the rise delay alone), a [[fault]] of both
-plain configurations, must make it fail.
+last build's 11-stage rings against its predictions again without simulating, on LIBS and NETS
+(`make ringcheck LIBS=hd NETS=plain`); the planted fault tests/faults/ring_stage_rise.patch must
+make it fail (Planted faults, below).
 
 ## Three-state outputs
 
@@ -266,6 +269,30 @@ signoff's arcs deck loads Z with the bare index, so the einvp_2 arcs items that 
 signoff/pending on 'tool:' rows of every configuration. `make standin` runs the project's own decks behind them: at
 signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
 within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
+
+## Planted faults
+
+Each configuration of signoff/ lists the same planted faults as [[fault]] entries, wherever the
+part a fault breaks is built, and signoff's faults check plants each in a copy of the project and
+its build. umber_ring/faults.py holds the one list (patch, configurations, the check that must
+fail), and tests/test_faults.py holds every configuration's entries to it, each entry's build and
+command on that configuration's own LIBS and NETS. A configuration the list does not name fails
+that test, so a new one must list its own.
+
+| patch (tests/faults/) | what it breaks | caught by | configurations |
+|---|---|---|---|
+| swap_cap_edges | the writer swaps rise_capacitance and fall_capacitance | `make capcheck` | all four |
+| held_charge | the writer takes the held charge as the pin's | `make capcheck` | all four |
+| einvp_te_high | einvp_2's Z charge measured with TE high | `make capcheck` (hdll-extracted: `EXCLUDED=1`, the excluded build, since einvp_2 is left out there) | all four |
+| ring_stage_rise | t_stage taken as the rise delay alone | `make ringcheck` | all four |
+| path_edge_swap | the path check sets one input edge's STA delay against the other edge's deck | `make pathcheck` | all four |
+| swapped_sense | nand3_2 A to Y written with its rise and fall tables exchanged, negative_unate kept | signoff's arcs | all four |
+| pin_driver_name | the pins made on the kit's ramp name the library's own waveform | signoff's arcs | both extracted |
+
+`make liberty`, `make capacitance` and `make capcheck` take `EXCLUDED=1` to act on the excluded
+build instead of the written one. `make signoff-excluded` runs the same entries with `-D lib=` on
+the excluded Liberty, where the arcs faults rebuild the written Liberty, which that run does not
+judge, so they are not caught there; that run is a measurement and is allowed SIGNOFF FAIL.
 
 ## Tools it needs
 
@@ -315,8 +342,8 @@ checks.
 | path_map | a path job and its chain mapped by yosys, with the mapped netlist's check and area |
 | path_sta | the subckt file OpenSTA reads, the run of sta/ring.tcl and the parsing of its reports |
 | path_deck | write_path_spice's deck as the project runs it, its measure and one path run whole |
-| path_report | the path gate, build/paths/nN.json, reports/paths.md and its table reader |
-| rings | the command `python -m umber_ring.rings` and its subcommands check, step and report |
+| path_report | the path gate, the path check (`make pathcheck`), build/paths/nN.json, reports/paths.md and its table reader |
+| rings | the command `python -m umber_ring.rings` and its subcommands check (of one configuration with --library and --netlist), step and report |
 | ring_run | the closed ring's deck and run, the ring jobs, the step check's rings and the history chain |
 | ring_period | a ring's period and its settling, the periods against the predicted ones, and the ring gate |
 | ring_report | reports/rings.md, reports/periods.csv, build/rings/nN.json and the step check's summary |
@@ -326,4 +353,5 @@ checks.
 | liberty | results to cells, the comment and the writer |
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
+| faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
 | standin, pending, histograms, kit_columns, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports, a cell's tables against the kit's at the kit's own grid points |
