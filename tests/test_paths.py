@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from umber_ring import kit, ngspice, path_deck, path_map, path_report, path_sta
+from umber_ring import UmberError, kit, ngspice, path_deck, path_map, path_report, path_sta
 from umber_ring.path_map import PathError
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "sta_ring_o22ai_1.txt"
@@ -212,7 +212,7 @@ def test_the_path_check_fails_by_name_on_a_path_with_no_deck_figure():
     r["edges"]["rise"]["sta_s"] = "x"
     with pytest.raises(path_map.PathError, match="hd_inv_8: not read"):
         path_report.check([r])
-    with pytest.raises(path_map.PathError, match="no paths of \\['hdll'\\]"):
+    with pytest.raises(UmberError, match="no paths of \\['hdll'\\]"):
         path_report.check([r], ["hdll"])
 
 

@@ -31,10 +31,8 @@ def check(rows: list[dict], libraries: list[str] | None = None, netlists: list[s
     input edges, its STA figure against its deck's figure of the same edge, the error worked out
     again. Returns (gated misses, the largest (error %, name, edge)); a left-out cell's path is not
     gated. No path, an edge with no deck figure or a row not read fails by name."""
-    mine = [r for r in rows if (libraries is None or r.get("library") in libraries)
-            and (netlists is None or r.get("netlist") in netlists)]
-    if not mine:
-        raise PathError(f"no paths of {libraries or 'any library'} on {netlists or 'any netlist'} in the last build")
+    from .target import of_configuration
+    mine = of_configuration(rows, libraries, netlists, "paths")
     gated, items = [], []
     for r in mine:
         name = r.get("name", "a path with no name")

@@ -64,10 +64,7 @@ def main(argv=None) -> int:
     target.checkout()
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["check"]:
-        ap = argparse.ArgumentParser(prog="umber_ring.paths check")
-        ap.add_argument("--library", nargs="+", default=None)
-        ap.add_argument("--netlist", nargs="+", default=None)
-        a = ap.parse_args(argv[1:])
+        a = target.configuration_args("umber_ring.paths check", argv[1:])
         n = LENGTHS[0]
         p = target.build_dir() / "paths" / f"n{n}.json"
         try:

@@ -11,15 +11,6 @@ from .ring_report import finish, periods_csv, read_step, report, step_summary
 from .ring_run import FINE_STEP, LENGTHS, STEP, history_jobs, ring_jobs, step_jobs
 
 
-def mine(rows: list[dict], libraries: list[str] | None, netlists: list[str] | None) -> list[dict]:
-    """The rows of the libraries and netlists named (None: every one); none fails."""
-    out = [r for r in rows if (libraries is None or r["library"] in libraries)
-           and (netlists is None or r["netlist"] in netlists)]
-    if not out:
-        raise UmberError(f"no rings of {libraries or 'any library'} on {netlists or 'any netlist'} in the last build")
-    return out
-
-
 def main(argv=None) -> int:
     """python -m umber_ring.rings [--n 31] [-j J]: the rings of the last build at one length;
     python -m umber_ring.rings step: the step check's rings at FINE_STEP and STEP (build/rings/step.json);
@@ -40,12 +31,10 @@ def main(argv=None) -> int:
             return 0
         pred = json.loads((folder / "predictions.json").read_text())["rows"]
         if argv[:1] == ["check"]:
-            ap = argparse.ArgumentParser(prog="umber_ring.rings check")
-            ap.add_argument("--library", nargs="+", default=None)
-            ap.add_argument("--netlist", nargs="+", default=None)
-            a = ap.parse_args(argv[1:])
+            a = target.configuration_args("umber_ring.rings check", argv[1:])
             n = LENGTHS[0]
-            rows = mine(json.loads((folder / "rings" / f"n{n}.json").read_text())["rows"], a.library, a.netlist)
+            rows = target.of_configuration(json.loads((folder / "rings" / f"n{n}.json").read_text())["rows"],
+                                           a.library, a.netlist, "rings")
             rows = compare(rows, pred)
             gated, _ = misses(rows)
             print("\n".join(f"ring check missed: {m}" for m in gated) or

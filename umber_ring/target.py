@@ -56,6 +56,25 @@ class Target:
 
 # paths of a build
 
+def configuration_args(prog: str, argv: list[str]):
+    """--library and --netlist of a check that reads the last build (None: every one)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog=prog)
+    ap.add_argument("--library", nargs="+", default=None)
+    ap.add_argument("--netlist", nargs="+", default=None)
+    return ap.parse_args(argv)
+
+
+def of_configuration(rows: list[dict], libraries: list[str] | None, netlists: list[str] | None,
+                     what: str) -> list[dict]:
+    """The rows of the libraries and netlists named (None: every one); none fails."""
+    out = [r for r in rows if (libraries is None or r.get("library") in libraries)
+           and (netlists is None or r.get("netlist") in netlists)]
+    if not out:
+        raise UmberError(f"no {what} of {libraries or 'any library'} on {netlists or 'any netlist'} in the last build")
+    return out
+
+
 def build_dir() -> Path:
     # a side run that must not touch the written build names its own folder under the project
     return ROOT / (os.environ.get("UMBER_BUILD") or "build")

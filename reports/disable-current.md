@@ -1,6 +1,6 @@
 # hd einvp_2, 0 to Z disable with resistance
 
-Made by `python -m umber_ring.disable_current --library hd` at commit bf3ad9d; netlist build/side/rc/netlists/hd/extracted/sky130_fd_sc_hd__einvp_2.sp; picture build/reports/disable_current_hd.png (not committed).
+Made by `python -m umber_ring.disable_current --library hd` at commit 9719359; netlist build/side/rc/netlists/hd/extracted/sky130_fd_sc_hd__einvp_2.sp; picture build/reports/disable_current_hd.png (not committed).
 
 | slew ns | step ps | delay ps | 10% crossings | current 1 ps before the edge's end, share of i0 |
 |---|---|---|---|---|
