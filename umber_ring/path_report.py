@@ -13,14 +13,18 @@ LENGTHS = (11, 31)       # stages; make lib runs the first, make paths31 the sec
 BOUND_PCT = 10.0         # an STA path delay against its path deck (use case 4)
 
 
+def miss_line(r: dict, edge: str, sta: float, spice: float, err: float) -> str:
+    return (f"{r['library']}-{r['netlist']} {r['cell']} N={r['n']} fan-out {r['fanout']} {edge} input: "
+            f"STA {sta * 1e12:.2f} ps, path deck {spice * 1e12:.2f} ps, {err:+.2f}%")
+
+
 def misses(rows: list[dict], bound: float = BOUND_PCT) -> tuple[list[str], list[str]]:
     """(gated, listed): every path past the bound, a written cell's gated, a left-out cell's listed."""
     gated, listed = [], []
     for r in rows:
         for edge, e in r["edges"].items():
             if abs(e["error_pct"]) > bound:
-                line = (f"{r['library']}-{r['netlist']} {r['cell']} N={r['n']} fan-out {r['fanout']} {edge} input: "
-                        f"STA {e['sta_s'] * 1e12:.2f} ps, path deck {e['spice_s'] * 1e12:.2f} ps, {e['error_pct']:+.2f}%")
+                line = miss_line(r, edge, e["sta_s"], e["spice_s"], e["error_pct"])
                 (listed if r["excluded"] else gated).append(line + (" (left out)" if r["excluded"] else ""))
     return gated, listed
 
@@ -46,8 +50,7 @@ def check(rows: list[dict], libraries: list[str] | None = None, netlists: list[s
                 err = 100 * (sta / spice - 1)
                 items.append((err, name, edge))
                 if abs(err) > bound and not r["excluded"]:
-                    gated.append(f"{r['library']}-{r['netlist']} {r['cell']} N={r['n']} fan-out {r['fanout']} {edge} "
-                                 f"input: STA {sta * 1e12:.2f} ps, path deck {spice * 1e12:.2f} ps, {err:+.2f}%")
+                    gated.append(miss_line(r, edge, sta, spice, err))
         except (KeyError, TypeError, ValueError, AttributeError) as e:
             raise PathError(f"{name}: not read ({type(e).__name__} {e})") from None
     return gated, largest_edge(items)
