@@ -2,8 +2,10 @@
 
 Made by `python -m umber_ring.driver_report` from these builds and their signoff runs:
 
-- ramp: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt --driver ramp -j 8` at commit 9d0f23d, 1232 s on 8 workers (make driver-other)
-- chain: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit f9ee1f7, 1168 s on 8 workers (make lib, the written driver)
+- ramp: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt --driver ramp -j 6` at commit ef8c2b6 with one change to signoff/exclude.toml (below), 996 s on 6 workers beside another build (make driver-other)
+- chain: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit ef8c2b6, 879 s on 8 workers beside the ramp build for part of its run (make lib, the written driver); its signoff runs are `make signoff` at 00c8ca0 on that build
+
+The ramp build's copy of signoff/exclude.toml also left out hd-extracted einvp_2's three_state_disable: on the ramp its 0 to Z table does not refine (cell_rise past 5% or 2 ps between points at the insertion cap, +2.13 ps on 42.43 ps), and characterise stops on that otherwise. make driver-other then stopped on the ramp's own ring and path misses (15 rings and 10 paths at N = 11, the chains below show why), so the four `signoff run signoff/driver/CONFIG.toml` runs and `python -m umber_ring.histograms check` of its recipe were run on their own after it. With the disable left out, signoff names einvp_2's enable items TE-Z where the written build's are TE-Z~pos, so the eight 'tool:' rows of hd-extracted's TE items (signoff's bare-index load, signoff/pending) do not cover them: that is why hd-extracted on the ramp is FAIL below. Its A-Z items stood open under their 'tool:' rows. In both extracted libraries xor2_1's A and B take the kit's ramp in the written build too (cells.toml `kit_driver`), so its ramp and chain columns below agree.
 
 ## The choice
 
@@ -16,10 +18,7 @@ No chain, written or left out, lies outside the bound under the written driver's
 
 Left out of the written libraries (signoff/exclude.toml), each with its measured error; the figures above count only the cells each library holds:
 
-- hd-extracted einvp_2 three_state_disable: 0 to Z (cell_rise) did not refine within 5% or 2 ps in 6 insertions of index_1: +2.13 ps on 42.43 ps between 49.4 and 53.1 ps slews, where the held current's tail crosses 10% at the end of TE's edge
-- hd-extracted xor2_1: kit median 11.14% under the chain-shaped driver (9.36% under the ramp), bound 10%; chain errors +1.33% and -0.20% at fan-outs 1 and 3 under it (-2.06% and -3.81% under the ramp)
-- hdll-extracted einvp_2: kit median 10.34% under the chain-shaped driver (7.63% under the ramp), bound 10%; chain errors +2.74% and -2.06% at fan-outs 1 and 3 under it (-4.72% and -10.39% under the ramp)
-- hdll-extracted xor2_1: kit median 10.36% under the chain-shaped driver (9.54% under the ramp), bound 10%; chain errors +0.95% and -0.69% at fan-outs 1 and 3 under it (-1.95% and -3.60% under the ramp)
+- hdll-extracted einvp_2: kit median 10.34% on the chain-shaped driver (make lib and make signoff-excluded at 2ca541b), bound 10% (every table 8.3 to 11.8%, all fast); the kit's ramp on every pin 7.63% but its fan-out-3 ring -10.38% and path -9.81%; the kit's ramp on TE alone 10.26%; reports/left-out.md
 
 ## The chain-shaped driver
 
@@ -100,10 +99,8 @@ Per chain, the stage-pair delay that the written tables predict at their fixed p
 | hd | extracted | nand3_2 | 3 | 240.89 | 201.12 | -16.51% | 247.41 | +2.71% | 109.8 / 105.9 | 83.3 / 86.6 | 107.6 / 105.1 |
 | hd | extracted | o22ai_1 | 1 | 247.88 | 247.73 | -0.06% | 254.83 | +2.80% | 137.4 / 45.2 | 136.6 / 43.3 | 138.1 / 46.7 |
 | hd | extracted | o22ai_1 | 3 | 386.38 | 380.34 | -1.57% | 392.60 | +1.61% | 246.3 / 85.0 | 233.7 / 78.1 | 238.6 / 83.8 |
-| hd | extracted | einvp_2 (left out) | 1 | 139.54 | 132.10 | -5.33% | 144.81 | +3.78% | 89.6 / 41.7 | 83.6 / 35.8 | 88.8 / 39.5 |
-| hd | extracted | einvp_2 (left out) | 3 | 324.66 | 288.19 | -11.23% | 322.12 | -0.78% | 220.6 / 105.0 | 190.9 / 84.9 | 207.0 / 95.6 |
-| hd | extracted | xor2_1 (left out) | 1 | 288.68 | 282.73 | -2.06% | 292.52 | +1.33% | 160.6 / 68.7 | 157.7 / 64.6 | 159.9 / 68.3 |
-| hd | extracted | xor2_1 (left out) | 3 | 556.46 | 535.23 | -3.81% | 555.34 | -0.20% | 351.4 / 151.1 | 335.7 / 138.5 | 342.3 / 146.4 |
+| hd | extracted | xor2_1 | 1 | 288.68 | 282.73 | -2.06% | 282.74 | -2.06% | 160.6 / 68.7 | 157.7 / 64.6 | 157.7 / 64.6 |
+| hd | extracted | xor2_1 | 3 | 556.46 | 535.23 | -3.81% | 535.23 | -3.81% | 351.4 / 151.1 | 335.7 / 138.5 | 335.7 / 138.5 |
 | hdll | extracted | inv_8 | 1 | 78.43 | 74.05 | -5.59% | 82.39 | +5.05% | 56.3 / 27.4 | 53.1 / 22.2 | 56.5 / 26.5 |
 | hdll | extracted | inv_8 | 3 | 178.34 | 158.30 | -11.24% | 179.62 | +0.71% | 146.6 / 70.3 | 125.7 / 55.7 | 137.2 / 65.9 |
 | hdll | extracted | mux2i_1 | 1 | 197.99 | 192.80 | -2.62% | 205.65 | +3.87% | 202.5 / 80.5 | 193.2 / 68.4 | 198.3 / 73.2 |
@@ -112,10 +109,10 @@ Per chain, the stage-pair delay that the written tables predict at their fixed p
 | hdll | extracted | nand3_2 | 3 | 275.01 | 226.49 | -17.64% | 278.48 | +1.26% | 167.9 / 148.4 | 127.9 / 122.9 | 161.7 / 149.0 |
 | hdll | extracted | o22ai_1 | 1 | 295.75 | 296.41 | +0.22% | 303.21 | +2.52% | 220.7 / 66.6 | 220.1 / 65.3 | 221.5 / 69.3 |
 | hdll | extracted | o22ai_1 | 3 | 461.49 | 454.19 | -1.58% | 467.02 | +1.20% | 394.6 / 125.6 | 377.3 / 117.6 | 381.9 / 124.1 |
+| hdll | extracted | xor2_1 | 1 | 341.18 | 334.53 | -1.95% | 334.53 | -1.95% | 256.5 / 100.5 | 252.9 / 95.8 | 252.9 / 95.8 |
+| hdll | extracted | xor2_1 | 3 | 660.26 | 636.52 | -3.60% | 636.52 | -3.60% | 560.2 / 222.1 | 539.9 / 207.8 | 539.9 / 207.8 |
 | hdll | extracted | einvp_2 (left out) | 1 | 164.04 | 156.30 | -4.72% | 168.54 | +2.74% | 142.7 / 60.8 | 134.2 / 53.3 | 139.6 / 57.2 |
 | hdll | extracted | einvp_2 (left out) | 3 | 383.56 | 343.70 | -10.39% | 375.68 | -2.06% | 348.1 / 152.1 | 308.6 / 127.8 | 326.8 / 139.4 |
-| hdll | extracted | xor2_1 (left out) | 1 | 341.18 | 334.53 | -1.95% | 344.44 | +0.95% | 256.5 / 100.5 | 252.9 / 95.8 | 255.3 / 100.3 |
-| hdll | extracted | xor2_1 (left out) | 3 | 660.26 | 636.52 | -3.60% | 655.69 | -0.69% | 560.2 / 222.1 | 539.9 / 207.8 | 548.0 / 216.6 |
 
 | library | netlist | largest under ramp | largest under chain |
 |---|---|---|---|
@@ -132,7 +129,7 @@ Per chain, the stage-pair delay that the written tables predict at their fixed p
 | hd-plain | chain | OPEN | none | the library's driver waveform |
 | hdll-plain | ramp | OPEN | none | a straight ramp |
 | hdll-plain | chain | OPEN | none | the library's driver waveform |
-| hd-extracted | ramp | OPEN | none | the library's driver waveform |
+| hd-extracted | ramp | FAIL | einvp_2 | the library's driver waveform |
 | hd-extracted | chain | OPEN | none | the library's driver waveform |
 | hdll-extracted | ramp | OPEN | none | a straight ramp |
 | hdll-extracted | chain | OPEN | none | the library's driver waveform |
@@ -158,10 +155,12 @@ Each cell's own kit median (its delays and slews against the kit's tables; bound
 | hd-extracted | mux2i_1 | 6.50% | 7.05% |
 | hd-extracted | nand3_2 | 5.00% | 5.21% |
 | hd-extracted | o22ai_1 | 7.64% | 9.32% |
+| hd-extracted | xor2_1 | 9.36% | 9.36% |
 | hdll-extracted | inv_8 | 6.91% | 4.43% |
 | hdll-extracted | mux2i_1 | 4.57% | 4.91% |
 | hdll-extracted | nand3_2 | 4.82% | 5.60% |
 | hdll-extracted | o22ai_1 | 5.29% | 7.44% |
+| hdll-extracted | xor2_1 | 9.54% | 9.54% |
 
 ## A predicted stage delay against a direct run
 
