@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from umber_ring import constraint, ngspice
+from umber_ring.constraint import ConstraintError
+
+R, C = 1e3, 100e-15            # the synthetic cell: D through R into C
+EDGE = 1e-12                   # D's 0 to 100% edge
+T_CLK = 3e-9
+VDD = 1.8
+
+
+def rc_deck(tmp_path, control: list[str], name: str = "rc") -> dict:
+    """D rises sep before T_CLK; the cell passes where x is past mid-rail at the judging time."""
+    lines = [f"* synthetic pass/fail cell for the bisection", f"VD d 0 pwl(0 0 1n 0 1.001n {VDD:g})", f"R1 d x {R:g}",
+             f"C1 x 0 {C:g}", ".control", "set num_threads=1"] + control + [".endc", ".end"]
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return ngspice.run(deck)
+
+
+APPLY = [f"let t1 = {T_CLK:.6e} - sep", f"let t2 = t1 + {EDGE:.6e}", f"alter @vd[pwl] = [ 0 0 $&t1 0 $&t2 {VDD:g} ]"]
+RUN = ["tran 1p 4n 0 1p"]
+
+
+def judge(at: float) -> list[str]:
+    return [f"meas tran vx find v(x) at={at:.6e}", f"if vx > {VDD / 2:g}", "let ok = 1", "else", "let ok = 0", "end"]
+
+
+def exact(at: float) -> float:
+    # x crosses mid-rail R C ln 2 after the middle of D's edge
+    return R * C * math.log(2) + EDGE / 2 - (at - T_CLK)
+
+
+def test_a_positive_constraint_to_the_resolution(tmp_path):
+    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK)))
+    sep = constraint.read_bisection(got, "rc")
+    assert sep == pytest.approx(exact(T_CLK), abs=0.2e-12) and sep > 0
+    assert got["sep"] - got["lo"] <= constraint.RESOLUTION and got["halvings"] <= constraint.HALVINGS
+
+
+def test_a_negative_constraint_bracketed_on_both_sides(tmp_path):
+    at = T_CLK + 200e-12
+    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(at)))
+    sep = constraint.read_bisection(got, "rc")
+    assert sep == pytest.approx(exact(at), abs=0.2e-12) and sep < 0
+
+
+def test_a_bracket_that_does_not_hold_fails_by_name(tmp_path):
+    got = rc_deck(tmp_path, constraint.bisect_control(50e-12, -0.5e-9, APPLY, RUN, judge(T_CLK)), "far")
+    assert got["halvings"] == 0
+    with pytest.raises(ConstraintError, match="D setup at 1, 1: the far end of the bracket fails"):
+        constraint.read_bisection(got, "D setup at 1, 1")
+    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, 100e-12, APPLY, RUN, judge(T_CLK)), "near")
+    with pytest.raises(ConstraintError, match="the near end of the bracket passes"):
+        constraint.read_bisection(got, "D setup at 1, 1")
+
+
+@pytest.mark.parametrize("halvings, ok", [(14, True), (13, False)])
+def test_just_past_the_halving_count(tmp_path, halvings, ok):
+    # a 1 ns bracket is 0.061 ps wide after 14 halvings and 0.122 ps after 13
+    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), halvings=halvings))
+    assert got["halvings"] == halvings
+    if ok:
+        assert constraint.read_bisection(got, "rc") == pytest.approx(exact(T_CLK), abs=0.2e-12)
+    else:
+        with pytest.raises(ConstraintError, match="0.122 ps wide after 13 halvings, not 0.1 ps"):
+            constraint.read_bisection(got, "rc")
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(ConstraintError, match="printed no halvings"):
+        constraint.read_bisection({"far_ok": 1, "near_ok": 0, "sep": 1e-10, "lo": 1e-10}, "rc")
+
+
+def test_the_reference_doubles_until_the_measure_settles(tmp_path):
+    # the measure is x at T_CLK, which settles as sep grows past a few R C
+    measure = [f"meas tran m find v(x) at={T_CLK:.6e}"]
+    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure))
+    ref, m = constraint.read_reference(got, "rc")
+    # x = VDD (1 - exp(-(sep - 0.5 ps) / R C)): from 640 to 1280 ps it moves 0.17%, from 1280 to
+    # 2560 ps by less than 0.1%, so the larger is kept after six doublings that did not settle
+    assert ref == pytest.approx(2.56e-9) and got["doublings"] == 6
+    assert m == pytest.approx(VDD, rel=1e-3)
+    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure, doublings=4), "short")
+    with pytest.raises(ConstraintError, match="after 4 doublings"):
+        constraint.read_reference(got, "rc")
+
+
+def test_the_start_separation_at_ss_s_slowest_point():
+    # hd ss: 5 ns slews, slew_derate_from_library 1 between 10% and 90%; the kit's largest setup
+    # there is 4.85 ns, so the search must start beyond it
+    start = constraint.start_separation(5e-9, 5e-9, 0.9e-9, 1.0, 0.1, 0.9)
+    assert start == pytest.approx(14.3e-9) and start > 4.85e-9
+    with pytest.raises(ConstraintError, match="not two shares"):
+        constraint.start_separation(5e-9, 5e-9, 0.9e-9, 1.0, 0.9, 0.1)

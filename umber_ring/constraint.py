@@ -1,0 +1,101 @@
+from __future__ import annotations
+
+from . import UmberError
+
+HALVINGS = 40            # most halvings of one bracket
+RESOLUTION = 0.1e-12     # a bracket this narrow ends the bisection (s)
+DOUBLINGS = 8            # most doublings of the reference separation
+SETTLED = 0.001          # clock-to-Q at twice the reference moves less than this share
+DEGRADE = 0.10           # clock-to-Q may grow by this share at a constraint
+STEP_MAX = 5e-12         # the step of every constraint and flop deck is at most this (s)
+
+
+class ConstraintError(UmberError):
+    pass
+
+
+# The decks below run in ngspice's .control section, so the models load once for a whole search.
+# The caller gives three blocks of control lines: `apply` moves the sources to the separation in
+# the vector sep (alter @V[pwl] = [ ... $&t ... ]), `run` is the transient, and `judge` leaves
+# ok = 1 where the cell passes at sep, else 0 (or `measure` leaves m, the figure to settle).
+# Vectors kept across runs are made before the first transient, in the const plot, and every
+# run's own plot is destroyed after it.
+
+def reference_control(start: float, apply: list[str], run: list[str], measure: list[str],
+                      doublings: int = DOUBLINGS, settled: float = SETTLED) -> list[str]:
+    """Lines that double the separation from start until the measure m moves by less than
+    settled: ref and mref hold the last separation and its measure, ref_done = 1 where it settled."""
+    out = [f"let ref = {start:.6e}", "let sep = ref", "let mref = 0", "let mnext = 0", "let ref_done = 0",
+           "let k = 0"]
+    out += apply + run + measure + ["let mref = m", "destroy all"]
+    out += [f"while k < {doublings}", "let sep = 2 * ref"]
+    out += apply + run + measure
+    out += ["let mnext = m", "destroy all",
+            f"if abs(mnext - mref) < {settled:g} * abs(mref)", "let ref_done = 1", "let ref = sep",
+            "let mref = mnext", "break", "end",
+            "let ref = sep", "let mref = mnext", "let k = k + 1", "end",
+            'echo "UR ref = $&ref"', 'echo "UR mref = $&mref"', 'echo "UR ref_done = $&ref_done"',
+            'echo "UR doublings = $&k"']
+    return out
+
+
+def bisect_control(far: str | float, near: str | float, apply: list[str], run: list[str], judge: list[str],
+                   halvings: int = HALVINGS, resolution: float = RESOLUTION) -> list[str]:
+    """Lines that judge both ends of the bracket (far must pass, near must fail) and then halve
+    it: hi is the least separation found to pass. far and near are numbers or vector names."""
+    def val(x):
+        return f"{x:.6e}" if isinstance(x, float) else x
+
+    out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let far_ok = 0", "let near_ok = 1", "let n = 0",
+           "let ok = 0"]
+    for end, flag in (("hi", "far_ok"), ("lo", "near_ok")):
+        out += [f"let sep = {end}"] + apply + run + judge + [f"let {flag} = ok", "destroy all"]
+    out += ["if far_ok > 0", "if near_ok < 1",
+            f"while n < {halvings}", f"if hi - lo < {resolution:.6e}", "break", "end",
+            "let sep = (hi + lo) / 2"] + apply + run + judge
+    out += ["if ok > 0", "let hi = sep", "else", "let lo = sep", "end", "destroy all", "let n = n + 1", "end",
+            "end", "end",
+            'echo "UR far_ok = $&far_ok"', 'echo "UR near_ok = $&near_ok"', 'echo "UR sep = $&hi"',
+            'echo "UR lo = $&lo"', 'echo "UR halvings = $&n"']
+    return out
+
+
+FIGURES = ["far_ok", "near_ok", "sep", "lo", "halvings"]
+
+
+def read_bisection(values: dict[str, float], point: str, resolution: float = RESOLUTION) -> float:
+    """The separation a bisection found, or ConstraintError naming the point: the far end failed,
+    the near end passed, or the bracket is still wider than resolution after the last halving."""
+    missing = [k for k in FIGURES if k not in values]
+    if missing:
+        raise ConstraintError(f"{point}: the bisection printed no {', '.join(missing)}")
+    if values["far_ok"] < 0.5:
+        raise ConstraintError(f"{point}: the far end of the bracket fails, so nothing brackets the constraint")
+    if values["near_ok"] > 0.5:
+        raise ConstraintError(f"{point}: the near end of the bracket passes, so nothing brackets the constraint")
+    width = values["sep"] - values["lo"]
+    if width > resolution * (1 + 1e-9):
+        raise ConstraintError(f"{point}: the bracket is {width * 1e12:.3g} ps wide after {values['halvings']:g} "
+                              f"halvings, not {resolution * 1e12:g} ps")
+    return values["sep"]
+
+
+def read_reference(values: dict[str, float], point: str) -> tuple[float, float]:
+    """(separation, its measure) of a reference search, or ConstraintError where it did not settle."""
+    for k in ("ref", "mref", "ref_done", "doublings"):
+        if k not in values:
+            raise ConstraintError(f"{point}: the reference search printed no {k}")
+    if values["ref_done"] < 0.5:
+        raise ConstraintError(f"{point}: clock-to-Q still moves by {SETTLED:.1%} or more after "
+                              f"{values['doublings']:g} doublings of the reference separation")
+    return values["ref"], values["mref"]
+
+
+def start_separation(related_slew: float, constrained_slew: float, slowest_cq: float, derate: float,
+                     lower: float, upper: float) -> float:
+    """Both full ramps plus twice the slowest clock-to-Q: a slew is index_1 times derate between
+    the thresholds lower and upper (shares of the swing), so a full ramp is slew / (upper - lower)."""
+    if not 0 <= lower < upper <= 1:
+        raise ConstraintError(f"slew thresholds {lower:g} and {upper:g} are not two shares of the swing in order")
+    full = (related_slew + constrained_slew) * derate / (upper - lower)
+    return full + 2 * slowest_cq
