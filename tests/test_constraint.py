@@ -95,3 +95,10 @@ def test_the_start_separation_at_ss_s_slowest_point():
     assert start == pytest.approx(14.3e-9) and start > 4.85e-9
     with pytest.raises(ConstraintError, match="not two shares"):
         constraint.start_separation(5e-9, 5e-9, 0.9e-9, 1.0, 0.9, 0.1)
+
+
+def test_the_criterion_against_the_kit_s():
+    constraint.criterion_matches(10.0, "hd sdfrtp_1")
+    constraint.criterion_matches(None, "a kit that gives none")
+    with pytest.raises(ConstraintError, match="hd sdfrtp_1: the kit's violation_delay_degrade_pct is 5, the project's criterion 10"):
+        constraint.criterion_matches(5.0, "hd sdfrtp_1")

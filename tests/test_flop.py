@@ -103,3 +103,16 @@ def test_a_garbled_next_state_stops_naming_the_step(tmp_path):
     fk = flop.load_flops(entry(tmp_path, **{'"(D&!SCE) | (SCD&SCE)"': '"(D&SCE) | (SCD&!SCE)"'}))["sdfrtp_1"]
     with pytest.raises(FlopError, match=r"does not follow next_state '\(D&SCE\) \| \(SCD&!SCE\)'.*step 4 \(clock D=0 SCD=1 SCE=0\)"):
         run_sequence(tmp_path, fk)
+
+
+@pytest.mark.parametrize("order", [("clk_low", "clk_high"), ("clk_high", "clk_low")])
+def test_the_slower_clock_level_at_each_point_in_either_order(order):
+    low = {"cell_fall": [[0.30, 0.40], [0.50, 0.61]], "fall_transition": [[0.1, 0.2], [0.3, 0.4]]}
+    high = {"cell_fall": [[0.31, 0.39], [0.49, 0.60]], "fall_transition": [[0.5, 0.6], [0.7, 0.8]]}
+    given = {"clk_low": low, "clk_high": high}
+    tables, picks = flop.slower({k: given[k] for k in order})
+    assert tables["cell_fall"] == [[0.31, 0.40], [0.50, 0.61]]
+    assert tables["fall_transition"] == [[0.5, 0.2], [0.3, 0.4]]
+    assert picks == [["clk_high", "clk_low"], ["clk_low", "clk_low"]]
+    with pytest.raises(FlopError, match="needs the clock low and high"):
+        flop.slower({"clk_low": low})

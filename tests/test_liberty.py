@@ -163,3 +163,100 @@ def test_results_naming_a_pin_the_cell_lacks_fail(hd_tt, monkeypatch):
     data = {"sweeps": [sweep], "capacitance_f": {"sky130_fd_sc_hd__xor2_1": {}}}
     with pytest.raises(UmberError, match=r"sky130_fd_sc_hd__xor2_1 has no input \['X'\] for its own driver"):
         liberty.cells_from_results(t, data)
+
+
+def flop_cell():
+    from umber_ring.flop_liberty import ConstraintData, ConstraintGroup, FFGroup
+    from umber_ring.header import CONSTRAINED, RELATED
+    rel = (RELATED, CONSTRAINED)
+    setup = ConstraintData(rel, [0.01, 0.5], [0.02, 0.4, 1.5], [[0.11, 0.12, 0.13], [0.21, 0.22, 0.23]])
+    hold = ConstraintData((CONSTRAINED, RELATED), [0.02, 0.4, 1.5], [0.01, 0.5],
+                          [[-0.11, -0.21], [-0.12, -0.22], [-0.13, -0.23]])
+    width = ConstraintData((RELATED,), [0.01, 0.5], None, [0.14, 0.83])
+    clk = InputPin("CLK", 0.0024, 0.0023, 1.5, clock=True,
+                   constraints=[ConstraintGroup("CLK", "min_pulse_width", {"rise_constraint": width, "fall_constraint": width})])
+    d = InputPin("D", 0.0016, 0.0015, 1.5, nextstate_type="data",
+                 constraints=[ConstraintGroup("CLK", "setup_rising", {"rise_constraint": setup, "fall_constraint": setup}),
+                              ConstraintGroup("CLK", "hold_rising", {"rise_constraint": hold})])
+    rb = InputPin("RESET_B", 0.0035, 0.0035, 1.5)
+    q_tables = tables(S2, 0.3)
+    clear = {k: v for k, v in tables(S2, 0.5).items() if "fall" in k}
+    q = OutputPin("Q", "IQ", 0.05, 1.5, [TimingGroup("CLK", "non_unate", None, None, q_tables, "rising_edge"),
+                                         TimingGroup("RESET_B", "positive_unate", None, None, clear, "clear")])
+    return Cell("ur_flop_1", 25.0, [clk, d, rb], [q], FFGroup(("IQ", "IQ_N"), "CLK", "D", "!RESET_B"))
+
+
+def test_the_ff_group_and_constraints_round_trip(hd_tt):
+    lib = parse_liberty(liberty.render(hd_tt, "ur_flop_hd_tt", "round trip", [flop_cell()]))
+    tmpl = {s(g.args[0]): g for g in lib.get_groups("lu_table_template")}
+    assert s(tmpl["vio_2_3"].get("variable_1")) == "related_pin_transition"
+    assert s(tmpl["vio_constrained_first_3_2"].get("variable_1")) == "constrained_pin_transition"
+    assert s(tmpl["constraint_2"].get("variable_1")) == "related_pin_transition"
+    (cell,) = lib.get_groups("cell")
+    (ff,) = cell.get_groups("ff")
+    assert [s(a) for a in ff.args] == ["IQ", "IQ_N"]
+    assert s(ff.get("clocked_on")) == "CLK" and s(ff.get("next_state")) == "D" and s(ff.get("clear")) == "!RESET_B"
+    pins = {s(p.args[0]): p for p in cell.get_groups("pin")}
+    assert s(pins["CLK"].get("clock")) == "true" and pins["D"].get("clock") is None
+    assert s(pins["D"].get("nextstate_type")) == "data"
+    setup, hold = pins["D"].get_groups("timing")
+    assert s(setup.get("timing_type")) == "setup_rising" and s(setup.get("related_pin")) == "CLK"
+    g = setup.get_groups("fall_constraint")[0]
+    assert s(g.args[0]) == "vio_2_3"
+    assert np.array(g.get_array("values")).tolist() == [[0.11, 0.12, 0.13], [0.21, 0.22, 0.23]]
+    assert np.array(g.get_array("index_2")).ravel().tolist() == [0.02, 0.4, 1.5]
+    assert hold.get_groups("fall_constraint") == [] and s(hold.get_groups("rise_constraint")[0].args[0]) == "vio_constrained_first_3_2"
+    width = pins["CLK"].get_groups("timing")[0].get_groups("rise_constraint")[0]
+    assert np.array(width.get_array("values")).ravel().tolist() == [0.14, 0.83]
+    edge, clear = pins["Q"].get_groups("timing")
+    assert s(edge.get("timing_type")) == "rising_edge" and s(edge.get("timing_sense")) == "non_unate"
+    assert s(clear.get("timing_type")) == "clear" and clear.get_groups("cell_rise") == []
+    assert len(clear.get_groups("cell_fall")) == 1 and len(clear.get_groups("fall_transition")) == 1
+
+
+def test_a_flop_table_that_does_not_fit_fails(hd_tt):
+    from umber_ring.flop_liberty import ConstraintData, ConstraintGroup
+    c = flop_cell()
+    bad = ConstraintData(("related_pin_transition", "constrained_pin_transition"), [0.01, 0.5], [0.02], [[0.1], [0.2, 0.3]])
+    c.inputs[1].constraints = [ConstraintGroup("CLK", "setup_rising", {"rise_constraint": bad})]
+    with pytest.raises(UmberError, match="ur_flop_1/D rise_constraint: values do not fill index_1 by index_2"):
+        liberty.render(hd_tt, "x", "x", [c])
+    c.inputs[1].constraints = [ConstraintGroup("CLK", "combinational", {})]
+    with pytest.raises(UmberError, match="timing_type combinational is not a constraint"):
+        liberty.render(hd_tt, "x", "x", [c])
+    c = flop_cell()
+    del c.outputs[0].timing[0].tables["cell_rise"]
+    with pytest.raises(UmberError, match="ur_flop_1/Q rising_edge from CLK lacks cell_rise"):
+        liberty.render(hd_tt, "x", "x", [c])
+
+
+def test_opensta_and_yosys_read_a_flop(hd_tt, tmp_path):
+    lib = tmp_path / "flop.lib"
+    lib.write_text(liberty.render(hd_tt, "ur_flop_hd_tt", "round trip", [flop_cell()]))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    out = subprocess.run([shutil.which("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    said = out.stdout + out.stderr
+    assert out.returncode == 0 and "cells 1" in said and "Warning" not in said and "Error" not in said, said
+    out = subprocess.run([shutil.which("yosys"), "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True,
+                         text=True, timeout=120)
+    assert out.returncode == 0, out.stdout + out.stderr
+
+
+@pytest.mark.parametrize("related, constrained, want", [
+    # hand values on a table whose four corners all differ: v = 0.1 + 0.2 r + 0.05 c + 0.3 r c
+    (0.25, 0.7, 0.1 + 0.2 * 0.25 + 0.05 * 0.7 + 0.3 * 0.25 * 0.7),     # off the grid in both axes
+    (1.2, 1.8, 0.1 + 0.2 * 1.2 + 0.05 * 1.8 + 0.3 * 1.2 * 1.8),        # in the last interval of both
+    (2.0, 0.01, 0.1 + 0.2 * 2.0 + 0.05 * 0.01 + 0.3 * 2.0 * 0.01),     # past the grid on one axis
+])
+def test_the_constraint_lookup_in_either_order(related, constrained, want):
+    from umber_ring import flop_liberty
+    from umber_ring.header import CONSTRAINED, RELATED
+    r_axis, c_axis = [0.01, 0.5, 1.5], [0.01, 0.4, 1.0, 2.0]
+    v = [[0.1 + 0.2 * r + 0.05 * c + 0.3 * r * c for c in c_axis] for r in r_axis]
+    a = flop_liberty.ConstraintData((RELATED, CONSTRAINED), r_axis, c_axis, v)
+    b = flop_liberty.ConstraintData((CONSTRAINED, RELATED), c_axis, r_axis, np.array(v).T.tolist())
+    assert flop_liberty.lookup(a, related, constrained) == pytest.approx(want, abs=1e-12)
+    assert flop_liberty.lookup(b, related, constrained) == pytest.approx(want, abs=1e-12)
+    w = flop_liberty.ConstraintData((RELATED,), r_axis, None, [0.3, 0.5, 1.1])
+    assert flop_liberty.lookup(w, 1.0) == pytest.approx(0.5 + 0.6 * 0.5)

@@ -99,3 +99,10 @@ def start_separation(related_slew: float, constrained_slew: float, slowest_cq: f
         raise ConstraintError(f"slew thresholds {lower:g} and {upper:g} are not two shares of the swing in order")
     full = (related_slew + constrained_slew) * derate / (upper - lower)
     return full + 2 * slowest_cq
+
+
+def criterion_matches(kit_pct: float | None, where: str) -> None:
+    """The project's criterion against the kit's violation_delay_degrade_pct, where it gives one."""
+    if kit_pct is not None and abs(kit_pct - 100 * DEGRADE) > 1e-9:
+        raise ConstraintError(f"{where}: the kit's violation_delay_degrade_pct is {kit_pct:g}, "
+                              f"the project's criterion {100 * DEGRADE:g}")

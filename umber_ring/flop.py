@@ -209,3 +209,20 @@ def function_job(folder: Path, fk: FlopKind, cell: str, netlist_file: str, ports
         raise FlopError(f"{path}: {cell} does not follow next_state '{fk.next_state.text}'"
                         + (f", clear '{fk.clear.text}'" if fk.clear else "") + ": " + "; ".join(bad))
     return {"steps": len(steps)}
+
+
+def slower(states: dict[str, dict[str, list]]) -> tuple[dict[str, list], list[list[str]]]:
+    """The clear arc to write from its runs with the clock at each level ({state: {cell_fall,
+    fall_transition}}): at each point the state of the larger delay, its delay and its transition
+    together, and which state that was."""
+    names = sorted(states)
+    if len(names) < 2:
+        raise FlopError(f"the clear arc needs the clock low and high, not {names}")
+    import numpy as np
+    delay = np.array([states[n]["cell_fall"] for n in names], float)
+    slew = np.array([states[n]["fall_transition"] for n in names], float)
+    if delay.shape != slew.shape:
+        raise FlopError("cell_fall and fall_transition of the clear runs differ in shape")
+    pick = np.argmax(delay, axis=0)
+    take = lambda a: np.take_along_axis(a, pick[None], axis=0)[0].tolist()
+    return {"cell_fall": take(delay), "fall_transition": take(slew)}, [[names[k] for k in row] for row in pick.tolist()]

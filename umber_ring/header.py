@@ -281,3 +281,100 @@ def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str, str], ArcGrid]
     if not out:
         raise HeaderError(f"cell {cell} has no timing tables in the shipped Liberty")
     return out
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+RELATED, CONSTRAINED = "related_pin_transition", "constrained_pin_transition"
+
+
+@dataclass
+class ConstraintTable:
+    """A shipped constraint table turned to (related pin's transition, constrained pin's
+    transition) whatever its template's order; a pulse width has no constrained axis."""
+    related: np.ndarray
+    constrained: np.ndarray | None
+    values: np.ndarray                  # [related][constrained], or [related]
+    template: str
+    degrade_pct: float | None           # the group's violation_delay_degrade_pct
+
+
+def templates(text: str, where: str = "Liberty") -> dict[str, tuple[str, ...]]:
+    """{name: (variable_1, variable_2, ...)} of every lu_table_template in the header."""
+    try:
+        lib = parse_liberty(header_slice(text))
+    except HeaderError:
+        raise
+    except Exception as e:
+        raise HeaderError(f"{where}: header does not parse: {e}") from e
+    out = {}
+    for g in lib.get_groups("lu_table_template"):
+        names = []
+        for k in (1, 2, 3):
+            v = g.get(f"variable_{k}")
+            if v is not None:
+                names.append(_str(v))
+        out[_str(g.args[0])] = tuple(names)
+    return out
+
+
+def constraint_tables(text: str, cell: str, where: str = "Liberty") -> dict[tuple[str, str, str, str], ConstraintTable]:
+    """{(pin, related_pin, timing_type, table): table} of a shipped cell's setup, hold, recovery,
+    removal and pulse-width tables, each axis placed by its template's variables."""
+    tmpl = templates(text, where)
+    try:
+        lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
+    except HeaderError:
+        raise
+    except Exception as e:
+        raise HeaderError(f"{where}: cell {cell} does not parse: {e}") from e
+    out = {}
+    for pin in lib.get_groups("cell")[0].get_groups("pin"):
+        pname = _str(pin.args[0])
+        for t in pin.get_groups("timing"):
+            ttype = _str(t.get("timing_type") or "combinational")
+            rp = t.get("related_pin")
+            pct = t.get("violation_delay_degrade_pct")
+            for table in CONSTRAINT_TABLES:
+                for g in t.get_groups(table):
+                    at = f"{where}: {cell}/{pname} {ttype} {table}"
+                    if rp is None:
+                        raise HeaderError(f"{at} has no related_pin")
+                    name = _str(g.args[0]) if g.args else ""
+                    if name not in tmpl:
+                        raise HeaderError(f"{at}: template {name!r} is not in the header")
+                    out[(pname, _str(rp), ttype, table)] = _oriented(g, tmpl[name], name, at,
+                                                                    None if pct is None else float(_str(pct)))
+    return out
+
+
+def _oriented(g, variables: tuple[str, ...], name: str, at: str, pct: float | None) -> ConstraintTable:
+    try:
+        values = np.array(g.get_array("values"), float)
+        index = [np.array(g.get_array(f"index_{k + 1}"), float).ravel() for k in range(len(variables))]
+    except Exception:
+        raise HeaderError(f"{at}: index or values not read") from None
+    if variables == (RELATED,):
+        return ConstraintTable(index[0], None, values.ravel(), name, pct)
+    if sorted(variables) != sorted((RELATED, CONSTRAINED)):
+        raise HeaderError(f"{at}: template {name} has variables {list(variables)}, not {RELATED} and {CONSTRAINED}")
+    if values.shape != (len(index[0]), len(index[1])):
+        raise HeaderError(f"{at}: values are {values.shape}, not {len(index[0])} by {len(index[1])}")
+    if variables[0] == CONSTRAINED:
+        return ConstraintTable(index[1], index[0], values.T, name, pct)
+    return ConstraintTable(index[0], index[1], values, name, pct)
+
+
+def degrade_pct(tables: dict[tuple[str, str, str, str], ConstraintTable], cell: str, required: bool = True) -> float | None:
+    """The one violation_delay_degrade_pct of a cell's constraint groups. A group without it fails
+    by name where the kit writes it; two values fail."""
+    seen = {}
+    for key, t in tables.items():
+        if t.degrade_pct is None:
+            if required:
+                raise HeaderError(f"{cell}/{key[0]} {key[2]} {key[3]}: no violation_delay_degrade_pct")
+            continue
+        seen[key] = t.degrade_pct
+    values = set(seen.values())
+    if len(values) > 1:
+        raise HeaderError(f"{cell}: violation_delay_degrade_pct differs between groups: {sorted(values)}")
+    return values.pop() if values else None

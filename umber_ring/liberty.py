@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, UmberError
-from . import kit, tristate
+from . import flop_liberty, kit, tristate
 from .capacitance import written_floating
 from .driver import RAMP_NAME
 from .header import Header
@@ -41,6 +41,9 @@ class InputPin:
     fall_capacitance: float
     max_transition: float
     driver: str | None = None     # driver_waveform_name where not the library's own
+    clock: bool = False
+    nextstate_type: str | None = None
+    constraints: list[flop_liberty.ConstraintGroup] = field(default_factory=list)
 
     @property
     def capacitance(self) -> float:
@@ -64,6 +67,7 @@ class Cell:
     area: float
     inputs: list[InputPin]
     outputs: list[OutputPin]
+    ff: flop_liberty.FFGroup | None = None
 
 
 def _f(x: float) -> str:
@@ -147,6 +151,7 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
                   "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({_list(range(1, n + 1))});", f"    index_2 ({_list(range(1, m + 1))});", "  }"]
+    lines += flop_liberty.template_lines([g for c in cells for p in c.inputs for g in p.constraints])
     supplies = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
     vnames = {n for n, _ in h.voltage_map}
     for c in cells:
@@ -155,6 +160,8 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
             if pg not in vnames:
                 raise ValueError(f"voltage_map has no {pg}")
             lines += [f'    pg_pin ("{pg}") {{', f'      pg_type : "{kind}";', f'      voltage_name : "{pg}";', "    }"]
+        if c.ff is not None:
+            lines += flop_liberty.ff_lines(c.ff)
         for p in c.inputs:
             lines += [f'    pin ("{p.name}") {{', '      direction : "input";',
                       f"      capacitance : {_f(p.capacitance)};",
@@ -166,6 +173,7 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
             if wname is not None:
                 lines += [f'      driver_waveform_rise : "{wname}";',
                           f'      driver_waveform_fall : "{wname}";']
+            lines += flop_liberty.pin_lines(p.clock, p.nextstate_type, p.constraints, f"{c.name}/{p.name}")
             lines.append("    }")
         for o in c.outputs:
             lines += [f'    pin ("{o.name}") {{', '      direction : "output";', f'      function : "{o.function}";']
@@ -180,7 +188,12 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
                 if g.when:
                     lines += [f'        when : "{g.when}";', f'        sdf_cond : "{g.sdf_cond}";']
                 for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    t = g.tables[tname]
+                    t = g.tables.get(tname)
+                    if t is None and g.timing_type == "clear" and "rise" in tname:
+                        # a clear arc has its falling tables alone
+                        continue
+                    if t is None:
+                        raise UmberError(f"{c.name}/{o.name} {g.timing_type} from {g.related_pin} lacks {tname}")
                     if not t.index_1:
                         lines += [f'        {tname} ("scalar") {{', f"          values ({_list(t.values[0])});", "        }"]
                         continue
