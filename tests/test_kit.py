@@ -66,3 +66,11 @@ def test_lef_area(cases):
     assert kit.lef_area("hd", "ur_inv", lef) == pytest.approx(1.380 * 2.720, abs=1e-9)
     with pytest.raises(KitError, match="ur_nosize has no SIZE"):
         kit.lef_area("hd", "ur_nosize", lef)
+
+
+@pytest.mark.parametrize("width, model", [("0.36", "sky130_fd_pr__special_nfet_01v8"), ("0.419", "sky130_fd_pr__special_nfet_01v8"),
+                                          ("0.42", "sky130_fd_pr__nfet_01v8"), ("0.65", "sky130_fd_pr__nfet_01v8")])
+def test_a_narrow_nfet_of_the_cdl_is_the_special_one(cdl, width, model):
+    lines = kit.convert_cdl(kit.extract_subckt(cdl.replace("w=0.65", f"w={width}", 1), "ur_inv"))
+    assert lines[1].split()[5] == model and f"w={width}" in lines[1]
+    assert lines[2].split()[5] == "sky130_fd_pr__pfet_01v8_hvt"

@@ -22,7 +22,7 @@ class ConstraintError(UmberError):
 # run's own plot is destroyed after it.
 
 def reference_control(start: float, apply: list[str], run: list[str], measure: list[str],
-                      doublings: int = DOUBLINGS, settled: float = SETTLED) -> list[str]:
+                      doublings: int = DOUBLINGS, settled: float = SETTLED, suffix: str = "") -> list[str]:
     """Lines that double the separation from start until the measure m moves by less than
     settled: ref and mref hold the last separation and its measure, ref_done = 1 where it settled."""
     out = [f"let ref = {start:.6e}", "let sep = ref", "let mref = 0", "let mnext = 0", "let ref_done = 0",
@@ -34,13 +34,13 @@ def reference_control(start: float, apply: list[str], run: list[str], measure: l
             f"if abs(mnext - mref) < {settled:g} * abs(mref)", "let ref_done = 1", "let ref = sep",
             "let mref = mnext", "break", "end",
             "let ref = sep", "let mref = mnext", "let k = k + 1", "end",
-            'echo "UR ref = $&ref"', 'echo "UR mref = $&mref"', 'echo "UR ref_done = $&ref_done"',
-            'echo "UR doublings = $&k"']
+            f'echo "UR ref{suffix} = $&ref"', f'echo "UR mref{suffix} = $&mref"',
+            f'echo "UR ref_done{suffix} = $&ref_done"', f'echo "UR doublings{suffix} = $&k"']
     return out
 
 
 def bisect_control(far: str | float, near: str | float, apply: list[str], run: list[str], judge: list[str],
-                   halvings: int = HALVINGS, resolution: float = RESOLUTION) -> list[str]:
+                   halvings: int = HALVINGS, resolution: float = RESOLUTION, suffix: str = "") -> list[str]:
     """Lines that judge both ends of the bracket (far must pass, near must fail) and then halve
     it: hi is the least separation found to pass. far and near are numbers or vector names."""
     def val(x):
@@ -55,18 +55,19 @@ def bisect_control(far: str | float, near: str | float, apply: list[str], run: l
             "let sep = (hi + lo) / 2"] + apply + run + judge
     out += ["if ok > 0", "let hi = sep", "else", "let lo = sep", "end", "destroy all", "let n = n + 1", "end",
             "end", "end",
-            'echo "UR far_ok = $&far_ok"', 'echo "UR near_ok = $&near_ok"', 'echo "UR sep = $&hi"',
-            'echo "UR lo = $&lo"', 'echo "UR halvings = $&n"']
+            f'echo "UR far_ok{suffix} = $&far_ok"', f'echo "UR near_ok{suffix} = $&near_ok"',
+            f'echo "UR sep{suffix} = $&hi"', f'echo "UR lo{suffix} = $&lo"', f'echo "UR halvings{suffix} = $&n"']
     return out
 
 
 FIGURES = ["far_ok", "near_ok", "sep", "lo", "halvings"]
 
 
-def read_bisection(values: dict[str, float], point: str, resolution: float = RESOLUTION) -> float:
+def read_bisection(values: dict[str, float], point: str, resolution: float = RESOLUTION, suffix: str = "") -> float:
     """The separation a bisection found, or ConstraintError naming the point: the far end failed,
     the near end passed, or the bracket is still wider than resolution after the last halving."""
-    missing = [k for k in FIGURES if k not in values]
+    values = {k: values.get(k + suffix) for k in FIGURES}
+    missing = [k for k, v in values.items() if v is None]
     if missing:
         raise ConstraintError(f"{point}: the bisection printed no {', '.join(missing)}")
     if values["far_ok"] < 0.5:
@@ -80,10 +81,11 @@ def read_bisection(values: dict[str, float], point: str, resolution: float = RES
     return values["sep"]
 
 
-def read_reference(values: dict[str, float], point: str) -> tuple[float, float]:
+def read_reference(values: dict[str, float], point: str, suffix: str = "") -> tuple[float, float]:
     """(separation, its measure) of a reference search, or ConstraintError where it did not settle."""
-    for k in ("ref", "mref", "ref_done", "doublings"):
-        if k not in values:
+    values = {k: values.get(k + suffix) for k in ("ref", "mref", "ref_done", "doublings")}
+    for k, v in values.items():
+        if v is None:
             raise ConstraintError(f"{point}: the reference search printed no {k}")
     if values["ref_done"] < 0.5:
         raise ConstraintError(f"{point}: clock-to-Q still moves by {SETTLED:.1%} or more after "

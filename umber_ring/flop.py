@@ -7,12 +7,15 @@ from pathlib import Path
 
 from . import ROOT, UmberError
 from . import kit, ngspice
+from .header import Header
 from .logic import Function, LogicError
 
 PHASE_NS = 4.0           # one step of the function sequence: inputs, then the clock edge a quarter in
 EDGE_NS = 0.1            # 0 to 100% of every input edge in that sequence
 SAMPLE_SHARE = 0.98      # Q is read this far into a step, before the next step's first edge
 STEP_PS = 5.0            # the sequence's transient step
+MARGIN = 0.2e-9          # s between the set-up events of a constraint or arc run
+INIT_SLEW = 0.01         # library time units, the edges of those runs' set-up clock pulse
 
 
 class FlopError(UmberError):
@@ -226,3 +229,28 @@ def slower(states: dict[str, dict[str, list]]) -> tuple[dict[str, list], list[li
     pick = np.argmax(delay, axis=0)
     take = lambda a: np.take_along_axis(a, pick[None], axis=0)[0].tolist()
     return {"cell_fall": take(delay), "fall_transition": take(slew)}, [[names[k] for k in row] for row in pick.tolist()]
+
+
+# the edges of the constraint and arc decks
+
+def edge_points(hdr: Header, slew: float) -> list[tuple[float, float]]:
+    """(s from the edge's start, share of swing) of the input edge at a table slew."""
+    ts = hdr.time_scale()
+    return [(t * ts, v) for t, v in hdr.input_waveform(slew)]
+
+
+def pwl_lines(pin: str, start_level: int, edges: list[tuple[str, bool, float]], hdr: Header, vdd: float,
+              tag: str) -> list[str]:
+    """Control lines that alter pin's PWL source: edges are (vector holding the edge's start in
+    s, rising, slew), each to start after the previous one ends."""
+    lines, points, level = [], [f"0 {start_level * vdd:g}"], start_level
+    for k, (at, rising, slew) in enumerate(edges):
+        if rising == bool(level):
+            raise FlopError(f"{tag}: {pin} edge {k} {'rises' if rising else 'falls'} from that level already")
+        for j, (t, v) in enumerate(edge_points(hdr, slew)):
+            name = f"{pin.lower()}_{k}_{j}"
+            lines.append(f"let {name} = {at} + {t:.6e}")
+            points.append(f"$&{name} {(v if rising else 1 - v) * vdd:g}")
+        level = 1 - level
+    lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} ]")
+    return lines

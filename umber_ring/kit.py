@@ -178,9 +178,13 @@ KEEP = ("w", "l", "m", "mult", "sa", "sb", "sd", "nf")
 DROP = ("topography", "area", "perim", "ad", "as", "pd", "ps")
 
 
+NFET_W_MIN = 0.42        # um, the narrowest sky130_fd_pr__nfet_01v8 of libs.tech/combined
+
+
 def convert_cdl(lines: list[str]) -> list[str]:
-    """CDL subckt lines to ngspice: M cards become X cards of sky130_fd_pr__ models,
-    w l m mult sa sb sd are kept, topography area perim are dropped, .ends names the subckt."""
+    """CDL subckt lines to ngspice: M cards become X cards of sky130_fd_pr__ models (an nfet_01v8
+    narrower than NFET_W_MIN a special_nfet_01v8), w l m mult sa sb sd are kept, topography area
+    perim are dropped, .ends names the subckt."""
     out: list[str] = []
     name = None
     for line in lines:
@@ -214,6 +218,11 @@ def convert_cdl(lines: list[str]) -> list[str]:
                 params.append(f"{k}={val}")
             if not model.startswith("sky130_fd_pr__"):
                 model = "sky130_fd_pr__" + model
+            width = next((float(x.split("=", 1)[1]) for x in params if x.startswith("w=")), None)
+            if model == "sky130_fd_pr__nfet_01v8" and width is not None and width < NFET_W_MIN:
+                # hdll's CDL names these nfet_01v8 (sdfrtp_1), which libs.tech/combined does not
+                # model below 0.42 um; the layout extracts them as special_nfet_01v8, as hd's SPICE has them
+                model = "sky130_fd_pr__special_nfet_01v8"
             out.append(" ".join(["X" + inst[1:], d, g, s, b, model] + params))
         elif head.startswith("x") or head.startswith("c") or head.startswith("r"):
             out.append(line.strip())

@@ -1,0 +1,135 @@
+from pathlib import Path
+
+import pytest
+
+from umber_ring import constraint, flop, flop_deck, flop_report, header, kit
+from umber_ring.constraint import ConstraintError
+from umber_ring.flop_deck import FlopDeckError, Point, Scenario
+
+CASE = Path(__file__).resolve().parent / "cases" / "flop_sdfrtp.toml"
+
+
+@pytest.fixture(scope="module")
+def sdfrtp():
+    return flop.load_flops(CASE)["sdfrtp_1"]
+
+
+def test_the_scenarios_of_sdfrtp_1(sdfrtp):
+    scs = flop_deck.scenarios(sdfrtp)
+    assert len(scs) == 18
+    by = {}
+    for sc in scs:
+        by.setdefault((sc.kind, sc.pin, sc.rising), []).append(sc)
+    # D with SCE = 0 and SCD with SCE = 1, one state an edge; SCE with D != SCD both ways
+    assert [dict(s.levels) for s in by[("setup", "D", True)]] == [{"RESET_B": 1, "SCD": 0, "SCE": 0}]
+    assert [dict(s.levels) for s in by[("setup", "SCD", False)]] == [{"D": 0, "RESET_B": 1, "SCE": 1}]
+    sce = by[("setup", "SCE", True)]
+    assert [(dict(s.levels)["D"], dict(s.levels)["SCD"], s.q_from, s.q_to) for s in sce] == [(0, 1, 0, 1), (1, 0, 1, 0)]
+    # hold of D rising: D = 1 is stored first, 0 is captured, then D rises sep after the clock
+    (h,) = by[("hold", "D", True)]
+    assert dict(h.first) == {"D": 1} and (h.q_from, h.q_to) == (1, 0) and h.table == "rise_constraint"
+    (rec,) = by[("recovery", "RESET_B", True)]
+    (rem,) = by[("removal", "RESET_B", True)]
+    assert not rec.init_clock and (rec.q_from, rec.q_to) == (0, 1) and (rem.q_from, rem.q_to) == (0, 0)
+    assert dict(rec.levels) == {"D": 0, "SCD": 1, "SCE": 1} and rec.timing_type == "recovery_rising"
+
+
+def test_an_edge_from_the_level_it_leaves_fails(hd_tt):
+    with pytest.raises(flop.FlopError, match="x: D edge 1 rises from that level already"):
+        flop.pwl_lines("D", 0, [("t0", True, 0.5), ("t1", True, 0.5)], hd_tt, 1.8, "x")
+    lines = flop.pwl_lines("D", 1, [("t0", False, 0.5)], hd_tt, 1.8, "x")
+    assert lines[-1].startswith("alter @vd[pwl] = [ 0 1.8 $&d_0_0 1.8 ") and lines[0].startswith("let d_0_0 = t0 + ")
+
+
+def test_a_point_that_printed_nothing_fails_by_name(sdfrtp):
+    sc = flop_deck.scenarios(sdfrtp)[0]
+    pts = [Point(0.01, 0.5, 1e-15)]
+    with pytest.raises(ConstraintError, match="hd-plain-tt setup.D.rise.RESET_B-1_SCD-0_SCE-0 at 0.01, 0.5: "
+                                              "the reference search printed no ref"):
+        flop_deck.read({}, sc, pts, "hd-plain-tt")
+
+
+def test_the_kit_s_points_follow_the_template(sdfrtp):
+    text = (Path(__file__).resolve().parent / "cases" / "constraint_axes.lib").read_text()
+    tables = header.constraint_tables(text, "ff_axes")
+    sc = Scenario("hold", "D", True, "CLK", (), (("D", 1),), 1, 0)
+    pts = flop_deck.kit_points(tables, sc, 1e-15)
+    assert [(p.related_slew, p.constrained_slew) for p in pts] == [(0.01, 0.02), (0.01, 0.4), (0.01, 1.5),
+                                                                   (0.5, 0.02), (0.5, 0.4), (0.5, 1.5)]
+    with pytest.raises(FlopDeckError, match="no setup_rising fall_constraint of D"):
+        flop_deck.kit_points(tables, Scenario("setup", "D", False, "CLK", (), (("D", 1),), 1, 0), 1e-15)
+
+
+def row(cell, levels, own, kit_):
+    return {"cell": cell, "pin": "SCE", "timing_type": "setup_rising", "table": "rise_constraint", "levels": levels,
+            "points": [{"related_slew": 0.5, "constrained_slew": 0.5, "value_s": own, "kit_s": kit_}]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_larger_state_is_compared_in_either_order(order):
+    rows = [row("c", {"D": 0, "SCD": 1}, 0.25e-9, 0.38e-9), row("c", {"D": 1, "SCD": 0}, 0.20e-9, 0.38e-9)]
+    w = flop_report.written([rows[k] for k in order])
+    ((key, pts),) = w.items()
+    assert pts[(0.5, 0.5)] == (0.25e-9, 0.38e-9, "D=0, SCD=1")
+    # (0.25 - 0.38) / 0.38
+    assert flop_report.error_pct(0.25e-9, 0.38e-9) == pytest.approx(-34.21, abs=0.01)
+    assert flop_report.error_pct(-0.12e-9, -0.175e-9) == pytest.approx(31.43, abs=0.01)
+
+
+def test_no_runs_fail():
+    with pytest.raises(Exception, match="no build/flop/constraints"):
+        flop_report.report([])
+
+
+@pytest.fixture(scope="module")
+def hd_cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    fk = flop.load_flops(CASE)["sdfrtp_1"]
+    return fk, folder, flop_deck.prepare("hd", "plain", "tt", fk, folder), str(kit.model_section("tt", folder / "models"))
+
+
+@pytest.mark.parametrize("kind", flop_deck.KINDS)
+def test_halving_the_step_moves_each_kind_less_than_half_a_picosecond(hd_cell, kind):
+    fk, folder, p, models = hd_cell
+    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == kind)
+    pt = [Point(0.01, 0.01, p["load"])]
+    got = [flop_deck.run(folder, sc, pt, p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models,
+                         p["slowest_cq"], step, f"step{step:.1e}")[0]["value_s"]
+           for step in (constraint.STEP_MAX, constraint.STEP_MAX / 2)]
+    assert abs(got[0] - got[1]) < 0.5e-12, got
+
+
+def test_a_second_run_at_the_setup_found(hd_cell):
+    # the found setup holds Q's clock-to-Q to 1.1 times the reference's, and 0.7 times it does not hold
+    fk, folder, p, models = hd_cell
+    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
+    pt = Point(0.5, 0.5, p["load"])
+    args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["slowest_cq"], constraint.STEP_MAX)
+    (found,) = flop_deck.run(folder, sc, [pt], *args, "found")
+    at = flop_deck.direct(folder, sc, pt, found["value_s"], found["cq_ref_s"], *args, "second")
+    assert at["ok"] == 1 and 1.09 * found["cq_ref_s"] < at["m"] <= 1.1 * found["cq_ref_s"] * 1.001
+    short = flop_deck.direct(folder, sc, pt, 0.7 * found["value_s"], found["cq_ref_s"], *args, "short", with_cq=False)
+    assert short["ok"] == 0
+
+
+def test_the_delay_arcs_of_sdfrtp_1(sdfrtp):
+    from umber_ring import flop_arcs
+    got = [(a.label(), a.tables(), dict(a.levels)) for a in flop_arcs.arcs(sdfrtp)]
+    assert got == [("rising_edge.CLK.rise", ("cell_rise", "rise_transition"), {"SCD": 0, "SCE": 0}),
+                   ("rising_edge.CLK.fall", ("cell_fall", "fall_transition"), {"SCD": 0, "SCE": 0}),
+                   ("clear.RESET_B.fall.clk_low", ("cell_fall", "fall_transition"), {"SCD": 0, "SCE": 0}),
+                   ("clear.RESET_B.fall.clk_high", ("cell_fall", "fall_transition"), {"SCD": 0, "SCE": 0})]
+
+
+def test_clock_to_q_two_ways(hd_cell):
+    # the arc deck's CLK to Q and the setup deck's clock-to-Q at its reference separation, the
+    # same edge, slew and load, made by two decks
+    from umber_ring import flop_arcs
+    fk, folder, p, models = hd_cell
+    arc = flop_arcs.arcs(fk)[0]
+    (a,) = flop_arcs.run(folder, fk, arc, [(0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"], "tt",
+                         models, p["slowest_cq"], constraint.STEP_MAX, "arc")
+    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
+    (c,) = flop_deck.run(folder, sc, [Point(0.5, 0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"],
+                         fk.inputs, "tt", models, p["slowest_cq"], constraint.STEP_MAX, "ref")
+    assert a["delay"] * 1e-9 == pytest.approx(c["cq_ref_s"], abs=1e-12)

@@ -270,6 +270,65 @@ signoff/pending on 'tool:' rows of every configuration. `make standin` runs the 
 signoff's own load against its figures, and at index − C_Z off the grid against the tables, both
 within 5% or 2 ps. The pending guard admits those rows only while both parts pass.
 
+## Flip-flops
+
+A flop is a `[flop.*]` entry of cells.toml (sdfrtp_1): its inputs, clock pin and edge, the ff
+group's state names, next_state, clear and each output's state node. cells.toml's `[cell.*]`
+reader does not see it, and make lib does not build it yet: the parts below run on their own and
+the Liberty writer can hold them, but no library holds a flop, and signoff/pending keeps its rows.
+
+| part | where | what runs it |
+|---|---|---|
+| the catalogue entry and its checks | flop.py | tests/test_flop.py |
+| the function sequence: clear, every (D, SCD, SCE) clocked in, a clock edge while RESET_B is low; Q within 10% of its rail at the end of each step | flop.py | tests/test_flop.py on hd plain, and first in every constraint run |
+| the bisection and the reference search, in ngspice's control loop | constraint.py | tests/test_constraint.py on a synthetic RC cell |
+| the shipped constraint tables, each axis placed by its template's variable_1 and variable_2, and violation_delay_degrade_pct | header.py | tests/test_constraint_tables.py |
+| the constraint decks of every setup, hold, recovery and removal table | flop_deck.py | `python -m umber_ring.flop_deck --library hd --netlist plain` |
+| the ff group, clock, nextstate_type and the constraint groups in the writer, and the lookup OpenSTA makes | flop_liberty.py | tests/test_liberty.py (round trip, OpenSTA and Yosys read it) |
+| CLK to Q both ways and RESET_B to Q with the clock low and high, at every point of the shipped tables | flop_arcs.py | the same command, after the constraints |
+| the arcs and constraints against the kit's tables | flop_report.py | `python -m umber_ring.flop_deck report` (reports/flop-constraints.md) |
+
+A constraint is the least separation, input threshold to input threshold, at which the cell still
+passes. For setup and recovery, Q must cross its output threshold no later than 1.1 times the
+clock-to-Q at the reference separation after the clock's threshold, and be within 10% of its
+rail from 2.2 times that clock-to-Q on. For hold, Q must take the captured level within the same
+bound and then keep it within 10% of its rail. For removal, Q must keep its level from the clock
+on. The criterion is the project's own 10%, and the job stops where the shipped Liberty gives
+another violation_delay_degrade_pct (both sky130 libraries give 10). The reference separation
+starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and
+doubles until the clock-to-Q moves by less than 0.1% (at most 8 doublings). The bracket is minus
+to plus that separation, so a negative hold is found on the far side of the clock. The far end
+must pass and the near end fail, or the job stops naming the point. Bisection stops at 0.1 ps,
+within 40 halvings. Each scenario is one deck with every grid point in its control section, so
+the models load once. A set-up clock pulse of 0.01 ns edges stores Q's first level, and Q takes
+the lightest load of the shipped rising_edge table.
+
+A delay arc's transient stores Q's first level with the same set-up pulse, then runs the clock's
+or RESET_B's edge at the point's slew into the point's load on Q. The delay runs from the edge's
+input threshold to Q's output threshold, and the transition is Q's time between its slew
+thresholds over slew_derate_from_library. D carries the data with SCE = 0. RESET_B to Q is run
+with the clock low and with it high, and the report takes the larger delay at each point, with
+that state's transition (flop.slower). tests/test_flop_deck.py sets CLK to Q from this deck
+against the setup deck's clock-to-Q at its reference separation, at one point (within 1 ps).
+
+Each pin is measured at one sensitising state for each way Q can move, the first in binary count:
+D with SCE = 0, SCD with SCE = 1, and SCE with D = 0, SCD = 1 and with D = 1, SCD = 0. The
+larger value of the two SCE states is the one compared. The step is 5 ps, and
+tests/test_flop_deck.py halves it at one point of each kind, where the constraint moves by less
+than 0.5 ps.
+
+hdll's CDL names four of sdfrtp_1's transistors sky130_fd_pr__nfet_01v8 at W = 0.36 µm, where
+libs.tech/combined models nfet_01v8 from 0.42 µm only (ngspice stops: "could not find a valid
+modelname"). Magic extracts the same four as sky130_fd_pr__special_nfet_01v8, as hd's SPICE
+netlist names them, so kit.convert_cdl takes an nfet_01v8 narrower than 0.42 µm as
+special_nfet_01v8; no other catalogue cell has one. With that the plain netlist runs and netgen
+matches the extraction. signoff converts hdll's CDL itself, and whether it stops on these four is
+not seen yet.
+
+Not built yet: the refinement of the delay tables and their operating points, the pulse widths,
+the capacitance, the flop in make lib, its Liberty, signoff's judgement of it, the project's
+second simulation of each written constraint as a gate, and the timed register-to-register path.
+
 ## Planted faults
 
 Each configuration of signoff/ lists the same planted faults as [[fault]] entries, wherever the
@@ -354,4 +413,5 @@ checks.
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
 | faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
+| flop, constraint, flop_deck, flop_liberty, flop_report | flops: the catalogue entry and function sequence; the bisection and reference search; the constraint decks and their command; the ff group and constraint groups of the writer; the comparison with the kit |
 | standin, pending, histograms, kit_columns, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports, a cell's tables against the kit's at the kit's own grid points |

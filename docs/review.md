@@ -1,6 +1,6 @@
 # The project's review table
 
-One row per finding of the plan's design reviews (R1 to R27). Each names the test or run that
+One row per finding of the plan's design reviews (R1 to R32). Each names the test or run that
 covers the part built so far, and the pending row where a part is not built yet. "Built" means in
 this repository now; nothing here says more than the named test or run checks.
 
@@ -33,6 +33,11 @@ this repository now; nothing here says more than the named test or run checks.
 | R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. A cell left out whole (hdll-extracted einvp_2; until reports/left-out.md, hd-extracted and hdll-extracted xor2_1 too) has its chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). Their rings are closed and predicted from their excluded build and listed in reports/rings.md (ring_run.ring_jobs takes the paths' cells). An excluded build whose written twin keeps the cell (hd-extracted einvp_2 while its three_state_disable was left out) takes the written build's chains (chains.shared, tests/test_chains.py). | — |
 | R26 | the driver choice rests on figures nobody measures | Both drivers are built whole and signed off: the written one by the four configurations CI runs, the other by signoff/driver/*.toml, which include the same locked limits and point at build/driver/ramp (`make driver-other`). reports/driver.md sets each chain's error, signoff's verdicts and every cell's own kit median side by side and applies the choice (driver.choose): under the ramp 12 (configuration, cell) pairs miss a chain, under the chain-shaped driver 3 miss their own kit median (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1), so the chain-shaped driver is written and those three left their libraries (signoff/exclude.toml) with both drivers' errors on their rows. xor2_1 came back into both extracted libraries with the kit's ramp on its own pins (cells.toml `kit_driver`), under which its median, arcs, rings and paths hold; hdll-extracted einvp_2 stays out (reports/left-out.md). | — |
 | R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads keeps index_2 strictly increasing: the first value not above C_Z moves to C_Z + 0.5 fF and the others not above C_Z are dropped. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and build/reports/tristate.md name the move and the dropped values (tristate.load_moves). einvp_2's kit median in the kit's columns below C_Z + 0.5 fF and in the rest is in reports/tristate.md (kit_columns). tests/test_tristate.py (a grid just past C_Z, C_Z above two and above three index values, a value between C_Z and C_Z + 0.5 fF kept in order, the comment's text). | — |
+| R28 | the kit's ff and ss tables are shifted against the models, so the exclusion rule could empty the corner libraries | Nothing of the corners is built: no corner shift is measured and no ff or ss library exists. | hd-plain:liberty:ff/present, hd-plain:liberty:ss/present and the same rows of the other three configurations |
+| R29 | a fixed 2 ns reference separation breaks the flop's constraints at ss | constraint.start_separation (both full ramps plus twice the corner's slowest clock-to-Q) and constraint.reference_control (doubling until the clock-to-Q moves by less than 0.1%, at most 8 doublings, in the deck's control loop). tests/test_constraint.py: the start at hd ss's slowest point (5 ns slews, 10% to 90%, 0.9 ns clock-to-Q) is 14.3 ns, beyond the kit's 4.85 ns setup; the doubling on a synthetic RC cell settles where a hand calculation says, and fails by name after too few doublings. No constraint is run at ss yet. | the ss corner rows; hd-plain:liberty:sky130_fd_sc_hd__sdfrtp_1/tt/present and its three twins |
+| R30 | the header and flop rules are sky130's, and sg13g2's Liberty lacks them | header.constraint_tables places each axis by its template's variable_1 and variable_2, and header.degrade_pct reads violation_delay_degrade_pct from the cell's constraint groups, a missing one failing by name where the kit writes it; constraint.criterion_matches stops the job where it differs from the project's 10%. tests/test_constraint_tables.py: a table written in both variable orders with asymmetric values reads the same, a template with other variables fails, and both sky130 libraries' sdfrtp_1 give 10. The writer names its constraint templates by their variable order (flop_liberty.template_name; tests/test_liberty.py). No sg13g2 header rule is built. | umber:release-2:sg13g2 |
+| R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's constraint decks have their own step, 5 ps, and tests/test_flop_deck.py halves it at one point of each kind (setup, hold, recovery, removal), where the constraint moves by less than 0.5 ps. The decks are not in make lib, so CI holds none of their cost. | the sdfrtp_1 present rows |
+| R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | flop_deck.direct runs a found value again on its own: tests/test_flop_deck.py sets hd sdfrtp_1's D setup at one point against it (clock-to-Q between 1.09 and 1.1 times the reference's at the value, the judge failing at 0.7 times it). No library holds a constraint yet, so signoff has judged none. | the sdfrtp_1 present rows |
 
 ## Cases of the second review
 

@@ -4,6 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 812f1f8 (the fixed list of faults on every configuration, both path edges in make lib) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), a ramp build and other runs on cores 2 to 7 | 2632 s (`characterise` 2351 s), 471 tests | green |
 | `bash .ci/run`, commit ef8c2b6 (xor2_1's pins on the kit's ramp in the extracted libraries; path decks of the larger arrival only) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 3789 s (`characterise` 3513 s), 458 tests | green |
 | `bash .ci/run`, commit c239322 (the chain-shaped driver, paths in make lib, the STA path's deck only, no stacks) | clean clone, empty HOME, 2 cores (`taskset -c 2,3`), beside the run below on cores 0 and 1 | 3024 s (`characterise` 2767 s), 402 tests | green |
 | `bash .ci/run`, commit eae8add (both path edges and the stacks in make lib) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), beside the runs above and below | 3619 s (`characterise` 3301 s), 400 tests | green, 19 s past the 60-minute budget |
