@@ -117,12 +117,17 @@ def _count(n: int):
         yield tuple((k >> (n - 1 - i)) & 1 for i in range(n))
 
 
-def load(path: Path | None = None) -> dict[str, CellKind]:
-    path = path or ROOT / "cells.toml"
+def read_catalogue(path: Path | None = None) -> tuple[Path, dict]:
+    """cells.toml (or path) as TOML; a missing or garbled file fails by name."""
+    path = Path(path or ROOT / "cells.toml")
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return path, tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise CatalogueError(f"{path}: {e}") from e
+
+
+def load(path: Path | None = None) -> dict[str, CellKind]:
+    path, data = read_catalogue(path)
     cells = {}
     for kind, c in data.get("cell", {}).items():
         try:

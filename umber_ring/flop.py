@@ -1,11 +1,10 @@
 from __future__ import annotations
 
 import itertools
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, UmberError
+from . import UmberError
 from . import kit, ngspice
 from .header import Header
 from .logic import Function, LogicError
@@ -50,11 +49,8 @@ class FlopKind:
 
 def load_flops(path: Path | None = None) -> dict[str, FlopKind]:
     """The [flop.*] entries of the catalogue."""
-    path = path or ROOT / "cells.toml"
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise FlopError(f"{path}: {e}") from e
+    from .cells import read_catalogue
+    path, data = read_catalogue(path)
     out = {}
     for kind, c in data.get("flop", {}).items():
         where = f"{path}: flop {kind}"

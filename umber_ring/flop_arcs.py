@@ -128,11 +128,9 @@ def kit_tables(text: str, cell: str, output: str) -> dict[tuple[str, str, str], 
     """{(related_pin, timing_type, table): {index_1, index_2, values}} of the shipped cell's
     output, in library units."""
     import numpy as np
-    from liberty.parser import parse_liberty
-    from .header import cell_slice
-    lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
+    from .header import parse_cell
     out = {}
-    for pin in lib.get_groups("cell")[0].get_groups("pin"):
+    for pin in parse_cell(text, cell).get_groups("pin"):
         if str(pin.args[0]).strip('"') != output:
             continue
         for t in pin.get_groups("timing"):

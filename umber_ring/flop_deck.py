@@ -226,11 +226,9 @@ def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str,
 
 def slowest_cq(text: str, cell: str, clock: str, time_scale: float) -> float:
     """The largest clock-to-output delay of the shipped cell's rising_edge tables (s)."""
-    from liberty.parser import parse_liberty
-    from .header import cell_slice
-    lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
+    from .header import parse_cell
     worst = []
-    for pin in lib.get_groups("cell")[0].get_groups("pin"):
+    for pin in parse_cell(text, cell).get_groups("pin"):
         for t in pin.get_groups("timing"):
             if str(t.get("timing_type")).strip('"') != "rising_edge" or str(t.get("related_pin")).strip('"') != clock:
                 continue

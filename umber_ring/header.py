@@ -237,6 +237,17 @@ def cell_slice(text: str, cell: str) -> str:
     raise HeaderError(f"cell {cell}: unbalanced braces")
 
 
+def parse_cell(text: str, cell: str, where: str = "the shipped Liberty"):
+    """One cell group of a Liberty text, parsed by liberty-parser."""
+    try:
+        lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
+    except HeaderError:
+        raise
+    except Exception as e:
+        raise HeaderError(f"{where}: cell {cell} does not parse: {e}") from e
+    return lib.get_groups("cell")[0]
+
+
 @dataclass
 class ArcGrid:
     """index_1 (input_net_transition) and index_2 (total_output_net_capacitance) of one table."""
@@ -249,14 +260,8 @@ def cell_grids(text: str, cell: str) -> dict[tuple[str, str, str, str], ArcGrid]
     groups. hdll's three_state_enable_rise and the like count as three_state_enable. Groups that
     share a key (one per side state) must have the same grid. Scalar tables (the kit's
     three_state_disable transitions) are left out."""
-    try:
-        lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
-    except HeaderError:
-        raise
-    except Exception as e:
-        raise HeaderError(f"cell {cell} does not parse: {e}") from e
+    c = parse_cell(text, cell)
     out: dict[tuple[str, str, str, str], ArcGrid] = {}
-    c = lib.get_groups("cell")[0]
     for pin in c.get_groups("pin"):
         pname = _str(pin.args[0])
         for t in pin.get_groups("timing"):
@@ -321,14 +326,8 @@ def constraint_tables(text: str, cell: str, where: str = "Liberty") -> dict[tupl
     """{(pin, related_pin, timing_type, table): table} of a shipped cell's setup, hold, recovery,
     removal and pulse-width tables, each axis placed by its template's variables."""
     tmpl = templates(text, where)
-    try:
-        lib = parse_liberty("library (x) {\n" + cell_slice(text, cell) + "\n}\n")
-    except HeaderError:
-        raise
-    except Exception as e:
-        raise HeaderError(f"{where}: cell {cell} does not parse: {e}") from e
     out = {}
-    for pin in lib.get_groups("cell")[0].get_groups("pin"):
+    for pin in parse_cell(text, cell, where).get_groups("pin"):
         pname = _str(pin.args[0])
         for t in pin.get_groups("timing"):
             ttype = _str(t.get("timing_type") or "combinational")

@@ -36,7 +36,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R28 | the kit's ff and ss tables are shifted against the models, so the exclusion rule could empty the corner libraries | Nothing of the corners is built: no corner shift is measured and no ff or ss library exists. | hd-plain:liberty:ff/present, hd-plain:liberty:ss/present and the same rows of the other three configurations |
 | R29 | a fixed 2 ns reference separation breaks the flop's constraints at ss | constraint.start_separation (both full ramps plus twice the corner's slowest clock-to-Q) and constraint.reference_control (doubling until the clock-to-Q moves by less than 0.1%, at most 8 doublings, in the deck's control loop). tests/test_constraint.py: the start at hd ss's slowest point (5 ns slews, 10% to 90%, 0.9 ns clock-to-Q) is 14.3 ns, beyond the kit's 4.85 ns setup; the doubling on a synthetic RC cell settles where a hand calculation says, and fails by name after too few doublings. No constraint is run at ss yet. | the ss corner rows; hd-plain:liberty:sky130_fd_sc_hd__sdfrtp_1/tt/present and its three twins |
 | R30 | the header and flop rules are sky130's, and sg13g2's Liberty lacks them | header.constraint_tables places each axis by its template's variable_1 and variable_2, and header.degrade_pct reads violation_delay_degrade_pct from the cell's constraint groups, a missing one failing by name where the kit writes it; constraint.criterion_matches stops the job where it differs from the project's 10%. tests/test_constraint_tables.py: a table written in both variable orders with asymmetric values reads the same, a template with other variables fails, and both sky130 libraries' sdfrtp_1 give 10. The writer names its constraint templates by their variable order (flop_liberty.template_name; tests/test_liberty.py). No sg13g2 header rule is built. | umber:release-2:sg13g2 |
-| R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's constraint decks have their own step, 5 ps, and tests/test_flop_deck.py halves it at one point of each kind (setup, hold, recovery, removal), where the constraint moves by less than 0.5 ps. The decks are not in make lib, so CI holds none of their cost. | the sdfrtp_1 present rows |
+| R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's constraint decks have their own step, 5 ps, and tests/test_flop_deck.py halves it at one point of each kind (setup, hold, recovery, removal), where the constraint moves by less than 0.5 ps. The decks are not in make lib, so CI holds none of their cost: sdfrtp_1's constraints and delay arcs took 2064 s (hd plain), 2522 s (hd extracted), 1769 s (hdll plain) and 2212 s (hdll extracted) of one worker (`python -m umber_ring.flop_deck -j 3` at 89e7471, two configurations at a time on 6 cores), against CI's 2632 s on 2 cores at 812f1f8. | the sdfrtp_1 present rows |
 | R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | flop_deck.direct runs a found value again on its own: tests/test_flop_deck.py sets hd sdfrtp_1's D setup at one point against it (clock-to-Q between 1.09 and 1.1 times the reference's at the value, the judge failing at 0.7 times it). No library holds a constraint yet, so signoff has judged none. | the sdfrtp_1 present rows |
 
 ## Cases of the second review
