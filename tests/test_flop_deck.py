@@ -133,3 +133,29 @@ def test_clock_to_q_two_ways(hd_cell):
     (c,) = flop_deck.run(folder, sc, [Point(0.5, 0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"],
                          fk.inputs, "tt", models, p["slowest_cq"], constraint.STEP_MAX, "ref")
     assert a["delay"] * 1e-9 == pytest.approx(c["cq_ref_s"], abs=1e-12)
+
+
+def arc_run(kit_transition=0.1):
+    pts = lambda d, t: [{"delay": d[k], "transition": t[k], "kit_delay": 0.2, "kit_transition": kit_transition}
+                        for k in range(2)]
+    return {"configuration": "hd-plain-tt", "arcs": [
+        {"arc": "rising_edge.CLK.rise", "related": "CLK", "timing_type": "rising_edge",
+         "tables": ["cell_rise", "rise_transition"], "clock_high": False, "points": pts([0.22, 0.19], [0.11, 0.12])},
+        {"arc": "clear.RESET_B.fall.clk_low", "related": "RESET_B", "timing_type": "clear",
+         "tables": ["cell_fall", "fall_transition"], "clock_high": False, "points": pts([0.30, 0.10], [0.13, 0.09])},
+        {"arc": "clear.RESET_B.fall.clk_high", "related": "RESET_B", "timing_type": "clear",
+         "tables": ["cell_fall", "fall_transition"], "clock_high": True, "points": pts([0.25, 0.16], [0.08, 0.07])}]}
+
+
+def test_the_arcs_kit_median_against_a_hand_count():
+    text = "\n".join(flop_report.arcs_section(arc_run()))
+    # errors against 0.2 and 0.1: cell_rise +10, -5; rise_transition +10, +20; the clear arc takes
+    # clk_low at the first point (0.30, 0.13) and clk_high at the second (0.16, 0.07): cell_fall +50,
+    # -20; fall_transition +30, -30. |errors| 10 5 10 20 50 20 30 30, median 20
+    assert "the clock low at 1 of 2 points" in text
+    assert "| clear | RESET_B | cell_fall | 2 | +15.0% | 35.0% |" in text
+    assert "| rising_edge | CLK | rise_transition | 2 | +15.0% | 15.0% |" in text
+    assert "Kit median of the delays and transitions: 20.00% over 8 entries." in text
+    with pytest.raises(Exception, match="hd-plain-tt clear fall_transition: 2 point\\(s\\) with no shipped value"):
+        flop_report.arcs_section(arc_run(kit_transition=None))
+    assert "No delay arc was run." in "\n".join(flop_report.arcs_section({"configuration": "x", "arcs": []}))

@@ -161,13 +161,16 @@ def arc_runs(fk: FlopKind, p: dict, models: str, corner: str, workers: int, tag:
         batch.append((f"{tag} {p['cell']} {arc.label()}", run,
                       (fk, arc, pts, p["hdr"], p["cell"], p["netlist"], p["ports"], corner, models, p["slowest_cq"],
                        constraint.STEP_MAX, tag)))
-        keys.append((arc, k, shipped.get((arc.related, arc.timing_type, slew))))
+        ks = shipped.get((arc.related, arc.timing_type, slew))
+        if ks is None:
+            raise FlopArcError(f"the shipped Liberty has no {arc.timing_type} {slew} of {output} from {arc.related}")
+        keys.append((arc, k, ks))
     out = []
     for (arc, kd, ks), res in zip(keys, jobs.run_jobs(batch, workers, target.build_dir() / "run")):
         n2 = len(kd["index_2"])
         for j, r in enumerate(res):
             r["kit_delay"] = kd["values"][j // n2][j % n2]
-            r["kit_transition"] = ks["values"][j // n2][j % n2] if ks else None
+            r["kit_transition"] = ks["values"][j // n2][j % n2]
         out.append({"cell": p["cell"], "arc": arc.label(), "related": arc.related, "timing_type": arc.timing_type,
                     "tables": list(arc.tables()), "clock_high": arc.clock_high, "points": res})
     return out

@@ -98,12 +98,15 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, slowest_cq: float, 
     """The apply, run, judge and measure blocks of one scenario at one point, for
     constraint.reference_control and constraint.bisect_control."""
     f = hdr.floats
-    share = f["input_threshold_pct_rise"] / 100
-    vth_out = f["output_threshold_pct_rise"] / 100 * vdd
+    up = sc.q_to == 1
+    vth_out = f[f"output_threshold_pct_{'rise' if up else 'fall'}"] / 100 * vdd
     s_rel, s_con = pt.related_slew, pt.constrained_slew
     full = max(edge_points(hdr, s_rel)[-1][0], edge_points(hdr, s_con)[-1][0])
-    th_rel = threshold_time(hdr, s_rel, share)
-    th_con = threshold_time(hdr, s_con, share if sc.rising else 1 - share)
+    th_rel = threshold_time(hdr, s_rel, f["input_threshold_pct_rise"] / 100)
+    # a falling edge is the rising waveform mirrored, so it crosses its threshold where the rising one
+    # crosses the rest of the swing
+    th_con = threshold_time(hdr, s_con, f["input_threshold_pct_rise"] / 100 if sc.rising
+                            else 1 - f["input_threshold_pct_fall"] / 100)
     start = start_of(pt, hdr, slowest_cq)
 
     # set-up: a clock pulse of fast edges stores q_from, then the pins of `first` go to their
@@ -134,7 +137,6 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, slowest_cq: float, 
     # equals the print step, so the stop is a whole number of steps and the largest a shade below it
     run = [f"let tstop = ceil(tstop / {step:.6e}) * {step:.6e}", f"tran {step:.6e} $&tstop 0 {0.998 * step:.6e}"]
 
-    up = sc.q_to == 1
     rail = f"qlo > {0.9 * vdd:g}" if up else f"qhi < {0.1 * vdd:g}"
     if sc.q_from == sc.q_to:
         judge = ["meas tran qlo min v(q) from=$&tset to=$&tstop", "meas tran qhi max v(q) from=$&tset to=$&tstop"]

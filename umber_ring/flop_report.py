@@ -102,7 +102,10 @@ def arcs_section(run: dict) -> list[str]:
     out += ["| timing_type | related_pin | table | points | median error | median absolute error |", "|---|---|---|---|---|---|"]
     every = []
     for (tt, rp, name), pairs in sorted(tables.items()):
-        errs = [error_pct(o, k) for o, k in pairs if k]
+        bad = [k for _, k in pairs if not k]
+        if bad:
+            raise UmberError(f"{run['configuration']} {tt} {name}: {len(bad)} point(s) with no shipped value to compare")
+        errs = [error_pct(o, k) for o, k in pairs]
         every += errs
         out.append(f"| {tt} | {rp} | {name} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
     out += ["", f"Kit median of the delays and transitions: {np.median(np.abs(every)):.2f}% over {len(every)} entries.", ""]
