@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck flopcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +44,12 @@ capacitance: $(PY)
 
 capcheck: $(PY)
 	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt $(if $(EXCLUDED),--excluded)
+
+# Each written flop constraint table of KINDS (default: every kind) found again at its second point,
+# and the cell judged at that value and 30% short of it (the bisect_sides [[fault]] uses this).
+KINDS ?=
+flopcheck: $(PY)
+	$(PY) -m umber_ring.flop_check --library $(LIBS) --netlist $(NETS) $(if $(KINDS),--kind $(KINDS)) -j $(J)
 
 test: $(PY)
 	$(PY) -m pytest -q tests

@@ -185,3 +185,32 @@ def test_an_excluded_build_shares_the_chains_of_a_cell_its_twin_writes(monkeypat
     monkeypatch.setattr(chains, "chain_of", lambda t, kind, fo, *a: NS(name=f"{t.tag}.{kind}.fo{fo}"))
     _, keys = chains.chain_jobs([written, excl])
     assert ("chain", excl.tag, "xor2_1", 1) in keys and not set(got) & set(keys)
+
+
+STEP_KEEP_PCT = 0.2     # tp, tg and the characteristic slews at half the chain's step agree within this
+
+
+def step_moves(t, kind, folder):
+    """The largest share (%) by which halving the chain's step moves tp, tg and each slew."""
+    got = [chains.run_chain(folder, chains.chain_of(t, kind, 1, s), t.hdr) for s in (chains.TMAX, chains.TMAX / 2)]
+    runs = [{n: {int(k): v for k, v in st.items() if k != "converged_pct"} for n, st in r["runs"].items()} for r in got]
+    out = {}
+    for run, stages in runs[0].items():
+        for k, f in stages.items():
+            for key in ("tp", "tg"):
+                b = runs[1][run][k][key]
+                out[key] = max(out.get(key, 0.0), 100 * abs(f[key] - b) / abs(b))
+    for e, v in got[0]["slew_s"].items():
+        out[f"slew_{e}"] = 100 * abs(v - got[1]["slew_s"][e]) / got[1]["slew_s"][e]
+    return out
+
+
+@pytest.mark.parametrize("kind", ["inv_8", "nand3_2"])
+def test_the_chain_step_against_half_of_it(kind, tmp_path):
+    # hd plain, fan-out of one: the step is kept only where halving it moves every figure less
+    # than STEP_KEEP_PCT
+    from umber_ring import target
+    (t,) = [x for x in target.make_targets(["hd"], ["plain"], ["tt"], kinds=[kind]) if not x.excluded]
+    moved = step_moves(t, kind, tmp_path)
+    assert set(moved) == {"tp", "tg", "slew_rise", "slew_fall"}
+    assert max(moved.values()) < STEP_KEEP_PCT, moved

@@ -102,3 +102,22 @@ def test_the_criterion_against_the_kit_s():
     constraint.criterion_matches(None, "a kit that gives none")
     with pytest.raises(ConstraintError, match="hd sdfrtp_1: the kit's violation_delay_degrade_pct is 5, the project's criterion 10"):
         constraint.criterion_matches(5.0, "hd sdfrtp_1")
+
+
+def test_the_reference_s_last_run_is_the_far_end(tmp_path):
+    # judged in the reference search, the far end is not run again: the same constraint is found
+    # with one run fewer, and a reference whose last run fails is a bracket that does not hold
+    measure = [f"meas tran m find v(x) at={T_CLK:.6e}"]
+    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=judge(T_CLK))
+    got = rc_deck(tmp_path, lines + constraint.bisect_control("ref", -0.5e-9, APPLY, RUN, judge(T_CLK),
+                                                             far_judged=True))
+    assert constraint.read_bisection(got, "rc") == pytest.approx(exact(T_CLK), abs=0.2e-12)
+    text = constraint.bisect_control("ref", -0.5e-9, APPLY, RUN, judge(T_CLK), far_judged=True)
+    assert sum(l.startswith("tran ") for l in text) == 2 and "let far_ok = 0" not in text
+    # a judge no run can pass
+    late = judge(T_CLK)[:1] + [f"if vx > {2 * VDD:g}"] + judge(T_CLK)[2:]
+    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=late)
+    got = rc_deck(tmp_path, lines + constraint.bisect_control("ref", -0.5e-9, APPLY, RUN, judge(T_CLK),
+                                                             far_judged=True), "fails")
+    with pytest.raises(ConstraintError, match="the far end of the bracket fails"):
+        constraint.read_bisection(got, "rc")

@@ -77,7 +77,7 @@ def test_the_larger_state_is_compared_in_either_order(order):
 
 
 def test_no_runs_fail():
-    with pytest.raises(Exception, match="no build/flop/constraints"):
+    with pytest.raises(Exception, match="no configuration of the build has a flop"):
         flop_report.report([])
 
 
@@ -85,17 +85,22 @@ def test_no_runs_fail():
 def hd_cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("flop")
     fk = flop.load_flops(CASE)["sdfrtp_1"]
-    return fk, folder, flop_deck.prepare("hd", "plain", "tt", fk, folder), str(kit.model_section("tt", folder / "models"))
+    from umber_ring import flop_build, target
+    (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
+    p = {"hdr": w.hdr, "cell": w.cell, "netlist": w.netlist, "ports": w.ports, "load": w.load, "cq": w.cq}
+    return fk, folder, p, w.models
 
 
 @pytest.mark.parametrize("kind", flop_deck.KINDS)
 def test_halving_the_step_moves_each_kind_less_than_half_a_picosecond(hd_cell, kind):
     fk, folder, p, models = hd_cell
-    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == kind)
+    # at the fastest edges, the kind's own step against half of it
+    sc = next(s for s in flop_deck.scenarios(fk) + flop_deck.pulses(fk) if s.kind == kind)
     pt = [Point(0.01, 0.01, p["load"])]
+    step = flop_deck.step_for(kind)
+    assert step <= constraint.STEP_MAX
     got = [flop_deck.run(folder, sc, pt, p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models,
-                         p["slowest_cq"], step, f"step{step:.1e}")[0]["value_s"]
-           for step in (constraint.STEP_MAX, constraint.STEP_MAX / 2)]
+                         p["cq"], s, f"step{s:.1e}")[0]["value_s"] for s in (step, step / 2)]
     assert abs(got[0] - got[1]) < 0.5e-12, got
 
 
@@ -104,7 +109,7 @@ def test_a_second_run_at_the_setup_found(hd_cell):
     fk, folder, p, models = hd_cell
     sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
     pt = Point(0.5, 0.5, p["load"])
-    args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["slowest_cq"], constraint.STEP_MAX)
+    args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["cq"], constraint.STEP_MAX)
     (found,) = flop_deck.run(folder, sc, [pt], *args, "found")
     at = flop_deck.direct(folder, sc, pt, found["value_s"], found["cq_ref_s"], *args, "second")
     assert at["ok"] == 1 and 1.09 * found["cq_ref_s"] < at["m"] <= 1.1 * found["cq_ref_s"] * 1.001
@@ -128,23 +133,24 @@ def test_clock_to_q_two_ways(hd_cell):
     fk, folder, p, models = hd_cell
     arc = flop_arcs.arcs(fk)[0]
     (a,) = flop_arcs.run(folder, fk, arc, [(0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"], "tt",
-                         models, p["slowest_cq"], constraint.STEP_MAX, "arc")
+                         models, p["cq"].slowest, constraint.STEP_MAX, "arc")
     sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
     (c,) = flop_deck.run(folder, sc, [Point(0.5, 0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"],
-                         fk.inputs, "tt", models, p["slowest_cq"], constraint.STEP_MAX, "ref")
+                         fk.inputs, "tt", models, p["cq"], constraint.STEP_MAX, "ref")
     assert a["delay"] * 1e-9 == pytest.approx(c["cq_ref_s"], abs=1e-12)
 
 
 def arc_run(kit_transition=0.1):
     pts = lambda d, t: [{"delay": d[k], "transition": t[k], "kit_delay": 0.2, "kit_transition": kit_transition}
                         for k in range(2)]
+    grid = {"index_1": [0.01], "index_2": [0.001, 0.01]}
     return {"configuration": "hd-plain-tt", "arcs": [
         {"arc": "rising_edge.CLK.rise", "related": "CLK", "timing_type": "rising_edge",
-         "tables": ["cell_rise", "rise_transition"], "clock_high": False, "points": pts([0.22, 0.19], [0.11, 0.12])},
+         "tables": ["cell_rise", "rise_transition"], "clock_high": False, "points": pts([0.22, 0.19], [0.11, 0.12]), **grid},
         {"arc": "clear.RESET_B.fall.clk_low", "related": "RESET_B", "timing_type": "clear",
-         "tables": ["cell_fall", "fall_transition"], "clock_high": False, "points": pts([0.30, 0.10], [0.13, 0.09])},
+         "tables": ["cell_fall", "fall_transition"], "clock_high": False, "points": pts([0.30, 0.10], [0.13, 0.09]), **grid},
         {"arc": "clear.RESET_B.fall.clk_high", "related": "RESET_B", "timing_type": "clear",
-         "tables": ["cell_fall", "fall_transition"], "clock_high": True, "points": pts([0.25, 0.16], [0.08, 0.07])}]}
+         "tables": ["cell_fall", "fall_transition"], "clock_high": True, "points": pts([0.25, 0.16], [0.08, 0.07]), **grid}]}
 
 
 def test_the_arcs_kit_median_against_a_hand_count():

@@ -33,40 +33,50 @@ def test_the_period_measure_on_a_known_waveform(cases, tmp_path):
 
 
 def test_too_few_or_unordered_crossings_fail():
-    with pytest.raises(RingError, match="20 rising crossings, not 21"):
-        ring_period.period(list(np.arange(20) * 1e-10))
-    t = list(np.arange(21) * 1e-10)
+    # one crossing short of the count fails, the count itself passes
+    n = ring_period.PERIODS
+    with pytest.raises(RingError, match=f"{n} rising crossings, not {n + 1}"):
+        ring_period.period(list(np.arange(n) * 1e-10))
+    p, _ = ring_period.period(list(np.arange(n + 1) * 1e-10))
+    assert p == pytest.approx(1e-10)
+    t = list(np.arange(n + 1) * 1e-10)
     t[5], t[6] = t[6], t[5]
     with pytest.raises(RingError, match="time order"):
         ring_period.period(t)
 
 
 def test_settling_just_past_its_bound():
-    # the last ten periods: five of 100 ps and five of 100 * (1 + s) ps
+    # the averaged periods: the first half of 100 ps, the second of 100 * (1 + s) ps
+    a, h = ring_period.AVERAGED, ring_period.AVERAGED // 2
+    lead = ring_period.PERIODS - a
     for s, ok in ((0.0049, True), (0.0051, False)):
-        t = np.concatenate([np.arange(11) * 1e-10, 1e-9 + np.cumsum([1e-10 * (1 + (s if k >= 5 else 0)) for k in range(10)])])
+        t = np.concatenate([np.arange(lead + 1) * 1e-10,
+                            lead * 1e-10 + np.cumsum([1e-10 * (1 + (s if k >= h else 0)) for k in range(a)])])
         p, settle = ring_period.period(list(t))
         if ok:
             ring_period.check_settled("x", settle)
         else:
-            with pytest.raises(RingError, match="not settled within 20 periods"):
+            with pytest.raises(RingError, match=f"not settled within {ring_period.PERIODS} periods"):
                 ring_period.check_settled("x", settle)
 
 
 def test_a_ring_that_never_oscillates_fails_by_name(cases, tmp_path, models):
     r = ring(tmp_path, str(cases / "ring_even.v"), 4, 4 * 55e-12, models)
-    with pytest.raises(RingError, match="hd-plain.inv_8.n4.fo1: the ring did not give 21 rising crossings"):
+    with pytest.raises(RingError, match=f"hd-plain.inv_8.n4.fo1: the ring did not give {ring_period.PERIODS + 1} rising crossings"):
         ring_run.run_ring(tmp_path, r)
 
 
 def test_the_run_s_length_just_past_its_limit(cases, tmp_path, models):
-    # the run is SPAN times 21 expected periods, and the 21st rising crossing comes about 20.5
-    # periods in: a ring 10% slower than expected fails by name, one 5% slower is measured
+    # the run is SPAN times PERIODS + 1 expected periods, and the last rising crossing comes about
+    # PERIODS + 0.5 periods in (11% slower at 10 periods): a ring 14% slower than expected fails by
+    # name, one 8% slower is measured
     five = str(cases / "ring_five.v")
     p = ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, 300e-12, models))["period_s"]
-    assert ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.05, models))["period_s"] == pytest.approx(p, rel=1e-6)
-    with pytest.raises(RingError, match="n5.fo1: the ring did not give 21 rising crossings"):
-        ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.10, models))
+    limit = ring_run.SPAN * (ring_period.PERIODS + 1) / (ring_period.PERIODS + 0.5)
+    assert 1.08 < limit < 1.14
+    assert ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.08, models))["period_s"] == pytest.approx(p, rel=1e-6)
+    with pytest.raises(RingError, match=f"n5.fo1: the ring did not give {ring_period.PERIODS + 1} rising crossings"):
+        ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.14, models))
 
 
 def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_tt):
@@ -137,7 +147,7 @@ def test_cost_orders_the_largest_first():
     big = ring_run.Ring(**{**small.__dict__, "fanout": 3})
     assert ring_run.devices(net) == 2
     assert ring_run.cost(big, net) == pytest.approx(3 * ring_run.cost(small, net))
-    assert ring_run.tstop(small) == pytest.approx(ring_run.SPAN * 21 * 1e-9)
+    assert ring_run.tstop(small) == pytest.approx(ring_run.SPAN * (ring_period.PERIODS + 1) * 1e-9)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

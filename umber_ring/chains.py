@@ -17,7 +17,10 @@ from .target import models
 STAGES = 11
 MEASURED = (5, 6, 7, 8)
 FANOUTS = (1, 3)
-TMAX = 0.5e-12          # s, the chain's time step
+# s, the chain's time step: against 0.5 ps, hd plain inv_8's and nand3_2's fan-out-of-one chains
+# move tp, tg and the characteristic slews by at most 0.11% at 1 ps, and inv_8's falling slew by
+# 0.47% at 2 ps
+TMAX = 1e-12
 T_EDGE = 100e-12        # s, the head's edge starts here in each run
 RAIL_OFFSET = 1e-3      # V: a node leaves its rail where it last crosses the rail this far into the swing
 CONVERGE_PCT = 0.5      # pair delays of stages 5 and 7 agree within this

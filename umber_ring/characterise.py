@@ -4,7 +4,8 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, jobs, liberty, nldm, path_report, paths, predict
+from . import capacitance, chain_report, chains, driver, flop_build, flop_path, jobs, liberty, nldm, path_report, paths
+from . import predict
 from . import ring_period, ring_report, ring_run, tristate, truth
 from .target import Target, build_dir, checkout, make_targets, run_name
 
@@ -17,12 +18,14 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     targets = make_targets(libraries, netlists, corners, kinds, every_part, extraction)
     pool = jobs.Pool(workers, build_dir() / "run")
 
-    # the catalogue against the transistors
-    pool.run(truth.jobs(targets))
-
-    # chains: their characteristic slews are the charge runs' edges and the tables' operating points
+    # the flops' sweeps, the longest jobs, first; the catalogue against the transistors; chains, whose
+    # characteristic slews are the charge runs' edges and the tables' operating points
+    works = flop_build.works(targets)
+    flop_batch, flop_keys = flop_build.jobs(works)
     batch, keys = chains.chain_jobs(targets)
-    chain_res = dict(zip(keys, pool.run(batch)))
+    flop_res, _, chain_list = pool.run_together(flop_batch, truth.jobs(targets), batch)
+    flops = flop_build.collect(works, flop_keys, flop_res)
+    chain_res = dict(zip(keys, chain_list))
     chain_res |= {k: chain_res[w] for k, w in chains.shared(targets).items()}
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
     # every deck from here on drives its input with the build's driver
@@ -32,7 +35,13 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    cap_res, route_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes))
+    # with them, each flop constraint table's second simulation at one point
+    second_batch, second_keys = flop_build.second_jobs(works, flops)
+    clear_batch, clear_keys = flop_build.clear_jobs(works, flops)
+    cap_res, route_res, second_res, clear_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes),
+                                                                  second_batch, clear_batch)
+    second = flop_build.second_rows(second_keys, second_res)
+    flop_build.collect(works, clear_keys, clear_res, into=flops)
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
     _, step_misses = chain_report.finish(targets, chain_res, caps, build_dir())
@@ -53,16 +62,24 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         gated += m
         listed += tristate.listed_misses(t.tag, rows)
         listed += [why for s in mine for why in s.missed.values()]
+        fl = flops.get(t.tag, {})
         data, lib = liberty.write_target(t, mine, caps[t.tag], direct[t.tag],
-                                         extra[t.tag] | {"disable_routes": rows, "driver": drivers[t.tag]})
+                                         extra[t.tag] | {"disable_routes": rows, "driver": drivers[t.tag], "flops": fl,
+                                                         "flop_second": [r for r in second if r["tag"] == t.tag]})
         lines, m = capacitance.capacitance_gate(t, lib, direct[t.tag], caps[t.tag])
-        gate[t.tag] = lines
-        gated += m
+        flop_lines, flop_m = flop_build.capacitance_misses(t, lib, fl)
+        gate[t.tag] = lines + flop_lines
+        gated += m + flop_m
+        gated += flop_build.second_misses([r for r in second if r["tag"] == t.tag])
+        gated += flop_build.median_misses(t, fl)
+        for line in flop_build.summary(t, fl):
+            print(line)
         swaps += capacitance.swap_case(t, direct[t.tag])
         treport += tristate.tristate_report(t, data)
         for s in mine:
             print("\n".join(nldm.summary(s, near)))
     rep = capacitance.write_report(targets, caps, gate, swaps)
+    flop_build.write_report(targets, flops, second)
     trep = tristate.write_report(treport)
 
     # the written tables' fixed point against every chain (reported, not gated), and one direct run
@@ -75,14 +92,21 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # reports run as its deck: a written cell's miss fails (python -m umber_ring.paths runs both
     # input edges, python -m umber_ring.rings --n 31 the longer rings)
     n = path_report.LENGTHS[0]
-    ring_res, path_rows = pool.run_together(ring_run.ring_jobs(targets, slews, rows, (n,)),
-                                            paths.path_jobs(targets, slews, (n,)))
+    # with them, the flops' register-to-register path against its tables and its deck
+    ring_res, path_rows, flop_rows = pool.run_together(ring_run.ring_jobs(targets, slews, rows, (n,)),
+                                                       paths.path_jobs(targets, slews, (n,)),
+                                                       flop_path.flop_path_jobs(targets))
     saved = path_report.save(path_rows, n, build_dir())
-    (build_dir() / "reports" / "paths.md").write_text(path_report.report({n: json.loads(saved.read_text())}, rows))
+    (build_dir() / "flop_path").mkdir(parents=True, exist_ok=True)
+    (build_dir() / "flop_path" / "rows.json").write_text(json.dumps({"run": run_name(), "rows": flop_rows}, indent=1))
+    (build_dir() / "reports" / "paths.md").write_text(
+        path_report.report({n: json.loads(saved.read_text())}, rows) + "\n" + "\n".join(flop_path.report_lines(flop_rows)) + "\n")
     gated, listed_paths = path_report.misses(path_rows)
-    misses += gated
+    flop_misses = flop_path.misses(flop_rows)
+    misses += gated + flop_misses
     listed += listed_paths
-    print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); report build/reports/paths.md")
+    print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); flop paths: {len(flop_rows)}, "
+          f"{len(flop_misses)} miss(es); report build/reports/paths.md")
     ring_rows, _ = ring_report.finish(ring_res, rows, n, build_dir())
     gated, listed_rings = ring_period.misses(ring_rows)
     misses += gated

@@ -22,14 +22,22 @@ class ConstraintError(UmberError):
 # run's own plot is destroyed after it.
 
 def reference_control(start: float, apply: list[str], run: list[str], measure: list[str],
-                      doublings: int = DOUBLINGS, settled: float = SETTLED, suffix: str = "") -> list[str]:
+                      doublings: int = DOUBLINGS, settled: float = SETTLED, suffix: str = "",
+                      judge: list[str] | None = None) -> list[str]:
     """Lines that double the separation from start until the measure m moves by less than
-    settled: ref and mref hold the last separation and its measure, ref_done = 1 where it settled."""
+    settled: ref and mref hold the last separation and its measure, ref_done = 1 where it settled.
+    With judge, each run is also judged against its own measure, and far_ok holds the last run's
+    judgement, so that a bisection from ref need not run its far end again."""
+    def judged(m: str) -> list[str]:
+        if judge is None:
+            return []
+        return ["let mkeep = mref", f"let mref = {m}"] + judge + ["let far_ok = ok", "let mref = mkeep"]
+
     out = [f"let ref = {start:.6e}", "let sep = ref", "let mref = 0", "let mnext = 0", "let ref_done = 0",
-           "let k = 0"]
-    out += apply + run + measure + ["let mref = m", "destroy all"]
+           "let k = 0", "let ok = 0", "let far_ok = 0", "let mkeep = 0"]
+    out += apply + run + measure + judged("m") + ["let mref = m", "destroy all"]
     out += [f"while k < {doublings}", "let sep = 2 * ref"]
-    out += apply + run + measure
+    out += apply + run + measure + judged("m")
     out += ["let mnext = m", "destroy all",
             f"if abs(mnext - mref) < {settled:g} * abs(mref)", "let ref_done = 1", "let ref = sep",
             "let mref = mnext", "break", "end",
@@ -40,15 +48,18 @@ def reference_control(start: float, apply: list[str], run: list[str], measure: l
 
 
 def bisect_control(far: str | float, near: str | float, apply: list[str], run: list[str], judge: list[str],
-                   halvings: int = HALVINGS, resolution: float = RESOLUTION, suffix: str = "") -> list[str]:
+                   halvings: int = HALVINGS, resolution: float = RESOLUTION, suffix: str = "",
+                   far_judged: bool = False) -> list[str]:
     """Lines that judge both ends of the bracket (far must pass, near must fail) and then halve
-    it: hi is the least separation found to pass. far and near are numbers or vector names."""
+    it: hi is the least separation found to pass. far and near are numbers or vector names.
+    far_judged: far_ok already holds the far end's judgement (reference_control with judge)."""
     def val(x):
         return f"{x:.6e}" if isinstance(x, float) else x
 
-    out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let far_ok = 0", "let near_ok = 1", "let n = 0",
-           "let ok = 0"]
-    for end, flag in (("hi", "far_ok"), ("lo", "near_ok")):
+    out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let near_ok = 1", "let n = 0", "let ok = 0"]
+    if not far_judged:
+        out.insert(2, "let far_ok = 0")
+    for end, flag in ((("hi", "far_ok"),) if not far_judged else ()) + (("lo", "near_ok"),):
         out += [f"let sep = {end}"] + apply + run + judge + [f"let {flag} = ok", "destroy all"]
     out += ["if far_ok > 0", "if near_ok < 1",
             f"while n < {halvings}", f"if hi - lo < {resolution:.6e}", "break", "end",

@@ -118,8 +118,12 @@ def with_ramp(hdr: Header, slews: list[float] | np.ndarray) -> Header:
 
 def kit_driven(t) -> dict[str, list[str]]:
     """{cell: pins} of the target's inputs that the catalogue gives the kit's ramp in its configuration."""
+    from . import kit
+    from .flop import of_target
     config = f"{t.library}-{t.netlist}"
-    return {cell: sorted(ck.kit_driver[config]) for _, cell, ck in t.each_cell() if config in ck.kit_driver}
+    out = {cell: sorted(ck.kit_driver[config]) for _, cell, ck in t.each_cell() if config in ck.kit_driver}
+    # a flop's inputs take the kit's ramp in every configuration (its decks start before the chains)
+    return out | {kit.cell_name(t.library, fk.kind): sorted(fk.inputs) for fk in of_target(t).values()}
 
 
 def index_slews(t) -> list[float]:

@@ -27,6 +27,7 @@ FAULTS = (
     Fault("path_edge_swap", SKY130, "pathcheck"),
     Fault("swapped_sense", SKY130, "arcs"),
     Fault("pin_driver_name", ("hd-extracted", "hdll-extracted"), "arcs"),
+    Fault("bisect_sides", ("hd-plain", "hdll-plain"), "flopcheck"),
 )
 
 

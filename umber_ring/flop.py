@@ -70,6 +70,11 @@ def load_flops(path: Path | None = None) -> dict[str, FlopKind]:
     return out
 
 
+def of_target(t) -> dict[str, FlopKind]:
+    """The catalogue's flops a target builds: every written target's, none of an excluded build."""
+    return {} if t.excluded else load_flops()
+
+
 def _check(fk: FlopKind, where: str) -> None:
     if len(fk.state) != 2:
         raise FlopError(f"{where}: state must name the stored node and its complement, not {list(fk.state)}")

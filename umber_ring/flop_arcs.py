@@ -26,7 +26,8 @@ class Arc:
 
     def label(self) -> str:
         clk = (".clk_high" if self.clock_high else ".clk_low") if self.timing_type == "clear" else ""
-        return f"{self.timing_type}.{self.related}.{'rise' if self.q_rising else 'fall'}{clk}"
+        state = "." + "_".join(f"{p}-{v}" for p, v in self.levels) if len(self.levels) > 2 else ""
+        return f"{self.timing_type}.{self.related}.{'rise' if self.q_rising else 'fall'}{clk}{state}"
 
     def tables(self) -> tuple[str, str]:
         edge = "rise" if self.q_rising else "fall"
@@ -47,7 +48,7 @@ def arcs(fk: FlopKind) -> list[Arc]:
 
 
 def point_lines(fk: FlopKind, arc: Arc, slew: float, load: float, hdr: Header, vdd: float, slowest_cq: float,
-                step: float, name: str) -> list[str]:
+                step: float, name: str, settle: float = 0.0) -> list[str]:
     """One transient: a set-up clock pulse of fast edges stores Q's first level, then the arc's
     edge at slew; the delay from its input threshold to Q's output threshold, and the time Q takes
     between its slew thresholds."""
@@ -57,7 +58,8 @@ def point_lines(fk: FlopKind, arc: Arc, slew: float, load: float, hdr: Header, v
     d = fk.data[0]
     q0 = 1 if arc.timing_type == "clear" else int(not arc.q_rising)
     t1, t2 = MARGIN, MARGIN + fast + slowest_cq
-    tev = t2 + fast + 2 * MARGIN + slowest_cq
+    # Q settles to its rail before the measured edge: a heavy load's tail runs for several transitions
+    tev = t2 + fast + 2 * MARGIN + max(slowest_cq, settle)
     lines = [f"alter cq = {load:.6e}", f"let tp1 = {t1:.6e}", f"let tp2 = {t2:.6e}",
              f"let td = {t2 + fast + MARGIN:.6e}", f"let tev = {tev:.6e}"]
     if arc.timing_type == "rising_edge":
@@ -71,7 +73,14 @@ def point_lines(fk: FlopKind, arc: Arc, slew: float, load: float, hdr: Header, v
         clock = [("tp1", True, INIT_SLEW)] + ([] if arc.clock_high else [("tp2", False, INIT_SLEW)])
         lines += pwl_lines(fk.clock, 0, clock, hdr, vdd, name)
         lines += pwl_lines(cp, 1 - active, [("tev", active == 1, slew)], hdr, vdd, name)
-        lines.append(f"alter @v{d.lower()}[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]")
+        # the data pins store a 1 (D = 1, the others 0), then take the arc's state on fast edges,
+        # which Q, already stored, does not follow
+        for p in fk.data:
+            first, then = int(p == d), dict(arc.levels).get(p, int(p == d))
+            if then == first:
+                lines.append(f"alter @v{p.lower()}[pwl] = [ 0 {first * vdd:g} 1 {first * vdd:g} ]")
+            else:
+                lines += pwl_lines(p, first, [("td", then == 1, INIT_SLEW)], hdr, vdd, name)
         rising_in = active == 1
         share = f["input_threshold_pct_rise" if rising_in else "input_threshold_pct_fall"] / 100
     t50 = tev + threshold_time(hdr, slew, share if rising_in else 1 - share)
@@ -90,11 +99,12 @@ def point_lines(fk: FlopKind, arc: Arc, slew: float, load: float, hdr: Header, v
     return lines
 
 
-def deck(fk: FlopKind, arc: Arc, points: list[tuple[float, float]], hdr: Header, cell: str, netlist_file: str,
+def deck(fk: FlopKind, items: list[tuple], hdr: Header, cell: str, netlist_file: str,
          ports: list[str], corner: str, models: str, slowest_cq: float, step: float, tag: str) -> str:
-    """points: (slew, load in F); every point one transient, the models loaded once."""
+    """items: (arc, slew, load in F[, settle in s]); every item one transient, the models loaded once."""
     c = kit.corner(corner)
     nodes = {p: f"n_{p.lower()}" for p in fk.inputs} | {o: "q" for o in fk.outputs}
+    arc = items[0][0]
     levels = dict(arc.levels)
     if fk.clear_pin:
         levels[fk.clear_pin[0]] = 1 - fk.clear_pin[1]
@@ -105,23 +115,51 @@ def deck(fk: FlopKind, arc: Arc, points: list[tuple[float, float]], hdr: Header,
         v = levels.get(p, 0) * c.vdd
         lines.append(f"V{p.lower()} {nodes[p]} 0 pwl(0 {v:g} 1 {v:g})")
     lines += [f"XDUT {kit.connect(ports, nodes)} {cell}", "CQ q 0 1f", "", ".control", "set num_threads=1"]
-    for k, (slew, load) in enumerate(points):
-        lines += point_lines(fk, arc, slew, load, hdr, c.vdd, slowest_cq, step, f"p{k}")
+    for k, (a, slew, load, *settle) in enumerate(items):
+        lines += point_lines(fk, a, slew, load, hdr, c.vdd, slowest_cq, step, f"p{k}", *settle)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder: Path, fk: FlopKind, arc: Arc, points: list[tuple[float, float]], hdr: Header, cell: str,
-        netlist_file: str, ports: list[str], corner: str, models: str, slowest_cq: float, step: float,
-        tag: str) -> list[dict]:
-    """[{slew, load, delay, transition}] in library time units; a table's transition times
-    slew_derate_from_library is the time between the slew thresholds, as for the other cells."""
-    path = Path(folder) / f"{tag}.{cell}.{arc.label()}.sp"
-    path.write_text(deck(fk, arc, points, hdr, cell, netlist_file, ports, corner, models, slowest_cq, step, tag))
-    vals = ngspice.run(path, [f"p{k}_{x}" for k in range(len(points)) for x in "dt"])
+def run_items(folder: Path, fk: FlopKind, items: list[tuple], hdr: Header, cell: str,
+              netlist_file: str, ports: list[str], corner: str, models: str, slowest_cq: float, step: float,
+              tag: str, stem: str) -> list[dict]:
+    path = Path(folder) / f"{tag}.{cell}.{stem}.sp"
+    path.write_text(deck(fk, items, hdr, cell, netlist_file, ports, corner, models, slowest_cq, step, tag))
+    vals = ngspice.run(path, [f"p{k}_{x}" for k in range(len(items)) for x in "dt"])
     ts = hdr.time_scale()
     return [{"slew": s, "load_f": c, "delay": vals[f"p{k}_d"] / ts, "transition": vals[f"p{k}_t"] / ts / hdr.derate}
-            for k, (s, c) in enumerate(points)]
+            for k, (_, s, c, *_) in enumerate(items)]
+
+
+def run(folder: Path, fk: FlopKind, arc: Arc, points: list[tuple], hdr: Header, cell: str,
+        netlist_file: str, ports: list[str], corner: str, models: str, slowest_cq: float, step: float,
+        tag: str) -> list[dict]:
+    """points: (slew, load in F[, settle in s]). [{slew, load, delay, transition}] in library time
+    units; a table's transition times slew_derate_from_library is the time between the slew
+    thresholds, as for the other cells."""
+    return run_items(folder, fk, [(arc, *p) for p in points], hdr, cell, netlist_file, ports, corner, models,
+                     slowest_cq, step, tag, arc.label())
+
+
+def clear_states(fk: FlopKind) -> list[Arc]:
+    """The clear arc at every state of the data pins, the clock low and high."""
+    import itertools
+    cp = fk.clear_pin
+    if cp is None:
+        return []
+    return [Arc(cp[0], "clear", False, tuple(sorted(zip(fk.data, bits))), high)
+            for high in (False, True) for bits in itertools.product((0, 1), repeat=len(fk.data))]
+
+
+def slowest_states(arcs_: list[Arc], res: list[dict]) -> dict[bool, Arc]:
+    """{clock high: the arc of the largest delay} of a survey at one point."""
+    out: dict[bool, tuple[float, Arc]] = {}
+    for a, r in zip(arcs_, res):
+        have = out.get(a.clock_high)
+        if have is None or r["delay"] > have[0]:
+            out[a.clock_high] = (r["delay"], a)
+    return {k: v[1] for k, v in out.items()}
 
 
 def kit_tables(text: str, cell: str, output: str) -> dict[tuple[str, str, str], dict]:

@@ -9,12 +9,20 @@ import numpy as np
 from . import UmberError
 from . import constraint, kit, ngspice
 from .constraint import DEGRADE
-from .flop import INIT_SLEW, MARGIN, FlopKind, edge_points, pwl_lines
+from .flop import INIT_SLEW, FlopKind, edge_points, pwl_lines
 from .header import Header
 from .sweep import threshold_time
 
+MARGIN = 50e-12          # s between the set-up events of a constraint run
 SETTLE = 2.0             # Q must be within 10% of its rail this many bounded clock-to-Q delays after the clock
-KINDS = ("setup", "hold", "recovery", "removal")
+KINDS = ("setup", "hold", "recovery", "removal", "pulse")
+# each kind's largest step, at most constraint.STEP_MAX: halving 5 ps moved hd sdfrtp_1's D setup at
+# the fastest edges by 0.55 ps, halving 4 ps by 0.18 ps (tests/test_flop_deck.py holds each kind to 0.5 ps)
+STEPS = {"setup": 4e-12}
+
+
+def step_for(kind: str) -> float:
+    return STEPS.get(kind, constraint.STEP_MAX)
 
 
 class FlopDeckError(UmberError):
@@ -36,6 +44,7 @@ class Scenario:
     q_from: int
     q_to: int
     init_clock: bool = True
+    clock_high: bool = False     # a clear pulse with the clock high
 
     @property
     def table(self) -> str:
@@ -43,11 +52,45 @@ class Scenario:
 
     @property
     def timing_type(self) -> str:
-        return f"{self.kind}_rising"
+        return "min_pulse_width" if self.kind == "pulse" else f"{self.kind}_rising"
+
+    @property
+    def related(self) -> str:
+        """The constraint's related_pin: a pulse's own pin, else the clock."""
+        return self.pin if self.kind == "pulse" else self.clock
 
     def label(self) -> str:
-        side = "_".join(f"{p}-{v}" for p, v in self.levels if p != self.clock)
+        side = "_".join([f"{self.clock}-1"] * self.clock_high + [f"{p}-{v}" for p, v in self.levels if p != self.clock])
         return f"{self.kind}.{self.pin}.{'rise' if self.rising else 'fall'}.{side}"
+
+
+def pulses(fk: FlopKind) -> list[Scenario]:
+    """min_pulse_width of the clock, high (rise_constraint) and low (fall_constraint), capturing a
+    1 through the first data pin with the others at 0, and of the clear pin at its active level,
+    clearing a stored 1 (a high pulse: rising; a low one: falling)."""
+    d = fk.data[0]
+    side = {p: 0 for p in fk.data if p != d}
+    if fk.next_state(**side, **{d: 1}) != 1:
+        raise FlopDeckError(f"{fk.kind}: {d} does not pass to the state with {side}")
+    cp = fk.clear_pin
+    off = {cp[0]: 1 - cp[1]} if cp else {}
+    levels = tuple(sorted((side | off).items()))
+    out = [Scenario("pulse", fk.clock, high, fk.clock, levels, ((d, 0),), 0, 1) for high in (True, False)]
+    if cp:
+        out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted((side | {d: 1}).items())),
+                            ((d, 1),), 1, 0))
+        # with the clock high, through the scan input at 1 (where the clear pulse takes longest in
+        # sky130's sdfrtp_1), D at either level
+        scan = [p for p, kind in fk.nextstate_type.items() if kind == "scan_in"]
+        enable = [p for p, kind in fk.nextstate_type.items() if kind == "scan_enable"]
+        if scan and enable:
+            for v in (0, 1):
+                lv = {p: 0 for p in fk.data} | {d: v, scan[0]: 1, enable[0]: 1}
+                if fk.next_state(**lv) != 1:
+                    raise FlopDeckError(f"{fk.kind}: the scan input does not pass with {lv}")
+                out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted(lv.items())),
+                                    ((scan[0], 1),), 1, 0, clock_high=True))
+    return out
 
 
 def scenarios(fk: FlopKind) -> list[Scenario]:
@@ -87,56 +130,86 @@ def scenarios(fk: FlopKind) -> list[Scenario]:
 
 
 @dataclass(frozen=True)
+class CQ:
+    """The shipped cell's clock-to-Q that sizes a deck: slowest, of all its rising_edge tables,
+    starts the reference separation; window, the slowest at the deck's load, sizes the set-up
+    pulse and the wait for Q where no clock-to-Q has been measured yet."""
+    slowest: float     # s
+    window: float      # s
+
+
+@dataclass(frozen=True)
 class Point:
     related_slew: float           # library time units
     constrained_slew: float
     load: float                   # F on Q
 
 
-def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, slowest_cq: float, step: float,
+def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
            tag: str) -> dict[str, list[str]]:
     """The apply, run, judge and measure blocks of one scenario at one point, for
     constraint.reference_control and constraint.bisect_control."""
+    if sc.kind == "pulse":
+        return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag)
     f = hdr.floats
     up = sc.q_to == 1
     vth_out = f[f"output_threshold_pct_{'rise' if up else 'fall'}"] / 100 * vdd
     s_rel, s_con = pt.related_slew, pt.constrained_slew
-    full = max(edge_points(hdr, s_rel)[-1][0], edge_points(hdr, s_con)[-1][0])
     th_rel = threshold_time(hdr, s_rel, f["input_threshold_pct_rise"] / 100)
     # a falling edge is the rising waveform mirrored, so it crosses its threshold where the rising one
     # crosses the rest of the swing
     th_con = threshold_time(hdr, s_con, f["input_threshold_pct_rise"] / 100 if sc.rising
                             else 1 - f["input_threshold_pct_fall"] / 100)
-    start = start_of(pt, hdr, slowest_cq)
+    # hold and removal: the level to capture (hold, on a fast edge) leads the clock by the clock's
+    # full ramp and twice the slowest clock-to-Q at the deck's load
+    capture = start_of(Point(s_rel, INIT_SLEW, pt.load), hdr, cq.window)
 
     # set-up: a clock pulse of fast edges stores q_from, then the pins of `first` go to their
     # levels; before the clock-to-Q is measured the corner's slowest times the pulse and the window
     fast = edge_points(hdr, INIT_SLEW)[-1][0]
     first = dict(sc.first)
-    apply = ["let fresh = mref lt 1e-15", f"let cqw = {slowest_cq:.6e} * fresh + 2 * mref",
-             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast:.6e} + cqw", f"let tret = tp2 + {fast + MARGIN:.6e}",
-             f"let tb = tret + {2 * full + MARGIN:.6e}"]
+    # the clock and the constrained edge each start after tret, whichever comes first
+    lead = max(th_rel, th_con)
+    # the set-up pulse is as wide as one clock-to-Q; the capture lead or the start follows it
+    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
+             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast:.6e} + cqw / 2", f"let tret = tp2 + {fast + MARGIN:.6e}",
+             f"let tb = tret + {lead + MARGIN:.6e}"]
     if sc.kind in ("setup", "recovery"):
         apply += ["let tset = tb + (sep + abs(sep)) / 2", f"let tcon = tset - sep - {th_con:.6e}"]
     elif sc.kind in ("hold", "removal"):
-        apply += [f"let tset = tb + {start:.6e} + (abs(sep) - sep) / 2", f"let tcon = tset + sep - {th_con:.6e}"]
+        apply += [f"let tset = tb + {capture:.6e} + (abs(sep) - sep) / 2", f"let tcon = tset + sep - {th_con:.6e}"]
     else:
         raise FlopDeckError(f"{tag}: {sc.kind} is not built")
-    # the run ends a window after the later of the clock and the constrained edge
-    late = "(sep + abs(sep)) / 2 + " if sc.kind in ("hold", "removal") else ""
-    apply += [f"let trel = tset - {th_rel:.6e}", f"let tstop = tset + {late}{full + MARGIN:.6e} + 1.5 * cqw"]
+    # the run ends a window after the clock, or after the constrained edge where it comes later
+    full_con = edge_points(hdr, s_con)[-1][0]
+    late = f"(sep + abs(sep)) / 2 + {full_con - th_con:.6e} + " if sc.kind in ("hold", "removal") else ""
+    apply += [f"let trel = tset - {th_rel:.6e}", f"let tstop = tset + {late}{MARGIN:.6e} + 1.5 * cqw"]
+    # the reference's clock-to-Q is over before a hold or removal edge after the clock, so its runs stop there
+    short = [f"let tstop = tset + {MARGIN:.6e} + 1.5 * cqw"] if late else []
 
     clock = ([("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)] if sc.init_clock else []) + [("trel", True, s_rel)]
     apply += pwl_lines(sc.clock, 0, clock, hdr, vdd, tag)
     con = [("tcon", sc.rising, s_con)]
     if sc.kind == "hold":
-        # the level to capture arrives a start separation before the clock
-        con.insert(0, ("tret", not sc.rising, s_con))
+        # the level to capture arrives on a fast edge a capture lead before the clock
+        con.insert(0, ("tret", not sc.rising, INIT_SLEW))
     apply += pwl_lines(sc.pin, first[sc.pin], con, hdr, vdd, tag)
+
+    judge, measure = judge_lines(sc, vdd, vth_out)
+    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": short}
+
+
+def run_lines(step: float) -> list[str]:
     # ngspice's last step can run out at the stop ("timestep too small") where the largest step
     # equals the print step, so the stop is a whole number of steps and the largest a shade below it
-    run = [f"let tstop = ceil(tstop / {step:.6e}) * {step:.6e}", f"tran {step:.6e} $&tstop 0 {0.998 * step:.6e}"]
+    return [f"let tstop = ceil(tstop / {step:.6e}) * {step:.6e}", f"tran {step:.6e} $&tstop 0 {0.998 * step:.6e}"]
 
+
+def judge_lines(sc: Scenario, vdd: float, vth_out: float) -> tuple[list[str], list[str]]:
+    """The judge (ok) and the measure (m, from tset) of a run: Q past its output threshold by
+    1.1 times the reference's clock-to-Q and within 10% of its rail from twice that to the stop,
+    or, where it keeps its level, within 10% of that rail from tset on."""
+    up = sc.q_to == 1
     rail = f"qlo > {0.9 * vdd:g}" if up else f"qhi < {0.1 * vdd:g}"
     if sc.q_from == sc.q_to:
         judge = ["meas tran qlo min v(q) from=$&tset to=$&tstop", "meas tran qhi max v(q) from=$&tset to=$&tstop"]
@@ -148,7 +221,65 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, slowest_cq: float, 
         cond = (f"qj > {vth_out:g} & " if up else f"qj < {vth_out:g} & ") + rail
     judge += [f"if {cond}", "let ok = 1", "else", "let ok = 0", "end"]
     measure = [f"meas tran m trig at=$&tset targ v(q) val={vth_out:g} td=$&tset {'rise' if up else 'fall'}=1"]
-    return {"apply": apply, "run": run, "judge": judge, "measure": measure}
+    return judge, measure
+
+
+def least_width(hdr: Header, slew: float, high: bool) -> float:
+    """The narrowest pulse, threshold to threshold, whose second edge starts where the first ends."""
+    f = hdr.floats
+    full = edge_points(hdr, slew)[-1][0]
+    th_r = threshold_time(hdr, slew, f["input_threshold_pct_rise"] / 100)
+    th_f = threshold_time(hdr, slew, 1 - f["input_threshold_pct_fall"] / 100)
+    return full - th_r + th_f if high else full - th_f + th_r
+
+
+def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
+                 tag: str) -> dict[str, list[str]]:
+    """A pulse of width sep (threshold to threshold) at the pin; tset is the clock's rising
+    threshold (the pulse's first edge of a high clock pulse, its second of a low one) or the clear
+    pin's first threshold."""
+    f = hdr.floats
+    s = pt.related_slew
+    up = sc.q_to == 1
+    vth_out = f[f"output_threshold_pct_{'rise' if up else 'fall'}"] / 100 * vdd
+    th_r = threshold_time(hdr, s, f["input_threshold_pct_rise"] / 100)
+    th_f = threshold_time(hdr, s, 1 - f["input_threshold_pct_fall"] / 100)
+    full = edge_points(hdr, s)[-1][0]
+    fast = edge_points(hdr, INIT_SLEW)[-1][0]
+    capture = start_of(Point(s, INIT_SLEW, pt.load), hdr, cq.window)
+    first = dict(sc.first)
+    d = next(iter(first))
+    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
+             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast:.6e} + cqw / 2", f"let tret = tp2 + {fast + MARGIN:.6e}"]
+    clock = [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)]
+    (th_a, th_b) = (th_r, th_f) if sc.rising else (th_f, th_r)
+    if sc.pin == sc.clock and sc.rising:
+        # D = 1 arrives on a fast edge a capture lead before the pulse
+        apply += [f"let tset = tret + {capture:.6e}", f"let ta = tset - {th_r:.6e}", f"let tz = tset + sep - {th_f:.6e}"]
+        clock += [("ta", True, s), ("tz", False, s)]
+        apply += pwl_lines(d, 0, [("tret", True, INIT_SLEW)], hdr, vdd, tag)
+    elif sc.pin == sc.clock:
+        # the clock goes high on a fast edge, D = 1 arrives while it is high, then the low pulse
+        apply += [f"let tup = tret", f"let td = tup + {fast + MARGIN:.6e}", f"let ta = td + {fast + MARGIN:.6e}",
+                  f"let tset = ta + {th_f:.6e} + sep", f"let tz = tset - {th_r:.6e}"]
+        clock += [("tup", True, INIT_SLEW), ("ta", False, s), ("tz", True, s)]
+        apply += pwl_lines(d, 0, [("td", True, INIT_SLEW)], hdr, vdd, tag)
+    elif sc.clock_high:
+        # the clock goes high on a fast edge and stores the state again before the clear pulse
+        clock.append(("tret", True, INIT_SLEW))
+        apply += [f"let tset = tret + {fast + MARGIN + th_a:.6e} + cqw / 2", f"let ta = tset - {th_a:.6e}",
+                  f"let tz = tset + sep - {th_b:.6e}"]
+        apply += pwl_lines(sc.pin, int(not sc.rising), [("ta", sc.rising, s), ("tz", not sc.rising, s)], hdr, vdd, tag)
+    else:
+        apply += [f"let tset = tret + {th_a + MARGIN:.6e}", f"let ta = tset - {th_a:.6e}",
+                  f"let tz = tset + sep - {th_b:.6e}"]
+        apply += pwl_lines(sc.pin, int(not sc.rising), [("ta", sc.rising, s), ("tz", not sc.rising, s)], hdr, vdd, tag)
+    apply += pwl_lines(sc.clock, 0, clock, hdr, vdd, tag)
+    # the run ends a window after the pulse's end or the clock's rising threshold, the later
+    apply += [f"let tend = tz + {full + MARGIN:.6e}", f"let tstop = tset + {MARGIN:.6e} + 1.5 * cqw",
+              "if tend + 1.5 * cqw > tstop", "let tstop = tend + 1.5 * cqw", "end"]
+    judge, measure = judge_lines(sc, vdd, vth_out)
+    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": []}
 
 
 def start_of(pt: Point, hdr: Header, slowest_cq: float) -> float:
@@ -159,7 +290,7 @@ def start_of(pt: Point, hdr: Header, slowest_cq: float) -> float:
 
 
 def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str, ports: list[str],
-         inputs: list[str], corner: str, models: str, slowest_cq: float, step: float, tag: str) -> str:
+         inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str) -> str:
     """One deck a scenario: each point's reference search, then its bisection, the models loaded once."""
     c = kit.corner(corner)
     nodes = {p: f"n_{p.lower()}" for p in inputs} | {"Q": "q"}
@@ -173,28 +304,35 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
         lines.append(f"V{p.lower()} {nodes[p]} 0 pwl(0 {v:g} 1 {v:g})")
     lines += [f"XDUT {kit.connect(ports, nodes)} {cell}", "CQ q 0 1f", "", ".control", "set num_threads=1"]
     for k, pt in enumerate(points):
-        b = blocks(sc, pt, hdr, c.vdd, slowest_cq, step, tag)
+        b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
         lines += [f"alter cq = {pt.load:.6e}"]
         if sc.q_from == sc.q_to:
             # Q keeps its level, so there is no clock-to-Q to settle: the bracket is the start separation
-            lines += [f"let ref = {start_of(pt, hdr, slowest_cq):.6e}", "let mref = 0"]
+            lines += [f"let ref = {start_of(pt, hdr, cq.slowest):.6e}", "let mref = 0"]
         else:
-            lines += constraint.reference_control(start_of(pt, hdr, slowest_cq), b["apply"], b["run"], b["measure"],
-                                                  suffix=f"_{k}")
-        lines += constraint.bisect_control("ref", "-ref", b["apply"], b["run"], b["judge"], suffix=f"_{k}")
+            # where the reference's runs are whole, the last one is the bracket's far end too
+            whole = not b["short"]
+            lines += constraint.reference_control(start_of(pt, hdr, cq.slowest), b["apply"] + b["short"], b["run"],
+                                                  b["measure"], suffix=f"_{k}", judge=b["judge"] if whole else None)
+        # a pulse narrower than its edges' meeting is not drawn: the bracket's near end is that width;
+        # the others' near end is the start separation on the other side of the edge
+        near = (least_width(hdr, pt.related_slew, sc.rising) + constraint.RESOLUTION if sc.kind == "pulse"
+                else -start_of(pt, hdr, cq.slowest))
+        lines += constraint.bisect_control("ref", near, b["apply"], b["run"], b["judge"], suffix=f"_{k}",
+                                           far_judged=sc.q_from != sc.q_to and whole)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def direct(folder: Path, sc: Scenario, pt: Point, sep: float, mref: float, hdr: Header, cell: str,
-           netlist_file: str, ports: list[str], inputs: list[str], corner: str, models: str, slowest_cq: float,
+           netlist_file: str, ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ,
            step: float, tag: str, with_cq: bool = True) -> dict[str, float]:
     """One run at a given separation, the second simulation of a found value: ok (the judge at
     that separation) and, with_cq where Q moves, its clock-to-Q m (which fails where Q never
     crosses its threshold)."""
     c = kit.corner(corner)
-    b = blocks(sc, pt, hdr, c.vdd, slowest_cq, step, tag)
-    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, slowest_cq, step, tag)
+    b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
+    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag)
     head = text[:text.index(".endc")]
     moves = with_cq and sc.q_from != sc.q_to
     lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.6e}", f"let sep = {sep:.6e}", "let ok = 0"]
@@ -210,24 +348,30 @@ def read(values: dict[str, float], sc: Scenario, points: list[Point], tag: str) 
     out = []
     for k, pt in enumerate(points):
         where = f"{tag} {sc.label()} at {pt.related_slew:g}, {pt.constrained_slew:g}"
-        row = {"point": k, "related_slew": pt.related_slew, "constrained_slew": pt.constrained_slew}
+        row = {"point": k, "related_slew": pt.related_slew,
+               "constrained_slew": None if sc.kind == "pulse" else pt.constrained_slew}
         if sc.q_from != sc.q_to:
             row["ref_s"], row["cq_ref_s"] = constraint.read_reference(values, where, f"_{k}")
-        row["value_s"] = constraint.read_bisection(values, where, suffix=f"_{k}")
+        if sc.kind == "pulse" and values.get(f"far_ok_{k}", 0) > 0.5 and values.get(f"near_ok_{k}", 0) > 0.5:
+            # the narrowest pulse its edges draw passes: that width is the constraint
+            row["value_s"], row["least"] = values[f"lo_{k}"], True
+        else:
+            row["value_s"] = constraint.read_bisection(values, where, suffix=f"_{k}")
         out.append(row)
     return out
 
 
 def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str,
-        ports: list[str], inputs: list[str], corner: str, models: str, slowest_cq: float, step: float,
+        ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ, step: float,
         tag: str) -> list[dict]:
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.sp"
-    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, slowest_cq, step, tag))
+    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
     return read(ngspice.run(path), sc, points, tag)
 
 
-def slowest_cq(text: str, cell: str, clock: str, time_scale: float) -> float:
-    """The largest clock-to-output delay of the shipped cell's rising_edge tables (s)."""
+def slowest_cq(text: str, cell: str, clock: str, time_scale: float, lightest: bool = False) -> float:
+    """The largest clock-to-output delay of the shipped cell's rising_edge tables (s); lightest:
+    of their first load column (index_2) only."""
     from .header import parse_cell
     worst = []
     for pin in parse_cell(text, cell).get_groups("pin"):
@@ -236,105 +380,27 @@ def slowest_cq(text: str, cell: str, clock: str, time_scale: float) -> float:
                 continue
             for name in ("cell_rise", "cell_fall"):
                 for g in t.get_groups(name):
-                    worst.append(float(np.max(np.array(g.get_array("values"), float))))
+                    v = np.atleast_2d(np.array(g.get_array("values"), float))
+                    worst.append(float(np.max(v[:, 0] if lightest else v)))
     if not worst:
         raise FlopDeckError(f"{cell}: the shipped Liberty has no rising_edge table from {clock}")
     return max(worst) * time_scale
 
 
-# a configuration's constraints against the kit's (python -m umber_ring.flop_deck)
 
 def kit_points(tables: dict, sc: Scenario, load: float) -> list[Point]:
     """The shipped table's grid of a scenario, (related, constrained) in its template's order read."""
-    t = tables.get((sc.pin, sc.clock, sc.timing_type, sc.table))
+    t = tables.get((sc.pin, sc.related, sc.timing_type, sc.table))
     if t is None:
         raise FlopDeckError(f"the shipped Liberty has no {sc.timing_type} {sc.table} of {sc.pin}")
+    if t.constrained is None:
+        return [Point(float(r), float(r), load) for r in t.related]
     return [Point(float(r), float(c), load) for r in t.related for c in t.constrained]
 
 
-def prepare(library: str, netlist: str, corner: str, fk: FlopKind, folder: Path) -> dict:
-    from . import extract, header
-    cell = kit.cell_name(library, fk.kind)
-    if netlist == "plain":
-        text = kit.cell_netlist(library, cell)
-        path = folder / "netlists" / library / "plain" / f"{cell}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    else:
-        (done,) = extract.extract(library, [cell], folder, mode="c")
-        path, text = done.netlist, done.netlist.read_text()
-    shipped = kit.read_text(kit.liberty_path(library, corner))
-    hdr = header.read_header(library, corner)
-    tables = header.constraint_tables(shipped, cell, str(kit.liberty_path(library, corner)))
-    constraint.criterion_matches(header.degrade_pct(tables, cell), f"{library} {cell}")
-    grids = header.cell_grids(shipped, cell)
-    load = min(float(g.index_2[0]) for (_, rp, tt, _), g in grids.items() if tt == "rising_edge") * hdr.cap_scale()
-    return {"cell": cell, "library": library, "netlist": str(path), "ports": kit.subckt_ports(text), "hdr": hdr, "tables": tables,
-            "load": load, "slowest_cq": slowest_cq(shipped, cell, fk.clock, hdr.time_scale())}
-
-
-def main(argv=None) -> int:
-    """python -m umber_ring.flop_deck --library L --netlist N [-j J]: every constraint of the
-    catalogue's flops at the shipped grid points, on the kit's own driver, into
-    build/flop/constraints.L.N.tt.json; python -m umber_ring.flop_deck report: the comparison
-    with the kit's tables (reports/flop-constraints.md) from every such file."""
-    import argparse
-    import json
-    import os
-    import sys
-    from . import ROOT, flop, flop_arcs, jobs, target
-    argv = list(sys.argv[1:] if argv is None else argv)
-    folder = target.build_dir() / "flop"
-    if argv[:1] == ["report"]:
-        from .flop_report import report
-        try:
-            text = report(sorted(folder.glob("constraints.*.json")))
-        except (OSError, ValueError, UmberError) as e:
-            print(f"umber_ring.flop_deck: {e}", file=sys.stderr)
-            return 1
-        (ROOT / "reports" / "flop-constraints.md").write_text(text)
-        print("wrote reports/flop-constraints.md")
-        return 0
-    ap = argparse.ArgumentParser(prog="umber_ring.flop_deck")
-    ap.add_argument("--library", required=True)
-    ap.add_argument("--netlist", choices=("plain", "extracted"), required=True)
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
-    a = ap.parse_args(argv)
-    tag = f"{a.library}-{a.netlist}-{a.corner}"
-    try:
-        rows, arc_rows = [], []
-        for fk in flop.load_flops().values():
-            p = prepare(a.library, a.netlist, a.corner, fk, folder)
-            models = target.models(kit.corner(a.corner).process)
-            # the catalogue's own check first
-            flop.function_job(folder, fk, p["cell"], p["netlist"], p["ports"], a.corner, models, tag)
-            batch = []
-            for sc in scenarios(fk):
-                pts = kit_points(p["tables"], sc, p["load"])
-                batch.append((f"{tag} {p['cell']} {sc.label()}", run,
-                              (sc, pts, p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, a.corner, models,
-                               p["slowest_cq"], constraint.STEP_MAX, tag)))
-            results = jobs.run_jobs(batch, a.j, target.build_dir() / "run")
-            for sc, res in zip(scenarios(fk), results):
-                k = p["tables"][(sc.pin, sc.clock, sc.timing_type, sc.table)]
-                for r in res:
-                    r["kit_s"] = float(k.values[list(k.related).index(r["related_slew"]),
-                                                list(k.constrained).index(r["constrained_slew"])]) * p["hdr"].time_scale()
-                rows.append({"cell": p["cell"], "scenario": sc.label(), "kind": sc.kind, "pin": sc.pin,
-                             "timing_type": sc.timing_type, "table": sc.table, "levels": dict(sc.levels),
-                             "load_f": p["load"], "points": res})
-            arc_rows += flop_arcs.arc_runs(fk, p, models, a.corner, a.j, tag)
-    except (OSError, ValueError, UmberError) as e:
-        print(f"umber_ring.flop_deck: {e}", file=sys.stderr)
-        return 1
-    out = folder / f"constraints.{a.library}.{a.netlist}.{a.corner}.json"
-    out.write_text(json.dumps({"run": target.run_name("umber_ring.flop_deck"), "configuration": tag, "rows": rows,
-                               "arcs": arc_rows}, indent=1))
-    print(f"{len(rows)} constraint tables of {tag}: {out}")
-    return 0
-
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main())
+def kit_value(k, row: dict) -> float:
+    """The shipped table's entry at a row's grid point (library units)."""
+    i = list(k.related).index(row["related_slew"])
+    if k.constrained is None:
+        return float(k.values[i])
+    return float(k.values[i, list(k.constrained).index(row["constrained_slew"])])

@@ -1,8 +1,5 @@
 from __future__ import annotations
 
-import json
-from pathlib import Path
-
 import numpy as np
 
 from . import UmberError
@@ -28,85 +25,174 @@ def error_pct(own: float, kit: float) -> float:
     return 100 * (own - kit) / abs(kit)
 
 
-def report(files: list[Path]) -> str:
-    if not files:
-        raise UmberError("no build/flop/constraints.*.json; run python -m umber_ring.flop_deck first")
-    runs = [json.loads(Path(f).read_text()) for f in files]
-    out = ["# Flip-flop arcs and constraints against the kit's tables", "",
-           "Made by `python -m umber_ring.flop_deck --library L --netlist N` and `python -m umber_ring.flop_deck "
-           "report`:", ""]
+def report(runs: list[dict]) -> str:
+    """The flops of a build against the kit's tables: runs are {configuration, run, flops} with
+    the flops of a results file."""
+    if not runs:
+        raise UmberError("no configuration of the build has a flop")
+    from .flop_deck import STEPS
+    steps = ", ".join(f"{k} {v * 1e12:g} ps" for k, v in sorted(STEPS.items()))
+    out = ["# Flip-flops against the kit's tables", ""]
     out += [f"- {r['configuration']}: {r['run']}" for r in runs]
     out += ["", "Each constraint is the least separation (input threshold to input threshold) at which the cell "
             f"still passes: Q takes its new value with its clock-to-Q at most {DEGRADE:.0%} longer than at the "
-            "reference separation and is then within 10% of its rail (setup, recovery), or Q keeps the captured "
-            "value or its level with no excursion past 10% of the swing (hold, removal). The reference separation "
-            "starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and "
-            "doubles until the clock-to-Q moves by less than 0.1%; removal, with no clock-to-Q, keeps the start. "
-            f"Bisection runs in the deck's control loop, at most {HALVINGS} halvings to {RESOLUTION * 1e12:g} ps, "
-            f"at a {STEP_MAX * 1e12:g} ps step, the far end passing and the near end failing. The inputs take the "
-            "kit's own driver (hd's normalized_driver_waveform, hdll's straight ramp), and Q the lightest load of "
-            "the shipped rising_edge table. Where a pin has two sensitising states that move Q opposite ways "
-            "(SCE with D = 0, SCD = 1 and with D = 1, SCD = 0), the larger value is compared. These tables are "
-            "not written to any library yet, and the kit's test_cell group will not be. Error = (own − kit) / "
-            "|kit|.", ""]
+            "reference separation and is then within 10% of its rail (setup, recovery, pulse widths), or Q takes "
+            "the captured value within the same bound and keeps it (hold), or keeps its level with no excursion "
+            "past 10% of the swing (removal). The reference separation starts at both full ramps plus twice the "
+            "slowest clock-to-Q of the shipped rising_edge tables and doubles until the clock-to-Q moves by less "
+            "than 0.1%; removal, with no clock-to-Q, keeps the start. Bisection runs in the deck's control loop, "
+            f"at most {HALVINGS} halvings to {RESOLUTION * 1e12:g} ps, at a {STEP_MAX * 1e12:g} ps step ({steps}), "
+            "the far end passing and the near end failing. A pulse width whose edges meet (the narrowest pulse "
+            "the deck can draw) and still passes is written as that width, as the kit's own tables are at 0.5 and "
+            "1.5 ns. The inputs take the kit's straight ramp, and Q the lightest load of the shipped rising_edge "
+            "table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and "
+            "with D = 1, SCD = 0), the larger value is written and compared. The kit's test_cell group is not "
+            "written. Error = (own - kit) / |kit|.", ""]
     for r in runs:
-        out += arcs_section(r)
-        w = written(r["rows"])
-        out += [f"### {r['configuration']} constraints", "", "| timing_type | table | points | median error | median absolute error |",
-                "|---|---|---|---|---|"]
-        by_type: dict[tuple, list[float]] = {}
-        for (cell, pin, ttype, table), pts in sorted(w.items()):
-            by_type.setdefault((ttype, table), []).extend(error_pct(o, k) for o, k, _ in pts.values())
-        for (ttype, table), errs in sorted(by_type.items()):
-            out.append(f"| {ttype} | {table} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
-        out += ["", "| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |",
-                "|---|---|---|---|---|---|---|---|---|"]
-        for (cell, pin, ttype, table), pts in sorted(w.items()):
-            for (rel, con), (own, kit, state) in sorted(pts.items()):
-                out.append(f"| {pin} | {ttype} | {table} | {rel:g} | {con:g} | {own * 1e9:.4f} | {kit * 1e9:.4f} | "
-                           f"{error_pct(own, kit):+.1f}% | {state} |")
-        out.append("")
+        for cell, fl in sorted(r["flops"].items()):
+            out += arcs_section({"configuration": f"{r['configuration']} {cell}", "arcs": fl["arcs"]})
+            out += constraints_section(r["configuration"], fl["constraints"])
+            out += second_section(r["configuration"], r.get("second", []))
+            out += charge_section(r["configuration"], cell, fl)
     return "\n".join(out)
+
+
+def constraints_section(configuration: str, rows: list[dict]) -> list[str]:
+    w = written(rows)
+    out = [f"### {configuration} constraints", "", "| timing_type | table | points | median error | median absolute error |",
+           "|---|---|---|---|---|"]
+    by_type: dict[tuple, list[float]] = {}
+    for (cell, pin, ttype, table), pts in sorted(w.items()):
+        by_type.setdefault((ttype, table), []).extend(error_pct(o, k) for o, k, _ in pts.values())
+    for (ttype, table), errs in sorted(by_type.items()):
+        out.append(f"| {ttype} | {table} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
+    out += ["", "| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, pin, ttype, table), pts in sorted(w.items()):
+        for (rel, con), (own, kit, state) in sorted(pts.items(), key=lambda x: (x[0][0], x[0][1] or 0)):
+            out.append(f"| {pin} | {ttype} | {table} | {rel:g} | {'-' if con is None else f'{con:g}'} | "
+                       f"{own * 1e9:.4f} | {kit * 1e9:.4f} | {error_pct(own, kit):+.1f}% | {state} |")
+    return out + [""]
+
+
+def second_section(configuration: str, rows: list[dict]) -> list[str]:
+    out = [f"### {configuration} second runs", "",
+           "Each table again at one point, by its own deck: the cell must pass at the written value and fail 30% "
+           "short of it (mirrored for a negative value).", "",
+           "| table | related ns | constrained ns | written ps | passes | 30% short ps | passes |", "|---|---|---|---|---|---|---|"]
+    yes = lambda v: "-" if v is None else ("yes" if v > 0.5 else "no")
+    for r in sorted(rows, key=lambda r: r["scenario"]):
+        con = r["constrained_slew"]
+        out.append(f"| {r['scenario']} | {r['related_slew']:g} | {'-' if con is None else f'{con:g}'} | "
+                   f"{r['value_s'] * 1e12:.2f} | {yes(r.get('at_ok'))} | {r['short_s'] * 1e12:.2f} | "
+                   f"{yes(r.get('short_ok'))} |")
+    return out + [""]
+
+
+def charge_section(configuration: str, cell: str, fl: dict) -> list[str]:
+    """Each input's written rise and fall capacitance, its direct run, and the Miller part where
+    an edge of the pin can move Q."""
+    from .flop_cap import NO_MILLER
+    miller = {(p, e): c for p, e, c in miller_parts(fl)}
+    out = [f"### {configuration} input capacitance", "",
+           f"Charge over swing at a {fl['charge_slew']:g} ns edge (the kit's index_1 value nearest 50 ps), Q held. "
+           "The Miller part is the charge with Q switching on that edge less the charge with Q held.", "",
+           "| pin | rise fF | direct fF | fall fF | direct fF | Miller part |", "|---|---|---|---|---|---|"]
+    for pin, c in sorted((p, c) for p, c in fl["charges"].items() if "@" not in p):
+        d = fl["direct"][pin]
+        parts = [f"{e} {v / 1e-15:+.4f} fF" for (p, e), v in miller.items() if p == pin]
+        out.append(f"| {pin} | {c['rise'] / 1e-15:.4f} | {d['rise'] / 1e-15:.4f} | {c['fall'] / 1e-15:.4f} | "
+                   f"{d['fall'] / 1e-15:.4f} | {', '.join(parts) or 'not applicable: ' + NO_MILLER} |")
+    return out + [""]
+
+
+def clear_merged(arcs: list[dict]) -> tuple[dict, list[list[str]], dict] | None:
+    """The clear arc as written, from its runs with the clock low and high (flop.slower): its
+    cell_fall and fall_transition grids, which clock level each point took, and one of the runs
+    (for its grid and the shipped values); None where the cell has no clear arc."""
+    from .flop import slower
+    runs = {("clk_high" if a["clock_high"] else "clk_low"): a for a in arcs if a["timing_type"] == "clear"}
+    if not runs:
+        return None
+    ref = next(iter(runs.values()))
+    n1, n2 = len(ref["index_1"]), len(ref["index_2"])
+    grid = lambda a, k: [[a["points"][i * n2 + j][k] for j in range(n2)] for i in range(n1)]
+    merged, picks = slower({s: {"cell_fall": grid(a, "delay"), "fall_transition": grid(a, "transition")}
+                            for s, a in runs.items()})
+    return merged, picks, ref
+
+
+def arc_pairs(arcs: list[dict]) -> dict[tuple, list[tuple[float, float]]]:
+    """{(timing_type, related_pin, table): [(own, kit)]} of every written delay and transition."""
+    tables: dict[tuple, list[tuple[float, float]]] = {}
+    for a in arcs:
+        if a["timing_type"] == "clear":
+            continue
+        delay, slew = a["tables"]
+        for pt in a["points"]:
+            tables.setdefault((a["timing_type"], a["related"], delay), []).append((pt["delay"], pt["kit_delay"]))
+            tables.setdefault((a["timing_type"], a["related"], slew), []).append((pt["transition"], pt["kit_transition"]))
+    clear = clear_merged(arcs)
+    if clear:
+        merged, _, ref = clear
+        for name, key in (("cell_fall", "kit_delay"), ("fall_transition", "kit_transition")):
+            own = [v for row in merged[name] for v in row]
+            tables[("clear", ref["related"], name)] = list(zip(own, [p[key] for p in ref["points"]]))
+    return tables
+
+
+def kit_median(arcs: list[dict], where: str = "the flop") -> tuple[float, int]:
+    """(median absolute error %, entries) of the written delays and transitions against the kit's."""
+    errs = []
+    for (tt, _, name), pairs in sorted(arc_pairs(arcs).items()):
+        if any(not k for _, k in pairs):
+            raise UmberError(f"{where} {tt} {name}: a point with no shipped value to compare")
+        errs += [error_pct(o, k) for o, k in pairs]
+    if not errs:
+        raise UmberError(f"{where}: no delay arc to compare with the kit")
+    return float(np.median(np.abs(errs))), len(errs)
+
+
+def miller_parts(f: dict) -> list[tuple[str, str, float]]:
+    """(pin, edge, F) of each pin whose edge can move Q: the charge with Q switching less the
+    charge with Q held, on the edge that moves it (the clock's rise, the clear pin's assertion)."""
+    from .flop import load_flops
+    fk = load_flops()[f["kind"]]
+    out = []
+    for probe, edges in sorted(f["charges"].items()):
+        if "@" not in probe:
+            continue
+        pin = probe.split("@")[0]
+        edge = "rise" if pin == fk.clock else ("rise" if fk.clear_pin and fk.clear_pin[1] == 1 else "fall")
+        out.append((pin, edge, edges[edge] - f["charges"][pin][edge]))
+    return out
 
 
 def arcs_section(run: dict) -> list[str]:
     """Each delay and transition table of the delay arcs against the kit's: per table the median
     error, and the median absolute error of every entry (the cell's kit median). The clear arc is
     the slower of its two clock levels at each point."""
-    from .flop import slower
     arcs = run.get("arcs") or []
     out = [f"## {run['configuration']}", ""]
     if not arcs:
         return out + ["No delay arc was run.", ""]
-    tables: dict[tuple, list[tuple[float, float]]] = {}
-    clear: dict[str, dict] = {}
-    for a in arcs:
-        delay, slew = a["tables"]
-        if a["timing_type"] == "clear":
-            clear["clk_high" if a["clock_high"] else "clk_low"] = a
-            continue
-        for pt in a["points"]:
-            tables.setdefault((a["timing_type"], a["related"], delay), []).append((pt["delay"], pt["kit_delay"]))
-            tables.setdefault((a["timing_type"], a["related"], slew), []).append((pt["transition"], pt["kit_transition"]))
+    clear = clear_merged(arcs)
     if clear:
-        pts = {k: a["points"] for k, a in clear.items()}
-        merged, picks = slower({k: {"cell_fall": [[p["delay"] for p in v]], "fall_transition": [[p["transition"] for p in v]]}
-                                for k, v in pts.items()})
-        ref = next(iter(clear.values()))
-        tables[("clear", ref["related"], "cell_fall")] = list(zip(merged["cell_fall"][0], [p["kit_delay"] for p in ref["points"]]))
-        tables[("clear", ref["related"], "fall_transition")] = list(zip(merged["fall_transition"][0],
-                                                                      [p["kit_transition"] for p in ref["points"]]))
-        lows = sum(1 for x in picks[0] if x == "clk_low")
-        out += [f"The clear arc takes the clock low at {lows} of {len(picks[0])} points and high at the others "
-                "(the larger delay at each point).", ""]
+        _, picks, _ = clear
+        lows = sum(1 for row in picks for x in row if x == "clk_low")
+        states = {("high" if a["clock_high"] else "low"): ", ".join(f"{p}={v}" for p, v in sorted(a.get("levels", {}).items()))
+                  for a in arcs if a["timing_type"] == "clear"}
+        out += [f"The clear arc takes the clock low at {lows} of {sum(len(r) for r in picks)} points and high at the "
+                "others (the larger delay at each point)"
+                + (f"; the data pins at the slowest state of each level at one point ({'; '.join(f'clock {k}: {v}' for k, v in sorted(states.items()))})" if any(states.values()) else "")
+                + ".", ""]
     out += ["| timing_type | related_pin | table | points | median error | median absolute error |", "|---|---|---|---|---|---|"]
-    every = []
-    for (tt, rp, name), pairs in sorted(tables.items()):
+    for (tt, rp, name), pairs in sorted(arc_pairs(arcs).items()):
         bad = [k for _, k in pairs if not k]
         if bad:
             raise UmberError(f"{run['configuration']} {tt} {name}: {len(bad)} point(s) with no shipped value to compare")
         errs = [error_pct(o, k) for o, k in pairs]
-        every += errs
         out.append(f"| {tt} | {rp} | {name} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
-    out += ["", f"Kit median of the delays and transitions: {np.median(np.abs(every)):.2f}% over {len(every)} entries.", ""]
+    med, n = kit_median(arcs, run["configuration"])
+    out += ["", f"Kit median of the delays and transitions: {med:.2f}% over {n} entries.", ""]
     return out

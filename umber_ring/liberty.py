@@ -192,6 +192,9 @@ def render(h: Header, name: str, comment: str, cells: list[Cell], extra: dict | 
                     if t is None and g.timing_type == "clear" and "rise" in tname:
                         # a clear arc has its falling tables alone
                         continue
+                    if t is None and g.timing_type == "rising_edge" and g.timing_sense != "non_unate":
+                        # a unate clock arc has the tables of its one edge
+                        continue
                     if t is None:
                         raise UmberError(f"{c.name}/{o.name} {g.timing_type} from {g.related_pin} lacks {tname}")
                     if not t.index_1:
@@ -303,7 +306,7 @@ def cells_from_results(t: Target, data: dict) -> list[Cell]:
                                      three_state=ck.three_state[o].text if o in ck.three_state else None,
                                      capacitance=own))
         out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs))
-    return out
+    return out + flop_cells(t, data)
 
 
 def comment(t: Target, data: dict) -> str:
@@ -340,12 +343,142 @@ def comment(t: Target, data: dict) -> str:
         text += f" {cell}: index_2 {tristate.load_moves(moves, data.get('dropped_loads', {}).get(cell, []))} (not above the output's own capacitance)."
     for kind, types in sorted(t.skip.items()):
         text += f" {kit.cell_name(t.library, kind)}: {', '.join(sorted(types))} left out (signoff/exclude.toml)."
+    text += flop_comment(t, data)
     if t.excluded:
         text += (" Not a written library: the cells that signoff/exclude.toml leaves out, built whole for their "
                  "measured error beside the written cells, and never copied to libs/.")
         for name, tables in sorted(data.get("missed", {}).items()):
             text += f" {name}: " + "; ".join(f"{n} did not refine ({why})" for n, why in sorted(tables.items())) + "."
     return text
+
+
+# flops
+
+def flop_constraint_groups(fl: dict, hdr: Header) -> dict[str, list[flop_liberty.ConstraintGroup]]:
+    """{pin: groups}: each shipped table's own grid and template order, at each point the larger
+    value of the sensitising states measured."""
+    from . import header
+    from .flop_report import written
+    tmpl = header.templates(hdr.text)
+    by: dict[tuple, dict] = {}
+    for r in fl["constraints"]:
+        by.setdefault((r["pin"], r["related_pin"], r["timing_type"]), {})[r["table"]] = r
+    larger = written(fl["constraints"])
+    out: dict[str, list] = {}
+    ts = hdr.time_scale()
+    for (pin, rp, ttype), tabs in sorted(by.items()):
+        g = flop_liberty.ConstraintGroup(rp, ttype, {})
+        for name, r in sorted(tabs.items()):
+            variables = tmpl.get(r["template"])
+            if variables is None:
+                raise UmberError(f"{fl['kind']} {pin} {ttype} {name}: template {r['template']} not in the header")
+            at = larger[(r["cell"], pin, ttype, name)]
+            rel = sorted({p[0] for p in at})
+            if variables == (header.RELATED,):
+                g.tables[name] = flop_liberty.ConstraintData(variables, rel, None, [at[(x, None)][0] / ts for x in rel])
+                continue
+            con = sorted({p[1] for p in at})
+            vals = [[at[(x, y)][0] / ts for y in con] for x in rel]
+            if variables[0] == header.CONSTRAINED:
+                g.tables[name] = flop_liberty.ConstraintData(variables, con, rel, [list(c) for c in zip(*vals)])
+            else:
+                g.tables[name] = flop_liberty.ConstraintData(variables, rel, con, vals)
+        out.setdefault(pin, []).append(g)
+    return out
+
+
+def flop_arc_tables(arc: dict) -> dict:
+    """An arc run's delay and transition tables (library units), index_1 by index_2."""
+    n1, n2 = len(arc["index_1"]), len(arc["index_2"])
+    pts = arc["points"]
+    delay, slew = arc["tables"]
+    d = [[pts[i * n2 + j]["delay"] for j in range(n2)] for i in range(n1)]
+    s = [[pts[i * n2 + j]["transition"] for j in range(n2)] for i in range(n1)]
+    return {delay: TableData(arc["index_1"], arc["index_2"], d), slew: TableData(arc["index_1"], arc["index_2"], s)}
+
+
+def flop_clear_tables(arcs: list[dict]) -> dict:
+    """The clear arc as written: at each point the clock level of the larger delay."""
+    from .flop_report import clear_merged
+    merged, _, ref = clear_merged(arcs)
+    return {n: TableData(ref["index_1"], ref["index_2"], v) for n, v in merged.items()}
+
+
+def flop_senses(text: str, cell: str, output: str) -> dict[tuple[str, str], dict[str, set[str]]]:
+    """{(related_pin, timing_type): {timing_sense: tables}} of the shipped cell's output."""
+    from .header import parse_cell
+    out: dict = {}
+    for pin in parse_cell(text, cell).get_groups("pin"):
+        if str(pin.args[0]).strip('"') != output:
+            continue
+        for t in pin.get_groups("timing"):
+            rp, tt, sense = (str(t.get(k)).strip('"') for k in ("related_pin", "timing_type", "timing_sense"))
+            names = {g.group_name for g in t.groups} & {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+            out.setdefault((rp, tt), {}).setdefault(sense, set()).update(names)
+    return out
+
+
+def flop_cells(t: Target, data: dict) -> list[Cell]:
+    """The flops' Liberty cells from a results file's flops."""
+    from . import flop
+    out = []
+    cap_unit = t.hdr.cap_scale()
+    for cell, fl in sorted(data.get("flops", {}).items()):
+        fk = flop.load_flops()[fl["kind"]]
+        groups = flop_constraint_groups(fl, t.hdr)
+        arcs = fl["arcs"]
+        i1 = max(a["index_1"][-1] for a in arcs)
+        inputs = []
+        for p in fk.inputs:
+            c = fl["charges"].get(p)
+            if c is None:
+                raise UmberError(f"{t.tag} {cell}/{p}: no charge run in the results")
+            own = t.pin_headers(cell).get(p)
+            inputs.append(InputPin(p, c["rise"] / cap_unit, c["fall"] / cap_unit, i1,
+                                   own.driver_waveform_name if own is not None else None,
+                                   clock=p == fk.clock, nextstate_type=fk.nextstate_type.get(p),
+                                   constraints=groups.get(p, [])))
+        outputs = []
+        for o, state in fk.outputs.items():
+            kit_senses = flop_senses(t.hdr.text, cell, o)
+            timing = []
+            edge = {a["tables"][0]: a for a in arcs if a["timing_type"] == "rising_edge"}
+            tabs = {}
+            for a in edge.values():
+                tabs |= flop_arc_tables(a)
+            for sense, names in sorted(kit_senses.get((fk.clock, "rising_edge"), {"non_unate": set(tabs)}).items()):
+                mine = {n: tabs[n] for n in sorted(names) if n in tabs}
+                if mine:
+                    timing.append(TimingGroup(fk.clock, sense, None, None, mine, "rising_edge"))
+            if fk.clear_pin:
+                tabs = flop_clear_tables(arcs)
+                kit_clear = sorted(kit_senses.get((fk.clear_pin[0], "clear"), {}))
+                if len(kit_clear) != 1:
+                    raise UmberError(f"{t.tag} {cell}: the shipped clear arcs have senses {kit_clear}, not one")
+                timing.append(TimingGroup(fk.clear_pin[0], kit_clear[0], None, None, tabs, "clear"))
+            c_max = min(a["index_2"][-1] for a in arcs)
+            outputs.append(OutputPin(o, state, c_max, i1, timing))
+        ff = flop_liberty.FFGroup(fk.state, fk.clock if fk.clock_edge == "rising" else f"!{fk.clock}",
+                                  fk.next_state.text, fk.clear.text if fk.clear else None)
+        out.append(Cell(cell, kit.lef_area(t.library, cell), inputs, outputs, ff=ff))
+    return out
+
+
+def flop_comment(t: Target, data: dict) -> str:
+    if not data.get("flops"):
+        return ""
+    names = ", ".join(sorted(data["flops"]))
+    from .constraint import DEGRADE
+    return (f" {names}: setup and recovery are the least separation, input threshold to input threshold, at which Q "
+            f"still takes the new value with its clock-to-Q at most {DEGRADE:.0%} longer than at a "
+            "reference separation (both full ramps plus twice the slowest shipped clock-to-Q, doubled until the "
+            "clock-to-Q moves by less than 0.1%); hold and removal the least separation after the clock at which Q "
+            "keeps its value within the same bound with no excursion past 10% of the swing; a pulse width the "
+            "narrowest pulse after which Q still takes or reaches its value within the bound, or the narrowest "
+            "whose edges meet where that passes. At each point the larger of the sensitising states measured is "
+            "written; the clear arc holds at each point the slower of the clock low and high, each at the data "
+            "state that was slowest at one point (the middle slew, the largest load). The flop's inputs "
+            "were driven by the kit's straight ramp. The kit's test_cell group is not written.")
 
 
 def library_cells(t: Target, data: dict) -> list[Cell]:

@@ -29,3 +29,8 @@ says = "path check missed"
 patch = "tests/faults/swapped_sense.patch"
 build = "make liberty LIBS=hd NETS=plain"
 fails = "arcs"
+
+[[fault]]
+patch = "tests/faults/bisect_sides.patch"
+command = "make flopcheck LIBS=hd NETS=plain KINDS=setup"
+says = "flop check missed"

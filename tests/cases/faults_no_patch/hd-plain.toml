@@ -40,3 +40,8 @@ fails = "arcs"
 patch = "tests/faults/no_such_fault.patch"
 build = "make liberty LIBS=hd NETS=plain"
 fails = "arcs"
+
+[[fault]]
+patch = "tests/faults/bisect_sides.patch"
+command = "make flopcheck LIBS=hd NETS=plain KINDS=setup"
+says = "flop check missed"

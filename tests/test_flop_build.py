@@ -1,0 +1,205 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from umber_ring import flop, flop_build, flop_cap, flop_deck, flop_report, header, liberty
+from umber_ring.flop_liberty import lookup
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def sdfrtp():
+    return flop.load_flops(CASES / "flop_sdfrtp.toml")["sdfrtp_1"]
+
+
+def axes_hdr():
+    return SimpleNamespace(text=(CASES / "constraint_axes.lib").read_text(), time_scale=lambda: 1e-9)
+
+
+def row(levels, template, values, table="rise_constraint", kind="setup", pin="D"):
+    """values: {(related, constrained): ns}"""
+    return {"cell": "ff_axes", "scenario": f"{kind}.{pin}.{levels}", "kind": kind, "pin": pin, "related_pin": "CLK",
+            "timing_type": f"{kind}_rising", "table": table, "levels": levels, "template": template,
+            "points": [{"related_slew": r, "constrained_slew": c, "value_s": v * 1e-9, "kit_s": 1e-10}
+                       for (r, c), v in values.items()]}
+
+
+def grid(rel, con, f):
+    return {(r, c): f(r, c) for r in rel for c in con}
+
+
+def test_a_table_follows_its_template_and_takes_the_larger_state():
+    # rev_3_2 puts the constrained pin's transition first; every corner differs
+    f = lambda r, c: 0.1 + r + 10 * c
+    a = row({"SCD": 0}, "rev_3_2", grid((0.01, 0.5), (0.02, 0.4, 1.5), f))
+    b = row({"SCD": 1}, "rev_3_2", grid((0.01, 0.5), (0.02, 0.4, 1.5), lambda r, c: f(r, c) + (1 if r == 0.5 else -1)))
+    for order in ((a, b), (b, a)):
+        (g,) = liberty.flop_constraint_groups({"kind": "x", "constraints": list(order)}, axes_hdr())["D"]
+        t = g.tables["rise_constraint"]
+        assert t.variables == (header.CONSTRAINED, header.RELATED)
+        assert t.index_1 == [0.02, 0.4, 1.5] and t.index_2 == [0.01, 0.5]
+        # index_1 is the constrained pin's transition: at (constrained 1.5, related 0.5) the second
+        # state's value, at (constrained 0.02, related 0.01) the first's
+        assert t.values[2][1] == pytest.approx(f(0.5, 1.5) + 1)
+        assert t.values[0][0] == pytest.approx(f(0.01, 0.02))
+        assert lookup(t, 0.5, 1.5) == pytest.approx(f(0.5, 1.5) + 1)
+
+
+def test_a_pulse_width_table_has_one_axis():
+    r = row({}, "width_2", {(0.01, None): 0.07, (0.5, None): 0.83}, kind="pulse", pin="CLK")
+    r["timing_type"] = "min_pulse_width"
+    (g,) = liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())["CLK"]
+    t = g.tables["rise_constraint"]
+    assert t.index_2 is None and t.index_1 == [0.01, 0.5] and t.values == pytest.approx([0.07, 0.83])
+
+
+def test_an_unknown_template_fails_by_name():
+    r = row({}, "nokit_3_3", {(0.01, 0.02): 0.1})
+    with pytest.raises(Exception, match="template nokit_3_3 not in the header"):
+        liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())
+
+
+def second(at, short, value=100e-12):
+    return {"tag": "hd-plain-tt", "cell": "c", "scenario": "setup.D", "related_slew": 0.5, "constrained_slew": 0.5,
+            "value_s": value, "at_s": value, "short_s": value - 0.3 * abs(value), "at_ok": at, "short_ok": short}
+
+
+def test_the_second_run_judges_both_ends():
+    assert flop_build.second_misses([second(1, 0)]) == []
+    (m,) = flop_build.second_misses([second(0, 0)])
+    assert "fails at the written 100.00 ps" in m
+    (m,) = flop_build.second_misses([second(1, 1)])
+    assert "still passes 30% short of the written value, at 70.00 ps" in m
+    r = second(1, 0)
+    del r["short_ok"]
+    (m,) = flop_build.second_misses([r])
+    assert "printed no judgement" in m
+
+
+def test_the_short_separation_is_mirrored_for_a_negative_value():
+    # 30% less separation: 100 ps to 70 ps, -200 ps to -260 ps
+    assert second(1, 0, 100e-12)["short_s"] == pytest.approx(70e-12)
+    assert second(1, 0, -200e-12)["short_s"] == pytest.approx(-260e-12)
+    assert flop_build.SHORT == 0.3
+
+
+def test_the_second_point():
+    pts = [{"k": k} for k in range(9)]
+    assert flop_build.second_point({"kind": "setup", "points": pts}) == {"k": 4}
+    assert flop_build.second_point({"kind": "pulse", "points": pts[:3]}) == {"k": 0}
+
+
+def clear_arc(high, delays):
+    return {"timing_type": "clear", "related": "RESET_B", "clock_high": high, "tables": ["cell_fall", "fall_transition"],
+            "index_1": [0.01, 0.5], "index_2": [0.001, 0.01],
+            "points": [{"delay": d, "transition": d / 2, "kit_delay": 0.2, "kit_transition": 0.1} for d in delays]}
+
+
+@pytest.mark.parametrize("first_high", [False, True])
+def test_the_clear_tables_take_the_slower_clock_level_in_either_order(first_high):
+    low, high = clear_arc(False, [0.10, 0.30, 0.20, 0.40]), clear_arc(True, [0.15, 0.25, 0.35, 0.05])
+    arcs = [high, low] if first_high else [low, high]
+    tabs = liberty.flop_clear_tables(arcs)
+    _, picks, _ = flop_report.clear_merged(arcs)
+    assert tabs["cell_fall"].values == [[0.15, 0.30], [0.35, 0.40]]
+    assert tabs["fall_transition"].values == [[0.075, 0.15], [0.175, 0.20]]
+    assert picks == [["clk_high", "clk_low"], ["clk_high", "clk_low"]]
+
+
+def test_the_kit_median_against_a_hand_count():
+    edge = {"timing_type": "rising_edge", "related": "CLK", "clock_high": False, "tables": ["cell_rise", "rise_transition"],
+            "index_1": [0.01], "index_2": [0.001, 0.01],
+            "points": [{"delay": 0.22, "transition": 0.12, "kit_delay": 0.2, "kit_transition": 0.1},
+                       {"delay": 0.19, "transition": 0.1, "kit_delay": 0.2, "kit_transition": 0.1}]}
+    low, high = clear_arc(False, [0.10, 0.30]), clear_arc(True, [0.15, 0.25])
+    for a in (low, high):
+        a["index_1"] = [0.01]
+    # rising: +10, +20, -5, 0; clear (0.15, 0.30 against 0.2; 0.075, 0.15 against 0.1): -25, +50,
+    # -25, +50; |errors| 10 20 5 0 25 50 25 50, median 22.5
+    med, n = flop_report.kit_median([edge, low, high])
+    assert n == 8 and med == pytest.approx(22.5)
+    with pytest.raises(Exception, match="no delay arc"):
+        flop_report.kit_median([])
+
+
+def test_the_probes_of_sdfrtp_1(sdfrtp):
+    got = {(p.label(), p.rest, p.q): dict(p.levels) for p in flop_cap.probes(sdfrtp)}
+    assert got[("CLK", 0, 0)] == {"D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert got[("SCD", 0, 0)] == {"CLK": 0, "D": 0, "RESET_B": 1, "SCE": 1}
+    assert got[("RESET_B", 1, 0)] == {"CLK": 0, "D": 0, "SCD": 0, "SCE": 0}
+    # the Miller runs: the clock captures D = 1 over a stored 0, clear takes a stored 1
+    assert got[("CLK@Q", 0, 0)] == {"D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0}
+    assert got[("RESET_B@Q", 1, 1)] == {"CLK": 0, "D": 1, "SCD": 0, "SCE": 0}
+    assert len(got) == 7
+
+
+def test_the_charge_signs_by_hand():
+    # 1.8 fC into the pin on the way up and 1.8 fC out on the way down is 1 fF each way
+    up = flop_cap.Probe("D", 0, (), 0)
+    assert flop_cap.swing_charges(1.8e-15, -1.8e-15, up, 1.8) == pytest.approx({"rise": 1e-15, "fall": 1e-15})
+    # a pin resting high falls first
+    down = flop_cap.Probe("RESET_B", 1, (), 0)
+    assert flop_cap.swing_charges(-3.6e-15, 1.8e-15, down, 1.8) == pytest.approx({"fall": 2e-15, "rise": 1e-15})
+
+
+def test_a_held_q_that_moves_fails(sdfrtp):
+    pr = flop_cap.Probe("D", 0, (), 0)
+    flop_cap.check_q({"qlo": 0.0, "qhi": 0.17, "q0": 0.0, "q1": 0.0}, pr, 1.8, "x")
+    with pytest.raises(flop_cap.FlopCapError, match="x: Q moves 0.190 V while held"):
+        flop_cap.check_q({"qlo": 0.0, "qhi": 0.19, "q0": 0.0, "q1": 0.0}, pr, 1.8, "x")
+    sw = flop_cap.Probe("CLK", 0, (), 0, True)
+    with pytest.raises(flop_cap.FlopCapError, match="the first should have moved it"):
+        flop_cap.check_q({"qlo": 0.0, "qhi": 0.2, "q0": 0.0, "q1": 0.2}, sw, 1.8, "x")
+
+
+def test_the_pulse_widths_of_sdfrtp_1(sdfrtp):
+    got = [(s.label(), s.table, s.related, s.q_from, s.q_to) for s in flop_deck.pulses(sdfrtp)]
+    assert got == [("pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0", "rise_constraint", "CLK", 0, 1),
+                   ("pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0", "fall_constraint", "CLK", 0, 1),
+                   ("pulse.RESET_B.fall.D-1_SCD-0_SCE-0", "fall_constraint", "RESET_B", 1, 0),
+                   ("pulse.RESET_B.fall.CLK-1_D-0_SCD-1_SCE-1", "fall_constraint", "RESET_B", 1, 0),
+                   ("pulse.RESET_B.fall.CLK-1_D-1_SCD-1_SCE-1", "fall_constraint", "RESET_B", 1, 0)]
+
+
+def test_the_narrowest_pulse_by_hand(hdll_tt):
+    # hdll's straight ramp: 0.5 ns between the 20% and 80% thresholds times the derate, so the full
+    # ramp is 0.5 * derate / 0.6 and each 50% threshold lies halfway: the edges meet at one ramp
+    f = hdll_tt.floats
+    full = 0.5e-9 * hdll_tt.derate / ((f["slew_upper_threshold_pct_rise"] - f["slew_lower_threshold_pct_rise"]) / 100)
+    assert flop_deck.least_width(hdll_tt, 0.5, True) == pytest.approx(full, rel=1e-6)
+    assert flop_deck.least_width(hdll_tt, 0.5, False) == pytest.approx(full, rel=1e-6)
+
+
+def test_the_flop_capacitance_gate_just_past_its_bound(tmp_path):
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (x) { cell ("f") { pin ("D") { direction : "input"; rise_capacitance : 0.00103; '
+                   'fall_capacitance : 0.00097; } } }\n')
+    t = SimpleNamespace(tag="hd-plain-tt", hdr=SimpleNamespace(cap_scale=lambda: 1e-12))
+    # 3% of 2 fF is 0.06 fF; written 1.03 and 0.97 fF against direct runs of 1.0 fF pass
+    fl = {"f": {"direct": {"D": {"rise": 1.0e-15, "fall": 1.0e-15}}, "charges": {}}}
+    lines, misses = flop_build.capacitance_misses(t, lib, fl)
+    assert misses == [] and len(lines) == 2
+    # 0.97 against 1.03 fF: 0.06 fF apart, past 3% of 1.03 (0.0309) and past 0.05 fF
+    fl = {"f": {"direct": {"D": {"rise": 1.0e-15, "fall": 1.03e-15}}, "charges": {}}}
+    _, misses = flop_build.capacitance_misses(t, lib, fl)
+    assert misses == ["hd-plain-tt f/D fall_capacitance: characterised 0.9700 fF, direct run 1.0300 fF"]
+    fl = {"f": {"direct": {"SCE": {"rise": 1e-15}, "CLK@Q": {"rise": 1e-15}}, "charges": {}}}
+    _, misses = flop_build.capacitance_misses(t, lib, fl)
+    assert misses == ["hd-plain-tt f/CLK@Q: no characterised charge", "hd-plain-tt f/SCE: not in the written Liberty"]
+
+
+def test_the_kit_median_bound_just_past(tmp_path):
+    edge = {"timing_type": "rising_edge", "related": "CLK", "clock_high": False, "tables": ["cell_rise", "rise_transition"],
+            "index_1": [0.01], "index_2": [0.001],
+            "points": [{"delay": 0.2 * (1 + p / 100), "transition": 0.1 * (1 + p / 100), "kit_delay": 0.2,
+                        "kit_transition": 0.1} for p in (24.9,)]}
+    t = SimpleNamespace(tag="hd-plain-tt", library="hd", netlist="plain")
+    assert flop_build.median_misses(t, {"f": {"arcs": [edge]}}, 25.0) == []
+    edge["points"][0] |= {"delay": 0.2 * 1.251, "transition": 0.1 * 1.251}
+    (m,) = flop_build.median_misses(t, {"f": {"arcs": [edge]}}, 25.0)
+    assert "kit median of its delays and transitions 25.10% over 2 entries, past 25%" in m
+    assert flop_build.median_bound(t) == 25.0
+    with pytest.raises(flop_build.FlopBuildError, match="nokit-plain.limits.toml"):
+        flop_build.median_bound(SimpleNamespace(library="nokit", netlist="plain"))

@@ -1,0 +1,359 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from . import UmberError
+from . import charge, constraint, flop, flop_arcs, flop_cap, flop_deck, flop_liberty, header, kit
+from .flop import FlopKind
+from .flop_deck import CQ, Point, Scenario
+from .flop_report import kit_median, miller_parts
+from .target import Target, build_dir
+
+
+class FlopBuildError(UmberError):
+    pass
+
+
+@dataclass
+class FlopWork:
+    """One flop of one target, as every deck of it needs it."""
+    t: Target
+    fk: FlopKind
+    cell: str
+    netlist: str
+    ports: list[str]
+    hdr: header.Header            # the kit's ramp, which the flop's inputs take
+    tables: dict                  # shipped constraint tables
+    grids: dict                   # shipped delay grids
+    load: float                   # F on Q in the constraint decks: the least index_2
+    cq: CQ
+    slew: float                   # the charge runs' edge (library units)
+    models: str
+
+    @property
+    def tag(self) -> str:
+        return self.t.tag
+
+
+def flops_of(t: Target) -> dict[str, FlopKind]:
+    """The catalogue's flops a target builds: every written target's, none of an excluded build."""
+    return flop.of_target(t)
+
+
+def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
+    """Every flop of the targets, its netlist written (plain) or extracted by Magic and matched by
+    netgen (extracted; extract_again False reads the last build's file)."""
+    from . import driver, extract
+    from .target import models
+    out = []
+    for t in targets:
+        for fk in flops_of(t).values():
+            cell = kit.cell_name(t.library, fk.kind)
+            if t.netlist == "plain":
+                text = kit.cell_netlist(t.library, cell)
+                path = build_dir() / "netlists" / t.library / "plain" / f"{cell}.sp"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(f"* {cell}: the kit's plain netlist, written by umber-ring (kit.py)\n" + text)
+            elif extract_again:
+                (done,) = extract.extract(t.library, [cell], build_dir(), mode="c")
+                path, text = done.netlist, done.netlist.read_text()
+            else:
+                path = extract.netlist_path(t.library, cell, build_dir())
+                if not path.is_file():
+                    raise FlopBuildError(f"{t.tag} {cell}: no extracted netlist {path}; run characterise first")
+                text = path.read_text()
+            shipped = t.hdr.text
+            tables = header.constraint_tables(shipped, cell, str(kit.liberty_path(t.library, t.corner)))
+            constraint.criterion_matches(header.degrade_pct(tables, cell), f"{t.library} {cell}")
+            grids = header.cell_grids(shipped, cell)
+            rising = [g for (_, _, tt, _), g in grids.items() if tt == "rising_edge"]
+            if not rising:
+                raise FlopBuildError(f"{t.tag} {cell}: the shipped Liberty has no rising_edge table")
+            load = min(float(g.index_2[0]) for g in rising) * t.hdr.cap_scale()
+            ts = t.hdr.time_scale()
+            cq = CQ(flop_deck.slowest_cq(shipped, cell, fk.clock, ts),
+                    flop_deck.slowest_cq(shipped, cell, fk.clock, ts, lightest=True))
+            # the ramp's index_1 is the build's (the flop's own grids add none in sky130)
+            ramp = driver.with_ramp(t.hdr, driver.index_slews(SimpleNamespace(grids={**t.grids, cell: grids})))
+            out.append(FlopWork(t, fk, cell, str(path), kit.subckt_ports(text), ramp, tables, grids, load, cq,
+                                charge.reference_slew(rising[0].index_1), str(models(kit.corner(t.corner).process))))
+    return out
+
+
+def all_scenarios(fk: FlopKind) -> list[Scenario]:
+    return flop_deck.scenarios(fk) + flop_deck.pulses(fk)
+
+
+def jobs(ws: list[FlopWork]) -> tuple[list, list]:
+    """Every deck of every flop, the constraint sweeps first: (jobs, keys)."""
+    batch, keys = [], []
+    step = constraint.STEP_MAX
+    for w in ws:
+        common = (w.cell, w.netlist, w.ports, w.t.corner, w.models)
+        for sc in all_scenarios(w.fk):
+            pts = flop_deck.kit_points(w.tables, sc, w.load)
+            batch.append((f"{w.tag} {w.cell} {sc.label()}", flop_deck.run,
+                          (sc, pts, w.hdr, w.cell, w.netlist, w.ports, w.fk.inputs, w.t.corner, w.models, w.cq,
+                           flop_deck.step_for(sc.kind), w.tag)))
+            keys.append((w, "constraint", sc))
+    for w in ws:
+        batch.append((f"{w.tag} {w.cell} sequence", flop.function_job,
+                      (w.fk, w.cell, w.netlist, w.ports, w.t.corner, w.models, w.tag)))
+        keys.append((w, "function", None))
+        for arc in flop_arcs.arcs(w.fk):
+            if arc.timing_type != "clear":
+                batch.append(arc_job(w, arc))
+                keys.append(arc_key(w, arc))
+        # the clear arc is written at the slowest data state of each clock level, which a survey of
+        # every state at one point picks (the middle slew, the largest load)
+        states = flop_arcs.clear_states(w.fk)
+        if states:
+            g = grid_of(w, states[0])
+            at = (float(g.index_1[len(g.index_1) // 2]), float(g.index_2[-1]) * w.t.hdr.cap_scale(),
+                  settle_at(w, len(g.index_2) - 1))
+            batch.append((f"{w.tag} {w.cell} clear survey", flop_arcs.run_items,
+                          (w.fk, [(a, *at) for a in states], w.hdr, w.cell, w.netlist, w.ports, w.t.corner, w.models,
+                           w.cq.slowest, step, w.tag, "clear_survey")))
+            keys.append((w, "survey", states))
+        for pr in flop_cap.probes(w.fk):
+            for mode in ("sample", "integ"):
+                batch.append((f"{w.tag} {w.cell} {pr.label()} charge {mode}", flop_cap.run,
+                              (w.fk, pr, w.slew, w.hdr, w.cell, w.netlist, w.ports, w.t.corner, w.models, w.cq.window,
+                               mode, w.tag)))
+                keys.append((w, "charge", (pr, mode)))
+    return batch, keys
+
+
+def grid_of(w: FlopWork, arc) -> "header.ArcGrid":
+    g = w.grids.get((next(iter(w.fk.outputs)), arc.related, arc.timing_type, arc.tables()[0]))
+    if g is None:
+        raise FlopBuildError(f"{w.tag} {w.cell}: the shipped Liberty has no {arc.timing_type} "
+                             f"{arc.tables()[0]} from {arc.related}")
+    return g
+
+
+SETTLE_TRANSITIONS = 8     # Q's set-up level settles this many of its shipped transitions at the load
+
+
+def settle_at(w: FlopWork, column: int) -> float:
+    """The wait (s) before a delay arc's measured edge at a load column: SETTLE_TRANSITIONS times
+    the slowest shipped rising_edge transition there. At hd's 183 fF, 3.4 ns after the set-up
+    clock cut RESET_B to Q to 703 ps against 775 ps after 15.8 ns."""
+    shipped = flop_arcs.kit_tables(w.t.hdr.text, w.cell, next(iter(w.fk.outputs)))
+    worst = [row[column] for (rp, tt, name), t in shipped.items() if tt == "rising_edge" and "transition" in name
+             for row in t["values"]]
+    if not worst:
+        raise FlopBuildError(f"{w.tag} {w.cell}: the shipped Liberty has no rising_edge transition")
+    return SETTLE_TRANSITIONS * max(worst) * w.t.hdr.time_scale()
+
+
+def arc_job(w: FlopWork, arc) -> tuple:
+    g = grid_of(w, arc)
+    pts = [(float(s), float(c) * w.t.hdr.cap_scale(), settle_at(w, j)) for s in g.index_1
+           for j, c in enumerate(g.index_2)]
+    return (f"{w.tag} {w.cell} {arc.label()}", flop_arcs.run,
+            (w.fk, arc, pts, w.hdr, w.cell, w.netlist, w.ports, w.t.corner, w.models, w.cq.slowest,
+             constraint.STEP_MAX, w.tag))
+
+
+def arc_key(w: FlopWork, arc) -> tuple:
+    return (w, "arc", (arc, grid_of(w, arc), flop_arcs.kit_tables(w.t.hdr.text, w.cell, next(iter(w.fk.outputs)))))
+
+
+def clear_jobs(ws: list[FlopWork], flops: dict) -> tuple[list, list]:
+    """The clear arc at the slowest data state of each clock level the survey found."""
+    batch, keys = [], []
+    for w in ws:
+        for arc in flops[w.tag][w.cell].get("clear_slowest", []):
+            a = flop_arcs.Arc(arc["related"], "clear", False, tuple(sorted(arc["levels"].items())), arc["clock_high"])
+            batch.append(arc_job(w, a))
+            keys.append(arc_key(w, a))
+    return batch, keys
+
+
+def collect(ws: list[FlopWork], keys: list, results: list, into: dict | None = None) -> dict[str, dict]:
+    """{target tag: {cell: the flop's results}}, as the results file holds them."""
+    out: dict[str, dict] = {} if into is None else into
+    for (w, kind, what), res in zip(keys, results):
+        d = out.setdefault(w.tag, {}).setdefault(w.cell, {
+            "kind": w.fk.kind, "netlist": str(Path(w.netlist).relative_to(build_dir().parent))
+            if Path(w.netlist).is_relative_to(build_dir().parent) else w.netlist,
+            "load_f": w.load, "charge_slew": w.slew, "constraints": [], "arcs": [], "charges": {}, "direct": {}})
+        if kind == "constraint":
+            sc = what
+            k = w.tables[(sc.pin, sc.related, sc.timing_type, sc.table)]
+            for r in res:
+                r["kit_s"] = flop_deck.kit_value(k, r) * w.t.hdr.time_scale()
+            d["constraints"].append({"cell": w.cell, "scenario": sc.label(), "kind": sc.kind, "pin": sc.pin,
+                                     "related_pin": sc.related, "timing_type": sc.timing_type, "table": sc.table,
+                                     "levels": dict(sc.levels), "template": k.template, "points": res})
+        elif kind == "arc":
+            arc, g, shipped = what
+            n2 = len(g.index_2)
+            kd = shipped.get((arc.related, arc.timing_type, arc.tables()[0]))
+            ks = shipped.get((arc.related, arc.timing_type, arc.tables()[1]))
+            if kd is None or ks is None:
+                raise FlopBuildError(f"{w.tag} {w.cell}: the shipped Liberty lacks {arc.timing_type} {arc.tables()}")
+            for j, r in enumerate(res):
+                r["kit_delay"] = kd["values"][j // n2][j % n2]
+                r["kit_transition"] = ks["values"][j // n2][j % n2]
+            d["arcs"].append({"cell": w.cell, "arc": arc.label(), "related": arc.related,
+                              "timing_type": arc.timing_type, "tables": list(arc.tables()),
+                              "clock_high": arc.clock_high, "levels": dict(arc.levels),
+                              "index_1": [float(x) for x in g.index_1],
+                              "index_2": [float(x) for x in g.index_2], "points": res})
+        elif kind == "survey":
+            d["clear_survey"] = [{"clock_high": a.clock_high, "levels": dict(a.levels), "slew": r["slew"],
+                                  "load_f": r["load_f"], "delay": r["delay"]} for a, r in zip(what, res)]
+            d["clear_slowest"] = [{"related": a.related, "clock_high": a.clock_high, "levels": dict(a.levels)}
+                                  for _, a in sorted(flop_arcs.slowest_states(what, res).items())]
+        elif kind == "charge":
+            pr, mode = what
+            d["charges" if mode == "sample" else "direct"][pr.label()] = res
+        else:
+            d["function_steps"] = res["steps"]
+    return out
+
+
+def median_bound(t: Target) -> float:
+    """The kit median bound of the target's configuration (%), from its locked limits."""
+    import tomllib
+    from . import ROOT
+    path = ROOT / "signoff" / f"{t.library}-{t.netlist}.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())["limits"]
+        return float(limits[f"reference_{t.netlist}_pct"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        raise FlopBuildError(f"{path}: no reference_{t.netlist}_pct ({e})") from None
+
+
+def median_misses(t: Target, fl: dict, bound: float | None = None) -> list[str]:
+    """Each flop whose delays and transitions miss the kit median bound."""
+    bound = median_bound(t) if bound is None else bound
+    out = []
+    for cell, f in sorted(fl.items()):
+        med, n = kit_median(f["arcs"])
+        if med > bound:
+            out.append(f"{t.tag} {cell}: kit median of its delays and transitions {med:.2f}% over {n} entries, "
+                       f"past {bound:g}%")
+    return out
+
+
+def summary(t: Target, fl: dict) -> list[str]:
+    out = []
+    for cell, f in sorted(fl.items()):
+        med, n = kit_median(f["arcs"])
+        miller = [f"{pin} {edge} {c / 1e-15:+.4f} fF" for pin, edge, c in miller_parts(f)]
+        out.append(f"{t.tag} {cell}: sequence of {f.get('function_steps')} steps followed; {len(f['constraints'])} "
+                   f"constraint tables; kit median of its delays and transitions {med:.2f}% over {n} entries; "
+                   f"Miller part (Q switching less Q held): {', '.join(miller) or 'none'}")
+    return out
+
+
+# the second simulation of each constraint table (a CI gate)
+
+SHORT = 0.3      # the value less this share of its size must not hold
+
+
+def second_point(r: dict) -> dict:
+    """The table's point that the second run takes: the middle of a two-axis grid, a pulse
+    width's first point (the others are the narrowest its edges draw)."""
+    pts = r["points"]
+    return pts[0] if r["kind"] == "pulse" else pts[len(pts) // 2]
+
+
+def second_jobs(ws: list[FlopWork], found: dict[str, dict]) -> tuple[list, list]:
+    batch, keys = [], []
+    for w in ws:
+        by_label = {sc.label(): sc for sc in all_scenarios(w.fk)}
+        for r in found[w.tag][w.cell]["constraints"]:
+            sc = by_label[r["scenario"]]
+            p = second_point(r)
+            pt = Point(p["related_slew"], p["constrained_slew"] if p["constrained_slew"] is not None
+                       else p["related_slew"], w.load)
+            v = p["value_s"]
+            for what, sep in (("at", v), ("short", v - SHORT * abs(v))):
+                batch.append((f"{w.tag} {w.cell} {sc.label()} second {what}", flop_deck.direct,
+                              (sc, pt, sep, p.get("cq_ref_s", 0.0), w.hdr, w.cell, w.netlist, w.ports, w.fk.inputs,
+                               w.t.corner, w.models, w.cq, flop_deck.step_for(sc.kind), f"{w.tag}.{what}", False)))
+                keys.append((w.tag, w.cell, r["scenario"], what, p, sep))
+    return batch, keys
+
+
+def second_rows(keys: list, results: list) -> list[dict]:
+    rows: dict[tuple, dict] = {}
+    for (tag, cell, scenario, what, p, sep), res in zip(keys, results):
+        row = rows.setdefault((tag, cell, scenario), {"tag": tag, "cell": cell, "scenario": scenario,
+                                                      "related_slew": p["related_slew"],
+                                                      "constrained_slew": p["constrained_slew"],
+                                                      "value_s": p["value_s"]})
+        row[f"{what}_s"] = sep
+        row[f"{what}_ok"] = res.get("ok")
+    return list(rows.values())
+
+
+def second_misses(rows: list[dict]) -> list[str]:
+    """A table whose value does not hold, or whose value 30% short of it still holds, or a run
+    that printed no judgement."""
+    out = []
+    for r in rows:
+        where = f"{r['tag']} {r['cell']} {r['scenario']} at {r['related_slew']:g}, {r['constrained_slew']}"
+        for what in ("at", "short"):
+            if r.get(f"{what}_ok") is None:
+                out.append(f"{where}: the second run {what} the value printed no judgement")
+        if r.get("at_ok") is not None and r["at_ok"] < 0.5:
+            out.append(f"{where}: the cell fails at the written {r['value_s'] * 1e12:.2f} ps")
+        if r.get("short_ok") is not None and r["short_ok"] > 0.5:
+            out.append(f"{where}: the cell still passes {SHORT:.0%} short of the written value, at "
+                       f"{r['short_s'] * 1e12:.2f} ps")
+    return out
+
+
+def capacitance_misses(t: Target, lib: Path, fl: dict) -> tuple[list[str], list[str]]:
+    """Each flop input's written rise and fall against its direct charge run, and each Miller
+    probe's characterised charge against its direct run, within the capacitance gate."""
+    from .capacitance import read_written_caps, within
+    written = read_written_caps(lib)
+    unit_ff = t.hdr.cap_scale() / 1e-15
+    lines, misses = [], []
+    for cell, f in sorted(fl.items()):
+        for probe, edges in sorted(f["direct"].items()):
+            for edge, c_direct in sorted(edges.items()):
+                d = c_direct / 1e-15
+                if "@" in probe:
+                    w = f["charges"].get(probe, {}).get(edge)
+                    figure = f"{edge} charge over swing"
+                    if w is None:
+                        misses.append(f"{t.tag} {cell}/{probe}: no characterised charge")
+                        continue
+                    w /= 1e-15
+                else:
+                    got = written.get(cell, {}).get(probe)
+                    if got is None:
+                        misses.append(f"{t.tag} {cell}/{probe}: not in the written Liberty")
+                        continue
+                    w = got[edge] * unit_ff
+                    figure = f"{edge}_capacitance"
+                ok = within(w, d)
+                lines.append(f"| {cell} | {probe} | {figure} | {w:.4f} | {d:.4f} | {w - d:+.4f} | {'pass' if ok else 'MISS'} |")
+                if not ok:
+                    misses.append(f"{t.tag} {cell}/{probe} {figure}: characterised {w:.4f} fF, direct run {d:.4f} fF")
+    return lines, misses
+
+
+def write_report(targets: list[Target], flops: dict, second: list[dict]) -> Path | None:
+    """build/reports/flop-constraints.md from a build's flops."""
+    from .flop_report import report
+    from .target import run_name
+    runs = [{"configuration": t.tag, "run": run_name(), "flops": flops[t.tag],
+             "second": [r for r in second if r["tag"] == t.tag]} for t in targets if flops.get(t.tag)]
+    if not runs:
+        return None
+    path = build_dir() / "reports" / "flop-constraints.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report(runs))
+    return path

@@ -1,0 +1,87 @@
+from __future__ import annotations
+
+import json
+import sys
+
+from . import UmberError
+from . import flop_build, flop_deck, jobs
+from .flop_deck import Point
+from .target import build_dir, make_targets, results_path
+
+AGREE = 0.5e-12     # s, a table's value found again at its second point agrees within this
+
+
+def jobs_of(ws: list, kinds: list[str] | None) -> tuple[list, list]:
+    """Each written constraint table of the kinds named (None: every one), its bisection again at
+    its second point with the code as it stands."""
+    batch, keys = [], []
+    for w in ws:
+        data = json.loads(results_path(w.t).read_text())
+        fl = data.get("flops", {}).get(w.cell)
+        if not fl or not fl.get("constraints"):
+            raise UmberError(f"{results_path(w.t)}: no constraint tables of {w.cell}")
+        by_label = {sc.label(): sc for sc in flop_build.all_scenarios(w.fk)}
+        for r in fl["constraints"]:
+            if kinds and r["kind"] not in kinds:
+                continue
+            sc = by_label.get(r["scenario"])
+            if sc is None:
+                raise UmberError(f"{results_path(w.t)}: {w.cell} has a table of {r['scenario']}, which the catalogue "
+                                 "does not make")
+            p = flop_build.second_point(r)
+            pt = Point(p["related_slew"], p["related_slew"] if p["constrained_slew"] is None else p["constrained_slew"],
+                       w.load)
+            batch.append((f"{w.tag} {w.cell} {sc.label()} found again", flop_deck.run,
+                          (sc, [pt], w.hdr, w.cell, w.netlist, w.ports, w.fk.inputs, w.t.corner, w.models, w.cq,
+                           flop_deck.step_for(sc.kind), f"{w.tag}.again")))
+            keys.append((w, sc, pt, p))
+    if not batch:
+        raise UmberError(f"no constraint table of {kinds or 'any kind'} in the last build")
+    return batch, keys
+
+
+def main(argv=None) -> int:
+    """python -m umber_ring.flop_check [--library L] [--netlist N] [--kind K] [-j J]: each written
+    constraint table found again at its second point, and the cell judged at that value and 30%
+    short of it; a value that moves past 0.5 ps, fails, or still passes short is a miss."""
+    import argparse
+    import os
+    ap = argparse.ArgumentParser(prog="umber_ring.flop_check")
+    ap.add_argument("--library", nargs="+", default=["hd", "hdll"])
+    ap.add_argument("--netlist", nargs="+", default=["plain", "extracted"])
+    ap.add_argument("--kind", nargs="+", default=None, choices=flop_deck.KINDS)
+    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    try:
+        targets = [t for t in make_targets(a.library, a.netlist, ["tt"], extract=False) if not t.excluded]
+        ws = flop_build.works(targets, extract_again=False)
+        batch, keys = jobs_of(ws, a.kind)
+        found = jobs.run_jobs(batch, a.j, build_dir() / "run")
+        again = {}
+        misses = []
+        for (w, sc, pt, p), res in zip(keys, found):
+            (r,) = res
+            if abs(r["value_s"] - p["value_s"]) > AGREE:
+                misses.append(f"{w.tag} {w.cell} {sc.label()} at {pt.related_slew:g}, {p['constrained_slew']}: found "
+                              f"{r['value_s'] * 1e12:.2f} ps again, written {p['value_s'] * 1e12:.2f} ps")
+            row = {"scenario": sc.label(), "kind": sc.kind, "points": [r | {"constrained_slew": p["constrained_slew"]}]}
+            again.setdefault(w.tag, {}).setdefault(w.cell, {"constraints": []})["constraints"].append(row)
+        sbatch, skeys = flop_build.second_jobs(ws, again)
+        rows = flop_build.second_rows(skeys, jobs.run_jobs(sbatch, a.j, build_dir() / "run"))
+        misses += flop_build.second_misses(rows)
+    except (OSError, ValueError, UmberError) as e:
+        print(f"umber_ring.flop_check: {e}", file=sys.stderr)
+        return 2
+    for r in rows:
+        print(f"{r['tag']} {r['cell']} {r['scenario']}: {r['value_s'] * 1e12:.2f} ps holds: "
+              f"{'yes' if r.get('at_ok', 0) > 0.5 else 'no'}; {r['short_s'] * 1e12:.2f} ps holds: "
+              f"{'yes' if r.get('short_ok', 0) > 0.5 else 'no'}")
+    if misses:
+        print("flop check missed:\n" + "\n".join(f"  {m}" for m in misses))
+        return 1
+    print(f"flop check: {len(rows)} tables found again and judged at their value and 30% short of it")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -273,61 +273,83 @@ within 5% or 2 ps. The pending guard admits those rows only while both parts pas
 ## Flip-flops
 
 A flop is a `[flop.*]` entry of cells.toml (sdfrtp_1): its inputs, clock pin and edge, the ff
-group's state names, next_state, clear and each output's state node. cells.toml's `[cell.*]`
-reader does not see it, and make lib does not build it yet: the parts below run on their own and
-the Liberty writer can hold them, but no library holds a flop, and signoff/pending keeps its rows.
+group's state names, next_state, clear, each output's state node and each data pin's
+nextstate_type. make lib builds every flop of the catalogue in every written configuration, and
+its decks start first, beside the truth tables and the chains, because they are the longest jobs.
+The flop's inputs are driven by the kit's straight ramp in every configuration (its decks do not
+wait for the chain-shaped driver), and each of its pins names that waveform.
 
-| part | where | what runs it |
+| part | where | checked by |
 |---|---|---|
-| the catalogue entry and its checks | flop.py | tests/test_flop.py |
-| the function sequence: clear, every (D, SCD, SCE) clocked in, a clock edge while RESET_B is low; Q within 10% of its rail at the end of each step | flop.py | tests/test_flop.py on hd plain, and first in every constraint run |
-| the bisection and the reference search, in ngspice's control loop | constraint.py | tests/test_constraint.py on a synthetic RC cell |
-| the shipped constraint tables, each axis placed by its template's variable_1 and variable_2, and violation_delay_degrade_pct | header.py | tests/test_constraint_tables.py |
-| the constraint decks of every setup, hold, recovery and removal table | flop_deck.py | `python -m umber_ring.flop_deck --library hd --netlist plain` |
-| the ff group, clock, nextstate_type and the constraint groups in the writer, and the lookup OpenSTA makes | flop_liberty.py | tests/test_liberty.py (round trip, OpenSTA and Yosys read it) |
-| CLK to Q both ways and RESET_B to Q with the clock low and high, at every point of the shipped tables | flop_arcs.py | the same command, after the constraints |
-| the arcs and constraints against the kit's tables | flop_report.py | `python -m umber_ring.flop_deck report` (reports/flop-constraints.md) |
+| the catalogue entry | flop.py | tests/test_flop.py |
+| the function: clear, every (D, SCD, SCE) clocked in, a clock edge while RESET_B is low, Q within 10% of its rail after each step | flop.py | the job stops naming the step |
+| setup_rising and hold_rising of D, SCD and SCE, recovery_rising and removal_rising of RESET_B, at the shipped vio_3_3_1 points | flop_deck.py, constraint.py | the second runs below, `make flopcheck` |
+| min_pulse_width of CLK high and low and of RESET_B low, at the shipped constraint_3_0_1 points | flop_deck.py | the same |
+| CLK to Q both ways and RESET_B to Q with the clock low and high, at the shipped del_1_7_7 points | flop_arcs.py | signoff's arcs check |
+| every input's rise and fall capacitance, and the Miller parts of CLK and RESET_B | flop_cap.py | the direct charge runs (3% or 0.05 fF) |
+| the ff group, clock, nextstate_type and the constraint groups | flop_liberty.py, flop_build.py | tests/test_liberty.py, OpenSTA and Yosys |
+| the comparison with the kit's tables | flop_report.py | build/reports/flop-constraints.md |
+
+### Constraints
 
 A constraint is the least separation, input threshold to input threshold, at which the cell still
 passes. For setup and recovery, Q must cross its output threshold no later than 1.1 times the
 clock-to-Q at the reference separation after the clock's threshold, and be within 10% of its
 rail from 2.2 times that clock-to-Q on. For hold, Q must take the captured level within the same
-bound and then keep it within 10% of its rail. For removal, Q must keep its level from the clock
-on. The criterion is the project's own 10%, and the job stops where the shipped Liberty gives
-another violation_delay_degrade_pct (both sky130 libraries give 10). The reference separation
-starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and
-doubles until the clock-to-Q moves by less than 0.1% (at most 8 doublings). The bracket is minus
-to plus that separation, so a negative hold is found on the far side of the clock. The far end
-must pass and the near end fail, or the job stops naming the point. Bisection stops at 0.1 ps,
-within 40 halvings. Each scenario is one deck with every grid point in its control section, so
-the models load once. A set-up clock pulse of 0.01 ns edges stores Q's first level, and Q takes
-the lightest load of the shipped rising_edge table.
+bound and keep it. For removal, Q must keep its level from the clock on. For a pulse width, Q
+must take (CLK) or reach (RESET_B) its value within the bound. The criterion is the project's own
+10%, and the job stops where the shipped Liberty gives another violation_delay_degrade_pct (both
+sky130 libraries give 10).
+
+The reference separation starts at both full ramps plus twice the slowest clock-to-Q of the
+shipped rising_edge tables and doubles until the clock-to-Q moves by less than 0.1% (at most 8
+doublings). The bracket's far end is the reference separation and must pass; where the
+reference's runs are whole (setup, recovery, pulse widths) its last run is judged as the far end.
+The near end is the start separation on the other side of the clock, or for a pulse width the
+narrowest pulse whose edges meet, and must fail, or the job stops naming the point. A pulse
+width whose narrowest pulse passes is written as that width. Bisection stops at 0.1 ps, within
+40 halvings. Each table is one deck with every grid point in its control section, so the models
+load once.
+
+A set-up clock pulse of 0.01 ns edges, one clock-to-Q wide, stores Q's first level. For hold,
+the level to capture arrives on a fast edge the clock's full ramp plus twice the slowest
+clock-to-Q at the deck's load before the clock. Q takes the lightest load of the shipped
+rising_edge tables. Each pin is measured at one sensitising state for each way Q can move, the
+first in binary count: D with SCE = 0, SCD with SCE = 1, and SCE with D = 0, SCD = 1 and with D =
+1, SCD = 0, whose larger value is written.
+
+The step is 4 ps in the setup decks and 5 ps in the others. tests/test_flop_deck.py halves it at
+the fastest point of each kind, where the constraint must move by less than 0.5 ps (at 5 ps, D's
+setup moved 0.55 ps).
+
+Each written table is run again at one point in make lib (the middle of the grid, a pulse
+width's first point): the cell must pass at the written value and fail 30% short of it (mirrored
+for a negative value), or the build fails. `make flopcheck` finds each table again at that point
+with the code as it stands and judges it the same way; the bisect_sides fault is caught there.
+
+### Delay arcs and capacitance
 
 A delay arc's transient stores Q's first level with the same set-up pulse, then runs the clock's
 or RESET_B's edge at the point's slew into the point's load on Q. The delay runs from the edge's
 input threshold to Q's output threshold, and the transition is Q's time between its slew
 thresholds over slew_derate_from_library. D carries the data with SCE = 0. RESET_B to Q is run
-with the clock low and with it high, and the report takes the larger delay at each point, with
-that state's transition (flop.slower). tests/test_flop_deck.py sets CLK to Q from this deck
-against the setup deck's clock-to-Q at its reference separation, at one point (within 1 ps).
+with the clock low and with it high, and the table takes the larger delay at each point, with
+that state's transition (flop.slower). The rising_edge groups follow the senses the kit writes
+(hd: one non_unate group; hdll: positive_unate with the rise tables and negative_unate with the
+fall tables), without the kit's `when` split by data state. The tables hold the shipped grid
+points only: neither the refinement nor the operating points of the combinational cells are
+built for the flop.
 
-Each pin is measured at one sensitising state for each way Q can move, the first in binary count:
-D with SCE = 0, SCD with SCE = 1, and SCE with D = 0, SCD = 1 and with D = 1, SCD = 0. The
-larger value of the two SCE states is the one compared. The step is 5 ps, and
-tests/test_flop_deck.py halves it at one point of each kind, where the constraint moves by less
-than 0.5 ps.
+Each input's charge runs at the kit's index_1 value nearest 50 ps with Q held: D, SCD and SCE
+with the clock low, CLK with D equal to Q, RESET_B with Q = 0. The Miller parts are the charge
+with Q switching less the charge with Q held, on the clock's rising edge (D = 1 over a stored 0)
+and on RESET_B falling (a stored 1). The other pins' edges cannot move Q, so they have none.
 
 hdll's CDL names four of sdfrtp_1's transistors sky130_fd_pr__nfet_01v8 at W = 0.36 µm, where
 libs.tech/combined models nfet_01v8 from 0.42 µm only (ngspice stops: "could not find a valid
 modelname"). Magic extracts the same four as sky130_fd_pr__special_nfet_01v8, as hd's SPICE
 netlist names them, so kit.convert_cdl takes an nfet_01v8 narrower than 0.42 µm as
-special_nfet_01v8; no other catalogue cell has one. With that the plain netlist runs and netgen
-matches the extraction. signoff converts hdll's CDL itself, and whether it stops on these four is
-not seen yet.
-
-Not built yet: the refinement of the delay tables and their operating points, the pulse widths,
-the capacitance, the flop in make lib, its Liberty, signoff's judgement of it, the project's
-second simulation of each written constraint as a gate, and the timed register-to-register path.
+special_nfet_01v8; no other catalogue cell has one.
 
 ## Planted faults
 
@@ -347,6 +369,7 @@ that test, so a new one must list its own.
 | path_edge_swap | the path check sets one input edge's STA delay against the other edge's deck | `make pathcheck` | all four |
 | swapped_sense | nand3_2 A to Y written with its rise and fall tables exchanged, negative_unate kept | signoff's arcs | all four |
 | pin_driver_name | the pins made on the kit's ramp name the library's own waveform | signoff's arcs | both extracted |
+| bisect_sides | the constraint bisection keeps the passing half where it should keep the failing one | `make flopcheck KINDS=setup` | both plain |
 
 `make liberty`, `make capacitance` and `make capcheck` take `EXCLUDED=1` to act on the excluded
 build instead of the written one. `make signoff-excluded` runs the same entries with `-D lib=` on
