@@ -190,12 +190,19 @@ def kit_target(hdr, netlist: str, pins=("A", "B")):
     return Target("hd", netlist, "tt", hdr, {"xor2_1": ck, "inv_8": inv})
 
 
+FLOP = {"sky130_fd_sc_hd__sdfrtp_1": ["CLK", "D", "RESET_B", "SCD", "SCE"]}
+
+
 def test_only_the_pins_the_catalogue_names_take_the_ramp(hd_tt):
-    assert driver.kit_driven(kit_target(hd_tt, "extracted")) == {"sky130_fd_sc_hd__xor2_1": ["A", "B"]}
-    assert driver.kit_driven(kit_target(hd_tt, "extracted", ("B",))) == {"sky130_fd_sc_hd__xor2_1": ["B"]}
+    # every flop input takes the ramp in every configuration, an excluded build's none
+    assert driver.kit_driven(kit_target(hd_tt, "extracted")) == {"sky130_fd_sc_hd__xor2_1": ["A", "B"]} | FLOP
+    assert driver.kit_driven(kit_target(hd_tt, "extracted", ("B",))) == {"sky130_fd_sc_hd__xor2_1": ["B"]} | FLOP
     # another configuration of the same library
-    assert driver.kit_driven(kit_target(hd_tt, "plain")) == {}
-    assert driver.kit_driven(kit_target(hd_tt, "extracted", ())) == {}
+    assert driver.kit_driven(kit_target(hd_tt, "plain")) == FLOP
+    assert driver.kit_driven(kit_target(hd_tt, "extracted", ())) == FLOP
+    t = kit_target(hd_tt, "extracted")
+    t.written = kit_target(hd_tt, "extracted")
+    assert driver.kit_driven(t) == {"sky130_fd_sc_hd__xor2_1": ["A", "B"]}
 
 
 def test_restored_headers(hd_tt):

@@ -99,14 +99,15 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     saved = path_report.save(path_rows, n, build_dir())
     (build_dir() / "flop_path").mkdir(parents=True, exist_ok=True)
     (build_dir() / "flop_path" / "rows.json").write_text(json.dumps({"run": run_name(), "rows": flop_rows}, indent=1))
-    (build_dir() / "reports" / "paths.md").write_text(
-        path_report.report({n: json.loads(saved.read_text())}, rows) + "\n" + "\n".join(flop_path.report_lines(flop_rows)) + "\n")
+    (build_dir() / "reports" / "paths.md").write_text(path_report.report({n: json.loads(saved.read_text())}, rows))
+    (build_dir() / "reports" / "flop-path.md").write_text(
+        f"# The flop's timed path\n\nMade by {run_name()}.\n\n" + "\n".join(flop_path.report_lines(flop_rows)) + "\n")
     gated, listed_paths = path_report.misses(path_rows)
     flop_misses = flop_path.misses(flop_rows)
     misses += gated + flop_misses
     listed += listed_paths
     print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); flop paths: {len(flop_rows)}, "
-          f"{len(flop_misses)} miss(es); report build/reports/paths.md")
+          f"{len(flop_misses)} miss(es); reports build/reports/paths.md, build/reports/flop-path.md")
     ring_rows, _ = ring_report.finish(ring_res, rows, n, build_dir())
     gated, listed_rings = ring_period.misses(ring_rows)
     misses += gated

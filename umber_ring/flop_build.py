@@ -11,7 +11,7 @@ from . import charge, constraint, flop, flop_arcs, flop_cap, flop_deck, flop_lib
 from .flop import FlopKind
 from .flop_deck import CQ, Point, Scenario
 from .flop_report import kit_median, miller_parts
-from .target import Target, build_dir
+from .target import Target, build_dir, write_same
 
 
 class FlopBuildError(UmberError):
@@ -56,8 +56,7 @@ def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
             if t.netlist == "plain":
                 text = kit.cell_netlist(t.library, cell)
                 path = build_dir() / "netlists" / t.library / "plain" / f"{cell}.sp"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(f"* {cell}: the kit's plain netlist, written by umber-ring (kit.py)\n" + text)
+                write_same(path, f"* {cell}: the kit's plain netlist, written by umber-ring (kit.py)\n" + text)
             elif extract_again:
                 (done,) = extract.extract(t.library, [cell], build_dir(), mode="c")
                 path, text = done.netlist, done.netlist.read_text()

@@ -19,7 +19,7 @@ from .nldm import bilinear
 from .path_deck import STEP, raise_resistors
 from .path_map import YOSYS, PathError, instances, read_area, tool
 from .path_report import BOUND_PCT
-from .path_sta import EDGES, parse_checks, subckt_file
+from .path_sta import EDGES, parse_checks, sta_run, subckt_file
 
 RTL = (ROOT / "rtl" / "chain.v", ROOT / "rtl" / "flop_pipe.v")
 STA_TCL = ROOT / "sta" / "flop_path.tcl"
@@ -221,14 +221,8 @@ def run_sta(folder: Path, job: FlopPathJob, mapped: Path, load: float) -> str:
                UR_CASE=" ".join(f"{p.lower()}={v}" for p, v in sorted(job.ties.items())),
                UR_PERIOD=f"{PERIOD_S / job.time_scale:.7g}", UR_LOAD=f"{load:.7g}",
                UR_SPICE=str(folder / f"{job.name}.path"), UR_SUBCKTS=str(subckts), UR_MODELS=str(models))
-    p = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(STA_TCL)], cwd=folder, env=env,
-                       capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    (folder / f"{job.name}.sta.log").write_text(out)
-    if p.returncode != 0 or re.search(r"^(Error|Warning)\b", out, re.M):
-        bad = [l for l in out.splitlines() if l.startswith(("Error", "Warning"))] or out.strip().splitlines()[-3:]
-        raise PathError(f"{job.name}: sta: " + "; ".join(bad[:3]))
-    return out
+    return sta_run(["-no_init", "-no_splash", "-exit", str(STA_TCL)], folder, folder / f"{job.name}.sta.log",
+                   f"{job.name}: sta", env)
 
 
 def _pin(pins: list[tuple], name: str, where: str) -> tuple:

@@ -89,12 +89,19 @@ def run_sta(folder: Path, job: PathJob, lib: str, tag: str, spice: bool) -> str:
     models.write_text(f'.lib "{job.models}" {job.process}\n')
     tcl = folder / f"{job.name}.{tag}.tcl"
     tcl.write_text(sta_script(job, mapped, lib, folder / f"{job.name}.path" if spice else None, subckts))
-    p = subprocess.run([tool("sta"), "-no_splash", "-exit", str(tcl)], cwd=folder, capture_output=True, text=True)
+    return sta_run(["-no_splash", "-exit", str(tcl)], folder, folder / f"{job.name}.{tag}.log",
+                   f"{job.name}: sta ({tag})")
+
+
+def sta_run(args: list[str], folder: Path, log: Path, where: str, env: dict | None = None) -> str:
+    """OpenSTA's output, kept in log; a non-zero exit or any line it starts with Error or
+    Warning fails, naming where."""
+    p = subprocess.run([tool("sta")] + args, cwd=folder, env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
-    (folder / f"{job.name}.{tag}.log").write_text(out)
+    log.write_text(out)
     if p.returncode != 0 or re.search(r"^(Error|Warning)\b", out, re.M):
         bad = [l for l in out.splitlines() if l.startswith(("Error", "Warning"))] or out.strip().splitlines()[-3:]
-        raise PathError(f"{job.name}: sta ({tag}): " + "; ".join(bad[:3]))
+        raise PathError(f"{where}: " + "; ".join(bad[:3]))
     return out
 
 

@@ -239,6 +239,15 @@ def extracted_netlists(library: str, kinds: dict[str, cells.CellKind], again: bo
     return done
 
 
+def write_same(path: Path, text: str) -> None:
+    """Write a netlist unless the file holds that text already: a test beside the build rewrites
+    the files the build's decks are reading."""
+    if path.is_file() and path.read_text() == text:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
 def prepare(library: str, netlist: str, corner: str, kinds: dict[str, cells.CellKind],
             extract_again: bool = True) -> Target:
     if netlist not in NETLISTS:
@@ -257,8 +266,7 @@ def prepare(library: str, netlist: str, corner: str, kinds: dict[str, cells.Cell
         else:
             text = kit.cell_netlist(library, cell, src)
             f = build_dir() / "netlists" / library / netlist / f"{cell}.sp"
-            f.parent.mkdir(parents=True, exist_ok=True)
-            f.write_text(f"* {cell}: the kit's {netlist} netlist, written by umber-ring (kit.py)\n" + text)
+            write_same(f, f"* {cell}: the kit's {netlist} netlist, written by umber-ring (kit.py)\n" + text)
         t.netlists[cell] = f
         t.ports[cell] = kit.subckt_ports(text)
         t.grids[cell] = header.cell_grids(hdr.text, cell)

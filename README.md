@@ -47,7 +47,8 @@ into `libs/`, the committed copies. `-j` defaults to the number of cores (`make 
    inserted where they are needed (at most 6 per axis per table). The
    operating points then join every table of the cell, their grid points simulated in one more
    deck.
-7. Writes the Liberty to a temporary file and renames it.
+7. Builds every flop of the catalogue (below), its constraint decks first, beside steps 3 and 4.
+8. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
 
@@ -345,11 +346,28 @@ with the clock low, CLK with D equal to Q, RESET_B with Q = 0. The Miller parts 
 with Q switching less the charge with Q held, on the clock's rising edge (D = 1 over a stored 0)
 and on RESET_B falling (a stored 1). The other pins' edges cannot move Q, so they have none.
 
+### The timed path
+
+rtl/flop_pipe.v holds a launch sdfrtp_1, the 11-stage inv_8 chain of rtl/chain.v and a capture
+sdfrtp_1 on one clock, with SCD and SCE low and RESET_B high. Yosys maps it with the written
+library, and sta/flop_path.tcl times it at a 2 ns clock with one report per edge of the launch
+flop's Q. The clock-to-Q and setup figures OpenSTA prints must equal the written tables' bilinear
+values at the path's own slews and load within 0.1 ps, computed again in Python from the Liberty
+(flop_liberty.lookup for the constraint tables, in their template's axis order). The launch
+path, CLK to the capture flop's D, must agree with its write_path_spice deck in ngspice within
+10%, as the chains' paths do; the deck is run with the launch flop's D switching between two clock
+edges, and the capture flop added as the last load. Both gate make lib in every configuration, and
+their figures go into reports/paths.md. The capture flop's D slew is often below the setup
+tables' first index (10 ps), so that check holds STA and Python to the same extrapolation, not the
+extrapolation to the cell.
+
 hdll's CDL names four of sdfrtp_1's transistors sky130_fd_pr__nfet_01v8 at W = 0.36 µm, where
 libs.tech/combined models nfet_01v8 from 0.42 µm only (ngspice stops: "could not find a valid
 modelname"). Magic extracts the same four as sky130_fd_pr__special_nfet_01v8, as hd's SPICE
 netlist names them, so kit.convert_cdl takes an nfet_01v8 narrower than 0.42 µm as
-special_nfet_01v8; no other catalogue cell has one.
+special_nfet_01v8; no other catalogue cell has one. signoff converts the CDL itself and stops
+on them, so signoff/hdll-plain.toml points it at this project's plain netlist of sdfrtp_1 (the
+`[[cell]]` key `netlist`), the netlist the flop is characterised on.
 
 ## Planted faults
 
@@ -398,9 +416,11 @@ judge, so they are not caught there; that run is a measurement and is allowed SI
                          measured error)
     libs/                the committed Liberty of the cells built so far
     reports/             short reports; each figure names the command and commit that made it
-    sta/                 OpenSTA scripts: ring.tcl (the timed paths), and those of the tests
-                         (case.tcl, tristate.tcl, and design.tcl, which both source)
+    sta/                 OpenSTA scripts: ring.tcl (the timed paths), flop_path.tcl (the flop's
+                         path), and those of the tests (case.tcl, tristate.tcl, and design.tcl,
+                         which they source)
     rtl/chain.v          the chains as a user writes them; yosys/ maps them
+    rtl/flop_pipe.v      sdfrtp_1, the 11-stage inv_8 chain and sdfrtp_1 on one clock
     docs/review.md       the review table: every finding of the plan's reviews and the second
                          review's cases, each with the test or run that covers it
     tests/               pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/
@@ -436,5 +456,7 @@ checks.
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
 | faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
-| flop, constraint, flop_deck, flop_liberty, flop_report | flops: the catalogue entry and function sequence; the bisection and reference search; the constraint decks and their command; the ff group and constraint groups of the writer; the comparison with the kit |
+| flop, constraint, flop_deck, flop_arcs, flop_cap | flops: the catalogue entry and function sequence; the bisection and reference search; the constraint and pulse-width decks; the delay arcs and the clear arc's survey of data states; the charge runs |
+| flop_build, flop_liberty, flop_report, flop_check | the flop's jobs in make lib, its second runs and gates; the ff group and constraint groups of the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
+| flop_path | the register-to-register path (rtl/flop_pipe.v, sta/flop_path.tcl) against its tables and its deck, and the command `python -m umber_ring.flop_path` |
 | standin, pending, histograms, kit_columns, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports, a cell's tables against the kit's at the kit's own grid points |
