@@ -203,3 +203,16 @@ def test_the_kit_median_bound_just_past(tmp_path):
     assert flop_build.median_bound(t) == 25.0
     with pytest.raises(flop_build.FlopBuildError, match="nokit-plain.limits.toml"):
         flop_build.median_bound(SimpleNamespace(library="nokit", netlist="plain"))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_the_clear_survey_picks_the_slowest_state_of_each_clock_level_in_either_order(sdfrtp, order):
+    from umber_ring import flop_arcs
+    arcs = [flop_arcs.Arc("RESET_B", "clear", False, (("D", d), ("SCD", 0), ("SCE", 0)), high)
+            for high in (False, True) for d in (0, 1)]
+    res = [{"delay": v} for v in (0.70, 0.71, 0.78, 0.77)]
+    got = flop_arcs.slowest_states([arcs[k] for k in order], [res[k] for k in order])
+    assert dict(got[False].levels)["D"] == 1 and dict(got[True].levels)["D"] == 0
+    assert [a.label() for a in flop_arcs.clear_states(sdfrtp)][:2] == [
+        "clear.RESET_B.fall.clk_low.D-0_SCD-0_SCE-0", "clear.RESET_B.fall.clk_low.D-0_SCD-0_SCE-1"]
+    assert len(flop_arcs.clear_states(sdfrtp)) == 16

@@ -170,9 +170,10 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
     first = dict(sc.first)
     # the clock and the constrained edge each start after tret, whichever comes first
     lead = max(th_rel, th_con)
-    # the set-up pulse is as wide as one clock-to-Q; the capture lead or the start follows it
+    # the set-up pulse is as wide as the slowest shipped clock-to-Q at the deck's load, never a
+    # measured figure: a clear pulse's measure is its clear delay, shorter than the clock's least pulse
     apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
-             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast:.6e} + cqw / 2", f"let tret = tp2 + {fast + MARGIN:.6e}",
+             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}", f"let tret = tp2 + {fast + MARGIN:.6e}",
              f"let tb = tret + {lead + MARGIN:.6e}"]
     if sc.kind in ("setup", "recovery"):
         apply += ["let tset = tb + (sep + abs(sep)) / 2", f"let tcon = tset - sep - {th_con:.6e}"]
@@ -250,7 +251,7 @@ def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step:
     first = dict(sc.first)
     d = next(iter(first))
     apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
-             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast:.6e} + cqw / 2", f"let tret = tp2 + {fast + MARGIN:.6e}"]
+             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}", f"let tret = tp2 + {fast + MARGIN:.6e}"]
     clock = [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)]
     (th_a, th_b) = (th_r, th_f) if sc.rising else (th_f, th_r)
     if sc.pin == sc.clock and sc.rising:
@@ -267,7 +268,7 @@ def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step:
     elif sc.clock_high:
         # the clock goes high on a fast edge and stores the state again before the clear pulse
         clock.append(("tret", True, INIT_SLEW))
-        apply += [f"let tset = tret + {fast + MARGIN + th_a:.6e} + cqw / 2", f"let ta = tset - {th_a:.6e}",
+        apply += [f"let tset = tret + {fast + MARGIN + th_a + cq.window:.6e}", f"let ta = tset - {th_a:.6e}",
                   f"let tz = tset + sep - {th_b:.6e}"]
         apply += pwl_lines(sc.pin, int(not sc.rising), [("ta", sc.rising, s), ("tz", not sc.rising, s)], hdr, vdd, tag)
     else:

@@ -451,6 +451,8 @@ def flop_cells(t: Target, data: dict) -> list[Cell]:
                 if mine:
                     timing.append(TimingGroup(fk.clock, sense, None, None, mine, "rising_edge"))
             if fk.clear_pin:
+                if not any(a["timing_type"] == "clear" for a in arcs):
+                    raise UmberError(f"{t.tag} {cell}: no clear arc in the results")
                 tabs = flop_clear_tables(arcs)
                 kit_clear = sorted(kit_senses.get((fk.clear_pin[0], "clear"), {}))
                 if len(kit_clear) != 1:
