@@ -367,7 +367,20 @@ def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str,
         tag: str) -> list[dict]:
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.sp"
     path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
-    return read(ngspice.run(path), sc, points, tag)
+    try:
+        return read(ngspice.run(path), sc, points, tag)
+    except ngspice.SimError as e:
+        if "Timestep too small" not in str(e) or len(points) < 2:
+            raise
+    # ngspice once stopped a transient in the middle of hdll plain's hold deck ("Timestep too
+    # small") that runs through when its point is alone in a deck: each point then runs alone
+    out = []
+    for k, pt in enumerate(points):
+        one = Path(folder) / f"{tag}.{cell}.{sc.label()}.p{k}.sp"
+        one.write_text(deck(sc, [pt], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
+        (row,) = read(ngspice.run(one), sc, [pt], tag)
+        out.append(row | {"point": k})
+    return out
 
 
 def slowest_cq(text: str, cell: str, clock: str, time_scale: float, lightest: bool = False) -> float:
