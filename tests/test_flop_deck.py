@@ -167,28 +167,13 @@ def test_the_arcs_kit_median_against_a_hand_count():
     assert "No delay arc was run." in "\n".join(flop_report.arcs_section({"configuration": "x", "arcs": []}))
 
 
-def test_a_deck_that_stops_on_a_tiny_step_runs_point_by_point(sdfrtp, hd_tt, monkeypatch, tmp_path):
-    from umber_ring import ngspice
-    sc = next(s for s in flop_deck.scenarios(sdfrtp) if s.kind == "removal")
-    pts = [Point(0.01, 0.01, 1e-15), Point(0.5, 0.5, 1e-15)]
-    figures = lambda v: {"far_ok_0": 1, "near_ok_0": 0, "sep_0": v, "lo_0": v - 0.05e-12, "halvings_0": 17}
-    calls = []
-
-    def fake(path, expect=None):
-        calls.append(path.name)
-        if ".p" not in path.name:
-            raise ngspice.SimError(f"{path}: ngspice says: doAnalyses: TRAN:  Timestep too small")
-        return figures(1e-10 if ".p0." in path.name else 2e-10)
-    monkeypatch.setattr(ngspice, "run", fake)
-    cq = flop_deck.CQ(1e-9, 0.4e-9)
-    got = flop_deck.run(tmp_path, sc, pts, hd_tt, "c", "n.sp", ["CLK", "D", "RESET_B", "SCD", "SCE", "Q"],
-                        sdfrtp.inputs, "tt", "m.lib", cq, 5e-12, "x")
-    assert [r["value_s"] for r in got] == [1e-10, 2e-10] and [r["point"] for r in got] == [0, 1]
-    assert len(calls) == 3
-
-    def other(path, expect=None):
-        raise ngspice.SimError(f"{path}: ngspice says: Error: measure m out of interval")
-    monkeypatch.setattr(ngspice, "run", other)
-    with pytest.raises(ngspice.SimError, match="out of interval"):
-        flop_deck.run(tmp_path, sc, pts, hd_tt, "c", "n.sp", ["CLK", "D", "RESET_B", "SCD", "SCE", "Q"],
-                      sdfrtp.inputs, "tt", "m.lib", cq, 5e-12, "x")
+def test_the_deck_that_stopped_on_a_tiny_step_runs_through(tmp_path):
+    # hdll plain, hold of D rising at related 0.01 and constrained 1.5 ns: at the default abstol
+    # ngspice stopped one transient of its bisection ("Timestep too small", vsce#branch)
+    from umber_ring import flop_build, target
+    fk = flop.load_flops()["sdfrtp_1"]
+    (w,) = flop_build.works([target.prepare("hdll", "plain", "tt", {})])
+    sc = next(s for s in flop_deck.scenarios(fk) if s.label() == "hold.D.rise.RESET_B-1_SCD-0_SCE-0")
+    (r,) = flop_deck.run(tmp_path, sc, [Point(0.01, 1.5, w.load)], w.hdr, w.cell, w.netlist, w.ports, fk.inputs, "tt",
+                         w.models, w.cq, flop_deck.step_for(sc.kind), "abstol")
+    assert r["value_s"] == pytest.approx(-191.8e-12, abs=1e-12)

@@ -14,6 +14,7 @@ from .header import Header
 from .sweep import threshold_time
 
 MARGIN = 50e-12          # s between the set-up events of a constraint run
+ABSTOL = ".option abstol=1e-10"
 SETTLE = 2.0             # Q must be within 10% of its rail this many bounded clock-to-Q delays after the clock
 KINDS = ("setup", "hold", "recovery", "removal", "pulse")
 # each kind's largest step, at most constraint.STEP_MAX: halving 5 ps moved hd sdfrtp_1's D setup at
@@ -298,8 +299,10 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     levels = dict(sc.levels)
     lines = [f"* {cell} {sc.timing_type} {sc.table} of {sc.pin} against {sc.clock}, {dict(sc.levels)}, {tag}",
              f'.lib "{models}" {c.process}', f'.include "{netlist_file}"', f".temp {c.temp:g}", ".option seed=1",
-             # the trapezoidal rule stops at some slow clock edges here ("timestep too small"), gear does not
-             ".option method=gear", "", f"VPWR vpwr 0 {c.vdd:g}", "VGND vgnd 0 0"]
+             # the trapezoidal rule stops at some slow clock edges here ("timestep too small"), gear does not;
+             # at the default abstol of 1 pA gear stopped too, on the branch current of a quiet input's
+             # source as the clock's edge began (hdll plain, hold of D at 0.01 and 1.5 ns)
+             ".option method=gear", ABSTOL, "", f"VPWR vpwr 0 {c.vdd:g}", "VGND vgnd 0 0"]
     for p in inputs:
         v = dict(sc.first).get(p, levels.get(p, 0)) * c.vdd
         lines.append(f"V{p.lower()} {nodes[p]} 0 pwl(0 {v:g} 1 {v:g})")
@@ -367,20 +370,7 @@ def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str,
         tag: str) -> list[dict]:
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.sp"
     path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
-    try:
-        return read(ngspice.run(path), sc, points, tag)
-    except ngspice.SimError as e:
-        if "Timestep too small" not in str(e) or len(points) < 2:
-            raise
-    # ngspice once stopped a transient in the middle of hdll plain's hold deck ("Timestep too
-    # small") that runs through when its point is alone in a deck: each point then runs alone
-    out = []
-    for k, pt in enumerate(points):
-        one = Path(folder) / f"{tag}.{cell}.{sc.label()}.p{k}.sp"
-        one.write_text(deck(sc, [pt], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
-        (row,) = read(ngspice.run(one), sc, [pt], tag)
-        out.append(row | {"point": k})
-    return out
+    return read(ngspice.run(path), sc, points, tag)
 
 
 def slowest_cq(text: str, cell: str, clock: str, time_scale: float, lightest: bool = False) -> float:
