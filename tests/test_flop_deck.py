@@ -167,13 +167,15 @@ def test_the_arcs_kit_median_against_a_hand_count():
     assert "No delay arc was run." in "\n".join(flop_report.arcs_section({"configuration": "x", "arcs": []}))
 
 
-def test_the_deck_that_stopped_on_a_tiny_step_runs_through(tmp_path):
-    # hdll plain, hold of D rising at related 0.01 and constrained 1.5 ns: at the default abstol
-    # ngspice stopped one transient of its bisection ("Timestep too small", vsce#branch)
+@pytest.mark.parametrize("label, value", [("hold.D.rise.RESET_B-1_SCD-0_SCE-0", -191.8e-12),
+                                          ("hold.D.fall.RESET_B-1_SCD-0_SCE-0", -431.8e-12)])
+def test_the_decks_that_stopped_on_a_tiny_step_run_through(tmp_path, label, value):
+    # hdll plain, hold of D at related 0.01 and constrained 1.5 ns: ngspice stopped one transient of
+    # each bisection ("Timestep too small", vsce#branch), and the falling one went on to -272 ps
     from umber_ring import flop_build, target
     fk = flop.load_flops()["sdfrtp_1"]
     (w,) = flop_build.works([target.prepare("hdll", "plain", "tt", {})])
-    sc = next(s for s in flop_deck.scenarios(fk) if s.label() == "hold.D.rise.RESET_B-1_SCD-0_SCE-0")
+    sc = next(s for s in flop_deck.scenarios(fk) if s.label() == label)
     (r,) = flop_deck.run(tmp_path, sc, [Point(0.01, 1.5, w.load)], w.hdr, w.cell, w.netlist, w.ports, fk.inputs, "tt",
                          w.models, w.cq, flop_deck.step_for(sc.kind), "abstol")
-    assert r["value_s"] == pytest.approx(-191.8e-12, abs=1e-12)
+    assert r["value_s"] == pytest.approx(value, abs=1e-12)

@@ -203,8 +203,10 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
 
 def run_lines(step: float) -> list[str]:
     # ngspice's last step can run out at the stop ("timestep too small") where the largest step
-    # equals the print step, so the stop is a whole number of steps and the largest a shade below it
-    return [f"let tstop = ceil(tstop / {step:.6e}) * {step:.6e}", f"tran {step:.6e} $&tstop 0 {0.998 * step:.6e}"]
+    # equals the print step, so the stop is a whole number of steps and the largest a shade below it;
+    # at 0.998 of the step one transient of hdll plain's hold decks stopped as the clock's edge began
+    # (and the bisection went on with a stale judgement), at 0.98 every deck of hdll ran through
+    return [f"let tstop = ceil(tstop / {step:.6e}) * {step:.6e}", f"tran {step:.6e} $&tstop 0 {0.98 * step:.6e}"]
 
 
 def judge_lines(sc: Scenario, vdd: float, vth_out: float) -> tuple[list[str], list[str]]:
@@ -300,8 +302,8 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     lines = [f"* {cell} {sc.timing_type} {sc.table} of {sc.pin} against {sc.clock}, {dict(sc.levels)}, {tag}",
              f'.lib "{models}" {c.process}', f'.include "{netlist_file}"', f".temp {c.temp:g}", ".option seed=1",
              # the trapezoidal rule stops at some slow clock edges here ("timestep too small"), gear does not;
-             # at the default abstol of 1 pA gear stopped too, on the branch current of a quiet input's
-             # source as the clock's edge began (hdll plain, hold of D at 0.01 and 1.5 ns)
+             # gear at the default abstol of 1 pA stopped on hdll plain's hold of D rising at 0.01 and 1.5 ns
+             # (a quiet input's branch current as the clock's edge began), which 100 pA let through
              ".option method=gear", ABSTOL, "", f"VPWR vpwr 0 {c.vdd:g}", "VGND vgnd 0 0"]
     for p in inputs:
         v = dict(sc.first).get(p, levels.get(p, 0)) * c.vdd

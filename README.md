@@ -319,7 +319,11 @@ rising_edge tables. Each pin is measured at one sensitising state for each way Q
 first in binary count: D with SCE = 0, SCD with SCE = 1, and SCE with D = 0, SCD = 1 and with D =
 1, SCD = 0, whose larger value is written.
 
-The step is 4 ps in the setup decks and 5 ps in the others. tests/test_flop_deck.py halves it at
+The decks run with gear integration, an abstol of 100 pA and the largest step at 0.98 of the
+step: with the trapezoidal rule, or at 0.998, some transients stopped with "Timestep too small"
+as a clock edge began, and a bisection went on past such a run with a stale judgement
+(tests/test_flop_deck.py runs the two seen). A deck whose output says so fails the build. The step is 4 ps in the setup decks and 5 ps in the
+others. tests/test_flop_deck.py halves it at
 the fastest point of each kind, where the constraint must move by less than 0.5 ps (at 5 ps, D's
 setup moved 0.55 ps).
 
