@@ -37,7 +37,8 @@ def test_a_positive_constraint_to_the_resolution(tmp_path):
     got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK)))
     sep = constraint.read_bisection(got, "rc")
     assert sep == pytest.approx(exact(T_CLK), abs=0.2e-12) and sep > 0
-    assert got["sep"] - got["lo"] <= constraint.RESOLUTION and got["halvings"] <= constraint.HALVINGS
+    width = constraint.exact_value(got, "sep") - constraint.exact_value(got, "lo")
+    assert width <= constraint.RESOLUTION and got["halvings"] <= constraint.HALVINGS
 
 
 def test_a_negative_constraint_bracketed_on_both_sides(tmp_path):
@@ -71,19 +72,20 @@ def test_just_past_the_halving_count(tmp_path, halvings, ok):
 
 def test_a_missing_figure_fails():
     with pytest.raises(ConstraintError, match="printed no halvings"):
-        constraint.read_bisection({"far_ok": 1, "near_ok": 0, "sep": 1e-10, "lo": 1e-10}, "rc")
+        constraint.read_bisection({"far_ok": 1, "near_ok": 0, "sep_whole": 100, "sep_rest": 0, "sep_unit": 1e-12,
+                                   "lo_whole": 100, "lo_rest": 0, "lo_unit": 1e-12}, "rc")
 
 
 def test_the_reference_doubles_until_the_measure_settles(tmp_path):
     # the measure is x at T_CLK, which settles as sep grows past a few R C
     measure = [f"meas tran m find v(x) at={T_CLK:.6e}"]
-    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure))
+    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure, unit=1e-5))
     ref, m = constraint.read_reference(got, "rc")
     # x = VDD (1 - exp(-(sep - 0.5 ps) / R C)): from 640 to 1280 ps it moves 0.17%, from 1280 to
     # 2560 ps by less than 0.1%, so the larger is kept after six doublings that did not settle
     assert ref == pytest.approx(2.56e-9) and got["doublings"] == 6
     assert m == pytest.approx(VDD, rel=1e-3)
-    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure, doublings=4), "short")
+    got = rc_deck(tmp_path, constraint.reference_control(20e-12, APPLY, RUN, measure, doublings=4, unit=1e-5), "short")
     with pytest.raises(ConstraintError, match="after 4 doublings"):
         constraint.read_reference(got, "rc")
 
@@ -108,7 +110,7 @@ def test_the_reference_s_last_run_is_the_far_end(tmp_path):
     # judged in the reference search, the far end is not run again: the same constraint is found
     # with one run fewer, and a reference whose last run fails is a bracket that does not hold
     measure = [f"meas tran m find v(x) at={T_CLK:.6e}"]
-    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=judge(T_CLK))
+    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=judge(T_CLK), unit=1e-5)
     got = rc_deck(tmp_path, lines + constraint.bisect_control("ref", -0.5e-9, APPLY, RUN, judge(T_CLK),
                                                              far_judged=True))
     assert constraint.read_bisection(got, "rc") == pytest.approx(exact(T_CLK), abs=0.2e-12)
@@ -116,8 +118,22 @@ def test_the_reference_s_last_run_is_the_far_end(tmp_path):
     assert sum(l.startswith("tran ") for l in text) == 2 and "let far_ok = 0" not in text
     # a judge no run can pass
     late = judge(T_CLK)[:1] + [f"if vx > {2 * VDD:g}"] + judge(T_CLK)[2:]
-    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=late)
+    lines = constraint.reference_control(20e-12, APPLY, RUN, measure, judge=late, unit=1e-5)
     got = rc_deck(tmp_path, lines + constraint.bisect_control("ref", -0.5e-9, APPLY, RUN, judge(T_CLK),
                                                              far_judged=True), "fails")
     with pytest.raises(ConstraintError, match="the far end of the bracket fails"):
         constraint.read_bisection(got, "rc")
+
+
+def test_a_time_is_printed_exactly():
+    # -240.5878 ps is -241 whole picoseconds and a rest of 0.4122: six digits of echo alone lose it
+    ps = lambda w, r: {"x_whole": w, "x_rest": r, "x_unit": 1e-12}
+    assert constraint.exact_value(ps(-241, 0.4122), "x") == pytest.approx(-240.5878e-12, abs=1e-18)
+    assert constraint.exact_value(ps(-241, 1.0), "x") == pytest.approx(-240e-12, abs=1e-18)
+    assert constraint.exact_value({"x_whole": -241, "x_unit": 1e-12}, "x") is None
+    with pytest.raises(ConstraintError, match="not a whole count"):
+        constraint.exact_value(ps(-240.5, 0.2), "x")
+    with pytest.raises(ConstraintError, match="not a whole count"):
+        constraint.exact_value(ps(-241, 1.0001), "x")
+    with pytest.raises(ConstraintError, match="not a whole count"):
+        constraint.exact_value(ps(1e6, 0.0), "x")

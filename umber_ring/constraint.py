@@ -23,7 +23,7 @@ class ConstraintError(UmberError):
 
 def reference_control(start: float, apply: list[str], run: list[str], measure: list[str],
                       doublings: int = DOUBLINGS, settled: float = SETTLED, suffix: str = "",
-                      judge: list[str] | None = None) -> list[str]:
+                      judge: list[str] | None = None, unit: float = 1e-12) -> list[str]:
     """Lines that double the separation from start until the measure m moves by less than
     settled: ref and mref hold the last separation and its measure, ref_done = 1 where it settled.
     With judge, each run is also judged against its own measure, and far_ok holds the last run's
@@ -42,8 +42,8 @@ def reference_control(start: float, apply: list[str], run: list[str], measure: l
             f"if abs(mnext - mref) < {settled:g} * abs(mref)", "let ref_done = 1", "let ref = sep",
             "let mref = mnext", "break", "end",
             "let ref = sep", "let mref = mnext", "let k = k + 1", "end",
-            f'echo "UR ref{suffix} = $&ref"', f'echo "UR mref{suffix} = $&mref"',
             f'echo "UR ref_done{suffix} = $&ref_done"', f'echo "UR doublings{suffix} = $&k"']
+    out += exact_echo("ref", "ref", suffix) + exact_echo("mref", "mref", suffix, unit)
     return out
 
 
@@ -67,17 +67,37 @@ def bisect_control(far: str | float, near: str | float, apply: list[str], run: l
     out += ["if ok > 0", "let hi = sep", "else", "let lo = sep", "end", "destroy all", "let n = n + 1", "end",
             "end", "end",
             f'echo "UR far_ok{suffix} = $&far_ok"', f'echo "UR near_ok{suffix} = $&near_ok"',
-            f'echo "UR sep{suffix} = $&hi"', f'echo "UR lo{suffix} = $&lo"', f'echo "UR halvings{suffix} = $&n"']
+            f'echo "UR halvings{suffix} = $&n"']
+    out += exact_echo("sep", "hi", suffix) + exact_echo("lo", "lo", suffix)
     return out
 
 
 FIGURES = ["far_ok", "near_ok", "sep", "lo", "halvings"]
 
 
+def exact_echo(name: str, vector: str, suffix: str = "", unit: float = 1e-12) -> list[str]:
+    """Lines that print a figure as a whole count of unit and the rest, since echo gives six digits
+    alone: a found hold of -240.5878 ps printed as -240.588 ps fails where the cell passes."""
+    whole, rest = f"{name}{suffix}_whole", f"{name}{suffix}_rest"
+    return [f"let {whole} = floor({vector} / {unit:g})", f"let {rest} = {vector} / {unit:g} - {whole}",
+            f'echo "UR {whole} = $&{whole}"', f'echo "UR {rest} = $&{rest}"', f'echo "UR {name}{suffix}_unit = {unit:g}"']
+
+
+def exact_value(values: dict[str, float], name: str) -> float | None:
+    """A figure printed by exact_echo, None where a part is missing."""
+    whole, rest, unit = (values.get(f"{name}_{k}") for k in ("whole", "rest", "unit"))
+    if whole is None or rest is None or unit is None:
+        return None
+    # six digits print a whole count below a million exactly, and round a rest near 1 up to 1
+    if not (whole == int(whole) and abs(whole) < 1e6 and 0 <= rest <= 1):
+        raise ConstraintError(f"{name}: {whole:g} and {rest:g} are not a whole count of {unit:g} and its rest")
+    return (whole + rest) * unit
+
+
 def read_bisection(values: dict[str, float], point: str, resolution: float = RESOLUTION, suffix: str = "") -> float:
     """The separation a bisection found, or ConstraintError naming the point: the far end failed,
     the near end passed, or the bracket is still wider than resolution after the last halving."""
-    values = {k: values.get(k + suffix) for k in FIGURES}
+    values = {k: (exact_value(values, k + suffix) if k in ("sep", "lo") else values.get(k + suffix)) for k in FIGURES}
     missing = [k for k, v in values.items() if v is None]
     if missing:
         raise ConstraintError(f"{point}: the bisection printed no {', '.join(missing)}")
@@ -94,7 +114,8 @@ def read_bisection(values: dict[str, float], point: str, resolution: float = RES
 
 def read_reference(values: dict[str, float], point: str, suffix: str = "") -> tuple[float, float]:
     """(separation, its measure) of a reference search, or ConstraintError where it did not settle."""
-    values = {k: values.get(k + suffix) for k in ("ref", "mref", "ref_done", "doublings")}
+    values = {k: (exact_value(values, k + suffix) if k in ("ref", "mref") else values.get(k + suffix))
+              for k in ("ref", "mref", "ref_done", "doublings")}
     for k, v in values.items():
         if v is None:
             raise ConstraintError(f"{point}: the reference search printed no {k}")

@@ -341,7 +341,7 @@ def direct(folder: Path, sc: Scenario, pt: Point, sep: float, mref: float, hdr: 
     text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag)
     head = text[:text.index(".endc")]
     moves = with_cq and sc.q_from != sc.q_to
-    lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.6e}", f"let sep = {sep:.6e}", "let ok = 0"]
+    lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.9e}", f"let sep = {sep:.9e}", "let ok = 0"]
     lines += b["apply"] + b["run"] + b["judge"] + ['echo "UR ok = $&ok"']
     if moves:
         lines += [l.replace("meas tran m ", "meas tran mq ") for l in b["measure"]] + ['echo "UR m = $&mq"']
@@ -360,7 +360,7 @@ def read(values: dict[str, float], sc: Scenario, points: list[Point], tag: str) 
             row["ref_s"], row["cq_ref_s"] = constraint.read_reference(values, where, f"_{k}")
         if sc.kind == "pulse" and values.get(f"far_ok_{k}", 0) > 0.5 and values.get(f"near_ok_{k}", 0) > 0.5:
             # the narrowest pulse its edges draw passes: that width is the constraint
-            row["value_s"], row["least"] = values[f"lo_{k}"], True
+            row["value_s"], row["least"] = constraint.exact_value(values, f"lo_{k}"), True
         else:
             row["value_s"] = constraint.read_bisection(values, where, suffix=f"_{k}")
         out.append(row)
