@@ -1,482 +1,431 @@
-# Flip-flop arcs and constraints against the kit's tables
+# Flip-flops against the kit's tables
 
-Made by `python -m umber_ring.flop_deck --library L --netlist N` and `python -m umber_ring.flop_deck report`:
+- hd-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit d440b8e
+- hd-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit d440b8e
+- hdll-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit d440b8e
+- hdll-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit d440b8e
 
-- hd-extracted-tt: `python -m umber_ring.flop_deck --library hd --netlist extracted -j 3` at commit 89e7471
-- hd-plain-tt: `python -m umber_ring.flop_deck --library hd --netlist plain -j 3` at commit 89e7471
-- hdll-extracted-tt: `python -m umber_ring.flop_deck --library hdll --netlist extracted -j 3` at commit 89e7471
-- hdll-plain-tt: `python -m umber_ring.flop_deck --library hdll --netlist plain -j 3` at commit 89e7471
+Each constraint is the least separation (input threshold to input threshold) at which the cell still passes: Q takes its new value with its clock-to-Q at most 10% longer than at the reference separation and is then within 10% of its rail (setup, recovery, pulse widths), or Q takes the captured value within the same bound and keeps it (hold), or keeps its level with no excursion past 10% of the swing (removal). The reference separation starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and doubles until the clock-to-Q moves by less than 0.1%; removal, with no clock-to-Q, keeps the start. Bisection runs in the deck's control loop, at most 40 halvings to 0.1 ps, at a 5 ps step (setup 4 ps), the far end passing and the near end failing. A pulse width whose edges meet (the narrowest pulse the deck can draw) and still passes is written as that width, as the kit's own tables are at 0.5 and 1.5 ns. The inputs take the kit's straight ramp, and Q the lightest load of the shipped rising_edge table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and with D = 1, SCD = 0), the larger value is written and compared. The kit's test_cell group is not written. Error = (own - kit) / |kit|.
 
-Each constraint is the least separation (input threshold to input threshold) at which the cell still passes: Q takes its new value with its clock-to-Q at most 10% longer than at the reference separation and is then within 10% of its rail (setup, recovery), or Q keeps the captured value or its level with no excursion past 10% of the swing (hold, removal). The reference separation starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and doubles until the clock-to-Q moves by less than 0.1%; removal, with no clock-to-Q, keeps the start. Bisection runs in the deck's control loop, at most 40 halvings to 0.1 ps, at a 5 ps step, the far end passing and the near end failing. The inputs take the kit's own driver (hd's normalized_driver_waveform, hdll's straight ramp), and Q the lightest load of the shipped rising_edge table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and with D = 1, SCD = 0), the larger value is compared. These tables are not written to any library yet, and the kit's test_cell group will not be. Error = (own − kit) / |kit|.
+## hd-plain-tt sky130_fd_sc_hd__sdfrtp_1
 
-## hd-extracted-tt
-
-The clear arc takes the clock low at 35 of 49 points and high at the others (the larger delay at each point).
+The clear arc takes the clock low at 33 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
-| clear | RESET_B | cell_fall | 49 | +0.4% | 1.1% |
-| clear | RESET_B | fall_transition | 49 | +3.0% | 8.0% |
-| rising_edge | CLK | cell_fall | 49 | +4.0% | 4.9% |
-| rising_edge | CLK | cell_rise | 49 | +8.8% | 8.8% |
-| rising_edge | CLK | fall_transition | 49 | -2.0% | 6.6% |
-| rising_edge | CLK | rise_transition | 49 | +26.2% | 26.2% |
-
-Kit median of the delays and transitions: 7.45% over 294 entries.
-
-### hd-extracted-tt constraints
-
-| timing_type | table | points | median error | median absolute error |
-|---|---|---|---|---|
-| hold_rising | fall_constraint | 27 | +13.7% | 13.7% |
-| hold_rising | rise_constraint | 27 | -0.4% | 4.6% |
-| recovery_rising | rise_constraint | 9 | +14.1% | 14.1% |
-| removal_rising | rise_constraint | 9 | -2.5% | 2.5% |
-| setup_rising | fall_constraint | 27 | +2.1% | 3.2% |
-| setup_rising | rise_constraint | 27 | +8.3% | 8.3% |
-
-| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |
-|---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1331 | -0.1799 | +26.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3214 | -0.3770 | +14.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5776 | -0.6802 | +15.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0844 | -0.1109 | +23.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2812 | -0.3105 | +9.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5894 | -0.6381 | +7.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0585 | -0.0739 | +20.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2574 | -0.2759 | +6.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5799 | -0.6096 | +4.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0884 | -0.0847 | -4.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2183 | -0.2159 | -1.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3077 | -0.3091 | +0.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0558 | -0.0487 | -14.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1812 | -0.1750 | -3.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2745 | -0.2731 | -0.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0826 | -0.0629 | -31.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2063 | -0.1868 | -10.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2980 | -0.2849 | -4.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3009 | 0.2999 | +0.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4989 | 0.4982 | +0.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.8534 | 0.8502 | +0.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2086 | 0.2040 | +2.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4069 | 0.4036 | +0.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7637 | 0.7568 | +0.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1721 | 0.1572 | +9.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3711 | 0.3580 | +3.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7261 | 0.7100 | +2.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1509 | 0.1216 | +24.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2912 | 0.2614 | +11.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4142 | 0.3826 | +8.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0847 | 0.0710 | +19.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2162 | 0.2022 | +6.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3275 | 0.3112 | +5.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1077 | 0.0803 | +34.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2352 | 0.2055 | +14.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3379 | 0.3084 | +9.6% | RESET_B=1, SCD=0, SCE=0 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.1779 | -0.2043 | +12.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | -0.0371 | -0.0743 | +50.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.3039 | 0.2044 | +48.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.3011 | -0.3270 | +7.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.1764 | -0.2055 | +14.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.1143 | 0.0464 | +146.6% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.3719 | -0.4079 | +8.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.2554 | -0.2926 | +12.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | 0.0122 | -0.0578 | +121.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.2572 | 0.2779 | -7.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.4047 | 0.4152 | -2.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.6848 | 0.6846 | +0.0% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.3663 | 0.3871 | -5.4% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.5114 | 0.5232 | -2.3% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.7839 | 0.7853 | -0.2% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.4314 | 0.4632 | -6.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.5712 | 0.5944 | -3.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.8355 | 0.8492 | -1.6% | D=0, SCD=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1877 | -0.2458 | +23.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3624 | -0.4197 | +13.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.6263 | -0.6960 | +10.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1662 | -0.1952 | +14.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3438 | -0.3691 | +6.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.6397 | -0.6625 | +3.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1592 | -0.1667 | +4.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3356 | -0.3418 | +1.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6464 | -0.6438 | -0.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1869 | -0.1811 | -3.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2879 | -0.2867 | -0.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3978 | -0.4055 | +1.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1625 | -0.1561 | -4.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2639 | -0.2629 | -0.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3767 | -0.3854 | +2.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1960 | -0.1801 | -8.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2991 | -0.2881 | -3.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.4140 | -0.4130 | -0.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.4044 | 0.3963 | +2.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5824 | 0.5702 | +2.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.9087 | 0.8856 | +2.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.3155 | 0.3017 | +4.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4937 | 0.4756 | +3.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.8232 | 0.7910 | +4.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2841 | 0.2561 | +10.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.4626 | 0.4313 | +7.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7943 | 0.7478 | +6.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2773 | 0.2461 | +12.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.3843 | 0.3578 | +7.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.5113 | 0.4950 | +3.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2019 | 0.1894 | +6.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3056 | 0.2999 | +1.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.4280 | 0.4333 | -1.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2284 | 0.2024 | +12.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3325 | 0.3129 | +6.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.4521 | 0.4451 | +1.6% | D=0, RESET_B=1, SCE=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1534 | -0.2153 | +28.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3108 | -0.3843 | +19.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5459 | -0.6619 | +17.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1027 | -0.1463 | +29.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2659 | -0.3154 | +15.7% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5374 | -0.6112 | +12.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0782 | -0.1093 | +28.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2415 | -0.2784 | +13.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5224 | -0.5803 | +10.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1546 | -0.2336 | +33.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2681 | -0.3465 | +22.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3081 | -0.4079 | +24.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1317 | -0.1732 | +23.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2384 | -0.2812 | +15.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2709 | -0.3414 | +20.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1240 | -0.1410 | +12.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2202 | -0.2491 | +11.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2507 | -0.3081 | +18.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3223 | 0.3353 | -3.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4874 | 0.5043 | -3.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7892 | 0.8136 | -3.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2294 | 0.2394 | -4.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3949 | 0.4085 | -3.3% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.6995 | 0.7214 | -3.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1976 | 0.1914 | +3.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3913 | 0.3617 | +8.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.6636 | 0.6758 | -1.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.3821 | 0.3707 | +3.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.4698 | 0.4750 | -1.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.6355 | 0.5291 | +20.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2912 | 0.2761 | +5.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3783 | 0.3804 | -0.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.5468 | 0.4345 | +25.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2559 | 0.2305 | +11.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3749 | 0.3348 | +12.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.5607 | 0.3890 | +44.2% | D=0, RESET_B=1, SCD=1 |
-
-## hd-plain-tt
-
-The clear arc takes the clock low at 33 of 49 points and high at the others (the larger delay at each point).
-
-| timing_type | related_pin | table | points | median error | median absolute error |
-|---|---|---|---|---|---|
-| clear | RESET_B | cell_fall | 49 | -19.2% | 19.2% |
+| clear | RESET_B | cell_fall | 49 | -17.3% | 17.3% |
 | clear | RESET_B | fall_transition | 49 | -17.9% | 17.9% |
 | rising_edge | CLK | cell_fall | 49 | -36.0% | 36.0% |
-| rising_edge | CLK | cell_rise | 49 | -27.5% | 27.5% |
-| rising_edge | CLK | fall_transition | 49 | -20.1% | 20.1% |
-| rising_edge | CLK | rise_transition | 49 | +14.2% | 24.7% |
+| rising_edge | CLK | cell_rise | 49 | -27.7% | 27.7% |
+| rising_edge | CLK | fall_transition | 49 | -20.2% | 20.2% |
+| rising_edge | CLK | rise_transition | 49 | +14.3% | 24.7% |
 
-Kit median of the delays and transitions: 23.96% over 294 entries.
+Kit median of the delays and transitions: 21.98% over 294 entries.
 
 ### hd-plain-tt constraints
 
 | timing_type | table | points | median error | median absolute error |
 |---|---|---|---|---|
-| hold_rising | fall_constraint | 27 | +22.5% | 22.5% |
-| hold_rising | rise_constraint | 27 | +35.0% | 37.0% |
+| hold_rising | fall_constraint | 27 | +22.7% | 22.7% |
+| hold_rising | rise_constraint | 27 | +35.1% | 37.3% |
+| min_pulse_width | fall_constraint | 6 | +0.0% | 0.0% |
+| min_pulse_width | rise_constraint | 3 | +0.0% | 0.0% |
 | recovery_rising | rise_constraint | 9 | +82.5% | 82.5% |
 | removal_rising | rise_constraint | 9 | -25.2% | 25.2% |
-| setup_rising | fall_constraint | 27 | -23.9% | 23.9% |
+| setup_rising | fall_constraint | 27 | -23.7% | 23.7% |
 | setup_rising | rise_constraint | 27 | -31.0% | 31.0% |
 
 | pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0927 | -0.1799 | +48.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2691 | -0.3770 | +28.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4858 | -0.6802 | +28.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0572 | -0.1109 | +48.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2427 | -0.3105 | +21.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4929 | -0.6381 | +22.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0684 | -0.0739 | +7.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2555 | -0.2759 | +7.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5110 | -0.6096 | +16.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0421 | -0.0847 | +50.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1310 | -0.2159 | +39.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1548 | -0.3091 | +49.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0373 | -0.0487 | +23.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1196 | -0.1750 | +31.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1493 | -0.2731 | +45.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0936 | -0.0629 | -48.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1730 | -0.1868 | +7.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2017 | -0.2849 | +29.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1667 | 0.2999 | -44.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3572 | 0.4982 | -28.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.6225 | 0.8502 | -26.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1126 | 0.2040 | -44.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3042 | 0.4036 | -24.6% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.01 | - | 0.1040 | 0.2676 | -61.1% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.01 | - | 0.0759 | 0.1390 | -45.4% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0928 | -0.1799 | +48.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2689 | -0.3770 | +28.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4845 | -0.6802 | +28.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0566 | -0.1109 | +49.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2419 | -0.3105 | +22.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4911 | -0.6381 | +23.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0679 | -0.0739 | +8.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2548 | -0.2759 | +7.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5095 | -0.6096 | +16.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0424 | -0.0847 | +50.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1314 | -0.2159 | +39.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1549 | -0.3091 | +49.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0366 | -0.0487 | +24.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1194 | -0.1750 | +31.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1490 | -0.2731 | +45.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0930 | -0.0629 | -47.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1728 | -0.1868 | +7.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2013 | -0.2849 | +29.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1666 | 0.2999 | -44.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3580 | 0.4982 | -28.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.6233 | 0.8502 | -26.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1125 | 0.2040 | -44.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3041 | 0.4036 | -24.7% | RESET_B=1, SCD=0, SCE=0 |
 | D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.5742 | 0.7568 | -24.1% | RESET_B=1, SCD=0, SCE=0 |
 | D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1258 | 0.1572 | -20.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3168 | 0.3580 | -11.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3167 | 0.3580 | -11.5% | RESET_B=1, SCD=0, SCE=0 |
 | D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.5878 | 0.7100 | -17.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.0723 | 0.1216 | -40.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.1762 | 0.2614 | -32.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.2314 | 0.3826 | -39.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0487 | 0.0710 | -31.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.0716 | 0.1216 | -41.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.1769 | 0.2614 | -32.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.2320 | 0.3826 | -39.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0483 | 0.0710 | -31.9% | RESET_B=1, SCD=0, SCE=0 |
 | D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.1381 | 0.2022 | -31.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.1803 | 0.3112 | -42.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.0994 | 0.0803 | +23.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.1827 | 0.2055 | -11.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.2188 | 0.3084 | -29.0% | RESET_B=1, SCD=0, SCE=0 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.0879 | -0.2043 | +57.0% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | 0.0697 | -0.0743 | +193.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.4384 | 0.2044 | +114.4% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.1710 | -0.3270 | +47.7% | D=0, SCD=1, SCE=1 |
+| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.1804 | 0.3112 | -42.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.0991 | 0.0803 | +23.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.1828 | 0.2055 | -11.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.2189 | 0.3084 | -29.0% | RESET_B=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 0.01 | - | 0.1860 | 0.1786 | +4.2% | D=0, SCD=1, SCE=1 |
+| RESET_B | min_pulse_width | fall_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | D=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | D=1, SCD=0, SCE=0 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.0882 | -0.2043 | +56.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | 0.0707 | -0.0743 | +195.2% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.4395 | 0.2044 | +115.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.1717 | -0.3270 | +47.5% | D=0, SCD=1, SCE=1 |
 | RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.0360 | -0.2055 | +82.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.2747 | 0.0464 | +492.6% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.1840 | -0.4079 | +54.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.0558 | -0.2926 | +80.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | 0.2406 | -0.0578 | +516.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.1676 | 0.2779 | -39.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.3245 | 0.4152 | -21.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.5809 | 0.6846 | -15.2% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.2388 | 0.3871 | -38.3% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.2752 | 0.0464 | +493.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.1848 | -0.4079 | +54.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.0557 | -0.2926 | +81.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | 0.2407 | -0.0578 | +516.3% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.1672 | 0.2779 | -39.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.3239 | 0.4152 | -22.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.5801 | 0.6846 | -15.3% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.2390 | 0.3871 | -38.3% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.3913 | 0.5232 | -25.2% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.6377 | 0.7853 | -18.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.2550 | 0.4632 | -44.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.6378 | 0.7853 | -18.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.2551 | 0.4632 | -44.9% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.4011 | 0.5944 | -32.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.6399 | 0.8492 | -24.6% | D=0, SCD=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1534 | -0.2458 | +37.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3255 | -0.4197 | +22.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5704 | -0.6960 | +18.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1435 | -0.1952 | +26.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3213 | -0.3691 | +12.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5954 | -0.6625 | +10.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1655 | -0.1667 | +0.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3450 | -0.3418 | -0.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6288 | -0.6438 | +2.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1069 | -0.1811 | +41.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1961 | -0.2867 | +31.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2635 | -0.4055 | +35.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1103 | -0.1561 | +29.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2014 | -0.2629 | +23.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2759 | -0.3854 | +28.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1717 | -0.1801 | +4.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2641 | -0.2881 | +8.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.3400 | -0.4130 | +17.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.2563 | 0.3963 | -35.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4341 | 0.5702 | -23.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7150 | 0.8856 | -19.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2088 | 0.3017 | -30.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3872 | 0.4756 | -18.6% | D=0, RESET_B=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.6398 | 0.8492 | -24.7% | D=0, SCD=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1525 | -0.2458 | +38.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3244 | -0.4197 | +22.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5686 | -0.6960 | +18.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1417 | -0.1952 | +27.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3198 | -0.3691 | +13.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5931 | -0.6625 | +10.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1639 | -0.1667 | +1.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3436 | -0.3418 | -0.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6268 | -0.6438 | +2.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1066 | -0.1811 | +41.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1960 | -0.2867 | +31.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2631 | -0.4055 | +35.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1093 | -0.1561 | +30.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2007 | -0.2629 | +23.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2748 | -0.3854 | +28.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1707 | -0.1801 | +5.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2635 | -0.2881 | +8.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.3392 | -0.4130 | +17.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.2564 | 0.3963 | -35.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4351 | 0.5702 | -23.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7161 | 0.8856 | -19.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2085 | 0.3017 | -30.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3871 | 0.4756 | -18.6% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.6746 | 0.7910 | -14.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2267 | 0.2561 | -11.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.4062 | 0.4313 | -5.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2264 | 0.2561 | -11.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.4061 | 0.4313 | -5.8% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.6978 | 0.7478 | -6.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1544 | 0.2461 | -37.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2501 | 0.3578 | -30.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.3367 | 0.4950 | -32.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1259 | 0.1894 | -33.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2191 | 0.2999 | -26.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1526 | 0.2461 | -38.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2508 | 0.3578 | -29.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.3373 | 0.4950 | -31.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1254 | 0.1894 | -33.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2190 | 0.2999 | -27.0% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.2990 | 0.4333 | -31.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1804 | 0.2024 | -10.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1800 | 0.2024 | -11.1% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2740 | 0.3129 | -12.4% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3527 | 0.4451 | -20.8% | D=0, RESET_B=1, SCE=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0829 | -0.2153 | +61.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2379 | -0.3843 | +38.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4140 | -0.6619 | +37.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0780 | -0.1463 | +46.7% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2328 | -0.3154 | +26.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4093 | -0.6112 | +33.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1011 | -0.1093 | +7.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2562 | -0.2784 | +8.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.4652 | -0.5803 | +19.8% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0862 | -0.2336 | +63.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0830 | -0.2153 | +61.4% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2382 | -0.3843 | +38.0% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4141 | -0.6619 | +37.4% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0774 | -0.1463 | +47.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2325 | -0.3154 | +26.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4088 | -0.6112 | +33.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1001 | -0.1093 | +8.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2552 | -0.2784 | +8.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.4648 | -0.5803 | +19.9% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0867 | -0.2336 | +62.9% | D=0, RESET_B=1, SCD=1 |
 | SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1714 | -0.3465 | +50.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1582 | -0.4079 | +61.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0898 | -0.1732 | +48.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1420 | -0.2812 | +49.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1281 | -0.3414 | +62.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1070 | -0.1410 | +24.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1569 | -0.2491 | +37.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1432 | -0.3081 | +53.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1986 | 0.3353 | -40.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3549 | 0.5043 | -29.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5985 | 0.8136 | -26.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1443 | 0.2394 | -39.7% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3024 | 0.4085 | -26.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.5508 | 0.7214 | -23.7% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1586 | 0.1914 | -17.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1578 | -0.4079 | +61.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0892 | -0.1732 | +48.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1413 | -0.2812 | +49.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1274 | -0.3414 | +62.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1057 | -0.1410 | +25.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1562 | -0.2491 | +37.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1425 | -0.3081 | +53.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1987 | 0.3353 | -40.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3558 | 0.5043 | -29.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5994 | 0.8136 | -26.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1441 | 0.2394 | -39.8% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3022 | 0.4085 | -26.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.5507 | 0.7214 | -23.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1584 | 0.1914 | -17.2% | D=0, RESET_B=1, SCD=1 |
 | SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3165 | 0.3617 | -12.5% | D=0, RESET_B=1, SCD=1 |
 | SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.5662 | 0.6758 | -16.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2111 | 0.3707 | -43.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2873 | 0.4750 | -39.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4107 | 0.5291 | -22.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1598 | 0.2761 | -42.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2505 | 0.3804 | -34.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3609 | 0.4345 | -16.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1738 | 0.2305 | -24.6% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2103 | 0.3707 | -43.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2880 | 0.4750 | -39.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4114 | 0.5291 | -22.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1589 | 0.2761 | -42.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2504 | 0.3804 | -34.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3611 | 0.4345 | -16.9% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1727 | 0.2305 | -25.1% | D=1, RESET_B=1, SCD=0 |
 | SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3023 | 0.3348 | -9.7% | D=0, RESET_B=1, SCD=1 |
 | SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.4033 | 0.3890 | +3.7% | D=0, RESET_B=1, SCD=1 |
 
-## hdll-extracted-tt
+### hd-plain-tt second runs
 
-The clear arc takes the clock low at 41 of 49 points and high at the others (the larger delay at each point).
+Each table again at one point, by its own deck: the cell must pass at the written value and fail 30% short of it (mirrored for a negative value).
+
+| table | related ns | constrained ns | written ps | passes | 30% short ps | passes |
+|---|---|---|---|---|---|---|
+| hold.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -241.87 | yes | -314.43 | no |
+| hold.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -119.45 | yes | -155.28 | no |
+| hold.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -319.76 | yes | -415.69 | no |
+| hold.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -200.71 | yes | -260.92 | no |
+| hold.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -240.59 | yes | -312.76 | no |
+| hold.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -232.54 | yes | -302.30 | no |
+| hold.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -220.43 | yes | -286.56 | no |
+| hold.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -141.31 | yes | -183.70 | no |
+| pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 103.97 | yes | 72.78 | no |
+| pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 75.88 | yes | 53.12 | no |
+| pulse.RESET_B.fall.CLK-1_D-0_SCD-1_SCE-1 | 0.01 | - | 186.01 | yes | 130.21 | no |
+| pulse.RESET_B.fall.CLK-1_D-1_SCD-1_SCE-1 | 0.01 | - | 186.01 | yes | 130.21 | no |
+| pulse.RESET_B.fall.D-1_SCD-0_SCE-0 | 0.01 | - | 114.46 | yes | 80.12 | no |
+| recovery.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | -36.01 | yes | -46.81 | no |
+| removal.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | 391.28 | yes | 273.90 | no |
+| setup.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 304.11 | yes | 212.87 | no |
+| setup.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 138.08 | yes | 96.65 | no |
+| setup.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 387.12 | yes | 270.99 | no |
+| setup.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 219.01 | yes | 153.31 | no |
+| setup.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 302.24 | yes | 211.57 | no |
+| setup.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 245.62 | yes | 171.93 | no |
+| setup.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 250.36 | yes | 175.25 | no |
+| setup.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 205.20 | yes | 143.64 | no |
+
+### hd-plain-tt input capacitance
+
+Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps), Q held. The Miller part is the charge with Q switching on that edge less the charge with Q held.
+
+| pin | rise fF | direct fF | fall fF | direct fF | Miller part |
+|---|---|---|---|---|---|
+| CLK | 1.9658 | 1.9657 | 1.7658 | 1.7659 | rise -0.0170 fF |
+| D | 1.0667 | 1.0667 | 0.9381 | 0.9381 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| RESET_B | 1.8663 | 1.8664 | 1.8601 | 1.8601 | fall -0.0072 fF |
+| SCD | 1.1996 | 1.1997 | 1.1185 | 1.1185 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| SCE | 2.3413 | 2.3413 | 2.1364 | 2.1365 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+
+## hd-extracted-tt sky130_fd_sc_hd__sdfrtp_1
+
+The clear arc takes the clock low at 35 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=1, SCE=0).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
-| clear | RESET_B | cell_fall | 49 | +1.3% | 1.5% |
-| clear | RESET_B | fall_transition | 49 | +3.8% | 4.7% |
-| rising_edge | CLK | cell_fall | 49 | +6.8% | 6.8% |
-| rising_edge | CLK | cell_rise | 49 | +10.4% | 10.4% |
-| rising_edge | CLK | fall_transition | 49 | -0.7% | 4.4% |
-| rising_edge | CLK | rise_transition | 49 | +21.3% | 21.3% |
+| clear | RESET_B | cell_fall | 49 | +0.4% | 1.0% |
+| clear | RESET_B | fall_transition | 49 | +3.0% | 8.0% |
+| rising_edge | CLK | cell_fall | 49 | +3.9% | 3.9% |
+| rising_edge | CLK | cell_rise | 49 | +8.6% | 8.6% |
+| rising_edge | CLK | fall_transition | 49 | -1.9% | 6.6% |
+| rising_edge | CLK | rise_transition | 49 | +26.2% | 26.2% |
 
-Kit median of the delays and transitions: 6.59% over 294 entries.
+Kit median of the delays and transitions: 6.84% over 294 entries.
 
-### hdll-extracted-tt constraints
+### hd-extracted-tt constraints
 
 | timing_type | table | points | median error | median absolute error |
 |---|---|---|---|---|
-| hold_rising | fall_constraint | 27 | +7.9% | 7.9% |
-| hold_rising | rise_constraint | 27 | -0.9% | 2.4% |
-| recovery_rising | rise_constraint | 9 | +10.5% | 10.5% |
-| removal_rising | rise_constraint | 9 | -0.9% | 1.1% |
-| setup_rising | fall_constraint | 27 | +9.3% | 9.3% |
-| setup_rising | rise_constraint | 27 | +10.4% | 10.4% |
+| hold_rising | fall_constraint | 27 | +14.0% | 14.0% |
+| hold_rising | rise_constraint | 27 | -0.1% | 4.6% |
+| min_pulse_width | fall_constraint | 6 | +0.0% | 0.0% |
+| min_pulse_width | rise_constraint | 3 | +0.0% | 0.0% |
+| recovery_rising | rise_constraint | 9 | +14.1% | 14.1% |
+| removal_rising | rise_constraint | 9 | -2.7% | 2.7% |
+| setup_rising | fall_constraint | 27 | +2.2% | 3.2% |
+| setup_rising | rise_constraint | 27 | +8.3% | 8.3% |
 
 | pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1582 | -0.1970 | +19.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3088 | -0.3473 | +11.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5702 | -0.6268 | +9.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1243 | -0.1395 | +10.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2764 | -0.2910 | +5.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5698 | -0.5864 | +2.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0958 | -0.1016 | +5.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2485 | -0.2531 | +1.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5550 | -0.5522 | -0.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0953 | -0.0896 | -6.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2054 | -0.1996 | -2.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3018 | -0.2960 | -2.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0601 | -0.0564 | -6.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1674 | -0.1640 | -2.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2621 | -0.2592 | -1.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0725 | -0.0650 | -11.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1784 | -0.1701 | -4.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2700 | -0.2653 | -1.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3652 | 0.3279 | +11.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5166 | 0.4770 | +8.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.8433 | 0.7907 | +6.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2810 | 0.2448 | +14.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4323 | 0.3938 | +9.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7600 | 0.7076 | +7.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2358 | 0.1972 | +19.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3875 | 0.3462 | +11.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7140 | 0.6600 | +8.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1682 | 0.1326 | +26.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2851 | 0.2451 | +16.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4055 | 0.3623 | +11.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0953 | 0.0824 | +15.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2072 | 0.1912 | +8.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3205 | 0.2974 | +7.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1024 | 0.0861 | +18.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2108 | 0.1924 | +9.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3134 | 0.2925 | +7.1% | RESET_B=1, SCD=0, SCE=0 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.2004 | -0.2238 | +10.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | -0.1006 | -0.1272 | +21.0% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.1483 | 0.0717 | +106.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.3084 | -0.3277 | +5.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.2166 | -0.2348 | +7.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.0015 | -0.0505 | +103.0% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.3852 | -0.4046 | +4.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.2978 | -0.3166 | +5.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | -0.0964 | -0.1420 | +32.2% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.2874 | 0.2999 | -4.2% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.3902 | 0.3961 | -1.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.6352 | 0.6305 | +0.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.3833 | 0.3928 | -2.4% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.4856 | 0.4891 | -0.7% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.7264 | 0.7186 | +1.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.4516 | 0.4611 | -2.1% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.5525 | 0.5574 | -0.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.7869 | 0.7808 | +0.8% | D=0, SCD=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.2210 | -0.2690 | +17.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3638 | -0.4059 | +10.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.6170 | -0.6561 | +6.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.2094 | -0.2273 | +7.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3523 | -0.3654 | +3.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.6191 | -0.6230 | +0.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.2042 | -0.1993 | -2.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3466 | -0.3374 | -2.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6235 | -0.6010 | -3.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.2006 | -0.1921 | -4.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2829 | -0.2765 | -2.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3853 | -0.3839 | -0.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1710 | -0.1663 | -2.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2529 | -0.2519 | -0.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3567 | -0.3618 | +1.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1902 | -0.1858 | -2.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2727 | -0.2702 | -0.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.3782 | -0.3825 | +1.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.4881 | 0.4402 | +10.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.6320 | 0.5771 | +9.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.9169 | 0.8493 | +8.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.4067 | 0.3571 | +13.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.5506 | 0.4939 | +11.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.8363 | 0.7649 | +9.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.3681 | 0.3107 | +18.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.5120 | 0.4488 | +14.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7985 | 0.7198 | +10.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.3043 | 0.2632 | +15.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.3911 | 0.3513 | +11.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.5074 | 0.4733 | +7.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2239 | 0.2045 | +9.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3071 | 0.2913 | +5.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.4214 | 0.4109 | +2.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2286 | 0.2130 | +7.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3119 | 0.2999 | +4.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.4218 | 0.4170 | +1.1% | D=0, RESET_B=1, SCE=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1802 | -0.2360 | +23.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3093 | -0.3656 | +15.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5396 | -0.6134 | +12.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1443 | -0.1761 | +18.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2741 | -0.3068 | +10.7% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5252 | -0.5668 | +7.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1167 | -0.1382 | +15.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2453 | -0.2678 | +8.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5044 | -0.5302 | +4.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1671 | -0.1689 | +1.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2734 | -0.3021 | +9.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3385 | -0.4681 | +27.7% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1385 | -0.1419 | +2.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2629 | -0.2739 | +4.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3188 | -0.4387 | +27.3% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1593 | -0.1614 | +1.3% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2534 | -0.2897 | +12.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2972 | -0.4521 | +34.3% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3889 | 0.3658 | +6.3% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5191 | 0.4965 | +4.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7919 | 0.7663 | +3.3% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.3042 | 0.2814 | +8.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4345 | 0.4122 | +5.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7084 | 0.6844 | +3.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2583 | 0.2338 | +10.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3886 | 0.3645 | +6.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.6633 | 0.6368 | +4.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.4616 | 0.4085 | +13.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.5436 | 0.5002 | +8.7% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.6091 | 0.5539 | +10.0% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.3785 | 0.3253 | +16.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.4604 | 0.4170 | +10.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.5211 | 0.4720 | +10.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.3350 | 0.2790 | +20.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.4164 | 0.3707 | +12.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.5128 | 0.4244 | +20.8% | D=0, RESET_B=1, SCD=1 |
+| CLK | min_pulse_width | fall_constraint | 0.01 | - | 0.1993 | 0.2676 | -25.5% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.01 | - | 0.1472 | 0.1390 | +5.8% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1333 | -0.1799 | +25.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3211 | -0.3770 | +14.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5741 | -0.6802 | +15.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0841 | -0.1109 | +24.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2805 | -0.3105 | +9.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5854 | -0.6381 | +8.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0583 | -0.0739 | +21.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2569 | -0.2759 | +6.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5770 | -0.6096 | +5.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0878 | -0.0847 | -3.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2188 | -0.2159 | -1.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3082 | -0.3091 | +0.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0553 | -0.0487 | -13.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1812 | -0.1750 | -3.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2745 | -0.2731 | -0.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0821 | -0.0629 | -30.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2063 | -0.1868 | -10.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2978 | -0.2849 | -4.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3128 | 0.2999 | +4.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4994 | 0.4982 | +0.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.8539 | 0.8502 | +0.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2082 | 0.2040 | +2.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4066 | 0.4036 | +0.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7633 | 0.7568 | +0.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1717 | 0.1572 | +9.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3708 | 0.3580 | +3.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7257 | 0.7100 | +2.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1509 | 0.1216 | +24.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2902 | 0.2614 | +11.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4144 | 0.3826 | +8.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0838 | 0.0710 | +18.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2147 | 0.2022 | +6.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3275 | 0.3112 | +5.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1073 | 0.0803 | +33.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2352 | 0.2055 | +14.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3379 | 0.3084 | +9.6% | RESET_B=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 0.01 | - | 0.2936 | 0.1786 | +64.4% | D=0, SCD=1, SCE=1 |
+| RESET_B | min_pulse_width | fall_constraint | 0.5 | - | 0.8334 | 0.8333 | +0.0% | D=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 1.5 | - | 2.5001 | 2.5000 | +0.0% | D=1, SCD=0, SCE=0 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.1782 | -0.2043 | +12.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | -0.0366 | -0.0743 | +50.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.3041 | 0.2044 | +48.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.3019 | -0.3270 | +7.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.1765 | -0.2055 | +14.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.1146 | 0.0464 | +147.2% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.3726 | -0.4079 | +8.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.2554 | -0.2926 | +12.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | 0.0122 | -0.0578 | +121.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.2569 | 0.2779 | -7.6% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.4042 | 0.4152 | -2.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.6843 | 0.6846 | -0.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.3665 | 0.3871 | -5.3% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.5114 | 0.5232 | -2.3% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.7840 | 0.7853 | -0.2% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.4316 | 0.4632 | -6.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.5713 | 0.5944 | -3.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.8356 | 0.8492 | -1.6% | D=0, SCD=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1866 | -0.2458 | +24.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3612 | -0.4197 | +14.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.6239 | -0.6960 | +10.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1650 | -0.1952 | +15.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3425 | -0.3691 | +7.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.6372 | -0.6625 | +3.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1578 | -0.1667 | +5.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3344 | -0.3418 | +2.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6442 | -0.6438 | -0.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1813 | -0.1811 | -0.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2866 | -0.2867 | +0.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3971 | -0.4055 | +2.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1615 | -0.1561 | -3.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2632 | -0.2629 | -0.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3758 | -0.3854 | +2.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1952 | -0.1801 | -8.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2988 | -0.2881 | -3.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.4135 | -0.4130 | -0.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.4179 | 0.3963 | +5.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5829 | 0.5702 | +2.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.9092 | 0.8856 | +2.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.3150 | 0.3017 | +4.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4934 | 0.4756 | +3.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.8229 | 0.7910 | +4.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2836 | 0.2561 | +10.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.4623 | 0.4313 | +7.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7941 | 0.7478 | +6.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2693 | 0.2461 | +9.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.3824 | 0.3578 | +6.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.5115 | 0.4950 | +3.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2004 | 0.1894 | +5.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3034 | 0.2999 | +1.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.4279 | 0.4333 | -1.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2280 | 0.2024 | +12.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3325 | 0.3129 | +6.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.4521 | 0.4451 | +1.6% | D=0, RESET_B=1, SCE=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1523 | -0.2153 | +29.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3097 | -0.3843 | +19.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5430 | -0.6619 | +18.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1015 | -0.1463 | +30.6% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2648 | -0.3154 | +16.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5346 | -0.6112 | +12.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0773 | -0.1093 | +29.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2407 | -0.2784 | +13.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5203 | -0.5803 | +10.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1534 | -0.2336 | +34.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2685 | -0.3465 | +22.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3082 | -0.4079 | +24.4% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1314 | -0.1732 | +24.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2383 | -0.2812 | +15.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2708 | -0.3414 | +20.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1233 | -0.1410 | +12.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2199 | -0.2491 | +11.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2506 | -0.3081 | +18.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3283 | 0.3353 | -2.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4879 | 0.5043 | -3.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7897 | 0.8136 | -2.9% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2289 | 0.2394 | -4.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3947 | 0.4085 | -3.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.6992 | 0.7214 | -3.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1974 | 0.1914 | +3.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3913 | 0.3617 | +8.2% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.6633 | 0.6758 | -1.9% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.3980 | 0.3707 | +7.4% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.4702 | 0.4750 | -1.0% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.6357 | 0.5291 | +20.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2902 | 0.2761 | +5.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3780 | 0.3804 | -0.6% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.5467 | 0.4345 | +25.8% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2549 | 0.2305 | +10.6% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3748 | 0.3348 | +11.9% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.5606 | 0.3890 | +44.1% | D=0, RESET_B=1, SCD=1 |
 
-## hdll-plain-tt
+### hd-extracted-tt second runs
 
-The clear arc takes the clock low at 34 of 49 points and high at the others (the larger delay at each point).
+Each table again at one point, by its own deck: the cell must pass at the written value and fail 30% short of it (mirrored for a negative value).
+
+| table | related ns | constrained ns | written ps | passes | 30% short ps | passes |
+|---|---|---|---|---|---|---|
+| hold.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -280.52 | yes | -364.68 | no |
+| hold.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -181.19 | yes | -235.55 | no |
+| hold.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -342.53 | yes | -445.29 | no |
+| hold.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -263.25 | yes | -342.22 | no |
+| hold.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -264.79 | yes | -344.23 | no |
+| hold.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -338.48 | yes | -440.02 | no |
+| hold.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -296.89 | yes | -385.96 | no |
+| hold.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -238.29 | yes | -309.78 | no |
+| pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 199.27 | yes | 139.49 | no |
+| pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 147.15 | yes | 103.01 | no |
+| pulse.RESET_B.fall.CLK-1_D-0_SCD-1_SCE-1 | 0.01 | - | 293.65 | yes | 205.55 | no |
+| pulse.RESET_B.fall.CLK-1_D-1_SCD-1_SCE-1 | 0.01 | - | 293.65 | yes | 205.55 | no |
+| pulse.RESET_B.fall.D-1_SCD-0_SCE-0 | 0.01 | - | 172.93 | yes | 121.05 | no |
+| recovery.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | -176.50 | yes | -229.45 | no |
+| removal.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | 511.35 | yes | 357.95 | no |
+| setup.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 406.64 | yes | 284.65 | no |
+| setup.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 214.69 | yes | 150.29 | no |
+| setup.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 493.39 | yes | 345.37 | no |
+| setup.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 303.36 | yes | 212.35 | no |
+| setup.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 394.75 | yes | 276.32 | no |
+| setup.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 368.73 | yes | 258.11 | no |
+| setup.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 347.19 | yes | 243.03 | no |
+| setup.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 377.95 | yes | 264.57 | no |
+
+### hd-extracted-tt input capacitance
+
+Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps), Q held. The Miller part is the charge with Q switching on that edge less the charge with Q held.
+
+| pin | rise fF | direct fF | fall fF | direct fF | Miller part |
+|---|---|---|---|---|---|
+| CLK | 2.3518 | 2.3518 | 2.1663 | 2.1663 | rise -0.0084 fF |
+| D | 1.5694 | 1.5695 | 1.4680 | 1.4680 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| RESET_B | 3.6869 | 3.6870 | 3.6768 | 3.6769 | fall -0.0260 fF |
+| SCD | 1.8959 | 1.8959 | 1.8046 | 1.8046 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| SCE | 3.7916 | 3.7917 | 3.4817 | 3.4817 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+
+## hdll-plain-tt sky130_fd_sc_hdll__sdfrtp_1
+
+The clear arc takes the clock low at 34 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=0, SCE=0).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
@@ -493,8 +442,10 @@ Kit median of the delays and transitions: 23.06% over 294 entries.
 
 | timing_type | table | points | median error | median absolute error |
 |---|---|---|---|---|
-| hold_rising | fall_constraint | 27 | +32.4% | 32.4% |
-| hold_rising | rise_constraint | 27 | +37.0% | 37.0% |
+| hold_rising | fall_constraint | 27 | +32.5% | 32.5% |
+| hold_rising | rise_constraint | 27 | +37.1% | 37.1% |
+| min_pulse_width | fall_constraint | 6 | -0.3% | 0.3% |
+| min_pulse_width | rise_constraint | 3 | -0.3% | 0.3% |
 | recovery_rising | rise_constraint | 9 | +65.8% | 65.8% |
 | removal_rising | rise_constraint | 9 | -26.0% | 26.0% |
 | setup_rising | fall_constraint | 27 | -31.4% | 31.4% |
@@ -502,53 +453,62 @@ Kit median of the delays and transitions: 23.06% over 294 entries.
 
 | pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1014 | -0.1970 | +48.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2432 | -0.3473 | +30.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4337 | -0.6268 | +30.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0573 | -0.1395 | +58.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2032 | -0.2910 | +30.2% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4181 | -0.5864 | +28.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0321 | -0.1016 | +68.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.1788 | -0.2531 | +29.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.3973 | -0.5522 | +28.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0463 | -0.0896 | +48.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1359 | -0.1996 | +31.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1924 | -0.2960 | +35.0% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0229 | -0.0564 | +59.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1075 | -0.1640 | +34.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1669 | -0.2592 | +35.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0332 | -0.0650 | +48.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1155 | -0.1701 | +32.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1731 | -0.2653 | +34.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1888 | 0.3279 | -42.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3356 | 0.4770 | -29.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5685 | 0.7907 | -28.1% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1180 | 0.2448 | -51.8% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.2652 | 0.3938 | -32.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.4994 | 0.7076 | -29.4% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.0849 | 0.1972 | -56.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.2322 | 0.3462 | -32.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.4650 | 0.6600 | -29.5% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.0802 | 0.1326 | -39.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.1795 | 0.2451 | -26.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.2634 | 0.3623 | -27.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0377 | 0.0824 | -54.3% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.1281 | 0.1912 | -33.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.01 | - | 0.1112 | 0.2893 | -61.6% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.01 | - | 0.0821 | 0.1069 | -23.2% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1007 | -0.1970 | +48.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2424 | -0.3473 | +30.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.4318 | -0.6268 | +31.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0566 | -0.1395 | +59.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2023 | -0.2910 | +30.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.4165 | -0.5864 | +29.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0315 | -0.1016 | +69.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.1781 | -0.2531 | +29.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.3960 | -0.5522 | +28.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0462 | -0.0896 | +48.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1357 | -0.1996 | +32.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.1918 | -0.2960 | +35.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0228 | -0.0564 | +59.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1072 | -0.1640 | +34.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1666 | -0.2592 | +35.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0331 | -0.0650 | +49.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1154 | -0.1701 | +32.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1729 | -0.2653 | +34.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.1881 | 0.3279 | -42.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3354 | 0.4770 | -29.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5684 | 0.7907 | -28.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1182 | 0.2448 | -51.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.2651 | 0.3938 | -32.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.4993 | 0.7076 | -29.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.0851 | 0.1972 | -56.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.2321 | 0.3462 | -33.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.4649 | 0.6600 | -29.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.0788 | 0.1326 | -40.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.1794 | 0.2451 | -26.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.2638 | 0.3623 | -27.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0377 | 0.0824 | -54.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.1279 | 0.1912 | -33.1% | RESET_B=1, SCD=0, SCE=0 |
 | D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.2003 | 0.2974 | -32.7% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.0422 | 0.0861 | -50.9% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.1278 | 0.1924 | -33.6% | RESET_B=1, SCD=0, SCE=0 |
-| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.1926 | 0.2925 | -34.1% | RESET_B=1, SCD=0, SCE=0 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.0953 | -0.2238 | +57.4% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | 0.0253 | -0.1272 | +119.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.3172 | 0.0717 | +342.3% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.1865 | -0.3277 | +43.1% | D=0, SCD=1, SCE=1 |
+| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.0424 | 0.0861 | -50.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.1277 | 0.1924 | -33.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.1927 | 0.2925 | -34.1% | RESET_B=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 0.01 | - | 0.1902 | 0.3299 | -42.4% | D=0, SCD=1, SCE=1 |
+| RESET_B | min_pulse_width | fall_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | D=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | D=1, SCD=0, SCE=0 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.0951 | -0.2238 | +57.5% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | 0.0255 | -0.1272 | +120.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.3188 | 0.0717 | +344.5% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.1864 | -0.3277 | +43.1% | D=0, SCD=1, SCE=1 |
 | RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.0803 | -0.2348 | +65.8% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.1686 | -0.0505 | +433.9% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.2444 | -0.4046 | +39.6% | D=0, SCD=1, SCE=1 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.1458 | -0.3166 | +53.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.1684 | -0.0505 | +433.5% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.2443 | -0.4046 | +39.6% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.1457 | -0.3166 | +54.0% | D=0, SCD=1, SCE=1 |
 | RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | 0.0803 | -0.1420 | +156.5% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.1754 | 0.2999 | -41.5% | D=0, SCD=1, SCE=1 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.2852 | 0.3961 | -28.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.2851 | 0.3961 | -28.0% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.4829 | 0.6305 | -23.4% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.2545 | 0.3928 | -35.2% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.3619 | 0.4891 | -26.0% | D=0, SCD=1, SCE=1 |
@@ -556,75 +516,325 @@ Kit median of the delays and transitions: 23.06% over 294 entries.
 | RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.3083 | 0.4611 | -33.1% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.4123 | 0.5574 | -26.0% | D=0, SCD=1, SCE=1 |
 | RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.5969 | 0.7808 | -23.6% | D=0, SCD=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1659 | -0.2690 | +38.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3010 | -0.4059 | +25.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5046 | -0.6561 | +23.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1452 | -0.2273 | +36.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2802 | -0.3654 | +23.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5048 | -0.6230 | +19.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1302 | -0.1993 | +34.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2662 | -0.3374 | +21.1% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.4979 | -0.6010 | +17.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1179 | -0.1921 | +38.6% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2008 | -0.2765 | +27.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2908 | -0.3839 | +24.3% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1016 | -0.1663 | +38.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1853 | -0.2519 | +26.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2796 | -0.3618 | +22.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1171 | -0.1858 | +37.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2014 | -0.2702 | +25.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2966 | -0.3825 | +22.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1642 | -0.2690 | +38.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2990 | -0.4059 | +26.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5014 | -0.6561 | +23.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1437 | -0.2273 | +36.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2784 | -0.3654 | +23.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5022 | -0.6230 | +19.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1288 | -0.1993 | +35.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2645 | -0.3374 | +21.6% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.4957 | -0.6010 | +17.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1171 | -0.1921 | +39.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1998 | -0.2765 | +27.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2892 | -0.3839 | +24.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1012 | -0.1663 | +39.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1847 | -0.2519 | +26.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2786 | -0.3618 | +23.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1168 | -0.1858 | +37.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2008 | -0.2702 | +25.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2960 | -0.3825 | +22.6% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.2860 | 0.4402 | -35.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4211 | 0.5771 | -27.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.6554 | 0.8493 | -22.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2179 | 0.3571 | -39.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.4209 | 0.5771 | -27.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.6550 | 0.8493 | -22.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2180 | 0.3571 | -38.9% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.3530 | 0.4939 | -28.5% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.5887 | 0.7649 | -23.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1897 | 0.3107 | -39.0% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3254 | 0.4488 | -27.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.5634 | 0.7198 | -21.7% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1705 | 0.2632 | -35.2% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2570 | 0.3513 | -26.8% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.3605 | 0.4733 | -23.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1898 | 0.3107 | -38.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3253 | 0.4488 | -27.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.5633 | 0.7198 | -21.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1676 | 0.2632 | -36.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2566 | 0.3513 | -27.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.3608 | 0.4733 | -23.8% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1219 | 0.2045 | -40.4% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2071 | 0.2913 | -28.9% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3061 | 0.4109 | -25.5% | D=0, RESET_B=1, SCE=1 |
-| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1295 | 0.2130 | -39.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2066 | 0.2913 | -29.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3062 | 0.4109 | -25.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1297 | 0.2130 | -39.1% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2146 | 0.2999 | -28.4% | D=0, RESET_B=1, SCE=1 |
 | SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3124 | 0.4170 | -25.1% | D=0, RESET_B=1, SCE=1 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0918 | -0.2360 | +61.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2235 | -0.3656 | +38.9% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.3716 | -0.6134 | +39.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0684 | -0.1761 | +61.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2000 | -0.3068 | +34.8% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.3483 | -0.5668 | +38.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0655 | -0.1382 | +52.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.1832 | -0.2678 | +31.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.3582 | -0.5302 | +32.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0948 | -0.1689 | +43.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1910 | -0.3021 | +36.8% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2111 | -0.4681 | +54.9% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0786 | -0.1419 | +44.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1529 | -0.2739 | +44.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1718 | -0.4387 | +60.8% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0700 | -0.1614 | +56.6% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1298 | -0.2897 | +55.2% | D=1, RESET_B=1, SCD=0 |
-| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1488 | -0.4521 | +67.1% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.2224 | 0.3658 | -39.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3407 | 0.4965 | -31.4% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5469 | 0.7663 | -28.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1515 | 0.2814 | -46.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.2701 | 0.4122 | -34.5% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.4780 | 0.6844 | -30.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1187 | 0.2338 | -49.2% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.2377 | 0.3645 | -34.8% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.4464 | 0.6368 | -29.9% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2353 | 0.4085 | -42.4% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2927 | 0.5002 | -41.5% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4176 | 0.5539 | -24.6% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1658 | 0.3253 | -49.0% | D=1, RESET_B=1, SCD=0 |
-| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2275 | 0.4170 | -45.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.0915 | -0.2360 | +61.2% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.2231 | -0.3656 | +39.0% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.3710 | -0.6134 | +39.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.0682 | -0.1761 | +61.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.1997 | -0.3068 | +34.9% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.3477 | -0.5668 | +38.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0646 | -0.1382 | +53.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.1821 | -0.2678 | +32.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.3578 | -0.5302 | +32.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0946 | -0.1689 | +44.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.1901 | -0.3021 | +37.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.2098 | -0.4681 | +55.2% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0784 | -0.1419 | +44.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1520 | -0.2739 | +44.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.1708 | -0.4387 | +61.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0692 | -0.1614 | +57.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1291 | -0.2897 | +55.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.1479 | -0.4521 | +67.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.2223 | 0.3658 | -39.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.3405 | 0.4965 | -31.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.5467 | 0.7663 | -28.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.1515 | 0.2814 | -46.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.2700 | 0.4122 | -34.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.4780 | 0.6844 | -30.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.1188 | 0.2338 | -49.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.2375 | 0.3645 | -34.8% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.4463 | 0.6368 | -29.9% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2343 | 0.4085 | -42.6% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2924 | 0.5002 | -41.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4179 | 0.5539 | -24.6% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.1656 | 0.3253 | -49.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2272 | 0.4170 | -45.5% | D=0, RESET_B=1, SCD=1 |
 | SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3553 | 0.4720 | -24.7% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1338 | 0.2790 | -52.0% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1336 | 0.2790 | -52.1% | D=1, RESET_B=1, SCD=0 |
 | SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2332 | 0.3707 | -37.1% | D=0, RESET_B=1, SCD=1 |
-| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3519 | 0.4244 | -17.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3520 | 0.4244 | -17.0% | D=0, RESET_B=1, SCD=1 |
+
+### hdll-plain-tt second runs
+
+Each table again at one point, by its own deck: the cell must pass at the written value and fail 30% short of it (mirrored for a negative value).
+
+| table | related ns | constrained ns | written ps | passes | 30% short ps | passes |
+|---|---|---|---|---|---|---|
+| hold.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -202.30 | yes | -262.99 | no |
+| hold.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -107.23 | yes | -139.39 | no |
+| hold.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -278.37 | yes | -361.89 | no |
+| hold.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -184.66 | yes | -240.06 | no |
+| hold.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -205.45 | yes | -267.09 | no |
+| hold.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -199.66 | yes | -259.56 | no |
+| hold.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -196.42 | yes | -255.35 | no |
+| hold.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -151.95 | yes | -197.54 | no |
+| pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 111.19 | yes | 77.83 | no |
+| pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 82.15 | yes | 57.50 | no |
+| pulse.RESET_B.fall.CLK-1_D-0_SCD-1_SCE-1 | 0.01 | - | 190.16 | yes | 133.11 | no |
+| pulse.RESET_B.fall.CLK-1_D-1_SCD-1_SCE-1 | 0.01 | - | 190.09 | yes | 133.06 | no |
+| pulse.RESET_B.fall.D-1_SCD-0_SCE-0 | 0.01 | - | 116.13 | yes | 81.29 | no |
+| recovery.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | -80.31 | yes | -104.40 | no |
+| removal.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | 361.95 | yes | 253.36 | no |
+| setup.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 265.14 | yes | 185.60 | no |
+| setup.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 127.90 | yes | 89.53 | no |
+| setup.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 352.97 | yes | 247.08 | no |
+| setup.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 206.62 | yes | 144.63 | no |
+| setup.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 270.00 | yes | 189.00 | no |
+| setup.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 215.99 | yes | 151.19 | no |
+| setup.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 227.23 | yes | 159.06 | no |
+| setup.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 222.55 | yes | 155.78 | no |
+
+### hdll-plain-tt input capacitance
+
+Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps), Q held. The Miller part is the charge with Q switching on that edge less the charge with Q held.
+
+| pin | rise fF | direct fF | fall fF | direct fF | Miller part |
+|---|---|---|---|---|---|
+| CLK | 2.0725 | 2.0718 | 1.8850 | 1.8843 | rise -0.0097 fF |
+| D | 1.1190 | 1.1185 | 0.9903 | 0.9899 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| RESET_B | 2.0099 | 2.0092 | 1.9967 | 1.9960 | fall -0.0394 fF |
+| SCD | 1.2804 | 1.2800 | 1.1851 | 1.1847 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| SCE | 2.4798 | 2.4790 | 2.2630 | 2.2622 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+
+## hdll-extracted-tt sky130_fd_sc_hdll__sdfrtp_1
+
+The clear arc takes the clock low at 41 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
+
+| timing_type | related_pin | table | points | median error | median absolute error |
+|---|---|---|---|---|---|
+| clear | RESET_B | cell_fall | 49 | +1.3% | 1.5% |
+| clear | RESET_B | fall_transition | 49 | +3.9% | 4.7% |
+| rising_edge | CLK | cell_fall | 49 | +6.8% | 6.8% |
+| rising_edge | CLK | cell_rise | 49 | +10.4% | 10.4% |
+| rising_edge | CLK | fall_transition | 49 | -0.7% | 4.4% |
+| rising_edge | CLK | rise_transition | 49 | +21.3% | 21.3% |
+
+Kit median of the delays and transitions: 6.54% over 294 entries.
+
+### hdll-extracted-tt constraints
+
+| timing_type | table | points | median error | median absolute error |
+|---|---|---|---|---|
+| hold_rising | fall_constraint | 27 | +8.3% | 8.3% |
+| hold_rising | rise_constraint | 27 | -0.0% | 2.5% |
+| min_pulse_width | fall_constraint | 6 | -0.2% | 0.2% |
+| min_pulse_width | rise_constraint | 3 | -0.1% | 0.3% |
+| recovery_rising | rise_constraint | 9 | +10.5% | 10.5% |
+| removal_rising | rise_constraint | 9 | -0.9% | 1.1% |
+| setup_rising | fall_constraint | 27 | +9.3% | 9.3% |
+| setup_rising | rise_constraint | 27 | +9.8% | 9.8% |
+
+| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |
+|---|---|---|---|---|---|---|---|---|
+| CLK | min_pulse_width | fall_constraint | 0.01 | - | 0.2302 | 0.2893 | -20.4% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | fall_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.01 | - | 0.1626 | 0.1069 | +52.0% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | RESET_B=1, SCD=0, SCE=0 |
+| CLK | min_pulse_width | rise_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1580 | -0.1970 | +19.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3087 | -0.3473 | +11.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5677 | -0.6268 | +9.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1242 | -0.1395 | +10.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2759 | -0.2910 | +5.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5672 | -0.5864 | +3.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.01 | -0.0958 | -0.1016 | +5.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2480 | -0.2531 | +2.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5531 | -0.5522 | -0.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.01 | -0.0927 | -0.0896 | -3.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2046 | -0.1996 | -2.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3015 | -0.2960 | -1.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.01 | -0.0600 | -0.0564 | -6.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 0.5 | -0.1673 | -0.1640 | -2.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 0.5 | 1.5 | -0.2620 | -0.2592 | -1.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.01 | -0.0725 | -0.0650 | -11.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 0.5 | -0.1783 | -0.1701 | -4.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2700 | -0.2653 | -1.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3780 | 0.3279 | +15.3% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5159 | 0.4770 | +8.2% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.01 | 1.5 | 0.8427 | 0.7907 | +6.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.01 | 0.2808 | 0.2448 | +14.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4318 | 0.3938 | +9.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7597 | 0.7076 | +7.4% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2355 | 0.1972 | +19.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3870 | 0.3462 | +11.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7137 | 0.6600 | +8.1% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 0.1757 | 0.1326 | +32.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 0.5 | 0.2816 | 0.2451 | +14.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.01 | 1.5 | 0.4048 | 0.3623 | +11.8% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.01 | 0.0939 | 0.0824 | +13.9% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 0.5 | 0.2040 | 0.1912 | +6.7% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 0.5 | 1.5 | 0.3200 | 0.2974 | +7.6% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.01 | 0.1024 | 0.0861 | +19.0% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 0.5 | 0.2106 | 0.1924 | +9.5% | RESET_B=1, SCD=0, SCE=0 |
+| D | setup_rising | rise_constraint | 1.5 | 1.5 | 0.3129 | 0.2925 | +7.0% | RESET_B=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 0.01 | - | 0.3294 | 0.3299 | -0.2% | D=0, SCD=1, SCE=1 |
+| RESET_B | min_pulse_width | fall_constraint | 0.5 | - | 0.6251 | 0.6270 | -0.3% | D=1, SCD=0, SCE=0 |
+| RESET_B | min_pulse_width | fall_constraint | 1.5 | - | 1.8751 | 1.8770 | -0.1% | D=1, SCD=0, SCE=0 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -0.2004 | -0.2238 | +10.5% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | -0.1007 | -0.1272 | +20.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 0.1483 | 0.0717 | +106.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -0.3084 | -0.3277 | +5.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -0.2164 | -0.2348 | +7.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | 0.0015 | -0.0505 | +103.0% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -0.3851 | -0.4046 | +4.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -0.2978 | -0.3166 | +5.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | -0.0964 | -0.1420 | +32.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 0.2874 | 0.2999 | -4.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 0.3902 | 0.3961 | -1.5% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 0.6353 | 0.6305 | +0.8% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 0.3833 | 0.3928 | -2.4% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 0.4856 | 0.4891 | -0.7% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 0.7264 | 0.7186 | +1.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 0.4516 | 0.4611 | -2.1% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 0.5525 | 0.5574 | -0.9% | D=0, SCD=1, SCE=1 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 0.7871 | 0.7808 | +0.8% | D=0, SCD=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.01 | -0.2197 | -0.2690 | +18.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3624 | -0.4059 | +10.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.01 | 1.5 | -0.6136 | -0.6561 | +6.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.01 | -0.2086 | -0.2273 | +8.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 0.5 | -0.3510 | -0.3654 | +4.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 0.5 | 1.5 | -0.6162 | -0.6230 | +1.1% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.01 | -0.2032 | -0.1993 | -2.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 0.5 | -0.3454 | -0.3374 | -2.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | fall_constraint | 1.5 | 1.5 | -0.6214 | -0.6010 | -3.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1866 | -0.1921 | +2.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2769 | -0.2765 | -0.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3831 | -0.3839 | +0.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1704 | -0.1663 | -2.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2520 | -0.2519 | -0.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3556 | -0.3618 | +1.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1899 | -0.1858 | -2.2% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2723 | -0.2702 | -0.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | hold_rising | rise_constraint | 1.5 | 1.5 | -0.3775 | -0.3825 | +1.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.01 | 0.5007 | 0.4402 | +13.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 0.5 | 0.6316 | 0.5771 | +9.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.01 | 1.5 | 0.9164 | 0.8493 | +7.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.01 | 0.4068 | 0.3571 | +13.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 0.5 | 0.5504 | 0.4939 | +11.4% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 0.5 | 1.5 | 0.8360 | 0.7649 | +9.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.01 | 0.3681 | 0.3107 | +18.5% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 0.5 | 0.5116 | 0.4488 | +14.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | fall_constraint | 1.5 | 1.5 | 0.7982 | 0.7198 | +10.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.01 | 0.2975 | 0.2632 | +13.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 0.5 | 0.3858 | 0.3513 | +9.8% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.01 | 1.5 | 0.5065 | 0.4733 | +7.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.01 | 0.2208 | 0.2045 | +8.0% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 0.5 | 0.3021 | 0.2913 | +3.7% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 0.5 | 1.5 | 0.4206 | 0.4109 | +2.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.01 | 0.2286 | 0.2130 | +7.3% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 0.5 | 0.3116 | 0.2999 | +3.9% | D=0, RESET_B=1, SCE=1 |
+| SCD | setup_rising | rise_constraint | 1.5 | 1.5 | 0.4211 | 0.4170 | +1.0% | D=0, RESET_B=1, SCE=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.01 | -0.1790 | -0.2360 | +24.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 0.5 | -0.3083 | -0.3656 | +15.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.01 | 1.5 | -0.5363 | -0.6134 | +12.6% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.01 | -0.1435 | -0.1761 | +18.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 0.5 | -0.2729 | -0.3068 | +11.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 0.5 | 1.5 | -0.5224 | -0.5668 | +7.8% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.01 | -0.1160 | -0.1382 | +16.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 0.5 | -0.2445 | -0.2678 | +8.7% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | fall_constraint | 1.5 | 1.5 | -0.5024 | -0.5302 | +5.2% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.01 | -0.1634 | -0.1689 | +3.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.01 | 0.5 | -0.2735 | -0.3021 | +9.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.01 | 1.5 | -0.3383 | -0.4681 | +27.7% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.01 | -0.1384 | -0.1419 | +2.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 0.5 | 0.5 | -0.2627 | -0.2739 | +4.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 0.5 | 1.5 | -0.3186 | -0.4387 | +27.4% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.01 | -0.1592 | -0.1614 | +1.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | hold_rising | rise_constraint | 1.5 | 0.5 | -0.2533 | -0.2897 | +12.6% | D=1, RESET_B=1, SCD=0 |
+| SCE | hold_rising | rise_constraint | 1.5 | 1.5 | -0.2971 | -0.4521 | +34.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.01 | 0.3878 | 0.3658 | +6.0% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 0.5 | 0.5188 | 0.4965 | +4.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.01 | 1.5 | 0.7914 | 0.7663 | +3.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.01 | 0.3042 | 0.2814 | +8.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 0.5 | 0.4344 | 0.4122 | +5.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 0.5 | 1.5 | 0.7081 | 0.6844 | +3.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.01 | 0.2582 | 0.2338 | +10.4% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 0.5 | 0.3882 | 0.3645 | +6.5% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | fall_constraint | 1.5 | 1.5 | 0.6630 | 0.6368 | +4.1% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.01 | 0.4904 | 0.4085 | +20.1% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 0.5 | 0.5429 | 0.5002 | +8.5% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.01 | 1.5 | 0.6082 | 0.5539 | +9.8% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.01 | 0.3782 | 0.3253 | +16.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 0.5 | 0.4600 | 0.4170 | +10.3% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 0.5 | 1.5 | 0.5204 | 0.4720 | +10.3% | D=0, RESET_B=1, SCD=1 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.01 | 0.3347 | 0.2790 | +20.0% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 1.5 | 0.5 | 0.4160 | 0.3707 | +12.2% | D=1, RESET_B=1, SCD=0 |
+| SCE | setup_rising | rise_constraint | 1.5 | 1.5 | 0.5121 | 0.4244 | +20.7% | D=0, RESET_B=1, SCD=1 |
+
+### hdll-extracted-tt second runs
+
+Each table again at one point, by its own deck: the cell must pass at the written value and fail 30% short of it (mirrored for a negative value).
+
+| table | related ns | constrained ns | written ps | passes | 30% short ps | passes |
+|---|---|---|---|---|---|---|
+| hold.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -275.90 | yes | -358.67 | no |
+| hold.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | -167.29 | yes | -217.47 | no |
+| hold.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -350.96 | yes | -456.24 | no |
+| hold.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | -251.96 | yes | -327.55 | no |
+| hold.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -272.92 | yes | -354.80 | no |
+| hold.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -338.35 | yes | -439.85 | no |
+| hold.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | -269.43 | yes | -350.26 | no |
+| hold.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | -262.70 | yes | -341.51 | no |
+| pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 230.22 | yes | 161.15 | no |
+| pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0 | 0.01 | - | 162.57 | yes | 113.80 | no |
+| pulse.RESET_B.fall.CLK-1_D-0_SCD-1_SCE-1 | 0.01 | - | 329.41 | yes | 230.59 | no |
+| pulse.RESET_B.fall.CLK-1_D-1_SCD-1_SCE-1 | 0.01 | - | 329.41 | yes | 230.59 | no |
+| pulse.RESET_B.fall.D-1_SCD-0_SCE-0 | 0.01 | - | 188.49 | yes | 131.94 | no |
+| recovery.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | -216.44 | yes | -281.37 | no |
+| removal.RESET_B.rise.D-0_SCD-1_SCE-1 | 0.5 | 0.5 | 485.64 | yes | 339.95 | no |
+| setup.D.fall.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 431.77 | yes | 302.24 | no |
+| setup.D.rise.RESET_B-1_SCD-0_SCE-0 | 0.5 | 0.5 | 203.97 | yes | 142.78 | no |
+| setup.SCD.fall.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 550.44 | yes | 385.31 | no |
+| setup.SCD.rise.D-0_RESET_B-1_SCE-1 | 0.5 | 0.5 | 302.11 | yes | 211.48 | no |
+| setup.SCE.fall.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 434.41 | yes | 304.09 | no |
+| setup.SCE.fall.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 374.44 | yes | 262.11 | no |
+| setup.SCE.rise.D-0_RESET_B-1_SCD-1 | 0.5 | 0.5 | 325.88 | yes | 228.12 | no |
+| setup.SCE.rise.D-1_RESET_B-1_SCD-0 | 0.5 | 0.5 | 459.97 | yes | 321.98 | no |
+
+### hdll-extracted-tt input capacitance
+
+Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps), Q held. The Miller part is the charge with Q switching on that edge less the charge with Q held.
+
+| pin | rise fF | direct fF | fall fF | direct fF | Miller part |
+|---|---|---|---|---|---|
+| CLK | 2.4539 | 2.4527 | 2.2616 | 2.2607 | rise -0.0053 fF |
+| D | 1.6821 | 1.6813 | 1.5782 | 1.5774 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| RESET_B | 3.8568 | 3.8548 | 3.8372 | 3.8351 | fall -0.0718 fF |
+| SCD | 1.8558 | 1.8550 | 1.7547 | 1.7538 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
+| SCE | 3.8509 | 3.8488 | 3.5318 | 3.5300 | not applicable: no output can switch on this pin's edge: Q moves only on the clock's rising edge or on clear |
