@@ -45,11 +45,14 @@ capacitance: $(PY)
 capcheck: $(PY)
 	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt $(if $(EXCLUDED),--excluded)
 
-# Each written flop constraint table of KINDS (default: every kind) found again at its second point,
-# and the cell judged at that value and 30% short of it (the bisect_sides [[fault]] uses this).
+# Each written flop constraint table of KINDS and SCENARIOS (default: every one) found again at its
+# second point, and the cell judged at that value and 30% short of it (the bisect_sides [[fault]]
+# uses this on one setup table).
 KINDS ?=
+SCENARIOS ?=
 flopcheck: $(PY)
-	$(PY) -m umber_ring.flop_check --library $(LIBS) --netlist $(NETS) $(if $(KINDS),--kind $(KINDS)) -j $(J)
+	$(PY) -m umber_ring.flop_check --library $(LIBS) --netlist $(NETS) $(if $(KINDS),--kind $(KINDS)) \
+	  $(if $(SCENARIOS),--scenario $(SCENARIOS)) -j $(J)
 
 test: $(PY)
 	$(PY) -m pytest -q tests

@@ -11,9 +11,9 @@ from .target import build_dir, make_targets, results_path
 AGREE = 0.5e-12     # s, a table's value found again at its second point agrees within this
 
 
-def jobs_of(ws: list, kinds: list[str] | None) -> tuple[list, list]:
-    """Each written constraint table of the kinds named (None: every one), its bisection again at
-    its second point with the code as it stands."""
+def jobs_of(ws: list, kinds: list[str] | None, scenarios: list[str] | None = None) -> tuple[list, list]:
+    """Each written constraint table of the kinds and scenarios named (None: every one), its
+    bisection again at its second point with the code as it stands."""
     batch, keys = [], []
     for w in ws:
         data = json.loads(results_path(w.t).read_text())
@@ -22,7 +22,7 @@ def jobs_of(ws: list, kinds: list[str] | None) -> tuple[list, list]:
             raise UmberError(f"{results_path(w.t)}: no constraint tables of {w.cell}")
         by_label = {sc.label(): sc for sc in flop_build.all_scenarios(w.fk)}
         for r in fl["constraints"]:
-            if kinds and r["kind"] not in kinds:
+            if (kinds and r["kind"] not in kinds) or (scenarios and r["scenario"] not in scenarios):
                 continue
             sc = by_label.get(r["scenario"])
             if sc is None:
@@ -36,12 +36,13 @@ def jobs_of(ws: list, kinds: list[str] | None) -> tuple[list, list]:
                            flop_deck.step_for(sc.kind), f"{w.tag}.again")))
             keys.append((w, sc, pt, p))
     if not batch:
-        raise UmberError(f"no constraint table of {kinds or 'any kind'} in the last build")
+        raise UmberError(f"no constraint table of {kinds or 'any kind'}{f' among {scenarios}' if scenarios else ''} "
+                         "in the last build")
     return batch, keys
 
 
 def main(argv=None) -> int:
-    """python -m umber_ring.flop_check [--library L] [--netlist N] [--kind K] [-j J]: each written
+    """python -m umber_ring.flop_check [--library L] [--netlist N] [--kind K] [--scenario S] [-j J]: each written
     constraint table found again at its second point, and the cell judged at that value and 30%
     short of it; a value that moves past 0.5 ps, fails, or still passes short is a miss."""
     import argparse
@@ -50,12 +51,13 @@ def main(argv=None) -> int:
     ap.add_argument("--library", nargs="+", default=["hd", "hdll"])
     ap.add_argument("--netlist", nargs="+", default=["plain", "extracted"])
     ap.add_argument("--kind", nargs="+", default=None, choices=flop_deck.KINDS)
+    ap.add_argument("--scenario", nargs="+", default=None)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
     try:
         targets = [t for t in make_targets(a.library, a.netlist, ["tt"], extract=False) if not t.excluded]
         ws = flop_build.works(targets, extract_again=False)
-        batch, keys = jobs_of(ws, a.kind)
+        batch, keys = jobs_of(ws, a.kind, a.scenario)
         found = jobs.run_jobs(batch, a.j, build_dir() / "run")
         again = {}
         misses = []

@@ -43,5 +43,5 @@ fails = "arcs"
 
 [[fault]]
 patch = "tests/faults/bisect_sides.patch"
-command = "make flopcheck LIBS=hd NETS=plain KINDS=setup"
+command = "make flopcheck LIBS=hd NETS=plain SCENARIOS=setup.D.rise.RESET_B-1_SCD-0_SCE-0"
 says = "flop check missed"
