@@ -216,3 +216,12 @@ def test_the_clear_survey_picks_the_slowest_state_of_each_clock_level_in_either_
     assert [a.label() for a in flop_arcs.clear_states(sdfrtp)][:2] == [
         "clear.RESET_B.fall.clk_low.D-0_SCD-0_SCE-0", "clear.RESET_B.fall.clk_low.D-0_SCD-0_SCE-1"]
     assert len(flop_arcs.clear_states(sdfrtp)) == 16
+
+
+def test_the_arc_settle_takes_the_slower_shipped_transition_of_its_column():
+    # hd's sdfrtp_1 tables, read by hand: at the lightest load the largest transition is a
+    # fall_transition (0.027789 ns), at the heaviest a rise_transition (1.5067334 ns)
+    from umber_ring import target
+    (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
+    assert flop_build.settle_at(w, 0) == pytest.approx(8 * 0.027789e-9, rel=1e-6)
+    assert flop_build.settle_at(w, 6) == pytest.approx(8 * 1.5067334e-9, rel=1e-6)

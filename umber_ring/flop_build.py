@@ -39,11 +39,6 @@ class FlopWork:
         return self.t.tag
 
 
-def flops_of(t: Target) -> dict[str, FlopKind]:
-    """The catalogue's flops a target builds: every written target's, none of an excluded build."""
-    return flop.of_target(t)
-
-
 def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
     """Every flop of the targets, its netlist written (plain) or extracted by Magic and matched by
     netgen (extracted; extract_again False reads the last build's file)."""
@@ -51,7 +46,7 @@ def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
     from .target import models
     out = []
     for t in targets:
-        for fk in flops_of(t).values():
+        for fk in flop.of_target(t).values():
             cell = kit.cell_name(t.library, fk.kind)
             if t.netlist == "plain":
                 text = kit.cell_netlist(t.library, cell)
@@ -92,7 +87,6 @@ def jobs(ws: list[FlopWork]) -> tuple[list, list]:
     batch, keys = [], []
     step = constraint.STEP_MAX
     for w in ws:
-        common = (w.cell, w.netlist, w.ports, w.t.corner, w.models)
         for sc in all_scenarios(w.fk):
             pts = flop_deck.kit_points(w.tables, sc, w.load)
             batch.append((f"{w.tag} {w.cell} {sc.label()}", flop_deck.run,

@@ -4,7 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
-| `make lib J=8` at commit d440b8e (sdfrtp_1 built in all four configurations) | /work/main, 8 cores, machine otherwise idle | 1572 s; the flop's jobs 1229 s (hd plain), 1588 s (hd extracted), 1205 s (hdll plain) and 1607 s (hdll extracted) of one worker | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, the faults check 7 of 7 in each (185 to 208 s in the plain configurations, 63 to 68 s in the extracted ones, on cores 2 to 7) |
+| `make lib J=8` at commit d440b8e (sdfrtp_1 built in all four configurations) | the working copy, 8 cores, machine otherwise idle | 1572 s; the flop's jobs 1229 s (hd plain), 1588 s (hd extracted), 1205 s (hdll plain) and 1607 s (hdll extracted) of one worker | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, the faults check 7 of 7 in each (185 to 208 s in the plain configurations, 63 to 68 s in the extracted ones, on cores 2 to 7) |
 | `bash .ci/run`, commit 812f1f8 (the fixed list of faults on every configuration, both path edges in make lib) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), a ramp build and other runs on cores 2 to 7 | 2632 s (`characterise` 2351 s), 471 tests | green |
 | `bash .ci/run`, commit ef8c2b6 (xor2_1's pins on the kit's ramp in the extracted libraries; path decks of the larger arrival only) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 3789 s (`characterise` 3513 s), 458 tests | green |
 | `bash .ci/run`, commit c239322 (the chain-shaped driver, paths in make lib, the STA path's deck only, no stacks) | clean clone, empty HOME, 2 cores (`taskset -c 2,3`), beside the run below on cores 0 and 1 | 3024 s (`characterise` 2767 s), 402 tests | green |
