@@ -137,3 +137,33 @@ def test_a_time_is_printed_exactly():
         constraint.exact_value(ps(-241, 1.0001), "x")
     with pytest.raises(ConstraintError, match="not a whole count"):
         constraint.exact_value(ps(1e6, 0.0), "x")
+
+
+@pytest.mark.parametrize("off, narrow, wide", [(0.0, 2, 0), (30e-12, 2, 1), (-30e-12, 1, 1), (2e-9, 0, 2)])
+def test_a_seeded_bracket_finds_the_same_constraint_in_fewer_halvings(tmp_path, off, narrow, wide):
+    # seeded within its width (both seeded ends judged, no wide end run); more than its width on
+    # the passing side (both pass, the lower is the far end and the near end is judged wide); on
+    # the failing side (seed + width fails: the near end, and the far end is judged wide); and
+    # outside the bracket (no seeded run)
+    want = exact(T_CLK)
+    lines = [f"let guess = {want + off:.6e}"] + constraint.bisect_control(
+        0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), seed="guess", width=20e-12)
+    got = rc_deck(tmp_path, lines, f"seed{narrow}{wide}")
+    assert constraint.read_bisection(got, "rc") == pytest.approx(want, abs=0.2e-12)
+    assert (got["narrow"], got["wide"]) == (narrow, wide)
+    plain = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK)), "plain")
+    assert got["halvings"] <= plain["halvings"]
+    if wide == 0:
+        # a 40 ps bracket is 0.078 ps wide after 9 halvings
+        assert got["halvings"] <= 9 < plain["halvings"]
+    assert plain["narrow"] == 0 and plain["wide"] == 2
+
+
+def test_a_seeded_bracket_still_fails_where_nothing_brackets(tmp_path):
+    lines = ["let guess = 0"] + constraint.bisect_control(50e-12, -0.5e-9, APPLY, RUN, judge(T_CLK),
+                                                          seed="guess", width=20e-12)
+    got = rc_deck(tmp_path, lines, "nothing")
+    with pytest.raises(ConstraintError, match="the far end of the bracket fails"):
+        constraint.read_bisection(got, "rc")
+    with pytest.raises(ConstraintError, match="needs a width"):
+        constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), seed="guess")

@@ -179,3 +179,33 @@ def test_the_decks_that_stopped_on_a_tiny_step_run_through(tmp_path, label, valu
     (r,) = flop_deck.run(tmp_path, sc, [Point(0.01, 1.5, w.load)], w.hdr, w.cell, w.netlist, w.ports, fk.inputs, "tt",
                          w.models, w.cq, flop_deck.step_for(sc.kind), "abstol")
     assert r["value_s"] == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("related_outer", [True, False])
+def test_each_point_is_seeded_from_the_points_before_it_in_either_order(related_outer):
+    rel, con = (0.01, 0.5, 1.5), (0.02, 0.6, 1.4)
+    pts = ([Point(r, c, 1e-15) for r in rel for c in con] if related_outer
+           else [Point(r, c, 1e-15) for c in con for r in rel])
+    got = flop_deck.seeds(pts)
+    at = {(rel.index(p.related_slew), con.index(p.constrained_slew)): k for k, p in enumerate(pts)}
+    assert got[0] is None
+    for (i, j), k in at.items():
+        if i and j:
+            assert got[k] == (f"found_{at[(i, 0)]} + found_{at[(0, j)]} - found_{at[(0, 0)]}", flop_deck.SEED_SUM)
+        elif (i, j) != (0, 0):
+            assert got[k] == (f"found_{at[(i - 1, j) if i else (i, j - 1)]}", flop_deck.SEED_ONE)
+    assert flop_deck.seeds([Point(0.5, 0.5, 1e-15)]) == [None]
+
+
+def test_a_seeded_point_finds_what_it_finds_alone(hd_cell):
+    # hold of D rising at two constrained slews: the second, seeded by the first, against itself
+    # run alone on the whole bracket; both are bisected to 0.1 ps
+    fk, folder, p, models = hd_cell
+    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "hold" and s.pin == "D" and s.rising)
+    pts = [Point(0.01, 0.01, p["load"]), Point(0.01, 0.5, p["load"])]
+    args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["cq"], flop_deck.step_for("hold"))
+    first, seeded = flop_deck.run(folder, sc, pts, *args, "seeded")
+    (alone,) = flop_deck.run(folder, sc, pts[1:], *args, "alone")
+    assert seeded["value_s"] == pytest.approx(alone["value_s"], abs=0.2e-12)
+    assert first["runs"]["narrow"] == 0 and alone["runs"]["narrow"] == 0 and alone["runs"]["wide"] == 2
+    assert seeded["runs"]["narrow"] >= 1 and seeded["runs"]["halvings"] < alone["runs"]["halvings"]

@@ -64,12 +64,17 @@ def test_median_check_of_an_unknown_variant_or_missing_run_fails(monkeypatch, tm
 
 
 def test_a_cell_of_the_library_with_no_entry_fails():
-    kinds = ["inv_8", "nand3_2", "o22ai_1", "mux2i_1", "xor2_1"]
+    kinds = ["inv_8", "nand3_2", "o22ai_1", "mux2i_1", "xor2_1", "sdfrtp_1"]
     med = {k: 5.0 for k in kinds}
     # a cell left out of a library needs no entry there
     assert h.unmeasured("hd-extracted", med, left={"einvp_2": "median 11.6%"}) == []
     assert h.unmeasured("hd-plain", med, left={}) == ["hd-plain einvp_2: no entry against the kit, so no median"]
     assert h.unmeasured("hd-plain", {**med, "einvp_2": 5.0}, left={}) == []
+    # a flop too
+    del med["sdfrtp_1"]
+    assert h.unmeasured("hdll-plain", med, left={"einvp_2": "x"}) == [
+        "hdll-plain sdfrtp_1: no entry against the kit, so no median"]
+    assert h.unmeasured("hdll-plain", med, left={"einvp_2": "x", "sdfrtp_1": "median 28.01%"}) == []
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -68,15 +68,15 @@ def test_a_ring_that_never_oscillates_fails_by_name(cases, tmp_path, models):
 
 def test_the_run_s_length_just_past_its_limit(cases, tmp_path, models):
     # the run is SPAN times PERIODS + 1 expected periods, and the last rising crossing comes about
-    # PERIODS + 0.5 periods in (11% slower at 10 periods): a ring 14% slower than expected fails by
-    # name, one 8% slower is measured
+    # PERIODS + 0.5 periods in (14% slower at 6 periods): a ring 16% slower than expected fails by
+    # name, one 12% slower is measured
     five = str(cases / "ring_five.v")
     p = ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, 300e-12, models))["period_s"]
     limit = ring_run.SPAN * (ring_period.PERIODS + 1) / (ring_period.PERIODS + 0.5)
-    assert 1.08 < limit < 1.14
-    assert ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.08, models))["period_s"] == pytest.approx(p, rel=1e-6)
+    assert 1.12 < limit < 1.16
+    assert ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.12, models))["period_s"] == pytest.approx(p, rel=1e-6)
     with pytest.raises(RingError, match=f"n5.fo1: the ring did not give {ring_period.PERIODS + 1} rising crossings"):
-        ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.14, models))
+        ring_run.run_ring(tmp_path, ring(tmp_path, five, 5, p / 1.16, models))
 
 
 def test_inv_8_ring_against_its_chain(cases, tmp_path, models, monkeypatch, hd_tt):

@@ -103,8 +103,9 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     (build_dir() / "reports" / "flop-path.md").write_text(
         f"# The flop's timed path\n\nMade by {run_name()}.\n\n" + "\n".join(flop_path.report_lines(flop_rows)) + "\n")
     gated, listed_paths = path_report.misses(path_rows)
-    flop_misses = flop_path.misses(flop_rows)
+    flop_misses, flop_listed = flop_path.split_misses(flop_rows)
     misses += gated + flop_misses
+    listed += flop_listed
     listed += listed_paths
     print(f"paths at N = {n}: {len(path_rows)} chains, {len(gated)} miss(es); flop paths: {len(flop_rows)}, "
           f"{len(flop_misses)} miss(es); reports build/reports/paths.md, build/reports/flop-path.md")

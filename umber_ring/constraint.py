@@ -49,25 +49,40 @@ def reference_control(start: float, apply: list[str], run: list[str], measure: l
 
 def bisect_control(far: str | float, near: str | float, apply: list[str], run: list[str], judge: list[str],
                    halvings: int = HALVINGS, resolution: float = RESOLUTION, suffix: str = "",
-                   far_judged: bool = False) -> list[str]:
+                   far_judged: bool = False, seed: str | None = None, width: float = 0.0) -> list[str]:
     """Lines that judge both ends of the bracket (far must pass, near must fail) and then halve
     it: hi is the least separation found to pass. far and near are numbers or vector names.
-    far_judged: far_ok already holds the far end's judgement (reference_control with judge)."""
+    far_judged: far_ok already holds the far end's judgement (reference_control with judge).
+    seed: an expression (of earlier points' found values) near which the constraint is looked for
+    first: seed + width and seed - width are judged, each inside the bracket, and a passing one
+    becomes its far end, a failing one its near end; an end still unjudged is then judged as
+    without a seed. The bracket's ends are judged runs either way."""
     def val(x):
         return f"{x:.6e}" if isinstance(x, float) else x
 
-    out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let near_ok = 1", "let n = 0", "let ok = 0"]
+    out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let near_ok = 1", "let n = 0", "let ok = 0",
+           f"let need_far = {0 if far_judged else 1}", "let need_near = 1", "let narrow = 0"]
     if not far_judged:
         out.insert(2, "let far_ok = 0")
-    for end, flag in ((("hi", "far_ok"),) if not far_judged else ()) + (("lo", "near_ok"),):
-        out += [f"let sep = {end}"] + apply + run + judge + [f"let {flag} = ok", "destroy all"]
+    if seed is not None:
+        if not width > 0:
+            raise ConstraintError(f"a seeded bracket needs a width, not {width!r}")
+        out += [f"let s_hi = {seed} + {width:.6e}", f"let s_lo = {seed} - {width:.6e}"]
+        for end in ("s_hi", "s_lo"):
+            out += [f"if {end} < hi & {end} > lo", f"let sep = {end}"] + apply + run + judge
+            out += ["if ok > 0", "let hi = sep", "let far_ok = 1", "let need_far = 0", "else", "let lo = sep",
+                    "let near_ok = 0", "let need_near = 0", "end", "let narrow = narrow + 1", "destroy all", "end"]
+    ends = (("hi", "far_ok", "need_far"),) if not far_judged else ()
+    for end, flag, need in ends + (("lo", "near_ok", "need_near"),):
+        out += [f"if {need} > 0", f"let sep = {end}"] + apply + run + judge + [f"let {flag} = ok", "destroy all", "end"]
     out += ["if far_ok > 0", "if near_ok < 1",
             f"while n < {halvings}", f"if hi - lo < {resolution:.6e}", "break", "end",
             "let sep = (hi + lo) / 2"] + apply + run + judge
     out += ["if ok > 0", "let hi = sep", "else", "let lo = sep", "end", "destroy all", "let n = n + 1", "end",
             "end", "end",
             f'echo "UR far_ok{suffix} = $&far_ok"', f'echo "UR near_ok{suffix} = $&near_ok"',
-            f'echo "UR halvings{suffix} = $&n"']
+            f'echo "UR halvings{suffix} = $&n"', f'echo "UR narrow{suffix} = $&narrow"',
+            "let wide = need_far + need_near", f'echo "UR wide{suffix} = $&wide"']
     out += exact_echo("sep", "hi", suffix) + exact_echo("lo", "lo", suffix)
     return out
 

@@ -205,7 +205,8 @@ def apply(targets: list, chain_res: dict, driver: str) -> dict[str, dict]:
         for x in reversed(mine):         # the written build's chain where a cell is in both
             chains |= {c: chain_res[("chain", x.tag, kind, 1)] for kind, c, _ in x.each_cell()}
         sh = library_shape(chains, w.hdr)
-        sh["index_1"] = sorted({s for x in mine for s in index_slews(x)})
+        # an excluded build of a flop alone has no grids of its own
+        sh["index_1"] = sorted({s for x in mine if x.grids for s in index_slews(x)})
         for x in mine:
             pins = kit_driven(x)
             ramp = with_ramp(x.hdr, sh["index_1"])

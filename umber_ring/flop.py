@@ -71,8 +71,13 @@ def load_flops(path: Path | None = None) -> dict[str, FlopKind]:
 
 
 def of_target(t) -> dict[str, FlopKind]:
-    """The catalogue's flops a target builds: every written target's, none of an excluded build."""
-    return {} if t.excluded else load_flops()
+    """The catalogue's flops a target builds: those make_targets gave it, or without them every
+    flop of a written target and none of an excluded build."""
+    every = load_flops()
+    chosen = getattr(t, "flops", None)
+    if chosen is None:
+        return {} if t.excluded else every
+    return {k: fk for k, fk in every.items() if k in chosen}
 
 
 def _check(fk: FlopKind, where: str) -> None:

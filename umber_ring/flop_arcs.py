@@ -164,7 +164,8 @@ def slowest_states(arcs_: list[Arc], res: list[dict]) -> dict[bool, Arc]:
 
 def kit_tables(text: str, cell: str, output: str) -> dict[tuple[str, str, str], dict]:
     """{(related_pin, timing_type, table): {index_1, index_2, values}} of the shipped cell's
-    output, in library units."""
+    output, in library units. Where the kit writes a group a data state (hdll's `when`), each
+    point is the largest over the states, the value a group without `when` stands for."""
     import numpy as np
     from .header import parse_cell
     out = {}
@@ -175,9 +176,16 @@ def kit_tables(text: str, cell: str, output: str) -> dict[tuple[str, str, str], 
             rp, tt = (str(t.get(k)).strip('"') for k in ("related_pin", "timing_type"))
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for g in t.get_groups(name):
-                    out[(rp, tt, name)] = {"index_1": np.array(g.get_array("index_1")).ravel().tolist(),
-                                           "index_2": np.array(g.get_array("index_2")).ravel().tolist(),
-                                           "values": np.array(g.get_array("values")).tolist()}
+                    new = {"index_1": np.array(g.get_array("index_1")).ravel().tolist(),
+                           "index_2": np.array(g.get_array("index_2")).ravel().tolist(),
+                           "values": np.array(g.get_array("values")).tolist()}
+                    have = out.get((rp, tt, name))
+                    if have is not None:
+                        if have["index_1"] != new["index_1"] or have["index_2"] != new["index_2"]:
+                            raise FlopArcError(f"{cell}/{output}: the {tt} {name} groups from {rp} differ in "
+                                               "their indices")
+                        new["values"] = np.maximum(have["values"], new["values"]).tolist()
+                    out[(rp, tt, name)] = new
     if not out:
         raise FlopArcError(f"{cell}/{output}: no timing tables in the shipped Liberty")
     return out

@@ -10,7 +10,7 @@ from . import UmberError
 from . import charge, constraint, flop, flop_arcs, flop_cap, flop_deck, flop_liberty, header, kit
 from .flop import FlopKind
 from .flop_deck import CQ, Point, Scenario
-from .flop_report import kit_median, miller_parts
+from .flop_report import cell_median, kit_median, miller_parts
 from .target import Target, build_dir, write_same
 
 
@@ -71,8 +71,9 @@ def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
             ts = t.hdr.time_scale()
             cq = CQ(flop_deck.slowest_cq(shipped, cell, fk.clock, ts),
                     flop_deck.slowest_cq(shipped, cell, fk.clock, ts, lightest=True))
-            # the ramp's index_1 is the build's (the flop's own grids add none in sky130)
-            ramp = driver.with_ramp(t.hdr, driver.index_slews(SimpleNamespace(grids={**t.grids, cell: grids})))
+            # the ramp's index_1 is the written build's (the flop's own grids add none in sky130)
+            base = t.written if t.excluded else t
+            ramp = driver.with_ramp(t.hdr, driver.index_slews(SimpleNamespace(grids={**base.grids, cell: grids})))
             out.append(FlopWork(t, fk, cell, str(path), kit.subckt_ports(text), ramp, tables, grids, load, cq,
                                 charge.reference_slew(rising[0].index_1), str(models(kit.corner(t.corner).process))))
     return out
@@ -225,14 +226,14 @@ def median_bound(t: Target) -> float:
 
 
 def median_misses(t: Target, fl: dict, bound: float | None = None) -> list[str]:
-    """Each flop whose delays and transitions miss the kit median bound."""
+    """Each flop whose written tables, constraints included, miss the kit median bound."""
     bound = median_bound(t) if bound is None else bound
     out = []
     for cell, f in sorted(fl.items()):
-        med, n = kit_median(f["arcs"])
+        med, n = cell_median(f, f"{t.tag} {cell}")
         if med > bound:
-            out.append(f"{t.tag} {cell}: kit median of its delays and transitions {med:.2f}% over {n} entries, "
-                       f"past {bound:g}%")
+            out.append(f"{t.tag} {cell}: kit median {med:.2f}% over {n} entries of its delays, transitions and "
+                       f"constraints, past {bound:g}%")
     return out
 
 
@@ -240,9 +241,11 @@ def summary(t: Target, fl: dict) -> list[str]:
     out = []
     for cell, f in sorted(fl.items()):
         med, n = kit_median(f["arcs"])
+        whole, entries = cell_median(f, f"{t.tag} {cell}")
         miller = [f"{pin} {edge} {c / 1e-15:+.4f} fF" for pin, edge, c in miller_parts(f)]
         out.append(f"{t.tag} {cell}: sequence of {f.get('function_steps')} steps followed; {len(f['constraints'])} "
-                   f"constraint tables; kit median of its delays and transitions {med:.2f}% over {n} entries; "
+                   f"constraint tables; kit median {whole:.2f}% over {entries} entries, of its delays and transitions "
+                   f"{med:.2f}% over {n}; "
                    f"Miller part (Q switching less Q held): {', '.join(miller) or 'none'}")
     return out
 

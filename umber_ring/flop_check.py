@@ -55,7 +55,8 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
     try:
-        targets = [t for t in make_targets(a.library, a.netlist, ["tt"], extract=False) if not t.excluded]
+        # a flop left out of its library is found again in its excluded build
+        targets = make_targets(a.library, a.netlist, ["tt"], extract=False)
         ws = flop_build.works(targets, extract_again=False)
         batch, keys = jobs_of(ws, a.kind, a.scenario)
         found = jobs.run_jobs(batch, a.j, build_dir() / "run")

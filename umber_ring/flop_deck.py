@@ -19,6 +19,8 @@ SETTLE = 2.0             # Q must be within 10% of its rail this many bounded cl
 KINDS = ("setup", "hold", "recovery", "removal", "pulse")
 # each kind's largest step, at most constraint.STEP_MAX: halving 5 ps moved hd sdfrtp_1's D setup at
 # the fastest edges by 0.55 ps, halving 4 ps by 0.18 ps (tests/test_flop_deck.py holds each kind to 0.5 ps)
+SEED_ONE = 256e-12        # s, half the width of a bracket seeded by one neighbour's value
+SEED_SUM = 64e-12         # s, half the width of one seeded by v(i, 0) + v(0, j) - v(0, 0)
 STEPS = {"setup": 4e-12}
 
 
@@ -293,6 +295,28 @@ def start_of(pt: Point, hdr: Header, slowest_cq: float) -> float:
                                        f["slew_upper_threshold_pct_rise"] / 100)
 
 
+def seeds(points: list[Point]) -> list[tuple[str, float] | None]:
+    """Each point's seed and half-width (constraint.bisect_control), from the values found at the
+    points before it in the deck: with i the related and j the constrained slew's place on its
+    axis, v(i, 0) + v(0, j) - v(0, 0) where all three came first, else the value at (i-1, j) or
+    (i, j-1); the first point has none. A table is near additive in its two slews, so the sum
+    takes the narrower bracket."""
+    rel = sorted({p.related_slew for p in points})
+    con = sorted({p.constrained_slew for p in points})
+    done: dict[tuple[int, int], int] = {}
+    out: list[tuple[str, float] | None] = []
+    for k, p in enumerate(points):
+        i, j = rel.index(p.related_slew), con.index(p.constrained_slew)
+        if i and j and all(x in done for x in ((i, 0), (0, j), (0, 0))):
+            out.append((f"found_{done[(i, 0)]} + found_{done[(0, j)]} - found_{done[(0, 0)]}", SEED_SUM))
+        elif (i - 1, j) in done or (i, j - 1) in done:
+            out.append((f"found_{done.get((i - 1, j), done.get((i, j - 1)))}", SEED_ONE))
+        else:
+            out.append(None)
+        done[(i, j)] = k
+    return out
+
+
 def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str, ports: list[str],
          inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str) -> str:
     """One deck a scenario: each point's reference search, then its bisection, the models loaded once."""
@@ -309,6 +333,8 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
         v = dict(sc.first).get(p, levels.get(p, 0)) * c.vdd
         lines.append(f"V{p.lower()} {nodes[p]} 0 pwl(0 {v:g} 1 {v:g})")
     lines += [f"XDUT {kit.connect(ports, nodes)} {cell}", "CQ q 0 1f", "", ".control", "set num_threads=1"]
+    # a pulse width's bracket starts at the narrowest pulse drawn, which a seed would pass by
+    seeded = seeds(points) if sc.kind != "pulse" else [None] * len(points)
     for k, pt in enumerate(points):
         b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
         lines += [f"alter cq = {pt.load:.6e}"]
@@ -324,8 +350,10 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
         # the others' near end is the start separation on the other side of the edge
         near = (least_width(hdr, pt.related_slew, sc.rising) + constraint.RESOLUTION if sc.kind == "pulse"
                 else -start_of(pt, hdr, cq.slowest))
+        seed, width = seeded[k] or (None, 0.0)
         lines += constraint.bisect_control("ref", near, b["apply"], b["run"], b["judge"], suffix=f"_{k}",
-                                           far_judged=sc.q_from != sc.q_to and whole)
+                                           far_judged=sc.q_from != sc.q_to and whole, seed=seed, width=width)
+        lines += [f"let found_{k} = hi"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -363,6 +391,8 @@ def read(values: dict[str, float], sc: Scenario, points: list[Point], tag: str) 
             row["value_s"], row["least"] = constraint.exact_value(values, f"lo_{k}"), True
         else:
             row["value_s"] = constraint.read_bisection(values, where, suffix=f"_{k}")
+        # the runs the bisection took: halvings, seeded ends judged, ends of the whole bracket judged
+        row["runs"] = {x: int(values[f"{x}_{k}"]) for x in ("halvings", "narrow", "wide") if f"{x}_{k}" in values}
         out.append(row)
     return out
 

@@ -50,10 +50,11 @@ class FlopPathJob:
     inputs: list[str]               # the flop's inputs and outputs, by its pin names
     outputs: list[str]
     ties: dict[str, int]
+    excluded: bool = False          # the excluded build's library, the flop being left out of the written one
 
     @property
     def name(self) -> str:
-        return f"{self.library}-{self.netlist}.{FLOP}.n{STAGES}"
+        return f"{self.library}-{self.netlist}{'-excluded' if self.excluded else ''}.{FLOP}.n{STAGES}"
 
     @property
     def flop(self) -> str:
@@ -77,36 +78,40 @@ def ties(fk: flop.FlopKind) -> dict[str, int]:
 
 
 def flop_path_jobs(targets: list) -> list[tuple[str, callable, tuple]]:
-    """One flop path job per written target. The clock's transition is the inv_8 chain's
-    characteristic rising slew, read from the target's results file, which the build writes
-    with its Liberty."""
+    """One flop path job per target that builds the flop: the written one, or the excluded build
+    where signoff/exclude.toml leaves the flop out, whose library holds the written build's
+    cells beside it. The clock's transition is the inv_8 chain's characteristic rising slew,
+    read from the written build's results file, which the build writes with its Liberty."""
     from .target import build_dir, lib_path, models, results_path
     fk = flop.load_flops()[FLOP]
     out = []
     for t in targets:
-        if t.excluded:
+        if FLOP not in flop.of_target(t):
             continue
+        base = t.written if t.excluded else t
         c = kit.corner(t.corner)
         f = t.hdr.floats
         if f["input_threshold_pct_fall"] != f["input_threshold_pct_rise"] or \
                 f["output_threshold_pct_fall"] != f["output_threshold_pct_rise"]:
             raise PathError(f"{t.tag}: rise and fall thresholds differ; the flop path's measure takes one of each")
         flop_cell, stage = kit.cell_name(t.library, FLOP), kit.cell_name(t.library, STAGE)
-        if stage not in t.netlists:
+        if stage not in base.netlists:
             raise PathError(f"{t.tag}: {STAGE} is not in the written library")
-        files = {flop_cell: build_dir() / "netlists" / t.library / t.netlist / f"{flop_cell}.sp", stage: t.netlists[stage]}
+        files = {flop_cell: build_dir() / "netlists" / t.library / t.netlist / f"{flop_cell}.sp",
+                 stage: base.netlists[stage]}
         missing = [str(p) for p in files.values() if not Path(p).is_file()]
         if missing:
             raise PathError(f"{t.tag}: netlists not found: {missing}")
-        res = results_path(t)
+        res = results_path(base)
         try:
             slew = float(json.loads(res.read_text())["chain_slews"][stage]["rise"])
         except (OSError, ValueError, KeyError, TypeError) as e:
             raise PathError(f"{res}: no chain slew of {stage} ({type(e).__name__} {e})") from None
-        job = FlopPathJob(t.library, t.netlist, t.corner, str(lib_path(t.library, t.netlist, t.corner)),
+        job = FlopPathJob(t.library, t.netlist, t.corner, str(lib_path(t.library, t.netlist, t.corner, t.excluded)),
                           {k: str(v) for k, v in files.items()}, models(c.process), c.process, c.vdd, c.temp, slew,
                           f["input_threshold_pct_rise"] / 100 * c.vdd, f["output_threshold_pct_rise"] / 100 * c.vdd,
-                          t.hdr.time_scale(), t.hdr.cap_scale(), list(fk.inputs), list(fk.outputs), ties(fk))
+                          t.hdr.time_scale(), t.hdr.cap_scale(), list(fk.inputs), list(fk.outputs), ties(fk),
+                          t.excluded)
         out.append((f"{t.tag} {job.name} flop path", run_flop_path, (job,)))
     return out
 
@@ -370,7 +375,8 @@ def run_flop_path(folder: Path, job: FlopPathJob) -> dict:
                        "sta_s": sta, "spice_s": spice["path"], "error_pct": 100 * (sta / spice["path"] - 1),
                        "slack_s": f["slack"] * ts, "clk_slew_s": f["clk_slew"] * ts, "q_load_f": f["q_load"] * cs,
                        "d_edge": f["d_edge"], "d_slew_s": f["d_slew"] * ts, "capture_clk_slew_s": f["capture_clk_slew"] * ts}
-    return {"name": job.name, "library": job.library, "netlist": job.netlist, "corner": job.corner, "stages": STAGES,
+    return {"name": job.name, "library": job.library, "netlist": job.netlist, "corner": job.corner,
+            "excluded": job.excluded, "stages": STAGES,
             "area": area, "period_s": PERIOD_S, "clock_slew_s": job.clock_slew * ts,
             "capture_load_f": tables.least_load * cs, "edges": edges}
 
@@ -458,7 +464,8 @@ def report_lines(rows: list[dict]) -> list[str]:
                     cells.append(format(float(e[k]) * scale, form) + ("%" if k == "error_pct" else ""))
                 except (KeyError, TypeError, ValueError):
                     cells.append("none")
-            out.append(f"| {r.get('library')} | {r.get('netlist')} | {edge} | " + " | ".join(cells) + " |")
+            net = f"{r.get('netlist')}{', flop left out' if r.get('excluded') else ''}"
+            out.append(f"| {r.get('library')} | {net} | {edge} | " + " | ".join(cells) + " |")
     return out
 
 
@@ -474,11 +481,24 @@ def last_build(libraries: list[str], netlists: list[str], corner: str = "tt") ->
         for n in netlists:
             if STAGE in left.get(f"{l}-{n}", {}):
                 raise PathError(f"{l}-{n}: {STAGE} is left out of the written library (signoff/exclude.toml)")
-            t = Target(l, n, corner, header.read_header(l, corner), kinds)
+            hdr = header.read_header(l, corner)
+            t = Target(l, n, corner, hdr, kinds)
             cell = kit.cell_name(l, STAGE)
             t.netlists[cell] = build_dir() / "netlists" / l / n / f"{cell}.sp"
             out.append(t)
+            if FLOP in left.get(f"{l}-{n}", {}):
+                t.flops = frozenset()
+                out.append(Target(l, n, corner, hdr, {}, written=t, flops=frozenset({FLOP})))
     return out
+
+
+def split_misses(rows: list[dict]) -> tuple[list[str], list[str]]:
+    """(gated, listed): the misses of the written libraries' paths, and those of a path on an
+    excluded build, which are the left-out flop's measured errors."""
+    gated, listed = [], []
+    for r in rows:
+        (listed if isinstance(r, dict) and r.get("excluded") else gated).extend(misses([r]))
+    return gated, listed
 
 
 def main(argv=None) -> int:
@@ -499,8 +519,9 @@ def main(argv=None) -> int:
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.flop_path: {e}", file=sys.stderr)
         return 1
-    gated = misses(rows)
-    print("\n".join(report_lines(rows) + [""] + [f"MISS {m}" for m in gated]))
+    gated, listed = split_misses(rows)
+    print("\n".join(report_lines(rows) + [""] + [f"MISS {m}" for m in gated] +
+                    [f"listed (left out): {m}" for m in listed]))
     print(f"flop paths: {len(rows)} configuration(s), {len(gated)} miss(es); {p}")
     return 1 if gated else 0
 

@@ -141,12 +141,13 @@ def median_misses(name: str, medians: dict[str, float]) -> list[str]:
 
 
 def unmeasured(name: str, medians: dict[str, float], left: dict | None = None) -> list[str]:
-    """Cells of the configuration's library (the catalogue less the cells signoff/exclude.toml
-    leaves out, or left) with no entry in its reference csv."""
+    """Cells of the configuration's library (the catalogue, flops included, less the cells
+    signoff/exclude.toml leaves out, or left) with no entry in its reference csv."""
     from . import cells
+    from .flop import load_flops
     from .target import exclusions
     left = exclusions().get(config_of(name), {}) if left is None else left
-    return [f"{name} {k}: no entry against the kit, so no median" for k in cells.load()
+    return [f"{name} {k}: no entry against the kit, so no median" for k in list(cells.load()) + list(load_flops())
             if k not in left and k not in medians]
 
 

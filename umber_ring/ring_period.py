@@ -7,8 +7,8 @@ import numpy as np
 from . import UmberError
 from . import kit
 
-PERIODS = 10             # periods simulated; the period is the mean of the last AVERAGED
-AVERAGED = 6
+PERIODS = 6              # periods simulated; the period is the mean of the last AVERAGED
+AVERAGED = 4
 SETTLE_PCT = 0.5         # the means of the two halves of the averaged periods agree within this
 BOUND_PCT = 10.0         # a predicted period against its closed ring (use case 4)
 

@@ -28,6 +28,7 @@ class Target:
     skip: dict[str, set[str]] = field(default_factory=dict)      # kind -> timing types left out
     written: Target | None = None      # an excluded build's written twin
     pin_hdr: dict[tuple[str, str], header.Header] = field(default_factory=dict)   # (cell, pin) -> its own driver's header
+    flops: frozenset[str] | None = None    # the flop kinds it builds; None: every flop, or none if excluded
 
     @property
     def excluded(self) -> bool:
@@ -191,7 +192,9 @@ def make_targets(libraries: list[str], netlists: list[str], corners: list[str], 
     out of its configuration, and beside it the excluded build of what is left out, the cells
     whole. every_part: nothing is left out (a side run). extract: False reads the last build's
     extracted netlists as they are."""
+    from .flop import load_flops
     every = catalogue(kinds, extraction)
+    flop_kinds = frozenset(load_flops())
     cells_out = {} if every_part else exclusions()
     arcs_out = {} if every_part else left_arcs()
     out = []
@@ -203,19 +206,26 @@ def make_targets(libraries: list[str], netlists: list[str], corners: list[str], 
                 print(f"{l}-{n}: {k} left out of the library (signoff/exclude.toml): {why}")
             for k, a in arcs.items():
                 print(f"{l}-{n}: {k} {', '.join(sorted(a))} left out of the library (signoff/exclude.toml)")
+            flops_out = frozenset(k for k in cells_out.get(f"{l}-{n}", {}) if k in flop_kinds)
+            for k in sorted(flops_out):
+                print(f"{l}-{n}: {k} left out of the library (signoff/exclude.toml): {cells_out[f'{l}-{n}'][k]}")
             mine = {k: ck for k, ck in every.items() if k not in left}
             for c in corners:
                 t = prepare(l, n, c, mine, extract_again=extract)
                 t.skip = {k: set(a) for k, a in arcs.items()}
+                t.flops = flop_kinds - flops_out
                 out.append(t)
                 measured = {k: every[k] for k in every if k in left or k in arcs}
-                if measured:
+                if measured or flops_out:
                     x = prepare(l, n, c, measured, extract_again=extract and bool(set(left) & set(measured)))
-                    x.written = t
+                    x.written, x.flops = t, flops_out
                     out.append(x)
     for t in out:
-        folder = t.netlists[next(iter(t.netlists))].parent
-        print(f"{t.tag}: {len(t.netlists)} netlists in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}")
+        what = [f"{len(t.netlists)} netlists"] + ([f"{len(t.flops)} flop(s)"] if t.flops else [])
+        if t.netlists:
+            folder = t.netlists[next(iter(t.netlists))].parent
+            what[0] += f" in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}"
+        print(f"{t.tag}: {', '.join(what)}")
     return out
 
 
