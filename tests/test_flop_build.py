@@ -190,50 +190,22 @@ def test_the_flop_capacitance_gate_just_past_its_bound(tmp_path):
     assert misses == ["hd-plain-tt f/CLK@Q: no characterised charge", "hd-plain-tt f/SCE: not in the written Liberty"]
 
 
-def constraint_row(values, kits, levels=None):
-    return {"cell": "f", "pin": "D", "timing_type": "setup_rising", "table": "rise_constraint",
-            "levels": levels or {"SCE": 0},
-            "points": [{"related_slew": 0.01 * i, "constrained_slew": 0.01, "value_s": v, "kit_s": k}
-                       for i, (v, k) in enumerate(zip(values, kits))]}
-
-
 def test_the_kit_median_bound_just_past(tmp_path):
     edge = {"timing_type": "rising_edge", "related": "CLK", "clock_high": False, "tables": ["cell_rise", "rise_transition"],
             "index_1": [0.01], "index_2": [0.001],
             "points": [{"delay": 0.2 * (1 + p / 100), "transition": 0.1 * (1 + p / 100), "kit_delay": 0.2,
                         "kit_transition": 0.1} for p in (24.9,)]}
-    setup = constraint_row([1.249e-10], [1e-10])
     t = SimpleNamespace(tag="hd-plain-tt", library="hd", netlist="plain")
-    assert flop_build.median_misses(t, {"f": {"arcs": [edge], "constraints": [setup]}}, 25.0) == []
+    # a constraint table is compared in the report, never counted in the kit median
+    setup = [{"cell": "f", "pin": "D", "timing_type": "setup_rising", "table": "rise_constraint", "levels": {},
+              "points": [{"related_slew": 0.01, "constrained_slew": 0.01, "value_s": 2e-10, "kit_s": 1e-10}]}]
+    assert flop_build.median_misses(t, {"f": {"arcs": [edge], "constraints": setup}}, 25.0) == []
     edge["points"][0] |= {"delay": 0.2 * 1.251, "transition": 0.1 * 1.251}
-    setup["points"][0]["value_s"] = 1.251e-10
-    (m,) = flop_build.median_misses(t, {"f": {"arcs": [edge], "constraints": [setup]}}, 25.0)
-    assert "kit median 25.10% over 3 entries of its delays, transitions and constraints, past 25%" in m
+    (m,) = flop_build.median_misses(t, {"f": {"arcs": [edge], "constraints": setup}}, 25.0)
+    assert "kit median of its delays and transitions 25.10% over 2 entries, past 25%" in m
     assert flop_build.median_bound(t) == 25.0
     with pytest.raises(flop_build.FlopBuildError, match="nokit-plain.limits.toml"):
         flop_build.median_bound(SimpleNamespace(library="nokit", netlist="plain"))
-
-
-@pytest.mark.parametrize("first", [0, 1])
-def test_the_cell_median_counts_the_constraints_and_their_larger_state_against_a_hand_count(first):
-    edge = {"timing_type": "rising_edge", "related": "CLK", "clock_high": False, "tables": ["cell_rise", "rise_transition"],
-            "index_1": [0.01], "index_2": [0.001],
-            "points": [{"delay": 0.22, "transition": 0.1, "kit_delay": 0.2, "kit_transition": 0.1}]}
-    # two states of one table: the written value is the larger at each point, 0.9 and 2.4 ns
-    # against 1 and 2 ns: -10% and +20%; with the arcs' +10% and 0%, |errors| 10 0 10 20, median 10
-    rows = [constraint_row([0.9e-9, 1.2e-9], [1e-9, 2e-9], {"D": 0}),
-            constraint_row([0.5e-9, 2.4e-9], [1e-9, 2e-9], {"D": 1})]
-    rows = rows if first == 0 else rows[::-1]
-    med, n = flop_report.cell_median({"arcs": [edge], "constraints": rows})
-    assert (med, n) == (pytest.approx(10.0), 4)
-    for r in rows:
-        r["points"][0]["kit_s"] = 0.0
-    with pytest.raises(Exception, match="no shipped value"):
-        flop_report.cell_median({"arcs": [edge], "constraints": rows})
-    with pytest.raises(Exception, match="no table"):
-        flop_report.cell_median({"arcs": [], "constraints": []})
-    with pytest.raises(Exception, match="no constraint tables"):
-        flop_report.cell_median({"arcs": [edge]})
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

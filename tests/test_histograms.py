@@ -8,6 +8,8 @@ def test_read_reference_groups_by_cell_kind(request):
     data = h.read_reference(request.path.parent / "cases" / "reference_small.csv")
     assert data["inv_8"] == pytest.approx([-10.0, 0.0, 60.0])
     assert data["nand3_2"] == pytest.approx([50.0])        # relative to |kit|
+    # a flop's constraint entry (+200%) is not counted, its delay (+10%) is
+    assert data["sdfrtp_1"] == pytest.approx([10.0])
 
 
 @pytest.mark.parametrize("errors, expect", [

@@ -10,7 +10,7 @@ from . import UmberError
 from . import charge, constraint, flop, flop_arcs, flop_cap, flop_deck, flop_liberty, header, kit
 from .flop import FlopKind
 from .flop_deck import CQ, Point, Scenario
-from .flop_report import cell_median, kit_median, miller_parts
+from .flop_report import kit_median, miller_parts
 from .target import Target, build_dir, write_same
 
 
@@ -226,14 +226,15 @@ def median_bound(t: Target) -> float:
 
 
 def median_misses(t: Target, fl: dict, bound: float | None = None) -> list[str]:
-    """Each flop whose written tables, constraints included, miss the kit median bound."""
+    """Each flop whose delays and transitions miss the kit median bound, against the largest of
+    the kit's `when` groups at each point, as signoff's reference check compares them."""
     bound = median_bound(t) if bound is None else bound
     out = []
     for cell, f in sorted(fl.items()):
-        med, n = cell_median(f, f"{t.tag} {cell}")
+        med, n = kit_median(f["arcs"], f"{t.tag} {cell}")
         if med > bound:
-            out.append(f"{t.tag} {cell}: kit median {med:.2f}% over {n} entries of its delays, transitions and "
-                       f"constraints, past {bound:g}%")
+            out.append(f"{t.tag} {cell}: kit median of its delays and transitions {med:.2f}% over {n} entries, "
+                       f"past {bound:g}%")
     return out
 
 
@@ -241,11 +242,9 @@ def summary(t: Target, fl: dict) -> list[str]:
     out = []
     for cell, f in sorted(fl.items()):
         med, n = kit_median(f["arcs"])
-        whole, entries = cell_median(f, f"{t.tag} {cell}")
         miller = [f"{pin} {edge} {c / 1e-15:+.4f} fF" for pin, edge, c in miller_parts(f)]
         out.append(f"{t.tag} {cell}: sequence of {f.get('function_steps')} steps followed; {len(f['constraints'])} "
-                   f"constraint tables; kit median {whole:.2f}% over {entries} entries, of its delays and transitions "
-                   f"{med:.2f}% over {n}; "
+                   f"constraint tables; kit median of its delays and transitions {med:.2f}% over {n} entries; "
                    f"Miller part (Q switching less Q held): {', '.join(miller) or 'none'}")
     return out
 

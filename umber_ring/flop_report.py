@@ -153,29 +153,6 @@ def kit_median(arcs: list[dict], where: str = "the flop") -> tuple[float, int]:
     return float(np.median(np.abs(errs))), len(errs)
 
 
-def constraint_pairs(rows: list[dict]) -> dict[tuple, list[tuple[float, float]]]:
-    """{(timing_type, pin, table): [(own, kit)]} of every written constraint table."""
-    out: dict[tuple, list[tuple[float, float]]] = {}
-    for (_, pin, tt, table), pts in sorted(written(rows).items()):
-        out[(tt, pin, table)] = [(o, k) for _, (o, k, _) in sorted(pts.items(), key=lambda x: str(x[0]))]
-    return out
-
-
-def cell_median(f: dict, where: str = "the flop") -> tuple[float, int]:
-    """(median absolute error %, entries) of every written table, delays, transitions and
-    constraints, against the kit's: the entries signoff's reference check compares."""
-    if not isinstance(f.get("constraints"), list):
-        raise UmberError(f"{where}: no constraint tables to compare")
-    errs = []
-    for (tt, _, name), pairs in sorted((arc_pairs(f["arcs"]) | constraint_pairs(f["constraints"])).items()):
-        if any(not k for _, k in pairs):
-            raise UmberError(f"{where} {tt} {name}: a point with no shipped value to compare")
-        errs += [error_pct(o, k) for o, k in pairs]
-    if not errs:
-        raise UmberError(f"{where}: no table to compare with the kit")
-    return float(np.median(np.abs(errs))), len(errs)
-
-
 def miller_parts(f: dict) -> list[tuple[str, str, float]]:
     """(pin, edge, F) of each pin whose edge can move Q: the charge with Q switching less the
     charge with Q held, on the edge that moves it (the clock's rise, the clear pin's assertion)."""

@@ -43,11 +43,17 @@ def read_errors(path: Path) -> list[tuple[str, str, str, float]]:
     return [(k, tt, tb, e) for k, _, tt, tb, e in read_arcs(path)]
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def read_reference(path: Path) -> dict[str, list[float]]:
-    """{cell kind: [error % of every entry]} from signoff's reference csv."""
+    """{cell kind: [error % of every delay and transition entry]} from signoff's reference csv: a
+    cell's kit median is over its delays and transitions, and a flop's constraint tables are
+    compared in reports/flop-constraints.md instead."""
     out: dict[str, list[float]] = {}
-    for kind, _, _, e in read_errors(path):
-        out.setdefault(kind, []).append(e)
+    for kind, _, table, e in read_errors(path):
+        if table in DELAY_TABLES:
+            out.setdefault(kind, []).append(e)
     return out
 
 

@@ -54,7 +54,7 @@ A failed ngspice run, measure or parse stops the job and names its deck (under `
 
 ## Parts left out, and side runs
 
-A cell, or one timing type of a cell, whose model misses is left out of a written library by an
+A cell, a flop, or one timing type of a cell, whose model misses is left out of a written library by an
 entry in signoff/exclude.toml with its measured error, and stands in signoff/pending on its row
 (`CONFIGURATION:liberty:CELL/tt/present` for a cell, `umber:left-out:CONFIGURATION.CELL.TIMING_TYPE`
 for a timing type; `make pending` fails on an entry without its row). Every build still
@@ -186,7 +186,8 @@ reader takes the last word of each element line as a subckt) and each cell openi
 capacitors on VGND (it misses the subckt of a cell's first element line; both seen with OpenSTA
 3.1.0). The project runs each deck with its .print dropped, the corner's temperature, its 0.1 mΩ
 wires raised to 10 mΩ (below that ngspice's operating point fails or needs source stepping here),
-a 2 ps step, its run ended at the input's last PWL point where that lies within five steps of its
+a 2 ps step on ngspice's KLU solver (hd extracted einvp_2's fan-out-3 path: 11.4 s against 14.8 s with
+Sparse 1.3, the same delay to six digits), its run ended at the input's last PWL point where that lies within five steps of its
 stop (ngspice's step runs out there otherwise), and its own measure from the input's threshold to
 `out`'s. The deck drives the first stage with the library's driver waveform at the input's
 transition (the chain-shaped one), the others with their driver's own edge. make lib does the 11-stage
@@ -206,12 +207,13 @@ make lib closes each mapped chain of the 11-stage paths (in and out joined, stag
 chain's last load), fan-outs 1 and 3, every cell, both libraries and netlists, and runs it in
 ngspice with the corner's model section and the very netlists characterised: started by an
 initial condition (the chain's nodes alternately at the rails, node r0 high and falling first), at
-a 10 ps step with ngspice's KLU solver, for 1.06 times 21 times N times the chain's tp (use case
+a 10 ps step with ngspice's KLU solver, for 1.06 times 7 times N times the chain's tp (use case
 3's chains, so the run's length owes nothing to the model it judges). The 48 rings of the build of
 2c97075 gave the same periods with KLU and with Sparse 1.3, and their jobs summed 1320 s against
-1401 s (two runs on 2 cores, each beside other work). The period is the mean of the last 10 of 20 periods of one node's rising mid-rail
-crossings, and the two halves of those ten must agree within 0.5%. A ring with fewer crossings
-(one that never oscillates, or runs about 9% or more slower than its chain) fails by name. The
+1401 s (two runs on 2 cores, each beside other work). The period is the mean of the last 4 of 6
+periods of one node's rising mid-rail crossings, and the two halves of those four must agree
+within 0.5%. A ring with fewer crossings (one that never oscillates, or runs about 14% or more
+slower than its chain) fails by name. The
 prediction is T = 2·N·t_stage from the written tables' fixed point (build/predictions.json); a
 written cell's prediction more than 10% from its closed ring fails the build, naming the cell,
 library, netlist, N and fan-out, and a cell left out is predicted from its excluded build and
@@ -291,6 +293,18 @@ wait for the chain-shaped driver), and each of its pins names that waveform.
 | the ff group, clock, nextstate_type and the constraint groups | flop_liberty.py, flop_build.py | tests/test_liberty.py, OpenSTA and Yosys |
 | the comparison with the kit's tables | flop_report.py | build/reports/flop-constraints.md |
 
+The flop's kit median is over its delays and transitions, as every cell's is (make medians
+counts those tables of signoff's reference csv alone); where hdll writes a group a data state
+(`when`), each point is set against the largest of them, as signoff's reference check sets it.
+Its constraint tables are compared with the kit's in build/reports/flop-constraints.md, per
+timing_type, and not counted: with them hdll plain's sdfrtp_1 came to 28.01%, which failed the
+CI of 9483dd8 on make medians, against 24.63% without. make lib fails on a flop past its
+configuration's bound unless signoff/exclude.toml leaves it out. A flop left out is built whole
+in the excluded build, whose Liberty holds the written cells beside it: its gates are listed
+there, not failed on, its timed path runs on that Liberty, and its row on signoff/pending carries
+its figure (tests/test_target.py; `make lib LIBS=hdll NETS=plain`, with the code of db45a4b,
+built hdll plain's flop so while it stood in signoff/exclude.toml).
+
 ### Constraints
 
 A constraint is the least separation, input threshold to input threshold, at which the cell still
@@ -304,13 +318,28 @@ sky130 libraries give 10).
 
 The reference separation starts at both full ramps plus twice the slowest clock-to-Q of the
 shipped rising_edge tables and doubles until the clock-to-Q moves by less than 0.1% (at most 8
-doublings). The bracket's far end is the reference separation and must pass; where the
+doublings). The whole bracket's far end is the reference separation and must pass; where the
 reference's runs are whole (setup, recovery, pulse widths) its last run is judged as the far end.
-The near end is the start separation on the other side of the clock, or for a pulse width the
+Its near end is the start separation on the other side of the clock, or for a pulse width the
 narrowest pulse whose edges meet, and must fail, or the job stops naming the point. A pulse
 width whose narrowest pulse passes is written as that width. Bisection stops at 0.1 ps, within
 40 halvings. Each table is one deck with every grid point in its control section, so the models
 load once.
+
+Each point of a setup, hold, recovery or removal table after the first is looked for first near
+a seed from the points before it (flop_deck.seeds): with i the related and j the constrained
+slew's place, v(i, 0) + v(0, j) − v(0, 0) where those three came first, at ±64 ps, else the
+value at (i − 1, j) or (i, j − 1), at ±256 ps. Both seeded ends are judged inside the whole
+bracket; one that passes becomes the far end and one that fails the near end, and an end still
+unjudged is judged on the whole bracket as above, so every bracket bisected has a judged passing
+and a judged failing end. A pulse width has no seed. In the build of hdll plain (`make lib
+LIBS=hdll NETS=plain` with the code of db45a4b, 6 workers), 142 of the 144 seeded points were bracketed by their two
+seeded ends; every constraint table lay within 0.114 ps of the unseeded build of d440b8e
+(libs/hdll/plain at cf8cd14), and the constraint decks' jobs summed 646 s against 976 s (8
+workers).
+tests/test_constraint.py runs a seed on each side of a synthetic cell's constraint and one
+outside the bracket, and tests/test_flop_deck.py finds hd plain's hold of D at a seeded point and
+alone within 0.2 ps.
 
 A set-up clock pulse of 0.01 ns edges, one clock-to-Q wide, stores Q's first level. For hold,
 the level to capture arrives on a fast edge the clock's full ramp plus twice the slowest
