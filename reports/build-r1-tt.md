@@ -4,6 +4,8 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `make lib J=6` at commit 4b4b111 (seeded constraint bisection, 6-period rings, path decks on KLU) | the working copy, 6 cores (`taskset -c 2-7`), beside the `.ci/run` of db45a4b on cores 0 and 1 | 2424 s; the flop's jobs 1534 s (hd plain), 1887 s (hd extracted), 1300 s (hdll plain) and 1701 s (hdll extracted) of one worker, wall time under that load | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, every one of sdfrtp_1's 38 items passing, the faults check 7 of 7 in each (71 to 96 s); `make standin`, `make medians` and `make pending` exit 0 |
+| `bash .ci/run`, commit db45a4b (the same code but hdll plain's flop in signoff/exclude.toml) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the build above on cores 2 to 7 for its first 76 minutes | 5668 s (`characterise` 5202 s, of which the first pool, the flop's decks and the chains, 3161 s) | failed only on signoff's rebuilt check (libs/hdll/plain still held that flop), 75-minute budget missed by 19 minutes |
 | `make lib J=8` at commit d440b8e (sdfrtp_1 built in all four configurations) | the working copy, 8 cores, machine otherwise idle | 1572 s; the flop's jobs 1229 s (hd plain), 1588 s (hd extracted), 1205 s (hdll plain) and 1607 s (hdll extracted) of one worker | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, the faults check 7 of 7 in each (185 to 208 s in the plain configurations, 63 to 68 s in the extracted ones, on cores 2 to 7) |
 | `bash .ci/run`, commit 812f1f8 (the fixed list of faults on every configuration, both path edges in make lib) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), a ramp build and other runs on cores 2 to 7 | 2632 s (`characterise` 2351 s), 471 tests | green |
 | `bash .ci/run`, commit ef8c2b6 (xor2_1's pins on the kit's ramp in the extracted libraries; path decks of the larger arrival only) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`) | 3789 s (`characterise` 3513 s), 458 tests | green |
@@ -93,5 +95,7 @@ The median of the absolute error of every delay and slew entry against the kit's
 | hdll-plain | 16.67% | 15.96% | 9.60% | 11.10% | 11.17% | 17.00% |
 | hd-extracted | 9.66% | 3.84% | 7.05% | 5.21% | 9.32% | 9.36% |
 | hdll-extracted | left out (10.34%, excluded build) | 4.43% | 4.91% | 5.60% | 7.44% | 9.54% |
+
+sdfrtp_1, by `make medians` on the signoff of the `make lib J=6` build of 4b4b111 (delays and transitions only): hd plain 21.98%, hdll plain 24.63%, hd extracted 6.84%, hdll extracted 6.51%; the other cells' figures of that run equal the table's within 0.01 points.
 
 hdll-extracted einvp_2 stands in signoff/exclude.toml and on its pending row; its figure is from `make signoff-excluded` on the same build, and reports/left-out.md gives the routes tried. xor2_1's A and B take the kit's ramp in both extracted libraries (cells.toml `kit_driver`). einvp_2 is extracted with resistance (cells.toml `extraction = "rc"`). Every einvp_2 arcs item that signoff fails stands on a 'tool:' row of signoff/pending: signoff's arcs deck loads Z with the bare index_2 value, while the index is the net's total with Z's own capacitance in it; the stand-in table above gives the project's own runs behind those rows.
