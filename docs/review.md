@@ -36,7 +36,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R28 | the kit's ff and ss tables are shifted against the models, so the exclusion rule could empty the corner libraries | Nothing of the corners is built: no corner shift is measured and no ff or ss library exists. | hd-plain:liberty:ff/present, hd-plain:liberty:ss/present and the same rows of the other three configurations |
 | R29 | a fixed 2 ns reference separation breaks the flop's constraints at ss | constraint.start_separation (both full ramps plus twice the corner's slowest clock-to-Q) and constraint.reference_control (doubling until the clock-to-Q moves by less than 0.1%, at most 8 doublings, in the deck's control loop). tests/test_constraint.py: the start at hd ss's slowest point (5 ns slews, 10% to 90%, 0.9 ns clock-to-Q) is 14.3 ns, beyond the kit's 4.85 ns setup; the doubling on a synthetic RC cell settles where a hand calculation says, and fails by name after too few doublings; the reference's last run judged as the far end finds the same constraint. make lib runs every sdfrtp_1 table this way at tt. The points after a table's first are bisected in a bracket seeded by the points before it (flop_deck.seeds), both of whose ends are judged runs, the reference separation judged only where a seeded end does not bracket the value: tests/test_constraint.py seeds on both sides and outside the bracket, tests/test_flop_deck.py finds a seeded hold of hd plain D within 0.2 ps of it alone, and hdll plain's tables came within 0.114 ps of the unseeded build of d440b8e (README, Constraints). No constraint is run at ss yet. | the ss corner rows |
 | R30 | the header and flop rules are sky130's, and sg13g2's Liberty lacks them | header.constraint_tables places each axis by its template's variable_1 and variable_2, and header.degrade_pct reads violation_delay_degrade_pct from the cell's constraint groups, a missing one failing by name where the kit writes it; constraint.criterion_matches stops the job where it differs from the project's 10%. tests/test_constraint_tables.py: a table written in both variable orders with asymmetric values reads the same, a template with other variables fails, and both sky130 libraries' sdfrtp_1 give 10. The writer names its constraint templates by their variable order (flop_liberty.template_name; tests/test_liberty.py). No sg13g2 header rule is built. | umber:release-2:sg13g2 |
-| R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's decks have their own step, 4 ps in the setup decks and 5 ps in the others: tests/test_flop_deck.py halves it at the fastest point of each kind (setup, hold, recovery, removal, pulse width), where the constraint must move by less than 0.5 ps (D's setup moved 0.55 ps at 5 ps). make lib builds the flop in all four configurations, its decks first; the chain step went from 0.5 to 1 ps (tests/test_chains.py: hd inv_8 and nand3_2 move by less than 0.2% at half of it) and the rings from 20 to 10 periods to pay for part of it. The flop's job time per configuration is in reports/build-r1-tt.md. Each constraint point after a table's first is bisected in a bracket seeded by the points before it (R29): one hd plain hold deck took 60.4 s of user time against 90.5 s unseeded, side by side on the same cores. The rings went from 10 to 6 periods (the last 4 averaged; the settling check unchanged, whose largest figure in hdll plain's rings at 10 periods was 0.019% against 0.5%), and the path decks run on KLU. `.ci/run` of db45a4b on 2 cores took 5668 s, 19 minutes past the 75-minute budget and inside the 120-minute limit; the CI runner of record, 8 cores, took 2093 s on 9483dd8. What would bring the 2-core run under, none built: each constraint deck's set-up clock pulse replaced by a DC start with RESET_B low where Q starts at 0 (about a quarter of each run), and hold's capture lead taken from the clock's threshold time rather than its full ramp. No gate was dropped. | none |
+| R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's decks have their own step, 4 ps in the setup decks and 5 ps in the others: tests/test_flop_deck.py halves it at the fastest point of each kind (setup, hold, recovery, removal, pulse width), where the constraint must move by less than 0.5 ps (D's setup moved 0.55 ps at 5 ps). make lib builds the flop in all four configurations, its decks first; the chain step went from 0.5 to 1 ps (tests/test_chains.py: hd inv_8 and nand3_2 move by less than 0.2% at half of it) and the rings from 20 to 10 periods to pay for part of it. The flop's job time per configuration is in reports/build-r1-tt.md. Each constraint point after a table's first is bisected in a bracket seeded by the points before it (R29): hd plain's hold deck of D rising, written by flop_deck.deck with the code of 4b4b111 with seeds and without, took 60.4 s of user time against 90.5 s, the two `ngspice -b` runs side by side beside other work, and found the same values. The rings went from 10 to 6 periods, the last 4 averaged, under the same settling check: its largest figure was 0.019% over hdll plain's 12 rings at 10 periods (`make lib LIBS=hdll NETS=plain` with the code of db45a4b) and 0.031% over the 48 rings at 6 periods (`make lib J=6` at 4b4b111), against 0.5%, and those 12 rings' periods moved by -0.028% to +0.008% between the two. The path decks run on KLU. `.ci/run` of db45a4b on 2 cores took 5668 s, 19 minutes past the 75-minute budget and inside the 120-minute limit; the CI runner of record, 8 cores, took 2093 s on 9483dd8. What would bring the 2-core run under, none built: each constraint deck's set-up clock pulse replaced by a DC start with RESET_B low where Q starts at 0 (about a quarter of each run), and hold's capture lead taken from the clock's threshold time rather than its full ramp. No gate was dropped. | none |
 | R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | No constraint takes a 'tool:' row or `differs`. make lib runs each written table again at one point (flop_build.second_jobs): the cell must pass at the value and fail 30% short of it (tests/test_flop_build.py holds both ends and the mirrored short side of a negative value to hand figures), and `make flopcheck` finds each table again first, which the bisect_sides fault must fail. signoff's arcs check judged each setup, hold, recovery, removal and pulse width at one grid point in all four configurations (`make signoff` on the build of d440b8e), every item passed. | none |
 
 ## Cases of the second review
