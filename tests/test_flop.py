@@ -112,7 +112,8 @@ def test_the_slower_clock_level_at_each_point_in_either_order(order):
     given = {"clk_low": low, "clk_high": high}
     tables, picks = flop.slower({k: given[k] for k in order})
     assert tables["cell_fall"] == [[0.31, 0.40], [0.50, 0.61]]
-    assert tables["fall_transition"] == [[0.5, 0.2], [0.3, 0.4]]
+    # each table's larger value: the clock-high run's transitions are the larger everywhere
+    assert tables["fall_transition"] == [[0.5, 0.6], [0.7, 0.8]]
     assert picks == [["clk_high", "clk_low"], ["clk_low", "clk_low"]]
     with pytest.raises(FlopError, match="needs the clock low and high"):
         flop.slower({"clk_low": low})

@@ -242,3 +242,127 @@ def test_the_arc_settle_takes_the_slower_shipped_transition_of_its_column():
     (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
     assert flop_build.settle_at(w, 0) == pytest.approx(8 * 0.027789e-9, rel=1e-6)
     assert flop_build.settle_at(w, 6) == pytest.approx(8 * 1.5067334e-9, rel=1e-6)
+
+
+# the delay arcs' refinement
+
+def sweep_of(highs, excluded=False):
+    from umber_ring import flop_arcs, nldm
+    w = SimpleNamespace(tag="hd-plain-tt", cell="ff", t=SimpleNamespace(excluded=excluded))
+    arcs = [flop_arcs.Arc("RESET_B", "clear", False, (("D", 1),), h) for h in highs]
+    tables = {n: nldm.Table(n, [0.01, 0.5, 1.5], [0.001, 0.01, 0.1]) for n in arcs[0].tables()}
+    return flop_build.ArcSweep(w, arcs, tables, ([0.01, 0.5, 1.5], [0.001, 0.01, 0.1]))
+
+
+def fill(s, f):
+    """Every point each run asks for, from f(run index, slew, load) -> (delay, transition)."""
+    for k, a in enumerate(s.arcs):
+        pts = sorted(s.needed() - set(s.data.get(a.label(), {})))
+        s.take(a, pts, [{"delay": f(k, x, y)[0], "transition": f(k, x, y)[1], "load_f": y * 1e-12} for x, y in pts])
+
+
+def test_a_plane_needs_no_point_past_the_grid_and_centres():
+    s = sweep_of([False])
+    fill(s, lambda k, x, y: (0.1 + 0.2 * x + 3 * y, 0.05 + 0.1 * x + 2 * y))
+    assert len(s.data[s.arcs[0].label()]) == 9 + 4
+    assert not s.refine() and s.grid() == ([0.01, 0.5, 1.5], [0.001, 0.01, 0.1])
+
+
+def test_a_bent_transition_inserts_into_both_tables():
+    # the delay is a plane, the transition bends along the slew in its last interval: the midpoint
+    # 1.005 joins index_1 of both tables, so the written grid is one
+    s = sweep_of([False])
+    bend = lambda x: 0.2 * max(0.0, x - 0.5) ** 2
+    while s.needed() - set(s.merged()):
+        fill(s, lambda k, x, y: (0.1 + 0.2 * x + 3 * y, 0.05 + 0.1 * x + 2 * y + bend(x)))
+        s.refine()
+    i1, i2 = s.grid()
+    assert 1.0 in i1 and i2 == [0.001, 0.01, 0.1]
+    assert s.tables["cell_fall"].index_1 == s.tables["fall_transition"].index_1 == i1
+    assert s.tables["fall_transition"].insertions[0] >= 1 and s.tables["cell_fall"].insertions == [0, 0]
+
+
+@pytest.mark.parametrize("order", [(False, True), (True, False)])
+def test_the_clear_runs_merge_at_the_larger_delay_in_either_order(order):
+    s = sweep_of(list(order))
+    # the clock-high run is slower at the lightest load only
+    slow = lambda k, x, y: s.arcs[k].clock_high and y == 0.001
+    fill(s, lambda k, x, y: (0.3 if slow(k, x, y) else 0.2, 0.07 if slow(k, x, y) else 0.05))
+    m = s.merged()
+    assert m[(0.5, 0.001)]["delay"] == 0.3 and m[(0.5, 0.001)]["transition"] == 0.07
+    assert m[(0.5, 0.1)]["delay"] == 0.2 and m[(0.5, 0.1)]["transition"] == 0.05
+
+
+def test_a_point_one_run_lacks_is_not_merged():
+    s = sweep_of([False, True])
+    a = s.arcs[0]
+    s.take(a, [(0.01, 0.001)], [{"delay": 0.1, "transition": 0.05, "load_f": 1e-15}])
+    assert s.merged() == {}
+    with pytest.raises(Exception, match="2 results for 1 points"):
+        s.take(a, [(0.01, 0.001)], [{"delay": 0.1, "transition": 0.05, "load_f": 1e-15}] * 2)
+
+
+@pytest.mark.parametrize("excluded", [False, True])
+def test_a_flop_table_past_the_cap_stops_a_written_build_and_is_kept_in_an_excluded_one(excluded, monkeypatch):
+    from umber_ring import nldm
+    monkeypatch.setattr(nldm, "MAX_INSERT", 0)
+    s = sweep_of([False], excluded)
+    for _ in range(2):
+        # the grid and centres, then the edge midpoints of the cells past half the bound
+        fill(s, lambda k, x, y: (0.1 + 0.5 * x * x, 0.05))
+    if not excluded:
+        with pytest.raises(nldm.RefineError, match="cell_fall"):
+            s.refine()
+    else:
+        s.refine()
+        assert list(s.missed) == ["cell_fall"]
+
+
+def test_the_kit_pairs_take_the_shipped_grid_only():
+    arc = {"timing_type": "rising_edge", "related": "CLK", "tables": ["cell_rise", "rise_transition"],
+           "index_1": [0.01, 0.25, 0.5], "index_2": [0.001], "kit_index_1": [0.01, 0.5], "kit_index_2": [0.001],
+           "points": [{"delay": 0.22, "transition": 0.12, "kit_delay": 0.2, "kit_transition": 0.1},
+                      {"delay": 9.0, "transition": 9.0},
+                      {"delay": 0.19, "transition": 0.1, "kit_delay": 0.2, "kit_transition": 0.1}]}
+    pairs = flop_report.arc_pairs([arc])
+    assert pairs[("rising_edge", "CLK", "cell_rise")] == [(0.22, 0.2), (0.19, 0.2)]
+    del arc["points"][2]["kit_delay"]
+    with pytest.raises(Exception, match="no kit_delay"):
+        flop_report.arc_pairs([arc])
+
+
+def test_the_settle_of_a_load_between_columns_is_the_heavier_columns():
+    from umber_ring import target
+    (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
+    from umber_ring import flop_arcs
+    g = flop_build.grid_of(w, flop_arcs.arcs(w.fk)[0])
+    cols = [float(x) for x in g.index_2]
+    assert flop_build.settle_for(w, cols[2]) == flop_build.settle_at(w, 2)
+    assert flop_build.settle_for(w, (cols[2] + cols[3]) / 2) == flop_build.settle_at(w, 3)
+    assert flop_build.settle_for(w, 2 * cols[-1]) == flop_build.settle_at(w, len(cols) - 1)
+
+
+def test_the_operating_points_are_the_paths_clock_slew_and_inv_8s_capacitance():
+    from umber_ring import cells, kit, target
+    t = target.prepare("hd", "plain", "tt", {"inv_8": cells.load()["inv_8"]})
+    inv, pin = "sky130_fd_sc_hd__inv_8", next(ck.chain_pin for _, c, ck in t.each_cell() if c == "sky130_fd_sc_hd__inv_8")
+    slews = {t.tag: {inv: {"rise": 0.0612, "fall": 0.0455}}}
+    caps = {t.tag: {inv: {pin: {"rise": 2.35e-15, "fall": 2.21e-15}}}}
+    got = flop_build.flop_points(t, slews, caps)
+    assert got == {kit.cell_name("hd", "sdfrtp_1"): ([0.0455, 0.0612], [0.00221, 0.00235])}
+    with pytest.raises(Exception, match="no inv_8 chain slew"):
+        flop_build.flop_points(t, {t.tag: {}}, caps)
+
+
+@pytest.mark.parametrize("first_high", [False, True])
+def test_the_clear_tables_take_each_tables_larger_value_in_either_order(first_high):
+    # at the first point the clock-low run has the larger delay, the clock-high run the larger
+    # transition: the written point holds both larger values
+    low, high = clear_arc(False, [0.30, 0.10]), clear_arc(True, [0.20, 0.20])
+    for a in (low, high):
+        a["index_1"] = [0.01]
+    high["points"][0]["transition"] = 0.25
+    arcs = [high, low] if first_high else [low, high]
+    tabs = liberty.flop_clear_tables(arcs)
+    assert tabs["cell_fall"].values == [[0.30, 0.20]]
+    assert tabs["fall_transition"].values == [[0.25, 0.10]]

@@ -155,13 +155,14 @@ def arc_run(kit_transition=0.1):
 
 def test_the_arcs_kit_median_against_a_hand_count():
     text = "\n".join(flop_report.arcs_section(arc_run()))
-    # errors against 0.2 and 0.1: cell_rise +10, -5; rise_transition +10, +20; the clear arc takes
-    # clk_low at the first point (0.30, 0.13) and clk_high at the second (0.16, 0.07): cell_fall +50,
-    # -20; fall_transition +30, -30. |errors| 10 5 10 20 50 20 30 30, median 20
+    # errors against 0.2 and 0.1: cell_rise +10, -5; rise_transition +10, +20; the clear arc's
+    # delay takes clk_low at the first point (0.30) and clk_high at the second (0.16), its transition
+    # the larger at each (0.13, 0.09): cell_fall +50, -20; fall_transition +30, -10.
+    # |errors| 10 5 10 20 50 20 30 10, median 15
     assert "the clock low at 1 of 2 points" in text
     assert "| clear | RESET_B | cell_fall | 2 | +15.0% | 35.0% |" in text
     assert "| rising_edge | CLK | rise_transition | 2 | +15.0% | 15.0% |" in text
-    assert "Kit median of the delays and transitions: 20.00% over 8 entries." in text
+    assert "Kit median of the delays and transitions: 15.00% over 8 entries, the points of the shipped grid." in text
     with pytest.raises(Exception, match="hd-plain-tt clear fall_transition: 2 point\\(s\\) with no shipped value"):
         flop_report.arcs_section(arc_run(kit_transition=None))
     assert "No delay arc was run." in "\n".join(flop_report.arcs_section({"configuration": "x", "arcs": []}))

@@ -21,10 +21,17 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the flops' sweeps, the longest jobs, first; the catalogue against the transistors; chains, whose
     # characteristic slews are the charge runs' edges and the tables' operating points
     works = flop_build.works(targets)
-    flop_batch, flop_keys = flop_build.jobs(works)
+    sweeps = flop_build.edge_sweeps(works)
+    flop_batch, flop_keys = flop_build.jobs(works, sweeps)
     batch, keys = chains.chain_jobs(targets)
     flop_res, _, chain_list = pool.run_together(flop_batch, truth.jobs(targets), batch)
     flops = flop_build.collect(works, flop_keys, flop_res)
+    for s in sweeps:
+        s.rounds += 1
+        s.refine()
+    # the clear arc's runs at the slowest data state of each clock level, and the clock's next round
+    sweeps += flop_build.clear_sweeps(works, flops)
+    rounds = flop_build.Rounds(sweeps)
     chain_res = dict(zip(keys, chain_list))
     chain_res |= {k: chain_res[w] for k, w in chains.shared(targets).items()}
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
@@ -37,23 +44,28 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
               for t in targets}
     # with them, each flop constraint table's second simulation at one point
     second_batch, second_keys = flop_build.second_jobs(works, flops)
-    clear_batch, clear_keys = flop_build.clear_jobs(works, flops)
-    cap_res, route_res, second_res, clear_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes),
-                                                                  second_batch, clear_batch)
+    round_batch, round_keys = rounds.batch()
+    cap_res, route_res, second_res, round_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes),
+                                                                  second_batch, round_batch)
     second = flop_build.second_rows(second_keys, second_res)
-    flop_build.collect(works, clear_keys, clear_res, into=flops)
+    rounds.take(round_keys, round_res)
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
     _, step_misses = chain_report.finish(targets, chain_res, caps, build_dir())
 
     # tables at index_2 less the three-state outputs' own capacitance
     states, extra = nldm.target_sweeps(targets, slews, caps)
-    nldm.refine_all(states, pool.run)
+    # the flops' delay arcs refined beside them, and each joined by its operating points
+    nldm.refine_all(states, pool.run, also=rounds)
     near = nldm.near_misses(states)
-    nldm.insert_points(states, {tag: e["operating_points"] for tag, e in extra.items()}, pool.run)
+    op_batch, op_keys = flop_build.operating_point_jobs(sweeps, {t.tag: flop_build.flop_points(t, slews, caps)
+                                                                 for t in targets if flop_build.has_flop(t)})
+    flop_build.take(op_keys, nldm.insert_points(states, {tag: e["operating_points"] for tag, e in extra.items()},
+                                                pool.run, op_batch))
+    flop_listed = flop_build.finish(sweeps, flops)
 
     # results, Liberty and the gates
-    misses, swaps, gate, treport, listed = [], [], {}, [], []
+    misses, swaps, gate, treport, listed = [], [], {}, [], flop_listed
     for t in targets:
         mine = [s for tt, s in states if tt is t]
         # an excluded build's misses are its measured errors: listed, not failed on

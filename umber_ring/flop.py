@@ -222,8 +222,10 @@ def function_job(folder: Path, fk: FlopKind, cell: str, netlist_file: str, ports
 
 def slower(states: dict[str, dict[str, list]]) -> tuple[dict[str, list], list[list[str]]]:
     """The clear arc to write from its runs with the clock at each level ({state: {cell_fall,
-    fall_transition}}): at each point the state of the larger delay, its delay and its transition
-    together, and which state that was."""
+    fall_transition}}): at each point the larger delay and the larger transition, each the slower
+    of its table (the two may come from different levels; taking the transition of the slower
+    delay would jump where the slower level changes, which no refinement smooths), and which level
+    gave the delay."""
     names = sorted(states)
     if len(names) < 2:
         raise FlopError(f"the clear arc needs the clock low and high, not {names}")
@@ -233,8 +235,8 @@ def slower(states: dict[str, dict[str, list]]) -> tuple[dict[str, list], list[li
     if delay.shape != slew.shape:
         raise FlopError("cell_fall and fall_transition of the clear runs differ in shape")
     pick = np.argmax(delay, axis=0)
-    take = lambda a: np.take_along_axis(a, pick[None], axis=0)[0].tolist()
-    return {"cell_fall": take(delay), "fall_transition": take(slew)}, [[names[k] for k in row] for row in pick.tolist()]
+    return ({"cell_fall": delay.max(axis=0).tolist(), "fall_transition": slew.max(axis=0).tolist()},
+            [[names[k] for k in row] for row in pick.tolist()])
 
 
 # the edges of the constraint and arc decks

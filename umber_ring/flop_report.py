@@ -122,22 +122,37 @@ def clear_merged(arcs: list[dict]) -> tuple[dict, list[list[str]], dict] | None:
     return merged, picks, ref
 
 
+def on_kit_grid(a: dict) -> list[bool]:
+    """Which of an arc run's points (its grid row by row) lie on the shipped grid, the only
+    points with a shipped value; a run without kit_index_* holds the shipped grid alone."""
+    k1, k2 = a.get("kit_index_1", a["index_1"]), a.get("kit_index_2", a["index_2"])
+    return [x in k1 and y in k2 for x in a["index_1"] for y in a["index_2"]]
+
+
 def arc_pairs(arcs: list[dict]) -> dict[tuple, list[tuple[float, float]]]:
-    """{(timing_type, related_pin, table): [(own, kit)]} of every written delay and transition."""
+    """{(timing_type, related_pin, table): [(own, kit)]} of every written delay and transition on
+    the shipped grid (a point there without its shipped value fails)."""
+    def kit(pt, key):
+        if key not in pt:
+            raise UmberError(f"a point of the shipped grid at {pt.get('slew')} ns, {pt.get('load_f')} F has no {key}")
+        return pt[key]
     tables: dict[tuple, list[tuple[float, float]]] = {}
     for a in arcs:
         if a["timing_type"] == "clear":
             continue
         delay, slew = a["tables"]
-        for pt in a["points"]:
-            tables.setdefault((a["timing_type"], a["related"], delay), []).append((pt["delay"], pt["kit_delay"]))
-            tables.setdefault((a["timing_type"], a["related"], slew), []).append((pt["transition"], pt["kit_transition"]))
+        for pt, on in zip(a["points"], on_kit_grid(a)):
+            if on:
+                tables.setdefault((a["timing_type"], a["related"], delay), []).append((pt["delay"], kit(pt, "kit_delay")))
+                tables.setdefault((a["timing_type"], a["related"], slew), []).append(
+                    (pt["transition"], kit(pt, "kit_transition")))
     clear = clear_merged(arcs)
     if clear:
         merged, _, ref = clear
+        on = on_kit_grid(ref)
         for name, key in (("cell_fall", "kit_delay"), ("fall_transition", "kit_transition")):
             own = [v for row in merged[name] for v in row]
-            tables[("clear", ref["related"], name)] = list(zip(own, [p[key] for p in ref["points"]]))
+            tables[("clear", ref["related"], name)] = [(o, kit(p, key)) for o, p, k in zip(own, ref["points"], on) if k]
     return tables
 
 
@@ -194,5 +209,19 @@ def arcs_section(run: dict) -> list[str]:
         errs = [error_pct(o, k) for o, k in pairs]
         out.append(f"| {tt} | {rp} | {name} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
     med, n = kit_median(arcs, run["configuration"])
-    out += ["", f"Kit median of the delays and transitions: {med:.2f}% over {n} entries.", ""]
+    out += ["", f"Kit median of the delays and transitions: {med:.2f}% over {n} entries, the points of the shipped "
+            "grid.", ""]
+    seen = set()
+    for a in arcs:
+        if "kit_index_1" not in a or (a["timing_type"], a["tables"][0]) in seen:
+            continue
+        seen.add((a["timing_type"], a["tables"][0]))
+        extra1 = [x for x in a["index_1"] if x not in a["kit_index_1"]]
+        extra2 = [x for x in a["index_2"] if x not in a["kit_index_2"]]
+        out.append(f"- {a['timing_type']} {'/'.join(a['tables'])}: {len(a['index_1'])} by {len(a['index_2'])} points "
+                   f"after {a.get('rounds', 0)} round(s), the shipped {len(a['kit_index_1'])} by "
+                   f"{len(a['kit_index_2'])} with index_1 {', '.join(f'{x:g}' for x in extra1) or 'none'} and "
+                   f"index_2 {', '.join(f'{x:g}' for x in extra2) or 'none'} added (refinement and operating points)"
+                   + (f"; did not refine: {'; '.join(a['missed'].values())}" if a.get("missed") else "") + ".")
+    out += [""] if seen else []
     return out

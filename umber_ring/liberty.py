@@ -398,7 +398,8 @@ def flop_arc_tables(arc: dict) -> dict:
 
 
 def flop_clear_tables(arcs: list[dict]) -> dict:
-    """The clear arc as written: at each point the clock level of the larger delay."""
+    """The clear arc as written: at each point the larger delay and the larger transition of the
+    clock's two levels."""
     from .flop_report import clear_merged
     merged, _, ref = clear_merged(arcs)
     return {n: TableData(ref["index_1"], ref["index_2"], v) for n, v in merged.items()}
@@ -478,8 +479,10 @@ def flop_comment(t: Target, data: dict) -> str:
             "keeps its value within the same bound with no excursion past 10% of the swing; a pulse width the "
             "narrowest pulse after which Q still takes or reaches its value within the bound, or the narrowest "
             "whose edges meet where that passes. At each point the larger of the sensitising states measured is "
-            "written; the clear arc holds at each point the slower of the clock low and high, each at the data "
-            "state that was slowest at one point (the middle slew, the largest load). The flop's inputs "
+            "written; the clear arc holds at each point the larger delay and the larger transition of the clock low and high, each at the data "
+            "state that was slowest at one point (the middle slew, the largest load). The delay arcs are refined as "
+            "the other cells' tables, and hold the timed path's operating points (the inv_8 chain's slews, inv_8's "
+            "capacitance on Q). The flop's inputs "
             "were driven by the kit's straight ramp. The kit's test_cell group is not written.")
 
 

@@ -273,23 +273,32 @@ def target_sweeps(targets: list[Target], slews: dict, caps: dict) -> tuple[list,
 
 # simulation and refinement
 
-def simulate_all(todo: list[tuple[Target, SweepState, list]], run: Callable, what: Callable) -> None:
+def simulate_all(todo: list[tuple[Target, SweepState, list]], run: Callable, what: Callable,
+                 extra: list | None = None) -> list:
+    """Simulate the points of todo; extra jobs (the flops') run in the same pool, their results
+    returned."""
     batch = [(f"{s.sweep.name} {what(s, p)}", simulate, (s.sweep, t.pin_header(s.sweep.cell, s.sweep.related), p, s.rounds + 1))
              for t, s, p in todo]
-    for (t, s, p), r in zip(todo, run(batch)):
+    res = run(batch + list(extra or []))
+    for (t, s, p), r in zip(todo, res):
         s.data.update(r)
         s.rounds += 1
+    return res[len(batch):]
 
 
-def refine_all(states: list[tuple[Target, SweepState]], run: Callable) -> None:
+def refine_all(states: list[tuple[Target, SweepState]], run: Callable, also=None) -> None:
     """Simulate what the tables need and refine; repeat while a table inserted a row or column.
-    run: the pool's, a batch of jobs to their results."""
+    run: the pool's, a batch of jobs to their results. also: the flops' rounds (flop_build.Rounds),
+    whose jobs run in the same batches."""
     while True:
         todo = [(t, s, s.needed()) for t, s in states]
         todo = [x for x in todo if x[2]]
-        if not todo:
+        extra, keys = also.batch() if also is not None else ([], [])
+        if not todo and not extra:
             return
-        simulate_all(todo, run, lambda s, p: f"round {s.rounds + 1} ({len(p)} points)")
+        got = simulate_all(todo, run, lambda s, p: f"round {s.rounds + 1} ({len(p)} points)", extra)
+        if extra:
+            also.take(keys, got)
         for t, s in states:
             s.needed()
             for tname, tb in s.tables.items():
@@ -347,9 +356,11 @@ def merge_index(index: list[float], new: list[float]) -> list[float]:
     return sorted(set(index) | extra)
 
 
-def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dict], run: Callable) -> None:
+def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dict], run: Callable,
+                  extra: list | None = None) -> list:
     """Each cell's operating points join its tables' indices after refinement; the grid points
-    they add are simulated in one more deck per sweep."""
+    they add are simulated in one more deck per sweep. extra: jobs run beside them, whose results
+    are returned."""
     todo = []
     for t, s in states:
         new1, new2 = points[t.tag][s.sweep.cell]
@@ -360,4 +371,4 @@ def insert_points(states: list[tuple[Target, SweepState]], points: dict[str, dic
         missing = s.fill_known(grid - set(s.data))
         if missing:
             todo.append((t, s, missing))
-    simulate_all(todo, run, lambda s, p: f"operating points ({len(p)} points)")
+    return simulate_all(todo, run, lambda s, p: f"operating points ({len(p)} points)", extra)

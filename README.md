@@ -288,7 +288,7 @@ wait for the chain-shaped driver), and each of its pins names that waveform.
 | the function: clear, every (D, SCD, SCE) clocked in, a clock edge while RESET_B is low, Q within 10% of its rail after each step | flop.py | the job stops naming the step |
 | setup_rising and hold_rising of D, SCD and SCE, recovery_rising and removal_rising of RESET_B, at the shipped vio_3_3_1 points | flop_deck.py, constraint.py | the second runs below, `make flopcheck` |
 | min_pulse_width of CLK high and low and of RESET_B low, at the shipped constraint_3_0_1 points | flop_deck.py | the same |
-| CLK to Q both ways and RESET_B to Q with the clock low and high, at the shipped del_1_7_7 points | flop_arcs.py | signoff's arcs check |
+| CLK to Q both ways and RESET_B to Q with the clock low and high, on the shipped del_1_7_7 grid refined, with the timed path's operating points | flop_arcs.py, flop_build.py | signoff's arcs check, tests/test_flop_build.py |
 | every input's rise and fall capacitance, and the Miller parts of CLK and RESET_B | flop_cap.py | the direct charge runs (3% or 0.05 fF) |
 | the ff group, clock, nextstate_type and the constraint groups | flop_liberty.py, flop_build.py | tests/test_liberty.py, OpenSTA and Yosys |
 | the comparison with the kit's tables | flop_report.py | build/reports/flop-constraints.md |
@@ -367,12 +367,22 @@ A delay arc's transient stores Q's first level with the same set-up pulse, then 
 or RESET_B's edge at the point's slew into the point's load on Q. The delay runs from the edge's
 input threshold to Q's output threshold, and the transition is Q's time between its slew
 thresholds over slew_derate_from_library. D carries the data with SCE = 0. RESET_B to Q is run
-with the clock low and with it high, and the table takes the larger delay at each point, with
-that state's transition (flop.slower). The rising_edge groups follow the senses the kit writes
+with the clock low and with it high, and the tables take at each point the larger delay and the
+larger transition, which may come from different levels (flop.slower): the transition of the
+slower delay jumps where the slower level changes, and no refinement smooths a jump. The rising_edge groups follow the senses the kit writes
 (hd: one non_unate group; hdll: positive_unate with the rise tables and negative_unate with the
-fall tables), without the kit's `when` split by data state. The tables hold the shipped grid
-points only: neither the refinement nor the operating points of the combinational cells are
-built for the flop.
+fall tables), without the kit's `when` split by data state.
+
+The delay arcs are refined as the combinational cells' tables are (nldm.Table): the shipped
+del_1_7_7 grid and its cell centres first, then a midpoint row or column wherever a centre errs
+past half the bound (2.5% or 1 ps), at most 6 a table and axis. An arc's delay and transition
+tables then take the union of their indices, so that both are written on one grid; RESET_B to Q
+is refined on the larger values of its two clock levels, both run at every point. After
+refinement the timed path's operating points join each table (flop_build.flop_points): index_1
+gains the inv_8 chain's characteristic slews (the rising one is the path's clock transition),
+index_2 inv_8's written rise and fall capacitance (Q's load in rtl/flop_pipe.v). A point off the
+shipped grid has no shipped value, so the kit median counts the shipped grid's points alone. A
+point between two shipped load columns settles as long as at the heavier column.
 
 Each input's charge runs at the kit's index_1 value nearest 50 ps with Q held: D, SCD and SCE
 with the clock low, CLK with D equal to Q, RESET_B with Q = 0. The Miller parts are the charge
