@@ -4,6 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 5694af5 (the flop's delay arcs refined, with the timed path's operating points) | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), machine otherwise idle | 2259 s, 620 tests passed and 1 skipped | all of sdfrtp_1's 12 delay and slew items pass signoff's arcs check in each configuration; kit medians 21.50% (hd plain), 6.49% (hd extracted), 24.63% (hdll plain), 6.25% (hdll extracted); failed only on signoff's rebuilt check, because libs/ still held the 4b4b111 build. libs/ and reports/flop-constraints.md, flop-path.md, capacitance.md, tristate.md and chains.md are copied from this run's build. The 2-core time of this commit was not measured |
 | `make lib J=6` at commit 4b4b111 (seeded constraint bisection, 6-period rings, path decks on KLU) | the working copy, 6 cores (`taskset -c 2-7`), beside the `.ci/run` of db45a4b on cores 0 and 1 | 2424 s; the flop's jobs 1534 s (hd plain), 1887 s (hd extracted), 1300 s (hdll plain) and 1701 s (hdll extracted) of one worker, wall time under that load | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, every one of sdfrtp_1's 38 items passing, the faults check 7 of 7 in each (71 to 96 s); `make standin`, `make medians` and `make pending` exit 0 |
 | `bash .ci/run`, commit db45a4b (the same code but hdll plain's flop in signoff/exclude.toml) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the build above on cores 2 to 7 for its first 76 minutes | 5668 s (`characterise` 5202 s, of which the first pool, the flop's decks and the chains, 3161 s) | failed only on signoff's rebuilt check (libs/hdll/plain still held that flop), 75-minute budget missed by 19 minutes |
 | `make lib J=8` at commit d440b8e (sdfrtp_1 built in all four configurations) | the working copy, 8 cores, machine otherwise idle | 1572 s; the flop's jobs 1229 s (hd plain), 1588 s (hd extracted), 1205 s (hdll plain) and 1607 s (hdll extracted) of one worker | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, the faults check 7 of 7 in each (185 to 208 s in the plain configurations, 63 to 68 s in the extracted ones, on cores 2 to 7) |

@@ -1,26 +1,30 @@
 # Flip-flops against the kit's tables
 
-- hd-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 4b4b111
-- hd-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 4b4b111
-- hdll-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 4b4b111
-- hdll-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 4b4b111
+- hd-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 5694af5
+- hd-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 5694af5
+- hdll-plain-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 5694af5
+- hdll-extracted-tt: `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit 5694af5
 
 Each constraint is the least separation (input threshold to input threshold) at which the cell still passes: Q takes its new value with its clock-to-Q at most 10% longer than at the reference separation and is then within 10% of its rail (setup, recovery, pulse widths), or Q takes the captured value within the same bound and keeps it (hold), or keeps its level with no excursion past 10% of the swing (removal). The reference separation starts at both full ramps plus twice the slowest clock-to-Q of the shipped rising_edge tables and doubles until the clock-to-Q moves by less than 0.1%; removal, with no clock-to-Q, keeps the start. Bisection runs in the deck's control loop, at most 40 halvings to 0.1 ps, at a 5 ps step (setup 4 ps), the far end passing and the near end failing. A pulse width whose edges meet (the narrowest pulse the deck can draw) and still passes is written as that width, as the kit's own tables are at 0.5 and 1.5 ns. The inputs take the kit's straight ramp, and Q the lightest load of the shipped rising_edge table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and with D = 1, SCD = 0), the larger value is written and compared. The kit's test_cell group is not written. Error = (own - kit) / |kit|.
 
 ## hd-plain-tt sky130_fd_sc_hd__sdfrtp_1
 
-The clear arc takes the clock low at 33 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
+The clear arc takes the clock low at 96 of 120 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
 | clear | RESET_B | cell_fall | 49 | -17.3% | 17.3% |
-| clear | RESET_B | fall_transition | 49 | -17.9% | 17.9% |
+| clear | RESET_B | fall_transition | 49 | -14.5% | 14.5% |
 | rising_edge | CLK | cell_fall | 49 | -36.0% | 36.0% |
 | rising_edge | CLK | cell_rise | 49 | -27.7% | 27.7% |
 | rising_edge | CLK | fall_transition | 49 | -20.2% | 20.2% |
 | rising_edge | CLK | rise_transition | 49 | +14.3% | 24.7% |
 
-Kit median of the delays and transitions: 21.98% over 294 entries.
+Kit median of the delays and transitions: 21.50% over 294 entries, the points of the shipped grid.
+
+- rising_edge cell_rise/rise_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0143007, 0.0279533 and index_2 0.0146697, 0.0164414 added (refinement and operating points).
+- rising_edge cell_fall/fall_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0143007, 0.0279533 and index_2 0.0146697, 0.0164414 added (refinement and operating points).
+- clear cell_fall/fall_transition: 10 by 12 points after 3 round(s), the shipped 7 by 7 with index_1 0.0143007, 0.0279533, 1.07537 and index_2 0.0009187, 0.00245735, 0.00657294, 0.0146697, 0.0164414 added (refinement and operating points).
 
 ### hd-plain-tt constraints
 
@@ -217,18 +221,22 @@ Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps)
 
 ## hd-extracted-tt sky130_fd_sc_hd__sdfrtp_1
 
-The clear arc takes the clock low at 35 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=1, SCE=0).
+The clear arc takes the clock low at 90 of 110 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=1, SCE=0).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
 | clear | RESET_B | cell_fall | 49 | +0.4% | 1.0% |
-| clear | RESET_B | fall_transition | 49 | +3.0% | 8.0% |
+| clear | RESET_B | fall_transition | 49 | +3.0% | 7.7% |
 | rising_edge | CLK | cell_fall | 49 | +3.9% | 3.9% |
 | rising_edge | CLK | cell_rise | 49 | +8.6% | 8.6% |
 | rising_edge | CLK | fall_transition | 49 | -1.9% | 6.6% |
 | rising_edge | CLK | rise_transition | 49 | +26.2% | 26.2% |
 
-Kit median of the delays and transitions: 6.84% over 294 entries.
+Kit median of the delays and transitions: 6.49% over 294 entries, the points of the shipped grid.
+
+- rising_edge cell_rise/rise_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0189645, 0.0364694 and index_2 0.017013, 0.0191357 added (refinement and operating points).
+- rising_edge cell_fall/fall_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0189645, 0.0364694 and index_2 0.017013, 0.0191357 added (refinement and operating points).
+- clear cell_fall/fall_transition: 10 by 11 points after 5 round(s), the shipped 7 by 7 with index_1 0.0189645, 0.0364694, 0.466527 and index_2 0.00657294, 0.017013, 0.0175813, 0.0191357 added (refinement and operating points).
 
 ### hd-extracted-tt constraints
 
@@ -425,18 +433,22 @@ Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps)
 
 ## hdll-plain-tt sky130_fd_sc_hdll__sdfrtp_1
 
-The clear arc takes the clock low at 34 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=0, SCE=0).
+The clear arc takes the clock low at 79 of 100 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=0, SCD=0, SCE=0).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
 | clear | RESET_B | cell_fall | 49 | -21.4% | 21.4% |
-| clear | RESET_B | fall_transition | 49 | -22.0% | 22.0% |
+| clear | RESET_B | fall_transition | 49 | -20.9% | 20.9% |
 | rising_edge | CLK | cell_fall | 49 | -34.5% | 34.5% |
 | rising_edge | CLK | cell_rise | 49 | -29.7% | 29.7% |
 | rising_edge | CLK | fall_transition | 49 | -21.0% | 21.0% |
 | rising_edge | CLK | rise_transition | 49 | -5.3% | 7.7% |
 
-Kit median of the delays and transitions: 24.63% over 294 entries.
+Kit median of the delays and transitions: 24.63% over 294 entries, the points of the shipped grid.
+
+- rising_edge cell_rise/rise_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0208929, 0.0383044 and index_2 0.015993, 0.0180221 added (refinement and operating points).
+- rising_edge cell_fall/fall_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0208929, 0.0383044 and index_2 0.015993, 0.0180221 added (refinement and operating points).
+- clear cell_fall/fall_transition: 10 by 10 points after 3 round(s), the shipped 7 by 7 with index_1 0.0208929, 0.0383044, 0.466527 and index_2 0.0137307, 0.015993, 0.0180221 added (refinement and operating points).
 
 ### hdll-plain-tt constraints
 
@@ -633,7 +645,7 @@ Charge over swing at a 0.0531329 ns edge (the kit's index_1 value nearest 50 ps)
 
 ## hdll-extracted-tt sky130_fd_sc_hdll__sdfrtp_1
 
-The clear arc takes the clock low at 41 of 49 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
+The clear arc takes the clock low at 79 of 90 points and high at the others (the larger delay at each point); the data pins at the slowest state of each level at one point (clock high: D=0, SCD=0, SCE=0; clock low: D=1, SCD=0, SCE=1).
 
 | timing_type | related_pin | table | points | median error | median absolute error |
 |---|---|---|---|---|---|
@@ -644,7 +656,11 @@ The clear arc takes the clock low at 41 of 49 points and high at the others (the
 | rising_edge | CLK | fall_transition | 49 | -0.9% | 3.9% |
 | rising_edge | CLK | rise_transition | 49 | +21.2% | 21.2% |
 
-Kit median of the delays and transitions: 6.51% over 294 entries.
+Kit median of the delays and transitions: 6.25% over 294 entries, the points of the shipped grid.
+
+- rising_edge cell_rise/rise_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0274012, 0.0562635 and index_2 0.018123, 0.0207562 added (refinement and operating points).
+- rising_edge cell_fall/fall_transition: 9 by 9 points after 1 round(s), the shipped 7 by 7 with index_1 0.0274012, 0.0562635 and index_2 0.018123, 0.0207562 added (refinement and operating points).
+- clear cell_fall/fall_transition: 10 by 9 points after 3 round(s), the shipped 7 by 7 with index_1 0.0274012, 0.0562635, 0.466527 and index_2 0.018123, 0.0207562 added (refinement and operating points).
 
 ### hdll-extracted-tt constraints
 
