@@ -366,3 +366,34 @@ def test_the_clear_tables_take_each_tables_larger_value_in_either_order(first_hi
     tabs = liberty.flop_clear_tables(arcs)
     assert tabs["cell_fall"].values == [[0.30, 0.20]]
     assert tabs["fall_transition"].values == [[0.25, 0.10]]
+
+
+def test_the_results_hold_the_shipped_value_on_the_shipped_grid_only():
+    from umber_ring import flop_arcs, target
+    (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})], extract_again=False)
+    arc = flop_arcs.arcs(w.fk)[0]
+    s = flop_build.new_sweep(w, [arc])
+    k1, k2 = s.kit_index
+    extra = (k1[0] + k1[1]) / 2
+    for tb in s.tables.values():
+        tb.index_1 = sorted(tb.index_1 + [extra])
+    i1, i2 = s.grid()
+    s.take(arc, [(x, y) for x in i1 for y in i2], [{"delay": 0.3, "transition": 0.1, "load_f": y * 1e-12}
+                                                   for x in i1 for y in i2])
+    (got,) = s.results()
+    shipped = flop_arcs.kit_tables(w.t.hdr.text, w.cell, "Q")[(arc.related, arc.timing_type, arc.tables()[0])]
+    by_point = {(p["slew"], got["index_2"][k % len(i2)]): p for k, p in enumerate(got["points"])}
+    assert by_point[(k1[2], k2[3])]["kit_delay"] == shipped["values"][2][3]
+    assert "kit_delay" not in by_point[(extra, k2[3])]
+    assert got["kit_index_1"] == k1 and len(got["points"]) == len(i1) * len(i2)
+    del s.data[arc.label()][(extra, k2[0])]
+    with pytest.raises(Exception, match="no run at"):
+        s.results()
+
+
+def test_a_round_counts_each_sweep_once_and_refines():
+    s = sweep_of([False, True])
+    keys = [(s, a, sorted(s.needed())) for a in s.arcs]
+    res = [[{"delay": 0.1 + 0.2 * x + 3 * y, "transition": 0.05, "load_f": y * 1e-12} for x, y in k[2]] for k in keys]
+    flop_build.Rounds([s]).take(keys, res)
+    assert s.rounds == 1 and s.needed() <= set(s.merged())
