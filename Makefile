@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck flopcheck test signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck flopcheck test test-built signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -54,8 +54,13 @@ flopcheck: $(PY)
 	$(PY) -m umber_ring.flop_check --library $(LIBS) --netlist $(NETS) $(if $(KINDS),--kind $(KINDS)) \
 	  $(if $(SCENARIOS),--scenario $(SCENARIOS)) -j $(J)
 
+# CI runs make test beside make lib, so it leaves out the tests marked built, which read the
+# finished build. make test-built runs them once make lib is done and fails on a library it lacks.
 test: $(PY)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m "not built" tests
+
+test-built: $(PY)
+	$(PY) -m pytest -q -m built tests
 
 # signoff run on every configuration, one after the other, each printed whole. Fails unless every
 # verdict is SIGNOFF PASS or SIGNOFF OPEN with exit 0 (.ci/run calls this target).

@@ -9,6 +9,12 @@ from umber_ring import header
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def pytest_configure(config):
+    # here, not in pyproject.toml: the Makefile rebuilds .venv whenever that file changes
+    config.addinivalue_line("markers", "built: reads the Liberty of the last make lib (make test-built runs it, "
+                            "make test leaves it out)")
+
+
 @pytest.fixture(scope="session")
 def cases() -> Path:
     return CASES

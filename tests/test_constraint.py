@@ -38,7 +38,7 @@ def test_a_positive_constraint_to_the_resolution(tmp_path):
     sep = constraint.read_bisection(got, "rc")
     assert sep == pytest.approx(exact(T_CLK), abs=0.2e-12) and sep > 0
     width = constraint.exact_value(got, "sep") - constraint.exact_value(got, "lo")
-    assert width <= constraint.RESOLUTION and got["halvings"] <= constraint.HALVINGS
+    assert width <= constraint.RESOLUTION and got["steps"] <= constraint.BRACKET_STEPS
 
 
 def test_a_negative_constraint_bracketed_on_both_sides(tmp_path):
@@ -50,7 +50,7 @@ def test_a_negative_constraint_bracketed_on_both_sides(tmp_path):
 
 def test_a_bracket_that_does_not_hold_fails_by_name(tmp_path):
     got = rc_deck(tmp_path, constraint.bisect_control(50e-12, -0.5e-9, APPLY, RUN, judge(T_CLK)), "far")
-    assert got["halvings"] == 0
+    assert got["steps"] == 0
     with pytest.raises(ConstraintError, match="D setup at 1, 1: the far end of the bracket fails"):
         constraint.read_bisection(got, "D setup at 1, 1")
     got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, 100e-12, APPLY, RUN, judge(T_CLK)), "near")
@@ -58,20 +58,20 @@ def test_a_bracket_that_does_not_hold_fails_by_name(tmp_path):
         constraint.read_bisection(got, "D setup at 1, 1")
 
 
-@pytest.mark.parametrize("halvings, ok", [(14, True), (13, False)])
-def test_just_past_the_halving_count(tmp_path, halvings, ok):
+@pytest.mark.parametrize("steps, ok", [(14, True), (13, False)])
+def test_just_past_the_halving_count(tmp_path, steps, ok):
     # a 1 ns bracket is 0.061 ps wide after 14 halvings and 0.122 ps after 13
-    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), halvings=halvings))
-    assert got["halvings"] == halvings
+    got = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), steps=steps))
+    assert got["steps"] == steps and got["secant"] == 0
     if ok:
         assert constraint.read_bisection(got, "rc") == pytest.approx(exact(T_CLK), abs=0.2e-12)
     else:
-        with pytest.raises(ConstraintError, match="0.122 ps wide after 13 halvings, not 0.1 ps"):
+        with pytest.raises(ConstraintError, match=r"0.122 ps wide after 13 steps \(0 by secant\), not 0.1 ps"):
             constraint.read_bisection(got, "rc")
 
 
 def test_a_missing_figure_fails():
-    with pytest.raises(ConstraintError, match="printed no halvings"):
+    with pytest.raises(ConstraintError, match="printed no steps, secant"):
         constraint.read_bisection({"far_ok": 1, "near_ok": 0, "sep_whole": 100, "sep_rest": 0, "sep_unit": 1e-12,
                                    "lo_whole": 100, "lo_rest": 0, "lo_unit": 1e-12}, "rc")
 
@@ -140,7 +140,7 @@ def test_a_time_is_printed_exactly():
 
 
 @pytest.mark.parametrize("off, narrow, wide", [(0.0, 2, 0), (30e-12, 2, 1), (-30e-12, 1, 1), (2e-9, 0, 2)])
-def test_a_seeded_bracket_finds_the_same_constraint_in_fewer_halvings(tmp_path, off, narrow, wide):
+def test_a_seeded_bracket_finds_the_same_constraint_in_fewer_steps(tmp_path, off, narrow, wide):
     # seeded within its width (both seeded ends judged, no wide end run); more than its width on
     # the passing side (both pass, the lower is the far end and the near end is judged wide); on
     # the failing side (seed + width fails: the near end, and the far end is judged wide); and
@@ -152,10 +152,10 @@ def test_a_seeded_bracket_finds_the_same_constraint_in_fewer_halvings(tmp_path, 
     assert constraint.read_bisection(got, "rc") == pytest.approx(want, abs=0.2e-12)
     assert (got["narrow"], got["wide"]) == (narrow, wide)
     plain = rc_deck(tmp_path, constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK)), "plain")
-    assert got["halvings"] <= plain["halvings"]
+    assert got["steps"] <= plain["steps"]
     if wide == 0:
         # a 40 ps bracket is 0.078 ps wide after 9 halvings
-        assert got["halvings"] <= 9 < plain["halvings"]
+        assert got["steps"] <= 9 < plain["steps"]
     assert plain["narrow"] == 0 and plain["wide"] == 2
 
 
@@ -167,3 +167,96 @@ def test_a_seeded_bracket_still_fails_where_nothing_brackets(tmp_path):
         constraint.read_bisection(got, "rc")
     with pytest.raises(ConstraintError, match="needs a width"):
         constraint.bisect_control(0.5e-9, -0.5e-9, APPLY, RUN, judge(T_CLK), seed="guess")
+
+
+# the secant search: D and a clock step at T_CLK each drive x through R, so x crosses 3/4 of VDD
+# T_CLK + tau ln(2 (1 + exp(-s / tau))) after the clock, with tau = R C / 2 and s the separation
+# between the middles of D's edge and the clock's; this "clock-to-Q" degrades smoothly as s shrinks, as a flop's does near its
+# setup, and never crosses where D comes after the run
+TAU = R * C / 2
+CQ = TAU * math.log(2)
+TWO = [f"* synthetic degrading cell for the secant search", f"VD d 0 pwl(0 0 1n 0 1.001n {VDD:g})",
+       f"VC c 0 pwl(0 0 {T_CLK:.6e} 0 {T_CLK + EDGE:.6e} {VDD:g})", f"R1 d x {R:g}", f"R2 c x {R:g}", f"C1 x 0 {C:g}"]
+APPLY_TWO = [f"let t1 = {T_CLK + EDGE / 2:.6e} - sep - {EDGE / 2:.6e}", f"let t2 = t1 + {EDGE:.6e}",
+             f"alter @vd[pwl] = [ 0 0 $&t1 0 $&t2 {VDD:g} ]"]
+# a measure that finds no crossing fails the deck, so it runs only where x gets there
+MEASURE_TWO = ["meas tran xmax max v(x)", f"if xmax > {0.75 * VDD:g}", f"meas tran tx when v(x)={0.75 * VDD:g} rise=1",
+               f"let m = tx - {T_CLK + EDGE / 2:.6e}", "end"]
+
+
+RUN_TWO = [f"tran 1p {T_CLK + EDGE / 2 + 3 * CQ:.6e} 0 1p"]
+
+
+def two_deck(tmp_path, control: list[str], name: str) -> dict:
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join(TWO + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n")
+    return ngspice.run(deck)
+
+
+def judge_two(share: float) -> list[str]:
+    at = T_CLK + EDGE / 2 + share * CQ
+    return [f"meas tran vx find v(x) at={at:.6e}", f"if vx > {0.75 * VDD:g}", "let ok = 1", "else", "let ok = 0", "end"]
+
+
+def root_two(share: float) -> float:
+    # tau ln(2 (1 + e)) = share tau ln 2, so e = 2^(share - 1) - 1, s = -tau ln e
+    return -TAU * math.log(2 ** (share - 1) - 1)
+
+
+def secant(far, near, share, **kw) -> list[str]:
+    return constraint.bisect_control(far, near, APPLY_TWO, RUN_TWO, judge_two(share), measure=MEASURE_TWO,
+                                     limit=f"{share * CQ:.6e}", **kw)
+
+
+def test_the_secant_search_on_a_continuous_degradation(tmp_path):
+    # 10%: s = -tau ln(2^0.1 - 1) = 2.634 tau, 131.7 ps
+    # both ends cross: the near end 40 ps after the clock, late by 93.2 ps against 38.1 ps
+    got = two_deck(tmp_path, secant(0.3e-9, -40e-12, 1.1), "secant")
+    want = root_two(1.1)
+    assert want == pytest.approx(131.7e-12, abs=0.1e-12)
+    assert constraint.read_bisection(got, "two") == pytest.approx(want, abs=0.2e-12)
+    halved = two_deck(tmp_path, constraint.bisect_control(0.3e-9, -40e-12, APPLY_TWO, RUN_TWO, judge_two(1.1)),
+                      "halved")
+    assert constraint.read_bisection(halved, "two") == pytest.approx(want, abs=0.2e-12)
+    assert got["secant"] == got["steps"] < halved["steps"] and halved["secant"] == 0
+
+
+def test_a_near_end_that_never_crosses_is_halved_first(tmp_path):
+    # D 0.5 ns after the clock never lifts x past 3/4 of VDD before the run ends
+    got = two_deck(tmp_path, secant(0.3e-9, -0.5e-9, 1.1), "outright")
+    assert constraint.read_bisection(got, "two") == pytest.approx(root_two(1.1), abs=0.2e-12)
+    assert 1 <= got["secant"] < got["steps"]
+    crossed = two_deck(tmp_path, secant(0.3e-9, -40e-12, 1.1), "crossed")
+    assert got["steps"] - got["secant"] > crossed["steps"] - crossed["secant"]
+
+
+@pytest.mark.parametrize("slack, ok", [(0, True), (-1, False)])
+def test_just_past_the_step_count_of_a_secant_search(tmp_path, slack, ok):
+    need = two_deck(tmp_path, secant(0.3e-9, -40e-12, 1.1), "need")["steps"]
+    got = two_deck(tmp_path, secant(0.3e-9, -40e-12, 1.1, steps=int(need) + slack), f"steps{slack}")
+    if ok:
+        assert constraint.read_bisection(got, "two") == pytest.approx(root_two(1.1), abs=0.2e-12)
+    else:
+        with pytest.raises(ConstraintError, match=rf"two: the bracket is .* ps wide after {int(need) - 1} steps"):
+            constraint.read_bisection(got, "two")
+
+
+def test_a_negative_constraint_by_secant(tmp_path):
+    # 2.5 tau ln 2: e = 2^1.5 - 1, s = -30.2 ps
+    want = root_two(2.5)
+    assert want == pytest.approx(-30.2e-12, abs=0.1e-12)
+    got = two_deck(tmp_path, secant(0.5e-9, -0.5e-9, 2.5), "negative")
+    assert constraint.read_bisection(got, "two") == pytest.approx(want, abs=0.2e-12) and got["secant"] >= 1
+
+
+@pytest.mark.parametrize("far, near", [(1e-9, 0.1e-9), (0.14e-9, -0.5e-9)])
+def test_a_bracket_with_the_root_near_either_end(tmp_path, far, near):
+    # near the near end: a small g there against the far end's; near the far end: the reverse
+    got = two_deck(tmp_path, secant(far, near, 1.1), f"ends{far:g}")
+    assert constraint.read_bisection(got, "two") == pytest.approx(root_two(1.1), abs=0.2e-12)
+    assert got["secant"] >= 1
+
+
+def test_a_measure_needs_its_limit():
+    with pytest.raises(ConstraintError, match="needs both a measure and its limit"):
+        constraint.bisect_control(0.5e-9, -0.5e-9, APPLY_TWO, RUN_TWO, judge_two(1.1), measure=MEASURE_TWO)

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from umber_ring import flop, flop_build, flop_cap, flop_deck, flop_report, header, liberty
+from umber_ring import flop, flop_build, flop_cap, flop_deck, flop_liberty, flop_report, flop_scenarios, flop_second, flop_sweep, header
 from umber_ring.flop_liberty import lookup
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -36,7 +36,7 @@ def test_a_table_follows_its_template_and_takes_the_larger_state():
     a = row({"SCD": 0}, "rev_3_2", grid((0.01, 0.5), (0.02, 0.4, 1.5), f))
     b = row({"SCD": 1}, "rev_3_2", grid((0.01, 0.5), (0.02, 0.4, 1.5), lambda r, c: f(r, c) + (1 if r == 0.5 else -1)))
     for order in ((a, b), (b, a)):
-        (g,) = liberty.flop_constraint_groups({"kind": "x", "constraints": list(order)}, axes_hdr())["D"]
+        (g,) = flop_liberty.flop_constraint_groups({"kind": "x", "constraints": list(order)}, axes_hdr())["D"]
         t = g.tables["rise_constraint"]
         assert t.variables == (header.CONSTRAINED, header.RELATED)
         assert t.index_1 == [0.02, 0.4, 1.5] and t.index_2 == [0.01, 0.5]
@@ -50,7 +50,7 @@ def test_a_table_follows_its_template_and_takes_the_larger_state():
 def test_a_pulse_width_table_has_one_axis():
     r = row({}, "width_2", {(0.01, None): 0.07, (0.5, None): 0.83}, kind="pulse", pin="CLK")
     r["timing_type"] = "min_pulse_width"
-    (g,) = liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())["CLK"]
+    (g,) = flop_liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())["CLK"]
     t = g.tables["rise_constraint"]
     assert t.index_2 is None and t.index_1 == [0.01, 0.5] and t.values == pytest.approx([0.07, 0.83])
 
@@ -58,7 +58,7 @@ def test_a_pulse_width_table_has_one_axis():
 def test_an_unknown_template_fails_by_name():
     r = row({}, "nokit_3_3", {(0.01, 0.02): 0.1})
     with pytest.raises(Exception, match="template nokit_3_3 not in the header"):
-        liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())
+        flop_liberty.flop_constraint_groups({"kind": "x", "constraints": [r]}, axes_hdr())
 
 
 def second(at, short, value=100e-12):
@@ -67,14 +67,14 @@ def second(at, short, value=100e-12):
 
 
 def test_the_second_run_judges_both_ends():
-    assert flop_build.second_misses([second(1, 0)]) == []
-    (m,) = flop_build.second_misses([second(0, 0)])
+    assert flop_second.second_misses([second(1, 0)]) == []
+    (m,) = flop_second.second_misses([second(0, 0)])
     assert "fails at the written 100.00 ps" in m
-    (m,) = flop_build.second_misses([second(1, 1)])
+    (m,) = flop_second.second_misses([second(1, 1)])
     assert "still passes 30% short of the written value, at 70.00 ps" in m
     r = second(1, 0)
     del r["short_ok"]
-    (m,) = flop_build.second_misses([r])
+    (m,) = flop_second.second_misses([r])
     assert "printed no judgement" in m
 
 
@@ -82,13 +82,13 @@ def test_the_short_separation_is_mirrored_for_a_negative_value():
     # 30% less separation: 100 ps to 70 ps, -200 ps to -260 ps
     assert second(1, 0, 100e-12)["short_s"] == pytest.approx(70e-12)
     assert second(1, 0, -200e-12)["short_s"] == pytest.approx(-260e-12)
-    assert flop_build.SHORT == 0.3
+    assert flop_second.SHORT == 0.3
 
 
 def test_the_second_point():
     pts = [{"k": k} for k in range(9)]
-    assert flop_build.second_point({"kind": "setup", "points": pts}) == {"k": 4}
-    assert flop_build.second_point({"kind": "pulse", "points": pts[:3]}) == {"k": 0}
+    assert flop_second.second_point({"kind": "setup", "points": pts}) == {"k": 4}
+    assert flop_second.second_point({"kind": "pulse", "points": pts[:3]}) == {"k": 0}
 
 
 def clear_arc(high, delays):
@@ -101,7 +101,7 @@ def clear_arc(high, delays):
 def test_the_clear_tables_take_the_slower_clock_level_in_either_order(first_high):
     low, high = clear_arc(False, [0.10, 0.30, 0.20, 0.40]), clear_arc(True, [0.15, 0.25, 0.35, 0.05])
     arcs = [high, low] if first_high else [low, high]
-    tabs = liberty.flop_clear_tables(arcs)
+    tabs = flop_liberty.flop_clear_tables(arcs)
     _, picks, _ = flop_report.clear_merged(arcs)
     assert tabs["cell_fall"].values == [[0.15, 0.30], [0.35, 0.40]]
     assert tabs["fall_transition"].values == [[0.075, 0.15], [0.175, 0.20]]
@@ -155,7 +155,7 @@ def test_a_held_q_that_moves_fails(sdfrtp):
 
 
 def test_the_pulse_widths_of_sdfrtp_1(sdfrtp):
-    got = [(s.label(), s.table, s.related, s.q_from, s.q_to) for s in flop_deck.pulses(sdfrtp)]
+    got = [(s.label(), s.table, s.related, s.q_from, s.q_to) for s in flop_scenarios.pulses(sdfrtp)]
     assert got == [("pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0", "rise_constraint", "CLK", 0, 1),
                    ("pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0", "fall_constraint", "CLK", 0, 1),
                    ("pulse.RESET_B.fall.D-1_SCD-0_SCE-0", "fall_constraint", "RESET_B", 1, 0),
@@ -240,8 +240,8 @@ def test_the_arc_settle_takes_the_slower_shipped_transition_of_its_column():
     # fall_transition (0.027789 ns), at the heaviest a rise_transition (1.5067334 ns)
     from umber_ring import target
     (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
-    assert flop_build.settle_at(w, 0) == pytest.approx(8 * 0.027789e-9, rel=1e-6)
-    assert flop_build.settle_at(w, 6) == pytest.approx(8 * 1.5067334e-9, rel=1e-6)
+    assert flop_sweep.settle_at(w, 0) == pytest.approx(8 * 0.027789e-9, rel=1e-6)
+    assert flop_sweep.settle_at(w, 6) == pytest.approx(8 * 1.5067334e-9, rel=1e-6)
 
 
 # the delay arcs' refinement
@@ -251,7 +251,7 @@ def sweep_of(highs, excluded=False):
     w = SimpleNamespace(tag="hd-plain-tt", cell="ff", t=SimpleNamespace(excluded=excluded))
     arcs = [flop_arcs.Arc("RESET_B", "clear", False, (("D", 1),), h) for h in highs]
     tables = {n: nldm.Table(n, [0.01, 0.5, 1.5], [0.001, 0.01, 0.1]) for n in arcs[0].tables()}
-    return flop_build.ArcSweep(w, arcs, tables, ([0.01, 0.5, 1.5], [0.001, 0.01, 0.1]))
+    return flop_sweep.ArcSweep(w, arcs, tables, ([0.01, 0.5, 1.5], [0.001, 0.01, 0.1]))
 
 
 def fill(s, f):
@@ -335,11 +335,11 @@ def test_the_settle_of_a_load_between_columns_is_the_heavier_columns():
     from umber_ring import target
     (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})])
     from umber_ring import flop_arcs
-    g = flop_build.grid_of(w, flop_arcs.arcs(w.fk)[0])
+    g = flop_sweep.grid_of(w, flop_arcs.arcs(w.fk)[0])
     cols = [float(x) for x in g.index_2]
-    assert flop_build.settle_for(w, cols[2]) == flop_build.settle_at(w, 2)
-    assert flop_build.settle_for(w, (cols[2] + cols[3]) / 2) == flop_build.settle_at(w, 3)
-    assert flop_build.settle_for(w, 2 * cols[-1]) == flop_build.settle_at(w, len(cols) - 1)
+    assert flop_sweep.settle_for(w, cols[2]) == flop_sweep.settle_at(w, 2)
+    assert flop_sweep.settle_for(w, (cols[2] + cols[3]) / 2) == flop_sweep.settle_at(w, 3)
+    assert flop_sweep.settle_for(w, 2 * cols[-1]) == flop_sweep.settle_at(w, len(cols) - 1)
 
 
 def test_the_operating_points_are_the_paths_clock_slew_and_inv_8s_capacitance():
@@ -348,10 +348,10 @@ def test_the_operating_points_are_the_paths_clock_slew_and_inv_8s_capacitance():
     inv, pin = "sky130_fd_sc_hd__inv_8", next(ck.chain_pin for _, c, ck in t.each_cell() if c == "sky130_fd_sc_hd__inv_8")
     slews = {t.tag: {inv: {"rise": 0.0612, "fall": 0.0455}}}
     caps = {t.tag: {inv: {pin: {"rise": 2.35e-15, "fall": 2.21e-15}}}}
-    got = flop_build.flop_points(t, slews, caps)
+    got = flop_sweep.flop_points(t, slews, caps)
     assert got == {kit.cell_name("hd", "sdfrtp_1"): ([0.0455, 0.0612], [0.00221, 0.00235])}
     with pytest.raises(Exception, match="no inv_8 chain slew"):
-        flop_build.flop_points(t, {t.tag: {}}, caps)
+        flop_sweep.flop_points(t, {t.tag: {}}, caps)
 
 
 @pytest.mark.parametrize("first_high", [False, True])
@@ -363,7 +363,7 @@ def test_the_clear_tables_take_each_tables_larger_value_in_either_order(first_hi
         a["index_1"] = [0.01]
     high["points"][0]["transition"] = 0.25
     arcs = [high, low] if first_high else [low, high]
-    tabs = liberty.flop_clear_tables(arcs)
+    tabs = flop_liberty.flop_clear_tables(arcs)
     assert tabs["cell_fall"].values == [[0.30, 0.20]]
     assert tabs["fall_transition"].values == [[0.25, 0.10]]
 
@@ -372,7 +372,7 @@ def test_the_results_hold_the_shipped_value_on_the_shipped_grid_only():
     from umber_ring import flop_arcs, target
     (w,) = flop_build.works([target.prepare("hd", "plain", "tt", {})], extract_again=False)
     arc = flop_arcs.arcs(w.fk)[0]
-    s = flop_build.new_sweep(w, [arc])
+    s = flop_sweep.new_sweep(w, [arc])
     k1, k2 = s.kit_index
     extra = (k1[0] + k1[1]) / 2
     for tb in s.tables.values():
@@ -395,5 +395,5 @@ def test_a_round_counts_each_sweep_once_and_refines():
     s = sweep_of([False, True])
     keys = [(s, a, sorted(s.needed())) for a in s.arcs]
     res = [[{"delay": 0.1 + 0.2 * x + 3 * y, "transition": 0.05, "load_f": y * 1e-12} for x, y in k[2]] for k in keys]
-    flop_build.Rounds([s]).take(keys, res)
+    flop_sweep.Rounds([s]).take(keys, res)
     assert s.rounds == 1 and s.needed() <= set(s.merged())

@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from umber_ring import constraint, flop, flop_deck, flop_report, header, kit
+from umber_ring import constraint, flop, flop_deck, flop_report, flop_scenarios, header, kit
 from umber_ring.constraint import ConstraintError
-from umber_ring.flop_deck import FlopDeckError, Point, Scenario
+from umber_ring.flop_deck import Point
+from umber_ring.flop_scenarios import FlopDeckError, Scenario
 
 CASE = Path(__file__).resolve().parent / "cases" / "flop_sdfrtp.toml"
 
@@ -15,7 +16,7 @@ def sdfrtp():
 
 
 def test_the_scenarios_of_sdfrtp_1(sdfrtp):
-    scs = flop_deck.scenarios(sdfrtp)
+    scs = flop_scenarios.scenarios(sdfrtp)
     assert len(scs) == 18
     by = {}
     for sc in scs:
@@ -42,7 +43,7 @@ def test_an_edge_from_the_level_it_leaves_fails(hd_tt):
 
 
 def test_a_point_that_printed_nothing_fails_by_name(sdfrtp):
-    sc = flop_deck.scenarios(sdfrtp)[0]
+    sc = flop_scenarios.scenarios(sdfrtp)[0]
     pts = [Point(0.01, 0.5, 1e-15)]
     with pytest.raises(ConstraintError, match="hd-plain-tt setup.D.rise.RESET_B-1_SCD-0_SCE-0 at 0.01, 0.5: "
                                               "the reference search printed no ref"):
@@ -95,7 +96,7 @@ def hd_cell(tmp_path_factory):
 def test_halving_the_step_moves_each_kind_less_than_half_a_picosecond(hd_cell, kind):
     fk, folder, p, models = hd_cell
     # at the fastest edges, the kind's own step against half of it
-    sc = next(s for s in flop_deck.scenarios(fk) + flop_deck.pulses(fk) if s.kind == kind)
+    sc = next(s for s in flop_scenarios.scenarios(fk) + flop_scenarios.pulses(fk) if s.kind == kind)
     pt = [Point(0.01, 0.01, p["load"])]
     step = flop_deck.step_for(kind)
     assert step <= constraint.STEP_MAX
@@ -107,7 +108,7 @@ def test_halving_the_step_moves_each_kind_less_than_half_a_picosecond(hd_cell, k
 def test_a_second_run_at_the_setup_found(hd_cell):
     # the found setup holds Q's clock-to-Q to 1.1 times the reference's, and 0.7 times it does not hold
     fk, folder, p, models = hd_cell
-    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
+    sc = next(s for s in flop_scenarios.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
     pt = Point(0.5, 0.5, p["load"])
     args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["cq"], constraint.STEP_MAX)
     (found,) = flop_deck.run(folder, sc, [pt], *args, "found")
@@ -134,7 +135,7 @@ def test_clock_to_q_two_ways(hd_cell):
     arc = flop_arcs.arcs(fk)[0]
     (a,) = flop_arcs.run(folder, fk, arc, [(0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"], "tt",
                          models, p["cq"].slowest, constraint.STEP_MAX, "arc")
-    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
+    sc = next(s for s in flop_scenarios.scenarios(fk) if s.kind == "setup" and s.pin == "D" and s.rising)
     (c,) = flop_deck.run(folder, sc, [Point(0.5, 0.5, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"],
                          fk.inputs, "tt", models, p["cq"], constraint.STEP_MAX, "ref")
     assert a["delay"] * 1e-9 == pytest.approx(c["cq_ref_s"], abs=1e-12)
@@ -176,7 +177,7 @@ def test_the_decks_that_stopped_on_a_tiny_step_run_through(tmp_path, label, valu
     from umber_ring import flop_build, target
     fk = flop.load_flops()["sdfrtp_1"]
     (w,) = flop_build.works([target.prepare("hdll", "plain", "tt", {})])
-    sc = next(s for s in flop_deck.scenarios(fk) if s.label() == label)
+    sc = next(s for s in flop_scenarios.scenarios(fk) if s.label() == label)
     (r,) = flop_deck.run(tmp_path, sc, [Point(0.01, 1.5, w.load)], w.hdr, w.cell, w.netlist, w.ports, fk.inputs, "tt",
                          w.models, w.cq, flop_deck.step_for(sc.kind), "abstol")
     assert r["value_s"] == pytest.approx(value, abs=1e-12)
@@ -202,11 +203,11 @@ def test_a_seeded_point_finds_what_it_finds_alone(hd_cell):
     # hold of D rising at two constrained slews: the second, seeded by the first, against itself
     # run alone on the whole bracket; both are bisected to 0.1 ps
     fk, folder, p, models = hd_cell
-    sc = next(s for s in flop_deck.scenarios(fk) if s.kind == "hold" and s.pin == "D" and s.rising)
+    sc = next(s for s in flop_scenarios.scenarios(fk) if s.kind == "hold" and s.pin == "D" and s.rising)
     pts = [Point(0.01, 0.01, p["load"]), Point(0.01, 0.5, p["load"])]
     args = (p["hdr"], p["cell"], p["netlist"], p["ports"], fk.inputs, "tt", models, p["cq"], flop_deck.step_for("hold"))
     first, seeded = flop_deck.run(folder, sc, pts, *args, "seeded")
     (alone,) = flop_deck.run(folder, sc, pts[1:], *args, "alone")
     assert seeded["value_s"] == pytest.approx(alone["value_s"], abs=0.2e-12)
     assert first["runs"]["narrow"] == 0 and alone["runs"]["narrow"] == 0 and alone["runs"]["wide"] == 2
-    assert seeded["runs"]["narrow"] >= 1 and seeded["runs"]["halvings"] < alone["runs"]["halvings"]
+    assert seeded["runs"]["narrow"] >= 1 and seeded["runs"]["steps"] < alone["runs"]["steps"]

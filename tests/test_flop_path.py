@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from umber_ring import flop, flop_path, kit
+from umber_ring import flop, flop_path, flop_path_map, flop_path_sta, kit
 from umber_ring.flop_liberty import lookup
 from umber_ring.logic import Function
 from umber_ring.path_map import PathError, instances
@@ -14,15 +14,15 @@ FLOP = "sky130_fd_sc_hd__sdfrtp_1"
 INV = "sky130_fd_sc_hd__inv_8"
 
 
-def case_job(lib, files=None) -> flop_path.FlopPathJob:
+def case_job(lib, files=None) -> flop_path_map.FlopPathJob:
     fk = flop.load_flops()["sdfrtp_1"]
-    return flop_path.FlopPathJob("hd", "plain", "tt", str(lib), files or {}, "models.lib", "tt", 1.8, 25.0, 0.4, 0.9,
-                                 0.9, 1e-9, 1e-12, list(fk.inputs), list(fk.outputs), flop_path.ties(fk))
+    return flop_path_map.FlopPathJob("hd", "plain", "tt", str(lib), files or {}, "models.lib", "tt", 1.8, 25.0, 0.4,
+                                     0.9, 0.9, 1e-9, 1e-12, list(fk.inputs), list(fk.outputs), flop_path_map.ties(fk))
 
 
 def tables(cases):
     lib = cases / "flop_path_pipe.lib"
-    return flop_path.flop_tables(lib.read_text(), FLOP, str(lib))
+    return flop_path_sta.flop_tables(lib.read_text(), FLOP, str(lib))
 
 
 def corners(w1, w2, v11, v12, v21, v22):
@@ -47,10 +47,10 @@ def test_the_setup_table_off_the_grid_in_its_last_interval(cases):
 def test_the_clock_to_q_tables_in_either_axis_order(cases):
     t = tables(cases)
     want = corners(0.39 / 1.49, (0.015 - 0.01) / 0.19, 0.22, 1.5, 0.33, 1.6)
-    assert flop_path.delay_at(t.delay["cell_rise"], 0.4, 0.015) == pytest.approx(want, abs=1e-12)
+    assert flop_path_sta.delay_at(t.delay["cell_rise"], 0.4, 0.015) == pytest.approx(want, abs=1e-12)
     # cell_fall's template puts the load first
     want = corners(0.005 / 0.19, 0.39 / 1.49, 0.2, 0.3, 0.7, 0.82)
-    assert flop_path.delay_at(t.delay["cell_fall"], 0.4, 0.015) == pytest.approx(want, abs=1e-12)
+    assert flop_path_sta.delay_at(t.delay["cell_fall"], 0.4, 0.015) == pytest.approx(want, abs=1e-12)
     assert t.least_load == 0.0005
 
 
@@ -59,33 +59,33 @@ def test_the_clock_to_q_tables_in_a_group_per_edge(cases):
     split = text.replace('        cell_fall ("load_first_3_2")', '      }\n      timing () {\n        related_pin : "CLK";\n'
                          '        timing_type : rising_edge;\n        cell_fall ("load_first_3_2")')
     assert split.count("timing_type : rising_edge;") == 2
-    assert flop_path.flop_tables(split, FLOP, "case") == tables(cases)
+    assert flop_path_sta.flop_tables(split, FLOP, "case") == tables(cases)
     twice = text.replace('        cell_fall ("load_first_3_2")', '      }\n      timing () {\n        related_pin : "CLK";\n'
                          '        timing_type : rising_edge;\n        cell_rise ("del_2_3") {\n          index_1 ("0.01, 1.5");\n'
                          '          index_2 ("0.0005, 0.01");\n          values ("0.1, 0.2", "0.3, 0.4");\n        }\n'
                          '        cell_fall ("load_first_3_2")')
     with pytest.raises(PathError, match="sdfrtp_1/Q rising_edge cell_rise: 2 tables, not one"):
-        flop_path.flop_tables(twice, FLOP, "case")
+        flop_path_sta.flop_tables(twice, FLOP, "case")
 
 
 def test_a_table_the_second_computation_cannot_take_fails_by_name(cases):
     text = (cases / "flop_path_pipe.lib").read_text()
     with pytest.raises(PathError, match="sdfrtp_1/D setup_rising rise_constraint: 0 tables, not one"):
-        flop_path.flop_tables(text.replace("setup_rising", "hold_rising"), FLOP, "case")
+        flop_path_sta.flop_tables(text.replace("setup_rising", "hold_rising"), FLOP, "case")
     with pytest.raises(PathError, match="cell_fall: template 'no_such' is not in the header"):
-        flop_path.flop_tables(text.replace('cell_fall ("load_first_3_2")', 'cell_fall ("no_such")'), FLOP, "case")
+        flop_path_sta.flop_tables(text.replace('cell_fall ("load_first_3_2")', 'cell_fall ("no_such")'), FLOP, "case")
     with pytest.raises(PathError, match="cell_rise has variables"):
-        flop_path.flop_tables(text.replace("variable_2 : total_output_net_capacitance;\n    index_1 (\"1, 2\")",
-                                           "variable_2 : related_pin_transition;\n    index_1 (\"1, 2\")"), FLOP, "case")
+        flop_path_sta.flop_tables(text.replace("variable_2 : total_output_net_capacitance;\n    index_1 (\"1, 2\")",
+                                               "variable_2 : related_pin_transition;\n    index_1 (\"1, 2\")"), FLOP, "case")
     with pytest.raises(PathError, match="rise_constraint has variables"):
-        flop_path.flop_tables(text.replace("variable_2 : constrained_pin_transition;",
-                                           "variable_2 : total_output_net_capacitance;", 1), FLOP, "case")
+        flop_path_sta.flop_tables(text.replace("variable_2 : constrained_pin_transition;",
+                                               "variable_2 : total_output_net_capacitance;", 1), FLOP, "case")
 
 
 # the report
 
 def test_the_report_is_read(cases):
-    f = flop_path.parse_report((cases / "flop_path_report.txt").read_text(), "case")
+    f = flop_path_sta.parse_report((cases / "flop_path_report.txt").read_text(), "case")
     r = f["rise"]
     assert r["clk_q"] == 0.2891303 and r["q_load"] == 0.016 and r["clk_slew"] == 0.4
     assert r["d_edge"] == "fall" and r["d_slew"] == 0.2 and r["capture_clk_slew"] == 0.4
@@ -106,7 +106,7 @@ def test_a_missing_or_garbled_report_fails_by_name(cases, old, new, message):
     text = (cases / "flop_path_report.txt").read_text()
     assert old in text
     with pytest.raises(PathError, match=message.replace("(", r"\(")):
-        flop_path.parse_report(text.replace(old, new, 1), "case")
+        flop_path_sta.parse_report(text.replace(old, new, 1), "case")
 
 
 # the gate
@@ -151,15 +151,15 @@ def test_a_row_missing_a_figure_misses_by_name():
 
 def test_the_ties_come_from_the_catalogue():
     fk = flop.load_flops()["sdfrtp_1"]
-    assert flop_path.ties(fk) == {"SCD": 0, "SCE": 0, "RESET_B": 1}
+    assert flop_path_map.ties(fk) == {"SCD": 0, "SCE": 0, "RESET_B": 1}
     with pytest.raises(PathError, match="does not follow D alone"):
-        flop_path.ties(dataclasses.replace(fk, next_state=Function("(D&SCE) | (SCD&!SCE)")))
+        flop_path_map.ties(dataclasses.replace(fk, next_state=Function("(D&SCE) | (SCD&!SCE)")))
 
 
 def test_the_launch_deck_edits(cases):
     text = (cases / "flop_path_deck.sp").read_text()
     ports = ["CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    out = flop_path.launch_deck(text, case_job("x"), True, ports, "deck")
+    out = flop_path_sta.launch_deck(text, case_job("x"), True, ports, "deck")
     # D moves halfway between the end of the first clock edge and the start of the second
     switch = (2.417e-10 + 2.158e-9) / 2
     assert f"v1 launch/D 0 pwl(0 0 {switch:.4e} 0 {switch + 0.834e-10:.4e} 1.8)" in out
@@ -170,8 +170,8 @@ def test_the_launch_deck_edits(cases):
             f"td={switch:.4e}") in out
     assert f"targ v(launch/Q) val=0.9 rise=1 td={switch:.4e}" in out
     assert ".print" not in out and ".tran" not in out and "R1 clk capture/CLK 1.000e-02" in out
-    fall = flop_path.launch_deck(text.replace("v1 launch/D 0 1.800", "v1 launch/D 0 0.000"), case_job("x"), False,
-                                 ports, "deck")
+    fall = flop_path_sta.launch_deck(text.replace("v1 launch/D 0 1.800", "v1 launch/D 0 0.000"), case_job("x"),
+                                     False, ports, "deck")
     assert f"v1 launch/D 0 pwl(0 1.8 {switch:.4e} 1.8 {switch + 0.834e-10:.4e} 0)" in fall
     assert "targ v(capture/D) val=0.9 rise=1" in fall and "targ v(launch/Q) val=0.9 fall=1" in fall
 
@@ -191,40 +191,47 @@ def test_a_deck_the_edits_cannot_take_fails_by_name(cases, old, new, message):
     text = (cases / "flop_path_deck.sp").read_text()
     assert old in text
     with pytest.raises(PathError, match=message):
-        flop_path.launch_deck(text.replace(old, new), case_job("x"), True, [], "deck")
+        flop_path_sta.launch_deck(text.replace(old, new), case_job("x"), True, [], "deck")
 
 
 # yosys and OpenSTA, no ngspice
 
-def tools_or_skip():
+def tools_or_fail():
     for name in ("yosys", "sta"):
         if not shutil.which(name):
-            pytest.skip(f"{name} is not on PATH")
+            pytest.fail(f"{name} is not on PATH")
+
+
+@pytest.mark.parametrize("hidden", ["yosys", "sta"])
+def test_a_missing_tool_fails_by_name(monkeypatch, hidden):
+    monkeypatch.setattr(shutil, "which", lambda name, *args, **kwargs: None if name == hidden else f"/bin/{name}")
+    with pytest.raises(pytest.fail.Exception, match=f"^{hidden} is not on PATH$"):
+        tools_or_fail()
 
 
 def test_the_pipe_is_mapped_and_timed_at_the_tables(cases, tmp_path):
-    tools_or_skip()
+    tools_or_fail()
     lib = cases / "flop_path_pipe.lib"
     files = {}
     for c in (FLOP, INV):
         files[c] = str(tmp_path / f"{c}.sp")
         (tmp_path / f"{c}.sp").write_text(kit.cell_netlist("hd", c))
     job = case_job(lib, files)
-    mapped, area = flop_path.map_design(tmp_path, job)
+    mapped, area = flop_path_map.map_design(tmp_path, job)
     assert instances(mapped.read_text()) == {FLOP: 2, INV: 11}
     assert area == pytest.approx(2 * 31.28 + 11 * 16.2656, rel=1e-6)
-    t = flop_path.flop_tables(lib.read_text(), FLOP, str(lib))
-    f = flop_path.parse_report(flop_path.run_sta(tmp_path, job, mapped, t.least_load), "case")
+    t = flop_path_sta.flop_tables(lib.read_text(), FLOP, str(lib))
+    f = flop_path_sta.parse_report(flop_path_sta.run_sta(tmp_path, job, mapped, t.least_load), "case")
     for edge, e in f.items():
         assert e["clk_slew"] == 0.4 and e["capture_clk_slew"] == 0.4 and e["d_slew"] == 0.2 and e["slack"] > 0
-        assert e["clk_q"] == pytest.approx(flop_path.delay_at(t.delay[f"cell_{edge}"], 0.4, e["q_load"]), abs=1e-7)
+        assert e["clk_q"] == pytest.approx(flop_path_sta.delay_at(t.delay[f"cell_{edge}"], 0.4, e["q_load"]), abs=1e-7)
         # OpenSTA takes either template order as the second computation does
         assert e["setup"] == pytest.approx(0.214375, abs=1e-7)
         assert (tmp_path / f"{job.name}.path.{edge}_1.sp").is_file()
     assert f["rise"]["q_load"] == 0.016 and f["fall"]["q_load"] == 0.015
     # hdll's cells are not in the library
     with pytest.raises(PathError, match="(?s)yosys failed.*sky130_fd_sc_hdll__"):
-        flop_path.map_design(tmp_path, dataclasses.replace(job, library="hdll"))
+        flop_path_map.map_design(tmp_path, dataclasses.replace(job, library="hdll"))
 
 
 def test_the_report_section():
@@ -271,11 +278,14 @@ def test_the_command_saves_its_rows_and_fails_on_a_miss(tmp_path, monkeypatch, c
 
 # one configuration whole, on the last build
 
+@pytest.mark.built
 def test_hd_plain_end_to_end(tmp_path):
     from umber_ring import target
     lib = target.lib_path("hd", "plain", "tt")
-    if not lib.is_file() or FLOP not in lib.read_text():
-        pytest.skip(f"{lib} holds no {FLOP}: run make lib first")
+    if not lib.is_file():
+        pytest.fail(f"{lib} does not exist: run make lib first")
+    if FLOP not in lib.read_text():
+        pytest.fail(f"{lib} holds no {FLOP}")
     ((name, fn, args),) = flop_path.flop_path_jobs(flop_path.last_build(["hd"], ["plain"]))
     r = fn(tmp_path, *args)
     assert flop_path.misses([r]) == [], r

@@ -91,3 +91,8 @@ def test_an_import_of_a_module_the_package_lacks_fails(tmp_path):
     (tmp_path / "one.py").write_text("from .two import x\n")
     with pytest.raises(ValueError, match="two"):
         imports(tmp_path, "pkg")
+
+
+def test_no_module_passes_400_lines():
+    long = {p.name: n for p in (ROOT / "umber_ring").glob("*.py") if (n := len(p.read_text().splitlines())) > 400}
+    assert long == {}

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from umber_ring import UmberError, driver, liberty
-from umber_ring.liberty import Cell, InputPin, OutputPin, TableData, TimingGroup
+from umber_ring import UmberError, driver, flop_liberty, liberty
+from umber_ring.liberty_groups import (Cell, ConstraintData, ConstraintGroup, FFGroup, InputPin, OutputPin, TableData,
+                                       TimingGroup)
 
 S2, S3 = [0.01, 0.1], [0.01, 0.1, 1.0]     # ns
 L3 = [0.0005, 0.005, 0.05]                  # pF
@@ -166,7 +167,6 @@ def test_results_naming_a_pin_the_cell_lacks_fail(hd_tt, monkeypatch):
 
 
 def flop_cell():
-    from umber_ring.flop_liberty import ConstraintData, ConstraintGroup, FFGroup
     from umber_ring.header import CONSTRAINED, RELATED
     rel = (RELATED, CONSTRAINED)
     setup = ConstraintData(rel, [0.01, 0.5], [0.02, 0.4, 1.5], [[0.11, 0.12, 0.13], [0.21, 0.22, 0.23]])
@@ -215,7 +215,6 @@ def test_the_ff_group_and_constraints_round_trip(hd_tt):
 
 
 def test_a_flop_table_that_does_not_fit_fails(hd_tt):
-    from umber_ring.flop_liberty import ConstraintData, ConstraintGroup
     c = flop_cell()
     bad = ConstraintData(("related_pin_transition", "constrained_pin_transition"), [0.01, 0.5], [0.02], [[0.1], [0.2, 0.3]])
     c.inputs[1].constraints = [ConstraintGroup("CLK", "setup_rising", {"rise_constraint": bad})]
@@ -250,13 +249,12 @@ def test_opensta_and_yosys_read_a_flop(hd_tt, tmp_path):
     (2.0, 0.01, 0.1 + 0.2 * 2.0 + 0.05 * 0.01 + 0.3 * 2.0 * 0.01),     # past the grid on one axis
 ])
 def test_the_constraint_lookup_in_either_order(related, constrained, want):
-    from umber_ring import flop_liberty
     from umber_ring.header import CONSTRAINED, RELATED
     r_axis, c_axis = [0.01, 0.5, 1.5], [0.01, 0.4, 1.0, 2.0]
     v = [[0.1 + 0.2 * r + 0.05 * c + 0.3 * r * c for c in c_axis] for r in r_axis]
-    a = flop_liberty.ConstraintData((RELATED, CONSTRAINED), r_axis, c_axis, v)
-    b = flop_liberty.ConstraintData((CONSTRAINED, RELATED), c_axis, r_axis, np.array(v).T.tolist())
+    a = ConstraintData((RELATED, CONSTRAINED), r_axis, c_axis, v)
+    b = ConstraintData((CONSTRAINED, RELATED), c_axis, r_axis, np.array(v).T.tolist())
     assert flop_liberty.lookup(a, related, constrained) == pytest.approx(want, abs=1e-12)
     assert flop_liberty.lookup(b, related, constrained) == pytest.approx(want, abs=1e-12)
-    w = flop_liberty.ConstraintData((RELATED,), r_axis, None, [0.3, 0.5, 1.1])
+    w = ConstraintData((RELATED,), r_axis, None, [0.3, 0.5, 1.1])
     assert flop_liberty.lookup(w, 1.0) == pytest.approx(0.5 + 0.6 * 0.5)

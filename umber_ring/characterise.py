@@ -4,7 +4,8 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, flop_build, flop_path, jobs, liberty, nldm, path_report, paths
+from . import capacitance, chain_report, chains, driver, flop_build, flop_path, flop_second, flop_sweep, jobs, liberty, nldm
+from . import path_report, paths
 from . import predict
 from . import ring_period, ring_report, ring_run, tristate, truth
 from .target import Target, build_dir, checkout, make_targets, run_name
@@ -21,7 +22,7 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the flops' sweeps, the longest jobs, first; the catalogue against the transistors; chains, whose
     # characteristic slews are the charge runs' edges and the tables' operating points
     works = flop_build.works(targets)
-    sweeps = flop_build.edge_sweeps(works)
+    sweeps = flop_sweep.edge_sweeps(works)
     flop_batch, flop_keys = flop_build.jobs(works, sweeps)
     batch, keys = chains.chain_jobs(targets)
     flop_res, _, chain_list = pool.run_together(flop_batch, truth.jobs(targets), batch)
@@ -30,8 +31,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         s.rounds += 1
         s.refine()
     # the clear arc's runs at the slowest data state of each clock level, and the clock's next round
-    sweeps += flop_build.clear_sweeps(works, flops)
-    rounds = flop_build.Rounds(sweeps)
+    sweeps += flop_sweep.clear_sweeps(works, flops)
+    rounds = flop_sweep.Rounds(sweeps)
     chain_res = dict(zip(keys, chain_list))
     chain_res |= {k: chain_res[w] for k, w in chains.shared(targets).items()}
     slews = {t.tag: chains.chain_slews(t, chain_res) for t in targets}
@@ -42,12 +43,15 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    # with them, each flop constraint table's second simulation at one point
-    second_batch, second_keys = flop_build.second_jobs(works, flops)
+    # with them, each flop constraint table's second simulation at one point, and one point a
+    # constraint kind found again by halving from a clock pulse
+    second_batch, second_keys = flop_second.second_jobs(works, flops)
+    method_batch, method_keys = flop_second.method_jobs(works, flops)
     round_batch, round_keys = rounds.batch()
-    cap_res, route_res, second_res, round_res = pool.run_together(cap_batch, tristate.route_jobs(targets, routes),
-                                                                  second_batch, round_batch)
-    second = flop_build.second_rows(second_keys, second_res)
+    cap_res, route_res, second_res, method_res, round_res = pool.run_together(
+        cap_batch, tristate.route_jobs(targets, routes), second_batch, method_batch, round_batch)
+    second = flop_second.second_rows(second_keys, second_res)
+    methods = flop_second.method_rows(method_keys, method_res)
     rounds.take(round_keys, round_res)
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
@@ -58,11 +62,11 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the flops' delay arcs refined beside them, and each joined by its operating points
     nldm.refine_all(states, pool.run, also=rounds)
     near = nldm.near_misses(states)
-    op_batch, op_keys = flop_build.operating_point_jobs(sweeps, {t.tag: flop_build.flop_points(t, slews, caps)
-                                                                 for t in targets if flop_build.has_flop(t)})
-    flop_build.take(op_keys, nldm.insert_points(states, {tag: e["operating_points"] for tag, e in extra.items()},
+    op_batch, op_keys = flop_sweep.operating_point_jobs(sweeps, {t.tag: flop_sweep.flop_points(t, slews, caps)
+                                                                 for t in targets if flop_sweep.has_flop(t)})
+    flop_sweep.take(op_keys, nldm.insert_points(states, {tag: e["operating_points"] for tag, e in extra.items()},
                                                 pool.run, op_batch))
-    flop_listed = flop_build.finish(sweeps, flops)
+    flop_listed = flop_sweep.finish(sweeps, flops)
 
     # results, Liberty and the gates
     misses, swaps, gate, treport, listed = [], [], {}, [], flop_listed
@@ -77,12 +81,15 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         fl = flops.get(t.tag, {})
         data, lib = liberty.write_target(t, mine, caps[t.tag], direct[t.tag],
                                          extra[t.tag] | {"disable_routes": rows, "driver": drivers[t.tag], "flops": fl,
-                                                         "flop_second": [r for r in second if r["tag"] == t.tag]})
+                                                         "flop_second": [r for r in second if r["tag"] == t.tag],
+                                                         "flop_methods": [r for r in methods if r["tag"] == t.tag]})
         lines, m = capacitance.capacitance_gate(t, lib, direct[t.tag], caps[t.tag])
         flop_lines, flop_m = flop_build.capacitance_misses(t, lib, fl)
         gate[t.tag] = lines + flop_lines
         gated += m + flop_m
-        gated += flop_build.second_misses([r for r in second if r["tag"] == t.tag])
+        gated += flop_second.second_misses([r for r in second if r["tag"] == t.tag])
+        if fl:
+            gated += flop_second.method_misses([r for r in methods if r["tag"] == t.tag])
         gated += flop_build.median_misses(t, fl)
         for line in flop_build.summary(t, fl):
             print(line)
@@ -91,7 +98,7 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         for s in mine:
             print("\n".join(nldm.summary(s, near)))
     rep = capacitance.write_report(targets, caps, gate, swaps)
-    flop_build.write_report(targets, flops, second)
+    flop_build.write_report(targets, flops, second, methods)
     trep = tristate.write_report(treport)
 
     # the written tables' fixed point against every chain (reported, not gated), and one direct run

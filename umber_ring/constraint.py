@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from . import UmberError
 
-HALVINGS = 40            # most halvings of one bracket
+BRACKET_STEPS = 40       # most steps of one bracket, halvings and secant steps together
 RESOLUTION = 0.1e-12     # a bracket this narrow ends the bisection (s)
 DOUBLINGS = 8            # most doublings of the reference separation
 SETTLED = 0.001          # clock-to-Q at twice the reference moves less than this share
@@ -48,46 +48,84 @@ def reference_control(start: float, apply: list[str], run: list[str], measure: l
 
 
 def bisect_control(far: str | float, near: str | float, apply: list[str], run: list[str], judge: list[str],
-                   halvings: int = HALVINGS, resolution: float = RESOLUTION, suffix: str = "",
-                   far_judged: bool = False, seed: str | None = None, width: float = 0.0) -> list[str]:
-    """Lines that judge both ends of the bracket (far must pass, near must fail) and then halve
-    it: hi is the least separation found to pass. far and near are numbers or vector names.
-    far_judged: far_ok already holds the far end's judgement (reference_control with judge).
+                   steps: int = BRACKET_STEPS, resolution: float = RESOLUTION, suffix: str = "",
+                   far_judged: bool = False, seed: str | None = None, width: float = 0.0,
+                   measure: list[str] | None = None, limit: str | None = None,
+                   far_measure: str | None = None) -> list[str]:
+    """Lines that judge both ends of the bracket (far must pass, near must fail) and then narrow
+    it to resolution: hi is the least separation found to pass. far and near are numbers or
+    vector names. far_judged: far_ok already holds the far end's judgement (reference_control
+    with judge), and far_measure its measure where there is one.
     seed: an expression (of earlier points' found values) near which the constraint is looked for
     first: seed + width and seed - width are judged, each inside the bracket, and a passing one
     becomes its far end, a failing one its near end; an end still unjudged is then judged as
-    without a seed. The bracket's ends are judged runs either way."""
+    without a seed. The bracket's ends are judged runs either way.
+    measure and limit: every run also leaves m (a clock-to-Q, negative where Q never crossed),
+    and g = m - limit is continuous in the separation where Q crosses. Once the far end passes
+    with g < 0 and the near end fails with g > 0 (a late capture), each step takes the Illinois
+    estimate of g's root, at least 0.45 resolution inside the bracket; while either end lacks
+    its g, or without a measure, each step halves the bracket. The judge alone moves the ends."""
     def val(x):
         return f"{x:.6e}" if isinstance(x, float) else x
 
+    if (measure is None) != (limit is None):
+        raise ConstraintError("a secant search needs both a measure and its limit")
+    secant = measure is not None
+    inside = 0.45 * resolution
+
+    def probe() -> list[str]:
+        out = apply + run + judge
+        if secant:
+            out += ["let m = -1"] + measure + [f"let g = m - ({limit})"]
+        return out
+
+    def take(end: str) -> list[str]:
+        # a passing end keeps g where Q crossed inside the limit, a failing end where Q crossed late
+        if not secant:
+            return []
+        sign = "<" if end == "hi" else ">"
+        return [f"let g_{end} = g", f"let gv_{end} = 0", f"if m > 0 & g {sign} 0", f"let gv_{end} = 1", "end"]
+
     out = [f"let hi = {val(far)}", f"let lo = {val(near)}", "let near_ok = 1", "let n = 0", "let ok = 0",
-           f"let need_far = {0 if far_judged else 1}", "let need_near = 1", "let narrow = 0"]
+           f"let need_far = {0 if far_judged else 1}", "let need_near = 1", "let narrow = 0", "let nsec = 0",
+           "let m = -1", "let g = 0", "let g_hi = 0", "let g_lo = 0", "let gv_hi = 0", "let gv_lo = 0", "let side = 0"]
     if not far_judged:
         out.insert(2, "let far_ok = 0")
+    elif secant and far_measure is not None:
+        out += [f"let m = {far_measure}", f"let g = m - ({limit})"] + take("hi")
     if seed is not None:
         if not width > 0:
             raise ConstraintError(f"a seeded bracket needs a width, not {width!r}")
         out += [f"let s_hi = {seed} + {width:.6e}", f"let s_lo = {seed} - {width:.6e}"]
         for end in ("s_hi", "s_lo"):
-            out += [f"if {end} < hi & {end} > lo", f"let sep = {end}"] + apply + run + judge
-            out += ["if ok > 0", "let hi = sep", "let far_ok = 1", "let need_far = 0", "else", "let lo = sep",
-                    "let near_ok = 0", "let need_near = 0", "end", "let narrow = narrow + 1", "destroy all", "end"]
+            out += [f"if {end} < hi & {end} > lo", f"let sep = {end}"] + probe()
+            out += ["if ok > 0", "let hi = sep", "let far_ok = 1", "let need_far = 0"] + take("hi")
+            out += ["else", "let lo = sep", "let near_ok = 0", "let need_near = 0"] + take("lo")
+            out += ["end", "let narrow = narrow + 1", "destroy all", "end"]
     ends = (("hi", "far_ok", "need_far"),) if not far_judged else ()
     for end, flag, need in ends + (("lo", "near_ok", "need_near"),):
-        out += [f"if {need} > 0", f"let sep = {end}"] + apply + run + judge + [f"let {flag} = ok", "destroy all", "end"]
+        out += [f"if {need} > 0", f"let sep = {end}"] + probe() + [f"let {flag} = ok"] + take(end)
+        out += ["destroy all", "end"]
+    step = ["let sep = (hi + lo) / 2"]
+    if secant:
+        step += ["if gv_hi > 0 & gv_lo > 0", "let sep = lo + g_lo * (hi - lo) / (g_lo - g_hi)",
+                 f"if sep > hi - {inside:.6e}", f"let sep = hi - {inside:.6e}", "end",
+                 f"if sep < lo + {inside:.6e}", f"let sep = lo + {inside:.6e}", "end", "let nsec = nsec + 1", "end"]
+    # Illinois: an end kept twice running has its g halved, so the estimate moves off it
+    keep_lo = ["if side > 0", "let g_lo = g_lo / 2", "end", "let side = 1"] if secant else []
+    keep_hi = ["if side < 0", "let g_hi = g_hi / 2", "end", "let side = -1"] if secant else []
     out += ["if far_ok > 0", "if near_ok < 1",
-            f"while n < {halvings}", f"if hi - lo < {resolution:.6e}", "break", "end",
-            "let sep = (hi + lo) / 2"] + apply + run + judge
-    out += ["if ok > 0", "let hi = sep", "else", "let lo = sep", "end", "destroy all", "let n = n + 1", "end",
-            "end", "end",
+            f"while n < {steps}", f"if hi - lo < {resolution:.6e}", "break", "end"] + step + probe()
+    out += ["if ok > 0", "let hi = sep"] + take("hi") + keep_lo + ["else", "let lo = sep"] + take("lo") + keep_hi
+    out += ["end", "destroy all", "let n = n + 1", "end", "end", "end",
             f'echo "UR far_ok{suffix} = $&far_ok"', f'echo "UR near_ok{suffix} = $&near_ok"',
-            f'echo "UR halvings{suffix} = $&n"', f'echo "UR narrow{suffix} = $&narrow"',
+            f'echo "UR steps{suffix} = $&n"', f'echo "UR secant{suffix} = $&nsec"', f'echo "UR narrow{suffix} = $&narrow"',
             "let wide = need_far + need_near", f'echo "UR wide{suffix} = $&wide"']
     out += exact_echo("sep", "hi", suffix) + exact_echo("lo", "lo", suffix)
     return out
 
 
-FIGURES = ["far_ok", "near_ok", "sep", "lo", "halvings"]
+FIGURES = ["far_ok", "near_ok", "sep", "lo", "steps", "secant"]
 
 
 def exact_echo(name: str, vector: str, suffix: str = "", unit: float = 1e-12) -> list[str]:
@@ -111,7 +149,7 @@ def exact_value(values: dict[str, float], name: str) -> float | None:
 
 def read_bisection(values: dict[str, float], point: str, resolution: float = RESOLUTION, suffix: str = "") -> float:
     """The separation a bisection found, or ConstraintError naming the point: the far end failed,
-    the near end passed, or the bracket is still wider than resolution after the last halving."""
+    the near end passed, or the bracket is still wider than resolution after the last step."""
     values = {k: (exact_value(values, k + suffix) if k in ("sep", "lo") else values.get(k + suffix)) for k in FIGURES}
     missing = [k for k, v in values.items() if v is None]
     if missing:
@@ -122,8 +160,8 @@ def read_bisection(values: dict[str, float], point: str, resolution: float = RES
         raise ConstraintError(f"{point}: the near end of the bracket passes, so nothing brackets the constraint")
     width = values["sep"] - values["lo"]
     if width > resolution * (1 + 1e-9):
-        raise ConstraintError(f"{point}: the bracket is {width * 1e12:.3g} ps wide after {values['halvings']:g} "
-                              f"halvings, not {resolution * 1e12:g} ps")
+        raise ConstraintError(f"{point}: the bracket is {width * 1e12:.3g} ps wide after {values['steps']:g} "
+                              f"steps ({values['secant']:g} by secant), not {resolution * 1e12:g} ps")
     return values["sep"]
 
 

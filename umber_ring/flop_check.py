@@ -4,7 +4,7 @@ import json
 import sys
 
 from . import UmberError
-from . import flop_build, flop_deck, jobs
+from . import flop_build, flop_deck, flop_scenarios, flop_second, jobs
 from .flop_deck import Point
 from .target import build_dir, make_targets, results_path
 
@@ -20,7 +20,7 @@ def jobs_of(ws: list, kinds: list[str] | None, scenarios: list[str] | None = Non
         fl = data.get("flops", {}).get(w.cell)
         if not fl or not fl.get("constraints"):
             raise UmberError(f"{results_path(w.t)}: no constraint tables of {w.cell}")
-        by_label = {sc.label(): sc for sc in flop_build.all_scenarios(w.fk)}
+        by_label = {sc.label(): sc for sc in flop_scenarios.all_scenarios(w.fk)}
         for r in fl["constraints"]:
             if (kinds and r["kind"] not in kinds) or (scenarios and r["scenario"] not in scenarios):
                 continue
@@ -28,7 +28,7 @@ def jobs_of(ws: list, kinds: list[str] | None, scenarios: list[str] | None = Non
             if sc is None:
                 raise UmberError(f"{results_path(w.t)}: {w.cell} has a table of {r['scenario']}, which the catalogue "
                                  "does not make")
-            p = flop_build.second_point(r)
+            p = flop_second.second_point(r)
             pt = Point(p["related_slew"], p["related_slew"] if p["constrained_slew"] is None else p["constrained_slew"],
                        w.load)
             batch.append((f"{w.tag} {w.cell} {sc.label()} found again", flop_deck.run,
@@ -69,9 +69,9 @@ def main(argv=None) -> int:
                               f"{r['value_s'] * 1e12:.2f} ps again, written {p['value_s'] * 1e12:.2f} ps")
             row = {"scenario": sc.label(), "kind": sc.kind, "points": [r | {"constrained_slew": p["constrained_slew"]}]}
             again.setdefault(w.tag, {}).setdefault(w.cell, {"constraints": []})["constraints"].append(row)
-        sbatch, skeys = flop_build.second_jobs(ws, again)
-        rows = flop_build.second_rows(skeys, jobs.run_jobs(sbatch, a.j, build_dir() / "run"))
-        misses += flop_build.second_misses(rows)
+        sbatch, skeys = flop_second.second_jobs(ws, again)
+        rows = flop_second.second_rows(skeys, jobs.run_jobs(sbatch, a.j, build_dir() / "run"))
+        misses += flop_second.second_misses(rows)
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.flop_check: {e}", file=sys.stderr)
         return 2

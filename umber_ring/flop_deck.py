@@ -1,15 +1,14 @@
 from __future__ import annotations
 
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import UmberError
 from . import constraint, kit, ngspice
 from .constraint import DEGRADE
-from .flop import INIT_SLEW, FlopKind, edge_points, pwl_lines
+from .flop import INIT_SLEW, edge_points, pwl_lines
+from .flop_scenarios import FlopDeckError, Scenario
 from .header import Header
 from .sweep import threshold_time
 
@@ -22,114 +21,12 @@ KINDS = ("setup", "hold", "recovery", "removal", "pulse")
 SEED_ONE = 256e-12        # s, half the width of a bracket seeded by one neighbour's value
 SEED_SUM = 64e-12         # s, half the width of one seeded by v(i, 0) + v(0, j) - v(0, 0)
 STEPS = {"setup": 4e-12}
+METHODS = ("secant", "halving")
+RELEASE = 1e-12          # s, where a DC start's clear begins to release
 
 
 def step_for(kind: str) -> float:
     return STEPS.get(kind, constraint.STEP_MAX)
-
-
-class FlopDeckError(UmberError):
-    pass
-
-
-@dataclass(frozen=True)
-class Scenario:
-    """One constraint of a flop at one sensitising state: the constrained pin's edge placed sep
-    from the clock's edge (input threshold to input threshold; larger sep is easier), the other
-    pins at their levels, and Q from q_from to q_to where the cell passes (equal for removal, where
-    Q must keep its level)."""
-    kind: str
-    pin: str
-    rising: bool
-    clock: str
-    levels: tuple[tuple[str, int], ...]    # every input but the clock and pin, through the run
-    first: tuple[tuple[str, int], ...]     # levels while the set-up clock pulse stores q_from
-    q_from: int
-    q_to: int
-    init_clock: bool = True
-    clock_high: bool = False     # a clear pulse with the clock high
-
-    @property
-    def table(self) -> str:
-        return "rise_constraint" if self.rising else "fall_constraint"
-
-    @property
-    def timing_type(self) -> str:
-        return "min_pulse_width" if self.kind == "pulse" else f"{self.kind}_rising"
-
-    @property
-    def related(self) -> str:
-        """The constraint's related_pin: a pulse's own pin, else the clock."""
-        return self.pin if self.kind == "pulse" else self.clock
-
-    def label(self) -> str:
-        side = "_".join([f"{self.clock}-1"] * self.clock_high + [f"{p}-{v}" for p, v in self.levels if p != self.clock])
-        return f"{self.kind}.{self.pin}.{'rise' if self.rising else 'fall'}.{side}"
-
-
-def pulses(fk: FlopKind) -> list[Scenario]:
-    """min_pulse_width of the clock, high (rise_constraint) and low (fall_constraint), capturing a
-    1 through the first data pin with the others at 0, and of the clear pin at its active level,
-    clearing a stored 1 (a high pulse: rising; a low one: falling)."""
-    d = fk.data[0]
-    side = {p: 0 for p in fk.data if p != d}
-    if fk.next_state(**side, **{d: 1}) != 1:
-        raise FlopDeckError(f"{fk.kind}: {d} does not pass to the state with {side}")
-    cp = fk.clear_pin
-    off = {cp[0]: 1 - cp[1]} if cp else {}
-    levels = tuple(sorted((side | off).items()))
-    out = [Scenario("pulse", fk.clock, high, fk.clock, levels, ((d, 0),), 0, 1) for high in (True, False)]
-    if cp:
-        out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted((side | {d: 1}).items())),
-                            ((d, 1),), 1, 0))
-        # with the clock high, through the scan input at 1 (where the clear pulse takes longest in
-        # sky130's sdfrtp_1), D at either level
-        scan = [p for p, kind in fk.nextstate_type.items() if kind == "scan_in"]
-        enable = [p for p, kind in fk.nextstate_type.items() if kind == "scan_enable"]
-        if scan and enable:
-            for v in (0, 1):
-                lv = {p: 0 for p in fk.data} | {d: v, scan[0]: 1, enable[0]: 1}
-                if fk.next_state(**lv) != 1:
-                    raise FlopDeckError(f"{fk.kind}: the scan input does not pass with {lv}")
-                out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted(lv.items())),
-                                    ((scan[0], 1),), 1, 0, clock_high=True))
-    return out
-
-
-def scenarios(fk: FlopKind) -> list[Scenario]:
-    """Setup and hold of every next_state input, each edge, at one sensitising state for each way
-    Q can go (the first in binary count); recovery and removal of the clear pin with a 1 to
-    capture."""
-    cp = fk.clear_pin
-    off = {cp[0]: 1 - cp[1]} if cp else {}
-    out = []
-    for p in fk.data:
-        rest = [q for q in fk.data if q != p]
-        for rising in (True, False):
-            new, old = int(rising), int(not rising)
-            seen = set()
-            for bits in itertools.product((0, 1), repeat=len(rest)):
-                side = dict(zip(rest, bits))
-                q_old, q_new = (fk.next_state(**side, **{p: v}) for v in (old, new))
-                if q_old == q_new or q_new in seen:
-                    continue
-                seen.add(q_new)
-                levels = tuple(sorted((side | off).items()))
-                # setup: the old level is stored first, the new one must be captured
-                out.append(Scenario("setup", p, rising, fk.clock, levels, ((p, old),), q_old, q_new))
-                # hold: the new level is stored first, the old one captured, then taken away
-                out.append(Scenario("hold", p, rising, fk.clock, levels, ((p, new),), q_new, q_old))
-    if cp:
-        ones = next((dict(zip(fk.data, b)) for b in itertools.product((0, 1), repeat=len(fk.data))
-                     if fk.next_state(**dict(zip(fk.data, b))) == 1), None)
-        if ones is None:
-            raise FlopDeckError(f"{fk.kind}: next_state is never 1, so recovery has nothing to capture")
-        rising = cp[1] == 0
-        levels = tuple(sorted(ones.items()))
-        first = ((cp[0], cp[1]),)
-        out.append(Scenario("recovery", cp[0], rising, fk.clock, levels, first, 0, 1, init_clock=False))
-        out.append(Scenario("removal", cp[0], rising, fk.clock, levels, first, 0, 0, init_clock=False))
-    return out
 
 
 @dataclass(frozen=True)
@@ -148,12 +45,32 @@ class Point:
     load: float                   # F on Q
 
 
+def start(sc: Scenario, hdr: Header, vdd: float, cq: CQ, tag: str, method: str) -> tuple[list[str], list]:
+    """The lines that store q_from by tret, and the clock's edges they take. secant: a deck that
+    stores a 0 starts with the clear asserted in its operating point and released on a fast edge;
+    halving, or a deck that stores a 1: a clock pulse of fast edges stores it (before its
+    clock-to-Q is measured, the slowest shipped one times the pulse)."""
+    if method not in METHODS:
+        raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
+    fast = edge_points(hdr, INIT_SLEW)[-1][0]
+    if method == "secant" and sc.dc_start:
+        pin, active = sc.clear
+        apply = [f"let trs = {RELEASE:.6e}", f"let tret = trs + {fast + MARGIN:.6e}"]
+        # recovery and removal release the clear as their own edge
+        if sc.pin != pin:
+            apply += pwl_lines(pin, active, [("trs", active == 0, INIT_SLEW)], hdr, vdd, tag)
+        return apply, []
+    apply = [f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}",
+             f"let tret = tp2 + {fast + MARGIN:.6e}"]
+    return apply, [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)] if sc.init_clock else []
+
+
 def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
-           tag: str) -> dict[str, list[str]]:
+           tag: str, method: str = "secant") -> dict[str, list[str]]:
     """The apply, run, judge and measure blocks of one scenario at one point, for
     constraint.reference_control and constraint.bisect_control."""
     if sc.kind == "pulse":
-        return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag)
+        return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag, method)
     f = hdr.floats
     up = sc.q_to == 1
     vth_out = f[f"output_threshold_pct_{'rise' if up else 'fall'}"] / 100 * vdd
@@ -167,17 +84,14 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
     # full ramp and twice the slowest clock-to-Q at the deck's load
     capture = start_of(Point(s_rel, INIT_SLEW, pt.load), hdr, cq.window)
 
-    # set-up: a clock pulse of fast edges stores q_from, then the pins of `first` go to their
-    # levels; before the clock-to-Q is measured the corner's slowest times the pulse and the window
-    fast = edge_points(hdr, INIT_SLEW)[-1][0]
+    # q_from is stored by tret, then the pins of `first` go to their levels; before the
+    # clock-to-Q is measured the slowest shipped one sizes the window
     first = dict(sc.first)
     # the clock and the constrained edge each start after tret, whichever comes first
     lead = max(th_rel, th_con)
-    # the set-up pulse is as wide as the slowest shipped clock-to-Q at the deck's load, never a
-    # measured figure: a clear pulse's measure is its clear delay, shorter than the clock's least pulse
-    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
-             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}", f"let tret = tp2 + {fast + MARGIN:.6e}",
-             f"let tb = tret + {lead + MARGIN:.6e}"]
+    stored, clock = start(sc, hdr, vdd, cq, tag, method)
+    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref"] + stored
+    apply += [f"let tb = tret + {lead + MARGIN:.6e}"]
     if sc.kind in ("setup", "recovery"):
         apply += ["let tset = tb + (sep + abs(sep)) / 2", f"let tcon = tset - sep - {th_con:.6e}"]
     elif sc.kind in ("hold", "removal"):
@@ -191,8 +105,7 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
     # the reference's clock-to-Q is over before a hold or removal edge after the clock, so its runs stop there
     short = [f"let tstop = tset + {MARGIN:.6e} + 1.5 * cqw"] if late else []
 
-    clock = ([("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)] if sc.init_clock else []) + [("trel", True, s_rel)]
-    apply += pwl_lines(sc.clock, 0, clock, hdr, vdd, tag)
+    apply += pwl_lines(sc.clock, 0, clock + [("trel", True, s_rel)], hdr, vdd, tag)
     con = [("tcon", sc.rising, s_con)]
     if sc.kind == "hold":
         # the level to capture arrives on a fast edge a capture lead before the clock
@@ -200,7 +113,8 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
     apply += pwl_lines(sc.pin, first[sc.pin], con, hdr, vdd, tag)
 
     judge, measure = judge_lines(sc, vdd, vth_out)
-    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": short}
+    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": short,
+            "capture": capture_lines(sc, vdd, vth_out, measure)}
 
 
 def run_lines(step: float) -> list[str]:
@@ -230,6 +144,14 @@ def judge_lines(sc: Scenario, vdd: float, vth_out: float) -> tuple[list[str], li
     return judge, measure
 
 
+def capture_lines(sc: Scenario, vdd: float, vth_out: float, measure: list[str]) -> list[str]:
+    """The measure where Q gets past its output threshold before the stop, since a measure that
+    finds no crossing fails the deck; elsewhere m stays as it was set."""
+    up = sc.q_to == 1
+    return [f"meas tran qext {'max' if up else 'min'} v(q) from=$&tset to=$&tstop",
+            f"if qext {'>' if up else '<'} {vth_out:g}"] + measure + ["end"]
+
+
 def least_width(hdr: Header, slew: float, high: bool) -> float:
     """The narrowest pulse, threshold to threshold, whose second edge starts where the first ends."""
     f = hdr.floats
@@ -240,7 +162,7 @@ def least_width(hdr: Header, slew: float, high: bool) -> float:
 
 
 def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
-                 tag: str) -> dict[str, list[str]]:
+                 tag: str, method: str = "secant") -> dict[str, list[str]]:
     """A pulse of width sep (threshold to threshold) at the pin; tset is the clock's rising
     threshold (the pulse's first edge of a high clock pulse, its second of a low one) or the clear
     pin's first threshold."""
@@ -255,9 +177,8 @@ def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step:
     capture = start_of(Point(s, INIT_SLEW, pt.load), hdr, cq.window)
     first = dict(sc.first)
     d = next(iter(first))
-    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref",
-             f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}", f"let tret = tp2 + {fast + MARGIN:.6e}"]
-    clock = [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)]
+    stored, clock = start(sc, hdr, vdd, cq, tag, method)
+    apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref"] + stored
     (th_a, th_b) = (th_r, th_f) if sc.rising else (th_f, th_r)
     if sc.pin == sc.clock and sc.rising:
         # D = 1 arrives on a fast edge a capture lead before the pulse
@@ -285,7 +206,8 @@ def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step:
     apply += [f"let tend = tz + {full + MARGIN:.6e}", f"let tstop = tset + {MARGIN:.6e} + 1.5 * cqw",
               "if tend + 1.5 * cqw > tstop", "let tstop = tend + 1.5 * cqw", "end"]
     judge, measure = judge_lines(sc, vdd, vth_out)
-    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": []}
+    return {"apply": apply, "run": run_lines(step), "judge": judge, "measure": measure, "short": [],
+            "capture": capture_lines(sc, vdd, vth_out, measure)}
 
 
 def start_of(pt: Point, hdr: Header, slowest_cq: float) -> float:
@@ -318,8 +240,11 @@ def seeds(points: list[Point]) -> list[tuple[str, float] | None]:
 
 
 def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str, ports: list[str],
-         inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str) -> str:
-    """One deck a scenario: each point's reference search, then its bisection, the models loaded once."""
+         inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str, method: str = "secant") -> str:
+    """One deck a scenario: each point's reference search, then its bracket narrowed, the models
+    loaded once. secant: the Illinois steps of constraint.bisect_control where Q moves (setup,
+    recovery, the clock's pulses) and the DC start where Q stores 0; halving: halving alone,
+    and the clock pulse that stores q_from."""
     c = kit.corner(corner)
     nodes = {p: f"n_{p.lower()}" for p in inputs} | {"Q": "q"}
     levels = dict(sc.levels)
@@ -336,7 +261,7 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     # a pulse width's bracket starts at the narrowest pulse drawn, which a seed would pass by
     seeded = seeds(points) if sc.kind != "pulse" else [None] * len(points)
     for k, pt in enumerate(points):
-        b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
+        b = blocks(sc, pt, hdr, c.vdd, cq, step, tag, method)
         lines += [f"alter cq = {pt.load:.6e}"]
         if sc.q_from == sc.q_to:
             # Q keeps its level, so there is no clock-to-Q to settle: the bracket is the start separation
@@ -351,8 +276,13 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
         near = (least_width(hdr, pt.related_slew, sc.rising) + constraint.RESOLUTION if sc.kind == "pulse"
                 else -start_of(pt, hdr, cq.slowest))
         seed, width = seeded[k] or (None, 0.0)
+        far_judged = sc.q_from != sc.q_to and whole
+        by_secant = {}
+        if method == "secant" and sc.secant:
+            by_secant = {"measure": b["capture"], "limit": f"{1 + DEGRADE:g} * mref",
+                         "far_measure": "mref" if far_judged else None}
         lines += constraint.bisect_control("ref", near, b["apply"], b["run"], b["judge"], suffix=f"_{k}",
-                                           far_judged=sc.q_from != sc.q_to and whole, seed=seed, width=width)
+                                           far_judged=far_judged, seed=seed, width=width, **by_secant)
         lines += [f"let found_{k} = hi"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -360,13 +290,13 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
 
 def direct(folder: Path, sc: Scenario, pt: Point, sep: float, mref: float, hdr: Header, cell: str,
            netlist_file: str, ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ,
-           step: float, tag: str, with_cq: bool = True) -> dict[str, float]:
+           step: float, tag: str, with_cq: bool = True, method: str = "secant") -> dict[str, float]:
     """One run at a given separation, the second simulation of a found value: ok (the judge at
     that separation) and, with_cq where Q moves, its clock-to-Q m (which fails where Q never
     crosses its threshold)."""
     c = kit.corner(corner)
-    b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
-    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag)
+    b = blocks(sc, pt, hdr, c.vdd, cq, step, tag, method)
+    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag, method)
     head = text[:text.index(".endc")]
     moves = with_cq and sc.q_from != sc.q_to
     lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.9e}", f"let sep = {sep:.9e}", "let ok = 0"]
@@ -391,17 +321,19 @@ def read(values: dict[str, float], sc: Scenario, points: list[Point], tag: str) 
             row["value_s"], row["least"] = constraint.exact_value(values, f"lo_{k}"), True
         else:
             row["value_s"] = constraint.read_bisection(values, where, suffix=f"_{k}")
-        # the runs the bisection took: halvings, seeded ends judged, ends of the whole bracket judged
-        row["runs"] = {x: int(values[f"{x}_{k}"]) for x in ("halvings", "narrow", "wide") if f"{x}_{k}" in values}
+        # the runs the search took: doublings of the reference after its first run, steps (secant
+        # ones among them), seeded ends judged, ends of the whole bracket judged
+        row["runs"] = {x: int(values[f"{x}_{k}"]) for x in ("doublings", "steps", "secant", "narrow", "wide")
+                       if f"{x}_{k}" in values}
         out.append(row)
     return out
 
 
 def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str,
         ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ, step: float,
-        tag: str) -> list[dict]:
+        tag: str, method: str = "secant") -> list[dict]:
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.sp"
-    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag))
+    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag, method))
     return read(ngspice.run(path), sc, points, tag)
 
 

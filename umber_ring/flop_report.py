@@ -3,7 +3,7 @@ from __future__ import annotations
 import numpy as np
 
 from . import UmberError
-from .constraint import DEGRADE, HALVINGS, RESOLUTION, STEP_MAX
+from .constraint import BRACKET_STEPS, DEGRADE, RESOLUTION, STEP_MAX
 
 
 def written(rows: list[dict]) -> dict[tuple, dict]:
@@ -40,9 +40,13 @@ def report(runs: list[dict]) -> str:
             "the captured value within the same bound and keeps it (hold), or keeps its level with no excursion "
             "past 10% of the swing (removal). The reference separation starts at both full ramps plus twice the "
             "slowest clock-to-Q of the shipped rising_edge tables and doubles until the clock-to-Q moves by less "
-            "than 0.1%; removal, with no clock-to-Q, keeps the start. Bisection runs in the deck's control loop, "
-            f"at most {HALVINGS} halvings to {RESOLUTION * 1e12:g} ps, at a {STEP_MAX * 1e12:g} ps step ({steps}), "
-            "the far end passing and the near end failing. A pulse width whose edges meet (the narrowest pulse "
+            "than 0.1%; removal, with no clock-to-Q, keeps the start. The bracket is narrowed in the deck's "
+            f"control loop, at most {BRACKET_STEPS} steps to {RESOLUTION * 1e12:g} ps, at a {STEP_MAX * 1e12:g} ps "
+            f"step ({steps}), the far end passing and the near end failing. Setup, recovery and the clock's pulse "
+            "widths take Illinois steps on the clock-to-Q once both ends are captures, and halve the bracket "
+            "before that; hold, removal and the clear pulse halve it throughout. Decks that store Q = 0 start "
+            "from an operating point with the clear asserted, released on a fast edge; the others store their "
+            "state with a clock pulse. A pulse width whose edges meet (the narrowest pulse "
             "the deck can draw) and still passes is written as that width, as the kit's own tables are at 0.5 and "
             "1.5 ns. The inputs take the kit's straight ramp, and Q the lightest load of the shipped rising_edge "
             "table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and "
@@ -53,6 +57,7 @@ def report(runs: list[dict]) -> str:
             out += arcs_section({"configuration": f"{r['configuration']} {cell}", "arcs": fl["arcs"]})
             out += constraints_section(r["configuration"], fl["constraints"])
             out += second_section(r["configuration"], r.get("second", []))
+            out += methods_section(r["configuration"], r.get("methods", []))
             out += charge_section(r["configuration"], cell, fl)
     return "\n".join(out)
 
@@ -86,6 +91,24 @@ def second_section(configuration: str, rows: list[dict]) -> list[str]:
         out.append(f"| {r['scenario']} | {r['related_slew']:g} | {'-' if con is None else f'{con:g}'} | "
                    f"{r['value_s'] * 1e12:.2f} | {yes(r.get('at_ok'))} | {r['short_s'] * 1e12:.2f} | "
                    f"{yes(r.get('short_ok'))} |")
+    return out + [""]
+
+
+def methods_section(configuration: str, rows: list[dict]) -> list[str]:
+    out = [f"### {configuration} methods compared", "",
+           "One table a constraint kind, at its second point, found again by halving alone from a set-up clock "
+           "pulse. The written value comes from the secant steps and, where Q stores 0, the DC start. The two "
+           "must agree within 0.5 ps. Steps are those the bracket took after its ends were judged.", "",
+           "| table | related ns | constrained ns | DC start | secant | written ps | halving ps | difference ps | "
+           "steps | halving steps |", "|---|---|---|---|---|---|---|---|---|---|"]
+    steps = lambda runs: "-" if not runs else f"{runs.get('steps', '-')}"
+    for r in sorted(rows, key=lambda r: r["scenario"]):
+        con = r["constrained_slew"]
+        out.append(f"| {r['scenario']} | {r['related_slew']:g} | {'-' if con is None else f'{con:g}'} | "
+                   f"{'yes' if r['dc_start'] else 'no'} | {'yes' if r['secant'] else 'no'} | "
+                   f"{r['secant_s'] * 1e12:.2f} | {r['halving_s'] * 1e12:.2f} | "
+                   f"{(r['secant_s'] - r['halving_s']) * 1e12:+.3f} | {steps(r.get('secant_runs'))} | "
+                   f"{steps(r.get('halving_runs'))} |")
     return out + [""]
 
 

@@ -288,7 +288,7 @@ def simulate_all(todo: list[tuple[Target, SweepState, list]], run: Callable, wha
 
 def refine_all(states: list[tuple[Target, SweepState]], run: Callable, also=None) -> None:
     """Simulate what the tables need and refine; repeat while a table inserted a row or column.
-    run: the pool's, a batch of jobs to their results. also: the flops' rounds (flop_build.Rounds),
+    run: the pool's, a batch of jobs to their results. also: the flops' rounds (flop_sweep.Rounds),
     whose jobs run in the same batches."""
     while True:
         todo = [(t, s, s.needed()) for t, s in states]

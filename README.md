@@ -20,6 +20,10 @@ tt_025C_1v80, on the kit's own netlists (plain) and on netlists re-extracted fro
 (extracted). It writes `build/lib/<library>/<netlist>/<library>__tt.lib`. `make libs` copies them
 into `libs/`, the committed copies. `-j` defaults to the number of cores (`make lib J=2`).
 
+`make test` leaves out the tests marked `built`, which read the Liberty of a finished `make lib`,
+because CI runs `make test` beside `make lib`. `make test-built` runs them once `make lib` is done
+(CI runs it before `make signoff`) and fails naming the library when it does not exist.
+
 ## What a build does
 
 1. Reads the shipped Liberty's header (units, thresholds, slew_derate_from_library, operating
@@ -496,10 +500,13 @@ checks.
 | nldm, sweep | the sweeps, refinement, operating points and bilinear interpolation; the sweep decks |
 | tristate, disable_current | three-state arcs: held-output disable, the second route and its report; the disable current of hd einvp_2 with resistance (`make disable-current`) |
 | liberty | results to cells, the comment and the writer |
+| liberty_groups | the cell, pin, timing, ff and constraint groups that the writer takes |
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
 | faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
 | flop, constraint, flop_deck, flop_arcs, flop_cap | flops: the catalogue entry and function sequence; the bisection and reference search; the constraint and pulse-width decks; the delay arcs and the clear arc's survey of data states; the charge runs |
-| flop_build, flop_liberty, flop_report, flop_check | the flop's jobs in make lib, its second runs and gates; the ff group and constraint groups of the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
-| flop_path | the register-to-register path (rtl/flop_pipe.v, sta/flop_path.tcl) against its tables and its deck, and the command `python -m umber_ring.flop_path` |
+| flop_build, flop_liberty, flop_report, flop_check | the flop's jobs in make lib, its second runs and gates; the flops' cells from the results, with their ff and constraint groups in the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
+| flop_path | the register-to-register path (rtl/flop_pipe.v, sta/flop_path.tcl): its jobs, one path run whole against its tables and its deck, the gate, the report section and the command `python -m umber_ring.flop_path` |
+| flop_path_map | a flop path job, the ties of the scan and clear pins, and rtl/flop_pipe.v mapped by yosys |
+| flop_path_sta | the written clock-to-Q and setup tables, the run of sta/flop_path.tcl and the parsing of its reports, and the launch path's deck |
 | standin, pending, histograms, kit_columns, report | the runs behind the 'tool:' rows, the guard of signoff/pending, figures read from signoff's reports, a cell's tables against the kit's at the kit's own grid points |

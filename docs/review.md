@@ -29,7 +29,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R21 | one module had become the house | characterise.py holds only the order of the stages (90 lines). target.py holds a build target and its paths and imports neither characterise.py nor any use case's module. Each use case's module owns its jobs, gate and report (capacitance.py, tristate.py, nldm.py with sweep.py, liberty.py, truth.py, chains.py with chain_report.py). tests/test_layout.py walks the package's imports, those inside functions included, and fails on a circle. It refuses the pair in tests/cases/imports_circle (alpha and beta import each other, beta's import inside a function) and fails on the garbled module in tests/cases/imports_garbled. In the CI run of this change, signoff's `[[rebuilt]]` compares the fresh build with libs/ in all four configurations. | — |
 | R22 | einvp_2 misses its extracted median, and the RC attempt has no figure | cells.toml extracts einvp_2 with resistance (`extraction = "rc"`): extract.py runs extresist, and parasitics.merge_resistors joins each resistor network back into its net before netgen compares the netlist with the kit's (tests/test_extract.py, einvp_2 in RC). The miss is located per timing_type and table and in the kit's columns below C_Z + 0.5 fF (histograms.table_medians, kit_columns.split_errors; tests/test_histograms.py, tests/test_kit_columns.py; figures in reports/tristate.md): with capacitance only every table of einvp_2 ran fast, its own median 14.1% (hd) and 14.4% (hdll) (`make side CELLS=einvp_2 EXTRACTION=c` at bf3ad9d), and with resistance 7.8% and 7.6% (CI run of bf3ad9d), so einvp_2 is written into both extracted libraries. The disable wiggle is located (`make disable-current`, reports/disable-current.md): the step halved and quartered moves hd's 0 to Z delay by less than 0.1 ps and the current crosses 10% once, holding at 9.6 to 10.5% of its starting value until TE's edge ends; the delay now ends at the last crossing (R13). On the ramp hd's 0 to Z table still missed between points there (+2.13 ps on 42.43 ps after 6 insertions), so hd-extracted left einvp_2's three_state_disable out. On the chain-shaped driver the same table refines within the bound (the excluded build of make lib at 8ad8184 listed no miss), so the timing type is written again (reports/left-out.md). inv_8 and nand3_2 with resistance (`make side CELLS="inv_8 nand3_2" EXTRACTION=rc` at bf3ad9d): inv_8 6.7% and 5.3%, nand3_2 15.2% and 13.9%, against 5.7%, 6.9%, 5.0% and 4.8% with capacitance only, so the rest of the extracted build stays capacitance-only (reports/tristate.md). xor2_1 with resistance runs slower still against the kit (19.68% hd, 19.39% hdll, reports/left-out.md). | — |
 | R23 | a ring miss that is not written can never fail CI | Timed paths: both input edges of every 11-stage chain of every written cell are gated in make lib (path_report.misses; a miss fails the build, printed by library, netlist, cell, N, fan-out and edge), checked before anything is left out; tests/test_paths.py (just past the bound both ways, a left-out cell listed). No path misses in reports/paths.md. `make pathcheck` sets the saved paths against their decks again without simulating (path_report.check; tests/test_paths.py: just past 10% both ways, the largest in both orders, a missing or garbled file and an edge with no deck figure failing by name), and the planted fault tests/faults/path_edge_swap.patch (one edge's STA delay against the other edge's deck) must make it fail in every configuration. Rings: every 11-stage closed ring of every written cell is gated in make lib against its predicted period (ring_period.misses; a miss fails the build, printed by cell, library, netlist, N and fan-out with its error), checked before anything is left out; tests/test_rings.py (just past the bound both ways, a left-out cell listed, the largest in both orders). The pending guard counts a period among the accuracy keys (tests/test_pending.py). A planted fault, tests/faults/ring_stage_rise.patch (t_stage taken as the rise delay alone), must be caught by `make ringcheck` of the configuration's own rings (a [[fault]] of every configuration, umber_ring/faults.py's list). Both faults were caught in all four configurations by `make signoff` on the build of ef8c2b6 (`make lib J=8`, then `make paths11` for both edges). | — |
-| R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make signoff, make standin, make medians and make pending, and no other target; the other driver's build is `make driver-other`, the 31-stage paths `make paths31` and the paths report `make paths-report`. tests/test_reports.py holds every figure of the committed reports/paths.md (both lengths) to the bound. The 31-stage rings are `make rings31`, the step check `make rings-step` and the rings report `make rings-report`; tests/test_reports.py holds every figure of the committed reports/rings.md (both lengths) to the bound and reports/periods.csv to its written rows. | — |
+| R24 | work left to make lib still runs in CI | .ci/run calls make setup, make test, make lib, make test-built, make signoff, make standin, make medians and make pending, and no other target; the other driver's build is `make driver-other`, the 31-stage paths `make paths31` and the paths report `make paths-report`. tests/test_reports.py holds every figure of the committed reports/paths.md (both lengths) to the bound. The 31-stage rings are `make rings31`, the step check `make rings-step` and the rings report `make rings-report`; tests/test_reports.py holds every figure of the committed reports/rings.md (both lengths) to the bound and reports/periods.csv to its written rows. | — |
 | R25 | a left-out cell stops use case 4 and its row can never clear | signoff/exclude.toml leaves out a cell or one timing type of a cell, each with its measured error and its row in signoff/pending (`make pending` fails on an entry without its row: pending.left_out_problems, tests/test_pending.py). Every build characterises what is left out, the cells whole, into build/lib/LIBRARY/NETLIST/excluded/ beside the written cells, never copied to libs/ (target.make_targets, liberty.write_target; tests/test_tristate.py); there a table past the refinement cap is kept and its miss listed (nldm.refine_all; tests/test_nldm.py). `make signoff-excluded`, outside CI, judges those builds on the same configurations and locked limits. A cell left out whole (hdll-extracted einvp_2; until reports/left-out.md, hd-extracted and hdll-extracted xor2_1 too) has its chains run and predicted (build/predictions.json) and are mapped and timed against their excluded build and listed in reports/paths.md (paths.path_jobs). Their rings are closed and predicted from their excluded build and listed in reports/rings.md (ring_run.ring_jobs takes the paths' cells). An excluded build whose written twin keeps the cell (hd-extracted einvp_2 while its three_state_disable was left out) takes the written build's chains (chains.shared, tests/test_chains.py). | — |
 | R26 | the driver choice rests on figures nobody measures | Both drivers are built whole and signed off: the written one by the four configurations CI runs, the other by signoff/driver/*.toml, which include the same locked limits and point at build/driver/ramp (`make driver-other`). reports/driver.md sets each chain's error, signoff's verdicts and every cell's own kit median side by side and applies the choice (driver.choose): under the ramp 12 (configuration, cell) pairs miss a chain, under the chain-shaped driver 3 miss their own kit median (hd-extracted xor2_1, hdll-extracted einvp_2 and xor2_1), so the chain-shaped driver is written and those three left their libraries (signoff/exclude.toml) with both drivers' errors on their rows. xor2_1 came back into both extracted libraries with the kit's ramp on its own pins (cells.toml `kit_driver`), under which its median, arcs, rings and paths hold; hdll-extracted einvp_2 stays out (reports/left-out.md). | — |
 | R27 | extracted C_Z above two shipped index_2 values | nldm.adjust_loads keeps index_2 strictly increasing: the first value not above C_Z moves to C_Z + 0.5 fF and the others not above C_Z are dropped. A shipped value between C_Z and C_Z + 0.5 fF stays and comes before the moved column. The library comment and build/reports/tristate.md name the move and the dropped values (tristate.load_moves). einvp_2's kit median in the kit's columns below C_Z + 0.5 fF and in the rest is in reports/tristate.md (kit_columns). tests/test_tristate.py (a grid just past C_Z, C_Z above two and above three index values, a value between C_Z and C_Z + 0.5 fF kept in order, the comment's text). | — |
