@@ -105,6 +105,20 @@ def test_halving_the_step_moves_each_kind_less_than_half_a_picosecond(hd_cell, k
     assert abs(got[0] - got[1]) < 0.5e-12, got
 
 
+def test_a_longer_wait_after_the_set_up_moves_the_setup_less_than_half_a_picosecond(hd_cell, monkeypatch):
+    # D falling stores a 1 with the clock pulse; 60 ps after it the setup at the fastest edges came
+    # out 0.95 ps short of the value one window later, and a second window moves it by 0.01 ps
+    fk, folder, p, models = hd_cell
+    sc = next(s for s in flop_scenarios.scenarios(fk) if s.kind == "setup" and s.pin == "D" and not s.rising)
+    got = []
+    for wait in (flop_deck.WAIT, 2 * flop_deck.WAIT):
+        monkeypatch.setattr(flop_deck, "WAIT", wait)
+        (r,) = flop_deck.run(folder, sc, [Point(0.01, 0.01, p["load"])], p["hdr"], p["cell"], p["netlist"], p["ports"],
+                             fk.inputs, "tt", models, p["cq"], flop_deck.step_for("setup"), f"wait{wait:g}")
+        got.append(r["value_s"])
+    assert abs(got[0] - got[1]) < 0.5e-12, got
+
+
 def test_a_second_run_at_the_setup_found(hd_cell):
     # the found setup holds Q's clock-to-Q to 1.1 times the reference's, and 0.7 times it does not hold
     fk, folder, p, models = hd_cell

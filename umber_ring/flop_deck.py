@@ -23,6 +23,10 @@ SEED_SUM = 64e-12         # s, half the width of one seeded by v(i, 0) + v(0, j)
 STEPS = {"setup": 4e-12}
 METHODS = ("secant", "halving")
 RELEASE = 1e-12          # s, where a DC start's clear begins to release
+# the clock or constrained edge comes no sooner than this many windows (CQ.window) after the
+# set-up's last edge: 60 ps after it, hdll extracted's D falling setup at the fastest edges came
+# out 13 ps longer than after 0.5 to 5 ns, and within 0.16 ps of those after 0.5 ns
+WAIT = 1.0
 
 
 def step_for(kind: str) -> float:
@@ -48,20 +52,21 @@ class Point:
 def start(sc: Scenario, hdr: Header, vdd: float, cq: CQ, tag: str, method: str) -> tuple[list[str], list]:
     """The lines that store q_from by tret, and the clock's edges they take. secant: a deck that
     stores a 0 starts with the clear asserted in its operating point and released on a fast edge;
-    halving, or a deck that stores a 1: a clock pulse of fast edges stores it (before its
-    clock-to-Q is measured, the slowest shipped one times the pulse)."""
+    halving, or a deck that stores a 1: a clock pulse of fast edges, a window wide, stores it.
+    tret comes WAIT windows and a margin after the last of those edges."""
     if method not in METHODS:
         raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
     fast = edge_points(hdr, INIT_SLEW)[-1][0]
+    wait = MARGIN + WAIT * cq.window
     if method == "secant" and sc.dc_start:
         pin, active = sc.clear
-        apply = [f"let trs = {RELEASE:.6e}", f"let tret = trs + {fast + MARGIN:.6e}"]
+        apply = [f"let trs = {RELEASE:.6e}", f"let tret = trs + {fast + wait:.6e}"]
         # recovery and removal release the clear as their own edge
         if sc.pin != pin:
             apply += pwl_lines(pin, active, [("trs", active == 0, INIT_SLEW)], hdr, vdd, tag)
         return apply, []
     apply = [f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}",
-             f"let tret = tp2 + {fast + MARGIN:.6e}"]
+             f"let tret = tp2 + {fast + wait:.6e}"]
     return apply, [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)] if sc.init_clock else []
 
 
