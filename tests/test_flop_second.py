@@ -18,43 +18,34 @@ def by_label(fk, label):
     return next(s for s in flop_scenarios.all_scenarios(fk) if s.label() == label)
 
 
-# the DC start
+# the set-up
 
-def apply_of(sc, hd_tt, method):
+def apply_of(sc, hd_tt, method="secant"):
     b = flop_deck.blocks(sc, Point(0.5, 0.5, 1e-15), hd_tt, 1.8, CQ(0.9e-9, 0.4e-9), 4e-12, "x", method)
     return b["apply"]
 
 
-def test_a_deck_that_stores_0_starts_from_the_clear(sdfrtp, hd_tt):
-    sc = by_label(sdfrtp, "setup.D.rise.RESET_B-1_SCD-0_SCE-0")
-    assert sc.q_from == 0 and sc.dc_start
-    lines = apply_of(sc, hd_tt, "secant")
-    # RESET_B low in the operating point, released on a fast edge; no clock pulse before the clock's edge
-    (reset,) = [l for l in lines if l.startswith("alter @vreset_b[pwl]")]
-    assert reset.startswith("alter @vreset_b[pwl] = [ 0 0 $&reset_b_0_0 0 ")
-    (clock,) = [l for l in lines if l.startswith("alter @vclk[pwl]")]
-    assert "tp1" not in " ".join(lines) and clock.count("$&clk_") == len(flop.edge_points(hd_tt, 0.5))
-    # halving keeps the clock pulse and leaves RESET_B at its level
-    lines = apply_of(sc, hd_tt, "halving")
-    assert not any(l.startswith("alter @vreset_b") for l in lines) and "let tp1 = 5.000000e-11" in lines
-
-
-@pytest.mark.parametrize("label", ["setup.D.fall.RESET_B-1_SCD-0_SCE-0", "hold.D.rise.RESET_B-1_SCD-0_SCE-0",
+@pytest.mark.parametrize("label", ["setup.D.rise.RESET_B-1_SCD-0_SCE-0", "setup.D.fall.RESET_B-1_SCD-0_SCE-0",
+                                   "hold.D.rise.RESET_B-1_SCD-0_SCE-0", "pulse.CLK.fall.RESET_B-1_SCD-0_SCE-0",
                                    "pulse.RESET_B.fall.D-1_SCD-0_SCE-0"])
-def test_a_deck_that_stores_1_keeps_the_clock_pulse(sdfrtp, hd_tt, label):
+def test_a_clock_pulse_stores_the_state_a_window_before_the_first_edge(sdfrtp, hd_tt, label):
     sc = by_label(sdfrtp, label)
-    assert sc.q_from == 1 and not sc.dc_start
-    assert apply_of(sc, hd_tt, "secant") == apply_of(sc, hd_tt, "halving")
-    assert "let tp1 = 5.000000e-11" in apply_of(sc, hd_tt, "secant")
+    lines = apply_of(sc, hd_tt)
+    # 50 ps, then a window of 0.4 ns between the pulse's 0.01 ns edges, then 50 ps and a window
+    fast = flop.edge_points(hd_tt, 0.01)[-1][0]
+    assert "let tp1 = 5.000000e-11" in lines and f"let tp2 = tp1 + {fast + 0.4e-9:.6e}" in lines
+    assert f"let tret = tp2 + {fast + 50e-12 + 0.4e-9:.6e}" in lines
+    # the method moves nothing but the search
+    assert lines == apply_of(sc, hd_tt, "halving")
+    assert not any(l.startswith("alter @vreset_b") for l in lines) or sc.pin == "RESET_B"
 
 
-def test_recovery_starts_at_once_and_releases_the_clear_itself(sdfrtp, hd_tt):
-    sc = by_label(sdfrtp, "recovery.RESET_B.rise.D-0_SCD-1_SCE-1")
-    lines = apply_of(sc, hd_tt, "secant")
-    assert "let trs = 1.000000e-12" in lines and "tp1" not in " ".join(lines)
-    (reset,) = [l for l in lines if l.startswith("alter @vreset_b[pwl]")]
-    # one edge, the constrained one
-    assert reset.count("$&reset_b_0_") == len(flop.edge_points(hd_tt, 0.5)) and "reset_b_1_" not in reset
+def test_recovery_and_removal_start_at_once(sdfrtp, hd_tt):
+    for label in ("recovery.RESET_B.rise.D-0_SCD-1_SCE-1", "removal.RESET_B.rise.D-0_SCD-1_SCE-1"):
+        lines = apply_of(by_label(sdfrtp, label), hd_tt)
+        assert "let tret = 5.000000e-11" in lines and "tp1" not in " ".join(lines)
+        (clock,) = [l for l in lines if l.startswith("alter @vclk[pwl]")]
+        assert clock.count("$&clk_") == len(flop.edge_points(hd_tt, 0.5))
 
 
 def test_an_unknown_method_fails_by_name(sdfrtp, hd_tt):
@@ -73,14 +64,13 @@ def test_the_secant_takes_setup_recovery_and_the_clock_s_pulses(sdfrtp):
 
 def test_one_scenario_a_kind_is_compared(sdfrtp):
     assert [s.label() for s in flop_second.compared(sdfrtp)] == [
-        "setup.D.rise.RESET_B-1_SCD-0_SCE-0", "hold.D.fall.RESET_B-1_SCD-0_SCE-0",
-        "recovery.RESET_B.rise.D-0_SCD-1_SCE-1", "removal.RESET_B.rise.D-0_SCD-1_SCE-1",
+        "setup.D.rise.RESET_B-1_SCD-0_SCE-0", "recovery.RESET_B.rise.D-0_SCD-1_SCE-1",
         "pulse.CLK.rise.RESET_B-1_SCD-0_SCE-0"]
 
 
 def row(secant, halving):
     return {"tag": "hd-plain-tt", "cell": "c", "scenario": "setup.D.rise", "kind": "setup", "related_slew": 0.5,
-            "constrained_slew": 0.5, "secant_s": secant, "halving_s": halving, "dc_start": True, "secant": True}
+            "constrained_slew": 0.5, "secant_s": secant, "halving_s": halving}
 
 
 @pytest.mark.parametrize("a, b", [(100.0e-12, 100.49e-12), (100.49e-12, 100.0e-12)])
@@ -107,4 +97,4 @@ def test_no_row_fails():
 def test_the_report_section():
     r = row(100.0e-12, 100.25e-12) | {"secant_runs": {"steps": 6}, "halving_runs": {"steps": 17}}
     lines = flop_report.methods_section("hd-plain-tt", [r])
-    assert "| setup.D.rise | 0.5 | 0.5 | yes | yes | 100.00 | 100.25 | -0.250 | 6 | 17 |" in lines
+    assert "| setup.D.rise | 0.5 | 0.5 | 100.00 | 100.25 | -0.250 | 6 | 17 |" in lines

@@ -22,10 +22,9 @@ SEED_ONE = 256e-12        # s, half the width of a bracket seeded by one neighbo
 SEED_SUM = 64e-12         # s, half the width of one seeded by v(i, 0) + v(0, j) - v(0, 0)
 STEPS = {"setup": 4e-12}
 METHODS = ("secant", "halving")
-RELEASE = 1e-12          # s, where a DC start's clear begins to release
-# the clock or constrained edge comes no sooner than this many windows (CQ.window) after the
-# set-up's last edge: 60 ps after it, hdll extracted's D falling setup at the fastest edges came
-# out 13 ps longer than after 0.5 to 5 ns, and within 0.16 ps of those after 0.5 ns
+# the first edge after the set-up pulse comes no sooner than this many windows (CQ.window) after
+# it: 60 ps after it, hdll extracted's D falling setup at the fastest edges came out 13 ps longer
+# than after 0.5 to 5 ns, and within 0.02 ps of those after 0.5 ns
 WAIT = 1.0
 
 
@@ -49,33 +48,30 @@ class Point:
     load: float                   # F on Q
 
 
-def start(sc: Scenario, hdr: Header, vdd: float, cq: CQ, tag: str, method: str) -> tuple[list[str], list]:
-    """The lines that store q_from by tret, and the clock's edges they take. secant: a deck that
-    stores a 0 starts with the clear asserted in its operating point and released on a fast edge;
-    halving, or a deck that stores a 1: a clock pulse of fast edges, a window wide, stores it.
-    tret comes WAIT windows and a margin after the last of those edges."""
+def start(sc: Scenario, hdr: Header, cq: CQ) -> tuple[list[str], list]:
+    """The lines that store q_from by tret, and the clock's edges they take: a clock pulse of
+    fast edges, a window wide, with tret WAIT windows and a margin after its falling edge.
+    Recovery and removal hold the clear from the operating point on, so they start at once."""
+    if not sc.init_clock:
+        return [f"let tret = {MARGIN:.6e}"], []
+    fast = edge_points(hdr, INIT_SLEW)[-1][0]
+    apply = [f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}",
+             f"let tret = tp2 + {fast + MARGIN + WAIT * cq.window:.6e}"]
+    return apply, [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)]
+
+
+def known(method: str, tag: str) -> None:
     if method not in METHODS:
         raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
-    fast = edge_points(hdr, INIT_SLEW)[-1][0]
-    wait = MARGIN + WAIT * cq.window
-    if method == "secant" and sc.dc_start:
-        pin, active = sc.clear
-        apply = [f"let trs = {RELEASE:.6e}", f"let tret = trs + {fast + wait:.6e}"]
-        # recovery and removal release the clear as their own edge
-        if sc.pin != pin:
-            apply += pwl_lines(pin, active, [("trs", active == 0, INIT_SLEW)], hdr, vdd, tag)
-        return apply, []
-    apply = [f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}",
-             f"let tret = tp2 + {fast + wait:.6e}"]
-    return apply, [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)] if sc.init_clock else []
 
 
 def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
            tag: str, method: str = "secant") -> dict[str, list[str]]:
     """The apply, run, judge and measure blocks of one scenario at one point, for
     constraint.reference_control and constraint.bisect_control."""
+    known(method, tag)
     if sc.kind == "pulse":
-        return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag, method)
+        return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag)
     f = hdr.floats
     up = sc.q_to == 1
     vth_out = f[f"output_threshold_pct_{'rise' if up else 'fall'}"] / 100 * vdd
@@ -94,7 +90,7 @@ def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float
     first = dict(sc.first)
     # the clock and the constrained edge each start after tret, whichever comes first
     lead = max(th_rel, th_con)
-    stored, clock = start(sc, hdr, vdd, cq, tag, method)
+    stored, clock = start(sc, hdr, cq)
     apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref"] + stored
     apply += [f"let tb = tret + {lead + MARGIN:.6e}"]
     if sc.kind in ("setup", "recovery"):
@@ -167,7 +163,7 @@ def least_width(hdr: Header, slew: float, high: bool) -> float:
 
 
 def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
-                 tag: str, method: str = "secant") -> dict[str, list[str]]:
+                 tag: str) -> dict[str, list[str]]:
     """A pulse of width sep (threshold to threshold) at the pin; tset is the clock's rising
     threshold (the pulse's first edge of a high clock pulse, its second of a low one) or the clear
     pin's first threshold."""
@@ -182,7 +178,7 @@ def pulse_blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step:
     capture = start_of(Point(s, INIT_SLEW, pt.load), hdr, cq.window)
     first = dict(sc.first)
     d = next(iter(first))
-    stored, clock = start(sc, hdr, vdd, cq, tag, method)
+    stored, clock = start(sc, hdr, cq)
     apply = ["let fresh = mref lt 1e-15", f"let cqw = {2 * cq.window:.6e} * fresh + 2 * mref"] + stored
     (th_a, th_b) = (th_r, th_f) if sc.rising else (th_f, th_r)
     if sc.pin == sc.clock and sc.rising:
@@ -247,9 +243,8 @@ def seeds(points: list[Point]) -> list[tuple[str, float] | None]:
 def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str, ports: list[str],
          inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str, method: str = "secant") -> str:
     """One deck a scenario: each point's reference search, then its bracket narrowed, the models
-    loaded once. secant: the Illinois steps of constraint.bisect_control where Q moves (setup,
-    recovery, the clock's pulses) and the DC start where Q stores 0; halving: halving alone,
-    and the clock pulse that stores q_from."""
+    loaded once. secant: the Illinois steps of constraint.bisect_control where they apply (setup,
+    recovery, the clock's pulses); halving: halving alone."""
     c = kit.corner(corner)
     nodes = {p: f"n_{p.lower()}" for p in inputs} | {"Q": "q"}
     levels = dict(sc.levels)

@@ -44,9 +44,9 @@ def report(runs: list[dict]) -> str:
             f"control loop, at most {BRACKET_STEPS} steps to {RESOLUTION * 1e12:g} ps, at a {STEP_MAX * 1e12:g} ps "
             f"step ({steps}), the far end passing and the near end failing. Setup, recovery and the clock's pulse "
             "widths take Illinois steps on the clock-to-Q once both ends are captures, and halve the bracket "
-            "before that; hold, removal and the clear pulse halve it throughout. Decks that store Q = 0 start "
-            "from an operating point with the clear asserted, released on a fast edge; the others store their "
-            "state with a clock pulse. A pulse width whose edges meet (the narrowest pulse "
+            "before that; hold, removal and the clear pulse halve it throughout. A clock pulse of fast edges "
+            "stores Q's first state, and the deck's first edge comes one window (the slowest shipped clock-to-Q "
+            "at the deck's load) after it; recovery and removal hold the clear from the operating point on. A pulse width whose edges meet (the narrowest pulse "
             "the deck can draw) and still passes is written as that width, as the kit's own tables are at 0.5 and "
             "1.5 ns. The inputs take the kit's straight ramp, and Q the lightest load of the shipped rising_edge "
             "table. Where a pin has two sensitising states that move Q opposite ways (SCE with D = 0, SCD = 1 and "
@@ -96,16 +96,16 @@ def second_section(configuration: str, rows: list[dict]) -> list[str]:
 
 def methods_section(configuration: str, rows: list[dict]) -> list[str]:
     out = [f"### {configuration} methods compared", "",
-           "One table a constraint kind, at its second point, found again by halving alone from a set-up clock "
-           "pulse. The written value comes from the secant steps and, where Q stores 0, the DC start. The two "
-           "must agree within 0.5 ps. Steps are those the bracket took after its ends were judged.", "",
-           "| table | related ns | constrained ns | DC start | secant | written ps | halving ps | difference ps | "
-           "steps | halving steps |", "|---|---|---|---|---|---|---|---|---|---|"]
+           "One table a kind that takes secant steps (setup, recovery, the clock's pulse width), at its second "
+           "point, found again by halving alone. The written value comes from the secant steps; the two must "
+           "agree within 0.5 ps. Steps are those the bracket took after its ends were judged. Hold, removal and "
+           "the clear's pulse halve either way.", "",
+           "| table | related ns | constrained ns | written ps | halving ps | difference ps | steps | halving steps |",
+           "|---|---|---|---|---|---|---|---|"]
     steps = lambda runs: "-" if not runs else f"{runs.get('steps', '-')}"
     for r in sorted(rows, key=lambda r: r["scenario"]):
         con = r["constrained_slew"]
         out.append(f"| {r['scenario']} | {r['related_slew']:g} | {'-' if con is None else f'{con:g}'} | "
-                   f"{'yes' if r['dc_start'] else 'no'} | {'yes' if r['secant'] else 'no'} | "
                    f"{r['secant_s'] * 1e12:.2f} | {r['halving_s'] * 1e12:.2f} | "
                    f"{(r['secant_s'] - r['halving_s']) * 1e12:+.3f} | {steps(r.get('secant_runs'))} | "
                    f"{steps(r.get('halving_runs'))} |")

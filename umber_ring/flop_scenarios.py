@@ -27,12 +27,6 @@ class Scenario:
     q_to: int
     init_clock: bool = True
     clock_high: bool = False     # a clear pulse with the clock high
-    clear: tuple[str, int] | None = None    # the clear pin and its active level
-
-    @property
-    def dc_start(self) -> bool:
-        """Q = 0 is set up by the clear, asserted in the operating point and released at once."""
-        return self.q_from == 0 and self.clear is not None
 
     @property
     def secant(self) -> bool:
@@ -68,10 +62,10 @@ def pulses(fk: FlopKind) -> list[Scenario]:
     cp = fk.clear_pin
     off = {cp[0]: 1 - cp[1]} if cp else {}
     levels = tuple(sorted((side | off).items()))
-    out = [Scenario("pulse", fk.clock, high, fk.clock, levels, ((d, 0),), 0, 1, clear=cp) for high in (True, False)]
+    out = [Scenario("pulse", fk.clock, high, fk.clock, levels, ((d, 0),), 0, 1) for high in (True, False)]
     if cp:
         out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted((side | {d: 1}).items())),
-                            ((d, 1),), 1, 0, clear=cp))
+                            ((d, 1),), 1, 0))
         # with the clock high, through the scan input at 1 (where the clear pulse takes longest in
         # sky130's sdfrtp_1), D at either level
         scan = [p for p, kind in fk.nextstate_type.items() if kind == "scan_in"]
@@ -82,7 +76,7 @@ def pulses(fk: FlopKind) -> list[Scenario]:
                 if fk.next_state(**lv) != 1:
                     raise FlopDeckError(f"{fk.kind}: the scan input does not pass with {lv}")
                 out.append(Scenario("pulse", cp[0], cp[1] == 1, fk.clock, tuple(sorted(lv.items())),
-                                    ((scan[0], 1),), 1, 0, clock_high=True, clear=cp))
+                                    ((scan[0], 1),), 1, 0, clock_high=True))
     return out
 
 
@@ -106,9 +100,9 @@ def scenarios(fk: FlopKind) -> list[Scenario]:
                 seen.add(q_new)
                 levels = tuple(sorted((side | off).items()))
                 # setup: the old level is stored first, the new one must be captured
-                out.append(Scenario("setup", p, rising, fk.clock, levels, ((p, old),), q_old, q_new, clear=cp))
+                out.append(Scenario("setup", p, rising, fk.clock, levels, ((p, old),), q_old, q_new))
                 # hold: the new level is stored first, the old one captured, then taken away
-                out.append(Scenario("hold", p, rising, fk.clock, levels, ((p, new),), q_new, q_old, clear=cp))
+                out.append(Scenario("hold", p, rising, fk.clock, levels, ((p, new),), q_new, q_old))
     if cp:
         ones = next((dict(zip(fk.data, b)) for b in itertools.product((0, 1), repeat=len(fk.data))
                      if fk.next_state(**dict(zip(fk.data, b))) == 1), None)
@@ -117,8 +111,8 @@ def scenarios(fk: FlopKind) -> list[Scenario]:
         rising = cp[1] == 0
         levels = tuple(sorted(ones.items()))
         first = ((cp[0], cp[1]),)
-        out.append(Scenario("recovery", cp[0], rising, fk.clock, levels, first, 0, 1, init_clock=False, clear=cp))
-        out.append(Scenario("removal", cp[0], rising, fk.clock, levels, first, 0, 0, init_clock=False, clear=cp))
+        out.append(Scenario("recovery", cp[0], rising, fk.clock, levels, first, 0, 1, init_clock=False))
+        out.append(Scenario("removal", cp[0], rising, fk.clock, levels, first, 0, 0, init_clock=False))
     return out
 
 

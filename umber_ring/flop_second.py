@@ -63,22 +63,23 @@ def second_misses(rows: list[dict]) -> list[str]:
     return out
 
 
-# the secant search and the DC start against halving and the set-up pulse
+# the secant steps against halving
 AGREE = 0.5e-12     # s
 
 
 def compared(fk) -> list:
-    """One scenario a constraint kind, the first whose deck the secant method changes."""
+    """One scenario a constraint kind that takes secant steps, the first of its kind. Hold,
+    removal and the clear's pulse halve with either method, so their decks are the same."""
     out = {}
     for sc in all_scenarios(fk):
-        if sc.kind not in out and (sc.secant or sc.dc_start):
+        if sc.kind not in out and sc.secant:
             out[sc.kind] = sc
     return list(out.values())
 
 
 def method_jobs(ws: list[FlopWork], found: dict[str, dict]) -> tuple[list, list]:
-    """Each compared scenario at its table's second point, found again by halving from a clock
-    pulse, to set beside the written value the secant method found."""
+    """Each compared scenario at its table's second point, found again by halving alone, to set
+    beside the written value the secant steps found."""
     batch, keys = [], []
     for w in ws:
         tables = {r["scenario"]: r for r in found[w.tag][w.cell]["constraints"]}
@@ -103,7 +104,7 @@ def method_rows(keys: list, results: list) -> list[dict]:
         rows.append({"tag": tag, "cell": cell, "scenario": sc.label(), "kind": sc.kind,
                      "related_slew": p["related_slew"], "constrained_slew": p["constrained_slew"],
                      "secant_s": p["value_s"], "halving_s": h["value_s"], "secant_runs": p.get("runs"),
-                     "halving_runs": h.get("runs"), "dc_start": sc.dc_start, "secant": sc.secant})
+                     "halving_runs": h.get("runs")})
     return rows
 
 
@@ -116,8 +117,8 @@ def method_misses(rows: list[dict], bound: float = AGREE) -> list[str]:
         if not all(isinstance(x, (int, float)) and abs(x) < 1 for x in (a, b)):
             out.append(f"{where}: no value of both methods to compare ({a!r}, {b!r})")
         elif abs(a - b) > bound:
-            out.append(f"{where}: the secant method found {a * 1e12:.3f} ps, halving from a clock pulse "
-                       f"{b * 1e12:.3f} ps, {abs(a - b) * 1e12:.3f} ps apart, past {bound * 1e12:g} ps")
+            out.append(f"{where}: the secant steps found {a * 1e12:.3f} ps, halving {b * 1e12:.3f} ps, "
+                       f"{abs(a - b) * 1e12:.3f} ps apart, past {bound * 1e12:g} ps")
     if not rows:
         out.append("no constraint compared by both methods")
     return out

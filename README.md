@@ -326,9 +326,22 @@ doublings). The whole bracket's far end is the reference separation and must pas
 reference's runs are whole (setup, recovery, pulse widths) its last run is judged as the far end.
 Its near end is the start separation on the other side of the clock, or for a pulse width the
 narrowest pulse whose edges meet, and must fail, or the job stops naming the point. A pulse
-width whose narrowest pulse passes is written as that width. Bisection stops at 0.1 ps, within
-40 halvings. Each table is one deck with every grid point in its control section, so the models
-load once.
+width whose narrowest pulse passes is written as that width. The bracket is narrowed to 0.1 ps
+within 40 steps. Each table is one deck with every grid point in its control section, so the
+models load once.
+
+Setup, recovery and the clock's pulse widths take Illinois steps once both ends of the bracket
+are captures (constraint.bisect_control). Each of their runs also measures Q's clock-to-Q m,
+left at -1 where Q does not cross its output threshold before the stop, and g = m - 1.1 m_ref is
+continuous in the separation between a passing end (g < 0) and a late capture (g > 0). The next
+separation is the root of the line through both ends' g, kept 0.045 ps inside the bracket, and
+an end kept twice running has its g halved. While either end lacks its g, the step halves the
+bracket. Hold, whose excursion decides as often as its delay, removal, which never captures,
+and the clear's pulse halve it throughout. The judge alone moves the ends, so the rule that the
+far end passes and the near end fails holds as before. On a synthetic cell whose delay degrades
+as a flop's does (two RC sources into one node, tests/test_constraint.py) the Illinois steps
+reach the hand-computed 131.7 ps in 8 steps where halving takes 12, and a near end that never
+crosses is halved first.
 
 Each point of a setup, hold, recovery or removal table after the first is looked for first near
 a seed from the points before it (flop_deck.seeds): with i the related and j the constrained
@@ -345,7 +358,14 @@ tests/test_constraint.py runs a seed on each side of a synthetic cell's constrai
 outside the bracket, and tests/test_flop_deck.py finds hd plain's hold of D at a seeded point and
 alone within 0.2 ps.
 
-A set-up clock pulse of 0.01 ns edges, one clock-to-Q wide, stores Q's first level. For hold,
+A set-up clock pulse of 0.01 ns edges, one window wide (the slowest shipped clock-to-Q at the
+deck's load), stores Q's first level, and the deck's next edge comes 50 ps and a window after the
+pulse (flop_deck.WAIT). Recovery and removal hold RESET_B asserted from the operating point on and
+need no pulse. With only 50 ps after the pulse, as built up to 79ce6b3, hdll extracted's D
+falling setup at the fastest edges came out 13 ps longer than with 0.5 to 5 ns more, and one
+window brings it within 0.02 ps of those. tests/test_flop_deck.py doubles the wait on hd plain's
+D falling setup, where the constraint must move by less than 0.5 ps (it moved 0.95 ps from 50 ps
+to one window). For hold,
 the level to capture arrives on a fast edge the clock's full ramp plus twice the slowest
 clock-to-Q at the deck's load before the clock. Q takes the lightest load of the shipped
 rising_edge tables. Each pin is measured at one sensitising state for each way Q can move, the
@@ -364,6 +384,20 @@ Each written table is run again at one point in make lib (the middle of the grid
 width's first point): the cell must pass at the written value and fail 30% short of it (mirrored
 for a negative value), or the build fails. `make flopcheck` finds each table again at that point
 with the code as it stands and judges it the same way; the bisect_sides fault is caught there.
+
+Each build also finds one table of each kind that takes secant steps again at its second point
+by halving alone (flop_second.method_jobs): D's rising setup, recovery and CLK's high pulse. The
+written value and the halving value must agree within 0.5 ps, or the build fails;
+build/reports/flop-constraints.md lists both.
+
+A start from an operating point with RESET_B asserted and released, in place of the set-up pulse
+where Q stores 0, was built and measured against the pulse on every grid point of the four
+configurations, the searches otherwise alike. It moved D's, SCD's and SCE's setups at the
+0.01 ns clock by up to 1.06 ps, hold by up to 0.57 ps and CLK's low pulse width by up to 2.93 ps
+(hd extracted), each shorter than after the pulse, while the secant steps alone stayed within
+0.22 ps of halving. On hdll extracted CLK's low pulse stays 3.3 ps apart with 2 to 20 ns after
+either start, so the two leave the cell in different states, and the one after a clock pulse is
+the one a clocked flop is in. The set-up pulse was kept.
 
 ### Delay arcs and capacitance
 
@@ -504,8 +538,9 @@ checks.
 | extract, parasitics | Magic's re-extraction with netgen's match; reading and merging extracted parasitics |
 | kit, header, logic, cells, ngspice, jobs | the kit's files, the shipped header and grids, functions, the catalogue, one ngspice run, the pool |
 | faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
-| flop, constraint, flop_deck, flop_arcs, flop_cap | flops: the catalogue entry and function sequence; the bisection and reference search; the constraint and pulse-width decks; the delay arcs and the clear arc's survey of data states; the charge runs |
-| flop_build, flop_liberty, flop_report, flop_check | the flop's jobs in make lib, its second runs and gates; the flops' cells from the results, with their ff and constraint groups in the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
+| flop, constraint, flop_scenarios, flop_deck, flop_arcs, flop_cap | flops: the catalogue entry and function sequence; the bracket search (halving and Illinois steps) and the reference search; the constraint scenarios of a flop kind; the constraint and pulse-width decks with their set-up; the delay arcs and the clear arc's survey of data states; the charge runs |
+| flop_build, flop_sweep, flop_second | the flop's jobs in make lib and its gates; its delay arcs refined and joined by the operating points; each table's second run and the comparison of the two search methods |
+| flop_liberty, flop_report, flop_check | the flops' cells from the results, with their ff and constraint groups in the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
 | flop_path | the register-to-register path (rtl/flop_pipe.v, sta/flop_path.tcl): its jobs, one path run whole against its tables and its deck, the gate, the report section and the command `python -m umber_ring.flop_path` |
 | flop_path_map | a flop path job, the ties of the scan and clear pins, and rtl/flop_pipe.v mapped by yosys |
 | flop_path_sta | the written clock-to-Q and setup tables, the run of sta/flop_path.tcl and the parsing of its reports, and the launch path's deck |
