@@ -468,7 +468,7 @@ that test, so a new one must list its own.
 | path_edge_swap | the path check sets one input edge's STA delay against the other edge's deck | `make pathcheck` | all four |
 | swapped_sense | nand3_2 A to Y written with its rise and fall tables exchanged, negative_unate kept | signoff's arcs | all four |
 | pin_driver_name | the pins made on the kit's ramp name the library's own waveform | signoff's arcs | both extracted |
-| bisect_sides | the constraint bisection keeps the passing half where it should keep the failing one | `make flopcheck` on D's setup_rising rise_constraint | both plain |
+| bisect_sides | a passing run moves the near end of the constraint bracket and a failing one the far end | `make flopcheck` on D's setup_rising rise_constraint | both plain |
 
 `make liberty`, `make capacitance` and `make capcheck` take `EXCLUDED=1` to act on the excluded
 build instead of the written one. `make signoff-excluded` runs the same entries with `-D lib=` on

@@ -1,6 +1,6 @@
 # The project's review table
 
-One row per finding of the plan's design reviews (R1 to R32). Each names the test or run that
+One row per finding of the plan's design reviews (R1 to R32, and R35). Each names the test or run that
 covers the part built so far, and the pending row where a part is not built yet. "Built" means in
 this repository now; nothing here says more than the named test or run checks.
 
@@ -38,6 +38,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R30 | the header and flop rules are sky130's, and sg13g2's Liberty lacks them | header.constraint_tables places each axis by its template's variable_1 and variable_2, and header.degrade_pct reads violation_delay_degrade_pct from the cell's constraint groups, a missing one failing by name where the kit writes it; constraint.criterion_matches stops the job where it differs from the project's 10%. tests/test_constraint_tables.py: a table written in both variable orders with asymmetric values reads the same, a template with other variables fails, and both sky130 libraries' sdfrtp_1 give 10. The writer names its constraint templates by their variable order (flop_liberty.template_name; tests/test_liberty.py). No sg13g2 header rule is built. | umber:release-2:sg13g2 |
 | R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's decks have their own step, 4 ps in the setup decks and 5 ps in the others: tests/test_flop_deck.py halves it at the fastest point of each kind (setup, hold, recovery, removal, pulse width), where the constraint must move by less than 0.5 ps (D's setup moved 0.55 ps at 5 ps). make lib builds the flop in all four configurations, its decks first; the chain step went from 0.5 to 1 ps (tests/test_chains.py: hd inv_8 and nand3_2 move by less than 0.2% at half of it) and the rings from 20 to 10 periods to pay for part of it. The flop's job time per configuration is in reports/build-r1-tt.md. Each constraint point after a table's first is bisected in a bracket seeded by the points before it (R29): hd plain's hold deck of D rising, written by flop_deck.deck with the code of 4b4b111 with seeds and without, took 60.4 s of user time against 90.5 s, the two `ngspice -b` runs side by side beside other work, and found the same values. The rings went from 10 to 6 periods, the last 4 averaged, under the same settling check: its largest figure was 0.019% over hdll plain's 12 rings at 10 periods (`make lib LIBS=hdll NETS=plain` with the code of db45a4b) and 0.031% over the 48 rings at 6 periods (`make lib J=6` at 4b4b111), against 0.5%, and those 12 rings' periods moved by -0.028% to +0.008% between the two. The path decks run on KLU. `.ci/run` of db45a4b on 2 cores took 5668 s, 19 minutes past the 75-minute budget and inside the 120-minute limit; the CI runner of record, 8 cores, took 2093 s on 9483dd8. What would bring the 2-core run under, none built: each constraint deck's set-up clock pulse replaced by a DC start with RESET_B low where Q starts at 0 (about a quarter of each run), and hold's capture lead taken from the clock's threshold time rather than its full ramp. No gate was dropped. | none |
 | R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | No constraint takes a 'tool:' row or `differs`. make lib runs each written table again at one point (flop_build.second_jobs): the cell must pass at the value and fail 30% short of it (tests/test_flop_build.py holds both ends and the mirrored short side of a negative value to hand figures), and `make flopcheck` finds each table again first, which the bisect_sides fault must fail. signoff's arcs check judged each setup, hold, recovery, removal and pulse width at one grid point in all four configurations (`make signoff` on the build of d440b8e), every item passed. | none |
+| R35 | a DC start with the clear can't store a 1, and Illinois needs a sign change that hold and removal lack | constraint.bisect_control takes Illinois steps on g = m - 1.1 m_ref once its far end passed with g < 0 and its near end failed with a late capture (g > 0), and halves the bracket while either end lacks its g; the judge alone moves the ends. Setup, recovery and CLK's pulse widths take them (flop_scenarios.Scenario.secant); hold, removal and RESET_B's pulse halve. tests/test_constraint.py: a synthetic cell whose delay degrades as a flop's (two RC sources into one node) gives the hand-computed 131.7 ps in 8 steps against 12 by halving, a near end that never crosses is halved first, a step count just past its limit fails by name, a negative constraint (-30.2 ps), the root near either end, a measure without its limit. make lib finds D's rising setup, recovery and CLK's high pulse again by halving at their second point and fails past 0.5 ps (flop_second.method_misses; tests/test_flop_second.py just past the bound both ways, a missing and a garbled value). The DC start was built and measured on every grid point of the four configurations against the set-up pulse: CLK's low pulse width came out up to 2.93 ps shorter, the setups at the 0.01 ns clock up to 1.06 ps, and on hdll extracted the low pulse width stays 3.3 ps apart after 2 to 20 ns, so the set-up pulse was kept (README, Constraints). Comparing those runs showed the set-up pulse 50 ps before the deck's next edge, as built up to 79ce6b3, had set D's falling setup 13 ps long in hdll extracted; the next edge now comes a window later (flop_deck.WAIT; tests/test_flop_deck.py doubles it). | none: the DC start was measured and not kept |
 
 ## Cases of the second review
 

@@ -4,6 +4,11 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit df45f36 (Illinois steps for setup, recovery and CLK's pulse widths; the set-up pulse a window before the deck's next edge; the modules split) | clean clone, empty HOME, 8 cores | 1259 s (`characterise` 1005 s), `make test` 654 passed and none skipped, `make test-built` 1 passed | failed only on signoff's rebuilt check in hd plain, hd extracted and hdll extracted, because libs/ held the 008bd03 build. The constraint decks took 513 s (hd plain), 566 s (hd extracted), 408 s (hdll plain) and 533 s (hdll extracted) of one worker. The methods' comparison agreed within 0.084 ps. libs/ and reports/flop-constraints.md, flop-path.md, capacitance.md, tristate.md and chains.md are copied from this run's build; `make signoff` in that clone then gave SIGNOFF OPEN with exit 0 in all four, faults 7 of 7 in each |
+| the whole constraint tables of 235a37a by halving alone (a one-off script beside flop_deck.run, not committed) | the working copy, 8 cores | about 6 minutes | set beside the build of df45f36, every value within 0.22 ps but recovery, within 0.65 ps (hdll plain at 0.01 and 1.5 ns), where shifting the deck in time alone moves it by as much |
+| `bash .ci/run`, commit 235a37a (as df45f36, but decks that store Q = 0 start from RESET_B's release) | clean clone, empty HOME, 8 cores | 1167 s (`characterise` 952 s) | the methods' comparison passed at its fixed points (largest 0.48 ps, CLK's high pulse in hdll extracted); set beside the halving run above, the release start moved CLK's low pulse width by up to 2.93 ps and the setups at the 0.01 ns clock by up to 1.06 ps, so df45f36 dropped it |
+| `bash .ci/run`, commit eecb189 (as 235a37a, the set-up 50 ps before the deck's next edge) | clean clone, empty HOME, 8 cores | `characterise` 890 s | make lib failed on the methods' comparison: D's rising setup 1.43 ps (hd extracted) and 3.36 ps (hdll extracted) from halving after a clock pulse, CLK's high pulse 0.55 ps (hdll extracted). Runs of single decks then showed both starts 50 ps before the next edge too close (README, Constraints) |
+| `make lib J=4` at commit 79ce6b3 | clean clone, cores 4 to 7 (`taskset`), other runs on cores 0 to 3 | 1541 s | the constraint decks took 450 s (hd plain), 553 s (hd extracted), 377 s (hdll plain) and 520 s (hdll extracted) of one worker; its libraries equal libs/ of 008bd03 in every constraint value |
 | `bash .ci/run`, commit 5694af5 (the flop's delay arcs refined, with the timed path's operating points) | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), machine otherwise idle | 2259 s, 620 tests passed and 1 skipped | all of sdfrtp_1's 12 delay and slew items pass signoff's arcs check in each configuration; kit medians 21.50% (hd plain), 6.49% (hd extracted), 24.63% (hdll plain), 6.25% (hdll extracted); failed only on signoff's rebuilt check, because libs/ still held the 4b4b111 build. libs/ and reports/flop-constraints.md, flop-path.md, capacitance.md, tristate.md and chains.md are copied from this run's build. The 2-core time of this commit was not measured |
 | `make lib J=6` at commit 4b4b111 (seeded constraint bisection, 6-period rings, path decks on KLU) | the working copy, 6 cores (`taskset -c 2-7`), beside the `.ci/run` of db45a4b on cores 0 and 1 | 2424 s; the flop's jobs 1534 s (hd plain), 1887 s (hd extracted), 1300 s (hdll plain) and 1701 s (hdll extracted) of one worker, wall time under that load | 0 misses; `make signoff` then gave SIGNOFF OPEN with exit 0 in all four, every one of sdfrtp_1's 38 items passing, the faults check 7 of 7 in each (71 to 96 s); `make standin`, `make medians` and `make pending` exit 0 |
 | `bash .ci/run`, commit db45a4b (the same code but hdll plain's flop in signoff/exclude.toml) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the build above on cores 2 to 7 for its first 76 minutes | 5668 s (`characterise` 5202 s, of which the first pool, the flop's decks and the chains, 3161 s) | failed only on signoff's rebuilt check (libs/hdll/plain still held that flop), 75-minute budget missed by 19 minutes |

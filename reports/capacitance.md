@@ -1,6 +1,6 @@
 # Pin capacitance: switching, side-held and clamp-held charges
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit 235a37a. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit df45f36. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
 
 ## Miller parts, plain netlists
 
