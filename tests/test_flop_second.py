@@ -20,9 +20,13 @@ def by_label(fk, label):
 
 # the set-up
 
-def apply_of(sc, hd_tt, method="secant"):
-    b = flop_deck.blocks(sc, Point(0.5, 0.5, 1e-15), hd_tt, 1.8, CQ(0.9e-9, 0.4e-9), 4e-12, "x", method)
-    return b["apply"]
+def apply_of(sc, hd_tt):
+    return flop_deck.blocks(sc, Point(0.5, 0.5, 1e-15), hd_tt, 1.8, CQ(0.9e-9, 0.4e-9), 4e-12, "x")["apply"]
+
+
+def deck_of(sc, hd_tt, method):
+    return flop_deck.deck(sc, [Point(0.5, 0.5, 1e-15)], hd_tt, "cell", "cell.sp", ["CLK", "D", "Q"], ["CLK", "D"],
+                          "tt", "models.lib", CQ(0.9e-9, 0.4e-9), 4e-12, "x", method)
 
 
 @pytest.mark.parametrize("label", ["setup.D.rise.RESET_B-1_SCD-0_SCE-0", "setup.D.fall.RESET_B-1_SCD-0_SCE-0",
@@ -35,8 +39,6 @@ def test_a_clock_pulse_stores_the_state_a_window_before_the_first_edge(sdfrtp, h
     fast = flop.edge_points(hd_tt, 0.01)[-1][0]
     assert "let tp1 = 5.000000e-11" in lines and f"let tp2 = tp1 + {fast + 0.4e-9:.6e}" in lines
     assert f"let tret = tp2 + {fast + 50e-12 + 0.4e-9:.6e}" in lines
-    # the method moves nothing but the search
-    assert lines == apply_of(sc, hd_tt, "halving")
     assert not any(l.startswith("alter @vreset_b") for l in lines) or sc.pin == "RESET_B"
 
 
@@ -48,9 +50,19 @@ def test_recovery_and_removal_start_at_once(sdfrtp, hd_tt):
         assert clock.count("$&clk_") == len(flop.edge_points(hd_tt, 0.5))
 
 
+def test_the_method_moves_the_search_alone(sdfrtp, hd_tt):
+    # setup takes secant steps, hold halves either way
+    setup = by_label(sdfrtp, "setup.D.rise.RESET_B-1_SCD-0_SCE-0")
+    secant, halving = (deck_of(setup, hd_tt, m).splitlines() for m in ("secant", "halving"))
+    assert "let g_lo = g_lo / 2" in secant and "let g_lo = g_lo / 2" not in halving
+    assert [l for l in secant if l.startswith("alter @v")] == [l for l in halving if l.startswith("alter @v")]
+    hold = by_label(sdfrtp, "hold.D.rise.RESET_B-1_SCD-0_SCE-0")
+    assert deck_of(hold, hd_tt, "secant") == deck_of(hold, hd_tt, "halving")
+
+
 def test_an_unknown_method_fails_by_name(sdfrtp, hd_tt):
     with pytest.raises(FlopDeckError, match="x: no constraint method 'bisect'"):
-        apply_of(by_label(sdfrtp, "setup.D.rise.RESET_B-1_SCD-0_SCE-0"), hd_tt, "bisect")
+        deck_of(by_label(sdfrtp, "setup.D.rise.RESET_B-1_SCD-0_SCE-0"), hd_tt, "bisect")
 
 
 def test_the_secant_takes_setup_recovery_and_the_clock_s_pulses(sdfrtp):

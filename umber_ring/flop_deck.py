@@ -54,22 +54,18 @@ def start(sc: Scenario, hdr: Header, cq: CQ) -> tuple[list[str], list]:
     Recovery and removal hold the clear from the operating point on, so they start at once."""
     if not sc.init_clock:
         return [f"let tret = {MARGIN:.6e}"], []
+    # the pulse is the shipped window, never a measured clock-to-Q: a clear pulse's measure is its
+    # clear delay, shorter than the clock's least pulse
     fast = edge_points(hdr, INIT_SLEW)[-1][0]
     apply = [f"let tp1 = {MARGIN:.6e}", f"let tp2 = tp1 + {fast + cq.window:.6e}",
              f"let tret = tp2 + {fast + MARGIN + WAIT * cq.window:.6e}"]
     return apply, [("tp1", True, INIT_SLEW), ("tp2", False, INIT_SLEW)]
 
 
-def known(method: str, tag: str) -> None:
-    if method not in METHODS:
-        raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
-
-
 def blocks(sc: Scenario, pt: Point, hdr: Header, vdd: float, cq: CQ, step: float,
-           tag: str, method: str = "secant") -> dict[str, list[str]]:
+           tag: str) -> dict[str, list[str]]:
     """The apply, run, judge and measure blocks of one scenario at one point, for
     constraint.reference_control and constraint.bisect_control."""
-    known(method, tag)
     if sc.kind == "pulse":
         return pulse_blocks(sc, pt, hdr, vdd, cq, step, tag)
     f = hdr.floats
@@ -245,6 +241,8 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     """One deck a scenario: each point's reference search, then its bracket narrowed, the models
     loaded once. secant: the Illinois steps of constraint.bisect_control where they apply (setup,
     recovery, the clock's pulses); halving: halving alone."""
+    if method not in METHODS:
+        raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
     c = kit.corner(corner)
     nodes = {p: f"n_{p.lower()}" for p in inputs} | {"Q": "q"}
     levels = dict(sc.levels)
@@ -261,7 +259,7 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     # a pulse width's bracket starts at the narrowest pulse drawn, which a seed would pass by
     seeded = seeds(points) if sc.kind != "pulse" else [None] * len(points)
     for k, pt in enumerate(points):
-        b = blocks(sc, pt, hdr, c.vdd, cq, step, tag, method)
+        b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
         lines += [f"alter cq = {pt.load:.6e}"]
         if sc.q_from == sc.q_to:
             # Q keeps its level, so there is no clock-to-Q to settle: the bracket is the start separation
@@ -290,13 +288,13 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
 
 def direct(folder: Path, sc: Scenario, pt: Point, sep: float, mref: float, hdr: Header, cell: str,
            netlist_file: str, ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ,
-           step: float, tag: str, with_cq: bool = True, method: str = "secant") -> dict[str, float]:
+           step: float, tag: str, with_cq: bool = True) -> dict[str, float]:
     """One run at a given separation, the second simulation of a found value: ok (the judge at
     that separation) and, with_cq where Q moves, its clock-to-Q m (which fails where Q never
     crosses its threshold)."""
     c = kit.corner(corner)
-    b = blocks(sc, pt, hdr, c.vdd, cq, step, tag, method)
-    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag, method)
+    b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
+    text = deck(sc, [], hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag)
     head = text[:text.index(".endc")]
     moves = with_cq and sc.q_from != sc.q_to
     lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.9e}", f"let sep = {sep:.9e}", "let ok = 0"]
