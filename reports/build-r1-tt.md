@@ -4,6 +4,7 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 712033a (df45f36 with its libraries and reports) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), one-off runs on cores 2 to 7 for about 25 of its minutes | 3346 s (`characterise` 3036 s), `make test` 654 passed and none skipped, `make test-built` 1 passed | green: SIGNOFF OPEN with exit 0 in all four configurations, faults 7 of 7 in each, within the 75-minute budget. The constraint decks took 502 s (hd plain), 578 s (hd extracted), 416 s (hdll plain) and 558 s (hdll extracted) of one worker |
 | `bash .ci/run`, commit df45f36 (Illinois steps for setup, recovery and CLK's pulse widths; the set-up pulse a window before the deck's next edge; the modules split) | clean clone, empty HOME, 8 cores | 1259 s (`characterise` 1005 s), `make test` 654 passed and none skipped, `make test-built` 1 passed | failed only on signoff's rebuilt check in hd plain, hd extracted and hdll extracted, because libs/ held the 008bd03 build. The constraint decks took 513 s (hd plain), 566 s (hd extracted), 408 s (hdll plain) and 533 s (hdll extracted) of one worker. The methods' comparison agreed within 0.084 ps. libs/ and reports/flop-constraints.md, flop-path.md, capacitance.md, tristate.md and chains.md are copied from this run's build; `make signoff` in that clone then gave SIGNOFF OPEN with exit 0 in all four, faults 7 of 7 in each |
 | the whole constraint tables of 235a37a by halving alone (a one-off script beside flop_deck.run, not committed) | the working copy, 8 cores | about 6 minutes | set beside the build of df45f36, every value within 0.22 ps but recovery, within 0.65 ps (hdll plain at 0.01 and 1.5 ns), where shifting the deck in time alone moves it by as much |
 | `bash .ci/run`, commit 235a37a (as df45f36, but decks that store Q = 0 start from RESET_B's release) | clean clone, empty HOME, 8 cores | 1167 s (`characterise` 952 s) | the methods' comparison passed at its fixed points (largest 0.48 ps, CLK's high pulse in hdll extracted); set beside the halving run above, the release start moved CLK's low pulse width by up to 2.93 ps and the setups at the 0.01 ns clock by up to 1.06 ps, so df45f36 dropped it |
