@@ -362,8 +362,8 @@ A set-up clock pulse of 0.01 ns edges, one window wide (the slowest shipped cloc
 deck's load), stores Q's first level, and the deck's next edge comes 50 ps and a window after the
 pulse (flop_deck.WAIT). Recovery and removal hold RESET_B asserted from the operating point on and
 need no pulse. With only 50 ps after the pulse, as built up to 79ce6b3, hdll extracted's D
-falling setup at the fastest edges came out 13 ps longer than with 0.5 to 5 ns more, and one
-window brings it within 0.02 ps of those. tests/test_flop_deck.py doubles the wait on hd plain's
+falling setup at the fastest edges came out 378.0 ps against 365.0 ps with 0.5 to 5 ns more,
+and with one window (the build of df45f36) it is 365.0 ps. tests/test_flop_deck.py doubles the wait on hd plain's
 D falling setup, where the constraint must move by less than 0.5 ps (it moved 0.95 ps from 50 ps
 to one window). For hold,
 the level to capture arrives on a fast edge the clock's full ramp plus twice the slowest
