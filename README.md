@@ -379,6 +379,10 @@ as a clock edge began, and a bisection went on past such a run with a stale judg
 others. tests/test_flop_deck.py halves it at
 the fastest point of each kind, where the constraint must move by less than 0.5 ps (at 5 ps, D's
 setup moved 0.55 ps).
+Shifting a whole deck in time is not as harmless: hdll plain's recovery at the 0.01 ns clock and
+a 1.5 ns RESET_B edge moved between 317.7 and 318.8 ps over shifts of 0 to 3 ns, and by as much
+at steps of 2.5 and 1.25 ps. The reference clock-to-Q moves by 0.1 ps with the shift, and the
+criterion's shallow slope at that point makes about 1 ps of it. No test holds this yet.
 
 Each written table is run again at one point in make lib (the middle of the grid, a pulse
 width's first point): the cell must pass at the written value and fail 30% short of it (mirrored
