@@ -260,3 +260,13 @@ def test_a_bracket_with_the_root_near_either_end(tmp_path, far, near):
 def test_a_measure_needs_its_limit():
     with pytest.raises(ConstraintError, match="needs both a measure and its limit"):
         constraint.bisect_control(0.5e-9, -0.5e-9, APPLY_TWO, RUN_TWO, judge_two(1.1), measure=MEASURE_TWO)
+
+
+def test_the_judge_alone_moves_the_ends(tmp_path):
+    # a limit looser than the judge (1.3 against 1.1 clock-to-Qs): runs between the two roots fail
+    # with g < 0, so they lend the secant nothing and the bracket still closes on the judge's root
+    lines = constraint.bisect_control(0.3e-9, -40e-12, APPLY_TWO, RUN_TWO, judge_two(1.1), measure=MEASURE_TWO,
+                                      limit=f"{1.3 * CQ:.6e}")
+    got = two_deck(tmp_path, lines, "looser")
+    assert constraint.read_bisection(got, "two") == pytest.approx(root_two(1.1), abs=0.2e-12)
+    assert root_two(1.3) < root_two(1.1) - 30e-12

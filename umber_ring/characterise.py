@@ -43,8 +43,8 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    # with them, each flop constraint table's second simulation at one point, and one point a
-    # constraint kind found again by halving from a clock pulse
+    # with them, each flop constraint table's second simulation at one point, and one point of
+    # each kind with secant steps found again by halving
     second_batch, second_keys = flop_second.second_jobs(works, flops)
     method_batch, method_keys = flop_second.method_jobs(works, flops)
     round_batch, round_keys = rounds.batch()
