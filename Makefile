@@ -10,7 +10,7 @@ CONFIGS := hd-plain hdll-plain hd-extracted hdll-extracted
 DRIVER ?=
 OTHER_DRIVER := ramp
 
-.PHONY: setup lib libs liberty capacitance capcheck flopcheck test test-built signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
+.PHONY: setup lib libs liberty capacitance capcheck constraints flopcheck test test-built signoff signoff-excluded side driver-other stacks paths11 paths31 paths-report rings31 rings-step rings-report ringcheck pathcheck standin medians pending disable-current ci clean
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +44,12 @@ capacitance: $(PY)
 
 capcheck: $(PY)
 	$(PY) -m umber_ring capcheck --library $(LIBS) --netlist $(NETS) --corner tt $(if $(EXCLUDED),--excluded)
+
+# The flops' constraint tables at tt, refined off the shipped grid with their gate points, into
+# libs/LIBRARY/NETLIST/constraints__tt.json with the digest of their sources; make lib writes its
+# constraint tables from these files (CI does not run this target).
+constraints: $(PY)
+	$(PY) -m umber_ring.flop_constraints --library $(LIBS) --netlist $(NETS) -j $(J)
 
 # Each written flop constraint table of KINDS and SCENARIOS (default: every one) found again at its
 # second point, and the cell judged at that value and 30% short of it (the bisect_sides [[fault]]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from umber_ring import constraint, flop, flop_deck, flop_report, flop_scenarios, header, kit
+from umber_ring import constraint, flop, flop_deck, flop_report, flop_scenarios, header, kit, ngspice
 from umber_ring.constraint import ConstraintError
 from umber_ring.flop_deck import Point
 from umber_ring.flop_scenarios import FlopDeckError, Scenario
@@ -39,7 +39,20 @@ def test_an_edge_from_the_level_it_leaves_fails(hd_tt):
     with pytest.raises(flop.FlopError, match="x: D edge 1 rises from that level already"):
         flop.pwl_lines("D", 0, [("t0", True, 0.5), ("t1", True, 0.5)], hd_tt, 1.8, "x")
     lines = flop.pwl_lines("D", 1, [("t0", False, 0.5)], hd_tt, 1.8, "x")
-    assert lines[-1].startswith("alter @vd[pwl] = [ 0 1.8 $&d_0_0 1.8 ") and lines[0].startswith("let d_0_0 = t0 + ")
+    assert lines[-1] == "alter @vd[pwl] = pwl_d" and lines[0].startswith("let d_0_0 = t0 + ")
+    assert "let pwl_d[0] = 0" in lines and "let pwl_d[1] = 1.8" in lines and "let pwl_d[2] = d_0_0" in lines
+
+
+def test_the_edge_times_go_in_whole(hd_tt, tmp_path):
+    # $&t in the alter's list would give 5.38987e-09, 1.2 fs off; a 0.5 ns edge's start goes in whole
+    lines = flop.pwl_lines("D", 0, [("t0", True, 0.5)], hd_tt, 1.8, "x")
+    deck = ["* edge times", "Vd d 0 pwl(0 0 1 0)", "R1 d 0 1k", ".control", "op", "let t0 = 5.3898712345678e-09"]
+    deck += lines + ["let got = @vd[pwl]", "let off = (got[2] - t0) * 1e21", 'echo "UR off = $&off"',
+                     "let off2 = (got[2] - 5.38987e-09) * 1e18", 'echo "UR off2 = $&off2"', ".endc", ".end"]
+    path = tmp_path / "times.sp"
+    path.write_text("\n".join(deck) + "\n")
+    got = ngspice.run(path, ["off", "off2"])
+    assert abs(got["off"]) < 1.0 and got["off2"] == pytest.approx(1234.5678, abs=0.01)
 
 
 def test_a_point_that_printed_nothing_fails_by_name(sdfrtp):

@@ -46,8 +46,8 @@ def test_recovery_and_removal_start_at_once(sdfrtp, hd_tt):
     for label in ("recovery.RESET_B.rise.D-0_SCD-1_SCE-1", "removal.RESET_B.rise.D-0_SCD-1_SCE-1"):
         lines = apply_of(by_label(sdfrtp, label), hd_tt)
         assert "let tret = 5.000000e-11" in lines and "tp1" not in " ".join(lines)
-        (clock,) = [l for l in lines if l.startswith("alter @vclk[pwl]")]
-        assert clock.count("$&clk_") == len(flop.edge_points(hd_tt, 0.5))
+        assert "alter @vclk[pwl] = pwl_clk" in lines
+        assert sum(l.startswith("let pwl_clk[") and "= clk_" in l for l in lines) == len(flop.edge_points(hd_tt, 0.5))
 
 
 def test_the_method_moves_the_search_alone(sdfrtp, hd_tt):

@@ -4,7 +4,8 @@ import json
 import time
 
 from . import ROOT
-from . import capacitance, chain_report, chains, driver, flop_build, flop_path, flop_second, flop_sweep, jobs, liberty, nldm
+from . import (capacitance, chain_report, chains, driver, flop_build, flop_constraints, flop_gate, flop_path, flop_second,
+               flop_sweep, jobs, liberty, nldm)
 from . import path_report, paths
 from . import predict
 from . import ring_period, ring_report, ring_run, tristate, truth
@@ -22,11 +23,15 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     # the flops' sweeps, the longest jobs, first; the catalogue against the transistors; chains, whose
     # characteristic slews are the charge runs' edges and the tables' operating points
     works = flop_build.works(targets)
+    # the constraint tables, refined off the shipped grid, come from their committed build (make
+    # constraints), which a digest of their sources guards
+    committed = flop_constraints.load_all(works)
     sweeps = flop_sweep.edge_sweeps(works)
-    flop_batch, flop_keys = flop_build.jobs(works, sweeps)
+    flop_batch, flop_keys = flop_build.jobs(works, sweeps, constraints=False)
     batch, keys = chains.chain_jobs(targets)
     flop_res, _, chain_list = pool.run_together(flop_batch, truth.jobs(targets), batch)
     flops = flop_build.collect(works, flop_keys, flop_res)
+    flop_constraints.apply(works, flops, committed)
     for s in sweeps:
         s.rounds += 1
         s.refine()
@@ -43,15 +48,17 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
     cap_batch, cap_keys = capacitance.jobs(targets, slews)
     routes = {t.tag: tristate.route_sweeps(t, nldm.make_sweeps(t, timing_types=("three_state_disable",)))
               for t in targets}
-    # with them, each flop constraint table's second simulation at one point, and one point of
-    # each kind with secant steps found again by halving
+    # with them, each flop constraint table's second simulation at one shipped point, one point of
+    # each kind with secant steps found again by halving, and every table's off-grid gate point
     second_batch, second_keys = flop_second.second_jobs(works, flops)
     method_batch, method_keys = flop_second.method_jobs(works, flops)
+    gate_batch, gate_keys = flop_gate.jobs(works, flops)
     round_batch, round_keys = rounds.batch()
-    cap_res, route_res, second_res, method_res, round_res = pool.run_together(
-        cap_batch, tristate.route_jobs(targets, routes), second_batch, method_batch, round_batch)
+    cap_res, route_res, second_res, method_res, gate_res, round_res = pool.run_together(
+        cap_batch, tristate.route_jobs(targets, routes), second_batch, method_batch, gate_batch, round_batch)
     second = flop_second.second_rows(second_keys, second_res)
     methods = flop_second.method_rows(method_keys, method_res)
+    flop_gate.take(gate_keys, gate_res)
     rounds.take(round_keys, round_res)
     caps, direct = capacitance.collect(targets, cap_keys, cap_res)
     route_res = tristate.split_results(targets, routes, route_res)
@@ -91,6 +98,10 @@ def run(libraries: list[str], netlists: list[str], corners: list[str], workers: 
         if fl:
             gated += flop_second.method_misses([r for r in methods if r["tag"] == t.tag])
         gated += flop_build.median_misses(t, fl)
+        for cell, f in sorted(fl.items()):
+            f["gates"], m = flop_gate.gate_rows(t.tag, cell, lib.read_text(), flop_gate.fresh(f), t.hdr.time_scale(),
+                                                str(lib))
+            gated += m
         for line in flop_build.summary(t, fl):
             print(line)
         swaps += capacitance.swap_case(t, direct[t.tag])

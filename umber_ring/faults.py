@@ -27,7 +27,8 @@ FAULTS = (
     Fault("path_edge_swap", SKY130, "pathcheck"),
     Fault("swapped_sense", SKY130, "arcs"),
     Fault("pin_driver_name", ("hd-extracted", "hdll-extracted"), "arcs"),
-    Fault("bisect_sides", ("hd-plain", "hdll-plain"), "flopcheck"),
+    Fault("bisect_sides", SKY130, "flopcheck"),
+    Fault("kit_grid_constraints", SKY130, "flopcheck"),
 )
 
 

@@ -251,14 +251,20 @@ def pwl_lines(pin: str, start_level: int, edges: list[tuple[str, bool, float]], 
               tag: str) -> list[str]:
     """Control lines that alter pin's PWL source: edges are (vector holding the edge's start in
     s, rising, slew), each to start after the previous one ends."""
-    lines, points, level = [], [f"0 {start_level * vdd:g}"], start_level
+    lines, points, level = [], [("0", f"{start_level * vdd:g}")], start_level
     for k, (at, rising, slew) in enumerate(edges):
         if rising == bool(level):
             raise FlopError(f"{tag}: {pin} edge {k} {'rises' if rising else 'falls'} from that level already")
         for j, (t, v) in enumerate(edge_points(hdr, slew)):
             name = f"{pin.lower()}_{k}_{j}"
             lines.append(f"let {name} = {at} + {t:.6e}")
-            points.append(f"$&{name} {(v if rising else 1 - v) * vdd:g}")
+            points.append((name, f"{(v if rising else 1 - v) * vdd:g}"))
         level = 1 - level
-    lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} ]")
+    # the times go in as a vector: $&name in an alter's list is six significant digits (10 fs at
+    # 5 ns, 0.1 ps past 10 ns), which moved every edge of the decks up to a283717
+    vec = f"pwl_{pin.lower()}"
+    lines.append(f"let {vec} = vector({2 * len(points)})")
+    for i, (t, v) in enumerate(points):
+        lines += [f"let {vec}[{2 * i}] = {t}", f"let {vec}[{2 * i + 1}] = {v}"]
+    lines.append(f"alter @v{pin.lower()}[pwl] = {vec}")
     return lines

@@ -51,11 +51,9 @@ def works(targets: list[Target], extract_again: bool = True) -> list[FlopWork]:
     return out
 
 
-def jobs(ws: list[FlopWork], sweeps: list["ArcSweep"]) -> tuple[list, list]:
-    """Every deck of every flop, the constraint sweeps first, then the clock's delay arcs' first
-    round (grid points and cell centres): (jobs, keys)."""
+def constraint_jobs(ws: list[FlopWork]) -> tuple[list, list]:
+    """Each constraint scenario's deck at its shipped grid: (jobs, keys)."""
     batch, keys = [], []
-    step = constraint.STEP_MAX
     for w in ws:
         for sc in all_scenarios(w.fk):
             pts = flop_deck.kit_points(w.tables, sc, w.load)
@@ -63,6 +61,15 @@ def jobs(ws: list[FlopWork], sweeps: list["ArcSweep"]) -> tuple[list, list]:
                           (sc, pts, w.hdr, w.cell, w.netlist, w.ports, w.fk.inputs, w.t.corner, w.models, w.cq,
                            flop_deck.step_for(sc.kind), w.tag)))
             keys.append((w, "constraint", sc))
+    return batch, keys
+
+
+def jobs(ws: list[FlopWork], sweeps: list["ArcSweep"], constraints: bool = True) -> tuple[list, list]:
+    """Every deck of every flop, the constraint sweeps first (constraints False: none, where the
+    tables are read from their committed build), then the clock's delay arcs' first round (grid
+    points and cell centres): (jobs, keys)."""
+    batch, keys = constraint_jobs(ws) if constraints else ([], [])
+    step = constraint.STEP_MAX
     for w in ws:
         batch.append((f"{w.tag} {w.cell} sequence", flop.function_job,
                       (w.fk, w.cell, w.netlist, w.ports, w.t.corner, w.models, w.tag)))

@@ -4,9 +4,9 @@ import json
 import sys
 
 from . import UmberError
-from . import flop_build, flop_deck, flop_scenarios, flop_second, jobs
+from . import flop_build, flop_deck, flop_gate, flop_scenarios, flop_second, jobs
 from .flop_deck import Point
-from .target import build_dir, make_targets, results_path
+from .target import build_dir, lib_path, make_targets, results_path
 
 AGREE = 0.5e-12     # s, a table's value found again at its second point agrees within this
 
@@ -44,7 +44,9 @@ def jobs_of(ws: list, kinds: list[str] | None, scenarios: list[str] | None = Non
 def main(argv=None) -> int:
     """python -m umber_ring.flop_check [--library L] [--netlist N] [--kind K] [--scenario S] [-j J]: each written
     constraint table found again at its second point, and the cell judged at that value and 30%
-    short of it; a value that moves past 0.5 ps, fails, or still passes short is a miss."""
+    short of it; a value that moves past 0.5 ps, fails, or still passes short is a miss. Each
+    table is also bisected again at its off-grid gate point, every sensitising state, and the
+    larger must agree with the written Liberty's table within 5% or 2 ps."""
     import argparse
     import os
     ap = argparse.ArgumentParser(prog="umber_ring.flop_check")
@@ -72,6 +74,17 @@ def main(argv=None) -> int:
         sbatch, skeys = flop_second.second_jobs(ws, again)
         rows = flop_second.second_rows(skeys, jobs.run_jobs(sbatch, a.j, build_dir() / "run"))
         misses += flop_second.second_misses(rows)
+        flops = {w.tag: json.loads(results_path(w.t).read_text()).get("flops", {}) for w in ws}
+        gbatch, gkeys = flop_gate.jobs(ws, flops, a.kind, a.scenario)
+        flop_gate.take(gkeys, jobs.run_jobs(gbatch, a.j, build_dir() / "run"))
+        grows = []
+        for w in ws:
+            fl = flops[w.tag][w.cell]
+            lib = lib_path(w.t.library, w.t.netlist, w.t.corner, w.t.excluded)
+            tried = [s for s in flop_gate.fresh(fl) if flop_gate.table_key(s) in fl.get("gate_runs", {})]
+            got, m = flop_gate.gate_rows(w.tag, w.cell, lib.read_text(), tried, w.t.hdr.time_scale(), str(lib))
+            grows += got
+            misses += m
     except (OSError, ValueError, UmberError) as e:
         print(f"umber_ring.flop_check: {e}", file=sys.stderr)
         return 2
@@ -79,10 +92,16 @@ def main(argv=None) -> int:
         print(f"{r['tag']} {r['cell']} {r['scenario']}: {r['value_s'] * 1e12:.2f} ps holds: "
               f"{'yes' if r.get('at_ok', 0) > 0.5 else 'no'}; {r['short_s'] * 1e12:.2f} ps holds: "
               f"{'yes' if r.get('short_ok', 0) > 0.5 else 'no'}")
+    for g in grows:
+        con = g["constrained_slew"]
+        print(f"{g['tag']} {g['cell']} {g['pin']} {g['timing_type']} {g['table']} gate at {g['related_slew']:g}, "
+              f"{'-' if con is None else f'{con:g}'}: bisection {g['own_s'] * 1e12:.2f} ps, table "
+              f"{g['table_s'] * 1e12:.2f} ps")
     if misses:
         print("flop check missed:\n" + "\n".join(f"  {m}" for m in misses))
         return 1
-    print(f"flop check: {len(rows)} tables found again and judged at their value and 30% short of it")
+    print(f"flop check: {len(rows)} tables found again and judged at their value and 30% short of it; "
+          f"{len(grows)} gate points within {flop_gate.GATE_PCT:g}% or {flop_gate.GATE_PS:g} ps")
     return 0
 
 

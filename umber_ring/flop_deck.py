@@ -20,6 +20,7 @@ KINDS = ("setup", "hold", "recovery", "removal", "pulse")
 # the fastest edges by 0.55 ps, halving 4 ps by 0.18 ps (tests/test_flop_deck.py holds each kind to 0.5 ps)
 SEED_ONE = 256e-12        # s, half the width of a bracket seeded by one neighbour's value
 SEED_SUM = 64e-12         # s, half the width of one seeded by v(i, 0) + v(0, j) - v(0, 0)
+SEED_TABLE = 32e-12       # s, half the width of one seeded by a refined table between its known points
 STEPS = {"setup": 4e-12}
 METHODS = ("secant", "halving")
 # the first edge after the set-up pulse comes no sooner than this many windows (CQ.window) after
@@ -137,7 +138,8 @@ def judge_lines(sc: Scenario, vdd: float, vth_out: float) -> tuple[list[str], li
                  "meas tran qhi max v(q) from=$&tw to=$&tstop"]
         cond = (f"qj > {vth_out:g} & " if up else f"qj < {vth_out:g} & ") + rail
     judge += [f"if {cond}", "let ok = 1", "else", "let ok = 0", "end"]
-    measure = [f"meas tran m trig at=$&tset targ v(q) val={vth_out:g} td=$&tset {'rise' if up else 'fall'}=1"]
+    # the crossing's time less tset: a trigger at=$&tset would take tset to six significant digits
+    measure = [f"meas tran tq when v(q)={vth_out:g} td=$&tset {'rise' if up else 'fall'}=1", "let m = tq - tset"]
     return judge, measure
 
 
@@ -237,10 +239,13 @@ def seeds(points: list[Point]) -> list[tuple[str, float] | None]:
 
 
 def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str, ports: list[str],
-         inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str, method: str = "secant") -> str:
+         inputs: list[str], corner: str, models: str, cq: CQ, step: float, tag: str, method: str = "secant",
+         seed_values: list[float | None] | None = None) -> str:
     """One deck a scenario: each point's reference search, then its bracket narrowed, the models
     loaded once. secant: the Illinois steps of constraint.bisect_control where they apply (setup,
-    recovery, the clock's pulses); halving: halving alone."""
+    recovery, the clock's pulses); halving: halving alone. seed_values (s, one a point or None):
+    seeds taken from outside the deck, a refined table's value between its known points, each
+    bracketed SEED_TABLE either side, in place of the seeds from the deck's own earlier points."""
     if method not in METHODS:
         raise FlopDeckError(f"{tag}: no constraint method {method!r} (known: {', '.join(METHODS)})")
     c = kit.corner(corner)
@@ -258,6 +263,10 @@ def deck(sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file
     lines += [f"XDUT {kit.connect(ports, nodes)} {cell}", "CQ q 0 1f", "", ".control", "set num_threads=1"]
     # a pulse width's bracket starts at the narrowest pulse drawn, which a seed would pass by
     seeded = seeds(points) if sc.kind != "pulse" else [None] * len(points)
+    if seed_values is not None and sc.kind != "pulse":
+        if len(seed_values) != len(points):
+            raise FlopDeckError(f"{tag}: {len(seed_values)} seeds for {len(points)} points")
+        seeded = [None if v is None else (f"{v:.6e}", SEED_TABLE) for v in seed_values]
     for k, pt in enumerate(points):
         b = blocks(sc, pt, hdr, c.vdd, cq, step, tag)
         lines += [f"alter cq = {pt.load:.6e}"]
@@ -300,7 +309,7 @@ def direct(folder: Path, sc: Scenario, pt: Point, sep: float, mref: float, hdr: 
     lines = [f"alter cq = {pt.load:.6e}", f"let mref = {mref:.9e}", f"let sep = {sep:.9e}", "let ok = 0"]
     lines += b["apply"] + b["run"] + b["judge"] + ['echo "UR ok = $&ok"']
     if moves:
-        lines += [l.replace("meas tran m ", "meas tran mq ") for l in b["measure"]] + ['echo "UR m = $&mq"']
+        lines += [l.replace("let m = ", "let mq = ") for l in b["measure"]] + ['echo "UR m = $&mq"']
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.direct.sp"
     path.write_text(head + "\n".join(lines) + "\n.endc\n.end\n")
     return ngspice.run(path, ["ok"] + (["m"] if moves else []))
@@ -329,9 +338,10 @@ def read(values: dict[str, float], sc: Scenario, points: list[Point], tag: str) 
 
 def run(folder: Path, sc: Scenario, points: list[Point], hdr: Header, cell: str, netlist_file: str,
         ports: list[str], inputs: list[str], corner: str, models: str, cq: CQ, step: float,
-        tag: str, method: str = "secant") -> list[dict]:
+        tag: str, method: str = "secant", seed_values: list[float | None] | None = None) -> list[dict]:
     path = Path(folder) / f"{tag}.{cell}.{sc.label()}.sp"
-    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag, method))
+    path.write_text(deck(sc, points, hdr, cell, netlist_file, ports, inputs, corner, models, cq, step, tag, method,
+                         seed_values))
     return read(ngspice.run(path), sc, points, tag)
 
 

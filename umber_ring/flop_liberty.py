@@ -231,4 +231,23 @@ def flop_comment(t: Target, data: dict) -> str:
             "state that was slowest at one point (the middle slew, the largest load). The delay arcs are refined as "
             "the other cells' tables, and hold the timed path's operating points (the inv_8 chain's slews, inv_8's "
             "capacitance on Q). The flop's inputs "
-            "were driven by the kit's straight ramp. The kit's test_cell group is not written.")
+            "were driven by the kit's straight ramp. The kit's test_cell group is not written." + refined_comment(data))
+
+
+def refined_comment(data: dict) -> str:
+    """The points each constraint table adds to the shipped grid."""
+    parts = []
+    for cell, f in sorted(data["flops"].items()):
+        for t in f.get("constraint_tables", []):
+            added = [f"{axis} {', '.join(f'{x:g}' for x in t[f'added_{k}'])}"
+                     for k, axis in ((1, "related"), (2, "constrained")) if t[f"added_{k}"]]
+            if added:
+                parts.append(f"{t['pin']} {t['timing_type']} {t['table']}: {'; '.join(added)}")
+    src = [f["constraints_from"] for f in data["flops"].values() if f.get("constraints_from")]
+    made = "".join(f" The constraint tables are read from {c['path']}, made by {c['run']} (its sources' digest "
+                   f"{c['digest']})." for c in src)
+    if not parts:
+        return made + " Every constraint table is on the shipped grid."
+    return (" Constraint tables refined as the delay tables are, the transitions (ns) added to the shipped grid "
+            "(related: the clock's or the pulse's own pin's; constrained: the data or clear pin's): "
+            + "; ".join(parts) + "." + made)

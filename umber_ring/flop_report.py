@@ -56,6 +56,7 @@ def report(runs: list[dict]) -> str:
         for cell, fl in sorted(r["flops"].items()):
             out += arcs_section({"configuration": f"{r['configuration']} {cell}", "arcs": fl["arcs"]})
             out += constraints_section(r["configuration"], fl["constraints"])
+            out += refinement_section(r["configuration"], fl)
             out += second_section(r["configuration"], r.get("second", []))
             out += methods_section(r["configuration"], r.get("methods", []))
             out += charge_section(r["configuration"], cell, fl)
@@ -68,15 +69,55 @@ def constraints_section(configuration: str, rows: list[dict]) -> list[str]:
            "|---|---|---|---|---|"]
     by_type: dict[tuple, list[float]] = {}
     for (cell, pin, ttype, table), pts in sorted(w.items()):
-        by_type.setdefault((ttype, table), []).extend(error_pct(o, k) for o, k, _ in pts.values())
+        by_type.setdefault((ttype, table), []).extend(error_pct(o, k) for o, k, _ in pts.values() if k is not None)
     for (ttype, table), errs in sorted(by_type.items()):
         out.append(f"| {ttype} | {table} | {len(errs)} | {np.median(errs):+.1f}% | {np.median(np.abs(errs)):.1f}% |")
-    out += ["", "| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |",
+    out += ["", "At the shipped grid's points:", "",
+            "| pin | timing_type | table | related ns | constrained ns | own ns | kit ns | error | state |",
             "|---|---|---|---|---|---|---|---|---|"]
     for (cell, pin, ttype, table), pts in sorted(w.items()):
         for (rel, con), (own, kit, state) in sorted(pts.items(), key=lambda x: (x[0][0], x[0][1] or 0)):
+            if kit is None:
+                continue
             out.append(f"| {pin} | {ttype} | {table} | {rel:g} | {'-' if con is None else f'{con:g}'} | "
                        f"{own * 1e9:.4f} | {kit * 1e9:.4f} | {error_pct(own, kit):+.1f}% | {state} |")
+    return out + [""]
+
+
+def refinement_section(configuration: str, fl: dict) -> list[str]:
+    """Each table's points added to the shipped grid, its largest centre error before and after,
+    and its off-grid gate point, the bisection's value against the written table's."""
+    tabs = fl.get("constraint_tables", [])
+    if not tabs:
+        return []
+    gates = {(g["pin"], g["timing_type"], g["table"]): g for g in fl.get("gates", [])}
+    ps = lambda v: "-" if v is None else f"{v * 1e12:+.2f}"
+    axis = lambda xs: ", ".join(f"{x:g}" for x in xs) or "-"
+    out = [f"### {configuration} constraint tables refined", "",
+           "Each table refined by the delay tables' rule from its shipped grid, a pulse width below the slew where "
+           "the drawable minimum takes over (inserted) and exact above it. Centre error: the larger scenario's run "
+           "at a cell's centre less the bilinear value of its corners, the largest by size, on the shipped grid "
+           "(a pulse width: the shipped line at the inserted slew) and on the written one. Gate: one point a table, "
+           "a third into the first interval of index_1 and the last of index_2, never refined on; the bisection "
+           "there against the written table, within 5% or 2 ps."]
+    src = fl.get("constraints_from")
+    if src:
+        out[-1] += (f" The tables were read from {src['path']}, made by {src['run']} (sources' digest {src['digest']}); "
+                    "the gate's bisections are this build's.")
+    out += ["",
+           "| pin | timing_type | table | related ns added | constrained ns added | centre error before ps | after ps | "
+           "bisections | gate related ns | gate constrained ns | bisection ps | table ps | gate |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for t in sorted(tabs, key=lambda t: (t["pin"], t["timing_type"], t["table"])):
+        g = gates.get((t["pin"], t["timing_type"], t["table"]))
+        at = t.get("gate") or {}
+        con = at.get("constrained_slew")
+        gate = ("-", "-", "-", "-", "not run") if not at else (
+            f"{at['related_slew']:g}", "-" if con is None else f"{con:g}",
+            "-" if g is None else f"{g['own_s'] * 1e12:.2f}", "-" if g is None else f"{g['table_s'] * 1e12:.2f}",
+            "not run" if g is None else ("pass" if g["ok"] else "MISS"))
+        out.append(f"| {t['pin']} | {t['timing_type']} | {t['table']} | {axis(t['added_1'])} | {axis(t['added_2'])} | "
+                   f"{ps(t['before_s'])} | {ps(t['after_s'])} | {t['bisections']} | " + " | ".join(gate) + " |")
     return out + [""]
 
 

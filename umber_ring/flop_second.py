@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from . import UmberError
 from . import flop_deck
 from .flop_deck import Point
 from .flop_scenarios import all_scenarios
@@ -10,10 +11,19 @@ SHORT = 0.3      # the value less this share of its size must not hold
 
 
 def second_point(r: dict) -> dict:
-    """The table's point that the second run takes: the middle of a two-axis grid, a pulse
-    width's first point (the others are the narrowest its edges draw)."""
+    """The table's point that the second run takes, on the shipped grid: the middle of a two-axis
+    grid, a pulse width's first point (the others are the narrowest its edges draw). A refined
+    table names its shipped index (kit_index_1, kit_index_2); a table without it is the shipped
+    grid alone."""
     pts = r["points"]
-    return pts[0] if r["kind"] == "pulse" else pts[len(pts) // 2]
+    if "kit_index_1" not in r:
+        return pts[0] if r["kind"] == "pulse" else pts[len(pts) // 2]
+    k1, k2 = r["kit_index_1"], r["kit_index_2"]
+    at = (k1[0], None) if k2 is None else (k1[len(k1) // 2], k2[len(k2) // 2])
+    for p in pts:
+        if (p["related_slew"], p["constrained_slew"]) == at:
+            return p
+    raise UmberError(f"{r['scenario']}: no run at the shipped point {at}")
 
 
 def second_jobs(ws: list[FlopWork], found: dict[str, dict]) -> tuple[list, list]:

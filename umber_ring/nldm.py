@@ -63,6 +63,7 @@ class Table:
     index_1: list[float]
     index_2: list[float]
     insertions: list[int] = field(default_factory=lambda: [0, 0])
+    cap: int | None = None        # insertions per axis, MAX_INSERT where None
 
     def required(self, data: dict[tuple[float, float], float]) -> set[tuple[float, float]]:
         """The points refine() reads: every grid point and cell centre, and, once those are known,
@@ -116,10 +117,11 @@ class Table:
 
     def refine(self, data: dict[tuple[float, float], float], where: str) -> bool:
         """One refinement step. Cells whose centre errs past half the acceptance bound ask for
-        their midpoint row or column. If that would take an axis past MAX_INSERT insertions, only
+        their midpoint row or column. If that would take an axis past the cap (MAX_INSERT) of insertions, only
         the cells past the acceptance bound itself are served; if even those do not fit, or the
         cap is spent while a cell is still past the acceptance bound, RefineError names the table.
         Returns True if midpoints were inserted (the table then needs more points)."""
+        cap = MAX_INSERT if self.cap is None else self.cap
         errs = self.centre_errors(data)
         half = [e for e in errs if abs(e[2]) > half_bound(e[3])]
         full = [e for e in errs if abs(e[2]) > 2 * half_bound(e[3])]
@@ -127,14 +129,14 @@ class Table:
             return False
         for cells in (half, full):
             s_new, c_new = self._proposal(data, cells)
-            if (self.insertions[0] + len(s_new) <= MAX_INSERT and self.insertions[1] + len(c_new) <= MAX_INSERT):
+            if self.insertions[0] + len(s_new) <= cap and self.insertions[1] + len(c_new) <= cap:
                 break
         else:
             worst = max(full, key=lambda e: abs(e[2]) / (2 * half_bound(e[3])))
             i, j, err, v = worst
             raise RefineError(
                 f"{where} {self.name}: past {ACCEPT_PCT}% or {ACCEPT_PS} ps between points and the "
-                f"insertions would exceed {MAX_INSERT} per axis (so far index_1 {self.insertions[0]}, "
+                f"insertions would exceed {cap} per axis (so far index_1 {self.insertions[0]}, "
                 f"index_2 {self.insertions[1]}; {len(full)} cell(s) miss; worst at index_1 "
                 f"{self.index_1[i]:.7g}..{self.index_1[i + 1]:.7g}, index_2 {self.index_2[j]:.7g}.."
                 f"{self.index_2[j + 1]:.7g}: {err * 1000:+.2f} ps on {v * 1000:.2f} ps)")

@@ -162,6 +162,8 @@ def main(argv=None) -> int:
     bad += left_out_problems(text, left_out())
     names = {key.split(":")[0] for _, key, reason in parse(text) if reason.lower().startswith("tool:")}
     bad += standin_problems(text, read_standin(names))
+    from .flop_constraints import stale_problems
+    bad += stale_problems({k: why for _, k, why in parse(text)})
     for b in bad:
         print(f"pending guard: {b}", file=sys.stderr)
     return 1 if bad else 0

@@ -168,14 +168,14 @@ def left_arcs(path: Path | None = None) -> dict[str, dict[str, set[str]]]:
 
 
 def catalogue(kinds: list[str] | None = None, extraction: str | None = None) -> dict[str, cells.CellKind]:
-    """cells.toml, or the kinds named, each extracted as its entry says or as extraction says;
-    every chain tie must invert."""
+    """cells.toml, or the kinds named (an empty list: none), each extracted as its entry says or
+    as extraction says; every chain tie must invert."""
     whole = cells.load()
     if extraction is not None:
         if extraction not in ("c", "rc"):
             raise UmberError(f"extraction must be c or rc, not {extraction!r}")
         whole = {k: dataclasses.replace(ck, extraction=extraction) for k, ck in whole.items()}
-    if kinds:
+    if kinds is not None:
         unknown = set(kinds) - set(whole)
         if unknown:
             raise UmberError(f"cells not in cells.toml: {sorted(unknown)}")

@@ -34,3 +34,9 @@ fails = "arcs"
 patch = "tests/faults/bisect_sides.patch"
 command = "make flopcheck LIBS=hd NETS=plain SCENARIOS=setup.D.rise.RESET_B-1_SCD-0_SCE-0"
 says = "flop check missed"
+
+[[fault]]
+patch = "tests/faults/kit_grid_constraints.patch"
+build = "make liberty LIBS=hd NETS=plain"
+command = "make flopcheck LIBS=hd NETS=plain SCENARIOS=setup.D.rise.RESET_B-1_SCD-0_SCE-0"
+says = "flop check missed"
