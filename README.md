@@ -51,7 +51,9 @@ because CI runs `make test` beside `make lib`. `make test-built` runs them once 
    inserted where they are needed (at most 6 per axis per table). The
    operating points then join every table of the cell, their grid points simulated in one more
    deck.
-7. Builds every flop of the catalogue (below), its constraint decks first, beside steps 3 and 4.
+7. Builds every flop of the catalogue (below), its delay arcs first, beside steps 3 and 4. Its
+   constraint tables are read from libs/ (make constraints, below) and judged at their gate
+   points afresh.
 8. Writes the Liberty to a temporary file and renames it.
 
 A failed ngspice run, measure or parse stops the job and names its deck (under `build/run/`).
@@ -384,15 +386,100 @@ a 1.5 ns RESET_B edge moved between 317.7 and 318.8 ps over shifts of 0 to 3 ns,
 at steps of 2.5 and 1.25 ps. The reference clock-to-Q moves by 0.1 ps with the shift, and the
 criterion's shallow slope at that point makes about 1 ps of it. No test holds this yet.
 
-Each written table is run again at one point in make lib (the middle of the grid, a pulse
-width's first point): the cell must pass at the written value and fail 30% short of it (mirrored
-for a negative value), or the build fails. `make flopcheck` finds each table again at that point
-with the code as it stands and judges it the same way; the bisect_sides fault is caught there.
+Each written table is run again at one point in make lib (the middle of the shipped grid, a
+pulse width's first point): the cell must pass at the written value and fail 30% short of it
+(mirrored for a negative value), or the build fails. `make flopcheck` finds each table again at
+that point with the code as it stands and judges it the same way, and runs each table's gate
+point again (below); the bisect_sides and kit_grid_constraints faults are caught there.
 
 Each build also finds one table of each kind that takes secant steps again at its second point
 by halving alone (flop_second.method_jobs): D's rising setup, recovery and CLK's high pulse. The
 written value and the halving value must agree within 0.5 ps, or the build fails;
 build/reports/flop-constraints.md lists both.
+
+#### Tables off the shipped grid
+
+The kit's constraint grids are 3 × 3 (vio_3_3_1) and 3 for a pulse width (constraint_3_0_1).
+Between their points a setup falls steeply with the clock's slew below 0.25 ns: on the build of
+79ce6b3, hd extracted's D setup_rising rise_constraint was 93.7 ps at (0.25, 0.01) ns against the
+table's bilinear 118.0 ps (review R33). So every setup, hold, recovery and removal table is
+refined by the delay tables' rule (nldm.Table): every grid point and cell centre first, then
+the edge midpoints of each cell whose centre errs past 2.5% or 1 ps against the bilinear value
+of its corners, and a midpoint row or column inserted where it is needed. The bound is taken on
+the value's size, so a negative hold's is 2.5% of its magnitude. A constraint table takes at most
+10 insertions an axis (flop_pulse.INSERT): with the delay tables' 6, hd extracted's recovery, which
+crosses zero inside the grid where the bound is 2 ps, stopped with a centre 2.92 ps off at
+−35.76 ps. Each point is run by every sensitising state of the table, and the larger value is
+written and refined on. A new point is looked for first within ±32 ps of the bilinear value of
+the last grid its state knows whole, both ends judged as above. The shipped points stay; a
+refined table gets its own template (vio_N_M), and the library's comment names the transitions
+added.
+
+A pulse width is the larger of the pulse the cell needs and the narrowest pulse the deck can
+draw, whose edges meet; that narrowest pulse grows with the slew's full ramp (review R37). Where
+the shipped axis goes from a needed width to the narrowest drawn (0.01 to 0.5 ns in every table
+of the four configurations), flop_pulse finds the slew between them where the drawable minimum
+takes over. Each trial slew is where the needed width, in a line through the last two needed
+widths, meets the narrowest drawn; two trials on one side halve the bracket instead. The search
+ends where the written width at the bracket's two ends differs by at most half the bound, within
+10 trials, and the bracket's upper end is inserted as an index value. Above it the narrowest
+width is written exactly, a straight line in the slew, and nothing is refined; below it the one
+axis is refined by midpoints as above.
+
+A configuration's constraint bisections (shipped grid, refinement, the drawable minimum's trials
+and the gate points) are bounded at 2,000 (flop_refine.MAX_BISECTIONS), and a build past it stops
+by name.
+
+`make constraints J=8` at cb1d538 built the four configurations in 33.6 minutes on 8 cores, where
+make lib's constraint decks had taken 400 to 560 s of one worker a configuration:
+
+| configuration | bisections | jobs (s) |
+|---|---|---|
+| hd plain | 1886 | 3712 |
+| hd extracted | 1529 | 3846 |
+| hdll plain | 1674 | 3118 |
+| hdll extracted | 1015 | 2522 |
+
+With those 13,200 s of jobs, CI's 3346 s on 2 cores (the .ci/run of 712033a) would pass its 75
+minutes by far. So the tables are built outside CI, as the plan has it for the fast and slow
+corners: `make constraints` writes libs/LIBRARY/NETLIST/constraints__tt.json (each state's points,
+each table's summary and gate point, the run that made them and the digest of their sources), and
+make lib reads the tables from there and writes them into the Liberty. The sources are the
+modules the build imports (flop_constraints.MODULES, which tests/test_flop_constraints.py holds to
+the import graph of umber_ring/flop_constraints.py), cells.toml, signoff/exclude.toml, magic/ and
+the kit's `.config/nodeinfo.json`. Where any of them has moved on, the file is stale and must
+stand on the row `umber:stale:CONFIGURATION.tt.constraints` of signoff/pending, its reason naming
+each changed file; `make pending` and tests/test_flop_constraints.py fail on a stale file without
+its row, on a row whose file is fresh, and on a missing or garbled digest. The row goes when make
+constraints is run again.
+
+#### The off-grid gate
+
+Each table has one gate point, a third into the first interval of index_1 and into the last
+interval of index_2 of the shipped grid, index_1 and index_2 taken in the template's order; for
+a pulse width, a third into the first interval of the shipped axis with the drawable minimum's
+slew inserted, so below that slew. A third of an interval is never a midpoint, so the gate is
+never a refinement candidate. Every make lib, so every CI run, bisects every state of each table
+there afresh and unseeded, and the larger must agree with the written Liberty's bilinear value
+within 5% or 2 ps (flop_gate.gate_rows), or the build fails. The gate judges agreement only: a
+table refined until its centres hold lies a few ps under a concave setup between its points
+(review R34), so "passes at the written value, fails 30% short" stays at the shipped grid's
+middle point. `make flopcheck` runs the gate of each table it selects again against the written
+Liberty; the kit_grid_constraints fault, which writes every table at the shipped points alone,
+must fail it on D's setup_rising rise_constraint. build/reports/flop-constraints.md gives, per
+table, the transitions added, the largest centre error on the shipped grid and on the written
+one, and the gate point with both values.
+
+#### Edge times at full precision
+
+Up to a283717 the flop decks set each edge's times with `$&name` in the alter's list, which
+ngspice writes with six significant digits: 10 fs at 5 ns, 0.1 ps past 10 ns. A refined point of
+hd extracted's SCE hold deck, (0.75, 1.25) ns, then stopped with "Timestep too small" at the end
+of SCE's ramp, 5.38987 ns; with the times at full precision the same search passes. The times now go in as a vector
+(flop.pwl_lines), and a clock-to-Q is the crossing's time less tset rather than a trigger at
+`$&tset`. tests/test_flop_deck.py reads an edge time back whole from ngspice. Every figure of this
+section before a283717, the recovery's shift in time above among them, was measured with the
+rounded times and was not measured again.
 
 A start from an operating point with RESET_B asserted and released, in place of the set-up pulse
 where Q stores 0, was built and measured against the pulse on every grid point of the four
@@ -472,7 +559,8 @@ that test, so a new one must list its own.
 | path_edge_swap | the path check sets one input edge's STA delay against the other edge's deck | `make pathcheck` | all four |
 | swapped_sense | nand3_2 A to Y written with its rise and fall tables exchanged, negative_unate kept | signoff's arcs | all four |
 | pin_driver_name | the pins made on the kit's ramp name the library's own waveform | signoff's arcs | both extracted |
-| bisect_sides | a passing run moves the near end of the constraint bracket and a failing one the far end | `make flopcheck` on D's setup_rising rise_constraint | both plain |
+| bisect_sides | a passing run moves the near end of the constraint bracket and a failing one the far end | `make flopcheck` on D's setup_rising rise_constraint | all four |
+| kit_grid_constraints | each constraint table written at the shipped grid's points alone, the points refinement added dropped | `make flopcheck` on D's setup_rising rise_constraint, at its off-grid gate point | all four |
 
 `make liberty`, `make capacitance` and `make capcheck` take `EXCLUDED=1` to act on the excluded
 build instead of the written one. `make signoff-excluded` runs the same entries with `-D lib=` on
@@ -499,7 +587,8 @@ judge, so they are not caught there; that run is a measurement and is allowed SI
     signoff/             one configuration per library and netlist, the locked limits, pending,
                          exclude.toml (cells and timing types left out of a library, with their
                          measured error)
-    libs/                the committed Liberty of the cells built so far
+    libs/                the committed Liberty of the cells built so far, and beside each the flop's
+                         constraint tables from make constraints (constraints__tt.json)
     reports/             short reports; each figure names the command and commit that made it
     sta/                 OpenSTA scripts: ring.tcl (the timed paths), flop_path.tcl (the flop's
                          path), and those of the tests (case.tcl, tristate.tcl, and design.tcl,
@@ -544,6 +633,7 @@ checks.
 | faults | the one list of planted faults and the check of each configuration's [[fault]] entries against it |
 | flop, constraint, flop_scenarios, flop_deck, flop_arcs, flop_cap | flops: the catalogue entry and function sequence; the bracket search (halving and Illinois steps) and the reference search; the constraint scenarios of a flop kind; the constraint and pulse-width decks with their set-up; the delay arcs and the clear arc's survey of data states; the charge runs |
 | flop_build, flop_sweep, flop_second | the flop's jobs in make lib and its gates; its delay arcs refined and joined by the operating points; each table's second run and the comparison of the two search methods |
+| flop_constraints, flop_refine, flop_pulse, flop_gate | `make constraints` and its committed files with their sources' digest and stale check; a constraint table refined off the shipped grid; a pulse width's drawable-minimum slew and one-axis refinement; the off-grid gate point, its runs and its check against the written Liberty |
 | flop_liberty, flop_report, flop_check | the flops' cells from the results, with their ff and constraint groups in the writer; the comparison with the kit (build/reports/flop-constraints.md); `make flopcheck` |
 | flop_path | the register-to-register path (rtl/flop_pipe.v, sta/flop_path.tcl): its jobs, one path run whole against its tables and its deck, the gate, the report section and the command `python -m umber_ring.flop_path` |
 | flop_path_map | a flop path job, the ties of the scan and clear pins, and rtl/flop_pipe.v mapped by yosys |
