@@ -175,3 +175,28 @@ def test_the_gate_takes_the_larger_state_of_this_build_in_both_orders():
     # a table this build did not run has no value, which gate_rows fails
     (s,) = flop_gate.fresh({"constraint_tables": [SUMMARY]})
     assert s["gate"]["value_s"] is None
+
+
+def test_the_gate_runs_every_state_of_each_table_selected(hd_tt):
+    from umber_ring import flop
+    from umber_ring.flop_scenarios import all_scenarios
+    fk = flop.load_flops(Path(__file__).resolve().parent / "cases" / "flop_sdfrtp.toml")["sdfrtp_1"]
+    sce = [s for s in all_scenarios(fk) if s.pin == "SCE" and s.kind == "setup" and s.rising]
+    assert len(sce) == 2
+    recs = [{"scenario": s.label(), "pin": "SCE", "related_pin": "CLK", "timing_type": "setup_rising",
+             "table": "rise_constraint"} for s in sce]
+    summary = {"pin": "SCE", "related_pin": "CLK", "timing_type": "setup_rising", "table": "rise_constraint",
+               "gate": {"related_slew": 0.1733333, "constrained_slew": 0.8333333}}
+    w = NS(tag="hd-plain-tt", cell="ff", fk=fk, load=1e-15, hdr=hd_tt, netlist="ff.sp", ports=[], models="m", cq=None,
+           t=NS(corner="tt"))
+    flops = {w.tag: {"ff": {"constraints": recs, "constraint_tables": [summary]}}}
+    batch, keys = flop_gate.jobs([w], flops)
+    assert sorted(k[2] for k in keys) == sorted(s.label() for s in sce)
+    pt = batch[0][2][1][0]
+    assert (pt.related_slew, pt.constrained_slew) == (0.1733333, 0.8333333) and batch[0][2][-1] == "hd-plain-tt.gate"
+    # a selection that names one state runs the table's every state; one that names none runs nothing
+    assert len(flop_gate.jobs([w], flops, scenarios=[sce[0].label()])[0]) == 2
+    assert flop_gate.jobs([w], flops, kinds=["hold"]) == ([], [])
+    del summary["gate"]
+    with pytest.raises(Exception, match="SCE CLK setup_rising rise_constraint: no gate point"):
+        flop_gate.jobs([w], flops)

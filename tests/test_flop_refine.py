@@ -390,3 +390,22 @@ def test_a_table_whose_refinement_did_not_end_fails():
     t = start(two_axis(), knee)
     with pytest.raises(FlopBuildError, match="refinement did not end"):
         flop_refine.finish([t], {"hd-plain-tt": {"ff": {"constraints": []}}})
+
+
+@pytest.mark.parametrize("used, fails", [(flop_pulse.INSERT - 1, False), (flop_pulse.INSERT, True)])
+def test_a_pulse_width_s_insertion_limit_just_past_fails_by_name(used, fails):
+    # one midpoint, 0.255 ns, errs past half the bound on the first step
+    t, f = pulse_table(lambda s: (3000 + 2000 * math.sqrt(s)) * 1e-12)
+    make = pulse_rows(t, f)
+    t.take("point", PULSE, t.grid(), make(t.grid()))
+    t.step()
+    mids = sorted(t.required() - set(t.data[PULSE.label()]))
+    assert mids == [(0.255, None), (1.0, None)]
+    t.take("point", PULSE, mids, make(mids))
+    t.inserted = used
+    if fails:
+        with pytest.raises(nldm.RefineError, match="CLK min_pulse_width rise_constraint from CLK: past half the bound"):
+            t.step()
+    else:
+        t.step()
+        assert t.inserted == used + 1 and 0.255 in t.pulse_index
