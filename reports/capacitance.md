@@ -1,6 +1,6 @@
 # Pin capacitance: switching, side-held and clamp-held charges
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit df45f36. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit cdac8ad. Each edge runs at the chain's characteristic slew of that edge, with a fan-out-of-one load.
 
 ## Miller parts, plain netlists
 
@@ -238,20 +238,20 @@ Gate: 3.0% or 0.05 fF, the larger. 404 figures; the largest difference is 0.0060
 | sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 2.4853 | 2.4853 | +0.0000 | pass |
 | sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 2.6969 | 2.6963 | +0.0006 | pass |
 | sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 2.9781 | 2.9782 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK | fall_capacitance | 1.7658 | 1.7659 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK | rise_capacitance | 1.9658 | 1.9657 | +0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | fall charge over swing | 1.7651 | 1.7652 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | rise charge over swing | 1.9488 | 1.9488 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | D | fall_capacitance | 0.9381 | 0.9381 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | D | rise_capacitance | 1.0667 | 1.0667 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | fall_capacitance | 1.8601 | 1.8601 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | rise_capacitance | 1.8663 | 1.8664 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | fall charge over swing | 1.8528 | 1.8529 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | rise charge over swing | 1.9050 | 1.9051 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCD | fall_capacitance | 1.1185 | 1.1185 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCD | rise_capacitance | 1.1996 | 1.1997 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCE | fall_capacitance | 2.1364 | 2.1365 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCE | rise_capacitance | 2.3413 | 2.3413 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | fall_capacitance | 1.7658 | 1.7656 | +0.0002 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | rise_capacitance | 1.9658 | 1.9656 | +0.0001 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | fall charge over swing | 1.7651 | 1.7649 | +0.0002 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | rise charge over swing | 1.9488 | 1.9488 | +0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | D | fall_capacitance | 0.9381 | 0.9379 | +0.0002 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | D | rise_capacitance | 1.0666 | 1.0667 | -0.0001 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | fall_capacitance | 1.8600 | 1.8601 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | rise_capacitance | 1.8663 | 1.8660 | +0.0002 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | fall charge over swing | 1.8528 | 1.8528 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | rise charge over swing | 1.9050 | 1.9047 | +0.0003 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCD | fall_capacitance | 1.1185 | 1.1183 | +0.0002 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCD | rise_capacitance | 1.1996 | 1.1996 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCE | fall_capacitance | 2.1364 | 2.1361 | +0.0003 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCE | rise_capacitance | 2.3413 | 2.3413 | +0.0000 | pass |
 
 ## hd-extracted-tt
 
@@ -344,20 +344,20 @@ Gate: 3.0% or 0.05 fF, the larger. 404 figures; the largest difference is 0.0060
 | sky130_fd_sc_hd__einvp_2 | Z@A=1 | rise charge over swing | 3.9130 | 3.9131 | -0.0001 | pass |
 | sky130_fd_sc_hd__einvp_2 | Z@A=1 | fall charge over swing | 4.3167 | 4.3164 | +0.0003 | pass |
 | sky130_fd_sc_hd__einvp_2 | Z | capacitance (A=0, the larger state) | 4.5955 | 4.5955 | +0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK | fall_capacitance | 2.1663 | 2.1663 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK | rise_capacitance | 2.3518 | 2.3518 | +0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | fall charge over swing | 2.1656 | 2.1657 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | fall_capacitance | 2.1663 | 2.1658 | +0.0004 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | rise_capacitance | 2.3518 | 2.3517 | +0.0001 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | fall charge over swing | 2.1656 | 2.1651 | +0.0005 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | CLK@Q | rise charge over swing | 2.3434 | 2.3433 | +0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | D | fall_capacitance | 1.4680 | 1.4680 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | D | rise_capacitance | 1.5694 | 1.5695 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | fall_capacitance | 3.6768 | 3.6769 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | rise_capacitance | 3.6869 | 3.6870 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | fall charge over swing | 3.6508 | 3.6509 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | rise charge over swing | 3.7355 | 3.7355 | -0.0001 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCD | fall_capacitance | 1.8046 | 1.8046 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCD | rise_capacitance | 1.8959 | 1.8959 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCE | fall_capacitance | 3.4817 | 3.4817 | -0.0000 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | SCE | rise_capacitance | 3.7916 | 3.7917 | -0.0001 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | D | fall_capacitance | 1.4680 | 1.4676 | +0.0004 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | D | rise_capacitance | 1.5694 | 1.5694 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | fall_capacitance | 3.6767 | 3.6767 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | rise_capacitance | 3.6868 | 3.6859 | +0.0010 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | fall charge over swing | 3.6507 | 3.6507 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B@Q | rise charge over swing | 3.7354 | 3.7344 | +0.0010 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCD | fall_capacitance | 1.8045 | 1.8041 | +0.0005 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCD | rise_capacitance | 1.8958 | 1.8958 | -0.0000 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCE | fall_capacitance | 3.4816 | 3.4807 | +0.0009 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | SCE | rise_capacitance | 3.7915 | 3.7915 | -0.0000 | pass |
 
 ## hdll-plain-tt
 
@@ -450,20 +450,20 @@ Gate: 3.0% or 0.05 fF, the larger. 404 figures; the largest difference is 0.0060
 | sky130_fd_sc_hdll__einvp_2 | Z@A=1 | rise charge over swing | 2.4459 | 2.4459 | +0.0000 | pass |
 | sky130_fd_sc_hdll__einvp_2 | Z@A=1 | fall charge over swing | 2.6562 | 2.6559 | +0.0003 | pass |
 | sky130_fd_sc_hdll__einvp_2 | Z | capacitance (A=0, the larger state) | 3.3320 | 3.3320 | +0.0001 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK | fall_capacitance | 1.8850 | 1.8843 | +0.0007 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK | rise_capacitance | 2.0725 | 2.0718 | +0.0007 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | fall charge over swing | 1.8844 | 1.8837 | +0.0007 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | rise charge over swing | 2.0628 | 2.0622 | +0.0006 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | D | fall_capacitance | 0.9903 | 0.9899 | +0.0003 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | D | rise_capacitance | 1.1190 | 1.1185 | +0.0005 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | fall_capacitance | 1.9967 | 1.9960 | +0.0006 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | rise_capacitance | 2.0099 | 2.0092 | +0.0007 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | fall charge over swing | 1.9573 | 1.9567 | +0.0006 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | rise charge over swing | 2.0453 | 2.0447 | +0.0006 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCD | fall_capacitance | 1.1851 | 1.1847 | +0.0004 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCD | rise_capacitance | 1.2804 | 1.2800 | +0.0004 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCE | fall_capacitance | 2.2630 | 2.2622 | +0.0008 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCE | rise_capacitance | 2.4798 | 2.4790 | +0.0008 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK | fall_capacitance | 1.8851 | 1.8850 | +0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK | rise_capacitance | 2.0726 | 2.0718 | +0.0007 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | fall charge over swing | 1.8845 | 1.8844 | +0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | rise charge over swing | 2.0629 | 2.0622 | +0.0006 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | D | fall_capacitance | 0.9903 | 0.9903 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | D | rise_capacitance | 1.1190 | 1.1189 | +0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | fall_capacitance | 1.9967 | 1.9968 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | rise_capacitance | 2.0099 | 2.0099 | +0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | fall charge over swing | 1.9573 | 1.9574 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | rise charge over swing | 2.0454 | 2.0455 | -0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCD | fall_capacitance | 1.1851 | 1.1851 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCD | rise_capacitance | 1.2804 | 1.2805 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCE | fall_capacitance | 2.2631 | 2.2631 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCE | rise_capacitance | 2.4799 | 2.4800 | -0.0001 | pass |
 
 ## hdll-extracted-tt
 
@@ -541,20 +541,20 @@ Gate: 3.0% or 0.05 fF, the larger. 404 figures; the largest difference is 0.0060
 | sky130_fd_sc_hdll__xor2_1 | B | fall_capacitance | 4.1956 | 4.1956 | +0.0000 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B:clamp | rise charge over swing | 5.2722 | 5.2722 | +0.0000 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B:clamp | fall charge over swing | 4.1992 | 4.1992 | -0.0000 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK | fall_capacitance | 2.2616 | 2.2607 | +0.0009 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK | rise_capacitance | 2.4539 | 2.4527 | +0.0012 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | fall charge over swing | 2.2613 | 2.2604 | +0.0009 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK | fall_capacitance | 2.2617 | 2.2617 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK | rise_capacitance | 2.4540 | 2.4528 | +0.0012 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | fall charge over swing | 2.2614 | 2.2614 | -0.0000 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | CLK@Q | rise charge over swing | 2.4487 | 2.4475 | +0.0012 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | D | fall_capacitance | 1.5782 | 1.5774 | +0.0008 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | D | rise_capacitance | 1.6821 | 1.6813 | +0.0008 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | fall_capacitance | 3.8372 | 3.8351 | +0.0020 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | rise_capacitance | 3.8568 | 3.8548 | +0.0020 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | fall charge over swing | 3.7653 | 3.7633 | +0.0020 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | rise charge over swing | 3.9059 | 3.9039 | +0.0021 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCD | fall_capacitance | 1.7547 | 1.7538 | +0.0009 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCD | rise_capacitance | 1.8558 | 1.8550 | +0.0008 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCE | fall_capacitance | 3.5318 | 3.5300 | +0.0019 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | SCE | rise_capacitance | 3.8509 | 3.8488 | +0.0020 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | D | fall_capacitance | 1.5783 | 1.5783 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | D | rise_capacitance | 1.6822 | 1.6822 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | fall_capacitance | 3.8373 | 3.8373 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B | rise_capacitance | 3.8570 | 3.8571 | -0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | fall charge over swing | 3.7654 | 3.7654 | +0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | RESET_B@Q | rise charge over swing | 3.9061 | 3.9062 | -0.0001 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCD | fall_capacitance | 1.7548 | 1.7548 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCD | rise_capacitance | 1.8559 | 1.8559 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCE | fall_capacitance | 3.5320 | 3.5320 | -0.0000 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | SCE | rise_capacitance | 3.8510 | 3.8508 | +0.0001 | pass |
 
 ## hdll-extracted-tt-excluded
 

@@ -1,6 +1,6 @@
 # Chains of identical stages
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit df45f36.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit cdac8ad.
 
 Eleven stages of each cell, side inputs at the chain's ties, the head driven by the library's driver waveform at the middle index_1 slew, the last stage loaded by a twelfth; fan-outs 1 and 3; time step 1 ps. A node leaves its rail at its last crossing of the rail offset by 1 mV into the swing. td is the stage's initial delay (tdf where its output falls, tdr where it rises), tg = td(k) + td(k + 1) and tp the time between like edges of nodes k - 1 and k + 1 at VDD/2. Every chain passed the DC check (eleven inversions) and the convergence check (pair delays of stages 5 and 7 within 0.5%).
 

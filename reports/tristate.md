@@ -1,6 +1,6 @@
 # Three-state outputs: capacitance with the driver off, disable delay by two routes
 
-Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 8` at commit df45f36.
+Made by `python -m umber_ring characterise --library hd hdll --netlist plain extracted --corner tt -j 6` at commit cdac8ad.
 
 ## hd-plain-tt
 
