@@ -238,3 +238,25 @@ def test_a_seeded_point_finds_what_it_finds_alone(hd_cell):
     assert seeded["value_s"] == pytest.approx(alone["value_s"], abs=0.2e-12)
     assert first["runs"]["narrow"] == 0 and alone["runs"]["narrow"] == 0 and alone["runs"]["wide"] == 2
     assert seeded["runs"]["narrow"] >= 1 and seeded["runs"]["steps"] < alone["runs"]["steps"]
+
+
+def test_a_deck_shifted_in_time_moves_recovery_less_than_half_a_picosecond(monkeypatch, tmp_path):
+    # hdll plain's recovery at the 0.01 ns clock and a 1.5 ns RESET_B edge, the deck started 0.5 and
+    # 1 ns later: with the edge times and tset at six significant digits (up to a283717) it came out
+    # 317.68 and 318.75 ps, the reference's clock-to-Q 168.88 and 168.78 ps; at full precision both
+    # give 318.16 ps
+    from umber_ring import flop_build, target
+    (w,) = flop_build.works([target.prepare("hdll", "plain", "tt", {})])
+    sc = next(s for s in flop_scenarios.scenarios(w.fk) if s.kind == "recovery")
+    start = flop_deck.start
+    got = []
+    for shift in (0.5e-9, 1e-9):
+        def later(sc_, hdr, cq, shift=shift):
+            lines, clock = start(sc_, hdr, cq)
+            return [l.replace("let tret = ", f"let tret = {shift:.6e} + ") if l.startswith("let tret = ") else l
+                    for l in lines], clock
+        monkeypatch.setattr(flop_deck, "start", later)
+        (r,) = flop_deck.run(tmp_path, sc, [Point(0.01, 1.5, w.load)], w.hdr, w.cell, w.netlist, w.ports, w.fk.inputs,
+                             "tt", w.models, w.cq, flop_deck.step_for("recovery"), f"shift{shift:g}")
+        got.append(r["value_s"])
+    assert abs(got[0] - got[1]) < 0.5e-12, got

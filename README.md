@@ -381,10 +381,15 @@ as a clock edge began, and a bisection went on past such a run with a stale judg
 others. tests/test_flop_deck.py halves it at
 the fastest point of each kind, where the constraint must move by less than 0.5 ps (at 5 ps, D's
 setup moved 0.55 ps).
-Shifting a whole deck in time is not as harmless: hdll plain's recovery at the 0.01 ns clock and
-a 1.5 ns RESET_B edge moved between 317.7 and 318.8 ps over shifts of 0 to 3 ns, and by as much
-at steps of 2.5 and 1.25 ps. The reference clock-to-Q moves by 0.1 ps with the shift, and the
-criterion's shallow slope at that point makes about 1 ps of it. No test holds this yet.
+Up to a283717, shifting a whole deck in time was not as harmless: hdll plain's recovery at the
+0.01 ns clock and a 1.5 ns RESET_B edge moved between 317.7 and 318.8 ps over shifts of 0 to 3
+ns, and by as much at steps of 2.5 and 1.25 ps, while the reference clock-to-Q moved by 0.1 ps.
+The cause was the six significant digits of the edge times and of tset (Edge times at full
+precision, below): past 10 ns they step by 0.1 ps, and the criterion's shallow slope there makes
+about 1 ps of it. With the times whole, the same point gives 318.16 to 318.21 ps over shifts of
+0 to 3 ns and the reference 168.83 ps throughout (a one-off script around flop_deck.run at
+698a73b). tests/test_flop_deck.py shifts that deck by 0.5 and 1 ns and holds the recovery to
+0.5 ps; with the code of a283717 it gives 317.68 and 318.75 ps and fails.
 
 Each written table is run again at one point in make lib (the middle of the shipped grid, a
 pulse width's first point): the cell must pass at the written value and fail 30% short of it
@@ -477,9 +482,9 @@ ngspice writes with six significant digits: 10 fs at 5 ns, 0.1 ps past 10 ns. A 
 hd extracted's SCE hold deck, (0.75, 1.25) ns, then stopped with "Timestep too small" at the end
 of SCE's ramp, 5.38987 ns; with the times at full precision the same search passes. The times now go in as a vector
 (flop.pwl_lines), and a clock-to-Q is the crossing's time less tset rather than a trigger at
-`$&tset`. tests/test_flop_deck.py reads an edge time back whole from ngspice. Every figure of this
-section before a283717, the recovery's shift in time above among them, was measured with the
-rounded times and was not measured again.
+`$&tset`. tests/test_flop_deck.py reads an edge time back whole from ngspice. The change moved hd
+plain's recovery at the same point from 441.18 to 440.41 ps. Every other figure of this section
+measured before a283717 was taken with the rounded times and was not measured again.
 
 A start from an operating point with RESET_B asserted and released, in place of the set-up pulse
 where Q stores 0, was built and measured against the pulse on every grid point of the four
