@@ -75,6 +75,9 @@ def main(argv=None) -> int:
         rows = flop_second.second_rows(skeys, jobs.run_jobs(sbatch, a.j, build_dir() / "run"))
         misses += flop_second.second_misses(rows)
         flops = {w.tag: json.loads(results_path(w.t).read_text()).get("flops", {}) for w in ws}
+        for w in ws:
+            # the build's own gate runs stay out: only the tables selected are judged, on runs made here
+            flops[w.tag][w.cell].pop("gate_runs", None)
         gbatch, gkeys = flop_gate.jobs(ws, flops, a.kind, a.scenario)
         flop_gate.take(gkeys, jobs.run_jobs(gbatch, a.j, build_dir() / "run"))
         grows = []

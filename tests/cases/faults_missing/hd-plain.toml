@@ -38,5 +38,5 @@ says = "flop check missed"
 [[fault]]
 patch = "tests/faults/kit_grid_constraints.patch"
 build = "make liberty LIBS=hd NETS=plain"
-command = "make flopcheck LIBS=hd NETS=plain SCENARIOS=setup.D.rise.RESET_B-1_SCD-0_SCE-0"
+command = "make flopcheck LIBS=hd NETS=plain SCENARIOS=recovery.RESET_B.rise.D-0_SCD-1_SCE-1"
 says = "flop check missed"

@@ -470,8 +470,13 @@ within 5% or 2 ps (flop_gate.gate_rows), or the build fails. The gate judges agr
 table refined until its centres hold lies a few ps under a concave setup between its points
 (review R34), so "passes at the written value, fails 30% short" stays at the shipped grid's
 middle point. `make flopcheck` runs the gate of each table it selects again against the written
-Liberty; the kit_grid_constraints fault, which writes every table at the shipped points alone,
-must fail it on D's setup_rising rise_constraint. build/reports/flop-constraints.md gives, per
+Liberty, on runs it makes itself; the kit_grid_constraints fault, which writes every table at
+the shipped points alone, must fail it on RESET_B's recovery_rising rise_constraint. The shipped
+grid misses that table's gate point by +33.17, +27.55, +22.18 and +17.29 ps in hd plain, hd
+extracted, hdll plain and hdll extracted. D's setup_rising rise_constraint, whose fall with the
+clock's slew R33 measured at a constrained slew of 0.01 ns, misses its gate point (a constrained
+slew of 0.833 ns) past the bound in hd plain alone (+11.91 ps on 169.03 ps), so it can't carry the
+fault in every configuration. build/reports/flop-constraints.md gives, per
 table, the transitions added, the largest centre error on the shipped grid and on the written
 one, and the gate point with both values.
 
@@ -565,7 +570,7 @@ that test, so a new one must list its own.
 | swapped_sense | nand3_2 A to Y written with its rise and fall tables exchanged, negative_unate kept | signoff's arcs | all four |
 | pin_driver_name | the pins made on the kit's ramp name the library's own waveform | signoff's arcs | both extracted |
 | bisect_sides | a passing run moves the near end of the constraint bracket and a failing one the far end | `make flopcheck` on D's setup_rising rise_constraint | all four |
-| kit_grid_constraints | each constraint table written at the shipped grid's points alone, the points refinement added dropped | `make flopcheck` on D's setup_rising rise_constraint, at its off-grid gate point | all four |
+| kit_grid_constraints | each constraint table written at the shipped grid's points alone, the points refinement added dropped | `make flopcheck` on RESET_B's recovery_rising rise_constraint, at its off-grid gate point | all four |
 
 `make liberty`, `make capacitance` and `make capcheck` take `EXCLUDED=1` to act on the excluded
 build instead of the written one. `make signoff-excluded` runs the same entries with `-D lib=` on

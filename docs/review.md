@@ -38,7 +38,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R30 | the header and flop rules are sky130's, and sg13g2's Liberty lacks them | header.constraint_tables places each axis by its template's variable_1 and variable_2, and header.degrade_pct reads violation_delay_degrade_pct from the cell's constraint groups, a missing one failing by name where the kit writes it; constraint.criterion_matches stops the job where it differs from the project's 10%. tests/test_constraint_tables.py: a table written in both variable orders with asymmetric values reads the same, a template with other variables fails, and both sky130 libraries' sdfrtp_1 give 10. The writer names its constraint templates by their variable order (flop_liberty.template_name; tests/test_liberty.py). No sg13g2 header rule is built. | umber:release-2:sg13g2 |
 | R31 | CI can't hold the flop and sg13g2, and the whole-build target is a multiple off | The flop's decks have their own step, 4 ps in the setup decks and 5 ps in the others: tests/test_flop_deck.py halves it at the fastest point of each kind (setup, hold, recovery, removal, pulse width), where the constraint must move by less than 0.5 ps (D's setup moved 0.55 ps at 5 ps). make lib builds the flop in all four configurations, its decks first; the chain step went from 0.5 to 1 ps (tests/test_chains.py: hd inv_8 and nand3_2 move by less than 0.2% at half of it) and the rings from 20 to 10 periods to pay for part of it. The flop's job time per configuration is in reports/build-r1-tt.md. Each constraint point after a table's first is bisected in a bracket seeded by the points before it (R29): hd plain's hold deck of D rising, written by flop_deck.deck with the code of 4b4b111 with seeds and without, took 60.4 s of user time against 90.5 s, the two `ngspice -b` runs side by side beside other work, and found the same values. The rings went from 10 to 6 periods, the last 4 averaged, under the same settling check: its largest figure was 0.019% over hdll plain's 12 rings at 10 periods (`make lib LIBS=hdll NETS=plain` with the code of db45a4b) and 0.031% over the 48 rings at 6 periods (`make lib J=6` at 4b4b111), against 0.5%, and those 12 rings' periods moved by -0.028% to +0.008% between the two. The path decks run on KLU. `.ci/run` of db45a4b on 2 cores took 5668 s, 19 minutes past the 75-minute budget and inside the 120-minute limit; the CI runner of record, 8 cores, took 2093 s on 9483dd8. What would bring the 2-core run under, none built: each constraint deck's set-up clock pulse replaced by a DC start with RESET_B low where Q starts at 0 (about a quarter of each run), and hold's capture lead taken from the clock's threshold time rather than its full ramp. No gate was dropped. | none |
 | R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | No constraint takes a 'tool:' row or `differs`. make lib runs each written table again at one point (flop_build.second_jobs): the cell must pass at the value and fail 30% short of it (tests/test_flop_build.py holds both ends and the mirrored short side of a negative value to hand figures), and `make flopcheck` finds each table again first, which the bisect_sides fault must fail. signoff's arcs check judged each setup, hold, recovery, removal and pulse width at one grid point in all four configurations (`make signoff` on the build of d440b8e), every item passed. | none |
-| R33 | the kit's 3 × 3 constraint grid can't hold the setup's fall with CLK's slew, and nothing gated looks between its points | Every setup, hold, recovery and removal table is refined by nldm.Table's rule from its shipped grid, each point run by every sensitising state and the larger written (flop_refine.ConstraintTable), at most 10 insertions an axis and 2,000 bisections a configuration; built by `make constraints` into libs/LIBRARY/NETLIST/constraints__tt.json (cb1d538, all four configurations: 1015 to 1886 bisections, every table refined to its bound, none left out). Each table's gate point, a third into the first interval of index_1 and the last of index_2, is bisected afresh by every make lib and must agree with the written Liberty within 5% or 2 ps (flop_gate.gate_rows), or CI fails. The `.ci/run` of cdac8ad (6 cores) ran every gate afresh and every table of the four configurations held; the largest against its bound: hd plain SCE setup_rising fall_constraint −9.94 ps on 411.86 ps (−2.4%), hd extracted CLK's low pulse +4.29 ps on 202.38 ps (+2.1%), hdll plain RESET_B's pulse +5.91 ps on 219.41 ps (+2.7%), hdll extracted SCE hold_rising fall_constraint +7.98 ps on −376.84 ps (2.1%). tests/test_flop_refine.py: a knee inserts on the clock's axis alone; a centre just past half the bound inserts and one just within does not, both signs; a negative value's bound on its size; the insertion limit just past fails by name; the bisection count just past its limit fails by name; the gate point off the grid in both axes and in the last interval of index_2, never among the refined points; gate rows against hand values on tests/cases/gate_tables.lib (a twisted table, both template orders, a pulse width), just past 5% and 2 ps in both signs, a missing, garbled or NaN row. The kit_grid_constraints fault must fail `make flopcheck` in all four configurations. | none |
+| R33 | the kit's 3 × 3 constraint grid can't hold the setup's fall with CLK's slew, and nothing gated looks between its points | Every setup, hold, recovery and removal table is refined by nldm.Table's rule from its shipped grid, each point run by every sensitising state and the larger written (flop_refine.ConstraintTable), at most 10 insertions an axis and 2,000 bisections a configuration; built by `make constraints` into libs/LIBRARY/NETLIST/constraints__tt.json (cb1d538, all four configurations: 1015 to 1886 bisections, every table refined to its bound, none left out). Each table's gate point, a third into the first interval of index_1 and the last of index_2, is bisected afresh by every make lib and must agree with the written Liberty within 5% or 2 ps (flop_gate.gate_rows), or CI fails. The `.ci/run` of cdac8ad (6 cores) ran every gate afresh and every table of the four configurations held; the largest against its bound: hd plain SCE setup_rising fall_constraint −9.94 ps on 411.86 ps (−2.4%), hd extracted CLK's low pulse +4.29 ps on 202.38 ps (+2.1%), hdll plain RESET_B's pulse +5.91 ps on 219.41 ps (+2.7%), hdll extracted SCE hold_rising fall_constraint +7.98 ps on −376.84 ps (2.1%). tests/test_flop_refine.py: a knee inserts on the clock's axis alone; a centre just past half the bound inserts and one just within does not, both signs; a negative value's bound on its size; the insertion limit just past fails by name; the bisection count just past its limit fails by name; the gate point off the grid in both axes and in the last interval of index_2, never among the refined points; gate rows against hand values on tests/cases/gate_tables.lib (a twisted table, both template orders, a pulse width), just past 5% and 2 ps in both signs, a missing, garbled or NaN row. The kit_grid_constraints fault must fail `make flopcheck` on RESET_B's recovery in all four configurations; the shipped grid misses its gate point by 17.29 to 33.17 ps. D's setup_rising rise_constraint, where R33 saw the knee at a constrained slew of 0.01 ns, misses its gate point (0.833 ns) past the bound in hd plain alone: the gate point of the plan sits in the last interval of index_2, away from that knee, so the gate there sees the knee only through the clock's axis. | none |
 | R34 | "passes at the interpolated value" fails good tables | The gate judges agreement only (flop_gate.within_gate). "Passes at the written value, fails 30% short" stays at the shipped grid's middle point (flop_second.second_point reads the table's shipped index; tests/test_flop_refine.py checks a refined table's second point is (0.5, 0.5)). | none |
 | R36 | refinement can take CI past its limit, and 6 insertions per axis does not bound the time | The constraint bisections of a configuration are counted and bounded at 2,000 (flop_refine.count; tests/test_flop_refine.py just past the limit, and per configuration). `make constraints J=8` at cb1d538 took 33.6 minutes on 8 cores and 2522 to 3846 s of jobs a configuration against 400 to 560 s for the shipped grid alone, about 13,200 s in all, which the 2-core CI (3346 s at 712033a) can't take within 75 minutes. So the refined tables are built by their own target and committed with the digest of their sources; make lib reads them, and CI runs the off-grid gate, the second run and the methods' comparison on them. A stale file must stand on `umber:stale:CONFIGURATION.tt.constraints` naming its changed files (flop_constraints.stale_problems in `make pending` and tests/test_flop_constraints.py: a changed file, a row not naming it, a row on a fresh file, a missing and a garbled digest, a missing source; the module list held to the import graph). | none while the committed files are fresh |
 | R37 | pulse widths meet the drawable minimum inside the grid | flop_pulse finds the slew between the last shipped needed width and the first narrowest-drawn one where the drawable minimum takes over (a line through the last two needed widths, halving after two trials on one side, at most 10 trials, until the written width at both ends differs by at most half the bound) and inserts it; above it the minimum is written exactly and not refined, below it the one axis is refined. Every pulse table of the four configurations found it in 4 to 7 trials (cb1d538, 0.039 to 0.415 ns). The gate lies a third into the first interval below that slew. tests/test_flop_refine.py: the slew found on a synthetic pulse table with the bracket's ends within half the bound, one axis refined below it, a table that never meets the minimum refined whole, a narrowest pulse that passes before a slower one fails fails by name, the trial slew by hand. | none |

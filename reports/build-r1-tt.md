@@ -6,7 +6,7 @@
 |---|---|---|---|
 | `bash .ci/run`, commit 324d370 (make lib reads the constraint tables of libs/LIBRARY/NETLIST/constraints__tt.json and bisects each table's gate point afresh; libs/ from the run below) | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run of cdac8ad on cores 0 and 1 | 1189 s (`characterise` 898 s) | green: `make test` 715 passed, none skipped; `make test-built` 1 passed; signoff OPEN with exit 0 in all four configurations, rebuilt PASS, faults 8 of 8 (plain) and 9 of 9 (extracted) |
 | `bash .ci/run`, commit cdac8ad | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the runs of cdac8ad and 324d370 on cores 2 to 7 | 2442 s (`characterise` 2086 s) | failed only on signoff's rebuilt check, libs/ still holding the a283717 build; every other step ran |
-| `bash .ci/run`, commit cdac8ad | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run above on cores 0 and 1 | 1217 s (`characterise` 912 s; jobs 988 s hd plain, 1069 s hd extracted, 685 s hdll plain, 859 s hdll extracted) | failed only on signoff's rebuilt check; libs/ and the reports were copied from it (324d370). Every gate point of the four configurations held; faults 8 of 8 and 9 of 9, kit_grid_constraints caught in all four |
+| `bash .ci/run`, commit cdac8ad | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run above on cores 0 and 1 | 1217 s (`characterise` 912 s; jobs 988 s hd plain, 1069 s hd extracted, 685 s hdll plain, 859 s hdll extracted) | failed only on signoff's rebuilt check; libs/ and the reports were copied from it (324d370). Every gate point of the four configurations held; faults 8 of 8 and 9 of 9. kit_grid_constraints was caught in all four, but on the build's own gate runs of every table, which `make flopcheck` then read from the results file; with those left out it is caught on D's setup_rising rise_constraint in hd plain alone, so its entries moved to RESET_B's recovery |
 | `make constraints J=8` at commit cb1d538 (the constraint tables refined, their gate points, the drawable minimum's slew) | the working copy, 8 cores, machine otherwise idle | 33.6 min; bisections and jobs: hd plain 1886, 3712 s; hd extracted 1529, 3846 s; hdll plain 1674, 3118 s; hdll extracted 1015, 2522 s | every table refined within 10 insertions an axis; committed as cdac8ad. The largest constraint deck (69 points) peaked at 75 MB |
 | `make lib LIBS=hd NETS=extracted J=6` with the refinement inside make lib (the working copy after a283717, not committed) | the working copy, 6 cores | 11.8 min until it stopped | stopped by the count of 1000 bisections a configuration it then had, at 1039 after six rounds; with 6 insertions an axis recovery could not refine (a centre 2.92 ps off at −35.76 ps). An earlier try stopped on "Timestep too small" in a refined hold deck, the six-digit edge times' doing |
 | `bash .ci/run`, commit 712033a (df45f36 with its libraries and reports) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), one-off runs on cores 2 to 7 for about 25 of its minutes | 3346 s (`characterise` 3036 s), `make test` 654 passed and none skipped, `make test-built` 1 passed | green: SIGNOFF OPEN with exit 0 in all four configurations, faults 7 of 7 in each, within the 75-minute budget. The constraint decks took 502 s (hd plain), 578 s (hd extracted), 416 s (hdll plain) and 558 s (hdll extracted) of one worker |
