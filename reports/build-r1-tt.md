@@ -4,6 +4,8 @@
 
 | run | where | time | result |
 |---|---|---|---|
+| `bash .ci/run`, commit 11c538e (make flopcheck on its own gate runs; kit_grid_constraints on RESET_B's recovery) | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the run below on cores 2 to 7 for its first 20 minutes | 2573 s (`characterise` 2117 s) | green: `make test` 719 passed, none skipped; `make test-built` 1 passed; signoff OPEN with exit 0 in all four configurations, rebuilt PASS, faults 8 of 8 and 9 of 9 |
+| `bash .ci/run`, commit 11c538e | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run above on cores 0 and 1 | 1168 s (`characterise` 876 s) | green, as above; kit_grid_constraints caught on RESET_B's recovery gate point in all four (+33.17, +27.55, +22.18 and +17.29 ps) |
 | `bash .ci/run`, commit 324d370 (make lib reads the constraint tables of libs/LIBRARY/NETLIST/constraints__tt.json and bisects each table's gate point afresh; libs/ from the run below) | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run of cdac8ad on cores 0 and 1 | 1189 s (`characterise` 898 s) | green: `make test` 715 passed, none skipped; `make test-built` 1 passed; signoff OPEN with exit 0 in all four configurations, rebuilt PASS, faults 8 of 8 (plain) and 9 of 9 (extracted) |
 | `bash .ci/run`, commit cdac8ad | clean clone, empty HOME, 2 cores (`taskset -c 0,1`), the runs of cdac8ad and 324d370 on cores 2 to 7 | 2442 s (`characterise` 2086 s) | failed only on signoff's rebuilt check, libs/ still holding the a283717 build; every other step ran |
 | `bash .ci/run`, commit cdac8ad | clean clone, empty HOME, 6 cores (`taskset -c 2-7`), the run above on cores 0 and 1 | 1217 s (`characterise` 912 s; jobs 988 s hd plain, 1069 s hd extracted, 685 s hdll plain, 859 s hdll extracted) | failed only on signoff's rebuilt check; libs/ and the reports were copied from it (324d370). Every gate point of the four configurations held; faults 8 of 8 and 9 of 9. kit_grid_constraints was caught in all four, but on the build's own gate runs of every table, which `make flopcheck` then read from the results file; with those left out it is caught on D's setup_rising rise_constraint in hd plain alone, so its entries moved to RESET_B's recovery |
