@@ -6,8 +6,9 @@ from types import SimpleNamespace as NS
 import numpy as np
 import pytest
 
-from umber_ring import ROOT, flop_constraints, flop_gate, pending
+from umber_ring import ROOT, flop_constraints, flop_gate, flop_scenarios, pending
 from umber_ring.flop_constraints import StaleError
+from umber_ring.flop_scenarios import Scenario
 
 RECORD = {"cell": "ff", "scenario": "setup.D.rise.RESET_B-1", "kind": "setup", "pin": "D", "related_pin": "CLK",
           "timing_type": "setup_rising", "table": "rise_constraint", "levels": {"RESET_B": 1}, "template": "vio_3_3_1",
@@ -153,16 +154,41 @@ def work(tag="hd-plain-tt", tables=None):
               fk=NS(inputs=[]), models="m", cq=None)
 
 
-def test_apply_puts_the_shipped_value_beside_each_shipped_point():
+SETUP = Scenario("setup", "D", True, "CLK", (("RESET_B", 1),), (), 0, 1)
+OTHER = Scenario("hold", "D", True, "CLK", (("RESET_B", 1),), (), 1, 1)
+
+
+def applied(monkeypatch, scenarios, summaries):
+    monkeypatch.setattr(flop_scenarios, "all_scenarios", lambda fk: list(scenarios))
     k = NS(related=np.array([0.01, 0.5]), constrained=np.array([0.01, 0.5]), values=np.array([[0.14, 0.2], [0.1, 0.3]]))
     w = work(tables={("D", "CLK", "setup_rising", "rise_constraint"): k})
     data = {"run": "r", "path": "libs/x.json", "sources": {"a": "0" * 64},
-            "flops": {"ff": {"constraints": [json.loads(json.dumps(RECORD))], "constraint_tables": [SUMMARY]}}}
+            "flops": {"ff": {"constraints": [json.loads(json.dumps(RECORD))], "constraint_tables": summaries}}}
     flops = {w.tag: {"ff": {"constraints": [], "arcs": []}}}
     flop_constraints.apply([w], flops, {w.tag: data})
-    pts = flops[w.tag]["ff"]["constraints"][0]["points"]
+    return flops[w.tag]["ff"]
+
+
+def test_apply_puts_the_shipped_value_beside_each_shipped_point(monkeypatch):
+    assert SETUP.label() == RECORD["scenario"]
+    f = applied(monkeypatch, [SETUP], [SUMMARY])
+    pts = f["constraints"][0]["points"]
     assert pts[0]["kit_s"] == pytest.approx(0.14e-9) and pts[1]["kit_s"] is None
-    assert flops[w.tag]["ff"]["constraints_from"]["run"] == "r"
+    assert f["constraints_from"]["run"] == "r"
+
+
+def test_a_committed_file_without_a_scenario_or_a_table_s_summary_fails(monkeypatch):
+    with pytest.raises(StaleError, match="libs/x.json: no hold.D.rise.RESET_B-1 of ff"):
+        applied(monkeypatch, [SETUP, OTHER], [SUMMARY])
+    with pytest.raises(StaleError, match="no summary of ff's D setup_rising rise_constraint"):
+        applied(monkeypatch, [SETUP], [])
+
+
+def test_a_stale_row_without_its_committed_file_fails(tmp_path):
+    root = tree(tmp_path)
+    committed(root)
+    assert flop_constraints.stale_problems({"umber:stale:hdll-plain.tt.constraints": "x"}, root) == [
+        "umber:stale:hdll-plain.tt.constraints: no committed constraint tables of that configuration and corner"]
 
 
 def test_the_gate_takes_the_larger_state_of_this_build_in_both_orders():

@@ -409,3 +409,28 @@ def test_a_pulse_width_s_insertion_limit_just_past_fails_by_name(used, fails):
     else:
         t.step()
         assert t.inserted == used + 1 and 0.255 in t.pulse_index
+
+
+def test_the_crossover_s_trial_limit_just_past_fails_by_name(monkeypatch):
+    needed = lambda s: (150 + 40 * s) * 1e-12
+    t, f = pulse_table(needed)
+    drive_pulse(t, f)
+    used = len(t.crossover["trials"])
+    assert used > 1
+    monkeypatch.setattr(flop_pulse, "CROSSOVER_STEPS", used)
+    t, f = pulse_table(needed)
+    drive_pulse(t, f)
+    assert t.crossover["done"] and len(t.crossover["trials"]) == used
+    monkeypatch.setattr(flop_pulse, "CROSSOVER_STEPS", used - 1)
+    t, f = pulse_table(needed)
+    with pytest.raises(FlopBuildError, match="CLK min_pulse_width rise_constraint from CLK: the slew where the drawable "
+                                             f"minimum takes over is not found within {used - 1} trials"):
+        drive_pulse(t, f)
+
+
+@pytest.mark.parametrize("gap_ps, done", [(3.74, True), (3.76, False)])
+def test_the_crossover_ends_just_within_half_the_bound(gap_ps, done):
+    # 150 ps at the bracket's low end: half the bound is 2.5% of it, 3.75 ps
+    t, _ = pulse_table(lambda s: 150e-12)
+    hi = (150e-12 + gap_ps * 1e-12 - 0.1e-12) * 0.6 / 1e-9
+    assert flop_pulse.crossover_done(t, {"lo": (0.05, 150e-12), "hi": hi}) == done

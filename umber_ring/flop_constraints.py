@@ -178,6 +178,11 @@ def stale_problems(rows: dict[str, str], root: Path = ROOT, now: dict[str, str] 
                 out.append(f"{key}: the row does not name {', '.join(missing)}")
         elif why is not None:
             out.append(f"{key}: the committed tables are built from the sources as they are, so the row must go")
+    for key in sorted(rows):
+        m = re.fullmatch(r"umber:stale:([a-z0-9]+)-([a-z]+)\.([a-z]+)\.constraints", key)
+        if key.startswith("umber:stale:") and key.endswith(".constraints") and (
+                m is None or not committed_path(m.group(1), m.group(2), m.group(3), root=root).is_file()):
+            out.append(f"{key}: no committed constraint tables of that configuration and corner")
     return out
 
 
@@ -200,9 +205,19 @@ def apply(ws: list, flops: dict, committed: dict[str, dict]) -> None:
     """The committed tables into the build's flops, each point on the shipped grid with the
     shipped value beside it."""
     from .flop_deck import kit_value
+    from .flop_scenarios import all_scenarios
     for w in ws:
         data = committed[w.tag]
         f = data["flops"][w.cell]
+        # every scenario the catalogue makes, and a summary (with its gate point) of every table
+        have = {r["scenario"] for r in f["constraints"]}
+        tables = {(s["pin"], s["related_pin"], s["timing_type"], s["table"]) for s in f["constraint_tables"]}
+        for sc in all_scenarios(w.fk):
+            if sc.label() not in have:
+                raise StaleError(f"{data['path']}: no {sc.label()} of {w.cell}; run make constraints")
+            if (sc.pin, sc.related, sc.timing_type, sc.table) not in tables:
+                raise StaleError(f"{data['path']}: no summary of {w.cell}'s {sc.pin} {sc.timing_type} {sc.table}; "
+                                 "run make constraints")
         d = flops[w.tag][w.cell]
         ts = w.t.hdr.time_scale()
         for r in f["constraints"]:

@@ -456,7 +456,8 @@ the kit's `.config/nodeinfo.json`. Where any of them has moved on, the file is s
 stand on the row `umber:stale:CONFIGURATION.tt.constraints` of signoff/pending, its reason naming
 each changed file; `make pending` and tests/test_flop_constraints.py fail on a stale file without
 its row, on a row whose file is fresh, and on a missing or garbled digest. The row goes when make
-constraints is run again.
+constraints is run again. The four files of cb1d538 stand on such rows now: umber_ring/flop_constraints.py moved after
+them, when make lib's reading of a file was made to fail on a missing scenario or table summary.
 
 #### The off-grid gate
 

@@ -40,7 +40,7 @@ this repository now; nothing here says more than the named test or run checks.
 | R32 | a 'tool:' row for the flop's constraints fails the guard and leaves the constraints unchecked | No constraint takes a 'tool:' row or `differs`. make lib runs each written table again at one point (flop_build.second_jobs): the cell must pass at the value and fail 30% short of it (tests/test_flop_build.py holds both ends and the mirrored short side of a negative value to hand figures), and `make flopcheck` finds each table again first, which the bisect_sides fault must fail. signoff's arcs check judged each setup, hold, recovery, removal and pulse width at one grid point in all four configurations (`make signoff` on the build of d440b8e), every item passed. | none |
 | R33 | the kit's 3 × 3 constraint grid can't hold the setup's fall with CLK's slew, and nothing gated looks between its points | Every setup, hold, recovery and removal table is refined by nldm.Table's rule from its shipped grid, each point run by every sensitising state and the larger written (flop_refine.ConstraintTable), at most 10 insertions an axis and 2,000 bisections a configuration; built by `make constraints` into libs/LIBRARY/NETLIST/constraints__tt.json (cb1d538, all four configurations: 1015 to 1886 bisections, every table refined to its bound, none left out). Each table's gate point, a third into the first interval of index_1 and the last of index_2, is bisected afresh by every make lib and must agree with the written Liberty within 5% or 2 ps (flop_gate.gate_rows), or CI fails. The `.ci/run` of cdac8ad (6 cores) ran every gate afresh and every table of the four configurations held; the largest against its bound: hd plain SCE setup_rising fall_constraint −9.94 ps on 411.86 ps (−2.4%), hd extracted CLK's low pulse +4.29 ps on 202.38 ps (+2.1%), hdll plain RESET_B's pulse +5.91 ps on 219.41 ps (+2.7%), hdll extracted SCE hold_rising fall_constraint +7.98 ps on −376.84 ps (2.1%). tests/test_flop_refine.py: a knee inserts on the clock's axis alone; a centre just past half the bound inserts and one just within does not, both signs; a negative value's bound on its size; the insertion limit just past fails by name; the bisection count just past its limit fails by name; the gate point off the grid in both axes and in the last interval of index_2, never among the refined points; gate rows against hand values on tests/cases/gate_tables.lib (a twisted table, both template orders, a pulse width), just past 5% and 2 ps in both signs, a missing, garbled or NaN row. The kit_grid_constraints fault must fail `make flopcheck` on RESET_B's recovery in all four configurations; the shipped grid misses its gate point by 17.29 to 33.17 ps. D's setup_rising rise_constraint, where R33 saw the knee at a constrained slew of 0.01 ns, misses its gate point (0.833 ns) past the bound in hd plain alone: the gate point of the plan sits in the last interval of index_2, away from that knee, so the gate there sees the knee only through the clock's axis. | none |
 | R34 | "passes at the interpolated value" fails good tables | The gate judges agreement only (flop_gate.within_gate). "Passes at the written value, fails 30% short" stays at the shipped grid's middle point (flop_second.second_point reads the table's shipped index; tests/test_flop_refine.py checks a refined table's second point is (0.5, 0.5)). | none |
-| R36 | refinement can take CI past its limit, and 6 insertions per axis does not bound the time | The constraint bisections of a configuration are counted and bounded at 2,000 (flop_refine.count; tests/test_flop_refine.py just past the limit, and per configuration). `make constraints J=8` at cb1d538 took 33.6 minutes on 8 cores and 2522 to 3846 s of jobs a configuration against 400 to 560 s for the shipped grid alone, about 13,200 s in all, which the 2-core CI (3346 s at 712033a) can't take within 75 minutes. So the refined tables are built by their own target and committed with the digest of their sources; make lib reads them, and CI runs the off-grid gate, the second run and the methods' comparison on them. A stale file must stand on `umber:stale:CONFIGURATION.tt.constraints` naming its changed files (flop_constraints.stale_problems in `make pending` and tests/test_flop_constraints.py: a changed file, a row not naming it, a row on a fresh file, a missing and a garbled digest, a missing source; the module list held to the import graph). | none while the committed files are fresh |
+| R36 | refinement can take CI past its limit, and 6 insertions per axis does not bound the time | The constraint bisections of a configuration are counted and bounded at 2,000 (flop_refine.count; tests/test_flop_refine.py just past the limit, and per configuration). `make constraints J=8` at cb1d538 took 33.6 minutes on 8 cores and 2522 to 3846 s of jobs a configuration against 400 to 560 s for the shipped grid alone, about 13,200 s in all, which the 2-core CI (3346 s at 712033a) can't take within 75 minutes. So the refined tables are built by their own target and committed with the digest of their sources; make lib reads them, and CI runs the off-grid gate, the second run and the methods' comparison on them. A stale file must stand on `umber:stale:CONFIGURATION.tt.constraints` naming its changed files (flop_constraints.stale_problems in `make pending` and tests/test_flop_constraints.py: a changed file, a row not naming it, a row on a fresh file, a missing and a garbled digest, a missing source; the module list held to the import graph). | umber:stale:hd-plain.tt.constraints and the same rows of the other three configurations: umber_ring/flop_constraints.py moved after make constraints (make lib's reading of the file was made stricter), so the committed files stand stale until make constraints is run again |
 | R37 | pulse widths meet the drawable minimum inside the grid | flop_pulse finds the slew between the last shipped needed width and the first narrowest-drawn one where the drawable minimum takes over (a line through the last two needed widths, halving after two trials on one side, at most 10 trials, until the written width at both ends differs by at most half the bound) and inserts it; above it the minimum is written exactly and not refined, below it the one axis is refined. Every pulse table of the four configurations found it in 4 to 7 trials (cb1d538, 0.039 to 0.415 ns). The gate lies a third into the first interval below that slew. tests/test_flop_refine.py: the slew found on a synthetic pulse table with the bracket's ends within half the bound, one axis refined below it, a table that never meets the minimum refined whole, a narrowest pulse that passes before a slower one fails fails by name, the trial slew by hand. | none |
 | R35 | a DC start with the clear can't store a 1, and Illinois needs a sign change that hold and removal lack | constraint.bisect_control takes Illinois steps on g = m - 1.1 m_ref once its far end passed with g < 0 and its near end failed with a late capture (g > 0), and halves the bracket while either end lacks its g; the judge alone moves the ends. Setup, recovery and CLK's pulse widths take them (flop_scenarios.Scenario.secant); hold, removal and RESET_B's pulse halve. tests/test_constraint.py: a synthetic cell whose delay degrades as a flop's (two RC sources into one node) gives the hand-computed 131.7 ps in 8 steps against 12 by halving, a near end that never crosses is halved first, a step count just past its limit fails by name, a negative constraint (-30.2 ps), the root near either end, a measure without its limit. make lib finds D's rising setup, recovery and CLK's high pulse again by halving at their second point and fails past 0.5 ps (flop_second.method_misses; tests/test_flop_second.py just past the bound both ways, a missing and a garbled value). The DC start was built and measured on every grid point of the four configurations against the set-up pulse: CLK's low pulse width came out up to 2.93 ps shorter, the setups at the 0.01 ns clock up to 1.06 ps, and on hdll extracted the low pulse width stays 3.3 ps apart after 2 to 20 ns, so the set-up pulse was kept (README, Constraints). Comparing those runs showed the set-up pulse 50 ps before the deck's next edge, as built up to 79ce6b3, had set D's falling setup 13 ps long in hdll extracted; the next edge now comes a window later (flop_deck.WAIT; tests/test_flop_deck.py doubles it). | none: the DC start was measured and not kept |
 
