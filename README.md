@@ -86,6 +86,14 @@ per timing_type and table. CI does not run it.
 | Miller part (side), per edge | switching less side-held charge, over the swing |
 | Miller part (clamp), per edge | switching less clamp-held charge, over the swing |
 
+Each charge run holds the other inputs in one state, and no other state is measured. The chain pin
+takes the chain's ties in cells.toml, an enable pin takes the data inputs at 0, and any other pin
+takes the first state in binary count (side pins sorted by name) in which the output follows it
+(o22ai_1's A2 with A1 = B1 = 0 and B2 = 1, mux2i_1's S with A0 = 0 and A1 = 1, xor2_1's B with
+A = 0, einvp_2's TE with A = 0). Where a pin switches the output in several states, the charge can
+differ between them by more than the direct run's bound (3% or 0.05 fF), so a direct run in
+another state does not check the written value.
+
 The held charges and both Miller parts are reported in build/reports/capacitance.md (a copy of a
 run is in reports/), hd beside hdll for each netlist. Inside a series stack (nand3_2, o22ai_1)
 the two Miller parts differ, because the side input that holds the output also turns off a
@@ -253,8 +261,13 @@ so.
 | timing_type | tables | measurement |
 |---|---|---|
 | combinational (A, `when` TE) | all four | as for the other cells |
-| three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail: from the DC state with the driver off, a 1 mS pull holds it there for 1 ns and lets go as the edge starts |
+| three_state_enable (TE rising) | cell_rise, rise_transition (A=0); cell_fall, fall_transition (A=1) | Z starts at the other rail. From the DC state with the driver off and Z floating, a 1 mS pull takes Z there, holds it for 1 ns and lets go as the edge starts |
 | three_state_disable (TE falling) | cell_rise (0 to Z, A=1), cell_fall (1 to Z, A=0); transitions scalar 0, as the kit writes them | Z held by an ideal source 10% of the swing off its driven rail; the delay ends where the current in it crosses 10% of its value before the edge for the last time, so every column of a row is equal |
+
+The enable tables hold for that start, in which the driver's stack node has not yet reached its
+settled value for Z at that rail when TE rises. A net held at the other rail long before TE rises
+starts from the settled node and enables later, past the arcs bound at the lightest loads of hd
+extracted.
 
 The disable delay ends at the last crossing of 10%, after which the current stays on one side of
 it, because the current in the held source is not only the driver's. While TE moves, its edge
@@ -299,17 +312,18 @@ wait for the chain-shaped driver), and each of its pins names that waveform.
 | the ff group, clock, nextstate_type and the constraint groups | flop_liberty.py, flop_build.py | tests/test_liberty.py, OpenSTA and Yosys |
 | the comparison with the kit's tables | flop_report.py | build/reports/flop-constraints.md |
 
-The flop's kit median is over its delays and transitions, as every cell's is (make medians
-counts those tables of signoff's reference csv alone); where hdll writes a group a data state
-(`when`), each point is set against the largest of them, as signoff's reference check sets it.
-Its constraint tables are compared with the kit's in build/reports/flop-constraints.md, per
-timing_type, and not counted: with them hdll plain's sdfrtp_1 came to 28.01%, which failed the
-CI of 9483dd8 on make medians, against 24.63% without. make lib fails on a flop past its
-configuration's bound unless signoff/exclude.toml leaves it out. A flop left out is built whole
-in the excluded build, whose Liberty holds the written cells beside it: its gates are listed
-there, not failed on, its timed path runs on that Liberty, and its row on signoff/pending carries
-its figure (tests/test_target.py; `make lib LIBS=hdll NETS=plain`, with the code of db45a4b,
-built hdll plain's flop so while it stood in signoff/exclude.toml).
+The flop's kit median is over its delays and transitions, as every cell's is, and
+three_state_disable tables, which signoff's reference check does not compare, are left out.
+make medians counts the delay and transition tables of signoff's reference csv alone. Where hdll
+writes a group a data state (`when`), each point is set against the largest of them, as signoff's
+reference check sets it. Its constraint tables are compared with the kit's in
+build/reports/flop-constraints.md, per timing_type, and not counted: with them hdll plain's
+sdfrtp_1 came to 28.01%, which failed the CI of 9483dd8 on make medians, against 24.63% without.
+make lib fails on a flop past its configuration's bound unless signoff/exclude.toml leaves it out.
+A flop left out is built whole in the excluded build, whose Liberty holds the written cells beside
+it: its gates are listed there, not failed on, its timed path runs on that Liberty, and its row on
+signoff/pending carries its figure (tests/test_target.py; `make lib LIBS=hdll NETS=plain`, with the
+code of db45a4b, built hdll plain's flop so while it stood in signoff/exclude.toml).
 
 ### Constraints
 
@@ -520,14 +534,15 @@ tables then take the union of their indices, so that both are written on one gri
 is refined on the larger values of its two clock levels, both run at every point. After
 refinement the timed path's operating points join each table (flop_build.flop_points): index_1
 gains the inv_8 chain's characteristic slews (the rising one is the path's clock transition),
-index_2 inv_8's written rise and fall capacitance (Q's load in rtl/flop_pipe.v). A point off the
-shipped grid has no shipped value, so the kit median counts the shipped grid's points alone. A
-point between two shipped load columns settles as long as at the heavier column.
+index_2 inv_8's written rise and fall capacitance (Q's load in rtl/flop_pipe.v). The kit median
+compares every written entry, the refined points included, with the kit's table interpolated
+there. A point between two shipped load columns settles as long as at the heavier column.
 
-Each input's charge runs at the kit's index_1 value nearest 50 ps with Q held: D, SCD and SCE
-with the clock low, CLK with D equal to Q, RESET_B with Q = 0. The Miller parts are the charge
-with Q switching less the charge with Q held, on the clock's rising edge (D = 1 over a stored 0)
-and on RESET_B falling (a stored 1). The other pins' edges cannot move Q, so they have none.
+Each input's charge runs at the kit's index_1 value nearest 50 ps with Q held: D, SCD and SCE with
+the clock low (SCE low for D, high for SCD), CLK with D equal to Q, RESET_B with Q = 0. The Miller
+parts are the charge with Q switching less the charge with Q held, on the clock's rising edge
+(D = 1 over a stored 0) and on RESET_B falling (a stored 1). The other pins' edges cannot move Q,
+so they have none.
 
 ### The timed path
 
