@@ -87,12 +87,12 @@ per timing_type and table. CI does not run it.
 | Miller part (clamp), per edge | switching less clamp-held charge, over the swing |
 
 Each charge run holds the other inputs in one state, and no other state is measured. The chain pin
-takes the chain's ties in cells.toml, an enable pin takes the data inputs at 0, and any other pin
-takes the first state in binary count (side pins sorted by name) in which the output follows it
-(o22ai_1's A2 with A1 = B1 = 0 and B2 = 1, mux2i_1's S with A0 = 0 and A1 = 1, xor2_1's B with
-A = 0, einvp_2's TE with A = 0). Where a pin switches the output in several states, the charge can
-differ between them by more than the direct run's bound (3% or 0.05 fF), so a direct run in
-another state does not check the written value.
+takes the chain's ties in cells.toml, and an enable pin takes the data inputs at 0 (einvp_2's TE
+with A = 0). Any other pin takes the first state in binary count (side pins sorted by name) in
+which the output follows it (o22ai_1's A2 with A1 = B1 = 0 and B2 = 1, mux2i_1's S with A0 = 0 and
+A1 = 1, xor2_1's B with A = 0). Where a pin switches the output in several states, the charge can
+differ between them by more than the direct run's bound, so a direct run in another state does not
+check the written value.
 
 The held charges and both Miller parts are reported in build/reports/capacitance.md (a copy of a
 run is in reports/), hd beside hdll for each netlist. Inside a series stack (nand3_2, o22ai_1)
